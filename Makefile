@@ -1,0 +1,38 @@
+PYTHON ?= python3
+VENV := build/venv
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all signoff test unit sizing plots clean
+
+all: signoff
+
+$(VENV)/done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+signoff: $(VENV)/done
+	signoff run signoff/escort.toml; status=$$?; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+unit: $(VENV)/done
+	$(VENV)/bin/python -m pytest -q tests
+
+# Every configuration, whole; OPEN (exit 0) lists what is pending, FAIL and ERROR stop the build
+test: unit
+	status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+sizing: $(VENV)/done
+	$(VENV)/bin/python sizing/sweep.py
+
+plots: $(VENV)/done
+	$(VENV)/bin/python doc/plots.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,58 @@
+.subckt cp vdd vss up upb dn dnb en icp_ref out
+
+* REFERENCE MIRRORS
+XMR1 nref icp_ref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit sink for 14 uA, L 1 for matching, icp_ref sits near 0.75 V
+XMR2 icp_ref icp_ref nref vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ self-cascode top, 4x the W/L of XMR1, long for output resistance
+XMR3 nmid icp_ref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ replica of XMR1 for the PMOS reference
+XMR4 pref icp_ref nmid vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as XMR2
+XMR5 pmid pref vdd vdd sky130_fd_pr__pfet_01v8 w=9.9 l=1 ad=2.87 as=2.87 pd=20.38 ps=20.38 $ unit source 1% narrow, offsets the low Vsd of XMP1 and XMP2
+XMR6 pref pref pmid vdd sky130_fd_pr__pfet_01v8 w=19.8 l=0.5 ad=5.74 as=5.74 pd=40.18 ps=40.18 $ self-cascode top, 4x the W/L of XMR5
+
+* PUMP SOURCES
+XMN1 nsrc icp_ref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=10 m=10 $ 10 copies of XMR1, 140 uA
+XMN2 nsw icp_ref nsrc vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=10 m=10 $ 10 copies of XMR2
+XMP1 psrc pref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=10 m=10 $ 10 copies of XMR5, 140 uA
+XMP2 psw pref psrc vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=10 m=10 $ 10 copies of XMR6
+
+* SWITCH DRIVERS
+* The PMOS pair takes one inversion from up and upb, so both out switches follow the true PFD outputs.
+* A skew of up against upb then gives equal and opposite errors on the two sides.
+XMD1 pg_out up vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 fF switch gate, edge near 40 ps
+XMD2 pg_out up vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of XMD1, equal edges
+XMD3 pg_dum upb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMD1
+XMD4 pg_dum upb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XMD2
+
+* STEERING SWITCHES
+XMS1 pout pg_out psw vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 70 to 80 mV drop at out 1.25 V
+XMS2 pdum pg_dum psw vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches XMS1
+XMS3 nout dn nsw vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 mV drop, wide so nsw settles well inside the reset pulse
+XMS4 ndum dnb nsw vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XMS3
+
+* ENABLE
+* en is static in operation, so it sits in series with the out switches instead of in their gate drive.
+* The dummy paths carry always-on copies so that psw and nsw do not step when the current is steered.
+XME1 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, minimum drive
+XME2 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half of XME1
+XME3 out enb pout vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ twice XMS1, 40 to 50 mV more drop
+XME4 dummy vss pdum vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of XME3
+XME5 out en nout vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice XMS3
+XME6 dummy vdd ndum vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ copy of XME5
+XME7 dummy en psw vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks the up current, any size carries it
+XME8 dummy enb nsw vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks the down current
+
+* DUMMY BUFFER, NMOS INPUT HALF
+* Two low-Vt halves in parallel cover out from 0.45 to 1.25 V, and long devices give a follower error near 1% of out.
+XMB1 ntail icp_ref vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ twice XMR1 without the cascode, about 40 uA at tt
+XMB2 nload out ntail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ on from out 0.6 V up
+XMB3 dummy dummy ntail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XMB2
+XMB4 nload nload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low Vt keeps the diode Vsd near that of XMB5 at out 1.25 V
+XMB5 dummy nload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XMB4
+
+* DUMMY BUFFER, PMOS INPUT HALF
+XMB6 ptail pref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ twice XMR5 without the cascode, about 30 uA at tt
+XMB7 pload out ptail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ on from out 1.0 V down
+XMB8 dummy dummy ptail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XMB7
+XMB9 pload pload vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low Vt keeps the diode Vds near that of XMB10 at out 0.45 V
+XMB10 dummy pload vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XMB9
+
+.ends cp

@@ -1,0 +1,123 @@
+from dataclasses import dataclass, field
+
+import numpy as np
+from scipy.linalg import expm
+
+
+@dataclass
+class LoopParameters:
+    f_ref: float = 125e6
+    divide: int = 32
+    i_cp: float = 140e-6
+    r1: float = 15e3
+    c1: float = 28e-12
+    c2: float = 1.0e-12
+    r3: float = 5e3
+    c3: float = 0.2e-12 + 0.35e-12 + 0.04e-12     # MIM, varactor and vctl wire
+    f_vco0: float = 4.0e9                           # at vctl0
+    k_vco: float = 150e6                            # Hz/V, signed
+    vctl0: float = 0.85
+    reset_delay: float = 150e-12
+
+
+def open_loop_gain(p, f):
+    """Open-loop gain of the third-order loop with the PFD's half-period sampling delay."""
+    s = 2j * np.pi * np.asarray(f)
+    z1 = p.r1 + 1 / (s * p.c1)
+    z3 = p.r3 + 1 / (s * p.c3)
+    z_cp = 1 / (1 / z1 + s * p.c2 + 1 / z3)
+    transfer = z_cp * (1 / (s * p.c3)) / z3
+    return p.i_cp / (2 * np.pi) * transfer * 2 * np.pi * p.k_vco / s / p.divide * np.exp(-s / (2 * p.f_ref))
+
+
+def bandwidth_and_margin(p):
+    """Unity-gain frequency of the open loop and the phase margin there."""
+    f = np.logspace(4, 9, 40001)
+    gain = open_loop_gain(p, f)
+    k = np.argmax(np.abs(gain) < 1)
+    phase = np.angle(gain[k], deg=True)
+    return f[k], 180 + (phase if phase < 0 else phase - 360)
+
+
+@dataclass
+class LoopState:
+    v1: float
+    vp: float
+    vctl: float
+    phase: float = 0.0                              # VCO cycles
+    history: dict = field(default_factory=lambda: {"ref": [], "fb": []})
+
+
+def _propagator(p, current, dt):
+    """Exact state transition over dt with a constant pump current.
+
+    State is (v1, vp, vctl, phase, 1); the trailing one carries the constant terms.
+    """
+    a = np.zeros((5, 5))
+    a[0, 0], a[0, 1] = -1 / (p.r1 * p.c1), 1 / (p.r1 * p.c1)
+    a[1, 0] = 1 / (p.r1 * p.c2)
+    a[1, 1] = -1 / (p.r1 * p.c2) - 1 / (p.r3 * p.c2)
+    a[1, 2] = 1 / (p.r3 * p.c2)
+    a[1, 4] = current / p.c2
+    a[2, 1], a[2, 2] = 1 / (p.r3 * p.c3), -1 / (p.r3 * p.c3)
+    a[3, 2] = p.k_vco
+    a[3, 4] = p.f_vco0 - p.k_vco * p.vctl0
+    return expm(a * dt)
+
+
+def simulate(p, start_error, duration, vctl_start=None, f_ref=None):
+    """Run the loop from lock with fb leading ref by start_error seconds.
+
+    Returns the reference edges, feedback edges and phase errors (fb edge minus ref edge).
+    """
+    f_ref = f_ref or p.f_ref
+    vctl = p.vctl0 if vctl_start is None else vctl_start
+    x = np.array([vctl, vctl, vctl, 0.0, 1.0])
+    t = 0.0
+    period = 1 / f_ref
+    ref_next = period + start_error
+    fb_count = 1
+    up = dn = False
+    reset_at = None
+    refs, fbs = [], []
+
+    while t < duration:
+        current = p.i_cp * (up - dn)
+
+        # next event: reference edge, PFD reset, or feedback edge
+        candidates = [ref_next]
+        if reset_at is not None:
+            candidates.append(reset_at)
+        t_event = min(candidates)
+        x_end = _propagator(p, current, t_event - t) @ x
+        fb_edge = None
+        if x_end[3] >= fb_count * p.divide:
+            lo, hi = t, t_event
+            for _ in range(60):
+                mid = 0.5 * (lo + hi)
+                if (_propagator(p, current, mid - t) @ x)[3] >= fb_count * p.divide:
+                    hi = mid
+                else:
+                    lo = mid
+            fb_edge = hi
+            t_event = hi
+            x_end = _propagator(p, current, t_event - t) @ x
+
+        x, t = x_end, t_event
+        if fb_edge is not None:
+            fbs.append(t)
+            fb_count += 1
+            dn = True
+        elif reset_at is not None and t >= reset_at:
+            up = dn = False
+            reset_at = None
+        else:
+            refs.append(t)
+            ref_next += period
+            up = True
+        if up and dn and reset_at is None:
+            reset_at = t + p.reset_delay
+
+    refs, fbs = np.array(refs), np.array(fbs)
+    count = min(len(refs), len(fbs))
+    return refs[:count], fbs[:count], fbs[:count] - refs[:count]

@@ -1,0 +1,62 @@
+# escort-lc
+
+escort-lc is a 4.0 GHz integer-N LC PLL on SKY130 at 1.8 V. It is the transmit clock for the serializer of a 4 Gb/s link. A complementary LC VCO runs at 32 times a 125 MHz reference, a dual-injection injection-locked divider (ILFD) halves it to the 2.0 GHz half-rate clock, and a duty-cycle corrector (DCC) with a CMOS buffer delivers that clock to the serializer. The same 2.0 GHz clock is divided by 16 and fed back to the phase detector.
+
+```
+ref 125 MHz --> PFD --> CP --> LPF --vctl--> VCO 4.0 GHz --> ILFD 2.0 GHz --> DCC --> buffer --> clk2g
+                 ^                                                             |
+                 | fb 125 MHz                                                  | divclk 2.0 GHz
+                 +-- div4_static <-- div2_tspc <-- div2_tspc <-----------------+
+bias: pump and VCO reference currents, ILFD biases, vmid for the filter hold
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | sets up the Python environment, runs `signoff run signoff/escort.toml` on the whole design and prints the verdict and `signoff/pending` |
+| `make test` | the unit tests, then `signoff run` on every configuration in `signoff/`, whole; fails on SIGNOFF FAIL or ERROR |
+
+`.ci/run` installs what the project uses and calls `make test`. Python packages are pinned in `requirements.txt` and installed into `build/venv`.
+
+The project needs the `signoff` command, which judges every figure against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every row not met yet with its best figure, and every part of the specification not built yet.
+
+It also needs ngspice and the SKY130 PDK under `$PDK_ROOT`, both of which signoff uses.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `cells/` | one leaf block a file as a SPICE subcircuit, and `escort_top.spice`, which wires them |
+| `benches/` | block testbenches, plain ngspice decks or Python command benches |
+| `model/` | measurement code, the loop model and `run.py`, the whole-loop transistor runs |
+| `sizing/` | the device sweep script and the gm/ID and inverter delay tables it writes |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `tests/` | pytest tests of the measurement code, with their inputs in `tests/cases/` |
+| `doc/` | the design review table and the design failure notes |
+
+## Blocks
+
+| block | ports | what it does |
+|---|---|---|
+| bias | vdd vss en icp_ref ivco_ref vinj vbp vmid | Vgs/R reference on res_high_po with start-up, 14 uA pump and 50 uA VCO references, ILFD injection and top-source biases, vmid |
+| pfd | vdd vss ref fb up upb dn dnb win | tri-state PFD with reset delay, win flags a cycle whose phase error exceeds about 400 ps |
+| cp | vdd vss up upb dn dnb en icp_ref out | current-steering pump, 140 uA, rail-to-rail unity-gain buffer on the dummy branch |
+| lpf | vdd vss cp_out vctl hold holdb vmid | third-order passive filter, transmission-gate hold to vmid |
+| vco | vdd vss vctl b0 b1 b2 b3 ibias outp outn | complementary cross-coupled pair, 4-bit MIM bank, MOS varactor |
+| vco_coil | a b vss | 1.5 nH pi model, Q 11 at 4 GHz |
+| ilfd | vdd vss injp injn b0 b1 b2 b3 vinj vbp outp outn tapp tapn ct | NMOS pair fed at the centre tap by a PMOS source, two injection devices, 4-bit MIM bank |
+| ilfd_coil | a b ta tb ct vss | centre-tapped 3 nH pi model, Q 11 at 2 GHz |
+| dcc | vdd vss inp inn en out outb divclk | AC-coupled input, integrator of each output's duty, CMOS buffer, divclk tap |
+| div2_tspc | vdd vss clk q qb | TSPC divide by 2, used twice |
+| div4_static | vdd vss clk q | two static flip-flops as a Johnson counter |
+
+A higher bank code switches more capacitance in, so it lowers the frequency of both the VCO and the ILFD. The VCO's frequency rises with vctl, so the PFD's up drives the pump's up side. `en` of the DCC gates only its integrators, so divclk and the output run whenever the supply is up.
+
+## Benches and run time
+
+RUN_TIMES
