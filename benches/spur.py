@@ -290,15 +290,7 @@ def vco_gain(header, netlist, vdd, ilfd, workdir):
             centre[code, vctl] = vco_frequency(outdir, code, vctl)
         return centre[code, vctl]
 
-    # binary search, a higher code is a lower frequency
-    low, high = 0, 15
-    while high - low > 1:
-        middle = (low + high) // 2
-        if at(middle) > TARGET_HZ:
-            low = middle
-        else:
-            high = middle
-    code = min((low, high), key=lambda c: abs(at(c) - TARGET_HZ))
+    code = measure.nearest_band(at, TARGET_HZ)
 
     kvco = (at(code, KVCO_POINTS[1]) - at(code, KVCO_POINTS[0])) / (KVCO_POINTS[1] - KVCO_POINTS[0])
     print(f"# vco band {code}: {at(code) / 1e9:.4f} GHz at 0.85 V, "

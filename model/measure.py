@@ -147,6 +147,22 @@ def band_overlap_pct(bands, f_low, f_high):
     return float(np.min(100.0 * overlaps / steps))
 
 
+def nearest_band(frequency_of, target, codes=16):
+    """Code nearest target by binary steps and then both neighbours, as band search picks it.
+
+    frequency_of(code) gives a band's frequency. A higher code switches in more
+    capacitance, so the frequency falls as the code rises.
+    """
+    low, high = 0, codes - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if frequency_of(middle) > target:
+            low = middle
+        else:
+            high = middle
+    return min((low, high), key=lambda code: abs(frequency_of(code) - target))
+
+
 # DIVIDER SLIPS
 
 def slip_count(in_edges, out_edges, ratio):

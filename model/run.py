@@ -63,7 +63,7 @@ def run_spice(env, name, body, vectors, stop, step=STEP, start=0.0, analysis=Non
 {body}
 * Parked, the filter and a few AC-coupled nodes float at DC and the operating point
 * stalls in gmin stepping; 1 Tohm from every node to ground defines them.
-.options method=trap klu rshunt=1e12 bypass=1 reltol=2e-3
+.options method=trap klu rshunt=1e12 reltol=2e-3
 .control
 set num_threads=1
 {analysis}
@@ -110,7 +110,7 @@ xdcc vdd 0 ilfd_p ilfd_n en clk2g clk2gb divclk dcc
 cclk2g clk2g 0 150f
 cclk2gb clk2gb 0 150f
 xdiv_load vdd 0 divclk div_a div_a_b div2_tspc
-.ic v(vco_p)={vdd / 2 + 0.2} v(vco_n)={vdd / 2 - 0.2}
+{KICK.format(node="vco_p")}
 """
 
 
@@ -138,10 +138,7 @@ def ilfd_locked(env, band, ilfd_band, vctl, stop=21e-9, window=10e-9):
 
 
 def choose_band(env):
-    """Band nearest the target at vmid, by binary steps and then both neighbours, as band search picks it.
-
-    A higher code switches in more capacitance, so the frequency falls as the code rises.
-    """
+    """Band nearest the target at vmid, as band search picks it."""
     frequencies = {}
 
     def measured(band):
@@ -149,15 +146,7 @@ def choose_band(env):
             frequencies[band] = vco_frequency(env, band, VMID)
         return frequencies[band]
 
-    low, high = 0, 15
-    while high - low > 1:
-        middle = (low + high) // 2
-        if measured(middle) > F_TARGET:
-            low = middle
-        else:
-            high = middle
-    band = min((low, high), key=lambda b: abs(measured(b) - F_TARGET))
-    return band, frequencies
+    return measure.nearest_band(measured, F_TARGET), frequencies
 
 
 def choose_ilfd_band(env, band, vctl, reach=6):
@@ -194,8 +183,7 @@ LPF_NODES = ["x1.cp_out", "vctl", "x1.xlpf.zero"]
 def loop_deck(env, band, ilfd_band, vctl, first_ref=None, close=None):
     """Whole transistor loop with the filter preset and a kick on the VCO tank.
 
-    Without first_ref the reference stays low and the pump is parked. The kick is a 100 ps
-    current pulse into one side of the tank, which starts the VCO at once.
+    Without first_ref the reference stays low and the pump is parked.
     """
     vdd = env["vdd"]
     presets = " ".join(f"v({node})={vctl:.4f}" for node in LPF_NODES)
@@ -226,10 +214,13 @@ xwin_load_n win_b win 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 xfb_load fb_b fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xfb_load_n fb_b fb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ic {presets}
-ikick 0 x1.vco_p pwl(0 0 50p 0 100p 200u 150p 200u 200p 0)
+{KICK.format(node="x1.vco_p")}
 """
 
 
+# A 100 ps current pulse into one side of the tank starts the VCO at once; an .ic imbalance
+# instead sent the operating point through minutes of failed stepping at ff.
+KICK = "ikick 0 {node} pwl(0 0 50p 0 100p 200u 150p 200u 200p 0)"
 LOOP_VECTORS = ["v(ref)", "v(fb)", "v(x1.vco_p)", "v(x1.vco_n)", "v(vctl)", "i(vdd)"]
 
 

@@ -207,6 +207,20 @@ def test_band_overlap_pct_needs_two_bands():
         measure.band_overlap_pct([(3.9, 4.1)], 3.92, 4.08)
 
 
+# NEAREST_BAND
+
+@pytest.mark.parametrize("target, expected", [(4.000, 8), (4.016, 7), (3.990, 8), (3.985, 9), (4.40, 0), (3.50, 15)])
+def test_nearest_band(target, expected):
+    bands = {code: 4.2 - 0.025 * code for code in range(16)}
+    assert measure.nearest_band(bands.__getitem__, target) == expected
+
+
+def test_nearest_band_rising_codes_fail():
+    # a bank wired the wrong way round is not searched into the right band
+    bands = {code: 3.8 + 0.025 * code for code in range(16)}
+    assert measure.nearest_band(bands.__getitem__, 4.0) != 8
+
+
 # SLIP_COUNT
 
 def test_slip_count_clean_division():
