@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all signoff test unit sizing plots clean
+.PHONY: all signoff test unit tables sizing plots clean
 
 all: signoff
 
@@ -13,15 +13,19 @@ $(VENV)/done: requirements.txt
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-signoff: $(VENV)/done
+signoff: $(VENV)/done tables
 	signoff run signoff/escort.toml; status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 unit: $(VENV)/done
 	$(VENV)/bin/python -m pytest -q tests
 
+# The sizing tables are built again from source, and signoff's rebuilt check compares them
+tables: $(VENV)/done
+	$(VENV)/bin/python sizing/sweep.py build/sizing
+
 # Every configuration, whole; OPEN (exit 0) lists what is pending, FAIL and ERROR stop the build
-test: unit
+test: unit tables
 	status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
