@@ -110,7 +110,7 @@ xdcc vdd 0 ilfd_p ilfd_n en clk2g clk2gb divclk dcc
 cclk2g clk2g 0 150f
 cclk2gb clk2gb 0 150f
 xdiv_load vdd 0 divclk div_a div_a_b div2_tspc
-{KICK.format(node="vco_p")}
+{KICK.format(prefix="")}
 """
 
 
@@ -214,13 +214,15 @@ xwin_load_n win_b win 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 xfb_load fb_b fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xfb_load_n fb_b fb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ic {presets}
-{KICK.format(node="x1.vco_p")}
+{KICK.format(prefix="x1.")}
 """
 
 
-# A 100 ps current pulse into one side of the tank starts the VCO at once; an .ic imbalance
-# instead sent the operating point through minutes of failed stepping at ff.
-KICK = "ikick 0 {node} pwl(0 0 50p 0 100p 200u 150p 200u 200p 0)"
+# A 100 ps current pulse into one side of each tank starts the oscillators at once, where
+# a perfectly balanced start waits on rounding noise. An .ic imbalance instead sent the
+# operating point through minutes of failed stepping at ff.
+KICK = """ikick_vco 0 {prefix}vco_p pwl(0 0 50p 0 100p 200u 150p 200u 200p 0)
+ikick_ilfd 0 {prefix}ilfd_p pwl(0 0 50p 0 100p 200u 150p 200u 200p 0)"""
 LOOP_VECTORS = ["v(ref)", "v(fb)", "v(x1.vco_p)", "v(x1.vco_n)", "v(vctl)", "i(vdd)"]
 
 
