@@ -57,6 +57,14 @@ It also needs ngspice and the SKY130 PDK under `$PDK_ROOT`, both of which signof
 
 A higher bank code switches more capacitance in, so it lowers the frequency of both the VCO and the ILFD. The VCO's frequency rises with vctl, so the PFD's up drives the pump's up side. `en` of the DCC gates only its integrators, so divclk and the output run whenever the supply is up.
 
+## Whole loop on transistors
+
+`model/run.py` is the command bench `loop`, and in its `cycles` mode the bench `cycles`. At each corner it first finds its presets on the oscillator with its real loads (VCO, coil, bias, ILFD, DCC and the first divider), the way the controller will: the VCO band nearest 4.0 GHz at vmid by binary steps, the ILFD code in the middle of the slip-free codes walked up and down from the VCO code (at most 6 each way), and the vctl that puts the VCO at 4.0 GHz. It then runs the whole loop with the reference held low and the pump parked for 60 ns, trims vctl until the parked loop is within 1.5 MHz of 4.0 GHz, and notes the feedback edges. The main run repeats that parked run exactly up to its first reference edge, which comes 800 ps after a feedback edge (100 ps for `cycles`). The pump is enabled 300 ps later.
+
+`loop` then runs 1.2 us with trap at 5 ps steps and prints the largest phase error over the last 16 reference cycles, the first error after the loop closes and the average supply power over the last 16 cycles. The loop model in `model/loop.py` puts the error from an 800 ps start at 16 ps over those cycles with the plan's values and 150 MHz/V. `cycles` runs ten reference cycles and counts the feedback periods that do not hold exactly 32 VCO cycles. It prints a correction sign of 1 when the VCO frequency over the last five cycles has moved from its parked value against the phase error.
+
+Note that the whole loop's operating point stalls in gmin stepping with the filter floating, so these decks add 1 Tohm from every node to ground (`rshunt`) and kick both tanks with a 100 ps current pulse at start. They also run with `reltol=2e-3`, which made the run about a fifth faster.
+
 ## Benches and run time
 
 RUN_TIMES
