@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import measure  # noqa: E402
 
-RUNS = ROOT / "build" / "signoff" / "escort" / "spec"
+RUNS = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "signoff" / "escort" / "spec"
 VCTL = [0.45, 0.85, 1.25]
 
 
@@ -54,4 +54,7 @@ def lock_transient(out):
 
 if __name__ == "__main__":
     tuning_curves(ROOT / "doc" / "vco_bands.png")
-    lock_transient(ROOT / "doc" / "lock_tt.png")
+    if (RUNS / "loop" / "tt" / "loop.txt").exists():
+        lock_transient(ROOT / "doc" / "lock_tt.png")
+    else:
+        print(f"no loop run at tt under {RUNS}, so lock_tt.png is not drawn", file=sys.stderr)

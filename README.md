@@ -12,7 +12,30 @@ bias: pump and VCO reference currents, ILFD biases, vmid for the filter hold
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from `signoff run signoff/escort.toml` on the schematic netlists, with junction areas and the estimated wire loads, at the three corners of the specification (tt 1.80 V 27 C; ss 1.71 V 125 C with res and cap high; ff 1.89 V -40 C with res and cap low). No block is drawn yet, so nothing here is from an extracted layout, and no figure is from the loop model. The `signoff` verdict is SIGNOFF OPEN: every row that is not met, and every part not yet built, is in `signoff/pending`.
+
+| row | limit | tt | ss | ff | bench | status |
+|---|---|---|---|---|---|---|
+| whole loop locked, last 16 cycles (lock_tt, lock_corners) | at most 50 ps | LOOP_TT | LOOP_SS | no result | loop | tt met; ff pending |
+| start error of that run | at least 500 ps | START_TT | START_SS | no result | loop | ff pending |
+| power of the whole loop | at most 40 mW at tt | POWER_TT | | | loop | met |
+| ten cycles from lock, count errors | 0 | 0 | 0 | no result | cycles | ff pending |
+| ten cycles from lock, correction sign | 1 | 1 | 1 | no result | cycles | ff pending |
+| VCO coverage, low end | at most 3.92 GHz | 3.596 | 3.464 | 3.730 | vco | met |
+| VCO coverage, high end | at least 4.08 GHz | 4.438 | 4.325 | 4.548 | vco | met |
+| overlap of adjacent bands | at least 20% of a step | 129 | 118 | 122 | vco | met |
+| ILFD lock, low end | at most 3.85 GHz | 3.774 | 3.860 | 3.757 | ilfd | ss missed, pending |
+| ILFD lock, high end | at least 4.15 GHz | 4.258 | 4.234 | 4.259 | ilfd | met |
+| largest device voltage, ILFD and VCO | at most 1.89 V | 1.646 | 1.514 | 1.917 | ilfd | ff missed, pending |
+| reference spur at the VCO | at most -40 dBc (-45 stretch) | -81.0 | -84.2 | -78.3 | spur | met |
+| duty cycle at 2.0 GHz | 48 to 52% | 50.38 | 50.34 | 50.47 | dcc | met |
+| duty cycle, 8 mismatch samples at tt | 48 to 52% | 49.63 to 50.82 | | | dcc | met |
+| vctl to vmid through the hold switch, from 0 V | at most 5 us | 1.42 | 2.04 | 0.98 | hold | met |
+| the same from vdd | at most 5 us | 1.57 | 2.23 | 1.07 | hold | met |
+| feedback divide ratio | exactly 16 | 16 | 16 | 16 | divider | met |
+| win at 300 and 600 ps of phase error | 0 and 1 | 0, 1 | 0, 1 | 0, 1 | pfd | met |
+
+The random jitter, lock time, bandwidth and phase margin rows are model rows, and the model is not built yet. The rows of the controller's bench and flow wait on the controller. Details of each block are in the datasheet, `doc/datasheet.md`.
 
 ## Commands
 
@@ -67,4 +90,18 @@ Note that the whole loop's operating point stalls in gmin stepping with the filt
 
 ## Benches and run time
 
-RUN_TIMES
+Each bench runs on one thread at each corner, and signoff runs the corners and the eight DCC mismatch samples side by side. The minutes below are read from the file times of signoff's run folders of a whole `signoff run` on 8 cores, so they include the slowdown of the other runs beside them.
+
+| bench | kind | what it runs | tt | ss | ff | time-out |
+|---|---|---|---|---|---|---|
+| vco | command | 16 bands at vctl 0.45, 0.85 and 1.25 V, loaded by the ILFD | 2.8 | 2.6 | 3.0 | 10 |
+| ilfd | command | the VCO driving the ILFD, code chosen at 4.0 GHz, input stepped from 3.75 to 4.25 GHz | 11.7 | 13.4 | 6.2 | 20 |
+| spur | command | PFD, pump and filter in lock, pump currents at three vctl | 3.3 | 2.9 | 2.7 | 10 |
+| dcc | deck | a 40/60 input through 200 ohm, 1.5 us, with and without the integrator | 2.6 | 2.4 | 2.6 | 10 |
+| divider | deck | the divider chain at 0.1, 1.8, 2.0 and 2.1 GHz | 3.7 | 3.8 | 4.0 | 10 |
+| pfd | deck | seven phase offsets from -600 to 600 ps | 2.1 | 1.8 | 1.8 | 10 |
+| hold | deck | bias and filter, vctl from 0 V and from vdd to vmid | 0.2 | 0.3 | 0.2 | 5 |
+| cycles | command | presets, then ten cycles of the whole loop | 12.2 | 9.3 | time-out | 30 |
+| loop | command | presets, then 1.2 us of the whole loop | LOOPMIN_TT | LOOPMIN_SS | time-out | 60 |
+
+The whole loop has about 300 MOSFETs and takes about 1.6 s of CPU a nanosecond at 5 ps steps, which is why the loop runs 1.2 us rather than the planned 1.6 us, and why its time-out is 60 minutes rather than 45. The eight DCC samples take about 2.5 minutes each. The whole CI run takes about an hour, because the ff loop and cycle runs wait for their time-outs.
