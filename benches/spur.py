@@ -320,7 +320,7 @@ def drift(t, v, start, stop):
 
 
 def lock_ripple(header, netlist, vdd, pfd, code, icp, workdir):
-    # Open loop, the pump's dynamic imbalance ramps vctl. The lead of fb that
+    # Open loop, the pump's dynamic imbalance ramps vctl. The fb advance that
     # cancels the ramp is the static phase offset the closed loop settles at,
     # found by one estimate from the filter capacitance and one secant step.
     def probe(name, lead):
@@ -347,7 +347,7 @@ def lock_ripple(header, netlist, vdd, pfd, code, icp, workdir):
     power = measure.average_power(t[inside], i_cp[inside], vdd)
     level = float(np.mean(vctl[inside]))
     print(f"# fb lead {lead * 1e12:.1f} ps, drift {first * 1e-3:.3f} mV/us with none, "
-          f"{second * 1e-3:.3f} at {guess * 1e12:.1f} ps, {residual * 1e-3:.3f} at the lead", file=sys.stderr)
+          f"{second * 1e-3:.3f} at {guess * 1e12:.1f} ps, {residual * 1e-3:.3f} at that advance", file=sys.stderr)
     return late, early, power, level, lead
 
 
