@@ -1,5 +1,3 @@
-* escort-lc top level: the eleven leaf blocks wired as the loop
-
 .subckt escort_top vdd vss ref bias_en cp_en hold holdb dcc_en
 + vb0 vb1 vb2 vb3 ib0 ib1 ib2 ib3 clk2g clk2gb fb win vctl
 
