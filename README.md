@@ -12,13 +12,13 @@ bias: pump and VCO reference currents, ILFD biases, vmid for the filter hold
 
 ## Results
 
-Every figure below is from `signoff run signoff/escort.toml` on the schematic netlists, with junction areas and the estimated wire loads, at the three corners of the specification (tt 1.80 V 27 C; ss 1.71 V 125 C with res and cap high; ff 1.89 V -40 C with res and cap low). No block is drawn yet, so nothing here is from an extracted layout, and no figure is from the loop model. The `signoff` verdict is SIGNOFF OPEN: every row that is not met, and every part not yet built, is in `signoff/pending`.
+Every figure below is from `signoff run signoff/escort.toml` in two clean-clone CI runs of 2026-12-20 (the whole-loop rows from the second, the block rows from the first, whose block benches are the same) on the schematic netlists, with junction areas and the estimated wire loads, at the three corners of the specification (tt 1.80 V 27 C; ss 1.71 V 125 C with res and cap high; ff 1.89 V -40 C with res and cap low). No block is drawn yet, so nothing here is from an extracted layout, and no figure is from the loop model. The `signoff` verdict is SIGNOFF OPEN: every row that is not met, and every part not yet built, is in `signoff/pending`.
 
 | row | limit | tt | ss | ff | bench | status |
 |---|---|---|---|---|---|---|
-| whole loop locked, last 16 cycles (lock_tt, lock_corners) | at most 50 ps | LOOP_TT | LOOP_SS | no result | loop | tt met; ff pending |
-| start error of that run | at least 500 ps | START_TT | START_SS | no result | loop | ff pending |
-| power of the whole loop | at most 40 mW at tt | POWER_TT | | | loop | met |
+| whole loop locked, last 16 cycles (lock_tt, lock_corners) | at most 50 ps | 18.1 | 21.4 | no result | loop | tt and ss met, ff pending |
+| start error of that run | at least 500 ps | 849.6 | 847.0 | no result | loop | ff pending |
+| power of the whole loop | at most 40 mW at tt | 16.0 | | | loop | met |
 | ten cycles from lock, count errors | 0 | 0 | 0 | no result | cycles | ff pending |
 | ten cycles from lock, correction sign | 1 | 1 | 1 | no result | cycles | ff pending |
 | VCO coverage, low end | at most 3.92 GHz | 3.596 | 3.464 | 3.730 | vco | met |
@@ -102,6 +102,6 @@ Each bench runs on one thread at each corner, and signoff runs the corners and t
 | pfd | deck | seven phase offsets from -600 to 600 ps | 2.1 | 1.8 | 1.8 | 10 |
 | hold | deck | bias and filter, vctl from 0 V and from vdd to vmid | 0.2 | 0.3 | 0.2 | 5 |
 | cycles | command | presets, then ten cycles of the whole loop | 12.2 | 9.3 | time-out | 30 |
-| loop | command | presets, then 1.2 us of the whole loop | LOOPMIN_TT | LOOPMIN_SS | time-out | 60 |
+| loop | command | presets, then 1.2 us of the whole loop | 47.2 | 42.9 | time-out | 60 |
 
 The whole loop has about 300 MOSFETs and takes about 1.6 s of CPU a nanosecond at 5 ps steps, which is why the loop runs 1.2 us rather than the planned 1.6 us, and why its time-out is 60 minutes rather than 45. The eight DCC samples take about 2.5 minutes each. The whole CI run takes about an hour, because the ff loop and cycle runs wait for their time-outs.

@@ -21,10 +21,10 @@ Every figure here comes from `signoff run signoff/escort.toml` on the schematic 
 |---|---|---|---|---|
 | VCO band chosen at vmid | 6 | 4 | 9 | binary steps, nearest band |
 | ILFD code chosen | 6 | 2 | no result | middle of the slip-free codes |
-| preset vctl for 4.0 GHz (V) | VCTL_TT | VCTL_SS | | parked loop within 1.5 MHz |
-| phase error, last 16 cycles (ps) | LOOP_TT | LOOP_SS | no result | limit 50 |
-| start error (ps) | START_TT | START_SS | no result | limit at least 500 |
-| supply power of the whole loop (mW) | POWER_TT | | | limit 40 at tt |
+| preset vctl for 4.0 GHz (V) | 0.712 | 0.682 | | parked loop within 1.5 MHz |
+| phase error, last 16 cycles (ps) | 18.1 | 21.4 | no result | limit 50 |
+| start error (ps) | 849.6 | 847.0 | no result | limit at least 500 |
+| supply power of the whole loop (mW) | 16.0 | | | limit 40 at tt |
 | Kvco at 0.85 V, band nearest 4.0 GHz (MHz/V) | +167 | +180 | +137 | vco bench |
 | Icp at vctl 0.85 V (uA) | 137 | 109 | 171 | spur bench |
 | up and down mismatch, 0.45 to 1.25 V (%) | -1.2 to 0.3 | -0.9 to 0.8 | -1.5 to 0.0 | spur bench |
