@@ -1,0 +1,339 @@
+import json
+import os
+from dataclasses import replace
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import Timer
+
+from model import params
+from model.coldstart import run_cold_start
+from model.harness import Harness
+
+LOCK_LIMIT_US = 30.0
+SEARCH_LIMIT_US = 25.0
+OUTPUTS = ("clk_logic", "vco_band", "ilfd_band", "bias_en", "cp_en", "lpf_hold", "dcc_en",
+           "locked", "lol", "cal_done", "cal_fail", "reg_rdata")
+
+# REGISTER ADDRESSES
+STATUS, CONTROL, OFFSET, RUN, RUN_OPEN, WIN_COUNT = 0x0, 0x1, 0x4, 0x9, 0xA, 0xB
+FAIL_REACH, FAIL_FB, FAIL_ILFD = 0x10, 0x20, 0x40
+
+
+def record(name, **values):
+    """Append one case's figures for the bench to read."""
+    with open(os.environ["ESCORT_RECORD"], "a") as handle:
+        handle.write(json.dumps(dict(case=name, **values)) + "\n")
+
+
+def nearest_band(fit, f_ref):
+    target = fit.divide * f_ref
+    return min(range(16), key=lambda code: abs(fit.f_vco(code, fit.vmid) - target))
+
+
+def bank_end_fit(vco_code, ilfd_centre):
+    """Nominal curves moved so that 4.0 GHz sits at vco_code near vmid and the
+    ILFD windows are centred on 4.0 GHz at ilfd_centre, 67 MHz a code."""
+    fit = params.nominal()
+    grid = fit.vctl_grid
+    bands = [[4.004e9 - 47e6 * (code - vco_code) + 150e6 * (v - 0.85) for v in grid] for code in range(16)]
+    windows = [(4.0e9 - 67e6 * (code - ilfd_centre) - 240e6, 4.0e9 - 67e6 * (code - ilfd_centre) + 240e6)
+               for code in range(16)]
+    return replace(fit, bands=bands, ilfd_windows=windows)
+
+
+async def start(dut, fit, f_ref):
+    harness = Harness(dut, fit, f_ref)
+    harness.reset_inputs()
+    dut.rst_n.value = 0
+    cocotb.start_soon(harness.run())
+    await Timer(100, "ns")
+    dut.rst_n.value = 1
+    return harness
+
+
+async def cold_start_case(dut, name, f_ref):
+    fit = params.nominal()
+    harness = Harness(dut, fit, f_ref)
+    summary = await run_cold_start(dut, harness, limit_us=LOCK_LIMIT_US + 5)
+    offset = (await harness.read(OFFSET) + 128) % 256 - 128
+    record(name, lock_us=summary["lock_us"], vco_band=summary["vco_band"], ilfd_band=summary["ilfd_band"],
+           offset=offset)
+    assert summary["locked"] and not summary["cal_fail"], summary
+    assert offset == summary["ilfd_band"] - summary["vco_band"], f"offset register reads {offset}"
+    assert summary["lock_us"] <= LOCK_LIMIT_US, summary
+    assert summary["vco_band"] == nearest_band(fit, 1 / harness.plant.period), summary
+    assert abs(harness.plant.f_vco() - fit.divide / harness.plant.period) < 1e6, "VCO off target in lock"
+
+
+async def unreachable_case(dut, name, f_ref):
+    harness = await start(dut, params.nominal(), f_ref)
+    failed_at = await harness.wait_for("cal_fail", 1, SEARCH_LIMIT_US)
+    status = await harness.read(STATUS)
+    flagged = failed_at is not None and bool(status & FAIL_REACH)
+    record(name, unreachable=1, flagged=int(flagged))
+    assert flagged, f"no reach failure at {f_ref / 1e6} MHz, status {status:#04x}"
+    assert int(dut.cp_en.value) == 0 and int(dut.lpf_hold.value) == 1, "loop not parked after cal_fail"
+    assert int(dut.locked.value) == 0
+
+
+# RESET TEST
+@cocotb.test()
+async def reset_outputs_known(dut):
+    """Every output bit and every register is known in reset and just after release."""
+    for name in ("fb_clk", "win", "reg_we"):
+        getattr(dut, name).value = 0
+    dut.reg_addr.value = 0
+    dut.reg_wdata.value = 0
+    dut.ref_clk.value = 0
+    dut.rst_n.value = 0
+    unknown = checked = 0
+
+    async def sweep():
+        nonlocal unknown, checked
+        for name in OUTPUTS:
+            value = str(getattr(dut, name).value)
+            checked += len(value)
+            unknown += sum(bit not in "01" for bit in value)
+        for address in range(16):
+            dut.reg_addr.value = address
+            await Timer(1, "ns")
+            value = str(dut.reg_rdata.value)
+            checked += len(value)
+            unknown += sum(bit not in "01" for bit in value)
+        dut.reg_addr.value = 0
+
+    # before any clock edge, then with the reference running
+    await Timer(1, "ns")
+    await sweep()
+    Clock(dut.ref_clk, 8, unit="ns").start()
+    await Timer(100, "ns")
+    await sweep()
+    dut.rst_n.value = 1
+    await Timer(200, "ns")
+    await sweep()
+    record("reset_outputs_known", reset_unknown_bits=unknown, reset_checked_bits=checked)
+    assert unknown == 0, f"{unknown} unknown output bits of {checked}"
+
+
+# COLD STARTS
+@cocotb.test()
+async def cold_start_122M5(dut):
+    await cold_start_case(dut, "cold_start_122M5", 122.5e6)
+
+
+@cocotb.test()
+async def cold_start_125M(dut):
+    await cold_start_case(dut, "cold_start_125M", 125e6)
+
+
+@cocotb.test()
+async def cold_start_127M5(dut):
+    await cold_start_case(dut, "cold_start_127M5", 127.5e6)
+
+
+# REFERENCES BEYOND REACH
+@cocotb.test()
+async def unreachable_100M(dut):
+    await unreachable_case(dut, "unreachable_100M", 100e6)
+
+
+@cocotb.test()
+async def unreachable_150M(dut):
+    await unreachable_case(dut, "unreachable_150M", 150e6)
+
+
+# FB STOPPED DURING BAND SEARCH
+@cocotb.test()
+async def fb_stopped_in_search(dut):
+    harness = await start(dut, params.nominal(), 125e6)
+    await Timer(4, "us")
+    assert int(dut.cal_done.value) == 0, "search over before fb was stopped"
+    harness.plant.fb_cut = True
+    failed_at = await harness.wait_for("cal_fail", 1, 20)
+    status = await harness.read(STATUS)
+    record("fb_stopped_in_search", failed_us=failed_at, status=status)
+    assert failed_at is not None and status & FAIL_FB, f"status {status:#04x}"
+    assert not status & FAIL_REACH, "a stopped fb was taken for a band out of reach"
+    assert int(dut.cp_en.value) == 0 and int(dut.lpf_hold.value) == 1
+
+
+# BRACKET ORDER
+async def bracket_case(dut, name, f_ref, first, kept, fit=None):
+    """The band tried last in the coarse steps is counted first; the nearer end is kept."""
+    harness = await start(dut, fit or params.nominal(), f_ref)
+    closed_at = await harness.wait_for("cp_en", 1, SEARCH_LIMIT_US)
+    dwells = []
+    for cycle, band, *_ in harness.history:
+        if dwells and dwells[-1][0] == band:
+            dwells[-1][1] += 1
+        else:
+            dwells.append([band, 1])
+    fine = [band for band, length in dwells if length > 400]
+    record(name, closed_us=closed_at, fine_counts=fine, kept=int(dut.vco_band.value))
+    assert closed_at is not None and int(dut.cal_fail.value) == 0
+    assert fine[:1] == [first], f"fine counts in order {fine}, expected {first} first"
+    assert int(dut.vco_band.value) == kept, f"kept {int(dut.vco_band.value)}, expected {kept}"
+
+
+@cocotb.test()
+async def bracket_nearer_counted_first(dut):
+    # 4.040 GHz: band 7 (4.051) is tried last and is the nearer, band 8 (4.004) follows
+    await bracket_case(dut, "bracket_nearer_counted_first", 4.040e9 / 32, first=7, kept=7)
+
+
+@cocotb.test()
+async def bracket_nearer_counted_second(dut):
+    # bands 8 and 9 sit 35 MHz above and 40 MHz below 4.0 GHz, so neither coarse count lands on
+    # the target; band 9 is tried last and counted first, band 8 follows and is the nearer
+    fit = params.nominal()
+    shift = 4.035e9 - fit.f_vco(8, fit.vmid)
+    bands = [[f + shift - 47e6 * (code - 8) - (28e6 if code > 8 else 0) for f in fit.bands[8]]
+             for code in range(16)]
+    await bracket_case(dut, "bracket_nearer_counted_second", 125e6, first=9, kept=8,
+                       fit=replace(fit, bands=bands))
+
+
+# ILFD NEVER CLEAN IN CLOSED LOOP
+@cocotb.test()
+async def ilfd_start_code_never_clean(dut):
+    # every ILFD code locks its own band near vmid, but code 8 drops out below 4.002 GHz,
+    # so fb counts well in the search and stops whenever the loop pulls band 8 to 4.0 GHz
+    fit = params.nominal()
+    windows = [(fit.f_vco(code, fit.vmid) - 20e6, fit.f_vco(code, fit.vmid) + 20e6) for code in range(16)]
+    windows[8] = (4.002e9, 4.03e9)
+    harness = await start(dut, replace(fit, ilfd_windows=windows), 125e6)
+    failed_after = await harness.wait_for("cal_fail", 1, 40)
+    status = await harness.read(STATUS)
+    record("ilfd_start_code_never_clean", failed_us=failed_after, status=status)
+    assert failed_after is not None and status & FAIL_ILFD, f"status {status:#04x}"
+    assert not status & (FAIL_FB | FAIL_REACH), f"status {status:#04x}"
+    assert int(dut.locked.value) == 0 and int(dut.cp_en.value) == 0
+
+
+# ILFD RUN PAST A BANK END
+async def bank_end_case(dut, name, vco_code, ilfd_centre, run, open_flags, code):
+    fit = bank_end_fit(vco_code, ilfd_centre)
+    harness = Harness(dut, fit, 125e6)
+    summary = await run_cold_start(dut, harness, limit_us=LOCK_LIMIT_US + 5)
+    edges = await harness.read(RUN)
+    opened = await harness.read(RUN_OPEN)
+    found = (edges & 15, edges >> 4)
+    record(name, lock_us=summary["lock_us"], vco_band=summary["vco_band"], ilfd_band=summary["ilfd_band"],
+           run=found, open=opened)
+    assert summary["locked"] and summary["vco_band"] == vco_code, summary
+    assert found == run and opened == open_flags, f"run {found} open {opened:#x}"
+    assert summary["ilfd_band"] == code, summary
+
+
+@cocotb.test()
+async def ilfd_run_past_code_0(dut):
+    # clean ILFD codes at 4.0 GHz are -2 to 5; the open low end is placed from code 5
+    await bank_end_case(dut, "ilfd_run_past_code_0", vco_code=1, ilfd_centre=1.5, run=(0, 5),
+                        open_flags=0b01, code=2)
+
+
+@cocotb.test()
+async def ilfd_run_past_code_15(dut):
+    # clean ILFD codes at 4.0 GHz are 10 to 17; the open high end is placed from code 10
+    await bank_end_case(dut, "ilfd_run_past_code_15", vco_code=14, ilfd_centre=13.5, run=(10, 15),
+                        open_flags=0b10, code=13)
+
+
+# STOPPED REFERENCE
+@cocotb.test()
+async def reference_stopped_after_lock(dut):
+    fit = params.nominal()
+    harness = Harness(dut, fit, 125e6)
+    summary = await run_cold_start(dut, harness, limit_us=LOCK_LIMIT_US + 5)
+    assert summary["locked"], summary
+    await Timer(1, "us")
+    harness.ref_running = False
+    dropped_after = await harness.wait_for("locked", 0, 2)
+    lol = int(dut.lol.value)
+    record("reference_stopped_after_lock", drop_us=dropped_after, lol=lol)
+    assert dropped_after is not None, "locked stayed high with the reference stopped"
+    assert lol == 1, "lol not set by the watchdog"
+    assert harness.plant.fb_running(harness.plant.t), "fb stopped too, so the watchdog was not tested"
+
+
+# RESET DURING CALIBRATION
+@cocotb.test()
+async def reset_during_search(dut):
+    harness = await start(dut, params.nominal(), 125e6)
+    await Timer(8, "us")
+    dut.rst_n.value = 0
+    await Timer(200, "ns")
+    values = {name: int(getattr(dut, name).value) for name in
+              ("bias_en", "dcc_en", "cp_en", "lpf_hold", "locked", "lol", "cal_done", "cal_fail", "vco_band")}
+    expected = dict(bias_en=0, dcc_en=0, cp_en=0, lpf_hold=1, locked=0, lol=0, cal_done=0, cal_fail=0, vco_band=8)
+    dut.rst_n.value = 1
+    locked_after = await harness.wait_for("locked", 1, LOCK_LIMIT_US)
+    record("reset_during_search", in_reset=values, lock_us=locked_after)
+    assert values == expected, values
+    assert locked_after is not None and int(dut.cal_fail.value) == 0
+
+
+# WIN COUNTING AND LOSS OF LOCK
+async def locked_harness(dut):
+    harness = Harness(dut, params.nominal(), 125e6)
+    summary = await run_cold_start(dut, harness, limit_us=LOCK_LIMIT_US + 5)
+    assert summary["locked"], summary
+    await Timer(1, "us")
+    return harness
+
+
+async def flag_cycles(harness, offsets):
+    """Force win on the reference cycles at offsets from a little ahead, and wait past them."""
+    first = harness.cycle + 8
+    cycles = [first + offset for offset in offsets]
+    harness.forced_flags.update(cycles)
+    await Timer((max(offsets) + 48) * harness.period_ps, "ps")
+    return cycles
+
+
+@cocotb.test()
+async def win_flag_every_logic_phase(dut):
+    harness = await locked_harness(dut)
+    phases, counted = [], []
+    for phase in range(4):
+        before = await harness.read(WIN_COUNT)
+        base = harness.cycle + 8
+        offset = (phase - base) % 4 + 4
+        cycles = await flag_cycles(harness, [offset])
+        after = await harness.read(WIN_COUNT)
+        phases.append(cycles[0] % 4)
+        counted.append((after - before) % 256)
+    record("win_flag_every_logic_phase", phases=phases, counted=counted, lol=int(dut.lol.value))
+    assert sorted(phases) == [0, 1, 2, 3], phases
+    assert counted == [1, 1, 1, 1], f"flags counted {counted} at phases {phases}"
+    assert int(dut.lol.value) == 0 and int(dut.locked.value) == 1, "isolated flags took the lock"
+
+
+@cocotb.test()
+async def loss_of_lock_four_in_32(dut):
+    harness = await locked_harness(dut)
+    await flag_cycles(harness, [0, 13, 31])
+    three = int(dut.lol.value)
+    await flag_cycles(harness, [0, 9, 22, 31])
+    four = int(dut.lol.value)
+    relocked = await harness.wait_for("locked", 1, 5)
+    await harness.write(STATUS, 0x02)
+    cleared = int(dut.lol.value)
+    record("loss_of_lock_four_in_32", lol_three=three, lol_four=four, relocked=relocked is not None,
+           cleared=1 - cleared)
+    assert three == 0, "three flags in 32 cycles set lol"
+    assert four == 1, "four flags in 32 cycles did not set lol"
+    assert relocked is not None and cleared == 0
+
+
+@cocotb.test()
+async def recalibrate_on_loss_of_lock(dut):
+    harness = await locked_harness(dut)
+    await harness.write(CONTROL, 0x01)
+    await flag_cycles(harness, [0, 9, 22, 31])
+    restarted = int(dut.lpf_hold.value) == 1 and int(dut.cal_done.value) == 0
+    relocked = await harness.wait_for("locked", 1, LOCK_LIMIT_US)
+    record("recalibrate_on_loss_of_lock", restarted=restarted, relock_us=relocked, lol=int(dut.lol.value))
+    assert restarted, "loss of lock did not restart calibration"
+    assert relocked is not None and int(dut.lol.value) == 1, "no relock, or lol not kept"

@@ -1,0 +1,170 @@
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.linalg import expm
+
+VDD = 1.8
+
+
+@dataclass
+class Controls:
+    vco_band: int = 8
+    ilfd_band: int = 8
+    bias_en: bool = False
+    cp_en: bool = False
+    lpf_hold: bool = True
+
+
+class Plant:
+    """Pump, filter, VCO, ILFD, dividers and PFD around the controller, advanced edge by edge.
+
+    The state is (v1, cp_out, vctl, phase, 1): v1 across C1, cp_out on C2, vctl on C3 and the
+    VCO phase in cycles. Between two events the pump current, the hold switch and the VCO
+    tuning slope are constant, so one matrix exponential carries the state exactly.
+    """
+
+    def __init__(self, fit, f_ref, vctl=0.0):
+        self.fit = fit
+        self.period = 1 / f_ref
+        self.x = np.array([vctl, vctl, vctl, 0.0, 1.0])
+        self.t = 0.0
+        self.controls = Controls()
+        self.bias_time = None
+        self.up = self.down = False
+        self.lead_time = None
+        self.reset_time = None
+        self.flagged = False
+        self.next_count = fit.divide
+        self.pending = []                       # divider edges on their way to the PFD
+        self.fb_cut = False                     # fb stopped from outside, as by a broken divider
+
+    @property
+    def vctl(self):
+        return float(self.x[2])
+
+    def f_vco(self):
+        return self.fit.f_vco(self.controls.vco_band, self.vctl)
+
+    # STATE MATRIX
+    def matrix(self, current, vctl0):
+        fit, hold = self.fit, self.controls.lpf_hold and self.controls.bias_en
+        band = self.controls.vco_band
+        slope = self.slope(band, vctl0)
+        a = np.zeros((5, 5))
+        a[0, 0], a[0, 1] = -1 / (fit.r1 * fit.c1), 1 / (fit.r1 * fit.c1)
+        a[1, 0] = 1 / (fit.r1 * fit.c2)
+        a[1, 1] = -1 / (fit.r1 * fit.c2) - 1 / (fit.r3 * fit.c2)
+        a[1, 2] = 1 / (fit.r3 * fit.c2)
+        a[1, 4] = current / fit.c2
+        if hold:
+            a[1, 1] -= 1 / (fit.r_hold * fit.c2)
+            a[1, 4] += fit.vmid / (fit.r_hold * fit.c2)
+        a[2, 1], a[2, 2] = 1 / (fit.r3 * fit.c3), -1 / (fit.r3 * fit.c3)
+        a[3, 2] = slope
+        a[3, 4] = self.fit.f_vco(band, vctl0) - slope * vctl0
+        return a
+
+    def slope(self, band, vctl):
+        """Tuning slope of the grid segment that holds vctl, zero beyond the grid."""
+        grid = self.fit.vctl_grid
+        if not grid[0] <= vctl < grid[-1]:
+            return 0.0
+        k = int(np.searchsorted(grid, vctl, side="right")) - 1
+        curve = self.fit.bands[band]
+        return (curve[k + 1] - curve[k]) / (grid[k + 1] - grid[k])
+
+    def pump_current(self):
+        if not (self.controls.cp_en and self.controls.bias_en):
+            return 0.0
+        i_up, i_down = self.fit.current(self.vctl)
+        return i_up * self.up - i_down * self.down
+
+    # FEEDBACK PATH
+    def fb_running(self, t):
+        c = self.controls
+        if self.fb_cut or not c.bias_en or self.bias_time is None or t < self.bias_time + self.fit.start_time:
+            return False
+        return self.fit.ilfd_locks(c.ilfd_band, self.f_vco())
+
+    # PFD
+    def pfd_edge(self, t, from_ref):
+        if from_ref:
+            self.up = True
+        else:
+            self.down = True
+        if self.up and self.down:
+            if self.lead_time is not None and t - self.lead_time > self.fit.window:
+                self.flagged = True
+            self.lead_time = None
+            if self.reset_time is None:
+                self.reset_time = t + self.fit.reset_pulse
+        elif self.lead_time is None:
+            self.lead_time = t
+
+    def pfd_reset(self):
+        self.up = self.down = False
+        self.reset_time = None
+        self.lead_time = None
+
+    # ADVANCE
+    def advance(self, stop):
+        """Carry the state to stop through reset and divider events; return fb rising edges."""
+        edges = []
+        while self.t < stop:
+            events = [stop]
+            if self.reset_time is not None:
+                events.append(self.reset_time)
+            if self.pending:
+                events.append(self.pending[0])
+            end = min(events)
+            current = self.pump_current()
+            vctl0 = self.vctl
+            a = self.matrix(current, vctl0)
+            x_end = expm(a * (end - self.t)) @ self.x
+            if x_end[3] >= self.next_count:
+                end = self.crossing(a, end)
+                x_end = expm(a * (end - self.t)) @ self.x
+                self.next_count += self.fit.divide
+                if self.fb_running(end):
+                    self.pending.append(end + self.fit.divider_delay)
+            # The pump has no current left at a rail, so no node of the filter passes one.
+            x_end[:3] = np.clip(x_end[:3], 0.0, VDD)
+            self.x, self.t = x_end, end
+
+            if self.pending and self.t >= self.pending[0]:
+                self.pending.pop(0)
+                edges.append(self.t)
+                self.pfd_edge(self.t, from_ref=False)
+            if self.reset_time is not None and self.t >= self.reset_time:
+                self.pfd_reset()
+        return edges
+
+    def crossing(self, a, end):
+        """Time at which the VCO phase reaches the next divider count, by Newton steps."""
+        t = self.t + (self.next_count - self.x[3]) / (a[3] @ self.x)
+        for _ in range(4):
+            x = expm(a * (t - self.t)) @ self.x
+            correction = (self.next_count - x[3]) / (a[3] @ x)
+            t = min(max(t + correction, self.t), end)
+            if abs(correction) < 1e-16:
+                break
+        return t
+
+    def reference_cycle(self, controls, ref_edge=True):
+        """One reference period from a rising reference edge at self.t.
+
+        Returns win for this period (an error beyond the window in the last one) and the
+        fb rising edges within it.
+        """
+        if controls.bias_en and not self.controls.bias_en:
+            self.bias_time = self.t
+        self.controls = controls
+        start = self.t
+        win = False
+        if ref_edge:
+            self.pfd_edge(start, from_ref=True)
+            if self.lead_time is not None and start - self.lead_time > self.fit.window:
+                self.flagged = True
+            win, self.flagged = self.flagged, False
+        edges = self.advance(start + self.period)
+        return win, edges
