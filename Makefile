@@ -3,8 +3,11 @@ VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+# One BLAS thread a process: the benches run side by side, and threads that wait on each other made
+# the edge-by-edge model a hundred times slower on a busy machine
+export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all signoff test unit tables sizing plots clean
+.PHONY: all signoff test unit tables sizing plots crossings clean
 
 all: signoff
 
@@ -37,6 +40,10 @@ sizing: $(VENV)/done
 
 plots: $(VENV)/done
 	$(VENV)/bin/python doc/plots.py
+
+# Crossing corners outside CI; the datasheet records what they give, misses too
+crossings: $(VENV)/done
+	crossings/run.sh
 
 clean:
 	rm -rf build

@@ -1,18 +1,22 @@
-dcc bench: skewed 2 GHz differential input, duty with the corrector closed and open
+dcc bench: ILFD-like sine with a second-harmonic skew, duty held and settled at two amplitudes
+
+.param amp=0.22
+.param skew=0.22
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vload vload 0 {vdd}
-Ven en 0 {vdd}
+Ven en 0 PWL(0 0 150n 0 150.1n {vdd})
 
-* SKEWED INPUT
-* The pulses are 40/60 at mid level. The AC coupling in the cell takes back part of that skew.
-Vinp srcp 0 PULSE(0.45 1.25 0 100p 100p 100p 500p)
-Vinn srcn 0 PULSE(1.25 0.45 0 100p 100p 100p 500p)
-Rsp srcp inp 200
-Rsn srcn inn 200
-Csp inp 0 30f
-Csn inn 0 30f
+* ILFD OUTPUT
+* The 4 GHz term is common to both sides, as the tank's even harmonic is. At 0.22 of the fundamental
+* it stretches the high phase of each side to about 56% after the AC coupling.
+Vinp_f srcp_f 0 SIN(0.8 {amp} 2e9 0 0 0)
+Vinp_h srcp srcp_f SIN(0 {amp*skew} 4e9 0 0 90)
+Vinn_f srcn_f 0 SIN(0.8 {amp} 2e9 0 0 180)
+Vinn_h srcn srcn_f SIN(0 {amp*skew} 4e9 0 0 90)
+Rsp srcp inp 300 $ tank output impedance near resonance
+Rsn srcn inn 300 $ as Rsp
 
 * DEVICE UNDER TEST
 xdut vdd 0 inp inn en out outb divclk dcc
@@ -24,25 +28,27 @@ xsern vload 0 outb sern serializer_input
 Cwire_out out 0 50f $ wire to the serializer
 Cwire_outb outb 0 50f $ wire to the serializer
 
-* Stand-in for the serializer clock input, a kit inverter of about 100 fF of gate.
+* Serializer clock input, a kit inverter of 101 fF of switched gate charge at tt.
 .subckt serializer_input vdd vss in y
-XMp y in vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMn y in vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-Cy y vss 20f
+XMp y in vdd vdd sky130_fd_pr__pfet_01v8 w=54 l=0.15 ad=15.66 as=15.66 pd=108.58 ps=108.58 $ with XMn, 101 fF of input
+XMn y in vss vss sky130_fd_pr__nfet_01v8 w=27 l=0.15 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ half of XMp for a mid-rail trip point
+Cy y vss 40f $ wire to the serializer's latches
 .ends serializer_input
 
 .option method=trap
 .control
 set num_threads=1
 set wr_vecnames
+save v(out) v(outb) v(divclk) v(div_q) v(xdut.vca) v(xdut.vcb) v(xdut.vi) v(inp) i(vdd)
 
-* CLOSED LOOP
-tran 10p 1.5u 0 10p
-wrdata dcc_closed.txt v(out) v(outb) i(vdd) v(xdut.vca) v(xdut.vm)
+* TYPICAL SWING
+tran 10p 1u 0 10p
+wrdata dcc_typical.txt v(out) v(outb) v(divclk) v(div_q) v(xdut.vca) v(xdut.vcb) v(xdut.vi) v(inp) i(vdd)
 
-* OPEN LOOP
-alter ven dc=0
-tran 10p 200n 0 10p
-wrdata dcc_open.txt v(out) v(outb) i(vdd) v(xdut.vca) v(xdut.vm)
+* LEAST SWING
+alterparam amp=0.1
+reset
+tran 10p 1u 0 10p
+wrdata dcc_least.txt v(out) v(outb) v(divclk) v(div_q) v(xdut.vca) v(xdut.vcb) v(xdut.vi) v(inp) i(vdd)
 .endc
 .end

@@ -7,22 +7,18 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from model import measure  # noqa: E402
 
+HELD = (50e-9, 150e-9)
 WINDOW = 100e-9
+SWINGS = {"typical": "dcc_typical.txt", "least": "dcc_least.txt"}
 
 
-def duty_pct(t, v, level, start):
-    rising = measure.edge_times(t, v, level, rising=True)
-    falling = measure.edge_times(t, v, level, rising=False)
-    rising = rising[rising >= start]
-    if len(rising) < 20:
-        raise ValueError(f"only {len(rising)} rising edges after {start * 1e9:.0f} ns")
+def duty_pct(t, v, level, start, stop):
+    keep = (t >= start) & (t <= stop)
+    return measure.duty_cycle(t[keep], v[keep], level)
 
-    first, last = rising[0], rising[-1]
-    falling = falling[(falling > first) & (falling < last)]
-    if len(falling) != len(rising) - 1:
-        raise ValueError("rising and falling edges do not alternate")
-    high = np.sum(falling - rising[:-1])
-    return 100.0 * high / (last - first)
+
+def worse(values):
+    return max(values, key=lambda value: abs(value - 50.0))
 
 
 def load(path):
@@ -34,22 +30,31 @@ def load(path):
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ["SIGNOFF_VDD"])
+    settled = {}
 
-    t, (out, outb, supply, vc, vm) = load(os.path.join(folder, "dcc_closed.txt"))
-    start = t[-1] - WINDOW
-    closed = duty_pct(t, out, vdd / 2, start)
-    closed_b = duty_pct(t, outb, vdd / 2, start)
-    keep = t >= start
-    power = measure.average_power(t[keep], supply[keep], vdd)
+    for swing, name in SWINGS.items():
+        t, (out, outb, divclk, div_q, vca, vcb, vi, inp, supply) = load(os.path.join(folder, name))
+        start, stop = t[-1] - WINDOW, t[-1]
+        keep = t >= start
+        held_window = (t >= HELD[0]) & (t <= HELD[1])
 
-    t_open, (out_open, *_) = load(os.path.join(folder, "dcc_open.txt"))
-    opened = duty_pct(t_open, out_open, vdd / 2, t_open[-1] - WINDOW)
+        raw = duty_pct(t, inp, np.mean(inp[held_window]), *HELD)
+        held = worse([duty_pct(t, wave, vdd / 2, *HELD) for wave in (out, outb)])
+        settled[swing] = worse([duty_pct(t, wave, vdd / 2, start, stop) for wave in (out, outb)])
+        divided = measure.frequency(t[keep], div_q[keep], vdd / 2)
 
-    print(f"duty_pct = {closed:.3f}")
-    print(f"duty_outb_pct = {closed_b:.3f}")
-    print(f"duty_open_pct = {opened:.3f}")
-    print(f"power_mw = {power * 1e3:.3f}")
-    print(f"vc_offset_mv = {1e3 * np.mean(vc[keep] - vm[keep]):.1f}")
+        print(f"input_duty_{swing}_pct = {raw:.3f}")
+        print(f"duty_held_{swing}_pct = {held:.3f}")
+        print(f"duty_{swing}_pct = {settled[swing]:.3f}")
+        print(f"corrected_{swing}_pct = {abs(held - 50) - abs(settled[swing] - 50):.3f}")
+        print(f"divclk_duty_{swing}_pct = {duty_pct(t, divclk, vdd / 2, start, stop):.3f}")
+        print(f"divider_{swing}_ghz = {divided * 1e-9:.4f}")
+        print(f"vca_{swing}_mv = {1e3 * np.mean(vca[keep] - vi[keep]):.1f}")
+        print(f"vcb_{swing}_mv = {1e3 * np.mean(vcb[keep] - vi[keep]):.1f}")
+        if swing == "typical":
+            print(f"power_mw = {measure.average_power(t[keep], supply[keep], vdd) * 1e3:.3f}")
+
+    print(f"duty_pct = {worse(settled.values()):.3f}")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-import os
-import subprocess
+import dataclasses
 import sys
 from pathlib import Path
 
@@ -9,32 +8,68 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import measure  # noqa: E402
+from model import measure, spice  # noqa: E402
+from model.ilfd_code import RESET_OFFSET, RUN_WIDTH, choose_code  # noqa: E402
 
 TARGET_GHZ = 4.0
 SPAN_GHZ = (3.85, 4.15)
-SEARCH_GHZ = (3.75, 4.25)
-COARSE_GHZ = 0.05
-FINE_GHZ = 0.01
+SEARCH_GHZ = (3.70, 4.30)
+OUTWARD_GHZ = 0.05
+RESOLUTION_GHZ = 0.025
+TOLERANCE_GHZ = 0.01
 STEP = "5p"
-STOP_NS = 21
-WINDOW_NS = 10
-DRIFT_LIMIT = 0.1  # input periods over the window
-MIN_SWING_V = 0.1
+RETRY_STEP = "4p"
+STOP_NS = 61
+WINDOW_NS = 40
+DRIFT_LIMIT = 0.02  # input periods over the window
 
-# pump reference input and serializer load
+# Smallest 2 GHz sine, peak each side through 200 ohm, at which the dcc toggles divclk from
+# below 10% to above 90% of vdd into div2_tspc. It is measured with the corrector held at its
+# trip point, where its integrator settles over microseconds, far beyond one lock trial.
+MIN_SWING_V = {"tt": 0.06, "ss": 0.10, "ff": 0.03}
+
+RUN_MINUTES = 5
+WALK_LIMIT = 16
+START_CODE = 7
+
+# pump reference input
 LOADS = """
 .subckt pump_input in vss
 XM in in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends pump_input
 """
 
+# Bench nets on the ports of the two cells whose devices the voltage row covers
+PORTS = {
+    "ilfd": ("xilfd", ["vddi", "0", "vco_p", "vco_n", "ib0", "ib1", "ib2", "ib3", "vinj", "vbp", "ilfd_p",
+                       "ilfd_n", "tapp", "tapn", "ct"]),
+    "vco": ("xvco", ["vdd", "0", "vctl", "vb0", "vb1", "vb2", "vb3", "ivco_ref", "vco_p", "vco_n"]),
+}
+NODES = ["vco_p", "vco_n", "ilfd_p", "ilfd_n", "div_q", "i(vddi)"]
+
 
 class BenchError(RuntimeError):
     pass
 
 
-# NETLIST VARIANTS
+# NETLIST
+
+def subckt_lines(text, cell):
+    inside = False
+    for number, line in enumerate(text.splitlines()):
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == cell
+            ports = words[2:]
+            if inside:
+                yield number, "ports", ports
+        elif words[0].lower().startswith(".ends"):
+            inside = False
+        elif inside:
+            yield number, "line", words
+
 
 def injection_devices(text):
     """Injection devices of the ilfd as {"a": [(line, words)], "b": [...]}.
@@ -43,17 +78,9 @@ def injection_devices(text):
     and tapp-tapn for the tap injection (b), so the layout's device names do
     not matter.
     """
-    inside = False
     found = {"a": [], "b": []}
-    for number, line in enumerate(text.splitlines()):
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = words[1] == "ilfd"
-        elif words[0].lower().startswith(".ends"):
-            inside = False
-        elif inside and words[0].upper().startswith("X") and len(words) > 5 and "nfet" in words[5]:
+    for number, kind, words in subckt_lines(text, "ilfd"):
+        if kind == "line" and words[0].upper().startswith("X") and len(words) > 5 and "nfet" in words[5]:
             channel = {words[1], words[3]}
             if channel == {"outp", "outn"}:
                 found["a"].append((number, words))
@@ -73,28 +100,36 @@ def injection_variant(text, keep):
     return "\n".join(lines) + "\n"
 
 
-# DECK
+def device_terminals(text, cell):
+    """Terminal nets of every transistor and diode of a cell, as bench net names."""
+    instance, nets = PORTS[cell]
+    ports = None
+    devices = []
+    for _, kind, words in subckt_lines(text, cell):
+        if kind == "ports":
+            ports = dict(zip(words, nets))
+            continue
+        if not words[0].upper().startswith("X"):
+            continue
+        model = next((word for word in words[1:] if word.startswith("sky130_fd_pr__")), "")
+        count = words.index(model) - 1 if model else 0
+        if "fet" in model or "diode" in model:
+            terminals = [ports.get(net, f"{instance}.{net}") for net in words[1:1 + count]]
+            devices.append((f"{cell} {words[0]}", terminals))
+    if ports is None or not devices:
+        raise BenchError(f"no devices of {cell} found in the netlist")
+    return devices
+
 
 def coil_inside_vco(text):
-    inside = False
-    for line in text.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = words[1] == "vco"
-        elif words[0].lower().startswith(".ends"):
-            inside = False
-        elif inside and words[0].upper().startswith("X") and "vco_coil" in words[1:]:
-            return True
-    return False
+    return any(kind == "line" and words[0].upper().startswith("X") and "vco_coil" in words[1:]
+               for _, kind, words in subckt_lines(text, "vco"))
 
 
-def deck(header, netlist, vdd, vco_code, ilfd_code, vctl, data, vco_coil):
+# DECK
+
+def deck(vdd, vco_code, ilfd_code, vctl, vco_coil):
     lines = [
-        "ilfd bench",
-        f".include {header}",
-        f".include {netlist}",
         LOADS,
         f"VDD vdd 0 {vdd}",
         f"VDDI vddi 0 {vdd}",
@@ -103,123 +138,144 @@ def deck(header, netlist, vdd, vco_code, ilfd_code, vctl, data, vco_coil):
         "RCTL vctl_src vctl 1k",
         "XBIAS vdd 0 en icp_ref ivco_ref vinj vbp vmid bias",
         "XPUMP icp_ref 0 pump_input",
-    ]
-    for bit in range(4):
-        lines.append(f"VVB{bit} vb{bit} 0 {vdd if (vco_code >> bit) & 1 else 0}")
-        lines.append(f"VIB{bit} ib{bit} 0 {vdd if (ilfd_code >> bit) & 1 else 0}")
-    lines += [
+        spice.code_sources("vb", vco_code, vdd),
+        spice.code_sources("ib", ilfd_code, vdd),
         "XVCO vdd 0 vctl vb0 vb1 vb2 vb3 ivco_ref vco_p vco_n vco",
         "XVCOIL vco_p vco_n 0 vco_coil" if vco_coil else "",
         "XILFD vddi 0 vco_p vco_n ib0 ib1 ib2 ib3 vinj vbp ilfd_p ilfd_n tapp tapn ct ilfd",
         "XILFDCOIL ilfd_p ilfd_n tapp tapn ct 0 ilfd_coil",
         "XDCC vdd 0 ilfd_p ilfd_n en clk2g clk2gb divclk dcc",
         "XDIV vdd 0 divclk div_q div_qb div2_tspc",
-        "CSP clk2g 0 150f",
-        "CSN clk2gb 0 150f",
-        ".ic v(vco_p)=1.0 v(vco_n)=0.8 v(ilfd_p)=0.9 v(ilfd_n)=0.7",
-        ".option method=trap",
-        ".control",
-        "set num_threads=1",
-        f"tran {STEP} {STOP_NS}n {STOP_NS - WINDOW_NS - 1}n",
-        f"wrdata {data} v(vco_p) v(vco_n) v(ilfd_p) v(ilfd_n) v(ct) v(tapp) v(tapn) "
-        "v(xilfd.g3) v(xilfd.g4) v(xilfd.sp3) v(xilfd.sn3) v(xilfd.sp0) v(vinj) v(vbp) i(VDDI)",
-        ".endc",
-        ".end",
-        "",
+        "XSERP vdd 0 clk2g serp serializer_input",
+        "XSERN vdd 0 clk2gb sern serializer_input",
+        ".subckt serializer_input vdd vss in y",
+        "XMp y in vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58",
+        "XMn y in vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58",
+        ".ends serializer_input",
+        ".ic v(vco_p)=1.0 v(vco_n)=0.8 v(ilfd_p)=0.9 v(ilfd_n)=0.7 v(divclk)=0 v(div_q)=0",
     ]
     return "\n".join(lines)
 
 
-NAMES = ["vco_p", "vco_n", "ilfd_p", "ilfd_n", "ct", "tapp", "tapn", "g3", "g4", "sp3", "sn3", "sp0", "vinj", "vbp",
-         "supply"]
-
-
 class Runner:
-    def __init__(self, workdir, header, netlists, vdd, vco_coil=True, body="vss"):
-        self.body = body
-        self.vco_coil = vco_coil
-        self.workdir = workdir
-        self.header = header
+    def __init__(self, corner, netlists, terminals, vco_coil=True):
+        self.corner = corner
         self.netlists = netlists
-        self.vdd = vdd
+        self.terminals = terminals
+        self.vco_coil = vco_coil
+        self.min_swing = MIN_SWING_V.get(corner.name, max(MIN_SWING_V.values()))
         self.count = 0
+        nets = {net for _, nets in terminals for net in nets}
+        self.probes = sorted(net for net in nets if self.constant(net, 0, 0) is None and net not in NODES)
+
+    def constant(self, net, vco_code, ilfd_code):
+        vdd = self.corner.vdd
+        fixed = {"0": 0.0, "vdd": vdd, "vddi": vdd}
+        for bit in range(4):
+            fixed[f"vb{bit}"] = vdd if vco_code >> bit & 1 else 0.0
+            fixed[f"ib{bit}"] = vdd if ilfd_code >> bit & 1 else 0.0
+        return fixed.get(net)
 
     def run(self, variant, vco_code, ilfd_code, vctl):
         self.count += 1
         name = f"run{self.count:03d}"
-        data = self.workdir / f"{name}.txt"
-        deckfile = self.workdir / f"{name}.sp"
-        deckfile.write_text(deck(self.header, self.netlists[variant], self.vdd, vco_code, ilfd_code, vctl, data,
-                                 self.vco_coil))
-        with open(self.workdir / f"{name}.log", "w") as log:
-            result = subprocess.run(["ngspice", "-b", str(deckfile)], stdout=log, stderr=subprocess.STDOUT)
-        if result.returncode != 0 or not data.exists():
-            raise BenchError(f"ngspice failed on {deckfile}")
-        t, columns = measure.read_wrdata(data)
-        data.unlink()
-        result = judge(t, dict(zip(NAMES, columns)), self.vdd, self.body)
+        corner = dataclasses.replace(self.corner, netlist=self.netlists[variant])
+        vectors = [f"v({net})" if not net.startswith("i(") else net for net in NODES + self.probes]
+        body = deck(corner.vdd, vco_code, ilfd_code, vctl, self.vco_coil)
+        # Trap now and then stalls near a bank switch, so a stalled run is tried again with a
+        # finer step and then with gear, which damps the ringing that stalls it.
+        for step, options in ((STEP, "method=trap"), (RETRY_STEP, "method=trap"), (STEP, "method=gear")):
+            try:
+                t, columns = spice.transient(corner, name, body, vectors, STOP_NS * 1e-9, step=step,
+                                             start=(STOP_NS - WINDOW_NS - 1) * 1e-9, minutes=RUN_MINUTES,
+                                             options=options)
+                break
+            except spice.SimulationError as error:
+                if "Timestep too small" not in str(error) or options == "method=gear":
+                    raise
+                print(f"note: {name} stalled at {step} with {options}, run again", file=sys.stderr)
+        (corner.folder / f"{name}.txt").unlink()
+        nodes = dict(zip(NODES + self.probes, columns))
+        for _, nets in self.terminals:
+            for net in nets:
+                if net not in nodes:
+                    nodes[net] = np.full_like(t, self.constant(net, vco_code, ilfd_code))
+        result = judge(t, nodes, corner.vdd, self.min_swing)
+        result["stress"], result["stress_at"] = terminal_stress(t, nodes, self.terminals)
         print(f"{name} {variant} vco {vco_code} vctl {vctl:.3f} ilfd {ilfd_code}: input {result['fin']:.4f} GHz, "
               f"slips {result['slips']}, drift {result['drift']:.3f}, swing {result['swing']:.3f} V, "
-              f"{'locked' if result['locked'] else 'not locked'}", file=sys.stderr)
+              f"{'locked' if result['locked'] else 'not locked'}", file=sys.stderr, flush=True)
         return result
 
 
 # LOCK JUDGEMENT
 
-def judge(t, nodes, vdd, body_node):
-    vco = nodes["vco_p"] - nodes["vco_n"]
-    out = nodes["ilfd_p"] - nodes["ilfd_n"]
-    start = t[-1] - WINDOW_NS * 1e-9
-    keep = t >= start
-    vco_edges = measure.edge_times(t[keep], vco[keep], 0.0)
-    out_edges = measure.edge_times(t[keep], out[keep], 0.0)
-    if len(vco_edges) < 10:
+def judge(t, nodes, vdd, min_swing):
+    """Lock verdict over the last WINDOW_NS of a run.
+
+    A run is locked when the ILFD output and the first divider's output both
+    hold their place on the VCO edge train with no slip, the output drifts
+    less than DRIFT_LIMIT input periods, and the swing never falls below
+    what the dcc needs.
+    """
+    keep = t >= t[-1] - WINDOW_NS * 1e-9
+    t = t[keep]
+    vco = (nodes["vco_p"] - nodes["vco_n"])[keep]
+    out = (nodes["ilfd_p"] - nodes["ilfd_n"])[keep]
+    vco_edges = measure.edge_times(t, vco, 0.0)
+    if len(vco_edges) < 40:
         raise BenchError("the VCO is not oscillating")
     fin = (len(vco_edges) - 1) / (vco_edges[-1] - vco_edges[0])
-    swing = 0.5 * (np.max(nodes["ilfd_p"][keep]) - np.min(nodes["ilfd_p"][keep]))
+    out_edges = measure.edge_times(t, out, 0.0)
+    divider_edges = measure.edge_times(t, nodes["div_q"][keep], 0.5 * vdd)
+    swing = output_swing(t, out, vco_edges)
 
-    locked = False
-    drift = float("inf")
     slips = -1
-    if swing > MIN_SWING_V and len(out_edges) >= 4:
-        slips = measure.slip_count(vco_edges, out_edges, 2)
-        inner = out_edges[(out_edges > vco_edges[0]) & (out_edges < vco_edges[-1])]
-        position = np.interp(inner, vco_edges, np.arange(len(vco_edges)))
-        residue = position - 2 * np.arange(len(inner))
-        drift = float(np.ptp(residue)) if len(inner) > 1 else float("inf")
-        locked = slips == 0 and drift < DRIFT_LIMIT
+    drift = float("inf")
+    locked = False
+    enough = len(vco_edges) // 2 - 2
+    if len(out_edges) >= enough and len(divider_edges) >= enough // 2 - 1:
+        slips = max(measure.slip_count(vco_edges, out_edges, 2), measure.slip_count(vco_edges, divider_edges, 4))
+        drift = measure.phase_drift(vco_edges, out_edges, 2)
+        locked = slips == 0 and drift < DRIFT_LIMIT and swing >= min_swing
 
-    middle = 0.5 * (nodes["ilfd_p"] + nodes["ilfd_n"])
-
-    # STEADY-STATE TERMINAL VOLTAGES
-    # ILFD core, injection (body from the netlist), bank switches, and the VCO outputs
-    zero = np.zeros_like(t)
-    v = dict(nodes, vdd=zero + vdd, vss=zero)
-    body = v[body_node]
-    pairs = {
-        "tank": v["ilfd_p"] - v["ilfd_n"], "pair drain": v["ilfd_p"], "top source": v["vdd"] - v["ct"],
-        "inj gate-body": v["g3"] - body, "tap gate-body": v["g4"] - body,
-        "inj gate-drain": np.maximum(abs(v["g3"] - v["ilfd_p"]), abs(v["g3"] - v["ilfd_n"])),
-        "tap gate-drain": np.maximum(abs(v["g4"] - v["tapp"]), abs(v["g4"] - v["tapn"])),
-        "inj drain-body": np.maximum(abs(v["ilfd_p"] - body), abs(v["ilfd_n"] - body)),
-        "switch drain": v["sp3"], "switch channel": v["sp3"] - v["sn3"], "pull-up": v["ct"] - v["sp0"],
-        "pull-up body": v["vdd"] - v["sp0"],
-        "vco tank": v["vco_p"] - v["vco_n"], "vco nmos": v["vco_p"], "vco pmos": v["vdd"] - v["vco_p"],
-    }
-    stress = {name: float(np.max(np.abs(pair[keep]))) for name, pair in pairs.items()}
-    worst = max(stress, key=stress.get)
+    middle = 0.5 * (nodes["ilfd_p"] + nodes["ilfd_n"])[keep]
     return {
         "fin": fin / 1e9,
-        "locked": locked,
+        "locked": bool(locked),
         "slips": slips,
-        "drift": drift,
-        "swing": float(swing),
-        "cm": float(np.mean(middle[keep])),
-        "stress": stress[worst],
-        "stress_at": worst,
-        "vgs": float(np.mean(nodes["g3"][keep] - middle[keep])),
-        "power": measure.average_power(t[keep], nodes["supply"][keep], vdd) * 1e3,
+        "drift": float(drift),
+        "swing": swing,
+        "cm": float(np.mean(middle)),
+        "vgs": float(np.mean(nodes["xilfd.g3"][keep] - middle)) if "xilfd.g3" in nodes else float("nan"),
+        "power": measure.average_power(t, nodes["i(vddi)"][keep], vdd) * 1e3,
     }
+
+
+def output_swing(t, out, vco_edges):
+    """Smallest peak swing of one output side over any 2 ns of the window."""
+    chunks = np.arange(vco_edges[0], t[-1], 2e-9)
+    peaks = []
+    for start in chunks[:-1]:
+        inside = (t >= start) & (t < start + 2e-9)
+        if np.count_nonzero(inside) > 10:
+            peaks.append(0.25 * np.ptp(out[inside]))
+    if not peaks:
+        raise BenchError("the judged window is shorter than 2 ns")
+    return float(min(peaks))
+
+
+def terminal_stress(t, nodes, terminals):
+    """Largest voltage across any two terminals of any listed device over the window."""
+    keep = t >= t[-1] - WINDOW_NS * 1e-9
+    worst, where = 0.0, ""
+    for device, nets in terminals:
+        for i, first in enumerate(nets):
+            for second in nets[i + 1:]:
+                value = float(np.max(np.abs(nodes[first][keep] - nodes[second][keep])))
+                if value > worst:
+                    worst, where = value, f"{device} {first}-{second}"
+    return worst, where
 
 
 # VCO TUNING
@@ -227,8 +283,8 @@ def judge(t, nodes, vdd, body_node):
 class Tuning:
     """Frequency of the VCO against band code and vctl, learnt from every run."""
 
-    # Kvco starts at the plan's -150 MHz/V, and its sign is learnt like its size.
-    def __init__(self, step_ghz=-0.047, gain_ghz_per_v=-0.15):
+    # Kvco starts at 150 MHz/V, and its sign is learnt like its size.
+    def __init__(self, step_ghz=-0.047, gain_ghz_per_v=0.15):
         self.samples = []
         self.step = step_ghz
         self.gain = gain_ghz_per_v
@@ -267,13 +323,18 @@ class Tuning:
         return best
 
 
-def drive(runner, tuning, variant, ilfd_code, target, within, tries=4):
-    """Run at the VCO setting nearest target, moving vctl until the input is within the tolerance."""
+def drive(runner, tuning, variant, ilfd_code, target, within, tries=3, beyond=0.0):
+    """Run at the VCO setting nearest target, moving vctl until the input is within the tolerance.
+
+    With beyond set, a run that overshoots the target by up to that much in the
+    direction of its sign is taken as well.
+    """
     code, vctl = tuning.setting(target)
     for _ in range(tries):
         result = runner.run(variant, code, ilfd_code, vctl)
         tuning.add(code, vctl, result["fin"])
-        if abs(result["fin"] - target) <= within:
+        miss = result["fin"] - target
+        if abs(miss) <= within or (beyond and 0 <= np.sign(beyond) * miss <= abs(beyond)):
             return result
         vctl = round(vctl + (target - result["fin"]) / tuning.gain, 4)
         if not 0.45 <= vctl <= 1.25:
@@ -283,113 +344,148 @@ def drive(runner, tuning, variant, ilfd_code, target, within, tries=4):
 
 # LOCK RANGE
 
-def targets(direction, step):
-    """Input frequencies from the target outward to the search limit, flagged inside the span."""
-    limit = SEARCH_GHZ[0] if direction < 0 else SEARCH_GHZ[1]
-    count = int(round(abs(limit - TARGET_GHZ) / step))
-    points = TARGET_GHZ + direction * step * np.arange(1, count + 1)
-    return [(round(float(f), 4), SPAN_GHZ[0] - 1e-6 <= f <= SPAN_GHZ[1] + 1e-6) for f in points]
+def lock_end(runner, tuning, variant, ilfd_code, good, direction, first, step, resolution):
+    """Furthest locked input from good in one direction, to within resolution, in GHz.
 
-
-def lock_range(runner, tuning, variant, ilfd_code, centre, step=COARSE_GHZ):
-    """Ends of the slip-free input range that contains the target, in GHz.
-
-    Inside the span every point must be reached by the VCO, or the bench fails.
-    Beyond it the search stops where the VCO runs out of range.
+    The search starts at first and goes outward in steps, then bisects. Every
+    run counts at the frequency it reached, so a run that misses its target
+    still moves an end. Inside the span every point must be reached by the
+    VCO, or the bench fails.
     """
+    edge = SPAN_GHZ[0] if direction < 0 else SPAN_GHZ[1]
+    limit = SEARCH_GHZ[0] if direction < 0 else SEARCH_GHZ[1]
+    bad = None
+    target = first
+    for _ in range(6):
+        try:
+            result = drive(runner, tuning, variant, ilfd_code, target, TOLERANCE_GHZ, beyond=direction * 0.5 * step)
+        except BenchError:
+            if direction * (target - edge) <= 1e-9:
+                raise
+            break
+        if not result["locked"]:
+            bad = result["fin"]
+            break
+        if direction * (result["fin"] - good) > 0:
+            good = result["fin"]
+        if direction * (target - limit) >= -1e-9:
+            break
+        target = round(target + direction * step, 4)
+        if direction * (target - limit) > 0:
+            target = limit
+
+    for _ in range(4):
+        if bad is None or abs(bad - good) <= resolution:
+            break
+        code, vctl = tuning.setting(0.5 * (good + bad))
+        result = runner.run(variant, code, ilfd_code, vctl)
+        tuning.add(code, vctl, result["fin"])
+        fin = result["fin"]
+        if result["locked"] and direction * (fin - good) > 0:
+            good = fin
+        elif not result["locked"] and direction * (bad - fin) > 0:
+            bad = fin
+        if direction * (fin - good) <= 0 and not result["locked"]:
+            raise BenchError(f"code {ilfd_code} slips at {fin:.4f} GHz inside its locked range")
+    return good
+
+
+def lock_range(runner, tuning, variant, ilfd_code, centre, first, step, resolution):
     if not centre["locked"]:
         return None, None
+    return tuple(lock_end(runner, tuning, variant, ilfd_code, centre["fin"], direction, start, step, resolution)
+                 for direction, start in zip((-1, 1), first))
+
+
+# CODE CHOICE
+
+def slip_free_codes(runner, code, vctl, start, results):
+    """Run of slip-free codes at one VCO setting around a start code.
+
+    Each end is found by steps of two codes and then the code between, which
+    assumes that the run has no hole. The bank end counts as the end of a run.
+    """
+    def locked(ilfd_code):
+        if ilfd_code not in results:
+            results[ilfd_code] = runner.run("both", code, ilfd_code, vctl)
+        return results[ilfd_code]["locked"]
+
+    order = [start + step * sign for step in range(WALK_LIMIT) for sign in ((1, -1) if step else (1,))]
+    first = next((c for c in order if 0 <= c <= 15 and locked(c)), None)
+    if first is None:
+        raise BenchError("no ILFD code locks at 4.0 GHz")
     ends = []
     for direction in (-1, 1):
-        good = centre["fin"]
-        bad = None
-        for target, needed in targets(direction, step):
-            try:
-                result = drive(runner, tuning, variant, ilfd_code, target, FINE_GHZ)
-            except BenchError:
-                if needed:
-                    raise
-                break
-            if not result["locked"]:
-                bad = result["fin"]
-                break
-            good = result["fin"]
-        while bad is not None and abs(bad - good) > FINE_GHZ:
-            result = drive(runner, tuning, variant, ilfd_code, 0.5 * (good + bad), FINE_GHZ / 4)
-            if result["locked"]:
-                good = result["fin"]
-            else:
-                bad = result["fin"]
+        good = first
+        while True:
+            probe = good + 2 * direction
+            if not 0 <= probe <= 15:
+                probe = good + direction
+                if not 0 <= probe <= 15 or not locked(probe):
+                    break
+                good = probe
+                continue
+            if locked(probe):
+                good = probe
+                continue
+            if locked(good + direction):
+                good += direction
+            break
         ends.append(good)
-    return ends[0], ends[1]
+    return list(range(ends[0], ends[1] + 1))
 
 
 def main():
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    workdir = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
-
-    text = netlist.read_text()
-    netlists = {"both": str(netlist)}
+    corner = spice.corner_from_environment()
+    text = Path(corner.netlist).read_text()
+    netlists = {"both": corner.netlist}
     for keep in ("a", "b"):
-        path = workdir / f"netlist_{keep}.spice"
+        path = corner.folder / f"netlist_{keep}.spice"
         path.write_text(injection_variant(text, keep))
         netlists[keep] = str(path)
     bodies = {words[4] for devices in injection_devices(text).values() for _, words in devices}
     if len(bodies) != 1 or not bodies <= {"ct", "vss"}:
         raise BenchError(f"injection device bodies on {sorted(bodies)}, expected one of ct and vss")
+    terminals = device_terminals(text, "ilfd")
 
     # The vco cell may hold its own coil, so vco_coil is added only where it does not.
-    runner = Runner(workdir, header, netlists, vdd, vco_coil=not coil_inside_vco(text), body=bodies.pop())
+    runner = Runner(corner, netlists, terminals, vco_coil=not coil_inside_vco(text))
     tuning = Tuning()
 
     # VCO AT THE TARGET
-    first = runner.run("both", 8, 7, 0.85)
-    tuning.add(8, 0.85, first["fin"])
+    first = runner.run("both", 7, START_CODE, 0.85)
+    tuning.add(7, 0.85, first["fin"])
+    centre = drive(runner, tuning, "both", START_CODE, TARGET_GHZ, TOLERANCE_GHZ)
+    code, vctl = tuning.samples[-1][:2]
 
-    # BAND CHOICE AT 4.0 GHZ
-    # Codes are tried outward from the design centre until one locks. Each end of
-    # the slip-free run is then found by bisection, which assumes the run has no hole.
-    centre = drive(runner, tuning, "both", 7, TARGET_GHZ, FINE_GHZ / 4)
-    code, vctl = tuning.setting(TARGET_GHZ)
-    results = {7: centre}
-    for ilfd_code in (8, 6, 9, 5, 10, 4, 11, 3, 12, 2, 13, 1, 14, 0, 15):
-        if any(result["locked"] for result in results.values()):
-            break
-        results[ilfd_code] = runner.run("both", code, ilfd_code, vctl)
-    start = next((c for c, result in results.items() if result["locked"]), None)
-    if start is None:
-        raise BenchError("no ILFD code locks at 4.0 GHz")
-    ends = []
-    for direction in (-1, 1):
-        good, bad = start, (-1 if direction < 0 else 16)
-        while abs(bad - good) > 1:
-            trial = (good + bad) // 2 if direction > 0 else -((-good - bad) // 2)
-            if trial not in results:
-                results[trial] = runner.run("both", code, trial, vctl)
-            if results[trial]["locked"]:
-                good = trial
-            else:
-                bad = trial
-        ends.append(good)
-    chosen = (ends[0] + ends[1]) // 2
+    # SLIP-FREE CODES AT 4.0 GHZ
+    # The walk starts where the reset offset puts the ILFD, as the trim does
+    results = {START_CODE: centre}
+    clean = slip_free_codes(runner, code, vctl, min(max(code + RESET_OFFSET, 0), 15), results)
+    chosen = choose_code(clean, RUN_WIDTH)
     if chosen not in results:
         results[chosen] = runner.run("both", code, chosen, vctl)
     centre = results[chosen]
     if not centre["locked"]:
-        raise BenchError(f"code {chosen}, the middle of codes {ends[0]} to {ends[1]}, does not lock at 4.0 GHz")
+        raise BenchError(f"code {chosen}, chosen from codes {clean[0]} to {clean[-1]}, does not lock at 4.0 GHz")
 
     # LOCK RANGE, BOTH INJECTIONS AND EACH ALONE
-    low, high = lock_range(runner, tuning, "both", chosen, centre)
+    low, high = lock_range(runner, tuning, "both", chosen, centre, SPAN_GHZ, OUTWARD_GHZ, RESOLUTION_GHZ)
     single = {}
     for keep in ("a", "b"):
         alone = runner.run(keep, code, chosen, vctl)
-        single[keep] = lock_range(runner, tuning, keep, chosen, alone, step=2 * COARSE_GHZ)
+        single[keep] = lock_range(runner, tuning, keep, chosen, alone, (TARGET_GHZ - 0.1, TARGET_GHZ + 0.1), 0.1,
+                                  0.1)
 
+    # Every locked run of both injections counts, so on and off bank switches are both covered
+    stressed = [result for result in results.values() if result["locked"]] + [centre]
+    worst = max(stressed, key=lambda result: result["stress"])
+
+    print(f"vco_code = {code}")
     print(f"code_chosen = {chosen}")
-    print(f"code_low = {ends[0]}")
-    print(f"code_high = {ends[1]}")
+    print(f"code_low = {clean[0]}")
+    print(f"code_high = {clean[-1]}")
+    print(f"run_width = {len(clean)}")
     print(f"lock_low_ghz = {low:.4f}")
     print(f"lock_high_ghz = {high:.4f}")
     for keep in ("a", "b"):
@@ -400,8 +496,8 @@ def main():
         print(f"lock_low_{keep}_ghz = {lo:.4f}")
         print(f"lock_high_{keep}_ghz = {hi:.4f}")
     print(f"inj_vgs_v = {centre['vgs']:.3f}")
-    print(f"max_terminal_v = {centre['stress']:.3f}")
-    print(f"note: largest terminal voltage on {centre['stress_at']}", file=sys.stderr)
+    print(f"max_terminal_v = {worst['stress']:.3f}")
+    print(f"note: largest terminal voltage on {worst['stress_at']}", file=sys.stderr)
     print(f"swing_v = {centre['swing']:.3f}")
     print(f"common_mode_v = {centre['cm']:.3f}")
     print(f"power_mw = {centre['power']:.2f}")
@@ -412,6 +508,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, ValueError, OSError, KeyError) as error:
+    except (BenchError, spice.SimulationError, ValueError, OSError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,4 +1,4 @@
-pfd check at seven phase offsets, 125 MHz
+pfd check at nine phase offsets, 125 MHz, pump cell on the outputs
 
 .param shift=0
 .option num_threads=1 method=trap
@@ -15,25 +15,29 @@ Rfb fb_src fb 50
 
 xdut vpfd 0 ref fb up upb dn dnb win pfd
 
-* PUMP SWITCH STAND-INS
-XL1 0 up 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pump switch gate stand-in
-XL2 0 upb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XL1
-XL3 vdd dn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XL1
-XL4 vdd dnb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XL1
+* PUMP AND ITS BIAS
+xbias vdd 0 vdd icp_ref ivco_ref vinj vbp vmid bias
+XLV ivco_ref ivco_ref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode for the 50 uA VCO reference, as the tail mirror input
+xcp vdd 0 up upb dn dnb vdd icp_ref out cp
+XCF out 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, 140 uA for 100 ps moves out by 2.8 mV
+.ic v(out)=0.85
 
 * CONTROLLER INPUT
-Cwin win 0 62f $ 60 fF of wire plus a standard cell input
+XCW win 0 sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 $ wire, about 60 fF
+XWP win_b win vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ controller input, minimum 2:1
+XWN win_b win 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XWP
 
 .control
 set num_threads=1
 set wr_vecnames
 option numdgt=7
-foreach offset -600 -300 -100 0 100 300 600
+save v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) v(win) v(out) vpfd#branch
+foreach offset -600 -300 -100 -20 0 20 100 300 600
   let shift_s = $offset*1e-12
   alterparam shift=$&shift_s
   reset
-  tran 2p 50n 0 2p
-  wrdata pfd_$offset v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) v(win) i(vpfd)
+  tran 2p 36n 0 2p
+  wrdata pfd_$offset v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) v(win) v(out) i(vpfd)
 end
 .endc
 

@@ -6,9 +6,11 @@ import numpy as np
 sys.path.insert(0, os.getcwd())
 from model import measure
 
-OFFSETS_PS = [-600, -300, -100, 0, 100, 300, 600]
+OFFSETS_PS = [-600, -300, -100, -20, 0, 20, 100, 300, 600]
 LAST_CYCLES = 3
 PERIOD = 8e-9
+FIRST_EDGE = 2e-9
+QUIET_BEFORE_EDGE = 1.5e-9
 
 
 def load(folder, offset):
@@ -20,15 +22,47 @@ def load(folder, offset):
     return t[keep], [column[keep] for column in columns]
 
 
-def pulse_widths(t, v, level, start):
-    rises = measure.edge_times(t, v, level, rising=True)
-    falls = measure.edge_times(t, v, level, rising=False)
-    widths = []
-    for rise in rises[rises >= start]:
-        later = falls[falls > rise]
+def pulses(t, v, level, start, high=True):
+    """(start, end) of every pulse of v beyond level that begins at or after start."""
+    starts = measure.edge_times(t, v, level, rising=high)
+    ends = measure.edge_times(t, v, level, rising=not high)
+    found = []
+    for begin in starts[starts >= start]:
+        later = ends[ends > begin]
         if len(later):
-            widths.append(later[0] - rise)
-    return np.array(widths)
+            found.append((begin, later[0]))
+    return np.array(found).reshape(-1, 2)
+
+
+def overlaps(first, second):
+    """Time both pulse trains are active, one value for each pulse of first that meets one of second."""
+    found = []
+    for begin, end in first:
+        for other_begin, other_end in second:
+            common = min(end, other_end) - max(begin, other_begin)
+            if common > 0:
+                found.append(common)
+    return np.array(found)
+
+
+def cycle_steps(t, v, first_edge, period, quiet):
+    """Change of v over each whole reference cycle, sampled quiet seconds before each edge."""
+    samples = np.arange(first_edge + period - quiet, t[-1], period)
+    if len(samples) < 2:
+        raise ValueError("record holds fewer than two whole cycles")
+    return np.diff(np.interp(samples, t, v))
+
+
+def gain_ratio(steps, small_ps, large_ps):
+    """Pump charge against phase error on the weaker side of zero, over that across a larger error.
+
+    A dead zone shows as a ratio near 0, because one side of zero then moves out by little or nothing.
+    """
+    large = (steps[large_ps] - steps[-large_ps]) / (2 * large_ps)
+    if large <= 0:
+        raise ValueError("the pump does not move out with the phase error")
+    sides = ((steps[small_ps] - steps[0]) / small_ps, (steps[0] - steps[-small_ps]) / small_ps)
+    return min(sides) / large
 
 
 def main():
@@ -36,13 +70,14 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     level = 0.5 * vdd
     results = {}
+    steps = {}
 
     for offset in OFFSETS_PS:
-        t, (ref, fb, up, upb, dn, dnb, win, supply) = load(folder, offset)
+        t, (ref, fb, up, upb, dn, dnb, win, out, supply) = load(folder, offset)
         start = t[-1] - LAST_CYCLES * PERIOD
-        up_widths = pulse_widths(t, up, level, start)
-        dn_widths = pulse_widths(t, dn, level, start)
-        if len(up_widths) < LAST_CYCLES - 1 or len(dn_widths) < LAST_CYCLES - 1:
+        up_pulses = pulses(t, up, level, start)
+        dn_pulses = pulses(t, dn, level, start)
+        if len(up_pulses) < LAST_CYCLES - 1 or len(dn_pulses) < LAST_CYCLES - 1:
             print(f"error: missing up or dn pulses at {offset} ps")
             return 1
 
@@ -66,26 +101,49 @@ def main():
             print(f"error: win is not a steady level at {offset} ps")
             return 1
 
+        steps[offset] = float(np.mean(cycle_steps(t, out, FIRST_EDGE, PERIOD, QUIET_BEFORE_EDGE)[1:]))
         results[offset] = {
-            "up": 1e12 * np.mean(up_widths),
-            "dn": 1e12 * np.mean(dn_widths),
+            "up": 1e12 * np.mean(np.diff(up_pulses, axis=1)),
+            "dn": 1e12 * np.mean(np.diff(dn_pulses, axis=1)),
             "skew": 1e12 * max(skews),
             "win": 1 if win_high else 0,
             "power": 1e3 * measure.average_power(t[window], supply[window], vdd),
         }
 
+        # OUTPUT SWITCH GATES AT ZERO ERROR
+        if offset == 0:
+            output_up = pulses(t, upb, level, start, high=False)
+            reset = overlaps(up_pulses, dn_pulses)
+            if len(reset) < LAST_CYCLES - 1 or len(output_up) != len(dn_pulses):
+                print("error: up and dn do not overlap at zero phase error")
+                return 1
+            switch_skew = np.abs(output_up - dn_pulses).max()
+            swing = []
+            for begin, end in up_pulses:
+                inside = (t >= begin - 100e-12) & (t <= end + 100e-12)
+                swing += [up[inside].max(), dn[inside].max(), vdd - upb[inside].min(), vdd - dnb[inside].min()]
+            results["reset"] = 1e12 * np.mean(reset)
+            results["switch_skew"] = 1e12 * switch_skew
+            results["swing"] = 100 * min(swing) / vdd
+
+    large = (steps[100] - steps[-100]) / 200
+    print(f"reset_pulse_ps = {results['reset']:.1f}")
+    print(f"switch_skew_ps = {results['switch_skew']:.1f}")
+    print(f"gate_swing_pct = {results['swing']:.1f}")
+    print(f"gain_small_pct = {100 * gain_ratio(steps, 20, 100):.1f}")
+    print(f"pump_offset_ps = {-steps[0] / large:.1f}")
     for offset in OFFSETS_PS:
         label = f"m{-offset}" if offset < 0 else f"p{offset}"
         print(f"pfd_up_ps_{label} = {results[offset]['up']:.1f}")
         print(f"pfd_dn_ps_{label} = {results[offset]['dn']:.1f}")
+        print(f"out_step_mv_{label} = {1e3 * steps[offset]:.3f}")
         print(f"win_{label} = {results[offset]['win']}")
 
     print(f"pfd_up_ps = {results[300]['up']:.1f}")
     print(f"pfd_dn_ps = {results[-300]['dn']:.1f}")
-    print(f"pfd_reset_ps = {0.5 * (results[0]['up'] + results[0]['dn']):.1f}")
     print(f"pfd_net_ps_p100 = {results[100]['up'] - results[100]['dn']:.1f}")
     print(f"pfd_net_ps_m100 = {results[-100]['up'] - results[-100]['dn']:.1f}")
-    print(f"pfd_skew_ps = {max(result['skew'] for result in results.values()):.1f}")
+    print(f"pfd_skew_ps = {max(results[offset]['skew'] for offset in OFFSETS_PS):.1f}")
     print(f"win_300 = {max(results[300]['win'], results[-300]['win'])}")
     print(f"win_600 = {min(results[600]['win'], results[-600]['win'])}")
     print(f"pfd_power_mw = {results[0]['power']:.3f}")
@@ -93,4 +151,8 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except ValueError as error:
+        print(f"error: {error}")
+        sys.exit(1)

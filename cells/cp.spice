@@ -14,18 +14,12 @@ XMN2 nsw icp_ref nsrc vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.5
 XMP1 psrc pref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=10 m=10 $ 10 copies of XMR5, 140 uA
 XMP2 psw pref psrc vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=10 m=10 $ 10 copies of XMR6
 
-* SWITCH DRIVERS
-* The PMOS pair takes one inversion from up and upb, so both out switches follow the true PFD outputs.
-* A skew of up against upb then gives equal and opposite errors on the two sides.
-XMD1 pg_out up vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 fF switch gate, edge near 40 ps
-XMD2 pg_out up vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of XMD1, equal edges
-XMD3 pg_dum upb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMD1
-XMD4 pg_dum upb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XMD2
-
 * STEERING SWITCHES
-XMS1 pout pg_out psw vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 70 to 80 mV drop at out 1.25 V
-XMS2 pdum pg_dum psw vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches XMS1
-XMS3 nout dn nsw vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 mV drop, wide so nsw settles well inside the reset pulse
+* The PFD drives these gates directly, upb and dn on the output pair, so both paths are two stages
+* from the flip-flops and each PFD driver carries exactly one switch gate.
+XMS1 pout upb psw vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 70 to 80 mV drop at out 1.25 V, about 20 fF of gate
+XMS2 pdum up psw vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches XMS1
+XMS3 nout dn nsw vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 mV drop, wide so nsw settles well inside the reset pulse, about 12 fF of gate
 XMS4 ndum dnb nsw vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XMS3
 
 * ENABLE
@@ -37,6 +31,10 @@ XME3 out enb pout vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58
 XME4 dummy vss pdum vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of XME3
 XME5 out en nout vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice XMS3
 XME6 dummy vdd ndum vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ copy of XME5
+XME9 out en pout vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ carries the up current where XME3 runs out of overdrive, out below 1 V
+XME10 dummy vdd pdum vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of XME9
+XME11 out enb nout vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ carries the down current where XME5 runs out of overdrive, out above 1 V
+XME12 dummy vss ndum vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of XME11
 XME7 dummy en psw vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks the up current, any size carries it
 XME8 dummy enb nsw vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks the down current
 

@@ -4,7 +4,7 @@
 XMP ct vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=80 $ 80 copies of the 4/0.5 vbp diode, 3.2 mA into the centre tap
 XM1 outp outn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ keeps oscillating under the injection devices' triode load, tank CM near 0.8 V
 XM2 outn outp vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ matches M1
-XCF outp outn sky130_fd_pr__cap_mim_m3_1 w=28.28 l=28.28 $ fixed tank capacitance, 2.0 GHz at code 7 with the 3 nH coil
+XCF outp outn sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 $ fixed tank capacitance, centres the slip-free run at 4.0 GHz input near code 7 at tt
 
 * INJECTION
 * M3, M4 and their dummies sit in a deep n-well p-well tied to ct. With the body on vss the
@@ -25,39 +25,55 @@ XC4D injn g4d sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25 $ copy of C4
 XR3D vinj g3d vss sky130_fd_pr__res_high_po w=0.35 l=20 $ copy of XR3
 XR4D vinj g4d vss sky130_fd_pr__res_high_po w=0.35 l=20 $ copy of XR4
 
+* ISOLATED P-WELL
+* The p-well holds M3, M4, M3D and M4D with their tap ring, about 20 x 14 um. Its deep
+* n-well reaches 3 um beyond it on each side and is tied to vdd through its n-well ring.
+* The p-well to deep n-well junction is its capacitance at 1 V of reverse bias. The kit's
+* pw2dn diode on ct stopped the whole loop on a time step too small at ff and tripled the
+* cost of every ILFD run, though it stays reverse-biased.
+CPW ct vdd 96f $ junction estimate, pw2dn cj and cjsw at 1 V over 280 um2 and 68 um (20 x 14 um)
+XDDN vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=520 perim=92 $ deep n-well to substrate, 26 x 20 um
+
 * CAPACITOR BANK
 * An open switch node is parked at the tank CM through MUP/MUN, not at vdd, so that
-* with the tank swing on it no device sees more than vdd across its terminals.
+* with the tank swing on it no device sees more than vdd across its terminals. The
+* pull-ups' n-well sits on ct for the same reason.
+* A closed switch node is held at vlow, about 0.1 V, not at vss. The 2f ripple of the
+* tank CM reaches it through the bank capacitor, and from vss it dipped below ground,
+* which put more than vdd between the switch gate and its drain at ff.
+XRL1 ct vlow vss sky130_fd_pr__res_high_po w=0.35 l=150 $ about 140 kohm, with XRL2 vlow near ct/8
+XRL2 vlow vss vss sky130_fd_pr__res_high_po w=0.35 l=21 $ about 20 kohm
+XCL vlow vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, keeps the pull-downs' ripple off vlow
 * bit 0
-XCP0 outp sp0 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ 50 fF across the tank, weight 1
-XCN0 outn sn0 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ as CP0
-XMS0 sp0 b0 sn0 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ on resistance below 1/40 of the branch reactance at 2 GHz
-XMDP0 sp0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC path only, minimum size
-XMDN0 sn0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as MDP
-XMUP0 sp0 b0 ct vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and weak, holds the open node at DC only
-XMUN0 sn0 b0 ct vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as MUP
+XCP0 outp sp0 sky130_fd_pr__cap_mim_m3_1 w=9.49 l=9.49 $ 90 fF across the tank, weight 1, a step of about 85 MHz input so the run fits the bank over corners
+XCN0 outn sn0 sky130_fd_pr__cap_mim_m3_1 w=9.49 l=9.49 $ as CP0
+XMS0 sp0 b0 sn0 vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16 $ on resistance below 1/40 of the branch reactance at 2 GHz
+XMDP0 sp0 b0 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC path only, minimum size
+XMDN0 sn0 b0 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as MDP
+XMUP0 sp0 b0 ct ct sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and weak, holds the open node at DC only
+XMUN0 sn0 b0 ct ct sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as MUP
 * bit 1
-XCP1 outp sp1 sky130_fd_pr__cap_mim_m3_1 w=10.00 l=10.00 $ weight 2
-XCN1 outn sn1 sky130_fd_pr__cap_mim_m3_1 w=10.00 l=10.00 $ as CP1
-XMS1 sp1 b1 sn1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ scaled with the capacitor
-XMDP1 sp1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC path only, minimum size
-XMDN1 sn1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as MDP
-XMUP1 sp1 b1 ct vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and weak, holds the open node at DC only
-XMUN1 sn1 b1 ct vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as MUP
+XCP1 outp sp1 sky130_fd_pr__cap_mim_m3_1 w=13.42 l=13.42 $ weight 2
+XCN1 outn sn1 sky130_fd_pr__cap_mim_m3_1 w=13.42 l=13.42 $ as CP1
+XMS1 sp1 b1 sn1 vss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74 $ scaled with the capacitor
+XMDP1 sp1 b1 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC path only, minimum size
+XMDN1 sn1 b1 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as MDP
+XMUP1 sp1 b1 ct ct sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and weak, holds the open node at DC only
+XMUN1 sn1 b1 ct ct sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as MUP
 * bit 2
-XCP2 outp sp2 sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14 $ weight 4
-XCN2 outn sn2 sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14 $ as CP2
-XMS2 sp2 b2 sn2 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ scaled with the capacitor
-XMDP2 sp2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC path only, minimum size
-XMDN2 sn2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as MDP
-XMUP2 sp2 b2 ct vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and weak, holds the open node at DC only
-XMUN2 sn2 b2 ct vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as MUP
+XCP2 outp sp2 sky130_fd_pr__cap_mim_m3_1 w=18.97 l=18.97 $ weight 4
+XCN2 outn sn2 sky130_fd_pr__cap_mim_m3_1 w=18.97 l=18.97 $ as CP2
+XMS2 sp2 b2 sn2 vss sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9 $ scaled with the capacitor
+XMDP2 sp2 b2 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC path only, minimum size
+XMDN2 sn2 b2 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as MDP
+XMUP2 sp2 b2 ct ct sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and weak, holds the open node at DC only
+XMUN2 sn2 b2 ct ct sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as MUP
 * bit 3
-XCP3 outp sp3 sky130_fd_pr__cap_mim_m3_1 w=20.00 l=20.00 $ weight 8
-XCN3 outn sn3 sky130_fd_pr__cap_mim_m3_1 w=20.00 l=20.00 $ as CP3
-XMS3 sp3 b3 sn3 vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ scaled with the capacitor
-XMDP3 sp3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC path only, minimum size
-XMDN3 sn3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as MDP
-XMUP3 sp3 b3 ct vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and weak, holds the open node at DC only
-XMUN3 sn3 b3 ct vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as MUP
+XCP3 outp sp3 sky130_fd_pr__cap_mim_m3_1 w=26.83 l=26.83 $ weight 8
+XCN3 outn sn3 sky130_fd_pr__cap_mim_m3_1 w=26.83 l=26.83 $ as CP3
+XMS3 sp3 b3 sn3 vss sky130_fd_pr__nfet_01v8 w=144 l=0.15 nf=16 ad=20.88 as=23.49 pd=148.64 ps=167.22 $ scaled with the capacitor
+XMDP3 sp3 b3 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC path only, minimum size
+XMDN3 sn3 b3 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as MDP
+XMUP3 sp3 b3 ct ct sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and weak, holds the open node at DC only
+XMUN3 sn3 b3 ct ct sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as MUP
 .ends

@@ -1,19 +1,29 @@
 .subckt ilfd_coil a b ta tb ct vss
 
-* Four uncoupled segments of 0.75 nH give 3 nH between a and b, Q 11 at 2 GHz.
-L1 a n1 0.75n
-R1 n1 ta 0.860
-L2 ta n2 0.75n
-R2 n2 ct 0.860
-L3 ct n3 0.75n
-R3 n3 tb 0.860
-L4 tb n4 0.75n
-R4 n4 b 0.860
+* WINDING
+* Each half is two segments split at its tap. The halves are wound in the same sense, so
+* differential current sees L(1 + k) and common-mode current from a and b into ct sees L(1 - k).
+L1 a n1 0.3606n $ segment, 3.0 nH between a and b with the couplings below
+R1 n1 ta 0.860 $ metal loss, Q 11 at 2 GHz
+L2 ta n2 0.3606n $ as L1
+R2 n2 ct 0.860 $ as R1
+L3 ct n3 0.3606n $ as L1
+R3 n3 tb 0.860 $ as R1
+L4 tb n4 0.3606n $ as L1
+R4 n4 b 0.860 $ as R1
+
+* COUPLING
+K12 L1 L2 0.30 $ turns of one half
+K34 L3 L4 0.30 $ as K12
+K13 L1 L3 0.39 $ 0.39 per segment pair gives 0.6 between the halves
+K14 L1 L4 0.39 $ as K13
+K23 L2 L3 0.39 $ as K13
+K24 L2 L4 0.39 $ as K13
 
 * SUBSTRATE
-CA a vss 40f
-CB b vss 40f
-CTA ta vss 20f
-CTB tb vss 20f
-CCT ct vss 20f
+CA a vss 40f $ oxide under the outer turn
+CB b vss 40f $ as CA
+CTA ta vss 20f $ tap underpass
+CTB tb vss 20f $ as CTA
+CCT ct vss 20f $ centre-tap underpass
 .ends

@@ -65,8 +65,10 @@ def _propagator(p, current, dt):
     return expm(a * dt)
 
 
-def simulate(p, start_error, duration, vctl_start=None, f_ref=None):
+def simulate(p, start_error, duration, vctl_start=None, f_ref=None, close=None):
     """Run the loop from lock with fb leading ref by start_error seconds.
+
+    With close given, the pump stays parked until close seconds after the first reference edge.
 
     Returns the reference edges, feedback edges and phase errors (fb edge minus ref edge).
     """
@@ -81,27 +83,32 @@ def simulate(p, start_error, duration, vctl_start=None, f_ref=None):
     reset_at = None
     refs, fbs = [], []
 
+    parked_until = 0.0 if close is None else period + start_error + close
     while t < duration:
-        current = p.i_cp * (up - dn)
+        current = p.i_cp * (up - dn) if t >= parked_until else 0.0
 
         # next event: reference edge, PFD reset, or feedback edge
         candidates = [ref_next]
+        if t < parked_until:
+            candidates.append(parked_until)
         if reset_at is not None:
             candidates.append(reset_at)
         t_event = min(candidates)
         x_end = _propagator(p, current, t_event - t) @ x
         fb_edge = None
         if x_end[3] >= fb_count * p.divide:
-            lo, hi = t, t_event
-            for _ in range(60):
-                mid = 0.5 * (lo + hi)
-                if (_propagator(p, current, mid - t) @ x)[3] >= fb_count * p.divide:
-                    hi = mid
-                else:
-                    lo = mid
-            fb_edge = hi
-            t_event = hi
-            x_end = _propagator(p, current, t_event - t) @ x
+            # Newton on the VCO phase, whose slope is the VCO frequency
+            dt = 0.0
+            for _ in range(20):
+                state = _propagator(p, current, dt) @ x
+                frequency = p.f_vco0 + p.k_vco * (state[2] - p.vctl0)
+                step = (fb_count * p.divide - state[3]) / frequency
+                dt = min(max(dt + step, 0.0), t_event - t)
+                if abs(step) < 1e-16:
+                    break
+            fb_edge = t + dt
+            t_event = fb_edge
+            x_end = _propagator(p, current, dt) @ x
 
         x, t = x_end, t_event
         if fb_edge is not None:
@@ -111,7 +118,7 @@ def simulate(p, start_error, duration, vctl_start=None, f_ref=None):
         elif reset_at is not None and t >= reset_at:
             up = dn = False
             reset_at = None
-        else:
+        elif t >= ref_next:
             refs.append(t)
             ref_next += period
             up = True
@@ -121,3 +128,28 @@ def simulate(p, start_error, duration, vctl_start=None, f_ref=None):
     refs, fbs = np.array(refs), np.array(fbs)
     count = min(len(refs), len(fbs))
     return refs[:count], fbs[:count], fbs[:count] - refs[:count]
+
+
+def locked_point(fit, f_ref, vmid=0.85):
+    """Band that band search keeps for this reference, and the vctl where it locks."""
+    from model import measure
+
+    target = fit.divide * f_ref
+    band = measure.nearest_band(lambda code: fit.f_vco(code, vmid), target)
+    return band, fit.vctl_for(band, target)
+
+
+def parameters_at_lock(fit, f_ref):
+    """Loop parameters linearised at the locked vctl of the band the search keeps."""
+    band, vctl = locked_point(fit, f_ref)
+    if vctl is None:
+        raise ValueError(f"band {band} does not reach {fit.divide * f_ref / 1e9:.4f} GHz")
+    return band, parameters_at(fit, band, vctl, f_ref)
+
+
+def parameters_at(fit, band, vctl, f_ref):
+    """Loop parameters of one band linearised at vctl."""
+    i_up, i_down = fit.current(vctl)
+    return LoopParameters(f_ref=f_ref, divide=fit.divide, i_cp=0.5 * (i_up + i_down), r1=fit.r1, c1=fit.c1,
+                          c2=fit.c2, r3=fit.r3, c3=fit.c3, f_vco0=fit.divide * f_ref,
+                          k_vco=fit.k_vco(band, vctl), vctl0=vctl, reset_delay=fit.reset_pulse)

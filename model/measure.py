@@ -250,3 +250,46 @@ def average_power(t, i, v):
     power = v * i
     energy = np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(t))
     return float(-energy / (t[-1] - t[0]))
+
+
+# WHOLE-LOOP CHECKS
+
+def count_errors(vco_edges, fb_edges, divide, least=8):
+    """Feedback periods that do not hold exactly divide VCO edges.
+
+    The VCO record must cover every counted period, and at least least
+    periods are needed, so a stopped divider or a short run fails.
+    """
+    vco = np.sort(np.asarray(vco_edges, dtype=float))
+    fb = np.sort(np.asarray(fb_edges, dtype=float))
+    if len(fb) < least + 1:
+        raise ValueError(f"{max(len(fb) - 1, 0)} feedback periods, {least} needed")
+    if len(vco) < 2 or vco[0] > fb[0] or vco[-1] < fb[-1]:
+        raise ValueError("the VCO edges do not cover the feedback periods")
+    counts = np.diff(np.searchsorted(vco, fb))
+    return int(np.count_nonzero(counts != divide))
+
+
+def correction_sign(error, frequency_change, least=0.5e6):
+    """1 when the VCO moved against the phase error, -1 when with it, 0 when under least Hz.
+
+    error is fb minus ref, so a positive error (fb lagging) needs the VCO to speed up.
+    """
+    if not np.isfinite(error) or error == 0:
+        raise ValueError(f"no phase error to correct: {error}")
+    if abs(frequency_change) < least:
+        return 0
+    return 1 if np.sign(frequency_change) == np.sign(error) else -1
+
+
+def duty_cycle(t, v, level):
+    """High time of v above level in percent of the period, over the whole periods in the record."""
+    rises = edge_times(t, v, level, rising=True)
+    falls = edge_times(t, v, level, rising=False)
+    if len(rises) < 3:
+        raise ValueError(f"only {len(rises)} rising crossings of {level}, three needed")
+    periods = np.diff(rises)
+    index = np.searchsorted(falls, rises[:-1])
+    if np.any(index >= len(falls)) or np.any(falls[np.minimum(index, len(falls) - 1)] > rises[1:]):
+        raise ValueError("a period holds no falling crossing")
+    return float(100.0 * np.sum(falls[index] - rises[:-1]) / np.sum(periods))

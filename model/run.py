@@ -1,7 +1,6 @@
-import os
-import subprocess
 import sys
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -9,7 +8,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import measure  # noqa: E402
+from model import bench, ilfd_code, measure  # noqa: E402
+from model import fit as blocks  # noqa: E402
+from model.spice import SimulationError, code_sources, corner_from_environment, transient  # noqa: E402
 
 F_REF = 125e6
 DIVIDE = 32
@@ -17,84 +18,29 @@ F_TARGET = DIVIDE * F_REF
 PERIOD = 1 / F_REF
 VMID = 0.85
 STEP = "5p"
+OPTIONS = "method=trap klu reltol=2e-3"
+RETRY_OPTIONS = "method=trap klu reltol=1e-3"
 SETTLE_TIME = 1.2e-6                                  # the loop model gives 16 ps over the last 16 cycles
+CYCLES = 10
 PRESET_TIME = 60e-9                                   # varactor bias, ILFD and dividers settle by then
+START_ERROR = 800e-12                                 # fb ahead of ref at the first loop edge
+CLOSE_DELAY = 300e-12                                 # pump enabled this long after the first reference edge
+CYCLES_ERROR = 100e-12                                # preset error of the cycles runs, fb ahead and behind
 MIN_ILFD_SWING = 0.1                                  # V peak on each side, the DCC's least input
 MAX_ILFD_DRIFT = 0.1                                  # input periods over the judged window
+DUTY_CYCLES = 16                                      # reference cycles at the end of the loop run
 
-
-# Same settings as signoff's own decks; the kit needs the HSPICE compatibility mode
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set ngbehavior=hsa
-"""
-
-
-class SimulationError(RuntimeError):
-    pass
-
-
-def environment():
-    try:
-        return {
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-            "folder": Path(os.environ["SIGNOFF_DIR"]),
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "corner": os.environ.get("SIGNOFF_CORNER", "?"),
-        }
-    except KeyError as missing:
-        raise SimulationError(f"{missing} is not set; run under signoff") from None
-
-
-def run_spice(env, name, body, vectors, stop, step=STEP, start=0.0, analysis=None, uic=False):
-    """Write a deck around body, run ngspice on one thread and return (t, columns)."""
-    folder = env["folder"]
-    data = folder / f"{name}.txt"
-    if data.exists():
-        data.unlink()
-    if analysis is None:
-        analysis = f"tran {step} {stop:.4e} {start:.4e} {step}{' uic' if uic else ''}\nwrdata {data} {' '.join(vectors)}"
-    deck = f"""* escort-lc {name}
-.include {env['header']}
-.include {env['netlist']}
-.include {ROOT / 'cells' / 'escort_top.spice'}
-{body}
-* Parked, the filter and a few AC-coupled nodes float at DC and the operating point
-* stalls in gmin stepping; 1 Tohm from every node to ground defines them.
-.options method=trap klu rshunt=1e12 reltol=2e-3
-.control
-set num_threads=1
-{analysis}
-quit 0
-.endc
-.end
-"""
-    (folder / f"{name}.sp").write_text(deck)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", str(folder / f"{name}.sp")],
-                                stdout=log, stderr=subprocess.STDOUT, cwd=folder)
-    text = (folder / f"{name}.log").read_text(errors="replace")
-    failed = result.returncode != 0 or "simulation(s) aborted" in text or "Error" in text
-    if failed or (vectors and not data.exists()):
-        raise SimulationError(f"ngspice failed on {name}; see {folder / (name + '.log')}")
-    if not vectors:
-        return None, []
-    t, columns = measure.read_wrdata(data)
-    keep = np.concatenate(([True], np.diff(t) > 0))
-    return t[keep], [column[keep] for column in columns]
-
-
-def code_sources(prefix, code, vdd):
-    return "\n".join(f"v{prefix}{bit} {prefix}{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(4))
+# Time limits of single ngspice calls, in minutes
+SHORT_MINUTES = 5
+PRESET_MINUTES = 15
+CYCLES_MINUTES = 25
+LOOP_MINUTES = 100
 
 
 # BAND AND ILFD PRESETS
 
-def oscillator_deck(env, band, ilfd_band, vctl):
-    vdd = env["vdd"]
+def oscillator_deck(corner, band, ilfd_band, vctl):
+    vdd = corner.vdd
     return f"""vdd vdd 0 {vdd}
 vvctl vctl 0 {vctl}
 {code_sources('vb', band, vdd)}
@@ -114,19 +60,36 @@ xdiv_load vdd 0 divclk div_a div_a_b div2_tspc
 """
 
 
-def vco_frequency(env, band, vctl, ilfd_band=None, stop=10e-9):
+def retried(corner, name, deck, vectors, stop, minutes, top=False):
+    """transient at OPTIONS, run again once at RETRY_OPTIONS when the time step collapses.
+
+    A run at reltol 2e-3 now and then stalls with its time step too small (on the ILFD's deep
+    n-well diode at ff, on the enable source at ss) where the same deck runs through at 1e-3.
+    """
+    try:
+        return transient(corner, name, deck, vectors, stop, step=STEP, minutes=minutes, top=top, options=OPTIONS)
+    except SimulationError as error:
+        if "Timestep too small" not in str(error):
+            raise
+    print(f"{name}: time step too small at {OPTIONS}, run again at {RETRY_OPTIONS}")
+    return transient(corner, name, deck, vectors, stop, step=STEP, minutes=minutes, top=top, options=RETRY_OPTIONS)
+
+
+def oscillator_run(corner, name, band, ilfd_band, vctl, vectors, stop):
+    return retried(corner, name, oscillator_deck(corner, band, ilfd_band, vctl), vectors, stop, SHORT_MINUTES)
+
+
+def vco_frequency(corner, band, vctl, ilfd_band=None, stop=10e-9):
     ilfd_band = band if ilfd_band is None else ilfd_band
-    name = f"vco_b{band}_v{vctl:.3f}"
-    t, (p, n) = run_spice(env, name, oscillator_deck(env, band, ilfd_band, vctl),
-                          ["v(vco_p)", "v(vco_n)"], stop)
+    t, (p, n) = oscillator_run(corner, f"vco_b{band}_i{ilfd_band}_v{vctl:.4f}", band, ilfd_band, vctl,
+                               ["v(vco_p)", "v(vco_n)"], stop)
     return measure.frequency(t, p - n, 0.0, start=stop / 2)
 
 
-def ilfd_locked(env, band, ilfd_band, vctl, stop=21e-9, window=10e-9):
+def ilfd_locked(corner, band, ilfd_band, vctl, stop=21e-9, window=10e-9):
     """Slip-free division with a usable swing over the last window of the run."""
-    name = f"ilfd_b{band}_i{ilfd_band}"
-    t, (p, n, ip, in_) = run_spice(env, name, oscillator_deck(env, band, ilfd_band, vctl),
-                                   ["v(vco_p)", "v(vco_n)", "v(ilfd_p)", "v(ilfd_n)"], stop)
+    t, (p, n, ip, in_) = oscillator_run(corner, f"ilfd_b{band}_i{ilfd_band}", band, ilfd_band, vctl,
+                                        ["v(vco_p)", "v(vco_n)", "v(ilfd_p)", "v(ilfd_n)"], stop)
     keep = t >= stop - window
     swing = 0.5 * np.ptp(ip[keep])
     vco_edges = measure.edge_times(t[keep], (p - n)[keep], 0.0)
@@ -137,56 +100,147 @@ def ilfd_locked(env, band, ilfd_band, vctl, stop=21e-9, window=10e-9):
             and measure.phase_drift(vco_edges, ilfd_edges, 2) < MAX_ILFD_DRIFT)
 
 
-def choose_band(env):
+def choose_band(corner):
     """Band nearest the target at vmid, as band search picks it."""
     frequencies = {}
 
     def measured(band):
         if band not in frequencies:
-            frequencies[band] = vco_frequency(env, band, VMID)
+            frequencies[band] = vco_frequency(corner, band, VMID)
         return frequencies[band]
 
     return measure.nearest_band(measured, F_TARGET), frequencies
 
 
-def choose_ilfd_band(env, band, vctl, reach=6):
-    """Middle of the slip-free ILFD codes, walked up and then down from the VCO code, as the trim does."""
-    clean = []
-    if ilfd_locked(env, band, band, vctl):
-        clean.append(band)
-    else:
-        # start code slips: look for any clean code within reach, nearest first
-        for offset in range(1, reach + 1):
-            found = [c for c in (band + offset, band - offset)
-                     if 0 <= c <= 15 and ilfd_locked(env, band, c, vctl)]
-            if found:
-                clean.append(found[0])
+def clean_ilfd_codes(corner, band, vctl, reach=6):
+    """Run of slip-free ILFD codes, walked up and then down from the first clean code near the reset code."""
+    reset = band + ilfd_code.RESET_OFFSET
+    start = None
+    for offset in range(reach + 1):
+        for code in sorted({reset + offset, reset - offset}):
+            if 0 <= code <= 15 and ilfd_locked(corner, band, code, vctl):
+                start = code
                 break
-        if not clean:
-            raise SimulationError(f"no slip-free ILFD code within {reach} of VCO band {band}")
-    start = clean[0]
+        if start is not None:
+            break
+    if start is None:
+        raise SimulationError(f"no slip-free ILFD code within {reach} of code {reset} at VCO band {band}")
+
+    clean = [start]
     for direction in (1, -1):
         code = start + direction
-        while 0 <= code <= 15 and abs(code - band) <= reach and ilfd_locked(env, band, code, vctl):
+        while 0 <= code <= 15 and ilfd_locked(corner, band, code, vctl):
             clean.append(code)
             code += direction
-    clean.sort()
-    return clean[len(clean) // 2], clean
+    return sorted(clean)
+
+
+def choose_ilfd_band(corner, band, vctl):
+    clean = clean_ilfd_codes(corner, band, vctl)
+    return ilfd_code.choose_code(clean, ilfd_code.RUN_WIDTH), clean
 
 
 # WHOLE LOOP
 
-# Filter nodes preset to the start vctl, C1 inside the filter included
-LPF_NODES = ["x1.cp_out", "vctl", "x1.xlpf.zero"]
+TOP_NODES = ("clk2g", "clk2gb", "fb", "win", "vctl")
+
+# dcc_en rises 1 ns into the run. With it low the DCC holds its integrators at their null, so
+# they leave the operating point from there and not from a rail.
+DCC_START = 1e-9
+
+# A 100 ps current pulse into one side of each tank starts the oscillators at once, where
+# a perfectly balanced start waits on rounding noise.
+KICK = """ikick_vco 0 {prefix}vco_p pwl(0 0 50p 0 100p 200u 150p 200u 200p 0)
+ikick_ilfd 0 {prefix}ilfd_p pwl(0 0 50p 0 100p 200u 150p 200u 200p 0)"""
 
 
-def loop_deck(env, band, ilfd_band, vctl, first_ref=None, close=None):
-    """Whole transistor loop with the filter preset and a kick on the VCO tank.
+def state_nodes(vdd):
+    """Logic levels of the parked loop with divclk, fb and ref low, for the operating point.
+
+    Without them the operating point is a stack of mid-rail balance points (the DCC inverter
+    chain, the dynamic dividers, the PFD latches) on which gmin and source stepping fail at ff.
+    The nodes are released at the first time step.
+    """
+    high, low = vdd, 0.0
+    return {
+        # DCC chain, out high and outb low
+        "xdcc.pa": low, "xdcc.qa": high, "divclk": low, "xdcc.ra": low, "clk2g": high,
+        "xdcc.pb": high, "xdcc.qb": low, "xdcc.rb": high, "clk2gb": low,
+        # first TSPC with its clock low
+        "xdiv_a.state": low, "xdiv_a.n1": high, "xdiv_a.n2": high, "div_a": high, "div_a_b": low,
+        # second TSPC with its clock high
+        "xdiv_b.state": high, "xdiv_b.n1": low, "xdiv_b.n2": low, "div_b": low, "div_b_b": high,
+        # Johnson counter at q1 = q2 = 0
+        "xdiv_c.clkb": high, "xdiv_c.clkp": low,
+        "xdiv_c.d1": high, "xdiv_c.m1": high, "xdiv_c.mb1": low, "xdiv_c.mf1": high,
+        "xdiv_c.s1": high, "xdiv_c.q1": low, "xdiv_c.sf1": high,
+        "xdiv_c.m2": low, "xdiv_c.mb2": high, "xdiv_c.mf2": low,
+        "xdiv_c.s2": high, "xdiv_c.q2": low, "xdiv_c.qi": high, "fb": low,
+        # PFD cleared, window latch low
+        "xpfd.ua": high, "xpfd.uqb": high, "xpfd.uqr": high, "xpfd.ux": low, "xpfd.ut": high,
+        "up": low, "upb": high,
+        "xpfd.da": high, "xpfd.dqb": high, "xpfd.dqr": high, "xpfd.dx": low, "xpfd.dt": high,
+        "dn": low, "dnb": high,
+        "xpfd.rst": low, "xpfd.either_b": high, "xpfd.late_b": high, "xpfd.late": low, "xpfd.early": high,
+        "xpfd.wq": low, "xpfd.wqb": high, "xpfd.win_b": high, "win": low,
+    }
+
+
+def subcircuit_nodes(*paths):
+    """Node names used inside each subcircuit of the given netlists."""
+    nodes, cell = {}, None
+    for path in paths:
+        for line in Path(path).read_text().splitlines():
+            words = line.split("$")[0].split()
+            if not words or words[0].startswith("*"):
+                continue
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                cell = words[1]
+                nodes[cell] = set(words[2:])
+            elif keyword == ".ends":
+                cell = None
+            elif cell is not None:
+                nodes[cell].update(word for word in words[1:] if "=" not in word)
+    return nodes
+
+
+def initial_conditions(corner, vctl):
+    """The .ic line of the loop decks, and the state nodes that the present cells no longer have.
+
+    Other cells are edited while the loop is simulated, and ngspice only warns about an .ic on
+    a missing node, so a state node is kept only where its cell still names it.
+    """
+    top = ROOT / "cells" / "escort_top.spice"
+    nodes = subcircuit_nodes(corner.netlist, top)
+    instances = {}
+    for line in top.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("x"):
+            instances[words[0].lower()] = words[-1]
+
+    # filter at the start vctl, C1 inside the lpf included
+    levels = {"x1.cp_out": vctl, "vctl": vctl, "x1.xlpf.zero": vctl}
+    missing = []
+    for node, level in state_nodes(corner.vdd).items():
+        if node in TOP_NODES:
+            levels[node] = level
+            continue
+        instance, _, inner = node.rpartition(".")
+        if instance and inner not in nodes.get(instances.get(instance, ""), ()):
+            missing.append(node)
+            continue
+        levels[f"x1.{node}"] = level
+    return ".ic " + " ".join(f"v({node})={level:.4f}" for node, level in levels.items()), missing
+
+
+def loop_deck(corner, band, ilfd_band, vctl, first_ref=None, close=None):
+    """Whole transistor loop with the filter preset and a kick on both tanks.
 
     Without first_ref the reference stays low and the pump is parked.
     """
-    vdd = env["vdd"]
-    presets = " ".join(f"v({node})={vctl:.4f}" for node in LPF_NODES)
+    vdd = corner.vdd
+    conditions, _ = initial_conditions(corner, vctl)
     if first_ref is None:
         reference = "vref ref_source 0 0"
         pump = "vcp_en cp_en 0 0"
@@ -201,7 +255,7 @@ rref ref_source ref 50
 vbias_en bias_en 0 {vdd}
 vhold hold 0 0
 vholdb holdb 0 {vdd}
-vdcc_en dcc_en 0 {vdd}
+vdcc_en dcc_en 0 pwl(0 0 {DCC_START:.4e} 0 {DCC_START + 100e-12:.4e} {vdd})
 {code_sources('vb', band, vdd)}
 {code_sources('ib', ilfd_band, vdd)}
 x1 vdd 0 ref bias_en cp_en hold holdb dcc_en vb0 vb1 vb2 vb3 ib0 ib1 ib2 ib3 clk2g clk2gb fb win vctl escort_top
@@ -213,142 +267,233 @@ xwin_load win_b win vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.2
 xwin_load_n win_b win 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xfb_load fb_b fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xfb_load_n fb_b fb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-.ic {presets}
+{conditions}
 {KICK.format(prefix="x1.")}
 """
 
 
-# A 100 ps current pulse into one side of each tank starts the oscillators at once, where
-# a perfectly balanced start waits on rounding noise. An .ic imbalance instead sent the
-# operating point through minutes of failed stepping at ff.
-KICK = """ikick_vco 0 {prefix}vco_p pwl(0 0 50p 0 100p 200u 150p 200u 200p 0)
-ikick_ilfd 0 {prefix}ilfd_p pwl(0 0 50p 0 100p 200u 150p 200u 200p 0)"""
-LOOP_VECTORS = ["v(ref)", "v(fb)", "v(x1.vco_p)", "v(x1.vco_n)", "v(vctl)", "i(vdd)"]
+def loop_transient(corner, name, deck, vectors, stop, minutes):
+    """A whole-loop transient that must start from its own operating point.
+
+    ngspice drops the .ic presets when it falls back to a transient operating point, and it
+    only warns about an .ic on a node that a cell no longer has, so both fail the run here.
+    """
+    t, columns = retried(corner, name, deck, vectors, stop, minutes, top=True)
+    log = (corner.folder / f"{name}.log").read_text(errors="replace")
+    for line in log.splitlines():
+        if "IC on non-existent node" in line or "Transient op started" in line:
+            raise SimulationError(f"{name}: {line.strip()}")
+    return t, dict(zip(vectors, columns))
 
 
-def find_vctl(env, band, ilfd_band, tolerance=1e6):
+PRESET_VECTORS = ["v(fb)", "v(x1.vco_p)", "v(x1.vco_n)"]
+CYCLES_VECTORS = ["v(ref)", "v(fb)", "v(x1.vco_p)", "v(x1.vco_n)"]
+LOOP_VECTORS = ["v(ref)", "v(fb)", "v(clk2g)", "v(vctl)", "i(vdd)"]
+
+
+def find_vctl(corner, band, ilfd_band, tolerance=1e6, tries=5):
     """Secant search for the VCO at the target, on the oscillator with its real loads.
 
-    Returns the vctl, the frequency there and the local tuning slope in Hz/V.
+    Returns a simulated vctl, the frequency there and the local tuning slope in Hz/V.
     """
     points = []
     vctl = VMID
-    for _ in range(5):
-        f_vco = vco_frequency(env, band, vctl, ilfd_band)
-        points.append((vctl, f_vco))
-        if abs(f_vco - F_TARGET) < tolerance:
+    for _ in range(tries):
+        points.append((vctl, vco_frequency(corner, band, vctl, ilfd_band)))
+        if abs(points[-1][1] - F_TARGET) < tolerance:
             break
         if len(points) == 1:
-            vctl += 0.1 if f_vco < F_TARGET else -0.1
+            vctl += 0.1 if points[-1][1] < F_TARGET else -0.1
             continue
-        (v0, f0), (v1, f1) = points[-2], points[-1]
+        (v0, f0), (v1, f1) = points[-2:]
+        if f1 == f0:
+            raise SimulationError(f"VCO band {band} does not tune between {v0:.3f} and {v1:.3f} V")
         vctl = float(np.clip(v1 + (F_TARGET - f1) * (v1 - v0) / (f1 - f0), 0.3, 1.4))
-    (v0, f0), (v1, f1) = points[-2], points[-1]
-    return vctl, f_vco, (f1 - f0) / (v1 - v0)
+    else:
+        raise SimulationError(f"vctl search missed {F_TARGET / 1e9:.3f} GHz by over {tolerance / 1e6:.1f} MHz "
+                              f"after {tries} tries: {points}")
+
+    found, f_found = points[-1]
+    if len(points) == 1:
+        # The slope needs a second point; the result stays the one that met the tolerance
+        probe = found + 0.05
+        points.append((probe, vco_frequency(corner, band, probe, ilfd_band)))
+    (v0, f0), (v1, f1) = points[-2:]
+    return found, f_found, (f1 - f0) / (v1 - v0)
 
 
-def preset_run(env, band, ilfd_band, vctl, stop=PRESET_TIME):
+def preset_run(corner, band, ilfd_band, vctl, stop=PRESET_TIME):
     """The whole loop with the reference low and the pump parked, until start-up has settled."""
-    t, (ref, fb, p, n, vctl_wave, supply) = run_spice(
-        env, "preset", loop_deck(env, band, ilfd_band, vctl), LOOP_VECTORS, stop)
-    f_vco = measure.frequency(t, p - n, 0.0, start=stop - 20e-9)
-    fb_edges = measure.edge_times(t, fb, env["vdd"] / 2)
-    return f_vco, fb_edges, vctl_wave[-1]
+    t, waves = loop_transient(corner, "preset", loop_deck(corner, band, ilfd_band, vctl), PRESET_VECTORS,
+                              stop, PRESET_MINUTES)
+    vco = waves["v(x1.vco_p)"] - waves["v(x1.vco_n)"]
+    f_vco = measure.frequency(t, vco, 0.0, start=stop - 20e-9)
+    return f_vco, measure.edge_times(t, waves["v(fb)"], corner.vdd / 2)
 
 
-def trim_vctl(env, band, ilfd_band, vctl, slope, tolerance=1.5e6):
+def trim_vctl(corner, band, ilfd_band, vctl, slope, tolerance=1.5e6, tries=3):
     """Trim the preset on the parked loop, which pulls the VCO a few MHz from the oscillator bench."""
-    for _ in range(3):
-        f_loop, fb_edges, settled = preset_run(env, band, ilfd_band, vctl)
+    trials = []
+    for _ in range(tries):
+        f_loop, fb_edges = preset_run(corner, band, ilfd_band, vctl)
+        trials.append((round(vctl, 4), round(f_loop / 1e9, 5)))
         if abs(f_loop - F_TARGET) < tolerance:
-            break
+            return vctl, f_loop, fb_edges
         vctl -= (f_loop - F_TARGET) / slope
-    return vctl, f_loop, fb_edges
+    raise SimulationError(f"parked loop missed {F_TARGET / 1e9:.3f} GHz by over {tolerance / 1e6:.1f} MHz "
+                          f"after {tries} tries (vctl V, GHz): {trials}")
 
 
-def loop_run(env, mode):
-    started = time.time()
-    band, band_frequencies = choose_band(env)
-    ilfd_band, clean = choose_ilfd_band(env, band, VMID)
-    vctl, f_vco, slope = find_vctl(env, band, ilfd_band)
-    vctl, f_loop, fb_edges = trim_vctl(env, band, ilfd_band, vctl, slope)
+@dataclass
+class Preset:
+    band: int
+    ilfd_band: int
+    clean: list
+    vctl: float
+    f_vco: float
+    f_loop: float
+    fb_edges: np.ndarray
 
-    preset_error = 800e-12 if mode == "loop" else 100e-12
-    settle_time = SETTLE_TIME if mode == "loop" else 10 * PERIOD
-    # The main run repeats the parked run exactly up to its first reference edge
-    fb_edges = fb_edges[fb_edges > PRESET_TIME - 2.5 * PERIOD]
+
+def presets(corner):
+    """Band, ILFD code and vctl for the whole loop, found as the controller and the filter preset would."""
+    band, _ = choose_band(corner)
+    ilfd_band, clean = choose_ilfd_band(corner, band, VMID)
+    vctl, f_vco, slope = find_vctl(corner, band, ilfd_band)
+    vctl, f_loop, fb_edges = trim_vctl(corner, band, ilfd_band, vctl, slope)
+    return Preset(band, ilfd_band, clean, vctl, f_vco, f_loop, fb_edges)
+
+
+@dataclass
+class ClosedLoop:
+    t: np.ndarray
+    waves: dict
+    close: float
+    ref_edges: np.ndarray                             # reference edges after the pump is enabled
+    fb_edges: np.ndarray
+    errors: np.ndarray                                # fb minus ref at each reference edge, positive when fb lags
+
+
+def closed_loop(corner, preset, name, preset_error, settle_time, vectors, minutes):
+    """Close the loop on the parked run's fb with the first reference edge preset_error after an fb edge.
+
+    A positive preset_error puts fb ahead of ref. The run repeats the parked run exactly up to
+    the first reference edge; the pump is enabled 300 ps after it, once the PFD has cleared the
+    state the parked fb left in it.
+    """
+    fb_edges = preset.fb_edges[preset.fb_edges > PRESET_TIME - 2.5 * PERIOD]
     if len(fb_edges) < 2 or not 7e-9 < np.diff(fb_edges).mean() < 9e-9:
         raise SimulationError(f"feedback clock did not start cleanly: edges {fb_edges}")
     first_ref = fb_edges[0] + preset_error
-    close = first_ref + 300e-12
+    close = first_ref + CLOSE_DELAY
     stop = close + settle_time + 0.5 * PERIOD
 
-    t, (ref, fb, p, n, vctl_wave, supply) = run_spice(
-        env, mode, loop_deck(env, band, ilfd_band, vctl, first_ref, close), LOOP_VECTORS, stop)
-
-    vdd = env["vdd"]
-    ref_edges = measure.edge_times(t, ref, vdd / 2)
-    fb_edges = measure.edge_times(t, fb, vdd / 2)
+    deck = loop_deck(corner, preset.band, preset.ilfd_band, preset.vctl, first_ref, close)
+    t, waves = loop_transient(corner, name, deck, vectors, stop, minutes)
+    ref_edges = measure.edge_times(t, waves["v(ref)"], corner.vdd / 2)
+    fb_edges = measure.edge_times(t, waves["v(fb)"], corner.vdd / 2)
     ref_edges = ref_edges[ref_edges > close]
-    errors = measure.phase_errors(ref_edges, fb_edges)
+    return ClosedLoop(t, waves, close, ref_edges, fb_edges, measure.phase_errors(ref_edges, fb_edges))
 
-    print(f"corner {env['corner']}: VCO band {band}, ILFD band {ilfd_band} "
-          f"(slip-free {clean}), {f_vco / 1e9:.4f} GHz on the oscillator bench and "
-          f"{f_loop / 1e9:.4f} GHz in the parked loop, vctl preset {vctl:.4f} V")
-    for k, error in enumerate(errors):
-        print(f"  cycle {k:3d}  ref {ref_edges[k] * 1e9:9.3f} ns  error {error * 1e12:8.1f} ps")
 
-    if mode == "loop":
-        tail = t >= t[-1] - 16 * PERIOD
-        power = measure.average_power(t[tail], supply[tail], np.full(tail.sum(), vdd))
-        print(f"lock_err_ps = {np.abs(errors[-16:]).max() * 1e12:.2f}")
-        print(f"start_err_ps = {abs(errors[0]) * 1e12:.2f}")
-        print(f"power_mw = {power * 1e3:.3f}")
-        print(f"vctl_final_v = {vctl_wave[-1]:.4f}")
-    else:
-        cycles = count_errors(t, p - n, fb_edges[fb_edges > close])
-        parked = (t > close - 8e-9) & (t < close)
+def describe(corner, preset):
+    print(f"corner {corner.name}: VCO band {preset.band}, ILFD band {preset.ilfd_band} "
+          f"(slip-free {preset.clean}), {preset.f_vco / 1e9:.4f} GHz on the oscillator bench and "
+          f"{preset.f_loop / 1e9:.4f} GHz in the parked loop, vctl preset {preset.vctl:.4f} V")
+    _, missing = initial_conditions(corner, preset.vctl)
+    if missing:
+        print(f"state nodes the cells no longer have, left without .ic: {' '.join(missing)}")
+
+
+def print_errors(run):
+    for k, error in enumerate(run.errors):
+        print(f"  cycle {k:3d}  ref {run.ref_edges[k] * 1e9:9.3f} ns  error {error * 1e12:8.1f} ps")
+
+
+def transistor_lock(corner, preset):
+    """Whole transistor loop from START_ERROR, with the reference and fb edges and the phase errors."""
+    return closed_loop(corner, preset, "loop", START_ERROR, SETTLE_TIME, LOOP_VECTORS, LOOP_MINUTES)
+
+
+def loop_figures(corner):
+    preset = presets(corner)
+    describe(corner, preset)
+    run = transistor_lock(corner, preset)
+    print_errors(run)
+
+    t, vdd = run.t, corner.vdd
+    tail = t >= t[-1] - DUTY_CYCLES * PERIOD
+    power = measure.average_power(t[tail], run.waves["i(vdd)"][tail], vdd)
+    duty = measure.duty_cycle(t[tail], run.waves["v(clk2g)"][tail], vdd / 2)
+    print(f"lock_err_ps = {np.abs(run.errors[-16:]).max() * 1e12:.2f}")
+    print(f"start_err_ps = {abs(run.errors[0]) * 1e12:.2f}")
+    print(f"power_mw = {power * 1e3:.3f}")
+    print(f"clk2g_duty_pct = {duty:.2f}")
+    print(f"vctl_final_v = {run.waves['v(vctl)'][-1]:.4f}")
+    return preset, run
+
+
+def cycles_figures(corner):
+    preset = presets(corner)
+    describe(corner, preset)
+
+    counts, signs = [], []
+    for label, preset_error in (("ahead", CYCLES_ERROR), ("behind", -CYCLES_ERROR)):
+        run = closed_loop(corner, preset, f"cycles_{label}", preset_error, CYCLES * PERIOD, CYCLES_VECTORS,
+                          CYCLES_MINUTES)
+        t = run.t
+        vco = run.waves["v(x1.vco_p)"] - run.waves["v(x1.vco_n)"]
+        parked = (t > run.close - 8e-9) & (t < run.close)
         closing = t > t[-1] - 5 * PERIOD
-        f_parked = measure.frequency(t[parked], (p - n)[parked], 0.0)
-        f_closed = measure.frequency(t[closing], (p - n)[closing], 0.0)
-        print(f"  VCO {f_parked / 1e9:.5f} GHz parked, {f_closed / 1e9:.5f} GHz over the last five cycles")
-        print(f"count_errors = {cycles}")
-        print(f"correction_sign = {correction_sign(errors[0], f_closed - f_parked)}")
-    print(f"vco_band = {band}")
-    print(f"ilfd_band = {ilfd_band}")
-    print(f"vctl_preset_v = {vctl:.4f}")
-    print(f"run_minutes = {(time.time() - started) / 60:.2f}")
+        f_parked = measure.frequency(t[parked], vco[parked], 0.0)
+        f_closed = measure.frequency(t[closing], vco[closing], 0.0)
+        counts.append(measure.count_errors(measure.edge_times(t, vco, 0.0), run.fb_edges[run.fb_edges > run.close],
+                                           DIVIDE))
+        signs.append(measure.correction_sign(run.errors[0], f_closed - f_parked))
+        print(f"fb {label} of ref by {CYCLES_ERROR * 1e12:.0f} ps")
+        print_errors(run)
+        print(f"  VCO {f_parked / 1e9:.5f} GHz parked, {f_closed / 1e9:.5f} GHz over the last five cycles, "
+              f"{counts[-1]} count errors, sign {signs[-1]}")
+
+    print(f"count_errors = {max(counts)}")
+    print(f"correction_sign = {min(signs)}")
+    return preset
 
 
-def count_errors(t, vco, fb_edges):
-    """Feedback periods that do not hold exactly DIVIDE VCO cycles."""
-    vco_edges = measure.edge_times(t, vco, 0.0)
-    counts = [np.count_nonzero((vco_edges >= a) & (vco_edges < b)) for a, b in zip(fb_edges[:-1], fb_edges[1:])]
-    if len(counts) < 8:
-        raise SimulationError(f"only {len(counts)} feedback periods to count")
-    return sum(count != DIVIDE for count in counts)
+def model_mode(corner):
+    bench.model_figures(corner)
 
 
-def correction_sign(error, frequency_change, least=0.5e6):
-    """1 when the pump moved the VCO against the phase error, -1 when with it, 0 when not at all.
-
-    A negative error is fb ahead of ref, so the VCO must slow down.
-    """
-    if abs(frequency_change) < least:
-        return 0
-    return 1 if np.sign(frequency_change) == np.sign(error) else -1
+def loop_mode(corner):
+    """The transistor loop, then the fitted model from the same band, preset and start error."""
+    preset, run = loop_figures(corner)
+    fit = blocks.measure_loop_fit(corner, preset.band, preset.ilfd_band, preset.vctl, log=bench.note)
+    percent, model_errors = bench.agreement(fit, preset.band, preset.vctl, START_ERROR, CLOSE_DELAY, run.errors)
+    for k, (transistor, model) in enumerate(zip(run.errors, model_errors)):
+        print(f"  cycle {k:3d}  transistor {transistor * 1e12:8.1f} ps  model {model * 1e12:8.1f} ps")
+    print(f"agree_pct = {percent:.2f}")
+    return preset
 
 
 def main():
     mode = sys.argv[1] if len(sys.argv) > 1 else ""
-    if mode not in ("loop", "cycles"):
-        print("usage: run.py loop|cycles", file=sys.stderr)
+    figures = {"model": model_mode, "loop": loop_mode, "cycles": cycles_figures}.get(mode)
+    if figures is None:
+        print("usage: run.py model|loop|cycles", file=sys.stderr)
         return 2
+    # A run killed at its time limit still leaves its presets and cycles in the log
+    sys.stdout.reconfigure(line_buffering=True)
+    started = time.time()
     try:
-        loop_run(environment(), mode)
-    except (SimulationError, ValueError) as error:
+        preset = figures(corner_from_environment())
+    except (SimulationError, ValueError, RuntimeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    if preset is not None:
+        print(f"vco_band = {preset.band}")
+        print(f"ilfd_band = {preset.ilfd_band}")
+        print(f"vctl_preset_v = {preset.vctl:.4f}")
+    print(f"run_minutes = {(time.time() - started) / 60:.2f}")
     return 0
 
 

@@ -1,0 +1,71 @@
+import sys
+import time
+
+import numpy as np
+
+from model import coldstart, loop
+from model import fit as blocks
+
+REFERENCES = (122.5e6, 125e6, 127.5e6)
+
+
+def note(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def model_figures(corner):
+    """Measure the blocks at the corner, fit the model and print its loop figures.
+
+    Returns the fit, so that the whole-loop bench can go on from it.
+    """
+    started = time.time()
+    fit = blocks.measure_fit(corner, REFERENCES, log=note)
+    fit.save(corner.folder / "fit.json")
+
+    # BANDWIDTH AND MARGIN
+    for f_ref in REFERENCES:
+        band, parameters = loop.parameters_at_lock(fit, f_ref)
+        bandwidth, margin = loop.bandwidth_and_margin(parameters)
+        note(f"reference {f_ref / 1e6:.1f} MHz: band {band}, vctl {parameters.vctl0:.3f} V, "
+             f"Kvco {parameters.k_vco / 1e6:.1f} MHz/V, Icp {parameters.i_cp * 1e6:.1f} uA")
+        print(f"bw_mhz = {bandwidth / 1e6:.4f}")
+        print(f"pm_deg = {margin:.2f}")
+        if f_ref == 125e6:
+            print(f"bw_125_mhz = {bandwidth / 1e6:.4f}")
+            print(f"kvco_lock_mhz_per_v = {parameters.k_vco / 1e6:.1f}")
+            print(f"icp_ua = {parameters.i_cp * 1e6:.2f}")
+            print(f"c3_pf = {fit.c3 * 1e12:.3f}")
+    print(f"reset_pulse_ps = {fit.reset_pulse * 1e12:.1f}")
+
+    # COLD START THROUGH BOTH CALIBRATIONS, CONTROLLER IN ICARUS
+    folder = corner.folder / "cold_start"
+    runner = coldstart.build(folder)
+    for f_ref in REFERENCES:
+        result = coldstart.cold_start(corner.folder / "fit.json", f_ref, folder, runner=runner)
+        note(f"cold start at {f_ref / 1e6:.1f} MHz: locked {result['locked']}, cal_fail {result['cal_fail']}, "
+             f"VCO band {result['vco_band']}, ILFD band {result['ilfd_band']}, vctl {result['vctl']:.3f} V")
+        if not result["locked"] or result["cal_fail"] or result["lock_us"] is None:
+            raise RuntimeError(f"the model did not lock from a cold start at {f_ref / 1e6:.1f} MHz")
+        print(f"lock_time_us = {result['lock_us']:.2f}")
+    print(f"fit_minutes = {(time.time() - started) / 60:.2f}")
+    return fit
+
+
+def agreement(fit, band, vctl, start_error, close_delay, transistor_errors):
+    """Largest model-minus-transistor phase error over the run, per reference cycle, in % of the start.
+
+    The model starts from the transistor run's band, preset vctl and start error, with its pump
+    parked until the same moment after the first reference edge.
+    """
+    parameters = loop.parameters_at(fit, band, vctl, 125e6)
+    period = 1 / parameters.f_ref
+    count = len(transistor_errors)
+    refs, _, model_errors = loop.simulate(parameters, start_error, (count + 3) * period, close=close_delay)
+
+    # the transistor run counts from the first reference edge after the pump is enabled
+    model_errors = model_errors[refs > period + start_error + close_delay]
+    count = min(count, len(model_errors))
+    if count < 16:
+        raise ValueError(f"only {count} reference cycles to compare")
+    difference = np.abs(np.asarray(model_errors[:count]) - np.asarray(transistor_errors[:count]))
+    return float(100 * difference.max() / abs(transistor_errors[0])), np.asarray(model_errors[:count])

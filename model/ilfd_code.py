@@ -1,0 +1,39 @@
+# Slip-free codes at 4.0 GHz input on the ilfd bench: 7 at tt, 3 at ss, 15 or more at ff (cut at 15)
+RUN_WIDTH = 7
+
+# ILFD code minus VCO code at 4.0 GHz was +1 at tt and ss and -1 at ff, and 0 stays inside every run
+RESET_OFFSET = 0
+
+
+def choose_code(clean, width, codes=16):
+    """Code of the slip-free run with the largest margin to both slip edges.
+
+    clean is the sorted list of consecutive slip-free codes found by walking
+    up and down from a start code. A run that reaches code 0 or codes - 1 is
+    cut by the bank, so that end is open and its edge is placed width codes
+    from the other edge. Ties go to the lower code.
+    """
+    clean = [int(code) for code in clean]
+    if not clean:
+        raise ValueError("no slip-free ILFD code")
+    if width < 1:
+        raise ValueError(f"run width {width} is below one code")
+    if any(b - a != 1 for a, b in zip(clean, clean[1:])):
+        raise ValueError(f"slip-free codes {clean} are not consecutive and rising")
+    if clean[0] < 0 or clean[-1] > codes - 1:
+        raise ValueError(f"slip-free codes {clean} lie outside the bank 0 to {codes - 1}")
+
+    # Slip edges half a code beyond the run
+    low_edge = clean[0] - 0.5
+    high_edge = clean[-1] + 0.5
+    low_cut = clean[0] == 0
+    high_cut = clean[-1] == codes - 1
+    if low_cut and not high_cut:
+        low_edge = min(low_edge, high_edge - width)
+    elif high_cut and not low_cut:
+        high_edge = max(high_edge, low_edge + width)
+
+    def margin(code):
+        return min(code - low_edge, high_edge - code)
+
+    return max(clean, key=lambda code: (margin(code), -code))

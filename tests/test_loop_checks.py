@@ -1,0 +1,129 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model import measure  # noqa: E402
+
+VCO_PERIOD = 250e-12
+CELLS = ["bias", "pfd", "cp", "lpf", "vco", "vco_coil", "ilfd", "ilfd_coil", "dcc", "div2_tspc", "div4_static"]
+
+
+def divided(counts, start=0.1e-9):
+    """VCO edges and fb edges that hold the given VCO edge counts, one count a feedback period."""
+    vco = start + VCO_PERIOD * np.arange(sum(counts) + 40)
+    fb = vco[10 + np.concatenate(([0], np.cumsum(counts)))] + 60e-12
+    return vco, fb
+
+
+def ramp_square(period, duty, periods=12, samples=400, delay=0.0):
+    t = np.linspace(0.0, periods * period, periods * samples + 1)
+    phase = ((t - delay) / period) % 1.0
+    return t, np.where(phase < duty, 1.8, 0.0)
+
+
+# COUNT_ERRORS
+
+def test_count_errors_clean_division():
+    vco, fb = divided([32] * 10)
+    assert measure.count_errors(vco, fb, 32) == 0
+
+
+def test_count_errors_known_miscount():
+    vco, fb = divided([32, 32, 31, 33, 32, 32, 32, 30, 32, 32])
+    assert measure.count_errors(vco, fb, 32) == 3
+
+
+def test_count_errors_divide_matters():
+    vco, fb = divided([32] * 10)
+    assert measure.count_errors(vco, fb, 16) == 10
+    assert measure.count_errors(vco, fb[::2], 64, least=4) == 0
+
+
+def test_count_errors_edge_order_free():
+    vco, fb = divided([32, 33] + [32] * 8)
+    assert measure.count_errors(vco[::-1], fb[::-1], 32) == 1
+
+
+def test_count_errors_too_few_periods():
+    vco, fb = divided([32] * 7)
+    with pytest.raises(ValueError):
+        measure.count_errors(vco, fb, 32)
+
+
+@pytest.mark.parametrize("cut", ["empty", "head", "tail"])
+def test_count_errors_vco_record_must_cover(cut):
+    vco, fb = divided([32] * 10)
+    vco = {"empty": vco[:0], "head": vco[vco > fb[1]], "tail": vco[vco < fb[-2]]}[cut]
+    with pytest.raises(ValueError):
+        measure.count_errors(vco, fb, 32)
+
+
+# CORRECTION_SIGN
+
+@pytest.mark.parametrize("error, change, expected", [
+    (100e-12, 5e6, 1),                                # fb lags, VCO sped up
+    (-100e-12, -5e6, 1),                              # fb leads, VCO slowed down
+    (100e-12, -5e6, -1),
+    (-100e-12, 5e6, -1),
+    (100e-12, 0.2e6, 0),
+    (-100e-12, -0.2e6, 0),
+])
+def test_correction_sign(error, change, expected):
+    assert measure.correction_sign(error, change) == expected
+
+
+def test_correction_sign_least_change():
+    assert measure.correction_sign(100e-12, 2e6, least=3e6) == 0
+    assert measure.correction_sign(100e-12, 4e6, least=3e6) == 1
+
+
+@pytest.mark.parametrize("error", [0.0, float("nan")])
+def test_correction_sign_needs_an_error(error):
+    with pytest.raises(ValueError):
+        measure.correction_sign(error, 5e6)
+
+
+# DUTY_CYCLE
+
+@pytest.mark.parametrize("duty", [0.3, 0.5, 0.7])
+@pytest.mark.parametrize("delay", [0.0, 0.55])
+def test_duty_cycle_known(duty, delay):
+    # delay 0 starts the record high, 0.55 of a period starts it low
+    period = 0.5e-9
+    t, v = ramp_square(period, duty, delay=delay * period)
+    assert measure.duty_cycle(t, v, 0.9) == pytest.approx(100 * duty, abs=0.3)
+
+
+def test_duty_cycle_level():
+    t = np.linspace(0.0, 8.0, 8001)
+    v = np.sin(2 * np.pi * t)
+    assert measure.duty_cycle(t, v, 0.0) == pytest.approx(50.0, abs=0.2)
+    assert measure.duty_cycle(t, v, 0.5) == pytest.approx(100 / 3, abs=0.2)
+
+
+def test_duty_cycle_too_few_edges():
+    t, v = ramp_square(1e-9, 0.4, periods=2, delay=0.1e-9)
+    with pytest.raises(ValueError):
+        measure.duty_cycle(t, v, 0.9)
+    with pytest.raises(ValueError):
+        measure.duty_cycle(t, np.full(t.shape, 1.8), 0.9)
+
+
+# LOOP DECK STATE NODES
+
+def test_state_nodes_follow_the_cells(tmp_path):
+    from model import run, spice
+
+    cells = "\n".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in CELLS)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(cells.replace(" n2 ", " n2x ").replace(" n2\n", " n2x\n"))
+    corner = spice.Corner(header="", netlist=str(netlist), folder=tmp_path, vdd=1.8)
+    line, missing = run.initial_conditions(corner, 0.8)
+    assert set(missing) >= {"xdiv_a.n2", "xdiv_b.n2"}
+    assert "x1.xdiv_a.n2)" not in line
+    assert "v(x1.xdiv_a.n1)=1.8000" in line
+    assert "v(vctl)=0.8000" in line and "v(fb)=0.0000" in line
