@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who worked concrete cases through it by hand. The first review found R1 to R10, and a second reading of the plan against the specification found S1 to S5. Each fix below is in the plan or the circuits. Where the part that carries the test is not built yet, the case stands in ``signoff/pending`` under that part's key.
+The plan was reviewed before design work by reviewers who worked concrete cases through it by hand. The first review found R1 to R10, and a second reading of the plan against the specification found S1 to S5. The first closed loop on transistors was then reviewed by rerunning its benches, which found V1 to V13. Each fix below is in the plan, the circuits, the controller or the benches. Where the part that carries the test is not built yet, or the test does not pass yet, the case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - At ss a 125 MHz reference falls between two bands, and a plain binary search keeps the band whose reach (34 MHz) is short of the 45 MHz needed, so vctl rails and ``cal_fail`` stays low.
      - high
      - Both neighbours counted over 512 cycles and the nearer kept, ``cal_fail`` beyond half a step plus one count, band span set from the corner spread. S1 changes the search itself.
-     - Logic bench case with the target between two bands in both count orders, and a model cold start from 122.5 to 127.5 MHz at every corner. Both come with the controller and the model (pending ``controller``, ``model``).
+     - Logic bench cases ``bracket_nearer_counted_first`` and ``bracket_nearer_counted_second``. The ``model`` bench runs the cold start with the controller in Icarus at 122.5, 125 and 127.5 MHz at every corner. The sweep in 0.25 MHz steps has been run with the plan's values only (21 references, all locked), not with the fitted corners.
    * - R2
      - With the ILFD tank at vdd the NMOS injection gates would need about 2.6 V of bias, and the tail-less pair's gates would sit above vdd.
      - high
@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - The first filter ignored C3 and the varactor loading C2, and gave 0.74 MHz and under 50 deg at ss.
      - high
      - Icp 140 uA, R1 15 kohm, C1 28 pF, C2 1.0 pF, R3 5 kohm, C3 0.2 pF plus the varactor. Bandwidth is the open-loop unity-gain frequency of the whole network with the PFD's sampling delay.
-     - ``model/loop.py`` computes it from the whole network (1.49 MHz and 60.1 deg with the plan's values and 150 MHz/V). The model bench will print it at every corner with Kvco at the locked vctl (pending ``model``).
+     - The ``model`` bench fits the network from an AC run of the ``lpf`` cell loaded by the VCO's measured vctl capacitance, and prints bandwidth and margin for 122.5, 125 and 127.5 MHz at every corner with Kvco at the locked vctl (rows ``loop_bandwidth_low``, ``loop_bandwidth_high``, ``phase_margin``).
    * - R4
      - At vctl 1.40 V and 1.71 V supply the up path had 0.31 V for three devices, and one input pair in the dummy buffer could not follow the output.
      - medium
@@ -36,22 +36,22 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - ``win`` lasts one reference cycle, so a controller sampling it at ref/4 sees one flag in four.
      - medium
      - ``win`` is counted in the reference domain and read by ``clk_logic``.
-     - Logic bench case with single-cycle flags at every phase of ``clk_logic`` (pending ``controller``).
+     - Logic bench case ``win_flag_every_logic_phase``, and the fault ``win_sampled_at_logic_clock``, which the case catches.
    * - R6
      - At ss and 127.5 MHz the ILFD trim can run past code 15 and never find its upper slip.
      - medium
      - ``ilfd_band`` saturates at 0 and 15, the bank end ends a run, and the walk is bounded to 6 codes.
-     - Logic bench cases at VCO codes 1 and 14 (pending ``controller``). The transistor loop's ILFD preset uses the same bounded walk.
+     - Logic bench cases ``ilfd_run_past_code_0`` and ``ilfd_run_past_code_15``. The transistor loop's ILFD preset uses the same rule, ``model/ilfd_code.py``.
    * - R7
      - A stopped reference freezes the controller with ``locked`` high while the pump rails vctl.
      - medium
      - A watchdog in the fb domain clears ``locked`` and sets ``lol``. Unreachable test references are 100 and 150 MHz.
-     - Logic bench case with the reference stopped after lock, and a model run of the capture range (pending ``controller``, ``model``).
+     - Logic bench cases ``reference_stopped_after_lock``, ``unreachable_100M`` and ``unreachable_150M``. The model run of the capture range per corner is not built.
    * - R8
      - The varactor's C-V curve moves 0.11 to 0.25 V over temperature and uses up the band's reach after a cold calibration.
      - medium
      - The nearest-band search leaves about 17 MHz of reach at ss, and loss of lock recalibrates beyond it.
-     - Model run that calibrates at one corner and drifts to another, recorded (pending ``model``).
+     - Not covered yet. The model run that calibrates at one corner's tuning curves and drifts to another's is not built.
    * - R9
      - Block characterisation plus the transistor loop did not fit the 30-minute run limit, and a 1 ns preset against a 1000 ps minimum read 998 ps.
      - medium
@@ -66,17 +66,17 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - Three binary steps of 128 cycles can drop the band nearest the target when one count reads high, and end 40 MHz off with ``cal_fail`` set for a valid reference.
      - high
      - Four binary steps find the two adjacent bands that bracket the target, a tested band stays an end of the bracket, and both are counted over 512 cycles.
-     - Rule written into the controller's pending entry. Logic bench case with the count one high at the bracket (pending ``controller``).
+     - Logic bench cases ``bracket_nearer_counted_first`` and ``bracket_nearer_counted_second``. The binary steps count over 128 cycles and stop early on a count that equals the target.
    * - S2
      - A slipping ILFD trial pulls the VCO away and drives vctl to a rail, so the next trial starts off target and the trim ends on the edge code.
      - high
      - After each slipping trial the last slip-free code is restored, the pump is parked and ``lpf_hold`` pulls vctl to vmid, then the loop is released and ``win`` must clear before the next trial.
-     - Rule written into the controller's pending entry, with a model run of a trim that starts near the lock edge (pending ``controller``, ``model``).
+     - The controller does this. Logic bench cases ``ilfd_run_past_code_0`` and ``ilfd_run_past_code_15`` run the trim through slipping trials. The loop releases on the start code or the chosen code, because a release on the last slip-free code, 1.5 MHz inside its window, slipped again at once.
    * - S3
      - With the reset offset four codes from the ILFD's centre the uncalibrated ILFD is pulled but not locked during band search, so fb misreports the VCO by about 113 MHz.
      - high
      - The reset offset is set from the bank benches, a row shows the ILFD locked at that offset in every band the search may count, and ``cal_fail`` is set when no slip-free code is found.
-     - The transistor loop benches print the ILFD code chosen at each corner. The row over every band and the ``cal_fail`` case come with the controller (pending ``controller``).
+     - Logic bench case ``ilfd_start_code_never_clean`` ends in ``cal_fail``. The row over every band is not in CI (pending ``ilfd_offset``).
    * - S4
      - No block made vmid, and the filter had no supply or complementary hold input for a transmission gate, so vctl sat near 0 V during band search.
      - medium
@@ -86,4 +86,69 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - fb comes through the DCC, and if ``dcc_en`` powered the whole block and rose after lock there would be no fb during band search.
      - high
      - ``en`` gates only the DCC's integrator. The input stage, ``divclk`` and the output buffer run whenever vdd is up.
-     - The transistor loop benches run with the integrator enabled. A DCC bench run with ``en`` low prints the open-loop duty from the same running ``divclk``. The cocotb model must stop fb whenever the circuit would (pending ``model``).
+     - The transistor loop benches run with the integrator enabled. The ``dcc`` bench prints the duty with ``en`` low from the same running ``divclk``. The plant model in ``model/plant.py`` stops fb while bias is off or starting, and whenever the VCO lies outside the ILFD's window for its code (logic bench case ``fb_stopped_in_search``, ``tests/test_plant.py``).
+   * - V1
+     - The transistor loop corrected about two thirds as fast as its model with the plan's values, so it settled like a 1.0 MHz loop at tt.
+     - high
+     - The model is fitted from what the loop sees: Kvco of the band through R3 and C3 on the VCO with its real loads, the pump's up and down currents against vctl, the VCO's capacitance at vctl with the tank oscillating (0.63 to 0.75 pF against 0.35 pF planned), and the filter from an AC run. The own row ``loop_bandwidth_tt`` holds the fitted bandwidth at 125 MHz to 1.5 MHz within 10%.
+     - ``model`` bench at every corner, the ``settle`` bench's comparison with the model, and ``loop.agree_pct`` (row ``model_agreement``).
+   * - V2
+     - At ff the whole loop's operating point fell into ngspice's transient fallback and ran for hours.
+     - high
+     - Divider, PFD, latch and DCC state nodes start at logic levels with ``.ic``, ``dcc_en`` rises at 1 ns, the transient fallback is capped at 2 ns and a loop deck that used it fails, and every ngspice call has its own time limit. ``rshunt`` is gone.
+     - ``cycles`` bench at ff, tt and ss (0 count errors, sign 1 in the session's runs), and the ``loop`` bench at every corner.
+   * - V3
+     - The PFD reset pulse was 316, 419 and 244 ps at tt, ss and ff.
+     - medium
+     - The reset is a NOR of lightly loaded copies of the flip-flop outputs, three gates long, and the window flag is a set-clear latch that works with the short pulse.
+     - Own row ``pfd_reset_pulse`` (at most 150 ps) on the ``pfd`` bench at every corner, and the fault ``pfd_reset_nor_long``. The pump's static phase offset grew with the short pulse (see ``doc/failures.md``).
+   * - V4
+     - The PMOS pump switches had one more inversion than the NMOS switches, and the pfd bench hid it behind small stand-in loads.
+     - medium
+     - Every pump switch gate is two stages from its flip-flop, each driver sized for its switch, and the ``pfd`` bench drives the real ``cp`` cell.
+     - ``pfd.switch_skew_ps`` on the real load at every corner, and the spur rows.
+   * - V5
+     - The spur bench took ripple at 0.85 V only, swapped up and down against the top level, and its offset search fitted drift during start-up.
+     - medium
+     - Ripple at 0.45 V, the locked vctl and 1.25 V with Kvco from the vco bench's own code, the pump wired as the top level, and a bounded secant search that fails when it does not settle.
+     - ``tests/test_spur.py`` and the rows ``ref_spur`` and ``ref_spur_stretch``. At ff the search does not settle yet (pending ``ref_spur``).
+   * - V6
+     - At 4.0 GHz the ILFD's slip-free codes started at code 0, so the chosen code was biased by the bank end, and code 2 missed the row at ss.
+     - high
+     - The tank and bank are re-centred (about 85 MHz of input a code), and one rule in ``model/ilfd_code.py`` picks the code with the largest margin, a run cut by a bank end being open at that end. The controller uses the same rule.
+     - ``ilfd`` bench at every corner with the own rows ``ilfd_run_inside_low`` and ``ilfd_run_inside_high``, ``tests/test_ilfd_code.py`` and ``tests/test_ctrl_centre.py``. At ff the run reaches code 15 (pending).
+   * - V7
+     - 21 ns trials judged over 10 ns called a slipping divider locked.
+     - high
+     - Trials of 61 ns judged over the last 40 ns with a drift limit of 0.02 input period, slips counted at the ILFD output and at the first divider, and a swing limit from the DCC's least working input at each corner.
+     - ``tests/test_ilfd_bench.py`` holds a slip between 29 and 37 ns that the old judge passed, and the ``ilfd`` rows at every corner.
+   * - V8
+     - The DCC bench drove a 0.8 V trapezoid against the ILFD's 0.1 to 0.24 V sine and loaded it with 45 fF.
+     - medium
+     - A 2 GHz sine with a common 4 GHz term (56% raw duty), through 300 ohm, at 0.22 V and 0.1 V, the full serializer load and a ``div2_tspc`` on divclk. The cell was mended to work at 0.1 V.
+     - ``dcc`` bench at every corner and over the 8 samples, and ``loop.clk2g_duty_pct`` from the whole loop.
+   * - V9
+     - An on bank switch node dipped below ground, so a switch saw about 1.95 V at ff, and the row covered one band at one vctl.
+     - medium
+     - On switch nodes sit above ground in the VCO (0.15 V) and the ILFD (about 0.1 V), the ILFD pull-ups' n-well is on ct, and the VCO gate-bias resistors' bodies are on vdd.
+     - Own rows ``vco_device_voltage`` (every band, vctl 0.45, 0.85 and 1.25 V, every terminal pair) and ``ilfd_device_voltage`` at every corner.
+   * - V10
+     - The injection devices' isolated p-well had no junctions, the varactor wells on vctl had no capacitance to substrate, and the ILFD coil was four uncoupled segments.
+     - medium
+     - The coil is four coupled segments with 0.6 between the halves (3.03 nH, Q 10.8 at 2 GHz). The varactor wells carry the kit's pd2nw diodes and the deep n-well the kit's ps2dn diode. The p-well to deep n-well junction is a 96 fF estimate, because the kit's pw2dn diode stopped the ff loop (pending ``ilfd_pwell_junction``).
+     - ``vco`` and ``ilfd`` benches at every corner.
+   * - V11
+     - Outside its window the ILFD stops, so an unlocked count reads as no fb, not as a slow band.
+     - high
+     - The controller reads a count under half the target as fb missing and sets ``cal_fail``, and the plant model stops fb outside the ILFD's window.
+     - Logic bench case ``fb_stopped_in_search``. The reset-offset row is not in CI (pending ``ilfd_offset``).
+   * - V12
+     - A reversed correction sign or a count that always returns 0 passed the tests, and the vctl search could return a point it never simulated.
+     - medium
+     - ``count_errors`` and ``correction_sign`` are in ``model/measure.py`` with tests, the ten cycles run from both signs of error and report the worse, and the vctl search fails when it does not converge.
+     - ``tests/test_loop_checks.py`` and the ``cycles`` rows at every corner.
+   * - V13
+     - Documents claimed more than was run.
+     - low
+     - Every figure in the README and datasheet names its run and says whether it is model or schematic, and ``signoff/pending`` lists every unbuilt part.
+     - Reading, at the next review.

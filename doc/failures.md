@@ -1,6 +1,6 @@
 # Design failures
 
-Each note gives what went wrong on the way to the first closed loop, its cause and the fix. Figures are from schematic-level runs.
+Each note gives what went wrong, its cause and the fix. Figures are from schematic-level runs.
 
 ## Netlists and decks
 
@@ -16,6 +16,13 @@ Each note gives what went wrong on the way to the first closed loop, its cause a
 
 - **Operating point of the whole loop.** With the pump parked and the hold switch open the filter floats at DC, and with the `.ic` presets on it and on the VCO every whole-loop operating point went through failed gmin and source stepping before ngspice's transient operating point found it, up to 100 s a run. A `.nodeset` saved from one such point made the next one fail outright, so it is not used. The loop script instead finds the band, the ILFD code and the preset vctl on the oscillator with its real loads, which settles in seconds, and runs the whole loop only twice.
 - **Loop sign.** The top level was first wired for a VCO whose frequency falls with vctl. The measured Kvco is positive (about +167 MHz/V at tt), so the PFD's up drives the pump's up side.
+- **Transient operating point dropped the presets.** At ff gmin and source stepping failed and the capped transient operating point succeeded in 2 ns, but it ignores `.ic`, so vctl started at 0.66 V instead of its preset. The state nodes of the PFD, dividers, window latch and DCC now start at logic levels, and a loop deck that falls back to the transient operating point fails.
+- **divclk stopped at start.** With the new DCC an `.ic` at vca of vdd/2 held the input stage off its trip point. `dcc_en` now rises at 1 ns, so the integrators leave the operating point from their null.
+- **Whole loop stopped at 330 ns at ff.** ngspice stopped on a time step too small in the kit's pw2dn diode on the ILFD centre tap, reverse-biased by 1.1 V at -40 C, and the same diode made every ILFD run about three times slower. The junction is now its capacitance at 1 V (96 fF), and the kit diode stays listed as open.
+- **Chained oscillator transients.** A transient chained by `alter` starts from the last oscillating state, and one stalled for minutes. `reset` before each change, or a deck for each point, fixed it. Note that `reset` undoes an earlier `alter`, so it must come first.
+- **Behavioural feedback edge found late.** ngspice sets no breakpoint at an edge made by a B source, so at 100 ps steps the settle deck's fb edges were up to 44 ps off a run at 10 ps. `trtol=0.3` keeps them within 3 ps at a third of the cost.
+- **Start-up charge at vctl.** A single run read 1.11 pF for the VCO at vctl, because the start of oscillation draws charge through the varactor bias for over 50 ns. A copy of the run without the step is subtracted.
+- **Edge-by-edge model a hundred times slower on a busy machine.** OpenBLAS threads waited on each other in every 5 by 5 matrix exponential. The Makefile sets one BLAS thread a process.
 
 ## VCO
 
@@ -25,23 +32,36 @@ Each note gives what went wrong on the way to the first closed loop, its cause a
 - **Slow varactor bias.** Through 40 kohm the gate bias drifted for about 100 ns after start-up and moved the frequency during the measurement. It is fed through 10 kohm.
 - **1.908 V across a device at ff.** The rail-to-rail swing with its common mode near 0.98 V pushed the node above vdd. The tail was cut to about 3.4 mA and the PMOS pair narrowed, which gives 1.868 V. The VCO then draws 6.15 mW instead of the planned 9 mW.
 - **ILFD load.** The real injection input is about 55 fF a side against a 13 fF stand-in and pulled the VCO down 0.7%. The fixed MIM was trimmed with the real ILFD as load.
+- **On bank switch below ground.** The tank's common mode at twice the frequency reached an on switch node through the bank capacitors, which dipped to -0.077 V, so the switch saw 1.877 V gate to drain at tt and about 1.95 V at ff. A 220 kohm resistor lifts the on node to about 0.15 V, and the gate sits 57 mV below its bit behind a small RC.
+- **Gate-bias resistor bodies.** The varactor gates swing above vdd, and with the resistor bodies on vss the low pair reached 1.905 V at ff. The bodies are on vdd.
+- **`.ic` across a coil.** Starting a tank with `.ic` forced amperes through the coil at the operating point, and with the coupled ILFD coil every later run in a deck found a false operating point. Each tank starts from a 100 ps current pulse.
 
 ## ILFD
 
 - **First tank at 4.37 GHz.** The bank had been sized for the whole tank. A 1.6 pF fixed MIM was added across it.
 - **Oscillation quenched outside lock.** The injection devices' triode load stopped the oscillation. The pair was widened from 24 to 48 um.
 - **Injection gate over 2.1 V to its body.** With the body on vss, vinj plus the 0.73 V VCO swing overstressed the gate, and lowering vinj cost lock range (175 MHz at 1.15 V). The injection devices and their dummies sit in a deep n-well p-well tied to the centre tap.
+- **Code set by the bank end.** The 4.0 GHz slip-free run began at code 0 at tt and ss, because the tank was centred high and a step of about 46 MHz was small against a corner spread of about 220 MHz each way. XCF was reduced and the bank scaled to about 85 MHz of input a code, and the code comes from `choose_code`, which treats a run cut by a bank end as open.
+- **Bank switch node below ground.** A closed switch node on vss dipped about 30 mV with the common-mode ripple and put 1.917 V across a pull-up at ff. Closed nodes sit at vlow, about 0.1 V, and the pull-ups' n-well is on ct.
+- **Lenient lock test.** 21 ns trials judged over 10 ns called slipping dividers locked. Trials run 61 ns and are judged over 40 ns at 0.02 period, with slips counted at the first divider too.
+- **Time step stalls on the bank.** Trap stalled at the bit-3 switch nodes. A stalled trial is run again at a finer step, then with gear.
 
 ## DCC
 
 - **Duties equal but both wrong.** One integrator comparing the averages of out and outb only made the two duties equal, and under mismatch both settled at 46.8%. Each side has its own integrator against a vdd/2 divider.
 - **Averaged duty 1% high.** Unequal rise and fall times (74 and 50 ps) made the low-pass average differ from the mid-level duty. The output inverter and predriver were resized for equal edges.
+- **Output stopped at 0.1 V input.** The DC-coupled inverter chain has far more gain at DC than at 2 GHz, so a few mV of integrator movement stopped the toggling and the loop limit-cycled. The input inverter is self-biased through 93 kohm, the correction enters through a gate-only inverter held at its replica null, and the detector pole was raised to about 15 MHz.
+- **50.65% under the full load.** out rose in 73 ps and fell in 56 ps with the 150 fF serializer load. The output PMOS was widened to 26 um.
 
 ## PFD and dividers
 
 - **win never set at 600 ps.** The RC delay was 600 ps and the latch needs about 90 ps of setup. The resistor was shortened.
 - **Reset pulse of 390 ps.** A long-channel delay inverter was replaced by a minimum-length one, which gives 316 ps.
 - **54 ps between up and upb.** The internal up node also drove the reset NAND and the NOR. Its driver was widened, which brought the skew to 18 ps.
+- **Reset pulse of 316 ps.** The reset loop was seven gates with the flip-flop outputs loaded by the output drivers. A NOR of lightly loaded copies of the outputs gives about 100 ps at tt and 122 ps at ss.
+- **win stuck high.** The master-slave window flip-flop could not switch within the short reset pulse. It is a set-clear latch clocked from a buffered copy of the reset.
+- **Static phase offset of about 45 ps.** With the short reset pulse the pump's internal nodes (pout, psw, nsw) no longer settle inside the pulse, and the pump leaves about 8 fC of net up charge each cycle. Under work: it adds straight to the locked phase error.
+- **Spur search fitted the start-up.** The offset search read drift while the start-up still decayed. It now fits the decay out, searches in bounded secant steps and fails when the lock run misses the balance. At ff the fit still finds no decay at times.
 
 ## Bias
 
