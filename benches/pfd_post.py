@@ -112,10 +112,11 @@ def main():
 
         # OUTPUT SWITCH GATES AT ZERO ERROR
         if offset == 0:
+            # upb drives the output PMOS switch, so the reset pulse is upb low against dn high
             output_up = pulses(t, upb, level, start, high=False)
-            reset = overlaps(up_pulses, dn_pulses)
+            reset = overlaps(output_up, dn_pulses)
             if len(reset) < LAST_CYCLES - 1 or len(output_up) != len(dn_pulses):
-                print("error: up and dn do not overlap at zero phase error")
+                print("error: the output switches do not overlap at zero phase error")
                 return 1
             switch_skew = np.abs(output_up - dn_pulses).max()
             swing = []

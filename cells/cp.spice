@@ -24,16 +24,18 @@ XMS4 ndum dnb nsw vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.5
 
 * ENABLE
 * en is static in operation, so it sits in series with the out switches instead of in their gate drive.
+* Each series switch is a transmission gate. A lone PMOS with its body at vdd has almost no overdrive
+* near out 0.85 V and leaves pout high after every pulse, which reaches out as up charge.
 * The dummy paths carry always-on copies so that psw and nsw do not step when the current is steered.
 XME1 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, minimum drive
 XME2 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half of XME1
-XME3 out enb pout vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ twice XMS1, 40 to 50 mV more drop
+XME3 out enb pout vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ twice XMS1, carries the up current from out 1 V up
 XME4 dummy vss pdum vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of XME3
 XME5 out en nout vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice XMS3
 XME6 dummy vdd ndum vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ copy of XME5
-XME9 out en pout vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ carries the up current where XME3 runs out of overdrive, out below 1 V
-XME10 dummy vdd pdum vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of XME9
-XME11 out enb nout vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ carries the down current where XME5 runs out of overdrive, out above 1 V
+XME9 out en pout vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ carries the up current from out 1 V down, as wide as XME3 so pout settles within the pulse
+XME10 dummy vdd pdum vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of XME9
+XME11 out enb nout vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ carries the down current from out 0.8 V up, the width of XME3
 XME12 dummy vss ndum vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of XME11
 XME7 dummy en psw vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks the up current, any size carries it
 XME8 dummy enb nsw vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks the down current

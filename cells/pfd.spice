@@ -28,19 +28,21 @@ XM16 dx dqb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.
 
 * UP OUTPUTS
 * Every pump switch gate sits two stages behind its flip-flop. The pass gates take the place of an
-* inverter on the up and dn side, so upb and dn, which turn the output pair on, switch within about 5 ps.
+* inverter on the up and dn side, so upb and dn, which turn the output pair on, switch within about 7 ps.
+* Each dummy switch turns off after its output switch turns on and back on before the output switch
+* turns off, so psw and nsw never float while the current is steered.
 XM17 uqb vdd ut vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ always-on pass gate, delay set equal to XM7 and XM8
 XM18 uqb vss ut vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ as XM17
 XM19 up ut vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ dummy PMOS switch of the pump, about 20 fF, in 40 ps
-XM20 up ut vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ half of XM19
+XM20 up ut vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as wide as XM19, so up falls before upb rises
 XM21 upb ux vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ output PMOS switch of the pump, about 20 fF, as XM19
-XM22 upb ux vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XM20, turns the output switch on
+XM22 upb ux vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half of XM21, turns the output switch on
 
 * DOWN OUTPUTS
 XM23 dqb vdd dt vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ as XM17
 XM24 dqb vss dt vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ as XM17
-XM25 dn dt vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ output NMOS switch of the pump, about 12 fF, rises with the fall of upb
-XM26 dn dt vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ wider than half of XM25 so dn falls with the rise of upb
+XM25 dn dt vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ output NMOS switch of the pump, about 12 fF, rises with the fall of upb and ahead of the fall of dnb
+XM26 dn dt vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half of XM25, so dn falls after dnb rises
 XM27 dnb dx vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ dummy NMOS switch of the pump, as XM25
 XM28 dnb dx vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XM26
 

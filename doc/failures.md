@@ -60,7 +60,7 @@ Each note gives what went wrong, its cause and the fix. Figures are from schemat
 - **54 ps between up and upb.** The internal up node also drove the reset NAND and the NOR. Its driver was widened, which brought the skew to 18 ps.
 - **Reset pulse of 316 ps.** The reset loop was seven gates with the flip-flop outputs loaded by the output drivers. A NOR of lightly loaded copies of the outputs gives about 100 ps at tt and 122 ps at ss.
 - **win stuck high.** The master-slave window flip-flop could not switch within the short reset pulse. It is a set-clear latch clocked from a buffered copy of the reset.
-- **Static phase offset of about 45 ps.** With the short reset pulse the pump's internal nodes (pout, psw, nsw) no longer settle inside the pulse, and the pump leaves about 8 fC of net up charge each cycle. Under work: it adds straight to the locked phase error.
+- **Static phase offset of -42 to -48 ps.** With the reset pulse cut to 100 ps the pump left about 8 fC of net up charge each cycle, which adds straight to the locked phase error. A lone PMOS enable switch with little overdrive at 0.85 V left pout high after each pulse, a weak dn driver let nsw sag, and both switch pairs floated their switch nodes at the edges. The enables are transmission gates, the dn drivers are 3 um, and each dummy switch hands over before its output switch changes, which gives -5.4, -12.5 and -3.0 ps at tt, ss and ff. The own rows `pump_static_offset_low` and `pump_static_offset_high` hold it within 15 ps.
 - **Spur search fitted the start-up.** The offset search read drift while the start-up still decayed. It now fits the decay out, searches in bounded secant steps and fails when the lock run misses the balance. At ff the fit still finds no decay at times.
 
 ## Bias
