@@ -33,21 +33,31 @@ def tuning_curves(out):
 
 def lock_transient(out):
     folder = RUNS / "loop" / "tt"
-    t, (ref, fb, p, n, vctl, supply) = measure.read_wrdata(folder / "loop.txt")
+    t, (ref, fb, clk2g, vctl, supply) = measure.read_wrdata(folder / "loop.txt")
     keep = np.concatenate(([True], np.diff(t) > 0))
-    t, ref, fb, vctl = t[keep], ref[keep], fb[keep], vctl[keep]
-    vdd = ref.max()
-    ref_edges = measure.edge_times(t, ref, vdd / 2)
-    errors = measure.phase_errors(ref_edges, measure.edge_times(t, fb, vdd / 2))
+    t, vctl = t[keep], vctl[keep]
 
-    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
-    top.plot(ref_edges * 1e6, errors * 1e12, ".", markersize=3)
+    # per-cycle errors of both, as the loop bench printed them
+    cycles = []
+    for line in (folder / "command.log").read_text().splitlines():
+        words = line.split()
+        if len(words) == 8 and words[0] == "cycle" and words[2] == "transistor" and words[5] == "model":
+            cycles.append((int(words[1]), float(words[3]), float(words[6])))
+    if not cycles:
+        raise SystemExit(f"no model comparison in {folder / 'command.log'}")
+    index, transistor, model = (np.array(column) for column in zip(*cycles))
+
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5))
+    top.plot(index, transistor, ".", markersize=3, label="transistors")
+    top.plot(index, model, "-", linewidth=0.8, label="fitted model")
     top.axhspan(-50, 50, color="tab:green", alpha=0.15)
     top.set_ylabel("phase error (ps)")
+    top.set_xlabel("reference cycle after the pump is enabled")
+    top.legend(fontsize=8)
     bottom.plot(t[::20] * 1e6, vctl[::20], linewidth=0.6)
     bottom.set_ylabel("vctl (V)")
     bottom.set_xlabel("time (us)")
-    fig.suptitle("Whole loop on transistors at tt, schematic, signoff bench loop", fontsize=9)
+    fig.suptitle("Whole loop at tt, schematic, signoff bench loop, against the model fitted at tt", fontsize=9)
     fig.tight_layout()
     fig.savefig(out, dpi=90)
 

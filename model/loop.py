@@ -48,10 +48,11 @@ class LoopState:
     history: dict = field(default_factory=lambda: {"ref": [], "fb": []})
 
 
-def _propagator(p, current, dt):
-    """Exact state transition over dt with a constant pump current.
+def network_matrix(p, current, slope, offset):
+    """State matrix of (v1, vp, vctl, phase, 1) with a constant pump current.
 
-    State is (v1, vp, vctl, phase, 1); the trailing one carries the constant terms.
+    v1 is across C1, vp on C2 and vctl on C3; the VCO runs at offset + slope * vctl, and the
+    trailing one carries the constant terms.
     """
     a = np.zeros((5, 5))
     a[0, 0], a[0, 1] = -1 / (p.r1 * p.c1), 1 / (p.r1 * p.c1)
@@ -60,9 +61,14 @@ def _propagator(p, current, dt):
     a[1, 2] = 1 / (p.r3 * p.c2)
     a[1, 4] = current / p.c2
     a[2, 1], a[2, 2] = 1 / (p.r3 * p.c3), -1 / (p.r3 * p.c3)
-    a[3, 2] = p.k_vco
-    a[3, 4] = p.f_vco0 - p.k_vco * p.vctl0
-    return expm(a * dt)
+    a[3, 2] = slope
+    a[3, 4] = offset
+    return a
+
+
+def _propagator(p, current, dt):
+    """Exact state transition over dt with a constant pump current."""
+    return expm(network_matrix(p, current, p.k_vco, p.f_vco0 - p.k_vco * p.vctl0) * dt)
 
 
 def simulate(p, start_error, duration, vctl_start=None, f_ref=None, close=None):

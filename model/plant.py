@@ -3,6 +3,8 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.linalg import expm
 
+from model.loop import network_matrix
+
 VDD = 1.8
 
 
@@ -50,18 +52,10 @@ class Plant:
         fit, hold = self.fit, self.controls.lpf_hold and self.controls.bias_en
         band = self.controls.vco_band
         slope = self.slope(band, vctl0)
-        a = np.zeros((5, 5))
-        a[0, 0], a[0, 1] = -1 / (fit.r1 * fit.c1), 1 / (fit.r1 * fit.c1)
-        a[1, 0] = 1 / (fit.r1 * fit.c2)
-        a[1, 1] = -1 / (fit.r1 * fit.c2) - 1 / (fit.r3 * fit.c2)
-        a[1, 2] = 1 / (fit.r3 * fit.c2)
-        a[1, 4] = current / fit.c2
+        a = network_matrix(fit, current, slope, fit.f_vco(band, vctl0) - slope * vctl0)
         if hold:
             a[1, 1] -= 1 / (fit.r_hold * fit.c2)
             a[1, 4] += fit.vmid / (fit.r_hold * fit.c2)
-        a[2, 1], a[2, 2] = 1 / (fit.r3 * fit.c3), -1 / (fit.r3 * fit.c3)
-        a[3, 2] = slope
-        a[3, 4] = self.fit.f_vco(band, vctl0) - slope * vctl0
         return a
 
     def slope(self, band, vctl):
