@@ -38,15 +38,19 @@ def model_figures(corner):
     print(f"reset_pulse_ps = {fit.reset_pulse * 1e12:.1f}")
 
     # COLD START THROUGH BOTH CALIBRATIONS, CONTROLLER IN ICARUS
+    # A reference that ends without lock is counted, and the row on that count fails
     folder = corner.folder / "cold_start"
     runner = coldstart.build(folder)
+    failures = 0
     for f_ref in REFERENCES:
         result = coldstart.cold_start(corner.folder / "fit.json", f_ref, folder, runner=runner)
         note(f"cold start at {f_ref / 1e6:.1f} MHz: locked {result['locked']}, cal_fail {result['cal_fail']}, "
              f"VCO band {result['vco_band']}, ILFD band {result['ilfd_band']}, vctl {result['vctl']:.3f} V")
         if not result["locked"] or result["cal_fail"] or result["lock_us"] is None:
-            raise RuntimeError(f"the model did not lock from a cold start at {f_ref / 1e6:.1f} MHz")
+            failures += 1
+            continue
         print(f"lock_time_us = {result['lock_us']:.2f}")
+    print(f"cold_start_failures = {failures}")
     print(f"fit_minutes = {(time.time() - started) / 60:.2f}")
     return fit
 

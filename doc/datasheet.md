@@ -1,8 +1,8 @@
 # escort-lc datasheet
 
-escort-lc is a 4.0 GHz integer-N LC PLL for a SKY130 1.8 V chip. It takes a 125 MHz CMOS reference and delivers a 2.0 GHz half-rate clock, corrected to 50% duty, to a serializer load of 100 fF plus 50 fF of wire.
+escort-lc is a 4.0 GHz integer-N LC PLL for a SKY130 1.8 V chip. It takes a 125 MHz CMOS reference and delivers a 2.0 GHz half-rate clock, corrected to 50% duty, to a serializer load of 100 fF plus 50 fF of wire. A controller at the reference divided by 4 calibrates the VCO band and the ILFD band at start-up and reports lock.
 
-Every figure here comes from `signoff run signoff/escort.toml` on the schematic netlists (junction areas and estimated wire loads included) at the specification's three corners, tt (1.80 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low). Nothing is from an extracted layout yet, and no figure is from the loop model, which is not built. The run that made the whole-loop figures is named with them.
+Every figure here comes from one clean-clone CI run (`.ci/run`, which runs `signoff run signoff/escort.toml` whole) of commit 6c1a533 on 2026-12-20, called the CI run below, at the specification's three corners: tt (1.80 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low). Block and whole-loop figures are simulations of the schematic netlists, with junction areas and estimated wire loads. Loop dynamics and lock time are from the model, fitted at each corner to block runs of the same schematic netlists. Nothing is from an extracted layout yet. The simulator is ngspice-45 with the SKY130 PDK's combined models as installed under `$PDK_ROOT` (sky130A).
 
 ## Operating conditions
 
@@ -15,61 +15,68 @@ Every figure here comes from `signoff run signoff/escort.toml` on the schematic 
 | output | 2.0 GHz differential CMOS, clk2g and clk2gb |
 | feedback divide | 32 (ILFD 2, TSPC 2 and 2, static 4) |
 
-## Loop
+## Loop, model fitted at each corner
 
-| quantity | tt | ss | ff | note |
-|---|---|---|---|---|
-| VCO band chosen at vmid | 6 | 4 | 9 | binary steps, nearest band |
-| ILFD code chosen | 6 | 2 | no result | middle of the slip-free codes |
-| preset vctl for 4.0 GHz (V) | 0.712 | 0.682 | | parked loop within 1.5 MHz |
-| phase error, last 16 cycles (ps) | 18.1 | 21.4 | no result | limit 50 |
-| start error (ps) | 849.6 | 847.0 | no result | limit at least 500 |
-| supply power of the whole loop (mW) | 16.0 | | | limit 40 at tt |
-| Kvco at 0.85 V, band nearest 4.0 GHz (MHz/V) | +167 | +180 | +137 | vco bench |
-| Icp at vctl 0.85 V (uA) | 137 | 109 | 171 | spur bench |
-| up and down mismatch, 0.45 to 1.25 V (%) | -1.2 to 0.3 | -0.9 to 0.8 | -1.5 to 0.0 | spur bench |
-| static phase offset (ps) | -13 | -20 | -0.5 | spur bench |
+MODEL_TABLE
 
-At ff the whole-loop operating point does not converge (gmin and source stepping fail and ngspice's transient operating point does not finish), so the ff loop and cycle runs time out. The rows stand in `signoff/pending`.
+## Loop on transistors
+
+LOOP_TABLE
 
 ## Blocks
 
 | block | figure | tt | ss | ff |
 |---|---|---|---|---|
-| vco | coverage (GHz) | 3.596 to 4.438 | 3.464 to 4.325 | 3.730 to 4.548 |
-| vco | smallest overlap of adjacent bands (% of step) | 129 | 118 | 122 |
-| vco | largest terminal voltage (V) | 1.745 | 1.625 | 1.868 |
-| vco | supply power (mW) | 6.15 | 4.76 | 7.78 |
-| ilfd | slip-free input range, both injection devices (GHz) | 3.774 to 4.258 | 3.860 to 4.234 | 3.757 to 4.259 |
-| ilfd | with the tank device alone (GHz) | 3.807 to 4.209 | 3.875 to 4.209 | 3.808 to 4.208 |
-| ilfd | with the tap device alone (GHz) | 3.993 to 4.191 | 3.987 to 4.105 | no lock at 4.0 GHz |
-| ilfd | injection devices' DC Vgs (V) | 0.718 | 0.652 | 0.811 |
-| ilfd | largest terminal voltage, ILFD and VCO (V) | 1.646 | 1.514 | 1.917 |
-| ilfd | output swing, peak each side (V) | 0.243 | 0.236 | 0.195 |
+| vco | coverage (GHz) | 3.597 to 4.434 | 3.443 to 4.324 | 3.730 to 4.546 |
+| vco | smallest overlap of adjacent bands (% of step) | 129.6 | 123.8 | 121.4 |
+| vco | band nearest 4.0 GHz at vmid, and its frequency (GHz) | 6, 4.021 | 5, 3.979 | 9, 4.003 |
+| vco | Kvco near lock through R3 and C3 (MHz/V) | 133.1 | 163.6 | 120.3 |
+| vco | 8 GHz ripple on vctl (mV) | 33.0 | 37.7 | 44.5 |
+| vco | capacitance at vctl, tank oscillating (fF) | 665 | 665 | 653 |
+| vco | largest voltage across two terminals, every band, vctl 0.45 to 1.25 V (V) | 1.800 | 1.710 | 1.890 |
+| vco | supply power (mW) | 6.31 | 4.92 | 7.87 |
+| ilfd | VCO code and ILFD code chosen at 4.0 GHz | 6, 7 | 4, 5 | 9, 8 |
+| ilfd | slip-free codes at 4.0 GHz | 4 to 10 | 4 to 6 | 1 to 15 |
+| ilfd | slip-free input range, both injection devices (GHz) | 3.777 to 4.308 | 3.870 to 4.182 | 3.754 to 4.305 |
+| ilfd | with the tank device alone (GHz) | 3.808 to 4.308 | 3.907 to 4.111 | 3.808 to 4.310 |
+| ilfd | with the tap device alone (GHz) | 4.010 to 4.147 | 4.005 only | no lock at 4.0 GHz |
+| ilfd | injection devices' DC Vgs (V) | 0.717 | 0.649 | 0.808 |
+| ilfd | largest voltage across two terminals (V) | 1.800 | 1.710 | 1.890 |
+| ilfd | output swing, peak each side (V) | 0.218 | 0.190 | 0.187 |
 | ilfd | supply power (mW) | 5.67 | 4.34 | 7.34 |
-| spur | reference spur at the VCO (dBc) | -81.0 | -84.2 | -78.3 |
-| cp | supply power (mW) | 0.41 | 0.31 | 0.53 |
-| dcc | duty cycle, integrator on (%) | 50.38 | 50.34 | 50.47 |
-| dcc | duty cycle, integrator held (%) | 49.63 | 53.51 | 45.84 |
-| dcc | duty cycle, 8 mismatch samples (%) | 49.63 to 50.82 | | |
-| dcc | supply power with the buffer (mW) | 2.66 | 2.43 | 2.93 |
-| pfd | reset pulse in lock (ps) | 316 | 419 | 244 |
-| pfd | win at 300 and 600 ps of error | 0, 1 | 0, 1 | 0, 1 |
-| dividers | divide ratio, 0.1 to 2.1 GHz in | 16 | 16 | 16 |
-| dividers | supply power at 2 GHz in (mW) | 0.19 | 0.18 | 0.21 |
-| bias | pump reference (uA) | 13.8 | 11.0 | 17.1 |
-| bias | vmid (V) | 0.851 | 0.805 | 0.895 |
-| bias | supply power (mW) | 0.25 | 0.19 | 0.33 |
-| lpf | vctl to vmid from 0 V and from vdd (us) | 1.42, 1.57 | 2.04, 2.23 | 0.98, 1.07 |
+| spur | reference spur at the VCO, worst of vctl 0.45 V, lock and 1.25 V (dBc) | -98.1 | -96.5 | -97.3 |
+| spur | static phase offset at the locked vctl (ps) | -3.7 | 16.0 | -0.4 |
+| cp | up and down current at the locked vctl (uA) | 137.4, 137.6 | 109.3, 109.7 | 170.0, 171.1 |
+| cp | up and down mismatch, 0.45 to 1.25 V (%) | 0.5 to -1.3 | 1.0 to -1.0 | 0.3 to -1.6 |
+| dcc | duty cycle, integrator settled, worse of 0.22 and 0.1 V input (%) | 50.33 | 49.95 | 50.60 |
+| dcc | correction of a 56% input at 0.22 V and 0.1 V (%) | 0.70, 2.44 | 0.86, 6.13 | 1.28, -0.03 |
+| dcc | duty cycle, 8 mismatch samples at tt (%) | 49.25 to 50.77 | | |
+| dcc | supply power with the buffer (mW) | 3.70 | 3.35 | 4.13 |
+PFD_ROWS
 
-The pump reference and so Icp move ±22% with the Vgs/R reference, while Icp times R1 moves only -9% to +6%, because R1 and the reference resistor are the same res_high_po unit.
+The pump current moves from 109 uA at ss to 170 uA at ff with the Vgs/R reference, while Icp times R1 moves much less, because R1 and the reference resistor are the same res_high_po unit. The ILFD's dual injection is what gives its range: at ss the tank device alone holds 3.907 to 4.111 GHz and the tap device alone only 4.005 GHz, where both together hold 3.870 to 4.182 GHz.
+
+## Controller
+
+The controller's logic bench (cocotb around `model/plant.py` with the plan's values, Icarus 13) runs 17 self-checking cases with no failure, flags both unreachable references (100 and 150 MHz), and finds no unknown output bit among 459 checked after reset. Its area and power come from the OpenROAD flow, which is not built yet.
+
+## Crossing corners
+
+`make crossings` runs the short benches at slow and cold (ss, 1.71 V, -40 C), fast and hot (ff, 1.71 V, 125 C) and with the passives against the transistors (ss with res and cap low, ff with res and cap high). Of these only the `hold` bench has been run, with both rows met at all four (vctl to vmid in 1.20 to 3.34 us). The other benches have not been run at the crossings.
 
 ## Known misses
 
-- The ILFD's slip-free range starts at 3.860 GHz at ss, against 3.85 GHz. The top-source current falls to about 2.4 mA at ss and the tank swing collapses below that input.
-- A bank pull-up PMOS in the ILFD sees 1.917 V at ff, between its n-well at vdd and a switch node that dips 30 mV below ground.
-- The VCO draws 6.15 mW at tt rather than the planned 9 mW, because a 5 mA tail put 1.908 V across a device at ff. Its phase noise has not been estimated yet.
-- At ss the ILFD code chosen is 2, with the slip-free codes ending at the bottom of the bank.
+- The ILFD's slip-free range starts at 3.870 GHz at ss against 3.85 GHz. At ss the slip-free run at 4.0 GHz is three codes wide, so the chosen code sits near a slip edge.
+- At ff the ILFD's slip-free run at 4.0 GHz covers codes 1 to 15, wider than the bank.
+- The ILFD's p-well to deep n-well junction is a 96 fF estimate on ct rather than the kit's diode, which stopped the whole loop at ff.
+
+## Plots
+
+![VCO bands](vco_bands.png)
+
+Tuning of all 16 VCO bands at vctl 0.45, 0.85 and 1.25 V at tt, ss and ff, schematic, `vco` bench of the CI run. The shaded band is 3.92 to 4.08 GHz.
+
+LOCK_PLOT
 
 ## Area
 
