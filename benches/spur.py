@@ -110,7 +110,7 @@ def find_balance(drift_of, gain, tolerance, limit, steps, least_step):
 
     gain is the expected change of drift with lead and sets the first step, at least least_step
     long. Once two probes bracket the balance, the Illinois rule keeps it bracketed, so a kink
-    in the pump's charge at the balance cannot make the steps circle. Returns the lead once a
+    in the pump's charge at the balance cannot make the steps circle. Returns the phase lead once a
     step moves it by less than tolerance. A lead beyond limit, a flat drift or more than the
     given number of steps raises ValueError.
     """

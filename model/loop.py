@@ -18,6 +18,7 @@ class LoopParameters:
     k_vco: float = 150e6                            # Hz/V, signed
     vctl0: float = 0.85
     reset_delay: float = 150e-12
+    tuning: tuple = None                            # (vctl grid, band frequencies); linear Kvco without it
 
 
 def open_loop_gain(p, f):
@@ -66,9 +67,26 @@ def network_matrix(p, current, slope, offset):
     return a
 
 
-def _propagator(p, current, dt):
-    """Exact state transition over dt with a constant pump current."""
-    return expm(network_matrix(p, current, p.k_vco, p.f_vco0 - p.k_vco * p.vctl0) * dt)
+def tuning_line(p, vctl):
+    """Slope and intercept of the VCO frequency at vctl.
+
+    With a measured curve, its segment at vctl is used, shifted so that the preset vctl0 gives
+    f_vco0 as the trimmed preset does; beyond the grid the end segments go on.
+    """
+    if p.tuning is None:
+        return p.k_vco, p.f_vco0 - p.k_vco * p.vctl0
+    grid, frequencies = (np.asarray(values, dtype=float) for values in p.tuning)
+    k = int(np.clip(np.searchsorted(grid, vctl, side="right") - 1, 0, len(grid) - 2))
+    slope = (frequencies[k + 1] - frequencies[k]) / (grid[k + 1] - grid[k])
+    shift = p.f_vco0 - np.interp(p.vctl0, grid, frequencies)
+    value = frequencies[k] + slope * (vctl - grid[k]) + shift
+    return slope, value - slope * vctl
+
+
+def _propagator(p, current, dt, vctl=None):
+    """Exact state transition over dt with a constant pump current and the tuning line at vctl."""
+    slope, intercept = tuning_line(p, p.vctl0 if vctl is None else vctl)
+    return expm(network_matrix(p, current, slope, intercept) * dt)
 
 
 def simulate(p, start_error, duration, vctl_start=None, f_ref=None, close=None):
@@ -100,21 +118,22 @@ def simulate(p, start_error, duration, vctl_start=None, f_ref=None, close=None):
         if reset_at is not None:
             candidates.append(reset_at)
         t_event = min(candidates)
-        x_end = _propagator(p, current, t_event - t) @ x
+        slope, intercept = tuning_line(p, x[2])
+        x_end = _propagator(p, current, t_event - t, x[2]) @ x
         fb_edge = None
         if x_end[3] >= fb_count * p.divide:
             # Newton on the VCO phase, whose slope is the VCO frequency
             dt = 0.0
             for _ in range(20):
-                state = _propagator(p, current, dt) @ x
-                frequency = p.f_vco0 + p.k_vco * (state[2] - p.vctl0)
+                state = _propagator(p, current, dt, x[2]) @ x
+                frequency = intercept + slope * state[2]
                 step = (fb_count * p.divide - state[3]) / frequency
                 dt = min(max(dt + step, 0.0), t_event - t)
                 if abs(step) < 1e-16:
                     break
             fb_edge = t + dt
             t_event = fb_edge
-            x_end = _propagator(p, current, dt) @ x
+            x_end = _propagator(p, current, dt, x[2]) @ x
 
         x, t = x_end, t_event
         if fb_edge is not None:
@@ -158,4 +177,5 @@ def parameters_at(fit, band, vctl, f_ref):
     i_up, i_down = fit.current(vctl)
     return LoopParameters(f_ref=f_ref, divide=fit.divide, i_cp=0.5 * (i_up + i_down), r1=fit.r1, c1=fit.c1,
                           c2=fit.c2, r3=fit.r3, c3=fit.c3, f_vco0=fit.divide * f_ref,
-                          k_vco=fit.k_vco(band, vctl), vctl0=vctl, reset_delay=fit.reset_pulse)
+                          k_vco=fit.k_vco(band, vctl), vctl0=vctl, reset_delay=fit.reset_pulse,
+                          tuning=(list(fit.vctl_grid), list(fit.bands[band])))

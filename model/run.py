@@ -468,7 +468,8 @@ def loop_mode(corner):
     """The transistor loop, then the fitted model from the same band, preset and start error."""
     preset, run = loop_figures(corner)
     fit = blocks.measure_loop_fit(corner, preset.band, preset.ilfd_band, preset.vctl, log=bench.note)
-    percent, model_errors = bench.agreement(fit, preset.band, preset.vctl, START_ERROR, CLOSE_DELAY, run.errors)
+    # the model starts from the error the transistor run measured at its first edge, not the nominal one
+    percent, model_errors = bench.agreement(fit, preset.band, preset.vctl, -run.errors[0], CLOSE_DELAY, run.errors)
     for k, (transistor, model) in enumerate(zip(run.errors, model_errors)):
         print(f"  cycle {k:3d}  transistor {transistor * 1e12:8.1f} ps  model {model * 1e12:8.1f} ps")
     print(f"agree_pct = {percent:.2f}")

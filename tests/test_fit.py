@@ -182,3 +182,19 @@ def test_agreement_needs_sixteen_cycles():
     band, vctl = loop.locked_point(nominal, 125e6)
     with pytest.raises(ValueError):
         bench.agreement(nominal, band, vctl, 800e-12, 300e-12, np.full(5, -800e-12))
+
+
+def test_tuning_line_follows_the_measured_segment():
+    p = loop.LoopParameters(f_vco0=4.0e9, vctl0=0.85, tuning=([0.45, 0.85, 1.25], [3.9e9, 4.05e9, 4.1e9]))
+    slope, intercept = loop.tuning_line(p, 0.6)
+    assert slope == pytest.approx(0.15e9 / 0.4)
+    assert slope * 0.85 + intercept == pytest.approx(4.0e9)
+    high_slope, _ = loop.tuning_line(p, 1.0)
+    assert high_slope == pytest.approx(0.05e9 / 0.4)
+
+
+def test_tuning_line_without_a_curve_is_the_linear_kvco():
+    p = loop.LoopParameters()
+    slope, intercept = loop.tuning_line(p, 0.3)
+    assert slope == p.k_vco
+    assert intercept == pytest.approx(p.f_vco0 - p.k_vco * p.vctl0)

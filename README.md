@@ -103,8 +103,19 @@ The `loop` bench finds its presets on the oscillator with its real loads as the 
 
 ## Benches and run time
 
-BENCH_NOTE
+Each bench runs on one thread at each corner, and signoff runs eight of them side by side. The minutes below are the spans of each run's folder in the CI run of commit 6c1a533 (a clean clone on 8 cores), so they include the slowdown of the runs beside them. The eight DCC mismatch samples took 3.2 to 3.8 minutes each.
 
 | bench | kind | what it runs | tt | ss | ff | time-out |
 |---|---|---|---|---|---|---|
-BENCH_ROWS
+| vco | command | 16 bands at vctl 0.45, 0.85 and 1.25 V, Kvco and ripple through R3 and C3, vctl capacitance, device voltages | 1.7 | 1.8 | 2.0 | 25 |
+| ilfd | command | the VCO driving the ILFD, code chosen at 4.0 GHz by `choose_code`, lock range with both injection devices and each alone, 61 ns trials | 20.4 | 15.4 | 17.9 | 70 |
+| spur | command | PFD, pump and filter in lock at vctl 0.45 V, the locked vctl and 1.25 V, Kvco from the vco bench's code | 9.7 | 10.7 | 11.2 | 35 |
+| dcc | deck | a 2 GHz sine with a 4 GHz term at 0.22 and 0.1 V, 1 us, integrator held then settled | 3.2 | 3.0 | 3.7 | 20 |
+| divider | deck | the divider chain at 0.1, 1.8, 2.0 and 2.1 GHz | 3.8 | 3.7 | 4.5 | 10 |
+| pfd | deck | nine phase offsets from -600 to 600 ps, pfd driving the cp cell | 4.5 | 4.3 | 4.6 | 10 |
+| hold | deck | bias and filter, vctl from 0 V and from vdd to vmid | 0.2 | 0.2 | 0.1 | 5 |
+| cycles | command | presets, then ten cycles of the whole loop from each side of lock | 11.4 | 9.8 | 14.6 | 50 |
+| loop | command | presets, 1.2 us of the whole loop, then the model from the same start | 37.4 | 33.1 | LOOP_FF | 80 |
+| model | command | block characterisation, fit, bandwidth and margin, three cold starts with the controller | 6.9 | 6.7 | 14.4 | 40 |
+| settle | command | tuning and vctl charge on the oscillator, then transistor PFD, pump, filter and bias around the fitted VCO and dividers, 2 us | 4.8 | 4.4 | 5.2 | 20 |
+| logic | command | 17 cocotb cases around the plant model and the Icarus reset test, one run | 1.0 | | | 10 |

@@ -17,11 +17,39 @@ Every figure here comes from one clean-clone CI run (`.ci/run`, which runs `sign
 
 ## Loop, model fitted at each corner
 
-MODEL_TABLE
+The `model` bench of the CI run measures the blocks at each corner, fits the loop and runs the cold start with the controller in Icarus. These are model figures from a fit to the schematic.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| bandwidth at 122.5, 125 and 127.5 MHz (MHz) | 1.40, 1.40, 1.60 | 1.63, 1.51, 1.63 | 1.46, 1.14, 1.14 | 0.85 to 2.6 |
+| phase margin at the same references (deg) | 57.0, 57.0, 56.4 | 56.4, 57.3, 56.5 | 55.7, 54.1, 54.1 | at least 50 |
+| cold start to lock at the same references (us) | 24.6, 22.6, 22.3 | 24.1, 24.9, 24.2 | 22.1, 24.2, no lock | at most 30 |
+| Kvco at the locked vctl, 125 MHz (MHz/V) | 145.8 | 170.4 | 106.5 | |
+| pump current at the locked vctl (uA) | 137.5 | 109.5 | 170.5 | |
+| C3 with the VCO's vctl capacitance (pF) | 0.942 | 0.808 | 0.898 | |
+| PFD reset pulse in the fit (ps) | 95 | 112 | 74 | |
+
+At ff the cold start at 127.5 MHz ends in `cal_fail`. The model centres each ILFD code's lock window on twice its free-running frequency, measured with the VCO off, and gives it the 7-code width of the tt run. At ff that puts the windows of codes 0 to 4 above their VCO bands at vmid, so the model stops fb there during band search, while the `ilfd` bench finds every code from 1 to 15 slip-free at 4.0 GHz. The model's ILFD windows need the lock range measured with the VCO driving at each corner.
 
 ## Loop on transistors
 
-LOOP_TABLE
+The `loop`, `cycles` and `settle` benches of the CI run, all on the schematic netlists.
+
+| figure | tt | ss | ff | bench |
+|---|---|---|---|---|
+| VCO band, ILFD code and vctl preset | 6, 7, 0.697 V | 5, 5, 0.959 V | 9, 9, 0.826 V | loop |
+| phase error at the first edge after the pump is enabled (ps) | 850.6 | 849.3 | 852.3 | loop |
+| largest phase error over the last 16 of 150 cycles (ps) | 1.9 | 27.8 | 2.8 | loop |
+| supply power in lock, DCC and buffer included (mW) | 16.4 | 13.1 | 20.3 | loop |
+| clk2g duty cycle over the last 16 cycles (%) | 50.51 | 50.26 | 50.68 | loop |
+| vctl at the end (V) | 0.663 | 0.933 | 0.788 | loop |
+| model against transistors, largest difference in % of the start error | 27.1 | 12.8 | AGREE_FF | loop |
+| feedback periods not 32 VCO cycles, ten cycles each side of lock | 0 | 0 | 0 | cycles |
+| correction sign, worse of both sides | 1 | 1 | 1 | cycles |
+| settling run with behavioural VCO and dividers, last 16 cycles (ps) | 13.0 | 38.1 | 9.5 | settle |
+| start error of that run (ps) | 802.7 | 800.2 | 802.6 | settle |
+
+In the transistor loop the VCO drifts by a few MHz during the run, so vctl settles 33 mV below its preset at tt. The model has no such drift. It corrects faster than the transistors over the first 20 cycles and keeps a slower tail after the overshoot, which is where the two differ most.
 
 ## Blocks
 
@@ -52,7 +80,15 @@ LOOP_TABLE
 | dcc | correction of a 56% input at 0.22 V and 0.1 V (%) | 0.70, 2.44 | 0.86, 6.13 | 1.28, -0.03 |
 | dcc | duty cycle, 8 mismatch samples at tt (%) | 49.25 to 50.77 | | |
 | dcc | supply power with the buffer (mW) | 3.70 | 3.35 | 4.13 |
-PFD_ROWS
+| pfd | reset pulse, upb low against dn high (ps) | 91.1 | 112.5 | 73.3 |
+| pfd | pump static offset, phase error of zero net charge (ps) | -5.4 | -12.5 | -3.0 |
+| pfd | win at 300 and 600 ps of error | 0, 1 | 0, 1 | 0, 1 |
+| dividers | divide ratio, 0.1 to 2.1 GHz in | 16 | 16 | 16 |
+| dividers | supply power at 2 GHz in (mW) | 0.20 | 0.18 | 0.21 |
+| bias | pump reference (uA) | 13.8 | 11.0 | 17.1 |
+| bias | vmid (V) | 0.851 | 0.805 | 0.895 |
+| bias | supply power (mW) | 0.25 | 0.19 | 0.33 |
+| lpf | vctl to vmid from 0 V and from vdd (us) | 1.42, 1.57 | 2.04, 2.23 | 0.98, 1.07 |
 
 The pump current moves from 109 uA at ss to 170 uA at ff with the Vgs/R reference, while Icp times R1 moves much less, because R1 and the reference resistor are the same res_high_po unit. The ILFD's dual injection is what gives its range: at ss the tank device alone holds 3.907 to 4.111 GHz and the tap device alone only 4.005 GHz, where both together hold 3.870 to 4.182 GHz.
 
