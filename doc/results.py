@@ -33,7 +33,9 @@ def values(path):
     found = {}
     with open(path) as handle:
         for record in csv.DictReader(handle):
-            found.setdefault((record["row"], record["where"]), []).append(float(record["value"]))
+            # mismatch samples print as "tt sample 3" and count at their corner
+            corner = record["where"].split()[0]
+            found.setdefault((record["row"], corner), []).append(float(record["value"]))
     return found
 
 
@@ -63,7 +65,7 @@ def table(found):
     open_rows = pending()
     lines = ["| row | limit | tt | ss | ff | status |", "|---|---|---|---|---|---|"]
     for row in rows():
-        corners = row.get("corners", CORNERS)
+        corners = ("tt",) if "samples" in row else row.get("corners", CORNERS)
         cells = [cell(row, found.get((row["name"], corner), [])) if corner in corners else "" for corner in CORNERS]
         measured = [found.get((row["name"], corner), []) for corner in corners]
         if row.get("stretch"):

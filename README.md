@@ -13,9 +13,66 @@ controller (ref/4): vco_band, ilfd_band, cp_en, lpf_hold, bias_en, dcc_en <- cou
 
 ## Results
 
-RESULTS_NOTE
+The table is written by `doc/results.py` from the clean-clone CI run of commit 6c1a533 on 2026-12-20, at the specification's three corners (tt 1.80 V 27 C; ss 1.71 V 125 C with res and cap high; ff 1.89 V -40 C with res and cap low). Block and whole-loop rows are simulations of the schematic netlists with junction areas and the estimated wire loads. The `model` rows (bandwidth, phase margin, lock time, cold-start count) come from the loop model fitted at each corner to block runs of the same netlists, and `model_agreement` compares that model with the transistor loop. No block is drawn yet, so nothing here is from an extracted layout. A row with several values at a corner (one for each reference, or the mismatch samples) shows their range.
+
+That run ended in SIGNOFF FAIL. At ff the model's cold start at 127.5 MHz ended in `cal_fail`, and the bench stopped there, so the model rows have no value in its table; their figures at each corner are in the datasheet, read from the run's logs. `model_agreement` read 27.1% at tt with the model linearised at the preset vctl. The pending list also still held `ref_spur`, which the run met at every corner. Since that run the model bench counts a cold start without lock in the row `cold_start_locks` (pending at ff) instead of stopping, the edge-by-edge model follows the measured tuning curve, which gives 14.4, 13.3 and 17.3% at tt, ss and ff on that run's waveforms, and `signoff/pending` was brought in line with the run's report. Only SIGNOFF PASS is signed off.
 
 <!-- results: written by doc/results.py from a signoff run's spec/values.csv -->
+| row | limit | tt | ss | ff | status |
+|---|---|---|---|---|---|
+| vco_cover_low | at most 3.92 GHz | 3.5968 | 3.4427 | 3.7301 | met |
+| vco_cover_high | at least 4.08 GHz | 4.4343 | 4.3237 | 4.5464 | met |
+| vco_band_overlap | at least 20 % of band step | 129.6 | 123.8 | 121.4 | met |
+| ilfd_lock_low | at most 3.85 GHz | 3.7771 | 3.8697 | 3.7536 | open, in pending |
+| ilfd_lock_high | at least 4.15 GHz | 4.3083 | 4.1819 | 4.305 | met |
+| ref_spur | at most -40 dBc | -98.13 | -96.46 | -97.27 | met |
+| ref_spur_stretch | at most -45 dBc | -98.13 | -96.46 | -97.27 | stretch, gates nothing |
+| duty_cycle | at least 48 and at most 52 % | 50.332 | 49.953 | 50.595 | met |
+| duty_cycle_mismatch | at least 48 and at most 52 % | 49.254 to 50.767 |  |  | met |
+| random_jitter | at most 1.5 ps rms |  |  |  | open, in pending |
+| random_jitter_stretch | at most 1.2 ps rms |  |  |  | stretch, gates nothing |
+| lock_time | at most 30 us |  |  |  | missed |
+| loop_bandwidth_low | at least 0.85 MHz |  |  |  | missed |
+| loop_bandwidth_high | at most 2.6 MHz |  |  |  | missed |
+| phase_margin | at least 50 deg |  |  |  | missed |
+| lock_tt | at most 50 ps | 1.9 |  |  | met |
+| lock_corners | at most 50 ps | 1.9 | 27.83 | 2.84 | met |
+| lock_start_error | at least 500 ps | 850.62 | 849.29 | 852.34 | met |
+| lock_fitted | at most 50 ps | 13.02 | 38.06 | 9.45 | met |
+| lock_fitted_start_error | at least 500 ps | 802.71 | 800.24 | 802.56 | met |
+| lock_cycles_count | at most 0 | 0 | 0 | 0 | met |
+| lock_cycles_sign | at least 1 | 1 | 1 | 1 | met |
+| model_agreement | at most 20 % of step | 27.06 | 12.79 | 19.47 | missed |
+| power | at most 40 mW | 16.36 |  |  | met |
+| logic_failures | at most 0 | 0 |  |  | met |
+| logic_cases | at least 8 | 17 |  |  | met |
+| logic_unreachable_flagged | at least 1 | 2 |  |  | met |
+| logic_reset_unknown | at most 0 | 0 |  |  | met |
+| logic_reset_checked | at least 16 | 459 |  |  | met |
+| flow_setup_slow | at least 0 ns |  |  |  | open, in pending |
+| flow_hold_slow | at least 0 ns |  |  |  | open, in pending |
+| flow_setup_fast | at least 0 ns |  |  |  | open, in pending |
+| flow_hold_fast | at least 0 ns |  |  |  | open, in pending |
+| flow_derate | at least 5 % |  |  |  | open, in pending |
+| flow_fb_clock | at least 160 MHz |  |  |  | open, in pending |
+| flow_ref_clock | at least 135 MHz |  |  |  | open, in pending |
+| flow_route_violations | at most 0 |  |  |  | open, in pending |
+| flow_antenna_violations | at most 0 |  |  |  | open, in pending |
+| hold_settle_from_low | at most 5 us | 1.42326 | 2.03745 | 0.977454 | met |
+| hold_settle_from_high | at most 5 us | 1.57157 | 2.22585 | 1.07129 | met |
+| ilfd_device_voltage | at most 1.89 V | 1.8 | 1.71 | 1.89 | met |
+| ilfd_run_inside_low | at least 1 | 4 | 4 | 1 | met |
+| ilfd_run_inside_high | at most 14 | 10 | 6 | 15 | open, in pending |
+| vco_device_voltage | at most 1.89 V | 1.8 | 1.71 | 1.89 | met |
+| divider_ratio_low | at least 16 | 16 | 16 | 16 | met |
+| divider_ratio_high | at most 16 | 16 | 16 | 16 | met |
+| pfd_window_quiet | at most 0 | 0 | 0 | 0 | met |
+| pfd_window_flags | at least 1 | 1 | 1 | 1 | met |
+| pfd_reset_pulse | at most 150 ps | 91.1 | 112.5 | 73.3 | met |
+| pump_static_offset_low | at least -15 ps | -5.4 | -12.5 | -3 | met |
+| pump_static_offset_high | at most 15 ps | -5.4 | -12.5 | -3 | met |
+| cold_start_locks | at most 0 |  |  |  | open, in pending |
+| loop_bandwidth_tt | at least 1.35 and at most 1.65 MHz | 1.4004 |  |  | met |
 <!-- end of results -->
 
 The jitter row needs the estimate by source (the VCO's impulse sensitivity and `.noise` of each block), and the flow rows need the controller's OpenROAD flow. Neither is built yet, so both stand in `signoff/pending` with every other open row and part. Details of each block are in the datasheet, `doc/datasheet.md`.
@@ -115,7 +172,7 @@ Each bench runs on one thread at each corner, and signoff runs eight of them sid
 | pfd | deck | nine phase offsets from -600 to 600 ps, pfd driving the cp cell | 4.5 | 4.3 | 4.6 | 10 |
 | hold | deck | bias and filter, vctl from 0 V and from vdd to vmid | 0.2 | 0.2 | 0.1 | 5 |
 | cycles | command | presets, then ten cycles of the whole loop from each side of lock | 11.4 | 9.8 | 14.6 | 50 |
-| loop | command | presets, 1.2 us of the whole loop, then the model from the same start | 37.4 | 33.1 | LOOP_FF | 80 |
+| loop | command | presets, 1.2 us of the whole loop, then the model from the same start | 37.4 | 33.1 | 49.8 | 80 |
 | model | command | block characterisation, fit, bandwidth and margin, three cold starts with the controller | 6.9 | 6.7 | 14.4 | 40 |
 | settle | command | tuning and vctl charge on the oscillator, then transistor PFD, pump, filter and bias around the fitted VCO and dividers, 2 us | 4.8 | 4.4 | 5.2 | 20 |
 | logic | command | 17 cocotb cases around the plant model and the Icarus reset test, one run | 1.0 | | | 10 |

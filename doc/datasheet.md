@@ -43,13 +43,13 @@ The `loop`, `cycles` and `settle` benches of the CI run, all on the schematic ne
 | supply power in lock, DCC and buffer included (mW) | 16.4 | 13.1 | 20.3 | loop |
 | clk2g duty cycle over the last 16 cycles (%) | 50.51 | 50.26 | 50.68 | loop |
 | vctl at the end (V) | 0.663 | 0.933 | 0.788 | loop |
-| model against transistors, largest difference in % of the start error | 27.1 | 12.8 | AGREE_FF | loop |
+| model against transistors, largest difference in % of the start error | 27.1 | 12.8 | 19.5 | loop |
 | feedback periods not 32 VCO cycles, ten cycles each side of lock | 0 | 0 | 0 | cycles |
 | correction sign, worse of both sides | 1 | 1 | 1 | cycles |
 | settling run with behavioural VCO and dividers, last 16 cycles (ps) | 13.0 | 38.1 | 9.5 | settle |
 | start error of that run (ps) | 802.7 | 800.2 | 802.6 | settle |
 
-In the transistor loop the VCO drifts by a few MHz during the run, so vctl settles 33 mV below its preset at tt. The model has no such drift. It corrects faster than the transistors over the first 20 cycles and keeps a slower tail after the overshoot, which is where the two differ most.
+In the CI run the model was linearised at the preset vctl. At tt vctl swings from its preset of 0.70 V down to 0.52 V over the first 20 cycles, where the band's Kvco is about 105 MHz/V against 146 at the preset, so the transistors corrected more slowly than the model (27.1% at tt). The model now follows the measured tuning curve of the band. Evaluated on the same CI waveforms with the fits measured again at each corner by the same code, it gives 14.4% at tt, 13.3% at ss and 17.3% at ff. Those three figures are from that evaluation, not yet from a signoff run. The transistor loop also settles with vctl 33 mV below its preset at tt, so the VCO drifts a few MHz during the run, which the model does not hold.
 
 ## Blocks
 
@@ -112,7 +112,9 @@ The controller's logic bench (cocotb around `model/plant.py` with the plan's val
 
 Tuning of all 16 VCO bands at vctl 0.45, 0.85 and 1.25 V at tt, ss and ff, schematic, `vco` bench of the CI run. The shaded band is 3.92 to 4.08 GHz.
 
-LOCK_PLOT
+![Lock transient at tt](lock_tt.png)
+
+Whole transistor loop at tt, schematic, `loop` bench of the CI run: the phase error at each reference edge after the pump is enabled, with the model as the CI run fitted it (linearised at the preset vctl), and vctl over the run.
 
 ## Area
 
