@@ -338,66 +338,6 @@ def measure_fit(corner, references=(122.5e6, 125e6, 127.5e6), log=print):
     return fit
 
 
-# PUMP CHARGE IN THE LOOP
-
-def charge_per_cycle(t, current, period, first, count):
-    """Charge of each reference cycle, from first on, by trapezoids over the record."""
-    charges = []
-    for k in range(count):
-        inside = (t >= first + k * period) & (t <= first + (k + 1) * period)
-        if np.count_nonzero(inside) < 10:
-            raise ValueError(f"reference cycle {k} holds too few samples")
-        charges.append(float(np.trapezoid(current[inside], t[inside])))
-    return np.array(charges)
-
-
-def pump_gain(corner, vctl, offsets=(-800e-12, -400e-12, -100e-12, 100e-12, 400e-12, 800e-12)):
-    """Charge the pump delivers into the filter against the phase error, as a current.
-
-    ref and fb run at the reference rate with fb shifted by each offset; the filter is preset
-    at vctl, and a 0 V source between pump and filter counts the charge of the second to the
-    fourth cycle. The slope of charge against offset is the pump current the loop sees.
-    """
-    vdd = corner.vdd
-    edges = f"{PERIOD / 2 - 100e-12:.4e} {PERIOD:.4e}"
-    body = f"""vdd vdd 0 {vdd}
-ven en 0 {vdd}
-vhold hold 0 0
-vholdb holdb 0 {vdd}
-{_codes(vdd)}
-{BIAS_AND_OSCILLATORS}
-.param shift=0
-vref ref_src 0 pulse(0 {vdd} 4n 100p 100p {edges})
-rref ref_src ref 50
-vfb fb_src 0 pulse(0 {vdd} {{4n+shift}} 100p 100p {edges})
-rfb fb_src fb 50
-xpfd vdd 0 ref fb up upb dn dnb win pfd
-xcp vdd 0 up upb dn dnb en icp_ref out cp
-vmeter out cp_out 0
-xlpf vdd 0 cp_out vctl hold holdb vmid lpf
-cvco vctl 0 0.7p
-.ic v(cp_out)={vctl} v(vctl)={vctl} v(xlpf.zero)={vctl}
-"""
-    control = ["save i(vmeter)"]
-    files = []
-    for k, offset in enumerate(offsets):
-        files.append(corner.folder / f"pump_gain_{k}.txt")
-        control += [f"alterparam shift={offset:.4e}", "reset", f"tran 5p {5 * PERIOD:.4e}",
-                    f"wrdata {files[-1]} i(vmeter)", "destroy all"]
-    spice.run_deck(corner, "pump_gain", body, control, minutes=10)
-    charges = []
-    for path in files:
-        t, (current,) = measure.read_wrdata(path)
-        keep = np.concatenate(([True], np.diff(t) > 0))
-        # the first cycle starts 1 ns before the first reference edge, so no pulse is cut
-        charges.append(charge_per_cycle(t[keep], current[keep], PERIOD, 3e-9 + PERIOD, 3).mean())
-    slope, _ = np.polyfit(offsets, charges, 1)
-    # fb later than ref (positive offset) is up, so charge into the filter rises with offset
-    if slope <= 0:
-        raise spice.SimulationError(f"pump charge falls with the phase error: {charges}")
-    return float(slope), list(offsets), charges
-
-
 def measure_loop_fit(corner, band, ilfd_band, vctl, log=print):
     """The parts of the fit that the loop's response from a phase step needs, for one band.
 
