@@ -15,7 +15,7 @@ controller (ref/4): vco_band, ilfd_band, cp_en, lpf_hold, bias_en, dcc_en <- cou
 
 The table is written by `doc/results.py` from the clean-clone CI run of commit 6c1a533 on 2026-12-20, at the specification's three corners (tt 1.80 V 27 C; ss 1.71 V 125 C with res and cap high; ff 1.89 V -40 C with res and cap low). Block and whole-loop rows are simulations of the schematic netlists with junction areas and the estimated wire loads. The `model` rows (bandwidth, phase margin, lock time, cold-start count) come from the loop model fitted at each corner to block runs of the same netlists, and `model_agreement` compares that model with the transistor loop. No block is drawn yet, so nothing here is from an extracted layout. A row with several values at a corner (one for each reference, or the mismatch samples) shows their range.
 
-That run ended in SIGNOFF FAIL. At ff the model's cold start at 127.5 MHz ended in `cal_fail`, and the bench stopped there, so the model rows have no value in its table; their figures at each corner are in the datasheet, read from the run's logs. `model_agreement` read 27.1% at tt with the model linearised at the preset vctl. The pending list also still held `ref_spur`, which the run met at every corner. Since that run the model bench counts a cold start without lock in the row `cold_start_locks` (pending at ff) instead of stopping, the edge-by-edge model follows the measured tuning curve, which gives 14.4, 13.3 and 17.3% at tt, ss and ff on that run's waveforms, and `signoff/pending` was brought in line with the run's report. Only SIGNOFF PASS is signed off.
+That run ended in SIGNOFF FAIL. Its faults `win_sampled_at_logic_clock` and `pfd_reset_nor_long` were caught, and `lpf_r1_narrow_unit` could not be judged, because `phase_margin` had no value at ff without the fault. At ff the model's cold start at 127.5 MHz ended in `cal_fail`, and the bench stopped there, so the model rows have no value in its table; their figures at each corner are in the datasheet, read from the run's logs. `model_agreement` read 27.1% at tt with the model linearised at the preset vctl. The pending list also still held `ref_spur`, which the run met at every corner. Since that run the model bench counts a cold start without lock in the row `cold_start_locks` (pending at ff) instead of stopping, the edge-by-edge model follows the measured tuning curve, which gives 14.4, 13.3 and 17.3% at tt, ss and ff on that run's waveforms, and `signoff/pending` was brought in line with the run's report. Only SIGNOFF PASS is signed off.
 
 <!-- results: written by doc/results.py from a signoff run's spec/values.csv -->
 | row | limit | tt | ss | ff | status |
@@ -160,7 +160,7 @@ The `loop` bench finds its presets on the oscillator with its real loads as the 
 
 ## Benches and run time
 
-Each bench runs on one thread at each corner, and signoff runs eight of them side by side. The minutes below are the spans of each run's folder in the CI run of commit 6c1a533 (a clean clone on 8 cores), so they include the slowdown of the runs beside them. The eight DCC mismatch samples took 3.2 to 3.8 minutes each.
+Each bench runs on one thread at each corner, and signoff runs eight of them side by side. The minutes below are the spans of each run's folder in the CI run of commit 6c1a533 (a clean clone on 8 cores), so they include the slowdown of the runs beside them. The eight DCC mismatch samples took 3.2 to 3.8 minutes each. The whole CI run took 92 minutes: 66.5 for the rows and 19.3 for the three faults, which rerun their rows at every corner. That is about twice the 45 minutes planned, and the `loop` bench sets it.
 
 | bench | kind | what it runs | tt | ss | ff | time-out |
 |---|---|---|---|---|---|---|

@@ -29,7 +29,7 @@ The `model` bench of the CI run measures the blocks at each corner, fits the loo
 | C3 with the VCO's vctl capacitance (pF) | 0.942 | 0.808 | 0.898 | |
 | PFD reset pulse in the fit (ps) | 95 | 112 | 74 | |
 
-At ff the cold start at 127.5 MHz ends in `cal_fail`. The model centres each ILFD code's lock window on twice its free-running frequency, measured with the VCO off, and gives it the 7-code width of the tt run. At ff that puts the windows of codes 0 to 4 above their VCO bands at vmid, so the model stops fb there during band search, while the `ilfd` bench finds every code from 1 to 15 slip-free at 4.0 GHz. The model's ILFD windows need the lock range measured with the VCO driving at each corner.
+At ff the cold start at 127.5 MHz ends in `cal_fail`. A later `signoff sim` of the `model` bench at ff, with the bench counting that failure instead of stopping, printed the same bandwidths, margins and lock times. The model centres each ILFD code's lock window on twice its free-running frequency, measured with the VCO off, and gives it the 7-code width of the tt run. At ff that puts the windows of codes 0 to 4 above their VCO bands at vmid, so the model stops fb there during band search, while the `ilfd` bench finds every code from 1 to 15 slip-free at 4.0 GHz. The model's ILFD windows need the lock range measured with the VCO driving at each corner.
 
 ## Loop on transistors
 
