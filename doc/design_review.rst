@@ -55,7 +55,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
    * - R9
      - Block characterisation plus the transistor loop did not fit the 30-minute run limit, and a 1 ns preset against a 1000 ps minimum read 998 ps.
      - medium
-     - The loop bench starts from an 800 ps preset against the 500 ps row, and faults aim at short benches. The whole loop on transistors took about 1.6 s of CPU a nanosecond, so the bench runs 1.2 us, which the loop model shows settled to 16 ps, at ``minutes = 60``.
+     - The loop bench starts from an 800 ps preset against the 500 ps row, and faults aim at short benches. The loop bench runs 1.2 us from an 800 ps start at ``minutes = 80``. In the CI run of 6c1a533 it took 33 to 50 minutes a corner and the whole CI run 92 minutes, about twice the 45 planned.
      - The README records each bench's run time at each corner from signoff's run folders.
    * - R10
      - A VCO span of 3.72 to 4.28 GHz at tt falls to about 3.57 to 4.11 GHz at ss, so the ILFD bench could not apply 4.15 GHz there.
