@@ -94,7 +94,7 @@ The pump current moves from 109 uA at ss to 170 uA at ff with the Vgs/R referenc
 
 ## Controller
 
-The controller's logic bench (cocotb around `model/plant.py` with the plan's values, Icarus 13) runs 17 self-checking cases with no failure, flags both unreachable references (100 and 150 MHz), and finds no unknown output bit among 459 checked after reset. Its area and power come from the OpenROAD flow, which is not built yet.
+In the CI run the controller's logic bench (cocotb around `model/plant.py` with the plan's values, Icarus 13) ran 17 self-checking cases with no failure, flagged both unreachable references (100 and 150 MHz), and found no unknown output bit among 459 checked after reset. Its area and power come from the OpenROAD flow, which is not built yet.
 
 ## Crossing corners
 
