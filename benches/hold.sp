@@ -20,24 +20,26 @@ xbias_low vdd_bias_low 0 en icp_low ivco_low vinj_low vbp_low vmid_low bias
 Vicp_low icp_low icp_cp_low 0
 xcp_low vdd 0 0 vdd 0 vdd 0 icp_cp_low cp_out_low cp $ parked, en low
 xlpf_low vdd 0 cp_out_low vctl_low hold holdb vmid_low lpf
-XCV_low vctl_low 0 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99 $ 0.4 pF, varactor and wire
 Vivco_low ivco_low ivco_diode_low 0
-XLV_low ivco_diode_low ivco_diode_low 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stand-in for the VCO tail diode
-XLB_low vbp_drain_low vbp_low vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stand-in for the ILFD top source
-XLBD_low vbp_drain_low vbp_drain_low 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ its tank stand-in
-XRI_low vinj_low inj_gate_low 0 sky130_fd_pr__res_high_po w=0.35 l=20 $ stand-in for the ILFD gate resistor
-XLI_low 0 inj_gate_low 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stand-in for one injection gate
+xvco_low vdd 0 vctl_low 0 0 0 0 ivco_diode_low vco_p_low vco_n_low vco $ the VCO's tail mirror and varactors load ivco_ref and vctl
+Rvco_coil_low vco_p_low vco_n_low 3.3 $ the coil's DC path only, so the tank stays still over 10 us
+xilfd_low vdd 0 vco_p_low vco_n_low 0 0 0 0 vinj_low vbp_low ilfd_p_low ilfd_n_low tapp_low tapn_low ct_low ilfd $ its top source and injection gates load vbp and vinj
+Rilfd_coil1_low ilfd_p_low tapp_low 0.86 $ the coil's DC path, segment by segment
+Rilfd_coil2_low tapp_low ct_low 0.86 $ as above
+Rilfd_coil3_low ct_low tapn_low 0.86 $ as above
+Rilfd_coil4_low tapn_low ilfd_n_low 0.86 $ as above
 
 * START FROM VDD
 xbias_high vdd_bias_high 0 en icp_high ivco_high vinj_high vbp_high vmid_high bias
 xcp_high vdd 0 0 vdd 0 vdd 0 icp_high cp_out_high cp $ parked, en low
 xlpf_high vdd 0 cp_out_high vctl_high hold holdb vmid_high lpf
-XCV_high vctl_high 0 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99 $ 0.4 pF, varactor and wire
-XLV_high ivco_high ivco_high 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stand-in for the VCO tail diode
-XLB_high vbp_drain_high vbp_high vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stand-in for the ILFD top source
-XLBD_high vbp_drain_high vbp_drain_high 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ its tank stand-in
-XRI_high vinj_high inj_gate_high 0 sky130_fd_pr__res_high_po w=0.35 l=20 $ stand-in for the ILFD gate resistor
-XLI_high 0 inj_gate_high 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stand-in for one injection gate
+xvco_high vdd 0 vctl_high 0 0 0 0 ivco_high vco_p_high vco_n_high vco $ the VCO's tail mirror and varactors load ivco_ref and vctl
+Rvco_coil_high vco_p_high vco_n_high 3.3 $ the coil's DC path only, so the tank stays still over 10 us
+xilfd_high vdd 0 vco_p_high vco_n_high 0 0 0 0 vinj_high vbp_high ilfd_p_high ilfd_n_high tapp_high tapn_high ct_high ilfd $ its top source and injection gates load vbp and vinj
+Rilfd_coil1_high ilfd_p_high tapp_high 0.86 $ the coil's DC path, segment by segment
+Rilfd_coil2_high tapp_high ct_high 0.86 $ as above
+Rilfd_coil3_high ct_high tapn_high 0.86 $ as above
+Rilfd_coil4_high tapn_high ilfd_n_high 0.86 $ as above
 
 * INITIAL STATE
 .ic v(cp_out_low)=0 v(vctl_low)=0 v(xlpf_low.zero)=0

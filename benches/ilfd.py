@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import measure, spice  # noqa: E402
 from model.ilfd_code import RESET_OFFSET, RUN_WIDTH, choose_code  # noqa: E402
+from model.ilfd_lock import MIN_SWING_V, STOP_NS, WINDOW_NS, LockError, judge, min_swing  # noqa: E402, F401
 
 TARGET_GHZ = 4.0
 SPAN_GHZ = (3.85, 4.15)
@@ -19,15 +20,6 @@ RESOLUTION_GHZ = 0.025
 TOLERANCE_GHZ = 0.01
 STEP = "5p"
 RETRY_STEP = "4p"
-STOP_NS = 61
-WINDOW_NS = 40
-DRIFT_LIMIT = 0.02  # input periods over the window
-
-# Smallest 2 GHz sine, peak each side through 200 ohm, at which the dcc toggles divclk from
-# below 10% to above 90% of vdd into div2_tspc. It is measured with the corrector held at its
-# trip point, where its integrator settles over microseconds, far beyond one lock trial.
-MIN_SWING_V = {"tt": 0.06, "ss": 0.10, "ff": 0.03}
-
 RUN_MINUTES = 5
 WALK_LIMIT = 16
 START_CODE = 7
@@ -163,7 +155,7 @@ class Runner:
         self.netlists = netlists
         self.terminals = terminals
         self.vco_coil = vco_coil
-        self.min_swing = MIN_SWING_V.get(corner.name, max(MIN_SWING_V.values()))
+        self.min_swing = min_swing(corner.name)
         self.count = 0
         nets = {net for _, nets in terminals for net in nets}
         self.probes = sorted(net for net in nets if self.constant(net, 0, 0) is None and net not in NODES)
@@ -208,62 +200,7 @@ class Runner:
         return result
 
 
-# LOCK JUDGEMENT
-
-def judge(t, nodes, vdd, min_swing):
-    """Lock verdict over the last WINDOW_NS of a run.
-
-    A run is locked when the ILFD output and the first divider's output both
-    hold their place on the VCO edge train with no slip, the output drifts
-    less than DRIFT_LIMIT input periods, and the swing never falls below
-    what the dcc needs.
-    """
-    keep = t >= t[-1] - WINDOW_NS * 1e-9
-    t = t[keep]
-    vco = (nodes["vco_p"] - nodes["vco_n"])[keep]
-    out = (nodes["ilfd_p"] - nodes["ilfd_n"])[keep]
-    vco_edges = measure.edge_times(t, vco, 0.0)
-    if len(vco_edges) < 40:
-        raise BenchError("the VCO is not oscillating")
-    fin = (len(vco_edges) - 1) / (vco_edges[-1] - vco_edges[0])
-    out_edges = measure.edge_times(t, out, 0.0)
-    divider_edges = measure.edge_times(t, nodes["div_q"][keep], 0.5 * vdd)
-    swing = output_swing(t, out, vco_edges)
-
-    slips = -1
-    drift = float("inf")
-    locked = False
-    enough = len(vco_edges) // 2 - 2
-    if len(out_edges) >= enough and len(divider_edges) >= enough // 2 - 1:
-        slips = max(measure.slip_count(vco_edges, out_edges, 2), measure.slip_count(vco_edges, divider_edges, 4))
-        drift = measure.phase_drift(vco_edges, out_edges, 2)
-        locked = slips == 0 and drift < DRIFT_LIMIT and swing >= min_swing
-
-    middle = 0.5 * (nodes["ilfd_p"] + nodes["ilfd_n"])[keep]
-    return {
-        "fin": fin / 1e9,
-        "locked": bool(locked),
-        "slips": slips,
-        "drift": float(drift),
-        "swing": swing,
-        "cm": float(np.mean(middle)),
-        "vgs": float(np.mean(nodes["xilfd.g3"][keep] - middle)) if "xilfd.g3" in nodes else float("nan"),
-        "power": measure.average_power(t, nodes["i(vddi)"][keep], vdd) * 1e3,
-    }
-
-
-def output_swing(t, out, vco_edges):
-    """Smallest peak swing of one output side over any 2 ns of the window."""
-    chunks = np.arange(vco_edges[0], t[-1], 2e-9)
-    peaks = []
-    for start in chunks[:-1]:
-        inside = (t >= start) & (t < start + 2e-9)
-        if np.count_nonzero(inside) > 10:
-            peaks.append(0.25 * np.ptp(out[inside]))
-    if not peaks:
-        raise BenchError("the judged window is shorter than 2 ns")
-    return float(min(peaks))
-
+# DEVICE VOLTAGES
 
 def terminal_stress(t, nodes, terminals):
     """Largest voltage across any two terminals of any listed device over the window."""
@@ -508,6 +445,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, spice.SimulationError, ValueError, OSError, KeyError) as error:
+    except (BenchError, LockError, spice.SimulationError, ValueError, OSError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,7 +1,7 @@
 .subckt ilfd vdd vss injp injn b0 b1 b2 b3 vinj vbp outp outn tapp tapn ct
 
 * CORE
-XMP ct vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=80 $ 80 copies of the 4/0.5 vbp diode, 3.2 mA into the centre tap
+XMP ct vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=100 $ 100 copies of the 4/0.5 vbp diode, 4.0 mA into the centre tap, keeps the swing above the dcc's need at ss under the wider injection devices
 XM1 outp outn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ keeps oscillating under the injection devices' triode load, tank CM near 0.8 V
 XM2 outn outp vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ matches M1
 XCF outp outn sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 $ fixed tank capacitance, centres the slip-free run at 4.0 GHz input near code 7 at tt
@@ -10,29 +10,29 @@ XCF outp outn sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 $ fixed tank capacitance,
 * M3, M4 and their dummies sit in a deep n-well p-well tied to ct. With the body on vss the
 * gate (vinj plus the VCO swing) would see over 2.1 V to the body, and the body effect
 * would cost lock range.
-XM3 outp g3 outn ct sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ injection across the tank, its triode resistance lowers the loaded Q
-XM4 tapp g4 tapn ct sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ second injection across the coil taps, same gate phase as M3 so the currents add
+XM3 outp g3 outn ct sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ injection across the tank, its triode resistance lowers the loaded Q; 24 um widens the slip-free run at ss from 3 to 5 codes, where 16 um left 3.870 GHz
+XM4 tapp g4 tapn ct sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ second injection across the coil taps, same gate phase as M3 so the currents add
 XC3 injp g3 sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25 $ about 85% of the VCO swing reaches the gate
 XC4 injp g4 sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25 $ as C3
 XR3 vinj g3 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ about 19 kohm, high-pass corner near 30 MHz
 XR4 vinj g4 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ as XR3
 
 * DUMMY LOAD ON THE OTHER VCO PHASE
-XM3D ct g3d ct ct sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ copy of M3 so injn sees the gate load of injp
-XM4D ct g4d ct ct sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ copy of M4
+XM3D ct g3d ct ct sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ copy of M3 so injn sees the gate load of injp
+XM4D ct g4d ct ct sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ copy of M4
 XC3D injn g3d sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25 $ copy of C3
 XC4D injn g4d sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25 $ copy of C4
 XR3D vinj g3d vss sky130_fd_pr__res_high_po w=0.35 l=20 $ copy of XR3
 XR4D vinj g4d vss sky130_fd_pr__res_high_po w=0.35 l=20 $ copy of XR4
 
 * ISOLATED P-WELL
-* The p-well holds M3, M4, M3D and M4D with their tap ring, about 20 x 14 um. Its deep
+* The p-well holds M3, M4, M3D and M4D with their tap ring, about 28 x 14 um. Its deep
 * n-well reaches 3 um beyond it on each side and is tied to vdd through its n-well ring.
 * The p-well to deep n-well junction is its capacitance at 1 V of reverse bias. The kit's
 * pw2dn diode on ct stopped the whole loop on a time step too small at ff and tripled the
 * cost of every ILFD run, though it stays reverse-biased.
-CPW ct vdd 96f $ junction estimate, pw2dn cj and cjsw at 1 V over 280 um2 and 68 um (20 x 14 um)
-XDDN vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=520 perim=92 $ deep n-well to substrate, 26 x 20 um
+CPW ct vdd 125f $ junction estimate, pw2dn cj and cjsw at 1 V over 392 um2 and 84 um (28 x 14 um)
+XDDN vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=680 perim=108 $ deep n-well to substrate, 34 x 20 um
 
 * CAPACITOR BANK
 * An open switch node is parked at the tank CM through MUP/MUN, not at vdd, so that

@@ -76,12 +76,12 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - With the reset offset four codes from the ILFD's centre the uncalibrated ILFD is pulled but not locked during band search, so fb misreports the VCO by about 113 MHz.
      - high
      - The reset offset is set from the bank benches, a row shows the ILFD locked at that offset in every band the search may count, and ``cal_fail`` is set when no slip-free code is found.
-     - Logic bench case ``ilfd_start_code_never_clean`` ends in ``cal_fail``. The row over every band is not in CI (pending ``ilfd_offset``).
+     - Logic bench case ``ilfd_start_code_never_clean`` ends in ``cal_fail``. The own row ``ilfd_reset_offset`` counts the bands, of all 16 at vmid, in which the ILFD at the reset offset does not lock, from 61 ns runs of the ``model`` bench judged by the ``ilfd`` bench's rule. It holds at tt and ff and misses 6 bands (10 to 15) at ss, where the ILFD's step runs ahead of the VCO's (pending with three attempts); bands 0 to 9 hold every reference of the range there.
    * - S4
      - No block made vmid, and the filter had no supply or complementary hold input for a transmission gate, so vctl sat near 0 V during band search.
      - medium
      - The bias block has a ``vmid`` output, and the filter has ``vdd`` and ``holdb`` for a full transmission gate.
-     - The ``hold`` bench settles vctl to vmid from 0 V and from vdd at every corner, held by the rows ``hold_settle_from_low`` and ``hold_settle_from_high``.
+     - The ``hold`` bench settles vctl to vmid from 0 V and from vdd at every corner, held by the rows ``hold_settle_from_low`` and ``hold_settle_from_high``. The bias outputs and vctl are loaded by the real ``vco`` and ``ilfd`` cells, their coils replaced by their DC paths so that the tanks stay still.
    * - S5
      - fb comes through the DCC, and if ``dcc_en`` powered the whole block and rose after lock there would be no fb during band search.
      - high
@@ -116,7 +116,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - At 4.0 GHz the ILFD's slip-free codes started at code 0, so the chosen code was biased by the bank end, and code 2 missed the row at ss.
      - high
      - The tank and bank are re-centred (about 85 MHz of input a code), and one rule in ``model/ilfd_code.py`` picks the code with the largest margin, a run cut by a bank end being open at that end. The controller uses the same rule.
-     - ``ilfd`` bench at every corner with the own rows ``ilfd_run_inside_low`` and ``ilfd_run_inside_high``, ``tests/test_ilfd_code.py`` and ``tests/test_ctrl_centre.py``. At ff the run reaches code 15 (pending).
+     - ``ilfd`` bench at every corner with the own rows ``ilfd_run_inside_low`` and ``ilfd_run_inside_high``, ``tests/test_ilfd_code.py`` and ``tests/test_ctrl_centre.py``. With 24 um injection devices the run is codes 3 to 11 at tt and 3 to 7 at ss; at ff every code is slip-free (both rows pending at ff). A step matched to the VCO's, which the reset offset would want, made the run fill the bank at tt and ff as well, so it was not kept.
    * - V7
      - 21 ns trials judged over 10 ns called a slipping divider locked.
      - high
@@ -135,13 +135,13 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
    * - V10
      - The injection devices' isolated p-well had no junctions, the varactor wells on vctl had no capacitance to substrate, and the ILFD coil was four uncoupled segments.
      - medium
-     - The coil is four coupled segments with 0.6 between the halves (3.03 nH, Q 10.8 at 2 GHz). The varactor wells carry the kit's pd2nw diodes and the deep n-well the kit's ps2dn diode. The p-well to deep n-well junction is a 96 fF estimate, because the kit's pw2dn diode stopped the ff loop (pending ``ilfd_pwell_junction``).
+     - The coil is four coupled segments with 0.6 between the halves (3.03 nH, Q 10.8 at 2 GHz). The varactor wells carry the kit's pd2nw diodes and the deep n-well the kit's ps2dn diode. The p-well to deep n-well junction is a 125 fF estimate, because the kit's pw2dn diode stopped the ff loop (pending ``ilfd_pwell_junction``).
      - ``vco`` and ``ilfd`` benches at every corner.
    * - V11
      - Outside its window the ILFD stops, so an unlocked count reads as no fb, not as a slow band.
      - high
      - The controller reads a count under half the target as fb missing and sets ``cal_fail``, and the plant model stops fb outside the ILFD's window.
-     - Logic bench case ``fb_stopped_in_search``. The reset-offset row is not in CI (pending ``ilfd_offset``).
+     - Logic bench case ``fb_stopped_in_search``, and the own row ``ilfd_reset_offset``. The model's window of each code is corrected by the lock measured at its band at the reset offset, and its cold start then locks at every reference and corner (row ``cold_start_locks``).
    * - V12
      - A reversed correction sign or a count that always returns 0 passed the tests, and the vctl search could return a point it never simulated.
      - medium

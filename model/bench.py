@@ -36,6 +36,9 @@ def model_figures(corner):
             print(f"icp_ua = {parameters.i_cp * 1e6:.2f}")
             print(f"c3_pf = {fit.c3 * 1e12:.3f}")
     print(f"reset_pulse_ps = {fit.reset_pulse * 1e12:.1f}")
+    # Bands in which the ILFD at the controller's reset offset does not lock at vmid; band search
+    # can count any of the 16
+    print(f"offset_misses = {sum(not locked for locked in fit.offset_locks)}")
 
     # COLD START THROUGH BOTH CALIBRATIONS, CONTROLLER IN ICARUS
     # A reference that ends without lock is counted, and the row on that count fails

@@ -1,6 +1,6 @@
 import numpy as np
 
-from model import measure, spice
+from model import ilfd_lock, measure, spice
 
 F_TARGET = 4.0e9
 VMID = 0.85
@@ -82,6 +82,26 @@ def vco_tuning(corner, band, vctls, ilfd_band=None, minutes=5):
                                     step=STEP, start=TUNING_FROM, minutes=minutes, options=OPTIONS)
         frequencies.append(measure.frequency(t, p - n, 0.0, start=TUNING_FROM))
     return frequencies
+
+
+def band_with_ilfd(corner, band, vctl, ilfd_band, minutes=10):
+    """VCO frequency in Hz of one band at one vctl, and the lock verdict of the ILFD at ilfd_band.
+
+    The run lasts as long as an ilfd bench trial and is judged by the same rule, over its last
+    40 ns, with the first divider behind the dcc.
+    """
+    deck = "\n".join([oscillator(corner, band, ilfd_band),
+                      f"vtune tune 0 {vctl}",
+                      "XR3 tune vctl 0 sky130_fd_pr__res_high_po w=1.41 l=20.50 $ R3 of the filter, 5.0 kohm",
+                      "XC3 vctl 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ C3 of the filter, 0.2 pF",
+                      "xpoint vctl oscillator"])
+    names = ["vco_p", "vco_n", "ilfd_p", "ilfd_n", "div_q"]
+    vectors = [f"v(xpoint.{net})" for net in ["vco_p", "vco_n", "ilfd_p", "ilfd_n", "div_a"]]
+    stop = ilfd_lock.STOP_NS * 1e-9
+    t, columns = spice.transient(corner, f"band_b{band}_i{ilfd_band}", deck, vectors, stop, step=STEP,
+                                 start=stop - (ilfd_lock.WINDOW_NS + 1) * 1e-9, minutes=minutes, options=OPTIONS)
+    result = ilfd_lock.judge(t, dict(zip(names, columns)), corner.vdd, ilfd_lock.min_swing(corner.name))
+    return result["fin"] * 1e9, result
 
 
 def nearest_band(corner, target=F_TARGET):

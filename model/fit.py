@@ -267,11 +267,34 @@ def ilfd_windows(free_running, run_width):
 # VCO BANDS
 
 def band_table(corner, vctl, offset, codes=range(16)):
-    """VCO frequency of every band at one vctl, the ILFD following at the given code offset."""
+    """VCO frequency of every band at one vctl, and whether the ILFD locks there at the given offset."""
     from model import characterise
 
-    return [characterise.vco_tuning(corner, code, [vctl], ilfd_band=min(max(code + offset, 0), 15))[0]
-            for code in codes]
+    runs = [characterise.band_with_ilfd(corner, code, vctl, min(max(code + offset, 0), 15)) for code in codes]
+    return [f for f, _ in runs], [result["locked"] for _, result in runs]
+
+
+def windows_through_bands(windows, at_vmid, locks, offset):
+    """Lock windows corrected by the measured lock of each band's ILFD code at its own frequency.
+
+    The windows from the free-running frequencies miss the capacitance that the injection
+    adds, so each band's measurement at the reset offset overrides them at that point: a
+    locked band widens its code's window to reach half a VCO step beyond the band, and a band
+    that does not lock cuts its code's window just short of the band.
+    """
+    windows = [list(window) for window in windows]
+    steps = np.abs(np.gradient(np.asarray(at_vmid, dtype=float)))
+    for band, (f, locked) in enumerate(zip(at_vmid, locks)):
+        low, high = windows[min(max(band + offset, 0), len(windows) - 1)]
+        if locked:
+            low, high = min(low, f - steps[band] / 2), max(high, f + steps[band] / 2)
+        elif low <= f <= high:
+            if f - low < high - f:
+                low = f + 1e6
+            else:
+                high = f - 1e6
+        windows[min(max(band + offset, 0), len(windows) - 1)] = [low, high]
+    return [(float(low), float(high)) if low < high else None for low, high in windows]
 
 
 def band_curves(at_vmid, measured, vmid, grid):
@@ -307,8 +330,11 @@ def measure_fit(corner, references=(122.5e6, 125e6, 127.5e6), log=print):
     free_running = ilfd_bank_curve(ILFD_CODES, measured_codes)
     windows = ilfd_windows(free_running, ilfd_code.RUN_WIDTH)
 
-    at_vmid = band_table(corner, vmid, offset)
+    at_vmid, locks = band_table(corner, vmid, offset)
     log(f"VCO at vmid, bands 0 to 15: {' '.join(f'{f / 1e9:.4f}' for f in at_vmid)} GHz")
+    log(f"ILFD at the reset offset {offset}, bands 0 to 15: {' '.join('L' if lock else '-' for lock in locks)}"
+        " (L locked)")
+    windows = windows_through_bands(windows, at_vmid, locks, offset)
     # Only the band of the middle reference is measured over vctl; the others take its shape
     main_band = measure.nearest_band(lambda code: at_vmid[code], 32 * 125e6)
     ilfd_band = min(max(main_band + offset, 0), 15)
@@ -319,7 +345,8 @@ def measure_fit(corner, references=(122.5e6, 125e6, 127.5e6), log=print):
     i_up, i_down = pump_currents(corner, grid)
     log(f"pump up {' '.join(f'{i * 1e6:.1f}' for i in i_up)} uA, "
         f"down {' '.join(f'{i * 1e6:.1f}' for i in i_down)} uA over the same vctl")
-    fit = Fit(corner=corner.name, vctl_grid=grid, bands=bands, i_up=i_up, i_down=i_down, ilfd_windows=windows)
+    fit = Fit(corner=corner.name, vctl_grid=grid, bands=bands, i_up=i_up, i_down=i_down, ilfd_windows=windows,
+              offset_locks=locks)
     locked = fit.vctl_for(main_band, 32 * 125e6)
     if locked is None:
         raise spice.SimulationError(f"band {main_band} does not reach {32 * 125e6 / 1e9} GHz")

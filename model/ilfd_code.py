@@ -1,7 +1,9 @@
-# Slip-free codes at 4.0 GHz input on the ilfd bench: 7 at tt, 3 at ss, 15 or more at ff (cut at 15)
+# Slip-free codes at 4.0 GHz input on the ilfd bench: 9 at tt, 5 at ss, the whole bank at ff.
+# An open run's far edge is placed 7 codes from its known edge, between the ss and tt widths.
 RUN_WIDTH = 7
 
-# ILFD code minus VCO code at 4.0 GHz was +1 at tt and ss and -1 at ff, and 0 stays inside every run
+# ILFD code minus VCO code at 4.0 GHz: +1 at tt and ss and -2 at ff; the model bench shows the
+# ILFD locked at this offset in every band at vmid (row ilfd_reset_offset)
 RESET_OFFSET = 0
 
 

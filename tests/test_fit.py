@@ -89,6 +89,31 @@ def test_ilfd_windows_centre_and_width():
     assert high - low == pytest.approx(7 * 60e6)
 
 
+def test_windows_through_bands_widen_for_a_locked_band():
+    windows = [(3.9e9, 4.1e9), (3.8e9, 4.0e9)]
+    at_vmid = [4.3e9, 4.25e9]
+    corrected = fit.windows_through_bands(windows, at_vmid, [True, True], 0)
+    assert corrected[0][1] == pytest.approx(4.3e9 + 25e6)
+    assert corrected[1][1] == pytest.approx(4.25e9 + 25e6)
+    assert corrected[0][0] == pytest.approx(3.9e9)
+
+
+def test_windows_through_bands_cut_short_of_a_band_that_slips():
+    windows = [(3.9e9, 4.1e9), (3.8e9, 4.0e9)]
+    corrected = fit.windows_through_bands(windows, [4.05e9, 3.85e9], [False, False], 0)
+    assert corrected[0][1] < 4.05e9 and corrected[0][0] == pytest.approx(3.9e9)
+    assert corrected[1][0] > 3.85e9 and corrected[1][1] == pytest.approx(4.0e9)
+
+
+def test_windows_through_bands_follow_the_offset_and_saturate():
+    windows = [(3.9e9, 4.1e9)] * 3
+    corrected = fit.windows_through_bands(windows, [4.2e9, 4.15e9, 4.1e9], [True, False, False], 1)
+    assert corrected[0] == pytest.approx((3.9e9, 4.1e9))
+    assert corrected[1][1] >= 4.2e9
+    # bands 1 and 2 both map to code 2, and both slip there
+    assert corrected[2][1] < 4.1e9
+
+
 def test_band_curves_shift_the_nearest_shape():
     grid = [0.45, 0.85, 1.25]
     measured = {4: [3.9e9, 4.0e9, 4.12e9]}

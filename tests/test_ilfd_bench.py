@@ -87,7 +87,7 @@ def test_stopped_vco_raises():
     t, nodes = record()
     nodes["vco_p"] = np.full_like(t, 0.9)
     nodes["vco_n"] = np.full_like(t, 0.9)
-    with pytest.raises(ilfd.BenchError):
+    with pytest.raises(ilfd.LockError):
         ilfd.judge(t, nodes, VDD, LIMIT)
 
 

@@ -18,7 +18,7 @@ Each note gives what went wrong, its cause and the fix. Figures are from schemat
 - **Loop sign.** The top level was first wired for a VCO whose frequency falls with vctl. The measured Kvco is positive (about +167 MHz/V at tt), so the PFD's up drives the pump's up side.
 - **Transient operating point dropped the presets.** At ff gmin and source stepping failed and the capped transient operating point succeeded in 2 ns, but it ignores `.ic`, so vctl started at 0.66 V instead of its preset. The state nodes of the PFD, dividers, window latch and DCC now start at logic levels, and a loop deck that falls back to the transient operating point fails.
 - **divclk stopped at start.** With the new DCC an `.ic` at vca of vdd/2 held the input stage off its trip point. `dcc_en` now rises at 1 ns, so the integrators leave the operating point from their null.
-- **Whole loop stopped at 330 ns at ff.** ngspice stopped on a time step too small in the kit's pw2dn diode on the ILFD centre tap, reverse-biased by 1.1 V at -40 C, and the same diode made every ILFD run about three times slower. The junction is now its capacitance at 1 V (96 fF), and the kit diode stays listed as open.
+- **Whole loop stopped at 330 ns at ff.** ngspice stopped on a time step too small in the kit's pw2dn diode on the ILFD centre tap, reverse-biased by 1.1 V at -40 C, and the same diode made every ILFD run about three times slower. The junction is now its capacitance at 1 V (96 fF, 125 fF since the injection devices were widened), and the kit diode stays listed as open.
 - **Chained oscillator transients.** A transient chained by `alter` starts from the last oscillating state, and one stalled for minutes. `reset` before each change, or a deck for each point, fixed it. Note that `reset` undoes an earlier `alter`, so it must come first.
 - **Behavioural feedback edge found late.** ngspice sets no breakpoint at an edge made by a B source, so at 100 ps steps the settle deck's fb edges were up to 44 ps off a run at 10 ps. `trtol=0.3` keeps them within 3 ps at a third of the cost.
 - **Start-up charge at vctl.** A single run read 1.11 pF for the VCO at vctl, because the start of oscillation draws charge through the varactor bias for over 50 ns. A copy of the run without the step is subtracted.
@@ -42,6 +42,7 @@ Each note gives what went wrong, its cause and the fix. Figures are from schemat
 - **Oscillation quenched outside lock.** The injection devices' triode load stopped the oscillation. The pair was widened from 24 to 48 um.
 - **Injection gate over 2.1 V to its body.** With the body on vss, vinj plus the 0.73 V VCO swing overstressed the gate, and lowering vinj cost lock range (175 MHz at 1.15 V). The injection devices and their dummies sit in a deep n-well p-well tied to the centre tap.
 - **Code set by the bank end.** The 4.0 GHz slip-free run began at code 0 at tt and ss, because the tank was centred high and a step of about 46 MHz was small against a corner spread of about 220 MHz each way. XCF was reduced and the bank scaled to about 85 MHz of input a code, and the code comes from `choose_code`, which treats a run cut by a bank end as open.
+- **Slip-free run of three codes at ss.** With 16 um injection devices the run at 4.0 GHz was codes 4 to 6 at ss, so the chosen code's range began at 3.870 GHz against 3.85. Outside its window the ILFD stops rather than slips, and the window follows the injection's conductance swing against the tank capacitance more than the core current. In single 61 ns trials of the ilfd bench's deck at ss and 4.0 GHz (a sweep outside CI), moving vinj by -0.1 or +0.1 V or raising the top source to 4.0 mA left the run at three codes, +0.2 V cut it to one, and 4.8 mA gave four. Injection devices of 24 um with the top source at 4.0 mA give codes 3 to 7 at ss. At ff the run then covers the whole bank (pending `ilfd_run_inside_low` and `ilfd_run_inside_high` at ff).
 - **Bank switch node below ground.** A closed switch node on vss dipped about 30 mV with the common-mode ripple and put 1.917 V across a pull-up at ff. Closed nodes sit at vlow, about 0.1 V, and the pull-ups' n-well is on ct.
 - **Lenient lock test.** 21 ns trials judged over 10 ns called slipping dividers locked. Trials run 61 ns and are judged over 40 ns at 0.02 period, with slips counted at the first divider too.
 - **Time step stalls on the bank.** Trap stalled at the bit-3 switch nodes. A stalled trial is run again at a finer step, then with gear.
