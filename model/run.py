@@ -20,6 +20,7 @@ VMID = 0.85
 STEP = "5p"
 OPTIONS = "method=trap klu reltol=2e-3"
 RETRY_OPTIONS = "method=trap klu reltol=1e-3"
+GEAR_OPTIONS = "method=gear klu reltol=1e-3"
 SETTLE_TIME = 1.2e-6                                  # the loop model gives 16 ps over the last 16 cycles
 CYCLES = 10
 PRESET_TIME = 60e-9                                   # varactor bias, ILFD and dividers settle by then
@@ -61,18 +62,21 @@ xdiv_load vdd 0 divclk div_a div_a_b div2_tspc
 
 
 def retried(corner, name, deck, vectors, stop, minutes, top=False):
-    """transient at OPTIONS, run again once at RETRY_OPTIONS when the time step collapses.
+    """transient at OPTIONS, run again at RETRY_OPTIONS and then at GEAR_OPTIONS when the time step collapses.
 
     A run at reltol 2e-3 now and then stalls with its time step too small (on the ILFD's deep
     n-well diode at ff, on the enable source at ss) where the same deck runs through at 1e-3.
+    At ff the whole loop also stalled at 1e-3 on the reference edge, at the PFD's up node,
+    where gear, which damps trap's ringing, runs through.
     """
-    try:
-        return transient(corner, name, deck, vectors, stop, step=STEP, minutes=minutes, top=top, options=OPTIONS)
-    except SimulationError as error:
-        if "Timestep too small" not in str(error):
-            raise
-    print(f"{name}: time step too small at {OPTIONS}, run again at {RETRY_OPTIONS}")
-    return transient(corner, name, deck, vectors, stop, step=STEP, minutes=minutes, top=top, options=RETRY_OPTIONS)
+    for options in (OPTIONS, RETRY_OPTIONS):
+        try:
+            return transient(corner, name, deck, vectors, stop, step=STEP, minutes=minutes, top=top, options=options)
+        except SimulationError as error:
+            if "Timestep too small" not in str(error):
+                raise
+        print(f"{name}: time step too small at {options}, run again")
+    return transient(corner, name, deck, vectors, stop, step=STEP, minutes=minutes, top=top, options=GEAR_OPTIONS)
 
 
 def oscillator_run(corner, name, band, ilfd_band, vctl, vectors, stop):

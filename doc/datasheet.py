@@ -1,0 +1,259 @@
+#!/usr/bin/env python3
+"""Write the datasheet's tables from the bench outputs of one signoff run.
+
+    python doc/datasheet.py RUN_FOLDER "RUN NAME"
+
+RUN_FOLDER is the configuration's folder of a `signoff run` (build/signoff/escort), whose
+spec/BENCH/CORNER folders hold each bench's printed figures. The tables go between the
+markers in doc/datasheet.md; the text around them is kept. A figure a bench did not print
+is written as "not printed".
+"""
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "ss", "ff")
+START = "<!-- tables: written by doc/datasheet.py from the bench outputs of {run} -->"
+END = "<!-- end of tables -->"
+FIGURE = re.compile(r"^([a-z0-9_]+) = (\S+)$")
+LOGS = ("command.log", "post.log", "run.log")
+
+
+def figures(folder):
+    """name -> list of printed values, in the order printed, from one bench run folder."""
+    found = {}
+    for name in LOGS:
+        path = folder / name
+        if path.exists():
+            for line in path.read_text(errors="replace").splitlines():
+                match = FIGURE.match(line.strip())
+                if match:
+                    found.setdefault(match.group(1), []).append(match.group(2))
+    return found
+
+
+class Run:
+    def __init__(self, folder):
+        self.spec = Path(folder) / "spec"
+        if not self.spec.is_dir():
+            raise SystemExit(f"error: {self.spec} is not a signoff run's spec folder")
+        self.cache = {}
+
+    def get(self, bench, corner):
+        if (bench, corner) not in self.cache:
+            self.cache[bench, corner] = figures(self.spec / bench / corner)
+        return self.cache[bench, corner]
+
+    def value(self, bench, corner, name, index=0):
+        values = self.get(bench, corner).get(name, [])
+        return values[index] if index < len(values) else None
+
+    def number(self, bench, corner, name, digits, index=0):
+        value = self.value(bench, corner, name, index)
+        return "not printed" if value is None else f"{float(value):.{digits}f}"
+
+    def numbers(self, bench, corner, names, digits, joiner=", "):
+        return joiner.join(self.number(bench, corner, name, digits) for name in names)
+
+    def series(self, bench, corner, name, digits):
+        values = self.get(bench, corner).get(name, [])
+        return ", ".join(f"{float(v):.{digits}f}" for v in values) or "not printed"
+
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def per_corner(label, cell, *extra):
+    return [label, *(cell(corner) for corner in CORNERS), *extra]
+
+
+def model_table(run):
+    def cold(corner):
+        times = run.series("model", corner, "lock_time_us", 1)
+        failures = run.value("model", corner, "cold_start_failures")
+        if failures not in (None, "0"):
+            times += f" ({failures} without lock)"
+        return times
+
+    rows = [
+        per_corner("bandwidth at 122.5, 125 and 127.5 MHz (MHz)", lambda c: run.series("model", c, "bw_mhz", 2),
+                   "0.85 to 2.6"),
+        per_corner("phase margin at the same references (deg)", lambda c: run.series("model", c, "pm_deg", 1),
+                   "at least 50"),
+        per_corner("cold start to lock at the same references (us)", cold, "at most 30"),
+        per_corner("VCO bands whose ILFD misses lock at the reset offset, of 16",
+                   lambda c: run.number("model", c, "offset_misses", 0), "0 (own row)"),
+        per_corner("Kvco at the locked vctl, 125 MHz (MHz/V)",
+                   lambda c: run.number("model", c, "kvco_lock_mhz_per_v", 1), ""),
+        per_corner("pump current at the locked vctl (uA)", lambda c: run.number("model", c, "icp_ua", 1), ""),
+        per_corner("C3 with the VCO's vctl capacitance (pF)", lambda c: run.number("model", c, "c3_pf", 3), ""),
+        per_corner("PFD reset pulse in the fit (ps)", lambda c: run.number("model", c, "reset_pulse_ps", 0), ""),
+    ]
+    return table(["figure", *CORNERS, "limit"], rows)
+
+
+def loop_table(run):
+    def preset(bench):
+        return lambda c: (f"{run.value(bench, c, 'vco_band')}, {run.value(bench, c, 'ilfd_band')}, "
+                          f"{run.number(bench, c, 'vctl_preset_v', 3)} V")
+
+    rows = [
+        per_corner("VCO band, ILFD code and vctl preset", preset("loop"), "loop"),
+        per_corner("phase error at the first edge after the pump is enabled (ps)",
+                   lambda c: run.number("loop", c, "start_err_ps", 1), "loop"),
+        per_corner("largest phase error over the last 16 of 150 cycles (ps)",
+                   lambda c: run.number("loop", c, "lock_err_ps", 1), "loop"),
+        per_corner("supply power in lock, DCC and buffer included (mW)",
+                   lambda c: run.number("loop", c, "power_mw", 1), "loop"),
+        per_corner("clk2g duty cycle over the last 16 cycles (%)",
+                   lambda c: run.number("loop", c, "clk2g_duty_pct", 2), "loop"),
+        per_corner("vctl at the end (V)", lambda c: run.number("loop", c, "vctl_final_v", 3), "loop"),
+        per_corner("model against transistors, largest difference in % of the start error",
+                   lambda c: run.number("loop", c, "agree_pct", 1), "loop"),
+        per_corner("feedback periods not 32 VCO cycles, ten cycles each side of lock",
+                   lambda c: run.number("cycles", c, "count_errors", 0), "cycles"),
+        per_corner("correction sign, worse of both sides", lambda c: run.number("cycles", c, "correction_sign", 0),
+                   "cycles"),
+        per_corner("settling run with behavioural VCO and dividers, last 16 cycles (ps)",
+                   lambda c: run.number("settle", c, "lock_err_ps", 1), "settle"),
+        per_corner("start error of that run (ps)", lambda c: run.number("settle", c, "start_err_ps", 1), "settle"),
+    ]
+    return table(["figure", *CORNERS, "bench"], rows)
+
+
+def block_table(run):
+    def pair(bench, first, second, digits, joiner=" to "):
+        return lambda c: run.numbers(bench, c, [first, second], digits, joiner)
+
+    def range_a(c):
+        return pair("ilfd", "lock_low_a_ghz", "lock_high_a_ghz", 3)(c)
+
+    def range_b(c):
+        low, high = run.value("ilfd", c, "lock_low_b_ghz"), run.value("ilfd", c, "lock_high_b_ghz")
+        if low is not None and float(low) == 0 and float(high) == 0:
+            return "no lock at 4.0 GHz"
+        return pair("ilfd", "lock_low_b_ghz", "lock_high_b_ghz", 3)(c)
+
+    def codes(c):
+        return f"{run.value('ilfd', c, 'code_low')} to {run.value('ilfd', c, 'code_high')}"
+
+    def chosen(c):
+        return f"{run.value('ilfd', c, 'vco_code')}, {run.value('ilfd', c, 'code_chosen')}"
+
+    def nearest(c):
+        return f"{run.value('vco', c, 'band_nearest')}, {run.number('vco', c, 'f_mid_ghz', 3)}"
+
+    def spur(c):
+        values = [run.value("spur", c, f"i_{side}_lock_ua") for side in ("up", "dn")]
+        return ", ".join("not printed" if v is None else f"{float(v):.1f}" for v in values)
+
+    def mismatch(c):
+        values = [float(v) for name in ("mismatch_045_pct", "mismatch_125_pct")
+                  for v in run.get("spur", c).get(name, [])]
+        return f"{values[0]:.1f} to {values[1]:.1f}" if len(values) == 2 else "not printed"
+
+    def window(c):
+        return f"{run.value('pfd', c, 'win_m300')}, {run.value('pfd', c, 'win_m600')}"
+
+    def samples(c):
+        if c != "tt":
+            return ""
+        values = []
+        for folder in sorted(run.spec.glob("dcc/tt_sample_*")):
+            value = figures(folder).get("duty_pct")
+            if value:
+                values.append(float(value[0]))
+        return f"{min(values):.2f} to {max(values):.2f} ({len(values)} samples)" if values else "not run"
+
+    rows = [
+        ["vco", *per_corner("coverage (GHz)", pair("vco", "cover_low_ghz", "cover_high_ghz", 3))],
+        ["vco", *per_corner("smallest overlap of adjacent bands (% of step)",
+                            lambda c: run.number("vco", c, "overlap_pct", 1))],
+        ["vco", *per_corner("band nearest 4.0 GHz at vmid, and its frequency (GHz)", nearest)],
+        ["vco", *per_corner("Kvco near lock through R3 and C3 (MHz/V)",
+                            lambda c: run.number("vco", c, "kvco_lock_lpf_mhz_per_v", 1))],
+        ["vco", *per_corner("8 GHz ripple on vctl (mV)", lambda c: run.number("vco", c, "vctl_ripple_mv", 1))],
+        ["vco", *per_corner("capacitance at vctl, tank oscillating (fF)",
+                            lambda c: run.number("vco", c, "vctl_cap_ff", 0))],
+        ["vco", *per_corner("largest voltage across two terminals, every band, vctl 0.45 to 1.25 V (V)",
+                            lambda c: run.number("vco", c, "max_terminal_v", 3))],
+        ["vco", *per_corner("supply power (mW)", lambda c: run.number("vco", c, "power_mw", 2))],
+        ["ilfd", *per_corner("VCO code and ILFD code chosen at 4.0 GHz", chosen)],
+        ["ilfd", *per_corner("slip-free codes at 4.0 GHz", codes)],
+        ["ilfd", *per_corner("slip-free input range, both injection devices (GHz)",
+                             pair("ilfd", "lock_low_ghz", "lock_high_ghz", 3))],
+        ["ilfd", *per_corner("with the tank device alone (GHz)", range_a)],
+        ["ilfd", *per_corner("with the tap device alone (GHz)", range_b)],
+        ["ilfd", *per_corner("injection devices' DC Vgs (V)", lambda c: run.number("ilfd", c, "inj_vgs_v", 3))],
+        ["ilfd", *per_corner("largest voltage across two terminals (V)",
+                             lambda c: run.number("ilfd", c, "max_terminal_v", 3))],
+        ["ilfd", *per_corner("output swing, peak each side (V)", lambda c: run.number("ilfd", c, "swing_v", 3))],
+        ["ilfd", *per_corner("supply power (mW)", lambda c: run.number("ilfd", c, "power_mw", 2))],
+        ["spur", *per_corner("reference spur at the VCO, worst of vctl 0.45 V, lock and 1.25 V (dBc)",
+                             lambda c: run.number("spur", c, "ref_spur_dbc", 1))],
+        ["spur", *per_corner("static phase offset at the locked vctl (ps)",
+                             lambda c: run.number("spur", c, "static_offset_lock_ps", 1))],
+        ["cp", *per_corner("up and down current at the locked vctl (uA)", spur)],
+        ["cp", *per_corner("up and down mismatch at vctl 0.45 and 1.25 V (%)", mismatch)],
+        ["dcc", *per_corner("duty cycle, integrator settled, worse of 0.22 and 0.1 V input (%)",
+                            lambda c: run.number("dcc", c, "duty_pct", 2))],
+        ["dcc", *per_corner("correction of a 56% input at 0.22 V and 0.1 V (%)",
+                            lambda c: run.numbers("dcc", c, ["corrected_typical_pct", "corrected_least_pct"], 2))],
+        ["dcc", *per_corner("duty cycle over the mismatch samples at tt (%)", samples)],
+        ["dcc", *per_corner("supply power with the buffer (mW)", lambda c: run.number("dcc", c, "power_mw", 2))],
+        ["pfd", *per_corner("reset pulse, upb low against dn high (ps)",
+                            lambda c: run.number("pfd", c, "reset_pulse_ps", 1))],
+        ["pfd", *per_corner("pump static offset, phase error of zero net charge (ps)",
+                            lambda c: run.number("pfd", c, "pump_offset_ps", 1))],
+        ["pfd", *per_corner("win at 300 and 600 ps of error", window)],
+        ["dividers", *per_corner("divide ratio, 0.1 to 2.1 GHz in", lambda c: run.number("divider", c, "div_ratio", 0))],
+        ["dividers", *per_corner("supply power at 2 GHz in (mW)",
+                                 lambda c: run.number("divider", c, "div_power_mw", 2))],
+        ["bias", *per_corner("pump reference (uA)", lambda c: run.number("hold", c, "icp_ua", 1))],
+        ["bias", *per_corner("vinj (V)", lambda c: run.number("hold", c, "vinj_v", 3))],
+        ["bias", *per_corner("vmid (V)", lambda c: run.number("hold", c, "vmid_v", 3))],
+        ["bias", *per_corner("supply power (mW)", lambda c: run.number("hold", c, "bias_power_mw", 2))],
+        ["lpf", *per_corner("vctl to vmid from 0 V and from vdd, loaded by the vco and ilfd cells (us)",
+                            lambda c: run.numbers("hold", c, ["settle_from_low_us", "settle_from_high_us"], 2))],
+    ]
+    return table(["block", "figure", *CORNERS], rows)
+
+
+def controller_line(run):
+    return ("Logic bench: {cases} self-checking cases with {failures} failures, {flagged} of the 100 and 150 MHz "
+            "references flagged, {unknown} unknown output bits of {checked} checked after reset.").format(
+        cases=run.value("logic", "tt", "cases"), failures=run.value("logic", "tt", "failures"),
+        flagged=run.value("logic", "tt", "unreachable_flagged"), unknown=run.value("logic", "tt", "reset_unknown_bits"),
+        checked=run.value("logic", "tt", "reset_checked_bits"))
+
+
+def main():
+    if len(sys.argv) != 3:
+        raise SystemExit(__doc__)
+    run = Run(sys.argv[1])
+    name = sys.argv[2]
+    blocks = "\n\n".join([
+        START.format(run=name),
+        "### Loop, model fitted at each corner\n\n" + model_table(run),
+        "### Loop on transistors\n\n" + loop_table(run),
+        "### Blocks\n\n" + block_table(run),
+        "### Controller\n\n" + controller_line(run),
+        END,
+    ])
+    path = ROOT / "doc" / "datasheet.md"
+    text = path.read_text()
+    start = text.find(START.split("{run}")[0])
+    end = text.find(END)
+    if start < 0 or end < 0:
+        raise SystemExit(f"error: {path} has no table markers")
+    path.write_text(text[:start] + blocks + text[end + len(END):])
+    print(f"wrote the tables of {path} from {run.spec}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

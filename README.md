@@ -101,7 +101,7 @@ The project needs the `signoff` command, which runs every bench and judges every
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `crossings/` | the crossing corners and their script |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | datasheet, design review table, design failure notes and plots |
+| `doc/` | datasheet, design review table, design failure notes, plots, and the scripts that write the results tables and plots from a run |
 
 ## Blocks
 
@@ -154,7 +154,7 @@ A higher bank code switches more capacitance in, so it lowers the frequency of b
 
 ## Model and loop runs
 
-The `model` bench (`model/run.py model`) measures every block at the corner through signoff's netlist: the free-running ILFD at five codes, every VCO band at vmid and the middle band over vctl through R3 and C3, the pump's up and down currents against vctl, the VCO's capacitance at vctl with the tank oscillating, the filter from an AC run, the PFD's reset pulse and the divider's delay. `model/fit.py` gathers these into a `Fit`, and `model/loop.py` gives the open-loop gain of the whole third-order network with the PFD's sampling delay, and an edge-by-edge loop that advances the filter state exactly between PFD events. The ILFD's lock window of each code is centred on twice its free-running frequency and is `RUN_WIDTH` codes wide, the run that the `ilfd` bench measures at 4.0 GHz. The bench prints bandwidth and phase margin for 122.5, 125 and 127.5 MHz, and the cold-start lock time of the controller in Icarus with `model/plant.py` closing its loops from the same fit.
+The `model` bench (`model/run.py model`) measures every block at the corner through signoff's netlist: the free-running ILFD at five codes, every VCO band at vmid and the middle band over vctl through R3 and C3, the pump's up and down currents against vctl, the VCO's capacitance at vctl with the tank oscillating, the filter from an AC run, the PFD's reset pulse and the divider's delay. `model/fit.py` gathers these into a `Fit`, and `model/loop.py` gives the open-loop gain of the whole third-order network with the PFD's sampling delay, and an edge-by-edge loop that advances the filter state exactly between PFD events. The ILFD's lock window of each code is centred on twice its free-running frequency and is `RUN_WIDTH` codes wide. Each VCO band is measured at vmid for 61 ns with the ILFD at the controller's reset offset and judged by the `ilfd` bench's rule (`model/ilfd_lock.py`); a band that locks widens its code's window to reach it, and one that does not cuts the window short of it, so at the points band search uses (each band at vmid with the ILFD at the reset offset) the model stops fb where the transistors stopped it. The bench prints `offset_misses`, the bands whose ILFD does not lock at the reset offset, bandwidth and phase margin for 122.5, 125 and 127.5 MHz, and the cold-start lock time of the controller in Icarus with `model/plant.py` closing its loops from the same fit.
 
 The `loop` bench finds its presets on the oscillator with its real loads as the controller would (the band nearest 4.0 GHz at vmid, the ILFD code by `choose_code`, and the vctl for 4.0 GHz), then runs the whole transistor loop parked, and again from a reference edge 800 ps after an fb edge with the pump enabled 300 ps later, for 1.2 us. It prints the largest phase error over the last 16 reference cycles, the start error, the supply power and the clk2g duty, then fits the model from the same band and preset and prints `agree_pct`, the largest model-minus-transistor phase error over the run as a percentage of the start error. The `cycles` bench runs ten reference cycles from 100 ps each side of lock and counts the feedback periods that are not 32 VCO cycles. The `settle` bench runs the transistor PFD, pump, filter and bias around a behavioural VCO and dividers fitted at the corner, for 2 us from 800 ps.
 
@@ -170,7 +170,7 @@ Each bench runs on one thread at each corner, and signoff runs eight of them sid
 | dcc | deck | a 2 GHz sine with a 4 GHz term at 0.22 and 0.1 V, 1 us, integrator held then settled | 3.2 | 3.0 | 3.7 | 20 |
 | divider | deck | the divider chain at 0.1, 1.8, 2.0 and 2.1 GHz | 3.8 | 3.7 | 4.5 | 10 |
 | pfd | deck | nine phase offsets from -600 to 600 ps, pfd driving the cp cell | 4.5 | 4.3 | 4.6 | 10 |
-| hold | deck | bias and filter, vctl from 0 V and from vdd to vmid | 0.2 | 0.2 | 0.1 | 5 |
+| hold | deck | bias and filter loaded by the vco and ilfd cells (coils as their DC paths), vctl from 0 V and from vdd to vmid | 0.2 | 0.2 | 0.1 | 5 |
 | cycles | command | presets, then ten cycles of the whole loop from each side of lock | 11.4 | 9.8 | 14.6 | 50 |
 | loop | command | presets, 1.2 us of the whole loop, then the model from the same start | 37.4 | 33.1 | 49.8 | 80 |
 | model | command | block characterisation, fit, bandwidth and margin, three cold starts with the controller | 6.9 | 6.7 | 14.4 | 40 |
