@@ -13,37 +13,37 @@ controller (ref/4): vco_band, ilfd_band, cp_en, lpf_hold, bias_en, dcc_en <- cou
 
 ## Results
 
-The table is written by `doc/results.py` from the clean-clone CI run of commit 6c1a533 on 2026-12-20, at the specification's three corners (tt 1.80 V 27 C; ss 1.71 V 125 C with res and cap high; ff 1.89 V -40 C with res and cap low). Block and whole-loop rows are simulations of the schematic netlists with junction areas and the estimated wire loads. The `model` rows (bandwidth, phase margin, lock time, cold-start count) come from the loop model fitted at each corner to block runs of the same netlists, and `model_agreement` compares that model with the transistor loop. No block is drawn yet, so nothing here is from an extracted layout. A row with several values at a corner (one for each reference, or the mismatch samples) shows their range.
+The table is written by `doc/results.py` from the clean-clone CI run of commit 201294e on 2026-12-20, at the specification's three corners (tt 1.80 V 27 C; ss 1.71 V 125 C with res and cap high; ff 1.89 V -40 C with res and cap low). Block and whole-loop rows are simulations of the schematic netlists with junction areas and the estimated wire loads. The `model` rows (bandwidth, phase margin, lock time, cold-start count, bands locked at the reset offset) come from the loop model fitted at each corner to block runs of the same netlists, and `model_agreement` compares that model with the transistor loop. No block is drawn yet, so nothing here is from an extracted layout. A row with several values at a corner (one for each reference, or the mismatch samples) shows their range.
 
-That run ended in SIGNOFF FAIL. Its faults `win_sampled_at_logic_clock` and `pfd_reset_nor_long` were caught, and `lpf_r1_narrow_unit` could not be judged, because `phase_margin` had no value at ff without the fault. At ff the model's cold start at 127.5 MHz ended in `cal_fail`, and the bench stopped there, so the model rows have no value in its table; their figures at each corner are in the datasheet, read from the run's logs. `model_agreement` read 27.1% at tt with the model linearised at the preset vctl. The pending list also still held `ref_spur`, which the run met at every corner. Since that run the model bench counts a cold start without lock in the row `cold_start_locks` (pending at ff) instead of stopping, the edge-by-edge model follows the measured tuning curve, which gives 14.4, 13.3 and 17.3% at tt, ss and ff on that run's waveforms, and `signoff/pending` was brought in line with the run's report. Only SIGNOFF PASS is signed off.
+That run ended in SIGNOFF FAIL for one row: `model_agreement` read 46.1% at ff, where the whole loop stalled on trap's time step at the first reference edge and ran with gear, whose VCO runs about 0.4% away from the frequency the trap-found preset gives, so the loop started with a frequency error that the model does not hold (14.7% at tt and 10.6% at ss). That row is now in `signoff/pending` at ff with this reason; every other row that failed was already there. Its three faults, `win_sampled_at_logic_clock`, `pfd_reset_nor_long` and `lpf_r1_narrow_unit`, were all caught. Only SIGNOFF PASS is signed off.
 
 <!-- results: written by doc/results.py from a signoff run's spec/values.csv -->
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| vco_cover_low | at most 3.92 GHz | 3.5968 | 3.4427 | 3.7301 | met |
-| vco_cover_high | at least 4.08 GHz | 4.4343 | 4.3237 | 4.5464 | met |
-| vco_band_overlap | at least 20 % of band step | 129.6 | 123.8 | 121.4 | met |
-| ilfd_lock_low | at most 3.85 GHz | 3.7771 | 3.8697 | 3.7536 | open, in pending |
-| ilfd_lock_high | at least 4.15 GHz | 4.3083 | 4.1819 | 4.305 | met |
-| ref_spur | at most -40 dBc | -98.13 | -96.46 | -97.27 | met |
-| ref_spur_stretch | at most -45 dBc | -98.13 | -96.46 | -97.27 | stretch, gates nothing |
+| vco_cover_low | at most 3.92 GHz | 3.5858 | 3.4325 | 3.7173 | met |
+| vco_cover_high | at least 4.08 GHz | 4.4135 | 4.305 | 4.5234 | met |
+| vco_band_overlap | at least 20 % of band step | 130.2 | 124.3 | 121.6 | met |
+| ilfd_lock_low | at most 3.85 GHz | 3.702 | 3.8252 | 3.7534 | met |
+| ilfd_lock_high | at least 4.15 GHz | 4.3061 | 4.2453 | 4.3103 | met |
+| ref_spur | at most -40 dBc | -98.23 | -99.21 | -97.31 | met |
+| ref_spur_stretch | at most -45 dBc | -98.23 | -99.21 | -97.31 | stretch, gates nothing |
 | duty_cycle | at least 48 and at most 52 % | 50.332 | 49.953 | 50.595 | met |
 | duty_cycle_mismatch | at least 48 and at most 52 % | 49.254 to 50.767 |  |  | met |
 | random_jitter | at most 1.5 ps rms |  |  |  | open, in pending |
 | random_jitter_stretch | at most 1.2 ps rms |  |  |  | stretch, gates nothing |
-| lock_time | at most 30 us |  |  |  | missed |
-| loop_bandwidth_low | at least 0.85 MHz |  |  |  | missed |
-| loop_bandwidth_high | at most 2.6 MHz |  |  |  | missed |
-| phase_margin | at least 50 deg |  |  |  | missed |
-| lock_tt | at most 50 ps | 1.9 |  |  | met |
-| lock_corners | at most 50 ps | 1.9 | 27.83 | 2.84 | met |
-| lock_start_error | at least 500 ps | 850.62 | 849.29 | 852.34 | met |
-| lock_fitted | at most 50 ps | 13.02 | 38.06 | 9.45 | met |
-| lock_fitted_start_error | at least 500 ps | 802.71 | 800.24 | 802.56 | met |
+| lock_time | at most 30 us | 20.7 to 23.26 | 22.24 to 23.78 | 20.58 to 22.78 | met |
+| loop_bandwidth_low | at least 0.85 MHz | 1.3928 to 1.5936 | 1.5001 to 1.6255 | 1.4812 | met |
+| loop_bandwidth_high | at most 2.6 MHz | 1.3928 to 1.5936 | 1.5001 to 1.6255 | 1.4812 | met |
+| phase_margin | at least 50 deg | 56.78 to 57.39 | 55.28 to 56.31 | 56.04 to 56.13 | met |
+| lock_tt | at most 50 ps | 8.25 |  |  | met |
+| lock_corners | at most 50 ps | 8.25 | 15.7 | 14.8 | met |
+| lock_start_error | at least 500 ps | 850.95 | 849.86 | 651.13 | met |
+| lock_fitted | at most 50 ps | 17.35 | 24.94 | 13.81 | met |
+| lock_fitted_start_error | at least 500 ps | 802.27 | 801.45 | 802.07 | met |
 | lock_cycles_count | at most 0 | 0 | 0 | 0 | met |
 | lock_cycles_sign | at least 1 | 1 | 1 | 1 | met |
-| model_agreement | at most 20 % of step | 27.06 | 12.79 | 19.47 | missed |
-| power | at most 40 mW | 16.36 |  |  | met |
+| model_agreement | at most 20 % of step | 14.65 | 10.57 | 46.08 | open, in pending |
+| power | at most 40 mW | 17.763 |  |  | met |
 | logic_failures | at most 0 | 0 |  |  | met |
 | logic_cases | at least 8 | 17 |  |  | met |
 | logic_unreachable_flagged | at least 1 | 2 |  |  | met |
@@ -58,11 +58,11 @@ That run ended in SIGNOFF FAIL. Its faults `win_sampled_at_logic_clock` and `pfd
 | flow_ref_clock | at least 135 MHz |  |  |  | open, in pending |
 | flow_route_violations | at most 0 |  |  |  | open, in pending |
 | flow_antenna_violations | at most 0 |  |  |  | open, in pending |
-| hold_settle_from_low | at most 5 us | 1.42326 | 2.03745 | 0.977454 | met |
-| hold_settle_from_high | at most 5 us | 1.57157 | 2.22585 | 1.07129 | met |
+| hold_settle_from_low | at most 5 us | 1.4282 | 2.04202 | 0.982319 | met |
+| hold_settle_from_high | at most 5 us | 1.57623 | 2.2297 | 1.07613 | met |
 | ilfd_device_voltage | at most 1.89 V | 1.8 | 1.71 | 1.89 | met |
-| ilfd_run_inside_low | at least 1 | 4 | 4 | 1 | met |
-| ilfd_run_inside_high | at most 14 | 10 | 6 | 15 | open, in pending |
+| ilfd_run_inside_low | at least 1 | 3 | 3 | 0 | open, in pending |
+| ilfd_run_inside_high | at most 14 | 11 | 7 | 15 | open, in pending |
 | vco_device_voltage | at most 1.89 V | 1.8 | 1.71 | 1.89 | met |
 | divider_ratio_low | at least 16 | 16 | 16 | 16 | met |
 | divider_ratio_high | at most 16 | 16 | 16 | 16 | met |
@@ -71,8 +71,9 @@ That run ended in SIGNOFF FAIL. Its faults `win_sampled_at_logic_clock` and `pfd
 | pfd_reset_pulse | at most 150 ps | 91.1 | 112.5 | 73.3 | met |
 | pump_static_offset_low | at least -15 ps | -5.4 | -12.5 | -3 | met |
 | pump_static_offset_high | at most 15 ps | -5.4 | -12.5 | -3 | met |
-| cold_start_locks | at most 0 |  |  |  | open, in pending |
-| loop_bandwidth_tt | at least 1.35 and at most 1.65 MHz | 1.4004 |  |  | met |
+| cold_start_locks | at most 0 | 0 | 0 | 0 | met |
+| ilfd_reset_offset | at most 0 | 0 | 6 | 0 | open, in pending |
+| loop_bandwidth_tt | at least 1.35 and at most 1.65 MHz | 1.3928 |  |  | met |
 <!-- end of results -->
 
 The jitter row needs the estimate by source (the VCO's impulse sensitivity and `.noise` of each block), and the flow rows need the controller's OpenROAD flow. Neither is built yet, so both stand in `signoff/pending` with every other open row and part. Details of each block are in the datasheet, `doc/datasheet.md`.
@@ -160,19 +161,19 @@ The `loop` bench finds its presets on the oscillator with its real loads as the 
 
 ## Benches and run time
 
-Each bench runs on one thread at each corner, and signoff runs eight of them side by side. The minutes below are the spans of each run's folder in the CI run of commit 6c1a533 (a clean clone on 8 cores), so they include the slowdown of the runs beside them. The eight DCC mismatch samples took 3.2 to 3.8 minutes each. The whole CI run took 92 minutes: 66.5 for the rows and 19.3 for the three faults, which rerun their rows at every corner. That is about twice the 45 minutes planned, and the `loop` bench sets it.
+Each bench runs on one thread at each corner, and signoff runs eight of them side by side. The minutes below are the spans of each run's folder in the CI run of commit 201294e (a clean clone on 8 cores), so they include the slowdown of the runs beside them. The eight DCC mismatch samples took 2.8 to 3.6 minutes each. The whole CI run took 93 minutes: 57.5 for the rows and 35 for the three faults, which rerun their rows at every corner and ran with crossing-corner `signoff sim` runs beside them. That is about twice the 45 minutes planned; the `loop` bench at ff, which starts 18 minutes in and runs 39, sets the rows' time, and the `model` bench sets the faults'.
 
 | bench | kind | what it runs | tt | ss | ff | time-out |
 |---|---|---|---|---|---|---|
-| vco | command | 16 bands at vctl 0.45, 0.85 and 1.25 V, Kvco and ripple through R3 and C3, vctl capacitance, device voltages | 1.7 | 1.8 | 2.0 | 25 |
-| ilfd | command | the VCO driving the ILFD, code chosen at 4.0 GHz by `choose_code`, lock range with both injection devices and each alone, 61 ns trials | 20.4 | 15.4 | 17.9 | 70 |
-| spur | command | PFD, pump and filter in lock at vctl 0.45 V, the locked vctl and 1.25 V, Kvco from the vco bench's code | 9.7 | 10.7 | 11.2 | 35 |
-| dcc | deck | a 2 GHz sine with a 4 GHz term at 0.22 and 0.1 V, 1 us, integrator held then settled | 3.2 | 3.0 | 3.7 | 20 |
-| divider | deck | the divider chain at 0.1, 1.8, 2.0 and 2.1 GHz | 3.8 | 3.7 | 4.5 | 10 |
-| pfd | deck | nine phase offsets from -600 to 600 ps, pfd driving the cp cell | 4.5 | 4.3 | 4.6 | 10 |
-| hold | deck | bias and filter loaded by the vco and ilfd cells (coils as their DC paths), vctl from 0 V and from vdd to vmid | 0.2 | 0.2 | 0.1 | 5 |
-| cycles | command | presets, then ten cycles of the whole loop from each side of lock | 11.4 | 9.8 | 14.6 | 50 |
-| loop | command | presets, 1.2 us of the whole loop, then the model from the same start | 37.4 | 33.1 | 49.8 | 80 |
-| model | command | block characterisation, fit, bandwidth and margin, three cold starts with the controller | 6.9 | 6.7 | 14.4 | 40 |
-| settle | command | tuning and vctl charge on the oscillator, then transistor PFD, pump, filter and bias around the fitted VCO and dividers, 2 us | 4.8 | 4.4 | 5.2 | 20 |
+| vco | command | 16 bands at vctl 0.45, 0.85 and 1.25 V, Kvco and ripple through R3 and C3, vctl capacitance, device voltages | 2.1 | 1.9 | 2.2 | 25 |
+| ilfd | command | the VCO driving the ILFD, code chosen at 4.0 GHz by `choose_code`, lock range with both injection devices and each alone, 61 ns trials | 23.5 | 18.2 | 18.2 | 70 |
+| spur | command | PFD, pump and filter in lock at vctl 0.45 V, the locked vctl and 1.25 V, Kvco from the vco bench's code | 10.5 | 10.4 | 12.3 | 35 |
+| dcc | deck | a 2 GHz sine with a 4 GHz term at 0.22 and 0.1 V, 1 us, integrator held then settled | 3.8 | 3.5 | 3.7 | 20 |
+| divider | deck | the divider chain at 0.1, 1.8, 2.0 and 2.1 GHz | 3.0 | 3.4 | 3.9 | 10 |
+| pfd | deck | nine phase offsets from -600 to 600 ps, pfd driving the cp cell | 3.7 | 3.3 | 3.4 | 10 |
+| hold | deck | bias and filter loaded by the vco and ilfd cells (coils as their DC paths), vctl from 0 V and from vdd to vmid | 0.4 | 0.5 | 0.3 | 5 |
+| cycles | command | presets, then ten cycles of the whole loop from each side of lock | 10.7 | 9.3 | 16.4 | 50 |
+| loop | command | presets, 1.2 us of the whole loop, then the model from the same start | 31.6 | 28.6 | 39.3 | 80 |
+| model | command | block characterisation, 16 bands at vmid with the ILFD at the reset offset for 61 ns each, fit, bandwidth and margin, three cold starts with the controller | 12.3 | 11.5 | 20.1 | 60 |
+| settle | command | tuning and vctl charge on the oscillator, then transistor PFD, pump, filter and bias around the fitted VCO and dividers, 2 us | 4.4 | 4.5 | 5.3 | 20 |
 | logic | command | 17 cocotb cases around the plant model and the Icarus reset test, one run | 1.0 | | | 10 |

@@ -19,7 +19,7 @@ Each note gives what went wrong, its cause and the fix. Figures are from schemat
 - **Transient operating point dropped the presets.** At ff gmin and source stepping failed and the capped transient operating point succeeded in 2 ns, but it ignores `.ic`, so vctl started at 0.66 V instead of its preset. The state nodes of the PFD, dividers, window latch and DCC now start at logic levels, and a loop deck that falls back to the transient operating point fails.
 - **divclk stopped at start.** With the new DCC an `.ic` at vca of vdd/2 held the input stage off its trip point. `dcc_en` now rises at 1 ns, so the integrators leave the operating point from their null.
 - **Whole loop stopped at 330 ns at ff.** ngspice stopped on a time step too small in the kit's pw2dn diode on the ILFD centre tap, reverse-biased by 1.1 V at -40 C, and the same diode made every ILFD run about three times slower. The junction is now its capacitance at 1 V (96 fF, 125 fF since the injection devices were widened), and the kit diode stays listed as open.
-- **Whole loop stalled on the reference edge at ff.** With the 24 um injection devices the ff loop and the ff ten-cycle runs stopped with the time step too small at the first reference edge, at the PFD's up node, at reltol 2e-3 and again at 1e-3. The same deck runs through with gear, which damps trap's ringing, so gear is the third try of every whole-loop run.
+- **Whole loop stalled on the reference edge at ff.** With the 24 um injection devices the ff loop and the ff ten-cycle runs stopped with the time step too small at the first reference edge, at the PFD's up node, at reltol 2e-3 and again at 1e-3. The same deck runs through with gear, which damps trap's ringing, so gear is the third try of every whole-loop run. Gear, though, runs the VCO about 0.4% away from trap's frequency, and the preset vctl is found with trap, so the ff loop starts with about 17 MHz of frequency error and 651 ps instead of 850 ps of phase error. Its lock rows hold, but its agreement with the model (46.1%) is not a fair figure (pending `model_agreement` at ff).
 - **Chained oscillator transients.** A transient chained by `alter` starts from the last oscillating state, and one stalled for minutes. `reset` before each change, or a deck for each point, fixed it. Note that `reset` undoes an earlier `alter`, so it must come first.
 - **Behavioural feedback edge found late.** ngspice sets no breakpoint at an edge made by a B source, so at 100 ps steps the settle deck's fb edges were up to 44 ps off a run at 10 ps. `trtol=0.3` keeps them within 3 ps at a third of the cost.
 - **Start-up charge at vctl.** A single run read 1.11 pF for the VCO at vctl, because the start of oscillation draws charge through the varactor bias for over 50 ns. A copy of the run without the step is subtracted.
