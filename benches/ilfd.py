@@ -144,6 +144,9 @@ def deck(vdd, vco_code, ilfd_code, vctl, vco_coil):
         "XMp y in vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58",
         "XMn y in vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58",
         ".ends serializer_input",
+        # Both tanks start from 200 mV, near the ILFD's locked swing: the range is that of a running
+        # ILFD whose input moves, as after calibration. A start from rest is the model bench's band
+        # runs at the reset offset and the loop's, and the VCO's own start is the vco bench's.
         ".ic v(vco_p)=1.0 v(vco_n)=0.8 v(ilfd_p)=0.9 v(ilfd_n)=0.7 v(divclk)=0 v(div_q)=0",
     ]
     return "\n".join(lines)

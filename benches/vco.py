@@ -48,7 +48,7 @@ VHOLDB holdb 0 {vdd}
 XLPF vdd 0 cp vctl_lpf hold holdb vmid lpf
 VMETER vctl_lpf vctl 0"""
 
-TERMINALS = {"sky130_fd_pr__nfet_01v8": "dgsb", "sky130_fd_pr__pfet_01v8": "dgsb",
+TERMINALS = {"sky130_fd_pr__nfet_01v8": "dgsb", "sky130_fd_pr__nfet_01v8_lvt": "dgsb", "sky130_fd_pr__pfet_01v8": "dgsb",
              "sky130_fd_pr__res_high_po": ("r0", "r1", "b"), "sky130_fd_pr__cap_mim_m3_1": ("c0", "c1"),
              "sky130_fd_pr__model__parasitic__diode_pd2nw": "ac"}
 

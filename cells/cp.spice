@@ -1,7 +1,7 @@
 .subckt cp vdd vss up upb dn dnb en icp_ref out
 
 * REFERENCE MIRRORS
-XMR1 nref icp_ref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit sink for 14 uA, L 1 for matching, icp_ref sits near 0.75 V
+XMR1 nref icp_ref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit sink for 16 uA, L 1 for matching, icp_ref sits near 0.75 V
 XMR2 icp_ref icp_ref nref vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ self-cascode top, 4x the W/L of XMR1, long for output resistance
 XMR3 nmid icp_ref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ replica of XMR1 for the PMOS reference
 XMR4 pref icp_ref nmid vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as XMR2
@@ -9,9 +9,9 @@ XMR5 pmid pref vdd vdd sky130_fd_pr__pfet_01v8 w=9.9 l=1 ad=2.87 as=2.87 pd=20.3
 XMR6 pref pref pmid vdd sky130_fd_pr__pfet_01v8 w=19.8 l=0.5 ad=5.74 as=5.74 pd=40.18 ps=40.18 $ self-cascode top, 4x the W/L of XMR5
 
 * PUMP SOURCES
-XMN1 nsrc icp_ref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=10 m=10 $ 10 copies of XMR1, 140 uA
+XMN1 nsrc icp_ref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=10 m=10 $ 10 copies of XMR1, 160 uA
 XMN2 nsw icp_ref nsrc vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=10 m=10 $ 10 copies of XMR2
-XMP1 psrc pref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=10 m=10 $ 10 copies of XMR5, 140 uA
+XMP1 psrc pref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=10 m=10 $ 10 copies of XMR5, 160 uA
 XMP2 psw pref psrc vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=10 m=10 $ 10 copies of XMR6
 
 * STEERING SWITCHES

@@ -6,14 +6,14 @@ XMT tail ibias vss vss sky130_fd_pr__nfet_01v8 w=270 l=0.5 nf=54 ad=39.15 as=40.
 XCF ibias vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, keeps the 8 GHz tail ripple off the mirror gate
 
 * CROSS-COUPLED PAIRS
-XMN1 outp outn tail vss sky130_fd_pr__nfet_01v8 w=70 l=0.15 nf=20 ad=10.15 as=11.16 pd=75.8 ps=83.38 $ 24 uA/um, gm/ID near 11 (sizing/nfet_01v8.csv), 18 mS, four times the tank loss
-XMN2 outn outp tail vss sky130_fd_pr__nfet_01v8 w=70 l=0.15 nf=20 ad=10.15 as=11.16 pd=75.8 ps=83.38 $ 24 uA/um, gm/ID near 11 (sizing/nfet_01v8.csv), 18 mS, four times the tank loss
+XMN1 outp outn tail vss sky130_fd_pr__nfet_01v8_lvt w=70 l=0.15 nf=20 ad=10.15 as=11.16 pd=75.8 ps=83.38 $ 24 uA/um, gm/ID near 11 (sizing/nfet_01v8_lvt.csv), 18 mS, four times the tank loss; low Vt, 100 mV less VGS than nfet_01v8, so the pair starts at ss, 1.71 V and -40 C
+XMN2 outn outp tail vss sky130_fd_pr__nfet_01v8_lvt w=70 l=0.15 nf=20 ad=10.15 as=11.16 pd=75.8 ps=83.38 $ as XMN1
 XMP1 outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=0.15 nf=30 ad=13.05 as=13.92 pd=98.7 ps=105.3 $ 19 uA/um, gm/ID near 5.6 (sizing/pfet_01v8.csv), 9.5 mS, narrower than XMN so the peak stays below vdd at ff
 XMP2 outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=0.15 nf=30 ad=13.05 as=13.92 pd=98.7 ps=105.3 $ 19 uA/um, gm/ID near 5.6 (sizing/pfet_01v8.csv), 9.5 mS
 
 * FIXED CAPACITANCE
-XCX1 outp vss sky130_fd_pr__cap_mim_m3_1 w=21.8 l=21.8 $ 0.95 pF fixed, puts the bank span at 3.62 to 4.38 GHz
-XCX2 outn vss sky130_fd_pr__cap_mim_m3_1 w=21.8 l=21.8 $ 0.95 pF fixed
+XCX1 outp vss sky130_fd_pr__cap_mim_m3_1 w=21.67 l=21.67 $ 0.94 pF fixed, puts the bank span at 3.59 to 4.41 GHz at tt; 11 fF under 0.95 pF because the low-Vt pair moved every band about 14 MHz down
+XCX2 outn vss sky130_fd_pr__cap_mim_m3_1 w=21.67 l=21.67 $ as XCX1
 
 * VARACTOR
 * The gates are AC-coupled and biased from a divider of vdd, because gates tied to the

@@ -9,8 +9,15 @@ DRIFT_LIMIT = 0.02  # input periods over the window
 
 # Smallest 2 GHz sine, peak each side through 200 ohm, at which the dcc toggles divclk from
 # below 10% to above 90% of vdd into div2_tspc. It is measured with the corrector held at its
-# trip point, where its integrator settles over microseconds, far beyond one lock trial.
-MIN_SWING_V = {"tt": 0.06, "ss": 0.10, "ff": 0.03}
+# trip point, where its integrator settles over microseconds, far beyond one lock trial. The
+# values come from amplitude steps of the dcc bench's deck with en low, run outside CI and not
+# repeated there.
+# The four crossing corners of make crossings are measured the same way: slow_cold (ss, 1.71 V,
+# -40 C) fails at 0.22 V and toggles at 0.26 V, fast_hot (ff, 1.71 V, 125 C, passives low) fails
+# at 0.03 V, slow_passives_low (ss, 1.71 V, 125 C, passives low) at 0.08 V, and
+# fast_passives_high (ff, 1.89 V, -40 C, passives high) at 0.02 V.
+MIN_SWING_V = {"tt": 0.06, "ss": 0.10, "ff": 0.03,
+               "slow_cold": 0.26, "fast_hot": 0.04, "slow_passives_low": 0.10, "fast_passives_high": 0.03}
 
 
 class LockError(RuntimeError):

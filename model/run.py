@@ -21,11 +21,13 @@ STEP = "5p"
 OPTIONS = "method=trap klu reltol=2e-3"
 RETRY_OPTIONS = "method=trap klu reltol=1e-3"
 GEAR_OPTIONS = "method=gear klu reltol=1e-3"
+ATTEMPTS = (OPTIONS, RETRY_OPTIONS, GEAR_OPTIONS)
 SETTLE_TIME = 1.2e-6                                  # the loop model gives 16 ps over the last 16 cycles
 CYCLES = 10
 PRESET_TIME = 60e-9                                   # varactor bias, ILFD and dividers settle by then
 START_ERROR = 800e-12                                 # fb ahead of ref at the first loop edge
 CLOSE_DELAY = 300e-12                                 # pump enabled this long after the first reference edge
+REFERENCE_NUDGES = (0.0, 1e-12, -1e-12)               # reference train moved on a time step collapse at its edge
 CYCLES_ERROR = 100e-12                                # preset error of the cycles runs, fb ahead and behind
 MIN_ILFD_SWING = 0.1                                  # V peak on each side, the DCC's least input
 MAX_ILFD_DRIFT = 0.1                                  # input periods over the judged window
@@ -61,26 +63,26 @@ xdiv_load vdd 0 divclk div_a div_a_b div2_tspc
 """
 
 
-def retried(corner, name, deck, vectors, stop, minutes, top=False):
-    """transient at OPTIONS, run again at RETRY_OPTIONS and then at GEAR_OPTIONS when the time step collapses.
+def retried(corner, name, deck, vectors, stop, minutes, top=False, attempts=ATTEMPTS):
+    """transient at the first of attempts whose time step holds; the options used and the run.
 
     A run at reltol 2e-3 now and then stalls with its time step too small (on the ILFD's deep
-    n-well diode at ff, on the enable source at ss) where the same deck runs through at 1e-3.
-    At ff the whole loop also stalled at 1e-3 on the reference edge, at the PFD's up node,
-    where gear, which damps trap's ringing, runs through.
+    n-well diode at ff, on the enable source at ss) where the same deck runs through at 1e-3,
+    and gear, which damps trap's ringing, is the last resort.
     """
-    for options in (OPTIONS, RETRY_OPTIONS):
+    for options in attempts:
         try:
-            return transient(corner, name, deck, vectors, stop, step=STEP, minutes=minutes, top=top, options=options)
+            return options, transient(corner, name, deck, vectors, stop, step=STEP, minutes=minutes, top=top,
+                                      options=options)
         except SimulationError as error:
-            if "Timestep too small" not in str(error):
+            if "Timestep too small" not in str(error) or options == attempts[-1]:
                 raise
         print(f"{name}: time step too small at {options}, run again")
-    return transient(corner, name, deck, vectors, stop, step=STEP, minutes=minutes, top=top, options=GEAR_OPTIONS)
 
 
 def oscillator_run(corner, name, band, ilfd_band, vctl, vectors, stop):
-    return retried(corner, name, oscillator_deck(corner, band, ilfd_band, vctl), vectors, stop, SHORT_MINUTES)
+    _, run = retried(corner, name, oscillator_deck(corner, band, ilfd_band, vctl), vectors, stop, SHORT_MINUTES)
+    return run
 
 
 def vco_frequency(corner, band, vctl, ilfd_band=None, stop=10e-9):
@@ -276,18 +278,18 @@ xfb_load_n fb_b fb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 """
 
 
-def loop_transient(corner, name, deck, vectors, stop, minutes):
-    """A whole-loop transient that must start from its own operating point.
+def loop_transient(corner, name, deck, vectors, stop, minutes, attempts=ATTEMPTS):
+    """A whole-loop transient that must start from its own operating point; the options used and the run.
 
     ngspice drops the .ic presets when it falls back to a transient operating point, and it
     only warns about an .ic on a node that a cell no longer has, so both fail the run here.
     """
-    t, columns = retried(corner, name, deck, vectors, stop, minutes, top=True)
+    options, (t, columns) = retried(corner, name, deck, vectors, stop, minutes, top=True, attempts=attempts)
     log = (corner.folder / f"{name}.log").read_text(errors="replace")
     for line in log.splitlines():
         if "IC on non-existent node" in line or "Transient op started" in line:
             raise SimulationError(f"{name}: {line.strip()}")
-    return t, dict(zip(vectors, columns))
+    return options, t, dict(zip(vectors, columns))
 
 
 PRESET_VECTORS = ["v(fb)", "v(x1.vco_p)", "v(x1.vco_n)"]
@@ -328,21 +330,21 @@ def find_vctl(corner, band, ilfd_band, tolerance=1e6, tries=5):
 
 def preset_run(corner, band, ilfd_band, vctl, stop=PRESET_TIME):
     """The whole loop with the reference low and the pump parked, until start-up has settled."""
-    t, waves = loop_transient(corner, "preset", loop_deck(corner, band, ilfd_band, vctl), PRESET_VECTORS,
-                              stop, PRESET_MINUTES)
+    options, t, waves = loop_transient(corner, "preset", loop_deck(corner, band, ilfd_band, vctl), PRESET_VECTORS,
+                                       stop, PRESET_MINUTES)
     vco = waves["v(x1.vco_p)"] - waves["v(x1.vco_n)"]
     f_vco = measure.frequency(t, vco, 0.0, start=stop - 20e-9)
-    return f_vco, measure.edge_times(t, waves["v(fb)"], corner.vdd / 2)
+    return options, f_vco, measure.edge_times(t, waves["v(fb)"], corner.vdd / 2)
 
 
 def trim_vctl(corner, band, ilfd_band, vctl, slope, tolerance=1.5e6, tries=3):
     """Trim the preset on the parked loop, which pulls the VCO a few MHz from the oscillator bench."""
     trials = []
     for _ in range(tries):
-        f_loop, fb_edges = preset_run(corner, band, ilfd_band, vctl)
+        options, f_loop, fb_edges = preset_run(corner, band, ilfd_band, vctl)
         trials.append((round(vctl, 4), round(f_loop / 1e9, 5)))
         if abs(f_loop - F_TARGET) < tolerance:
-            return vctl, f_loop, fb_edges
+            return vctl, f_loop, fb_edges, options
         vctl -= (f_loop - F_TARGET) / slope
     raise SimulationError(f"parked loop missed {F_TARGET / 1e9:.3f} GHz by over {tolerance / 1e6:.1f} MHz "
                           f"after {tries} tries (vctl V, GHz): {trials}")
@@ -357,6 +359,7 @@ class Preset:
     f_vco: float
     f_loop: float
     fb_edges: np.ndarray
+    options: str                                      # ngspice options of the parked run
 
 
 def presets(corner):
@@ -364,8 +367,8 @@ def presets(corner):
     band, _ = choose_band(corner)
     ilfd_band, clean = choose_ilfd_band(corner, band, VMID)
     vctl, f_vco, slope = find_vctl(corner, band, ilfd_band)
-    vctl, f_loop, fb_edges = trim_vctl(corner, band, ilfd_band, vctl, slope)
-    return Preset(band, ilfd_band, clean, vctl, f_vco, f_loop, fb_edges)
+    vctl, f_loop, fb_edges, options = trim_vctl(corner, band, ilfd_band, vctl, slope)
+    return Preset(band, ilfd_band, clean, vctl, f_vco, f_loop, fb_edges, options)
 
 
 @dataclass
@@ -382,18 +385,31 @@ def closed_loop(corner, preset, name, preset_error, settle_time, vectors, minute
     """Close the loop on the parked run's fb with the first reference edge preset_error after an fb edge.
 
     A positive preset_error puts fb ahead of ref. The run repeats the parked run exactly up to
-    the first reference edge; the pump is enabled 300 ps after it, once the PFD has cleared the
-    state the parked fb left in it.
+    the first reference edge, so it keeps the parked run's options; the pump is enabled 300 ps
+    after that edge, once the PFD has cleared the state the parked fb left in it.
+
+    At ff the time step collapsed right at the first reference edge's breakpoint under trap at
+    both tolerances, and ran through with the edge 1 ps earlier or later: a stall of the solver
+    at that instant. A stalled run is therefore repeated with the whole reference train moved by
+    1 ps (the start error is measured, not assumed) rather than under gear, which runs the VCO
+    about 0.4% away from the trap-found preset.
     """
     fb_edges = preset.fb_edges[preset.fb_edges > PRESET_TIME - 2.5 * PERIOD]
     if len(fb_edges) < 2 or not 7e-9 < np.diff(fb_edges).mean() < 9e-9:
         raise SimulationError(f"feedback clock did not start cleanly: edges {fb_edges}")
-    first_ref = fb_edges[0] + preset_error
-    close = first_ref + CLOSE_DELAY
-    stop = close + settle_time + 0.5 * PERIOD
-
-    deck = loop_deck(corner, preset.band, preset.ilfd_band, preset.vctl, first_ref, close)
-    t, waves = loop_transient(corner, name, deck, vectors, stop, minutes)
+    for nudge in REFERENCE_NUDGES:
+        first_ref = fb_edges[0] + preset_error + nudge
+        close = first_ref + CLOSE_DELAY
+        stop = close + settle_time + 0.5 * PERIOD
+        deck = loop_deck(corner, preset.band, preset.ilfd_band, preset.vctl, first_ref, close)
+        try:
+            _, t, waves = loop_transient(corner, name, deck, vectors, stop, minutes, attempts=(preset.options,))
+            break
+        except SimulationError as error:
+            if "Timestep too small" not in str(error) or nudge == REFERENCE_NUDGES[-1]:
+                raise
+        print(f"{name}: time step too small with the first reference edge at {first_ref * 1e9:.4f} ns, "
+              f"reference moved")
     ref_edges = measure.edge_times(t, waves["v(ref)"], corner.vdd / 2)
     fb_edges = measure.edge_times(t, waves["v(fb)"], corner.vdd / 2)
     ref_edges = ref_edges[ref_edges > close]
@@ -403,7 +419,7 @@ def closed_loop(corner, preset, name, preset_error, settle_time, vectors, minute
 def describe(corner, preset):
     print(f"corner {corner.name}: VCO band {preset.band}, ILFD band {preset.ilfd_band} "
           f"(slip-free {preset.clean}), {preset.f_vco / 1e9:.4f} GHz on the oscillator bench and "
-          f"{preset.f_loop / 1e9:.4f} GHz in the parked loop, vctl preset {preset.vctl:.4f} V")
+          f"{preset.f_loop / 1e9:.4f} GHz in the parked loop ({preset.options}), vctl preset {preset.vctl:.4f} V")
     _, missing = initial_conditions(corner, preset.vctl)
     if missing:
         print(f"state nodes the cells no longer have, left without .ic: {' '.join(missing)}")

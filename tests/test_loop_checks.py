@@ -127,3 +127,64 @@ def test_state_nodes_follow_the_cells(tmp_path):
     assert "x1.xdiv_a.n2)" not in line
     assert "v(x1.xdiv_a.n1)=1.8000" in line
     assert "v(vctl)=0.8000" in line and "v(fb)=0.0000" in line
+
+
+# CLOSED-LOOP RETRY
+
+PARKED_CORNER = type("ParkedCorner", (), {"vdd": 1.8})()
+
+
+def parked_preset(run, options):
+    fb_edges = run.PRESET_TIME - 20e-9 + 8e-9 * np.arange(4)
+    return run.Preset(band=6, ilfd_band=6, clean=[5, 6, 7], vctl=0.8, f_vco=4e9, f_loop=4e9, fb_edges=fb_edges,
+                      options=options)
+
+
+def scripted_transients(monkeypatch, run, outcomes):
+    """loop_transient replaced by a list of outcomes: an exception to raise, or None for a run."""
+    calls = []
+
+    def fake(corner, name, deck, vectors, stop, minutes, attempts=run.ATTEMPTS):
+        calls.append((deck, attempts))
+        outcome = outcomes[len(calls) - 1]
+        if outcome is not None:
+            raise outcome
+        t = np.linspace(0.0, stop, 20001)
+        clock = np.where(((t - deck) / 8e-9) % 1.0 < 0.5, 1.8, 0.0) * (t >= deck)
+        return attempts[0], t, {vector: clock for vector in vectors}
+
+    monkeypatch.setattr(run, "loop_transient", fake)
+    monkeypatch.setattr(run, "loop_deck", lambda corner, band, ilfd, vctl, first_ref, close: first_ref)
+    return calls
+
+
+def test_closed_loop_moves_the_reference_on_a_stall(monkeypatch):
+    from model import run, spice
+
+    stall = spice.SimulationError("ngspice failed on loop.sp (Timestep too small)")
+    calls = scripted_transients(monkeypatch, run, [stall, None])
+    preset = parked_preset(run, run.RETRY_OPTIONS)
+    run.closed_loop(PARKED_CORNER, preset, "loop", 800e-12, 40e-9, ["v(ref)", "v(fb)"], 1)
+    (first, attempts_first), (second, attempts_second) = calls
+    assert second - first == pytest.approx(1e-12)
+    # the closed loop keeps the parked run's options and never falls back to another method
+    assert attempts_first == attempts_second == (run.RETRY_OPTIONS,)
+
+
+def test_closed_loop_other_failures_are_not_retried(monkeypatch):
+    from model import run, spice
+
+    calls = scripted_transients(monkeypatch, run, [spice.SimulationError("ngspice ran over 1 minutes")])
+    with pytest.raises(spice.SimulationError, match="ran over"):
+        run.closed_loop(PARKED_CORNER, parked_preset(run, run.OPTIONS), "loop", 800e-12, 40e-9, ["v(ref)"], 1)
+    assert len(calls) == 1
+
+
+def test_closed_loop_fails_after_every_nudge(monkeypatch):
+    from model import run, spice
+
+    stall = spice.SimulationError("Timestep too small")
+    calls = scripted_transients(monkeypatch, run, [stall] * len(run.REFERENCE_NUDGES))
+    with pytest.raises(spice.SimulationError, match="Timestep too small"):
+        run.closed_loop(PARKED_CORNER, parked_preset(run, run.OPTIONS), "loop", 800e-12, 40e-9, ["v(ref)"], 1)
+    assert len(calls) == len(run.REFERENCE_NUDGES)

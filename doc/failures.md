@@ -19,7 +19,7 @@ Each note gives what went wrong, its cause and the fix. Figures are from schemat
 - **Transient operating point dropped the presets.** At ff gmin and source stepping failed and the capped transient operating point succeeded in 2 ns, but it ignores `.ic`, so vctl started at 0.66 V instead of its preset. The state nodes of the PFD, dividers, window latch and DCC now start at logic levels, and a loop deck that falls back to the transient operating point fails.
 - **divclk stopped at start.** With the new DCC an `.ic` at vca of vdd/2 held the input stage off its trip point. `dcc_en` now rises at 1 ns, so the integrators leave the operating point from their null.
 - **Whole loop stopped at 330 ns at ff.** ngspice stopped on a time step too small in the kit's pw2dn diode on the ILFD centre tap, reverse-biased by 1.1 V at -40 C, and the same diode made every ILFD run about three times slower. The junction is now its capacitance at 1 V (96 fF, 125 fF since the injection devices were widened), and the kit diode stays listed as open.
-- **Whole loop stalled on the reference edge at ff.** With the 24 um injection devices the ff loop and the ff ten-cycle runs stopped with the time step too small at the first reference edge, at the PFD's up node, at reltol 2e-3 and again at 1e-3. The same deck runs through with gear, which damps trap's ringing, so gear is the third try of every whole-loop run. Gear, though, runs the VCO about 0.4% away from trap's frequency, and the preset vctl is found with trap, so the ff loop starts with about 17 MHz of frequency error and 651 ps instead of 850 ps of phase error. Its lock rows hold, but its agreement with the model (46.1%) is not a fair figure (pending `model_agreement` at ff).
+- **Whole loop stalled on the reference edge at ff.** With the 24 um injection devices the ff loop and the ff ten-cycle runs stopped with the time step too small exactly at the first reference edge's breakpoint (47.4925, 46.7925 and 46.5925 ns), at reltol 2e-3 and again at 1e-3, each time on a different node (the PFD's up node, a DCC tail's body node, a code source). Gear ran through, but it runs the VCO about 0.4% away from trap's frequency, for which the preset vctl is found, so the ff loop started 651 ps off with about 17 MHz of frequency error and agreed with the model to only 46.1%. The same trap deck with the reference train 1 ps earlier or later runs through: the solver stalls at that instant, not on a circuit state. A closed-loop run now keeps the parked run's options and, on a stall, moves the whole reference train by 1 ps, then by -1 ps; the start error is measured, so nothing is assumed about it.
 - **Chained oscillator transients.** A transient chained by `alter` starts from the last oscillating state, and one stalled for minutes. `reset` before each change, or a deck for each point, fixed it. Note that `reset` undoes an earlier `alter`, so it must come first.
 - **Behavioural feedback edge found late.** ngspice sets no breakpoint at an edge made by a B source, so at 100 ps steps the settle deck's fb edges were up to 44 ps off a run at 10 ps. `trtol=0.3` keeps them within 3 ps at a third of the cost.
 - **Start-up charge at vctl.** A single run read 1.11 pF for the VCO at vctl, because the start of oscillation draws charge through the varactor bias for over 50 ns. A copy of the run without the step is subtracted.
@@ -36,6 +36,7 @@ Each note gives what went wrong, its cause and the fix. Figures are from schemat
 - **On bank switch below ground.** The tank's common mode at twice the frequency reached an on switch node through the bank capacitors, which dipped to -0.077 V, so the switch saw 1.877 V gate to drain at tt and about 1.95 V at ff. A 220 kohm resistor lifts the on node to about 0.15 V, and the gate sits 57 mV below its bit behind a small RC.
 - **Gate-bias resistor bodies.** The varactor gates swing above vdd, and with the resistor bodies on vss the low pair reached 1.905 V at ff. The bodies are on vdd.
 - **`.ic` across a coil.** Starting a tank with `.ic` forced amperes through the coil at the operating point, and with the coupled ILFD coil every later run in a deck found a false operating point. Each tank starts from a 100 ps current pulse.
+- **No start at slow and cold.** At ss, 1.71 V and -40 C the standard NMOS and PMOS thresholds stacked took the whole supply: the pair drew 0.4 mA instead of 3.4 mA, the tail sat at 9 mV and the 100 ps kick decayed, so the vco bench read the ringing of a dead tank (non-monotonic tuning, -213 MHz/V). The ilfd bench had not shown it, because its runs start both tanks from a 200 mV `.ic`, the state of a running ILFD. The NMOS pair is nfet_01v8_lvt, about 100 mV less VGS at the pair's current density, and the VCO starts within 4 ns there at 3.2 mA; the low-Vt pair moved every band about 14 MHz down, so the fixed MIM was trimmed by 11 fF. The lock point at tt then sat where Kvco dips between the two varactor halves (138.5 MHz/V), and the fitted bandwidth at 125 MHz fell to 1.34 MHz; the pump reference went from 7 to 8 units (16 uA), which gives 1.51 MHz.
 
 ## ILFD
 
@@ -47,6 +48,7 @@ Each note gives what went wrong, its cause and the fix. Figures are from schemat
 - **Bank switch node below ground.** A closed switch node on vss dipped about 30 mV with the common-mode ripple and put 1.917 V across a pull-up at ff. Closed nodes sit at vlow, about 0.1 V, and the pull-ups' n-well is on ct.
 - **Lenient lock test.** 21 ns trials judged over 10 ns called slipping dividers locked. Trials run 61 ns and are judged over 40 ns at 0.02 period, with slips counted at the first divider too.
 - **Time step stalls on the bank.** Trap stalled at the bit-3 switch nodes. A stalled trial is run again at a finer step, then with gear.
+- **Kick start in the ilfd bench.** Started from a 100 ps kick instead of 200 mV, the codes at the edges of the run at ss did not build up (0.04 V of swing at code 7 and 4.01 GHz, where the 200 mV start locked), and ilfd_lock_low read 3.886 GHz. The bench keeps the 200 mV start, the range of a running ILFD whose input moves; a start from rest is judged in the model bench's band runs at the reset offset and in the loop.
 
 ## DCC
 
