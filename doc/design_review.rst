@@ -55,7 +55,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
    * - R9
      - Block characterisation plus the transistor loop did not fit the 30-minute run limit, and a 1 ns preset against a 1000 ps minimum read 998 ps.
      - medium
-     - The loop bench starts from an 800 ps preset against the 500 ps row, and faults aim at short benches. The loop bench runs 1.2 us from an 800 ps start at ``minutes = 80``. In the CI run of 201294e it took 29 to 39 minutes a corner, the rows 57.5 minutes and the whole CI run more than the 45 planned (the README gives each part).
+     - The loop bench starts from an 800 ps preset against the 500 ps row, and faults aim at short benches. The loop bench runs 1.2 us from an 800 ps start at ``minutes = 80``. In the CI run of c5b438e it took 44 to 59 minutes a corner, the rows 87.5 minutes and the whole CI run 124 minutes, nearly three times the 45 planned (the README gives each part).
      - The README records each bench's run time at each corner from signoff's run folders.
    * - R10
      - A VCO span of 3.72 to 4.28 GHz at tt falls to about 3.57 to 4.11 GHz at ss, so the ILFD bench could not apply 4.15 GHz there.
@@ -90,18 +90,18 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
    * - V1
      - The transistor loop corrected about two thirds as fast as its model with the plan's values, so it settled like a 1.0 MHz loop at tt.
      - high
-     - The model is fitted from what the loop sees: the band's tuning curve through R3 and C3 on the VCO with its real loads, the pump's up and down currents against vctl, the VCO's capacitance at vctl with the tank oscillating (0.57 to 0.75 pF against 0.35 pF planned), and the filter from an AC run. The fitted bandwidth at 125 MHz is 1.39 MHz at tt in the CI run of 201294e, inside the own row ``loop_bandwidth_tt`` (1.5 MHz within 10%), so Icp was left at 140 uA. Most of the slow start was the tuning curve: at tt vctl swings from 0.70 V to 0.52 V, where Kvco is about 105 MHz/V, so the edge-by-edge model follows the measured curve rather than a Kvco at the preset.
-     - ``model`` bench at every corner, the ``settle`` bench's comparison with the model, and ``loop.agree_pct`` (row ``model_agreement``). The CI run of 201294e gave 14.7% at tt and 10.6% at ss with the curve-following model. At ff the loop ran with gear after trap stalled on the first reference edge, and gear's VCO frequency is about 0.4% off the trap-found preset, so the run started with a frequency error the model does not hold and read 46.1% (pending).
+     - The model is fitted from what the loop sees: the band's tuning curve through R3 and C3 on the VCO with its real loads, the pump's up and down currents against vctl, the VCO's capacitance at vctl with the tank oscillating (0.57 to 0.75 pF against 0.35 pF planned), and the filter from an AC run. The low-Vt VCO pair later moved the lock point at tt into the dip of Kvco between the two varactor halves, and the fitted bandwidth fell to 1.34 MHz; the pump reference went from 7 to 8 units (16 uA, about 157 uA of pump at tt), and the fitted bandwidth at 125 MHz is 1.51 MHz at tt in the CI run of c5b438e, inside the own row ``loop_bandwidth_tt`` (1.5 MHz within 10%). Most of the slow start was the tuning curve: at tt vctl swings from 0.70 V to 0.52 V, where Kvco is about 105 MHz/V, so the edge-by-edge model follows the measured curve rather than a Kvco at the preset.
+     - ``model`` bench at every corner, the ``settle`` bench's comparison with the model, and ``loop.agree_pct`` (row ``model_agreement``). The CI run of c5b438e gave 15.5%, 13.2% and 14.6% at tt, ss and ff with the curve-following model. An earlier ff run read 46.1% because it had stalled on trap's time step at the first reference edge and run under gear, whose VCO runs about 0.4% off the trap-found preset; a stalled closed-loop run now keeps trap and moves the reference train by 1 ps (``tests/test_loop_checks.py``).
    * - V2
      - At ff the whole loop's operating point fell into ngspice's transient fallback and ran for hours.
      - high
      - Divider, PFD, latch and DCC state nodes start at logic levels with ``.ic``, ``dcc_en`` rises at 1 ns, the transient fallback is capped at 2 ns and a loop deck that used it fails, and every ngspice call has its own time limit. ``rshunt`` is gone.
-     - In the CI run of 201294e the whole loop locked at every corner (8.3, 15.7 and 14.8 ps over the last 16 cycles at tt, ss and ff; the ff runs with gear after trap stalled on the first reference edge) and the ``cycles`` bench gave 0 count errors and sign 1 at every corner.
+     - In the CI run of c5b438e the whole loop locked at every corner (11.0, 19.9 and 6.8 ps over the last 16 cycles at tt, ss and ff, all under trap) and the ``cycles`` bench gave 0 count errors and sign 1 at every corner.
    * - V3
      - The PFD reset pulse was 316, 419 and 244 ps at tt, ss and ff.
      - medium
      - The reset is a NOR of lightly loaded copies of the flip-flop outputs, three gates long, and the window flag is a set-clear latch that works with the short pulse.
-     - Own row ``pfd_reset_pulse`` (at most 150 ps) on the ``pfd`` bench at every corner (91, 113 and 73 ps in the CI run of 201294e), and the fault ``pfd_reset_nor_long``. The pump's static phase offset grew with the short pulse and was mended, held by ``pump_static_offset_low`` and ``pump_static_offset_high`` (-5.4, -12.5 and -3.0 ps).
+     - Own row ``pfd_reset_pulse`` (at most 150 ps) on the ``pfd`` bench at every corner (91.4, 112.8 and 73.5 ps in the CI run of c5b438e), and the fault ``pfd_reset_nor_long``. The pump's static phase offset grew with the short pulse and was mended, held by ``pump_static_offset_low`` and ``pump_static_offset_high`` (-5.0, -11.6 and -3.1 ps).
    * - V4
      - The PMOS pump switches had one more inversion than the NMOS switches, and the pfd bench hid it behind small stand-in loads.
      - medium

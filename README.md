@@ -13,37 +13,37 @@ controller (ref/4): vco_band, ilfd_band, cp_en, lpf_hold, bias_en, dcc_en <- cou
 
 ## Results
 
-The table is written by `doc/results.py` from the clean-clone CI run of commit 201294e on 2026-12-20, at the specification's three corners (tt 1.80 V 27 C; ss 1.71 V 125 C with res and cap high; ff 1.89 V -40 C with res and cap low). Block and whole-loop rows are simulations of the schematic netlists with junction areas and the estimated wire loads. The `model` rows (bandwidth, phase margin, lock time, cold-start count, bands locked at the reset offset) come from the loop model fitted at each corner to block runs of the same netlists, and `model_agreement` compares that model with the transistor loop. No block is drawn yet, so nothing here is from an extracted layout. A row with several values at a corner (one for each reference, or the mismatch samples) shows their range.
+The table is written by `doc/results.py` from the clean-clone CI run of commit c5b438e on 2026-12-21, at the specification's three corners (tt 1.80 V 27 C; ss 1.71 V 125 C with res and cap high; ff 1.89 V -40 C with res and cap low). Block and whole-loop rows are simulations of the schematic netlists with junction areas and the estimated wire loads. The `model` rows (bandwidth, phase margin, lock time, cold-start count, bands locked at the reset offset) come from the loop model fitted at each corner to block runs of the same netlists, and `model_agreement` compares that model with the transistor loop. No block is drawn yet, so nothing here is from an extracted layout. A row with several values at a corner (one for each reference, or the mismatch samples) shows their range.
 
-That run ended in SIGNOFF FAIL for one row: `model_agreement` read 46.1% at ff, where the whole loop stalled on trap's time step at the first reference edge and ran with gear, whose VCO runs about 0.4% away from the frequency the trap-found preset gives, so the loop started with a frequency error that the model does not hold (14.7% at tt and 10.6% at ss). That row is now in `signoff/pending` at ff with this reason; every other row that failed was already there. Its three faults, `win_sampled_at_logic_clock`, `pfd_reset_nor_long` and `lpf_r1_narrow_unit`, were all caught. Only SIGNOFF PASS is signed off.
+That run ended in SIGNOFF OPEN: every row it missed is in `signoff/pending` (`random_jitter` and the flow rows, not built; `ilfd_run_inside_low` and `ilfd_run_inside_high` at ff and `ilfd_reset_offset` at ss, each with three recorded attempts). Its three faults, `win_sampled_at_logic_clock`, `pfd_reset_nor_long` and `lpf_r1_narrow_unit`, were all caught. Only SIGNOFF PASS is signed off.
 
 <!-- results: written by doc/results.py from a signoff run's spec/values.csv -->
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| vco_cover_low | at most 3.92 GHz | 3.5858 | 3.4325 | 3.7173 | met |
-| vco_cover_high | at least 4.08 GHz | 4.4135 | 4.305 | 4.5234 | met |
-| vco_band_overlap | at least 20 % of band step | 130.2 | 124.3 | 121.6 | met |
-| ilfd_lock_low | at most 3.85 GHz | 3.702 | 3.8252 | 3.7534 | met |
-| ilfd_lock_high | at least 4.15 GHz | 4.3061 | 4.2453 | 4.3103 | met |
-| ref_spur | at most -40 dBc | -98.23 | -99.21 | -97.31 | met |
-| ref_spur_stretch | at most -45 dBc | -98.23 | -99.21 | -97.31 | stretch, gates nothing |
+| vco_cover_low | at most 3.92 GHz | 3.5843 | 3.4649 | 3.7158 | met |
+| vco_cover_high | at least 4.08 GHz | 4.4112 | 4.3084 | 4.5177 | met |
+| vco_band_overlap | at least 20 % of band step | 128.9 | 128 | 114.9 | met |
+| ilfd_lock_low | at most 3.85 GHz | 3.7038 | 3.8254 | 3.7585 | met |
+| ilfd_lock_high | at least 4.15 GHz | 4.3037 | 4.2454 | 4.3099 | met |
+| ref_spur | at most -40 dBc | -97.44 | -98.99 | -96.8 | met |
+| ref_spur_stretch | at most -45 dBc | -97.44 | -98.99 | -96.8 | stretch, gates nothing |
 | duty_cycle | at least 48 and at most 52 % | 50.332 | 49.953 | 50.595 | met |
 | duty_cycle_mismatch | at least 48 and at most 52 % | 49.254 to 50.767 |  |  | met |
 | random_jitter | at most 1.5 ps rms |  |  |  | open, in pending |
 | random_jitter_stretch | at most 1.2 ps rms |  |  |  | stretch, gates nothing |
-| lock_time | at most 30 us | 20.7 to 23.26 | 22.24 to 23.78 | 20.58 to 22.78 | met |
-| loop_bandwidth_low | at least 0.85 MHz | 1.3928 to 1.5936 | 1.5001 to 1.6255 | 1.4812 | met |
-| loop_bandwidth_high | at most 2.6 MHz | 1.3928 to 1.5936 | 1.5001 to 1.6255 | 1.4812 | met |
-| phase_margin | at least 50 deg | 56.78 to 57.39 | 55.28 to 56.31 | 56.04 to 56.13 | met |
-| lock_tt | at most 50 ps | 8.25 |  |  | met |
-| lock_corners | at most 50 ps | 8.25 | 15.7 | 14.8 | met |
-| lock_start_error | at least 500 ps | 850.95 | 849.86 | 651.13 | met |
-| lock_fitted | at most 50 ps | 17.35 | 24.94 | 13.81 | met |
-| lock_fitted_start_error | at least 500 ps | 802.27 | 801.45 | 802.07 | met |
+| lock_time | at most 30 us | 20.7 to 23.33 | 22.24 to 23.62 | 20.61 to 23.55 | met |
+| loop_bandwidth_low | at least 0.85 MHz | 1.477 to 1.7798 | 1.7204 to 1.8087 | 1.0943 to 1.612 | met |
+| loop_bandwidth_high | at most 2.6 MHz | 1.477 to 1.7798 | 1.7204 to 1.8087 | 1.0943 to 1.612 | met |
+| phase_margin | at least 50 deg | 55.91 to 57.22 | 53.76 to 54.59 | 53.86 to 56.32 | met |
+| lock_tt | at most 50 ps | 10.98 |  |  | met |
+| lock_corners | at most 50 ps | 10.98 | 19.92 | 6.79 | met |
+| lock_start_error | at least 500 ps | 850.82 | 849.85 | 850.19 | met |
+| lock_fitted | at most 50 ps | 17.85 | 24.7 | 15.03 | met |
+| lock_fitted_start_error | at least 500 ps | 802.3 | 802.15 | 801.89 | met |
 | lock_cycles_count | at most 0 | 0 | 0 | 0 | met |
 | lock_cycles_sign | at least 1 | 1 | 1 | 1 | met |
-| model_agreement | at most 20 % of step | 14.65 | 10.57 | 46.08 | open, in pending |
-| power | at most 40 mW | 17.763 |  |  | met |
+| model_agreement | at most 20 % of step | 15.52 | 13.19 | 14.56 | met |
+| power | at most 40 mW | 17.996 |  |  | met |
 | logic_failures | at most 0 | 0 |  |  | met |
 | logic_cases | at least 8 | 17 |  |  | met |
 | logic_unreachable_flagged | at least 1 | 2 |  |  | met |
@@ -58,8 +58,8 @@ That run ended in SIGNOFF FAIL for one row: `model_agreement` read 46.1% at ff, 
 | flow_ref_clock | at least 135 MHz |  |  |  | open, in pending |
 | flow_route_violations | at most 0 |  |  |  | open, in pending |
 | flow_antenna_violations | at most 0 |  |  |  | open, in pending |
-| hold_settle_from_low | at most 5 us | 1.4282 | 2.04202 | 0.982319 | met |
-| hold_settle_from_high | at most 5 us | 1.57623 | 2.2297 | 1.07613 | met |
+| hold_settle_from_low | at most 5 us | 1.4282 | 2.04203 | 0.982321 | met |
+| hold_settle_from_high | at most 5 us | 1.57624 | 2.22971 | 1.07614 | met |
 | ilfd_device_voltage | at most 1.89 V | 1.8 | 1.71 | 1.89 | met |
 | ilfd_run_inside_low | at least 1 | 3 | 3 | 0 | open, in pending |
 | ilfd_run_inside_high | at most 14 | 11 | 7 | 15 | open, in pending |
@@ -68,12 +68,12 @@ That run ended in SIGNOFF FAIL for one row: `model_agreement` read 46.1% at ff, 
 | divider_ratio_high | at most 16 | 16 | 16 | 16 | met |
 | pfd_window_quiet | at most 0 | 0 | 0 | 0 | met |
 | pfd_window_flags | at least 1 | 1 | 1 | 1 | met |
-| pfd_reset_pulse | at most 150 ps | 91.1 | 112.5 | 73.3 | met |
-| pump_static_offset_low | at least -15 ps | -5.4 | -12.5 | -3 | met |
-| pump_static_offset_high | at most 15 ps | -5.4 | -12.5 | -3 | met |
+| pfd_reset_pulse | at most 150 ps | 91.4 | 112.8 | 73.5 | met |
+| pump_static_offset_low | at least -15 ps | -5 | -11.6 | -3.1 | met |
+| pump_static_offset_high | at most 15 ps | -5 | -11.6 | -3.1 | met |
 | cold_start_locks | at most 0 | 0 | 0 | 0 | met |
 | ilfd_reset_offset | at most 0 | 0 | 6 | 0 | open, in pending |
-| loop_bandwidth_tt | at least 1.35 and at most 1.65 MHz | 1.3928 |  |  | met |
+| loop_bandwidth_tt | at least 1.35 and at most 1.65 MHz | 1.5088 |  |  | met |
 <!-- end of results -->
 
 The jitter row needs the estimate by source (the VCO's impulse sensitivity and `.noise` of each block), and the flow rows need the controller's OpenROAD flow. Neither is built yet, so both stand in `signoff/pending` with every other open row and part. Details of each block are in the datasheet, `doc/datasheet.md`.
@@ -157,23 +157,23 @@ A higher bank code switches more capacitance in, so it lowers the frequency of b
 
 The `model` bench (`model/run.py model`) measures every block at the corner through signoff's netlist: the free-running ILFD at five codes, every VCO band at vmid and the middle band over vctl through R3 and C3, the pump's up and down currents against vctl, the VCO's capacitance at vctl with the tank oscillating, the filter from an AC run, the PFD's reset pulse and the divider's delay. `model/fit.py` gathers these into a `Fit`, and `model/loop.py` gives the open-loop gain of the whole third-order network with the PFD's sampling delay, and an edge-by-edge loop that advances the filter state exactly between PFD events. The ILFD's lock window of each code is centred on twice its free-running frequency and is `RUN_WIDTH` codes wide. Each VCO band is measured at vmid for 61 ns with the ILFD at the controller's reset offset and judged by the `ilfd` bench's rule (`model/ilfd_lock.py`); a band that locks widens its code's window to reach it, and one that does not cuts the window short of it, so at the points band search uses (each band at vmid with the ILFD at the reset offset) the model stops fb where the transistors stopped it. The bench prints `offset_misses`, the bands whose ILFD does not lock at the reset offset, bandwidth and phase margin for 122.5, 125 and 127.5 MHz, and the cold-start lock time of the controller in Icarus with `model/plant.py` closing its loops from the same fit.
 
-The `loop` bench finds its presets on the oscillator with its real loads as the controller would (the band nearest 4.0 GHz at vmid, the ILFD code by `choose_code`, and the vctl for 4.0 GHz), then runs the whole transistor loop parked, and again from a reference edge 800 ps after an fb edge with the pump enabled 300 ps later, for 1.2 us. It prints the largest phase error over the last 16 reference cycles, the start error, the supply power and the clk2g duty, then fits the model from the same band and preset and prints `agree_pct`, the largest model-minus-transistor phase error over the run as a percentage of the start error. The `cycles` bench runs ten reference cycles from 100 ps each side of lock and counts the feedback periods that are not 32 VCO cycles. The `settle` bench runs the transistor PFD, pump, filter and bias around a behavioural VCO and dividers fitted at the corner, for 2 us from 800 ps.
+The `loop` bench finds its presets on the oscillator with its real loads as the controller would (the band nearest 4.0 GHz at vmid, the ILFD code by `choose_code`, and the vctl for 4.0 GHz), then runs the whole transistor loop parked, and again from a reference edge 800 ps after an fb edge with the pump enabled 300 ps later, for 1.2 us. That closed run keeps the parked run's simulator options, and if its time step collapses at the first reference edge it runs again with the reference train 1 ps later, then 1 ps earlier. It prints the largest phase error over the last 16 reference cycles, the start error, the supply power and the clk2g duty, then fits the model from the same band and preset and prints `agree_pct`, the largest model-minus-transistor phase error over the run as a percentage of the start error. The `cycles` bench runs ten reference cycles from 100 ps each side of lock and counts the feedback periods that are not 32 VCO cycles. The `settle` bench runs the transistor PFD, pump, filter and bias around a behavioural VCO and dividers fitted at the corner, for 2 us from 800 ps.
 
 ## Benches and run time
 
-Each bench runs on one thread at each corner, and signoff runs eight of them side by side. The minutes below are the spans of each run's folder in the CI run of commit 201294e (a clean clone on 8 cores), so they include the slowdown of the runs beside them. The eight DCC mismatch samples took 2.8 to 3.6 minutes each. The whole CI run took 93 minutes: 57.5 for the rows and 35 for the three faults, which rerun their rows at every corner and ran with crossing-corner `signoff sim` runs beside them. That is about twice the 45 minutes planned; the `loop` bench at ff, which starts 18 minutes in and runs 39, sets the rows' time, and the `model` bench sets the faults'.
+Each bench runs on one thread at each corner, and signoff runs eight of them side by side. The minutes below are the spans of each run's folder in the CI run of commit c5b438e (a clean clone on 8 cores), so they include the slowdown of the runs beside them; for its first 40 minutes two crossing-corner `signoff sim` runs shared the machine too. The eight DCC mismatch samples took 4.6 to 6.3 minutes each. The whole CI run took 124 minutes: 87.5 for the rows, 35 for the three faults, which rerun their rows at every corner, and the rest for the build and the unit tests. That is nearly three times the 45 minutes planned; the `loop` bench at ff, which starts 28.5 minutes in and runs 59, sets the rows' time.
 
 | bench | kind | what it runs | tt | ss | ff | time-out |
 |---|---|---|---|---|---|---|
-| vco | command | 16 bands at vctl 0.45, 0.85 and 1.25 V, Kvco and ripple through R3 and C3, vctl capacitance, device voltages | 2.1 | 1.9 | 2.2 | 25 |
-| ilfd | command | the VCO driving the ILFD, code chosen at 4.0 GHz by `choose_code`, lock range with both injection devices and each alone, 61 ns trials | 23.5 | 18.2 | 18.2 | 70 |
-| spur | command | PFD, pump and filter in lock at vctl 0.45 V, the locked vctl and 1.25 V, Kvco from the vco bench's code | 10.5 | 10.4 | 12.3 | 35 |
-| dcc | deck | a 2 GHz sine with a 4 GHz term at 0.22 and 0.1 V, 1 us, integrator held then settled | 3.8 | 3.5 | 3.7 | 20 |
-| divider | deck | the divider chain at 0.1, 1.8, 2.0 and 2.1 GHz | 3.0 | 3.4 | 3.9 | 10 |
-| pfd | deck | nine phase offsets from -600 to 600 ps, pfd driving the cp cell | 3.7 | 3.3 | 3.4 | 10 |
-| hold | deck | bias and filter loaded by the vco and ilfd cells (coils as their DC paths), vctl from 0 V and from vdd to vmid | 0.4 | 0.5 | 0.3 | 5 |
-| cycles | command | presets, then ten cycles of the whole loop from each side of lock | 10.7 | 9.3 | 16.4 | 50 |
-| loop | command | presets, 1.2 us of the whole loop, then the model from the same start | 31.6 | 28.6 | 39.3 | 80 |
-| model | command | block characterisation, 16 bands at vmid with the ILFD at the reset offset for 61 ns each, fit, bandwidth and margin, three cold starts with the controller | 12.3 | 11.5 | 20.1 | 60 |
-| settle | command | tuning and vctl charge on the oscillator, then transistor PFD, pump, filter and bias around the fitted VCO and dividers, 2 us | 4.4 | 4.5 | 5.3 | 20 |
-| logic | command | 17 cocotb cases around the plant model and the Icarus reset test, one run | 1.0 | | | 10 |
+| vco | command | 16 bands at vctl 0.45, 0.85 and 1.25 V, Kvco and ripple through R3 and C3, vctl capacitance, device voltages | 2.8 | 2.7 | 3.1 | 25 |
+| ilfd | command | the VCO driving the ILFD, code chosen at 4.0 GHz by `choose_code`, lock range with both injection devices and each alone, 61 ns trials | 35.6 | 30.0 | 28.5 | 70 |
+| spur | command | PFD, pump and filter in lock at vctl 0.45 V, the locked vctl and 1.25 V, Kvco from the vco bench's code | 18.0 | 18.1 | 20.9 | 35 |
+| dcc | deck | a 2 GHz sine with a 4 GHz term at 0.22 and 0.1 V, 1 us, integrator held then settled | 5.4 | 5.1 | 7.2 | 20 |
+| divider | deck | the divider chain at 0.1, 1.8, 2.0 and 2.1 GHz | 4.6 | 4.3 | 5.1 | 10 |
+| pfd | deck | nine phase offsets from -600 to 600 ps, pfd driving the cp cell | 5.1 | 4.9 | 5.3 | 10 |
+| hold | deck | bias and filter loaded by the vco and ilfd cells (coils as their DC paths), vctl from 0 V and from vdd to vmid | 0.5 | 0.6 | 0.5 | 5 |
+| cycles | command | presets, then ten cycles of the whole loop from each side of lock | 15.2 | 13.5 | 19.0 | 50 |
+| loop | command | presets, 1.2 us of the whole loop, then the model from the same start | 47.3 | 44.1 | 59.0 | 80 |
+| model | command | block characterisation, 16 bands at vmid with the ILFD at the reset offset for 61 ns each, fit, bandwidth and margin, three cold starts with the controller | 16.0 | 15.0 | 26.3 | 60 |
+| settle | command | tuning and vctl charge on the oscillator, then transistor PFD, pump, filter and bias around the fitted VCO and dividers, 2 us | 5.6 | 6.1 | 6.9 | 20 |
+| logic | command | 17 cocotb cases around the plant model and the Icarus reset test, one run | 1.4 | | | 10 |
