@@ -36,7 +36,7 @@ Each note gives what went wrong, its cause and the fix. Figures are from schemat
 - **On bank switch below ground.** The tank's common mode at twice the frequency reached an on switch node through the bank capacitors, which dipped to -0.077 V, so the switch saw 1.877 V gate to drain at tt and about 1.95 V at ff. A 220 kohm resistor lifts the on node to about 0.15 V, and the gate sits 57 mV below its bit behind a small RC.
 - **Gate-bias resistor bodies.** The varactor gates swing above vdd, and with the resistor bodies on vss the low pair reached 1.905 V at ff. The bodies are on vdd.
 - **`.ic` across a coil.** Starting a tank with `.ic` forced amperes through the coil at the operating point, and with the coupled ILFD coil every later run in a deck found a false operating point. Each tank starts from a 100 ps current pulse.
-- **No start at slow and cold.** At ss, 1.71 V and -40 C the standard NMOS and PMOS thresholds stacked took the whole supply: the pair drew 0.4 mA instead of 3.4 mA, the tail sat at 9 mV and the 100 ps kick decayed, so the vco bench read the ringing of a dead tank (non-monotonic tuning, -213 MHz/V). The ilfd bench had not shown it, because its runs start both tanks from a 200 mV `.ic`, the state of a running ILFD. The NMOS pair is nfet_01v8_lvt, about 100 mV less VGS at the pair's current density, and the VCO starts within 4 ns there at 3.2 mA; the low-Vt pair moved every band about 14 MHz down, so the fixed MIM was trimmed by 11 fF. The lock point at tt then sat where Kvco dips between the two varactor halves (138.5 MHz/V), and the fitted bandwidth at 125 MHz fell to 1.34 MHz; the pump reference went from 7 to 8 units (16 uA), which gives 1.51 MHz.
+- **No start at slow and cold.** At ss, 1.71 V and -40 C the standard NMOS and PMOS thresholds stacked took the whole supply: the pair drew 0.38 mA instead of 3.4 mA (0.65 mW in the vco bench), the tail sat at 9 mV and the 100 ps kick decayed, so the vco bench read the ringing of a dead tank (non-monotonic tuning, -213 MHz/V). The ilfd bench had not shown it, because its runs start both tanks from a 200 mV `.ic`, the state of a running ILFD. The NMOS pair is nfet_01v8_lvt, about 100 mV less VGS at the pair's current density, and the VCO there reaches full swing within about 8 ns at 3.0 mA (a 40 ns run of the VCO with its real loads, outside signoff); the low-Vt pair moved every band about 14 MHz down, so the fixed MIM was trimmed by 11 fF. The lock point at tt then sat where Kvco dips between the two varactor halves (138.5 MHz/V), and the fitted bandwidth at 125 MHz fell to 1.34 MHz; the pump reference went from 7 to 8 units (16 uA), which gives 1.51 MHz.
 
 ## ILFD
 
