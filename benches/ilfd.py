@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import measure, spice  # noqa: E402
-from model.ilfd_code import RESET_OFFSET, RUN_WIDTH, choose_code  # noqa: E402
+from model.ilfd_code import RESET_OFFSET, RUN_WIDTH, choose_code, slip_free_run  # noqa: E402
 from model.ilfd_lock import MIN_SWING_V, STOP_NS, WINDOW_NS, LockError, judge, min_swing  # noqa: E402, F401
 
 TARGET_GHZ = 4.0
@@ -340,39 +340,16 @@ def lock_range(runner, tuning, variant, ilfd_code, centre, first, step, resoluti
 # CODE CHOICE
 
 def slip_free_codes(runner, code, vctl, start, results):
-    """Run of slip-free codes at one VCO setting around a start code.
-
-    Each end is found by steps of two codes and then the code between, which
-    assumes that the run has no hole. The bank end counts as the end of a run.
-    """
+    """Run of slip-free codes at one VCO setting around a start code, by the shared walk."""
     def locked(ilfd_code):
         if ilfd_code not in results:
             results[ilfd_code] = runner.run("both", code, ilfd_code, vctl)
         return results[ilfd_code]["locked"]
 
-    order = [start + step * sign for step in range(WALK_LIMIT) for sign in ((1, -1) if step else (1,))]
-    first = next((c for c in order if 0 <= c <= 15 and locked(c)), None)
-    if first is None:
+    clean = slip_free_run(locked, start, WALK_LIMIT)
+    if not clean:
         raise BenchError("no ILFD code locks at 4.0 GHz")
-    ends = []
-    for direction in (-1, 1):
-        good = first
-        while True:
-            probe = good + 2 * direction
-            if not 0 <= probe <= 15:
-                probe = good + direction
-                if not 0 <= probe <= 15 or not locked(probe):
-                    break
-                good = probe
-                continue
-            if locked(probe):
-                good = probe
-                continue
-            if locked(good + direction):
-                good += direction
-            break
-        ends.append(good)
-    return list(range(ends[0], ends[1] + 1))
+    return clean
 
 
 def main():

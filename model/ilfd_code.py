@@ -39,3 +39,35 @@ def choose_code(clean, width, codes=16):
         return min(code - low_edge, high_edge - code)
 
     return max(clean, key=lambda code: (margin(code), -code))
+
+
+def slip_free_run(locked, start, limit=16, codes=16):
+    """Consecutive slip-free codes around start, with locked(code) the verdict of one trial.
+
+    The first clean code is looked for outward from start. Each end is then found by
+    steps of two codes and the code between, which assumes that the run has no hole.
+    The bank end counts as the end of a run. Returns [] when no code within limit locks.
+    """
+    order = [start + step * sign for step in range(limit) for sign in ((1, -1) if step else (1,))]
+    first = next((code for code in order if 0 <= code < codes and locked(code)), None)
+    if first is None:
+        return []
+    ends = []
+    for direction in (-1, 1):
+        good = first
+        while True:
+            probe = good + 2 * direction
+            if not 0 <= probe < codes:
+                probe = good + direction
+                if not 0 <= probe < codes or not locked(probe):
+                    break
+                good = probe
+                continue
+            if locked(probe):
+                good = probe
+                continue
+            if locked(good + direction):
+                good += direction
+            break
+        ends.append(good)
+    return list(range(ends[0], ends[1] + 1))

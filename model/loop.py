@@ -179,3 +179,23 @@ def parameters_at(fit, band, vctl, f_ref):
                           c2=fit.c2, r3=fit.r3, c3=fit.c3, f_vco0=fit.divide * f_ref,
                           k_vco=fit.k_vco(band, vctl), vctl0=vctl, reset_delay=fit.reset_pulse,
                           tuning=(list(fit.vctl_grid), list(fit.bands[band])))
+
+
+def agreement(fit, band, vctl, start_error, close_delay, transistor_errors):
+    """Largest model-minus-transistor phase error over the run, per reference cycle, in % of the start.
+
+    The model starts from the transistor run's band, preset vctl and start error, with its pump
+    parked until the same moment after the first reference edge.
+    """
+    parameters = parameters_at(fit, band, vctl, 125e6)
+    period = 1 / parameters.f_ref
+    count = len(transistor_errors)
+    refs, _, model_errors = simulate(parameters, start_error, (count + 3) * period, close=close_delay)
+
+    # the transistor run counts from the first reference edge after the pump is enabled
+    model_errors = model_errors[refs > period + start_error + close_delay]
+    count = min(count, len(model_errors))
+    if count < 16:
+        raise ValueError(f"only {count} reference cycles to compare")
+    difference = np.abs(np.asarray(model_errors[:count]) - np.asarray(transistor_errors[:count]))
+    return float(100 * difference.max() / abs(transistor_errors[0])), np.asarray(model_errors[:count])

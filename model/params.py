@@ -21,6 +21,7 @@ class Fit:
     i_down: list = field(default_factory=list)        # pump down current at vctl_grid[k]
     reset_pulse: float = 150e-12                      # PFD up and down overlap at every edge
     window: float = 400e-12                           # phase error that sets win for a reference cycle
+    window_narrow: float = 150e-12                    # phase error that sets win_narrow for a reference cycle
     r1: float = 15e3
     c1: float = 28e-12
     c2: float = 1.0e-12

@@ -176,19 +176,17 @@ def test_ilfd_bank_curve_rejects_a_broken_bank():
 
 
 def test_agreement_of_the_model_with_itself_is_zero():
-    from model import bench
 
     nominal = params.nominal()
     band, vctl = loop.locked_point(nominal, 125e6)
     p = loop.parameters_at(nominal, band, vctl, 125e6)
     refs, _, errors = loop.simulate(p, 800e-12, 60 / p.f_ref, close=300e-12)
     transistor = errors[refs > 1 / p.f_ref + 800e-12 + 300e-12]
-    percent, _ = bench.agreement(nominal, band, vctl, 800e-12, 300e-12, transistor)
+    percent, _ = loop.agreement(nominal, band, vctl, 800e-12, 300e-12, transistor)
     assert percent < 0.5
 
 
 def test_agreement_sees_a_slower_loop():
-    from model import bench
 
     nominal = params.nominal()
     band, vctl = loop.locked_point(nominal, 125e6)
@@ -196,17 +194,16 @@ def test_agreement_sees_a_slower_loop():
     slow.i_cp *= 0.5
     refs, _, errors = loop.simulate(slow, 800e-12, 60 / slow.f_ref, close=300e-12)
     transistor = errors[refs > 1 / slow.f_ref + 800e-12 + 300e-12]
-    percent, _ = bench.agreement(nominal, band, vctl, 800e-12, 300e-12, transistor)
+    percent, _ = loop.agreement(nominal, band, vctl, 800e-12, 300e-12, transistor)
     assert percent > 10
 
 
 def test_agreement_needs_sixteen_cycles():
-    from model import bench
 
     nominal = params.nominal()
     band, vctl = loop.locked_point(nominal, 125e6)
     with pytest.raises(ValueError):
-        bench.agreement(nominal, band, vctl, 800e-12, 300e-12, np.full(5, -800e-12))
+        loop.agreement(nominal, band, vctl, 800e-12, 300e-12, np.full(5, -800e-12))
 
 
 def test_tuning_line_follows_the_measured_segment():

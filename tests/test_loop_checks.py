@@ -6,6 +6,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 from model import measure  # noqa: E402
 
 VCO_PERIOD = 250e-12
@@ -116,7 +117,8 @@ def test_duty_cycle_too_few_edges():
 # LOOP DECK STATE NODES
 
 def test_state_nodes_follow_the_cells(tmp_path):
-    from model import run, spice
+    from model import spice
+    import loop as run
 
     cells = "\n".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in CELLS)
     netlist = tmp_path / "cells.spice"
@@ -159,7 +161,8 @@ def scripted_transients(monkeypatch, run, outcomes):
 
 
 def test_closed_loop_moves_the_reference_on_a_stall(monkeypatch):
-    from model import run, spice
+    from model import spice
+    import loop as run
 
     stall = spice.SimulationError("ngspice failed on loop.sp (Timestep too small)")
     calls = scripted_transients(monkeypatch, run, [stall, None])
@@ -172,7 +175,8 @@ def test_closed_loop_moves_the_reference_on_a_stall(monkeypatch):
 
 
 def test_closed_loop_other_failures_are_not_retried(monkeypatch):
-    from model import run, spice
+    from model import spice
+    import loop as run
 
     calls = scripted_transients(monkeypatch, run, [spice.SimulationError("ngspice ran over 1 minutes")])
     with pytest.raises(spice.SimulationError, match="ran over"):
@@ -181,7 +185,8 @@ def test_closed_loop_other_failures_are_not_retried(monkeypatch):
 
 
 def test_closed_loop_fails_after_every_nudge(monkeypatch):
-    from model import run, spice
+    from model import spice
+    import loop as run
 
     stall = spice.SimulationError("Timestep too small")
     calls = scripted_transients(monkeypatch, run, [stall] * len(run.REFERENCE_NUDGES))

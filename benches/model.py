@@ -1,10 +1,14 @@
+#!/usr/bin/env python3
 import sys
 import time
+from pathlib import Path
 
-import numpy as np
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
-from model import coldstart, loop
-from model import fit as blocks
+from model import coldstart, loop  # noqa: E402
+from model import fit as blocks  # noqa: E402
+from model.spice import SimulationError, corner_from_environment  # noqa: E402
 
 REFERENCES = (122.5e6, 125e6, 127.5e6)
 
@@ -58,21 +62,15 @@ def model_figures(corner):
     return fit
 
 
-def agreement(fit, band, vctl, start_error, close_delay, transistor_errors):
-    """Largest model-minus-transistor phase error over the run, per reference cycle, in % of the start.
+def main():
+    sys.stdout.reconfigure(line_buffering=True)
+    try:
+        model_figures(corner_from_environment())
+    except (SimulationError, ValueError, RuntimeError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
 
-    The model starts from the transistor run's band, preset vctl and start error, with its pump
-    parked until the same moment after the first reference edge.
-    """
-    parameters = loop.parameters_at(fit, band, vctl, 125e6)
-    period = 1 / parameters.f_ref
-    count = len(transistor_errors)
-    refs, _, model_errors = loop.simulate(parameters, start_error, (count + 3) * period, close=close_delay)
 
-    # the transistor run counts from the first reference edge after the pump is enabled
-    model_errors = model_errors[refs > period + start_error + close_delay]
-    count = min(count, len(model_errors))
-    if count < 16:
-        raise ValueError(f"only {count} reference cycles to compare")
-    difference = np.abs(np.asarray(model_errors[:count]) - np.asarray(transistor_errors[:count]))
-    return float(100 * difference.max() / abs(transistor_errors[0])), np.asarray(model_errors[:count])
+if __name__ == "__main__":
+    sys.exit(main())

@@ -8,7 +8,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import bench, ilfd_code, measure  # noqa: E402
+from model import ilfd_code, measure  # noqa: E402
+from model.loop import agreement  # noqa: E402
 from model import fit as blocks  # noqa: E402
 from model.spice import SimulationError, code_sources, corner_from_environment, transient  # noqa: E402
 
@@ -38,6 +39,10 @@ SHORT_MINUTES = 5
 PRESET_MINUTES = 15
 CYCLES_MINUTES = 25
 LOOP_MINUTES = 100
+
+
+def note(text):
+    print(text, file=sys.stderr, flush=True)
 
 
 # BAND AND ILFD PRESETS
@@ -480,16 +485,12 @@ def cycles_figures(corner):
     return preset
 
 
-def model_mode(corner):
-    bench.model_figures(corner)
-
-
 def loop_mode(corner):
     """The transistor loop, then the fitted model from the same band, preset and start error."""
     preset, run = loop_figures(corner)
-    fit = blocks.measure_loop_fit(corner, preset.band, preset.ilfd_band, preset.vctl, log=bench.note)
+    fit = blocks.measure_loop_fit(corner, preset.band, preset.ilfd_band, preset.vctl, log=note)
     # the model starts from the error the transistor run measured at its first edge, not the nominal one
-    percent, model_errors = bench.agreement(fit, preset.band, preset.vctl, -run.errors[0], CLOSE_DELAY, run.errors)
+    percent, model_errors = agreement(fit, preset.band, preset.vctl, -run.errors[0], CLOSE_DELAY, run.errors)
     for k, (transistor, model) in enumerate(zip(run.errors, model_errors)):
         print(f"  cycle {k:3d}  transistor {transistor * 1e12:8.1f} ps  model {model * 1e12:8.1f} ps")
     print(f"agree_pct = {percent:.2f}")
@@ -498,9 +499,9 @@ def loop_mode(corner):
 
 def main():
     mode = sys.argv[1] if len(sys.argv) > 1 else ""
-    figures = {"model": model_mode, "loop": loop_mode, "cycles": cycles_figures}.get(mode)
+    figures = {"loop": loop_mode, "cycles": cycles_figures}.get(mode)
     if figures is None:
-        print("usage: run.py model|loop|cycles", file=sys.stderr)
+        print("usage: loop.py loop|cycles", file=sys.stderr)
         return 2
     # A run killed at its time limit still leaves its presets and cycles in the log
     sys.stdout.reconfigure(line_buffering=True)
