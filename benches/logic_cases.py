@@ -8,6 +8,7 @@ from cocotb.triggers import Timer
 
 from model import params
 from model.coldstart import run_cold_start
+from model.ilfd_code import RUN_WIDTH, choose_code
 from model.harness import Harness
 
 LOCK_LIMIT_US = 30.0
@@ -16,7 +17,7 @@ OUTPUTS = ("clk_logic", "vco_band", "ilfd_band", "bias_en", "cp_en", "lpf_hold",
            "locked", "lol", "cal_done", "cal_fail", "reg_rdata")
 
 # REGISTER ADDRESSES
-STATUS, CONTROL, OFFSET, RUN, RUN_OPEN, WIN_COUNT = 0x0, 0x1, 0x4, 0x9, 0xA, 0xB
+STATUS, CONTROL, OFFSET, RUN, RUN_OPEN, WIN_COUNT, NARROW_COUNT = 0x0, 0x1, 0x4, 0x9, 0xA, 0xB, 0xC
 FAIL_REACH, FAIL_FB, FAIL_ILFD = 0x10, 0x20, 0x40
 
 
@@ -81,7 +82,7 @@ async def unreachable_case(dut, name, f_ref):
 @cocotb.test()
 async def reset_outputs_known(dut):
     """Every output bit and every register is known in reset and just after release."""
-    for name in ("fb_clk", "win", "reg_we"):
+    for name in ("fb_clk", "win", "win_narrow", "reg_we"):
         getattr(dut, name).value = 0
     dut.reg_addr.value = 0
     dut.reg_wdata.value = 0
@@ -240,6 +241,46 @@ async def ilfd_run_past_code_15(dut):
                         open_flags=0b10, code=13)
 
 
+# ILFD SLIPS
+@cocotb.test()
+async def ilfd_slow_slips_at_run_end(dut):
+    # clean ILFD codes at 4.0 GHz are 4 to 11 and code 4 is kept as the low end of the run; here
+    # it slips once every 40 reference cycles, 250 ps each, which win never flags
+    fit = params.nominal()
+    harness = Harness(dut, fit, 125e6)
+    harness.plant.slip_slowly(4, 40)
+    summary = await run_cold_start(dut, harness, limit_us=LOCK_LIMIT_US + 5)
+    edges = await harness.read(RUN)
+    found = (edges & 15, edges >> 4)
+    on_code = [row for row in harness.history if row[2] == 4]
+    record("ilfd_slow_slips_at_run_end", lock_us=summary["lock_us"], ilfd_band=summary["ilfd_band"], run=found,
+           slips=harness.plant.slips, cycles_on_code=len(on_code), win=sum(row[5] for row in on_code),
+           win_narrow=sum(row[6] for row in on_code))
+    assert fit.ilfd_locks(4, 4.0e9), "code 4 would stop fb, so the case would not test slips"
+    assert summary["locked"] and not summary["cal_fail"], summary
+    assert harness.plant.slips > 0 and on_code, "code 4 was never tried"
+    assert not any(row[5] for row in on_code), "win flagged the slipping code"
+    assert found == (5, 11), f"run {found}, expected (5, 11) with code 4 rejected"
+    assert summary["ilfd_band"] == choose_code(list(range(5, 12)), RUN_WIDTH), summary
+    assert summary["lock_us"] <= LOCK_LIMIT_US, summary
+
+
+@cocotb.test()
+async def single_slip_sets_lol(dut):
+    harness = await locked_harness(dut)
+    slip_cycle = harness.cycle + 10
+    harness.plant.slip_at(harness.plant.t + 10 * harness.plant.period)
+    lol_after = await harness.wait_for("lol", 1, 2)
+    relocked = await harness.wait_for("locked", 1, 5)
+    after = [row for row in harness.history if row[0] >= slip_cycle - 2]
+    record("single_slip_sets_lol", lol_us=lol_after, relock_us=relocked, slips=harness.plant.slips,
+           win=sum(row[5] for row in after), win_narrow=sum(row[6] for row in after))
+    assert harness.plant.slips == 1
+    assert not any(row[5] for row in after), "win flagged the slip, so the case does not need win_narrow"
+    assert lol_after is not None, "one ILFD slip of a locked loop did not set lol"
+    assert relocked is not None and int(dut.lol.value) == 1, "no relock, or lol not kept"
+
+
 # STOPPED REFERENCE
 @cocotb.test()
 async def reference_stopped_after_lock(dut):
@@ -283,11 +324,12 @@ async def locked_harness(dut):
     return harness
 
 
-async def flag_cycles(harness, offsets):
-    """Force win on the reference cycles at offsets from a little ahead, and wait past them."""
+async def flag_cycles(harness, offsets, narrow_only=False):
+    """Force win and win_narrow, or win_narrow alone, on the reference cycles at offsets from a
+    little ahead, and wait past them."""
     first = harness.cycle + 8
     cycles = [first + offset for offset in offsets]
-    harness.forced_flags.update(cycles)
+    (harness.forced_narrow if narrow_only else harness.forced_flags).update(cycles)
     await Timer((max(offsets) + 48) * harness.period_ps, "ps")
     return cycles
 
@@ -295,27 +337,33 @@ async def flag_cycles(harness, offsets):
 @cocotb.test()
 async def win_flag_every_logic_phase(dut):
     harness = await locked_harness(dut)
-    phases, counted = [], []
+    phases, counted, counted_narrow = [], [], []
     for phase in range(4):
         before = await harness.read(WIN_COUNT)
+        before_narrow = await harness.read(NARROW_COUNT)
         base = harness.cycle + 8
         offset = (phase - base) % 4 + 4
         cycles = await flag_cycles(harness, [offset])
         after = await harness.read(WIN_COUNT)
+        after_narrow = await harness.read(NARROW_COUNT)
         phases.append(cycles[0] % 4)
         counted.append((after - before) % 256)
-    record("win_flag_every_logic_phase", phases=phases, counted=counted, lol=int(dut.lol.value))
+        counted_narrow.append((after_narrow - before_narrow) % 256)
+    record("win_flag_every_logic_phase", phases=phases, counted=counted, counted_narrow=counted_narrow,
+           lol=int(dut.lol.value))
     assert sorted(phases) == [0, 1, 2, 3], phases
     assert counted == [1, 1, 1, 1], f"flags counted {counted} at phases {phases}"
+    assert counted_narrow == [1, 1, 1, 1], f"narrow flags counted {counted_narrow} at phases {phases}"
     assert int(dut.lol.value) == 0 and int(dut.locked.value) == 1, "isolated flags took the lock"
 
 
 @cocotb.test()
 async def loss_of_lock_four_in_32(dut):
+    # win_narrow alone, as from errors between 150 and 400 ps
     harness = await locked_harness(dut)
-    await flag_cycles(harness, [0, 13, 31])
+    await flag_cycles(harness, [0, 13, 31], narrow_only=True)
     three = int(dut.lol.value)
-    await flag_cycles(harness, [0, 9, 22, 31])
+    await flag_cycles(harness, [0, 9, 22, 31], narrow_only=True)
     four = int(dut.lol.value)
     relocked = await harness.wait_for("locked", 1, 5)
     await harness.write(STATUS, 0x02)

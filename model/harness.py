@@ -10,7 +10,7 @@ OUTPUT_DELAY_PS = 1                             # controller outputs are read ju
 
 
 class Harness:
-    """Drives ref_clk, fb_clk and win into the controller from the plant, one reference period at a time."""
+    """Drives the controller's clocks and both PFD flags from the plant, one reference period at a time."""
 
     def __init__(self, dut, fit, f_ref, vctl=0.0):
         self.dut = dut
@@ -20,14 +20,17 @@ class Harness:
         self.now_ps = 0
         self.cycle = 0
         self.ref_running = True
-        self.forced_flags = set()               # reference cycles with win forced high
+        self.forced_flags = set()               # reference cycles with win and win_narrow forced high
+        self.forced_narrow = set()              # reference cycles with win_narrow alone forced high
         self.flag_count = 0
-        self.history = []                       # (cycle, vco_band, ilfd_band, cp_en, lpf_hold, win)
+        self.narrow_count = 0
+        self.history = []                       # (cycle, vco_band, ilfd_band, cp_en, lpf_hold, win, win_narrow)
 
     def reset_inputs(self):
         self.dut.ref_clk.value = 0
         self.dut.fb_clk.value = 0
         self.dut.win.value = 0
+        self.dut.win_narrow.value = 0
         self.dut.reg_addr.value = 0
         self.dut.reg_wdata.value = 0
         self.dut.reg_we.value = 0
@@ -49,13 +52,16 @@ class Harness:
             self.now_ps += OUTPUT_DELAY_PS
 
             controls = self.controls()
-            win, edges = self.plant.reference_cycle(controls, ref_edge=self.ref_running)
+            win, win_narrow, edges = self.plant.reference_cycle(controls, ref_edge=self.ref_running)
             win = win or self.cycle in self.forced_flags
+            win_narrow = win_narrow or win or self.cycle in self.forced_narrow
             self.flag_count += win
+            self.narrow_count += win_narrow
             self.history.append((self.cycle, controls.vco_band, controls.ilfd_band,
-                                 controls.cp_en, controls.lpf_hold, win))
+                                 controls.cp_en, controls.lpf_hold, win, win_narrow))
             if self.ref_running:
                 heapq.heappush(self.queue, (start + WIN_DELAY_PS, 1, "win", int(win)))
+                heapq.heappush(self.queue, (start + WIN_DELAY_PS, 1, "win_narrow", int(win_narrow)))
             half_fb = round(0.5e12 * self.plant.fit.divide / max(self.plant.f_vco(), 1e9))
             for edge in edges:
                 rise = max(round(edge * 1e12), self.now_ps)

@@ -17,12 +17,31 @@ class Controls:
     lpf_hold: bool = True
 
 
+def locking_delay(window, f_input):
+    """fb delay in s from the ILFD's locking phase at f_input inside window (low, high).
+
+    Across the lock window the output phase moves from -90 to +90 degrees (Adler), so fb
+    moves by a quarter of the output period each side of the centre. An input above the
+    centre delays fb.
+    """
+    if window is None or not window[1] > window[0]:
+        raise ValueError(f"no lock window {window}")
+    low, high = window
+    x = np.clip(2 * (f_input - 0.5 * (low + high)) / (high - low), -1.0, 1.0)
+    output_period = 2 / f_input
+    return output_period / (2 * np.pi) * float(np.arcsin(x))
+
+
 class Plant:
     """Pump, filter, VCO, ILFD, dividers and PFD around the controller, advanced edge by edge.
 
     The state is (v1, cp_out, vctl, phase, 1): v1 across C1, cp_out on C2, vctl on C3 and the
     VCO phase in cycles. Between two events the pump current, the hold switch and the VCO
     tuning slope are constant, so one matrix exponential carries the state exactly.
+
+    The ILFD either stops fb (outside its code's window) or locks with a phase that moves fb
+    by up to a quarter of its output period. A slip swallows one VCO cycle, so the next fb
+    edge comes exactly one VCO period late.
     """
 
     def __init__(self, fit, f_ref, vctl=0.0):
@@ -36,9 +55,14 @@ class Plant:
         self.lead_time = None
         self.reset_time = None
         self.flagged = False
+        self.flagged_narrow = False
         self.next_count = fit.divide
         self.pending = []                       # divider edges on their way to the PFD
         self.fb_cut = False                     # fb stopped from outside, as by a broken divider
+        self.cycle = 0                          # reference cycles run
+        self.slip_every = {}                    # ILFD code: reference cycles between slips
+        self.slip_times = []                    # single slips, in s
+        self.slips = 0
 
     @property
     def vctl(self):
@@ -80,15 +104,38 @@ class Plant:
             return False
         return self.fit.ilfd_locks(c.ilfd_band, self.f_vco())
 
+    def locking_delay(self):
+        return locking_delay(self.fit.ilfd_windows[self.controls.ilfd_band], self.f_vco())
+
+    # ILFD SLIPS
+    def slip_slowly(self, code, every):
+        """Make the ILFD slip once every `every` reference cycles while it runs on code."""
+        if not 0 <= code < len(self.fit.ilfd_windows):
+            raise ValueError(f"no ILFD code {code}")
+        if int(every) != every or every < 1:
+            raise ValueError(f"slip period {every} is not a whole number of reference cycles")
+        self.slip_every[code] = int(every)
+
+    def slip_at(self, time):
+        self.slip_times = sorted(self.slip_times + [time])
+
+    def slip(self):
+        self.next_count += 1
+        self.slips += 1
+
     # PFD
+    def flag(self, lead):
+        self.flagged = self.flagged or bool(lead > self.fit.window)
+        self.flagged_narrow = self.flagged_narrow or bool(lead > self.fit.window_narrow)
+
     def pfd_edge(self, t, from_ref):
         if from_ref:
             self.up = True
         else:
             self.down = True
         if self.up and self.down:
-            if self.lead_time is not None and t - self.lead_time > self.fit.window:
-                self.flagged = True
+            if self.lead_time is not None:
+                self.flag(t - self.lead_time)
             self.lead_time = None
             if self.reset_time is None:
                 self.reset_time = t + self.fit.reset_pulse
@@ -120,7 +167,7 @@ class Plant:
                 x_end = expm(a * (end - self.t)) @ self.x
                 self.next_count += self.fit.divide
                 if self.fb_running(end):
-                    self.pending.append(end + self.fit.divider_delay)
+                    self.pending.append(end + self.fit.divider_delay + self.locking_delay())
             # The pump has no current left at a rail, so no node of the filter passes one.
             x_end[:3] = np.clip(x_end[:3], 0.0, VDD)
             self.x, self.t = x_end, end
@@ -147,18 +194,29 @@ class Plant:
     def reference_cycle(self, controls, ref_edge=True):
         """One reference period from a rising reference edge at self.t.
 
-        Returns win for this period (an error beyond the window in the last one) and the
-        fb rising edges within it.
+        Returns win and win_narrow for this period (an error beyond each window in the last
+        one) and the fb rising edges within it.
         """
         if controls.bias_en and not self.controls.bias_en:
             self.bias_time = self.t
         self.controls = controls
         start = self.t
-        win = False
+        self.cycle += 1
+
+        # slips
+        every = self.slip_every.get(controls.ilfd_band)
+        if every and self.cycle % every == 0 and self.fb_running(start):
+            self.slip()
+        while self.slip_times and self.slip_times[0] <= start:
+            self.slip_times.pop(0)
+            self.slip()
+
+        win = win_narrow = False
         if ref_edge:
             self.pfd_edge(start, from_ref=True)
-            if self.lead_time is not None and start - self.lead_time > self.fit.window:
-                self.flagged = True
-            win, self.flagged = self.flagged, False
+            if self.lead_time is not None:
+                self.flag(start - self.lead_time)
+            win, win_narrow = self.flagged, self.flagged_narrow
+            self.flagged = self.flagged_narrow = False
         edges = self.advance(start + self.period)
-        return win, edges
+        return win, win_narrow, edges

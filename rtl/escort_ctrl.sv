@@ -6,6 +6,7 @@ module escort_ctrl #(
   input  logic       ref_clk,
   input  logic       fb_clk,
   input  logic       win,
+  input  logic       win_narrow,
   input  logic       rst_n,
   input  logic [3:0] reg_addr,
   input  logic [7:0] reg_wdata,
@@ -30,7 +31,12 @@ module escort_ctrl #(
   localparam int COARSE_CYCLES = 32;     // 128 reference cycles
   localparam int FINE_CYCLES   = 128;    // 512 reference cycles
   localparam int CLOSE_CYCLES  = 96;     // 3 us of closed-loop settling
-  localparam int TRIAL_CYCLES  = 7;      // 16 reference cycles after the flag pipeline
+  // A trial's code change moves the ILFD's locking phase and steps fb by up to 125 ps. In the
+  // loop model (model/loop.py simulate, params.nominal() at 125 MHz) the error stays under 75 ps,
+  // half the narrow window, from 9 reference cycles after such a step of either sign, and from
+  // 12 with 0.65 of the loop gain. SETTLE_CYCLES leaves 20.
+  localparam int SETTLE_CYCLES = 8;      // code register, 20 reference cycles (loop model), flag pipeline
+  localparam int TRIAL_CYCLES  = 12;     // 48 reference cycles, longer than a slow slip beat of 40
   localparam int HOLD_CYCLES   = 32;     // a trial slip moves C1 by about 0.15 V
   localparam int CLEAN_CYCLES  = 16;     // 64 reference cycles without a flag
   localparam int WAIT_LIMIT    = 255;
@@ -109,27 +115,28 @@ module escort_ctrl #(
 
   // REFERENCE DOMAIN
   logic [1:0]  divide;
-  logic        win_meta, win_flag;
-  logic [7:0]  win_total;
+  logic        win_meta, win_flag, narrow_meta, narrow_flag;
+  logic [7:0]  win_total, narrow_total;
   logic [31:0] flag_history;
   logic [5:0]  flag_window;
   logic        lol_seen, lol_snap;
-  logic [7:0]  win_snap;
+  logic [7:0]  win_snap, narrow_snap;
   logic [11:0] gray_meta, gray_sync, gray_snap;
 
   assign clk_logic = divide[1];
 
-  // win holds for a whole reference cycle, so the two-flop synchronizer takes each
+  // Both flags hold for a whole reference cycle, so the two-flop synchronizers take each
   // flagged cycle exactly once. At ref/4 three flags in four would be missed.
   always_ff @(posedge ref_clk or negedge ref_rst_n)
-    if (!ref_rst_n) {win_meta, win_flag} <= 2'b00;
-    else            {win_meta, win_flag} <= {win, win_meta};
+    if (!ref_rst_n) {win_meta, win_flag, narrow_meta, narrow_flag} <= 4'b0000;
+    else            {win_meta, win_flag, narrow_meta, narrow_flag} <= {win, win_meta, win_narrow, narrow_meta};
 
   // fb_gray crosses through gray_meta and gray_sync
   always_ff @(posedge ref_clk or negedge ref_rst_n)
     if (!ref_rst_n) begin
       divide       <= '0;
       win_total    <= '0;
+      narrow_total <= '0;
       flag_history <= '0;
       flag_window  <= '0;
       gray_meta    <= '0;
@@ -137,8 +144,9 @@ module escort_ctrl #(
     end else begin
       divide       <= divide + 2'd1;
       win_total    <= win_total + 8'(win_flag);
-      flag_history <= {flag_history[30:0], win_flag};
-      flag_window  <= flag_window + 6'(win_flag) - 6'(flag_history[31]);
+      narrow_total <= narrow_total + 8'(narrow_flag);
+      flag_history <= {flag_history[30:0], narrow_flag};
+      flag_window  <= flag_window + 6'(narrow_flag) - 6'(flag_history[31]);
       gray_meta    <= fb_gray;
       gray_sync    <= gray_meta;
     end
@@ -147,22 +155,24 @@ module escort_ctrl #(
   // so the logic domain always reads settled values.
   always_ff @(posedge ref_clk or negedge ref_rst_n)
     if (!ref_rst_n) begin
-      lol_seen  <= 1'b0;
-      lol_snap  <= 1'b0;
-      win_snap  <= '0;
-      gray_snap <= '0;
+      lol_seen    <= 1'b0;
+      lol_snap    <= 1'b0;
+      win_snap    <= '0;
+      narrow_snap <= '0;
+      gray_snap   <= '0;
     end else if (divide == 2'd3) begin
-      lol_seen  <= 1'b0;
-      lol_snap  <= lol_seen || flag_window >= 6'(LOL_FLAGS);
-      win_snap  <= win_total;
-      gray_snap <= gray_sync;
+      lol_seen    <= 1'b0;
+      lol_snap    <= lol_seen || flag_window >= 6'(LOL_FLAGS);
+      win_snap    <= win_total;
+      narrow_snap <= narrow_total;
+      gray_snap   <= gray_sync;
     end else begin
-      lol_seen  <= lol_seen || flag_window >= 6'(LOL_FLAGS);
+      lol_seen    <= lol_seen || flag_window >= 6'(LOL_FLAGS);
     end
 
   // LOGIC DOMAIN INPUTS
   logic [11:0] fb_now;
-  logic [7:0]  win_last;
+  logic [7:0]  narrow_last;
   logic [1:0]  lost_sync;
   logic        lost_seen;
 
@@ -173,19 +183,19 @@ module escort_ctrl #(
   // lost_toggle crosses from fb_clk through lost_sync[0] and lost_sync[1]
   always_ff @(posedge clk_logic or negedge logic_rst_n)
     if (!logic_rst_n) begin
-      beat      <= 1'b0;
-      win_last  <= '0;
-      lost_sync <= '0;
-      lost_seen <= 1'b0;
+      beat        <= 1'b0;
+      narrow_last <= '0;
+      lost_sync   <= '0;
+      lost_seen   <= 1'b0;
     end else begin
-      beat      <= ~beat;
-      win_last  <= win_snap;
-      lost_sync <= {lost_sync[0], lost_toggle};
-      lost_seen <= lost_sync[1];
+      beat        <= ~beat;
+      narrow_last <= narrow_snap;
+      lost_sync   <= {lost_sync[0], lost_toggle};
+      lost_seen   <= lost_sync[1];
     end
 
   logic quiet_cycle, ref_lost_event;
-  assign quiet_cycle    = win_snap == win_last;
+  assign quiet_cycle    = narrow_snap == narrow_last;
   assign ref_lost_event = lost_sync[1] != lost_seen;
 
   // SEQUENCER
@@ -198,7 +208,7 @@ module escort_ctrl #(
   logic [7:0]  timer, wait_count;
   logic [4:0]  clean_run;
   logic [11:0] fb_mark, count, count_low, count_high, band_count;
-  logic [7:0]  win_mark;
+  logic [7:0]  win_mark, narrow_mark;
   logic        fine;
   logic [1:0]  bit_index;
   logic [3:0]  best, bracket;
@@ -259,6 +269,7 @@ module escort_ctrl #(
       count_high   <= '0;
       band_count   <= '0;
       win_mark     <= '0;
+      narrow_mark  <= '0;
       fine         <= 1'b0;
       bit_index    <= 2'd3;
       best         <= '0;
@@ -451,9 +462,10 @@ module escort_ctrl #(
 
         // wait for 64 clean reference cycles, bounded
         CLEAR: begin
-          wait_count <= wait_count + 8'd1;
-          timer      <= '0;
-          win_mark   <= win_snap;
+          wait_count  <= wait_count + 8'd1;
+          timer       <= '0;
+          win_mark    <= win_snap;
+          narrow_mark <= narrow_snap;
           if (clean_run == 5'(CLEAN_CYCLES)) begin
             trimming <= trimming || resume == TRIAL;
             state    <= resume;
@@ -463,8 +475,9 @@ module escort_ctrl #(
           end
         end
 
-        // Each trial sets the next code of the walk at timer zero. A slip restores the last
-        // clean code and pulls vctl back to vmid, because the pump ran away while fb was missing.
+        // Each trial sets the next code of the walk at timer zero and counts win_narrow once
+        // the step in fb has settled. win ends a trial at any time, because a stopped fb lets
+        // the pump run away. A slip restores the last clean code and pulls vctl back to vmid.
         TRIAL: begin
           if (timer == 8'd0) begin
             rewind <= 1'b0;
@@ -483,7 +496,7 @@ module escort_ctrl #(
               walk_code <= walk_down ? walk_base - 4'd1 : walk_base + 4'd1;
               win_mark  <= win_snap;
             end
-          end else if (win_snap != win_mark) begin
+          end else if (win_snap != win_mark || (timer > 8'(SETTLE_CYCLES) && narrow_snap != narrow_mark)) begin
             walk_code <= walk_down ? walk_code + 4'd1 : walk_code - 4'd1;
             if (walk_down) run_low  <= walk_code + 4'd1;
             else           run_high <= walk_code - 4'd1;
@@ -496,7 +509,9 @@ module escort_ctrl #(
             lpf_hold  <= 1'b1;
             timer     <= '0;
             state     <= HOLD;
-          end else if (timer == 8'(TRIAL_CYCLES)) begin
+          end else if (timer == 8'(SETTLE_CYCLES)) begin
+            narrow_mark <= narrow_snap;
+          end else if (timer == 8'(SETTLE_CYCLES + TRIAL_CYCLES)) begin
             if (walk_down) run_low  <= walk_code;
             else           run_high <= walk_code;
             steps <= steps + 3'd1;
@@ -603,6 +618,7 @@ module escort_ctrl #(
       4'h9: reg_rdata = {run_high, run_low};
       4'hA: reg_rdata = {6'd0, high_open, low_open};
       4'hB: reg_rdata = win_snap;
+      4'hC: reg_rdata = narrow_snap;
       default: reg_rdata = 8'd0;
     endcase
 

@@ -9,18 +9,20 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import params  # noqa: E402
-from model.plant import Controls, Plant  # noqa: E402
+from model.plant import Controls, Plant, locking_delay  # noqa: E402
 
 CLOSED = Controls(vco_band=8, ilfd_band=8, bias_en=True, cp_en=True, lpf_hold=False)
 PARKED = Controls(vco_band=8, ilfd_band=8, bias_en=True, cp_en=False, lpf_hold=True)
 
 
-def run(plant, controls, cycles):
+def run(plant, controls, cycles, narrow=None):
     wins, edges = [], []
     for _ in range(cycles):
-        win, fb = plant.reference_cycle(controls)
+        win, win_narrow, fb = plant.reference_cycle(controls)
         wins.append(win)
         edges.extend(fb)
+        if narrow is not None:
+            narrow.append(win_narrow)
     return wins, edges
 
 
@@ -71,14 +73,86 @@ def test_hold_pulls_vctl_to_vmid_only_with_bias():
 
 
 @pytest.mark.parametrize("ref_first", [True, False])
-def test_window_flag_on_either_lead(ref_first):
+def test_window_flags_on_either_lead(ref_first):
     fit = params.nominal()
-    for error, flagged in ((1.25 * fit.window, True), (0.75 * fit.window, False)):
+    cases = ((1.25 * fit.window, True, True), (0.75 * fit.window, False, True),
+             (1.25 * fit.window_narrow, False, True), (0.75 * fit.window_narrow, False, False))
+    for error, flagged, flagged_narrow in cases:
         plant = Plant(fit, 125e6)
         plant.pfd_edge(0.0, from_ref=ref_first)
         plant.pfd_edge(error, from_ref=not ref_first)
-        assert plant.flagged is flagged
+        assert (plant.flagged, plant.flagged_narrow) == (flagged, flagged_narrow), error
+        assert type(plant.flagged) is bool and type(plant.flagged_narrow) is bool
         assert plant.reset_time == pytest.approx(error + fit.reset_pulse)
+
+
+# ILFD LOCKING PHASE AND SLIPS
+def test_locking_delay_across_the_window():
+    window = (3.8e9, 4.2e9)
+    quarter = 0.25 * 2 / 4.0e9
+    assert locking_delay(window, 4.0e9) == pytest.approx(0.0, abs=1e-18)
+    assert locking_delay(window, 4.2e9) == pytest.approx(0.25 * 2 / 4.2e9, rel=1e-12)
+    assert locking_delay(window, 3.8e9) == pytest.approx(-0.25 * 2 / 3.8e9, rel=1e-12)
+    assert locking_delay(window, 4.1e9) == pytest.approx(2 / 4.1e9 / 12, rel=1e-12)
+    assert locking_delay(window, 5.0e9) == pytest.approx(0.25 * 2 / 5.0e9, rel=1e-12)
+    assert 0.0 < locking_delay(window, 4.01e9) < quarter
+
+
+@pytest.mark.parametrize("window", [None, (4.0e9, 4.0e9), (4.1e9, 3.9e9)])
+def test_locking_delay_needs_a_window(window):
+    with pytest.raises(ValueError):
+        locking_delay(window, 4.0e9)
+
+
+def parked_edges(change=None, controls=PARKED, cycles=20):
+    """fb edges of a plant parked at vmid, with change(plant) and controls applied after 10 cycles."""
+    plant = started()
+    before = run(plant, PARKED, 10)[1]
+    if change:
+        change(plant)
+    return plant, before, run(plant, controls, cycles)[1]
+
+
+def delays(steady, moved):
+    return [b - a for a, b in zip(steady, moved)]
+
+
+def test_code_change_steps_fb_by_the_locking_delay():
+    fit = params.nominal()
+    f_vco = fit.f_vco(8, fit.vmid)
+    _, before, steady = parked_edges()
+    for code in (5, 10):
+        _, moved_before, moved = parked_edges(controls=replace(PARKED, ilfd_band=code))
+        step = locking_delay(fit.ilfd_windows[code], f_vco) - locking_delay(fit.ilfd_windows[8], f_vco)
+        assert abs(step) > 20e-12
+        assert moved_before == pytest.approx(before, abs=1e-15)
+        assert delays(steady, moved)[1:] == pytest.approx([step] * (len(steady) - 1), abs=1e-15)
+
+
+def test_one_slip_delays_fb_by_one_vco_period():
+    _, _, steady = parked_edges()
+    plant, _, slipped = parked_edges(lambda plant: plant.slip_at(plant.t + 2.5 * plant.period))
+    period = 1 / plant.f_vco()
+    lags = delays(steady, slipped)
+    assert plant.slips == 1
+    assert lags[:2] == pytest.approx([0.0, 0.0], abs=1e-15)
+    assert lags[4:] == pytest.approx([period] * len(lags[4:]), abs=1e-15)
+    assert all(lag == pytest.approx(0.0, abs=1e-15) or lag == pytest.approx(period, abs=1e-15) for lag in lags)
+
+
+def test_slow_slips_only_on_their_code():
+    _, _, steady = parked_edges(cycles=100)
+    plant, _, slipped = parked_edges(lambda plant: plant.slip_slowly(8, 25), cycles=100)
+    assert plant.slips == 4
+    assert delays(steady, slipped)[-1] == pytest.approx(4 / plant.f_vco(), abs=1e-15)
+    plant, _, other = parked_edges(lambda plant: plant.slip_slowly(9, 25), cycles=100)
+    assert plant.slips == 0 and other == pytest.approx(steady, abs=1e-15)
+
+
+@pytest.mark.parametrize("code, every", [(8, 0), (8, -3), (8, 2.5), (16, 20), (-1, 20)])
+def test_bad_slip_requests_fail(code, every):
+    with pytest.raises(ValueError):
+        Plant(params.nominal(), 125e6).slip_slowly(code, every)
 
 
 # BENCH RESULTS

@@ -4,9 +4,9 @@ module centre_tb;
   integer     low, high, width;
 
   escort_ctrl dut (
-    .ref_clk(1'b0), .fb_clk(1'b0), .win(1'b0), .rst_n(rst_n), .reg_addr(4'h0), .reg_wdata(8'd0),
-    .reg_we(1'b0), .reg_rdata(rdata), .clk_logic(), .vco_band(), .ilfd_band(), .bias_en(), .cp_en(),
-    .lpf_hold(), .dcc_en(), .locked(), .lol(), .cal_done(), .cal_fail()
+    .ref_clk(1'b0), .fb_clk(1'b0), .win(1'b0), .win_narrow(1'b0), .rst_n(rst_n), .reg_addr(4'h0),
+    .reg_wdata(8'd0), .reg_we(1'b0), .reg_rdata(rdata), .clk_logic(), .vco_band(), .ilfd_band(),
+    .bias_en(), .cp_en(), .lpf_hold(), .dcc_en(), .locked(), .lol(), .cal_done(), .cal_fail()
   );
 
   // every run, with an end open where it meets the bank

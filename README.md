@@ -124,13 +124,16 @@ A higher bank code switches more capacitance in, so it lowers the frequency of b
 
 ## Controller
 
-`rtl/escort_ctrl.sv` runs from `clk_logic`, the reference divided by 4, with `win` counted in the reference domain and the band count and a watchdog in the fb domain. After reset it raises `bias_en` and `dcc_en` together and waits 1.28 us. Band search then holds vctl at vmid (`lpf_hold` high, `cp_en` low), takes binary steps counted over 128 reference cycles, and counts both bands of the bracket over 512 cycles, keeping the nearer. The ILFD code follows the VCO code through the offset register. With the loop closed and settled for 3 us, the trim walks the offset up and down until `win` shows slips, recovering through the hold after each slipping trial, and keeps the code that `model/ilfd_code.py` would choose. Lock is declared after 64 clean reference cycles, and 4 flagged cycles in 32 set `lol`. `cal_fail` is set for a band further than half a step plus one count from the target, for a missing fb, and for an ILFD that never runs clean.
+`rtl/escort_ctrl.sv` runs from `clk_logic`, the reference divided by 4, with both PFD flags counted in the reference domain and the band count and a watchdog in the fb domain. After reset it raises `bias_en` and `dcc_en` together and waits 1.28 us. Band search then holds vctl at vmid (`lpf_hold` high, `cp_en` low), takes binary steps counted over 128 reference cycles, and counts both bands of the bracket over 512 cycles, keeping the nearer. The ILFD code follows the VCO code through the offset register. With the loop closed and settled for 3 us, the trim walks the offset up and down until a trial shows slips, recovering through the hold after each slipping trial, and keeps the code that `model/ilfd_code.py` would choose. Lock is declared after 64 reference cycles without `win_narrow`, and 4 cycles with `win_narrow` in 32 set `lol`. `cal_fail` is set for a band further than half a step plus one count from the target, for a missing fb, and for an ILFD that never runs clean.
+
+The PFD flags a reference cycle on `win` when its phase error exceeds about 400 ps, as a stopped fb does, and on `win_narrow` beyond about 150 ps. One ILFD slip steps fb by one VCO period (250 ps), so only `win_narrow` sees it. The trim and the lock detector therefore read `win_narrow`. A code change also moves the ILFD's locking phase across its lock window and steps fb by up to 125 ps, so each trial waits 20 reference cycles after the code change before it counts `win_narrow` over 48 cycles. The wait is about twice the 9 cycles in which the loop model (`model/loop.py` on the nominal parameters at 125 MHz) brings a 125 ps step under 75 ps, half the narrow window. A `win` flag ends a trial at once, even during the wait, because the pump runs away while fb is stopped. Band search does not read either flag.
 
 | port | dir | width | meaning |
 |---|---|---|---|
 | ref_clk | in | 1 | reference |
 | fb_clk | in | 1 | divider output |
-| win | in | 1 | PFD phase-window flag |
+| win | in | 1 | PFD flag, phase error beyond about 400 ps |
+| win_narrow | in | 1 | PFD flag, phase error beyond about 150 ps |
 | rst_n | in | 1 | asynchronous reset, synchronous release |
 | reg_addr, reg_wdata, reg_we | in | 4, 8, 1 | register port, synchronous to clk_logic |
 | reg_rdata | out | 8 | register read data |
@@ -151,7 +154,8 @@ A higher bank code switches more capacitance in, so it lowers the frequency of b
 | 0x8 | RUN_WIDTH | 3:0 | read and write | 7 | slip-free run width in codes, used for an open end |
 | 0x9 | RUN | 3:0 low end, 7:4 high end | read | 0 | slip-free run of the last trim |
 | 0xA | RUN_OPEN | 0 low, 1 high | read | 0 | run end cut by the bank or the walk limit |
-| 0xB | WIN_COUNT | 7:0 | read | 0 | flagged reference cycles, wrapping |
+| 0xB | WIN_COUNT | 7:0 | read | 0 | reference cycles flagged by `win`, wrapping |
+| 0xC | NARROW_COUNT | 7:0 | read | 0 | reference cycles flagged by `win_narrow`, wrapping |
 
 ## Model and loop runs
 
