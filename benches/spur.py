@@ -16,21 +16,26 @@ FREF = 125e6
 PERIOD = 1 / FREF
 FIRST_EDGE = 2e-9
 STEP = "10p"
-PROBE_CYCLES = 16
-CYCLES = 28
-WINDOW = 10
+PROBE_CYCLES = 12
+CYCLES = 24
+WINDOW = 8
 C_FILTER = 29.5e-12
 TARGET_HZ = 4.0e9
 VCTL_ENDS = (0.45, 1.25)
 KVCO_SPAN = 0.05
 GAIN_POINTS = (0.40, 0.50, 0.80, 0.90, 1.20, 1.30)
 CONVERGED_DB = 1.0
-LEAD_TOLERANCE = 0.25e-12
+RESOLVED_DB = 2.0
+RELTOL = 1e-3
+TIGHT_RELTOL = 1e-4
+LEAD_TOLERANCE = 0.5e-12
 LEAD_LIMIT = 1e-9
 SEARCH_STEPS = 8
 LEAST_STEP = 5e-12
+NEAR_STEP = 3e-12
 SETTLED_PS = 1.0
 RUN_MINUTES = 6
+TIGHT_MINUTES = 20
 
 SLOW_RATIOS = np.linspace(0.05, 0.95, 91)
 FAST_RATIOS = np.linspace(0.0, 0.6, 13)
@@ -105,38 +110,66 @@ def cycle_drift(t, v, first_edge, period, first_cycle, last_cycle):
     return float(best[2] / period)
 
 
-def find_balance(drift_of, gain, tolerance, limit, steps, least_step):
-    """fb lead at which drift_of(lead) is zero, by secant steps from 0 and then false position.
+def settled_spur(early, late, limit):
+    """The late window's spur, once the early window agrees with it within limit dB."""
+    if not (np.isfinite(early) and np.isfinite(late)):
+        raise ValueError("spur window figure is not finite")
+    if abs(late - early) > limit:
+        raise ValueError(f"spur moved {late - early:+.2f} dB between windows ({early:.2f} to {late:.2f} dBc)")
+    return late
+
+
+def resolved_spur(loose, tight, limit):
+    """Worse of the figures at the two tolerances, and whether they agree within limit dB."""
+    if not (np.isfinite(loose) and np.isfinite(tight)):
+        raise ValueError("spur figure is not finite")
+    return max(loose, tight), abs(loose - tight) <= limit
+
+
+def find_balance(drift_of, gain, tolerance, limit, steps, least_step, near):
+    """fb lead at which the drift is zero, by secant steps from lead 0 kept inside a bracket.
 
     gain is the expected change of drift with lead and sets the first step, at least least_step
-    long. Once two probes bracket the balance, the Illinois rule keeps it bracketed, so a kink
-    in the pump's charge at the balance cannot make the steps circle. Returns the phase lead once a
-    step moves it by less than tolerance. A lead beyond limit, a flat drift or more than the
-    given number of steps raises ValueError.
+    long. Each later step is the secant through the last two probes. Once two probes bracket the
+    balance, a secant that leaves the bracket is replaced by its midpoint, so a kink in the pump's
+    charge at the balance cannot make the steps circle. drift_of(lead, final) is told final when the
+    step to lead is shorter than near, so the caller can give that probe the lock run's length.
+
+    Returns the lead of the first probe whose drift over the local slope puts it within tolerance
+    of the balance, and that slope. A lead beyond limit, a flat drift or more than the given
+    number of steps raises ValueError.
     """
-    lead, drift = 0.0, drift_of(0.0)
-    next_lead = -drift / gain
-    if abs(next_lead) < least_step:
-        next_lead = least_step if next_lead >= 0 else -least_step
-    if abs(next_lead) > limit:
-        raise ValueError(f"balance search left the range at {next_lead:.3e} s")
-    next_drift = drift_of(next_lead)
-    for _ in range(steps):
-        if next_drift == drift:
-            raise ValueError(f"drift does not change between leads {lead:.3e} and {next_lead:.3e} s")
-        new_lead = next_lead - next_drift * (next_lead - lead) / (next_drift - drift)
-        if not np.isfinite(new_lead) or abs(new_lead) > limit:
-            raise ValueError(f"balance search left the range at {new_lead:.3e} s")
-        if abs(new_lead - next_lead) < tolerance:
-            return float(new_lead)
-        bracketed = drift * next_drift < 0
-        new_drift = drift_of(new_lead)
-        if next_drift * new_drift < 0 or not bracketed:
-            lead, drift = next_lead, next_drift
-        else:
-            drift = drift / 2
-        next_lead, next_drift = new_lead, new_drift
-    raise ValueError(f"balance search did not converge in {steps} steps, last lead {next_lead:.3e} s")
+    probes = []
+
+    def probe(lead, step):
+        if not np.isfinite(lead) or abs(lead) > limit:
+            raise ValueError(f"balance search left the range at {lead:.3e} s")
+        probes.append((lead, drift_of(lead, abs(step) < near)))
+
+    probe(0.0, np.inf)
+    first = -probes[0][1] / gain
+    if abs(first) < least_step:
+        first = least_step if first >= 0 else -least_step
+    probe(first, first)
+
+    while True:
+        (lead_a, drift_a), (lead_b, drift_b) = probes[-2:]
+        if drift_b == drift_a:
+            raise ValueError(f"drift does not change between leads {lead_a:.3e} and {lead_b:.3e} s")
+        slope = (drift_b - drift_a) / (lead_b - lead_a)
+        miss = drift_b / slope
+        if abs(miss) < tolerance:
+            return float(lead_b), float(slope)
+        if len(probes) >= steps + 2:
+            raise ValueError(f"balance search did not converge in {steps} steps, last lead {lead_b:.3e} s")
+
+        new_lead = lead_b - miss
+        ends = sorted(probes)
+        brackets = [(left, right) for (left, d_left), (right, d_right) in zip(ends, ends[1:]) if d_left * d_right < 0]
+        if brackets and not any(left < new_lead < right for left, right in brackets):
+            left, right = min(brackets, key=lambda pair: min(abs(pair[0] - lead_b), abs(pair[1] - lead_b)))
+            new_lead = 0.5 * (left + right)
+        probe(new_lead, new_lead - lead_b)
 
 
 # DECKS
@@ -242,11 +275,11 @@ def vco_gain(corner):
     return code, locked, gains
 
 
-def lock_run(corner, name, code, level, lead, cycles):
+def lock_run(corner, name, code, level, lead, cycles, reltol=RELTOL, minutes=RUN_MINUTES):
     stop = FIRST_EDGE + cycles * PERIOD
     t, (vctl, cp_out, up, dn, i_cp) = transient(
         corner, name, lock_body(corner.vdd, code, level, lead), ["v(vctl)", "v(cp_out)", "v(up)", "v(dn)", "i(vcp)"],
-        stop, step=STEP, minutes=RUN_MINUTES)
+        stop, step=STEP, minutes=minutes, options=f"method=trap reltol={reltol:g}")
     if t[-1] < stop - 0.01 * PERIOD:
         raise SimulationError(f"{name} run stopped early")
     for signal in (up, dn):
@@ -255,49 +288,80 @@ def lock_run(corner, name, code, level, lead, cycles):
     return t, vctl, i_cp
 
 
-def static_offset(corner, tag, code, level, icp):
-    # The fb lead that cancels the pump's net charge is the static phase offset of the closed loop.
-    # The first cycles start the filter with a kick that decays over about four cycles, so each
-    # probe takes the drift left once it has gone, and the lock run at the balance checks it.
-    probes = []
+def window_spur(t, vctl, gain):
+    """Spur of the last window of a lock run, checked against the window before it."""
+    end = FIRST_EDGE + CYCLES * PERIOD
+    if t[-1] < end - 0.01 * PERIOD:
+        raise ValueError(f"lock record ends at {t[-1]:.4e} s, before {end:.4e} s")
 
-    def drift_of(lead):
-        name = f"probe_{tag}_{len(probes)}"
-        t, vctl, _ = lock_run(corner, name, code, level, lead, PROBE_CYCLES)
-        drift = cycle_drift(t, vctl, FIRST_EDGE, PERIOD, START_CYCLE, PROBE_CYCLES - 1)
+    # The deck's stop time is printed to seven digits, so the record can end a rounding short of end.
+    end = min(end, t[-1])
+    start = end - WINDOW * PERIOD
+    ripple = tone_amplitude(t, vctl, FREF, start, end)
+    early = spur_dbc(gain, tone_amplitude(t, vctl, FREF, start - WINDOW * PERIOD, start), FREF)
+    return settled_spur(early, spur_dbc(gain, ripple, FREF), CONVERGED_DB), early, ripple
+
+
+def balanced_lock(corner, tag, code, level, gain):
+    """Lock run at the fb lead that cancels the pump's net charge, the static phase offset of the loop.
+
+    Short probes find the balance, and the lock run gives the tone there. The first cycles start the
+    filter with a kick that decays over about four cycles, so each probe takes the drift left once it
+    has gone. A probe reached by a step under NEAR_STEP is run as long as the lock run, and becomes it
+    if its own drift puts it at the balance.
+    """
+    probes, records = [], []
+
+    def drift_of(lead, final):
+        cycles = CYCLES if final else PROBE_CYCLES
+        name = f"{'lock' if final else 'probe'}_{tag}_{len(probes)}"
+        record = lock_run(corner, name, code, level, lead, cycles)
+        drift = cycle_drift(record[0], record[1], FIRST_EDGE, PERIOD, START_CYCLE, cycles - 1)
         probes.append((lead, drift))
+        records.append(record if final else None)
         print(f"# {name}: lead {lead * 1e12:.2f} ps, drift {drift * 1e-3:+.4f} mV/us", file=sys.stderr, flush=True)
         return drift
 
-    # a longer fb lead gives more dn charge, so the drift falls with it
-    gain = -icp / (C_FILTER * PERIOD)
-    lead = find_balance(drift_of, gain, LEAD_TOLERANCE, LEAD_LIMIT, SEARCH_STEPS, LEAST_STEP)
-    return lead, probes
-
-
-def ripple_at(corner, tag, code, level, icp):
-    lead, probes = static_offset(corner, tag, code, level, icp)
-    t, vctl, i_cp = lock_run(corner, f"lock_{tag}", code, level, lead, CYCLES)
-    end = FIRST_EDGE + CYCLES * PERIOD
-    start = end - WINDOW * PERIOD
-    late = tone_amplitude(t, vctl, FREF, start, end)
-    early = tone_amplitude(t, vctl, FREF, start - WINDOW * PERIOD, start)
-    inside = t >= start
-    residual = cycle_drift(t, vctl, FIRST_EDGE, PERIOD, START_CYCLE, CYCLES - 1)
-    (first_lead, first_drift), (last_lead, last_drift) = probes[-2:]
-    miss = residual * (last_lead - first_lead) / (last_drift - first_drift)
+    lead, slope = find_balance(drift_of, gain, LEAD_TOLERANCE, LEAD_LIMIT, SEARCH_STEPS, LEAST_STEP, NEAR_STEP)
+    record = records[-1]
+    residual = probes[-1][1]
+    if record is None:
+        lead -= residual / slope
+        record = lock_run(corner, f"lock_{tag}", code, level, lead, CYCLES)
+        residual = cycle_drift(record[0], record[1], FIRST_EDGE, PERIOD, START_CYCLE, CYCLES - 1)
+    miss = residual / slope
     steps = ", ".join(f"{value * 1e12:.2f} ps {drift * 1e-3:+.4f}" for value, drift in probes)
     print(f"# {tag}: probes {steps} mV/us; lead {lead * 1e12:.2f} ps leaves {residual * 1e-3:+.4f} mV/us, "
           f"{miss * 1e12:+.2f} ps", file=sys.stderr)
     if abs(miss) > SETTLED_PS * 1e-12:
         raise SimulationError(f"lead {lead * 1e12:.2f} ps at {tag} misses the balance by {miss * 1e12:+.2f} ps")
+    return lead, slope, record
+
+
+def ripple_at(corner, tag, code, level, kvco, gain):
+    lead, slope, (t, vctl, i_cp) = balanced_lock(corner, tag, code, level, gain)
+    spur, early, ripple = window_spur(t, vctl, kvco)
+    inside = t >= FIRST_EDGE + (CYCLES - WINDOW) * PERIOD
+    print(f"# {tag}: spur {early:.2f} dBc early, {spur:.2f} dBc late", file=sys.stderr)
     return {
         "lead": lead,
-        "late": late,
-        "early": early,
+        "slope": slope,
+        "spur": spur,
+        "ripple": ripple,
         "level": float(np.mean(vctl[inside])),
         "power": measure.average_power(t[inside], i_cp[inside], corner.vdd),
     }
+
+
+def tight_spur(corner, tag, code, level, lead, kvco):
+    # The ripple is near ngspice's relative tolerance on vctl, so the worst lock run is repeated
+    # at a tenth of it. A figure that moves by more than RESOLVED_DB is only a bound.
+    t, vctl, _ = lock_run(corner, f"tight_{tag}", code, level, lead, CYCLES, TIGHT_RELTOL, TIGHT_MINUTES)
+    spur, early, _ = window_spur(t, vctl, kvco)
+    residual = cycle_drift(t, vctl, FIRST_EDGE, PERIOD, START_CYCLE, CYCLES - 1)
+    print(f"# tight_{tag}: reltol {TIGHT_RELTOL:g}, spur {early:.2f} dBc early, {spur:.2f} dBc late, "
+          f"drift {residual * 1e-3:+.4f} mV/us", file=sys.stderr)
+    return spur
 
 
 # MAIN
@@ -310,21 +374,38 @@ def main():
         raise SimulationError(f"{', '.join(missing)} missing from the netlist")
     print("# note: vctl loaded by the real VCO with its tail off, varactor at its DC bias", file=sys.stderr)
 
+    # VCO band and gain, short open runs of the vco bench's deck
     code, locked, gains = vco_gain(corner)
     points = {"045": VCTL_ENDS[0], "lock": locked, "125": VCTL_ENDS[1]}
+
+    # pump currents at each level, operating points only
     currents = pump_currents(corner, sorted({*points.values(), 0.85}))
     icp = 0.5 * sum(currents[0.85])
 
+    # Balance search and lock run at each level. A longer fb lead gives more dn charge, so the drift
+    # falls with it. Within a probe C1 charges little through R1, so the drift is steeper than the
+    # whole filter gives, and each level starts from the slope measured at the level before.
+    gain = -icp / (C_FILTER * PERIOD)
     results = {}
     for tag, level in points.items():
-        found = ripple_at(corner, tag, code, level, icp)
-        found["spur"] = spur_dbc(gains[level], found["late"], FREF)
-        previous = spur_dbc(gains[level], found["early"], FREF)
-        if abs(found["spur"] - previous) > CONVERGED_DB and max(found["spur"], previous) > -80:
-            raise SimulationError(f"spur at {tag} moved {found['spur'] - previous:+.1f} dB between windows")
-        results[tag] = found
+        results[tag] = ripple_at(corner, tag, code, level, gains[level], gain)
+        gain = results[tag]["slope"]
 
-    print(f"ref_spur_dbc = {max(result['spur'] for result in results.values()):.2f}")
+    # worst level again at the tight tolerance
+    worst = max(results, key=lambda tag: results[tag]["spur"])
+    loose = results[worst]["spur"]
+    tight = tight_spur(corner, worst, code, points[worst], results[worst]["lead"], gains[points[worst]])
+    bound, resolved = resolved_spur(loose, tight, RESOLVED_DB)
+    if not resolved:
+        print(f"# spur at {worst}: {loose:.2f} dBc at reltol {RELTOL:g} and {tight:.2f} dBc at {TIGHT_RELTOL:g} "
+              f"differ by more than {RESOLVED_DB:g} dB, so ref_spur_dbc is a bound, not a resolved tone",
+              file=sys.stderr)
+
+    print(f"ref_spur_dbc = {bound:.2f}")
+    print(f"spur_resolved = {int(resolved)}")
+    print(f"spur_loose_dbc = {loose:.2f}")
+    print(f"spur_tight_dbc = {tight:.2f}")
+    print(f"spur_tight_vctl_v = {points[worst]:.3f}")
     print(f"vco_band = {code}")
     print(f"vctl_lock_v = {locked:.3f}")
     for tag, level in points.items():
@@ -332,7 +413,7 @@ def main():
         i_up, i_dn = currents[level]
         print(f"spur_{tag}_dbc = {result['spur']:.2f}")
         print(f"kvco_{tag}_mhz_per_v = {abs(gains[level]) / 1e6:.1f}")
-        print(f"ripple_{tag}_uv = {result['late'] * 1e6:.3f}")
+        print(f"ripple_{tag}_uv = {result['ripple'] * 1e6:.3f}")
         print(f"static_offset_{tag}_ps = {result['lead'] * 1e12:.2f}")
         print(f"vctl_mean_{tag}_v = {result['level']:.3f}")
         print(f"i_up_{tag}_ua = {i_up * 1e6:.2f}")

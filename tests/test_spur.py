@@ -6,7 +6,10 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from spur import cycle_drift, find_balance, mismatch_pct, spur_dbc, tone_amplitude  # noqa: E402
+import spur  # noqa: E402
+from model import spice  # noqa: E402
+from spur import (cycle_drift, find_balance, lock_run, mismatch_pct, resolved_spur, settled_spur,  # noqa: E402
+                  spur_dbc, tone_amplitude, window_spur)
 
 FREF = 125e6
 
@@ -81,13 +84,14 @@ def test_mismatch_sign_follows_order():
 # STATIC OFFSET SEARCH
 
 GAIN = -140e-6 / (29.5e-12 / FREF)
+SEARCH = dict(tolerance=0.5e-12, limit=1e-9, steps=6, least_step=5e-12, near=3e-12)
 
 
 def pump(balance, curve=0.0):
     calls = []
 
-    def drift_of(lead):
-        calls.append(lead)
+    def drift_of(lead, final):
+        calls.append((lead, final))
         error = balance - lead
         return -GAIN * (error + curve * error * abs(error) / 1e-11)
     return drift_of, calls
@@ -96,46 +100,188 @@ def pump(balance, curve=0.0):
 @pytest.mark.parametrize("balance", [-8.6e-12, 5.0e-12, 0.3e-12])
 def test_search_finds_balance_of_either_sign(balance):
     drift_of, calls = pump(balance)
-    assert find_balance(drift_of, GAIN, 0.25e-12, 1e-9, 6, 5e-12) == pytest.approx(balance, abs=0.05e-12)
-    assert calls[0] == 0.0
-    assert len(calls) <= 4
+    lead, slope = find_balance(drift_of, GAIN, **SEARCH)
+    assert lead == pytest.approx(balance, abs=0.05e-12)
+    assert slope == pytest.approx(GAIN, rel=1e-6)
+    assert calls[0] == (0.0, False)
+    assert len(calls) <= 3
 
 
 def test_search_converges_on_a_bent_curve():
     drift_of, calls = pump(-8.6e-12, curve=0.8)
-    lead = find_balance(drift_of, GAIN, 0.25e-12, 1e-9, 6, 5e-12)
-    assert lead == pytest.approx(-8.6e-12, abs=0.25e-12)
-    assert len(calls) <= 7
+    lead, _ = find_balance(drift_of, GAIN, **SEARCH)
+    assert lead == pytest.approx(-8.6e-12, abs=0.5e-12)
+    assert len(calls) <= 6
 
 
 @pytest.mark.parametrize("balance", [-8.6e-12, 12e-12])
 def test_search_converges_across_a_kink(balance):
-    def drift_of(lead):
+    def drift_of(lead, final):
         error = balance - lead
         return -GAIN * error * (3.0 if error > 0 else 1.0)
-    assert find_balance(drift_of, GAIN, 0.25e-12, 1e-9, 6, 5e-12) == pytest.approx(balance, abs=0.25e-12)
+    lead, _ = find_balance(drift_of, GAIN, **SEARCH)
+    assert lead == pytest.approx(balance, abs=0.5e-12)
 
 
-def test_search_with_a_wrong_gain_guess_still_converges():
+@pytest.mark.parametrize("scale", [1 / 3, 3.0])
+def test_search_with_a_wrong_gain_guess_still_converges(scale):
     drift_of, _ = pump(-8.6e-12)
-    assert find_balance(drift_of, GAIN / 3, 0.25e-12, 1e-9, 6, 5e-12) == pytest.approx(-8.6e-12, abs=0.05e-12)
+    lead, slope = find_balance(drift_of, GAIN * scale, **SEARCH)
+    assert lead == pytest.approx(-8.6e-12, abs=0.05e-12)
+    assert slope == pytest.approx(GAIN, rel=1e-6)
+
+
+def test_only_a_short_step_asks_for_the_long_run():
+    # the guess is 25% steep, so the first step stops short and the second is 1.7 ps
+    drift_of, calls = pump(-8.6e-12)
+    lead, _ = find_balance(drift_of, GAIN * 1.25, **SEARCH)
+    assert [final for _, final in calls] == [False, False, True]
+    assert calls[1][0] == pytest.approx(-6.88e-12, abs=0.01e-12)
+    assert lead == calls[-1][0] == pytest.approx(-8.6e-12, abs=0.01e-12)
 
 
 def test_search_without_a_balance_fails():
     with pytest.raises(ValueError):
-        find_balance(lambda lead: 2e3 + 1e3 * np.tanh(lead / 1e-11), GAIN, 0.25e-12, 1e-9, 6, 5e-12)
+        find_balance(lambda lead, final: 2e3 + 1e3 * np.tanh(lead / 1e-11), GAIN, **SEARCH)
 
 
 def test_search_on_a_flat_drift_fails():
     with pytest.raises(ValueError):
-        find_balance(lambda lead: 2e3, GAIN, 0.25e-12, 1e-9, 6, 5e-12)
+        find_balance(lambda lead, final: 2e3, GAIN, **SEARCH)
 
 
 def test_search_out_of_steps_fails():
-    drift_of, calls = pump(-8.6e-12, curve=0.8)
+    drift_of, calls = pump(-8.6e-12, curve=2.0)
     with pytest.raises(ValueError):
-        find_balance(drift_of, GAIN, 0.25e-12, 1e-9, 1, 5e-12)
+        find_balance(drift_of, GAIN, **{**SEARCH, "steps": 1})
     assert len(calls) == 3
+
+
+# WINDOWS AND TOLERANCE
+
+@pytest.mark.parametrize("early, late", [(-100.0, -100.6), (-100.6, -100.0)])
+def test_windows_that_agree_give_the_late_figure(early, late):
+    assert settled_spur(early, late, 1.0) == late
+
+
+@pytest.mark.parametrize("early, late", [(-100.0, -101.5), (-101.5, -100.0), (-45.0, -43.5)])
+def test_windows_that_differ_fail_at_any_level(early, late):
+    with pytest.raises(ValueError):
+        settled_spur(early, late, 1.0)
+
+
+def test_unknown_window_figure_fails():
+    with pytest.raises(ValueError):
+        settled_spur(np.nan, -100.0, 1.0)
+    with pytest.raises(ValueError):
+        settled_spur(-100.0, np.inf, 1.0)
+
+
+@pytest.mark.parametrize("loose, tight", [(-97.4, -98.9), (-98.9, -97.4)])
+def test_figures_within_two_db_are_resolved(loose, tight):
+    assert resolved_spur(loose, tight, 2.0) == (-97.4, True)
+
+
+@pytest.mark.parametrize("loose, tight", [(-97.4, -100.0), (-100.0, -97.4), (-60.0, -75.0)])
+def test_figures_beyond_two_db_give_the_worse_as_a_bound(loose, tight):
+    assert resolved_spur(loose, tight, 2.0) == (max(loose, tight), False)
+
+
+def test_unknown_tolerance_figure_fails():
+    with pytest.raises(ValueError):
+        resolved_spur(-97.4, np.nan, 2.0)
+    with pytest.raises(ValueError):
+        resolved_spur(np.nan, -97.4, 2.0)
+
+
+def lock_record(early, late, points=60000, stop=None):
+    end = spur.FIRST_EDGE + spur.CYCLES * spur.PERIOD
+    start = end - spur.WINDOW * spur.PERIOD
+    # the deck prints its stop time to seven digits, as ngspice then ends the record
+    t = np.linspace(0, float(f"{end:.6e}") if stop is None else stop, points)
+    amplitude = np.where(t < start, early, late)
+    return t, 0.85 + 1e3 * t + amplitude * np.sin(2 * np.pi * FREF * t + 0.3)
+
+
+def test_window_spur_reads_the_last_window():
+    t, v = lock_record(24e-6, 26e-6)
+    figure, early, ripple = window_spur(t, v, 140e6)
+    assert ripple == pytest.approx(26e-6, rel=0.01)
+    assert figure == pytest.approx(spur_dbc(140e6, 26e-6, FREF), abs=0.05)
+    assert early == pytest.approx(spur_dbc(140e6, 24e-6, FREF), abs=0.05)
+
+
+def test_window_spur_fails_on_a_short_record():
+    t, v = lock_record(26e-6, 26e-6, stop=spur.FIRST_EDGE + (spur.CYCLES - 1) * spur.PERIOD)
+    with pytest.raises(ValueError):
+        window_spur(t, v, 140e6)
+
+
+@pytest.mark.parametrize("early, late", [(13e-6, 26e-6), (26e-6, 13e-6)])
+def test_window_spur_fails_on_a_tone_that_moves(early, late):
+    t, v = lock_record(early, late)
+    with pytest.raises(ValueError):
+        window_spur(t, v, 140e6)
+
+
+# LOCK RECORDS
+
+@pytest.fixture
+def corner(tmp_path):
+    return spice.Corner(header="header.spice", netlist="cells.spice", folder=tmp_path, vdd=1.8)
+
+
+def fake_run(corner, monkeypatch, write):
+    decks = []
+
+    def run_deck(corner_, name, body, control, minutes, top=False, options=""):
+        decks.append((name, options, minutes))
+        write(corner.folder / f"{name}.txt")
+        return ""
+    monkeypatch.setattr(spice, "run_deck", run_deck)
+    return decks
+
+
+def pulses(path, cycles=spur.CYCLES, stop_early=False):
+    t = np.linspace(0, spur.FIRST_EDGE + cycles / FREF, 20000)
+    if stop_early:
+        t = t[: len(t) // 2]
+    phase = ((t - spur.FIRST_EDGE) * FREF) % 1
+    pulse = np.where(phase < 0.02, 1.8, 0.0)
+    columns = [0.85 + 0 * t, 0.85 + 0 * t, pulse, pulse, -1e-4 + 0 * t]
+    np.savetxt(path, np.column_stack([value for column in columns for value in (t, column)]))
+
+
+def test_lock_run_passes_the_tight_tolerance(corner, monkeypatch):
+    decks = fake_run(corner, monkeypatch, pulses)
+    lock_run(corner, "tight_lock", 6, 0.83, 1.9e-12, spur.CYCLES, spur.TIGHT_RELTOL, spur.TIGHT_MINUTES)
+    lock_run(corner, "lock_lock", 6, 0.83, 1.9e-12, spur.CYCLES)
+    assert decks[0][1] == "method=trap reltol=0.0001"
+    assert decks[1][1] == "method=trap reltol=0.001"
+    assert spur.RELTOL == pytest.approx(10 * spur.TIGHT_RELTOL)
+
+
+def test_missing_lock_record_fails(corner, monkeypatch):
+    fake_run(corner, monkeypatch, lambda path: None)
+    with pytest.raises(spice.SimulationError):
+        lock_run(corner, "tight_lock", 6, 0.83, 1.9e-12, spur.CYCLES, spur.TIGHT_RELTOL)
+
+
+def test_garbled_lock_record_fails(corner, monkeypatch):
+    def garbled(path):
+        pulses(path)
+        lines = path.read_text().splitlines()
+        lines[100] = lines[100].replace("e", "x", 1)
+        path.write_text("\n".join(lines))
+    fake_run(corner, monkeypatch, garbled)
+    with pytest.raises(ValueError):
+        lock_run(corner, "tight_lock", 6, 0.83, 1.9e-12, spur.CYCLES, spur.TIGHT_RELTOL)
+
+
+def test_short_lock_record_fails(corner, monkeypatch):
+    fake_run(corner, monkeypatch, lambda path: pulses(path, stop_early=True))
+    with pytest.raises(spice.SimulationError):
+        lock_run(corner, "tight_lock", 6, 0.83, 1.9e-12, spur.CYCLES, spur.TIGHT_RELTOL)
 
 
 # DRIFT
