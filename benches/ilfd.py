@@ -10,13 +10,14 @@ sys.path.insert(0, str(ROOT))
 
 from model import measure, spice  # noqa: E402
 from model.ilfd_code import RESET_OFFSET, RUN_WIDTH, choose_code, slip_free_run  # noqa: E402
-from model.ilfd_lock import MIN_SWING_V, STOP_NS, WINDOW_NS, LockError, judge, min_swing  # noqa: E402, F401
+from model.ilfd_lock import STOP_NS, WINDOW_NS, LockError, judge, least_swing, outside  # noqa: E402
 
 TARGET_GHZ = 4.0
 SPAN_GHZ = (3.85, 4.15)
-SEARCH_GHZ = (3.70, 4.30)
-OUTWARD_GHZ = 0.05
+SEARCH_GHZ = (3.55, 4.45)
+OUTWARD_GHZ = 0.1
 RESOLUTION_GHZ = 0.025
+OUTWARD_RUNS = 6
 TOLERANCE_GHZ = 0.01
 STEP = "5p"
 RETRY_STEP = "4p"
@@ -153,12 +154,12 @@ def deck(vdd, vco_code, ilfd_code, vctl, vco_coil):
 
 
 class Runner:
-    def __init__(self, corner, netlists, terminals, vco_coil=True):
+    def __init__(self, corner, netlists, terminals, min_swing, vco_coil=True):
         self.corner = corner
         self.netlists = netlists
         self.terminals = terminals
         self.vco_coil = vco_coil
-        self.min_swing = min_swing(corner.name)
+        self.min_swing = min_swing
         self.count = 0
         nets = {net for _, nets in terminals for net in nets}
         self.probes = sorted(net for net in nets if self.constant(net, 0, 0) is None and net not in NODES)
@@ -290,18 +291,20 @@ def lock_end(runner, tuning, variant, ilfd_code, good, direction, first, step, r
     The search starts at first and goes outward in steps, then bisects. Every
     run counts at the frequency it reached, so a run that misses its target
     still moves an end. Inside the span every point must be reached by the
-    VCO, or the bench fails.
+    VCO, or the bench fails. Returns the end and whether it is a lock edge
+    (a run beyond it slipped) rather than the search's bound or the VCO's reach.
     """
     edge = SPAN_GHZ[0] if direction < 0 else SPAN_GHZ[1]
     limit = SEARCH_GHZ[0] if direction < 0 else SEARCH_GHZ[1]
     bad = None
     target = first
-    for _ in range(6):
+    for _ in range(OUTWARD_RUNS):
         try:
             result = drive(runner, tuning, variant, ilfd_code, target, TOLERANCE_GHZ, beyond=direction * 0.5 * step)
         except BenchError:
             if direction * (target - edge) <= 1e-9:
                 raise
+            print(f"note: the VCO does not reach {target:.3f} GHz, so the search ends there", file=sys.stderr)
             break
         if not result["locked"]:
             bad = result["fin"]
@@ -327,12 +330,13 @@ def lock_end(runner, tuning, variant, ilfd_code, good, direction, first, step, r
             bad = fin
         if direction * (fin - good) <= 0 and not result["locked"]:
             raise BenchError(f"code {ilfd_code} slips at {fin:.4f} GHz inside its locked range")
-    return good
+    return good, bad is not None
 
 
 def lock_range(runner, tuning, variant, ilfd_code, centre, first, step, resolution):
+    """Both ends as ((low, edge), (high, edge)), or None when the centre does not lock."""
     if not centre["locked"]:
-        return None, None
+        return None
     return tuple(lock_end(runner, tuning, variant, ilfd_code, centre["fin"], direction, start, step, resolution)
                  for direction, start in zip((-1, 1), first))
 
@@ -352,6 +356,68 @@ def slip_free_codes(runner, code, vctl, start, results):
     return clean
 
 
+def fill_codes(runner, code, vctl, clean, results):
+    """Run the codes inside the run that the walk stepped over; each must lock."""
+    for ilfd_code in clean:
+        if ilfd_code not in results:
+            results[ilfd_code] = runner.run("both", code, ilfd_code, vctl)
+        if not results[ilfd_code]["locked"]:
+            raise BenchError(f"code {ilfd_code} slips inside the slip-free run {clean[0]} to {clean[-1]}")
+
+
+def past_ends(runner, code, vctl, clean, results, codes=16):
+    """What the ILFD does one code past each end of the run, as {"low": ..., "high": ...}.
+
+    A side whose end is the bank end has no such code and is left out. The
+    walk has run most of these codes already.
+    """
+    found = {}
+    for side, past in (("low", clean[0] - 1), ("high", clean[-1] + 1)):
+        if not 0 <= past < codes:
+            continue
+        if past not in results:
+            results[past] = runner.run("both", code, past, vctl)
+        if results[past]["locked"]:
+            raise BenchError(f"code {past} past the slip-free run {clean[0]} to {clean[-1]} locks")
+        found[side] = dict(outside(results[past]), code=past)
+    return found
+
+
+# FB STEP
+
+def unwrap(offsets, periods):
+    """Offsets along the run made continuous, each step taken within half a period.
+
+    An offset is known only modulo the VCO period, because the ILFD can lock
+    to either of two VCO edges; a step between neighbouring codes is far
+    under half a period, so the nearest copy is the right one.
+    """
+    if len(offsets) != len(periods) or not offsets:
+        raise ValueError("one period is needed for every offset")
+    phases = [float(offsets[0])]
+    for index in range(1, len(offsets)):
+        period = 0.5 * (periods[index] + periods[index - 1])
+        step = (offsets[index] - offsets[index - 1] + 0.5 * period) % period - 0.5 * period
+        phases.append(phases[-1] + step)
+    return phases
+
+
+def code_phases(results, clean, train="out"):
+    """Output edges against the VCO edges of every slip-free code, in ps, continuous along the run.
+
+    fb follows the 2 GHz output one to one in time, so a shift here is a
+    shift of fb.
+    """
+    offsets, periods = [], []
+    for ilfd_code in clean:
+        edges = results[ilfd_code]["edges"]
+        offsets.append(measure.edge_offset(edges["vco"], edges[train]) * 1e12)
+        periods.append(1e3 / results[ilfd_code]["fin"])
+    return unwrap(offsets, periods)
+
+
+# MAIN
+
 def main():
     corner = spice.corner_from_environment()
     text = Path(corner.netlist).read_text()
@@ -365,39 +431,51 @@ def main():
         raise BenchError(f"injection device bodies on {sorted(bodies)}, expected one of ct and vss")
     terminals = device_terminals(text, "ilfd")
 
+    # DCC'S LEAST INPUT
+    least = least_swing(corner)
+    print(f"note: the dcc toggles divclk fully from {least * 1e3:.0f} mV", file=sys.stderr, flush=True)
+
     # The vco cell may hold its own coil, so vco_coil is added only where it does not.
-    runner = Runner(corner, netlists, terminals, vco_coil=not coil_inside_vco(text))
+    runner = Runner(corner, netlists, terminals, least, vco_coil=not coil_inside_vco(text))
     tuning = Tuning()
 
     # VCO AT THE TARGET
     first = runner.run("both", 7, START_CODE, 0.85)
     tuning.add(7, 0.85, first["fin"])
-    centre = drive(runner, tuning, "both", START_CODE, TARGET_GHZ, TOLERANCE_GHZ)
+    if abs(first["fin"] - TARGET_GHZ) <= TOLERANCE_GHZ:
+        centre = first
+    else:
+        centre = drive(runner, tuning, "both", START_CODE, TARGET_GHZ, TOLERANCE_GHZ)
     code, vctl = tuning.samples[-1][:2]
 
     # SLIP-FREE CODES AT 4.0 GHZ
     # The walk starts where the reset offset puts the ILFD, as the trim does
     results = {START_CODE: centre}
     clean = slip_free_codes(runner, code, vctl, min(max(code + RESET_OFFSET, 0), 15), results)
+    fill_codes(runner, code, vctl, clean, results)
     chosen = choose_code(clean, RUN_WIDTH)
-    if chosen not in results:
-        results[chosen] = runner.run("both", code, chosen, vctl)
     centre = results[chosen]
-    if not centre["locked"]:
-        raise BenchError(f"code {chosen}, chosen from codes {clean[0]} to {clean[-1]}, does not lock at 4.0 GHz")
+    beyond = past_ends(runner, code, vctl, clean, results)
+    phases = code_phases(results, clean)
+    divider_phases = code_phases(results, clean, "divider")
 
-    # LOCK RANGE, BOTH INJECTIONS AND EACH ALONE
-    low, high = lock_range(runner, tuning, "both", chosen, centre, SPAN_GHZ, OUTWARD_GHZ, RESOLUTION_GHZ)
+    # LOCK RANGE, BOTH INJECTIONS, AND EACH ALONE AT TT
+    (low, low_edge), (high, high_edge) = lock_range(runner, tuning, "both", chosen, centre, SPAN_GHZ, OUTWARD_GHZ,
+                                                    RESOLUTION_GHZ)
     single = {}
-    for keep in ("a", "b"):
-        alone = runner.run(keep, code, chosen, vctl)
-        single[keep] = lock_range(runner, tuning, keep, chosen, alone, (TARGET_GHZ - 0.1, TARGET_GHZ + 0.1), 0.1,
-                                  0.1)
+    if corner.name == "tt":
+        for keep in ("a", "b"):
+            alone = runner.run(keep, code, chosen, vctl)
+            single[keep] = lock_range(runner, tuning, keep, chosen, alone, (TARGET_GHZ - 0.1, TARGET_GHZ + 0.1),
+                                      0.1, 0.1)
+    else:
+        print(f"note: single-injection ranges are run at tt only, not at {corner.name}", file=sys.stderr)
 
     # Every locked run of both injections counts, so on and off bank switches are both covered
-    stressed = [result for result in results.values() if result["locked"]] + [centre]
+    stressed = [result for result in results.values() if result["locked"]]
     worst = max(stressed, key=lambda result: result["stress"])
 
+    print(f"least_swing_v = {least:.3f}")
     print(f"vco_code = {code}")
     print(f"code_chosen = {chosen}")
     print(f"code_low = {clean[0]}")
@@ -405,13 +483,50 @@ def main():
     print(f"run_width = {len(clean)}")
     print(f"lock_low_ghz = {low:.4f}")
     print(f"lock_high_ghz = {high:.4f}")
-    for keep in ("a", "b"):
-        lo, hi = single[keep]
-        if lo is None:
+    print(f"lock_low_edge = {int(low_edge)}")
+    print(f"lock_high_edge = {int(high_edge)}")
+    for side, value, is_edge in (("low", low, low_edge), ("high", high, high_edge)):
+        what = "a lock edge" if is_edge else "the search's bound, the range reaches at least this far"
+        print(f"note: lock_{side}_ghz {value:.4f} is {what}", file=sys.stderr)
+
+    for keep, ends in single.items():
+        if ends is None:
             print(f"note: injection {keep} alone does not lock at {TARGET_GHZ} GHz", file=sys.stderr)
-            lo = hi = 0.0
+            continue
+        (lo, lo_edge), (hi, hi_edge) = ends
         print(f"lock_low_{keep}_ghz = {lo:.4f}")
         print(f"lock_high_{keep}_ghz = {hi:.4f}")
+        print(f"lock_low_{keep}_edge = {int(lo_edge)}")
+        print(f"lock_high_{keep}_edge = {int(hi_edge)}")
+
+    for side in ("low", "high"):
+        if side not in beyond:
+            print(f"note: the run ends at the bank's {side} end, so no code lies past it", file=sys.stderr)
+            continue
+        found = beyond[side]
+        print(f"beyond_{side}_code = {found['code']}")
+        print(f"beyond_{side}_swing_v = {found['swing']:.4f}")
+        print(f"beyond_{side}_stops = {int(found['word'] == 'stops')}")
+        if found["slips_per_us"] is None:
+            print(f"note: code {found['code']} past the {side} end stops, swing {found['swing'] * 1e3:.1f} mV "
+                  f"and a still divider, so it has no slip rate", file=sys.stderr)
+        else:
+            print(f"beyond_{side}_slips_per_us = {found['slips_per_us']:.1f}")
+            print(f"note: code {found['code']} past the {side} end {found['word']}, swing "
+                  f"{found['swing'] * 1e3:.1f} mV, {found['slips_per_us']:.1f} slips per us", file=sys.stderr)
+
+    for ilfd_code, phase, divided in zip(clean, phases, divider_phases):
+        print(f"note: code {ilfd_code} output at {phase:.1f} ps, first divider at {divided:.1f} ps "
+              f"on the VCO edges", file=sys.stderr)
+    if len(clean) > 1:
+        steps = np.abs(np.diff(phases))
+        print(f"code_step_ps = {np.max(steps):.1f}")
+        print(f"phase_span_ps = {np.ptp(phases):.1f}")
+        print(f"note: at the first divider the largest step is {np.max(np.abs(np.diff(divider_phases))):.1f} ps "
+              f"and the span {np.ptp(divider_phases):.1f} ps", file=sys.stderr)
+    else:
+        print("note: the run is one code, so there is no step between codes", file=sys.stderr)
+
     print(f"inj_vgs_v = {centre['vgs']:.3f}")
     print(f"max_terminal_v = {worst['stress']:.3f}")
     print(f"note: largest terminal voltage on {worst['stress_at']}", file=sys.stderr)

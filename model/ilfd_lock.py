@@ -1,32 +1,25 @@
 """Lock verdict of the VCO-driven ILFD, shared by the ilfd bench and the model's band table."""
 import numpy as np
 
-from model import measure
+from model import measure, spice
 
 STOP_NS = 61
 WINDOW_NS = 40
 DRIFT_LIMIT = 0.02  # input periods over the window
+STOP_SWING_V = 0.005  # an output under this with a still divider has stopped
 
-# Smallest 2 GHz sine, peak each side through 200 ohm, at which the dcc toggles divclk from
-# below 10% to above 90% of vdd into div2_tspc. It is measured with the corrector held at its
-# trip point, where its integrator settles over microseconds, far beyond one lock trial. The
-# values come from amplitude steps of the dcc bench's deck with en low, run outside CI and not
-# repeated there.
-# The four crossing corners of make crossings are measured the same way: slow_cold (ss, 1.71 V,
-# -40 C) fails at 0.22 V and toggles at 0.26 V, fast_hot (ff, 1.71 V, 125 C, passives low) fails
-# at 0.03 V, slow_passives_low (ss, 1.71 V, 125 C, passives low) at 0.08 V, and
-# fast_passives_high (ff, 1.89 V, -40 C, passives high) at 0.02 V.
-MIN_SWING_V = {"tt": 0.06, "ss": 0.10, "ff": 0.03,
-               "slow_cold": 0.26, "fast_hot": 0.04, "slow_passives_low": 0.10, "fast_passives_high": 0.03}
+# DCC'S LEAST INPUT
+SWING_HIGH_V = 0.32
+SWING_STEPS = 5  # 0.32 V over 2**5, so 10 mV
+SWING_HZ = 2e9
+SWING_SOURCE_OHM = 200
+SWING_STOP_NS = 20
+SWING_WINDOW_NS = 10
+SWING_STEP = "5p"
 
 
 class LockError(RuntimeError):
     pass
-
-
-def min_swing(corner_name):
-    """Swing limit of a corner; a corner with no measured limit takes the largest."""
-    return MIN_SWING_V.get(corner_name, max(MIN_SWING_V.values()))
 
 
 def judge(t, nodes, vdd, min_swing):
@@ -68,6 +61,7 @@ def judge(t, nodes, vdd, min_swing):
         "swing": swing,
         "cm": float(np.mean(middle)),
         "vgs": float(np.mean(nodes["xilfd.g3"][keep] - middle)) if "xilfd.g3" in nodes else float("nan"),
+        "edges": {"vco": vco_edges, "out": out_edges, "divider": divider_edges},
     }
     if "i(vddi)" in nodes:
         result["power"] = measure.average_power(t, nodes["i(vddi)"][keep], vdd) * 1e3
@@ -85,3 +79,105 @@ def output_swing(t, out, vco_edges):
     if not peaks:
         raise LockError("the judged window is shorter than 2 ns")
     return float(min(peaks))
+
+
+# OUTSIDE THE RUN
+
+def outside(result):
+    """What a trial that does not lock does: "stops", "slips" or "holds", with its slip rate.
+
+    A stop is a swing under STOP_SWING_V with no divider edge. Otherwise the
+    slips of the ILFD output (and of the divider, where it runs) are counted
+    in input periods over the judged window; "holds" means none, so the trial
+    failed on its swing or its drift.
+    """
+    edges = result["edges"]
+    if result["swing"] < STOP_SWING_V and len(edges["divider"]) == 0:
+        return {"word": "stops", "swing": result["swing"], "slips_per_us": None}
+    counts = []
+    if len(edges["out"]) >= 2:
+        counts.append(measure.slip_count(edges["vco"], edges["out"], 2))
+    if len(edges["divider"]) >= 2:
+        counts.append(measure.slip_count(edges["vco"], edges["divider"], 4))
+    if not counts:
+        raise LockError(f"an output of {result['swing'] * 1e3:.1f} mV with no edges neither stops nor runs")
+    slips = max(counts)
+    return {"word": "slips" if slips else "holds", "swing": result["swing"],
+            "slips_per_us": slips / (WINDOW_NS * 1e-3)}
+
+
+# DCC'S LEAST INPUT
+
+def full_toggles(t, v, vdd, period):
+    """True when v goes below 10% and above 90% of vdd in every whole period of the record."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 2:
+        raise ValueError("t and v must be 1-D arrays of equal length")
+    if not np.all(np.isfinite(v)):
+        raise ValueError("non-finite value in the record")
+    periods = int(np.floor((t[-1] - t[0]) / period * (1 + 1e-9)))
+    if periods < 2:
+        raise ValueError(f"the record holds {periods} periods, two needed")
+    for index in range(periods):
+        inside = (t >= t[0] + index * period) & (t <= t[0] + (index + 1) * period)
+        if np.count_nonzero(inside) < 4:
+            raise ValueError("fewer than four samples in a period")
+        if v[inside].min() > 0.1 * vdd or v[inside].max() < 0.9 * vdd:
+            return False
+    return True
+
+
+def bisect_swing(toggles, high=SWING_HIGH_V, steps=SWING_STEPS):
+    """Smallest amplitude at which toggles(amplitude) holds, to high / 2**steps, from 1 + steps runs.
+
+    No input toggles nothing, so zero is the lower end without a run. The
+    upper end must toggle, or there is no least input to find.
+    """
+    if not toggles(high):
+        raise LockError(f"the dcc does not toggle divclk at {high:.3f} V")
+    low = 0.0
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        if toggles(middle):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def dcc_deck(vdd, amplitude):
+    lines = [
+        f"VDD vdd 0 {vdd}",
+        "VEN en 0 0",
+        f"VINP srcp 0 SIN(0.8 {amplitude:.6f} {SWING_HZ:.6e} 0 0 0)",
+        f"VINN srcn 0 SIN(0.8 {amplitude:.6f} {SWING_HZ:.6e} 0 0 180)",
+        f"RSP srcp inp {SWING_SOURCE_OHM}",
+        f"RSN srcn inn {SWING_SOURCE_OHM}",
+        "XDCC vdd 0 inp inn en out outb divclk dcc",
+        "XDIV vdd 0 divclk div_q div_qb div2_tspc",
+    ]
+    return "\n".join(lines)
+
+
+def dcc_toggles(corner, amplitude, minutes=5):
+    """One short run of the held dcc from a 2 GHz sine of the given peak, judged over its last window."""
+    name = f"least_{amplitude * 1e3:05.1f}mv".replace(".", "p")
+    stop = SWING_STOP_NS * 1e-9
+    t, (divclk,) = spice.transient(corner, name, dcc_deck(corner.vdd, amplitude), ["v(divclk)"], stop,
+                                   step=SWING_STEP, start=stop - SWING_WINDOW_NS * 1e-9, minutes=minutes)
+    keep = t >= stop - SWING_WINDOW_NS * 1e-9
+    return full_toggles(t[keep], divclk[keep], corner.vdd, 1 / SWING_HZ)
+
+
+def least_swing(corner, toggles=None):
+    """Least ILFD output, in V peak each side, that the dcc turns into a full divclk at this corner.
+
+    The corrector is held (en low), so its integrators sit at the injectors'
+    null, as at the start of a lock trial; running, it settles over
+    microseconds, far beyond one trial.
+    """
+    if toggles is None:
+        def toggles(amplitude):
+            return dcc_toggles(corner, amplitude)
+    return bisect_swing(toggles)

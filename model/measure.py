@@ -227,6 +227,29 @@ def phase_drift(in_edges, out_edges, ratio):
     return float(np.ptp(position - ratio * np.arange(len(inner))))
 
 
+def edge_offset(ref_edges, edges):
+    """Delay of edges after the reference edge before each, as a circular mean, in s.
+
+    Each edge inside the reference record is placed on the reference train as
+    a fractional edge index. The fractions are averaged on the circle, so edges
+    that sit on either side of a reference edge do not average to half a
+    period, and the mean fraction is scaled by the median reference period.
+    The result lies in [0, period).
+    """
+    ref = np.sort(np.asarray(ref_edges, dtype=float))
+    found = np.sort(np.asarray(edges, dtype=float))
+    if len(ref) < 2:
+        raise ValueError("edge_offset needs two reference edges")
+    inner = found[(found >= ref[0]) & (found < ref[-1])]
+    if len(inner) < 1:
+        raise ValueError("no edge inside the reference record")
+    fraction = np.interp(inner, ref, np.arange(len(ref))) % 1.0
+    angle = np.arctan2(np.mean(np.sin(2 * np.pi * fraction)), np.mean(np.cos(2 * np.pi * fraction)))
+    period = float(np.median(np.diff(ref)))
+    mean = (angle / (2 * np.pi)) % 1.0
+    return float(mean * period if mean < 1.0 else 0.0)
+
+
 # POWER
 
 def average_power(t, i, v):

@@ -11,7 +11,7 @@ import ilfd  # noqa: E402
 
 VDD = 1.8
 F_IN = 4.0e9
-LIMIT = ilfd.MIN_SWING_V["ss"]
+LIMIT = 0.10
 
 
 def record(drift=lambda t: 0.0 * t, swing=0.2, stop=61e-9, divider=True):
@@ -181,3 +181,405 @@ def test_drive_takes_an_overshoot_only_when_allowed():
         ilfd.drive(StuckRunner(4.13), tuning(), "both", 7, 4.1, 0.01, beyond=-0.05)
     with pytest.raises(ilfd.BenchError):
         ilfd.drive(StuckRunner(4.07), tuning(), "both", 7, 4.1, 0.01, beyond=0.05)
+
+
+# OUTSIDE THE RUN
+
+def test_judge_keeps_the_edges_of_the_window():
+    result = ilfd.judge(*record(), VDD, LIMIT)
+    assert len(result["edges"]["vco"]) == pytest.approx(160, abs=2)
+    assert len(result["edges"]["out"]) == pytest.approx(80, abs=2)
+    assert len(result["edges"]["divider"]) == pytest.approx(40, abs=2)
+
+
+def test_stopped_output_is_a_stop_with_no_rate():
+    result = ilfd.judge(*record(swing=0.001, divider=False), VDD, LIMIT)
+    found = ilfd.outside(result)
+    assert found["word"] == "stops"
+    assert found["slips_per_us"] is None
+    assert found["swing"] == pytest.approx(0.001, rel=0.05)
+
+
+def test_small_swing_with_a_running_divider_is_no_stop():
+    result = ilfd.judge(*record(swing=0.001), VDD, LIMIT)
+    found = ilfd.outside(result)
+    assert found["word"] == "holds"
+    assert found["slips_per_us"] == 0.0
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_slip_rate_counts_input_periods_per_microsecond(sign):
+    # 0.2 input period a ns is 8 periods over the 40 ns window, 200 slips per us, lagging or leading
+    result = ilfd.judge(*record(drift=lambda t: sign * 0.2 * t / 1e-9), VDD, LIMIT)
+    assert not result["locked"]
+    found = ilfd.outside(result)
+    assert found["word"] == "slips"
+    assert found["slips_per_us"] == pytest.approx(200, abs=26)
+
+
+def test_slow_beat_gives_a_low_rate():
+    result = ilfd.judge(*record(drift=lambda t: 0.05 * t / 1e-9), VDD, LIMIT)
+    assert ilfd.outside(result)["slips_per_us"] == pytest.approx(50, abs=26)
+
+
+def test_swing_under_the_dcc_limit_without_slips_holds():
+    found = ilfd.outside(ilfd.judge(*record(swing=0.03), VDD, LIMIT))
+    assert found["word"] == "holds"
+    assert found["swing"] == pytest.approx(0.03, rel=0.05)
+
+
+def test_output_with_swing_and_no_edges_fails():
+    edges = {"vco": np.arange(100) * 250e-12, "out": np.array([]), "divider": np.array([])}
+    with pytest.raises(ilfd.LockError):
+        ilfd.outside({"swing": 0.05, "edges": edges})
+
+
+def test_outside_without_edges_fails():
+    with pytest.raises(KeyError):
+        ilfd.outside({"swing": 0.05})
+
+
+class CodeRunner:
+    """ILFD that locks on a set of codes and reports a fixed swing elsewhere."""
+
+    def __init__(self, clean, swing=0.001):
+        self.clean = set(clean)
+        self.swing = swing
+        self.codes = []
+
+    def run(self, variant, vco_code, ilfd_code, vctl):
+        self.codes.append(ilfd_code)
+        locked = ilfd_code in self.clean
+        t, nodes = record(swing=0.2 if locked else self.swing, divider=locked)
+        return dict(ilfd.judge(t, nodes, VDD, LIMIT), locked=locked)
+
+
+def test_past_ends_reuses_the_walk_and_runs_only_what_is_missing():
+    runner = CodeRunner(range(4, 9))
+    results = {}
+    clean = ilfd.slip_free_codes(runner, 6, 0.85, 6, results)
+    walked = list(runner.codes)
+    found = ilfd.past_ends(runner, 6, 0.85, clean, results)
+    assert runner.codes == walked
+    assert (found["low"]["code"], found["high"]["code"]) == (3, 9)
+    assert found["low"]["word"] == found["high"]["word"] == "stops"
+
+    results = {code: value for code, value in results.items() if code != 9}
+    found = ilfd.past_ends(runner, 6, 0.85, clean, results)
+    assert runner.codes[len(walked):] == [9]
+
+
+@pytest.mark.parametrize("clean, sides", [(range(0, 6), {"high"}), (range(10, 16), {"low"}), (range(0, 16), set())])
+def test_past_ends_leaves_out_a_bank_end(clean, sides):
+    runner = CodeRunner(clean)
+    found = ilfd.past_ends(runner, 6, 0.85, list(clean), {})
+    assert set(found) == sides
+
+
+def test_past_end_that_locks_fails():
+    runner = CodeRunner(range(3, 10))
+    with pytest.raises(ilfd.BenchError):
+        ilfd.past_ends(runner, 6, 0.85, [4, 5, 6], {})
+
+
+def test_fill_codes_runs_the_skipped_codes_and_fails_on_a_hole():
+    runner = CodeRunner(range(3, 10))
+    results = {}
+    clean = ilfd.slip_free_codes(runner, 6, 0.85, 6, results)
+    ilfd.fill_codes(runner, 6, 0.85, clean, results)
+    assert set(clean) <= set(results)
+    assert len(runner.codes) == len(set(runner.codes))
+    runner = CodeRunner([3, 4, 6, 7])
+    with pytest.raises(ilfd.BenchError):
+        ilfd.fill_codes(runner, 6, 0.85, [3, 4, 5, 6, 7], {})
+
+
+# FB STEP
+
+def test_unwrap_keeps_steps_within_half_a_period():
+    assert ilfd.unwrap([10.0, 60.0, 110.0, 160.0, 210.0, 10.0], [250.0] * 6) == pytest.approx(
+        [10, 60, 110, 160, 210, 260])
+    assert ilfd.unwrap([10.0, 240.0, 200.0], [250.0] * 3) == pytest.approx([10, -10, -50])
+    assert ilfd.unwrap([240.0, 5.0], [250.0, 250.0]) == pytest.approx([240, 255])
+
+
+def test_unwrap_rejects_a_missing_period():
+    with pytest.raises(ValueError):
+        ilfd.unwrap([10.0, 20.0], [250.0])
+    with pytest.raises(ValueError):
+        ilfd.unwrap([], [])
+
+
+def shifted(delay, parity=0):
+    """Locked record with the output and divider delayed by delay seconds, on either VCO edge."""
+    t, nodes = record(drift=lambda t: np.full_like(t, (delay * F_IN + parity) % 2))
+    return dict(ilfd.judge(t, nodes, VDD, LIMIT), locked=True)
+
+
+def test_code_phases_follow_a_known_shift_on_either_vco_edge():
+    # the output moves 30 ps, then 20 ps the other way, and locks to the other VCO edge at code 5
+    results = {3: shifted(40e-12), 4: shifted(70e-12), 5: shifted(50e-12, parity=1)}
+    phases = ilfd.code_phases(results, [3, 4, 5])
+    assert np.diff(phases) == pytest.approx([30, -20], abs=1)
+    divided = ilfd.code_phases(results, [3, 4, 5], "divider")
+    assert np.diff(divided) == pytest.approx([30, -20], abs=1)
+
+
+def test_code_phases_with_a_stopped_output_fail():
+    results = {3: shifted(40e-12), 4: dict(shifted(70e-12))}
+    results[4]["edges"] = dict(results[4]["edges"], out=np.array([]))
+    with pytest.raises(ValueError):
+        ilfd.code_phases(results, [3, 4])
+
+
+# LOCK RANGE ENDS
+
+class LinearVco:
+    """VCO of 4.0 GHz at band 7 and vmid, 70 MHz a band and 150 MHz/V, ILFD locked from low to high."""
+
+    def __init__(self, low, high):
+        self.low = low
+        self.high = high
+        self.count = 0
+
+    def run(self, variant, vco_code, ilfd_code, vctl):
+        self.count += 1
+        fin = 4.0 - 0.070 * (vco_code - 7) + 0.15 * (vctl - 0.85)
+        return {"fin": fin, "locked": self.low <= fin <= self.high}
+
+
+def range_of(low, high):
+    runner = LinearVco(low, high)
+    tuning = ilfd.Tuning()
+    centre = runner.run("both", 7, 7, 0.85)
+    tuning.add(7, 0.85, centre["fin"])
+    return ilfd.lock_range(runner, tuning, "both", 7, centre, ilfd.SPAN_GHZ, ilfd.OUTWARD_GHZ,
+                           ilfd.RESOLUTION_GHZ)
+
+
+def test_lock_range_inside_the_search_gives_two_edges():
+    (low, low_edge), (high, high_edge) = range_of(3.782, 4.236)
+    assert low_edge and high_edge
+    assert 3.782 <= low <= 3.782 + ilfd.RESOLUTION_GHZ
+    assert 4.236 - ilfd.RESOLUTION_GHZ <= high <= 4.236
+
+
+def test_lock_range_past_the_search_gives_its_bounds():
+    (low, low_edge), (high, high_edge) = range_of(3.0, 5.0)
+    assert not low_edge and not high_edge
+    assert low == pytest.approx(ilfd.SEARCH_GHZ[0], abs=ilfd.TOLERANCE_GHZ)
+    assert high == pytest.approx(ilfd.SEARCH_GHZ[1], abs=ilfd.TOLERANCE_GHZ)
+
+
+def test_lock_range_mixes_an_edge_and_a_bound_either_way():
+    (_, low_edge), (_, high_edge) = range_of(3.0, 4.21)
+    assert (low_edge, high_edge) == (False, True)
+    (_, low_edge), (_, high_edge) = range_of(3.80, 5.0)
+    assert (low_edge, high_edge) == (True, False)
+
+
+def test_lock_range_of_an_unlocked_centre_is_none():
+    runner = LinearVco(4.1, 4.3)
+    tuning = ilfd.Tuning()
+    centre = runner.run("both", 7, 7, 0.85)
+    tuning.add(7, 0.85, centre["fin"])
+    assert ilfd.lock_range(runner, tuning, "both", 7, centre, ilfd.SPAN_GHZ, 0.05, 0.025) is None
+
+
+def test_lock_range_short_of_the_span_is_an_edge_inside_it():
+    (_, _), (high, high_edge) = range_of(3.0, 4.12)
+    assert high_edge
+    assert 4.12 - ilfd.RESOLUTION_GHZ <= high <= 4.12
+
+
+class ShortVco(LinearVco):
+    """VCO that tops out at top GHz."""
+
+    def __init__(self, top):
+        super().__init__(3.0, 5.0)
+        self.top = top
+
+    def run(self, variant, vco_code, ilfd_code, vctl):
+        result = super().run(variant, vco_code, ilfd_code, vctl)
+        return dict(result, fin=min(result["fin"], self.top))
+
+
+def end_with(top):
+    runner = ShortVco(top)
+    tuning = ilfd.Tuning()
+    centre = runner.run("both", 7, 7, 0.85)
+    tuning.add(7, 0.85, centre["fin"])
+    return ilfd.lock_end(runner, tuning, "both", 7, centre["fin"], 1, ilfd.SPAN_GHZ[1], ilfd.OUTWARD_GHZ,
+                         ilfd.RESOLUTION_GHZ)
+
+
+def test_lock_end_past_the_vco_reach_is_a_bound():
+    high, is_edge = end_with(4.2)
+    assert not is_edge
+    assert high == pytest.approx(4.2, abs=1e-9)
+
+
+def test_vco_short_of_the_span_fails():
+    with pytest.raises(ilfd.BenchError):
+        end_with(4.12)
+
+
+# DCC'S LEAST INPUT
+
+from model import ilfd_lock  # noqa: E402
+
+
+def divclk(low=0.0, high=VDD, skip=None, periods=20):
+    """2 GHz clock between low and high, held high through period skip."""
+    t = np.arange(0.0, periods * 0.5e-9 + 1e-15, 5e-12)
+    v = np.where((t / 0.5e-9) % 1.0 < 0.5, high, low)
+    if skip is not None:
+        v[(t >= skip * 0.5e-9) & (t < (skip + 1) * 0.5e-9)] = high
+    return t, v
+
+
+def test_full_toggles_of_a_rail_to_rail_clock():
+    assert ilfd_lock.full_toggles(*divclk(), VDD, 0.5e-9)
+
+
+@pytest.mark.parametrize("low, high", [(0.2, VDD), (0.0, 1.6), (0.5, 1.3)])
+def test_clock_short_of_either_rail_fails(low, high):
+    assert not ilfd_lock.full_toggles(*divclk(low, high), VDD, 0.5e-9)
+
+
+@pytest.mark.parametrize("skip", [0, 9, 19])
+def test_one_missed_toggle_fails(skip):
+    assert not ilfd_lock.full_toggles(*divclk(skip=skip), VDD, 0.5e-9)
+
+
+def test_clock_at_half_the_rate_fails():
+    t, v = divclk()
+    slow = np.where((t / 1e-9) % 1.0 < 0.5, VDD, 0.0)
+    assert ilfd_lock.full_toggles(t, slow, VDD, 1e-9)
+    assert not ilfd_lock.full_toggles(t, slow, VDD, 0.5e-9)
+
+
+def test_garbled_divclk_fails():
+    t, v = divclk()
+    with pytest.raises(ValueError):
+        ilfd_lock.full_toggles(t[:50], v[:50], VDD, 0.5e-9)
+    with pytest.raises(ValueError):
+        ilfd_lock.full_toggles(t, v[:-1], VDD, 0.5e-9)
+    v = v.copy()
+    v[100] = np.nan
+    with pytest.raises(ValueError):
+        ilfd_lock.full_toggles(t, v, VDD, 0.5e-9)
+
+
+class Threshold:
+    """dcc that toggles from a given amplitude up."""
+
+    def __init__(self, least):
+        self.least = least
+        self.amplitudes = []
+
+    def __call__(self, amplitude):
+        self.amplitudes.append(amplitude)
+        return amplitude >= self.least
+
+
+@pytest.mark.parametrize("least", [0.003, 0.0625, 0.1, 0.26, 0.3199])
+def test_bisection_finds_the_least_input_to_10_mv_in_six_runs(least):
+    dcc = Threshold(least)
+    found = ilfd_lock.least_swing(None, toggles=dcc)
+    assert least <= found <= least + 0.010
+    assert len(dcc.amplitudes) == 1 + ilfd_lock.SWING_STEPS
+    assert dcc.amplitudes[0] == ilfd_lock.SWING_HIGH_V
+    assert ilfd_lock.SWING_HIGH_V / 2 ** ilfd_lock.SWING_STEPS <= 0.010
+
+
+def test_bisection_of_a_dcc_that_never_toggles_fails():
+    with pytest.raises(ilfd_lock.LockError):
+        ilfd_lock.least_swing(None, toggles=Threshold(0.5))
+
+
+def test_bisection_stops_on_a_run_that_fails():
+    def broken(amplitude):
+        if amplitude < 0.2:
+            raise ilfd.spice.SimulationError("ngspice failed")
+        return True
+
+    with pytest.raises(ilfd.spice.SimulationError):
+        ilfd_lock.least_swing(None, toggles=broken)
+
+
+def test_dcc_deck_holds_the_corrector_and_loads_divclk():
+    deck = ilfd_lock.dcc_deck(1.71, 0.0625)
+    assert "VEN en 0 0" in deck
+    assert "SIN(0.8 0.062500 2.000000e+09 0 0 0)" in deck
+    assert "SIN(0.8 0.062500 2.000000e+09 0 0 180)" in deck
+    assert "RSP srcp inp 200" in deck and "RSN srcn inn 200" in deck
+    assert "XDIV vdd 0 divclk div_q div_qb div2_tspc" in deck
+    assert "VDD vdd 0 1.71" in deck
+
+
+def test_old_swing_table_is_gone():
+    assert not hasattr(ilfd_lock, "MIN_SWING_V")
+    assert not hasattr(ilfd_lock, "min_swing")
+
+
+# WHOLE BENCH ON A FAKE CIRCUIT
+
+def fake_run(self, variant, vco_code, ilfd_code, vctl):
+    self.count += 1
+    fin = 4.0 - 0.07 * (vco_code - 7) + 0.15 * (vctl - 0.85)
+    low, high = (3.67, 4.39) if variant == "both" else (3.9, 4.2)
+    locked = 3 <= ilfd_code <= 11 and low <= fin <= high
+    # the output moves 12 ps a code, so the largest step is 12 ps and the span 96 ps
+    t, nodes = record(drift=lambda t: np.full_like(t, 12e-12 * ilfd_code * F_IN), swing=0.2 if locked else 0.001,
+                      divider=locked)
+    result = ilfd.judge(t, nodes, VDD, LIMIT)
+    result.update(fin=fin, locked=locked, stress=1.7 + 0.01 * ilfd_code, stress_at=f"code {ilfd_code}")
+    return result
+
+
+@pytest.fixture
+def bench(monkeypatch, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((ROOT / "cells" / "ilfd.spice").read_text() + (ROOT / "cells" / "vco.spice").read_text())
+
+    def run(name):
+        corner = ilfd.spice.Corner(header="", netlist=str(netlist), folder=tmp_path, vdd=VDD, name=name)
+        monkeypatch.setattr(ilfd.spice, "corner_from_environment", lambda: corner)
+        monkeypatch.setattr(ilfd, "least_swing", lambda corner: 0.06)
+        monkeypatch.setattr(ilfd.Runner, "run", fake_run)
+        ilfd.main()
+    return run
+
+
+def printed(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+def test_bench_prints_every_figure_at_tt(bench, capsys):
+    bench("tt")
+    out, err = capsys.readouterr()
+    figures = printed(out)
+    assert figures["least_swing_v"] == 0.06
+    assert (figures["code_low"], figures["code_high"]) == (3, 11)
+    assert (figures["beyond_low_code"], figures["beyond_high_code"]) == (2, 12)
+    assert figures["beyond_low_stops"] == figures["beyond_high_stops"] == 1
+    assert "beyond_low_slips_per_us" not in figures
+    assert figures["code_step_ps"] == pytest.approx(12, abs=1)
+    assert figures["phase_span_ps"] == pytest.approx(96, abs=2)
+    assert 3.67 <= figures["lock_low_ghz"] <= 3.70 and figures["lock_low_edge"] == 1
+    assert 4.36 <= figures["lock_high_ghz"] <= 4.39 and figures["lock_high_edge"] == 1
+    assert figures["max_terminal_v"] == pytest.approx(1.81)
+    for keep in ("a", "b"):
+        assert 3.9 <= figures[f"lock_low_{keep}_ghz"] <= 4.0
+        assert 4.1 <= figures[f"lock_high_{keep}_ghz"] <= 4.2
+    assert "stops" in err
+
+
+def test_bench_leaves_out_single_injection_away_from_tt(bench, capsys):
+    bench("ss")
+    out, err = capsys.readouterr()
+    figures = printed(out)
+    assert not [name for name in figures if name.endswith(("_a_ghz", "_b_ghz"))]
+    assert "at tt only" in err
+    assert "lock_low_ghz" in figures

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model.ilfd_code import RESET_OFFSET, RUN_WIDTH, choose_code  # noqa: E402
+from model.ilfd_code import RESET_OFFSET, RUN_WIDTH, choose_code, slip_free_run  # noqa: E402
 
 
 def test_run_in_the_middle():
@@ -65,3 +65,46 @@ def test_code_outside_the_bank_raises():
 def test_constants():
     assert 1 <= RUN_WIDTH <= 16
     assert -15 <= RESET_OFFSET <= 15
+
+
+# SLIP-FREE WALK
+
+class Trials:
+    def __init__(self, clean):
+        self.clean = set(clean)
+        self.codes = []
+
+    def __call__(self, code):
+        self.codes.append(code)
+        return code in self.clean
+
+
+RUNS = [(range(4, 11), 7), (range(4, 11), 4), (range(4, 11), 10), (range(0, 6), 3), (range(9, 16), 12),
+        (range(5, 6), 5), (range(3, 7), 9), (range(0, 16), 7), (range(3, 12), 0), (range(0, 2), 15)]
+
+
+@pytest.mark.parametrize("clean, start", RUNS)
+def test_walk_finds_the_whole_run_inside_the_bank(clean, start):
+    trials = Trials(clean)
+    assert slip_free_run(trials, start) == list(clean)
+    assert all(0 <= code <= 15 for code in trials.codes)
+
+
+@pytest.mark.parametrize("clean, start", RUNS)
+def test_walk_tries_the_code_past_each_end_inside_the_bank(clean, start):
+    trials = Trials(clean)
+    found = slip_free_run(trials, start)
+    for past in (found[0] - 1, found[-1] + 1):
+        assert past in trials.codes or not 0 <= past <= 15
+
+
+def test_walk_with_no_clean_code_within_its_limit():
+    assert slip_free_run(Trials([]), 7) == []
+    trials = Trials([14])
+    assert slip_free_run(trials, 3, limit=4) == []
+    assert max(trials.codes) <= 6 and min(trials.codes) >= 0
+    assert slip_free_run(Trials([14]), 3, limit=12) == [14]
+
+
+def test_walk_on_a_smaller_bank():
+    assert slip_free_run(Trials(range(2, 8)), 4, codes=8) == [2, 3, 4, 5, 6, 7]

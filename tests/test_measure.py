@@ -294,6 +294,50 @@ def test_phase_drift_needs_edges():
         measure.phase_drift(clock_edges(1.0, 10), [100.0, 200.0], 2)
 
 
+# EDGE_OFFSET
+
+def test_edge_offset_of_a_known_delay():
+    vco = clock_edges(250e-12, 100)
+    assert measure.edge_offset(vco, vco[1::2] + 40e-12) == pytest.approx(40e-12, abs=1e-15)
+    assert measure.edge_offset(vco, vco[::2] + 200e-12) == pytest.approx(200e-12, abs=1e-15)
+
+
+def test_edge_offset_scales_with_the_period():
+    vco = clock_edges(125e-12, 100)
+    assert measure.edge_offset(vco, vco[::2] + 40e-12) == pytest.approx(40e-12, abs=1e-15)
+
+
+def test_edge_offset_before_a_reference_edge_wraps():
+    vco = clock_edges(250e-12, 100, start=1e-9)
+    assert measure.edge_offset(vco, vco[2::2] - 10e-12) == pytest.approx(240e-12, abs=1e-15)
+
+
+def test_edge_offset_averages_across_a_reference_edge():
+    # edges 5 ps either side of a reference edge average to it, not to half a period
+    vco = clock_edges(250e-12, 100)
+    edges = vco[2:-2:2] + np.where(np.arange(len(vco[2:-2:2])) % 2, 5e-12, -5e-12)
+    offset = measure.edge_offset(vco, edges)
+    assert min(offset, 250e-12 - offset) == pytest.approx(0.0, abs=1e-15)
+    edges = vco[2:-2:2] + np.where(np.arange(len(vco[2:-2:2])) % 2, 25e-12, 5e-12)
+    assert measure.edge_offset(vco, edges) == pytest.approx(15e-12, abs=0.1e-12)
+
+
+def test_edge_offset_ignores_edges_outside_the_record():
+    vco = clock_edges(250e-12, 20, start=1e-9)
+    edges = np.concatenate(([0.1e-9, 0.33e-9], vco[:-1:2] + 60e-12, [20e-9]))
+    assert measure.edge_offset(vco, edges) == pytest.approx(60e-12, abs=1e-15)
+
+
+def test_edge_offset_needs_edges():
+    vco = clock_edges(250e-12, 20)
+    with pytest.raises(ValueError):
+        measure.edge_offset(vco, [])
+    with pytest.raises(ValueError):
+        measure.edge_offset(vco[:1], vco)
+    with pytest.raises(ValueError):
+        measure.edge_offset(vco, [10e-9])
+
+
 # AVERAGE_POWER
 
 def test_average_power_constant_supply():
