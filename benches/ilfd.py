@@ -513,7 +513,8 @@ def main():
         else:
             print(f"beyond_{side}_slips_per_us = {found['slips_per_us']:.1f}")
             print(f"note: code {found['code']} past the {side} end {found['word']}, swing "
-                  f"{found['swing'] * 1e3:.1f} mV, {found['slips_per_us']:.1f} slips per us", file=sys.stderr)
+                  f"{found['swing'] * 1e3:.1f} mV, {found['slips_per_us']:.1f} slips per us, first divider "
+                  f"{'running' if found['divider_runs'] else 'still'}", file=sys.stderr)
 
     for ilfd_code, phase, divided in zip(clean, phases, divider_phases):
         print(f"note: code {ilfd_code} output at {phase:.1f} ps, first divider at {divided:.1f} ps "

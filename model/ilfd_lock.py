@@ -92,8 +92,9 @@ def outside(result):
     failed on its swing or its drift.
     """
     edges = result["edges"]
-    if result["swing"] < STOP_SWING_V and len(edges["divider"]) == 0:
-        return {"word": "stops", "swing": result["swing"], "slips_per_us": None}
+    divider_runs = len(edges["divider"]) > 0
+    if result["swing"] < STOP_SWING_V and not divider_runs:
+        return {"word": "stops", "swing": result["swing"], "slips_per_us": None, "divider_runs": False}
     counts = []
     if len(edges["out"]) >= 2:
         counts.append(measure.slip_count(edges["vco"], edges["out"], 2))
@@ -103,7 +104,7 @@ def outside(result):
         raise LockError(f"an output of {result['swing'] * 1e3:.1f} mV with no edges neither stops nor runs")
     slips = max(counts)
     return {"word": "slips" if slips else "holds", "swing": result["swing"],
-            "slips_per_us": slips / (WINDOW_NS * 1e-3)}
+            "slips_per_us": slips / (WINDOW_NS * 1e-3), "divider_runs": divider_runs}
 
 
 # DCC'S LEAST INPUT

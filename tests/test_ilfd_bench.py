@@ -225,6 +225,10 @@ def test_slow_beat_gives_a_low_rate():
 def test_swing_under_the_dcc_limit_without_slips_holds():
     found = ilfd.outside(ilfd.judge(*record(swing=0.03), VDD, LIMIT))
     assert found["word"] == "holds"
+    assert found["divider_runs"]
+    found = ilfd.outside(ilfd.judge(*record(swing=0.03, divider=False), VDD, LIMIT))
+    assert found["word"] == "holds"
+    assert not found["divider_runs"]
     assert found["swing"] == pytest.approx(0.03, rel=0.05)
 
 
