@@ -402,11 +402,12 @@ def unwrap(offsets, periods):
     return phases
 
 
-def code_phases(results, clean, train="out"):
-    """Output edges against the VCO edges of every slip-free code, in ps, continuous along the run.
+def code_phases(results, clean, train="divider"):
+    """Edges of one train against the VCO edges for every slip-free code, in ps, continuous along the run.
 
-    fb follows the 2 GHz output one to one in time, so a shift here is a
-    shift of fb.
+    fb follows the first divider one to one in time. The ILFD output ("out")
+    leaves out the dcc, whose delay grows as the swing falls towards the
+    end codes.
     """
     offsets, periods = [], []
     for ilfd_code in clean:
@@ -457,7 +458,7 @@ def main():
     centre = results[chosen]
     beyond = past_ends(runner, code, vctl, clean, results)
     phases = code_phases(results, clean)
-    divider_phases = code_phases(results, clean, "divider")
+    output_phases = code_phases(results, clean, "out")
 
     # LOCK RANGE, BOTH INJECTIONS, AND EACH ALONE AT TT
     (low, low_edge), (high, high_edge) = lock_range(runner, tuning, "both", chosen, centre, SPAN_GHZ, OUTWARD_GHZ,
@@ -516,15 +517,14 @@ def main():
                   f"{found['swing'] * 1e3:.1f} mV, {found['slips_per_us']:.1f} slips per us, first divider "
                   f"{'running' if found['divider_runs'] else 'still'}", file=sys.stderr)
 
-    for ilfd_code, phase, divided in zip(clean, phases, divider_phases):
-        print(f"note: code {ilfd_code} output at {phase:.1f} ps, first divider at {divided:.1f} ps "
+    for ilfd_code, phase, output in zip(clean, phases, output_phases):
+        print(f"note: code {ilfd_code} first divider at {phase:.1f} ps, ILFD output at {output:.1f} ps "
               f"on the VCO edges", file=sys.stderr)
     if len(clean) > 1:
-        steps = np.abs(np.diff(phases))
-        print(f"code_step_ps = {np.max(steps):.1f}")
+        print(f"code_step_ps = {np.max(np.abs(np.diff(phases))):.1f}")
         print(f"phase_span_ps = {np.ptp(phases):.1f}")
-        print(f"note: at the first divider the largest step is {np.max(np.abs(np.diff(divider_phases))):.1f} ps "
-              f"and the span {np.ptp(divider_phases):.1f} ps", file=sys.stderr)
+        print(f"ilfd_step_ps = {np.max(np.abs(np.diff(output_phases))):.1f}")
+        print(f"ilfd_span_ps = {np.ptp(output_phases):.1f}")
     else:
         print("note: the run is one code, so there is no step between codes", file=sys.stderr)
 

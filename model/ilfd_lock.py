@@ -7,6 +7,7 @@ STOP_NS = 61
 WINDOW_NS = 40
 DRIFT_LIMIT = 0.02  # input periods over the window
 STOP_SWING_V = 0.005  # an output under this with a still divider has stopped
+STILL_NS = 20  # the divider must be still over this end of the window
 
 # DCC'S LEAST INPUT
 SWING_HIGH_V = 0.32
@@ -62,6 +63,7 @@ def judge(t, nodes, vdd, min_swing):
         "cm": float(np.mean(middle)),
         "vgs": float(np.mean(nodes["xilfd.g3"][keep] - middle)) if "xilfd.g3" in nodes else float("nan"),
         "edges": {"vco": vco_edges, "out": out_edges, "divider": divider_edges},
+        "end": float(t[-1]),
     }
     if "i(vddi)" in nodes:
         result["power"] = measure.average_power(t, nodes["i(vddi)"][keep], vdd) * 1e3
@@ -86,19 +88,21 @@ def output_swing(t, out, vco_edges):
 def outside(result):
     """What a trial that does not lock does: "stops", "slips" or "holds", with its slip rate.
 
-    A stop is a swing under STOP_SWING_V with no divider edge. Otherwise the
-    slips of the ILFD output (and of the divider, where it runs) are counted
-    in input periods over the judged window; "holds" means none, so the trial
+    A stop is a swing under STOP_SWING_V with the divider still over the last
+    STILL_NS of the window; an output that dies inside the window still
+    clocks the divider a few times at its start. Otherwise the slips of the
+    ILFD output (and of the divider, where it runs to the end) are counted in
+    input periods over the judged window; "holds" means none, so the trial
     failed on its swing or its drift.
     """
     edges = result["edges"]
-    divider_runs = len(edges["divider"]) > 0
+    divider_runs = bool(np.any(edges["divider"] > result["end"] - STILL_NS * 1e-9))
     if result["swing"] < STOP_SWING_V and not divider_runs:
         return {"word": "stops", "swing": result["swing"], "slips_per_us": None, "divider_runs": False}
     counts = []
     if len(edges["out"]) >= 2:
         counts.append(measure.slip_count(edges["vco"], edges["out"], 2))
-    if len(edges["divider"]) >= 2:
+    if divider_runs and len(edges["divider"]) >= 2:
         counts.append(measure.slip_count(edges["vco"], edges["divider"], 4))
     if not counts:
         raise LockError(f"an output of {result['swing'] * 1e3:.1f} mV with no edges neither stops nor runs")

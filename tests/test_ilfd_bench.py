@@ -200,6 +200,29 @@ def test_stopped_output_is_a_stop_with_no_rate():
     assert found["swing"] == pytest.approx(0.001, rel=0.05)
 
 
+def test_output_that_dies_inside_the_window_is_a_stop():
+    # the swing falls from 200 mV to under 1 mV 4 ns into the window and the divider stops with it
+    t, nodes = record()
+    envelope = np.clip(np.exp(-(t - 21e-9) / 0.6e-9), 0.004, 1.0)
+    for side, sign in (("ilfd_p", 1), ("ilfd_n", -1)):
+        nodes[side] = 0.8 + sign * (nodes[side] - 0.8) * envelope
+    nodes["div_q"] = np.where(t < 25e-9, nodes["div_q"], nodes["div_q"][np.searchsorted(t, 25e-9)])
+    result = ilfd.judge(t, nodes, VDD, LIMIT)
+    assert len(result["edges"]["divider"]) > 0
+    assert result["swing"] < 0.001
+    found = ilfd.outside(result)
+    assert found["word"] == "stops"
+    assert found["slips_per_us"] is None
+
+
+def test_divider_that_stops_late_in_the_window_runs():
+    t, nodes = record(swing=0.001)
+    nodes["div_q"] = np.where(t < 50e-9, nodes["div_q"], nodes["div_q"][np.searchsorted(t, 50e-9)])
+    found = ilfd.outside(ilfd.judge(t, nodes, VDD, LIMIT))
+    assert found["word"] != "stops"
+    assert found["divider_runs"]
+
+
 def test_small_swing_with_a_running_divider_is_no_stop():
     result = ilfd.judge(*record(swing=0.001), VDD, LIMIT)
     found = ilfd.outside(result)
@@ -235,7 +258,7 @@ def test_swing_under_the_dcc_limit_without_slips_holds():
 def test_output_with_swing_and_no_edges_fails():
     edges = {"vco": np.arange(100) * 250e-12, "out": np.array([]), "divider": np.array([])}
     with pytest.raises(ilfd.LockError):
-        ilfd.outside({"swing": 0.05, "edges": edges})
+        ilfd.outside({"swing": 0.05, "edges": edges, "end": 25e-9})
 
 
 def test_outside_without_edges_fails():
@@ -323,17 +346,23 @@ def shifted(delay, parity=0):
 def test_code_phases_follow_a_known_shift_on_either_vco_edge():
     # the output moves 30 ps, then 20 ps the other way, and locks to the other VCO edge at code 5
     results = {3: shifted(40e-12), 4: shifted(70e-12), 5: shifted(50e-12, parity=1)}
-    phases = ilfd.code_phases(results, [3, 4, 5])
-    assert np.diff(phases) == pytest.approx([30, -20], abs=1)
-    divided = ilfd.code_phases(results, [3, 4, 5], "divider")
-    assert np.diff(divided) == pytest.approx([30, -20], abs=1)
+    for train in ("out", "divider"):
+        assert np.diff(ilfd.code_phases(results, [3, 4, 5], train)) == pytest.approx([30, -20], abs=1)
+
+
+def test_code_phases_follow_the_divider_by_default():
+    results = {3: shifted(40e-12), 4: shifted(70e-12)}
+    results[4]["edges"] = dict(results[4]["edges"], divider=results[4]["edges"]["divider"] + 15e-12)
+    assert np.diff(ilfd.code_phases(results, [3, 4])) == pytest.approx([45], abs=1)
+    assert np.diff(ilfd.code_phases(results, [3, 4], "out")) == pytest.approx([30], abs=1)
 
 
 def test_code_phases_with_a_stopped_output_fail():
     results = {3: shifted(40e-12), 4: dict(shifted(70e-12))}
-    results[4]["edges"] = dict(results[4]["edges"], out=np.array([]))
-    with pytest.raises(ValueError):
-        ilfd.code_phases(results, [3, 4])
+    results[4]["edges"] = dict(results[4]["edges"], out=np.array([]), divider=np.array([]))
+    for train in ("out", "divider"):
+        with pytest.raises(ValueError):
+            ilfd.code_phases(results, [3, 4], train)
 
 
 # LOCK RANGE ENDS
@@ -569,8 +598,10 @@ def test_bench_prints_every_figure_at_tt(bench, capsys):
     assert (figures["beyond_low_code"], figures["beyond_high_code"]) == (2, 12)
     assert figures["beyond_low_stops"] == figures["beyond_high_stops"] == 1
     assert "beyond_low_slips_per_us" not in figures
-    assert figures["code_step_ps"] == pytest.approx(12, abs=1)
-    assert figures["phase_span_ps"] == pytest.approx(96, abs=2)
+    for name in ("code", "ilfd"):
+        assert figures[f"{name}_step_ps"] == pytest.approx(12, abs=1)
+    for name in ("phase", "ilfd"):
+        assert figures[f"{name}_span_ps"] == pytest.approx(96, abs=2)
     assert 3.67 <= figures["lock_low_ghz"] <= 3.70 and figures["lock_low_edge"] == 1
     assert 4.36 <= figures["lock_high_ghz"] <= 4.39 and figures["lock_high_edge"] == 1
     assert figures["max_terminal_v"] == pytest.approx(1.81)
