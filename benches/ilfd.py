@@ -15,6 +15,7 @@ from model.ilfd_lock import STOP_NS, WINDOW_NS, LockError, judge, least_swing, o
 TARGET_GHZ = 4.0
 SPAN_GHZ = (3.85, 4.15)
 SEARCH_GHZ = (3.55, 4.45)
+SINGLE_SEARCH_GHZ = (3.70, 4.30)
 OUTWARD_GHZ = 0.1
 RESOLUTION_GHZ = 0.025
 OUTWARD_RUNS = 6
@@ -285,7 +286,7 @@ def drive(runner, tuning, variant, ilfd_code, target, within, tries=3, beyond=0.
 
 # LOCK RANGE
 
-def lock_end(runner, tuning, variant, ilfd_code, good, direction, first, step, resolution):
+def lock_end(runner, tuning, variant, ilfd_code, good, direction, first, step, resolution, search=SEARCH_GHZ):
     """Furthest locked input from good in one direction, to within resolution, in GHz.
 
     The search starts at first and goes outward in steps, then bisects. Every
@@ -295,7 +296,7 @@ def lock_end(runner, tuning, variant, ilfd_code, good, direction, first, step, r
     (a run beyond it slipped) rather than the search's bound or the VCO's reach.
     """
     edge = SPAN_GHZ[0] if direction < 0 else SPAN_GHZ[1]
-    limit = SEARCH_GHZ[0] if direction < 0 else SEARCH_GHZ[1]
+    limit = search[0] if direction < 0 else search[1]
     bad = None
     target = first
     for _ in range(OUTWARD_RUNS):
@@ -333,11 +334,12 @@ def lock_end(runner, tuning, variant, ilfd_code, good, direction, first, step, r
     return good, bad is not None
 
 
-def lock_range(runner, tuning, variant, ilfd_code, centre, first, step, resolution):
+def lock_range(runner, tuning, variant, ilfd_code, centre, first, step, resolution, search=SEARCH_GHZ):
     """Both ends as ((low, edge), (high, edge)), or None when the centre does not lock."""
     if not centre["locked"]:
         return None
-    return tuple(lock_end(runner, tuning, variant, ilfd_code, centre["fin"], direction, start, step, resolution)
+    return tuple(lock_end(runner, tuning, variant, ilfd_code, centre["fin"], direction, start, step, resolution,
+                          search)
                  for direction, start in zip((-1, 1), first))
 
 
@@ -468,7 +470,7 @@ def main():
         for keep in ("a", "b"):
             alone = runner.run(keep, code, chosen, vctl)
             single[keep] = lock_range(runner, tuning, keep, chosen, alone, (TARGET_GHZ - 0.1, TARGET_GHZ + 0.1),
-                                      0.1, 0.1)
+                                      0.1, 0.1, SINGLE_SEARCH_GHZ)
     else:
         print(f"note: single-injection ranges are run at tt only, not at {corner.name}", file=sys.stderr)
 

@@ -411,6 +411,18 @@ def test_lock_range_mixes_an_edge_and_a_bound_either_way():
     assert (low_edge, high_edge) == (True, False)
 
 
+def test_lock_range_stops_at_the_search_it_is_given():
+    runner = LinearVco(3.0, 5.0)
+    tuning = ilfd.Tuning()
+    centre = runner.run("both", 7, 7, 0.85)
+    tuning.add(7, 0.85, centre["fin"])
+    (low, low_edge), (high, high_edge) = ilfd.lock_range(runner, tuning, "a", 7, centre, (3.9, 4.1), 0.1, 0.1,
+                                                         ilfd.SINGLE_SEARCH_GHZ)
+    assert not low_edge and not high_edge
+    assert low == pytest.approx(ilfd.SINGLE_SEARCH_GHZ[0], abs=ilfd.TOLERANCE_GHZ)
+    assert high == pytest.approx(ilfd.SINGLE_SEARCH_GHZ[1], abs=ilfd.TOLERANCE_GHZ)
+
+
 def test_lock_range_of_an_unlocked_centre_is_none():
     runner = LinearVco(4.1, 4.3)
     tuning = ilfd.Tuning()
