@@ -23,7 +23,7 @@ xc vdiv 0 b fb div4_static
 
 * FB LOAD
 Vref ref 0 0
-xpfd vdd 0 ref fb up upb dn dnb win pfd
+xpfd vdd 0 ref fb up upb dn dnb win win_narrow pfd
 Cctrl fb 0 2f
 
 .control

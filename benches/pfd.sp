@@ -1,4 +1,4 @@
-pfd check at nine phase offsets, 125 MHz, pump cell on the outputs
+pfd check at eleven phase offsets, 125 MHz, pump cell on the outputs
 
 .param shift=0
 .option num_threads=1 method=trap
@@ -13,7 +13,7 @@ Rref ref_src ref 50
 Vfb fb_src 0 pulse(0 {vdd} {2n+shift} 100p 100p 3.9n 8n)
 Rfb fb_src fb 50
 
-xdut vpfd 0 ref fb up upb dn dnb win pfd
+xdut vpfd 0 ref fb up upb dn dnb win win_narrow pfd
 
 * PUMP AND ITS BIAS
 xbias vdd 0 vdd icp_ref ivco_ref vinj vbp vmid bias
@@ -26,18 +26,21 @@ XCF out 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, 140 uA for 100 ps moves o
 XCW win 0 sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 $ wire, about 60 fF
 XWP win_b win vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ controller input, minimum 2:1
 XWN win_b win 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XWP
+XCN win_narrow 0 sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 $ as XCW
+XNP narrow_b win_narrow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XWP
+XNN narrow_b win_narrow 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XWP
 
 .control
 set num_threads=1
 set wr_vecnames
 option numdgt=7
-save v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) v(win) v(out) vpfd#branch
-foreach offset -600 -300 -100 -20 0 20 100 300 600
+save v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) v(win) v(win_narrow) v(out) vpfd#branch
+foreach offset -600 -300 -200 -100 -20 0 20 100 200 300 600
   let shift_s = $offset*1e-12
   alterparam shift=$&shift_s
   reset
   tran 2p 36n 0 2p
-  wrdata pfd_$offset v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) v(win) v(out) i(vpfd)
+  wrdata pfd_$offset v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) v(win) v(win_narrow) v(out) i(vpfd)
 end
 .endc
 

@@ -6,7 +6,7 @@ import numpy as np
 sys.path.insert(0, os.getcwd())
 from model import measure
 
-OFFSETS_PS = [-600, -300, -100, -20, 0, 20, 100, 300, 600]
+OFFSETS_PS = [-600, -300, -200, -100, -20, 0, 20, 100, 200, 300, 600]
 LAST_CYCLES = 3
 PERIOD = 8e-9
 FIRST_EDGE = 2e-9
@@ -45,6 +45,34 @@ def overlaps(first, second):
     return np.array(found)
 
 
+def steady_flag(t, v, level, start):
+    """1 if v stays high from start to the end of the record, 0 if it stays low."""
+    after = v[t >= start]
+    if len(after) == 0:
+        raise ValueError("no samples after the start of the judged cycles")
+    if np.all(after > level):
+        return 1
+    if np.all(after < level):
+        return 0
+    raise ValueError("the flag is not a steady level")
+
+
+def both_sides(flags, offset):
+    if offset not in flags or -offset not in flags:
+        raise ValueError(f"no flag at {offset} and -{offset} ps")
+    return flags[offset], flags[-offset]
+
+
+def worst_for_quiet(flags, offset):
+    """Flag at the worse of offset and -offset for a row that wants no flag."""
+    return max(both_sides(flags, offset))
+
+
+def worst_for_flag(flags, offset):
+    """Flag at the worse of offset and -offset for a row that wants a flag."""
+    return min(both_sides(flags, offset))
+
+
 def cycle_steps(t, v, first_edge, period, quiet):
     """Change of v over each whole reference cycle, sampled quiet seconds before each edge."""
     samples = np.arange(first_edge + period - quiet, t[-1], period)
@@ -71,9 +99,10 @@ def main():
     level = 0.5 * vdd
     results = {}
     steps = {}
+    flags = {"win": {}, "win_narrow": {}}
 
     for offset in OFFSETS_PS:
-        t, (ref, fb, up, upb, dn, dnb, win, out, supply) = load(folder, offset)
+        t, (ref, fb, up, upb, dn, dnb, win, win_narrow, out, supply) = load(folder, offset)
         start = t[-1] - LAST_CYCLES * PERIOD
         up_pulses = pulses(t, up, level, start)
         dn_pulses = pulses(t, dn, level, start)
@@ -93,20 +122,20 @@ def main():
                     nearest = others[np.argmin(np.abs(others - edge))]
                     skews.append(abs(nearest - edge))
 
-        # WINDOW FLAG OVER THE LAST CYCLES
-        window = t >= start
-        win_high = np.all(win[window] > level)
-        win_low = np.all(win[window] < level)
-        if not (win_high or win_low):
-            print(f"error: win is not a steady level at {offset} ps")
-            return 1
+        # WINDOW FLAGS OVER THE LAST CYCLES
+        for name, flag in (("win", win), ("win_narrow", win_narrow)):
+            try:
+                flags[name][offset] = steady_flag(t, flag, level, start)
+            except ValueError as error:
+                print(f"error: {name} at {offset} ps: {error}")
+                return 1
 
         steps[offset] = float(np.mean(cycle_steps(t, out, FIRST_EDGE, PERIOD, QUIET_BEFORE_EDGE)[1:]))
+        window = t >= start
         results[offset] = {
             "up": 1e12 * np.mean(np.diff(up_pulses, axis=1)),
             "dn": 1e12 * np.mean(np.diff(dn_pulses, axis=1)),
             "skew": 1e12 * max(skews),
-            "win": 1 if win_high else 0,
             "power": 1e3 * measure.average_power(t[window], supply[window], vdd),
         }
 
@@ -138,15 +167,18 @@ def main():
         print(f"pfd_up_ps_{label} = {results[offset]['up']:.1f}")
         print(f"pfd_dn_ps_{label} = {results[offset]['dn']:.1f}")
         print(f"out_step_mv_{label} = {1e3 * steps[offset]:.3f}")
-        print(f"win_{label} = {results[offset]['win']}")
+        print(f"win_{label} = {flags['win'][offset]}")
+        print(f"win_narrow_{label} = {flags['win_narrow'][offset]}")
 
     print(f"pfd_up_ps = {results[300]['up']:.1f}")
     print(f"pfd_dn_ps = {results[-300]['dn']:.1f}")
     print(f"pfd_net_ps_p100 = {results[100]['up'] - results[100]['dn']:.1f}")
     print(f"pfd_net_ps_m100 = {results[-100]['up'] - results[-100]['dn']:.1f}")
     print(f"pfd_skew_ps = {max(results[offset]['skew'] for offset in OFFSETS_PS):.1f}")
-    print(f"win_300 = {max(results[300]['win'], results[-300]['win'])}")
-    print(f"win_600 = {min(results[600]['win'], results[-600]['win'])}")
+    print(f"win_300 = {worst_for_quiet(flags['win'], 300)}")
+    print(f"win_600 = {worst_for_flag(flags['win'], 600)}")
+    print(f"win_narrow_100 = {worst_for_quiet(flags['win_narrow'], 100)}")
+    print(f"win_narrow_200 = {worst_for_flag(flags['win_narrow'], 200)}")
     print(f"pfd_power_mw = {results[0]['power']:.3f}")
     return 0
 

@@ -107,12 +107,14 @@ vholdb holdb 0 {vdd}
 
 * BLOCKS ON TRANSISTORS
 xbias vdd 0 bias_en icp_ref ivco_ref vinj vbp vmid bias
-xpfd vdd 0 ref fb up upb dn dnb win pfd
+xpfd vdd 0 ref fb up upb dn dnb win win_narrow pfd
 xcp vdd 0 up upb dn dnb cp_en icp_ref cp_out cp
 xlpf vdd 0 cp_out vctl hold holdb vmid lpf
 xtail_load ivco_ref ivco_ref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ the VCO's tail mirror input
 xwin_load win_b win vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ controller input on win
 xwin_load_n win_b win 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xwin_load
+xnarrow_load narrow_b win_narrow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ controller input on win_narrow
+xnarrow_load_n narrow_b win_narrow 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xnarrow_load
 
 * FITTED VARACTOR
 * A plain capacitor, not a kit MIM, because the value was measured on the VCO at this corner and

@@ -1,11 +1,11 @@
 .subckt escort_top vdd vss ref bias_en cp_en hold holdb dcc_en
-+ vb0 vb1 vb2 vb3 ib0 ib1 ib2 ib3 clk2g clk2gb fb win vctl
++ vb0 vb1 vb2 vb3 ib0 ib1 ib2 ib3 clk2g clk2gb fb win win_narrow vctl
 
 * BIAS
 xbias vdd vss bias_en icp_ref ivco_ref vinj vbp vmid bias
 
 * PFD, PUMP AND FILTER
-xpfd vdd vss ref fb up upb dn dnb win pfd
+xpfd vdd vss ref fb up upb dn dnb win win_narrow pfd
 xcp vdd vss up upb dn dnb cp_en icp_ref cp_out cp
 xlpf vdd vss cp_out vctl hold holdb vmid lpf
 

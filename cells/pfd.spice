@@ -1,4 +1,4 @@
-.subckt pfd vdd vss ref fb up upb dn dnb win
+.subckt pfd vdd vss ref fb up upb dn dnb win win_narrow
 
 * UP FLIP-FLOP
 XM1 ua_s rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ keeps ua from fighting XM3 when rst comes with ref low, narrow to spare rst
@@ -87,5 +87,37 @@ XM54 win_b wq vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XM55 win_b wq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XM54
 XM56 win win_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 62 fF of wire and controller input at 125 MHz
 XM57 win win_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of XM56
+
+* NARROW WINDOW
+* either_b is buffered before its own RC. A second resistor straight on either_b would deepen the
+* divider that R1 makes with the NOR's minimum pull-down, which slows its fall at ss and moves win.
+XM58 either either_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ trip near 0.9 V, early on the slow fall of either_b
+XM59 either either_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only empties the ramp after the pulse
+XR2 either narrow_ramp vss sky130_fd_pr__res_high_po w=0.35 l=14 $ about 14.5 kohm into XM60 and XM61 aims the window at 150 ps at tt
+XM60 vss narrow_ramp vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate capacitor, about 8 fF, as XM37
+XM61 narrow_late_b narrow_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ squares the RC ramp, trip near 0.8 V
+XM62 narrow_late_b narrow_ramp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as wide as XM61 and lightly loaded, for a sharp edge off a slow ramp
+XM63 narrow_late narrow_late_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ lifts the set gate and XM65 within the sample pulse
+XM64 narrow_late narrow_late_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half of XM63
+XM65 narrow_early narrow_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ complement for the clear stack, as XM40
+XM66 narrow_early narrow_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XM40
+
+* NARROW WINDOW LATCH
+* sample is a short pulse off a minimum inverter, and every gate added to it lowers its peak and
+* weakens the window latch's clear. The set and clear stacks therefore share one clock device,
+* which works because narrow_late and narrow_early are never both high.
+XM67 narrow_common sample vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ clock of both stacks, as XM46
+XM68 narrow_qb narrow_late narrow_common vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ set, as XM47
+XM69 narrow_q narrow_early narrow_common vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ clear, as XM49
+XM70 narrow_q narrow_qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XM50
+XM71 narrow_q narrow_qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XM51
+XM72 narrow_qb narrow_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XM50
+XM73 narrow_qb narrow_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XM51
+
+* NARROW WINDOW OUTPUT
+XM74 win_narrow_b narrow_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ taper into XM76, keeps the output's Miller charge off the latch
+XM75 win_narrow_b narrow_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XM74
+XM76 win_narrow win_narrow_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XM56
+XM77 win_narrow win_narrow_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of XM76
 
 .ends pfd
