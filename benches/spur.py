@@ -223,10 +223,13 @@ def lock_body(vdd, code, level, lead):
         "RFB fb_src fb 50",
         "xbias vdd 0 en icp_ref ivco_ref vinj vbp vmid bias",
         "XLV ivco_ref ivco_ref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XLV_up",
-        "xpfd vdd 0 ref fb up upb dn dnb win pfd",
+        "xpfd vdd 0 ref fb up upb dn dnb win win_narrow pfd",
         "XWP win_b win vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 "
         "$ controller input, minimum 2:1",
         "XWN win_b win 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XWP",
+        "XNP narrow_b win_narrow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 "
+        "ps=2.26 $ as XWP, on win_narrow",
+        "XNN narrow_b win_narrow 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XWP",
         "xcp vdd_cp 0 up upb dn dnb en icp_ref cp_out cp",
         "xlpf vdd 0 cp_out vctl hold holdb vmid lpf",
         code_sources("b", code, vdd),

@@ -83,7 +83,7 @@ def test_deck_closes_the_loop_after_the_first_reference_edge():
     assert "vref ref_source 0 pulse(0 1.62 1.700000e-08 100p 100p" in deck
     assert "rref ref_source ref 50" in deck
     assert "vcp_en cp_en 0 pwl(0 0 1.730000e-08 0 1.740000e-08 1.62)" in deck
-    assert "xpfd vdd 0 ref fb up upb dn dnb win pfd" in deck
+    assert "xpfd vdd 0 ref fb up upb dn dnb win win_narrow pfd" in deck
     assert "xcp vdd 0 up upb dn dnb cp_en icp_ref cp_out cp" in deck
     assert "cvaractor vctl 0 6.50000e-13" in deck
     assert ".ic v(cp_out)=0.71600 v(vctl)=0.71600 v(xlpf.zero)=0.71600 v(deviation)=0" in deck
