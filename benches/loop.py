@@ -8,7 +8,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import ilfd_code, measure  # noqa: E402
+from model import characterise, ilfd_code, measure  # noqa: E402
 from model.loop import agreement  # noqa: E402
 from model import fit as blocks  # noqa: E402
 from model.spice import SimulationError, code_sources, corner_from_environment, transient  # noqa: E402
@@ -23,22 +23,26 @@ OPTIONS = "method=trap klu reltol=2e-3"
 RETRY_OPTIONS = "method=trap klu reltol=1e-3"
 GEAR_OPTIONS = "method=gear klu reltol=1e-3"
 ATTEMPTS = (OPTIONS, RETRY_OPTIONS, GEAR_OPTIONS)
-SETTLE_TIME = 1.2e-6                                  # the loop model gives 16 ps over the last 16 cycles
 CYCLES = 10
 PRESET_TIME = 60e-9                                   # varactor bias, ILFD and dividers settle by then
 START_ERROR = 800e-12                                 # fb ahead of ref at the first loop edge
 CLOSE_DELAY = 300e-12                                 # pump enabled this long after the first reference edge
 REFERENCE_NUDGES = (0.0, 1e-12, -1e-12)               # reference train moved on a time step collapse at its edge
 CYCLES_ERROR = 100e-12                                # preset error of the cycles runs, fb ahead and behind
-MIN_ILFD_SWING = 0.1                                  # V peak on each side, the DCC's least input
-MAX_ILFD_DRIFT = 0.1                                  # input periods over the judged window
-DUTY_CYCLES = 16                                      # reference cycles at the end of the loop run
+JUDGED_CYCLES = 16                                    # reference cycles at the end of the loop run
+
+# Length of the closed run in reference cycles after the pump is enabled. In the 1.2 us loop
+# runs of main at 8cbedbf (schematic) the error stayed under 25 ps from cycle 58, 58 and 69 at
+# tt, ss and ff, and under 50 ps from cycle 54, 43 and 64. The run ends 15 cycles of margin
+# and the 16 judged cycles after the slowest of them.
+SETTLE_CYCLES = 69
+MARGIN_CYCLES = 15
+LOOP_CYCLES = SETTLE_CYCLES + MARGIN_CYCLES + JUDGED_CYCLES
 
 # Time limits of single ngspice calls, in minutes
-SHORT_MINUTES = 5
 PRESET_MINUTES = 15
 CYCLES_MINUTES = 25
-LOOP_MINUTES = 100
+LOOP_MINUTES = 70
 
 
 def note(text):
@@ -47,28 +51,36 @@ def note(text):
 
 # BAND AND ILFD PRESETS
 
-def oscillator_deck(corner, band, ilfd_band, vctl):
-    vdd = corner.vdd
-    return f"""vdd vdd 0 {vdd}
-vvctl vctl 0 {vctl}
-{code_sources('vb', band, vdd)}
-{code_sources('ib', ilfd_band, vdd)}
-ven en 0 {vdd}
-xbias vdd 0 en icp_ref ivco_ref vinj vbp vmid bias
-xcp_load icp_ref icp_ref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xvco vdd 0 vctl vb0 vb1 vb2 vb3 ivco_ref vco_p vco_n vco
-xvco_coil vco_p vco_n 0 vco_coil
-xilfd vdd 0 vco_p vco_n ib0 ib1 ib2 ib3 vinj vbp ilfd_p ilfd_n tapp tapn ct ilfd
-xilfd_coil ilfd_p ilfd_n tapp tapn ct 0 ilfd_coil
-xdcc vdd 0 ilfd_p ilfd_n en clk2g clk2gb divclk dcc
-cclk2g clk2g 0 150f
-cclk2gb clk2gb 0 150f
-xdiv_load vdd 0 divclk div_a div_a_b div2_tspc
-{KICK.format(prefix="")}
-"""
+def ilfd_walk(corner, band):
+    """Slip-free ILFD codes at vmid around the reset offset, the chosen code and the VCO frequency there.
+
+    Each code is judged by a 61 ns run of the model's band deck with the ilfd bench's verdict,
+    and walked and chosen by the ilfd bench's rule.
+    """
+    runs = {}
+
+    def locked(code):
+        if code not in runs:
+            runs[code] = characterise.band_with_ilfd(corner, band, VMID, code)
+        return runs[code][1]["locked"]
+
+    clean = ilfd_code.slip_free_run(locked, min(max(band + ilfd_code.RESET_OFFSET, 0), 15))
+    if not clean:
+        raise SimulationError(f"no ILFD code locks at VCO band {band} and vmid")
+    chosen = ilfd_code.choose_code(clean, ilfd_code.RUN_WIDTH)
+    # the walk may step over the chosen code, and it assumes the run has no hole
+    if not locked(chosen):
+        raise SimulationError(f"ILFD code {chosen}, chosen from codes {clean[0]} to {clean[-1]}, does not lock")
+    return chosen, clean, runs[chosen][0]
 
 
-def retried(corner, name, deck, vectors, stop, minutes, top=False, attempts=ATTEMPTS):
+def vco_frequency(corner, band, ilfd_band, vctl):
+    return characterise.vco_tuning(corner, band, [vctl], ilfd_band=ilfd_band)[0]
+
+
+# WHOLE LOOP
+
+def retried(corner, name, deck, vectors, stop, minutes, attempts=ATTEMPTS):
     """transient at the first of attempts whose time step holds; the options used and the run.
 
     A run at reltol 2e-3 now and then stalls with its time step too small (on the ILFD's deep
@@ -77,81 +89,13 @@ def retried(corner, name, deck, vectors, stop, minutes, top=False, attempts=ATTE
     """
     for options in attempts:
         try:
-            return options, transient(corner, name, deck, vectors, stop, step=STEP, minutes=minutes, top=top,
+            return options, transient(corner, name, deck, vectors, stop, step=STEP, minutes=minutes, top=True,
                                       options=options)
         except SimulationError as error:
             if "Timestep too small" not in str(error) or options == attempts[-1]:
                 raise
         print(f"{name}: time step too small at {options}, run again")
 
-
-def oscillator_run(corner, name, band, ilfd_band, vctl, vectors, stop):
-    _, run = retried(corner, name, oscillator_deck(corner, band, ilfd_band, vctl), vectors, stop, SHORT_MINUTES)
-    return run
-
-
-def vco_frequency(corner, band, vctl, ilfd_band=None, stop=10e-9):
-    ilfd_band = band if ilfd_band is None else ilfd_band
-    t, (p, n) = oscillator_run(corner, f"vco_b{band}_i{ilfd_band}_v{vctl:.4f}", band, ilfd_band, vctl,
-                               ["v(vco_p)", "v(vco_n)"], stop)
-    return measure.frequency(t, p - n, 0.0, start=stop / 2)
-
-
-def ilfd_locked(corner, band, ilfd_band, vctl, stop=21e-9, window=10e-9):
-    """Slip-free division with a usable swing over the last window of the run."""
-    t, (p, n, ip, in_) = oscillator_run(corner, f"ilfd_b{band}_i{ilfd_band}", band, ilfd_band, vctl,
-                                        ["v(vco_p)", "v(vco_n)", "v(ilfd_p)", "v(ilfd_n)"], stop)
-    keep = t >= stop - window
-    swing = 0.5 * np.ptp(ip[keep])
-    vco_edges = measure.edge_times(t[keep], (p - n)[keep], 0.0)
-    ilfd_edges = measure.edge_times(t[keep], (ip - in_)[keep], 0.0)
-    if swing < MIN_ILFD_SWING or len(ilfd_edges) < 4:
-        return False
-    return (measure.slip_count(vco_edges, ilfd_edges, 2) == 0
-            and measure.phase_drift(vco_edges, ilfd_edges, 2) < MAX_ILFD_DRIFT)
-
-
-def choose_band(corner):
-    """Band nearest the target at vmid, as band search picks it."""
-    frequencies = {}
-
-    def measured(band):
-        if band not in frequencies:
-            frequencies[band] = vco_frequency(corner, band, VMID)
-        return frequencies[band]
-
-    return measure.nearest_band(measured, F_TARGET), frequencies
-
-
-def clean_ilfd_codes(corner, band, vctl, reach=6):
-    """Run of slip-free ILFD codes, walked up and then down from the first clean code near the reset code."""
-    reset = band + ilfd_code.RESET_OFFSET
-    start = None
-    for offset in range(reach + 1):
-        for code in sorted({reset + offset, reset - offset}):
-            if 0 <= code <= 15 and ilfd_locked(corner, band, code, vctl):
-                start = code
-                break
-        if start is not None:
-            break
-    if start is None:
-        raise SimulationError(f"no slip-free ILFD code within {reach} of code {reset} at VCO band {band}")
-
-    clean = [start]
-    for direction in (1, -1):
-        code = start + direction
-        while 0 <= code <= 15 and ilfd_locked(corner, band, code, vctl):
-            clean.append(code)
-            code += direction
-    return sorted(clean)
-
-
-def choose_ilfd_band(corner, band, vctl):
-    clean = clean_ilfd_codes(corner, band, vctl)
-    return ilfd_code.choose_code(clean, ilfd_code.RUN_WIDTH), clean
-
-
-# WHOLE LOOP
 
 TOP_NODES = ("clk2g", "clk2gb", "fb", "win", "vctl")
 
@@ -161,8 +105,8 @@ DCC_START = 1e-9
 
 # A 100 ps current pulse into one side of each tank starts the oscillators at once, where
 # a perfectly balanced start waits on rounding noise.
-KICK = """ikick_vco 0 {prefix}vco_p pwl(0 0 50p 0 100p 200u 150p 200u 200p 0)
-ikick_ilfd 0 {prefix}ilfd_p pwl(0 0 50p 0 100p 200u 150p 200u 200p 0)"""
+KICK = """ikick_vco 0 x1.vco_p pwl(0 0 50p 0 100p 200u 150p 200u 200p 0)
+ikick_ilfd 0 x1.ilfd_p pwl(0 0 50p 0 100p 200u 150p 200u 200p 0)"""
 
 
 def state_nodes(vdd):
@@ -279,7 +223,7 @@ xwin_load_n win_b win 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 xfb_load fb_b fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xfb_load_n fb_b fb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 {conditions}
-{KICK.format(prefix="x1.")}
+{KICK}
 """
 
 
@@ -289,7 +233,7 @@ def loop_transient(corner, name, deck, vectors, stop, minutes, attempts=ATTEMPTS
     ngspice drops the .ic presets when it falls back to a transient operating point, and it
     only warns about an .ic on a node that a cell no longer has, so both fail the run here.
     """
-    options, (t, columns) = retried(corner, name, deck, vectors, stop, minutes, top=True, attempts=attempts)
+    options, (t, columns) = retried(corner, name, deck, vectors, stop, minutes, attempts=attempts)
     log = (corner.folder / f"{name}.log").read_text(errors="replace")
     for line in log.splitlines():
         if "IC on non-existent node" in line or "Transient op started" in line:
@@ -302,15 +246,17 @@ CYCLES_VECTORS = ["v(ref)", "v(fb)", "v(x1.vco_p)", "v(x1.vco_n)"]
 LOOP_VECTORS = ["v(ref)", "v(fb)", "v(clk2g)", "v(vctl)", "i(vdd)"]
 
 
-def find_vctl(corner, band, ilfd_band, tolerance=1e6, tries=5):
+def find_vctl(corner, band, ilfd_band, f_vmid, tolerance=1e6, tries=5):
     """Secant search for the VCO at the target, on the oscillator with its real loads.
 
+    f_vmid is the frequency at vmid that the code's lock run measured on the same deck.
     Returns a simulated vctl, the frequency there and the local tuning slope in Hz/V.
     """
-    points = []
+    points = [(VMID, f_vmid)]
     vctl = VMID
-    for _ in range(tries):
-        points.append((vctl, vco_frequency(corner, band, vctl, ilfd_band)))
+    for attempt in range(tries):
+        if attempt:
+            points.append((vctl, vco_frequency(corner, band, ilfd_band, vctl)))
         if abs(points[-1][1] - F_TARGET) < tolerance:
             break
         if len(points) == 1:
@@ -328,7 +274,7 @@ def find_vctl(corner, band, ilfd_band, tolerance=1e6, tries=5):
     if len(points) == 1:
         # The slope needs a second point; the result stays the one that met the tolerance
         probe = found + 0.05
-        points.append((probe, vco_frequency(corner, band, probe, ilfd_band)))
+        points.append((probe, vco_frequency(corner, band, ilfd_band, probe)))
     (v0, f0), (v1, f1) = points[-2:]
     return found, f_found, (f1 - f0) / (v1 - v0)
 
@@ -369,9 +315,9 @@ class Preset:
 
 def presets(corner):
     """Band, ILFD code and vctl for the whole loop, found as the controller and the filter preset would."""
-    band, _ = choose_band(corner)
-    ilfd_band, clean = choose_ilfd_band(corner, band, VMID)
-    vctl, f_vco, slope = find_vctl(corner, band, ilfd_band)
+    band = characterise.nearest_band(corner, F_TARGET)
+    ilfd_band, clean, f_vmid = ilfd_walk(corner, band)
+    vctl, f_vco, slope = find_vctl(corner, band, ilfd_band, f_vmid)
     vctl, f_loop, fb_edges, options = trim_vctl(corner, band, ilfd_band, vctl, slope)
     return Preset(band, ilfd_band, clean, vctl, f_vco, f_loop, fb_edges, options)
 
@@ -437,7 +383,10 @@ def print_errors(run):
 
 def transistor_lock(corner, preset):
     """Whole transistor loop from START_ERROR, with the reference and fb edges and the phase errors."""
-    return closed_loop(corner, preset, "loop", START_ERROR, SETTLE_TIME, LOOP_VECTORS, LOOP_MINUTES)
+    run = closed_loop(corner, preset, "loop", START_ERROR, LOOP_CYCLES * PERIOD, LOOP_VECTORS, LOOP_MINUTES)
+    if len(run.errors) < LOOP_CYCLES:
+        raise SimulationError(f"the loop run holds {len(run.errors)} reference cycles, not {LOOP_CYCLES}")
+    return run
 
 
 def loop_figures(corner):
@@ -447,10 +396,10 @@ def loop_figures(corner):
     print_errors(run)
 
     t, vdd = run.t, corner.vdd
-    tail = t >= t[-1] - DUTY_CYCLES * PERIOD
+    tail = t >= t[-1] - JUDGED_CYCLES * PERIOD
     power = measure.average_power(t[tail], run.waves["i(vdd)"][tail], vdd)
     duty = measure.duty_cycle(t[tail], run.waves["v(clk2g)"][tail], vdd / 2)
-    print(f"lock_err_ps = {np.abs(run.errors[-16:]).max() * 1e12:.2f}")
+    print(f"lock_err_ps = {np.abs(run.errors[-JUDGED_CYCLES:]).max() * 1e12:.2f}")
     print(f"start_err_ps = {abs(run.errors[0]) * 1e12:.2f}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"clk2g_duty_pct = {duty:.2f}")

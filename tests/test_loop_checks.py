@@ -193,3 +193,181 @@ def test_closed_loop_fails_after_every_nudge(monkeypatch):
     with pytest.raises(spice.SimulationError, match="Timestep too small"):
         run.closed_loop(PARKED_CORNER, parked_preset(run, run.OPTIONS), "loop", 800e-12, 40e-9, ["v(ref)"], 1)
     assert len(calls) == len(run.REFERENCE_NUDGES)
+
+
+# ILFD CODE OF THE PRESETS
+
+def verdicts(locked_codes, calls):
+    """band_with_ilfd stand-in that locks the given codes, with the VCO at 4.0 GHz plus 1 MHz a code."""
+    def band_with_ilfd(corner, band, vctl, ilfd_band, minutes=10):
+        calls.append((band, vctl, ilfd_band))
+        return 4.0e9 + 1e6 * ilfd_band, {"locked": ilfd_band in locked_codes}
+    return band_with_ilfd
+
+
+def test_presets_and_ilfd_bench_share_the_rule():
+    import ilfd
+    import loop as run
+    from model import characterise, ilfd_code, ilfd_lock
+
+    assert ilfd.judge is ilfd_lock.judge
+    assert ilfd.slip_free_run is run.ilfd_code.slip_free_run is ilfd_code.slip_free_run
+    assert ilfd.choose_code is run.ilfd_code.choose_code
+    assert ilfd.RUN_WIDTH == ilfd_code.RUN_WIDTH and ilfd.RESET_OFFSET == ilfd_code.RESET_OFFSET
+    assert run.characterise is characterise
+    assert characterise.ilfd_lock is ilfd_lock
+    assert not hasattr(run, "ilfd_locked")
+    assert not hasattr(run, "MIN_ILFD_SWING") and not hasattr(run, "MAX_ILFD_DRIFT")
+
+
+def test_band_runs_are_judged_by_the_shared_judge(tmp_path, monkeypatch):
+    from model import characterise, ilfd_lock
+
+    judged = []
+
+    def judge(t, nodes, vdd, min_swing):
+        judged.append((sorted(nodes), vdd, min_swing, t[-1] - t[0]))
+        return {"fin": 4.01, "locked": True}
+
+    def transient(corner, name, body, vectors, stop, step, start, minutes, options):
+        t = np.arange(start, stop, 5e-12)
+        return t, [np.zeros_like(t) for _ in vectors]
+
+    monkeypatch.setattr(ilfd_lock, "judge", judge)
+    monkeypatch.setattr(characterise.spice, "transient", transient)
+    corner = type("Corner", (), {"vdd": 1.71, "name": "ss", "folder": tmp_path})()
+    f_vco, result = characterise.band_with_ilfd(corner, 4, 0.85, 4)
+    assert f_vco == pytest.approx(4.01e9) and result["locked"]
+    (nodes, vdd, swing, span), = judged
+    assert nodes == ["div_q", "ilfd_n", "ilfd_p", "vco_n", "vco_p"]
+    assert vdd == 1.71 and swing == ilfd_lock.min_swing("ss")
+    assert span > ilfd_lock.WINDOW_NS * 1e-9
+
+
+def test_presets_walk_as_the_ilfd_bench(monkeypatch):
+    import ilfd
+    import loop as run
+    from model import characterise
+
+    locked_codes = set(range(3, 12))
+    calls = []
+    monkeypatch.setattr(characterise, "band_with_ilfd", verdicts(locked_codes, calls))
+    chosen, clean, f_vmid = run.ilfd_walk(PARKED_CORNER, 6)
+
+    class Runner:
+        def __init__(self):
+            self.codes = []
+
+        def run(self, variant, code, ilfd_code, vctl):
+            self.codes.append(ilfd_code)
+            return {"locked": ilfd_code in locked_codes}
+
+    runner = Runner()
+    bench_clean = ilfd.slip_free_codes(runner, 6, 0.85, 6 + ilfd.RESET_OFFSET, {})
+    assert clean == bench_clean == list(range(3, 12))
+    walked = [code for _, _, code in calls]
+    assert walked[:len(runner.codes)] == runner.codes
+    assert chosen == ilfd.choose_code(bench_clean, ilfd.RUN_WIDTH) == 7
+    # the chosen code lies between the walk's probes, so it gets its own run, at vmid in the chosen band
+    assert walked[-1] == 7 and len(set(walked)) == len(walked)
+    assert {(band, vctl) for band, vctl, _ in calls} == {(6, run.VMID)}
+    assert f_vmid == pytest.approx(4.007e9)
+
+
+def test_presets_walk_starts_at_the_reset_offset(monkeypatch):
+    import loop as run
+    from model import characterise, ilfd_code
+
+    calls = []
+    monkeypatch.setattr(characterise, "band_with_ilfd", verdicts({0, 1, 2}, calls))
+    chosen, clean, _ = run.ilfd_walk(PARKED_CORNER, 1)
+    assert calls[0][2] == 1 + ilfd_code.RESET_OFFSET
+    # a run cut by the bank end is open at that end
+    assert clean == [0, 1, 2] and chosen == 0
+
+
+@pytest.mark.parametrize("locked_codes, message", [(set(), "no ILFD code locks"),
+                                                    ({3, 4, 5, 6, 8, 9, 10, 11}, "does not lock")])
+def test_presets_walk_failures(monkeypatch, locked_codes, message):
+    import loop as run
+    from model import characterise
+
+    monkeypatch.setattr(characterise, "band_with_ilfd", verdicts(locked_codes, []))
+    with pytest.raises(run.SimulationError, match=message):
+        run.ilfd_walk(PARKED_CORNER, 6)
+
+
+# VCTL SEARCH
+
+def curve(slope, at=0.822):
+    return lambda vctl: run_module().F_TARGET + slope * (vctl - at) + 60e6 * (vctl - at) ** 2
+
+
+def run_module():
+    import loop as run
+    return run
+
+
+@pytest.mark.parametrize("slope", [150e6, -150e6])
+def test_find_vctl_reaches_the_target(monkeypatch, slope):
+    run = run_module()
+    tuning = curve(slope)
+    probes = []
+
+    def vco_frequency(corner, band, ilfd_band, vctl):
+        probes.append(vctl)
+        return tuning(vctl)
+
+    monkeypatch.setattr(run, "vco_frequency", vco_frequency)
+    vctl, f_vco, found_slope = run.find_vctl(PARKED_CORNER, 6, 6, tuning(run.VMID))
+    assert abs(f_vco - run.F_TARGET) < 1e6 and f_vco == tuning(vctl)
+    assert vctl == pytest.approx(0.822, abs=0.007)
+    assert found_slope == pytest.approx(slope, rel=0.1)
+    # the point at vmid comes from the code's lock run, not from another run
+    assert run.VMID not in probes and len(probes) <= 4
+
+
+def test_find_vctl_at_vmid_probes_only_the_slope(monkeypatch):
+    run = run_module()
+    tuning = curve(150e6, at=run.VMID)
+    probes = []
+    monkeypatch.setattr(run, "vco_frequency", lambda corner, band, ilfd_band, vctl: probes.append(vctl) or tuning(vctl))
+    vctl, f_vco, slope = run.find_vctl(PARKED_CORNER, 6, 6, tuning(run.VMID))
+    assert vctl == run.VMID and probes == [pytest.approx(run.VMID + 0.05)]
+    assert slope == pytest.approx(153e6, rel=0.01)
+
+
+@pytest.mark.parametrize("tuning", [lambda vctl: 3.9e9, lambda vctl: 3.0e9 + 0.5e9 * np.sin(40 * vctl)])
+def test_find_vctl_fails_without_convergence(monkeypatch, tuning):
+    run = run_module()
+    monkeypatch.setattr(run, "vco_frequency", lambda corner, band, ilfd_band, vctl: tuning(vctl))
+    with pytest.raises(run.SimulationError):
+        run.find_vctl(PARKED_CORNER, 6, 6, tuning(run.VMID))
+
+
+# LENGTH OF THE LOOP RUN
+
+def test_loop_run_covers_settling_and_the_judged_cycles():
+    run = run_module()
+    assert run.LOOP_CYCLES == run.SETTLE_CYCLES + run.MARGIN_CYCLES + run.JUDGED_CYCLES
+    assert run.SETTLE_CYCLES >= 69 and run.MARGIN_CYCLES > 0 and run.JUDGED_CYCLES == 16
+
+
+@pytest.mark.parametrize("missing", [0, 1])
+def test_loop_run_must_hold_every_cycle(monkeypatch, missing):
+    run = run_module()
+    asked = []
+
+    def closed_loop(corner, preset, name, preset_error, settle_time, vectors, minutes):
+        asked.append(settle_time)
+        count = run.LOOP_CYCLES - missing
+        edges = np.arange(count) * run.PERIOD
+        return run.ClosedLoop(np.zeros(2), {}, 0.0, edges, edges, np.full(count, 5e-12))
+
+    monkeypatch.setattr(run, "closed_loop", closed_loop)
+    if missing:
+        with pytest.raises(run.SimulationError, match="reference cycles"):
+            run.transistor_lock(PARKED_CORNER, None)
+    else:
+        assert len(run.transistor_lock(PARKED_CORNER, None).errors) == run.LOOP_CYCLES
+    assert asked == [pytest.approx(run.LOOP_CYCLES * run.PERIOD)]
