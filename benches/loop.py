@@ -36,6 +36,7 @@ JUDGED_CYCLES = 16                                    # reference cycles at the 
 # tt, ss and ff, and under 50 ps from cycle 54, 43 and 64. The run ends 15 cycles of margin
 # and the 16 judged cycles after the slowest of them.
 SETTLE_CYCLES = 69
+SETTLED_ERROR = 25e-12
 MARGIN_CYCLES = 15
 LOOP_CYCLES = SETTLE_CYCLES + MARGIN_CYCLES + JUDGED_CYCLES
 
@@ -376,6 +377,15 @@ def describe(corner, preset):
         print(f"state nodes the cells no longer have, left without .ic: {' '.join(missing)}")
 
 
+def settled_from(errors, limit):
+    """First cycle from which every phase error stays within limit; len(errors) when the last one does not."""
+    errors = np.asarray(errors, dtype=float)
+    if len(errors) == 0 or not np.isfinite(errors).all():
+        raise ValueError(f"phase errors to judge settling are missing or not finite: {errors}")
+    outside = np.flatnonzero(np.abs(errors) > limit)
+    return int(outside[-1]) + 1 if len(outside) else 0
+
+
 def print_errors(run):
     for k, error in enumerate(run.errors):
         print(f"  cycle {k:3d}  ref {run.ref_edges[k] * 1e9:9.3f} ns  error {error * 1e12:8.1f} ps")
@@ -401,6 +411,7 @@ def loop_figures(corner):
     duty = measure.duty_cycle(t[tail], run.waves["v(clk2g)"][tail], vdd / 2)
     print(f"lock_err_ps = {np.abs(run.errors[-JUDGED_CYCLES:]).max() * 1e12:.2f}")
     print(f"start_err_ps = {abs(run.errors[0]) * 1e12:.2f}")
+    print(f"settled_cycle = {settled_from(run.errors, SETTLED_ERROR)}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"clk2g_duty_pct = {duty:.2f}")
     print(f"vctl_final_v = {run.waves['v(vctl)'][-1]:.4f}")

@@ -371,3 +371,23 @@ def test_loop_run_must_hold_every_cycle(monkeypatch, missing):
     else:
         assert len(run.transistor_lock(PARKED_CORNER, None).errors) == run.LOOP_CYCLES
     assert asked == [pytest.approx(run.LOOP_CYCLES * run.PERIOD)]
+
+
+# SETTLING CYCLE
+
+def test_settled_from_known_cycle():
+    run = run_module()
+    errors = np.array([800, -300, 120, -40, 30, -26, 20, -10, 5, 3]) * 1e-12
+    assert run.settled_from(errors, 25e-12) == 6
+    assert run.settled_from(errors, 50e-12) == 3
+    assert run.settled_from(-errors, 25e-12) == 6
+    assert run.settled_from(errors[::-1], 25e-12) == 10
+
+
+def test_settled_from_edges():
+    run = run_module()
+    assert run.settled_from(np.full(5, 1e-12), 25e-12) == 0
+    assert run.settled_from(np.array([1e-12, 1e-12, 40e-12]), 25e-12) == 3
+    for garbled in (np.array([]), np.array([1e-12, np.nan, 1e-12])):
+        with pytest.raises(ValueError):
+            run.settled_from(garbled, 25e-12)
