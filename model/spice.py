@@ -20,6 +20,12 @@ set ngbehavior=hsa
 # loop runs 10 us of oscillating circuit. We cap it at 2 ns so that such a deck fails in seconds.
 OPTRAN = "optran 1 1 1 100p 2n 0"
 
+# A DC sweep finds an operating point at every step. In the loop bench's pump sweeps at ff
+# (b1cc147, schematic) gmin stepping failed at each of the 111 steps and source stepping then
+# found the point. A sweep therefore skips gmin stepping, which gave the same currents within
+# 1.5 nA of 194 uA in 27 s instead of about 4 minutes.
+SWEEP_OPTRAN = "optran 1 0 1 100p 2n 0"
+
 FAILURES = ("simulation(s) aborted", "Error", "error:", "Timestep too small", "singular matrix")
 
 
@@ -56,8 +62,10 @@ def run_deck(corner, name, body, control, minutes, top=False, options="method=tr
     includes = [corner.header, corner.netlist]
     if top:
         includes.append(str(ROOT / "cells" / "escort_top.spice"))
+    sweep = any(line.split()[:1] == ["dc"] for line in control)
     deck = "\n".join([f"* escort-lc {name}", *(f".include {path}" for path in includes), body,
-                      f".options {options}", ".control", "set num_threads=1", OPTRAN, *control,
+                      f".options {options}", ".control", "set num_threads=1", SWEEP_OPTRAN if sweep else OPTRAN,
+                      *control,
                       "quit 0", ".endc", ".end", ""])
     deck_file = folder / f"{name}.sp"
     log_file = folder / f"{name}.log"

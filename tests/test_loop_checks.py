@@ -391,3 +391,24 @@ def test_settled_from_edges():
     for garbled in (np.array([]), np.array([1e-12, np.nan, 1e-12])):
         with pytest.raises(ValueError):
             run.settled_from(garbled, 25e-12)
+
+
+# OPERATING POINT OF SWEEPS
+
+@pytest.mark.parametrize("control, sweep", [(["dc vout 0.3 1.4 0.01", "wrdata out.txt i(vout)"], True),
+                                            (["tran 5p 60n 0 5p", "wrdata out.txt v(fb)"], False),
+                                            (["op", "print all"], False)])
+def test_only_sweeps_skip_gmin_stepping(tmp_path, monkeypatch, control, sweep):
+    from model import spice
+
+    def ngspice(command, stdout, stderr, cwd, timeout):
+        return type("Done", (), {"returncode": 0})()
+
+    monkeypatch.setattr(spice.subprocess, "run", ngspice)
+    corner = spice.Corner(header="header.spice", netlist="cells.spice", folder=tmp_path, vdd=1.8)
+    spice.run_deck(corner, "deck", "vdd vdd 0 1.8", control, 1)
+    lines = (tmp_path / "deck.sp").read_text().splitlines()
+    assert (spice.SWEEP_OPTRAN in lines) == sweep and (spice.OPTRAN in lines) != sweep
+    assert lines.index(spice.SWEEP_OPTRAN if sweep else spice.OPTRAN) < lines.index(control[0])
+    assert spice.SWEEP_OPTRAN.split()[:4] == ["optran", "1", "0", "1"]
+    assert spice.SWEEP_OPTRAN.split()[4:] == spice.OPTRAN.split()[4:]
