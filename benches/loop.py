@@ -98,7 +98,7 @@ def retried(corner, name, deck, vectors, stop, minutes, attempts=ATTEMPTS):
         print(f"{name}: time step too small at {options}, run again")
 
 
-TOP_NODES = ("clk2g", "clk2gb", "fb", "win", "vctl")
+TOP_NODES = ("clk2g", "clk2gb", "fb", "win", "win_narrow", "vctl")
 
 # dcc_en rises 1 ns into the run. With it low the DCC holds its integrators at their null, so
 # they leave the operating point from there and not from a rail.
@@ -139,6 +139,9 @@ def state_nodes(vdd):
         "dn": low, "dnb": high,
         "xpfd.rst": low, "xpfd.either_b": high, "xpfd.late_b": high, "xpfd.late": low, "xpfd.early": high,
         "xpfd.wq": low, "xpfd.wqb": high, "xpfd.win_b": high, "win": low,
+        "xpfd.either": low, "xpfd.narrow_ramp": low, "xpfd.narrow_late_b": high, "xpfd.narrow_late": low,
+        "xpfd.narrow_early": high, "xpfd.narrow_q": low, "xpfd.narrow_qb": high, "xpfd.win_narrow_b": high,
+        "win_narrow": low,
     }
 
 
@@ -214,13 +217,15 @@ vholdb holdb 0 {vdd}
 vdcc_en dcc_en 0 pwl(0 0 {DCC_START:.4e} 0 {DCC_START + 100e-12:.4e} {vdd})
 {code_sources('vb', band, vdd)}
 {code_sources('ib', ilfd_band, vdd)}
-x1 vdd 0 ref bias_en cp_en hold holdb dcc_en vb0 vb1 vb2 vb3 ib0 ib1 ib2 ib3 clk2g clk2gb fb win vctl escort_top
+x1 vdd 0 ref bias_en cp_en hold holdb dcc_en vb0 vb1 vb2 vb3 ib0 ib1 ib2 ib3 clk2g clk2gb fb win win_narrow vctl escort_top
 * serializer load, 100 fF of input and 50 fF of wire
 cclk2g clk2g 0 150f
 cclk2gb clk2gb 0 150f
-* controller input on win and fb
+* controller input on win, win_narrow and fb
 xwin_load win_b win vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xwin_load_n win_b win 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnarrow_load narrow_b win_narrow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnarrow_load_n narrow_b win_narrow 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xfb_load fb_b fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xfb_load_n fb_b fb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 {conditions}
