@@ -358,13 +358,26 @@ def slip_free_codes(runner, code, vctl, start, results):
     return clean
 
 
-def fill_codes(runner, code, vctl, clean, results):
-    """Run the codes inside the run that the walk stepped over; each must lock."""
-    for ilfd_code in clean:
+def fill_codes(runner, code, vctl, clean, results, chosen):
+    """Run the codes the fb step and the range need that the walk stepped over; each must lock.
+
+    Those are the two codes at each end of the run, whose step is the one the trim meets at a
+    slip edge, and the chosen code.
+    """
+    wanted = {clean[0], clean[-1], chosen}
+    if len(clean) > 1:
+        wanted |= {clean[0] + 1, clean[-1] - 1}
+    for ilfd_code in sorted(wanted):
         if ilfd_code not in results:
             results[ilfd_code] = runner.run("both", code, ilfd_code, vctl)
         if not results[ilfd_code]["locked"]:
             raise BenchError(f"code {ilfd_code} slips inside the slip-free run {clean[0]} to {clean[-1]}")
+
+
+def neighbour_steps(codes, phases):
+    """Phase steps between codes one apart, from phases along the sorted codes that were run."""
+    return [b - a for (first, a), (second, b) in zip(zip(codes, phases), zip(codes[1:], phases[1:]))
+            if second - first == 1]
 
 
 def past_ends(runner, code, vctl, clean, results, codes=16):
@@ -455,12 +468,13 @@ def main():
     # The walk starts where the reset offset puts the ILFD, as the trim does
     results = {START_CODE: centre}
     clean = slip_free_codes(runner, code, vctl, min(max(code + RESET_OFFSET, 0), 15), results)
-    fill_codes(runner, code, vctl, clean, results)
     chosen = choose_code(clean, RUN_WIDTH)
+    fill_codes(runner, code, vctl, clean, results, chosen)
     centre = results[chosen]
     beyond = past_ends(runner, code, vctl, clean, results)
-    phases = code_phases(results, clean)
-    output_phases = code_phases(results, clean, "out")
+    measured = [ilfd_code for ilfd_code in clean if ilfd_code in results]
+    phases = code_phases(results, measured)
+    output_phases = code_phases(results, measured, "out")
 
     # LOCK RANGE, BOTH INJECTIONS, AND EACH ALONE AT TT
     (low, low_edge), (high, high_edge) = lock_range(runner, tuning, "both", chosen, centre, SPAN_GHZ, OUTWARD_GHZ,
@@ -519,13 +533,14 @@ def main():
                   f"{found['swing'] * 1e3:.1f} mV, {found['slips_per_us']:.1f} slips per us, first divider "
                   f"{'running' if found['divider_runs'] else 'still'}", file=sys.stderr)
 
-    for ilfd_code, phase, output in zip(clean, phases, output_phases):
+    for ilfd_code, phase, output in zip(measured, phases, output_phases):
         print(f"note: code {ilfd_code} first divider at {phase:.1f} ps, ILFD output at {output:.1f} ps "
               f"on the VCO edges", file=sys.stderr)
     if len(clean) > 1:
-        print(f"code_step_ps = {np.max(np.abs(np.diff(phases))):.1f}")
+        # steps between codes one apart, which include both ends of the run; the span is over the codes run
+        print(f"code_step_ps = {np.max(np.abs(neighbour_steps(measured, phases))):.1f}")
         print(f"phase_span_ps = {np.ptp(phases):.1f}")
-        print(f"ilfd_step_ps = {np.max(np.abs(np.diff(output_phases))):.1f}")
+        print(f"ilfd_step_ps = {np.max(np.abs(neighbour_steps(measured, output_phases))):.1f}")
         print(f"ilfd_span_ps = {np.ptp(output_phases):.1f}")
     else:
         print("note: the run is one code, so there is no step between codes", file=sys.stderr)

@@ -309,16 +309,23 @@ def test_past_end_that_locks_fails():
         ilfd.past_ends(runner, 6, 0.85, [4, 5, 6], {})
 
 
-def test_fill_codes_runs_the_skipped_codes_and_fails_on_a_hole():
+def test_fill_codes_runs_the_end_pairs_and_the_chosen_code():
     runner = CodeRunner(range(3, 10))
     results = {}
     clean = ilfd.slip_free_codes(runner, 6, 0.85, 6, results)
-    ilfd.fill_codes(runner, 6, 0.85, clean, results)
-    assert set(clean) <= set(results)
+    assert clean == list(range(3, 10))
+    ilfd.fill_codes(runner, 6, 0.85, clean, results, 6)
+    assert {3, 4, 6, 8, 9} <= set(results)
     assert len(runner.codes) == len(set(runner.codes))
-    runner = CodeRunner([3, 4, 6, 7])
+    runner = CodeRunner([3, 5, 6, 7])
     with pytest.raises(ilfd.BenchError):
-        ilfd.fill_codes(runner, 6, 0.85, [3, 4, 5, 6, 7], {})
+        ilfd.fill_codes(runner, 6, 0.85, [3, 4, 5, 6, 7], {}, 5)
+
+
+def test_neighbour_steps_skip_codes_two_apart():
+    assert ilfd.neighbour_steps([3, 4, 6, 8, 9], [0.0, 20.0, 30.0, 50.0, 85.0]) == [20.0, 35.0]
+    assert ilfd.neighbour_steps([9, 10], [5.0, -15.0]) == [-20.0]
+    assert ilfd.neighbour_steps([3, 5], [0.0, 10.0]) == []
 
 
 # FB STEP
