@@ -6,7 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import coldstart, loop  # noqa: E402
+from model import loop  # noqa: E402
 from model import fit as blocks  # noqa: E402
 from model.spice import SimulationError, corner_from_environment  # noqa: E402
 
@@ -18,19 +18,19 @@ def note(text):
 
 
 def model_figures(corner):
-    """Measure the blocks at the corner, fit the model and print its loop figures.
-
-    Returns the fit, so that the whole-loop bench can go on from it.
-    """
     started = time.time()
-    fit = blocks.measure_fit(corner, REFERENCES, log=note)
+    fit, kept = blocks.measure_loop_gain(corner, REFERENCES, log=note)
     fit.save(corner.folder / "fit.json")
 
     # BANDWIDTH AND MARGIN
     for f_ref in REFERENCES:
-        band, parameters = loop.parameters_at_lock(fit, f_ref)
+        band = kept[f_ref]
+        vctl = fit.vctl_for(band, fit.divide * f_ref)
+        if vctl is None:
+            raise ValueError(f"band {band} does not reach {fit.divide * f_ref / 1e9:.4f} GHz")
+        parameters = loop.parameters_at(fit, band, vctl, f_ref)
         bandwidth, margin = loop.bandwidth_and_margin(parameters)
-        note(f"reference {f_ref / 1e6:.1f} MHz: band {band}, vctl {parameters.vctl0:.3f} V, "
+        note(f"reference {f_ref / 1e6:.1f} MHz: band {band}, vctl {vctl:.3f} V, "
              f"Kvco {parameters.k_vco / 1e6:.1f} MHz/V, Icp {parameters.i_cp * 1e6:.1f} uA")
         print(f"bw_mhz = {bandwidth / 1e6:.4f}")
         print(f"pm_deg = {margin:.2f}")
@@ -40,24 +40,7 @@ def model_figures(corner):
             print(f"icp_ua = {parameters.i_cp * 1e6:.2f}")
             print(f"c3_pf = {fit.c3 * 1e12:.3f}")
     print(f"reset_pulse_ps = {fit.reset_pulse * 1e12:.1f}")
-    # Bands in which the ILFD at the controller's reset offset does not lock at vmid; band search
-    # can count any of the 16
-    print(f"offset_misses = {sum(not locked for locked in fit.offset_locks)}")
-
-    # COLD START THROUGH BOTH CALIBRATIONS, CONTROLLER IN ICARUS
-    # A reference that ends without lock is counted, and the row on that count fails
-    folder = corner.folder / "cold_start"
-    runner = coldstart.build(folder)
-    failures = 0
-    for f_ref in REFERENCES:
-        result = coldstart.cold_start(corner.folder / "fit.json", f_ref, folder, runner=runner)
-        note(f"cold start at {f_ref / 1e6:.1f} MHz: locked {result['locked']}, cal_fail {result['cal_fail']}, "
-             f"VCO band {result['vco_band']}, ILFD band {result['ilfd_band']}, vctl {result['vctl']:.3f} V")
-        if not result["locked"] or result["cal_fail"] or result["lock_us"] is None:
-            failures += 1
-            continue
-        print(f"lock_time_us = {result['lock_us']:.2f}")
-    print(f"cold_start_failures = {failures}")
+    print(f"divider_delay_ps = {fit.divider_delay * 1e12:.1f}")
     print(f"fit_minutes = {(time.time() - started) / 60:.2f}")
     return fit
 

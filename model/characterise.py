@@ -19,30 +19,39 @@ ikick_ilfd 0 ilfd_p pwl(0 0 50p 0 100p 200u 150p 200u 200p 0)"""
 
 OPTIONS = "method=trap klu reltol=2e-3"
 
+START_AT = 1e-9
+START_STOP = 300e-9
+# Small kicks every 5 ns stand in for the noise that starts the tanks, because a single kick
+# before the bias is up dies away. Each moves a tank by about 2 mV.
+START_KICK = """ikick_vco 0 vco_p pulse(0 20u 2n 50p 50p 100p 5n)
+ikick_ilfd 0 ilfd_p pulse(0 20u 2n 50p 50p 100p 5n)"""
+
 
 # DECKS
 
-def oscillator(corner, band, ilfd_band):
+def oscillator(corner, band, ilfd_band, enabled=True, kick=KICK):
     """Subcircuit of the VCO with its real loads, driven at its vctl port.
 
-    Enables and code bits are tied to the rails. Near-idle sources for them were where ngspice
-    stopped on a time step too small with two copies in one deck.
+    Code bits are tied to the rails, and so are the enables unless enabled is False, which adds
+    an en port for the bias and the dcc. Near-idle sources for them were where ngspice stopped
+    on a time step too small with two copies in one deck.
     """
     vco_bits = " ".join(code_bits(band))
     ilfd_bits = " ".join(code_bits(ilfd_band))
-    return f""".subckt oscillator vctl
+    enable = "vdd" if enabled else "en"
+    return f""".subckt oscillator vctl{"" if enabled else " en"}
 vdd vdd 0 {corner.vdd}
-xbias vdd 0 vdd icp_ref ivco_ref vinj vbp vmid bias
+xbias vdd 0 {enable} icp_ref ivco_ref vinj vbp vmid bias
 xcp_load icp_ref icp_ref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pump reference input
 xvco vdd 0 vctl {vco_bits} ivco_ref vco_p vco_n vco
 xvco_coil vco_p vco_n 0 vco_coil
 xilfd vdd 0 vco_p vco_n {ilfd_bits} vinj vbp ilfd_p ilfd_n tapp tapn ct ilfd
 xilfd_coil ilfd_p ilfd_n tapp tapn ct 0 ilfd_coil
-xdcc vdd 0 ilfd_p ilfd_n vdd clk2g clk2gb divclk dcc
+xdcc vdd 0 ilfd_p ilfd_n {enable} clk2g clk2gb divclk dcc
 cclk2g clk2g 0 150f $ serializer input and wire
 cclk2gb clk2gb 0 150f $ as cclk2g
 xdiv_load vdd 0 divclk div_a div_a_b div2_tspc
-{KICK}
+{kick}
 .ends oscillator
 """
 
@@ -84,7 +93,7 @@ def vco_tuning(corner, band, vctls, ilfd_band=None, minutes=5):
     return frequencies
 
 
-def band_with_ilfd(corner, band, vctl, ilfd_band, minutes=10):
+def band_with_ilfd(corner, band, vctl, ilfd_band, minutes=10, name=None):
     """VCO frequency in Hz of one band at one vctl, and the lock verdict of the ILFD at ilfd_band.
 
     The run lasts as long as an ilfd bench trial and is judged by the same rule, over its last
@@ -98,10 +107,35 @@ def band_with_ilfd(corner, band, vctl, ilfd_band, minutes=10):
     names = ["vco_p", "vco_n", "ilfd_p", "ilfd_n", "div_q"]
     vectors = [f"v(xpoint.{net})" for net in ["vco_p", "vco_n", "ilfd_p", "ilfd_n", "div_a"]]
     stop = ilfd_lock.STOP_NS * 1e-9
-    t, columns = spice.transient(corner, f"band_b{band}_i{ilfd_band}", deck, vectors, stop, step=STEP,
+    t, columns = spice.transient(corner, name or f"band_b{band}_i{ilfd_band}", deck, vectors, stop, step=STEP,
                                  start=stop - (ilfd_lock.WINDOW_NS + 1) * 1e-9, minutes=minutes, options=OPTIONS)
     result = ilfd_lock.judge(t, dict(zip(names, columns)), corner.vdd, ilfd_lock.min_swing(corner.name))
     return result["fin"] * 1e9, result
+
+
+def start_up(corner, band, ilfd_band, vctl, stop=START_STOP, minutes=15):
+    """Oscillators, dcc and first divider from bias_en, with vctl held.
+
+    Returns (t, waves, enable time), waves holding vco_p, vco_n, ilfd_p, ilfd_n and div_q. The
+    largest step is 25 ps, so the still start runs at long steps and the time step control
+    follows the oscillation once it grows; only swings and divider periods are read.
+    """
+    vdd = corner.vdd
+    deck = "\n".join([oscillator(corner, band, ilfd_band, enabled=False, kick=START_KICK),
+                      f"vtune vctl 0 {vctl}",
+                      f"ven en 0 pwl(0 0 {START_AT:.4e} 0 {START_AT + 100e-12:.4e} {vdd})",
+                      "xpoint vctl en oscillator"])
+    names = ["vco_p", "vco_n", "ilfd_p", "ilfd_n", "div_q"]
+    vectors = [f"v(xpoint.{net})" for net in ["vco_p", "vco_n", "ilfd_p", "ilfd_n", "div_a"]]
+    name = f"start_b{band}_i{ilfd_band}"
+    data = corner.folder / f"{name}.txt"
+    if data.exists():
+        data.unlink()
+    control = [f"save {' '.join(vectors)}", f"tran {STEP} {stop:.6e} 0 25p", f"wrdata {data} {' '.join(vectors)}"]
+    spice.run_deck(corner, name, deck, control, minutes, options=OPTIONS)
+    t, columns = measure.read_wrdata(data)
+    keep = np.concatenate(([True], np.diff(t) > 0))
+    return t[keep], dict(zip(names, (column[keep] for column in columns))), START_AT
 
 
 def nearest_band(corner, target=F_TARGET):

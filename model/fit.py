@@ -1,18 +1,39 @@
+import itertools
+from dataclasses import replace
+
 import numpy as np
+from scipy.linalg import expm
 from scipy.optimize import least_squares
 
-from model import measure, spice
+from model import ilfd_code, ilfd_lock, measure, spice
 from model.params import VCTL_GRID
 
 F_REF = 125e6
 PERIOD = 1 / F_REF
+VMID = 0.85
 
-# Loads that every bias fixture carries, so the bias sees its real outputs
-BIAS_AND_OSCILLATORS = """xbias vdd 0 en icp_ref ivco_ref vinj vbp vmid bias
+# PFD OUTPUTS
+# Flags that the pfd cell drives after dnb, in port order. Every pfd instance of the fit is built
+# from this list, and each flag listed gets its own threshold run.
+PFD_FLAGS = ("win",)
+FLAG_FIELDS = {"win": "window", "win_narrow": "window_narrow"}
+
+
+def pfd_instance(name="xpfd", suffix=""):
+    ports = ["ref", "fb", "up", "upb", "dn", "dnb", *PFD_FLAGS]
+    return f"{name} vdd 0 {' '.join(port + suffix for port in ports)} pfd"
+
+
+# Loads that every bias fixture carries, so the bias sees its real outputs. Each coil is its DC
+# path, so the tanks stay still and a run takes the step that the pump or the PFD needs.
+BIAS_AND_STILL_TANKS = """xbias vdd 0 en icp_ref ivco_ref vinj vbp vmid bias
 xvco vdd 0 vctl_osc vb0 vb1 vb2 vb3 ivco_ref vco_p vco_n vco
-xvco_coil vco_p vco_n 0 vco_coil
+rvco_coil vco_p vco_n 3.3
 xilfd vdd 0 vco_p vco_n ib0 ib1 ib2 ib3 vinj vbp ilfd_p ilfd_n tapp tapn ct ilfd
-xilfd_coil ilfd_p ilfd_n tapp tapn ct 0 ilfd_coil
+rilfd_coil1 ilfd_p tapp 0.86
+rilfd_coil2 tapp ct 0.86
+rilfd_coil3 ct tapn 0.86
+rilfd_coil4 tapn ilfd_n 0.86
 vvctl_osc vctl_osc 0 0.85
 """
 
@@ -32,7 +53,7 @@ def pump_currents(corner, vctls=VCTL_GRID):
         body = f"""vdd vdd 0 {vdd}
 ven en 0 {vdd}
 {_codes(vdd)}
-{BIAS_AND_OSCILLATORS}
+{BIAS_AND_STILL_TANKS}
 vup up 0 {up}
 vupb upb 0 {upb}
 vdn dn 0 {dn}
@@ -76,12 +97,12 @@ def reset_pulse(corner):
     body = f"""vdd vdd 0 {vdd}
 ven en 0 {vdd}
 {_codes(vdd)}
-{BIAS_AND_OSCILLATORS}
+{BIAS_AND_STILL_TANKS}
 vref ref_src 0 {edges}
 rref ref_src ref 50
 vfb fb_src 0 {edges}
 rfb fb_src fb 50
-xpfd vdd 0 ref fb up upb dn dnb win pfd
+{pfd_instance()}
 xcp vdd 0 up upb dn dnb en icp_ref out cp
 vout out 0 0.85
 """
@@ -165,8 +186,20 @@ def stage_delays(input_edges, output_edges):
     return np.array(delays)
 
 
-def divider_delay(corner):
-    """divclk to fb through both TSPC stages and the static pair, stage by stage."""
+def division_ratio(input_rises, output_rises):
+    """Input rising edges in each whole output period, which must be the same in every period."""
+    inputs = np.asarray(input_rises, dtype=float)
+    outputs = np.asarray(output_rises, dtype=float)
+    if len(outputs) < 3:
+        raise ValueError(f"only {len(outputs)} output edges, at least three are needed")
+    counts = {int(np.count_nonzero((inputs >= start) & (inputs < end))) for start, end in zip(outputs, outputs[1:])}
+    if len(counts) != 1 or 0 in counts:
+        raise ValueError(f"input edges per output period vary: {sorted(counts)}")
+    return counts.pop()
+
+
+def divider(corner):
+    """divclk to fb through both TSPC stages and the static pair: the delay, stage by stage, and the ratio."""
     vdd = corner.vdd
     period = 1 / 2e9
     body = f"""vdd vdd 0 {vdd}
@@ -177,7 +210,7 @@ xa vdd 0 clk a a_b div2_tspc
 xb vdd 0 a b b_b div2_tspc
 xc vdd 0 b fb div4_static
 vref ref 0 0
-xpfd vdd 0 ref fb up upb dn dnb win pfd
+{pfd_instance()}
 .ic v(xa.state)=0 v(xb.state)=0
 """
     t, (clk, a, b, fb) = spice.transient(corner, "divider", body, ["v(clk)", "v(a)", "v(b)", "v(fb)"],
@@ -189,7 +222,9 @@ xpfd vdd 0 ref fb up upb dn dnb win pfd
     total = 0.0
     for source, target in (("clk", "a"), ("a", "b"), ("b", "fb")):
         total += float(np.median(stage_delays(edges[source], edges[target])))
-    return total
+    ratio = division_ratio(measure.edge_times(t[later], clk[later], vdd / 2),
+                           measure.edge_times(t[later], fb[later], vdd / 2))
+    return total, ratio
 
 
 # ILFD
@@ -264,6 +299,91 @@ def ilfd_windows(free_running, run_width):
     return [(float(c - run_width * s / 2), float(c + run_width * s / 2)) for c, s in zip(centres, steps)]
 
 
+def scaled_windows(free_running, code, low, high):
+    """Lock window of every code from the measured window of one, scaled by the bank's frequency ratio."""
+    free_running = np.asarray(free_running, dtype=float)
+    if not low < high:
+        raise ValueError(f"lock window {low / 1e9:.4f} to {high / 1e9:.4f} GHz is empty")
+    ratios = free_running / free_running[code]
+    return [(float(low * ratio), float(high * ratio)) for ratio in ratios]
+
+
+def width_in_codes(free_running, code, low, high, codes=16):
+    """Lock window of one code in codes of the bank's local input step, rounded, 1 to codes - 1."""
+    steps = np.abs(np.gradient(2 * np.asarray(free_running, dtype=float)))
+    return int(np.clip(round((high - low) / steps[code]), 1, codes - 1))
+
+
+def trim_code(fit, target, start):
+    """Code that the trim keeps at target input, from the fit's windows and run width."""
+    clean = ilfd_code.slip_free_run(lambda code: fit.ilfd_locks(code, target), start)
+    if not clean:
+        raise ValueError(f"no ILFD window holds {target / 1e9:.4f} GHz")
+    return ilfd_code.choose_code(clean, fit.run_width), clean
+
+
+def drive_setting(fit, target, vmid=VMID):
+    """VCO band and vctl for an input frequency, nearest vmid; beyond the reach, the band's end.
+
+    Returns (band, vctl, inside), inside False when no band reaches target on the grid.
+    """
+    best = None
+    for band, curve in enumerate(fit.bands):
+        vctl = fit.vctl_for(band, target)
+        if vctl is not None and (best is None or abs(vctl - vmid) < abs(best[1] - vmid)):
+            best = (band, vctl)
+    if best is not None:
+        return best[0], best[1], True
+    ends = [(band, vctl, fit.f_vco(band, vctl)) for band in range(len(fit.bands))
+            for vctl in (fit.vctl_grid[0], fit.vctl_grid[-1])]
+    band, vctl, _ = min(ends, key=lambda end: abs(end[2] - target))
+    return band, vctl, False
+
+
+def lock_edges(run, fit, centre, steps=4):
+    """Low and high VCO input edges of one ILFD code's lock window, by bisection.
+
+    run(band, vctl) gives (input frequency, locked). The code must lock at centre. Each side
+    probes the VCO's reach first; a side locked there is a bound of the window, not its edge,
+    and is returned as the frequency reached. Otherwise the edge is the middle of the last
+    locked and unlocked inputs after steps bisections. Every run counts at the frequency it
+    reached. Returns ((low, high), (low is a bound, high is a bound), runs).
+    """
+    runs = []
+
+    def probe(target):
+        band, vctl, _ = drive_setting(fit, target)
+        fin, locked = run(band, vctl)
+        runs.append((band, round(vctl, 4), fin, locked))
+        return fin, locked
+
+    middle, locked = probe(centre)
+    if not locked:
+        raise ValueError(f"the code does not lock at {middle / 1e9:.4f} GHz")
+    reach = (min(min(curve) for curve in fit.bands), max(max(curve) for curve in fit.bands))
+    edges, bounds = [], []
+    for direction, far in ((-1, reach[0]), (1, reach[1])):
+        good = middle
+        bad, locked = probe(far)
+        if locked:
+            edges.append(bad if direction * (bad - good) > 0 else good)
+            bounds.append(True)
+            continue
+        if direction * (bad - good) <= 0:
+            raise ValueError(f"the reach probe at {bad / 1e9:.4f} GHz is not beyond {good / 1e9:.4f} GHz")
+        for _ in range(steps):
+            fin, locked = probe(0.5 * (good + bad))
+            if locked and direction * (fin - good) > 0 and direction * (bad - fin) > 0:
+                good = fin
+            elif not locked and direction * (fin - good) > 0 and direction * (bad - fin) > 0:
+                bad = fin
+            elif not locked and direction * (fin - good) <= 0:
+                raise ValueError(f"the code slips at {fin / 1e9:.4f} GHz inside its locked range")
+        edges.append(0.5 * (good + bad))
+        bounds.append(False)
+    return tuple(edges), tuple(bounds), runs
+
+
 # VCO BANDS
 
 def band_table(corner, vctl, offset, codes=range(16)):
@@ -314,54 +434,416 @@ def band_curves(at_vmid, measured, vmid, grid):
     return curves
 
 
-# WHOLE FIT
+# HOLD
 
-def measure_fit(corner, references=(122.5e6, 125e6, 127.5e6), log=print):
-    """Every block measured at the corner, gathered into a Fit."""
-    from model import characterise, ilfd_code
+HOLD_CLOSE = 100e-9
+HOLD_STOP = 10e-6
+HOLD_TOLERANCE = 0.01
+
+
+def hold_run(corner):
+    """vctl from 0 V through the hold switch, the bias and the filter loaded as in the hold bench.
+
+    Returns (t, vctl) from the hold edge. The oscillators' coils are their DC paths only, so the
+    tanks stay still over the 10 us.
+    """
+    vdd = corner.vdd
+    body = f"""vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vhold hold_src 0 pwl(0 0 {HOLD_CLOSE:.4e} 0 {HOLD_CLOSE + 100e-12:.4e} {vdd})
+vholdb holdb_src 0 pwl(0 {vdd} {HOLD_CLOSE:.4e} {vdd} {HOLD_CLOSE + 100e-12:.4e} 0)
+rhold hold_src hold 50
+rholdb holdb_src holdb 50
+xbias vdd 0 en icp_ref ivco_ref vinj vbp vmid bias
+xcp vdd 0 0 vdd 0 vdd 0 icp_ref cp_out cp
+xlpf vdd 0 cp_out vctl hold holdb vmid lpf
+xvco vdd 0 vctl 0 0 0 0 ivco_ref vco_p vco_n vco
+rvco_coil vco_p vco_n 3.3
+xilfd vdd 0 vco_p vco_n 0 0 0 0 vinj vbp ilfd_p ilfd_n tapp tapn ct ilfd
+rilfd_coil1 ilfd_p tapp 0.86
+rilfd_coil2 tapp ct 0.86
+rilfd_coil3 ct tapn 0.86
+rilfd_coil4 tapn ilfd_n 0.86
+.ic v(cp_out)=0 v(vctl)=0 v(xlpf.zero)=0
+"""
+    t, (vctl,) = spice.transient(corner, "hold", body, ["v(vctl)"], HOLD_STOP, step="2n", minutes=5)
+    later = t >= HOLD_CLOSE
+    return t[later] - HOLD_CLOSE, vctl[later]
+
+
+def settle_time(t, v, tolerance=HOLD_TOLERANCE, still=2e-3, tail=1e-6):
+    """Time after which v stays within tolerance of its final value, and that value.
+
+    The record must end flat: over its last tail, v must move less than still.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if len(t) < 3 or t[-1] - t[0] <= tail:
+        raise ValueError("the record is shorter than its flat tail")
+    final = float(v[-1])
+    if abs(final - np.interp(t[-1] - tail, t, v)) > still:
+        raise ValueError(f"v still moves at the end of the record ({final:.4f} V)")
+    outside = np.flatnonzero(np.abs(v - final) > tolerance)
+    if len(outside) == 0:
+        return float(t[0]), final
+    k = outside[-1]
+    if k + 1 >= len(t):
+        raise ValueError("v never settles")
+    # interpolate the last crossing of the tolerance band
+    e0, e1 = abs(v[k] - final), abs(v[k + 1] - final)
+    return float(t[k] + (e0 - tolerance) / (e0 - e1) * (t[k + 1] - t[k])), final
+
+
+def plant_hold_settle(fit, r_hold, v_start=0.0, tolerance=HOLD_TOLERANCE, points=4000):
+    """Settling time of the plant's vctl from v_start to fit.vmid with the hold closed and the pump off."""
+    from model.plant import Controls, Plant
+
+    plant = Plant(replace(fit, r_hold=r_hold), F_REF, vctl=v_start)
+    plant.controls = Controls(vco_band=0, bias_en=True, lpf_hold=True)
+    a = plant.matrix(0.0, fit.vmid)[:3, :]
+    # the phase row is left out; the filter's nodes do not depend on it
+    a = np.delete(a, 3, axis=1)
+    x = np.array([v_start, v_start, v_start, 1.0])
+    slowest = r_hold * (fit.c1 + fit.c2 + fit.c3) + fit.r1 * fit.c1 + fit.r3 * fit.c3
+    stop = 20 * slowest
+    dt = stop / points
+    step = expm(np.vstack([a, np.zeros(4)]) * dt)
+    states = [x]
+    for _ in range(points):
+        states.append(step @ states[-1])
+    t = dt * np.arange(points + 1)
+    vctl = np.array(states)[:, 2]
+    outside = np.flatnonzero(np.abs(vctl - fit.vmid) > tolerance)
+    return float(t[outside[-1] + 1]) if len(outside) else 0.0
+
+
+def hold_resistance(fit, settle, v_start=0.0, tolerance=HOLD_TOLERANCE, steps=40):
+    """Hold resistance that gives the plant the measured settling time, by bisection in log r_hold."""
+    low, high = np.log(1.0), np.log(1e9)
+    if not plant_hold_settle(fit, np.exp(low), v_start, tolerance) < settle < plant_hold_settle(
+            fit, np.exp(high), v_start, tolerance):
+        raise ValueError(f"no hold resistance from 1 ohm to 1 Gohm settles in {settle * 1e6:.3f} us")
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        if plant_hold_settle(fit, np.exp(middle), v_start, tolerance) < settle:
+            low = middle
+        else:
+            high = middle
+    return float(np.exp(0.5 * (low + high)))
+
+
+# WINDOW THRESHOLDS
+
+WINDOW_FIRST_EDGE = 2e-9
+WINDOW_CYCLES = 2
+WINDOW_SPAN = (0.0, 1000e-12)
+WINDOW_STEPS = 6
+WINDOW_RUNS = itertools.count(1)
+
+
+def window_deck(corner, flag, offsets):
+    """pfd driving the pump, ref ahead of fb by offsets[0] in copy a and fb ahead of ref by offsets[1] in copy b."""
+    if flag not in PFD_FLAGS:
+        raise ValueError(f"the pfd has no flag {flag}")
+    vdd = corner.vdd
+    lines = [f"vdd vdd 0 {vdd}",
+             "xbias vdd 0 vdd icp_ref ivco_ref vinj vbp vmid bias",
+             "xlv ivco_ref ivco_ref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"]
+    for suffix, (ref_delay, fb_delay) in (("_a", (0.0, offsets[0])), ("_b", (offsets[1], 0.0))):
+        for name, delay in (("ref", ref_delay), ("fb", fb_delay)):
+            start = WINDOW_FIRST_EDGE + delay
+            lines += [f"v{name}{suffix} {name}_src{suffix} 0 pulse(0 {vdd} {start:.4e} 100p 100p "
+                      f"{PERIOD / 2 - 100e-12:.4e} {PERIOD:.4e})",
+                      f"r{name}{suffix} {name}_src{suffix} {name}{suffix} 50"]
+        lines += [pfd_instance(f"xpfd{suffix}", suffix),
+                  f"xcp{suffix} vdd 0 up{suffix} upb{suffix} dn{suffix} dnb{suffix} vdd icp_ref out{suffix} cp",
+                  f"xcf{suffix} out{suffix} 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50",
+                  f".ic v(out{suffix})=0.85"]
+        for other in PFD_FLAGS:
+            node = f"{other}{suffix}"
+            lines += [f"xcw_{node} {node} 0 sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4",
+                      f"xwp_{node} {node}_b {node} vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 "
+                      "pd=2.26 ps=2.26",
+                      f"xwn_{node} {node}_b {node} 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 "
+                      "pd=1.42 ps=1.42"]
+    return "\n".join(lines) + "\n"
+
+
+def flags_at(corner, flag, offsets):
+    """Whether flag is high in the last reference cycle, ref leading by offsets[0] and fb by offsets[1]."""
+    sample = WINDOW_FIRST_EDGE + (WINDOW_CYCLES - 0.5) * PERIOD + max(offsets)
+    stop = sample + 0.5e-9
+    t, columns = spice.transient(corner, f"window_{flag}_{next(WINDOW_RUNS):02d}", window_deck(corner, flag, offsets),
+                                 [f"v({flag}_a)", f"v({flag}_b)"], stop, step="5p", minutes=5)
+    return [bool(np.interp(sample, t, column) > 0.5 * corner.vdd) for column in columns]
+
+
+def joint_bisection(probe, brackets, steps):
+    """Thresholds of several flags at once, each between a quiet low and a flagged high.
+
+    probe(points) gives whether each flag is set at its point. A flag that was never seen quiet,
+    or never seen set, fails, because its threshold may then lie outside its bracket. Returns the
+    middle of each final bracket and the width of the brackets.
+    """
+    brackets = [[float(low), float(high)] for low, high in brackets]
+    widths = {high - low for low, high in brackets}
+    seen = [[False, False] for _ in brackets]
+    for _ in range(steps):
+        middles = [0.5 * (low + high) for low, high in brackets]
+        for bracket, middle, flagged, both in zip(brackets, middles, probe(middles), seen):
+            bracket[1 if flagged else 0] = middle
+            both[bool(flagged)] = True
+    if not all(all(both) for both in seen):
+        raise ValueError(f"a flag was not seen both quiet and set within its bracket: {brackets}")
+    return [0.5 * (low + high) for low, high in brackets], max(widths) / 2 ** steps
+
+
+def window_threshold(corner, flag, span=WINDOW_SPAN, steps=WINDOW_STEPS):
+    """Phase errors at which flag turns on, with ref ahead and with fb ahead."""
+    (ref_ahead, fb_ahead), _ = joint_bisection(lambda points: flags_at(corner, flag, points), [span, span], steps)
+    return ref_ahead, fb_ahead
+
+
+# START TIME
+
+def swing_up_time(t, swing, level, chunk=1e-9):
+    """End of the last chunk in which the peak of swing is below level; fails if the last chunk is."""
+    t = np.asarray(t, dtype=float)
+    starts = np.arange(t[0], t[-1] - chunk, chunk)
+    peaks = np.array([np.max(np.abs(swing[(t >= start) & (t < start + chunk)]), initial=0.0) for start in starts])
+    if len(peaks) == 0:
+        raise ValueError("the record is shorter than one chunk")
+    low = np.flatnonzero(peaks < level)
+    if len(low) and low[-1] == len(peaks) - 1:
+        raise ValueError(f"the swing is below {level:.3f} V at the end of the record")
+    return float(starts[low[-1]] + chunk) if len(low) else float(starts[0])
+
+
+def running_time(edges, period, tolerance=0.1):
+    """Time from which every interval between edges is within tolerance of period."""
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) < 4:
+        raise ValueError(f"only {len(edges)} edges")
+    bad = np.flatnonzero(np.abs(np.diff(edges) / period - 1) > tolerance)
+    if len(bad) and bad[-1] >= len(edges) - 3:
+        raise ValueError("the edges are not regular at the end of the record")
+    return float(edges[bad[-1] + 1]) if len(bad) else float(edges[0])
+
+
+def start_time(t, waves, vdd, enabled_at, least_swing, tail=20e-9):
+    """Time from the enable edge until the VCO and ILFD swings are up and the first divider runs.
+
+    The VCO is up at 90% of its final peak swing, the ILFD at 90% of its own and at least
+    least_swing, and the divider runs once its period stays within 10% of four VCO periods.
+    """
+    vco = waves["vco_p"] - waves["vco_n"]
+    ilfd = waves["ilfd_p"] - waves["ilfd_n"]
+    end = t >= t[-1] - tail
+    vco_edges = measure.edge_times(t[end], vco[end], 0.0)
+    if len(vco_edges) < 10:
+        raise ValueError("the VCO does not oscillate at the end of the record")
+    vco_period = (vco_edges[-1] - vco_edges[0]) / (len(vco_edges) - 1)
+    times = {
+        "vco": swing_up_time(t, vco, 0.9 * np.max(np.abs(vco[end]))),
+        "ilfd": swing_up_time(t, ilfd, max(0.9 * np.max(np.abs(ilfd[end])), 2 * least_swing)),
+        "divider": running_time(measure.edge_times(t, waves["div_q"], 0.5 * vdd), 4 * vco_period),
+    }
+    return max(times.values()) - enabled_at, {name: value - enabled_at for name, value in times.items()}
+
+
+# LOOP GAIN
+
+LOCAL_GRID = (0.65, 0.85, 1.05)
+
+
+def local_grid(curves, targets, grid, full=VCTL_GRID):
+    """grid widened by one point of full on each side where a band's curve does not reach its target.
+
+    curves[band] holds the band's frequencies on grid and targets is a list of (band, frequency).
+    Returns None when every target is reached; fails when a band is short at an end of full.
+    """
+    grid = list(grid)
+    full = list(full)
+    sides = set()
+    for band, target in targets:
+        curve = curves[band]
+        if min(curve) <= target <= max(curve):
+            continue
+        sides.add(0 if abs(curve[0] - target) < abs(curve[-1] - target) else -1)
+    if not sides:
+        return None
+    for side in sorted(sides, reverse=True):
+        k = full.index(grid[side]) + (1 if side else -1)
+        if not 0 <= k < len(full):
+            raise spice.SimulationError(f"a kept band does not reach its target over vctl {full[0]} to {full[-1]} V")
+        grid.insert(len(grid) if side else 0, full[k])
+    return grid
+
+
+def measure_loop_gain(corner, references, log=print):
+    """The parts of the fit that the loop gain needs, for the band that band search keeps for each reference.
+
+    The bands are found by bisection at vmid on short oscillator runs. Each kept band is tuned
+    over the grid points around its lock, and the fit's other bands stay empty.
+    Returns the Fit and the kept band of each reference.
+    """
+    from model import characterise
     from model.params import Fit
 
-    grid = list(VCTL_GRID)
-    vmid = 0.85
     offset = ilfd_code.RESET_OFFSET
+    delay, ratio = divider(corner)
+    divide = 2 * ratio
+    log(f"divider {ratio} divclk cycles a fb cycle, so {divide} VCO cycles; delay {delay * 1e12:.0f} ps")
 
-    measured_codes = ilfd_free_running(corner, ILFD_CODES)
-    log(f"ILFD free-running at codes {ILFD_CODES}: {' '.join(f'{f / 1e9:.4f}' for f in measured_codes)} GHz")
-    free_running = ilfd_bank_curve(ILFD_CODES, measured_codes)
-    windows = ilfd_windows(free_running, ilfd_code.RUN_WIDTH)
+    found = {}
 
-    at_vmid, locks = band_table(corner, vmid, offset)
-    log(f"VCO at vmid, bands 0 to 15: {' '.join(f'{f / 1e9:.4f}' for f in at_vmid)} GHz")
-    log(f"ILFD at the reset offset {offset}, bands 0 to 15: {' '.join('L' if lock else '-' for lock in locks)}"
-        " (L locked)")
-    windows = windows_through_bands(windows, at_vmid, locks, offset)
-    # Only the band of the middle reference is measured over vctl; the others take its shape
-    main_band = measure.nearest_band(lambda code: at_vmid[code], 32 * 125e6)
-    ilfd_band = min(max(main_band + offset, 0), 15)
-    measured = {main_band: characterise.vco_tuning(corner, main_band, grid, ilfd_band=ilfd_band)}
-    log(f"VCO band {main_band} over vctl {grid}: {' '.join(f'{f / 1e9:.4f}' for f in measured[main_band])} GHz")
-    bands = band_curves(at_vmid, measured, vmid, grid)
+    def tuning(band, vctl):
+        key = (band, round(vctl, 4))
+        if key not in found:
+            found[key] = characterise.vco_tuning(corner, band, [vctl], ilfd_band=min(max(band + offset, 0), 15))[0]
+        return found[key]
+
+    kept = {f_ref: measure.nearest_band(lambda code: tuning(code, VMID), divide * f_ref) for f_ref in references}
+    log(f"bands at vmid: {' '.join(f'{band}:{f / 1e9:.4f}' for (band, _), f in sorted(found.items()))} GHz; "
+        f"kept {' '.join(f'{f_ref / 1e6:.1f} MHz:{band}' for f_ref, band in kept.items())}")
+
+    grid = list(LOCAL_GRID)
+    for _ in range(len(VCTL_GRID)):
+        curves = {band: [tuning(band, vctl) for vctl in grid] for band in set(kept.values())}
+        wider = local_grid(curves, [(band, divide * f_ref) for f_ref, band in kept.items()], grid)
+        if wider is None:
+            break
+        grid = wider
+    for band, curve in sorted(curves.items()):
+        log(f"VCO band {band} over vctl {grid}: {' '.join(f'{f / 1e9:.4f}' for f in curve)} GHz")
 
     i_up, i_down = pump_currents(corner, grid)
     log(f"pump up {' '.join(f'{i * 1e6:.1f}' for i in i_up)} uA, "
         f"down {' '.join(f'{i * 1e6:.1f}' for i in i_down)} uA over the same vctl")
-    fit = Fit(corner=corner.name, vctl_grid=grid, bands=bands, i_up=i_up, i_down=i_down, ilfd_windows=windows,
-              offset_locks=locks)
-    locked = fit.vctl_for(main_band, 32 * 125e6)
-    if locked is None:
-        raise spice.SimulationError(f"band {main_band} does not reach {32 * 125e6 / 1e9} GHz")
-    c_vctl = characterise.vctl_capacitance(corner, main_band, locked,
-                                           ilfd_band=min(max(main_band + offset, 0), 15))
-    log(f"vctl capacitance of the VCO at {locked:.3f} V: {c_vctl * 1e15:.0f} fF")
+    fit = Fit(corner=corner.name, divide=divide, vctl_grid=grid, bands=[curves.get(band, []) for band in range(16)],
+              i_up=i_up, i_down=i_down, divider_delay=delay)
 
+    main_band = kept[min(kept, key=lambda f_ref: abs(f_ref - F_REF))]
+    locked = fit.vctl_for(main_band, divide * F_REF)
+    c_vctl = characterise.vctl_capacitance(corner, main_band, locked, ilfd_band=min(max(main_band + offset, 0), 15))
     f, (z_cp, z_vctl) = filter_impedance(corner, c_vctl, (1e4, 1e9))
     fit.r1, fit.c1, fit.c2, fit.r3, fit.c3 = fit_filter(f, z_cp, z_vctl)
-    log(f"filter R1 {fit.r1 / 1e3:.2f} kohm, C1 {fit.c1 * 1e12:.2f} pF, C2 {fit.c2 * 1e12:.3f} pF, "
-        f"R3 {fit.r3 / 1e3:.2f} kohm, C3 with the VCO {fit.c3 * 1e12:.3f} pF")
+    log(f"vctl capacitance of the VCO at {locked:.3f} V: {c_vctl * 1e15:.0f} fF; filter R1 {fit.r1 / 1e3:.2f} kohm, "
+        f"C1 {fit.c1 * 1e12:.2f} pF, C2 {fit.c2 * 1e12:.3f} pF, R3 {fit.r3 / 1e3:.2f} kohm, "
+        f"C3 with the VCO {fit.c3 * 1e12:.3f} pF")
 
     fit.reset_pulse = reset_pulse(corner)
-    fit.divider_delay = divider_delay(corner)
-    log(f"PFD reset pulse {fit.reset_pulse * 1e12:.0f} ps, divider delay {fit.divider_delay * 1e12:.0f} ps")
+    log(f"PFD reset pulse {fit.reset_pulse * 1e12:.0f} ps")
+    return fit, kept
+
+
+# WHOLE FIT
+
+RESET_BAND = 8                                          # VCO_RESET of the controller
+
+
+def measure_fit(corner, log=print):
+    """Every block measured at the corner, gathered into a Fit, for the cold starts."""
+    from model import characterise
+    from model.params import Fit
+
+    grid = list(VCTL_GRID)
+    offset = ilfd_code.RESET_OFFSET
+
+    def ilfd_at(band):
+        return min(max(band + offset, 0), 15)
+
+    # DIVIDER
+    delay, ratio = divider(corner)
+    divide = 2 * ratio
+    target = divide * F_REF
+    log(f"divider {ratio} divclk cycles a fb cycle, so {divide} VCO cycles; delay {delay * 1e12:.0f} ps")
+
+    # BAND TABLE AT THE RESET OFFSET
+    at_vmid, locks = band_table(corner, VMID, offset)
+    log(f"VCO at vmid, bands 0 to 15: {' '.join(f'{f / 1e9:.4f}' for f in at_vmid)} GHz")
+    log(f"ILFD at the reset offset {offset}, bands 0 to 15: {' '.join('L' if lock else '-' for lock in locks)}"
+        " (L locked)")
+
+    # TUNING
+    # Only the band of the middle reference is tuned over vctl; the others take its shape
+    main_band = measure.nearest_band(lambda code: at_vmid[code], target)
+    measured = {main_band: [at_vmid[main_band] if vctl == VMID else
+                            characterise.vco_tuning(corner, main_band, [vctl], ilfd_band=ilfd_at(main_band))[0]
+                            for vctl in grid]}
+    log(f"VCO band {main_band} over vctl {grid}: {' '.join(f'{f / 1e9:.4f}' for f in measured[main_band])} GHz")
+    bands = band_curves(at_vmid, measured, VMID, grid)
+
+    # PUMP AND FILTER
+    i_up, i_down = pump_currents(corner, grid)
+    log(f"pump up {' '.join(f'{i * 1e6:.1f}' for i in i_up)} uA, "
+        f"down {' '.join(f'{i * 1e6:.1f}' for i in i_down)} uA over the same vctl")
+    fit = Fit(corner=corner.name, divide=divide, vctl_grid=grid, bands=bands, i_up=i_up, i_down=i_down,
+              offset_locks=locks, divider_delay=delay)
+    locked = fit.vctl_for(main_band, target)
+    if locked is None:
+        raise spice.SimulationError(f"band {main_band} does not reach {target / 1e9} GHz")
+    c_vctl = characterise.vctl_capacitance(corner, main_band, locked, ilfd_band=ilfd_at(main_band))
+    f, (z_cp, z_vctl) = filter_impedance(corner, c_vctl, (1e4, 1e9))
+    fit.r1, fit.c1, fit.c2, fit.r3, fit.c3 = fit_filter(f, z_cp, z_vctl)
+    log(f"vctl capacitance of the VCO at {locked:.3f} V: {c_vctl * 1e15:.0f} fF; filter R1 {fit.r1 / 1e3:.2f} kohm, "
+        f"C1 {fit.c1 * 1e12:.2f} pF, C2 {fit.c2 * 1e12:.3f} pF, R3 {fit.r3 / 1e3:.2f} kohm, "
+        f"C3 with the VCO {fit.c3 * 1e12:.3f} pF")
+    fit.reset_pulse = reset_pulse(corner)
+    log(f"PFD reset pulse {fit.reset_pulse * 1e12:.0f} ps")
+
+    # ILFD WINDOWS
+    measured_codes = ilfd_free_running(corner, ILFD_CODES)
+    log(f"ILFD free-running at codes {ILFD_CODES}: {' '.join(f'{f / 1e9:.4f}' for f in measured_codes)} GHz")
+    free_running = ilfd_bank_curve(ILFD_CODES, measured_codes)
+
+    # The first code to measure comes from windows of the ilfd bench's typical width
+    fit.run_width = ilfd_code.RUN_WIDTH
+    fit.ilfd_windows = windows_through_bands(ilfd_windows(free_running, fit.run_width), at_vmid, locks, offset)
+    start = ilfd_at(main_band)
+    code, clean = trim_code(fit, target, start)
+    for attempt in range(2):
+        def run(band, vctl, code=code):
+            frequency, result = characterise.band_with_ilfd(corner, band, vctl, code,
+                                                            name=f"edge_i{code}_b{band}_v{vctl:.4f}")
+            return frequency, result["locked"]
+
+        (low, high), bounds, runs = lock_edges(run, fit, target)
+        log(f"ILFD code {code} (trim run {clean[0]} to {clean[-1]}): runs (band, vctl, GHz, locked) "
+            + " ".join(f"({band} {vctl} {fin / 1e9:.4f} {'L' if lock else '-'})" for band, vctl, fin, lock in runs))
+        log(f"ILFD code {code} locks from {low / 1e9:.4f}{' (bound)' if bounds[0] else ''} "
+            f"to {high / 1e9:.4f}{' (bound)' if bounds[1] else ''} GHz")
+        fit.run_width = width_in_codes(free_running, code, low, high)
+        scaled = scaled_windows(free_running, code, low, high)
+        # The scaled windows are exact only at the measured code. The band table, which starts the
+        # ILFD from rest at every band as band search does, still moved two of them at tt (coldstart
+        # bench on the schematic), so its correction stays.
+        fit.ilfd_windows = windows_through_bands(scaled, at_vmid, locks, offset)
+        moved = sum(before != after for before, after in zip(scaled, fit.ilfd_windows))
+        log(f"run width {fit.run_width} codes; the band table moves {moved} of the scaled windows")
+        chosen, clean = trim_code(fit, target, start)
+        if chosen == code:
+            break
+        log(f"the trim would keep code {chosen} on these windows, not {code}")
+        code = chosen
+
+    # HOLD
+    t, vctl = hold_run(corner)
+    settle, fit.vmid = settle_time(t, vctl)
+    fit.r_hold = hold_resistance(fit, settle)
+    log(f"hold from 0 V: vctl within {HOLD_TOLERANCE * 1e3:.0f} mV of {fit.vmid:.4f} V after {settle * 1e6:.3f} us, "
+        f"r_hold {fit.r_hold / 1e3:.1f} kohm in the plant")
+
+    # WINDOW THRESHOLDS
+    for flag in PFD_FLAGS:
+        ref_ahead, fb_ahead = window_threshold(corner, flag)
+        setattr(fit, FLAG_FIELDS[flag], 0.5 * (ref_ahead + fb_ahead))
+        log(f"{flag} sets at {ref_ahead * 1e12:.0f} ps with ref ahead and {fb_ahead * 1e12:.0f} ps with fb ahead")
+
+    # START TIME
+    t, waves, enabled_at = characterise.start_up(corner, RESET_BAND, ilfd_at(RESET_BAND), VMID)
+    fit.start_time, parts = start_time(t, waves, corner.vdd, enabled_at, ilfd_lock.min_swing(corner.name))
+    log(f"start from bias_en: {', '.join(f'{name} {value * 1e9:.0f} ns' for name, value in parts.items())}")
     return fit
 
 

@@ -30,6 +30,7 @@ class Fit:
     r_hold: float = 1e3                               # hold switch from cp_out to vmid
     vmid: float = 0.85
     ilfd_windows: list = field(default_factory=list)  # ilfd_windows[code]: (low, high) VCO input locked, or None
+    run_width: int = 7                                # slip-free codes at 4.0 GHz, the trim's reset width
     offset_locks: list = field(default_factory=list)  # offset_locks[band]: ILFD locked at the reset offset, at vmid
     divider_delay: float = 300e-12                    # last VCO edge of a count to the fb edge
     start_time: float = 1e-6                          # bias and oscillators up after bias_en

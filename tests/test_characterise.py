@@ -156,3 +156,40 @@ def test_step_capacitance_on_separate_time_grids():
     found = characterise.step_capacitance((t, current, tank), (t[coarse], flat_current[coarse], flat_tank[coarse]),
                                           step_at, 0.02)
     assert found == pytest.approx(0.6e-12, rel=0.02)
+
+
+# START FROM BIAS_EN
+
+def test_start_up_steps_the_enables_and_reads_every_wave(tmp_path, monkeypatch):
+    decks = []
+
+    def run_deck(corner, name, body, control, minutes, top=False, options=""):
+        decks.append((body, control))
+        path = next(line.split()[1] for line in control if line.startswith("wrdata"))
+        t = np.arange(0, 50e-9, 5e-12)
+        np.savetxt(path, np.column_stack([t, 0.9 + 0 * t, t, 0.8 + 0 * t, t, 0.7 + 0 * t, t, 0.6 + 0 * t,
+                                          t, 0.5 + 0 * t]))
+        return ""
+
+    monkeypatch.setattr(spice, "run_deck", run_deck)
+    t, waves, enabled_at = characterise.start_up(corner(tmp_path), 8, 9, 0.85)
+    body, control = decks[0]
+    assert ".subckt oscillator vctl en" in body
+    assert "xbias vdd 0 en icp_ref " in body and "xdcc vdd 0 ilfd_p ilfd_n en clk2g " in body
+    assert "xpoint vctl en oscillator" in body
+    assert re.search(r"^ven en 0 pwl\(0 0 1.0000e-09 0 1.1000e-09 1.8\)$", body, re.M)
+    assert [float(waves[name][0]) for name in ("vco_p", "vco_n", "ilfd_p", "ilfd_n", "div_q")] == \
+        pytest.approx([0.9, 0.8, 0.7, 0.6, 0.5])
+    assert enabled_at == characterise.START_AT
+
+
+def test_oscillator_keeps_its_enables_on_the_rail_by_default(tmp_path):
+    body = characterise.oscillator(corner(tmp_path), 8, 8)
+    assert ".subckt oscillator vctl\n" in body
+    assert "xbias vdd 0 vdd icp_ref " in body
+
+
+def test_start_up_without_data_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run_deck", lambda *args, **kwargs: "")
+    with pytest.raises(ValueError):
+        characterise.start_up(corner(tmp_path), 8, 8, 0.85)

@@ -1,7 +1,13 @@
+import dataclasses
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from model import fit, loop, params
+from model import characterise, fit, ilfd_code, loop, params, spice
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 # PULSE WIDTHS
@@ -220,3 +226,355 @@ def test_tuning_line_without_a_curve_is_the_linear_kvco():
     slope, intercept = loop.tuning_line(p, 0.3)
     assert slope == p.k_vco
     assert intercept == pytest.approx(p.f_vco0 - p.k_vco * p.vctl0)
+
+
+# DIVISION RATIO
+
+def test_division_ratio_known():
+    inputs = np.arange(0, 200e-9, 0.5e-9)
+    assert fit.division_ratio(inputs, inputs[::16] + 0.3e-9) == 16
+
+
+def test_division_ratio_swapped_inputs_fail():
+    inputs = np.arange(0, 200e-9, 0.5e-9)
+    with pytest.raises(ValueError):
+        fit.division_ratio(inputs[::16] + 0.3e-9, inputs)
+
+
+def test_division_ratio_irregular_fails():
+    inputs = np.arange(0, 200e-9, 0.5e-9)
+    outputs = np.concatenate([inputs[:64:16], inputs[64::8]])
+    with pytest.raises(ValueError):
+        fit.division_ratio(inputs, outputs)
+
+
+# ILFD WINDOWS FROM ONE CODE
+
+def bank(codes=16):
+    return list(2.2e9 - 40e6 * np.arange(codes))
+
+
+def test_scaled_windows_follow_the_bank():
+    free = bank()
+    windows = fit.scaled_windows(free, 5, 3.8e9, 4.2e9)
+    assert windows[5] == pytest.approx((3.8e9, 4.2e9))
+    ratio = free[9] / free[5]
+    assert windows[9] == pytest.approx((3.8e9 * ratio, 4.2e9 * ratio))
+    assert windows[9][1] < windows[5][1]
+
+
+def test_scaled_windows_reject_an_empty_window():
+    with pytest.raises(ValueError):
+        fit.scaled_windows(bank(), 5, 4.2e9, 3.8e9)
+
+
+def test_width_in_codes():
+    # 80 MHz of input a code
+    assert fit.width_in_codes(bank(), 5, 3.8e9, 4.2e9) == 5
+    assert fit.width_in_codes(bank(), 5, 3.6e9, 4.4e9) == 10
+    assert fit.width_in_codes(bank(), 5, 3.6e9, 5.6e9) == 15
+
+
+def tuned_fit(codes=16):
+    """Bands 47 MHz apart from 4.3 GHz at vmid, 150 MHz/V."""
+    grid = list(params.VCTL_GRID)
+    bands = [list(4.3e9 - 47e6 * code + 150e6 * (np.array(grid) - 0.85)) for code in range(codes)]
+    return params.Fit(vctl_grid=grid, bands=bands)
+
+
+def test_drive_setting_reaches_the_target_near_vmid():
+    tuned = tuned_fit()
+    band, vctl, inside = fit.drive_setting(tuned, 4.0e9)
+    assert inside
+    assert tuned.f_vco(band, vctl) == pytest.approx(4.0e9, rel=1e-9)
+    assert abs(vctl - 0.85) < 47e6 / 150e6
+
+
+def test_drive_setting_beyond_the_reach_gives_the_end():
+    tuned = tuned_fit()
+    band, vctl, inside = fit.drive_setting(tuned, 5.0e9)
+    assert not inside and band == 0 and vctl == tuned.vctl_grid[-1]
+    band, vctl, inside = fit.drive_setting(tuned, 3.0e9)
+    assert not inside and band == 15 and vctl == tuned.vctl_grid[0]
+
+
+def window_run(tuned, low, high, log=None):
+    def run(band, vctl):
+        frequency = tuned.f_vco(band, vctl) + 1e6
+        if log is not None:
+            log.append(frequency)
+        return frequency, low <= frequency <= high
+    return run
+
+
+@pytest.mark.parametrize("low, high", [(3.85e9, 4.22e9), (3.70e9, 4.08e9)])
+def test_lock_edges_find_each_side(low, high):
+    tuned = tuned_fit()
+    (found_low, found_high), bounds, runs = fit.lock_edges(window_run(tuned, low, high), tuned, 4.0e9, steps=4)
+    assert bounds == (False, False)
+    reach = (min(map(min, tuned.bands)), max(map(max, tuned.bands)))
+    assert abs(found_low - low) <= (4.0e9 - reach[0]) / 2 ** 4
+    assert abs(found_high - high) <= (reach[1] - 4.0e9) / 2 ** 4
+    assert len(runs) == 1 + 2 * (1 + 4)
+
+
+def test_lock_edges_give_the_reach_as_a_bound():
+    tuned = tuned_fit()
+    reach_high = max(map(max, tuned.bands))
+    (low, high), bounds, _ = fit.lock_edges(window_run(tuned, 3.9e9, 9e9), tuned, 4.0e9)
+    assert bounds == (False, True)
+    assert high == pytest.approx(reach_high + 1e6)
+
+
+def test_lock_edges_fail_without_lock_at_the_centre():
+    tuned = tuned_fit()
+    with pytest.raises(ValueError):
+        fit.lock_edges(window_run(tuned, 4.1e9, 4.3e9), tuned, 4.0e9)
+
+
+def test_lock_edges_fail_on_a_slip_inside_the_window():
+    tuned = tuned_fit()
+    answers = iter([(4.0e9, True), (3.5e9, False), (4.02e9, False)])
+
+    def run(band, vctl):
+        return next(answers)
+
+    with pytest.raises(ValueError):
+        fit.lock_edges(run, tuned, 4.0e9)
+
+
+def test_trim_code_keeps_the_middle_of_the_run():
+    tuned = dataclasses.replace(tuned_fit(), run_width=5,
+                                ilfd_windows=[(3.6e9 + 80e6 * code, 3.9e9 + 80e6 * code) for code in range(16)])
+    # codes 2 to 5 hold 4.0 GHz, and the tie between 3 and 4 goes to the lower
+    code, clean = fit.trim_code(tuned, 4.0e9, 3)
+    assert clean == [2, 3, 4, 5] and code == 3
+    code, clean = fit.trim_code(dataclasses.replace(tuned, run_width=8), 4.0e9, 5)
+    assert code == 3
+
+
+# HOLD
+
+def test_settle_time_of_a_known_exponential():
+    t = np.linspace(0, 10e-6, 5001)
+    v = 0.85 * (1 - np.exp(-t / 0.5e-6))
+    settle, final = fit.settle_time(t, v)
+    assert final == pytest.approx(0.85, abs=1e-4)
+    assert settle == pytest.approx(0.5e-6 * np.log(85), rel=0.01)
+
+
+def test_settle_time_from_above_is_the_same():
+    t = np.linspace(0, 10e-6, 5001)
+    v = 0.85 + 0.95 * np.exp(-t / 0.5e-6)
+    settle, _ = fit.settle_time(t, v)
+    assert settle == pytest.approx(0.5e-6 * np.log(95), rel=0.01)
+
+
+def test_settle_time_fails_while_still_moving():
+    t = np.linspace(0, 10e-6, 5001)
+    with pytest.raises(ValueError):
+        fit.settle_time(t, 0.85 * (1 - np.exp(-t / 3e-6)))
+
+
+def plant_fit():
+    nominal = params.nominal()
+    nominal.c3 = 0.6e-12
+    return nominal
+
+
+@pytest.mark.parametrize("r_hold", [2e3, 40e3])
+def test_hold_resistance_recovers_the_plant(r_hold):
+    nominal = plant_fit()
+    settle = fit.plant_hold_settle(nominal, r_hold)
+    assert fit.hold_resistance(nominal, settle) == pytest.approx(r_hold, rel=0.01)
+
+
+def test_plant_hold_settles_slower_with_more_resistance():
+    nominal = plant_fit()
+    assert fit.plant_hold_settle(nominal, 40e3) > 1.5 * fit.plant_hold_settle(nominal, 2e3)
+
+
+def test_hold_resistance_out_of_reach_fails():
+    with pytest.raises(ValueError):
+        fit.hold_resistance(plant_fit(), 1.0)
+
+
+# WINDOW THRESHOLDS
+
+@pytest.mark.parametrize("thresholds", [(380e-12, 420e-12), (420e-12, 380e-12)])
+def test_joint_bisection_finds_each_threshold(thresholds):
+    asked = []
+
+    def probe(points):
+        asked.append(points)
+        return [point > threshold for point, threshold in zip(points, thresholds)]
+
+    found, width = fit.joint_bisection(probe, [(0, 1e-9), (0, 1e-9)], 6)
+    assert found == pytest.approx(thresholds, abs=width)
+    assert width == pytest.approx(1e-9 / 64)
+    assert len(asked) == 6
+
+
+def test_joint_bisection_fails_on_a_flag_always_set():
+    with pytest.raises(ValueError):
+        fit.joint_bisection(lambda points: [True, points[1] > 4e-10],
+                            [(0, 1e-9), (0, 1e-9)], 6)
+
+
+def test_joint_bisection_fails_on_a_flag_never_set():
+    with pytest.raises(ValueError):
+        fit.joint_bisection(lambda points: [points[0] > 4e-10, False], [(0, 1e-9), (0, 1e-9)], 6)
+
+
+def test_window_deck_puts_each_sign_on_its_own_copy(monkeypatch):
+    monkeypatch.setattr(fit, "PFD_FLAGS", ("win", "win_narrow"))
+    corner = spice.Corner(header="h", netlist="n", folder=Path("."), vdd=1.8)
+    deck = fit.window_deck(corner, "win_narrow", (300e-12, 500e-12))
+    assert "xpfd_a vdd 0 ref_a fb_a up_a upb_a dn_a dnb_a win_a win_narrow_a pfd" in deck
+    # copy a: fb 300 ps after ref; copy b: ref 500 ps after fb
+    assert re.search(r"^vfb_a fb_src_a 0 pulse\(0 1.8 2.3000e-09 ", deck, re.M)
+    assert re.search(r"^vref_b ref_src_b 0 pulse\(0 1.8 2.5000e-09 ", deck, re.M)
+    assert re.search(r"^vref_a ref_src_a 0 pulse\(0 1.8 2.0000e-09 ", deck, re.M)
+
+
+def test_window_deck_rejects_a_flag_the_pfd_lacks(monkeypatch):
+    monkeypatch.setattr(fit, "PFD_FLAGS", ("win",))
+    corner = spice.Corner(header="h", netlist="n", folder=Path("."), vdd=1.8)
+    with pytest.raises(ValueError):
+        fit.window_deck(corner, "win_narrow", (300e-12, 300e-12))
+
+
+def test_pfd_flags_match_the_cell():
+    for line in (ROOT / "cells" / "pfd.spice").read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "pfd"]:
+            assert tuple(words[words.index("dnb") + 1:]) == fit.PFD_FLAGS
+            return
+    pytest.fail("no pfd subcircuit")
+
+
+# START TIME
+
+def start_waves(vco_up=150e-9, ilfd_up=170e-9, divider_up=180e-9, stop=300e-9):
+    t = np.arange(0, stop, 5e-12)
+    f_vco = 4.0e9
+    vco = 0.6 * np.clip((t - vco_up + 10e-9) / 10e-9, 0.001, 1) * np.sin(2 * np.pi * f_vco * t)
+    ilfd = 0.2 * np.clip((t - ilfd_up + 10e-9) / 10e-9, 0.001, 1) * np.sin(np.pi * f_vco * t)
+    divider = np.where(t >= divider_up, 1.8 * (np.sin(2 * np.pi * f_vco / 4 * t) > 0), 0.0)
+    return t, {"vco_p": 0.9 + vco / 2, "vco_n": 0.9 - vco / 2, "ilfd_p": 0.9 + ilfd / 2, "ilfd_n": 0.9 - ilfd / 2,
+               "div_q": divider}
+
+
+@pytest.mark.parametrize("order", [(150e-9, 170e-9, 120e-9), (170e-9, 120e-9, 150e-9), (120e-9, 150e-9, 170e-9)])
+def test_start_time_is_the_last_to_come_up(order):
+    t, waves = start_waves(*order)
+    total, parts = fit.start_time(t, waves, 1.8, 1e-9, 0.05)
+    assert total == pytest.approx(max(order) - 1e-9, abs=2e-9)
+    assert [parts[name] for name in ("vco", "ilfd", "divider")] == pytest.approx(
+        [value - 1e-9 for value in order], abs=2e-9)
+
+
+def test_start_time_fails_without_a_divider():
+    t, waves = start_waves()
+    waves["div_q"] = np.zeros_like(t)
+    with pytest.raises(ValueError):
+        fit.start_time(t, waves, 1.8, 1e-9, 0.05)
+
+
+def test_start_time_fails_below_the_least_swing():
+    t, waves = start_waves()
+    with pytest.raises(ValueError):
+        fit.start_time(t, waves, 1.8, 1e-9, 0.15)
+
+
+# LOCAL GRID
+
+def test_local_grid_widens_towards_the_target():
+    grid = [0.65, 0.85, 1.05]
+    curves = {6: [3.97e9, 4.0e9, 4.03e9]}
+    assert fit.local_grid(curves, [(6, 4.0e9)], grid) is None
+    assert fit.local_grid(curves, [(6, 4.05e9)], grid) == [0.65, 0.85, 1.05, 1.25]
+    assert fit.local_grid(curves, [(6, 3.9e9)], grid) == [0.45, 0.65, 0.85, 1.05]
+
+
+def test_local_grid_fails_at_the_end_of_the_grid():
+    with pytest.raises(spice.SimulationError):
+        fit.local_grid({6: [3.97e9, 4.0e9]}, [(6, 4.1e9)], [1.25, 1.40])
+
+
+# WHOLE FIT WITH THE RUNS STOOD IN FOR
+
+def fake_runs(monkeypatch):
+    """Every ngspice call of measure_fit replaced by a known answer."""
+    tuned = tuned_fit()
+    free = [2.2e9 - 40e6 * code for code in range(16)]
+    window = (3.75e9, 4.21e9)                                  # code 7
+    truth = (16e3, 27e-12, 1.1e-12, 5.2e3, 0.7e-12)
+
+    def vco_tuning(corner, band, vctls, ilfd_band=None):
+        return [tuned.f_vco(band, vctl) for vctl in vctls]
+
+    def band_with_ilfd(corner, band, vctl, code, name=None, minutes=10):
+        frequency = tuned.f_vco(band, vctl)
+        low, high = (edge * free[code] / free[7] for edge in window)
+        return frequency, {"locked": low <= frequency <= high}
+
+    def hold_run(corner):
+        t = np.linspace(0, 10e-6, 5001)
+        return t, 0.851 * (1 - np.exp(-t / 0.4e-6))
+
+    def start_up(corner, band, ilfd_band, vctl):
+        t, waves = start_waves()
+        return t, waves, 1e-9
+
+    monkeypatch.setattr(fit, "PFD_FLAGS", ("win", "win_narrow"))
+    monkeypatch.setattr(fit, "divider", lambda corner: (420e-12, 17))
+    monkeypatch.setattr(fit, "pump_currents", lambda corner, grid: ([131e-6] * len(grid), [133e-6] * len(grid)))
+    monkeypatch.setattr(fit, "filter_impedance", lambda corner, c, span: (
+        np.logspace(4, 9, 101), fit.filter_model(truth, np.logspace(4, 9, 101))))
+    monkeypatch.setattr(fit, "reset_pulse", lambda corner: 120e-12)
+    monkeypatch.setattr(fit, "ilfd_free_running", lambda corner, codes: [free[code] for code in codes])
+    monkeypatch.setattr(fit, "hold_run", hold_run)
+    monkeypatch.setattr(fit, "flags_at", lambda corner, flag, points: [
+        point > {"win": 410e-12, "win_narrow": 160e-12}[flag] for point in points])
+    monkeypatch.setattr(characterise, "vco_tuning", vco_tuning)
+    monkeypatch.setattr(characterise, "band_with_ilfd", band_with_ilfd)
+    monkeypatch.setattr(characterise, "vctl_capacitance", lambda corner, band, vctl, ilfd_band=None: 0.4e-12)
+    monkeypatch.setattr(characterise, "start_up", start_up)
+    return truth
+
+
+def test_measure_fit_leaves_no_default(monkeypatch, tmp_path):
+    truth = fake_runs(monkeypatch)
+    corner = spice.Corner(header="h", netlist="n", folder=tmp_path, vdd=1.8, name="tt")
+    measured = fit.measure_fit(corner, log=lambda text: None)
+    default = params.Fit()
+    # the vctl grid is where the runs are made, not a result
+    left = [field.name for field in dataclasses.fields(params.Fit)
+            if field.name != "vctl_grid" and getattr(measured, field.name) == getattr(default, field.name)]
+    assert left == []
+    assert (measured.r1, measured.c1, measured.c2, measured.r3, measured.c3) == pytest.approx(truth, rel=1e-3)
+    assert measured.window == pytest.approx(410e-12, abs=20e-12)
+    assert measured.window_narrow == pytest.approx(160e-12, abs=20e-12)
+    assert measured.vmid == pytest.approx(0.851, abs=1e-3)
+    assert measured.start_time == pytest.approx(179e-9, abs=2e-9)
+    assert measured.divide == 34 and measured.divider_delay == 420e-12
+    # The trim keeps code 2 at 4.25 GHz, whose window runs past the VCO's reach at 4.38 GHz,
+    # so its width is a bound: 4.14 to 4.38 GHz at 80 MHz of input a code
+    assert measured.run_width == 3
+    assert sum(window is not None and window[0] <= 34 * 125e6 <= window[1] for window in measured.ilfd_windows) >= 3
+    assert len(measured.offset_locks) == 16
+
+
+def test_measure_loop_gain_tunes_each_kept_band(monkeypatch, tmp_path):
+    truth = fake_runs(monkeypatch)
+    corner = spice.Corner(header="h", netlist="n", folder=tmp_path, vdd=1.8, name="tt")
+    measured, kept = fit.measure_loop_gain(corner, (122.5e6, 125e6, 127.5e6), log=lambda text: None)
+    tuned = tuned_fit()
+    assert measured.divide == 34
+    for f_ref, band in kept.items():
+        assert band == min(range(16), key=lambda code: abs(tuned.f_vco(code, 0.85) - 34 * f_ref))
+        vctl = measured.vctl_for(band, 34 * f_ref)
+        assert measured.k_vco(band, vctl) == pytest.approx(150e6, rel=1e-6)
+    assert (measured.r1, measured.c1, measured.c2, measured.r3, measured.c3) == pytest.approx(truth, rel=1e-3)
+    assert measured.reset_pulse == 120e-12

@@ -1,0 +1,64 @@
+#!/usr/bin/env python3
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import coldstart, ilfd_code  # noqa: E402
+from model import fit as blocks  # noqa: E402
+from model.spice import SimulationError, corner_from_environment  # noqa: E402
+
+REFERENCES = (122.5e6, 125e6, 127.5e6)
+
+
+def note(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def coldstart_figures(corner):
+    started = time.time()
+    fit = blocks.measure_fit(corner, log=note)
+    fit.save(corner.folder / "fit.json")
+
+    # Bands in which the ILFD at the controller's reset offset does not lock at vmid; band search
+    # can count any of the 16
+    print(f"offset_misses = {sum(not locked for locked in fit.offset_locks)}")
+    print(f"run_width = {fit.run_width}")
+    for flag in blocks.PFD_FLAGS:
+        print(f"{flag}_ps = {getattr(fit, blocks.FLAG_FIELDS[flag]) * 1e12:.1f}")
+    print(f"r_hold_kohm = {fit.r_hold / 1e3:.2f}")
+    print(f"start_ns = {fit.start_time * 1e9:.1f}")
+    print(f"fit_minutes = {(time.time() - started) / 60:.2f}")
+
+    # COLD START THROUGH BOTH CALIBRATIONS, CONTROLLER IN ICARUS
+    # A reference that ends without lock is counted, and the row on that count fails
+    folder = corner.folder / "cold_start"
+    parameters = {"OFFSET_RESET": ilfd_code.RESET_OFFSET, "RUN_WIDTH_RESET": fit.run_width}
+    runner = coldstart.build(folder, parameters)
+    failures = 0
+    for f_ref in REFERENCES:
+        result = coldstart.cold_start(corner.folder / "fit.json", f_ref, folder, runner=runner)
+        note(f"cold start at {f_ref / 1e6:.1f} MHz: locked {result['locked']}, cal_fail {result['cal_fail']}, "
+             f"VCO band {result['vco_band']}, ILFD band {result['ilfd_band']}, vctl {result['vctl']:.3f} V")
+        if not result["locked"] or result["cal_fail"] or result["lock_us"] is None:
+            failures += 1
+            continue
+        print(f"lock_time_us = {result['lock_us']:.2f}")
+    print(f"cold_start_failures = {failures}")
+    print(f"run_minutes = {(time.time() - started) / 60:.2f}")
+
+
+def main():
+    sys.stdout.reconfigure(line_buffering=True)
+    try:
+        coldstart_figures(corner_from_environment())
+    except (SimulationError, ValueError, RuntimeError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
