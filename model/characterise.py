@@ -20,7 +20,7 @@ ikick_ilfd 0 ilfd_p pwl(0 0 50p 0 100p 200u 150p 200u 200p 0)"""
 OPTIONS = "method=trap klu reltol=2e-3"
 
 START_AT = 1e-9
-START_STOP = 300e-9
+START_STOP = 400e-9
 # Small kicks every 5 ns stand in for the noise that starts the tanks, because a single kick
 # before the bias is up dies away. Each moves a tank by about 2 mV.
 START_KICK = """ikick_vco 0 vco_p pulse(0 20u 2n 50p 50p 100p 5n)

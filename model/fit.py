@@ -633,8 +633,10 @@ def running_time(edges, period, tolerance=0.1):
 def start_time(t, waves, vdd, enabled_at, least_swing, tail=20e-9):
     """Time from the enable edge until the VCO and ILFD swings are up and the first divider runs.
 
-    The VCO is up at 90% of its final peak swing, the ILFD at 90% of its own and at least
-    least_swing, and the divider runs once its period stays within 10% of four VCO periods.
+    A swing is up at half its peak over the last tail and, for the ILFD, at least least_swing on
+    each side. The amplitudes still wander by 10 to 20% for about 100 ns after the start, so a
+    level near the final peak is not crossed for good within the record. The divider runs once
+    its period stays within 10% of four VCO periods.
     """
     vco = waves["vco_p"] - waves["vco_n"]
     ilfd = waves["ilfd_p"] - waves["ilfd_n"]
@@ -644,8 +646,8 @@ def start_time(t, waves, vdd, enabled_at, least_swing, tail=20e-9):
         raise ValueError("the VCO does not oscillate at the end of the record")
     vco_period = (vco_edges[-1] - vco_edges[0]) / (len(vco_edges) - 1)
     times = {
-        "vco": swing_up_time(t, vco, 0.9 * np.max(np.abs(vco[end]))),
-        "ilfd": swing_up_time(t, ilfd, max(0.9 * np.max(np.abs(ilfd[end])), 2 * least_swing)),
+        "vco": swing_up_time(t, vco, 0.5 * np.max(np.abs(vco[end]))),
+        "ilfd": swing_up_time(t, ilfd, max(0.5 * np.max(np.abs(ilfd[end])), 2 * least_swing)),
         "divider": running_time(measure.edge_times(t, waves["div_q"], 0.5 * vdd), 4 * vco_period),
     }
     return max(times.values()) - enabled_at, {name: value - enabled_at for name, value in times.items()}
@@ -839,6 +841,9 @@ def measure_fit(corner, log=print):
         ref_ahead, fb_ahead = window_threshold(corner, flag)
         setattr(fit, FLAG_FIELDS[flag], 0.5 * (ref_ahead + fb_ahead))
         log(f"{flag} sets at {ref_ahead * 1e12:.0f} ps with ref ahead and {fb_ahead * 1e12:.0f} ps with fb ahead")
+    for flag, name in FLAG_FIELDS.items():
+        if flag not in PFD_FLAGS:
+            log(f"{name} keeps its default: the pfd cell has no {flag} port")
 
     # START TIME
     t, waves, enabled_at = characterise.start_up(corner, RESET_BAND, ilfd_at(RESET_BAND), VMID)

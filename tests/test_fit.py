@@ -458,8 +458,9 @@ def test_pfd_flags_match_the_cell():
 def start_waves(vco_up=150e-9, ilfd_up=170e-9, divider_up=180e-9, stop=300e-9):
     t = np.arange(0, stop, 5e-12)
     f_vco = 4.0e9
-    vco = 0.6 * np.clip((t - vco_up + 10e-9) / 10e-9, 0.001, 1) * np.sin(2 * np.pi * f_vco * t)
-    ilfd = 0.2 * np.clip((t - ilfd_up + 10e-9) / 10e-9, 0.001, 1) * np.sin(np.pi * f_vco * t)
+    # each swing ramps up over 2 ns, half way 1 ns before its time
+    vco = 0.6 * np.clip((t - vco_up + 2e-9) / 2e-9, 0.001, 1) * np.sin(2 * np.pi * f_vco * t)
+    ilfd = 0.2 * np.clip((t - ilfd_up + 2e-9) / 2e-9, 0.001, 1) * np.sin(np.pi * f_vco * t)
     divider = np.where(t >= divider_up, 1.8 * (np.sin(2 * np.pi * f_vco / 4 * t) > 0), 0.0)
     return t, {"vco_p": 0.9 + vco / 2, "vco_n": 0.9 - vco / 2, "ilfd_p": 0.9 + ilfd / 2, "ilfd_n": 0.9 - ilfd / 2,
                "div_q": divider}
@@ -469,9 +470,9 @@ def start_waves(vco_up=150e-9, ilfd_up=170e-9, divider_up=180e-9, stop=300e-9):
 def test_start_time_is_the_last_to_come_up(order):
     t, waves = start_waves(*order)
     total, parts = fit.start_time(t, waves, 1.8, 1e-9, 0.05)
-    assert total == pytest.approx(max(order) - 1e-9, abs=2e-9)
-    assert [parts[name] for name in ("vco", "ilfd", "divider")] == pytest.approx(
-        [value - 1e-9 for value in order], abs=2e-9)
+    expected = [order[0] - 2e-9, order[1] - 2e-9, order[2] - 1e-9]
+    assert total == pytest.approx(max(expected), abs=1.5e-9)
+    assert [parts[name] for name in ("vco", "ilfd", "divider")] == pytest.approx(expected, abs=1.5e-9)
 
 
 def test_start_time_fails_without_a_divider():
