@@ -109,7 +109,7 @@ def band_with_ilfd(corner, band, vctl, ilfd_band, minutes=10, name=None):
     stop = ilfd_lock.STOP_NS * 1e-9
     t, columns = spice.transient(corner, name or f"band_b{band}_i{ilfd_band}", deck, vectors, stop, step=STEP,
                                  start=stop - (ilfd_lock.WINDOW_NS + 1) * 1e-9, minutes=minutes, options=OPTIONS)
-    result = ilfd_lock.judge(t, dict(zip(names, columns)), corner.vdd, ilfd_lock.min_swing(corner.name))
+    result = ilfd_lock.judge(t, dict(zip(names, columns)), corner.vdd, ilfd_lock.corner_swing(corner))
     return result["fin"] * 1e9, result
 
 

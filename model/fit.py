@@ -15,7 +15,7 @@ VMID = 0.85
 # PFD OUTPUTS
 # Flags that the pfd cell drives after dnb, in port order. Every pfd instance of the fit is built
 # from this list, and each flag listed gets its own threshold run.
-PFD_FLAGS = ("win",)
+PFD_FLAGS = ("win", "win_narrow")
 FLAG_FIELDS = {"win": "window", "win_narrow": "window_narrow"}
 
 
@@ -847,7 +847,7 @@ def measure_fit(corner, log=print):
 
     # START TIME
     t, waves, enabled_at = characterise.start_up(corner, RESET_BAND, ilfd_at(RESET_BAND), VMID)
-    fit.start_time, parts = start_time(t, waves, corner.vdd, enabled_at, ilfd_lock.min_swing(corner.name))
+    fit.start_time, parts = start_time(t, waves, corner.vdd, enabled_at, ilfd_lock.corner_swing(corner))
     log(f"start from bias_en: {', '.join(f'{name} {value * 1e9:.0f} ns' for name, value in parts.items())}")
     return fit
 

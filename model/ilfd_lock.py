@@ -175,6 +175,21 @@ def dcc_toggles(corner, amplitude, minutes=5):
     return full_toggles(t[keep], divclk[keep], corner.vdd, 1 / SWING_HZ)
 
 
+_LEAST_SWING = {}
+
+
+def corner_swing(corner):
+    """least_swing of a corner, measured once a process for each netlist and corner folder.
+
+    Every band run of the coldstart bench and of the loop presets is judged by it, and the
+    bisection costs six dcc runs.
+    """
+    key = (str(corner.header), str(corner.netlist), str(corner.folder))
+    if key not in _LEAST_SWING:
+        _LEAST_SWING[key] = least_swing(corner)
+    return _LEAST_SWING[key]
+
+
 def least_swing(corner, toggles=None):
     """Least ILFD output, in V peak each side, that the dcc turns into a full divclk at this corner.
 

@@ -507,6 +507,9 @@ def test_local_grid_fails_at_the_end_of_the_grid():
 
 def fake_runs(monkeypatch):
     """Every ngspice call of measure_fit replaced by a known answer."""
+    from model import ilfd_lock
+
+    monkeypatch.setattr(ilfd_lock, "corner_swing", lambda corner: 0.06)
     tuned = tuned_fit()
     free = [2.2e9 - 40e6 * code for code in range(16)]
     window = (3.75e9, 4.21e9)                                  # code 7

@@ -637,3 +637,17 @@ def test_bench_leaves_out_single_injection_away_from_tt(bench, capsys):
     assert not [name for name in figures if name.endswith(("_a_ghz", "_b_ghz"))]
     assert "at tt only" in err
     assert "lock_low_ghz" in figures
+
+
+def test_corner_swing_is_measured_once_for_each_corner(monkeypatch, tmp_path):
+    from model import ilfd_lock, spice
+
+    calls = []
+    monkeypatch.setattr(ilfd_lock, "_LEAST_SWING", {})
+    monkeypatch.setattr(ilfd_lock, "least_swing", lambda corner: calls.append(corner.name) or 0.06 * len(calls))
+    tt = spice.Corner(header="h", netlist="n", folder=tmp_path / "tt", vdd=1.8, name="tt")
+    ss = spice.Corner(header="h", netlist="n", folder=tmp_path / "ss", vdd=1.71, name="ss")
+    assert ilfd_lock.corner_swing(tt) == pytest.approx(0.06)
+    assert ilfd_lock.corner_swing(ss) == pytest.approx(0.12)
+    assert ilfd_lock.corner_swing(tt) == pytest.approx(0.06)
+    assert calls == ["tt", "ss"]

@@ -235,12 +235,13 @@ def test_band_runs_are_judged_by_the_shared_judge(tmp_path, monkeypatch):
 
     monkeypatch.setattr(ilfd_lock, "judge", judge)
     monkeypatch.setattr(characterise.spice, "transient", transient)
-    corner = type("Corner", (), {"vdd": 1.71, "name": "ss", "folder": tmp_path})()
+    monkeypatch.setattr(ilfd_lock, "least_swing", lambda corner: 0.1)
+    corner = type("Corner", (), {"vdd": 1.71, "name": "ss", "folder": tmp_path, "header": "h", "netlist": "n"})()
     f_vco, result = characterise.band_with_ilfd(corner, 4, 0.85, 4)
     assert f_vco == pytest.approx(4.01e9) and result["locked"]
     (nodes, vdd, swing, span), = judged
     assert nodes == ["div_q", "ilfd_n", "ilfd_p", "vco_n", "vco_p"]
-    assert vdd == 1.71 and swing == ilfd_lock.min_swing("ss")
+    assert vdd == 1.71 and swing == 0.1
     assert span > ilfd_lock.WINDOW_NS * 1e-9
 
 
