@@ -30,6 +30,8 @@ XCN win_narrow 0 sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 $ as XCW
 XNP narrow_b win_narrow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XWP
 XNN narrow_b win_narrow 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XWP
 
+* 5 ps steps give the reset_pulse_ps and pump_offset_ps of 2 ps steps (91.3 against 91.2 ps and -5.0 ps,
+* pfd bench at tt on the schematic of 204d248) in less than half the run time.
 .control
 set num_threads=1
 set wr_vecnames
@@ -39,7 +41,7 @@ foreach offset -600 -300 -200 -100 -20 0 20 100 200 300 600
   let shift_s = $offset*1e-12
   alterparam shift=$&shift_s
   reset
-  tran 2p 36n 0 2p
+  tran 5p 36n 0 5p
   wrdata pfd_$offset v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) v(win) v(win_narrow) v(out) i(vpfd)
 end
 .endc

@@ -89,16 +89,18 @@ XM56 win win_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 XM57 win win_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of XM56
 
 * NARROW WINDOW
-* either_b is buffered before its own RC. A second resistor straight on either_b would deepen the
-* divider that R1 makes with the NOR's minimum pull-down, which slows its fall at ss and moves win.
-XM58 either either_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ trip near 0.9 V, early on the slow fall of either_b
-XM59 either either_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only empties the ramp after the pulse
-XR2 either narrow_ramp vss sky130_fd_pr__res_high_po w=0.35 l=14 $ about 14.5 kohm into XM60 and XM61 aims the window at 150 ps at tt
-XM60 vss narrow_ramp vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate capacitor, about 8 fF, as XM37
-XM61 narrow_late_b narrow_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ squares the RC ramp, trip near 0.8 V
-XM62 narrow_late_b narrow_ramp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as wide as XM61 and lightly loaded, for a sharp edge off a slow ramp
-XM63 narrow_late narrow_late_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ lifts the set gate and XM65 within the sample pulse
-XM64 narrow_late narrow_late_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half of XM63
+* The narrow window has its own NOR on ux and dx, so its ramp starts one gate after the first edge and
+* either_b keeps the load that sets win. The threshold is the ramp's delay less the gates from the second
+* edge to the close of sample, and these slow down at ss as the RC does, so it moves little over corners.
+* Within about 20 ps of the threshold neither stack flips the latch, and the flag keeps its last state.
+XM58 narrow_either_b ux narrow_either_s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum on ux, whose load moves upb and so the reset pulse and the pump offset
+XM59 narrow_either_s dx vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ wider than XM58, so a first edge on fb must also empty narrow_either_s, as rst is later with ref second
+XM60 narrow_either_b ux vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, as XM58
+XM61 narrow_either_b dx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XM60
+XR2 narrow_either_b narrow_ramp vss sky130_fd_pr__res_high_po w=0.35 l=14 $ as XR1
+XM62 vss narrow_ramp vss vss sky130_fd_pr__nfet_01v8 w=0.76 l=1.5 ad=0.2204 as=0.2204 pd=2.1 ps=2.1 $ gate capacitor, inverted over the whole fall to the trip of XM63 and XM64
+XM63 narrow_late narrow_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ squares the falling ramp
+XM64 narrow_late narrow_ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XM63
 XM65 narrow_early narrow_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ complement for the clear stack, as XM40
 XM66 narrow_early narrow_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XM40
 
