@@ -98,7 +98,7 @@ XM59 narrow_either_s dx vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 
 XM60 narrow_either_b ux vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, as XM58
 XM61 narrow_either_b dx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XM60
 XR2 narrow_either_b narrow_ramp vss sky130_fd_pr__res_high_po w=0.35 l=14 $ as XR1
-XM62 vss narrow_ramp vss vss sky130_fd_pr__nfet_01v8 w=0.76 l=1.5 ad=0.2204 as=0.2204 pd=2.1 ps=2.1 $ gate capacitor, inverted over the whole fall to the trip of XM63 and XM64
+XM62 vss narrow_ramp vss vss sky130_fd_pr__nfet_01v8 w=0.74 l=1.5 ad=0.2146 as=0.2146 pd=2.06 ps=2.06 $ gate capacitor, inverted over the whole fall to the trip of XM63 and XM64
 XM63 narrow_late narrow_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ squares the falling ramp
 XM64 narrow_late narrow_ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XM63
 XM65 narrow_early narrow_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ complement for the clear stack, as XM40
