@@ -139,9 +139,9 @@ def state_nodes(vdd):
         "dn": low, "dnb": high,
         "xpfd.rst": low, "xpfd.either_b": high, "xpfd.late_b": high, "xpfd.late": low, "xpfd.early": high,
         "xpfd.wq": low, "xpfd.wqb": high, "xpfd.win_b": high, "win": low,
-        "xpfd.either": low, "xpfd.narrow_ramp": low, "xpfd.narrow_late_b": high, "xpfd.narrow_late": low,
-        "xpfd.narrow_early": high, "xpfd.narrow_q": low, "xpfd.narrow_qb": high, "xpfd.win_narrow_b": high,
-        "win_narrow": low,
+        "xpfd.narrow_either_b": high, "xpfd.narrow_either_s": high, "xpfd.narrow_ramp": high,
+        "xpfd.narrow_late": low, "xpfd.narrow_early": high, "xpfd.narrow_common": low,
+        "xpfd.narrow_q": low, "xpfd.narrow_qb": high, "xpfd.win_narrow_b": high, "win_narrow": low,
     }
 
 

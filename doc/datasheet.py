@@ -73,8 +73,8 @@ def per_corner(label, cell, *extra):
 
 def model_table(run):
     def cold(corner):
-        times = run.series("model", corner, "lock_time_us", 1)
-        failures = run.value("model", corner, "cold_start_failures")
+        times = run.series("coldstart", corner, "lock_time_us", 1)
+        failures = run.value("coldstart", corner, "cold_start_failures")
         if failures not in (None, "0"):
             times += f" ({failures} without lock)"
         return times
@@ -86,7 +86,15 @@ def model_table(run):
                    "at least 50"),
         per_corner("cold start to lock at the same references (us)", cold, "at most 30"),
         per_corner("VCO bands whose ILFD misses lock at the reset offset, of 16",
-                   lambda c: run.number("model", c, "offset_misses", 0), "0 (own row)"),
+                   lambda c: run.number("coldstart", c, "offset_misses", 0), "0 (own row)"),
+        per_corner("measured ILFD window of the kept code, in codes", lambda c: run.number("coldstart", c, "run_width", 0),
+                   ""),
+        per_corner("win and win_narrow thresholds in the fit (ps)",
+                   lambda c: run.numbers("coldstart", c, ["win_ps", "win_narrow_ps"], 0), ""),
+        per_corner("hold resistance fitted to the hold run (kohm)",
+                   lambda c: run.number("coldstart", c, "r_hold_kohm", 2), ""),
+        per_corner("start from bias_en to a running divider (ns)",
+                   lambda c: run.number("coldstart", c, "start_ns", 0), ""),
         per_corner("Kvco at the locked vctl, 125 MHz (MHz/V)",
                    lambda c: run.number("model", c, "kvco_lock_mhz_per_v", 1), ""),
         per_corner("pump current at the locked vctl (uA)", lambda c: run.number("model", c, "icp_ua", 1), ""),
@@ -105,7 +113,7 @@ def loop_table(run):
         per_corner("VCO band, ILFD code and vctl preset", preset("loop"), "loop"),
         per_corner("phase error at the first edge after the pump is enabled (ps)",
                    lambda c: run.number("loop", c, "start_err_ps", 1), "loop"),
-        per_corner("largest phase error over the last 16 of 150 cycles (ps)",
+        per_corner("largest phase error over the last 16 of 100 cycles (ps)",
                    lambda c: run.number("loop", c, "lock_err_ps", 1), "loop"),
         per_corner("supply power in lock, DCC and buffer included (mW)",
                    lambda c: run.number("loop", c, "power_mw", 1), "loop"),
@@ -129,14 +137,36 @@ def block_table(run):
     def pair(bench, first, second, digits, joiner=" to "):
         return lambda c: run.numbers(bench, c, [first, second], digits, joiner)
 
-    def range_a(c):
-        return pair("ilfd", "lock_low_a_ghz", "lock_high_a_ghz", 3)(c)
+    def bounded(suffix=""):
+        """Lock range with each end that is the search's bound written as "at least"."""
+        def cell(c):
+            ends = []
+            for side, word in (("low", "down to"), ("high", "up to")):
+                value = run.value("ilfd", c, f"lock_{side}{suffix}_ghz")
+                if value is None:
+                    return "tt only" if suffix and c != "tt" else "not printed"
+                edge = run.value("ilfd", c, f"lock_{side}{suffix}_edge")
+                text = f"{float(value):.3f}"
+                ends.append(text if edge == "1" else f"at least {word} {text}")
+            return " to ".join(ends)
+        return cell
 
-    def range_b(c):
-        low, high = run.value("ilfd", c, "lock_low_b_ghz"), run.value("ilfd", c, "lock_high_b_ghz")
-        if low is not None and float(low) == 0 and float(high) == 0:
-            return "no lock at 4.0 GHz"
-        return pair("ilfd", "lock_low_b_ghz", "lock_high_b_ghz", 3)(c)
+    def fb_step(c):
+        return run.numbers("ilfd", c, ["code_step_ps", "phase_span_ps"], 1)
+
+    def beyond(c):
+        words = []
+        for side in ("low", "high"):
+            code = run.value("ilfd", c, f"beyond_{side}_code")
+            if code is None:
+                words.append(f"{side}: bank end")
+            elif run.value("ilfd", c, f"beyond_{side}_stops") == "1":
+                words.append(f"{side}: code {code} stops")
+            else:
+                rate = run.number("ilfd", c, f"beyond_{side}_slips_per_us", 1)
+                swing = run.number("ilfd", c, f"beyond_{side}_swing_v", 3)
+                words.append(f"{side}: code {code} runs, {rate} slips/us at {swing} V")
+        return ", ".join(words)
 
     def codes(c):
         return f"{run.value('ilfd', c, 'code_low')} to {run.value('ilfd', c, 'code_high')}"
@@ -184,10 +214,13 @@ def block_table(run):
         ["vco", *per_corner("supply power (mW)", lambda c: run.number("vco", c, "power_mw", 2))],
         ["ilfd", *per_corner("VCO code and ILFD code chosen at 4.0 GHz", chosen)],
         ["ilfd", *per_corner("slip-free codes at 4.0 GHz", codes)],
-        ["ilfd", *per_corner("slip-free input range, both injection devices (GHz)",
-                             pair("ilfd", "lock_low_ghz", "lock_high_ghz", 3))],
-        ["ilfd", *per_corner("with the tank device alone (GHz)", range_a)],
-        ["ilfd", *per_corner("with the tap device alone (GHz)", range_b)],
+        ["ilfd", *per_corner("slip-free input range, both injection devices (GHz)", bounded())],
+        ["ilfd", *per_corner("with the tank device alone (GHz)", bounded("_a"))],
+        ["ilfd", *per_corner("with the tap device alone (GHz)", bounded("_b"))],
+        ["ilfd", *per_corner("one code past each end of the slip-free run", beyond)],
+        ["ilfd", *per_corner("fb step between codes at the run's ends, and over the run (ps)", fb_step)],
+        ["ilfd", *per_corner("dcc's least input, corrector held (V)",
+                             lambda c: run.number("ilfd", c, "least_swing_v", 3))],
         ["ilfd", *per_corner("injection devices' DC Vgs (V)", lambda c: run.number("ilfd", c, "inj_vgs_v", 3))],
         ["ilfd", *per_corner("largest voltage across two terminals (V)",
                              lambda c: run.number("ilfd", c, "max_terminal_v", 3))],
@@ -195,6 +228,9 @@ def block_table(run):
         ["ilfd", *per_corner("supply power (mW)", lambda c: run.number("ilfd", c, "power_mw", 2))],
         ["spur", *per_corner("reference spur at the VCO, worst of vctl 0.45 V, lock and 1.25 V (dBc)",
                              lambda c: run.number("spur", c, "ref_spur_dbc", 1))],
+        ["spur", *per_corner("that spur at reltol 1e-3 and 1e-4, and resolved (1) or a bound (0)",
+                             lambda c: run.numbers("spur", c, ["spur_loose_dbc", "spur_tight_dbc", "spur_resolved"],
+                                                   1))],
         ["spur", *per_corner("static phase offset at the locked vctl (ps)",
                              lambda c: run.number("spur", c, "static_offset_lock_ps", 1))],
         ["cp", *per_corner("up and down current at the locked vctl (uA)", spur)],
@@ -210,6 +246,8 @@ def block_table(run):
         ["pfd", *per_corner("pump static offset, phase error of zero net charge (ps)",
                             lambda c: run.number("pfd", c, "pump_offset_ps", 1))],
         ["pfd", *per_corner("win at 300 and 600 ps of error", window)],
+        ["pfd", *per_corner("win_narrow at 100 and 200 ps of error, worse of both signs",
+                            lambda c: run.numbers("pfd", c, ["win_narrow_100", "win_narrow_200"], 0))],
         ["dividers", *per_corner("divide ratio, 0.1 to 2.1 GHz in", lambda c: run.number("divider", c, "div_ratio", 0))],
         ["dividers", *per_corner("supply power at 2 GHz in (mW)",
                                  lambda c: run.number("divider", c, "div_power_mw", 2))],

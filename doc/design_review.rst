@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who worked concrete cases through it by hand. The first review found R1 to R10, and a second reading of the plan against the specification found S1 to S5. The first closed loop on transistors was then reviewed by rerunning its benches, which found V1 to V13. Each fix below is in the plan, the circuits, the controller or the benches. Where the part that carries the test is not built yet, or the test does not pass yet, the case stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who worked concrete cases through it by hand. The first review found R1 to R10, and a second reading of the plan against the specification found S1 to S5. The first closed loop on transistors was then reviewed by rerunning its benches, which found V1 to V13, and the controller, the fitted model and every corner were reviewed in the same way, which found W1 to W6. Each fix below is in the plan, the circuits, the controller or the benches. Where the part that carries the test is not built yet, or the test does not pass yet, the case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,33 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - low
      - Every figure in the README and datasheet names its run and says whether it is model or schematic, and ``signoff/pending`` lists every unbuilt part.
      - Reading, at the next review.
+   * - W1
+     - One ILFD slip steps fb by a VCO period, 250 ps, and ``win`` flags only near 400 ps, so the trim kept a code that slips now and then and a locked loop that slipped kept ``locked`` high. In the model, a code slipping once every 40 reference cycles was kept as the low end of its run, and one slip of a locked loop left ``lol`` low.
+     - medium
+     - The pfd has a second window, ``win_narrow`` (110 to 180 ps over the corners, its own NOR and RC), read by the trim and the lock detector; band search keeps ``win``. Each trial waits about 20 reference cycles for the code change's fb step to settle, then counts narrow flags over 48. The plant gives the ILFD its locking phase across the window and can slip. The ilfd bench prints what the ILFD does one code past each end of its run (a stop, or its slip rate) and the fb step between codes at the run's ends, 22, 36 and 8 ps at tt, ss and ff, inside the 125 ps the wait is sized for.
+     - Logic bench cases ``ilfd_slow_slips_at_run_end`` and ``single_slip_sets_lol``, the plant's slip and locking-phase tests, and own rows ``pfd_narrow_quiet`` (quiet at 100 ps) and ``pfd_narrow_flags`` (flags at 200 ps) at every corner, both signs of error.
+   * - W2
+     - The loop and cycles presets judged an ILFD code over 10 ns of a 21 ns run with their own swing and drift limits and no divider slips.
+     - medium
+     - The presets walk with the ilfd bench's walk (``slip_free_run``), judge each code by the shared 61 ns trial and judge, and choose with ``choose_code``; their own judgement and limits are gone.
+     - ``tests/test_loop_checks.py`` (the presets and the ilfd bench share the judge, the walk and the choice), and the ``loop`` and ``cycles`` rows at every corner.
+   * - W3
+     - The model's ILFD windows were 7 codes wide, the win threshold 400 ps, the hold 1 kohm (30 ns against the 1.4 to 2.2 us measured) and the start time 1 us, all typed in, and the dcc's least input came from runs outside CI.
+     - medium
+     - The ``coldstart`` bench bisects the lock edges of the code the trim keeps with the shared judge and scales the other codes by the bank's measured curve, and the measured width sets ``RUN_WIDTH_RESET``. The hold resistance is fitted to a hold run, both window thresholds come from bisected pfd runs and the start time from a start run after ``bias_en``. The ilfd bench and the band runs measure the dcc's least input at their own corner.
+     - ``tests/test_fit.py`` (no ``Fit`` field keeps its default after ``measure_fit``), and rows ``lock_time`` and ``cold_start_locks`` at every corner on the measured fit.
+   * - W4
+     - The spur of -97 to -99 dBc is a tone of about 26 uV on vctl, under the simulator's relative tolerance, and the window check was skipped below -80 dBc.
+     - medium
+     - The window check runs at every level, and the worst lock run is repeated at reltol 1e-4; where the two differ by more than 2 dB the worse is printed as a bound (``spur_resolved``).
+     - ``tests/test_spur.py`` and the ``spur`` bench at every corner (resolved at tt, ss and ff, within 0.4 dB).
+   * - W5
+     - CI took 100 to 124 minutes against its 120-minute limit. The loop bench ran 1.2 us closed, the model bench carried the band table and the cold starts, and the phase-margin fault reran all of it at every corner.
+     - high
+     - The closed run holds 100 reference cycles (settling at ff, margin and the 16 judged). The ``model`` bench measures only the loop gain, and the ``coldstart`` bench the calibration. The ilfd bench runs its single injections at tt only and only the codes its figures need, the spur bench runs shorter probes, and DC sweeps skip gmin stepping. The cost of a simulated ns was profiled block by block and had not doubled; no cut that keeps the answer was found there.
+     - The README's run-time table from the clean-clone CI run. The target of 45 minutes is not met (see the table).
+   * - W6
+     - ilfd_lock_low and ilfd_lock_high were the search's bounds at tt and ff, and the datasheet read them as the range.
+     - low
+     - The search spans 3.55 to 4.45 GHz, and the bench prints for each end whether it is a lock edge or the bound (``lock_low_edge``, ``lock_high_edge``); the datasheet writes a bound as "at least".
+     - The ``ilfd`` bench's output and the datasheet.

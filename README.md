@@ -96,8 +96,8 @@ The project needs the `signoff` command, which runs every bench and judges every
 |---|---|
 | `cells/` | one leaf block a file as a SPICE subcircuit, and `escort_top.spice`, which wires them |
 | `rtl/` | the controller, `escort_ctrl.sv` |
-| `benches/` | block testbenches (plain ngspice decks or Python command benches) and the cocotb logic bench |
-| `model/` | the shared deck runner, measurement code, block characterisation, the fitted loop model, the plant that closes the controller's loops, and `run.py`, the model and whole-loop benches |
+| `benches/` | every bench: block testbenches (plain ngspice decks or Python command benches), the model and cold-start benches, the whole-loop benches and the cocotb logic bench |
+| `model/` | the shared deck runner, measurement code, block characterisation, the fitted loop model and the plant that closes the controller's loops |
 | `sizing/` | the device sweep script and the gm/ID and inverter delay tables it writes |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `crossings/` | the crossing corners and their script |
@@ -109,7 +109,7 @@ The project needs the `signoff` command, which runs every bench and judges every
 | block | port (direction) | what it does |
 |---|---|---|
 | bias | vdd, vss, en (in), icp_ref (out), ivco_ref (out), vinj (out), vbp (out), vmid (out) | Vgs/R reference on res_high_po with start-up, 14 uA pump and 50 uA VCO references, ILFD injection and top-source biases, vmid |
-| pfd | vdd, vss, ref (in), fb (in), up, upb, dn, dnb (out), win (out) | tri-state PFD with a three-gate reset, win flags a cycle whose phase error exceeds about 400 ps |
+| pfd | vdd, vss, ref (in), fb (in), up, upb, dn, dnb (out), win (out), win_narrow (out) | tri-state PFD with a three-gate reset, win flags a cycle whose phase error exceeds about 400 ps and win_narrow one beyond about 150 ps |
 | cp | vdd, vss, up, upb, dn, dnb (in), en (in), icp_ref (in), out (out) | current-steering pump, 140 uA, transmission-gate enables, rail-to-rail unity-gain buffer on the dummy branch |
 | lpf | vdd, vss, cp_out (inout), vctl (out), hold (in), holdb (in), vmid (in) | third-order passive filter, transmission-gate hold to vmid |
 | vco | vdd, vss, vctl (in), b0 to b3 (in), ibias (in), outp, outn (inout) | complementary cross-coupled pair, 4-bit MIM bank, MOS varactor |
@@ -159,9 +159,11 @@ The PFD flags a reference cycle on `win` when its phase error exceeds about 400 
 
 ## Model and loop runs
 
-The `model` bench (`model/run.py model`) measures every block at the corner through signoff's netlist: the free-running ILFD at five codes, every VCO band at vmid and the middle band over vctl through R3 and C3, the pump's up and down currents against vctl, the VCO's capacitance at vctl with the tank oscillating, the filter from an AC run, the PFD's reset pulse and the divider's delay. `model/fit.py` gathers these into a `Fit`, and `model/loop.py` gives the open-loop gain of the whole third-order network with the PFD's sampling delay, and an edge-by-edge loop that advances the filter state exactly between PFD events. The ILFD's lock window of each code is centred on twice its free-running frequency and is `RUN_WIDTH` codes wide. Each VCO band is measured at vmid for 61 ns with the ILFD at the controller's reset offset and judged by the `ilfd` bench's rule (`model/ilfd_lock.py`); a band that locks widens its code's window to reach it, and one that does not cuts the window short of it, so at the points band search uses (each band at vmid with the ILFD at the reset offset) the model stops fb where the transistors stopped it. The bench prints `offset_misses`, the bands whose ILFD does not lock at the reset offset, bandwidth and phase margin for 122.5, 125 and 127.5 MHz, and the cold-start lock time of the controller in Icarus with `model/plant.py` closing its loops from the same fit.
+The `model` bench (`benches/loop_gain.py`) measures what the loop gain needs at the corner, through signoff's netlist: the band that band search keeps for each reference (by bisection at vmid on short oscillator runs), that band's tuning through R3 and C3 near its lock point, the pump's up and down currents against vctl, the VCO's capacitance at vctl with the tank oscillating, the filter from an AC run, the PFD's reset pulse and the divider's delay and ratio. `model/fit.py` gathers these into a `Fit`, and `model/loop.py` gives the open-loop gain of the whole third-order network with the PFD's sampling delay, and an edge-by-edge loop that advances the filter state exactly between PFD events. The bench prints bandwidth and phase margin for 122.5, 125 and 127.5 MHz.
 
-The `loop` bench finds its presets on the oscillator with its real loads as the controller would (the band nearest 4.0 GHz at vmid, the ILFD code by `choose_code`, and the vctl for 4.0 GHz), then runs the whole transistor loop parked, and again from a reference edge 800 ps after an fb edge with the pump enabled 300 ps later, for 1.2 us. That closed run keeps the parked run's simulator options, and if its time step collapses at the first reference edge it runs again with the reference train 1 ps later, then 1 ps earlier. It prints the largest phase error over the last 16 reference cycles, the start error, the supply power and the clk2g duty, then fits the model from the same band and preset and prints `agree_pct`, the largest model-minus-transistor phase error over the run as a percentage of the start error. The `cycles` bench runs ten reference cycles from 100 ps each side of lock and counts the feedback periods that are not 32 VCO cycles. The `settle` bench runs the transistor PFD, pump, filter and bias around a behavioural VCO and dividers fitted at the corner, for 2 us from 800 ps.
+The `coldstart` bench (`benches/coldstart.py`) measures what calibration needs and runs the controller's cold start in Icarus at the same three references, with `model/plant.py` closing its loops. It measures every VCO band at vmid for 61 ns with the ILFD at the controller's reset offset, judged by the `ilfd` bench's rule (`model/ilfd_lock.py`) and printed as `offset_misses`. It bisects the lock edges of the ILFD code that the trim would keep, with the same judge, and scales the other codes' windows by the bank's measured free-running curve; the window's width in codes sets the controller's `RUN_WIDTH`. The band runs at the reset offset then correct those windows where a band locks outside or misses inside them, so at the points band search uses the model stops fb where the transistors stopped it. The hold resistance is fitted to a hold run of vctl from 0 V, the win and win_narrow thresholds come from bisected PFD runs, and the start time from a run of the bias and oscillators after `bias_en`. Every band run is judged against the dcc's least input, measured at the bench's own corner.
+
+The `loop` bench finds its presets as the controller would: the band nearest 4.0 GHz at vmid by bisection, the ILFD code by the ilfd bench's walk and judge and `choose_code`, and the vctl for 4.0 GHz on the oscillator with its real loads, trimmed on the parked loop. It then runs the whole transistor loop from a reference edge 800 ps after an fb edge, with the pump enabled 300 ps later, for 100 reference cycles: the slowest settling under 25 ps (cycle 69 at ff in the loop runs of 8cbedbf), 15 cycles of margin and the 16 judged cycles. That closed run keeps the parked run's simulator options, and if its time step collapses at the first reference edge it runs again with the reference train 1 ps later, then 1 ps earlier. It prints the largest phase error over the last 16 reference cycles, the start error, the cycle from which the error stays under 25 ps, the supply power and the clk2g duty, then fits the model from the same band and preset and prints `agree_pct`, the largest model-minus-transistor phase error over the run as a percentage of the start error. The `cycles` bench finds the same presets, runs ten reference cycles from 100 ps each side of lock and counts the feedback periods that are not 32 VCO cycles. The `settle` bench runs the transistor PFD, pump, filter and bias around a behavioural VCO and dividers fitted at the corner, for 2 us from 800 ps.
 
 ## Benches and run time
 

@@ -24,6 +24,9 @@ Each note gives what went wrong, its cause and the fix. Figures are from schemat
 - **Behavioural feedback edge found late.** ngspice sets no breakpoint at an edge made by a B source, so at 100 ps steps the settle deck's fb edges were up to 44 ps off a run at 10 ps. `trtol=0.3` keeps them within 3 ps at a third of the cost.
 - **Start-up charge at vctl.** A single run read 1.11 pF for the VCO at vctl, because the start of oscillation draws charge through the varactor bias for over 50 ns. A copy of the run without the step is subtracted.
 - **Edge-by-edge model a hundred times slower on a busy machine.** OpenBLAS threads waited on each other in every 5 by 5 matrix exponential. The Makefile sets one BLAS thread a process.
+- **Cost of a simulated ns.** The loop was thought to cost twice the first loop's 0.5 s of CPU a simulated ns. Run side by side for 20 ns parked at tt, the decks of ff4e9e1 and of today cost the same (40.6 and 40.9 s), and the first loop's own figure was 1.6 s a ns, so nothing had doubled. The block decks at the loop's settings show why the whole deck costs more than its parts: every device pays the oscillators' 3.2 Newton iterations a point, where the bias and pump need 2.0 to 2.4 on their own, plus about 20% a point. `bypass=1` saved about 15% but moved vctl 150 mV within 20 ns, and loading only each MOSFET's own model bin cut memory tenfold and time by under 4%, so neither is used. The bench is cut by length instead: the closed run holds 100 reference cycles (the slowest settling under 25 ps, cycle 69 at ff, 15 cycles of margin and the 16 judged) instead of 150.
+- **Pump sweeps stepping at every point.** In the pump current sweeps at ff, direct iteration and gmin stepping failed at each of the 111 DC points and source stepping then found them, about 4 minutes a sweep. DC sweeps skip gmin stepping, which gives the same currents within 1.5 nA of 194 uA in 27 s.
+- **Loop presets judged by a rule of their own.** The presets judged ILFD codes by 21 ns runs with their own 0.1 V swing and 0.1 period drift limits and no divider slips. They now walk by the ilfd bench's walk and judge each code by its 61 ns trial and judge. At tt and vmid that finds codes 3 to 10, where the ilfd bench at 4.0 GHz with its 200 mV start finds 3 to 11; the drive differs, not the rule.
 
 ## VCO
 
@@ -48,7 +51,11 @@ Each note gives what went wrong, its cause and the fix. Figures are from schemat
 - **Bank switch node below ground.** A closed switch node on vss dipped about 30 mV with the common-mode ripple and put 1.917 V across a pull-up at ff. Closed nodes sit at vlow, about 0.1 V, and the pull-ups' n-well is on ct.
 - **Lenient lock test.** 21 ns trials judged over 10 ns called slipping dividers locked. Trials run 61 ns and are judged over 40 ns at 0.02 period, with slips counted at the first divider too.
 - **Time step stalls on the bank.** Trap stalled at the bit-3 switch nodes. A stalled trial is run again at a finer step, then with gear.
-- **Kick start in the ilfd bench.** Started from a 100 ps kick instead of 200 mV, the codes at the edges of the run at ss did not build up (0.04 V of swing at code 7 and 4.01 GHz, where the 200 mV start locked), and ilfd_lock_low read 3.886 GHz. The bench keeps the 200 mV start, the range of a running ILFD whose input moves; a start from rest is judged in the model bench's band runs at the reset offset and in the loop.
+- **Kick start in the ilfd bench.** Started from a 100 ps kick instead of 200 mV, the codes at the edges of the run at ss did not build up (0.04 V of swing at code 7 and 4.01 GHz, where the 200 mV start locked), and ilfd_lock_low read 3.886 GHz. The bench keeps the 200 mV start, the range of a running ILFD whose input moves; a start from rest is judged in the coldstart bench's band runs at the reset offset and in the loop.
+- **A stop read as fast slipping.** At tt, code 12 at 4.0 GHz decayed from the 200 mV start within the judged window while the first divider still toggled four times in its first 8 ns, and `slip_count` read the missing edges as 3450 slips per us (ss codes 2 and 8 the same). A stop now needs the divider to be still over the last 20 ns of the window.
+- **fb step read at the ILFD output.** The dcc's delay grows as the swing falls near the end codes, so the ILFD output understated fb's step between codes by 12 ps at tt and 17 ps at ss. The step is taken at the first divider, which fb follows.
+- **Single injections over the wide search.** Injection a alone took 15 runs at tt once the search reached 4.45 GHz. The single injections, which no row reads, keep the former 3.70 to 4.30 GHz search and run at tt only.
+- **Lock edges at ss set by the swing limit.** At ss 3.8101 GHz held without slips at 98 mV against the dcc's least input of 100 mV, and 4.2637 GHz at 61 mV, so both ends of the range there are swing edges, not slip edges.
 
 ## DCC
 
@@ -66,6 +73,17 @@ Each note gives what went wrong, its cause and the fix. Figures are from schemat
 - **win stuck high.** The master-slave window flip-flop could not switch within the short reset pulse. It is a set-clear latch clocked from a buffered copy of the reset.
 - **Static phase offset of -42 to -48 ps.** With the reset pulse cut to 100 ps the pump left about 8 fC of net up charge each cycle, which adds straight to the locked phase error. A lone PMOS enable switch with little overdrive at 0.85 V left pout high after each pulse, a weak dn driver let nsw sag, and both switch pairs floated their switch nodes at the edges. The enables are transmission gates, the dn drivers are 3 um, and each dummy switch hands over before its output switch changes, which gives -5.4, -12.5 and -3.0 ps at tt, ss and ff. The own rows `pump_static_offset_low` and `pump_static_offset_high` hold it within 15 ps.
 - **Spur search fitted the start-up.** The offset search read drift while the start-up still decayed. It now fits the decay out, searches in bounded secant steps and fails when the lock run misses the balance. At ff the fit still finds no decay at times.
+- **Narrow window resistor on either_b.** A second resistor straight on either_b deepened the divider that R1 makes with the NOR's minimum pull-down, which left either_b at 0.2 to 0.27 V at ss and loaded the wide window. The narrow ramp is driven from a buffer of either_b.
+- **Clocked-inverter narrow latch.** Its clear path through PMOS clocked by rst_b could not beat the keeper within the reset pulse, so the latch kept its power-up flag at ss and tt. It is an NMOS set-clear latch like the window latch.
+- **Narrow squaring stage too slow.** A 0.84/0.42 um inverter loaded by the latch stacks lagged the slow RC ramp by 100 to 170 ps, so nothing flagged even at 240 ps. A light balanced squaring stage drives a separate buffer and a separate complement for the clear.
+- **Extra clock gates on sample.** Two or four more gates on sample dropped its peak from 1.86 V to 1.4 to 1.6 V at tt, win kept its power-up flag for two cycles and the narrow latch showed hysteresis, while a wider sample driver made rst_b a runt. The narrow latch's set and clear stacks share one clock device.
+- **Narrow window set by gate delay.** The first narrow window buffered either_b into its own RC. either_b falls slowly, because the wide NOR pulls it down with a minimum NMOS against XR1, and the squaring stage lagged on the slow ramp, so the threshold was nearly all gate delay: 140 to 160 ps at tt, 180 to 220 at ss and 80 to 120 at ff (sweep decks, schematic), which flagged 100 ps at ff and missed 200 ps with fb early at ss. The narrow window has its own NOR on ux and dx and a falling ramp through a res_high_po into a gate capacitor, whose delay less the gates from the second edge to the close of sample moves little over the corners: 120 to 160 ps at tt, 140 to 180 at ss and 110 to 140 at ff.
+- **ux load moved the pump.** A NOR of 0.84 um devices on ux and dx shortened the reset pulse by 4 to 5 ps and moved the pump offset by 2.4 to 3.2 ps, because ux drives upb. The narrow NOR is minimum on ux.
+- **Early and late asymmetry.** rst rises about 13 ps later when ref is the second edge, because of the stack order in the reset NOR (sweep deck, tt). A wider top PMOS on dx in the narrow NOR delays the ramp when fb comes first, which leaves about 10 ps.
+- **Latch indecision band.** The sample pulse is shorter than twice the narrow latch's flip time, so within 20 to 30 ps of the threshold neither stack flips it and the latch keeps its last state. A three-inverter squaring chain widened that band to over 60 ps and was dropped.
+- **Spur figure below the run's resolution.** The -97 to -99 dBc figure is a tone of about 26 uV on vctl, under ngspice's relative tolerance, and the early-against-late window check was skipped below -80 dBc. The check runs at every level, and the worst lock run is repeated at reltol 1e-4; where the two differ by more than 2 dB the worse is printed as a bound. At tt, ss and ff they agree within 0.4 dB.
+- **Spur window past the record's end.** The 24-cycle deck prints its stop as 1.940000e-07 s, a rounding short of the computed 1.9400000000000002e-07 s, so the tone window was refused. The window ends at the record's end when that lies within 1% of a period of the planned end.
+- **Spur search took an extra probe.** Illinois false position kept a far bracket end and stepped 0.31 ps where the secant through the last two probes gave 0.16 ps (tt, 0.45 V). The search takes the secant through the last two probes, falls back to the bracket's midpoint, and stops on the probe's own miss.
 
 ## Bias
 
@@ -79,3 +97,14 @@ Each note gives what went wrong, its cause and the fix. Figures are from schemat
 
 - **fT too high.** ngspice's `cgg` leaves out the overlap capacitances, which gave 59 GHz at L = 0.15 um. The sweep adds cgso, cgdo and cgbo, which gives 35.9 GHz and agrees with an AC check of the gate current.
 - **Three answers for one gm/ID.** gm/ID rises again below threshold, so the lookup takes the crossing nearest strong inversion.
+
+## Controller and model
+
+- **A single slip unseen.** With the trim and the lock detector on the 400 ps win, the model kept a code slipping once every 40 reference cycles as the low end of its run (run 4 to 11, code 7 instead of 5 to 11, code 8), and a single slip of a locked loop never set `lol`. Both read `win_narrow`, and the logic cases `ilfd_slow_slips_at_run_end` and `single_slip_sets_lol` hold it.
+- **Trials too long.** The first narrow-window trim counted 64 reference cycles a trial and raised the model's cold start to 25.5 to 26.3 us. A trial counts 48 cycles, still longer than the 40-cycle slip beat it must see.
+- **Flags as numpy booleans.** The plant's flags came out as numpy booleans, and the JSON record of a logic case refused their sums. They are plain booleans, with a unit test.
+- **Start run from a single kick.** The VCO sat at 1 mV until the bias came up (about 150 ns at tt, 215 ns at ss), so one kick at 100 ps died away. The start run kicks each tank with 20 uA for 100 ps every 5 ns.
+- **Start at 90% of the final swing.** Over 200 ns at tt and 300 ns at ss the swings overshot and still moved 10 to 20% at the end, so the ILFD never held 90% of its final peak. A swing counts as up at half its final peak, and the ILFD's at the dcc's least input too, over a 400 ns run at a 25 ps largest step.
+- **Bias fixtures with running tanks.** The reset-pulse run went over its 5-minute limit under load, and the pump DC sweeps took 2 minutes each at ff, because both bias fixtures carried the oscillating VCO and ILFD. Their coils are DC paths now, as in the hold bench, and the pump currents at tt are unchanged to 0.1 uA.
+- **First guess of the ILFD window at ss.** With a 7-code window the trim's predicted code at ss was 4, while the measured windows keep code 5. The coldstart bench measures the edges of the newly kept code once more.
+- **Bandwidth of the 122.5 MHz reference at ff hidden.** The model bench used to give every band the tuning shape of the 125 MHz band. Measured on its own, band 10 at ff locks 122.5 MHz at 0.647 V where Kvco is 81 MHz/V, which gives 1.02 MHz, 0.17 MHz above the row.
