@@ -682,6 +682,20 @@ def local_grid(curves, targets, grid, full=VCTL_GRID):
     return grid
 
 
+def filter_and_reset(corner, fit, band, vctl, ilfd_band, log):
+    """The filter fitted with the VCO's vctl capacitance at vctl as its load, and the PFD reset pulse."""
+    from model import characterise
+
+    c_vctl = characterise.vctl_capacitance(corner, band, vctl, ilfd_band=ilfd_band)
+    f, (z_cp, z_vctl) = filter_impedance(corner, c_vctl, (1e4, 1e9))
+    fit.r1, fit.c1, fit.c2, fit.r3, fit.c3 = fit_filter(f, z_cp, z_vctl)
+    log(f"vctl capacitance of the VCO at {vctl:.3f} V: {c_vctl * 1e15:.0f} fF; filter R1 {fit.r1 / 1e3:.2f} kohm, "
+        f"C1 {fit.c1 * 1e12:.2f} pF, C2 {fit.c2 * 1e12:.3f} pF, R3 {fit.r3 / 1e3:.2f} kohm, "
+        f"C3 with the VCO {fit.c3 * 1e12:.3f} pF")
+    fit.reset_pulse = reset_pulse(corner)
+    log(f"PFD reset pulse {fit.reset_pulse * 1e12:.0f} ps")
+
+
 def measure_loop_gain(corner, references, log=print):
     """The parts of the fit that the loop gain needs, for the band that band search keeps for each reference.
 
@@ -727,15 +741,7 @@ def measure_loop_gain(corner, references, log=print):
 
     main_band = kept[min(kept, key=lambda f_ref: abs(f_ref - F_REF))]
     locked = fit.vctl_for(main_band, divide * F_REF)
-    c_vctl = characterise.vctl_capacitance(corner, main_band, locked, ilfd_band=min(max(main_band + offset, 0), 15))
-    f, (z_cp, z_vctl) = filter_impedance(corner, c_vctl, (1e4, 1e9))
-    fit.r1, fit.c1, fit.c2, fit.r3, fit.c3 = fit_filter(f, z_cp, z_vctl)
-    log(f"vctl capacitance of the VCO at {locked:.3f} V: {c_vctl * 1e15:.0f} fF; filter R1 {fit.r1 / 1e3:.2f} kohm, "
-        f"C1 {fit.c1 * 1e12:.2f} pF, C2 {fit.c2 * 1e12:.3f} pF, R3 {fit.r3 / 1e3:.2f} kohm, "
-        f"C3 with the VCO {fit.c3 * 1e12:.3f} pF")
-
-    fit.reset_pulse = reset_pulse(corner)
-    log(f"PFD reset pulse {fit.reset_pulse * 1e12:.0f} ps")
+    filter_and_reset(corner, fit, main_band, locked, min(max(main_band + offset, 0), 15), log)
     return fit, kept
 
 
@@ -785,14 +791,7 @@ def measure_fit(corner, log=print):
     locked = fit.vctl_for(main_band, target)
     if locked is None:
         raise spice.SimulationError(f"band {main_band} does not reach {target / 1e9} GHz")
-    c_vctl = characterise.vctl_capacitance(corner, main_band, locked, ilfd_band=ilfd_at(main_band))
-    f, (z_cp, z_vctl) = filter_impedance(corner, c_vctl, (1e4, 1e9))
-    fit.r1, fit.c1, fit.c2, fit.r3, fit.c3 = fit_filter(f, z_cp, z_vctl)
-    log(f"vctl capacitance of the VCO at {locked:.3f} V: {c_vctl * 1e15:.0f} fF; filter R1 {fit.r1 / 1e3:.2f} kohm, "
-        f"C1 {fit.c1 * 1e12:.2f} pF, C2 {fit.c2 * 1e12:.3f} pF, R3 {fit.r3 / 1e3:.2f} kohm, "
-        f"C3 with the VCO {fit.c3 * 1e12:.3f} pF")
-    fit.reset_pulse = reset_pulse(corner)
-    log(f"PFD reset pulse {fit.reset_pulse * 1e12:.0f} ps")
+    filter_and_reset(corner, fit, main_band, locked, ilfd_at(main_band), log)
 
     # ILFD WINDOWS
     measured_codes = ilfd_free_running(corner, ILFD_CODES)
