@@ -138,17 +138,21 @@ def block_table(run):
         return lambda c: run.numbers(bench, c, [first, second], digits, joiner)
 
     def bounded(suffix=""):
-        """Lock range with each end that is the search's bound written as "at least"."""
+        """Lock range, written "at least" with the ends that are the search's bound named."""
         def cell(c):
-            ends = []
-            for side, word in (("low", "down to"), ("high", "up to")):
+            values, bounds = [], []
+            for side in ("low", "high"):
                 value = run.value("ilfd", c, f"lock_{side}{suffix}_ghz")
                 if value is None:
                     return "tt only" if suffix and c != "tt" else "not printed"
-                edge = run.value("ilfd", c, f"lock_{side}{suffix}_edge")
-                text = f"{float(value):.3f}"
-                ends.append(text if edge == "1" else f"at least {word} {text}")
-            return " to ".join(ends)
+                values.append(f"{float(value):.3f}")
+                if run.value("ilfd", c, f"lock_{side}{suffix}_edge") != "1":
+                    bounds.append(side)
+            text = " to ".join(values)
+            if not bounds:
+                return text
+            ends = "both ends are" if len(bounds) == 2 else f"the {bounds[0]} end is"
+            return f"at least {text} ({ends} the search's bound)"
         return cell
 
     def fb_step(c):

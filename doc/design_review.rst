@@ -176,7 +176,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - CI took 100 to 124 minutes against its 120-minute limit. The loop bench ran 1.2 us closed, the model bench carried the band table and the cold starts, and the phase-margin fault reran all of it at every corner.
      - high
      - The closed run holds 100 reference cycles (settling at ff, margin and the 16 judged). The ``model`` bench measures only the loop gain, and the ``coldstart`` bench the calibration. The ilfd bench runs its single injections at tt only and only the codes its figures need, the spur bench runs shorter probes, and DC sweeps skip gmin stepping. The cost of a simulated ns was profiled block by block and had not doubled; no cut that keeps the answer was found there.
-     - The README's run-time table from the clean-clone CI run. The target of 45 minutes is not met (see the table).
+     - The README's run-time table from the clean-clone CI run of 8ec2d6b: 90 minutes, 75.8 of them the rows. The target of 45 minutes is not met.
    * - W6
      - ilfd_lock_low and ilfd_lock_high were the search's bounds at tt and ff, and the datasheet read them as the range.
      - low

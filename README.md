@@ -8,44 +8,44 @@ ref 125 MHz --> PFD --> CP --> LPF --vctl--> VCO 4.0 GHz --> ILFD 2.0 GHz --> DC
                  | fb 125 MHz                                                  | divclk 2.0 GHz
                  +-- div4_static <-- div2_tspc <-- div2_tspc <-----------------+
 bias: pump and VCO reference currents, ILFD biases, vmid for the filter hold
-controller (ref/4): vco_band, ilfd_band, cp_en, lpf_hold, bias_en, dcc_en <- counts fb and win
+controller (ref/4): vco_band, ilfd_band, cp_en, lpf_hold, bias_en, dcc_en <- counts fb, win and win_narrow
 ```
 
 ## Results
 
-The table is written by `doc/results.py` from the clean-clone CI run of commit c5b438e on 2026-12-21, at the specification's three corners (tt 1.80 V 27 C; ss 1.71 V 125 C with res and cap high; ff 1.89 V -40 C with res and cap low). Block and whole-loop rows are simulations of the schematic netlists with junction areas and the estimated wire loads. The `model` rows (bandwidth, phase margin, lock time, cold-start count, bands locked at the reset offset) come from the loop model fitted at each corner to block runs of the same netlists, and `model_agreement` compares that model with the transistor loop. No block is drawn yet, so nothing here is from an extracted layout. A row with several values at a corner (one for each reference, or the mismatch samples) shows their range.
+The table is written by `doc/results.py` from the clean-clone CI run of commit 8ec2d6b on 2026-12-21, at the specification's three corners (tt 1.80 V 27 C; ss 1.71 V 125 C with res and cap high; ff 1.89 V -40 C with res and cap low). Block and whole-loop rows are simulations of the schematic netlists with junction areas and the estimated wire loads. The `model` rows (bandwidth, phase margin) come from the loop model fitted at each corner to block runs of the same netlists, and the `coldstart` rows (lock time, cold-start count, bands locked at the reset offset) from the controller in Icarus around the plant fitted the same way; `model_agreement` compares the model with the transistor loop. The pfd rows come from `signoff sim signoff/escort.toml pfd` at each corner on the final pfd cell, whose second narrow window that commit did not yet hold (its first one flagged 100 ps at ff and missed 200 ps at ss). No block is drawn yet, so nothing here is from an extracted layout. A row with several values at a corner (one for each reference, or the mismatch samples) shows their range.
 
-That run ended in SIGNOFF OPEN: every row it missed is in `signoff/pending` (`random_jitter` and the flow rows, not built; `ilfd_run_inside_low` and `ilfd_run_inside_high` at ff and `ilfd_reset_offset` at ss, each with three recorded attempts). Its three faults, `win_sampled_at_logic_clock`, `pfd_reset_nor_long` and `lpf_r1_narrow_unit`, were all caught. Only SIGNOFF PASS is signed off.
+That run ended in SIGNOFF OPEN: every row it missed is in `signoff/pending` (`random_jitter` and the flow rows, not built; `ilfd_run_inside_low` and `ilfd_run_inside_high` at ff and `ilfd_reset_offset` at ss, each with three recorded attempts; and the first narrow window's two rows, since met). Its three faults, `win_sampled_at_logic_clock`, `pfd_reset_nor_long` and `lpf_r1_narrow_unit`, were all caught. Only SIGNOFF PASS is signed off.
 
 <!-- results: written by doc/results.py from a signoff run's spec/values.csv -->
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
+| lock_tt | at most 50 ps | 6.22 |  |  | met |
+| lock_corners | at most 50 ps | 6.22 | 16.34 | 7.24 | met |
+| lock_start_error | at least 500 ps | 853.36 | 850.95 | 851.08 | met |
+| model_agreement | at most 20 % of step | 18.87 | 13.77 | 16.48 | met |
+| power | at most 40 mW | 17.998 |  |  | met |
+| ilfd_lock_low | at most 3.85 GHz | 3.6825 | 3.8302 | 3.7475 | met |
+| ilfd_lock_high | at least 4.15 GHz | 4.3825 | 4.2397 | 4.4872 | met |
+| lock_cycles_count | at most 0 | 0 | 0 | 0 | met |
+| lock_cycles_sign | at least 1 | 1 | 1 | 1 | met |
+| lock_time | at most 30 us | 22.72 to 26.78 | 23.62 to 25.02 | 23.78 to 23.97 | met |
+| ref_spur | at most -40 dBc | -97.39 | -98.39 | -96.59 | met |
+| ref_spur_stretch | at most -45 dBc | -97.39 | -98.39 | -96.59 | stretch, gates nothing |
+| lock_fitted | at most 50 ps | 17.84 | 24.63 | 15.17 | met |
+| lock_fitted_start_error | at least 500 ps | 802.16 | 802.21 | 801.79 | met |
+| duty_cycle | at least 48 and at most 52 % | 50.332 | 49.953 | 50.595 | met |
+| duty_cycle_mismatch | at least 48 and at most 52 % | 49.254 to 50.767 |  |  | met |
 | vco_cover_low | at most 3.92 GHz | 3.5843 | 3.4649 | 3.7158 | met |
 | vco_cover_high | at least 4.08 GHz | 4.4112 | 4.3084 | 4.5177 | met |
 | vco_band_overlap | at least 20 % of band step | 128.9 | 128 | 114.9 | met |
-| ilfd_lock_low | at most 3.85 GHz | 3.7038 | 3.8254 | 3.7585 | met |
-| ilfd_lock_high | at least 4.15 GHz | 4.3037 | 4.2454 | 4.3099 | met |
-| ref_spur | at most -40 dBc | -97.44 | -98.99 | -96.8 | met |
-| ref_spur_stretch | at most -45 dBc | -97.44 | -98.99 | -96.8 | stretch, gates nothing |
-| duty_cycle | at least 48 and at most 52 % | 50.332 | 49.953 | 50.595 | met |
-| duty_cycle_mismatch | at least 48 and at most 52 % | 49.254 to 50.767 |  |  | met |
+| loop_bandwidth_low | at least 0.85 MHz | 1.5088 to 1.708 | 1.687 to 1.8087 | 1.0174 to 1.7066 | met |
+| loop_bandwidth_high | at most 2.6 MHz | 1.5088 to 1.708 | 1.687 to 1.8087 | 1.0174 to 1.7066 | met |
+| phase_margin | at least 50 deg | 56.26 to 57.09 | 53.76 to 54.78 | 52.99 to 56.33 | met |
 | random_jitter | at most 1.5 ps rms |  |  |  | open, in pending |
 | random_jitter_stretch | at most 1.2 ps rms |  |  |  | stretch, gates nothing |
-| lock_time | at most 30 us | 20.7 to 23.33 | 22.24 to 23.62 | 20.61 to 23.55 | met |
-| loop_bandwidth_low | at least 0.85 MHz | 1.477 to 1.7798 | 1.7204 to 1.8087 | 1.0943 to 1.612 | met |
-| loop_bandwidth_high | at most 2.6 MHz | 1.477 to 1.7798 | 1.7204 to 1.8087 | 1.0943 to 1.612 | met |
-| phase_margin | at least 50 deg | 55.91 to 57.22 | 53.76 to 54.59 | 53.86 to 56.32 | met |
-| lock_tt | at most 50 ps | 10.98 |  |  | met |
-| lock_corners | at most 50 ps | 10.98 | 19.92 | 6.79 | met |
-| lock_start_error | at least 500 ps | 850.82 | 849.85 | 850.19 | met |
-| lock_fitted | at most 50 ps | 17.85 | 24.7 | 15.03 | met |
-| lock_fitted_start_error | at least 500 ps | 802.3 | 802.15 | 801.89 | met |
-| lock_cycles_count | at most 0 | 0 | 0 | 0 | met |
-| lock_cycles_sign | at least 1 | 1 | 1 | 1 | met |
-| model_agreement | at most 20 % of step | 15.52 | 13.19 | 14.56 | met |
-| power | at most 40 mW | 17.996 |  |  | met |
 | logic_failures | at most 0 | 0 |  |  | met |
-| logic_cases | at least 8 | 17 |  |  | met |
+| logic_cases | at least 8 | 19 |  |  | met |
 | logic_unreachable_flagged | at least 1 | 2 |  |  | met |
 | logic_reset_unknown | at most 0 | 0 |  |  | met |
 | logic_reset_checked | at least 16 | 459 |  |  | met |
@@ -68,9 +68,11 @@ That run ended in SIGNOFF OPEN: every row it missed is in `signoff/pending` (`ra
 | divider_ratio_high | at most 16 | 16 | 16 | 16 | met |
 | pfd_window_quiet | at most 0 | 0 | 0 | 0 | met |
 | pfd_window_flags | at least 1 | 1 | 1 | 1 | met |
-| pfd_reset_pulse | at most 150 ps | 91.4 | 112.8 | 73.5 | met |
-| pump_static_offset_low | at least -15 ps | -5 | -11.6 | -3.1 | met |
-| pump_static_offset_high | at most 15 ps | -5 | -11.6 | -3.1 | met |
+| pfd_narrow_quiet | at most 0 | 0 | 0 | 0 | met |
+| pfd_narrow_flags | at least 1 | 1 | 1 | 1 | met |
+| pfd_reset_pulse | at most 150 ps | 89.4 | 110.6 | 71.9 | met |
+| pump_static_offset_low | at least -15 ps | -4.6 | -10.8 | -2.8 | met |
+| pump_static_offset_high | at most 15 ps | -4.6 | -10.8 | -2.8 | met |
 | cold_start_locks | at most 0 | 0 | 0 | 0 | met |
 | ilfd_reset_offset | at most 0 | 0 | 6 | 0 | open, in pending |
 | loop_bandwidth_tt | at least 1.35 and at most 1.65 MHz | 1.5088 |  |  | met |
@@ -126,7 +128,7 @@ A higher bank code switches more capacitance in, so it lowers the frequency of b
 
 `rtl/escort_ctrl.sv` runs from `clk_logic`, the reference divided by 4, with both PFD flags counted in the reference domain and the band count and a watchdog in the fb domain. After reset it raises `bias_en` and `dcc_en` together and waits 1.28 us. Band search then holds vctl at vmid (`lpf_hold` high, `cp_en` low), takes binary steps counted over 128 reference cycles, and counts both bands of the bracket over 512 cycles, keeping the nearer. The ILFD code follows the VCO code through the offset register. With the loop closed and settled for 3 us, the trim walks the offset up and down until a trial shows slips, recovering through the hold after each slipping trial, and keeps the code that `model/ilfd_code.py` would choose. Lock is declared after 64 reference cycles without `win_narrow`, and 4 cycles with `win_narrow` in 32 set `lol`. `cal_fail` is set for a band further than half a step plus one count from the target, for a missing fb, and for an ILFD that never runs clean.
 
-The PFD flags a reference cycle on `win` when its phase error exceeds about 400 ps, as a stopped fb does, and on `win_narrow` beyond about 150 ps. One ILFD slip steps fb by one VCO period (250 ps), so only `win_narrow` sees it. The trim and the lock detector therefore read `win_narrow`. A code change also moves the ILFD's locking phase across its lock window and steps fb by up to 125 ps, so each trial waits 20 reference cycles after the code change before it counts `win_narrow` over 48 cycles. The wait is about twice the 9 cycles in which the loop model (`model/loop.py` on the nominal parameters at 125 MHz) brings a 125 ps step under 75 ps, half the narrow window. A `win` flag ends a trial at once, even during the wait, because the pump runs away while fb is stopped. Band search does not read either flag.
+The PFD flags a reference cycle on `win` when its phase error exceeds about 400 ps, as a stopped fb does, and on `win_narrow` beyond about 150 ps. One ILFD slip steps fb by one VCO period (250 ps), so only `win_narrow` sees it. The trim and the lock detector therefore read `win_narrow`. A code change also moves the ILFD's locking phase across its lock window and steps fb by up to 125 ps, so each trial waits 20 reference cycles after the code change before it counts `win_narrow` over 48 cycles. The wait is about twice the 9 cycles in which the loop model (`model/loop.py` on the nominal parameters at 125 MHz) brings a 125 ps step under 75 ps, half the narrow window. The ilfd bench measures the step between codes at the ends of the slip-free run at 22, 36 and 8 ps (tt, ss and ff, at the first divider, which fb follows), well inside the 125 ps the wait is sized for. A `win` flag ends a trial at once, even during the wait, because the pump runs away while fb is stopped. Band search does not read either flag.
 
 | port | dir | width | meaning |
 |---|---|---|---|
@@ -167,19 +169,22 @@ The `loop` bench finds its presets as the controller would: the band nearest 4.0
 
 ## Benches and run time
 
-Each bench runs on one thread at each corner, and signoff runs eight of them side by side. The minutes below are the spans of each run's folder in the CI run of commit c5b438e (a clean clone on 8 cores), so they include the slowdown of the runs beside them; for its first 40 minutes two crossing-corner `signoff sim` runs shared the machine too. The eight DCC mismatch samples took 4.6 to 6.3 minutes each. The whole CI run took 124 minutes: 87.5 for the rows, 35 for the three faults, which rerun their rows at every corner, and the rest for the build and the unit tests. That is nearly three times the 45 minutes planned; the `loop` bench at ff, which starts 28.5 minutes in and runs 59, sets the rows' time.
+Each bench runs on one thread at each corner, and signoff runs eight of them side by side, starting them in the order of the rows. The minutes below are the spans of each run's folder in the clean-clone CI run of commit 8ec2d6b on 8 cores, so they include the slowdown of the runs beside them; for its first 45 minutes up to three `signoff sim` runs of the pfd bench and a short loop check shared the machine too. The eight DCC mismatch samples took 2.9 to 3.8 minutes each, and the pfd bench, which that commit still ran at a 2 ps step, takes about 4 minutes a corner on the final pfd cell at 5 ps. The whole CI run took 90 minutes: 1.2 for the build and the unit tests, 75.8 for the rows and 12.5 for the three faults, which rerun their rows at every corner one after another.
+
+That is about twice the 45 minutes aimed at, and over the 60 allowed. The rows are bound by the work, not by one long run: their runs add up to about 580 minutes on eight workers, and every slot stays busy until the last pfd, divider and model runs, which start about 65 minutes in. The loop bench at ff (56 minutes, 15 of them finding its presets with the 61 ns ILFD walk), the coldstart bench (32 to 36 minutes, mostly 61 ns band and lock-edge runs) and the ilfd bench at tt (38 minutes, 14 of its 33 runs the single-injection ranges) are the largest parts.
 
 | bench | kind | what it runs | tt | ss | ff | time-out |
 |---|---|---|---|---|---|---|
-| vco | command | 16 bands at vctl 0.45, 0.85 and 1.25 V, Kvco and ripple through R3 and C3, vctl capacitance, device voltages | 2.8 | 2.7 | 3.1 | 25 |
-| ilfd | command | the VCO driving the ILFD, code chosen at 4.0 GHz by `choose_code`, lock range with both injection devices and each alone, 61 ns trials | 35.6 | 30.0 | 28.5 | 70 |
-| spur | command | PFD, pump and filter in lock at vctl 0.45 V, the locked vctl and 1.25 V, Kvco from the vco bench's code | 18.0 | 18.1 | 20.9 | 35 |
-| dcc | deck | a 2 GHz sine with a 4 GHz term at 0.22 and 0.1 V, 1 us, integrator held then settled | 5.4 | 5.1 | 7.2 | 20 |
-| divider | deck | the divider chain at 0.1, 1.8, 2.0 and 2.1 GHz | 4.6 | 4.3 | 5.1 | 10 |
-| pfd | deck | nine phase offsets from -600 to 600 ps, pfd driving the cp cell | 5.1 | 4.9 | 5.3 | 10 |
-| hold | deck | bias and filter loaded by the vco and ilfd cells (coils as their DC paths), vctl from 0 V and from vdd to vmid | 0.5 | 0.6 | 0.5 | 5 |
-| cycles | command | presets, then ten cycles of the whole loop from each side of lock | 15.2 | 13.5 | 19.0 | 50 |
-| loop | command | presets, 1.2 us of the whole loop, then the model from the same start | 47.3 | 44.1 | 59.0 | 80 |
-| model | command | block characterisation, 16 bands at vmid with the ILFD at the reset offset for 61 ns each, fit, bandwidth and margin, three cold starts with the controller | 16.0 | 15.0 | 26.3 | 60 |
-| settle | command | tuning and vctl charge on the oscillator, then transistor PFD, pump, filter and bias around the fitted VCO and dividers, 2 us | 5.6 | 6.1 | 6.9 | 20 |
-| logic | command | 17 cocotb cases around the plant model and the Icarus reset test, one run | 1.4 | | | 10 |
+| loop | command | presets (band by bisection, ILFD code by the ilfd bench's walk and judge, vctl), 100 reference cycles of the whole loop, then the model from the same start | 49.3 | 46.2 | 56.4 | 80 |
+| ilfd | command | the dcc's least input, the VCO driving the ILFD, slip-free codes at 4.0 GHz and the code past each end, lock range with both injection devices, and at tt each alone, 61 ns trials | 37.7 | 23.7 | 27.4 | 70 |
+| cycles | command | the loop's presets, then ten cycles of the whole loop from each side of lock | 25.4 | 23.1 | 24.4 | 50 |
+| coldstart | command | 16 bands at vmid with the ILFD at the reset offset, lock edges of the kept ILFD code, bank curve, hold, window thresholds and start runs, three cold starts with the controller in Icarus | 32.2 | 33.2 | 36.1 | 90 |
+| spur | command | PFD, pump and filter in lock at vctl 0.45 V, the locked vctl and 1.25 V, the worst lock run again at reltol 1e-4, Kvco from the vco bench's code | 12.4 | 10.4 | 11.4 | 35 |
+| settle | command | tuning and vctl charge on the oscillator, then transistor PFD, pump, filter and bias around the fitted VCO and dividers, 2 us | 5.8 | 6.0 | 5.9 | 20 |
+| dcc | deck | a 2 GHz sine with a 4 GHz term at 0.22 and 0.1 V, 1 us, integrator held then settled | 3.5 | 2.9 | 3.5 | 20 |
+| vco | command | 16 bands at vctl 0.45, 0.85 and 1.25 V, Kvco and ripple through R3 and C3, vctl capacitance, device voltages | 1.9 | 1.9 | 2.2 | 25 |
+| model | command | kept band of each reference by bisection, its tuning near lock, pump, filter, vctl capacitance, reset pulse and divider delay, bandwidth and margin | 6.4 | 6.0 | 8.3 | 30 |
+| hold | deck | bias and filter loaded by the vco and ilfd cells (coils as their DC paths), vctl from 0 V and from vdd to vmid | 0.4 | 0.6 | 0.5 | 5 |
+| divider | deck | the divider chain at 0.1, 1.8, 2.0 and 2.1 GHz | 6.6 | 6.5 | 7.3 | 20 |
+| pfd | deck | eleven phase offsets from -600 to 600 ps, pfd driving the cp cell, both windows | 8.1 | 7.9 | 7.0 | 20 |
+| logic | command | 19 cocotb cases around the plant model and the Icarus reset test, one run | 1.8 | | | 10 |

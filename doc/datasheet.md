@@ -2,7 +2,7 @@
 
 escort-lc is a 4.0 GHz integer-N LC PLL for a SKY130 1.8 V chip. It takes a 125 MHz CMOS reference and delivers a 2.0 GHz half-rate clock, corrected to 50% duty, to a serializer load of 100 fF plus 50 fF of wire. A controller at the reference divided by 4 calibrates the VCO band and the ILFD band at start-up and reports lock.
 
-Every figure here comes from one clean-clone CI run (`.ci/run`, which runs `signoff run signoff/escort.toml` whole) of commit c5b438e on 2026-12-21, called the CI run below, at the specification's three corners: tt (1.80 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low), except the crossing-corner figures, which come from `signoff sim` runs of the crossing configuration named in their section. Block and whole-loop figures are simulations of the schematic netlists, with junction areas and estimated wire loads. Loop dynamics and lock time are from the model, fitted at each corner to block runs of the same schematic netlists. Nothing is from an extracted layout yet. The simulator is ngspice-45 with the SKY130 PDK's combined models as installed under `$PDK_ROOT` (sky130A).
+Every figure here comes from one clean-clone CI run (`.ci/run`, which runs `signoff run signoff/escort.toml` whole) of commit 8ec2d6b on 2026-12-21, called the CI run below, at the specification's three corners: tt (1.80 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low), except the crossing-corner figures, which come from `signoff sim` runs of the crossing configuration named in their section, and the pfd bench's figures, which come from `signoff sim signoff/escort.toml pfd` at each corner on the final pfd cell of this change (its second narrow window, which the CI run's commit did not yet hold). Block and whole-loop figures are simulations of the schematic netlists, with junction areas and estimated wire loads. Loop dynamics and lock time are from the model, fitted at each corner to block runs of the same schematic netlists. Nothing is from an extracted layout yet. The simulator is ngspice-45 with the SKY130 PDK's combined models as installed under `$PDK_ROOT` (sky130A).
 
 ## Operating conditions
 
@@ -17,16 +17,20 @@ Every figure here comes from one clean-clone CI run (`.ci/run`, which runs `sign
 
 ## Figures
 
-<!-- tables: written by doc/datasheet.py from the bench outputs of the CI run of c5b438e -->
+<!-- tables: written by doc/datasheet.py from the bench outputs of the CI run of 8ec2d6b -->
 
 ### Loop, model fitted at each corner
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| bandwidth at 122.5, 125 and 127.5 MHz (MHz) | 1.78, 1.51, 1.48 | 1.72, 1.81, 1.72 | 1.09, 1.61, 1.61 | 0.85 to 2.6 |
-| phase margin at the same references (deg) | 55.9, 57.1, 57.2 | 54.5, 53.8, 54.6 | 53.9, 56.3, 56.3 | at least 50 |
-| cold start to lock at the same references (us) | 23.3, 23.3, 20.7 | 22.2, 23.6, 22.3 | 20.6, 23.6, 20.7 | at most 30 |
+| bandwidth at 122.5, 125 and 127.5 MHz (MHz) | 1.71, 1.51, 1.61 | 1.69, 1.81, 1.74 | 1.02, 1.61, 1.71 | 0.85 to 2.6 |
+| phase margin at the same references (deg) | 56.3, 57.1, 56.8 | 54.8, 53.8, 54.5 | 53.0, 56.3, 56.3 | at least 50 |
+| cold start to lock at the same references (us) | 22.7, 26.8, 24.1 | 24.9, 25.0, 23.6 | 23.8, 23.8, 24.0 | at most 30 |
 | VCO bands whose ILFD misses lock at the reset offset, of 16 | 0 | 6 | 0 | 0 (own row) |
+| measured ILFD window of the kept code, in codes | 8 | 4 | 8 |  |
+| win and win_narrow thresholds in the fit (ps) | 461, 133 | 562, 180 | 352, 86 |  |
+| hold resistance fitted to the hold run (kohm) | 3.35 | 4.74 | 2.32 |  |
+| start from bias_en to a running divider (ns) | 169 | 246 | 117 |  |
 | Kvco at the locked vctl, 125 MHz (MHz/V) | 138.5 | 185.2 | 139.1 |  |
 | pump current at the locked vctl (uA) | 157.0 | 124.9 | 194.7 |  |
 | C3 with the VCO's vctl capacitance (pF) | 0.899 | 0.910 | 0.859 |  |
@@ -36,17 +40,17 @@ Every figure here comes from one clean-clone CI run (`.ci/run`, which runs `sign
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
-| VCO band, ILFD code and vctl preset | 6, 6, 0.822 V | 4, 4, 0.747 V | 9, 7, 0.964 V | loop |
-| phase error at the first edge after the pump is enabled (ps) | 850.8 | 849.9 | 850.2 | loop |
-| largest phase error over the last 16 of 150 cycles (ps) | 11.0 | 19.9 | 6.8 | loop |
+| VCO band, ILFD code and vctl preset | 6, 6, 0.830 V | 4, 4, 0.750 V | 9, 7, 0.969 V | loop |
+| phase error at the first edge after the pump is enabled (ps) | 853.4 | 851.0 | 851.1 | loop |
+| largest phase error over the last 16 of 100 cycles (ps) | 6.2 | 16.3 | 7.2 | loop |
 | supply power in lock, DCC and buffer included (mW) | 18.0 | 14.3 | 22.4 | loop |
-| clk2g duty cycle over the last 16 cycles (%) | 50.51 | 50.27 | 50.68 | loop |
-| vctl at the end (V) | 0.761 | 0.751 | 0.911 | loop |
-| model against transistors, largest difference in % of the start error | 15.5 | 13.2 | 14.6 | loop |
+| clk2g duty cycle over the last 16 cycles (%) | 50.53 | 50.29 | 50.68 | loop |
+| vctl at the end (V) | 0.762 | 0.758 | 0.910 | loop |
+| model against transistors, largest difference in % of the start error | 18.9 | 13.8 | 16.5 | loop |
 | feedback periods not 32 VCO cycles, ten cycles each side of lock | 0 | 0 | 0 | cycles |
 | correction sign, worse of both sides | 1 | 1 | 1 | cycles |
-| settling run with behavioural VCO and dividers, last 16 cycles (ps) | 17.9 | 24.7 | 15.0 | settle |
-| start error of that run (ps) | 802.3 | 802.1 | 801.9 | settle |
+| settling run with behavioural VCO and dividers, last 16 cycles (ps) | 17.8 | 24.6 | 15.2 | settle |
+| start error of that run (ps) | 802.2 | 802.2 | 801.8 | settle |
 
 ### Blocks
 
@@ -62,24 +66,29 @@ Every figure here comes from one clean-clone CI run (`.ci/run`, which runs `sign
 | vco | supply power (mW) | 6.44 | 5.02 | 8.02 |
 | ilfd | VCO code and ILFD code chosen at 4.0 GHz | 6, 7 | 4, 5 | 9, 7 |
 | ilfd | slip-free codes at 4.0 GHz | 3 to 11 | 3 to 7 | 0 to 15 |
-| ilfd | slip-free input range, both injection devices (GHz) | 3.704 to 4.304 | 3.825 to 4.245 | 3.759 to 4.310 |
-| ilfd | with the tank device alone (GHz) | 3.800 to 4.343 | 3.866 to 4.216 | 3.796 to 4.315 |
-| ilfd | with the tap device alone (GHz) | 4.013 to 4.206 | 3.964 to 4.101 | no lock at 4.0 GHz |
+| ilfd | slip-free input range, both injection devices (GHz) | at least 3.683 to 4.383 (the high end is the search's bound) | 3.830 to 4.240 | at least 3.748 to 4.487 (both ends are the search's bound) |
+| ilfd | with the tank device alone (GHz) | at least 3.710 to 4.335 (both ends are the search's bound) | tt only | tt only |
+| ilfd | with the tap device alone (GHz) | 4.013 to 4.220 | tt only | tt only |
+| ilfd | one code past each end of the slip-free run | low: code 2 runs, 0.0 slips/us at 0.032 V, high: code 12 stops | low: code 2 stops, high: code 8 stops | low: bank end, high: bank end |
+| ilfd | fb step between codes at the run's ends, and over the run (ps) | 22.2, 62.0 | 35.6, 65.5 | 7.8, 41.5 |
+| ilfd | dcc's least input, corrector held (V) | 0.060 | 0.100 | 0.030 |
 | ilfd | injection devices' DC Vgs (V) | 0.691 | 0.626 | 0.782 |
 | ilfd | largest voltage across two terminals (V) | 1.800 | 1.710 | 1.890 |
 | ilfd | output swing, peak each side (V) | 0.245 | 0.228 | 0.207 |
 | ilfd | supply power (mW) | 7.07 | 5.42 | 9.16 |
-| spur | reference spur at the VCO, worst of vctl 0.45 V, lock and 1.25 V (dBc) | -97.4 | -99.0 | -96.8 |
-| spur | static phase offset at the locked vctl (ps) | 1.9 | 0.6 | 6.8 |
+| spur | reference spur at the VCO, worst of vctl 0.45 V, lock and 1.25 V (dBc) | -97.4 | -98.4 | -96.6 |
+| spur | that spur at reltol 1e-3 and 1e-4, and resolved (1) or a bound (0) | -97.4, -97.4, 1.0 | -98.4, -98.4, 1.0 | -96.9, -96.6, 1.0 |
+| spur | static phase offset at the locked vctl (ps) | 2.0 | 0.3 | 7.4 |
 | cp | up and down current at the locked vctl (uA) | 156.6, 157.4 | 125.1, 124.9 | 193.6, 195.8 |
 | cp | up and down mismatch at vctl 0.45 and 1.25 V (%) | 0.4 to -1.4 | 0.9 to -1.2 | 0.2 to -1.7 |
 | dcc | duty cycle, integrator settled, worse of 0.22 and 0.1 V input (%) | 50.33 | 49.95 | 50.59 |
 | dcc | correction of a 56% input at 0.22 V and 0.1 V (%) | 0.70, 2.44 | 0.86, 6.13 | 1.27, -0.03 |
 | dcc | duty cycle over the mismatch samples at tt (%) | 49.25 to 50.77 (8 samples) |  |  |
 | dcc | supply power with the buffer (mW) | 3.70 | 3.35 | 4.13 |
-| pfd | reset pulse, upb low against dn high (ps) | 91.4 | 112.8 | 73.5 |
-| pfd | pump static offset, phase error of zero net charge (ps) | -5.0 | -11.6 | -3.1 |
+| pfd | reset pulse, upb low against dn high (ps) | 89.4 | 110.6 | 71.9 |
+| pfd | pump static offset, phase error of zero net charge (ps) | -4.6 | -10.8 | -2.8 |
 | pfd | win at 300 and 600 ps of error | 0, 1 | 0, 1 | 0, 1 |
+| pfd | win_narrow at 100 and 200 ps of error, worse of both signs | 0, 1 | 0, 1 | 0, 1 |
 | dividers | divide ratio, 0.1 to 2.1 GHz in | 16 | 16 | 16 |
 | dividers | supply power at 2 GHz in (mW) | 0.20 | 0.18 | 0.21 |
 | bias | pump reference (uA) | 15.7 | 12.5 | 19.5 |
@@ -90,17 +99,20 @@ Every figure here comes from one clean-clone CI run (`.ci/run`, which runs `sign
 
 ### Controller
 
-Logic bench: 17 self-checking cases with 0 failures, 2 of the 100 and 150 MHz references flagged, 0 unknown output bits of 459 checked after reset.
+Logic bench: 19 self-checking cases with 0 failures, 2 of the 100 and 150 MHz references flagged, 0 unknown output bits of 459 checked after reset.
 
 <!-- end of tables -->
 
 ### Notes
 
 - The first table holds model figures, fitted at each corner to the schematic; the others are simulations of the schematic, except the agreement row, which compares the two.
-- The model's ILFD windows start from twice the free-running frequencies, measured with the VCO off, and each band's 61 ns run at vmid with the ILFD at the reset offset corrects them: at ff the real windows lie well below those centres. With that correction the cold start locks at every reference and corner.
+- The `model` bench fits only what the loop gain needs, for the band that band search keeps at each reference. At ff the 122.5 MHz reference keeps band 10, which locks near 0.65 V where Kvco is about 81 MHz/V, so its bandwidth is the lowest of the table.
+- The `coldstart` bench fits what calibration needs. The ILFD windows come from the lock edges of the code that the trim keeps, bisected with the ilfd bench's judge and scaled to the other codes by the bank's measured free-running curve, and each band's 61 ns run at vmid with the ILFD at the reset offset corrects them. The hold resistance, both window thresholds and the start time are measured at the corner too.
 - At ss the ILFD at the reset offset of 0 does not lock in VCO bands 10 to 15 (3.73 to 3.52 GHz at vmid), because its step of about 85 MHz of input a code runs ahead of the VCO's 41 to 45 MHz there. Bands 0 to 9 hold every reference of the range at ss, so calibration is not affected, but the row `ilfd_reset_offset` is missed there.
-- Every whole-loop run of the CI run ran under trap at reltol 2e-3, the parked run's options, and none stalled. When one does stall at its first reference edge, it runs again with the reference train 1 ps later and then 1 ps earlier; gear is kept only for the parked run, whose frequency is measured in the same run.
-- The ILFD's dual injection is what gives its range: at ss the tank device alone holds 3.866 to 4.216 GHz and the tap device alone 3.964 to 4.101 GHz, where both together hold 3.825 to 4.245 GHz.
+- The whole-loop run holds 100 reference cycles: the slowest settling under 25 ps (cycle 69 at ff), 15 cycles of margin and the 16 judged cycles. When a closed run stalls at its first reference edge, it runs again with the reference train 1 ps later and then 1 ps earlier.
+- An ILFD range end written "at least" is where the bench's search stopped (3.55 to 4.45 GHz, or the VCO's reach), not a lock edge.
+- The ILFD's dual injection is what gives its range: at tt the tank device alone holds 3.710 to 4.335 GHz, both ends where its search stopped, so at least that, and the tap device alone 4.013 to 4.220 GHz, where both together hold 3.683 GHz to at least 4.383 GHz. The single-injection ranges are run at tt only, because no row reads them.
+- One code past each end of the slip-free run the ILFD stops, except at tt below the run, where code 2 keeps running with no slip at 32 mV, too little for the dcc. No slow slipping was seen.
 - The pump current moves from 125 uA at ss through 157 uA at tt to 195 uA at ff with the Vgs/R reference, while Icp times R1 moves much less, because R1 and the reference resistor are the same res_high_po unit.
 
 ## Crossing corners
@@ -132,7 +144,7 @@ Commit c5b438e gives the VCO a low-Vt NMOS pair (the fixed MIM trimmed by 11 fF 
 | cycles: wrong feedback periods, correction sign | 0, 1 | not run | not run | not run |
 | ilfd: slip-free input range (GHz), codes at 4.0 GHz | 3.870 to 4.255, 4 to 7 | not run | not run | 3.704 to 4.211, 0 to 6 |
 
-The VCO now starts at slow and cold, and its coverage and overlap hold at the two crossings run. At slow and cold the DCC needs 0.26 V with its corrector held, so the ILFD's range judged with that limit starts at 3.870 GHz, above the 3.85 GHz of `ilfd_lock_low` (3.849 GHz with 0.10 V); the DCC chain lacks gain at 2 GHz there (pending `dcc_slow_cold`). The spur bench stops on its own offset search at 1.25 V (pending `spur_slow_cold`). With the passives high at ff the slip-free run is codes 0 to 6, open at the bank's low end, as at ff (pending `ilfd_fast_passives_high`). The `loop`, `model` and `logic` benches are not in the crossing set.
+The VCO now starts at slow and cold, and its coverage and overlap hold at the two crossings run. At slow and cold the DCC needs 0.26 V with its corrector held, so the ILFD's range judged with that limit starts at 3.870 GHz, above the 3.85 GHz of `ilfd_lock_low` (3.849 GHz with 0.10 V); the DCC chain lacks gain at 2 GHz there (pending `dcc_slow_cold`). The spur bench stops on its own offset search at 1.25 V (pending `spur_slow_cold`). With the passives high at ff the slip-free run is codes 0 to 6, open at the bank's low end, as at ff (pending `ilfd_fast_passives_high`). The `loop`, `model`, `coldstart` and `logic` benches are not in the crossing set.
 
 ## Known misses
 
@@ -141,16 +153,17 @@ The VCO now starts at slow and cold, and its coverage and overlap hold at the tw
 - The ILFD's p-well to deep n-well junction is a 125 fF estimate on ct rather than the kit's diode, which stopped the whole loop at ff.
 - At slow and cold the DCC needs 0.26 V of input with its corrector held, which moves the ILFD's low end to 3.870 GHz there, and the spur bench's offset search stops (see the crossing corners).
 - There is no random jitter estimate and no OpenROAD flow of the controller yet.
+- CI takes about 90 minutes, against the 45 planned (see the README's run-time table).
 
 ## Plots
 
 ![VCO bands](vco_bands.png)
 
-Tuning of all 16 VCO bands at vctl 0.45, 0.85 and 1.25 V at tt, ss and ff, schematic, `vco` bench of the CI run of c5b438e, ngspice-45 with sky130A. The shaded band is 3.92 to 4.08 GHz.
+Tuning of all 16 VCO bands at vctl 0.45, 0.85 and 1.25 V at tt, ss and ff, schematic, `vco` bench of the CI run of 8ec2d6b, ngspice-45 with sky130A. The shaded band is 3.92 to 4.08 GHz.
 
 ![Lock transient at tt](lock_tt.png)
 
-Whole transistor loop at tt, schematic, `loop` bench of the CI run of c5b438e, ngspice-45 with sky130A: the phase error at each reference edge after the pump is enabled, with the model as the CI run fitted it, following the band's measured tuning curve, and vctl over the run.
+Whole transistor loop at tt, schematic, `loop` bench of the CI run of 8ec2d6b, ngspice-45 with sky130A: the phase error at each reference edge after the pump is enabled, with the model as the CI run fitted it, following the band's measured tuning curve, and vctl over the run.
 
 ## Area
 
