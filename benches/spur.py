@@ -127,24 +127,24 @@ def resolved_spur(loose, tight, limit):
 
 
 def find_balance(drift_of, gain, tolerance, limit, steps, least_step, near):
-    """fb lead at which the drift is zero, by secant steps from lead 0 kept inside a bracket.
+    """fb advance at which the drift is zero, by secant steps from advance 0 kept inside a bracket.
 
-    gain is the expected change of drift with lead and sets the first step, at least least_step
+    gain is the expected change of drift with advance and sets the first step, at least least_step
     long. Each later step is the secant through the last two probes. Once two probes bracket the
     balance, a secant that leaves the bracket is replaced by its midpoint, so a kink in the pump's
-    charge at the balance cannot make the steps circle. drift_of(lead, final) is told final when the
-    step to lead is shorter than near, so the caller can give that probe the lock run's length.
+    charge at the balance cannot make the steps circle. drift_of(advance, final) is told final when the
+    step to advance is shorter than near, so the caller can give that probe the lock run's length.
 
-    Returns the lead of the first probe whose drift over the local slope puts it within tolerance
-    of the balance, and that slope. A lead beyond limit, a flat drift or more than the given
+    Returns the advance of the first probe whose drift over the local slope puts it within tolerance
+    of the balance, and that slope. A advance beyond limit, a flat drift or more than the given
     number of steps raises ValueError.
     """
     probes = []
 
-    def probe(lead, step):
-        if not np.isfinite(lead) or abs(lead) > limit:
-            raise ValueError(f"balance search left the range at {lead:.3e} s")
-        probes.append((lead, drift_of(lead, abs(step) < near)))
+    def probe(advance, step):
+        if not np.isfinite(advance) or abs(advance) > limit:
+            raise ValueError(f"balance search left the range at {advance:.3e} s")
+        probes.append((advance, drift_of(advance, abs(step) < near)))
 
     probe(0.0, np.inf)
     first = -probes[0][1] / gain
@@ -153,23 +153,23 @@ def find_balance(drift_of, gain, tolerance, limit, steps, least_step, near):
     probe(first, first)
 
     while True:
-        (lead_a, drift_a), (lead_b, drift_b) = probes[-2:]
+        (advance_a, drift_a), (advance_b, drift_b) = probes[-2:]
         if drift_b == drift_a:
-            raise ValueError(f"drift does not change between leads {lead_a:.3e} and {lead_b:.3e} s")
-        slope = (drift_b - drift_a) / (lead_b - lead_a)
+            raise ValueError(f"drift does not change between advances {advance_a:.3e} and {advance_b:.3e} s")
+        slope = (drift_b - drift_a) / (advance_b - advance_a)
         miss = drift_b / slope
         if abs(miss) < tolerance:
-            return float(lead_b), float(slope)
+            return float(advance_b), float(slope)
         if len(probes) >= steps + 2:
-            raise ValueError(f"balance search did not converge in {steps} steps, last lead {lead_b:.3e} s")
+            raise ValueError(f"balance search did not converge in {steps} steps, last advance {advance_b:.3e} s")
 
-        new_lead = lead_b - miss
+        new_advance = advance_b - miss
         ends = sorted(probes)
         brackets = [(left, right) for (left, d_left), (right, d_right) in zip(ends, ends[1:]) if d_left * d_right < 0]
-        if brackets and not any(left < new_lead < right for left, right in brackets):
-            left, right = min(brackets, key=lambda pair: min(abs(pair[0] - lead_b), abs(pair[1] - lead_b)))
-            new_lead = 0.5 * (left + right)
-        probe(new_lead, new_lead - lead_b)
+        if brackets and not any(left < new_advance < right for left, right in brackets):
+            left, right = min(brackets, key=lambda pair: min(abs(pair[0] - advance_b), abs(pair[1] - advance_b)))
+            new_advance = 0.5 * (left + right)
+        probe(new_advance, new_advance - advance_b)
 
 
 # DECKS
@@ -209,7 +209,7 @@ def pump_currents(corner, levels):
     return found
 
 
-def lock_body(vdd, code, level, lead):
+def lock_body(vdd, code, level, advance):
     return "\n".join([
         f"VDD vdd 0 {vdd}",
         f"VCP vdd_cp 0 {vdd}",
@@ -219,7 +219,7 @@ def lock_body(vdd, code, level, lead):
         "VHD hold 0 0",
         f"VREF ref_src 0 pulse(0 {vdd} {FIRST_EDGE:.4e} 100p 100p {PERIOD / 2 - 100e-12:.4e} {PERIOD:.4e})",
         "RREF ref_src ref 50",
-        f"VFB fb_src 0 pulse(0 {vdd} {FIRST_EDGE - lead:.6e} 100p 100p {PERIOD / 2 - 100e-12:.4e} {PERIOD:.4e})",
+        f"VFB fb_src 0 pulse(0 {vdd} {FIRST_EDGE - advance:.6e} 100p 100p {PERIOD / 2 - 100e-12:.4e} {PERIOD:.4e})",
         "RFB fb_src fb 50",
         "xbias vdd 0 en icp_ref ivco_ref vinj vbp vmid bias",
         "XLV ivco_ref ivco_ref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XLV_up",
@@ -278,10 +278,10 @@ def vco_gain(corner):
     return code, locked, gains
 
 
-def lock_run(corner, name, code, level, lead, cycles, reltol=RELTOL, minutes=RUN_MINUTES):
+def lock_run(corner, name, code, level, advance, cycles, reltol=RELTOL, minutes=RUN_MINUTES):
     stop = FIRST_EDGE + cycles * PERIOD
     t, (vctl, cp_out, up, dn, i_cp) = transient(
-        corner, name, lock_body(corner.vdd, code, level, lead), ["v(vctl)", "v(cp_out)", "v(up)", "v(dn)", "i(vcp)"],
+        corner, name, lock_body(corner.vdd, code, level, advance), ["v(vctl)", "v(cp_out)", "v(up)", "v(dn)", "i(vcp)"],
         stop, step=STEP, minutes=minutes, options=f"method=trap reltol={reltol:g}")
     if t[-1] < stop - 0.01 * PERIOD:
         raise SimulationError(f"{name} run stopped early")
@@ -306,7 +306,7 @@ def window_spur(t, vctl, gain):
 
 
 def balanced_lock(corner, tag, code, level, gain):
-    """Lock run at the fb lead that cancels the pump's net charge, the static phase offset of the loop.
+    """Lock run at the fb advance that cancels the pump's net charge, the static phase offset of the loop.
 
     Short probes find the balance, and the lock run gives the tone there. The first cycles start the
     filter with a kick that decays over about four cycles, so each probe takes the drift left once it
@@ -315,39 +315,39 @@ def balanced_lock(corner, tag, code, level, gain):
     """
     probes, records = [], []
 
-    def drift_of(lead, final):
+    def drift_of(advance, final):
         cycles = CYCLES if final else PROBE_CYCLES
         name = f"{'lock' if final else 'probe'}_{tag}_{len(probes)}"
-        record = lock_run(corner, name, code, level, lead, cycles)
+        record = lock_run(corner, name, code, level, advance, cycles)
         drift = cycle_drift(record[0], record[1], FIRST_EDGE, PERIOD, START_CYCLE, cycles - 1)
-        probes.append((lead, drift))
+        probes.append((advance, drift))
         records.append(record if final else None)
-        print(f"# {name}: lead {lead * 1e12:.2f} ps, drift {drift * 1e-3:+.4f} mV/us", file=sys.stderr, flush=True)
+        print(f"# {name}: advance {advance * 1e12:.2f} ps, drift {drift * 1e-3:+.4f} mV/us", file=sys.stderr, flush=True)
         return drift
 
-    lead, slope = find_balance(drift_of, gain, LEAD_TOLERANCE, LEAD_LIMIT, SEARCH_STEPS, LEAST_STEP, NEAR_STEP)
+    advance, slope = find_balance(drift_of, gain, LEAD_TOLERANCE, LEAD_LIMIT, SEARCH_STEPS, LEAST_STEP, NEAR_STEP)
     record = records[-1]
     residual = probes[-1][1]
     if record is None:
-        lead -= residual / slope
-        record = lock_run(corner, f"lock_{tag}", code, level, lead, CYCLES)
+        advance -= residual / slope
+        record = lock_run(corner, f"lock_{tag}", code, level, advance, CYCLES)
         residual = cycle_drift(record[0], record[1], FIRST_EDGE, PERIOD, START_CYCLE, CYCLES - 1)
     miss = residual / slope
     steps = ", ".join(f"{value * 1e12:.2f} ps {drift * 1e-3:+.4f}" for value, drift in probes)
-    print(f"# {tag}: probes {steps} mV/us; lead {lead * 1e12:.2f} ps leaves {residual * 1e-3:+.4f} mV/us, "
+    print(f"# {tag}: probes {steps} mV/us; advance {advance * 1e12:.2f} ps leaves {residual * 1e-3:+.4f} mV/us, "
           f"{miss * 1e12:+.2f} ps", file=sys.stderr)
     if abs(miss) > SETTLED_PS * 1e-12:
-        raise SimulationError(f"lead {lead * 1e12:.2f} ps at {tag} misses the balance by {miss * 1e12:+.2f} ps")
-    return lead, slope, record
+        raise SimulationError(f"advance {advance * 1e12:.2f} ps at {tag} misses the balance by {miss * 1e12:+.2f} ps")
+    return advance, slope, record
 
 
 def ripple_at(corner, tag, code, level, kvco, gain):
-    lead, slope, (t, vctl, i_cp) = balanced_lock(corner, tag, code, level, gain)
+    advance, slope, (t, vctl, i_cp) = balanced_lock(corner, tag, code, level, gain)
     spur, early, ripple = window_spur(t, vctl, kvco)
     inside = t >= FIRST_EDGE + (CYCLES - WINDOW) * PERIOD
     print(f"# {tag}: spur {early:.2f} dBc early, {spur:.2f} dBc late", file=sys.stderr)
     return {
-        "lead": lead,
+        "advance": advance,
         "slope": slope,
         "spur": spur,
         "ripple": ripple,
@@ -356,10 +356,10 @@ def ripple_at(corner, tag, code, level, kvco, gain):
     }
 
 
-def tight_spur(corner, tag, code, level, lead, kvco):
+def tight_spur(corner, tag, code, level, advance, kvco):
     # The ripple is near ngspice's relative tolerance on vctl, so the worst lock run is repeated
     # at a tenth of it. A figure that moves by more than RESOLVED_DB is only a bound.
-    t, vctl, _ = lock_run(corner, f"tight_{tag}", code, level, lead, CYCLES, TIGHT_RELTOL, TIGHT_MINUTES)
+    t, vctl, _ = lock_run(corner, f"tight_{tag}", code, level, advance, CYCLES, TIGHT_RELTOL, TIGHT_MINUTES)
     spur, early, _ = window_spur(t, vctl, kvco)
     residual = cycle_drift(t, vctl, FIRST_EDGE, PERIOD, START_CYCLE, CYCLES - 1)
     print(f"# tight_{tag}: reltol {TIGHT_RELTOL:g}, spur {early:.2f} dBc early, {spur:.2f} dBc late, "
@@ -385,7 +385,7 @@ def main():
     currents = pump_currents(corner, sorted({*points.values(), 0.85}))
     icp = 0.5 * sum(currents[0.85])
 
-    # Balance search and lock run at each level. A longer fb lead gives more dn charge, so the drift
+    # Balance search and lock run at each level. A longer fb advance gives more dn charge, so the drift
     # falls with it. Within a probe C1 charges little through R1, so the drift is steeper than the
     # whole filter gives, and each level starts from the slope measured at the level before.
     gain = -icp / (C_FILTER * PERIOD)
@@ -397,7 +397,7 @@ def main():
     # worst level again at the tight tolerance
     worst = max(results, key=lambda tag: results[tag]["spur"])
     loose = results[worst]["spur"]
-    tight = tight_spur(corner, worst, code, points[worst], results[worst]["lead"], gains[points[worst]])
+    tight = tight_spur(corner, worst, code, points[worst], results[worst]["advance"], gains[points[worst]])
     bound, resolved = resolved_spur(loose, tight, RESOLVED_DB)
     if not resolved:
         print(f"# spur at {worst}: {loose:.2f} dBc at reltol {RELTOL:g} and {tight:.2f} dBc at {TIGHT_RELTOL:g} "
@@ -417,7 +417,7 @@ def main():
         print(f"spur_{tag}_dbc = {result['spur']:.2f}")
         print(f"kvco_{tag}_mhz_per_v = {abs(gains[level]) / 1e6:.1f}")
         print(f"ripple_{tag}_uv = {result['ripple'] * 1e6:.3f}")
-        print(f"static_offset_{tag}_ps = {result['lead'] * 1e12:.2f}")
+        print(f"static_offset_{tag}_ps = {result['advance'] * 1e12:.2f}")
         print(f"vctl_mean_{tag}_v = {result['level']:.3f}")
         print(f"i_up_{tag}_ua = {i_up * 1e6:.2f}")
         print(f"i_dn_{tag}_ua = {i_dn * 1e6:.2f}")

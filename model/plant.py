@@ -124,9 +124,9 @@ class Plant:
         self.slips += 1
 
     # PFD
-    def flag(self, lead):
-        self.flagged = self.flagged or bool(lead > self.fit.window)
-        self.flagged_narrow = self.flagged_narrow or bool(lead > self.fit.window_narrow)
+    def flag(self, error):
+        self.flagged = self.flagged or bool(error > self.fit.window)
+        self.flagged_narrow = self.flagged_narrow or bool(error > self.fit.window_narrow)
 
     def pfd_edge(self, t, from_ref):
         if from_ref:

@@ -90,9 +90,9 @@ SEARCH = dict(tolerance=0.5e-12, limit=1e-9, steps=6, least_step=5e-12, near=3e-
 def pump(balance, curve=0.0):
     calls = []
 
-    def drift_of(lead, final):
-        calls.append((lead, final))
-        error = balance - lead
+    def drift_of(advance, final):
+        calls.append((advance, final))
+        error = balance - advance
         return -GAIN * (error + curve * error * abs(error) / 1e-11)
     return drift_of, calls
 
@@ -100,8 +100,8 @@ def pump(balance, curve=0.0):
 @pytest.mark.parametrize("balance", [-8.6e-12, 5.0e-12, 0.3e-12])
 def test_search_finds_balance_of_either_sign(balance):
     drift_of, calls = pump(balance)
-    lead, slope = find_balance(drift_of, GAIN, **SEARCH)
-    assert lead == pytest.approx(balance, abs=0.05e-12)
+    advance, slope = find_balance(drift_of, GAIN, **SEARCH)
+    assert advance == pytest.approx(balance, abs=0.05e-12)
     assert slope == pytest.approx(GAIN, rel=1e-6)
     assert calls[0] == (0.0, False)
     assert len(calls) <= 3
@@ -109,45 +109,45 @@ def test_search_finds_balance_of_either_sign(balance):
 
 def test_search_converges_on_a_bent_curve():
     drift_of, calls = pump(-8.6e-12, curve=0.8)
-    lead, _ = find_balance(drift_of, GAIN, **SEARCH)
-    assert lead == pytest.approx(-8.6e-12, abs=0.5e-12)
+    advance, _ = find_balance(drift_of, GAIN, **SEARCH)
+    assert advance == pytest.approx(-8.6e-12, abs=0.5e-12)
     assert len(calls) <= 6
 
 
 @pytest.mark.parametrize("balance", [-8.6e-12, 12e-12])
 def test_search_converges_across_a_kink(balance):
-    def drift_of(lead, final):
-        error = balance - lead
+    def drift_of(advance, final):
+        error = balance - advance
         return -GAIN * error * (3.0 if error > 0 else 1.0)
-    lead, _ = find_balance(drift_of, GAIN, **SEARCH)
-    assert lead == pytest.approx(balance, abs=0.5e-12)
+    advance, _ = find_balance(drift_of, GAIN, **SEARCH)
+    assert advance == pytest.approx(balance, abs=0.5e-12)
 
 
 @pytest.mark.parametrize("scale", [1 / 3, 3.0])
 def test_search_with_a_wrong_gain_guess_still_converges(scale):
     drift_of, _ = pump(-8.6e-12)
-    lead, slope = find_balance(drift_of, GAIN * scale, **SEARCH)
-    assert lead == pytest.approx(-8.6e-12, abs=0.05e-12)
+    advance, slope = find_balance(drift_of, GAIN * scale, **SEARCH)
+    assert advance == pytest.approx(-8.6e-12, abs=0.05e-12)
     assert slope == pytest.approx(GAIN, rel=1e-6)
 
 
 def test_only_a_short_step_asks_for_the_long_run():
     # the guess is 25% steep, so the first step stops short and the second is 1.7 ps
     drift_of, calls = pump(-8.6e-12)
-    lead, _ = find_balance(drift_of, GAIN * 1.25, **SEARCH)
+    advance, _ = find_balance(drift_of, GAIN * 1.25, **SEARCH)
     assert [final for _, final in calls] == [False, False, True]
     assert calls[1][0] == pytest.approx(-6.88e-12, abs=0.01e-12)
-    assert lead == calls[-1][0] == pytest.approx(-8.6e-12, abs=0.01e-12)
+    assert advance == calls[-1][0] == pytest.approx(-8.6e-12, abs=0.01e-12)
 
 
 def test_search_without_a_balance_fails():
     with pytest.raises(ValueError):
-        find_balance(lambda lead, final: 2e3 + 1e3 * np.tanh(lead / 1e-11), GAIN, **SEARCH)
+        find_balance(lambda advance, final: 2e3 + 1e3 * np.tanh(advance / 1e-11), GAIN, **SEARCH)
 
 
 def test_search_on_a_flat_drift_fails():
     with pytest.raises(ValueError):
-        find_balance(lambda lead, final: 2e3, GAIN, **SEARCH)
+        find_balance(lambda advance, final: 2e3, GAIN, **SEARCH)
 
 
 def test_search_out_of_steps_fails():
