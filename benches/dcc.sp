@@ -42,13 +42,16 @@ set wr_vecnames
 save v(out) v(outb) v(divclk) v(div_q) v(xdut.vca) v(xdut.vcb) v(xdut.vi) v(inp) i(vdd)
 
 * TYPICAL SWING
-tran 10p 1u 0 10p
+* The integrator runs from 150 ns. In the 1 us runs of the bench at tt, ss and ff (schematic) the
+* output duty moved under 0.02% after 600 ns at this swing and after 400 ns at the least one, so
+* each run ends 100 ns after that; the post script prints how far the last two windows differ.
+tran 10p 700n 0 10p
 wrdata dcc_typical.txt v(out) v(outb) v(divclk) v(div_q) v(xdut.vca) v(xdut.vcb) v(xdut.vi) v(inp) i(vdd)
 
 * LEAST SWING
 alterparam amp=0.1
 reset
-tran 10p 1u 0 10p
+tran 10p 500n 0 10p
 wrdata dcc_least.txt v(out) v(outb) v(divclk) v(div_q) v(xdut.vca) v(xdut.vcb) v(xdut.vi) v(inp) i(vdd)
 .endc
 .end

@@ -17,6 +17,16 @@ def duty_pct(t, v, level, start, stop):
     return measure.duty_cycle(t[keep], v[keep], level)
 
 
+def duty_drift(t, waves, level, stop, window):
+    """Largest change of any wave's duty, in %, from the window before the last to the last.
+
+    The runs end once the corrector has settled; this shows how far it still moves.
+    """
+    return max(abs(duty_pct(t, wave, level, stop - window, stop) - duty_pct(t, wave, level, stop - 2 * window,
+                                                                            stop - window))
+               for wave in waves)
+
+
 def worse(values):
     return max(values, key=lambda value: abs(value - 50.0))
 
@@ -41,11 +51,13 @@ def main():
         raw = duty_pct(t, inp, np.mean(inp[held_window]), *HELD)
         held = worse([duty_pct(t, wave, vdd / 2, *HELD) for wave in (out, outb)])
         settled[swing] = worse([duty_pct(t, wave, vdd / 2, start, stop) for wave in (out, outb)])
+        drift = duty_drift(t, (out, outb), vdd / 2, stop, WINDOW)
         divided = measure.frequency(t[keep], div_q[keep], vdd / 2)
 
         print(f"input_duty_{swing}_pct = {raw:.3f}")
         print(f"duty_held_{swing}_pct = {held:.3f}")
         print(f"duty_{swing}_pct = {settled[swing]:.3f}")
+        print(f"duty_drift_{swing}_pct = {drift:.3f}")
         print(f"corrected_{swing}_pct = {abs(held - 50) - abs(settled[swing] - 50):.3f}")
         print(f"divclk_duty_{swing}_pct = {duty_pct(t, divclk, vdd / 2, start, stop):.3f}")
         print(f"divider_{swing}_ghz = {divided * 1e-9:.4f}")

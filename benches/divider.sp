@@ -35,7 +35,8 @@ foreach mhz 2000 1800 2100 100
   alterparam fin=$&fin
   reset
   let period = 1/fin
-  let stop = 384*period
+  * 16 fb periods: three to settle and 13 edges for the post script, which needs 10
+  let stop = 256*period
   let step = period/50
   tran $&step $&stop
   wrdata divider_$mhz v(clk) v(fb) i(vdiv)

@@ -33,11 +33,12 @@ JUDGED_CYCLES = 16                                    # reference cycles at the 
 
 # Length of the closed run in reference cycles after the pump is enabled. In the 1.2 us loop
 # runs of main at 8cbedbf (schematic) the error stayed under 25 ps from cycle 58, 58 and 69 at
-# tt, ss and ff, and under 50 ps from cycle 54, 43 and 64. The run ends 15 cycles of margin
-# and the 16 judged cycles after the slowest of them.
+# tt, ss and ff, and under 50 ps from cycle 54, 43 and 64; the 100-cycle runs of 8ec2d6b settled
+# at tt by cycle 56. The run ends 5 cycles of margin and the 16 judged cycles after the slowest
+# of them, so the judged cycles start 10 cycles after the error last exceeded the row's 50 ps.
 SETTLE_CYCLES = 69
 SETTLED_ERROR = 25e-12
-MARGIN_CYCLES = 15
+MARGIN_CYCLES = 5
 LOOP_CYCLES = SETTLE_CYCLES + MARGIN_CYCLES + JUDGED_CYCLES
 
 # Time limits of single ngspice calls, in minutes
@@ -416,6 +417,7 @@ def loop_figures(corner):
     duty = measure.duty_cycle(t[tail], run.waves["v(clk2g)"][tail], vdd / 2)
     print(f"lock_err_ps = {np.abs(run.errors[-JUDGED_CYCLES:]).max() * 1e12:.2f}")
     print(f"start_err_ps = {abs(run.errors[0]) * 1e12:.2f}")
+    print(f"closed_cycles = {LOOP_CYCLES}")
     print(f"settled_cycle = {settled_from(run.errors, SETTLED_ERROR)}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"clk2g_duty_pct = {duty:.2f}")
@@ -453,7 +455,9 @@ def cycles_figures(corner):
 def loop_mode(corner):
     """The transistor loop, then the fitted model from the same band, preset and start error."""
     preset, run = loop_figures(corner)
-    fit = blocks.measure_loop_fit(corner, preset.band, preset.ilfd_band, preset.vctl, log=note)
+    vctl = run.waves["v(vctl)"]
+    fit = blocks.measure_loop_fit(corner, preset.band, preset.ilfd_band, preset.vctl, log=note,
+                                  span=(float(vctl.min()), float(vctl.max())))
     # the model starts from the error the transistor run measured at its first edge, not the nominal one
     percent, model_errors = agreement(fit, preset.band, preset.vctl, -run.errors[0], CLOSE_DELAY, run.errors)
     for k, (transistor, model) in enumerate(zip(run.errors, model_errors)):

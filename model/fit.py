@@ -106,7 +106,8 @@ rfb fb_src fb 50
 xcp vdd 0 up upb dn dnb en icp_ref out cp
 vout out 0 0.85
 """
-    t, (up, dn) = spice.transient(corner, "reset_pulse", body, ["v(up)", "v(dn)"], 4 * PERIOD, step="2p",
+    # edges at 2, 10 and 18 ns; the first is left out, so each output gives two pulses
+    t, (up, dn) = spice.transient(corner, "reset_pulse", body, ["v(up)", "v(dn)"], 3 * PERIOD, step="2p",
                                   minutes=5)
     later = t > PERIOD
     widths = np.concatenate([pulse_widths(t[later], up[later], vdd / 2),
@@ -851,16 +852,32 @@ def measure_fit(corner, log=print):
     return fit
 
 
-def measure_loop_fit(corner, band, ilfd_band, vctl, log=print):
+def bracket_grid(low, high, margin=0.05, full=VCTL_GRID):
+    """Points of full from the last at or below low - margin to the first at or above high + margin.
+
+    The model interpolates the tuning curve and the pump currents linearly between grid points,
+    so on these points it gives what the whole grid gives for any vctl inside the margin.
+    """
+    full = sorted(full)
+    if not low <= high:
+        raise ValueError(f"vctl range {low} to {high} is empty")
+    first = max([k for k, v in enumerate(full) if v <= low - margin], default=0)
+    last = min([k for k, v in enumerate(full) if v >= high + margin], default=len(full) - 1)
+    return full[first:last + 1]
+
+
+def measure_loop_fit(corner, band, ilfd_band, vctl, log=print, span=None):
     """The parts of the fit that the loop's response from a phase step needs, for one band.
 
     The band's tuning curve, the pump, the filter with the VCO's vctl capacitance at the
     preset vctl, and the PFD reset pulse. Other bands keep this band's curve; they are not used.
+    span, the lowest and highest vctl of the run the model is compared with, limits the curve
+    and the pump to the grid points around it (bracket_grid); without it the whole grid is run.
     """
     from model import characterise
     from model.params import Fit
 
-    grid = list(VCTL_GRID)
+    grid = list(VCTL_GRID) if span is None else bracket_grid(min(*span, vctl), max(*span, vctl))
     curve = characterise.vco_tuning(corner, band, grid, ilfd_band=ilfd_band)
     log(f"VCO band {band} over vctl {grid}: {' '.join(f'{f / 1e9:.4f}' for f in curve)} GHz")
     i_up, i_down = pump_currents(corner, grid)

@@ -36,6 +36,20 @@ def test_duty_of_an_empty_window_fails():
         dcc_post.duty_pct(t, np.full(t.shape, 1.8), 0.9, 2e-9, 18e-9)
 
 
+# DRIFT BETWEEN THE LAST TWO WINDOWS
+
+def test_drift_is_the_change_between_the_last_two_windows():
+    t, v = two_duties(0.44, 0.52)
+    assert dcc_post.duty_drift(t, [v], 0.9, 40e-9, 20e-9) == pytest.approx(8.0, abs=0.3)
+    assert dcc_post.duty_drift(t, [v], 0.9, 40e-9, 10e-9) == pytest.approx(0.0, abs=0.3)
+
+
+def test_drift_is_the_larger_of_the_waves():
+    t, settled = two_duties(0.5, 0.5)
+    _, moving = two_duties(0.47, 0.5)
+    assert dcc_post.duty_drift(t, [settled, moving], 0.9, 40e-9, 20e-9) == pytest.approx(3.0, abs=0.3)
+
+
 # WORSE OF TWO
 
 @pytest.mark.parametrize("values, expected", [((48.5, 50.9), 48.5), ((50.9, 48.5), 48.5),

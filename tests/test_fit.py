@@ -498,6 +498,27 @@ def test_local_grid_widens_towards_the_target():
     assert fit.local_grid(curves, [(6, 3.9e9)], grid) == [0.45, 0.65, 0.85, 1.05]
 
 
+def test_bracket_grid_holds_the_range_and_its_margin():
+    assert fit.bracket_grid(0.72, 0.84) == [0.65, 0.85, 1.05]
+    assert fit.bracket_grid(0.71, 0.79) == [0.65, 0.85]
+    assert fit.bracket_grid(0.40, 1.30) == [0.30, 0.45, 0.65, 0.85, 1.05, 1.25, 1.40]
+    assert fit.bracket_grid(0.20, 1.50) == [0.30, 0.45, 0.65, 0.85, 1.05, 1.25, 1.40]
+
+
+def test_bracket_grid_gives_the_whole_grid_model_inside_it():
+    full = [0.30, 0.45, 0.65, 0.85, 1.05, 1.25, 1.40]
+    curve = [4.3e9, 4.25e9, 4.12e9, 4.0e9, 3.95e9, 3.93e9, 3.92e9]
+    grid = fit.bracket_grid(0.72, 0.84)
+    part = [curve[full.index(v)] for v in grid]
+    for vctl in np.linspace(0.67, 0.89, 23):
+        assert np.interp(vctl, grid, part) == pytest.approx(np.interp(vctl, full, curve))
+
+
+def test_bracket_grid_of_an_empty_range_fails():
+    with pytest.raises(ValueError):
+        fit.bracket_grid(0.9, 0.8)
+
+
 def test_local_grid_fails_at_the_end_of_the_grid():
     with pytest.raises(spice.SimulationError):
         fit.local_grid({6: [3.97e9, 4.0e9]}, [(6, 4.1e9)], [1.25, 1.40])

@@ -165,7 +165,7 @@ The `model` bench (`benches/loop_gain.py`) measures what the loop gain needs at 
 
 The `coldstart` bench (`benches/coldstart.py`) measures what calibration needs and runs the controller's cold start in Icarus at the same three references, with `model/plant.py` closing its loops. It measures every VCO band at vmid for 61 ns with the ILFD at the controller's reset offset, judged by the `ilfd` bench's rule (`model/ilfd_lock.py`) and printed as `offset_misses`. It bisects the lock edges of the ILFD code that the trim would keep, with the same judge, and scales the other codes' windows by the bank's measured free-running curve; the window's width in codes sets the controller's `RUN_WIDTH`. The band runs at the reset offset then correct those windows where a band locks outside or misses inside them, so at the points band search uses the model stops fb where the transistors stopped it. The hold resistance is fitted to a hold run of vctl from 0 V, the win and win_narrow thresholds come from bisected PFD runs, and the start time from a run of the bias and oscillators after `bias_en`. Every band run is judged against the dcc's least input, measured at the bench's own corner.
 
-The `loop` bench finds its presets as the controller would: the band nearest 4.0 GHz at vmid by bisection, the ILFD code by the ilfd bench's walk and judge and `choose_code`, and the vctl for 4.0 GHz on the oscillator with its real loads, trimmed on the parked loop. It then runs the whole transistor loop from a reference edge 800 ps after an fb edge, with the pump enabled 300 ps later, for 100 reference cycles: the slowest settling under 25 ps (cycle 69 at ff in the loop runs of 8cbedbf, schematic), 15 cycles of margin and the 16 judged cycles. That closed run keeps the parked run's simulator options, and if its time step collapses at the first reference edge it runs again with the reference train 1 ps later, then 1 ps earlier. It prints the largest phase error over the last 16 reference cycles, the start error, the cycle from which the error stays under 25 ps, the supply power and the clk2g duty, then fits the model from the same band and preset and prints `agree_pct`, the largest model-minus-transistor phase error over the run as a percentage of the start error. The `cycles` bench finds the same presets, runs ten reference cycles from 100 ps each side of lock and counts the feedback periods that are not 32 VCO cycles. The `settle` bench runs the transistor PFD, pump, filter and bias around a behavioural VCO and dividers fitted at the corner, for 2 us from 800 ps.
+The `loop` bench finds its presets as the controller would: the band nearest 4.0 GHz at vmid by bisection, the ILFD code by the ilfd bench's walk and judge and `choose_code`, and the vctl for 4.0 GHz on the oscillator with its real loads, trimmed on the parked loop. It then runs the whole transistor loop from a reference edge 800 ps after an fb edge, with the pump enabled 300 ps later, for 90 reference cycles: the slowest settling under 25 ps (cycle 69 at ff in the loop runs of 8cbedbf, schematic), 5 cycles of margin and the 16 judged cycles, so the judged cycles start 10 cycles after the error last exceeded the row's 50 ps there. That closed run keeps the parked run's simulator options, and if its time step collapses at the first reference edge it runs again with the reference train 1 ps later, then 1 ps earlier. It prints the largest phase error over the last 16 reference cycles, the start error, the cycle from which the error stays under 25 ps, the supply power and the clk2g duty, then fits the model from the same band and preset, on the points of the vctl grid around the vctl the transistor run went through (the model interpolates linearly, so there it gives what the whole grid gives), and prints `agree_pct`, the largest model-minus-transistor phase error over the run as a percentage of the start error. The `cycles` bench finds the same presets, runs ten reference cycles from 100 ps each side of lock and counts the feedback periods that are not 32 VCO cycles. The `settle` bench runs the transistor PFD, pump, filter and bias around a behavioural VCO and dividers fitted at the corner, for 2 us from 800 ps.
 
 ## Benches and run time
 

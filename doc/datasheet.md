@@ -109,7 +109,7 @@ Logic bench: 19 self-checking cases with 0 failures, 2 of the 100 and 150 MHz re
 - The `model` bench fits only what the loop gain needs, for the band that band search keeps at each reference. At ff the 122.5 MHz reference keeps band 10, which locks near 0.65 V where Kvco is about 81 MHz/V, so its bandwidth is the lowest of the table.
 - The `coldstart` bench fits what calibration needs. The ILFD windows come from the lock edges of the code that the trim keeps, bisected with the ilfd bench's judge and scaled to the other codes by the bank's measured free-running curve, and each band's 61 ns run at vmid with the ILFD at the reset offset corrects them. The hold resistance, both window thresholds and the start time are measured at the corner too.
 - At ss the ILFD at the reset offset of 0 does not lock in VCO bands 10 to 15 (3.73 to 3.52 GHz at vmid), because its step of about 85 MHz of input a code runs ahead of the VCO's 41 to 45 MHz there. Bands 0 to 9 hold every reference of the range at ss, so calibration is not affected, but the row `ilfd_reset_offset` is missed there.
-- The whole-loop run holds 100 reference cycles: the slowest settling under 25 ps (cycle 69 at ff), 15 cycles of margin and the 16 judged cycles. When a closed run stalls at its first reference edge, it runs again with the reference train 1 ps later and then 1 ps earlier.
+- The whole-loop run holds 90 reference cycles: the slowest settling under 25 ps (cycle 69 at ff in the loop runs of 8cbedbf), 5 cycles of margin and the 16 judged cycles. When a closed run stalls at its first reference edge, it runs again with the reference train 1 ps later and then 1 ps earlier.
 - An ILFD range end written "at least" is where the bench's search stopped (3.55 to 4.45 GHz, or the VCO's reach), not a lock edge.
 - The ILFD's dual injection is what gives its range: at tt the tank device alone holds 3.710 to 4.335 GHz, both ends where its search stopped, so at least that, and the tap device alone 4.013 to 4.220 GHz, where both together hold 3.683 GHz to at least 4.383 GHz. The single-injection ranges are run at tt only, because no row reads them.
 - One code past each end of the slip-free run the ILFD stops, except at tt below the run, where code 2 keeps running with no slip at 32 mV, too little for the dcc. No slow slipping was seen.
