@@ -33,9 +33,10 @@ JUDGED_CYCLES = 16                                    # reference cycles at the 
 
 # Length of the closed run in reference cycles after the pump is enabled. In the 1.2 us loop
 # runs of main at 8cbedbf (schematic) the error stayed under 25 ps from cycle 58, 58 and 69 at
-# tt, ss and ff, and under 50 ps from cycle 54, 43 and 64; the 100-cycle runs of 8ec2d6b settled
-# at tt by cycle 56. The run ends 5 cycles of margin and the 16 judged cycles after the slowest
-# of them, so the judged cycles start 10 cycles after the error last exceeded the row's 50 ps.
+# tt, ss and ff, and under 50 ps from cycle 54, 43 and 64; in the 90-cycle runs of 207833b it
+# stayed under 25 ps from cycle 56, 58 and 68. The run ends 5 cycles of margin and the 16 judged
+# cycles after the slowest of them, so the judged cycles start 10 cycles after the error last
+# exceeded the row's 50 ps.
 SETTLE_CYCLES = 69
 SETTLED_ERROR = 25e-12
 MARGIN_CYCLES = 5

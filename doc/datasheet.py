@@ -246,6 +246,8 @@ def block_table(run):
                             lambda c: run.number("dcc", c, "duty_pct", 2))],
         ["dcc", *per_corner("correction of a 56% input at 0.22 V and 0.1 V (%)",
                             lambda c: run.numbers("dcc", c, ["corrected_typical_pct", "corrected_least_pct"], 2))],
+        ["dcc", *per_corner("change of that duty from the 100 ns before, 0.22 V and 0.1 V input (%)",
+                            lambda c: run.numbers("dcc", c, ["duty_drift_typical_pct", "duty_drift_least_pct"], 3))],
         ["dcc", *per_corner("duty cycle over the mismatch samples at tt (%)", samples)],
         ["dcc", *per_corner("supply power with the buffer (mW)", lambda c: run.number("dcc", c, "power_mw", 2))],
         ["pfd", *per_corner("reset pulse, upb low against dn high (ps)",

@@ -13,29 +13,29 @@ controller (ref/4): vco_band, ilfd_band, cp_en, lpf_hold, bias_en, dcc_en <- cou
 
 ## Results
 
-The table is written by `doc/results.py` from the clean-clone CI run of commit 8ec2d6b on 2026-12-21, at the specification's three corners (tt 1.80 V 27 C; ss 1.71 V 125 C with res and cap high; ff 1.89 V -40 C with res and cap low). Block and whole-loop rows are simulations of the schematic netlists with junction areas and the estimated wire loads. The `model` rows (bandwidth, phase margin) come from the loop model fitted at each corner to block runs of the same netlists, and the `coldstart` rows (lock time, cold-start count, bands locked at the reset offset) from the controller in Icarus around the plant fitted the same way; `model_agreement` compares the model with the transistor loop. The pfd rows come from `signoff sim signoff/escort.toml pfd` at each corner on the final pfd cell, whose second narrow window that commit did not yet hold (its first one flagged 100 ps at ff and missed 200 ps at ss). No block is drawn yet, so nothing here is from an extracted layout. A row with several values at a corner (one for each reference, or the mismatch samples) shows their range.
+The table is written by `doc/results.py` from the clean-clone CI run of commit 207833b on 2026-12-21, at the specification's three corners (tt 1.80 V 27 C; ss 1.71 V 125 C with res and cap high; ff 1.89 V -40 C with res and cap low). Block and whole-loop rows are simulations of the schematic netlists with junction areas and the estimated wire loads. The `model` rows (bandwidth, phase margin) come from the loop model fitted at each corner to block runs of the same netlists, and the `coldstart` rows (lock time, cold-start count, bands locked at the reset offset) from the controller in Icarus around the plant fitted the same way; `model_agreement` compares the model with the transistor loop. No block is drawn yet, so nothing here is from an extracted layout. A row with several values at a corner (one for each reference, or the mismatch samples) shows their range.
 
 That run ended in SIGNOFF OPEN: every row it missed is in `signoff/pending` (`random_jitter` and the flow rows, not built; `ilfd_run_inside_low` and `ilfd_run_inside_high` at ff and `ilfd_reset_offset` at ss, each with three recorded attempts; and the first narrow window's two rows, since met). Its three faults, `win_sampled_at_logic_clock`, `pfd_reset_nor_long` and `lpf_r1_narrow_unit`, were all caught. Only SIGNOFF PASS is signed off.
 
 <!-- results: written by doc/results.py from a signoff run's spec/values.csv -->
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| lock_tt | at most 50 ps | 6.22 |  |  | met |
-| lock_corners | at most 50 ps | 6.22 | 16.34 | 7.24 | met |
-| lock_start_error | at least 500 ps | 853.36 | 850.95 | 851.08 | met |
-| model_agreement | at most 20 % of step | 18.87 | 13.77 | 16.48 | met |
-| power | at most 40 mW | 17.998 |  |  | met |
+| lock_tt | at most 50 ps | 6.35 |  |  | met |
+| lock_corners | at most 50 ps | 6.35 | 15.78 | 7.73 | met |
+| lock_start_error | at least 500 ps | 853.35 | 850.94 | 851.15 | met |
+| model_agreement | at most 20 % of step | 18.98 | 13.94 | 16.6 | met |
+| power | at most 40 mW | 17.997 |  |  | met |
 | ilfd_lock_low | at most 3.85 GHz | 3.6825 | 3.8302 | 3.7475 | met |
 | ilfd_lock_high | at least 4.15 GHz | 4.3825 | 4.2397 | 4.4872 | met |
 | lock_cycles_count | at most 0 | 0 | 0 | 0 | met |
 | lock_cycles_sign | at least 1 | 1 | 1 | 1 | met |
-| lock_time | at most 30 us | 22.72 to 26.78 | 23.62 to 25.02 | 23.78 to 23.97 | met |
-| ref_spur | at most -40 dBc | -97.39 | -98.39 | -96.59 | met |
-| ref_spur_stretch | at most -45 dBc | -97.39 | -98.39 | -96.59 | stretch, gates nothing |
-| lock_fitted | at most 50 ps | 17.84 | 24.63 | 15.17 | met |
-| lock_fitted_start_error | at least 500 ps | 802.16 | 802.21 | 801.79 | met |
-| duty_cycle | at least 48 and at most 52 % | 50.332 | 49.953 | 50.595 | met |
-| duty_cycle_mismatch | at least 48 and at most 52 % | 49.254 to 50.767 |  |  | met |
+| lock_time | at most 30 us | 22.72 to 26.78 | 23.74 to 25.22 | 23.68 to 23.94 | met |
+| ref_spur | at most -40 dBc | -97.14 | -99.65 | -96.93 | met |
+| ref_spur_stretch | at most -45 dBc | -97.14 | -99.65 | -96.93 | stretch, gates nothing |
+| lock_fitted | at most 50 ps | 17.49 | 24.43 | 14.65 | met |
+| lock_fitted_start_error | at least 500 ps | 802.29 | 802.73 | 802.01 | met |
+| duty_cycle | at least 48 and at most 52 % | 50.357 | 49.943 | 50.597 | met |
+| duty_cycle_mismatch | at least 48 and at most 52 % | 49.258 to 50.773 |  |  | met |
 | vco_cover_low | at most 3.92 GHz | 3.5843 | 3.4649 | 3.7158 | met |
 | vco_cover_high | at least 4.08 GHz | 4.4112 | 4.3084 | 4.5177 | met |
 | vco_band_overlap | at least 20 % of band step | 128.9 | 128 | 114.9 | met |
@@ -169,22 +169,22 @@ The `loop` bench finds its presets as the controller would: the band nearest 4.0
 
 ## Benches and run time
 
-Each bench runs on one thread at each corner, and signoff runs eight of them side by side, starting them in the order of the rows. The minutes below are the spans of each run's folder in the clean-clone CI run of commit 8ec2d6b on 8 cores, so they include the slowdown of the runs beside them; for its first 45 minutes up to three `signoff sim` runs of the pfd bench and a short loop check shared the machine too. The eight DCC mismatch samples took 2.9 to 3.8 minutes each, and the pfd bench, which that commit still ran at a 2 ps step, takes about 4 minutes a corner on the final pfd cell at 5 ps. The whole CI run took 90 minutes: 1.2 for the build and the unit tests, 75.8 for the rows and 12.5 for the three faults, which rerun their rows at every corner one after another.
+Each bench runs on one thread at each corner, and signoff runs eight of them side by side, starting them in the order of the rows. The minutes below are the spans of each run's folder in the clean-clone CI run of commit 207833b on 8 cores (`.ci/run` with an empty HOME, with nothing else running on the machine). The whole run took 33 minutes: about 1 for the build and the unit tests, 27.6 for the rows and 5.4 for the three faults. The rows' runs add up to about 212 minutes on eight workers, so every slot stayed busy until the last pfd and model runs, which started about 24 minutes in; the longest single run is the loop bench at ff, 18.9 minutes. The eight DCC mismatch samples took 1.1 to 1.4 minutes each.
 
-That is about twice the 45 minutes aimed at, and over the 60 allowed. The rows are bound by the work, not by one long run: their runs add up to about 580 minutes on eight workers, and every slot stays busy until the last pfd, divider and model runs, which start about 65 minutes in. The loop bench at ff (56 minutes, 15 of them finding its presets with the 61 ns ILFD walk), the coldstart bench (32 to 36 minutes, mostly 61 ns band and lock-edge runs) and the ilfd bench at tt (38 minutes, 14 of its 33 runs the single-injection ranges) are the largest parts.
+The time depends on the machine as much as on the benches. The clean-clone run of 8ec2d6b, earlier the same day on a machine of the same kind, took 90 minutes, and the landing run of 6263874, with the same benches, 76: in the first every bench ran 1.7 to 3.4 times slower than here, among them benches whose runs have not changed since, but for the pfd cell's second narrow window in the cycles deck (cycles 25.4 against 7.5 minutes at tt, vco 1.9 against 1.1, logic 1.8 against 0.6). The changes between the two commits cut about a tenth of the work: the dcc runs end once the corrector has settled (0.7 and 0.5 us instead of 1 us each, which halves the dcc bench and its samples), the divider deck runs 16 feedback periods instead of 24, the closed loop 90 reference cycles instead of 100, and the loop's model is fitted on the grid points around its run. Scaled by 2.5, this run's rows would take about 70 minutes and its loop bench at ff alone about 47, so on such a machine the 45 minutes aimed at are not met; that is an estimate from this run's spans, not a run.
 
 | bench | kind | what it runs | tt | ss | ff | time-out |
 |---|---|---|---|---|---|---|
-| loop | command | presets (band by bisection, ILFD code by the ilfd bench's walk and judge, vctl), 100 reference cycles of the whole loop, then the model from the same start | 49.3 | 46.2 | 56.4 | 80 |
-| ilfd | command | the dcc's least input, the VCO driving the ILFD, slip-free codes at 4.0 GHz and the code past each end, lock range with both injection devices, and at tt each alone, 61 ns trials | 37.7 | 23.7 | 27.4 | 70 |
-| cycles | command | the loop's presets, then ten cycles of the whole loop from each side of lock | 25.4 | 23.1 | 24.4 | 50 |
-| coldstart | command | 16 bands at vmid with the ILFD at the reset offset, lock edges of the kept ILFD code, bank curve, hold, window thresholds and start runs, three cold starts with the controller in Icarus | 32.2 | 33.2 | 36.1 | 90 |
-| spur | command | PFD, pump and filter in lock at vctl 0.45 V, the locked vctl and 1.25 V, the worst lock run again at reltol 1e-4, Kvco from the vco bench's code | 12.4 | 10.4 | 11.4 | 35 |
-| settle | command | tuning and vctl charge on the oscillator, then transistor PFD, pump, filter and bias around the fitted VCO and dividers, 2 us | 5.8 | 6.0 | 5.9 | 20 |
-| dcc | deck | a 2 GHz sine with a 4 GHz term at 0.22 and 0.1 V, 1 us, integrator held then settled | 3.5 | 2.9 | 3.5 | 20 |
-| vco | command | 16 bands at vctl 0.45, 0.85 and 1.25 V, Kvco and ripple through R3 and C3, vctl capacitance, device voltages | 1.9 | 1.9 | 2.2 | 25 |
-| model | command | kept band of each reference by bisection, its tuning near lock, pump, filter, vctl capacitance, reset pulse and divider delay, bandwidth and margin | 6.4 | 6.0 | 8.3 | 30 |
-| hold | deck | bias and filter loaded by the vco and ilfd cells (coils as their DC paths), vctl from 0 V and from vdd to vmid | 0.4 | 0.6 | 0.5 | 5 |
-| divider | deck | the divider chain at 0.1, 1.8, 2.0 and 2.1 GHz | 6.6 | 6.5 | 7.3 | 20 |
-| pfd | deck | eleven phase offsets from -600 to 600 ps, pfd driving the cp cell, both windows | 8.1 | 7.9 | 7.0 | 20 |
-| logic | command | 19 cocotb cases around the plant model and the Icarus reset test, one run | 1.8 | | | 10 |
+| loop | command | presets (band by bisection, ILFD code by the ilfd bench's walk and judge, vctl), 90 reference cycles of the whole loop, then the model from the same start | 16.1 | 14.2 | 18.9 | 80 |
+| ilfd | command | the dcc's least input, the VCO driving the ILFD, slip-free codes at 4.0 GHz and the code past each end, lock range with both injection devices, and at tt each alone, 61 ns trials | 12.7 | 6.4 | 8.2 | 70 |
+| cycles | command | the loop's presets, then ten cycles of the whole loop from each side of lock | 7.5 | 6.3 | 10.4 | 50 |
+| coldstart | command | 16 bands at vmid with the ILFD at the reset offset, lock edges of the kept ILFD code, bank curve, hold, window thresholds and start runs, three cold starts with the controller in Icarus | 14.5 | 15.5 | 16.9 | 90 |
+| spur | command | PFD, pump and filter in lock at vctl 0.45 V, the locked vctl and 1.25 V, the worst lock run again at reltol 1e-4, Kvco from the vco bench's code | 5.4 | 5.6 | 5.3 | 35 |
+| settle | command | tuning and vctl charge on the oscillator, then transistor PFD, pump, filter and bias around the fitted VCO and dividers, 2 us | 3.3 | 3.1 | 3.3 | 20 |
+| dcc | deck | a 2 GHz sine with a 4 GHz term, 0.7 us at 0.22 V and 0.5 us at 0.1 V, integrator held then settled | 1.4 | 1.4 | 1.6 | 20 |
+| vco | command | 16 bands at vctl 0.45, 0.85 and 1.25 V, Kvco and ripple through R3 and C3, vctl capacitance, device voltages | 1.1 | 1.0 | 1.2 | 25 |
+| model | command | kept band of each reference by bisection, its tuning near lock, pump, filter, vctl capacitance, reset pulse and divider delay, bandwidth and margin | 2.4 | 2.0 | 3.3 | 30 |
+| hold | deck | bias and filter loaded by the vco and ilfd cells (coils as their DC paths), vctl from 0 V and from vdd to vmid | 0.2 | 0.2 | 0.2 | 5 |
+| divider | deck | the divider chain at 0.1, 1.8, 2.0 and 2.1 GHz, 16 feedback periods each | 1.8 | 1.5 | 2.0 | 20 |
+| pfd | deck | eleven phase offsets from -600 to 600 ps, pfd driving the cp cell, both windows | 1.8 | 1.9 | 2.0 | 20 |
+| logic | command | 19 cocotb cases around the plant model and the Icarus reset test, one run | 0.6 | | | 10 |

@@ -2,7 +2,7 @@
 
 escort-lc is a 4.0 GHz integer-N LC PLL for a SKY130 1.8 V chip. It takes a 125 MHz CMOS reference and delivers a 2.0 GHz half-rate clock, corrected to 50% duty, to a serializer load of 100 fF plus 50 fF of wire. A controller at the reference divided by 4 calibrates the VCO band and the ILFD band at start-up and reports lock.
 
-Every figure here comes from one clean-clone CI run (`.ci/run`, which runs `signoff run signoff/escort.toml` whole) of commit 8ec2d6b on 2026-12-21, called the CI run below, at the specification's three corners: tt (1.80 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low), except the crossing-corner figures, which come from `signoff sim` runs of the crossing configuration named in their section, and the pfd bench's figures, which come from `signoff sim signoff/escort.toml pfd` at each corner on the final pfd cell of this change (its second narrow window, which the CI run's commit did not yet hold). Block and whole-loop figures are simulations of the schematic netlists, with junction areas and estimated wire loads. Loop dynamics and lock time are from the model, fitted at each corner to block runs of the same schematic netlists. Nothing is from an extracted layout yet. The simulator is ngspice-45 with the SKY130 PDK's combined models as installed under `$PDK_ROOT` (sky130A).
+Every figure here comes from one clean-clone CI run (`.ci/run`, which runs `signoff run signoff/escort.toml` whole) of commit 207833b on 2026-12-21, called the CI run below, at the specification's three corners: tt (1.80 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low), except the crossing-corner figures, which come from `signoff sim` runs of the crossing configuration named in their section. Block and whole-loop figures are simulations of the schematic netlists, with junction areas and estimated wire loads. Loop dynamics and lock time are from the model, fitted at each corner to block runs of the same schematic netlists. Nothing is from an extracted layout yet. The simulator is ngspice-45 with the SKY130 PDK's combined models as installed under `$PDK_ROOT` (sky130A).
 
 ## Operating conditions
 
@@ -17,7 +17,7 @@ Every figure here comes from one clean-clone CI run (`.ci/run`, which runs `sign
 
 ## Figures
 
-<!-- tables: written by doc/datasheet.py from the bench outputs of the CI run of 8ec2d6b -->
+<!-- tables: written by doc/datasheet.py from the bench outputs of the CI run of 207833b -->
 
 ### Loop, model fitted at each corner
 
@@ -25,10 +25,10 @@ Every figure here comes from one clean-clone CI run (`.ci/run`, which runs `sign
 |---|---|---|---|---|
 | bandwidth at 122.5, 125 and 127.5 MHz (MHz) | 1.71, 1.51, 1.61 | 1.69, 1.81, 1.74 | 1.02, 1.61, 1.71 | 0.85 to 2.6 |
 | phase margin at the same references (deg) | 56.3, 57.1, 56.8 | 54.8, 53.8, 54.5 | 53.0, 56.3, 56.3 | at least 50 |
-| cold start to lock at the same references (us) | 22.7, 26.8, 24.1 | 24.9, 25.0, 23.6 | 23.8, 23.8, 24.0 | at most 30 |
+| cold start to lock at the same references (us) | 22.7, 26.8, 24.1 | 25.0, 25.2, 23.7 | 23.7, 23.7, 23.9 | at most 30 |
 | VCO bands whose ILFD misses lock at the reset offset, of 16 | 0 | 6 | 0 | 0 (own row) |
 | measured ILFD window of the kept code, in codes | 8 | 4 | 8 |  |
-| win and win_narrow thresholds in the fit (ps) | 461, 133 | 562, 180 | 352, 86 |  |
+| win and win_narrow thresholds in the fit (ps) | 422, 133 | 547, 148 | 336, 117 |  |
 | hold resistance fitted to the hold run (kohm) | 3.35 | 4.74 | 2.32 |  |
 | start from bias_en to a running divider (ns) | 169 | 246 | 117 |  |
 | Kvco at the locked vctl, 125 MHz (MHz/V) | 138.5 | 185.2 | 139.1 |  |
@@ -41,16 +41,18 @@ Every figure here comes from one clean-clone CI run (`.ci/run`, which runs `sign
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
 | VCO band, ILFD code and vctl preset | 6, 6, 0.830 V | 4, 4, 0.750 V | 9, 7, 0.969 V | loop |
-| phase error at the first edge after the pump is enabled (ps) | 853.4 | 851.0 | 851.1 | loop |
-| largest phase error over the last 16 of 100 cycles (ps) | 6.2 | 16.3 | 7.2 | loop |
+| phase error at the first edge after the pump is enabled (ps) | 853.4 | 850.9 | 851.1 | loop |
+| reference cycles run closed | 90 | 90 | 90 | loop |
+| cycle from which the phase error stays under 25 ps | 56 | 58 | 68 | loop |
+| largest phase error over the last 16 cycles (ps) | 6.3 | 15.8 | 7.7 | loop |
 | supply power in lock, DCC and buffer included (mW) | 18.0 | 14.3 | 22.4 | loop |
-| clk2g duty cycle over the last 16 cycles (%) | 50.53 | 50.29 | 50.68 | loop |
-| vctl at the end (V) | 0.762 | 0.758 | 0.910 | loop |
-| model against transistors, largest difference in % of the start error | 18.9 | 13.8 | 16.5 | loop |
+| clk2g duty cycle over the last 16 cycles (%) | 50.54 | 50.32 | 50.68 | loop |
+| vctl at the end (V) | 0.760 | 0.758 | 0.913 | loop |
+| model against transistors, largest difference in % of the start error | 19.0 | 13.9 | 16.6 | loop |
 | feedback periods not 32 VCO cycles, ten cycles each side of lock | 0 | 0 | 0 | cycles |
 | correction sign, worse of both sides | 1 | 1 | 1 | cycles |
-| settling run with behavioural VCO and dividers, last 16 cycles (ps) | 17.8 | 24.6 | 15.2 | settle |
-| start error of that run (ps) | 802.2 | 802.2 | 801.8 | settle |
+| settling run with behavioural VCO and dividers, last 16 cycles (ps) | 17.5 | 24.4 | 14.7 | settle |
+| start error of that run (ps) | 802.3 | 802.7 | 802.0 | settle |
 
 ### Blocks
 
@@ -76,14 +78,15 @@ Every figure here comes from one clean-clone CI run (`.ci/run`, which runs `sign
 | ilfd | largest voltage across two terminals (V) | 1.800 | 1.710 | 1.890 |
 | ilfd | output swing, peak each side (V) | 0.245 | 0.228 | 0.207 |
 | ilfd | supply power (mW) | 7.07 | 5.42 | 9.16 |
-| spur | reference spur at the VCO, worst of vctl 0.45 V, lock and 1.25 V (dBc) | -97.4 | -98.4 | -96.6 |
-| spur | that spur at reltol 1e-3 and 1e-4, and resolved (1) or a bound (0) | -97.4, -97.4, 1.0 | -98.4, -98.4, 1.0 | -96.9, -96.6, 1.0 |
-| spur | static phase offset at the locked vctl (ps) | 2.0 | 0.3 | 7.4 |
+| spur | reference spur at the VCO, worst of vctl 0.45 V, lock and 1.25 V (dBc) | -97.1 | -99.7 | -96.9 |
+| spur | that spur at reltol 1e-3 and 1e-4, and resolved (1) or a bound (0) | -97.9, -97.1, 1.0 | -99.7, -99.7, 1.0 | -96.9, -97.2, 1.0 |
+| spur | static phase offset at the locked vctl (ps) | 1.6 | -0.0 | 6.6 |
 | cp | up and down current at the locked vctl (uA) | 156.6, 157.4 | 125.1, 124.9 | 193.6, 195.8 |
 | cp | up and down mismatch at vctl 0.45 and 1.25 V (%) | 0.4 to -1.4 | 0.9 to -1.2 | 0.2 to -1.7 |
-| dcc | duty cycle, integrator settled, worse of 0.22 and 0.1 V input (%) | 50.33 | 49.95 | 50.59 |
-| dcc | correction of a 56% input at 0.22 V and 0.1 V (%) | 0.70, 2.44 | 0.86, 6.13 | 1.27, -0.03 |
-| dcc | duty cycle over the mismatch samples at tt (%) | 49.25 to 50.77 (8 samples) |  |  |
+| dcc | duty cycle, integrator settled, worse of 0.22 and 0.1 V input (%) | 50.36 | 49.94 | 50.60 |
+| dcc | correction of a 56% input at 0.22 V and 0.1 V (%) | 0.68, 2.43 | 0.87, 6.12 | 1.27, -0.03 |
+| dcc | change of that duty from the 100 ns before, 0.22 V and 0.1 V input (%) | 0.037, 0.029 | 0.035, 0.073 | 0.009, 0.014 |
+| dcc | duty cycle over the mismatch samples at tt (%) | 49.26 to 50.77 (8 samples) |  |  |
 | dcc | supply power with the buffer (mW) | 3.70 | 3.35 | 4.13 |
 | pfd | reset pulse, upb low against dn high (ps) | 89.4 | 110.6 | 71.9 |
 | pfd | pump static offset, phase error of zero net charge (ps) | -4.6 | -10.8 | -2.8 |
@@ -159,11 +162,11 @@ The VCO now starts at slow and cold, and its coverage and overlap hold at the tw
 
 ![VCO bands](vco_bands.png)
 
-Tuning of all 16 VCO bands at vctl 0.45, 0.85 and 1.25 V at tt, ss and ff, schematic, `vco` bench of the CI run of 8ec2d6b, ngspice-45 with sky130A. The shaded band is 3.92 to 4.08 GHz.
+Tuning of all 16 VCO bands at vctl 0.45, 0.85 and 1.25 V at tt, ss and ff, schematic, `vco` bench of the CI run of 207833b, ngspice-45 with sky130A. The shaded band is 3.92 to 4.08 GHz.
 
 ![Lock transient at tt](lock_tt.png)
 
-Whole transistor loop at tt, schematic, `loop` bench of the CI run of 8ec2d6b, ngspice-45 with sky130A: the phase error at each reference edge after the pump is enabled, with the model as the CI run fitted it, following the band's measured tuning curve, and vctl over the run.
+Whole transistor loop at tt, schematic, `loop` bench of the CI run of 207833b, ngspice-45 with sky130A: the phase error at each reference edge after the pump is enabled, with the model as the CI run fitted it, following the band's measured tuning curve, and vctl over the run.
 
 ## Area
 
