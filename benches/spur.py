@@ -28,8 +28,8 @@ CONVERGED_DB = 1.0
 RESOLVED_DB = 2.0
 RELTOL = 1e-3
 TIGHT_RELTOL = 1e-4
-LEAD_TOLERANCE = 0.5e-12
-LEAD_LIMIT = 1e-9
+ADVANCE_TOLERANCE = 0.5e-12
+ADVANCE_LIMIT = 1e-9
 SEARCH_STEPS = 8
 LEAST_STEP = 5e-12
 NEAR_STEP = 3e-12
@@ -136,7 +136,7 @@ def find_balance(drift_of, gain, tolerance, limit, steps, least_step, near):
     step to advance is shorter than near, so the caller can give that probe the lock run's length.
 
     Returns the advance of the first probe whose drift over the local slope puts it within tolerance
-    of the balance, and that slope. A advance beyond limit, a flat drift or more than the given
+    of the balance, and that slope. An advance beyond limit, a flat drift or more than the given
     number of steps raises ValueError.
     """
     probes = []
@@ -325,7 +325,7 @@ def balanced_lock(corner, tag, code, level, gain):
         print(f"# {name}: advance {advance * 1e12:.2f} ps, drift {drift * 1e-3:+.4f} mV/us", file=sys.stderr, flush=True)
         return drift
 
-    advance, slope = find_balance(drift_of, gain, LEAD_TOLERANCE, LEAD_LIMIT, SEARCH_STEPS, LEAST_STEP, NEAR_STEP)
+    advance, slope = find_balance(drift_of, gain, ADVANCE_TOLERANCE, ADVANCE_LIMIT, SEARCH_STEPS, LEAST_STEP, NEAR_STEP)
     record = records[-1]
     residual = probes[-1][1]
     if record is None:

@@ -52,7 +52,7 @@ class Plant:
         self.controls = Controls()
         self.bias_time = None
         self.up = self.down = False
-        self.lead_time = None
+        self.first_edge_time = None
         self.reset_time = None
         self.flagged = False
         self.flagged_narrow = False
@@ -134,18 +134,18 @@ class Plant:
         else:
             self.down = True
         if self.up and self.down:
-            if self.lead_time is not None:
-                self.flag(t - self.lead_time)
-            self.lead_time = None
+            if self.first_edge_time is not None:
+                self.flag(t - self.first_edge_time)
+            self.first_edge_time = None
             if self.reset_time is None:
                 self.reset_time = t + self.fit.reset_pulse
-        elif self.lead_time is None:
-            self.lead_time = t
+        elif self.first_edge_time is None:
+            self.first_edge_time = t
 
     def pfd_reset(self):
         self.up = self.down = False
         self.reset_time = None
-        self.lead_time = None
+        self.first_edge_time = None
 
     # ADVANCE
     def advance(self, stop):
@@ -214,8 +214,8 @@ class Plant:
         win = win_narrow = False
         if ref_edge:
             self.pfd_edge(start, from_ref=True)
-            if self.lead_time is not None:
-                self.flag(start - self.lead_time)
+            if self.first_edge_time is not None:
+                self.flag(start - self.first_edge_time)
             win, win_narrow = self.flagged, self.flagged_narrow
             self.flagged = self.flagged_narrow = False
         edges = self.advance(start + self.period)

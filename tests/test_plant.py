@@ -73,7 +73,7 @@ def test_hold_pulls_vctl_to_vmid_only_with_bias():
 
 
 @pytest.mark.parametrize("ref_first", [True, False])
-def test_window_flags_on_either_lead(ref_first):
+def test_window_flags_with_either_edge_first(ref_first):
     fit = params.nominal()
     cases = ((1.25 * fit.window, True, True), (0.75 * fit.window, False, True),
              (1.25 * fit.window_narrow, False, True), (0.75 * fit.window_narrow, False, False))

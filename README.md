@@ -15,7 +15,7 @@ controller (ref/4): vco_band, ilfd_band, cp_en, lpf_hold, bias_en, dcc_en <- cou
 
 The table is written by `doc/results.py` from the clean-clone CI run of commit 207833b on 2026-12-21, at the specification's three corners (tt 1.80 V 27 C; ss 1.71 V 125 C with res and cap high; ff 1.89 V -40 C with res and cap low). Block and whole-loop rows are simulations of the schematic netlists with junction areas and the estimated wire loads. The `model` rows (bandwidth, phase margin) come from the loop model fitted at each corner to block runs of the same netlists, and the `coldstart` rows (lock time, cold-start count, bands locked at the reset offset) from the controller in Icarus around the plant fitted the same way; `model_agreement` compares the model with the transistor loop. No block is drawn yet, so nothing here is from an extracted layout. A row with several values at a corner (one for each reference, or the mismatch samples) shows their range.
 
-That run ended in SIGNOFF OPEN: every row it missed is in `signoff/pending` (`random_jitter` and the flow rows, not built; `ilfd_run_inside_low` and `ilfd_run_inside_high` at ff and `ilfd_reset_offset` at ss, each with three recorded attempts; and the first narrow window's two rows, since met). Its three faults, `win_sampled_at_logic_clock`, `pfd_reset_nor_long` and `lpf_r1_narrow_unit`, were all caught. Only SIGNOFF PASS is signed off.
+That run ended in SIGNOFF OPEN: every row it missed is in `signoff/pending` (`random_jitter` and the flow rows, not built; `ilfd_run_inside_low` and `ilfd_run_inside_high` at ff and `ilfd_reset_offset` at ss, each with three recorded attempts). Its three faults, `win_sampled_at_logic_clock`, `pfd_reset_nor_long` and `lpf_r1_narrow_unit`, were all caught. Only SIGNOFF PASS is signed off.
 
 <!-- results: written by doc/results.py from a signoff run's spec/values.csv -->
 | row | limit | tt | ss | ff | status |

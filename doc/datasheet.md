@@ -156,7 +156,7 @@ The VCO now starts at slow and cold, and its coverage and overlap hold at the tw
 - The ILFD's p-well to deep n-well junction is a 125 fF estimate on ct rather than the kit's diode, which stopped the whole loop at ff.
 - At slow and cold the DCC needs 0.26 V of input with its corrector held, which moves the ILFD's low end to 3.870 GHz there, and the spur bench's offset search stops (see the crossing corners).
 - There is no random jitter estimate and no OpenROAD flow of the controller yet.
-- CI takes about 90 minutes, against the 45 planned (see the README's run-time table).
+- The CI run took 33 minutes on 8 cores, within the 45 planned; an earlier run on a machine of the same kind ran every bench 1.7 to 3.4 times slower, and at 2.5 times this run would take about 70 minutes (an estimate from its run times, see the README's run-time table).
 
 ## Plots
 
