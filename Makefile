@@ -7,7 +7,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # the edge-by-edge model a hundred times slower on a busy machine
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all signoff test unit tables sizing plots crossings clean
+.PHONY: all signoff test unit tables gds sizing plots crossings clean
 
 all: signoff
 
@@ -16,7 +16,7 @@ $(VENV)/done: requirements.txt
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-signoff: $(VENV)/done tables
+signoff: $(VENV)/done tables gds
 	signoff run signoff/escort.toml; status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
@@ -27,11 +27,22 @@ unit: $(VENV)/done
 tables: $(VENV)/done
 	$(VENV)/bin/python sizing/sweep.py build/sizing
 
-# Every configuration, whole; OPEN (exit 0) lists what is pending, FAIL and ERROR stop the build
-test: unit tables
+# The drawn ILFD core, from the kit's Magic device generators and layout/ilfd.py
+gds: $(VENV)/done
+	$(VENV)/bin/python layout/ilfd.py
+
+# Every configuration, whole and side by side, each into its own log that is printed after;
+# OPEN (exit 0) lists what is pending, FAIL and ERROR stop the build
+test: unit tables gds
+	mkdir -p build/logs; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.rc ) & \
+	done; wait; \
 	status=0; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.rc)" = 0 ] || status=1; \
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 

@@ -434,7 +434,11 @@ def code_phases(results, clean, train="divider"):
 
 # MAIN
 
-def main():
+def main(mode="full"):
+    """mode "full" measures every ILFD figure; "lock" only the chosen code and its lock range,
+    for the drawn core's own configuration."""
+    if mode not in ("full", "lock"):
+        raise BenchError(f"unknown mode {mode!r}, expected full or lock")
     corner = spice.corner_from_environment()
     text = Path(corner.netlist).read_text()
     netlists = {"both": corner.netlist}
@@ -469,6 +473,20 @@ def main():
     results = {START_CODE: centre}
     clean = slip_free_codes(runner, code, vctl, min(max(code + RESET_OFFSET, 0), 15), results)
     chosen = choose_code(clean, RUN_WIDTH)
+    if mode == "lock":
+        if chosen not in results:
+            results[chosen] = runner.run("both", code, chosen, vctl)
+        (low, low_edge), (high, high_edge) = lock_range(runner, tuning, "both", chosen, results[chosen], SPAN_GHZ,
+                                                        OUTWARD_GHZ, RESOLUTION_GHZ)
+        print(f"code_chosen = {chosen}")
+        print(f"code_low = {clean[0]}")
+        print(f"code_high = {clean[-1]}")
+        print(f"lock_low_ghz = {low:.4f}")
+        print(f"lock_high_ghz = {high:.4f}")
+        print(f"lock_low_edge = {int(low_edge)}")
+        print(f"lock_high_edge = {int(high_edge)}")
+        print(f"runs = {runner.count}")
+        return 0
     fill_codes(runner, code, vctl, clean, results, chosen)
     centre = results[chosen]
     beyond = past_ends(runner, code, vctl, clean, results)
@@ -557,7 +575,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(*sys.argv[1:2]))
     except (BenchError, LockError, spice.SimulationError, ValueError, OSError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -4,7 +4,8 @@
 XMP ct vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=100 $ 100 copies of the 4/0.5 vbp diode, 4.0 mA into the centre tap, keeps the swing above the dcc's need at ss under the wider injection devices
 XM1 outp outn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ keeps oscillating under the injection devices' triode load, tank CM near 0.8 V
 XM2 outn outp vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ matches M1
-XCF outp outn sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 $ fixed tank capacitance, centres the slip-free run at 4.0 GHz input near code 7 at tt
+XCF1 outp outn sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6 $ fixed tank capacitance, centres the slip-free run at 4.0 GHz input near code 7 at tt
+XCF2 outn outp sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6 $ second half, plates swapped so outp and outn each carry one top and one bottom plate
 
 * INJECTION
 * M3, M4 and their dummies sit in a deep n-well p-well tied to ct. With the body on vss the
@@ -26,13 +27,10 @@ XR3D vinj g3d vss sky130_fd_pr__res_high_po w=0.35 l=20 $ copy of XR3
 XR4D vinj g4d vss sky130_fd_pr__res_high_po w=0.35 l=20 $ copy of XR4
 
 * ISOLATED P-WELL
-* The p-well holds M3, M4, M3D and M4D with their tap ring, about 28 x 14 um. Its deep
-* n-well reaches 3 um beyond it on each side and is tied to vdd through its n-well ring.
-* The p-well to deep n-well junction is its capacitance at 1 V of reverse bias. The kit's
-* pw2dn diode on ct stopped the whole loop on a time step too small at ff and tripled the
-* cost of every ILFD run, though it stays reverse-biased.
-CPW ct vdd 125f $ junction estimate, pw2dn cj and cjsw at 1 V over 392 um2 and 84 um (28 x 14 um)
-XDDN vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=680 perim=108 $ deep n-well to substrate, 34 x 20 um
+* The p-well holds M3, M4, M3D and M4D with their tap rings. Its deep n-well is tied to vdd
+* through its n-well ring. The p-well to deep n-well and deep n-well to substrate
+* capacitances come from extraction of the drawn core; the schematic has no well elements,
+* since LVS refuses ideal ones.
 
 * CAPACITOR BANK
 * An open switch node is parked at the tank CM through MUP/MUN, not at vdd, so that
