@@ -4,8 +4,8 @@
 XMP ct vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=100 $ 100 copies of the 4/0.5 vbp diode, 4.0 mA into the centre tap, keeps the swing above the dcc's need at ss under the wider injection devices
 XM1 outp outn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ keeps oscillating under the injection devices' triode load, tank CM near 0.8 V
 XM2 outn outp vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ matches M1
-XCF1 outp outn sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6 $ fixed tank capacitance, centres the slip-free run at 4.0 GHz input near code 7 at tt
-XCF2 outn outp sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6 $ second half, plates swapped so outp and outn each carry one top and one bottom plate
+XCF1 outp outn sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3 $ fixed tank capacitance, centres the slip-free run at 4.0 GHz input near code 7 at tt on the extracted core
+XCF2 outn outp sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3 $ second half, plates swapped so outp and outn each carry one top and one bottom plate
 
 * INJECTION
 * M3, M4 and their dummies sit in a deep n-well p-well tied to ct. With the body on vss the

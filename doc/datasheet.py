@@ -1,13 +1,20 @@
 #!/usr/bin/env python3
 """Write the datasheet's tables from the bench outputs of one signoff run.
 
-    python doc/datasheet.py RUN_FOLDER "RUN NAME"
+    python doc/datasheet.py RUN_FOLDER "RUN NAME" [--drawn DRAWN_FOLDER]
+                            [--schematic SCHEMATIC_FOLDER "SCHEMATIC RUN NAME"]
 
 RUN_FOLDER is the configuration's folder of a `signoff run` (build/signoff/escort), whose
-spec/BENCH/CORNER folders hold each bench's printed figures. The tables go between the
-markers in doc/datasheet.md; the text around them is kept. A figure a bench did not print
-is written as "not printed".
+spec/BENCH/CORNER folders hold each bench's printed figures. DRAWN_FOLDER is the drawn ILFD
+core's folder of the same run (build/signoff/escort_ilfd): its report gives the core's area,
+wiring capacitance and DRC and LVS, its ilfd bench the lock range on that block alone.
+SCHEMATIC_FOLDER is a run of the models configuration from before the core was drawn, whose
+ILFD and VCO figures are set beside the extracted ones. The tables go between the markers in
+doc/datasheet.md; the text around them is kept. A figure a bench did not print is written as
+"not printed".
 """
+import argparse
+import json
 import re
 import sys
 from pathlib import Path
@@ -219,20 +226,20 @@ def block_table(run):
         ["vco", *per_corner("largest voltage across two terminals, every band, vctl 0.45 to 1.25 V (V)",
                             lambda c: run.number("vco", c, "max_terminal_v", 3))],
         ["vco", *per_corner("supply power (mW)", lambda c: run.number("vco", c, "power_mw", 2))],
-        ["ilfd", *per_corner("VCO code and ILFD code chosen at 4.0 GHz", chosen)],
-        ["ilfd", *per_corner("slip-free codes at 4.0 GHz", codes)],
-        ["ilfd", *per_corner("slip-free input range, both injection devices (GHz)", bounded())],
-        ["ilfd", *per_corner("with the tank device alone (GHz)", bounded("_a"))],
-        ["ilfd", *per_corner("with the tap device alone (GHz)", bounded("_b"))],
-        ["ilfd", *per_corner("one code past each end of the slip-free run", beyond)],
-        ["ilfd", *per_corner("fb step between codes at the run's ends, and over the run (ps)", fb_step)],
-        ["ilfd", *per_corner("dcc's least input, corrector held (V)",
+        ["ilfd (extracted)", *per_corner("VCO code and ILFD code chosen at 4.0 GHz", chosen)],
+        ["ilfd (extracted)", *per_corner("slip-free codes at 4.0 GHz", codes)],
+        ["ilfd (extracted)", *per_corner("slip-free input range, both injection devices (GHz)", bounded())],
+        ["ilfd (extracted)", *per_corner("with the tank device alone (GHz)", bounded("_a"))],
+        ["ilfd (extracted)", *per_corner("with the tap device alone (GHz)", bounded("_b"))],
+        ["ilfd (extracted)", *per_corner("one code past each end of the slip-free run", beyond)],
+        ["ilfd (extracted)", *per_corner("fb step between codes at the run's ends, and over the run (ps)", fb_step)],
+        ["ilfd (extracted)", *per_corner("dcc's least input, corrector held (V)",
                              lambda c: run.number("ilfd", c, "least_swing_v", 3))],
-        ["ilfd", *per_corner("injection devices' DC Vgs (V)", lambda c: run.number("ilfd", c, "inj_vgs_v", 3))],
-        ["ilfd", *per_corner("largest voltage across two terminals (V)",
+        ["ilfd (extracted)", *per_corner("injection devices' DC Vgs (V)", lambda c: run.number("ilfd", c, "inj_vgs_v", 3))],
+        ["ilfd (extracted)", *per_corner("largest voltage across two terminals (V)",
                              lambda c: run.number("ilfd", c, "max_terminal_v", 3))],
-        ["ilfd", *per_corner("output swing, peak each side (V)", lambda c: run.number("ilfd", c, "swing_v", 3))],
-        ["ilfd", *per_corner("supply power (mW)", lambda c: run.number("ilfd", c, "power_mw", 2))],
+        ["ilfd (extracted)", *per_corner("output swing, peak each side (V)", lambda c: run.number("ilfd", c, "swing_v", 3))],
+        ["ilfd (extracted)", *per_corner("supply power (mW)", lambda c: run.number("ilfd", c, "power_mw", 2))],
         ["spur", *per_corner("reference spur at the VCO, worst of vctl 0.45 V, lock and 1.25 V (dBc)",
                              lambda c: run.number("spur", c, "ref_spur_dbc", 1))],
         ["spur", *per_corner("that spur at reltol 1e-3 and 1e-4, and resolved (1) or a bound (0)",
@@ -270,6 +277,62 @@ def block_table(run):
     return table(["block", "figure", *CORNERS], rows)
 
 
+def drawn_table(drawn):
+    report = json.loads((Path(drawn.spec).parent / "report.json").read_text())
+    checks = report.get("checks", {})
+    figures = report.get("figures", {})
+
+    def status(name):
+        return checks.get(name, {}).get("status", "not run")
+
+    def lock(c):
+        low, high = drawn.value("ilfd", c, "lock_low_ghz"), drawn.value("ilfd", c, "lock_high_ghz")
+        if low is None or high is None:
+            return "not printed"
+        bounds = [side for side in ("low", "high") if drawn.value("ilfd", c, f"lock_{side}_edge") != "1"]
+        text = f"{float(low):.3f} to {float(high):.3f}"
+        return f"at least {text} ({', '.join(bounds)} the search's bound)" if bounds else text
+
+    area = figures.get("ilfd.area_um2")
+    wiring = figures.get("ilfd.wiring_fF")
+    lines = [
+        f"Area {area:.0f} um2 (`ilfd.area_um2`), extracted wiring capacitance {wiring:.0f} fF (`ilfd.wiring_fF`); "
+        f"DRC (the kit's KLayout deck and Magic's full rules) {status('drc')}, LVS {status('lvs')}, "
+        f"extraction {status('pex')}." if area is not None and wiring is not None else "Area: not printed.",
+        "",
+        table(["figure", *CORNERS, "limit"], [
+            per_corner("ILFD code chosen at 4.0 GHz, of the slip-free codes",
+                       lambda c: f"{drawn.value('ilfd', c, 'code_chosen')} of {drawn.value('ilfd', c, 'code_low')} "
+                                 f"to {drawn.value('ilfd', c, 'code_high')}", ""),
+            per_corner("slip-free input range of that code, driven by the VCO (GHz)", lock,
+                       "from at most 3.85 to at least 4.15"),
+        ]),
+    ]
+    return "\n".join(lines)
+
+
+def extraction_table(run, schematic, name):
+    def both(bench, figure, digits):
+        return lambda c: f"{schematic.number(bench, c, figure, digits)}, {run.number(bench, c, figure, digits)}"
+
+    def codes(folder):
+        return lambda c: f"{folder.value('ilfd', c, 'code_low')} to {folder.value('ilfd', c, 'code_high')}"
+
+    rows = [
+        per_corner("slip-free codes at 4.0 GHz", lambda c: f"{codes(schematic)(c)}; {codes(run)(c)}"),
+        per_corner("ILFD code chosen", lambda c: f"{schematic.value('ilfd', c, 'code_chosen')}, "
+                                                 f"{run.value('ilfd', c, 'code_chosen')}"),
+        per_corner("lowest input locked, chosen code (GHz)", both("ilfd", "lock_low_ghz", 3)),
+        per_corner("highest input locked, chosen code (GHz)", both("ilfd", "lock_high_ghz", 3)),
+        per_corner("ILFD output swing, peak each side (V)", both("ilfd", "swing_v", 3)),
+        per_corner("ILFD supply power (mW)", both("ilfd", "power_mw", 2)),
+        per_corner("VCO coverage, low end (GHz)", both("vco", "cover_low_ghz", 3)),
+        per_corner("VCO coverage, high end (GHz)", both("vco", "cover_high_ghz", 3)),
+    ]
+    return (f"Each cell gives the schematic figure ({name}) and then the extracted one.\n\n"
+            + table(["figure", *CORNERS], rows))
+
+
 def controller_line(run):
     return ("Logic bench: {cases} self-checking cases with {failures} failures, {flagged} of the 100 and 150 MHz "
             "references flagged, {unknown} unknown output bits of {checked} checked after reset.").format(
@@ -279,18 +342,27 @@ def controller_line(run):
 
 
 def main():
-    if len(sys.argv) != 3:
-        raise SystemExit(__doc__)
-    run = Run(sys.argv[1])
-    name = sys.argv[2]
-    blocks = "\n\n".join([
+    parser = argparse.ArgumentParser(usage=__doc__)
+    parser.add_argument("run")
+    parser.add_argument("name")
+    parser.add_argument("--drawn")
+    parser.add_argument("--schematic", nargs=2, metavar=("FOLDER", "NAME"))
+    args = parser.parse_args()
+    run = Run(args.run)
+    name = args.name
+    parts = [
         START.format(run=name),
-        "### Loop, model fitted at each corner\n\n" + model_table(run),
-        "### Loop on transistors\n\n" + loop_table(run),
-        "### Blocks\n\n" + block_table(run),
-        "### Controller\n\n" + controller_line(run),
-        END,
-    ])
+        "### Loop, model fitted at each corner (model)\n\n" + model_table(run),
+        "### Loop on transistors (schematic, with the extracted ILFD core)\n\n" + loop_table(run),
+        "### Blocks (the ILFD core extracted, the other blocks schematic)\n\n" + block_table(run),
+    ]
+    if args.drawn:
+        parts.append("### Drawn ILFD core (extracted), on its own configuration\n\n" + drawn_table(Run(args.drawn)))
+    if args.schematic:
+        parts.append("### The rows the extraction moves: schematic and extracted ILFD core\n\n"
+                     + extraction_table(run, Run(args.schematic[0]), args.schematic[1]))
+    parts += ["### Controller\n\n" + controller_line(run), END]
+    blocks = "\n\n".join(parts)
     path = ROOT / "doc" / "datasheet.md"
     text = path.read_text()
     start = text.find(START.split("{run}")[0])

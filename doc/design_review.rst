@@ -135,7 +135,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
    * - V10
      - The injection devices' isolated p-well had no junctions, the varactor wells on vctl had no capacitance to substrate, and the ILFD coil was four uncoupled segments.
      - medium
-     - The coil is four coupled segments with 0.6 between the halves (3.03 nH, Q 10.8 at 2 GHz). The varactor wells carry the kit's pd2nw diodes and the deep n-well the kit's ps2dn diode. The p-well to deep n-well junction is a 125 fF estimate, because the kit's pw2dn diode stopped the ff loop (pending ``ilfd_pwell_junction``).
+     - The coil is four coupled segments with 0.6 between the halves (3.03 nH, Q 10.8 at 2 GHz). The varactor wells carry the kit's pd2nw diodes. Since the ILFD core is drawn, its p-well to deep n-well and deep n-well to substrate junctions are the capacitances Magic extracts from the layout (linear, pending ``ilfd_pwell_junction`` for the kit's diodes, of which pw2dn stopped the ff loop).
      - ``vco`` and ``ilfd`` benches at every corner.
    * - V11
      - Outside its window the ILFD stops, so an unlocked count reads as no fb, not as a slow band.

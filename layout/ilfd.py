@@ -49,7 +49,7 @@ DEVICES = {
     "ns3": ("nfet_01v8", "w 9 l 0.15 nf 16"),   # bit 3: 144/0.15
     "nmin": ("nfet_01v8", "w 0.42 l 0.15 nf 1"),  # bank pull-downs, minimum size
     "pup": ("pfet_01v8", "w 0.42 l 1 nf 1"),    # bank pull-ups, long and weak
-    "cf": ("cap_mim_m3_1", "w 17.6 l 17.6"),    # half of the fixed MIM (two halves give 24.9 x 24.9)
+    "cf": ("cap_mim_m3_1", "w 16.3 l 16.3"),    # half of the fixed MIM, plates swapped between halves
     "cinj": ("cap_mim_m3_1", "w 12.25 l 12.25"),  # injection coupling C3, C4 and copies
     "cl": ("cap_mim_m3_1", "w 10 l 10"),        # vlow decoupling
     "cb0": ("cap_mim_m3_1", "w 9.49 l 9.49"),   # bank unit, weight 1
@@ -150,13 +150,21 @@ class Layout:
         lay, dt = LABEL[layer]
         self.top.add(gdstk.Label(text, (snap(x), snap(y)), layer=lay, texttype=dt))
 
-    def place(self, name, x, y, mirror=False):
+    def cell(self, name):
         if name not in self.cells:
             lib = gdstk.read_gds(str(DEVICES_DIR / f"{name}.gds"))
             cell = next(c for c in lib.cells if c.name == name)
             self.lib.add(cell)
             self.cells[name] = cell
-        cell = self.cells[name]
+        return self.cells[name]
+
+    def half(self, name):
+        """Half the width and half the height of a generated device."""
+        (x0, y0), (x1, y1) = self.cell(name).bounding_box()
+        return (x1 - x0) / 2, (y1 - y0) / 2
+
+    def place(self, name, x, y, mirror=False):
+        cell = self.cell(name)
         ref = gdstk.Reference(cell, (snap(x), snap(y)), rotation=3.141592653589793 if mirror else 0,
                               x_reflection=mirror)
         self.top.add(ref)
@@ -178,6 +186,7 @@ class Mos:
     """
 
     def __init__(self, lay, name, x, y, mirror=False, gate_lo=None, gate_hi=None):
+        x, y = snap(x), snap(y)
         self.lay, self.x, self.y, self.m = lay, x, y, -1 if mirror else 1
         cell = lay.place(name, x, y, mirror)
         m1 = shapes(cell, MET1)
@@ -280,6 +289,7 @@ class Mim:
     on the device's right (world left when mirrored)."""
 
     def __init__(self, lay, name, x, y, mirror=False):
+        x, y = snap(x), snap(y)
         self.lay, self.x, self.y, self.m = lay, x, y, -1 if mirror else 1
         cell = lay.place(name, x, y, mirror)
         m3 = shapes(cell, MET3)[0]
@@ -315,6 +325,7 @@ class Res:
     """A generated high-resistance poly resistor, vertical, with its two ends lifted to met2."""
 
     def __init__(self, lay, name, x, y):
+        x, y = snap(x), snap(y)
         self.lay, self.x, self.y = lay, x, y
         cell = lay.place(name, x, y)
         m1 = shapes(cell, MET1)
@@ -479,9 +490,10 @@ def build():
         L.label(MET4, name, xe + side * 0.5, yc[0])
 
     # FIXED CAPACITOR: two halves, each node on one top and one bottom plate
-    y_cf = y_vinj - 12.0
-    cf1 = Mim(L, "cf", -(X_CAP + 9.73), y_cf)
-    cf2 = Mim(L, "cf", X_CAP + 9.73, y_cf, mirror=True)
+    wf, hf = lay.half("cf")
+    y_cf = y_vinj - 3.0 - hf
+    cf1 = Mim(L, "cf", -(X_CAP + wf), y_cf)
+    cf2 = Mim(L, "cf", X_CAP + wf, y_cf, mirror=True)
     for c, side in ((cf1, -1), (cf2, 1)):
         L.rect(MET4, side * X_TRUNK, y_cf - 3.0, c.top_edge_x(side) - side * 0.3, y_cf + 3.0)
     for c, side, yy in ((cf1, 1, y_cf + 4.0), (cf2, -1, y_cf - 4.0)):
@@ -491,15 +503,13 @@ def build():
         trunk_taps.append((side, yy))
 
     # CAPACITOR BANK, bit 3 at the top
-    y_row = y_cf - 9.0 - 2.0
+    bank_top = y_cf - hf - 2.0
+    y_row = bank_top
     bank_bottom = None
-    ct_ends, vlow_ends = [], []
     for bit in (3, 2, 1, 0):
         cap = f"cb{bit}"
-        probe = lay.cells.get(cap) or gdstk.read_gds(str(DEVICES_DIR / f"{cap}.gds")).cells[0]
-        hh = (probe.bounding_box()[1][1] - probe.bounding_box()[0][1]) / 2
-        ww = (probe.bounding_box()[1][0] - probe.bounding_box()[0][0]) / 2
-        hs = 5.495
+        ww, hh = lay.half(cap)
+        hs = lay.half(f"ns{bit}")[1]
         half = max(hh, hs + 1.5)
         yk = y_row - half
         sw = Mos(L, f"ns{bit}", 0, yk, gate_lo=yk - hs - 0.8, gate_hi=yk + hs + 0.8)
@@ -575,11 +585,11 @@ def build():
     for side in (-1, 1):
         L.via("via2", side * X_VLOW, y_join)
         L.wire(MET3, [(side * X_CT, y_ctbar), (side * X_CT, yt)], 0.6)
-        L.wire(MET3, [(side * X_VLOW, y_cf - 9.0), (side * X_VLOW, min(yb_, yh, ytop, y_join))], 0.6)
+        L.wire(MET3, [(side * X_VLOW, bank_top), (side * X_VLOW, min(yb_, yh, ytop, y_join))], 0.6)
     # bank bits down to the bottom edge
     y_bottom = min(rl1.low[1], rl2.low[1], cl.outer[1]) - 3.0
     for bit, xb_line in X_B.items():
-        L.wire(MET3, [(xb_line, y_bottom), (xb_line, y_cf - 9.0)], 0.6)
+        L.wire(MET3, [(xb_line, y_bottom), (xb_line, bank_top)], 0.6)
         L.label(MET3, f"b{bit}", xb_line, y_bottom + 0.3)
     return lay
 

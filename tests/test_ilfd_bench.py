@@ -595,12 +595,12 @@ def bench(monkeypatch, tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text((ROOT / "cells" / "ilfd.spice").read_text() + (ROOT / "cells" / "vco.spice").read_text())
 
-    def run(name):
+    def run(name, mode="full"):
         corner = ilfd.spice.Corner(header="", netlist=str(netlist), folder=tmp_path, vdd=VDD, name=name)
         monkeypatch.setattr(ilfd.spice, "corner_from_environment", lambda: corner)
         monkeypatch.setattr(ilfd, "least_swing", lambda corner: 0.06)
         monkeypatch.setattr(ilfd.Runner, "run", fake_run)
-        ilfd.main()
+        ilfd.main(mode)
     return run
 
 
@@ -651,3 +651,25 @@ def test_corner_swing_is_measured_once_for_each_corner(monkeypatch, tmp_path):
     assert ilfd_lock.corner_swing(ss) == pytest.approx(0.12)
     assert ilfd_lock.corner_swing(tt) == pytest.approx(0.06)
     assert calls == ["tt", "ss"]
+
+
+def test_lock_mode_prints_the_chosen_code_and_its_range_only(bench, capsys):
+    bench("ss", "lock")
+    figures = printed(capsys.readouterr()[0])
+    assert (figures["code_low"], figures["code_high"]) == (3, 11)
+    assert 3 <= figures["code_chosen"] <= 11
+    assert 3.67 <= figures["lock_low_ghz"] <= 3.70 and figures["lock_low_edge"] == 1
+    assert 4.36 <= figures["lock_high_ghz"] <= 4.39 and figures["lock_high_edge"] == 1
+    assert not [name for name in figures if name.startswith(("beyond_", "lock_low_a", "max_terminal"))]
+
+
+def test_lock_mode_runs_fewer_circuits_than_the_full_bench(bench, capsys):
+    bench("ss")
+    full = printed(capsys.readouterr()[0])["runs"]
+    bench("ss", "lock")
+    assert printed(capsys.readouterr()[0])["runs"] < full
+
+
+def test_unknown_mode_fails(bench):
+    with pytest.raises(ilfd.BenchError):
+        bench("tt", "fast")

@@ -85,18 +85,20 @@ The jitter row needs the estimate by source (the VCO's impulse sensitivity and `
 | command | what it does |
 |---|---|
 | `make` | sets up the Python environment, runs `signoff run signoff/escort.toml` on the whole design and prints the verdict and `signoff/pending` |
-| `make test` | the unit tests, then `signoff run` on every configuration in `signoff/`, whole; fails on SIGNOFF FAIL or ERROR |
+| `make test` | the unit tests, then `signoff run` on every configuration in `signoff/`, whole and side by side (`escort`, the design, and `escort_ilfd`, the drawn ILFD core alone); prints each run's log and fails on SIGNOFF FAIL or ERROR |
+| `make gds` | draws the ILFD core, `build/gds/ilfd.gds`, from `layout/ilfd.py` (both commands above run it first) |
 | `make crossings` | each block's short bench at the crossing corners of `crossings/escort.toml`, outside CI |
 
 `.ci/run` installs what the project uses and calls `make test`. Python packages are pinned in `requirements.txt` and installed into `build/venv`.
 
-The project needs the `signoff` command, which runs every bench and judges every figure against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every row not met yet with its best figure, and every part of the specification not built yet. It also needs ngspice, Icarus Verilog and the SKY130 PDK under `$PDK_ROOT`.
+The project needs the `signoff` command, which runs every bench and judges every figure against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every row not met yet with its best figure, and every part of the specification not built yet. It also needs ngspice, Magic (the kit's device generators for the layout, and signoff's DRC, LVS and extraction), Icarus Verilog and the SKY130 PDK under `$PDK_ROOT`.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `cells/` | one leaf block a file as a SPICE subcircuit, and `escort_top.spice`, which wires them |
+| `layout/` | `ilfd.py`, the gdstk script that draws the ILFD core on the kit's Magic devices (no GDS is committed) |
 | `rtl/` | the controller, `escort_ctrl.sv` |
 | `benches/` | every bench: block testbenches (plain ngspice decks or Python command benches), the model and cold-start benches, the whole-loop benches and the cocotb logic bench |
 | `model/` | the shared deck runner, measurement code, block characterisation, the fitted loop model and the plant that closes the controller's loops |
@@ -116,13 +118,21 @@ The project needs the `signoff` command, which runs every bench and judges every
 | lpf | vdd, vss, cp_out (inout), vctl (out), hold (in), holdb (in), vmid (in) | third-order passive filter, transmission-gate hold to vmid |
 | vco | vdd, vss, vctl (in), b0 to b3 (in), ibias (in), outp, outn (inout) | complementary cross-coupled pair, 4-bit MIM bank, MOS varactor |
 | vco_coil | a, b (inout), vss | 1.5 nH pi model, Q 11 at 4 GHz |
-| ilfd | vdd, vss, injp, injn (in), b0 to b3 (in), vinj (in), vbp (in), outp, outn, tapp, tapn, ct (inout) | NMOS pair fed at the centre tap by a PMOS source, two injection devices, 4-bit MIM bank |
-| ilfd_coil | a, b, ta, tb, ct (inout), vss | centre-tapped coil, four coupled segments, 3.0 nH and Q 10.8 at 2 GHz |
+| ilfd | vdd, vss, injp, injn (in), b0 to b3 (in), vinj (in), vbp (in), outp, outn, tapp, tapn, ct (inout) | NMOS pair fed at the centre tap by a PMOS source, two injection devices, 4-bit MIM bank; drawn, simulated extracted |
+| ilfd_coil | a, b, ta, tb, ct (inout), vss | centre-tapped coil, four coupled segments, 3.0 nH and Q 10.8 at 2 GHz, with its leads to the drawn core's pins |
 | dcc | vdd, vss, inp, inn (in), en (in), out, outb (out), divclk (out) | self-biased AC-coupled input, integrator of each output's duty, CMOS buffer, divclk tap |
 | div2_tspc | vdd, vss, clk (in), q, qb (out) | TSPC divide by 2, used twice |
 | div4_static | vdd, vss, clk (in), q (out) | two static flip-flops as a Johnson counter |
 
 A higher bank code switches more capacitance in, so it lowers the frequency of both the VCO and the ILFD. The VCO's frequency rises with vctl, so the PFD's up drives the pump's up side. `en` of the DCC gates only its integrators, so divclk and the output run whenever the supply is up.
+
+## ILFD layout
+
+![ILFD core layout](doc/ilfd_layout.png)
+
+The ILFD core is drawn and every bench that simulates it (vco, ilfd, spur, hold, cycles, loop, model, coldstart and settle) runs its extracted netlist, capacitance only; the other blocks are schematics. `layout/ilfd.py` has Magic write each device with the kit's own generators (transistors, MIMs, high-resistance poly resistors and the deep n-well with its n-well ring), then places them, draws the wiring as rectangles and labels the ports, all with gdstk. Floor plan, from the top edge, mirrored about the vertical axis with outp's half on the left: the coil pins (outp and outn on met4 at 41 um either side of the axis, tapp and tapn on met3 at 38 um, ct on met3 on the axis), the PMOS top source in two halves, the cross-coupled pair, the four injection devices stacked on the axis in one isolated p-well with the injp coupling capacitors and gate resistors on the left and the injn copies on the right, the fixed MIM in two halves with their plates swapped, the bank's four bits (each switch on the axis, its pull-up and pull-down beside it, its two MIMs outside) and the vlow divider. The tank runs on two met4 trunks, the coil's leads arrive at their top ends, and every tank device connects to outp and outn by mirrored runs of equal length. The coils stay pi models outside the cell; their leads to the core's pins are wire capacitors in `ilfd_coil`.
+
+`signoff/escort_ilfd.toml` judges the drawn core alone: DRC in the kit's KLayout deck and Magic's full rules, LVS against `cells/ilfd.spice`, extraction, and the ILFD lock row through the ilfd bench in its `lock` mode (the chosen code and its range only), with the other blocks as schematics. Its fault, `ilfd_injection_gate_via`, leaves out the via that lands each injection gate net on its gate, and LVS catches it.
 
 ## Controller
 

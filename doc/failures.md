@@ -58,6 +58,16 @@ Each note gives what went wrong, its cause and the fix. Figures are from schemat
 - **Single injections over the wide search.** Injection a alone took 15 runs at tt once the search reached 4.45 GHz. The single injections, which no row reads, keep the former 3.70 to 4.30 GHz search and run at tt only.
 - **Lock edges at ss set by the swing limit.** At ss 3.8101 GHz held without slips at 98 mV against the dcc's least input of 100 mV, and 4.2637 GHz at 61 mV, so both ends of the range there are swing edges, not slip edges.
 
+## ILFD layout
+
+- **Deep n-well short of the last injection device.** Drawn 42 um high for four devices 14 um apart, it left the bottom dummy's tap ring on the substrate, and LVS found ct shorted to vss through it. The deep n-well now reaches 2.5 um past every device (56 um).
+- **vlow in two halves.** The left and right vlow lines of the bank met nothing between them, so LVS counted one net too many. A met2 run below the bank joins them.
+- **vlow on the decoupling capacitor's bottom plate.** With the capacitor mirrored, the met4 strap from vlow to its top plate ran over the bottom plate's met4 strip and shorted vlow to vss. The capacitor is placed unmirrored and the strap reaches the top plate from the side away from the strip.
+- **Slots between via pads.** Two via1 pads 0.34 um apart, each 0.32 um high, left a 0.02 um met1 slot on every source and drain stripe: 496 met1 spacing errors in the KLayout deck. One pad now covers both cuts.
+- **Cuts off the grid.** Cut edges snapped one by one from centres half a grid step off gave 0.145 and 0.155 um cuts. Centres and device origins are snapped first.
+- **Bent resistor shorter than drawn.** Five legs of 30 um in the generator's snake extracted as 146.36 um against the schematic's 150, because the bends count for less than their length. The legs are 30.73 um, and LVS matches within 1%.
+- **Extraction moved the ILFD's codes by two.** On the first extracted core the slip-free run at 4.0 GHz was codes 1 to 9 at tt, 1 to 5 at ss and 0 to 14 at ff, against 3 to 11, 3 to 7 and 0 to 15 on the schematic (`signoff sim` of the ilfd bench at each corner). Most of it is capacitance that Magic puts between the plates of every MIM on top of the kit's MIM model: a lone generated 26.83 um unit extracts with 63.5 fF across it (4.4%, met4 over met3 at 84 aF/um2), and the fixed MIM with 56 fF; the wiring adds 57 fF from each of outp and outn to vss. The fixed MIM, two mirrored halves of 17.6 um with their plates swapped, went to 16.3 um, which put the run back at 3 to 11 and 3 to 7, but the chosen code at ss then locked only from 3.8501 GHz against the row's 3.85, its window centred 44 MHz above 4.0 GHz. Halves of 16.64 um centre it.
+
 ## DCC
 
 - **Duties equal but both wrong.** One integrator comparing the averages of out and outb only made the two duties equal, and under mismatch both settled at 46.8%. Each side has its own integrator against a vdd/2 divider.
