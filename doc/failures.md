@@ -66,7 +66,8 @@ Each note gives what went wrong, its cause and the fix. Figures are from schemat
 - **Slots between via pads.** Two via1 pads 0.34 um apart, each 0.32 um high, left a 0.02 um met1 slot on every source and drain stripe: 496 met1 spacing errors in the KLayout deck. One pad now covers both cuts.
 - **Cuts off the grid.** Cut edges snapped one by one from centres half a grid step off gave 0.145 and 0.155 um cuts. Centres and device origins are snapped first.
 - **Bent resistor shorter than drawn.** Five legs of 30 um in the generator's snake extracted as 146.36 um against the schematic's 150, because the bends count for less than their length. The legs are 30.73 um, and LVS matches within 1%.
-- **Extraction moved the ILFD's codes by two.** On the first extracted core the slip-free run at 4.0 GHz was codes 1 to 9 at tt, 1 to 5 at ss and 0 to 14 at ff, against 3 to 11, 3 to 7 and 0 to 15 on the schematic (`signoff sim` of the ilfd bench at each corner). Most of it is capacitance that Magic puts between the plates of every MIM on top of the kit's MIM model: a lone generated 26.83 um unit extracts with 63.5 fF across it (4.4%, met4 over met3 at 84 aF/um2), and the fixed MIM with 56 fF; the wiring adds 57 fF from each of outp and outn to vss. The fixed MIM, two mirrored halves of 17.6 um with their plates swapped, went to 16.3 um, which put the run back at 3 to 11 and 3 to 7, but the chosen code at ss then locked only from 3.8501 GHz against the row's 3.85, its window centred 44 MHz above 4.0 GHz. Halves of 16.64 um centre it.
+- **Extraction moved the ILFD's codes by two.** On the first extracted core the slip-free run at 4.0 GHz was codes 1 to 9 at tt, 1 to 5 at ss and 0 to 14 at ff, against 3 to 11, 3 to 7 and 0 to 15 on the schematic (`signoff sim` of the ilfd bench at each corner). Most of it is capacitance that Magic puts between the plates of every MIM on top of the kit's MIM model: a lone generated 26.83 um unit extracts with 63.5 fF across it (4.4%, met4 over met3 at 84 aF/um2), and the fixed MIM with 56 fF; the wiring adds 57 fF from each of outp and outn to vss. The fixed MIM, two mirrored halves of 17.6 um with their plates swapped, went to 16.3 um, which put the run back at 3 to 11, 3 to 7 and 0 to 15. The chosen code at ss then locked from 3.8501 GHz against the row's 3.85, the last point of a search that stopped at 25 MHz, where 3.830 GHz ran without slips at 84 mV against the dcc's 100 mV. Halves of 16.64 um, meant to move that window down, cut the ss run to codes 3 to 6, whose lower middle code is chosen, so they were not kept. The range search now bisects to 10 MHz, and the ss low end reads 3.840 GHz at 112 mV (3.835 GHz at 99 mV does not hold): met, with 10 MHz to spare.
+- **The extracted core slowed the VCO.** Its injection inputs load the VCO more than the schematic did, and every band fell about 20 MHz at tt. The model then found 125 MHz in band 6 at 0.858 V instead of 0.827 V, above the 0.85 V point of its three-point tuning curve, where the curve's slope jumps from 138.5 to 167 MHz/V, and `loop_bandwidth_tt` read 1.697 MHz against 1.65. The VCO's fixed MIMs went from 21.67 to 21.42 um (21 fF a side), which puts band 6 at vmid back at 4.004 GHz and the bandwidth at 1.509 MHz. A slope taken from a parabola through the same three points would be 150 to 154 MHz/V on either side of 0.85 V, so the row's margin at tt is nearer 1% than the 8.5% the table shows.
 
 ## DCC
 
