@@ -13,35 +13,35 @@ controller (ref/4): vco_band, ilfd_band, cp_en, lpf_hold, bias_en, dcc_en <- cou
 
 ## Results
 
-The table is written by `doc/results.py` from the clean-clone CI run of commit 207833b on 2026-12-21, at the specification's three corners (tt 1.80 V 27 C; ss 1.71 V 125 C with res and cap high; ff 1.89 V -40 C with res and cap low). Block and whole-loop rows are simulations of the schematic netlists with junction areas and the estimated wire loads. The `model` rows (bandwidth, phase margin) come from the loop model fitted at each corner to block runs of the same netlists, and the `coldstart` rows (lock time, cold-start count, bands locked at the reset offset) from the controller in Icarus around the plant fitted the same way; `model_agreement` compares the model with the transistor loop. No block is drawn yet, so nothing here is from an extracted layout. A row with several values at a corner (one for each reference, or the mismatch samples) shows their range.
+The table is written by `doc/results.py` from the clean-clone CI run of commit 522c708 on 2026-12-21, at the specification's three corners (tt 1.80 V 27 C; ss 1.71 V 125 C with res and cap high; ff 1.89 V -40 C with res and cap low). The ILFD core is drawn, and every bench that simulates it runs its extracted netlist (capacitance only); the other blocks are simulations of their schematic netlists with junction areas and the estimated wire loads. signoff's `netlist` column reads "schematic" for every row, because each bench also simulates blocks that are not drawn. The `model` rows (bandwidth, phase margin) come from the loop model fitted at each corner to block runs of the same netlists, and the `coldstart` rows (lock time, cold-start count, bands locked at the reset offset) from the controller in Icarus around the plant fitted the same way; `model_agreement` compares the model with the transistor loop. A row with several values at a corner (one for each reference, or the mismatch samples) shows their range.
 
-That run ended in SIGNOFF OPEN: every row it missed is in `signoff/pending` (`random_jitter` and the flow rows, not built; `ilfd_run_inside_low` and `ilfd_run_inside_high` at ff and `ilfd_reset_offset` at ss, each with three recorded attempts). Its three faults, `win_sampled_at_logic_clock`, `pfd_reset_nor_long` and `lpf_r1_narrow_unit`, were all caught. Only SIGNOFF PASS is signed off.
+In that run `signoff/escort.toml` ended in SIGNOFF OPEN: every row it missed is in `signoff/pending` (`random_jitter` and the flow rows, not built; `ilfd_run_inside_low` and `ilfd_run_inside_high` at ff and `ilfd_reset_offset` at ss, each with three recorded attempts). Its three faults, `win_sampled_at_logic_clock`, `pfd_reset_nor_long` and `lpf_r1_narrow_unit`, were all caught. `signoff/escort_ilfd.toml`, the drawn core alone, passed DRC, LVS, extraction and its fault `ilfd_injection_gate_via`, and measured its lock row at 3.703 to at least 4.384 GHz at tt, 3.840 to 4.252 GHz at ss and at least 3.748 to 4.486 GHz at ff; signoff holds that row open because the VCO, bias, dcc and divider that drive the core in the bench are not drawn yet, and that run ended in SIGNOFF FAIL because the row was not yet listed. It is now in `signoff/pending` with that reason. Only SIGNOFF PASS is signed off.
 
 <!-- results: written by doc/results.py from a signoff run's spec/values.csv -->
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| lock_tt | at most 50 ps | 6.35 |  |  | met |
-| lock_corners | at most 50 ps | 6.35 | 15.78 | 7.73 | met |
-| lock_start_error | at least 500 ps | 853.35 | 850.94 | 851.15 | met |
-| model_agreement | at most 20 % of step | 18.98 | 13.94 | 16.6 | met |
-| power | at most 40 mW | 17.997 |  |  | met |
-| ilfd_lock_low | at most 3.85 GHz | 3.6825 | 3.8302 | 3.7475 | met |
-| ilfd_lock_high | at least 4.15 GHz | 4.3825 | 4.2397 | 4.4872 | met |
+| lock_tt | at most 50 ps | 7.97 |  |  | met |
+| lock_corners | at most 50 ps | 7.97 | 16.49 | 8.47 | met |
+| lock_start_error | at least 500 ps | 853.36 | 851.23 | 851.62 | met |
+| model_agreement | at most 20 % of step | 19.03 | 13.72 | 16.4 | met |
+| power | at most 40 mW | 17.74 |  |  | met |
+| ilfd_lock_low | at most 3.85 GHz | 3.7032 | 3.8404 | 3.7477 | met |
+| ilfd_lock_high | at least 4.15 GHz | 4.3836 | 4.2521 | 4.4861 | met |
 | lock_cycles_count | at most 0 | 0 | 0 | 0 | met |
 | lock_cycles_sign | at least 1 | 1 | 1 | 1 | met |
-| lock_time | at most 30 us | 22.72 to 26.78 | 23.74 to 25.22 | 23.68 to 23.94 | met |
-| ref_spur | at most -40 dBc | -97.14 | -99.65 | -96.93 | met |
-| ref_spur_stretch | at most -45 dBc | -97.14 | -99.65 | -96.93 | stretch, gates nothing |
-| lock_fitted | at most 50 ps | 17.49 | 24.43 | 14.65 | met |
-| lock_fitted_start_error | at least 500 ps | 802.29 | 802.73 | 802.01 | met |
+| lock_time | at most 30 us | 24.13 to 27.87 | 21.38 to 24.32 | 24 to 24.51 | met |
+| ref_spur | at most -40 dBc | -97.14 | -99.52 | -96.7 | met |
+| ref_spur_stretch | at most -45 dBc | -97.14 | -99.52 | -96.7 | stretch, gates nothing |
+| lock_fitted | at most 50 ps | 17.51 | 23.68 | 15.25 | met |
+| lock_fitted_start_error | at least 500 ps | 802.06 | 802.16 | 801.69 | met |
 | duty_cycle | at least 48 and at most 52 % | 50.357 | 49.943 | 50.597 | met |
 | duty_cycle_mismatch | at least 48 and at most 52 % | 49.258 to 50.773 |  |  | met |
-| vco_cover_low | at most 3.92 GHz | 3.5843 | 3.4649 | 3.7158 | met |
-| vco_cover_high | at least 4.08 GHz | 4.4112 | 4.3084 | 4.5177 | met |
-| vco_band_overlap | at least 20 % of band step | 128.9 | 128 | 114.9 | met |
-| loop_bandwidth_low | at least 0.85 MHz | 1.5088 to 1.708 | 1.687 to 1.8087 | 1.0174 to 1.7066 | met |
-| loop_bandwidth_high | at most 2.6 MHz | 1.5088 to 1.708 | 1.687 to 1.8087 | 1.0174 to 1.7066 | met |
-| phase_margin | at least 50 deg | 56.26 to 57.09 | 53.76 to 54.78 | 52.99 to 56.33 | met |
+| vco_cover_low | at most 3.92 GHz | 3.5845 | 3.4665 | 3.7146 | met |
+| vco_cover_high | at least 4.08 GHz | 4.4117 | 4.3113 | 4.5155 | met |
+| vco_band_overlap | at least 20 % of band step | 128.6 | 127.7 | 115 | met |
+| loop_bandwidth_low | at least 0.85 MHz | 1.5092 to 1.7061 | 1.688 to 1.8077 | 0.9911 to 1.7056 | met |
+| loop_bandwidth_high | at most 2.6 MHz | 1.5092 to 1.7061 | 1.688 to 1.8077 | 0.9911 to 1.7056 | met |
+| phase_margin | at least 50 deg | 56.26 to 57.08 | 53.7 to 54.7 | 52.68 to 56.39 | met |
 | random_jitter | at most 1.5 ps rms |  |  |  | open, in pending |
 | random_jitter_stretch | at most 1.2 ps rms |  |  |  | stretch, gates nothing |
 | logic_failures | at most 0 | 0 |  |  | met |
@@ -58,8 +58,8 @@ That run ended in SIGNOFF OPEN: every row it missed is in `signoff/pending` (`ra
 | flow_ref_clock | at least 135 MHz |  |  |  | open, in pending |
 | flow_route_violations | at most 0 |  |  |  | open, in pending |
 | flow_antenna_violations | at most 0 |  |  |  | open, in pending |
-| hold_settle_from_low | at most 5 us | 1.4282 | 2.04203 | 0.982321 | met |
-| hold_settle_from_high | at most 5 us | 1.57624 | 2.22971 | 1.07614 | met |
+| hold_settle_from_low | at most 5 us | 1.4282 | 2.04203 | 0.982319 | met |
+| hold_settle_from_high | at most 5 us | 1.57623 | 2.22971 | 1.07613 | met |
 | ilfd_device_voltage | at most 1.89 V | 1.8 | 1.71 | 1.89 | met |
 | ilfd_run_inside_low | at least 1 | 3 | 3 | 0 | open, in pending |
 | ilfd_run_inside_high | at most 14 | 11 | 7 | 15 | open, in pending |
@@ -74,8 +74,8 @@ That run ended in SIGNOFF OPEN: every row it missed is in `signoff/pending` (`ra
 | pump_static_offset_low | at least -15 ps | -4.6 | -10.8 | -2.8 | met |
 | pump_static_offset_high | at most 15 ps | -4.6 | -10.8 | -2.8 | met |
 | cold_start_locks | at most 0 | 0 | 0 | 0 | met |
-| ilfd_reset_offset | at most 0 | 0 | 6 | 0 | open, in pending |
-| loop_bandwidth_tt | at least 1.35 and at most 1.65 MHz | 1.5088 |  |  | met |
+| ilfd_reset_offset | at most 0 | 0 | 8 | 0 | open, in pending |
+| loop_bandwidth_tt | at least 1.35 and at most 1.65 MHz | 1.5092 |  |  | met |
 <!-- end of results -->
 
 The jitter row needs the estimate by source (the VCO's impulse sensitivity and `.noise` of each block), and the flow rows need the controller's OpenROAD flow. Neither is built yet, so both stand in `signoff/pending` with every other open row and part. Details of each block are in the datasheet, `doc/datasheet.md`.
@@ -138,7 +138,7 @@ The ILFD core is drawn and every bench that simulates it (vco, ilfd, spur, hold,
 
 `rtl/escort_ctrl.sv` runs from `clk_logic`, the reference divided by 4, with both PFD flags counted in the reference domain and the band count and a watchdog in the fb domain. After reset it raises `bias_en` and `dcc_en` together and waits 1.28 us. Band search then holds vctl at vmid (`lpf_hold` high, `cp_en` low), takes binary steps counted over 128 reference cycles, and counts both bands of the bracket over 512 cycles, keeping the nearer. The ILFD code follows the VCO code through the offset register. With the loop closed and settled for 3 us, the trim walks the offset up and down until a trial shows slips, recovering through the hold after each slipping trial, and keeps the code that `model/ilfd_code.py` would choose. Lock is declared after 64 reference cycles without `win_narrow`, and 4 cycles with `win_narrow` in 32 set `lol`. `cal_fail` is set for a band further than half a step plus one count from the target, for a missing fb, and for an ILFD that never runs clean.
 
-The PFD flags a reference cycle on `win` when its phase error exceeds about 400 ps, as a stopped fb does, and on `win_narrow` beyond about 150 ps. One ILFD slip steps fb by one VCO period (250 ps), so only `win_narrow` sees it. The trim and the lock detector therefore read `win_narrow`. A code change also moves the ILFD's locking phase across its lock window and steps fb by up to 125 ps, so each trial waits 20 reference cycles after the code change before it counts `win_narrow` over 48 cycles. The wait is about twice the 9 cycles in which the loop model (`model/loop.py` on the nominal parameters at 125 MHz) brings a 125 ps step under 75 ps, half the narrow window. The ilfd bench measures the step between codes at the ends of the slip-free run at 22, 36 and 8 ps (tt, ss and ff, at the first divider, which fb follows), well inside the 125 ps the wait is sized for. A `win` flag ends a trial at once, even during the wait, because the pump runs away while fb is stopped. Band search does not read either flag.
+The PFD flags a reference cycle on `win` when its phase error exceeds about 400 ps, as a stopped fb does, and on `win_narrow` beyond about 150 ps. One ILFD slip steps fb by one VCO period (250 ps), so only `win_narrow` sees it. The trim and the lock detector therefore read `win_narrow`. A code change also moves the ILFD's locking phase across its lock window and steps fb by up to 125 ps, so each trial waits 20 reference cycles after the code change before it counts `win_narrow` over 48 cycles. The wait is about twice the 9 cycles in which the loop model (`model/loop.py` on the nominal parameters at 125 MHz) brings a 125 ps step under 75 ps, half the narrow window. The ilfd bench measures the step between codes at the ends of the slip-free run at 23, 31 and 9 ps (tt, ss and ff, at the first divider, which fb follows), well inside the 125 ps the wait is sized for. A `win` flag ends a trial at once, even during the wait, because the pump runs away while fb is stopped. Band search does not read either flag.
 
 | port | dir | width | meaning |
 |---|---|---|---|
@@ -179,22 +179,23 @@ The `loop` bench finds its presets as the controller would: the band nearest 4.0
 
 ## Benches and run time
 
-Each bench runs on one thread at each corner, and signoff runs eight of them side by side, starting them in the order of the rows. The minutes below are the spans of each run's folder in the clean-clone CI run of commit 207833b on 8 cores (`.ci/run` with an empty HOME, with nothing else running on the machine). The whole run took 33 minutes: about 1 for the build and the unit tests, 27.6 for the rows and 5.4 for the three faults. The rows' runs add up to about 212 minutes on eight workers, so every slot stayed busy until the last pfd and model runs, which started about 24 minutes in; the longest single run is the loop bench at ff, 18.9 minutes. The eight DCC mismatch samples took 1.1 to 1.4 minutes each.
+Each bench runs on one thread at each corner, and signoff runs eight of them side by side, starting them in the order of the rows; `make test` runs the two configurations at once, so their pools share the eight cores. The minutes below are the spans of each run's folder in the clean-clone CI run of commit 522c708 on 8 cores (`.ci/run` with an empty HOME, with nothing else running on the machine). The whole run took 34 minutes: about 1 for the build, the layout and the unit tests, 29.0 for the rows of `escort` and 5.2 for its three faults; `escort_ilfd` ran beside them, 13.4 minutes for its row's three runs and seconds for DRC, LVS, extraction and its fault. The longest single runs are the loop bench at ff and the full ilfd bench at tt, 19.5 minutes each. The eight DCC mismatch samples took 0.9 to 1.0 minutes each.
 
-The time depends on the machine as much as on the benches. The clean-clone run of 8ec2d6b, earlier the same day on a machine of the same kind, took 90 minutes, and the landing run of 6263874, with the same benches, 76: in the first every bench ran 1.7 to 3.4 times slower than here, among them benches whose runs have not changed since, but for the pfd cell's second narrow window in the cycles deck (cycles 25.4 against 7.5 minutes at tt, vco 1.9 against 1.1, logic 1.8 against 0.6). The changes between the two commits cut about a tenth of the work: the dcc runs end once the corrector has settled (0.7 and 0.5 us instead of 1 us each, which halves the dcc bench and its samples), the divider deck runs 16 feedback periods instead of 24, the closed loop 90 reference cycles instead of 100, and the loop's model is fitted on the grid points around its run. Scaled by 2.5, this run's rows would take about 70 minutes and its loop bench at ff alone about 47, so on such a machine the 45 minutes aimed at are not met; that is an estimate from this run's spans, not a run.
+The extracted ILFD core has about four times the schematic's transistors, one a finger, yet the whole-loop benches took about as long as in the schematic CI run of 207833b (loop 17.7 against 16.1 minutes at tt, cycles 9.5 against 7.5), so the extra devices cost little; the ilfd bench took 19.5 against 12.7 at tt, and it now searches its range to 10 MHz with the second configuration's runs beside it. The time depends on the machine as much as on the benches: the clean-clone run of 8ec2d6b, on a machine of the same kind, ran every bench 1.7 to 3.4 times slower than the run of 207833b, among them benches whose runs had not changed. Scaled by 2.5, this run's rows would take about 73 minutes, so on such a machine the 45 minutes aimed at are not met, and the 60 minutes allowed with the drawn core are not either; that is an estimate from this run's spans, not a run.
 
 | bench | kind | what it runs | tt | ss | ff | time-out |
 |---|---|---|---|---|---|---|
-| loop | command | presets (band by bisection, ILFD code by the ilfd bench's walk and judge, vctl), 90 reference cycles of the whole loop, then the model from the same start | 16.1 | 14.2 | 18.9 | 80 |
-| ilfd | command | the dcc's least input, the VCO driving the ILFD, slip-free codes at 4.0 GHz and the code past each end, lock range with both injection devices, and at tt each alone, 61 ns trials | 12.7 | 6.4 | 8.2 | 70 |
-| cycles | command | the loop's presets, then ten cycles of the whole loop from each side of lock | 7.5 | 6.3 | 10.4 | 50 |
-| coldstart | command | 16 bands at vmid with the ILFD at the reset offset, lock edges of the kept ILFD code, bank curve, hold, window thresholds and start runs, three cold starts with the controller in Icarus | 14.5 | 15.5 | 16.9 | 90 |
-| spur | command | PFD, pump and filter in lock at vctl 0.45 V, the locked vctl and 1.25 V, the worst lock run again at reltol 1e-4, Kvco from the vco bench's code | 5.4 | 5.6 | 5.3 | 35 |
-| settle | command | tuning and vctl charge on the oscillator, then transistor PFD, pump, filter and bias around the fitted VCO and dividers, 2 us | 3.3 | 3.1 | 3.3 | 20 |
-| dcc | deck | a 2 GHz sine with a 4 GHz term, 0.7 us at 0.22 V and 0.5 us at 0.1 V, integrator held then settled | 1.4 | 1.4 | 1.6 | 20 |
-| vco | command | 16 bands at vctl 0.45, 0.85 and 1.25 V, Kvco and ripple through R3 and C3, vctl capacitance, device voltages | 1.1 | 1.0 | 1.2 | 25 |
-| model | command | kept band of each reference by bisection, its tuning near lock, pump, filter, vctl capacitance, reset pulse and divider delay, bandwidth and margin | 2.4 | 2.0 | 3.3 | 30 |
+| loop | command | presets (band by bisection, ILFD code by the ilfd bench's walk and judge, vctl), 90 reference cycles of the whole loop, then the model from the same start | 17.7 | 16.2 | 19.5 | 80 |
+| ilfd | command | the dcc's least input, the VCO driving the ILFD, slip-free codes at 4.0 GHz and the code past each end, lock range with both injection devices to 10 MHz, and at tt each alone, 61 ns trials | 19.5 | 13.0 | 12.9 | 70 |
+| ilfd (`escort_ilfd`) | command | the same bench in its `lock` mode: the walk, the chosen code and its lock range only | 12.7 | 13.4 | 12.5 | 40 |
+| cycles | command | the loop's presets, then ten cycles of the whole loop from each side of lock | 9.5 | 8.7 | 9.5 | 50 |
+| coldstart | command | 16 bands at vmid with the ILFD at the reset offset, lock edges of the kept ILFD code, bank curve, hold, window thresholds and start runs, three cold starts with the controller in Icarus | 15.0 | 13.1 | 16.0 | 90 |
+| spur | command | PFD, pump and filter in lock at vctl 0.45 V, the locked vctl and 1.25 V, the worst lock run again at reltol 1e-4, Kvco from the vco bench's code | 3.3 | 3.3 | 3.4 | 35 |
+| settle | command | tuning and vctl charge on the oscillator, then transistor PFD, pump, filter and bias around the fitted VCO and dividers, 2 us | 2.6 | 2.4 | 2.7 | 20 |
+| dcc | deck | a 2 GHz sine with a 4 GHz term, 0.7 us at 0.22 V and 0.5 us at 0.1 V, integrator held then settled | 1.0 | 0.8 | 1.0 | 20 |
+| vco | command | 16 bands at vctl 0.45, 0.85 and 1.25 V, Kvco and ripple through R3 and C3, vctl capacitance, device voltages | 1.8 | 1.8 | 1.9 | 25 |
+| model | command | kept band of each reference by bisection, its tuning near lock, pump, filter, vctl capacitance, reset pulse and divider delay, bandwidth and margin | 2.6 | 2.4 | 2.7 | 30 |
 | hold | deck | bias and filter loaded by the vco and ilfd cells (coils as their DC paths), vctl from 0 V and from vdd to vmid | 0.2 | 0.2 | 0.2 | 5 |
-| divider | deck | the divider chain at 0.1, 1.8, 2.0 and 2.1 GHz, 16 feedback periods each | 1.8 | 1.5 | 2.0 | 20 |
-| pfd | deck | eleven phase offsets from -600 to 600 ps, pfd driving the cp cell, both windows | 1.8 | 1.9 | 2.0 | 20 |
-| logic | command | 19 cocotb cases around the plant model and the Icarus reset test, one run | 0.6 | | | 10 |
+| divider | deck | the divider chain at 0.1, 1.8, 2.0 and 2.1 GHz, 16 feedback periods each | 1.3 | 1.2 | 1.4 | 20 |
+| pfd | deck | eleven phase offsets from -600 to 600 ps, pfd driving the cp cell, both windows | 1.1 | 1.1 | 1.2 | 20 |
+| logic | command | 19 cocotb cases around the plant model and the Icarus reset test, one run | 0.5 | | | 10 |
