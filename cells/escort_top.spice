@@ -14,7 +14,7 @@ xvco vdd vss vctl vb0 vb1 vb2 vb3 ivco_ref vco_p vco_n vco
 xvco_coil vco_p vco_n vss vco_coil
 
 * ILFD
-* The leads from the drawn core's pins to its coil are in ilfd_coil, with the coil's ports.
+* The feed wires from the drawn core's pins to its coil are in ilfd_coil, with the coil's ports.
 xilfd vdd vss vco_p vco_n ib0 ib1 ib2 ib3 vinj vbp ilfd_p ilfd_n tapp tapn ct ilfd
 xilfd_coil ilfd_p ilfd_n tapp tapn ct vss ilfd_coil
 

@@ -20,18 +20,18 @@ K14 L1 L4 0.39 $ as K13
 K23 L2 L3 0.39 $ as K13
 K24 L2 L4 0.39 $ as K13
 
-* LEADS TO THE CORE
+* FEED WIRES TO THE CORE
 * The coil, about 320 um across, sits 20 um above the drawn core's top edge, with its ends
 * 6 um either side of the axis and the tap and centre-tap underpasses coming out at 20 um
 * and 0 um. The core's pins are at 41 um (outp, outn), 38 um (tapp, tapn) and 0 um (ct)
-* either side of the axis. Each lead is a 2 um met4 wire at about 0.2 fF/um. They sit in
+* either side of the axis. Each feed is a 2 um met4 wire at about 0.2 fF/um. They sit in
 * the coil's model, as the coil's ports are at the core's pins, so every bench of the core
 * with its coil has them.
-CLA a vss 11f $ lead a to outp, 35 um across and 20 um up
+CLA a vss 11f $ feed a to outp, 35 um across and 20 um up
 CLB b vss 11f $ as CLA
-CLTA ta vss 7.6f $ lead ta to tapp, 18 um across and 20 um up
+CLTA ta vss 7.6f $ feed ta to tapp, 18 um across and 20 um up
 CLTB tb vss 7.6f $ as CLTA
-CLCT ct vss 4f $ lead ct, 20 um up
+CLCT ct vss 4f $ feed ct, 20 um up
 
 * SUBSTRATE
 CA a vss 40f $ oxide under the outer turn

@@ -357,7 +357,7 @@ class Res:
 
 
 # Floor plan constants (um)
-X_TRUNK = 41.0    # outp and outn on met4, 2 um wide, where the coil's leads arrive
+X_TRUNK = 41.0    # outp and outn on met4, 2 um wide, where the coil's feed wires arrive
 X_TAP = 38.0      # tapp and tapn on met3
 X_CT = 6.2        # ct on met3, one each side of the axis
 X_VLOW = 7.4      # vlow on met3, one each side

@@ -119,7 +119,7 @@ The project needs the `signoff` command, which runs every bench and judges every
 | vco | vdd, vss, vctl (in), b0 to b3 (in), ibias (in), outp, outn (inout) | complementary cross-coupled pair, 4-bit MIM bank, MOS varactor |
 | vco_coil | a, b (inout), vss | 1.5 nH pi model, Q 11 at 4 GHz |
 | ilfd | vdd, vss, injp, injn (in), b0 to b3 (in), vinj (in), vbp (in), outp, outn, tapp, tapn, ct (inout) | NMOS pair fed at the centre tap by a PMOS source, two injection devices, 4-bit MIM bank; drawn, simulated extracted |
-| ilfd_coil | a, b, ta, tb, ct (inout), vss | centre-tapped coil, four coupled segments, 3.0 nH and Q 10.8 at 2 GHz, with its leads to the drawn core's pins |
+| ilfd_coil | a, b, ta, tb, ct (inout), vss | centre-tapped coil, four coupled segments, 3.0 nH and Q 10.8 at 2 GHz, with its feed wires to the drawn core's pins |
 | dcc | vdd, vss, inp, inn (in), en (in), out, outb (out), divclk (out) | self-biased AC-coupled input, integrator of each output's duty, CMOS buffer, divclk tap |
 | div2_tspc | vdd, vss, clk (in), q, qb (out) | TSPC divide by 2, used twice |
 | div4_static | vdd, vss, clk (in), q (out) | two static flip-flops as a Johnson counter |
@@ -130,7 +130,7 @@ A higher bank code switches more capacitance in, so it lowers the frequency of b
 
 ![ILFD core layout](doc/ilfd_layout.png)
 
-The ILFD core is drawn and every bench that simulates it (vco, ilfd, spur, hold, cycles, loop, model, coldstart and settle) runs its extracted netlist, capacitance only; the other blocks are schematics. `layout/ilfd.py` has Magic write each device with the kit's own generators (transistors, MIMs, high-resistance poly resistors and the deep n-well with its n-well ring), then places them, draws the wiring as rectangles and labels the ports, all with gdstk. Floor plan, from the top edge, mirrored about the vertical axis with outp's half on the left: the coil pins (outp and outn on met4 at 41 um either side of the axis, tapp and tapn on met3 at 38 um, ct on met3 on the axis), the PMOS top source in two halves, the cross-coupled pair, the four injection devices stacked on the axis in one isolated p-well with the injp coupling capacitors and gate resistors on the left and the injn copies on the right, the fixed MIM in two halves with their plates swapped, the bank's four bits (each switch on the axis, its pull-up and pull-down beside it, its two MIMs outside) and the vlow divider. The tank runs on two met4 trunks, the coil's leads arrive at their top ends, and every tank device connects to outp and outn by mirrored runs of equal length. The coils stay pi models outside the cell; their leads to the core's pins are wire capacitors in `ilfd_coil`.
+The ILFD core is drawn and every bench that simulates it (vco, ilfd, spur, hold, cycles, loop, model, coldstart and settle) runs its extracted netlist, capacitance only; the other blocks are schematics. `layout/ilfd.py` has Magic write each device with the kit's own generators (transistors, MIMs, high-resistance poly resistors and the deep n-well with its n-well ring), then places them, draws the wiring as rectangles and labels the ports, all with gdstk. Floor plan, from the top edge, mirrored about the vertical axis with outp's half on the left: the coil pins (outp and outn on met4 at 41 um either side of the axis, tapp and tapn on met3 at 38 um, ct on met3 on the axis), the PMOS top source in two halves, the cross-coupled pair, the four injection devices stacked on the axis in one isolated p-well with the injp coupling capacitors and gate resistors on the left and the injn copies on the right, the fixed MIM in two halves with their plates swapped, the bank's four bits (each switch on the axis, its pull-up and pull-down beside it, its two MIMs outside) and the vlow divider. The tank runs on two met4 trunks, the coil's feed wires arrive at their top ends, and every tank device connects to outp and outn by mirrored runs of equal length. The coils stay pi models outside the cell; their feed wires to the core's pins are wire capacitors in `ilfd_coil`.
 
 `signoff/escort_ilfd.toml` judges the drawn core alone: DRC in the kit's KLayout deck and Magic's full rules, LVS against `cells/ilfd.spice`, extraction, and the ILFD lock row through the ilfd bench in its `lock` mode (the chosen code and its range only), with the other blocks as schematics. Its fault, `ilfd_injection_gate_via`, leaves out the via that lands each injection gate net on its gate, and LVS catches it.
 
