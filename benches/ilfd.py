@@ -434,6 +434,16 @@ def code_phases(results, clean, train="divider"):
 
 # MAIN
 
+def print_choice(chosen, clean, low, high):
+    """The chosen code, the slip-free run and the chosen code's lock range with its edge flags."""
+    print(f"code_chosen = {chosen}")
+    print(f"code_low = {clean[0]}")
+    print(f"code_high = {clean[-1]}")
+    for side, (value, is_edge) in (("low", low), ("high", high)):
+        print(f"lock_{side}_ghz = {value:.4f}")
+        print(f"lock_{side}_edge = {int(is_edge)}")
+
+
 def main(mode="full"):
     """mode "full" measures every ILFD figure; "lock" only the chosen code and its lock range,
     for the drawn core's own configuration."""
@@ -478,13 +488,7 @@ def main(mode="full"):
             results[chosen] = runner.run("both", code, chosen, vctl)
         (low, low_edge), (high, high_edge) = lock_range(runner, tuning, "both", chosen, results[chosen], SPAN_GHZ,
                                                         OUTWARD_GHZ, RESOLUTION_GHZ)
-        print(f"code_chosen = {chosen}")
-        print(f"code_low = {clean[0]}")
-        print(f"code_high = {clean[-1]}")
-        print(f"lock_low_ghz = {low:.4f}")
-        print(f"lock_high_ghz = {high:.4f}")
-        print(f"lock_low_edge = {int(low_edge)}")
-        print(f"lock_high_edge = {int(high_edge)}")
+        print_choice(chosen, clean, (low, low_edge), (high, high_edge))
         print(f"runs = {runner.count}")
         return 0
     fill_codes(runner, code, vctl, clean, results, chosen)
@@ -512,14 +516,8 @@ def main(mode="full"):
 
     print(f"least_swing_v = {least:.3f}")
     print(f"vco_code = {code}")
-    print(f"code_chosen = {chosen}")
-    print(f"code_low = {clean[0]}")
-    print(f"code_high = {clean[-1]}")
+    print_choice(chosen, clean, (low, low_edge), (high, high_edge))
     print(f"run_width = {len(clean)}")
-    print(f"lock_low_ghz = {low:.4f}")
-    print(f"lock_high_ghz = {high:.4f}")
-    print(f"lock_low_edge = {int(low_edge)}")
-    print(f"lock_high_edge = {int(high_edge)}")
     for side, value, is_edge in (("low", low, low_edge), ("high", high, high_edge)):
         what = "a lock edge" if is_edge else "the search's bound, the range reaches at least this far"
         print(f"note: lock_{side}_ghz {value:.4f} is {what}", file=sys.stderr)

@@ -22,9 +22,9 @@ K24 L2 L4 0.39 $ as K13
 
 * FEED WIRES TO THE CORE
 * The coil, about 320 um across, sits 20 um above the drawn core's top edge, with its ends
-* 6 um either side of the axis and the tap and centre-tap underpasses coming out at 20 um
-* and 0 um. The core's pins are at 41 um (outp, outn), 38 um (tapp, tapn) and 0 um (ct)
-* either side of the axis. Each feed is a 2 um met4 wire at about 0.2 fF/um. They sit in
+* 6 um either side of the axis, the tap underpasses coming out 20 um either side and the
+* centre-tap underpass on the axis. The core's pins are 41 um either side of the axis (outp,
+* outn), 38 um either side (tapp, tapn) and on the axis (ct). Each feed is a 2 um met4 wire at about 0.2 fF/um. They sit in
 * the coil's model, as the coil's ports are at the core's pins, so every bench of the core
 * with its coil has them.
 CLA a vss 11f $ feed a to outp, 35 um across and 20 um up

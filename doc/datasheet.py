@@ -25,6 +25,7 @@ START = "<!-- tables: written by doc/datasheet.py from the bench outputs of {run
 END = "<!-- end of tables -->"
 FIGURE = re.compile(r"^([a-z0-9_]+) = (\S+)$")
 LOGS = ("command.log", "post.log", "run.log")
+ILFD = "ilfd (extracted)"  # every ILFD figure is from the drawn core's extracted netlist
 
 
 def figures(folder):
@@ -143,27 +144,29 @@ def loop_table(run):
     return table(["figure", *CORNERS, "bench"], rows)
 
 
+def lock_range_text(run, c, suffix=""):
+    """ILFD lock range, written "at least" with the ends that are the search's bound named."""
+    values, bounds = [], []
+    for side in ("low", "high"):
+        value = run.value("ilfd", c, f"lock_{side}{suffix}_ghz")
+        if value is None:
+            return "tt only" if suffix and c != "tt" else "not printed"
+        values.append(f"{float(value):.3f}")
+        if run.value("ilfd", c, f"lock_{side}{suffix}_edge") != "1":
+            bounds.append(side)
+    text = " to ".join(values)
+    if not bounds:
+        return text
+    ends = "both ends are" if len(bounds) == 2 else f"the {bounds[0]} end is"
+    return f"at least {text} ({ends} the search's bound)"
+
+
 def block_table(run):
     def pair(bench, first, second, digits, joiner=" to "):
         return lambda c: run.numbers(bench, c, [first, second], digits, joiner)
 
     def bounded(suffix=""):
-        """Lock range, written "at least" with the ends that are the search's bound named."""
-        def cell(c):
-            values, bounds = [], []
-            for side in ("low", "high"):
-                value = run.value("ilfd", c, f"lock_{side}{suffix}_ghz")
-                if value is None:
-                    return "tt only" if suffix and c != "tt" else "not printed"
-                values.append(f"{float(value):.3f}")
-                if run.value("ilfd", c, f"lock_{side}{suffix}_edge") != "1":
-                    bounds.append(side)
-            text = " to ".join(values)
-            if not bounds:
-                return text
-            ends = "both ends are" if len(bounds) == 2 else f"the {bounds[0]} end is"
-            return f"at least {text} ({ends} the search's bound)"
-        return cell
+        return lambda c: lock_range_text(run, c, suffix)
 
     def fb_step(c):
         return run.numbers("ilfd", c, ["code_step_ps", "phase_span_ps"], 1)
@@ -226,20 +229,20 @@ def block_table(run):
         ["vco", *per_corner("largest voltage across two terminals, every band, vctl 0.45 to 1.25 V (V)",
                             lambda c: run.number("vco", c, "max_terminal_v", 3))],
         ["vco", *per_corner("supply power (mW)", lambda c: run.number("vco", c, "power_mw", 2))],
-        ["ilfd (extracted)", *per_corner("VCO code and ILFD code chosen at 4.0 GHz", chosen)],
-        ["ilfd (extracted)", *per_corner("slip-free codes at 4.0 GHz", codes)],
-        ["ilfd (extracted)", *per_corner("slip-free input range, both injection devices (GHz)", bounded())],
-        ["ilfd (extracted)", *per_corner("with the tank device alone (GHz)", bounded("_a"))],
-        ["ilfd (extracted)", *per_corner("with the tap device alone (GHz)", bounded("_b"))],
-        ["ilfd (extracted)", *per_corner("one code past each end of the slip-free run", beyond)],
-        ["ilfd (extracted)", *per_corner("fb step between codes at the run's ends, and over the run (ps)", fb_step)],
-        ["ilfd (extracted)", *per_corner("dcc's least input, corrector held (V)",
+        [ILFD, *per_corner("VCO code and ILFD code chosen at 4.0 GHz", chosen)],
+        [ILFD, *per_corner("slip-free codes at 4.0 GHz", codes)],
+        [ILFD, *per_corner("slip-free input range, both injection devices (GHz)", bounded())],
+        [ILFD, *per_corner("with the tank device alone (GHz)", bounded("_a"))],
+        [ILFD, *per_corner("with the tap device alone (GHz)", bounded("_b"))],
+        [ILFD, *per_corner("one code past each end of the slip-free run", beyond)],
+        [ILFD, *per_corner("fb step between codes at the run's ends, and over the run (ps)", fb_step)],
+        [ILFD, *per_corner("dcc's least input, corrector held (V)",
                              lambda c: run.number("ilfd", c, "least_swing_v", 3))],
-        ["ilfd (extracted)", *per_corner("injection devices' DC Vgs (V)", lambda c: run.number("ilfd", c, "inj_vgs_v", 3))],
-        ["ilfd (extracted)", *per_corner("largest voltage across two terminals (V)",
+        [ILFD, *per_corner("injection devices' DC Vgs (V)", lambda c: run.number("ilfd", c, "inj_vgs_v", 3))],
+        [ILFD, *per_corner("largest voltage across two terminals (V)",
                              lambda c: run.number("ilfd", c, "max_terminal_v", 3))],
-        ["ilfd (extracted)", *per_corner("output swing, peak each side (V)", lambda c: run.number("ilfd", c, "swing_v", 3))],
-        ["ilfd (extracted)", *per_corner("supply power (mW)", lambda c: run.number("ilfd", c, "power_mw", 2))],
+        [ILFD, *per_corner("output swing, peak each side (V)", lambda c: run.number("ilfd", c, "swing_v", 3))],
+        [ILFD, *per_corner("supply power (mW)", lambda c: run.number("ilfd", c, "power_mw", 2))],
         ["spur", *per_corner("reference spur at the VCO, worst of vctl 0.45 V, lock and 1.25 V (dBc)",
                              lambda c: run.number("spur", c, "ref_spur_dbc", 1))],
         ["spur", *per_corner("that spur at reltol 1e-3 and 1e-4, and resolved (1) or a bound (0)",
@@ -285,14 +288,6 @@ def drawn_table(drawn):
     def status(name):
         return checks.get(name, {}).get("status", "not run")
 
-    def lock(c):
-        low, high = drawn.value("ilfd", c, "lock_low_ghz"), drawn.value("ilfd", c, "lock_high_ghz")
-        if low is None or high is None:
-            return "not printed"
-        bounds = [side for side in ("low", "high") if drawn.value("ilfd", c, f"lock_{side}_edge") != "1"]
-        text = f"{float(low):.3f} to {float(high):.3f}"
-        return f"at least {text} ({', '.join(bounds)} the search's bound)" if bounds else text
-
     area = figures.get("ilfd.area_um2")
     wiring = figures.get("ilfd.wiring_fF")
     lines = [
@@ -304,7 +299,8 @@ def drawn_table(drawn):
             per_corner("ILFD code chosen at 4.0 GHz, of the slip-free codes",
                        lambda c: f"{drawn.value('ilfd', c, 'code_chosen')} of {drawn.value('ilfd', c, 'code_low')} "
                                  f"to {drawn.value('ilfd', c, 'code_high')}", ""),
-            per_corner("slip-free input range of that code, driven by the VCO (GHz)", lock,
+            per_corner("slip-free input range of that code, driven by the VCO (GHz)",
+                       lambda c: lock_range_text(drawn, c),
                        "from at most 3.85 to at least 4.15"),
         ]),
     ]

@@ -19,6 +19,7 @@ the right):
 Layers: met1 inside devices, met2 runs across, met3 runs down (ct, vlow and the bank
 lines on the axis, the coil taps), met4 the tank (outp, outn) and the MIM top plates.
 """
+import os
 import pathlib
 import subprocess
 import sys
@@ -88,7 +89,6 @@ def generate_devices():
 
 
 def _pdk():
-    import os
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         sys.exit("PDK_ROOT is not set")
@@ -197,7 +197,6 @@ class Mos:
         self.ring = (min(s[0] for s in li), min(s[1] for s in li), max(s[2] for s in li), max(s[3] for s in li))
         rx0, ry0, rx1, ry1 = self.ring
         half = max(s[3] for s in self.stripes)  # half the finger width
-        self.half = half
         # gate
         xg = rx0 - 0.45
         ylo, yhi = min(s[1] for s in bot), max(s[3] for s in top)
@@ -266,7 +265,8 @@ class Mos:
         return self.y + min(ys), self.y + max(ys)
 
     def body(self):
-        """Lifts the guard ring at its top right corner to met2; returns that met2 point."""
+        """Lifts the guard ring to met2 on the device's right, between its top rail and the ring's
+        top side; returns that met2 point."""
         rx0, ry0, rx1, ry1 = self.ring
         top_rail = max(self.rails[1]) + 0.4
         x, y = self.w(rx1 - 0.085, snap((top_rail + ry1 - 0.17) / 2))
@@ -311,7 +311,7 @@ class Mim:
         x0, _, x1, _ = self.bbox(self.topm4)
         return x0 if side < 0 else x1
 
-    def bottom_to_met2(self, side, y0, y1):
+    def bottom_to_met2(self, y0, y1):
         """Drops the bottom plate to met2 with a via2 array in its strip zone, between y0 and y1.
         Returns the met2 rectangle's world x range."""
         sx0, _, sx1, _ = self.bbox(self.strip)
@@ -329,23 +329,17 @@ class Res:
         self.lay, self.x, self.y = lay, x, y
         cell = lay.place(name, x, y)
         m1 = shapes(cell, MET1)
-        if m1:
-            ends = sorted(m1, key=lambda s: s[1])
-            self.ends = []
-            for s in ends:
-                xc, yc = x + (s[0] + s[2]) / 2, y + (s[1] + s[3]) / 2
+        # the straight resistor ends on met1; the snake leaves its ends on li1
+        ends = m1 or [s for s in shapes(cell, LI) if (s[2] - s[0]) < 0.5 and (s[3] - s[1]) < 3]
+        self.ends = []
+        for s in sorted(ends, key=lambda s: s[1]):
+            xc, yc = x + (s[0] + s[2]) / 2, y + (s[1] + s[3]) / 2
+            if m1:
                 lay.rect(MET1, xc - 0.16, y + s[1], xc + 0.16, y + s[3])
-                lay.via("via1", xc, yc)
-                self.ends.append((xc, yc))
-        else:  # the snake leaves its ends on li1
-            li = [s for s in shapes(cell, LI) if (s[2] - s[0]) < 0.5 and (s[3] - s[1]) < 3]
-            ends = sorted(li, key=lambda s: s[1])
-            self.ends = []
-            for s in ends:
-                xc, yc = x + (s[0] + s[2]) / 2, y + (s[1] + s[3]) / 2
+            else:
                 lay.via("mcon", xc, yc)
-                lay.via("via1", xc, yc)
-                self.ends.append((xc, yc))
+            lay.via("via1", xc, yc)
+            self.ends.append((xc, yc))
 
     @property
     def low(self):
@@ -464,8 +458,8 @@ def build():
     inj_caps, vinj_ends = [], []
     for d, side, x_res in ((m3, -1, 30.0), (m4, -1, 33.0), (m4d, 1, 33.0), (m3d, 1, 30.0)):
         yg = d.y + land
-        c = Mim(L, "cinj", side * (X_CAP + 7.055), yg - 3.0, mirror=side > 0)
-        xa, xb = c.bottom_to_met2(side, yg - 0.25, yg + 0.25)
+        c = Mim(L, "cinj", side * (X_CAP + lay.half("cinj")[0]), yg - 3.0, mirror=side > 0)
+        c.bottom_to_met2(yg - 0.25, yg + 0.25)
         r = Res(L, "rinj", side * x_res, yg - 11.0)
         xr, yr = r.high
         L.wire(MET2, [(xr, yg), (d.gate()[0], yg)], 0.4)
@@ -497,7 +491,7 @@ def build():
     for c, side in ((cf1, -1), (cf2, 1)):
         L.rect(MET4, side * X_TRUNK, y_cf - 3.0, c.top_edge_x(side) - side * 0.3, y_cf + 3.0)
     for c, side, yy in ((cf1, 1, y_cf + 4.0), (cf2, -1, y_cf - 4.0)):
-        c.bottom_to_met2(-side, yy - 0.4, yy + 0.4)
+        c.bottom_to_met2(yy - 0.4, yy + 0.4)
         x0 = c.bbox(c.strip)[0]
         L.wire(MET2, [(x0, yy), (side * X_TRUNK, yy)], 0.8)
         trunk_taps.append((side, yy))
@@ -519,7 +513,7 @@ def build():
             yt = (c.outer[1] + c.outer[3]) / 2
             L.rect(MET4, side * X_TRUNK, yt - 1.5, c.top_edge_x(side) - side * 0.3, yt + 1.5)
         for side, c, parity in ((-1, cp, 0), (1, cn, 1)):
-            xa, xb = c.bottom_to_met2(side, yk - 0.4, yk + 0.4)
+            xa, xb = c.bottom_to_met2(yk - 0.4, yk + 0.4)
             xs = sw.term(parity)[0]
             L.wire(MET2, [(xa if side < 0 else xb, yk), (xs, yk)], 0.8)
             # pull-up above, pull-down below, mirrored on the right
@@ -573,7 +567,7 @@ def build():
     L.wire(MET1, [(xl, yl), (xl - 0.74, yl)], 0.3)
     L.via("mcon", xl - 0.74, yl)
     ya = cl.outer[1] + 1.0
-    xa, xb = cl.bottom_to_met2(1, ya - 0.4, ya + 0.4)
+    xa, xb = cl.bottom_to_met2(ya - 0.4, ya + 0.4)
     L.wire(MET2, [(xl, yl), (xl, ya), (xb, ya)], 0.4)
     L.label(MET2, "vss", xl, ya)
     # cl's top plate to vlow through met4 and a via3 onto the right vlow line

@@ -107,7 +107,7 @@ Area 20063 um2 (`ilfd.area_um2`), extracted wiring capacitance 1225 fF (`ilfd.wi
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | ILFD code chosen at 4.0 GHz, of the slip-free codes | 7 of 3 to 11 | 5 of 3 to 7 | 7 of 0 to 15 |  |
-| slip-free input range of that code, driven by the VCO (GHz) | at least 3.703 to 4.384 (high the search's bound) | 3.840 to 4.252 | at least 3.748 to 4.486 (low, high the search's bound) | from at most 3.85 to at least 4.15 |
+| slip-free input range of that code, driven by the VCO (GHz) | at least 3.703 to 4.384 (the high end is the search's bound) | 3.840 to 4.252 | at least 3.748 to 4.486 (both ends are the search's bound) | from at most 3.85 to at least 4.15 |
 
 ### The rows the extraction moves: schematic and extracted ILFD core
 
