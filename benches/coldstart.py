@@ -11,6 +11,7 @@ from model import fit as blocks  # noqa: E402
 from model.spice import SimulationError, corner_from_environment  # noqa: E402
 
 REFERENCES = (122.5e6, 125e6, 127.5e6)
+SLOW_SLIPS = (20, 40)                       # reference cycles between slips, against a 48-cycle trial count
 
 
 def note(text):
@@ -38,16 +39,45 @@ def coldstart_figures(corner):
     parameters = {"OFFSET_RESET": ilfd_code.RESET_OFFSET, "RUN_WIDTH_RESET": fit.run_width}
     runner = coldstart.build(folder, parameters)
     failures = 0
+    results = {}
     for f_ref in REFERENCES:
-        result = coldstart.cold_start(corner.folder / "fit.json", f_ref, folder, runner=runner)
+        result = results[f_ref] = coldstart.cold_start(corner.folder / "fit.json", f_ref, folder, runner=runner)
         note(f"cold start at {f_ref / 1e6:.1f} MHz: locked {result['locked']}, cal_fail {result['cal_fail']}, "
-             f"VCO band {result['vco_band']}, ILFD band {result['ilfd_band']}, vctl {result['vctl']:.3f} V")
+             f"VCO band {result['vco_band']}, ILFD band {result['ilfd_band']}, run {result['run_low']} to "
+             f"{result['run_high']}, vctl {result['vctl']:.3f} V")
         if not result["locked"] or result["cal_fail"] or result["lock_us"] is None:
             failures += 1
             continue
         print(f"lock_time_us = {result['lock_us']:.2f}")
     print(f"cold_start_failures = {failures}")
+
+    # ILFD SLIPS ON THE FITTED PLANT AT 125 MHZ
+    slip_figures(corner.folder / "fit.json", results[125e6], folder, runner)
     print(f"run_minutes = {(time.time() - started) / 60:.2f}")
+
+
+def slip_figures(fit_path, baseline, folder, runner):
+    """One slip in lock must set lol, and the last clean code of the upward walk must be
+    rejected when it slips every SLOW_SLIPS reference cycles."""
+    if not baseline["locked"] or baseline["cal_fail"]:
+        raise RuntimeError("the 125 MHz cold start did not lock, so the slip cases cannot run")
+
+    single = coldstart.cold_start(fit_path, 125e6, folder, runner=runner, case="single_slip_run")
+    if not single["locked"]:
+        raise RuntimeError("the single-slip run did not lock before its slip")
+    note(f"single slip: {single['slips']} slip, lol after {single['lol_us']} us, "
+         f"win {single['win']}, win_narrow {single['win_narrow']} cycles")
+    print(f"single_slip_lol = {int(single['slips'] == 1 and single['lol_us'] is not None)}")
+
+    code = baseline["run_high"]
+    for every in SLOW_SLIPS:
+        result = coldstart.cold_start(fit_path, 125e6, folder, runner=runner, case="slow_slip_run",
+                                      slip=(code, every))
+        kept = result["run_low"] <= code <= result["run_high"] or result["ilfd_band"] == code
+        rejected = result["locked"] and not result["cal_fail"] and result["slips"] > 0 and not kept
+        note(f"code {code} slipping every {every} cycles: {result['slips']} slips, run {result['run_low']} to "
+             f"{result['run_high']}, ILFD band {result['ilfd_band']}, locked {result['locked']}")
+        print(f"slow_slip_rejected = {int(rejected)}")
 
 
 def main():

@@ -7,7 +7,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import Timer
 
 from model import params
-from model.coldstart import run_cold_start
+from model.coldstart import run_cold_start, slip_once
 from model.ilfd_code import RUN_WIDTH, choose_code
 from model.harness import Harness
 
@@ -17,7 +17,7 @@ OUTPUTS = ("clk_logic", "vco_band", "ilfd_band", "bias_en", "cp_en", "lpf_hold",
            "locked", "lol", "cal_done", "cal_fail", "reg_rdata")
 
 # REGISTER ADDRESSES
-STATUS, CONTROL, OFFSET, RUN, RUN_OPEN, WIN_COUNT, NARROW_COUNT = 0x0, 0x1, 0x4, 0x9, 0xA, 0xB, 0xC
+STATUS, CONTROL, OFFSET, WIN_COUNT, NARROW_COUNT, MISS_COUNT = 0x0, 0x1, 0x4, 0xB, 0xC, 0xD
 FAIL_REACH, FAIL_FB, FAIL_ILFD = 0x10, 0x20, 0x40
 
 
@@ -217,9 +217,7 @@ async def bank_end_case(dut, name, vco_code, ilfd_centre, run, open_flags, code)
     fit = bank_end_fit(vco_code, ilfd_centre)
     harness = Harness(dut, fit, 125e6)
     summary = await run_cold_start(dut, harness, limit_us=LOCK_LIMIT_US + 5)
-    edges = await harness.read(RUN)
-    opened = await harness.read(RUN_OPEN)
-    found = (edges & 15, edges >> 4)
+    found, opened = (summary["run_low"], summary["run_high"]), summary["run_open"]
     record(name, lock_us=summary["lock_us"], vco_band=summary["vco_band"], ilfd_band=summary["ilfd_band"],
            run=found, open=opened)
     assert summary["locked"] and summary["vco_band"] == vco_code, summary
@@ -250,8 +248,7 @@ async def ilfd_slow_slips_at_run_end(dut):
     harness = Harness(dut, fit, 125e6)
     harness.plant.slip_slowly(4, 40)
     summary = await run_cold_start(dut, harness, limit_us=LOCK_LIMIT_US + 5)
-    edges = await harness.read(RUN)
-    found = (edges & 15, edges >> 4)
+    found = (summary["run_low"], summary["run_high"])
     on_code = [row for row in harness.history if row[2] == 4]
     record("ilfd_slow_slips_at_run_end", lock_us=summary["lock_us"], ilfd_band=summary["ilfd_band"], run=found,
            slips=harness.plant.slips, cycles_on_code=len(on_code), win=sum(row[5] for row in on_code),
@@ -268,17 +265,66 @@ async def ilfd_slow_slips_at_run_end(dut):
 @cocotb.test()
 async def single_slip_sets_lol(dut):
     harness = await locked_harness(dut)
-    slip_cycle = harness.cycle + 10
-    harness.plant.slip_at(harness.plant.t + 10 * harness.plant.period)
-    lol_after = await harness.wait_for("lol", 1, 2)
+    slip = await slip_once(harness)
     relocked = await harness.wait_for("locked", 1, 5)
-    after = [row for row in harness.history if row[0] >= slip_cycle - 2]
-    record("single_slip_sets_lol", lol_us=lol_after, relock_us=relocked, slips=harness.plant.slips,
-           win=sum(row[5] for row in after), win_narrow=sum(row[6] for row in after))
-    assert harness.plant.slips == 1
-    assert not any(row[5] for row in after), "win flagged the slip, so the case does not need win_narrow"
-    assert lol_after is not None, "one ILFD slip of a locked loop did not set lol"
+    record("single_slip_sets_lol", relock_us=relocked, **slip)
+    assert slip["slips"] == 1
+    assert slip["win"] == 0, "win flagged the slip, so the case does not need win_narrow"
+    assert slip["lol_us"] is not None, "one ILFD slip of a locked loop did not set lol"
     assert relocked is not None and int(dut.lol.value) == 1, "no relock, or lol not kept"
+
+
+# FB STOPPED IN CLOSED LOOP
+@cocotb.test()
+async def fb_stopped_in_trial(dut):
+    # clean ILFD codes at 4.0 GHz are 4 to 11; code 12 stops fb, and the PFD latches keep both
+    # flags low from the last quiet reset, so only the fb count can reject it
+    fit = params.nominal()
+    harness = Harness(dut, fit, 125e6)
+    summary = await run_cold_start(dut, harness, limit_us=LOCK_LIMIT_US + 5)
+    misses = await harness.read(MISS_COUNT)
+    found = (summary["run_low"], summary["run_high"])
+    on_stop = [row for row in harness.history if row[2] == 12]
+    walked_down = any(row[2] < 7 for row in harness.history)
+    walk = []
+    for row in harness.history:
+        if row[3] and not row[4]:
+            if walk and walk[-1][0] == row[2]:
+                walk[-1][1] += 1
+                walk[-1][2] += row[7] == 0
+            else:
+                walk.append([row[2], 1, int(row[7] == 0)])
+    record("fb_stopped_in_trial", lock_us=summary["lock_us"], ilfd_band=summary["ilfd_band"], run=found,
+           cycles_on_code=len(on_stop), fb_edges=sum(row[7] for row in on_stop[2:]),
+           win=sum(row[5] for row in on_stop), win_narrow=sum(row[6] for row in on_stop), misses=misses, walk=walk)
+    assert not fit.ilfd_locks(12, 4.0e9) and fit.ilfd_locks(11, 4.0e9)
+    assert on_stop, "code 12 was never tried"
+    assert not any(row[7] for row in on_stop[2:]), "fb ran on code 12, so the case does not test a stop"
+    assert not any(row[5] or row[6] for row in on_stop), "a flag rose on the stopped code"
+    assert len(on_stop) <= 16, f"the stop took {len(on_stop)} reference cycles to end the trial"
+    assert misses > 0, "no missing fb edge counted"
+    assert found == (4, 11) and walked_down, f"run {found}, the trim did not go on past the stop"
+    assert summary["locked"] and not summary["cal_fail"], summary
+    assert summary["ilfd_band"] == choose_code(list(range(4, 12)), RUN_WIDTH), summary
+
+
+@cocotb.test()
+async def fb_stopped_in_lock(dut):
+    harness = await locked_harness(dut)
+    misses_before = await harness.read(MISS_COUNT)
+    stop_cycle = harness.cycle + 1
+    harness.plant.fb_cut = True
+    lol_after = await harness.wait_for("lol", 1, 2)
+    locked = int(dut.locked.value)
+    misses = (await harness.read(MISS_COUNT) - misses_before) % 256
+    stopped = [row for row in harness.history if row[0] >= stop_cycle + 2]
+    record("fb_stopped_in_lock", lol_us=lol_after, locked=locked, misses=misses,
+           fb_edges=sum(row[7] for row in stopped), win=sum(row[5] for row in stopped),
+           win_narrow=sum(row[6] for row in stopped))
+    assert stopped and not any(row[7] for row in stopped), "fb did not stop"
+    assert not any(row[5] or row[6] for row in stopped), "a flag rose with fb stopped"
+    assert lol_after is not None and lol_after < 0.5, "a stopped fb in lock did not set lol"
+    assert locked == 0 and misses > 0
 
 
 # STOPPED REFERENCE

@@ -8,6 +8,7 @@ RTL = ROOT / "rtl" / "escort_ctrl.sv"
 TOPLEVEL = "escort_ctrl"
 TIMESCALE = ("1ns", "1ps")
 LIMIT_US = 60.0
+RUN, RUN_OPEN = 0x9, 0xA                          # register addresses
 QUIET = {"OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1", "MKL_NUM_THREADS": "1"}   # one thread a simulation
 
 
@@ -27,55 +28,88 @@ def build(folder, parameters=None):
     return runner
 
 
-def cold_start(fit_path, f_ref, folder, runner=None, parameters=None):
-    """One cold start of the controller around the plant built from the Fit saved at fit_path.
+def cold_start(fit_path, f_ref, folder, runner=None, parameters=None, case="cold_start_run", slip=None):
+    """One run of the controller around the plant built from the Fit saved at fit_path.
 
-    Returns lock_us (rst_n release to locked, None when it never came), vco_band, ilfd_band,
-    cal_fail and locked. A runner from build() can be passed to skip the compile.
+    case is one of the tests below: cold_start_run (a cold start), single_slip_run (a cold start,
+    then one ILFD slip in lock) or slow_slip_run (a cold start with slip = (code, every): the
+    ILFD slips once every `every` reference cycles while it runs on that code). Returns the
+    summary of run_cold_start, with the slip case's own figures added. A runner from build()
+    can be passed to skip the compile.
     """
     from cocotb_tools.runner import get_results
 
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     runner = runner or build(folder, parameters)
-    result = folder / f"cold_start_{f_ref / 1e6:.3f}MHz.json"
-    xml = folder / f"cold_start_{f_ref / 1e6:.3f}MHz.xml"
+    label = f"{case}_{f_ref / 1e6:.3f}MHz" + (f"_code{slip[0]}_every{slip[1]}" if slip else "")
+    result = folder / f"{label}.json"
+    xml = folder / f"{label}.xml"
     for stale in (result, xml):
         if stale.exists():
             stale.unlink()
     env = dict(QUIET, ESCORT_FIT=str(Path(fit_path).resolve()), ESCORT_F_REF=repr(float(f_ref)),
                ESCORT_RESULT=str(result))
-    runner.test(test_module="model.coldstart", hdl_toplevel=TOPLEVEL, testcase="cold_start_run",
+    if slip:
+        env.update(ESCORT_SLIP_CODE=str(int(slip[0])), ESCORT_SLIP_EVERY=str(int(slip[1])))
+    runner.test(test_module="model.coldstart", hdl_toplevel=TOPLEVEL, testcase=case,
                 build_dir=folder / "sim_build", test_dir=folder, results_xml=str(xml),
-                extra_env=env, timescale=TIMESCALE, log_file=folder / f"cold_start_{f_ref / 1e6:.3f}MHz.log")
+                extra_env=env, timescale=TIMESCALE, log_file=folder / f"{label}.log")
     total, failed = get_results(xml)
     if total != 1 or failed or not result.exists():
-        raise RuntimeError(f"cold start at {f_ref / 1e6:.3f} MHz did not finish (see {xml})")
+        raise RuntimeError(f"{label} did not finish (see {xml})")
     return json.loads(result.read_text())
 
 
-# COCOTB TEST
-# The test exists only when the runner names a Fit, so modules that import run_cold_start
-# for their own cases collect no cold start of their own.
+# COCOTB TESTS
+# The tests exist only when the runner names a Fit, so modules that import run_cold_start
+# for their own cases collect none of these.
 try:
     import cocotb
 except ImportError:
     cocotb = None
 
 if cocotb is not None and "ESCORT_FIT" in os.environ:
+    from cocotb.triggers import Timer
+
     from model.harness import Harness
     from model.params import Fit
 
+    def fitted_harness(dut):
+        return Harness(dut, Fit.load(os.environ["ESCORT_FIT"]), float(os.environ["ESCORT_F_REF"]))
+
+    def save(summary):
+        Path(os.environ["ESCORT_RESULT"]).write_text(json.dumps(summary, indent=1))
+
     @cocotb.test()
     async def cold_start_run(dut):
-        fit = Fit.load(os.environ["ESCORT_FIT"])
-        harness = Harness(dut, fit, float(os.environ["ESCORT_F_REF"]))
+        harness = fitted_harness(dut)
+        save(await run_cold_start(dut, harness))
+
+    @cocotb.test()
+    async def single_slip_run(dut):
+        harness = fitted_harness(dut)
         summary = await run_cold_start(dut, harness)
-        Path(os.environ["ESCORT_RESULT"]).write_text(json.dumps(summary, indent=1))
+        if summary["locked"]:
+            await Timer(1, "us")
+            summary.update(await slip_once(harness))
+        save(summary)
+
+    @cocotb.test()
+    async def slow_slip_run(dut):
+        harness = fitted_harness(dut)
+        harness.plant.slip_slowly(int(os.environ["ESCORT_SLIP_CODE"]), int(os.environ["ESCORT_SLIP_EVERY"]))
+        summary = await run_cold_start(dut, harness)
+        summary["slips"] = harness.plant.slips
+        save(summary)
 
 
 async def run_cold_start(dut, harness, limit_us=LIMIT_US):
-    """Reset, release and wait for locked or cal_fail; the summary the model bench reads."""
+    """Reset, release and wait for locked or cal_fail; the summary the model bench reads.
+
+    run_low, run_high and run_open are the trim's registers at the end: its slip-free run and
+    which of its ends the bank or the walk limit cut.
+    """
     from cocotb.triggers import Timer
 
     harness.reset_inputs()
@@ -89,9 +123,10 @@ async def run_cold_start(dut, harness, limit_us=LIMIT_US):
             break
         await Timer(32, "ns")
     locked = bool(int(dut.locked.value))
-    return {
+    lock_us = harness.microseconds() - released if locked else None
+    summary = {
         "f_ref": 1e12 / harness.period_ps,
-        "lock_us": harness.microseconds() - released if locked else None,
+        "lock_us": lock_us,
         "locked": locked,
         "cal_fail": bool(int(dut.cal_fail.value)),
         "vco_band": int(dut.vco_band.value),
@@ -99,3 +134,16 @@ async def run_cold_start(dut, harness, limit_us=LIMIT_US):
         "vctl": harness.plant.vctl,
         "flags": harness.flag_count,
     }
+    run = await harness.read(RUN)
+    summary.update(run_low=run & 15, run_high=run >> 4, run_open=await harness.read(RUN_OPEN))
+    return summary
+
+
+async def slip_once(harness, after_cycles=10, within_us=2):
+    """One ILFD slip after_cycles reference cycles from now; the wait for lol, or None."""
+    slip_cycle = harness.cycle + after_cycles
+    harness.plant.slip_at(harness.plant.t + after_cycles * harness.plant.period)
+    lol_us = await harness.wait_for("lol", 1, within_us)
+    after = [row for row in harness.history if row[0] >= slip_cycle - 2]
+    return {"lol_us": lol_us, "slips": harness.plant.slips, "win": sum(row[5] for row in after),
+            "win_narrow": sum(row[6] for row in after)}

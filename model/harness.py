@@ -24,7 +24,7 @@ class Harness:
         self.forced_narrow = set()              # reference cycles with win_narrow alone forced high
         self.flag_count = 0
         self.narrow_count = 0
-        self.history = []                       # (cycle, vco_band, ilfd_band, cp_en, lpf_hold, win, win_narrow)
+        self.history = []                       # (cycle, vco_band, ilfd_band, cp_en, lpf_hold, win, win_narrow, fb edges)
 
     def reset_inputs(self):
         self.dut.ref_clk.value = 0
@@ -58,7 +58,7 @@ class Harness:
             self.flag_count += win
             self.narrow_count += win_narrow
             self.history.append((self.cycle, controls.vco_band, controls.ilfd_band,
-                                 controls.cp_en, controls.lpf_hold, win, win_narrow))
+                                 controls.cp_en, controls.lpf_hold, win, win_narrow, len(edges)))
             if self.ref_running:
                 heapq.heappush(self.queue, (start + WIN_DELAY_PS, 1, "win", int(win)))
                 heapq.heappush(self.queue, (start + WIN_DELAY_PS, 1, "win_narrow", int(win_narrow)))

@@ -42,6 +42,9 @@ class Plant:
     The ILFD either stops fb (outside its code's window) or locks with a phase that moves fb
     by up to a quarter of its output period. A slip swallows one VCO cycle, so the next fb
     edge comes exactly one VCO period late.
+
+    win and win_narrow are latches that take the phase error at each PFD reset, as the pfd
+    cell's latches do, so a stopped fb leaves both as the last reset set them.
     """
 
     def __init__(self, fit, f_ref, vctl=0.0):
@@ -54,8 +57,8 @@ class Plant:
         self.up = self.down = False
         self.first_edge_time = None
         self.reset_time = None
-        self.flagged = False
-        self.flagged_narrow = False
+        self.flagged = False                    # win latch
+        self.flagged_narrow = False             # win_narrow latch
         self.next_count = fit.divide
         self.pending = []                       # divider edges on their way to the PFD
         self.fb_cut = False                     # fb stopped from outside, as by a broken divider
@@ -124,9 +127,9 @@ class Plant:
         self.slips += 1
 
     # PFD
-    def flag(self, error):
-        self.flagged = self.flagged or bool(error > self.fit.window)
-        self.flagged_narrow = self.flagged_narrow or bool(error > self.fit.window_narrow)
+    def latch(self, error):
+        self.flagged = bool(error > self.fit.window)
+        self.flagged_narrow = bool(error > self.fit.window_narrow)
 
     def pfd_edge(self, t, from_ref):
         if from_ref:
@@ -135,7 +138,7 @@ class Plant:
             self.down = True
         if self.up and self.down:
             if self.first_edge_time is not None:
-                self.flag(t - self.first_edge_time)
+                self.latch(t - self.first_edge_time)
             self.first_edge_time = None
             if self.reset_time is None:
                 self.reset_time = t + self.fit.reset_pulse
@@ -194,8 +197,8 @@ class Plant:
     def reference_cycle(self, controls, ref_edge=True):
         """One reference period from a rising reference edge at self.t.
 
-        Returns win and win_narrow for this period (an error beyond each window in the last
-        one) and the fb rising edges within it.
+        Returns win and win_narrow as latched at the last PFD reset, and the fb rising edges
+        within the period.
         """
         if controls.bias_en and not self.controls.bias_en:
             self.bias_time = self.t
@@ -211,12 +214,8 @@ class Plant:
             self.slip_times.pop(0)
             self.slip()
 
-        win = win_narrow = False
         if ref_edge:
             self.pfd_edge(start, from_ref=True)
-            if self.first_edge_time is not None:
-                self.flag(start - self.first_edge_time)
-            win, win_narrow = self.flagged, self.flagged_narrow
-            self.flagged = self.flagged_narrow = False
+        win, win_narrow = self.flagged, self.flagged_narrow
         edges = self.advance(start + self.period)
         return win, win_narrow, edges

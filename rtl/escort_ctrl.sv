@@ -48,6 +48,7 @@ module escort_ctrl #(
   localparam logic [11:0] FINE_TARGET    = 12'd512;
   localparam logic [11:0] FINE_MISSING   = 12'd256;
   localparam int          LOL_FLAGS      = 4;
+  localparam logic [11:0] FB_LEAST       = 12'd3;   // of the 4 fb edges a logic cycle, one lost to sampling
   localparam int          WATCHDOG_LIMIT = 16;
 
   // RESET CODES
@@ -171,8 +172,8 @@ module escort_ctrl #(
     end
 
   // LOGIC DOMAIN INPUTS
-  logic [11:0] fb_now;
-  logic [7:0]  narrow_last;
+  logic [11:0] fb_now, fb_last;
+  logic [7:0]  narrow_last, miss_total;
   logic [1:0]  lost_sync;
   logic        lost_seen;
 
@@ -184,18 +185,24 @@ module escort_ctrl #(
   always_ff @(posedge clk_logic or negedge logic_rst_n)
     if (!logic_rst_n) begin
       beat        <= 1'b0;
+      fb_last     <= '0;
       narrow_last <= '0;
       lost_sync   <= '0;
       lost_seen   <= 1'b0;
     end else begin
       beat        <= ~beat;
+      fb_last     <= fb_now;
       narrow_last <= narrow_snap;
       lost_sync   <= {lost_sync[0], lost_toggle};
       lost_seen   <= lost_sync[1];
     end
 
-  logic quiet_cycle, ref_lost_event;
-  assign quiet_cycle    = narrow_snap == narrow_last;
+  // A stopped fb freezes both PFD flags, because their latches are clocked by the PFD reset,
+  // so only the fb count shows it. The count is sampled at reference edges, which in lock sit
+  // on the fb edges, so a running fb gives 3 to 5 edges a logic cycle.
+  logic fb_missing, quiet_cycle, ref_lost_event;
+  assign fb_missing     = 12'(fb_now - fb_last) < FB_LEAST;
+  assign quiet_cycle    = narrow_snap == narrow_last && !fb_missing;
   assign ref_lost_event = lost_sync[1] != lost_seen;
 
   // SEQUENCER
@@ -218,6 +225,11 @@ module escort_ctrl #(
   logic [2:0]  steps;
   logic        fail_reach, fail_fb, fail_ilfd;
   logic        locked_state, lol_state;
+
+  // Logic cycles with a missing fb edge while the pump runs, wrapping
+  always_ff @(posedge clk_logic or negedge logic_rst_n)
+    if (!logic_rst_n)              miss_total <= '0;
+    else if (cp_en && fb_missing) miss_total <= miss_total + 8'd1;
 
   // REGISTERS WRITTEN BY THE HOST
   logic              recal_enable, manual, restart;
@@ -476,8 +488,9 @@ module escort_ctrl #(
         end
 
         // Each trial sets the next code of the walk at timer zero and counts win_narrow once
-        // the step in fb has settled. win ends a trial at any time, because a stopped fb lets
-        // the pump run away. A slip restores the last clean code and pulls vctl back to vmid.
+        // the step in fb has settled. win or a missing fb edge ends a trial at any time,
+        // because one code past the slip-free run the ILFD stops and the pump runs away. A slip
+        // or a stop restores the last clean code and pulls vctl back to vmid.
         TRIAL: begin
           if (timer == 8'd0) begin
             rewind <= 1'b0;
@@ -496,7 +509,8 @@ module escort_ctrl #(
               walk_code <= walk_down ? walk_base - 4'd1 : walk_base + 4'd1;
               win_mark  <= win_snap;
             end
-          end else if (win_snap != win_mark || (timer > 8'(SETTLE_CYCLES) && narrow_snap != narrow_mark)) begin
+          end else if (win_snap != win_mark || fb_missing ||
+                       (timer > 8'(SETTLE_CYCLES) && narrow_snap != narrow_mark)) begin
             walk_code <= walk_down ? walk_code + 4'd1 : walk_code - 4'd1;
             if (walk_down) run_low  <= walk_code + 4'd1;
             else           run_high <= walk_code - 4'd1;
@@ -545,6 +559,8 @@ module escort_ctrl #(
 
         LOCK_WAIT: begin
           wait_count <= wait_count + 8'd1;
+          if (fb_missing)
+            lol_state <= 1'b1;
           if (clean_run == 5'(CLEAN_CYCLES)) begin
             locked_state <= 1'b1;
             cal_done     <= 1'b1;
@@ -556,7 +572,7 @@ module escort_ctrl #(
         end
 
         LOCKED: begin
-          if (lol_snap || ref_lost_event) begin
+          if (lol_snap || fb_missing || ref_lost_event) begin
             lol_state    <= 1'b1;
             locked_state <= 1'b0;
             wait_count   <= '0;
@@ -619,6 +635,7 @@ module escort_ctrl #(
       4'hA: reg_rdata = {6'd0, high_open, low_open};
       4'hB: reg_rdata = win_snap;
       4'hC: reg_rdata = narrow_snap;
+      4'hD: reg_rdata = miss_total;
       default: reg_rdata = 8'd0;
     endcase
 

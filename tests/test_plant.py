@@ -53,7 +53,56 @@ def test_fb_stops_outside_the_ilfd_window():
     plant = started()
     wins, edges = run(plant, Controls(vco_band=8, ilfd_band=0, bias_en=True), 40)
     assert edges == []
-    assert all(wins[2:])
+
+
+def stopped_flags(error):
+    """Both flags over 10 cycles after fb stops behind a reset with the given error, fb late."""
+    plant = started()
+    run(plant, CLOSED, 400)
+    plant.fb_cut = True
+    plant.pending.clear()
+    plant.pfd_reset()
+    plant.pfd_edge(plant.t, from_ref=True)
+    plant.pfd_edge(plant.t + error, from_ref=False)
+    plant.pfd_reset()
+    narrow = []
+    wins, edges = run(plant, CLOSED, 10, narrow)
+    return wins, narrow, edges
+
+
+@pytest.mark.parametrize("scale, expected", [(0.5, (False, False)), (2.0, (False, True)), (1.5, None)])
+def test_a_stopped_fb_keeps_the_flags_of_the_last_reset(scale, expected):
+    fit = params.nominal()
+    error = scale * (fit.window if expected is None else fit.window_narrow)
+    wins, narrow, edges = stopped_flags(error)
+    assert edges == []
+    flags = (True, True) if expected is None else expected
+    assert wins == [flags[0]] * 10 and narrow == [flags[1]] * 10
+
+
+def test_flags_follow_each_reset_not_the_worst_one():
+    fit = params.nominal()
+    plant = Plant(fit, 125e6)
+    plant.pfd_edge(0.0, from_ref=True)
+    plant.pfd_edge(2 * fit.window, from_ref=False)
+    assert (plant.flagged, plant.flagged_narrow) == (True, True)
+    plant.pfd_reset()
+    plant.pfd_edge(1e-8, from_ref=False)
+    plant.pfd_edge(1e-8 + 0.5 * fit.window_narrow, from_ref=True)
+    assert (plant.flagged, plant.flagged_narrow) == (False, False)
+
+
+def test_fb_back_after_a_stop_sets_both_flags():
+    plant = started()
+    run(plant, CLOSED, 400)
+    plant.fb_cut = True
+    narrow = []
+    wins, _ = run(plant, CLOSED, 6, narrow)
+    assert not any(wins) and not any(narrow)
+    plant.fb_cut = False
+    narrow = []
+    wins, edges = run(plant, CLOSED, 4, narrow)
+    assert edges and wins[-1] and narrow[-1]
 
 
 def test_no_fb_before_the_start_time():

@@ -113,6 +113,7 @@ Each note gives what went wrong, its cause and the fix. Figures are from schemat
 ## Controller and model
 
 - **A single slip unseen.** With the trim and the lock detector on the 400 ps win, the model kept a code slipping once every 40 reference cycles as the low end of its run (run 4 to 11, code 7 instead of 5 to 11, code 8), and a single slip of a locked loop never set `lol`. Both read `win_narrow`, and the logic cases `ilfd_slow_slips_at_run_end` and `single_slip_sets_lol` hold it.
+- **A stopped fb unseen in closed loop.** The pfd's window latches are clocked by the reset pulse, so when fb stops, up stays high and `win` and `win_narrow` keep the level of the last reset, low behind a quiet cycle (pfd bench at every corner). One code past its slip-free run the ILFD stops, so every trim trial past the run's end stops fb, but the controller read only the flags in a trial and in lock, and the plant flagged every reference cycle without fb, so no case showed it. On a plant whose flags latch as the cell's do, the controller of 000f5b8 failed 10 of 19 logic cases: its trim took codes that stop fb into the run (8 to 14 in `ilfd_slow_slips_at_run_end`, where 12 to 14 stop fb), and two of the three cold starts never locked. The controller now counts fb edges every logic cycle, and fewer than 3 of the 4 expected end a trial as a slip, restart the clean count and set `lol` in LOCK_WAIT and LOCKED. Logic cases `fb_stopped_in_trial` and `fb_stopped_in_lock` hold it.
 - **Trials too long.** The first narrow-window trim counted 64 reference cycles a trial and raised the model's cold start to 25.5 to 26.3 us. A trial counts 48 cycles, still longer than the 40-cycle slip beat it must see.
 - **Flags as numpy booleans.** The plant's flags came out as numpy booleans, and the JSON record of a logic case refused their sums. They are plain booleans, with a unit test.
 - **Start run from a single kick.** The VCO sat at 1 mV until the bias came up (about 150 ns at tt, 215 ns at ss), so one kick at 100 ps died away. The start run kicks each tank with 20 uA for 100 ps every 5 ns.
