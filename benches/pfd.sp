@@ -1,6 +1,6 @@
-pfd check at eleven phase offsets, 125 MHz, pump cell on the outputs
+pfd check at thirteen phase offsets and two fb stops, 125 MHz, pump cell on the outputs
 
-.param shift=0
+.param shift=0 pulses=0
 .option num_threads=1 method=trap
 
 * SUPPLIES
@@ -10,7 +10,7 @@ Vpfd vpfd 0 {vdd}
 * REFERENCE AND FEEDBACK
 Vref ref_src 0 pulse(0 {vdd} 2n 100p 100p 3.9n 8n)
 Rref ref_src ref 50
-Vfb fb_src 0 pulse(0 {vdd} {2n+shift} 100p 100p 3.9n 8n)
+Vfb fb_src 0 pulse(0 {vdd} {2n+shift} 100p 100p 3.9n 8n {pulses}) $ pulses=0 runs without end
 Rfb fb_src fb 50
 
 xdut vpfd 0 ref fb up upb dn dnb win win_narrow pfd
@@ -37,13 +37,26 @@ set num_threads=1
 set wr_vecnames
 option numdgt=7
 save v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) v(win) v(win_narrow) v(out) vpfd#branch
-foreach offset -600 -300 -200 -100 -20 0 20 100 200 300 600
+foreach offset -600 -300 -250 -200 -100 -20 0 20 100 200 250 300 600
   let shift_s = $offset*1e-12
   alterparam shift=$&shift_s
   reset
   tran 5p 36n 0 5p
   wrdata pfd_$offset v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) v(win) v(win_narrow) v(out) i(vpfd)
 end
+
+* FB STOPS AFTER THREE EDGES
+* The last fb edge is at 18 ns plus the offset, and the run ends after five more whole reference cycles.
+alterparam pulses=3
+alterparam shift=0
+reset
+tran 5p 67n 0 5p
+wrdata pfd_stop_quiet v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) v(win) v(win_narrow) v(out) i(vpfd)
+
+alterparam shift=600p
+reset
+tran 5p 67n 0 5p
+wrdata pfd_stop_flagged v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) v(win) v(win_narrow) v(out) i(vpfd)
 .endc
 
 .end

@@ -6,15 +6,18 @@ import numpy as np
 sys.path.insert(0, os.getcwd())
 from model import measure
 
-OFFSETS_PS = [-600, -300, -200, -100, -20, 0, 20, 100, 200, 300, 600]
+OFFSETS_PS = [-600, -300, -250, -200, -100, -20, 0, 20, 100, 200, 250, 300, 600]
+STOP_RUNS = ["quiet", "flagged"]
 LAST_CYCLES = 3
 PERIOD = 8e-9
 FIRST_EDGE = 2e-9
 QUIET_BEFORE_EDGE = 1.5e-9
+STOP_CYCLES = 5
+SETTLE = 1e-9
 
 
-def load(folder, offset):
-    path = os.path.join(folder, f"pfd_{offset}")
+def load(folder, run):
+    path = os.path.join(folder, f"pfd_{run}")
     t, columns = measure.read_wrdata(path)
 
     # ngspice repeats a time point at some breakpoints
@@ -45,16 +48,60 @@ def overlaps(first, second):
     return np.array(found)
 
 
+def held_level(t, v, level, start, stop):
+    """1 if v stays high from start to stop, 0 if it stays low."""
+    if t[0] > start:
+        raise ValueError(f"record starts at {1e9 * t[0]:.2f} ns, after {1e9 * start:.2f} ns")
+    if t[-1] < stop:
+        raise ValueError(f"record ends at {1e9 * t[-1]:.2f} ns, before {1e9 * stop:.2f} ns")
+    inside = v[(t >= start) & (t <= stop)]
+    if len(inside) == 0:
+        raise ValueError("no samples in the judged cycles")
+    if np.all(inside > level):
+        return 1
+    if np.all(inside < level):
+        return 0
+    raise ValueError("not a steady level")
+
+
 def steady_flag(t, v, level, start):
     """1 if v stays high from start to the end of the record, 0 if it stays low."""
-    after = v[t >= start]
-    if len(after) == 0:
-        raise ValueError("no samples after the start of the judged cycles")
-    if np.all(after > level):
-        return 1
-    if np.all(after < level):
-        return 0
-    raise ValueError("the flag is not a steady level")
+    return held_level(t, v, level, start, t[-1])
+
+
+def stop_cycles(t, ref, fb, level, cycles, period):
+    """fb edge before the last, and the start and end of the whole reference cycles after the last.
+
+    The cycles start at the first reference edge at least half a period after the last fb edge,
+    the first that finds no fb edge to pair with.
+    """
+    fb_edges = measure.edge_times(t, fb, level)
+    if len(fb_edges) < 2:
+        raise ValueError(f"{len(fb_edges)} fb edges before the stop, expected at least 2")
+    ref_edges = measure.edge_times(t, ref, level)
+    ref_edges = ref_edges[ref_edges > fb_edges[-1] + period / 2]
+    if len(ref_edges) < cycles:
+        raise ValueError(f"{len(ref_edges)} reference edges after the last fb edge, expected {cycles}")
+    start = ref_edges[0]
+    end = start + cycles * period
+    if t[-1] < end:
+        raise ValueError(f"record ends {1e9 * (end - t[-1]):.2f} ns before the last stopped cycle does")
+    if np.any(fb[(t >= start) & (t <= end)] > level):
+        raise ValueError("fb does not stay low after its last edge")
+    return fb_edges[-2], start, end
+
+
+def stop_levels(t, ref, fb, up, win, win_narrow, level):
+    """Flags and up over the reference cycles after fb stops, each 1 or 0."""
+    previous, start, end = stop_cycles(t, ref, fb, level, STOP_CYCLES, PERIOD)
+
+    # Flags are judged from the reset before the last one, so a flag that the last reset still
+    # changes has not settled and fails.
+    return {
+        "win": held_level(t, win, level, previous + SETTLE, end),
+        "win_narrow": held_level(t, win_narrow, level, previous + SETTLE, end),
+        "up": held_level(t, up, level, start + SETTLE, end),
+    }
 
 
 def both_sides(flags, offset):
@@ -156,6 +203,16 @@ def main():
             results["switch_skew"] = 1e12 * switch_skew
             results["swing"] = 100 * min(swing) / vdd
 
+    # FB STOPS
+    stops = {}
+    for name in STOP_RUNS:
+        t, (ref, fb, up, upb, dn, dnb, win, win_narrow, out, supply) = load(folder, f"stop_{name}")
+        try:
+            stops[name] = stop_levels(t, ref, fb, up, win, win_narrow, level)
+        except ValueError as error:
+            print(f"error: fb stop behind a {name} cycle: {error}")
+            return 1
+
     large = (steps[100] - steps[-100]) / 200
     print(f"reset_pulse_ps = {results['reset']:.1f}")
     print(f"switch_skew_ps = {results['switch_skew']:.1f}")
@@ -179,6 +236,12 @@ def main():
     print(f"win_600 = {worst_for_flag(flags['win'], 600)}")
     print(f"win_narrow_100 = {worst_for_quiet(flags['win_narrow'], 100)}")
     print(f"win_narrow_200 = {worst_for_flag(flags['win_narrow'], 200)}")
+    print(f"win_narrow_250 = {worst_for_flag(flags['win_narrow'], 250)}")
+    print(f"win_250 = {worst_for_quiet(flags['win'], 250)}")
+    for name in STOP_RUNS:
+        print(f"win_stop_{name} = {stops[name]['win']}")
+        print(f"win_narrow_stop_{name} = {stops[name]['win_narrow']}")
+        print(f"up_stop_{name} = {stops[name]['up']}")
     print(f"pfd_power_mw = {results[0]['power']:.3f}")
     return 0
 
