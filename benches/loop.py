@@ -8,7 +8,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import characterise, ilfd_code, measure  # noqa: E402
+import ilfd as ilfd_bench  # noqa: E402
+from model import characterise, ilfd_code, ilfd_lock, measure  # noqa: E402
 from model.loop import agreement  # noqa: E402
 from model import fit as blocks  # noqa: E402
 from model.spice import SimulationError, code_sources, corner_from_environment, transient  # noqa: E402
@@ -30,6 +31,15 @@ CLOSE_DELAY = 300e-12                                 # pump enabled this long a
 REFERENCE_NUDGES = (0.0, 1e-12, -1e-12)               # reference train moved on a time step collapse at its edge
 CYCLES_ERROR = 100e-12                                # preset error of the cycles runs, fb ahead and behind
 JUDGED_CYCLES = 16                                    # reference cycles at the end of the loop run
+
+# ILFD code step of the stop run
+STOP_CYCLES = 10                                      # reference cycles judged after the step
+REF_MIDPOINT = 50e-12                                 # the reference's 100 ps edge crosses mid-rail this late
+CODE_DELAY = 200e-12                                  # controller register to code bits, after the reference edge
+CODE_EDGE = 100e-12
+CODE_SOURCE_OHM = 50
+FLAG_READ = 100e-12                                   # flags read this long before the edge that ends a cycle
+SWING_CHUNK = 2e-9                                    # the ilfd bench's judge takes the swing over 2 ns pieces
 
 # Length of the closed run in reference cycles after the pump is enabled. In the 1.2 us loop
 # runs of main at 8cbedbf (schematic) the error stayed under 25 ps from cycle 58, 58 and 69 at
@@ -195,13 +205,40 @@ def initial_conditions(corner, vctl):
     return ".ic " + " ".join(f"v({node})={level:.4f}" for node, level in levels.items()), missing
 
 
-def loop_deck(corner, band, ilfd_band, vctl, first_ref=None, close=None):
+def stepped_code_sources(prefix, start, end, at, vdd, codes=16):
+    """Bank code bits that move from start to end at time at.
+
+    A bit that changes comes from a source through 50 ohm with a 100 ps edge, as every logic
+    input of the benches; the others stay as code_sources writes them.
+    """
+    if not (0 <= start < codes and 0 <= end < codes) or start == end:
+        raise ValueError(f"no code step from {start} to {end} in a bank of {codes} codes")
+    steady = code_sources(prefix, start, vdd).splitlines()
+    lines = []
+    for bit in range(4):
+        before, after = (vdd if code >> bit & 1 else 0 for code in (start, end))
+        if before == after:
+            lines.append(steady[bit])
+            continue
+        lines.append(f"v{prefix}{bit} {prefix}{bit}_source 0 pwl(0 {before} {at:.6e} {before} "
+                     f"{at + CODE_EDGE:.6e} {after})")
+        lines.append(f"r{prefix}{bit} {prefix}{bit}_source {prefix}{bit} {CODE_SOURCE_OHM}")
+    return "\n".join(lines)
+
+
+def loop_deck(corner, band, ilfd_band, vctl, first_ref=None, close=None, ilfd_step=None):
     """Whole transistor loop with the filter preset and a kick on both tanks.
 
-    Without first_ref the reference stays low and the pump is parked.
+    Without first_ref the reference stays low and the pump is parked. ilfd_step, (code, delay),
+    moves the ILFD code to code that long after the first reference edge.
     """
     vdd = corner.vdd
     conditions, _ = initial_conditions(corner, vctl)
+    if ilfd_step is None:
+        ilfd_sources = code_sources('ib', ilfd_band, vdd)
+    else:
+        code, delay = ilfd_step
+        ilfd_sources = stepped_code_sources('ib', ilfd_band, code, first_ref + delay, vdd)
     if first_ref is None:
         reference = "vref ref_source 0 0"
         pump = "vcp_en cp_en 0 0"
@@ -218,7 +255,7 @@ vhold hold 0 0
 vholdb holdb 0 {vdd}
 vdcc_en dcc_en 0 pwl(0 0 {DCC_START:.4e} 0 {DCC_START + 100e-12:.4e} {vdd})
 {code_sources('vb', band, vdd)}
-{code_sources('ib', ilfd_band, vdd)}
+{ilfd_sources}
 x1 vdd 0 ref bias_en cp_en hold holdb dcc_en vb0 vb1 vb2 vb3 ib0 ib1 ib2 ib3 clk2g clk2gb fb win win_narrow vctl escort_top
 * serializer load, 100 fF of input and 50 fF of wire
 cclk2g clk2g 0 150f
@@ -321,11 +358,71 @@ class Preset:
     options: str                                      # ngspice options of the parked run
 
 
-def presets(corner):
-    """Band, ILFD code and vctl for the whole loop, found as the controller and the filter preset would."""
+def run_end(locked, start, codes=16):
+    """High end of a slip-free run from start: down while its code fails, then up while the next one locks.
+
+    locked(code) is the verdict of one trial. The end must lie below the bank's last code, so
+    that a code lies past it.
+    """
+    end = start
+    while not locked(end):
+        if end == 0:
+            raise SimulationError(f"no ILFD code from {start} down locks")
+        end -= 1
+    while end + 1 < codes and locked(end + 1):
+        end += 1
+    if end == codes - 1:
+        raise SimulationError(f"the slip-free run reaches the bank's high end, code {end}, so no code lies past it")
+    return end
+
+
+def bench_verdict(corner, band, vctl, slope, tries=3):
+    """locked(code) from the ilfd bench's own runs and judge, with the VCO within its tolerance of the target.
+
+    The bench starts both tanks from 200 mV, as for a running ILFD whose code changes. The band
+    runs of the walk start from rest: in the stop runs at tt and ss on the working tree of 000f5b8
+    (extracted ILFD core), the code above their run's end built up too slowly for the judged
+    window there, yet held lock in the closed loop.
+    """
+    text = Path(corner.netlist).read_text()
+    runner = ilfd_bench.Runner(corner, {"both": corner.netlist}, ilfd_bench.device_terminals(text, "ilfd"),
+                               ilfd_lock.corner_swing(corner), vco_coil=not ilfd_bench.coil_inside_vco(text))
+    target = F_TARGET / 1e9
+    setting = {"vctl": vctl}
+    verdicts = {}
+
+    def locked(code):
+        if code in verdicts:
+            return verdicts[code]["locked"]
+        for _ in range(tries):
+            result = runner.run("both", band, code, setting["vctl"])
+            miss = result["fin"] - target
+            if abs(miss) <= ilfd_bench.TOLERANCE_GHZ:
+                break
+            setting["vctl"] -= miss * 1e9 / slope
+        else:
+            raise SimulationError(f"the ilfd bench's VCO missed {target:.3f} GHz with ILFD code {code} after "
+                                  f"{tries} runs (got {result['fin']:.4f} GHz)")
+        verdicts[code] = result
+        word = "locked" if result["locked"] else ilfd_lock.outside(result)["word"]
+        print(f"ILFD code {code} on the ilfd bench at vctl {setting['vctl']:.4f} V: input {result['fin']:.4f} GHz, "
+              f"swing {result['swing']:.3f} V, {word}")
+        return result["locked"]
+
+    return locked
+
+
+def presets(corner, at_high_end=False):
+    """Band, ILFD code and vctl for the whole loop, found as the controller and the filter preset would.
+
+    With at_high_end the ILFD code is the high end of its slip-free run at the target, on the ilfd
+    bench from the end of the walk.
+    """
     band = characterise.nearest_band(corner, F_TARGET)
     ilfd_band, clean, f_vmid = ilfd_walk(corner, band)
     vctl, f_vco, slope = find_vctl(corner, band, ilfd_band, f_vmid)
+    if at_high_end:
+        ilfd_band = run_end(bench_verdict(corner, band, vctl, slope), clean[-1])
     vctl, f_loop, fb_edges, options = trim_vctl(corner, band, ilfd_band, vctl, slope)
     return Preset(band, ilfd_band, clean, vctl, f_vco, f_loop, fb_edges, options)
 
@@ -340,7 +437,7 @@ class ClosedLoop:
     errors: np.ndarray                                # fb minus ref at each reference edge, positive when fb lags
 
 
-def closed_loop(corner, preset, name, preset_error, settle_time, vectors, minutes):
+def closed_loop(corner, preset, name, preset_error, settle_time, vectors, minutes, ilfd_step=None):
     """Close the loop on the parked run's fb with the first reference edge preset_error after an fb edge.
 
     A positive preset_error puts fb ahead of ref. The run repeats the parked run exactly up to
@@ -352,15 +449,18 @@ def closed_loop(corner, preset, name, preset_error, settle_time, vectors, minute
     at that instant. A stalled run is therefore repeated with the whole reference train moved by
     1 ps (the start error is measured, not assumed) rather than under gear, which runs the VCO
     about 0.4% away from the trap-found preset.
+
+    ilfd_step, (code, delay), steps the ILFD code that long after the first reference edge.
     """
     fb_edges = preset.fb_edges[preset.fb_edges > PRESET_TIME - 2.5 * PERIOD]
     if len(fb_edges) < 2 or not 7e-9 < np.diff(fb_edges).mean() < 9e-9:
         raise SimulationError(f"feedback clock did not start cleanly: edges {fb_edges}")
+    step = {} if ilfd_step is None else {"ilfd_step": ilfd_step}
     for nudge in REFERENCE_NUDGES:
         first_ref = fb_edges[0] + preset_error + nudge
         close = first_ref + CLOSE_DELAY
         stop = close + settle_time + 0.5 * PERIOD
-        deck = loop_deck(corner, preset.band, preset.ilfd_band, preset.vctl, first_ref, close)
+        deck = loop_deck(corner, preset.band, preset.ilfd_band, preset.vctl, first_ref, close, **step)
         try:
             _, t, waves = loop_transient(corner, name, deck, vectors, stop, minutes, attempts=(preset.options,))
             break
@@ -453,6 +553,157 @@ def cycles_figures(corner):
     return preset
 
 
+# ILFD CODE STEP
+
+STOP_VECTORS = ["v(ref)", "v(fb)", "v(x1.vco_p)", "v(x1.vco_n)", "v(x1.ilfd_p)", "v(x1.ilfd_n)", "v(win)",
+                "v(win_narrow)"]
+
+
+def fb_offsets(ref_edges, fb_edges):
+    """fb minus ref at each reference edge, from the fb edge nearest it within half a reference period.
+
+    A reference edge with no fb edge that close gets nan.
+    """
+    ref = np.asarray(ref_edges, dtype=float)
+    fb = np.sort(np.asarray(fb_edges, dtype=float))
+    if ref.ndim != 1 or len(ref) < 2 or np.any(np.diff(ref) <= 0):
+        raise ValueError(f"reference edges must be two or more rising times: {ref}")
+    if fb.ndim != 1 or not np.isfinite(fb).all():
+        raise ValueError(f"fb edges must be finite times: {fb}")
+    half = 0.5 * float(np.median(np.diff(ref)))
+    offsets = []
+    for edge in ref:
+        near = fb[(fb >= edge - half) & (fb < edge + half)] - edge
+        offsets.append(near[np.argmin(np.abs(near))] if len(near) else np.nan)
+    return np.array(offsets)
+
+
+def cycle_swings(t, out, bounds, chunk=SWING_CHUNK):
+    """Smallest peak of one side of a differential output over the pieces of each cycle between bounds.
+
+    Each cycle is cut into pieces of about chunk, and a side's peak is a quarter of the difference's
+    peak to peak, as in the ilfd bench's judge.
+    """
+    t = np.asarray(t, dtype=float)
+    out = np.asarray(out, dtype=float)
+    bounds = np.asarray(bounds, dtype=float)
+    if t.ndim != 1 or t.shape != out.shape or not np.isfinite(out).all():
+        raise ValueError("t and out must be 1-D finite arrays of equal length")
+    if len(bounds) < 2 or np.any(np.diff(bounds) <= 0) or bounds[0] < t[0] or bounds[-1] > t[-1]:
+        raise ValueError(f"cycle bounds must rise inside the record: {bounds}")
+    swings = []
+    for start, stop in zip(bounds[:-1], bounds[1:]):
+        cuts = np.linspace(start, stop, max(int(round((stop - start) / chunk)), 1) + 1)
+        peaks = []
+        for low, high in zip(cuts[:-1], cuts[1:]):
+            inside = (t >= low) & (t < high)
+            if np.count_nonzero(inside) < 10:
+                raise ValueError(f"fewer than ten samples from {low * 1e9:.3f} to {high * 1e9:.3f} ns")
+            peaks.append(0.25 * np.ptp(out[inside]))
+        swings.append(min(peaks))
+    return np.array(swings)
+
+
+def logic_levels(t, v, times, vdd):
+    """Levels of a logic signal at the given times, True for high; a level between 20% and 80% of vdd fails."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    times = np.asarray(times, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 2 or not np.isfinite(v).all():
+        raise ValueError("t and v must be 1-D finite arrays of equal length")
+    if len(times) == 0 or times.min() < t[0] or times.max() > t[-1]:
+        raise ValueError(f"read times must lie inside the record: {times}")
+    levels = np.interp(times, t, v)
+    between = (levels > 0.2 * vdd) & (levels < 0.8 * vdd)
+    if between.any():
+        raise ValueError(f"logic level {levels[between][0]:.3f} V of {vdd} V is neither high nor low")
+    return levels >= 0.8 * vdd
+
+
+def late_slips(offsets, vco_period, ref_period):
+    """VCO periods by which fb falls back against the reference from one cycle to the next.
+
+    offsets are fb minus ref of consecutive reference cycles, nan where a cycle has no fb edge.
+    Each step is taken within half a reference period, and one later than half a VCO period
+    counts as that many whole periods. Earlier steps and pairs with a missing edge count nothing,
+    and at least one pair must have both edges.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.ndim != 1 or np.isinf(offsets).any():
+        raise ValueError(f"offsets must be finite or nan: {offsets}")
+    if not 0 < 2 * vco_period < ref_period:
+        raise ValueError(f"VCO period {vco_period} and reference period {ref_period} do not fit")
+    steps = np.diff(offsets)
+    steps = steps[np.isfinite(steps)]
+    if len(steps) == 0:
+        raise ValueError("no two neighbouring cycles both have an fb edge")
+    steps = (steps + 0.5 * ref_period) % ref_period - 0.5 * ref_period
+    late = steps[steps > 0.5 * vco_period]
+    return int(np.sum(np.round(late / vco_period)))
+
+
+def stop_figures(corner):
+    """The locked loop at the high end of the ILFD's slip-free run, stepped one code past it.
+
+    The run starts with ref's mid-rail crossing on an fb edge. The code steps just after the second
+    reference edge, and the ten cycles judged begin at the reference edges after the step. The
+    flags of the first cycle come from the parked PFD, whose fb side has waited since the preset.
+    """
+    preset = presets(corner, at_high_end=True)
+    describe(corner, preset)
+    code_from, code_to = preset.ilfd_band, preset.ilfd_band + 1
+    print(f"ILFD code {code_from} to {code_to}, {CODE_DELAY * 1e12:.0f} ps after reference edge 1")
+
+    # the record ends half a cycle after the edge that closes the last judged cycle
+    delay = PERIOD + REF_MIDPOINT + CODE_DELAY
+    run = closed_loop(corner, preset, "stop", -REF_MIDPOINT, (STOP_CYCLES + 2) * PERIOD, STOP_VECTORS,
+                      CYCLES_MINUTES, ilfd_step=(code_to, delay))
+    t, waves, vdd = run.t, run.waves, corner.vdd
+    first_ref = run.close - CLOSE_DELAY
+    step_time = first_ref + delay
+    ref_edges = measure.edge_times(t, waves["v(ref)"], vdd / 2)
+    ref_edges = ref_edges[ref_edges > first_ref - 0.5 * PERIOD]
+    if len(ref_edges) < STOP_CYCLES + 3 or not ref_edges[0] < step_time < ref_edges[2]:
+        raise SimulationError(f"the stop run holds {len(ref_edges)} reference edges from {first_ref * 1e9:.3f} ns, "
+                              f"{STOP_CYCLES + 3} needed around the step at {step_time * 1e9:.3f} ns")
+    ref_edges = ref_edges[:STOP_CYCLES + 3]
+
+    # cycle 0 runs the start code, the step falls in cycle 1, and cycles 2 to 11 are judged
+    offsets = fb_offsets(ref_edges[:-1], run.fb_edges)
+    swings = cycle_swings(t, waves["v(x1.ilfd_p)"] - waves["v(x1.ilfd_n)"], ref_edges)
+    read = ref_edges[1:] - FLAG_READ
+    win = logic_levels(t, waves["v(win)"], read, vdd)
+    narrow = logic_levels(t, waves["v(win_narrow)"], read, vdd)
+    vco = waves["v(x1.vco_p)"] - waves["v(x1.vco_n)"]
+    after = t >= ref_edges[2]
+    vco_period = 1 / measure.frequency(t[after], vco[after], 0.0)
+
+    print("  cycle     ref ns   fb - ref ps  ILFD swing V  win  win_narrow")
+    for k, edge in enumerate(ref_edges[:-1]):
+        label = {0: "start", 1: "step"}.get(k, f"{k - 1:5d}")
+        fb = "none" if np.isnan(offsets[k]) else f"{offsets[k] * 1e12:8.1f}"
+        print(f"  {label:>5}  {edge * 1e9:9.3f}  {fb:>12}  {swings[k]:12.4f}  {int(win[k]):3d}  {int(narrow[k]):10d}")
+
+    half = 0.5 * PERIOD
+    judged = slice(2, STOP_CYCLES + 2)
+    edges = run.fb_edges[(run.fb_edges >= ref_edges[2] - half) & (run.fb_edges < ref_edges[STOP_CYCLES + 1] + half)]
+    print(f"VCO period {vco_period * 1e12:.2f} ps after the step")
+    print(f"stop_fb_edges = {len(edges)}")
+    print(f"stop_swing_before_v = {swings[0]:.4f}")
+    print(f"stop_swing_v = {swings[judged][-5:].min():.4f}")
+    print(f"stop_win = {int(np.count_nonzero(win[judged]))}")
+    print(f"stop_win_narrow = {int(np.count_nonzero(narrow[judged]))}")
+    print(f"stop_code_from = {code_from}")
+    print(f"stop_code_to = {code_to}")
+    # cycle 1's edge comes before the step reaches fb, so the steps are counted from it
+    compared = offsets[1:STOP_CYCLES + 2]
+    if np.count_nonzero(np.isfinite(compared[:-1]) & np.isfinite(compared[1:])):
+        print(f"stop_slips = {late_slips(compared, vco_period, PERIOD)}")
+    else:
+        print("fb has no two edges in neighbouring cycles after the step, so it has no slips to count")
+    return preset
+
+
 def loop_mode(corner):
     """The transistor loop, then the fitted model from the same band, preset and start error."""
     preset, run = loop_figures(corner)
@@ -469,9 +720,9 @@ def loop_mode(corner):
 
 def main():
     mode = sys.argv[1] if len(sys.argv) > 1 else ""
-    figures = {"loop": loop_mode, "cycles": cycles_figures}.get(mode)
+    figures = {"loop": loop_mode, "cycles": cycles_figures, "stop": stop_figures}.get(mode)
     if figures is None:
-        print("usage: loop.py loop|cycles", file=sys.stderr)
+        print("usage: loop.py loop|cycles|stop", file=sys.stderr)
         return 2
     # A run killed at its time limit still leaves its presets and cycles in the log
     sys.stdout.reconfigure(line_buffering=True)

@@ -413,3 +413,227 @@ def test_only_sweeps_skip_gmin_stepping(tmp_path, monkeypatch, control, sweep):
     assert lines.index(spice.SWEEP_OPTRAN if sweep else spice.OPTRAN) < lines.index(control[0])
     assert spice.SWEEP_OPTRAN.split()[:4] == ["optran", "1", "0", "1"]
     assert spice.SWEEP_OPTRAN.split()[4:] == spice.OPTRAN.split()[4:]
+
+
+# ILFD CODE STEP
+
+REF_PERIOD = 8e-9
+
+
+def test_stepped_code_sources_drive_only_changed_bits():
+    run = run_module()
+    from model import spice
+
+    lines = run.stepped_code_sources("ib", 11, 12, 68.2e-9, 1.8).splitlines()
+    # 11 to 12 changes bits 0, 1 and 2; bit 3 stays high
+    assert lines[-1] == spice.code_sources("ib", 11, 1.8).splitlines()[3]
+    assert "vib0 ib0_source 0 pwl(0 1.8 6.820000e-08 1.8 6.830000e-08 0)" in lines
+    assert "vib2 ib2_source 0 pwl(0 0 6.820000e-08 0 6.830000e-08 1.8)" in lines
+    assert [line for line in lines if line.startswith("r")] == [f"rib{bit} ib{bit}_source ib{bit} 50"
+                                                                for bit in range(3)]
+
+
+@pytest.mark.parametrize("start, end", [(11, 11), (15, 16), (-1, 0)])
+def test_stepped_code_sources_needs_a_step(start, end):
+    run = run_module()
+    with pytest.raises(ValueError):
+        run.stepped_code_sources("ib", start, end, 1e-9, 1.8)
+
+
+def test_loop_deck_steps_the_ilfd_code_after_the_first_reference_edge(tmp_path):
+    run = run_module()
+    from model import spice
+
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in CELLS))
+    corner = spice.Corner(header="", netlist=str(netlist), folder=tmp_path, vdd=1.8)
+    steady = run.loop_deck(corner, 6, 11, 0.8, 60e-9, 60.3e-9)
+    stepped = run.loop_deck(corner, 6, 11, 0.8, 60e-9, 60.3e-9, ilfd_step=(12, 8.2e-9))
+    assert spice.code_sources("ib", 11, 1.8) in steady and "ib0_source" not in steady
+    assert run.stepped_code_sources("ib", 11, 12, 68.2e-9, 1.8) in stepped
+    assert steady.replace(spice.code_sources("ib", 11, 1.8), "") == \
+        stepped.replace(run.stepped_code_sources("ib", 11, 12, 68.2e-9, 1.8), "")
+
+
+def test_closed_loop_keeps_the_code_step_on_the_moved_reference(monkeypatch):
+    from model import spice
+    run = run_module()
+
+    decks = []
+
+    def loop_transient(corner, name, deck, vectors, stop, minutes, attempts=run.ATTEMPTS):
+        decks.append(deck)
+        if len(decks) == 1:
+            raise spice.SimulationError("Timestep too small")
+        t = np.linspace(0.0, stop, 20001)
+        clock = np.where(((t - deck[0]) / 8e-9) % 1.0 < 0.5, 1.8, 0.0) * (t >= deck[0])
+        return attempts[0], t, {vector: clock for vector in vectors}
+
+    def loop_deck(corner, band, ilfd, vctl, first_ref, close, ilfd_step=None):
+        return first_ref, ilfd_step
+
+    monkeypatch.setattr(run, "loop_transient", loop_transient)
+    monkeypatch.setattr(run, "loop_deck", loop_deck)
+    run.closed_loop(PARKED_CORNER, parked_preset(run, run.OPTIONS), "stop", 0.0, 40e-9, ["v(ref)", "v(fb)"], 1,
+                    ilfd_step=(12, 8.2e-9))
+    (first, step_first), (second, step_second) = decks
+    assert second - first == pytest.approx(1e-12)
+    assert step_first == step_second == (12, 8.2e-9)
+
+
+@pytest.mark.parametrize("start, expected, walked", [(11, 11, [11, 12]), (10, 11, [10, 11, 12]),
+                                                    (12, 11, [12, 11, 12])])
+def test_run_end_known(start, expected, walked):
+    run = run_module()
+    calls = []
+
+    def locked(code):
+        calls.append(code)
+        return 3 <= code <= 11
+
+    assert run.run_end(locked, start) == expected
+    assert calls == walked
+
+
+@pytest.mark.parametrize("locked_codes, message", [(set(range(3, 16)), "bank's high end"),
+                                                    (set(), "no ILFD code")])
+def test_run_end_failures(locked_codes, message):
+    run = run_module()
+    with pytest.raises(run.SimulationError, match=message):
+        run.run_end(lambda code: code in locked_codes, 11)
+
+
+class BenchRunner:
+    """ilfd bench Runner stand-in: the VCO at 4.0 GHz plus 150 MHz/V from 0.80 V, codes 3 to 11 locked."""
+
+    runs = []
+
+    def __init__(self, corner, netlists, terminals, min_swing, vco_coil=True):
+        self.min_swing = min_swing
+
+    def run(self, variant, vco_code, ilfd_code, vctl):
+        self.runs.append((variant, vco_code, ilfd_code, round(vctl, 4)))
+        fin = 4.0 + 0.15 * (vctl - 0.80)
+        return {"fin": fin, "locked": 3 <= ilfd_code <= 11, "swing": 0.0004, "slips": -1,
+                "edges": {"vco": np.arange(160) * 0.25e-9, "out": np.array([]), "divider": np.array([])},
+                "end": 40e-9}
+
+
+@pytest.mark.parametrize("vctl, settled", [(0.80, 0.80), (0.90, 0.80)])
+def test_bench_verdict_holds_the_vco_at_the_target(tmp_path, monkeypatch, vctl, settled):
+    run = run_module()
+
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in CELLS))
+    corner = type("Corner", (), {"netlist": str(netlist), "vdd": 1.8})()
+    BenchRunner.runs = []
+    monkeypatch.setattr(run.ilfd_bench, "Runner", BenchRunner)
+    monkeypatch.setattr(run.ilfd_lock, "corner_swing", lambda corner: 0.06)
+    locked = run.bench_verdict(corner, 6, vctl, 150e6)
+    assert run.run_end(locked, 10) == 11
+    # 15 MHz off at 0.90 V is outside the bench's 10 MHz, so the first code runs again at the corrected vctl
+    codes = [code for _, _, code, _ in BenchRunner.runs]
+    assert codes == ([10, 11, 12] if vctl == settled else [10, 10, 11, 12])
+    assert BenchRunner.runs[-1] == ("both", 6, 12, settled)
+
+
+def test_bench_verdict_fails_off_target(tmp_path, monkeypatch):
+    run = run_module()
+
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in CELLS))
+    corner = type("Corner", (), {"netlist": str(netlist), "vdd": 1.8})()
+    monkeypatch.setattr(run.ilfd_bench, "Runner", BenchRunner)
+    monkeypatch.setattr(run.ilfd_lock, "corner_swing", lambda corner: 0.06)
+    # a slope of the wrong sign walks the VCO away from the target
+    locked = run.bench_verdict(corner, 6, 0.90, -150e6)
+    with pytest.raises(run.SimulationError, match="missed"):
+        locked(10)
+
+
+def test_fb_offsets_known():
+    run = run_module()
+    ref = 5e-9 + REF_PERIOD * np.arange(5)
+    # fb 30 ps late, 20 ps early, missing, 260 ps late with a far edge in the same window, 3.9 ns late
+    fb = np.array([ref[0] + 30e-12, ref[1] - 20e-12, ref[3] + 260e-12, ref[3] + 3.5e-9, ref[4] + 3.9e-9])
+    offsets = run.fb_offsets(ref, fb[::-1])
+    assert offsets[:2] * 1e12 == pytest.approx([30, -20])
+    assert np.isnan(offsets[2])
+    assert offsets[3:] * 1e12 == pytest.approx([260, 3900])
+
+
+@pytest.mark.parametrize("ref, fb", [([5e-9], [5e-9]), ([5e-9, 4e-9], [5e-9]), ([5e-9, 13e-9], [np.nan])])
+def test_fb_offsets_garbled(ref, fb):
+    run = run_module()
+    with pytest.raises(ValueError):
+        run.fb_offsets(ref, fb)
+
+
+def ilfd_output(amplitudes, piece=2e-9, step=5e-12):
+    """A 2 GHz differential output whose peak each side is amplitudes[k] over the k-th piece."""
+    t = np.linspace(0.0, len(amplitudes) * piece, int(round(len(amplitudes) * piece / step)) + 1)
+    index = np.minimum((t // piece).astype(int), len(amplitudes) - 1)
+    return t, 2 * np.asarray(amplitudes)[index] * np.sin(2 * np.pi * 2e9 * t + 0.3)
+
+
+def test_cycle_swings_known():
+    run = run_module()
+    # two 8 ns cycles: 0.25 V throughout, then 0.2 V falling to 0.05 V in its last 2 ns
+    t, out = ilfd_output([0.25] * 4 + [0.2, 0.2, 0.2, 0.05])
+    swings = run.cycle_swings(t, out, [0.0, 8e-9, 16e-9])
+    assert swings == pytest.approx([0.25, 0.05], abs=0.002)
+
+
+@pytest.mark.parametrize("case", ["outside", "falling", "nan", "sparse"])
+def test_cycle_swings_garbled(case):
+    run = run_module()
+    t, out = ilfd_output([0.25] * 8)
+    bounds = [0.0, 8e-9, 16e-9]
+    if case == "outside":
+        bounds = [0.0, 8e-9, 17e-9]
+    elif case == "falling":
+        bounds = [8e-9, 0.0]
+    elif case == "nan":
+        out[100] = np.nan
+    else:
+        t, out = t[::100], out[::100]
+    with pytest.raises(ValueError):
+        run.cycle_swings(t, out, bounds)
+
+
+def test_logic_levels_known():
+    run = run_module()
+    t, v = ramp_square(8e-9, 0.25)
+    levels = run.logic_levels(t, v, [1e-9, 3e-9, 9e-9, 15e-9], 1.8)
+    assert levels.tolist() == [True, False, True, False]
+
+
+@pytest.mark.parametrize("times", [[1e-9, 2e-9 + 1e-15], [1e-9, 200e-9], []])
+def test_logic_levels_garbled(times):
+    run = run_module()
+    t = np.linspace(0.0, 96e-9, 9601)
+    v = np.where(t < 2e-9, 1.8, 0.0)
+    v[200] = 0.9                                      # mid-rail at exactly 2 ns
+    with pytest.raises(ValueError):
+        run.logic_levels(t, v, times, 1.8)
+
+
+@pytest.mark.parametrize("offsets, slips", [
+    ([0, 5, 255, 240, 730, 710], 3),                  # one slip, then two in one cycle
+    ([0, -250, -245, -500], 0),                       # early steps are not slips
+    ([0, np.nan, 250, 255], 0),                       # no pair across a missing edge
+    ([3900, -3850, -3600], 2),                        # a step past half a reference period wraps
+    ([0, 120, 240], 0),                               # the loop's own steps stay under half a VCO period
+])
+def test_late_slips_known(offsets, slips):
+    run = run_module()
+    assert run.late_slips(np.array(offsets, dtype=float) * 1e-12, VCO_PERIOD, REF_PERIOD) == slips
+
+
+@pytest.mark.parametrize("offsets, vco_period", [([np.nan, 0, np.nan], VCO_PERIOD), ([0.0], VCO_PERIOD),
+                                                 ([0, np.inf], VCO_PERIOD), ([0, 250e-12], 0.0),
+                                                 ([0, 250e-12], REF_PERIOD)])
+def test_late_slips_garbled(offsets, vco_period):
+    run = run_module()
+    with pytest.raises(ValueError):
+        run.late_slips(offsets, vco_period, REF_PERIOD)
