@@ -7,7 +7,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # the edge-by-edge model a hundred times slower on a busy machine
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all signoff test unit tables gds sizing plots crossings clean
+.PHONY: all signoff test unit tables gds sizing plots crossings ilfd-stop flow clean
 
 all: signoff
 
@@ -55,6 +55,24 @@ plots: $(VENV)/done
 # Crossing corners outside CI; the datasheet records what they give, misses too
 crossings: $(VENV)/done
 	crossings/run.sh
+
+# The locked loop with the ILFD code stepped one past its slip-free run, at tt, outside CI
+ilfd-stop: $(VENV)/done
+	signoff sim runs/escort.toml ilfd_stop --corner tt --samples 0
+
+# The controller through the stock OpenROAD flow into FLOW_WORK, then timing one corner a session
+# and power at typical
+FLOW_WORK ?= build/flow
+FLOW_ARGS = -C $(FLOW_HOME) WORK_HOME=$(abspath $(FLOW_WORK)) DESIGN_CONFIG=$(CURDIR)/flow/config.mk
+FLOW_REPORTS = $(abspath $(FLOW_WORK))/reports/sky130hd/escort_ctrl/base
+flow:
+	$(MAKE) $(FLOW_ARGS)
+	for corner in slow fast; do \
+	  FLOW_CORNER=$$corner $(MAKE) $(FLOW_ARGS) run RUN_SCRIPT=$(CURDIR)/flow/timing.tcl RUN_LOG_NAME_STEM=timing_$$corner; \
+	  test -s $(FLOW_REPORTS)/timing_$$corner.rpt || exit 1; \
+	done
+	$(MAKE) $(FLOW_ARGS) run RUN_SCRIPT=$(CURDIR)/flow/power.tcl RUN_LOG_NAME_STEM=power
+	test -s $(FLOW_REPORTS)/power_typical.rpt
 
 clean:
 	rm -rf build
