@@ -56,6 +56,19 @@ def coldstart_figures(corner):
     print(f"run_minutes = {(time.time() - started) / 60:.2f}")
 
 
+def single_slip_seen(result):
+    """1 when the one slip of a locked run happened and set lol."""
+    if not result["locked"]:
+        raise RuntimeError("the single-slip run did not lock before its slip")
+    return int(result["slips"] == 1 and result["lol_us"] is not None)
+
+
+def slow_slip_rejected(result, code):
+    """1 when a run whose ILFD code slips now and then locked on a run that leaves that code out."""
+    kept = result["run_low"] <= code <= result["run_high"] or result["ilfd_band"] == code
+    return int(result["locked"] and not result["cal_fail"] and result["slips"] > 0 and not kept)
+
+
 def slip_figures(fit_path, baseline, folder, runner):
     """One slip in lock must set lol, and the last clean code of the upward walk must be
     rejected when it slips every SLOW_SLIPS reference cycles."""
@@ -63,21 +76,18 @@ def slip_figures(fit_path, baseline, folder, runner):
         raise RuntimeError("the 125 MHz cold start did not lock, so the slip cases cannot run")
 
     single = coldstart.cold_start(fit_path, 125e6, folder, runner=runner, case="single_slip_run")
-    if not single["locked"]:
-        raise RuntimeError("the single-slip run did not lock before its slip")
+    seen = single_slip_seen(single)
     note(f"single slip: {single['slips']} slip, lol after {single['lol_us']} us, "
          f"win {single['win']}, win_narrow {single['win_narrow']} cycles")
-    print(f"single_slip_lol = {int(single['slips'] == 1 and single['lol_us'] is not None)}")
+    print(f"single_slip_lol = {seen}")
 
     code = baseline["run_high"]
     for every in SLOW_SLIPS:
         result = coldstart.cold_start(fit_path, 125e6, folder, runner=runner, case="slow_slip_run",
                                       slip=(code, every))
-        kept = result["run_low"] <= code <= result["run_high"] or result["ilfd_band"] == code
-        rejected = result["locked"] and not result["cal_fail"] and result["slips"] > 0 and not kept
         note(f"code {code} slipping every {every} cycles: {result['slips']} slips, run {result['run_low']} to "
              f"{result['run_high']}, ILFD band {result['ilfd_band']}, locked {result['locked']}")
-        print(f"slow_slip_rejected = {int(rejected)}")
+        print(f"slow_slip_rejected = {slow_slip_rejected(result, code)}")
 
 
 def main():

@@ -95,6 +95,10 @@ def model_table(run):
         per_corner("cold start to lock at the same references (us)", cold, "at most 30"),
         per_corner("VCO bands whose ILFD misses lock at the reset offset, of 16",
                    lambda c: run.number("coldstart", c, "offset_misses", 0), "0 (own row)"),
+        per_corner("one ILFD slip in lock sets lol, 125 MHz (1 yes)",
+                   lambda c: run.number("coldstart", c, "single_slip_lol", 0), "1 (own row)"),
+        per_corner("last clean code of the upward walk, slipping every 20 and 40 cycles, rejected (1 yes)",
+                   lambda c: run.series("coldstart", c, "slow_slip_rejected", 0), "1 (own row)"),
         per_corner("measured ILFD window of the kept code, in codes", lambda c: run.number("coldstart", c, "run_width", 0),
                    ""),
         per_corner("win and win_narrow thresholds in the fit (ps)",
@@ -265,8 +269,11 @@ def block_table(run):
         ["pfd", *per_corner("pump static offset, phase error of zero net charge (ps)",
                             lambda c: run.number("pfd", c, "pump_offset_ps", 1))],
         ["pfd", *per_corner("win at 300 and 600 ps of error", window)],
-        ["pfd", *per_corner("win_narrow at 100 and 200 ps of error, worse of both signs",
-                            lambda c: run.numbers("pfd", c, ["win_narrow_100", "win_narrow_200"], 0))],
+        ["pfd", *per_corner("win_narrow at 100, 200 and 250 ps of error, worse of both signs",
+                            lambda c: run.numbers("pfd", c, ["win_narrow_100", "win_narrow_200", "win_narrow_250"], 0))],
+        ["pfd", *per_corner("win and win_narrow with fb stopped, behind a quiet and a flagged cycle",
+                            lambda c: run.numbers("pfd", c, ["win_stop_quiet", "win_narrow_stop_quiet"], 0)
+                            + "; " + run.numbers("pfd", c, ["win_stop_flagged", "win_narrow_stop_flagged"], 0))],
         ["dividers", *per_corner("divide ratio, 0.1 to 2.1 GHz in", lambda c: run.number("divider", c, "div_ratio", 0))],
         ["dividers", *per_corner("supply power at 2 GHz in (mW)",
                                  lambda c: run.number("divider", c, "div_power_mw", 2))],
@@ -337,6 +344,27 @@ def controller_line(run):
         checked=run.value("logic", "tt", "reset_checked_bits"))
 
 
+def flow_table(run):
+    def flow(name, digits):
+        return run.number("flow", "tt", name, digits)
+
+    rows = [
+        ["reference and fb clocks timed (MHz), clk_logic the reference divided by 4",
+         f"{flow('ref_clock_mhz', 1)}, {flow('fb_clock_mhz', 1)}", "at least 135, 160"],
+        ["timing derate, early and late (%)", flow("derate_pct", 1), "at least 5"],
+        ["setup and hold slack at the slow corner, ss 100 C 1.60 V (ns)",
+         f"{flow('setup_slack_slow_ns', 3)}, {flow('hold_slack_slow_ns', 3)}", "at least 0"],
+        ["setup and hold slack at the fast corner, ff -40 C 1.95 V (ns)",
+         f"{flow('setup_slack_fast_ns', 3)}, {flow('hold_slack_fast_ns', 3)}", "at least 0"],
+        ["routing and antenna violations", f"{flow('route_violations', 0)}, {flow('antenna_violations', 0)}", "0"],
+        ["standard-cell area, without fill and tap cells (um2)", flow("area_um2", 0), ""],
+        ["cells, without fill and tap cells", flow("cells", 0), ""],
+        ["power at tt 25 C 1.80 V with a 125 MHz reference, default activity (mW)", flow("power_125_mw", 2), ""],
+    ]
+    return ("The controller through the stock OpenROAD flow on sky130hd (`flow` bench), routed, with parasitics "
+            "from the flow's own extraction.\n\n" + table(["figure", "value", "limit"], rows))
+
+
 def main():
     parser = argparse.ArgumentParser(usage=__doc__)
     parser.add_argument("run")
@@ -357,7 +385,7 @@ def main():
     if args.schematic:
         parts.append("### The rows the extraction moves: schematic and extracted ILFD core\n\n"
                      + extraction_table(run, Run(args.schematic[0]), args.schematic[1]))
-    parts += ["### Controller\n\n" + controller_line(run), END]
+    parts += ["### Controller\n\n" + controller_line(run) + "\n\n" + flow_table(run), END]
     blocks = "\n\n".join(parts)
     path = ROOT / "doc" / "datasheet.md"
     text = path.read_text()

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who worked concrete cases through it by hand. The first review found R1 to R10, and a second reading of the plan against the specification found S1 to S5. The first closed loop on transistors was then reviewed by rerunning its benches, which found V1 to V13, and the controller, the fitted model and every corner were reviewed in the same way, which found W1 to W6. Each fix below is in the plan, the circuits, the controller or the benches. Where the part that carries the test is not built yet, or the test does not pass yet, the case stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who worked concrete cases through it by hand. The first review found R1 to R10, and a second reading of the plan against the specification found S1 to S5. The first closed loop on transistors was then reviewed by rerunning its benches, which found V1 to V13, and the controller, the fitted model and every corner were reviewed in the same way, which found W1 to W6. The drawn ILFD core and the slip-aware controller were then reviewed on main at 000f5b8, which found X1 to X9. Each fix below is in the plan, the circuits, the controller or the benches. Where the part that carries the test is not built yet, or the test does not pass yet, the case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -182,3 +182,48 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - low
      - The search spans 3.55 to 4.45 GHz, and the bench prints for each end whether it is a lock edge or the bound (``lock_low_edge``, ``lock_high_edge``); the datasheet writes a bound as "at least".
      - The ``ilfd`` bench's output and the datasheet.
+   * - X1
+     - The pfd's window latches are clocked by the reset pulse, so when fb stops, up stays high and ``win`` and ``win_narrow`` keep the last reset's level. One code past its slip-free run the ILFD stops, and the controller read only the flags in a trial and in lock, so the trim could keep a code that stops fb and a locked part whose ILFD stops kept ``locked`` high. The plant flagged every reference cycle without fb, so no case showed it.
+     - high
+     - The controller reads the synchronised fb count every logic cycle, and fewer than 3 of the 4 expected edges is a missing fb edge. It ends a trial as a slip, restarts the 64 clean cycles, and sets ``lol`` in LOCK_WAIT and LOCKED (``MISS_COUNT`` counts it). The plant's flags are latches that change only at a PFD reset.
+     - The pfd bench prints both flags and up after fb stops behind a quiet and behind a flagged cycle, at every corner and the four crossing corners (flags low and high, up high, each time). Logic cases ``fb_stopped_in_trial`` and ``fb_stopped_in_lock``, and every case and cold start on the latching plant (the controller of 000f5b8 fails 10 of 19 cases there). The loop bench's ``stop`` mode (``make ilfd-stop``, outside CI, schematics around the extracted ILFD core, tree of 221d4b8) starts the locked transistor loop at the high end of the ILFD's slip-free run and steps the code one past it: at tt from 11 to 12 the ILFD's swing falls from 0.105 V to under 1 mV within two reference cycles, fb has no edge in the ten cycles after, and ``win`` and ``win_narrow`` stay low; at ss from 7 to 8 the same (0.134 V to 0.3 mV). At ff the run reaches code 15, so no code lies past it.
+   * - X2
+     - The drawn tank's wiring resistance (2 um met4 trunks, single via2 and via3 cuts) is not simulated, since extraction is capacitance-only, and one via carries the ILFD's whole 4 mA of bias.
+     - high
+     - Not covered yet. The next work on the drawn core redraws the tank paths short and wide with via arrays, puts the remaining computed resistance and the feeds' resistance and inductance into the coil's model, and tabulates current density against the kit's limits.
+     - Not covered yet. The ilfd bench at every corner with the computed resistance, and one run at ss of the core extracted with resistance outside CI.
+   * - X3
+     - Magic's met4-over-met3 capacitance across each MIM, on which both tanks were re-centred, may not be in silicon, so the tanks may run about one code high.
+     - medium
+     - Not covered yet. The same work extracts a lone MIM against the kit's model and states the tank centre's uncertainty.
+     - Not covered yet. The ilfd bench at tt and ss with the fixed MIM 2 % smaller and larger, outside CI, and a schematic-against-extracted table of one commit.
+   * - X4
+     - The single-injection runs tie the unused device's gate to vss, which takes away its triode loading as well as its injection, so they compare two tanks.
+     - medium
+     - Not covered yet. The same work keeps the unused gate at ``vinj`` and takes away only its AC drive.
+     - Not covered yet. Swing and range for each device alone and for both at every corner.
+   * - X5
+     - The crossing runs of the pfd predate ``win_narrow``'s own NOR and ramp, and the slip cases ran on the nominal plant only.
+     - medium
+     - A pfd row for the 250 ps step of one ILFD slip. The ``coldstart`` bench runs a single slip in lock and a code that slips once every 20 and 40 reference cycles on each corner's fitted plant.
+     - Own rows ``pfd_narrow_slip``, ``single_slip_lol`` and ``slow_slip_rejected`` at every corner. The pfd bench at the four crossing corners on the current cell (``signoff sim crossings/escort.toml pfd``): ``win_narrow`` low at 100 ps and set at 200 and 250 ps at each, recorded in the ``crossings`` row of ``signoff/pending``.
+   * - X6
+     - The drawn core's own configuration drives it with the VCO, bias, DCC and divider, which will not be drawn, so signoff holds its rows open for ever.
+     - high
+     - Not covered yet. The same work drives the extracted core and its coil alone, from a differential sine at the VCO's least swing, loaded by the DCC's and divider's input capacitance.
+     - Not covered yet. ``signoff run signoff/escort_ilfd.toml`` ending in SIGNOFF PASS. Until then its two rows stand in ``signoff/pending``.
+   * - X7
+     - The transistor loop is 7 to 10 % slower than the model at every corner, and ``model_agreement`` has 1 % left at tt.
+     - medium
+     - Not covered yet. The jitter and release work compares the first ten cycles of the transistor run with the model's and corrects the model or the run's start.
+     - Not covered yet. ``model_agreement`` with its margin, and a fit to the transistor transient beside the model's bandwidth in the datasheet.
+   * - X8
+     - The ILFD swings 0.1 to 0.2 V, so the DCC's input noise over its slope is a jitter source.
+     - medium
+     - Not covered yet. The jitter estimate takes the DCC's and buffer's noise at the chosen code's least swing over the range.
+     - Not covered yet. The jitter by source lists the DCC's share at the centre and at the range ends (row ``random_jitter``, pending).
+   * - X9
+     - The whole loop's vctl carries 20 to 30 dB more 125 MHz than the spur bench, so the datasheet's spur leaves out a mechanism of the whole loop.
+     - medium
+     - Not covered yet. The jitter and release work finds the mechanism from the loop bench's own data and prints a whole-loop spur beside the spur bench's.
+     - Not covered yet. The loop bench prints its 125 MHz vctl content and the spur it implies at every corner.

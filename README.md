@@ -78,7 +78,7 @@ In that run `signoff/escort.toml` ended in SIGNOFF OPEN: every row it missed is 
 | loop_bandwidth_tt | at least 1.35 and at most 1.65 MHz | 1.5092 |  |  | met |
 <!-- end of results -->
 
-The jitter row needs the estimate by source (the VCO's impulse sensitivity and `.noise` of each block), and the flow rows need the controller's OpenROAD flow. Neither is built yet, so both stand in `signoff/pending` with every other open row and part. Details of each block are in the datasheet, `doc/datasheet.md`.
+The jitter row needs the estimate by source (the VCO's impulse sensitivity and `.noise` of each block), which is not built yet, so it stands in `signoff/pending` with every other open row and part. Details of each block are in the datasheet, `doc/datasheet.md`.
 
 ## Commands
 
@@ -88,6 +88,8 @@ The jitter row needs the estimate by source (the VCO's impulse sensitivity and `
 | `make test` | the unit tests, then `signoff run` on every configuration in `signoff/`, whole and side by side (`escort`, the design, and `escort_ilfd`, the drawn ILFD core alone); prints each run's log and fails on SIGNOFF FAIL or ERROR |
 | `make gds` | draws the ILFD core, `build/gds/ilfd.gds`, from `layout/ilfd.py` (both commands above run it first) |
 | `make crossings` | each block's short bench at the crossing corners of `crossings/escort.toml`, outside CI |
+| `make ilfd-stop` | the locked transistor loop at tt with the ILFD code stepped one past its slip-free run (`runs/escort.toml`), outside CI |
+| `make flow` | the controller through the stock OpenROAD flow on sky130hd into `build/flow`, as the `flow` bench runs it |
 
 `.ci/run` installs what the project uses and calls `make test`. Python packages are pinned in `requirements.txt` and installed into `build/venv`.
 
@@ -105,6 +107,8 @@ The project needs the `signoff` command, which runs every bench and judges every
 | `sizing/` | the device sweep script and the gm/ID and inverter delay tables it writes |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `crossings/` | the crossing corners and their script |
+| `runs/` | a configuration for whole-loop runs outside CI (`ilfd_stop`) |
+| `flow/` | the controller's stock OpenROAD flow: its configuration, constraints and scripts |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review table, design failure notes, plots, and the scripts that write the results tables and plots from a run |
 
@@ -136,9 +140,18 @@ The ILFD core is drawn and every bench that simulates it (vco, ilfd, spur, hold,
 
 ## Controller
 
-`rtl/escort_ctrl.sv` runs from `clk_logic`, the reference divided by 4, with both PFD flags counted in the reference domain and the band count and a watchdog in the fb domain. After reset it raises `bias_en` and `dcc_en` together and waits 1.28 us. Band search then holds vctl at vmid (`lpf_hold` high, `cp_en` low), takes binary steps counted over 128 reference cycles, and counts both bands of the bracket over 512 cycles, keeping the nearer. The ILFD code follows the VCO code through the offset register. With the loop closed and settled for 3 us, the trim walks the offset up and down until a trial shows slips, recovering through the hold after each slipping trial, and keeps the code that `model/ilfd_code.py` would choose. Lock is declared after 64 reference cycles without `win_narrow`, and 4 cycles with `win_narrow` in 32 set `lol`. `cal_fail` is set for a band further than half a step plus one count from the target, for a missing fb, and for an ILFD that never runs clean.
+`rtl/escort_ctrl.sv` runs from `clk_logic`, the reference divided by 4, with both PFD flags counted in the reference domain and the band count and a watchdog in the fb domain. After reset it raises `bias_en` and `dcc_en` together and waits 1.28 us. Band search then holds vctl at vmid (`lpf_hold` high, `cp_en` low), takes binary steps counted over 128 reference cycles, and counts both bands of the bracket over 512 cycles, keeping the nearer. The ILFD code follows the VCO code through the offset register. With the loop closed and settled for 3 us, the trim walks the offset up and down until a trial shows slips, recovering through the hold after each slipping trial, and keeps the code that `model/ilfd_code.py` would choose. Lock is declared after 64 reference cycles without `win_narrow` and without a missing fb edge, and 4 cycles with `win_narrow` in 32 or a missing fb edge set `lol`. `cal_fail` is set for a band further than half a step plus one count from the target, for a missing fb, and for an ILFD that never runs clean.
 
-The PFD flags a reference cycle on `win` when its phase error exceeds about 400 ps, as a stopped fb does, and on `win_narrow` beyond about 150 ps. One ILFD slip steps fb by one VCO period (250 ps), so only `win_narrow` sees it. The trim and the lock detector therefore read `win_narrow`. A code change also moves the ILFD's locking phase across its lock window and steps fb by up to 125 ps, so each trial waits 20 reference cycles after the code change before it counts `win_narrow` over 48 cycles. The wait is about twice the 9 cycles in which the loop model (`model/loop.py` on the nominal parameters at 125 MHz) brings a 125 ps step under 75 ps, half the narrow window. The ilfd bench measures the step between codes at the ends of the slip-free run at 23, 31 and 9 ps (tt, ss and ff, at the first divider, which fb follows; extracted ILFD core, CI run of 522c708), well inside the 125 ps the wait is sized for. A `win` flag ends a trial at once, even during the wait, because the pump runs away while fb is stopped. Band search does not read either flag.
+The PFD flags a reference cycle on `win` when its phase error exceeds about 400 ps, and on `win_narrow` beyond about 150 ps. Both flags are latches that take the error at each PFD reset, so when fb stops, up stays high and both keep the level the last reset gave them: low behind a quiet cycle, high behind a flagged one (pfd bench at tt, ss, ff and the four crossing corners, schematic). The controller therefore also counts fb edges. The synchronised fb count is read every logic cycle, and fewer than 3 edges where 4 are expected is a missing fb edge (the count is sampled at reference edges, which in lock sit on the fb edges, so a running fb gives 3 to 5). One ILFD slip steps fb by one VCO period (250 ps), so only `win_narrow` sees it. The trim and the lock detector therefore read `win_narrow`. A code change also moves the ILFD's locking phase across its lock window and steps fb by up to 125 ps, so each trial waits 20 reference cycles after the code change before it counts `win_narrow` over 48 cycles. The wait is about twice the 9 cycles in which the loop model (`model/loop.py` on the nominal parameters at 125 MHz) brings a 125 ps step under 75 ps, half the narrow window. The ilfd bench measures the step between codes at the ends of the slip-free run at 23, 31 and 9 ps (tt, ss and ff, at the first divider, which fb follows; extracted ILFD core, CI run of 522c708), well inside the 125 ps the wait is sized for. A `win` flag or a missing fb edge ends a trial at once, even during the wait, because one code past the slip-free run the ILFD stops and the pump runs away. Band search does not read either flag; it fails on a count under half its target.
+
+| event | seen by | in a trim trial | waiting for lock (CLEAR, LOCK_WAIT) | in lock |
+|---|---|---|---|---|
+| `win` (error beyond about 400 ps) | reference domain, `WIN_COUNT` | ends the trial at once, the code is rejected | as `win_narrow`, which the same error raises | as `win_narrow` |
+| `win_narrow` (error beyond about 150 ps) | reference domain, `NARROW_COUNT` | after the 20-cycle wait, ends the trial, the code is rejected | restarts the 64 clean cycles | 4 cycles in 32 set `lol` |
+| missing fb edge (under 3 edges a logic cycle) | fb count through its Gray synchroniser, `MISS_COUNT` | ends the trial at once, the code is rejected | restarts the 64 clean cycles, and in LOCK_WAIT sets `lol` | sets `lol` |
+| stopped reference | watchdog in the fb domain | sets `lol` and `ref_lost` (the logic clock stops with the reference) | sets `lol` and `ref_lost` | clears `locked`, sets `lol` and `ref_lost` |
+
+After `lol` in lock the controller waits for lock again, or calibrates again when `recal_on_lol` is set.
 
 | port | dir | width | meaning |
 |---|---|---|---|
@@ -168,6 +181,11 @@ The PFD flags a reference cycle on `win` when its phase error exceeds about 400 
 | 0xA | RUN_OPEN | 0 low, 1 high | read | 0 | run end cut by the bank or the walk limit |
 | 0xB | WIN_COUNT | 7:0 | read | 0 | reference cycles flagged by `win`, wrapping |
 | 0xC | NARROW_COUNT | 7:0 | read | 0 | reference cycles flagged by `win_narrow`, wrapping |
+| 0xD | MISS_COUNT | 7:0 | read | 0 | logic cycles with a missing fb edge while `cp_en` is high, wrapping |
+
+### Controller flow
+
+`make flow` takes `rtl/escort_ctrl.sv` through the stock OpenROAD flow (`$FLOW_HOME`) on sky130hd, with `flow/config.mk` and `flow/escort_ctrl.sdc`. Yosys reads the RTL with its built-in `read_slang`. The reference domain is timed at 135 MHz and the fb domain at 160 MHz, with `clk_logic` a generated clock at the reference divided by 4 on a kit clock buffer that synthesis places after the divider, so the clock tree does not take the divider's feedback for a clock sink. Each crossing is constrained as the RTL synchronises it: the Gray-coded fb count, the heartbeat and the lost-reference toggle are bounded to one fb period into their first synchroniser stage, `rst_n` likewise into its three reset synchronisers, and the reference-domain snapshots, which load two reference periods before each rising edge of `clk_logic`, get a two-period setup multicycle. A 5 % derate applies early and late, and the flow repairs at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners together, then times each corner in its own session on the routed design, because with both loaded `clk_logic` takes the slow corner's delay up to its divider at the fast one too. The `flow` bench runs it in about 6 minutes on 2 cores and prints the slack at each corner, the clocks and derate of the flow's final constraints, the routing and antenna violations, and the area, cell count and power at a 125 MHz reference.
 
 ## Model and loop runs
 
@@ -175,7 +193,7 @@ The `model` bench (`benches/loop_gain.py`) measures what the loop gain needs at 
 
 The `coldstart` bench (`benches/coldstart.py`) measures what calibration needs and runs the controller's cold start in Icarus at the same three references, with `model/plant.py` closing its loops. It measures every VCO band at vmid for 61 ns with the ILFD at the controller's reset offset, judged by the `ilfd` bench's rule (`model/ilfd_lock.py`) and printed as `offset_misses`. It bisects the lock edges of the ILFD code that the trim would keep, with the same judge, and scales the other codes' windows by the bank's measured free-running curve; the window's width in codes sets the controller's `RUN_WIDTH`. The band runs at the reset offset then correct those windows where a band locks outside or misses inside them, so at the points band search uses the model stops fb where the transistors stopped it. The hold resistance is fitted to a hold run of vctl from 0 V, the win and win_narrow thresholds come from bisected PFD runs, and the start time from a run of the bias and oscillators after `bias_en`. Every band run is judged against the dcc's least input, measured at the bench's own corner.
 
-The `loop` bench finds its presets as the controller would: the band nearest 4.0 GHz at vmid by bisection, the ILFD code by the ilfd bench's walk and judge and `choose_code`, and the vctl for 4.0 GHz on the oscillator with its real loads, trimmed on the parked loop. It then runs the whole transistor loop from a reference edge 800 ps after an fb edge, with the pump enabled 300 ps later, for 90 reference cycles: the slowest settling under 25 ps (cycle 69 at ff in the loop runs of 8cbedbf, schematic), 5 cycles of margin and the 16 judged cycles, so the judged cycles start 10 cycles after the error last exceeded the row's 50 ps there. That closed run keeps the parked run's simulator options, and if its time step collapses at the first reference edge it runs again with the reference train 1 ps later, then 1 ps earlier. It prints the largest phase error over the last 16 reference cycles, the start error, the cycle from which the error stays under 25 ps, the supply power and the clk2g duty, then fits the model from the same band and preset, on the points of the vctl grid around the vctl the transistor run went through (the model interpolates linearly, so there it gives what the whole grid gives), and prints `agree_pct`, the largest model-minus-transistor phase error over the run as a percentage of the start error. The `cycles` bench finds the same presets, runs ten reference cycles from 100 ps each side of lock and counts the feedback periods that are not 32 VCO cycles. The `settle` bench runs the transistor PFD, pump, filter and bias around a behavioural VCO and dividers fitted at the corner, for 2 us from 800 ps.
+The `loop` bench finds its presets as the controller would: the band nearest 4.0 GHz at vmid by bisection, the ILFD code by the ilfd bench's walk and judge and `choose_code`, and the vctl for 4.0 GHz on the oscillator with its real loads, trimmed on the parked loop. It then runs the whole transistor loop from a reference edge 800 ps after an fb edge, with the pump enabled 300 ps later, for 90 reference cycles: the slowest settling under 25 ps (cycle 69 at ff in the loop runs of 8cbedbf, schematic), 5 cycles of margin and the 16 judged cycles, so the judged cycles start 10 cycles after the error last exceeded the row's 50 ps there. That closed run keeps the parked run's simulator options, and if its time step collapses at the first reference edge it runs again with the reference train 1 ps later, then 1 ps earlier. It prints the largest phase error over the last 16 reference cycles, the start error, the cycle from which the error stays under 25 ps, the supply power and the clk2g duty, then fits the model from the same band and preset, on the points of the vctl grid around the vctl the transistor run went through (the model interpolates linearly, so there it gives what the whole grid gives), and prints `agree_pct`, the largest model-minus-transistor phase error over the run as a percentage of the start error. The `cycles` bench finds the same presets, runs ten reference cycles from 100 ps each side of lock and counts the feedback periods that are not 32 VCO cycles. The `settle` bench runs the transistor PFD, pump, filter and bias around a behavioural VCO and dividers fitted at the corner, for 2 us from 800 ps. The `ilfd_stop` bench of `runs/escort.toml` (outside CI) starts the whole transistor loop in lock at the high end of the ILFD's slip-free run and steps the code one past it: at tt and ss the ILFD stops within two reference cycles, fb has no edge for the ten cycles after, and both flags stay low (the datasheet gives the run).
 
 ## Benches and run time
 
@@ -189,7 +207,7 @@ The extracted ILFD core has about four times the schematic's transistors, one a 
 | ilfd | command | the dcc's least input, the VCO driving the ILFD, slip-free codes at 4.0 GHz and the code past each end, lock range with both injection devices to 10 MHz, and at tt each alone, 61 ns trials | 19.5 | 13.0 | 12.9 | 70 |
 | ilfd (`escort_ilfd`) | command | the same bench in its `lock` mode: the walk, the chosen code and its lock range only | 12.7 | 13.4 | 12.5 | 40 |
 | cycles | command | the loop's presets, then ten cycles of the whole loop from each side of lock | 9.5 | 8.7 | 9.5 | 50 |
-| coldstart | command | 16 bands at vmid with the ILFD at the reset offset, lock edges of the kept ILFD code, bank curve, hold, window thresholds and start runs, three cold starts with the controller in Icarus | 15.0 | 13.1 | 16.0 | 90 |
+| coldstart | command | 16 bands at vmid with the ILFD at the reset offset, lock edges of the kept ILFD code, bank curve, hold, window thresholds and start runs, three cold starts with the controller in Icarus, then one slip in lock and a code slipping every 20 and 40 cycles | 15.0 | 13.1 | 16.0 | 90 |
 | spur | command | PFD, pump and filter in lock at vctl 0.45 V, the locked vctl and 1.25 V, the worst lock run again at reltol 1e-4, Kvco from the vco bench's code | 3.3 | 3.3 | 3.4 | 35 |
 | settle | command | tuning and vctl charge on the oscillator, then transistor PFD, pump, filter and bias around the fitted VCO and dividers, 2 us | 2.6 | 2.4 | 2.7 | 20 |
 | dcc | deck | a 2 GHz sine with a 4 GHz term, 0.7 us at 0.22 V and 0.5 us at 0.1 V, integrator held then settled | 1.0 | 0.8 | 1.0 | 20 |
@@ -197,5 +215,6 @@ The extracted ILFD core has about four times the schematic's transistors, one a 
 | model | command | kept band of each reference by bisection, its tuning near lock, pump, filter, vctl capacitance, reset pulse and divider delay, bandwidth and margin | 2.6 | 2.4 | 2.7 | 30 |
 | hold | deck | bias and filter loaded by the vco and ilfd cells (coils as their DC paths), vctl from 0 V and from vdd to vmid | 0.2 | 0.2 | 0.2 | 5 |
 | divider | deck | the divider chain at 0.1, 1.8, 2.0 and 2.1 GHz, 16 feedback periods each | 1.3 | 1.2 | 1.4 | 20 |
-| pfd | deck | eleven phase offsets from -600 to 600 ps, pfd driving the cp cell, both windows | 1.1 | 1.1 | 1.2 | 20 |
-| logic | command | 19 cocotb cases around the plant model and the Icarus reset test, one run | 0.5 | | | 10 |
+| pfd | deck | thirteen phase offsets from -600 to 600 ps and two fb stops, pfd driving the cp cell, both windows | 1.1 | 1.1 | 1.2 | 20 |
+| logic | command | 21 cocotb cases around the plant model and the Icarus reset test, one run | 0.5 | | | 10 |
+| flow | command | the controller through the stock OpenROAD flow, timing at the slow and fast corners and power at typical, one run | 6 | | | 30 |

@@ -145,6 +145,20 @@ Logic bench: 19 self-checking cases with 0 failures, 2 of the 100 and 150 MHz re
 - One code past each end of the slip-free run the ILFD stops, except at tt below the run, where code 2 is left with 1.6 mV of swing while the first divider keeps toggling, which the bench counts as 3400 slips per us: no lock either way. No slow slipping was seen.
 - The pump current moves from 125 uA at ss through 157 uA at tt to 195 uA at ff with the Vgs/R reference, while Icp times R1 moves much less, because R1 and the reference resistor are the same res_high_po unit.
 
+## ILFD code stepped past its run in the locked loop
+
+The controller's trim steps the ILFD code one at a time, so one code past the slip-free run is a trial it makes in every calibration. The loop bench's `stop` mode (`make ilfd-stop`, the `ilfd_stop` bench of `runs/escort.toml`, outside CI) starts the whole transistor loop in lock with the ILFD at the high end of its run at 4.0 GHz, as the ilfd bench finds it with both tanks started from 200 mV, and steps the code one past it 200 ps after a reference edge through 50 ohm and a 100 ps edge. These figures come from `signoff sim runs/escort.toml ilfd_stop --corner C --samples 0` on the tree committed as 221d4b8, schematics around the extracted ILFD core.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| VCO band, ILFD code stepped | 6, 11 to 12 | 4, 7 to 8 | no code past the run, which reaches code 15 |
+| ILFD swing in the cycle before the step, and over the last five cycles (V) | 0.105, 0.0004 | 0.134, 0.0003 |  |
+| fb edges in the ten reference cycles after the step | 0 | 0 |  |
+| reference cycles with `win`, with `win_narrow` | 0, 0 | 0, 0 |  |
+| VCO period after the step, pump up throughout (ps) | 244.5 | 245.2 |  |
+
+The ILFD stops within two reference cycles of the step and does not slip, as the plant's stop rule has it, and both flags stay at the level of the last quiet reset, so only the controller's fb count sees the stop. The walk of the loop presets, which starts the ILFD from rest for each code, puts the run's high end one code lower at tt and ss (10 and 6), and stepped from there the loop stays locked (ten fb edges, no slips, swing 0.114 and 0.128 V after the step, in runs of an earlier version of the mode that took the end from that walk, on the tree of 000f5b8). Whether the `coldstart` bench's fitted windows, judged from rest in the same way, sit one code low is not checked yet (`signoff/pending`, `ilfd_walk_from_rest`).
+
 ## Crossing corners
 
 `make crossings` runs the short benches at slow and cold (ss, 1.71 V, -40 C), fast and hot (ff, 1.71 V, 125 C) and with the passives against the transistors (ss with res and cap low, ff with res and cap high). The figures below come from `signoff sim crossings/escort.toml BENCH` runs of commit 201294e on 2026-12-20, schematic.

@@ -121,3 +121,12 @@ Each note gives what went wrong, its cause and the fix. Figures are from schemat
 - **Bias fixtures with running tanks.** The reset-pulse run went over its 5-minute limit under load, and the pump DC sweeps took 2 minutes each at ff, because both bias fixtures carried the oscillating VCO and ILFD. Their coils are DC paths now, as in the hold bench, and the pump currents at tt are unchanged to 0.1 uA.
 - **First guess of the ILFD window at ss.** With a 7-code window the trim's predicted code at ss was 4, while the measured windows keep code 5. The coldstart bench measures the edges of the newly kept code once more.
 - **Bandwidth of the 122.5 MHz reference at ff hidden.** The model bench used to give every band the tuning shape of the 125 MHz band. Measured on its own, band 10 at ff locks 122.5 MHz at 0.647 V where Kvco is 81 MHz/V, which gives 1.02 MHz, 0.17 MHz above the row.
+
+## Controller flow
+
+- **Generated clock on the divider's own output.** With `clk_logic` created on the output of `divide[1]`, the clock-tree builder took the divider's feedback and the snapshot enable for clock sinks and put 14 clkbuf_16 on a data net. Synthesis now maps the buffer of `assign clk_logic = divide[1]` to a kit clock buffer, `clk_logic_buffer`, and the constraints create `clk_logic` on its output; the hook stops the flow when the buffer is missing.
+- **Clock pin found through the net.** Once the constraints were read again after the tree, the driver of the `clk_logic` net was the output port's buffer, so the logic domain was timed on the reference clock. The constraints name `clk_logic_buffer/X`.
+- **Max delay into an output port.** A bound to an output port includes its output delay, so ref_lost to reg_rdata read -8 ns. The bound is the output budget plus one fb period.
+- **Snapshots timed at one reference period.** The reference-domain snapshots into `clk_logic` failed setup by 6.5 ns at one reference period and hold by about 2 ns from the clock skew. They load two reference periods before the rising edge of `clk_logic` they meet, and a two-period setup multicycle with its hold moved to match states it.
+- **Two corners in one timing session.** With both Liberty corners loaded, `clk_logic` took the slow corner's delay up to its divider at the fast corner too, which gave false hold misses of -1.2 to -2.2 ns and about 10 % more area in hold buffers. Each corner is now timed in its own session on the routed design.
+- **Errors lost in a pipe.** The flow's `run` target pipes through `tee`, so a script error did not fail make. Each report is written under a temporary name and renamed at its end, and the Makefile checks that it exists.
