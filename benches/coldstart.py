@@ -51,8 +51,9 @@ def coldstart_figures(corner):
         print(f"lock_time_us = {result['lock_us']:.2f}")
     print(f"cold_start_failures = {failures}")
 
-    # ILFD SLIPS ON THE FITTED PLANT AT 125 MHZ
+    # ILFD SLIPS AND STOPS ON THE FITTED PLANT AT 125 MHZ
     slip_figures(corner.folder / "fit.json", results[125e6], folder, runner)
+    stop_figures(corner.folder / "fit.json", results[125e6], folder, runner)
     print(f"run_minutes = {(time.time() - started) / 60:.2f}")
 
 
@@ -69,9 +70,26 @@ def slow_slip_rejected(result, code):
     return int(result["locked"] and not result["cal_fail"] and result["slips"] > 0 and not kept)
 
 
+def stop_rejected(result, code):
+    """1 when a run in which code stops fb locked on a run that leaves that code out, with fb
+    stopped and both flags low on it."""
+    kept = result["run_low"] <= code <= result["run_high"] or result["ilfd_band"] == code
+    quiet = result["fb_edges"] == 0 and result["win"] == 0 and result["win_narrow"] == 0
+    return int(result["locked"] and not result["cal_fail"] and result["cycles_on_code"] > 2 and quiet
+               and result["misses"] > 0 and not kept)
+
+
+def stop_lol(result):
+    """1 when fb stopped in lock, with both flags low, set lol and cleared locked."""
+    if not result["locked"]:
+        raise RuntimeError("the stop-in-lock run did not lock before fb stopped")
+    quiet = result["cycles"] > 0 and result["fb_edges"] == 0 and result["win"] == 0 and result["win_narrow"] == 0
+    return int(quiet and result["lol_us"] is not None and result["locked_after"] == 0)
+
+
 def slip_figures(fit_path, baseline, folder, runner):
     """One slip in lock must set lol, and the last clean code of the upward walk must be
-    rejected when it slips every SLOW_SLIPS reference cycles."""
+    rejected when it slips once every SLOW_SLIPS reference cycles, each of them."""
     if not baseline["locked"] or baseline["cal_fail"]:
         raise RuntimeError("the 125 MHz cold start did not lock, so the slip cases cannot run")
 
@@ -82,12 +100,36 @@ def slip_figures(fit_path, baseline, folder, runner):
     print(f"single_slip_lol = {seen}")
 
     code = baseline["run_high"]
+    verdicts = []
     for every in SLOW_SLIPS:
         result = coldstart.cold_start(fit_path, 125e6, folder, runner=runner, case="slow_slip_run",
-                                      slip=(code, every))
+                                      settings={"slip_code": code, "slip_every": every})
+        verdicts.append(slow_slip_rejected(result, code))
         note(f"code {code} slipping every {every} cycles: {result['slips']} slips, run {result['run_low']} to "
              f"{result['run_high']}, ILFD band {result['ilfd_band']}, locked {result['locked']}")
-        print(f"slow_slip_rejected = {slow_slip_rejected(result, code)}")
+    print(f"slow_slip_rejected = {min(verdicts)}")
+
+
+def stop_figures(fit_path, baseline, folder, runner):
+    """A code that stops fb with both flags frozen low must end its trial and be left out of the
+    run, and fb stopped in lock must set lol. The stopping code is the last clean code of the
+    upward walk, so every corner's trim meets it."""
+    if not baseline["locked"] or baseline["cal_fail"]:
+        raise RuntimeError("the 125 MHz cold start did not lock, so the stop cases cannot run")
+
+    code = baseline["run_high"]
+    trial = coldstart.cold_start(fit_path, 125e6, folder, runner=runner, case="stop_in_trial_run",
+                                 settings={"stop_code": code})
+    note(f"code {code} stopping fb: {trial['cycles_on_code']} cycles on it, {trial['fb_edges']} fb edges after "
+         f"the second, flags {trial['win']}, {trial['win_narrow']}, {trial['misses']} missing-edge cycles, "
+         f"run {trial['run_low']} to {trial['run_high']}, ILFD band {trial['ilfd_band']}, locked {trial['locked']}")
+    print(f"fb_stop_rejected = {stop_rejected(trial, code)}")
+
+    lock = coldstart.cold_start(fit_path, 125e6, folder, runner=runner, case="stop_in_lock_run")
+    note(f"fb stopped in lock: lol after {lock.get('lol_us')} us, locked {lock.get('locked_after')}, "
+         f"{lock.get('fb_edges')} fb edges, flags {lock.get('win')}, {lock.get('win_narrow')} over "
+         f"{lock.get('cycles')} cycles")
+    print(f"fb_stop_lol = {stop_lol(lock)}")
 
 
 def main():
@@ -102,3 +144,4 @@ def main():
 
 if __name__ == "__main__":
     sys.exit(main())
+

@@ -7,7 +7,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import Timer
 
 from model import params
-from model.coldstart import run_cold_start, slip_once
+from model.coldstart import on_code, run_cold_start, slip_once, stop_in_lock
 from model.ilfd_code import RUN_WIDTH, choose_code
 from model.harness import Harness
 
@@ -284,7 +284,7 @@ async def fb_stopped_in_trial(dut):
     summary = await run_cold_start(dut, harness, limit_us=LOCK_LIMIT_US + 5)
     misses = await harness.read(MISS_COUNT)
     found = (summary["run_low"], summary["run_high"])
-    on_stop = [row for row in harness.history if row[2] == 12]
+    stop = on_code(harness, 12)
     walked_down = any(row[2] < 7 for row in harness.history)
     walk = []
     for row in harness.history:
@@ -295,13 +295,12 @@ async def fb_stopped_in_trial(dut):
             else:
                 walk.append([row[2], 1, int(row[7] == 0)])
     record("fb_stopped_in_trial", lock_us=summary["lock_us"], ilfd_band=summary["ilfd_band"], run=found,
-           cycles_on_code=len(on_stop), fb_edges=sum(row[7] for row in on_stop[2:]),
-           win=sum(row[5] for row in on_stop), win_narrow=sum(row[6] for row in on_stop), misses=misses, walk=walk)
+           misses=misses, walk=walk, **stop)
     assert not fit.ilfd_locks(12, 4.0e9) and fit.ilfd_locks(11, 4.0e9)
-    assert on_stop, "code 12 was never tried"
-    assert not any(row[7] for row in on_stop[2:]), "fb ran on code 12, so the case does not test a stop"
-    assert not any(row[5] or row[6] for row in on_stop), "a flag rose on the stopped code"
-    assert len(on_stop) <= 16, f"the stop took {len(on_stop)} reference cycles to end the trial"
+    assert stop["cycles_on_code"] > 2, "code 12 was never tried"
+    assert stop["fb_edges"] == 0, "fb ran on code 12, so the case does not test a stop"
+    assert stop["win"] == 0 and stop["win_narrow"] == 0, "a flag rose on the stopped code"
+    assert stop["cycles_on_code"] <= 16, f"the stop took {stop['cycles_on_code']} reference cycles to end the trial"
     assert misses > 0, "no missing fb edge counted"
     assert found == (4, 11) and walked_down, f"run {found}, the trim did not go on past the stop"
     assert summary["locked"] and not summary["cal_fail"], summary
@@ -311,20 +310,12 @@ async def fb_stopped_in_trial(dut):
 @cocotb.test()
 async def fb_stopped_in_lock(dut):
     harness = await locked_harness(dut)
-    misses_before = await harness.read(MISS_COUNT)
-    stop_cycle = harness.cycle + 1
-    harness.plant.fb_cut = True
-    lol_after = await harness.wait_for("lol", 1, 2)
-    locked = int(dut.locked.value)
-    misses = (await harness.read(MISS_COUNT) - misses_before) % 256
-    stopped = [row for row in harness.history if row[0] >= stop_cycle + 2]
-    record("fb_stopped_in_lock", lol_us=lol_after, locked=locked, misses=misses,
-           fb_edges=sum(row[7] for row in stopped), win=sum(row[5] for row in stopped),
-           win_narrow=sum(row[6] for row in stopped))
-    assert stopped and not any(row[7] for row in stopped), "fb did not stop"
-    assert not any(row[5] or row[6] for row in stopped), "a flag rose with fb stopped"
-    assert lol_after is not None and lol_after < 0.5, "a stopped fb in lock did not set lol"
-    assert locked == 0 and misses > 0
+    stop = await stop_in_lock(harness)
+    record("fb_stopped_in_lock", **stop)
+    assert stop["cycles"] > 0 and stop["fb_edges"] == 0, "fb did not stop"
+    assert stop["win"] == 0 and stop["win_narrow"] == 0, "a flag rose with fb stopped"
+    assert stop["lol_us"] is not None and stop["lol_us"] < 0.5, "a stopped fb in lock did not set lol"
+    assert stop["locked_after"] == 0 and stop["misses"] > 0
 
 
 # STOPPED REFERENCE

@@ -8,7 +8,8 @@ RTL = ROOT / "rtl" / "escort_ctrl.sv"
 TOPLEVEL = "escort_ctrl"
 TIMESCALE = ("1ns", "1ps")
 LIMIT_US = 60.0
-RUN, RUN_OPEN = 0x9, 0xA                          # register addresses
+STOP_MARGIN = 10e6                                  # a stopping code's window ends this far below the lock
+RUN, RUN_OPEN, MISS_COUNT = 0x9, 0xA, 0xD            # register addresses
 QUIET = {"OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1", "MKL_NUM_THREADS": "1"}   # one thread a simulation
 
 
@@ -28,21 +29,24 @@ def build(folder, parameters=None):
     return runner
 
 
-def cold_start(fit_path, f_ref, folder, runner=None, parameters=None, case="cold_start_run", slip=None):
+def cold_start(fit_path, f_ref, folder, runner=None, parameters=None, case="cold_start_run", settings=None):
     """One run of the controller around the plant built from the Fit saved at fit_path.
 
     case is one of the tests below: cold_start_run (a cold start), single_slip_run (a cold start,
-    then one ILFD slip in lock) or slow_slip_run (a cold start with slip = (code, every): the
-    ILFD slips once every `every` reference cycles while it runs on that code). Returns the
-    summary of run_cold_start, with the slip case's own figures added. A runner from build()
-    can be passed to skip the compile.
+    then one ILFD slip in lock), slow_slip_run (a cold start in which the ILFD slips once every
+    settings["slip_every"] reference cycles while it runs on settings["slip_code"]),
+    stop_in_trial_run (a cold start in which settings["stop_code"] stops fb from STOP_MARGIN below
+    the locked VCO frequency up, as one code past the slip-free run does) or stop_in_lock_run
+    (a cold start, then fb stopped in lock). Returns the summary of run_cold_start, with the
+    case's own figures added. A runner from build() can be passed to skip the compile.
     """
     from cocotb_tools.runner import get_results
 
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     runner = runner or build(folder, parameters)
-    label = f"{case}_{f_ref / 1e6:.3f}MHz" + (f"_code{slip[0]}_every{slip[1]}" if slip else "")
+    settings = settings or {}
+    label = "_".join([case, f"{f_ref / 1e6:.3f}MHz"] + [f"{name}{value}" for name, value in sorted(settings.items())])
     result = folder / f"{label}.json"
     xml = folder / f"{label}.xml"
     for stale in (result, xml):
@@ -50,8 +54,7 @@ def cold_start(fit_path, f_ref, folder, runner=None, parameters=None, case="cold
             stale.unlink()
     env = dict(QUIET, ESCORT_FIT=str(Path(fit_path).resolve()), ESCORT_F_REF=repr(float(f_ref)),
                ESCORT_RESULT=str(result))
-    if slip:
-        env.update(ESCORT_SLIP_CODE=str(int(slip[0])), ESCORT_SLIP_EVERY=str(int(slip[1])))
+    env.update({f"ESCORT_{name.upper()}": str(int(value)) for name, value in settings.items()})
     runner.test(test_module="model.coldstart", hdl_toplevel=TOPLEVEL, testcase=case,
                 build_dir=folder / "sim_build", test_dir=folder, results_xml=str(xml),
                 extra_env=env, timescale=TIMESCALE, log_file=folder / f"{label}.log")
@@ -103,6 +106,24 @@ if cocotb is not None and "ESCORT_FIT" in os.environ:
         summary["slips"] = harness.plant.slips
         save(summary)
 
+    @cocotb.test()
+    async def stop_in_trial_run(dut):
+        harness = fitted_harness(dut)
+        code = int(os.environ["ESCORT_STOP_CODE"])
+        harness.plant.cut_window(code, harness.plant.fit.divide / harness.plant.period - STOP_MARGIN)
+        summary = await run_cold_start(dut, harness)
+        summary.update(on_code(harness, code), misses=await harness.read(MISS_COUNT))
+        save(summary)
+
+    @cocotb.test()
+    async def stop_in_lock_run(dut):
+        harness = fitted_harness(dut)
+        summary = await run_cold_start(dut, harness)
+        if summary["locked"]:
+            await Timer(1, "us")
+            summary.update(await stop_in_lock(harness))
+        save(summary)
+
 
 async def run_cold_start(dut, harness, limit_us=LIMIT_US):
     """Reset, release and wait for locked or cal_fail; the summary the model bench reads.
@@ -147,3 +168,25 @@ async def slip_once(harness, after_cycles=10, within_us=2):
     after = [row for row in harness.history if row[0] >= slip_cycle - 2]
     return {"lol_us": lol_us, "slips": harness.plant.slips, "win": sum(row[5] for row in after),
             "win_narrow": sum(row[6] for row in after)}
+
+
+async def stop_in_lock(harness, within_us=2):
+    """fb stopped in lock from the next reference cycle; the wait for lol, and what the stopped
+    cycles showed from their third on."""
+    misses = await harness.read(MISS_COUNT)
+    stop_cycle = harness.cycle + 1
+    harness.plant.fb_cut = True
+    lol_us = await harness.wait_for("lol", 1, within_us)
+    stopped = [row for row in harness.history if row[0] >= stop_cycle + 2]
+    return {"lol_us": lol_us, "locked_after": int(harness.dut.locked.value),
+            "misses": (await harness.read(MISS_COUNT) - misses) % 256, "cycles": len(stopped),
+            "fb_edges": sum(row[7] for row in stopped), "win": sum(row[5] for row in stopped),
+            "win_narrow": sum(row[6] for row in stopped)}
+
+
+def on_code(harness, code):
+    """Closed-loop reference cycles the ILFD spent on code, and the fb edges and flags they held
+    from their third on."""
+    rows = [row for row in harness.history if row[2] == code and row[3] and not row[4]]
+    return {"cycles_on_code": len(rows), "fb_edges": sum(row[7] for row in rows[2:]),
+            "win": sum(row[5] for row in rows), "win_narrow": sum(row[6] for row in rows)}

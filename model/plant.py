@@ -1,4 +1,4 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 from scipy.linalg import expm
@@ -118,6 +118,18 @@ class Plant:
         if int(every) != every or every < 1:
             raise ValueError(f"slip period {every} is not a whole number of reference cycles")
         self.slip_every[code] = int(every)
+
+    def cut_window(self, code, high):
+        """Lower the high edge of code's lock window to high, so that above it the code stops fb
+        as the code one past the slip-free run does."""
+        if not 0 <= code < len(self.fit.ilfd_windows) or self.fit.ilfd_windows[code] is None:
+            raise ValueError(f"no ILFD window for code {code}")
+        low, old_high = self.fit.ilfd_windows[code]
+        if not low < high < old_high:
+            raise ValueError(f"{high / 1e9:.4f} GHz is not inside the window of code {code}")
+        windows = list(self.fit.ilfd_windows)
+        windows[code] = (low, high)
+        self.fit = replace(self.fit, ilfd_windows=windows)
 
     def slip_at(self, time):
         self.slip_times = sorted(self.slip_times + [time])

@@ -52,3 +52,36 @@ def test_no_lol_or_another_slip_count_is_not_seen(change):
 def test_a_run_that_never_locked_fails():
     with pytest.raises(RuntimeError):
         BENCH.single_slip_seen(dict(locked=False, slips=0, lol_us=None))
+
+
+# STOPS
+STOPPED = dict(LOCKED, cycles_on_code=8, fb_edges=0, win=0, win_narrow=0, misses=1)
+STOPPED_IN_LOCK = dict(locked=True, lol_us=0.06, locked_after=0, cycles=6, fb_edges=0, win=0, win_narrow=0)
+
+
+def test_a_stopping_code_left_out_of_the_run_is_rejected():
+    assert BENCH.stop_rejected(STOPPED, 11) == 1
+
+
+@pytest.mark.parametrize("change", [dict(run_high=11), dict(fb_edges=3), dict(win=1), dict(win_narrow=2),
+                                    dict(misses=0), dict(cycles_on_code=0), dict(locked=False),
+                                    dict(cal_fail=True)])
+def test_a_stop_kept_or_not_tested_is_not_rejected(change):
+    assert BENCH.stop_rejected(dict(STOPPED, **change), 11) == 0
+
+
+def test_a_stop_in_lock_that_set_lol_is_seen():
+    assert BENCH.stop_lol(STOPPED_IN_LOCK) == 1
+
+
+@pytest.mark.parametrize("change", [dict(lol_us=None), dict(locked_after=1), dict(fb_edges=1), dict(win=1),
+                                    dict(cycles=0)])
+def test_a_stop_in_lock_without_lol_or_not_stopped_is_not_seen(change):
+    assert BENCH.stop_lol(dict(STOPPED_IN_LOCK, **change)) == 0
+
+
+def test_a_stop_in_lock_run_that_never_locked_fails():
+    with pytest.raises(RuntimeError):
+        BENCH.stop_lol(dict(STOPPED_IN_LOCK, locked=False))
+    with pytest.raises(KeyError):
+        BENCH.stop_lol(dict(locked=True))

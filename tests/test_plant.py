@@ -198,6 +198,24 @@ def test_slow_slips_only_on_their_code():
     assert plant.slips == 0 and other == pytest.approx(steady, abs=1e-15)
 
 
+def test_a_cut_window_stops_fb_above_its_new_edge():
+    fit = params.nominal()
+    f_vco = fit.f_vco(8, fit.vmid)
+    plant, _, stopped = parked_edges(lambda plant: plant.cut_window(8, f_vco - 10e6))
+    assert len(stopped) <= 1
+    assert plant.fit.ilfd_windows[8] == (fit.ilfd_windows[8][0], f_vco - 10e6)
+    _, _, still = parked_edges(lambda plant: plant.cut_window(8, f_vco + 10e6))
+    _, _, steady = parked_edges()
+    assert len(still) == len(steady) == 20
+    assert fit.ilfd_windows[8][1] > f_vco + 10e6, "the nominal fit was changed"
+
+
+@pytest.mark.parametrize("code, high", [(16, 4.0e9), (8, 3.0e9), (8, 5.0e9)])
+def test_a_cut_outside_the_window_fails(code, high):
+    with pytest.raises(ValueError):
+        Plant(params.nominal(), 125e6).cut_window(code, high)
+
+
 @pytest.mark.parametrize("code, every", [(8, 0), (8, -3), (8, 2.5), (16, 20), (-1, 20)])
 def test_bad_slip_requests_fail(code, every):
     with pytest.raises(ValueError):

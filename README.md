@@ -191,7 +191,7 @@ After `lol` in lock the controller waits for lock again, or calibrates again whe
 
 The `model` bench (`benches/loop_gain.py`) measures what the loop gain needs at the corner, through signoff's netlist: the band that band search keeps for each reference (by bisection at vmid on short oscillator runs), that band's tuning through R3 and C3 near its lock point, the pump's up and down currents against vctl, the VCO's capacitance at vctl with the tank oscillating, the filter from an AC run, the PFD's reset pulse and the divider's delay and ratio. `model/fit.py` gathers these into a `Fit`, and `model/loop.py` gives the open-loop gain of the whole third-order network with the PFD's sampling delay, and an edge-by-edge loop that advances the filter state exactly between PFD events. The bench prints bandwidth and phase margin for 122.5, 125 and 127.5 MHz.
 
-The `coldstart` bench (`benches/coldstart.py`) measures what calibration needs and runs the controller's cold start in Icarus at the same three references, with `model/plant.py` closing its loops. It measures every VCO band at vmid for 61 ns with the ILFD at the controller's reset offset, judged by the `ilfd` bench's rule (`model/ilfd_lock.py`) and printed as `offset_misses`. It bisects the lock edges of the ILFD code that the trim would keep, with the same judge, and scales the other codes' windows by the bank's measured free-running curve; the window's width in codes sets the controller's `RUN_WIDTH`. The band runs at the reset offset then correct those windows where a band locks outside or misses inside them, so at the points band search uses the model stops fb where the transistors stopped it. The hold resistance is fitted to a hold run of vctl from 0 V, the win and win_narrow thresholds come from bisected PFD runs, and the start time from a run of the bias and oscillators after `bias_en`. Every band run is judged against the dcc's least input, measured at the bench's own corner.
+The `coldstart` bench (`benches/coldstart.py`) measures what calibration needs and runs the controller's cold start in Icarus at the same three references, with `model/plant.py` closing its loops. It measures every VCO band at vmid for 61 ns with the ILFD at the controller's reset offset, judged by the `ilfd` bench's rule (`model/ilfd_lock.py`) and printed as `offset_misses`. It bisects the lock edges of the ILFD code that the trim would keep, with the same judge, and scales the other codes' windows by the bank's measured free-running curve; the window's width in codes sets the controller's `RUN_WIDTH`. The band runs at the reset offset then correct those windows where a band locks outside or misses inside them, so at the points band search uses the model stops fb where the transistors stopped it. The hold resistance is fitted to a hold run of vctl from 0 V, the win and win_narrow thresholds come from bisected PFD runs, and the start time from a run of the bias and oscillators after `bias_en`. Every band run is judged against the dcc's least input, measured at the bench's own corner. On the same fitted plant at 125 MHz the bench then runs the controller's answers to the ILFD's failures: one slip in lock must set `lol` (`single_slip_lol`), fb stopped in lock with both flags frozen low must set `lol` (`fb_stop_lol`), and the last clean code of the trim's upward walk must be left out of the run when it slips once every 20 or 40 reference cycles (`slow_slip_rejected`) or stops fb, its window cut to 10 MHz below the lock (`fb_stop_rejected`).
 
 The `loop` bench finds its presets as the controller would: the band nearest 4.0 GHz at vmid by bisection, the ILFD code by the ilfd bench's walk and judge and `choose_code`, and the vctl for 4.0 GHz on the oscillator with its real loads, trimmed on the parked loop. It then runs the whole transistor loop from a reference edge 800 ps after an fb edge, with the pump enabled 300 ps later, for 90 reference cycles: the slowest settling under 25 ps (cycle 69 at ff in the loop runs of 8cbedbf, schematic), 5 cycles of margin and the 16 judged cycles, so the judged cycles start 10 cycles after the error last exceeded the row's 50 ps there. That closed run keeps the parked run's simulator options, and if its time step collapses at the first reference edge it runs again with the reference train 1 ps later, then 1 ps earlier. It prints the largest phase error over the last 16 reference cycles, the start error, the cycle from which the error stays under 25 ps, the supply power and the clk2g duty, then fits the model from the same band and preset, on the points of the vctl grid around the vctl the transistor run went through (the model interpolates linearly, so there it gives what the whole grid gives), and prints `agree_pct`, the largest model-minus-transistor phase error over the run as a percentage of the start error. The `cycles` bench finds the same presets, runs ten reference cycles from 100 ps each side of lock and counts the feedback periods that are not 32 VCO cycles. The `settle` bench runs the transistor PFD, pump, filter and bias around a behavioural VCO and dividers fitted at the corner, for 2 us from 800 ps. The `ilfd_stop` bench of `runs/escort.toml` (outside CI) starts the whole transistor loop in lock at the high end of the ILFD's slip-free run and steps the code one past it: at tt and ss the ILFD stops within two reference cycles, fb has no edge for the ten cycles after, and both flags stay low (the datasheet gives the run).
 
@@ -207,7 +207,7 @@ The extracted ILFD core has about four times the schematic's transistors, one a 
 | ilfd | command | the dcc's least input, the VCO driving the ILFD, slip-free codes at 4.0 GHz and the code past each end, lock range with both injection devices to 10 MHz, and at tt each alone, 61 ns trials | 19.5 | 13.0 | 12.9 | 70 |
 | ilfd (`escort_ilfd`) | command | the same bench in its `lock` mode: the walk, the chosen code and its lock range only | 12.7 | 13.4 | 12.5 | 40 |
 | cycles | command | the loop's presets, then ten cycles of the whole loop from each side of lock | 9.5 | 8.7 | 9.5 | 50 |
-| coldstart | command | 16 bands at vmid with the ILFD at the reset offset, lock edges of the kept ILFD code, bank curve, hold, window thresholds and start runs, three cold starts with the controller in Icarus, then one slip in lock and a code slipping every 20 and 40 cycles | 15.0 | 13.1 | 16.0 | 90 |
+| coldstart | command | 16 bands at vmid with the ILFD at the reset offset, lock edges of the kept ILFD code, bank curve, hold, window thresholds and start runs, three cold starts with the controller in Icarus, then one slip and one fb stop in lock, and the last clean code of the trim's walk slipping every 20 and 40 cycles or stopping fb | 15.0 | 13.1 | 16.0 | 90 |
 | spur | command | PFD, pump and filter in lock at vctl 0.45 V, the locked vctl and 1.25 V, the worst lock run again at reltol 1e-4, Kvco from the vco bench's code | 3.3 | 3.3 | 3.4 | 35 |
 | settle | command | tuning and vctl charge on the oscillator, then transistor PFD, pump, filter and bias around the fitted VCO and dividers, 2 us | 2.6 | 2.4 | 2.7 | 20 |
 | dcc | deck | a 2 GHz sine with a 4 GHz term, 0.7 us at 0.22 V and 0.5 us at 0.1 V, integrator held then settled | 1.0 | 0.8 | 1.0 | 20 |

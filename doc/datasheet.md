@@ -196,7 +196,7 @@ The VCO now starts at slow and cold, and its coverage and overlap hold at the tw
 - At ss the ILFD does not lock at the reset offset in VCO bands 7 and 9 to 15 (row `ilfd_reset_offset`), as the notes above explain.
 - The ILFD's p-well to deep n-well junction and its deep n-well to substrate are the linear capacitances Magic extracts (about 58 fF for the p-well), not the kit's diodes; pw2dn stopped the whole loop at ff.
 - At slow and cold the DCC needs 0.26 V of input with its corrector held, which moves the ILFD's low end to 3.870 GHz there, and the spur bench's offset search stops (see the crossing corners).
-- There is no random jitter estimate and no OpenROAD flow of the controller yet.
+- There is no random jitter estimate yet.
 - The ILFD lock row of `escort_ilfd`, the drawn core alone, is met on its figures but held open by signoff, because the bench drives the core with the VCO, bias, dcc and divider, which are not drawn.
 - The CI run took 34 minutes on 8 cores; an earlier run on a machine of the same kind ran every bench 1.7 to 3.4 times slower, and at 2.5 times this run's rows would take about 73 minutes (an estimate from its run times, see the README's run-time table).
 
