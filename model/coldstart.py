@@ -89,14 +89,17 @@ if cocotb is not None and "ESCORT_FIT" in os.environ:
         harness = fitted_harness(dut)
         save(await run_cold_start(dut, harness))
 
-    @cocotb.test()
-    async def single_slip_run(dut):
+    async def locked_then(dut, action):
         harness = fitted_harness(dut)
         summary = await run_cold_start(dut, harness)
         if summary["locked"]:
             await Timer(1, "us")
-            summary.update(await slip_once(harness))
+            summary.update(await action(harness))
         save(summary)
+
+    @cocotb.test()
+    async def single_slip_run(dut):
+        await locked_then(dut, slip_once)
 
     @cocotb.test()
     async def slow_slip_run(dut):
@@ -117,12 +120,7 @@ if cocotb is not None and "ESCORT_FIT" in os.environ:
 
     @cocotb.test()
     async def stop_in_lock_run(dut):
-        harness = fitted_harness(dut)
-        summary = await run_cold_start(dut, harness)
-        if summary["locked"]:
-            await Timer(1, "us")
-            summary.update(await stop_in_lock(harness))
-        save(summary)
+        await locked_then(dut, stop_in_lock)
 
 
 async def run_cold_start(dut, harness, limit_us=LIMIT_US):
