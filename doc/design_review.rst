@@ -176,7 +176,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - CI took 100 to 124 minutes against its 120-minute limit. The loop bench ran 1.2 us closed, the model bench carried the band table and the cold starts, and the phase-margin fault reran all of it at every corner.
      - high
      - The closed run holds 90 reference cycles (settling at ff, 5 cycles of margin and the 16 judged). The ``model`` bench measures only the loop gain, and the ``coldstart`` bench the calibration. The ilfd bench runs its single injections at tt only and only the codes its figures need, the spur bench runs shorter probes, DC sweeps skip gmin stepping, the dcc runs end once the corrector has settled (with the drift of the last window printed), the divider deck runs 16 feedback periods, and the loop's model is fitted on the grid points around its run. The cost of a simulated ns was profiled block by block and had not doubled; no cut that keeps the answer was found there.
-     - The README's run-time table from the clean-clone CI run of 522c708, with the extracted ILFD core in every bench and the drawn core's own configuration beside the models configuration: 34 minutes, 29.0 of them the rows and 5.2 the faults (33 minutes in the schematic run of 207833b). The same kind of machine ran the benches of 8ec2d6b 1.7 to 3.4 times slower (90 minutes); scaled by 2.5, the rows of 522c708 would take about 73 minutes, an estimate, not a run.
+     - The README's run-time table from the clean-clone CI run of cde5f7c, with the extracted ILFD core in every bench, the drawn core's own configuration beside the models configuration and the controller's flow: 43.7 minutes, 37.5 of them the rows and 5.4 the faults (34 minutes in the run of 522c708 without the flow, 33 in the schematic run of 207833b). The same kind of machine ran the benches of 8ec2d6b 1.7 to 3.4 times slower (90 minutes); scaled by 2.5, the rows of 522c708 would take about 73 minutes, an estimate, not a run.
    * - W6
      - ilfd_lock_low and ilfd_lock_high were the search's bounds at tt and ff, and the datasheet read them as the range.
      - low

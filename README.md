@@ -13,9 +13,9 @@ controller (ref/4): vco_band, ilfd_band, cp_en, lpf_hold, bias_en, dcc_en <- cou
 
 ## Results
 
-The table is written by `doc/results.py` from the clean-clone CI run of commit 522c708 on 2026-12-21, at the specification's three corners (tt 1.80 V 27 C; ss 1.71 V 125 C with res and cap high; ff 1.89 V -40 C with res and cap low). The ILFD core is drawn, and every bench that simulates it runs its extracted netlist (capacitance only); the other blocks are simulations of their schematic netlists with junction areas and the estimated wire loads. signoff's `netlist` column reads "schematic" for every row, because each bench also simulates blocks that are not drawn. The `model` rows (bandwidth, phase margin) come from the loop model fitted at each corner to block runs of the same netlists, and the `coldstart` rows (lock time, cold-start count, bands locked at the reset offset) from the controller in Icarus around the plant fitted the same way; `model_agreement` compares the model with the transistor loop. A row with several values at a corner (one for each reference, or the mismatch samples) shows their range.
+The table is written by `doc/results.py` from the clean-clone CI run of commit cde5f7c on 2026-12-22, at the specification's three corners (tt 1.80 V 27 C; ss 1.71 V 125 C with res and cap high; ff 1.89 V -40 C with res and cap low). The ILFD core is drawn, and every bench that simulates it runs its extracted netlist (capacitance only); the other blocks are simulations of their schematic netlists with junction areas and the estimated wire loads. signoff's `netlist` column reads "schematic" for every row, because each bench also simulates blocks that are not drawn. The `model` rows (bandwidth, phase margin) come from the loop model fitted at each corner to block runs of the same netlists, and the `coldstart` rows (lock time, cold-start count, bands locked at the reset offset, and the controller's answers to a slip or a stopped fb) from the controller in Icarus around the plant fitted the same way; the `flow` rows come from the controller's routed layout in the stock OpenROAD flow; `model_agreement` compares the model with the transistor loop. A row with several values at a corner (one for each reference, or the mismatch samples) shows their range.
 
-In that run `signoff/escort.toml` ended in SIGNOFF OPEN: every row it missed is in `signoff/pending` (`random_jitter` and the flow rows, not built; `ilfd_run_inside_low` and `ilfd_run_inside_high` at ff and `ilfd_reset_offset` at ss, each with three recorded attempts). Its three faults, `win_sampled_at_logic_clock`, `pfd_reset_nor_long` and `lpf_r1_narrow_unit`, were all caught. `signoff/escort_ilfd.toml`, the drawn core alone, passed DRC, LVS, extraction and its fault `ilfd_injection_gate_via`, and measured its lock row at 3.703 to at least 4.384 GHz at tt, 3.840 to 4.252 GHz at ss and at least 3.748 to 4.486 GHz at ff; signoff holds that row open because the VCO, bias, dcc and divider that drive the core in the bench are not drawn yet, and that run ended in SIGNOFF FAIL because the row was not yet listed. It is now in `signoff/pending` with that reason. Only SIGNOFF PASS is signed off.
+In that run `signoff/escort.toml` ended in SIGNOFF OPEN: every row it missed is in `signoff/pending` (`random_jitter`, not built; `ilfd_run_inside_low` and `ilfd_run_inside_high` at ff and `ilfd_reset_offset` at ss, each with three recorded attempts). Its three faults, `win_sampled_at_logic_clock`, `pfd_reset_nor_long` and `lpf_r1_narrow_unit`, were all caught. `signoff/escort_ilfd.toml`, the drawn core alone, passed DRC, LVS, extraction and its fault `ilfd_injection_gate_via`, and measured its lock row at 3.703 to at least 4.384 GHz at tt, 3.840 to 4.252 GHz at ss and at least 3.748 to 4.486 GHz at ff; it ended in SIGNOFF OPEN, because signoff holds that row open while the VCO, bias, dcc and divider that drive the core in the bench are not drawn, as `signoff/pending` says. Only SIGNOFF PASS is signed off.
 
 <!-- results: written by doc/results.py from a signoff run's spec/values.csv -->
 | row | limit | tt | ss | ff | status |
@@ -29,7 +29,7 @@ In that run `signoff/escort.toml` ended in SIGNOFF OPEN: every row it missed is 
 | ilfd_lock_high | at least 4.15 GHz | 4.3836 | 4.2521 | 4.4861 | met |
 | lock_cycles_count | at most 0 | 0 | 0 | 0 | met |
 | lock_cycles_sign | at least 1 | 1 | 1 | 1 | met |
-| lock_time | at most 30 us | 24.13 to 27.87 | 21.38 to 24.32 | 24 to 24.51 | met |
+| lock_time | at most 30 us | 24.13 to 27.87 | 21.38 to 24.32 | 23.97 to 24.42 | met |
 | ref_spur | at most -40 dBc | -97.14 | -99.52 | -96.7 | met |
 | ref_spur_stretch | at most -45 dBc | -97.14 | -99.52 | -96.7 | stretch, gates nothing |
 | lock_fitted | at most 50 ps | 17.51 | 23.68 | 15.25 | met |
@@ -45,19 +45,19 @@ In that run `signoff/escort.toml` ended in SIGNOFF OPEN: every row it missed is 
 | random_jitter | at most 1.5 ps rms |  |  |  | open, in pending |
 | random_jitter_stretch | at most 1.2 ps rms |  |  |  | stretch, gates nothing |
 | logic_failures | at most 0 | 0 |  |  | met |
-| logic_cases | at least 8 | 19 |  |  | met |
+| logic_cases | at least 8 | 21 |  |  | met |
 | logic_unreachable_flagged | at least 1 | 2 |  |  | met |
 | logic_reset_unknown | at most 0 | 0 |  |  | met |
 | logic_reset_checked | at least 16 | 459 |  |  | met |
-| flow_setup_slow | at least 0 ns |  |  |  | open, in pending |
-| flow_hold_slow | at least 0 ns |  |  |  | open, in pending |
-| flow_setup_fast | at least 0 ns |  |  |  | open, in pending |
-| flow_hold_fast | at least 0 ns |  |  |  | open, in pending |
-| flow_derate | at least 5 % |  |  |  | open, in pending |
-| flow_fb_clock | at least 160 MHz |  |  |  | open, in pending |
-| flow_ref_clock | at least 135 MHz |  |  |  | open, in pending |
-| flow_route_violations | at most 0 |  |  |  | open, in pending |
-| flow_antenna_violations | at most 0 |  |  |  | open, in pending |
+| flow_setup_slow | at least 0 ns | 0.7539 |  |  | met |
+| flow_hold_slow | at least 0 ns | 0.3135 |  |  | met |
+| flow_setup_fast | at least 0 ns | 2.8771 |  |  | met |
+| flow_hold_fast | at least 0 ns | 0.1186 |  |  | met |
+| flow_derate | at least 5 % | 5 |  |  | met |
+| flow_fb_clock | at least 160 MHz | 160 |  |  | met |
+| flow_ref_clock | at least 135 MHz | 135 |  |  | met |
+| flow_route_violations | at most 0 | 0 |  |  | met |
+| flow_antenna_violations | at most 0 | 0 |  |  | met |
 | hold_settle_from_low | at most 5 us | 1.4282 | 2.04203 | 0.982319 | met |
 | hold_settle_from_high | at most 5 us | 1.57623 | 2.22971 | 1.07613 | met |
 | ilfd_device_voltage | at most 1.89 V | 1.8 | 1.71 | 1.89 | met |
@@ -70,10 +70,15 @@ In that run `signoff/escort.toml` ended in SIGNOFF OPEN: every row it missed is 
 | pfd_window_flags | at least 1 | 1 | 1 | 1 | met |
 | pfd_narrow_quiet | at most 0 | 0 | 0 | 0 | met |
 | pfd_narrow_flags | at least 1 | 1 | 1 | 1 | met |
+| pfd_narrow_slip | at least 1 | 1 | 1 | 1 | met |
 | pfd_reset_pulse | at most 150 ps | 89.4 | 110.6 | 71.9 | met |
 | pump_static_offset_low | at least -15 ps | -4.6 | -10.8 | -2.8 | met |
 | pump_static_offset_high | at most 15 ps | -4.6 | -10.8 | -2.8 | met |
 | cold_start_locks | at most 0 | 0 | 0 | 0 | met |
+| single_slip_lol | at least 1 | 1 | 1 | 1 | met |
+| slow_slip_rejected | at least 1 | 1 | 1 | 1 | met |
+| fb_stop_rejected | at least 1 | 1 | 1 | 1 | met |
+| fb_stop_lol | at least 1 | 1 | 1 | 1 | met |
 | ilfd_reset_offset | at most 0 | 0 | 8 | 0 | open, in pending |
 | loop_bandwidth_tt | at least 1.35 and at most 1.65 MHz | 1.5092 |  |  | met |
 <!-- end of results -->
@@ -185,7 +190,7 @@ After `lol` in lock the controller waits for lock again, or calibrates again whe
 
 ### Controller flow
 
-`make flow` takes `rtl/escort_ctrl.sv` through the stock OpenROAD flow (`$FLOW_HOME`) on sky130hd, with `flow/config.mk` and `flow/escort_ctrl.sdc`. Yosys reads the RTL with its built-in `read_slang`. The reference domain is timed at 135 MHz and the fb domain at 160 MHz, with `clk_logic` a generated clock at the reference divided by 4 on a kit clock buffer that synthesis places after the divider, so the clock tree does not take the divider's feedback for a clock sink. Each crossing is constrained as the RTL synchronises it: the Gray-coded fb count, the heartbeat and the lost-reference toggle are bounded to one fb period into their first synchroniser stage, `rst_n` likewise into its three reset synchronisers, and the reference-domain snapshots, which load two reference periods before each rising edge of `clk_logic`, get a two-period setup multicycle. A 5 % derate applies early and late, and the flow repairs at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners together, then times each corner in its own session on the routed design, because with both loaded `clk_logic` takes the slow corner's delay up to its divider at the fast one too. The `flow` bench runs it in about 6 minutes on 2 cores and prints the slack at each corner, the clocks and derate of the flow's final constraints, the routing and antenna violations, and the area, cell count and power at a 125 MHz reference.
+`make flow` takes `rtl/escort_ctrl.sv` through the stock OpenROAD flow (`$FLOW_HOME`) on sky130hd, with `flow/config.mk` and `flow/escort_ctrl.sdc`. Yosys reads the RTL with its built-in `read_slang`. The reference domain is timed at 135 MHz and the fb domain at 160 MHz, with `clk_logic` a generated clock at the reference divided by 4 on a kit clock buffer that synthesis places after the divider, so the clock tree does not take the divider's feedback for a clock sink. Each crossing is constrained as the RTL synchronises it: the Gray-coded fb count, the heartbeat and the lost-reference toggle are bounded to one fb period into their first synchroniser stage, `rst_n` likewise into its three reset synchronisers, and the reference-domain snapshots, which load two reference periods before each rising edge of `clk_logic`, get a two-period setup multicycle. A 5 % derate applies early and late, and the flow repairs at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners together, then times each corner in its own session on the routed design, because with both loaded `clk_logic` takes the slow corner's delay up to its divider at the fast one too. The `flow` bench runs it on 2 cores, in 6.8 minutes in the CI run of cde5f7c, and prints the slack at each corner, the clocks and derate of the flow's final constraints, the routing and antenna violations, and the area, cell count and power at a 125 MHz reference.
 
 ## Model and loop runs
 
@@ -197,24 +202,24 @@ The `loop` bench finds its presets as the controller would: the band nearest 4.0
 
 ## Benches and run time
 
-Each bench runs on one thread at each corner, and signoff runs eight of them side by side, starting them in the order of the rows; `make test` runs the two configurations at once, so their pools share the eight cores. The minutes below are the spans of each run's folder in the clean-clone CI run of commit 522c708 on 8 cores (`.ci/run` with an empty HOME, with nothing else running on the machine). The whole run took 34 minutes: about 1 for the build, the layout and the unit tests, 29.0 for the rows of `escort` and 5.2 for its three faults; `escort_ilfd` ran beside them, 13.4 minutes for its row's three runs and seconds for DRC, LVS, extraction and its fault. The longest single runs are the loop bench at ff and the full ilfd bench at tt, 19.5 minutes each. The eight DCC mismatch samples took 0.9 to 1.0 minutes each.
+Each bench runs on one thread at each corner, and signoff runs eight of them side by side, starting them in the order of the rows; `make test` runs the two configurations at once, so their pools share the eight cores. The minutes below are the spans of each run's folder in the clean-clone CI run of commit cde5f7c on 8 cores (`.ci/run` with an empty HOME, with nothing else running on the machine). The whole run took 43.7 minutes: about 1 for the build, the layout and the unit tests, 37.5 for the rows of `escort` and 5.4 for its three faults; `escort_ilfd` ran beside them, 15.5 minutes for its row's three runs and seconds for DRC, LVS, extraction and its fault. The longest single runs are the loop bench at ff, 23.9 minutes, and the full ilfd bench at tt, 23.4. The `flow` bench, whose rows come last in the locked file, starts when the long benches are done, at 30.6 minutes, and ends the rows at 37.5; the `coldstart` bench at ff ends at 35.4. The eight DCC mismatch samples took 1.0 to 1.1 minutes each.
 
-The extracted ILFD core has about four times the schematic's transistors, one a finger, yet the whole-loop benches took about as long as in the schematic CI run of 207833b (loop 17.7 against 16.1 minutes at tt, cycles 9.5 against 7.5), so the extra devices cost little; the ilfd bench took 19.5 against 12.7 at tt, and it now searches its range to 10 MHz with the second configuration's runs beside it. The time depends on the machine as much as on the benches: the clean-clone run of 8ec2d6b, on a machine of the same kind, ran every bench 1.7 to 3.4 times slower than the run of 207833b, among them benches whose runs had not changed. Scaled by 2.5, this run's rows would take about 73 minutes, so on such a machine the 45 minutes aimed at are not met, and the 60 minutes allowed with the drawn core are not either; that is an estimate from this run's spans, not a run.
+The same benches took 10 to 35 % longer than in the CI run of 522c708 (loop 21.8 against 17.7 minutes at tt, cycles 12.8 against 9.5, ilfd 23.4 against 19.5), although their decks did not change and nothing added since runs beside them in their first 20 minutes, so the difference is the machine's. The time depends on the machine as much as on the benches: the clean-clone run of 8ec2d6b, on a machine of the same kind, ran every bench 1.7 to 3.4 times slower than the run of 207833b, so on such a machine the 45 minutes aimed at would not be met; that is an estimate from earlier spans, not a run.
 
 | bench | kind | what it runs | tt | ss | ff | time-out |
 |---|---|---|---|---|---|---|
-| loop | command | presets (band by bisection, ILFD code by the ilfd bench's walk and judge, vctl), 90 reference cycles of the whole loop, then the model from the same start | 17.7 | 16.2 | 19.5 | 80 |
-| ilfd | command | the dcc's least input, the VCO driving the ILFD, slip-free codes at 4.0 GHz and the code past each end, lock range with both injection devices to 10 MHz, and at tt each alone, 61 ns trials | 19.5 | 13.0 | 12.9 | 70 |
-| ilfd (`escort_ilfd`) | command | the same bench in its `lock` mode: the walk, the chosen code and its lock range only | 12.7 | 13.4 | 12.5 | 40 |
-| cycles | command | the loop's presets, then ten cycles of the whole loop from each side of lock | 9.5 | 8.7 | 9.5 | 50 |
-| coldstart | command | 16 bands at vmid with the ILFD at the reset offset, lock edges of the kept ILFD code, bank curve, hold, window thresholds and start runs, three cold starts with the controller in Icarus, then one slip and one fb stop in lock, and the last clean code of the trim's walk slipping every 20 and 40 cycles or stopping fb | 15.0 | 13.1 | 16.0 | 90 |
-| spur | command | PFD, pump and filter in lock at vctl 0.45 V, the locked vctl and 1.25 V, the worst lock run again at reltol 1e-4, Kvco from the vco bench's code | 3.3 | 3.3 | 3.4 | 35 |
-| settle | command | tuning and vctl charge on the oscillator, then transistor PFD, pump, filter and bias around the fitted VCO and dividers, 2 us | 2.6 | 2.4 | 2.7 | 20 |
-| dcc | deck | a 2 GHz sine with a 4 GHz term, 0.7 us at 0.22 V and 0.5 us at 0.1 V, integrator held then settled | 1.0 | 0.8 | 1.0 | 20 |
-| vco | command | 16 bands at vctl 0.45, 0.85 and 1.25 V, Kvco and ripple through R3 and C3, vctl capacitance, device voltages | 1.8 | 1.8 | 1.9 | 25 |
-| model | command | kept band of each reference by bisection, its tuning near lock, pump, filter, vctl capacitance, reset pulse and divider delay, bandwidth and margin | 2.6 | 2.4 | 2.7 | 30 |
-| hold | deck | bias and filter loaded by the vco and ilfd cells (coils as their DC paths), vctl from 0 V and from vdd to vmid | 0.2 | 0.2 | 0.2 | 5 |
-| divider | deck | the divider chain at 0.1, 1.8, 2.0 and 2.1 GHz, 16 feedback periods each | 1.3 | 1.2 | 1.4 | 20 |
-| pfd | deck | thirteen phase offsets from -600 to 600 ps and two fb stops, pfd driving the cp cell, both windows | 1.1 | 1.1 | 1.2 | 20 |
-| logic | command | 21 cocotb cases around the plant model and the Icarus reset test, one run | 0.5 | | | 10 |
-| flow | command | the controller through the stock OpenROAD flow, timing at the slow and fast corners and power at typical, one run | 6 | | | 30 |
+| loop | command | presets (band by bisection, ILFD code by the ilfd bench's walk and judge, vctl), 90 reference cycles of the whole loop, then the model from the same start | 21.8 | 20.3 | 23.9 | 80 |
+| ilfd | command | the dcc's least input, the VCO driving the ILFD, slip-free codes at 4.0 GHz and the code past each end, lock range with both injection devices to 10 MHz, and at tt each alone, 61 ns trials | 23.4 | 15.8 | 15.4 | 70 |
+| ilfd (`escort_ilfd`) | command | the same bench in its `lock` mode: the walk, the chosen code and its lock range only | 14.9 | 15.5 | 14.7 | 40 |
+| cycles | command | the loop's presets, then ten cycles of the whole loop from each side of lock | 12.8 | 10.5 | 11.4 | 50 |
+| coldstart | command | 16 bands at vmid with the ILFD at the reset offset, lock edges of the kept ILFD code, bank curve, hold, window thresholds and start runs, three cold starts with the controller in Icarus, then one slip and one fb stop in lock, and the last clean code of the trim's walk slipping every 20 and 40 cycles or stopping fb | 17.8 | 15.8 | 19.6 | 90 |
+| spur | command | PFD, pump and filter in lock at vctl 0.45 V, the locked vctl and 1.25 V, the worst lock run again at reltol 1e-4, Kvco from the vco bench's code | 4.1 | 4.1 | 4.2 | 35 |
+| settle | command | tuning and vctl charge on the oscillator, then transistor PFD, pump, filter and bias around the fitted VCO and dividers, 2 us | 3.0 | 2.8 | 3.0 | 20 |
+| dcc | deck | a 2 GHz sine with a 4 GHz term, 0.7 us at 0.22 V and 0.5 us at 0.1 V, integrator held then settled | 1.0 | 0.9 | 1.2 | 20 |
+| vco | command | 16 bands at vctl 0.45, 0.85 and 1.25 V, Kvco and ripple through R3 and C3, vctl capacitance, device voltages | 2.2 | 2.1 | 2.2 | 25 |
+| model | command | kept band of each reference by bisection, its tuning near lock, pump, filter, vctl capacitance, reset pulse and divider delay, bandwidth and margin | 3.0 | 2.9 | 3.2 | 30 |
+| hold | deck | bias and filter loaded by the vco and ilfd cells (coils as their DC paths), vctl from 0 V and from vdd to vmid | 0.3 | 0.3 | 0.3 | 5 |
+| divider | deck | the divider chain at 0.1, 1.8, 2.0 and 2.1 GHz, 16 feedback periods each | 1.4 | 1.3 | 1.7 | 20 |
+| pfd | deck | thirteen phase offsets from -600 to 600 ps and two fb stops, pfd driving the cp cell, both windows | 1.8 | 1.8 | 1.7 | 20 |
+| logic | command | 21 cocotb cases around the plant model and the Icarus reset test, one run | 0.7 | | | 10 |
+| flow | command | the controller through the stock OpenROAD flow, timing at the slow and fast corners and power at typical, one run | 6.8 | | | 30 |

@@ -2,7 +2,7 @@
 
 escort-lc is a 4.0 GHz integer-N LC PLL for a SKY130 1.8 V chip. It takes a 125 MHz CMOS reference and delivers a 2.0 GHz half-rate clock, corrected to 50% duty, to a serializer load of 100 fF plus 50 fF of wire. A controller at the reference divided by 4 calibrates the VCO band and the ILFD band at start-up and reports lock.
 
-Every figure here comes from one clean-clone CI run (`.ci/run`, which runs `signoff run` on `signoff/escort.toml` and `signoff/escort_ilfd.toml`, whole) of commit 522c708 on 2026-12-21, called the CI run below, at the specification's three corners: tt (1.80 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low), except the crossing-corner figures, which come from `signoff sim` runs of the crossing configuration named in their section, and the schematic column of the extraction table, which comes from the CI run of 80c5d98. The ILFD core is drawn, and every ILFD figure is from its extracted netlist (capacitance only), which every bench that simulates the ILFD runs. The other blocks are simulations of their schematic netlists, with junction areas and estimated wire loads, and whole-loop figures are those schematics around the extracted core. Loop dynamics and lock time are from the model, fitted at each corner to block runs of the same netlists. The simulator is ngspice-45 with the SKY130 PDK's combined models as installed under `$PDK_ROOT` (sky130A); the layout is drawn with the kit's Magic device generators and extracted by signoff with Magic.
+Every figure here comes from one clean-clone CI run (`.ci/run`, which runs `signoff run` on `signoff/escort.toml` and `signoff/escort_ilfd.toml`, whole) of commit cde5f7c on 2026-12-22, called the CI run below, at the specification's three corners: tt (1.80 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low), except the crossing-corner figures, which come from `signoff sim` runs of the crossing configuration named in their section, and the schematic column of the extraction table, which comes from the CI run of 80c5d98. The ILFD core is drawn, and every ILFD figure is from its extracted netlist (capacitance only), which every bench that simulates the ILFD runs. The other blocks are simulations of their schematic netlists, with junction areas and estimated wire loads, and whole-loop figures are those schematics around the extracted core. Loop dynamics and lock time are from the model, fitted at each corner to block runs of the same netlists. The simulator is ngspice-45 with the SKY130 PDK's combined models as installed under `$PDK_ROOT` (sky130A); the layout is drawn with the kit's Magic device generators and extracted by signoff with Magic.
 
 ## Operating conditions
 
@@ -17,7 +17,7 @@ Every figure here comes from one clean-clone CI run (`.ci/run`, which runs `sign
 
 ## Figures
 
-<!-- tables: written by doc/datasheet.py from the bench outputs of the CI run of 522c708 -->
+<!-- tables: written by doc/datasheet.py from the bench outputs of the CI run of cde5f7c -->
 
 ### Loop, model fitted at each corner (model)
 
@@ -25,8 +25,12 @@ Every figure here comes from one clean-clone CI run (`.ci/run`, which runs `sign
 |---|---|---|---|---|
 | bandwidth at 122.5, 125 and 127.5 MHz (MHz) | 1.71, 1.51, 1.61 | 1.69, 1.81, 1.74 | 0.99, 1.61, 1.71 | 0.85 to 2.6 |
 | phase margin at the same references (deg) | 56.3, 57.1, 56.8 | 54.7, 53.7, 54.4 | 52.7, 56.3, 56.4 | at least 50 |
-| cold start to lock at the same references (us) | 25.6, 27.9, 24.1 | 21.4, 24.3, 23.4 | 24.5, 24.5, 24.0 | at most 30 |
+| cold start to lock at the same references (us) | 25.6, 27.9, 24.1 | 21.4, 24.3, 23.4 | 24.4, 24.1, 24.0 | at most 30 |
 | VCO bands whose ILFD misses lock at the reset offset, of 16 | 0 | 8 | 0 | 0 (own row) |
+| one ILFD slip in lock sets lol, 125 MHz (1 yes) | 1 | 1 | 1 | 1 (own row) |
+| last clean code of the upward walk, slipping every 20 and every 40 cycles, rejected (1 both) | 1 | 1 | 1 | 1 (own row) |
+| fb stopped in lock with both flags low sets lol, 125 MHz (1 yes) | 1 | 1 | 1 | 1 (own row) |
+| last clean code of the upward walk, stopping fb, rejected (1 yes) | 1 | 1 | 1 | 1 (own row) |
 | measured ILFD window of the kept code, in codes | 8 | 4 | 8 |  |
 | win and win_narrow thresholds in the fit (ps) | 422, 133 | 547, 148 | 336, 117 |  |
 | hold resistance fitted to the hold run (kohm) | 3.35 | 4.74 | 2.31 |  |
@@ -91,7 +95,8 @@ Every figure here comes from one clean-clone CI run (`.ci/run`, which runs `sign
 | pfd | reset pulse, upb low against dn high (ps) | 89.4 | 110.6 | 71.9 |
 | pfd | pump static offset, phase error of zero net charge (ps) | -4.6 | -10.8 | -2.8 |
 | pfd | win at 300 and 600 ps of error | 0, 1 | 0, 1 | 0, 1 |
-| pfd | win_narrow at 100 and 200 ps of error, worse of both signs | 0, 1 | 0, 1 | 0, 1 |
+| pfd | win_narrow at 100, 200 and 250 ps of error, worse of both signs | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 |
+| pfd | win and win_narrow with fb stopped, behind a quiet and a flagged cycle | 0, 0; 1, 1 | 0, 0; 1, 1 | 0, 0; 1, 1 |
 | dividers | divide ratio, 0.1 to 2.1 GHz in | 16 | 16 | 16 |
 | dividers | supply power at 2 GHz in (mW) | 0.20 | 0.18 | 0.21 |
 | bias | pump reference (uA) | 15.7 | 12.5 | 19.5 |
@@ -126,7 +131,20 @@ Each cell gives the schematic figure (the CI run of 80c5d98) and then the extrac
 
 ### Controller
 
-Logic bench: 19 self-checking cases with 0 failures, 2 of the 100 and 150 MHz references flagged, 0 unknown output bits of 459 checked after reset.
+Logic bench: 21 self-checking cases with 0 failures, 2 of the 100 and 150 MHz references flagged, 0 unknown output bits of 459 checked after reset.
+
+The controller through the stock OpenROAD flow on sky130hd (`flow` bench), routed, with parasitics from the flow's own extraction.
+
+| figure | value | limit |
+|---|---|---|
+| reference and fb clocks timed (MHz), clk_logic the reference divided by 4 | 135.0, 160.0 | at least 135, 160 |
+| timing derate, early and late (%) | 5.0 | at least 5 |
+| setup and hold slack at the slow corner, ss 100 C 1.60 V (ns) | 0.754, 0.314 | at least 0 |
+| setup and hold slack at the fast corner, ff -40 C 1.95 V (ns) | 2.877, 0.119 | at least 0 |
+| routing and antenna violations | 0, 0 | 0 |
+| standard-cell area, without fill and tap cells (um2) | 23103 |  |
+| cells, without fill and tap cells | 2220 |  |
+| power at tt 25 C 1.80 V with a 125 MHz reference, default activity (mW) | 2.17 |  |
 
 <!-- end of tables -->
 
@@ -141,7 +159,7 @@ Logic bench: 19 self-checking cases with 0 failures, 2 of the 100 and 150 MHz re
 - At ss the ILFD at the reset offset of 0 does not lock in VCO bands 7 and 9 to 15 (3.86 GHz and 3.78 to 3.52 GHz at vmid; bands 10 to 15 on the schematic), because its step of about 85 MHz of input a code runs ahead of the VCO's 41 to 45 MHz there. The bands that the references of 122.5 to 127.5 MHz use at ss, 3 to 6, all lock, and every cold start locks, so calibration is not affected, but the row `ilfd_reset_offset` is missed there.
 - The whole-loop run holds 90 reference cycles: the slowest settling under 25 ps (cycle 69 at ff in the loop runs of 8cbedbf), 5 cycles of margin and the 16 judged cycles. When a closed run stalls at its first reference edge, it runs again with the reference train 1 ps later and then 1 ps earlier.
 - An ILFD range end written "at least" is where the bench's search stopped (3.55 to 4.45 GHz, or the VCO's reach), not a lock edge.
-- The ILFD's dual injection is what gives its range: at tt the tank device alone holds 3.801 GHz to at least 4.332 GHz (where its search stopped), and the tap device alone 4.012 to 4.219 GHz, where both together hold 3.703 GHz to at least 4.384 GHz. The single-injection ranges are run at tt only, because no row reads them.
+- The ILFD's dual injection is what gives its range (review X4 found that the single-injection runs tie the unused gate to vss, which takes away its loading as well as its injection, so these ranges compare two tanks; they have not been run again yet): at tt the tank device alone holds 3.801 GHz to at least 4.332 GHz (where its search stopped), and the tap device alone 4.012 to 4.219 GHz, where both together hold 3.703 GHz to at least 4.384 GHz. The single-injection ranges are run at tt only, because no row reads them.
 - One code past each end of the slip-free run the ILFD stops, except at tt below the run, where code 2 is left with 1.6 mV of swing while the first divider keeps toggling, which the bench counts as 3400 slips per us: no lock either way. No slow slipping was seen.
 - The pump current moves from 125 uA at ss through 157 uA at tt to 195 uA at ff with the Vgs/R reference, while Icp times R1 moves much less, because R1 and the reference resistor are the same res_high_po unit.
 
@@ -190,6 +208,12 @@ Commit c5b438e gives the VCO a low-Vt NMOS pair (the fixed MIM trimmed by 11 fF 
 
 The VCO now starts at slow and cold, and its coverage and overlap hold at the two crossings run. At slow and cold the DCC needs 0.26 V with its corrector held, so the ILFD's range judged with that limit starts at 3.870 GHz, above the 3.85 GHz of `ilfd_lock_low` (3.849 GHz with 0.10 V); the DCC chain lacks gain at 2 GHz there (pending `dcc_slow_cold`). The spur bench stops on its own offset search at 1.25 V (pending `spur_slow_cold`). With the passives high at ff the slip-free run is codes 0 to 6, open at the bank's low end, as at ff (pending `ilfd_fast_passives_high`). The `loop`, `model`, `coldstart` and `logic` benches are not in the crossing set.
 
+The pfd bench, with its 250 ps offsets and its two fb stops, was run again at the four crossing corners by `signoff sim crossings/escort.toml pfd` on the tree committed as 13b7c42 (schematic, the pfd cell unchanged since 000f5b8). At each, `win_narrow` stays low at 100 ps and is set at 200 and 250 ps, `win` stays low at 300 ps and is set at 600 ps, and when fb stops both flags keep the last reset's level, low behind a quiet cycle and high behind a flagged one, with up high throughout.
+
+| figure | slow and cold | fast and hot | ss, passives low | ff, passives high |
+|---|---|---|---|---|
+| pfd: reset pulse, pump static offset (ps) | 119.8, -12.0 | 86.0, -9.3 | 111.4, -8.7 | 71.2, -1.9 |
+
 ## Known misses
 
 - At ff every ILFD code is slip-free at 4.0 GHz, so the run is cut by both ends of the bank (rows `ilfd_run_inside_low` and `ilfd_run_inside_high`). The chosen code then sits in the middle of the bank, and its range still covers 3.85 to 4.15 GHz.
@@ -198,17 +222,17 @@ The VCO now starts at slow and cold, and its coverage and overlap hold at the tw
 - At slow and cold the DCC needs 0.26 V of input with its corrector held, which moves the ILFD's low end to 3.870 GHz there, and the spur bench's offset search stops (see the crossing corners).
 - There is no random jitter estimate yet.
 - The ILFD lock row of `escort_ilfd`, the drawn core alone, is met on its figures but held open by signoff, because the bench drives the core with the VCO, bias, dcc and divider, which are not drawn.
-- The CI run took 34 minutes on 8 cores; an earlier run on a machine of the same kind ran every bench 1.7 to 3.4 times slower, and at 2.5 times this run's rows would take about 73 minutes (an estimate from its run times, see the README's run-time table).
+- The CI run took 43.7 minutes on 8 cores, against the 45 aimed at; an earlier run on a machine of the same kind ran every bench 1.7 to 3.4 times slower, so on such a machine the aim would not be met (an estimate from earlier run times, see the README's run-time table).
 
 ## Plots
 
 ![VCO bands](vco_bands.png)
 
-Tuning of all 16 VCO bands at vctl 0.45, 0.85 and 1.25 V at tt, ss and ff, VCO schematic loaded by the extracted ILFD core, `vco` bench of the CI run of 522c708, ngspice-45 with sky130A. The shaded band is 3.92 to 4.08 GHz.
+Tuning of all 16 VCO bands at vctl 0.45, 0.85 and 1.25 V at tt, ss and ff, VCO schematic loaded by the extracted ILFD core, `vco` bench of the CI run of cde5f7c, ngspice-45 with sky130A. The shaded band is 3.92 to 4.08 GHz.
 
 ![Lock transient at tt](lock_tt.png)
 
-Whole transistor loop at tt, schematics with the extracted ILFD core, `loop` bench of the CI run of 522c708, ngspice-45 with sky130A: the phase error at each reference edge after the pump is enabled, with the model as the CI run fitted it, following the band's measured tuning curve, and vctl over the run.
+Whole transistor loop at tt, schematics with the extracted ILFD core, `loop` bench of the CI run of cde5f7c, ngspice-45 with sky130A: the phase error at each reference edge after the pump is enabled, with the model as the CI run fitted it, following the band's measured tuning curve, and vctl over the run.
 
 ## Area
 
