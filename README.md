@@ -190,7 +190,7 @@ After `lol` in lock the controller waits for lock again, or calibrates again whe
 
 ### Controller flow
 
-`make flow` takes `rtl/escort_ctrl.sv` through the stock OpenROAD flow (`$FLOW_HOME`) on sky130hd, with `flow/config.mk` and `flow/escort_ctrl.sdc`. Yosys reads the RTL with its built-in `read_slang`. The reference domain is timed at 135 MHz and the fb domain at 160 MHz, with `clk_logic` a generated clock at the reference divided by 4 on a kit clock buffer that synthesis places after the divider, so the clock tree does not take the divider's feedback for a clock sink. Each crossing is constrained as the RTL synchronises it: the Gray-coded fb count, the heartbeat and the lost-reference toggle are bounded to one fb period into their first synchroniser stage, `rst_n` likewise into its three reset synchronisers, and the reference-domain snapshots, which load two reference periods before each rising edge of `clk_logic`, get a two-period setup multicycle. A 5 % derate applies early and late, and the flow repairs at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners together, then times each corner in its own session on the routed design, because with both loaded `clk_logic` takes the slow corner's delay up to its divider at the fast one too. The `flow` bench runs it on 2 cores, in 6.8 minutes in the CI run of cde5f7c, and prints the slack at each corner, the clocks and derate of the flow's final constraints, the routing and antenna violations, and the area, cell count and power at a 125 MHz reference.
+`make flow` takes `rtl/escort_ctrl.sv` through the stock OpenROAD flow (`$FLOW_HOME`) on sky130hd, with `flow/config.mk` and `flow/escort_ctrl.sdc`. Yosys reads the RTL with its built-in `read_slang`. The reference domain is timed at 135 MHz and the fb domain at 160 MHz, with `clk_logic` a generated clock at the reference divided by 4 on a kit clock buffer that synthesis places after the divider, so the clock tree does not take the divider's feedback for a clock sink. Each crossing is constrained as the RTL synchronises it: the Gray-coded fb count, the heartbeat and the lost-reference toggle are bounded to one fb period into their first synchroniser stage, `rst_n` likewise into its three reset synchronisers, and the reference-domain snapshots, which load two reference periods before each rising edge of `clk_logic`, get a two-period setup multicycle. A 5 % derate applies early and late, and the flow repairs at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners together, then times each corner in its own session on the routed design, because with both loaded `clk_logic` takes the slow corner's delay up to its divider at the fast one too. The timing report's `check_setup` lists two ports left without a delay on purpose: `rst_n`, which is asynchronous and bounded by its max delay, and the `clk_logic` output, which is a clock. The `flow` bench runs it on 2 cores, in 6.8 minutes in the CI run of cde5f7c, and prints the slack at each corner, the clocks and derate of the flow's final constraints, the routing and antenna violations, and the area, cell count and power at a 125 MHz reference.
 
 ## Model and loop runs
 
