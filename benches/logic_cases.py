@@ -61,6 +61,7 @@ async def cold_start_case(dut, name, f_ref):
     record(name, lock_us=summary["lock_us"], vco_band=summary["vco_band"], ilfd_band=summary["ilfd_band"],
            offset=offset)
     assert summary["locked"] and not summary["cal_fail"], summary
+    assert int(dut.lol.value) == 0, "lol set by the calibration itself"
     assert offset == summary["ilfd_band"] - summary["vco_band"], f"offset register reads {offset}"
     assert summary["lock_us"] <= LOCK_LIMIT_US, summary
     assert summary["vco_band"] == nearest_band(fit, 1 / harness.plant.period), summary
@@ -304,6 +305,7 @@ async def fb_stopped_in_trial(dut):
     assert misses > 0, "no missing fb edge counted"
     assert found == (4, 11) and walked_down, f"run {found}, the trim did not go on past the stop"
     assert summary["locked"] and not summary["cal_fail"], summary
+    assert int(dut.lol.value) == 0, "the stops of the trim set lol"
     assert summary["ilfd_band"] == choose_code(list(range(4, 12)), RUN_WIDTH), summary
 
 

@@ -185,7 +185,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
    * - X1
      - The pfd's window latches are clocked by the reset pulse, so when fb stops, up stays high and ``win`` and ``win_narrow`` keep the last reset's level. One code past its slip-free run the ILFD stops, and the controller read only the flags in a trial and in lock, so the trim could keep a code that stops fb and a locked part whose ILFD stops kept ``locked`` high. The plant flagged every reference cycle without fb, so no case showed it.
      - high
-     - The controller reads the synchronised fb count every logic cycle, and fewer than 3 of the 4 expected edges is a missing fb edge. It ends a trial as a slip, restarts the 64 clean cycles, and sets ``lol`` in LOCK_WAIT and LOCKED (``MISS_COUNT`` counts it). The plant's flags are latches that change only at a PFD reset.
+     - The controller reads the synchronised fb count every logic cycle, and fewer than 3 of the 4 expected edges is a missing fb edge. It ends a trial as a slip, restarts the 64 clean cycles, and sets ``lol`` in LOCK_WAIT and LOCKED (``MISS_COUNT`` counts it). The hold after a slip or a stop returns the ILFD code halfway through, not one cycle before the loop closes, so an ILFD that stopped has built up again before LOCK_WAIT counts missing edges. The plant's flags are latches that change only at a PFD reset.
      - The pfd bench prints both flags and up after fb stops behind a quiet and behind a flagged cycle, at every corner and the four crossing corners (flags low and high, up high, each time). Logic cases ``fb_stopped_in_trial`` and ``fb_stopped_in_lock``, own rows ``fb_stop_rejected`` and ``fb_stop_lol`` on each corner's fitted plant in the ``coldstart`` bench, and every case and cold start on the latching plant (the controller of 000f5b8 fails 10 of 19 cases there). The loop bench's ``stop`` mode (``make ilfd-stop``, outside CI, schematics around the extracted ILFD core, tree of 221d4b8) starts the locked transistor loop at the high end of the ILFD's slip-free run and steps the code one past it: at tt from 11 to 12 the ILFD's swing falls from 0.105 V to under 1 mV within two reference cycles, fb has no edge in the ten cycles after, and ``win`` and ``win_narrow`` stay low; at ss from 7 to 8 the same (0.134 V to 0.3 mV). At ff the run reaches code 15, so no code lies past it.
    * - X2
      - The drawn tank's wiring resistance (2 um met4 trunks, single via2 and via3 cuts) is not simulated, since extraction is capacitance-only, and one via carries the ILFD's whole 4 mA of bias.

@@ -535,9 +535,11 @@ module escort_ctrl #(
 
         // The loop takes up again on the start code, or on the chosen code once the walk
         // is over, because the last clean code can sit within a few MHz of its window edge,
-        // where the first pump kick would slip it again.
+        // where the first pump kick would slip it again. The code returns halfway through the
+        // hold, because an ILFD that stopped takes about 50 ns to build up again from rest
+        // (code 11 at tt in a band run), and LOCK_WAIT counts a missing fb edge as loss of lock.
         HOLD: begin
-          if (timer == 8'(HOLD_CYCLES - 2))
+          if (timer == 8'(HOLD_CYCLES / 2))
             walk_code <= resume == CENTRE ? centre_code[3:0] : start_code;
           if (timer == 8'(HOLD_CYCLES - 1)) begin
             cp_en      <= 1'b1;

@@ -145,7 +145,7 @@ The ILFD core is drawn and every bench that simulates it (vco, ilfd, spur, hold,
 
 ## Controller
 
-`rtl/escort_ctrl.sv` runs from `clk_logic`, the reference divided by 4, with both PFD flags counted in the reference domain and the band count and a watchdog in the fb domain. After reset it raises `bias_en` and `dcc_en` together and waits 1.28 us. Band search then holds vctl at vmid (`lpf_hold` high, `cp_en` low), takes binary steps counted over 128 reference cycles, and counts both bands of the bracket over 512 cycles, keeping the nearer. The ILFD code follows the VCO code through the offset register. With the loop closed and settled for 3 us, the trim walks the offset up and down until a trial shows slips, recovering through the hold after each slipping trial, and keeps the code that `model/ilfd_code.py` would choose. Lock is declared after 64 reference cycles without `win_narrow` and without a missing fb edge, and 4 cycles with `win_narrow` in 32 or a missing fb edge set `lol`. `cal_fail` is set for a band further than half a step plus one count from the target, for a missing fb, and for an ILFD that never runs clean.
+`rtl/escort_ctrl.sv` runs from `clk_logic`, the reference divided by 4, with both PFD flags counted in the reference domain and the band count and a watchdog in the fb domain. After reset it raises `bias_en` and `dcc_en` together and waits 1.28 us. Band search then holds vctl at vmid (`lpf_hold` high, `cp_en` low), takes binary steps counted over 128 reference cycles, and counts both bands of the bracket over 512 cycles, keeping the nearer. The ILFD code follows the VCO code through the offset register. With the loop closed and settled for 3 us, the trim walks the offset up and down until a trial shows slips, recovering through the hold after each slipping trial (the code returns halfway through the hold, so that an ILFD that stopped has built up again before the loop closes), and keeps the code that `model/ilfd_code.py` would choose. Lock is declared after 64 reference cycles without `win_narrow` and without a missing fb edge, and 4 cycles with `win_narrow` in 32 or a missing fb edge set `lol`. `cal_fail` is set for a band further than half a step plus one count from the target, for a missing fb, and for an ILFD that never runs clean.
 
 The PFD flags a reference cycle on `win` when its phase error exceeds about 400 ps, and on `win_narrow` beyond about 150 ps. Both flags are latches that take the error at each PFD reset, so when fb stops, up stays high and both keep the level the last reset gave them: low behind a quiet cycle, high behind a flagged one (pfd bench, schematic, at tt, ss and ff in the CI run of cde5f7c and at the four crossing corners by `signoff sim` of the crossing configuration on 13b7c42). The controller therefore also counts fb edges. The synchronised fb count is read every logic cycle, and fewer than 3 edges where 4 are expected is a missing fb edge (the count is sampled at reference edges, which in lock sit on the fb edges, so a running fb gives 3 to 5). One ILFD slip steps fb by one VCO period (250 ps), so only `win_narrow` sees it. The trim and the lock detector therefore read `win_narrow`. A code change also moves the ILFD's locking phase across its lock window and steps fb by up to 125 ps, so each trial waits 20 reference cycles after the code change before it counts `win_narrow` over 48 cycles. The wait is about twice the 9 cycles in which the loop model (`model/loop.py` on the nominal parameters at 125 MHz) brings a 125 ps step under 75 ps, half the narrow window. The ilfd bench measures the step between codes at the ends of the slip-free run at 23, 31 and 9 ps (tt, ss and ff, at the first divider, which fb follows; extracted ILFD core, CI run of 522c708), well inside the 125 ps the wait is sized for. A `win` flag or a missing fb edge ends a trial at once, even during the wait, because one code past the slip-free run the ILFD stops and the pump runs away. Band search does not read either flag; it fails on a count under half its target.
 
