@@ -7,7 +7,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # the edge-by-edge model a hundred times slower on a busy machine
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all signoff test unit tables gds sizing plots crossings ilfd-stop flow clean
+.PHONY: all signoff test unit tables gds wiring mim-alone ilfd-rc ilfd-cap ilfd-schematic sizing plots crossings ilfd-stop flow clean
 
 all: signoff
 
@@ -20,7 +20,7 @@ signoff: $(VENV)/done tables gds
 	signoff run signoff/escort.toml; status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-unit: $(VENV)/done
+unit: $(VENV)/done gds
 	$(VENV)/bin/python -m pytest -q tests
 
 # The sizing tables are built again from source, and signoff's rebuilt check compares them
@@ -30,6 +30,46 @@ tables: $(VENV)/done
 # The drawn ILFD core, from the kit's Magic device generators and layout/ilfd.py
 gds: $(VENV)/done
 	$(VENV)/bin/python layout/ilfd.py
+
+# The core's tank wiring resistance and current densities, from the drawn geometry
+wiring: $(VENV)/done
+	$(VENV)/bin/python layout/ilfd.py wiring
+
+# Two ilfd runs at ss on the core extracted with resistance, its coil without the computed wiring,
+# and the same two on the capacitance-only core, outside CI
+ilfd-rc: $(VENV)/done gds
+	sed -e 's/^\(RW[AB] [^ ]* [^ ]*\) [^ ]*/\1 1e-6/' cells/ilfd_coil.spice > build/ilfd_coil_rc.spice
+	grep -q '^RWA .* 1e-6 ' build/ilfd_coil_rc.spice
+	signoff sim runs/ilfd_rc.toml ilfd_point_centre ilfd_point_low --corner ss --samples 0
+	signoff sim runs/escort.toml ilfd_point_centre ilfd_point_low --corner ss --samples 0 --out build/signoff/escort_c
+
+# The fixed ILFD tank MIM 2 % smaller and larger, at tt and ss, outside CI
+ilfd-cap: $(VENV)/done gds
+	for corner in tt ss; do \
+	  signoff sim runs/escort.toml ilfd_cap_low ilfd_cap_high --corner $$corner --samples 0 \
+	    --out build/signoff/ilfd_cap_$$corner || exit 1; \
+	done
+
+# The ilfd and vco benches with the ILFD core's schematic at every corner, gathered into one
+# folder for the datasheet's schematic-against-extracted table, outside CI
+ilfd-schematic: $(VENV)/done
+	for corner in tt ss ff; do \
+	  signoff sim signoff/escort.toml ilfd vco --corner $$corner --schematic --samples 0 \
+	    --out build/signoff/escort_schematic_$$corner || exit 1; \
+	done
+	rm -rf build/signoff/escort_schematic; mkdir -p build/signoff/escort_schematic/spec
+	for corner in tt ss ff; do \
+	  cp -r build/signoff/escort_schematic_$$corner/spec/. build/signoff/escort_schematic/spec/; \
+	done
+
+# Lone MIMs of the ILFD tank against the kit's model, and the tank without Magic's plate overlap,
+# outside CI
+mim-alone: $(VENV)/done gds
+	$(VENV)/bin/python layout/mim_alone.py
+	signoff extract runs/mim_alone.toml
+	signoff extract --out build/signoff/mim_alone_ilfd signoff/escort_ilfd.toml ilfd
+	$(VENV)/bin/python layout/mim_alone.py compare
+	$(VENV)/bin/python layout/mim_alone.py tank
 
 # Every configuration, whole and side by side, each into its own log that is printed after;
 # OPEN (exit 0) lists what is pending, FAIL and ERROR stop the build

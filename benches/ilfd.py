@@ -23,8 +23,39 @@ TOLERANCE_GHZ = 0.01
 STEP = "5p"
 RETRY_STEP = "4p"
 RUN_MINUTES = 5
+RC_RUN_MINUTES = 60  # a core extracted with resistance runs some ten times slower
 WALK_LIMIT = 16
 START_CODE = 7
+MODES = ("full", "lock", "core", "point")
+
+# CORE ALONE
+# The drive on injp and injn is the VCO's least swing between 3.80 and 4.20 GHz, the lock rows'
+# span and 50 MHz each side (swing_least_v, one side's peak as output_swing() takes it), less
+# 10 %, at that run's common mode (common_mode_v). The figures come from `signoff sim
+# signoff/escort.toml vco --corner C --samples 0` on the working tree of bf9aef7 with the VCO's
+# fixed MIMs at 21.29 um, the redrawn ILFD core and its 29.6 um injection devices extracted:
+# 0.678 V at tt (band 9, vctl 0.45 V), 0.518 V at ss (band 7, 0.45 V) and 0.804 V at ff (band 12,
+# 0.45 V). Each corner keeps its own figure, because the VCO that drives the core sits on the same
+# die at the same corner. The margin covers the VCO's slow decay after the vco bench's 7 ns runs
+# and the harmonics that a sine leaves out.
+CORE_DRIVE_V = {"tt": (0.610, 0.914), "ss": (0.466, 0.909), "ff": (0.724, 0.943)}  # peak, common mode
+# The DCC's least input as the full bench measures it, clean-clone CI run of 3fabffc
+CORE_LEAST_SWING_V = {"tt": 0.060, "ss": 0.100, "ff": 0.030}
+# vbp: the bias cell's diode XM8 at the 40 uA that its NMOS mirror XM7 sinks
+BIAS_DIODE = "sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58"
+BIAS_CURRENT_A = 40e-6
+# vinj: the bias cell's divider tap, 16 of its 19 units up from vss
+VINJ_RATIO = 16 / 19
+# Each output carries the dcc's input network; the divider hangs on divclk, behind the dcc.
+# Cwire_inp 20 fF, plus XCa (2.0 fF/um2 over 11.45 um squared, 262 fF) in series with na:
+#   XM3 and XM4 gates at 2/3 of Cox W Leff (8.2 and 8.3 fF/um2)        4.8 fF
+#   their gate overlaps to the rails                                     0.75 fF
+#   their gate overlaps to pa, times 5 for the stage's gain of 4        3.7 fF
+#   half of XRfa's body (0.106 fF/um2, 0.35 by 102 um)                 1.9 fF
+#   drains and drain overlaps of XM36 and XM37                          1.5 fF
+# 12.7 fF, 12.1 fF in series with XCa, 32 fF in all. An .ac run of the dcc cell alone at 2 GHz
+# and tt reads 27.8 fF.
+LOAD_F = 32e-15
 
 # pump reference input
 LOADS = """
@@ -65,6 +96,11 @@ def subckt_lines(text, cell):
             yield number, "line", words
 
 
+def base(net):
+    """The net that a piece of an extraction with resistance (NET__piece) belongs to."""
+    return net.split("__")[0]
+
+
 def injection_devices(text):
     """Injection devices of the ilfd as {"a": [(line, words)], "b": [...]}.
 
@@ -75,7 +111,7 @@ def injection_devices(text):
     found = {"a": [], "b": []}
     for number, kind, words in subckt_lines(text, "ilfd"):
         if kind == "line" and words[0].upper().startswith("X") and len(words) > 5 and "nfet" in words[5]:
-            channel = {words[1], words[3]}
+            channel = {base(words[1]), base(words[3])}
             if channel == {"outp", "outn"}:
                 found["a"].append((number, words))
             elif channel == {"tapp", "tapn"}:
@@ -86,11 +122,69 @@ def injection_devices(text):
     return found
 
 
+def capacitors(text, cell="ilfd"):
+    """Capacitors of a cell as (line, words, kind), kind "mim" for the kit's MIM and "wire" for a bare C."""
+    for number, kind, words in subckt_lines(text, cell):
+        if kind != "line" or len(words) < 4:
+            continue
+        if words[0].upper().startswith("X") and "cap_mim" in words[3]:
+            yield number, words, "mim"
+        elif words[0].upper().startswith("C"):
+            yield number, words, "wire"
+
+
 def injection_variant(text, keep):
-    """Copy of the netlist with the other injection gate tied to vss."""
+    """Copy of the netlist in which only the kept injection device is driven.
+
+    The other device keeps its gate at vinj through its own resistor, so it still loads the
+    tank in triode; only its coupling MIM from injp is moved to vss. The extracted wiring
+    capacitance between injp and that gate, mostly the MIM's plate overlap, moves with it.
+    """
+    other = "b" if keep == "a" else "a"
+    gates = {base(words[2]) for _, words in injection_devices(text)[other]}
+    if len(gates) != 1:
+        raise BenchError(f"injection device {other} has gates on {sorted(gates)}, expected one net")
+    gate = gates.pop()
     lines = text.splitlines()
-    for number, words in injection_devices(text)["b" if keep == "a" else "a"]:
-        lines[number] = " ".join(words[:2] + ["vss"] + words[3:])
+    couplings = []
+    for number, words, kind in capacitors(text):
+        if {base(words[1]), base(words[2])} != {"injp", gate}:
+            continue
+        lines[number] = " ".join(["vss" if base(word) == "injp" and index in (1, 2) else word
+                                  for index, word in enumerate(words)])
+        if kind == "mim":
+            couplings.append(words[0])
+    if len(couplings) != 1:
+        raise BenchError(f"{len(couplings)} MIMs between injp and {gate}, the gate of injection device {other}, "
+                         f"expected one")
+    return "\n".join(lines) + "\n"
+
+
+def scale_fixed_caps(text, scale):
+    """Copy of the netlist with the fixed tank MIMs, those across outp and outn, scaled in capacitance.
+
+    Width and length each take the square root of the scale.
+    """
+    if not scale > 0:
+        raise BenchError(f"capacitance scale {scale} is not positive")
+    root = float(np.sqrt(scale))
+    lines = text.splitlines()
+    found = 0
+    for number, words, kind in capacitors(text):
+        if kind != "mim" or {base(words[1]), base(words[2])} != {"outp", "outn"}:
+            continue
+        sized = []
+        for word in words:
+            key, _, value = word.partition("=")
+            if key.lower() in ("w", "l") and value:
+                word = f"{key}={float(value) * root:.6g}"
+            sized.append(word)
+        if sized == words:
+            raise BenchError(f"fixed MIM {words[0]} has no w and l")
+        lines[number] = " ".join(sized)
+        found += 1
+    if not found:
+        raise BenchError("no MIM across outp and outn found in the ilfd netlist")
     return "\n".join(lines) + "\n"
 
 
@@ -108,7 +202,8 @@ def device_terminals(text, cell):
         model = next((word for word in words[1:] if word.startswith("sky130_fd_pr__")), "")
         count = words.index(model) - 1 if model else 0
         if "fet" in model or "diode" in model:
-            terminals = [ports.get(net, f"{instance}.{net}") for net in words[1:1 + count]]
+            # a piece of a port's net is read at the port
+            terminals = [ports.get(base(net), f"{instance}.{net}") for net in words[1:1 + count]]
             devices.append((f"{cell} {words[0]}", terminals))
     if ports is None or not devices:
         raise BenchError(f"no devices of {cell} found in the netlist")
@@ -154,6 +249,48 @@ def deck(vdd, vco_code, ilfd_code, vctl, vco_coil):
     return "\n".join(lines)
 
 
+def core_deck(vdd, ilfd_code, fin_ghz, drive):
+    peak, middle = drive
+    lines = [
+        f"VDD vdd 0 {vdd}",
+        f"VDDI vddi 0 {vdd}",
+        # bias sources standing in for the bias cell's outputs
+        f"XMBP vbp vbp vdd vdd {BIAS_DIODE}",
+        f"IBP vbp 0 {BIAS_CURRENT_A}",
+        f"VINJ vinj 0 {VINJ_RATIO * vdd:.4f}",
+        spice.code_sources("ib", ilfd_code, vdd),
+        # the VCO's two phases
+        f"VINP injp 0 SIN({middle} {peak} {fin_ghz * 1e9:.6e} 0 0 0)",
+        f"VINN injn 0 SIN({middle} {peak} {fin_ghz * 1e9:.6e} 0 0 180)",
+        "XILFD vddi 0 injp injn ib0 ib1 ib2 ib3 vinj vbp ilfd_p ilfd_n tapp tapn ct ilfd",
+        "XILFDCOIL ilfd_p ilfd_n tapp tapn ct 0 ilfd_coil",
+        f"CDCCP ilfd_p 0 {LOAD_F:.3e}",
+        f"CDCCN ilfd_n 0 {LOAD_F:.3e}",
+        # the full bench's 200 mV start
+        ".ic v(ilfd_p)=0.9 v(ilfd_n)=0.7",
+    ]
+    return "\n".join(lines)
+
+
+def settled_transient(corner, name, body, vectors, minutes=RUN_MINUTES):
+    """One trial's transient, tried again with a finer step and then with gear when trap stalls.
+
+    Trap now and then stalls near a bank switch; gear damps the ringing that stalls it.
+    """
+    for step, options in ((STEP, "method=trap"), (RETRY_STEP, "method=trap"), (STEP, "method=gear")):
+        try:
+            t, columns = spice.transient(corner, name, body, vectors, STOP_NS * 1e-9, step=step,
+                                         start=(STOP_NS - WINDOW_NS - 1) * 1e-9, minutes=minutes,
+                                         options=options)
+            break
+        except spice.SimulationError as error:
+            if "Timestep too small" not in str(error) or options == "method=gear":
+                raise
+            print(f"note: {name} stalled at {step} with {options}, run again", file=sys.stderr)
+    (corner.folder / f"{name}.txt").unlink()
+    return t, columns
+
+
 class Runner:
     def __init__(self, corner, netlists, terminals, min_swing, vco_coil=True):
         self.corner = corner
@@ -161,6 +298,7 @@ class Runner:
         self.terminals = terminals
         self.vco_coil = vco_coil
         self.min_swing = min_swing
+        self.minutes = RUN_MINUTES
         self.count = 0
         nets = {net for _, nets in terminals for net in nets}
         self.probes = sorted(net for net in nets if self.constant(net, 0, 0) is None and net not in NODES)
@@ -179,19 +317,7 @@ class Runner:
         corner = dataclasses.replace(self.corner, netlist=self.netlists[variant])
         vectors = [f"v({net})" if not net.startswith("i(") else net for net in NODES + self.probes]
         body = deck(corner.vdd, vco_code, ilfd_code, vctl, self.vco_coil)
-        # Trap now and then stalls near a bank switch, so a stalled run is tried again with a
-        # finer step and then with gear, which damps the ringing that stalls it.
-        for step, options in ((STEP, "method=trap"), (RETRY_STEP, "method=trap"), (STEP, "method=gear")):
-            try:
-                t, columns = spice.transient(corner, name, body, vectors, STOP_NS * 1e-9, step=step,
-                                             start=(STOP_NS - WINDOW_NS - 1) * 1e-9, minutes=RUN_MINUTES,
-                                             options=options)
-                break
-            except spice.SimulationError as error:
-                if "Timestep too small" not in str(error) or options == "method=gear":
-                    raise
-                print(f"note: {name} stalled at {step} with {options}, run again", file=sys.stderr)
-        (corner.folder / f"{name}.txt").unlink()
+        t, columns = settled_transient(corner, name, body, vectors, self.minutes)
         nodes = dict(zip(NODES + self.probes, columns))
         for _, nets in self.terminals:
             for net in nets:
@@ -201,6 +327,29 @@ class Runner:
         result["stress"], result["stress_at"] = terminal_stress(t, nodes, self.terminals)
         print(f"{name} {variant} vco {vco_code} vctl {vctl:.3f} ilfd {ilfd_code}: input {result['fin']:.4f} GHz, "
               f"slips {result['slips']}, drift {result['drift']:.3f}, swing {result['swing']:.3f} V, "
+              f"{'locked' if result['locked'] else 'not locked'}", file=sys.stderr, flush=True)
+        return result
+
+
+class CoreRunner:
+    """Trials of the ILFD core and its coil alone, driven by a sine, judged without the divider."""
+
+    def __init__(self, corner, drive, min_swing):
+        self.corner = corner
+        self.drive = drive
+        self.min_swing = min_swing
+        self.minutes = RUN_MINUTES
+        self.count = 0
+
+    def run(self, ilfd_code, fin_ghz):
+        self.count += 1
+        name = f"core{self.count:03d}"
+        body = core_deck(self.corner.vdd, ilfd_code, fin_ghz, self.drive)
+        t, columns = settled_transient(self.corner, name, body, ["v(injp)", "v(injn)", "v(ilfd_p)", "v(ilfd_n)"])
+        nodes = dict(zip(["vco_p", "vco_n", "ilfd_p", "ilfd_n"], columns))
+        result = judge(t, nodes, self.corner.vdd, self.min_swing, divider=False)
+        print(f"{name} ilfd {ilfd_code} at {fin_ghz:.4f} GHz: input {result['fin']:.4f} GHz, slips {result['slips']}, "
+              f"drift {result['drift']:.3f}, swing {result['swing']:.3f} V, "
               f"{'locked' if result['locked'] else 'not locked'}", file=sys.stderr, flush=True)
         return result
 
@@ -286,22 +435,25 @@ def drive(runner, tuning, variant, ilfd_code, target, within, tries=3, beyond=0.
 
 # LOCK RANGE
 
-def lock_end(runner, tuning, variant, ilfd_code, good, direction, first, step, resolution, search=SEARCH_GHZ):
-    """Furthest locked input from good in one direction, to within resolution, in GHz.
+def end_search(aim, probe, ilfd_code, centre, direction, first, step, resolution, search):
+    """Furthest locked input from the centre run in one direction, to within resolution, in GHz.
 
-    The search starts at first and goes outward in steps, then bisects. Every
-    run counts at the frequency it reached, so a run that misses its target
-    still moves an end. Inside the span every point must be reached by the
-    VCO, or the bench fails. Returns the end and whether it is a lock edge
-    (a run beyond it slipped) rather than the search's bound or the VCO's reach.
+    aim(target) returns a run near target, or raises BenchError where the drive cannot
+    reach it; probe(target) returns one run aimed at target wherever it lands. The search
+    starts at first and goes outward in steps, then bisects. Every run counts at the
+    frequency it reached, so a run that misses its target still moves an end. Inside the
+    span every point must be reached, or the bench fails. Returns the end, whether it is a
+    lock edge (a run beyond it slipped) rather than the search's bound or the drive's reach,
+    and the swing of the locked run at the end.
     """
     edge = SPAN_GHZ[0] if direction < 0 else SPAN_GHZ[1]
     limit = search[0] if direction < 0 else search[1]
+    good, swing = centre["fin"], centre["swing"]
     bad = None
     target = first
     for _ in range(OUTWARD_RUNS):
         try:
-            result = drive(runner, tuning, variant, ilfd_code, target, TOLERANCE_GHZ, beyond=direction * 0.5 * step)
+            result = aim(target)
         except BenchError:
             if direction * (target - edge) <= 1e-9:
                 raise
@@ -311,7 +463,7 @@ def lock_end(runner, tuning, variant, ilfd_code, good, direction, first, step, r
             bad = result["fin"]
             break
         if direction * (result["fin"] - good) > 0:
-            good = result["fin"]
+            good, swing = result["fin"], result["swing"]
         if direction * (target - limit) >= -1e-9:
             break
         target = round(target + direction * step, 4)
@@ -321,26 +473,49 @@ def lock_end(runner, tuning, variant, ilfd_code, good, direction, first, step, r
     for _ in range(4):
         if bad is None or abs(bad - good) <= resolution:
             break
-        code, vctl = tuning.setting(0.5 * (good + bad))
-        result = runner.run(variant, code, ilfd_code, vctl)
-        tuning.add(code, vctl, result["fin"])
+        result = probe(0.5 * (good + bad))
         fin = result["fin"]
         if result["locked"] and direction * (fin - good) > 0:
-            good = fin
+            good, swing = fin, result["swing"]
         elif not result["locked"] and direction * (bad - fin) > 0:
             bad = fin
         if direction * (fin - good) <= 0 and not result["locked"]:
             raise BenchError(f"code {ilfd_code} slips at {fin:.4f} GHz inside its locked range")
-    return good, bad is not None
+    return good, bad is not None, swing
+
+
+def lock_end(runner, tuning, variant, ilfd_code, centre, direction, first, step, resolution, search=SEARCH_GHZ):
+    """end_search with the VCO as the drive, tuned by band and vctl."""
+    def aim(target):
+        return drive(runner, tuning, variant, ilfd_code, target, TOLERANCE_GHZ, beyond=direction * 0.5 * step)
+
+    def probe(target):
+        code, vctl = tuning.setting(target)
+        result = runner.run(variant, code, ilfd_code, vctl)
+        tuning.add(code, vctl, result["fin"])
+        return result
+
+    return end_search(aim, probe, ilfd_code, centre, direction, first, step, resolution, search)
 
 
 def lock_range(runner, tuning, variant, ilfd_code, centre, first, step, resolution, search=SEARCH_GHZ):
-    """Both ends as ((low, edge), (high, edge)), or None when the centre does not lock."""
+    """Both ends as ((low, edge, swing), (high, edge, swing)), or None when the centre does not lock."""
     if not centre["locked"]:
         return None
-    return tuple(lock_end(runner, tuning, variant, ilfd_code, centre["fin"], direction, start, step, resolution,
-                          search)
+    return tuple(lock_end(runner, tuning, variant, ilfd_code, centre, direction, start, step, resolution, search)
                  for direction, start in zip((-1, 1), first))
+
+
+def core_range(runner, ilfd_code, centre):
+    """Both ends of the core's range under the sine, which lands on every frequency it is set to."""
+    def trial(target):
+        return runner.run(ilfd_code, target)
+
+    if not centre["locked"]:
+        raise BenchError(f"the chosen code {ilfd_code} does not lock at {TARGET_GHZ} GHz")
+    return tuple(end_search(trial, trial, ilfd_code, centre, direction, start, OUTWARD_GHZ, RESOLUTION_GHZ,
+                            SEARCH_GHZ)
+                 for direction, start in zip((-1, 1), SPAN_GHZ))
 
 
 # CODE CHOICE
@@ -435,30 +610,89 @@ def code_phases(results, clean, train="divider"):
 # MAIN
 
 def print_choice(chosen, clean, low, high):
-    """The chosen code, the slip-free run and the chosen code's lock range with its edge flags."""
+    """The chosen code, the slip-free run and the chosen code's lock range with its edge flags and swings."""
     print(f"code_chosen = {chosen}")
     print(f"code_low = {clean[0]}")
     print(f"code_high = {clean[-1]}")
-    for side, (value, is_edge) in (("low", low), ("high", high)):
+    for side, (value, is_edge, swing) in (("low", low), ("high", high)):
         print(f"lock_{side}_ghz = {value:.4f}")
         print(f"lock_{side}_edge = {int(is_edge)}")
+        print(f"lock_{side}_swing_v = {swing:.4f}")
 
 
-def main(mode="full"):
-    """mode "full" measures every ILFD figure; "lock" only the chosen code and its lock range,
-    for the drawn core's own configuration."""
-    if mode not in ("full", "lock"):
-        raise BenchError(f"unknown mode {mode!r}, expected full or lock")
+def print_bounds(low, high):
+    for side, (value, is_edge, swing) in (("low", low), ("high", high)):
+        what = "a lock edge" if is_edge else "the search's bound, the range reaches at least this far"
+        print(f"note: lock_{side}_ghz {value:.4f} is {what}, swing {swing * 1e3:.1f} mV there", file=sys.stderr)
+
+
+def core(corner):
+    """The core and its coil alone: calibrated code and its lock range under the VCO's least drive."""
+    if corner.name not in CORE_DRIVE_V or corner.name not in CORE_LEAST_SWING_V:
+        raise BenchError(f"no core drive or dcc limit for corner {corner.name}")
+    drive = CORE_DRIVE_V[corner.name]
+    least = CORE_LEAST_SWING_V[corner.name]
+    print(f"note: sine of {drive[0]:.3f} V peak each side at {drive[1]:.3f} V, judged against {least:.3f} V",
+          file=sys.stderr, flush=True)
+    runner = CoreRunner(corner, drive, least)
+
+    # SLIP-FREE CODES AT 4.0 GHZ
+    results = {}
+
+    def locked(ilfd_code):
+        if ilfd_code not in results:
+            results[ilfd_code] = runner.run(ilfd_code, TARGET_GHZ)
+        return results[ilfd_code]["locked"]
+
+    clean = slip_free_run(locked, START_CODE, WALK_LIMIT)
+    if not clean:
+        raise BenchError(f"no ILFD code locks at {TARGET_GHZ} GHz")
+    chosen = choose_code(clean, RUN_WIDTH)
+    if not locked(chosen):
+        raise BenchError(f"code {chosen} slips inside the slip-free run {clean[0]} to {clean[-1]}")
+
+    # LOCK RANGE
+    low, high = core_range(runner, chosen, results[chosen])
+    print_choice(chosen, clean, low, high)
+    print_bounds(low, high)
+    print(f"swing_v = {results[chosen]['swing']:.3f}")
+    print(f"runs = {runner.count}")
+    return 0
+
+
+def main(mode="full", scale=None, *point):
+    """mode "full" measures every ILFD figure; "lock" only the chosen code and its lock range with the
+    VCO's drive; "core" the same on the core and its coil alone under a sine. scale multiplies the
+    fixed tank MIM's capacitance. "point" runs one ILFD code (in place of scale) at one VCO code
+    and vctl, for the core extracted with resistance, whose runs are too slow for a search."""
+    if mode not in MODES:
+        raise BenchError(f"unknown mode {mode!r}, expected one of {', '.join(MODES)}")
     corner = spice.corner_from_environment()
     text = Path(corner.netlist).read_text()
-    netlists = {"both": corner.netlist}
-    for keep in ("a", "b"):
-        path = corner.folder / f"netlist_{keep}.spice"
-        path.write_text(injection_variant(text, keep))
-        netlists[keep] = str(path)
-    bodies = {words[4] for devices in injection_devices(text).values() for _, words in devices}
+    if mode == "point":
+        if scale is None or len(point) != 2:
+            raise BenchError("point needs an ILFD code, a VCO code and a vctl")
+        ilfd_code, vco_code, vctl = int(scale), int(point[0]), float(point[1])
+        scale = None
+    if scale is not None:
+        scale = float(scale)
+        text = scale_fixed_caps(text, scale)
+        path = corner.folder / "netlist_scaled.spice"
+        path.write_text(text)
+        corner = dataclasses.replace(corner, netlist=str(path))
+        print(f"fixed_cap_scale = {scale:.4f}")
+    bodies = {base(words[4]) for devices in injection_devices(text).values() for _, words in devices}
     if len(bodies) != 1 or not bodies <= {"ct", "vss"}:
         raise BenchError(f"injection device bodies on {sorted(bodies)}, expected one of ct and vss")
+    if mode == "core":
+        return core(corner)
+
+    netlists = {"both": corner.netlist}
+    if mode == "full":
+        for keep in ("a", "b"):
+            path = corner.folder / f"netlist_{keep}.spice"
+            path.write_text(injection_variant(text, keep))
+            netlists[keep] = str(path)
     terminals = device_terminals(text, "ilfd")
 
     # DCC'S LEAST INPUT
@@ -467,7 +701,18 @@ def main(mode="full"):
 
     # The vco cell may hold its own coil, so vco_coil is added only where it does not.
     runner = Runner(corner, netlists, terminals, least, vco_coil=not coil_inside_vco(text))
+    if any("__" in net for _, nets in terminals for net in nets):
+        runner.minutes = RC_RUN_MINUTES
     tuning = Tuning()
+    if mode == "point":
+        result = runner.run("both", vco_code, ilfd_code, vctl)
+        print(f"code_chosen = {ilfd_code}")
+        print(f"input_ghz = {result['fin']:.4f}")
+        print(f"locked = {int(result['locked'])}")
+        print(f"swing_v = {result['swing']:.4f}")
+        print(f"common_mode_v = {result['cm']:.3f}")
+        print(f"runs = {runner.count}")
+        return 0
 
     # VCO AT THE TARGET
     first = runner.run("both", 7, START_CODE, 0.85)
@@ -486,9 +731,10 @@ def main(mode="full"):
     if mode == "lock":
         if chosen not in results:
             results[chosen] = runner.run("both", code, chosen, vctl)
-        (low, low_edge), (high, high_edge) = lock_range(runner, tuning, "both", chosen, results[chosen], SPAN_GHZ,
-                                                        OUTWARD_GHZ, RESOLUTION_GHZ)
-        print_choice(chosen, clean, (low, low_edge), (high, high_edge))
+        low, high = lock_range(runner, tuning, "both", chosen, results[chosen], SPAN_GHZ, OUTWARD_GHZ,
+                               RESOLUTION_GHZ)
+        print_choice(chosen, clean, low, high)
+        print_bounds(low, high)
         print(f"runs = {runner.count}")
         return 0
     fill_codes(runner, code, vctl, clean, results, chosen)
@@ -498,17 +744,14 @@ def main(mode="full"):
     phases = code_phases(results, measured)
     output_phases = code_phases(results, measured, "out")
 
-    # LOCK RANGE, BOTH INJECTIONS, AND EACH ALONE AT TT
-    (low, low_edge), (high, high_edge) = lock_range(runner, tuning, "both", chosen, centre, SPAN_GHZ, OUTWARD_GHZ,
-                                                    RESOLUTION_GHZ)
+    # LOCK RANGE, BOTH INJECTIONS AND EACH ALONE
+    # Each device alone is searched in 0.1 GHz steps only, to hold the bench's time.
+    low, high = lock_range(runner, tuning, "both", chosen, centre, SPAN_GHZ, OUTWARD_GHZ, RESOLUTION_GHZ)
     single = {}
-    if corner.name == "tt":
-        for keep in ("a", "b"):
-            alone = runner.run(keep, code, chosen, vctl)
-            single[keep] = lock_range(runner, tuning, keep, chosen, alone, (TARGET_GHZ - 0.1, TARGET_GHZ + 0.1),
-                                      0.1, 0.1, SINGLE_SEARCH_GHZ)
-    else:
-        print(f"note: single-injection ranges are run at tt only, not at {corner.name}", file=sys.stderr)
+    for keep in ("a", "b"):
+        alone = runner.run(keep, code, chosen, vctl)
+        single[keep] = alone, lock_range(runner, tuning, keep, chosen, alone, (TARGET_GHZ - 0.1, TARGET_GHZ + 0.1),
+                                         0.1, 0.1, SINGLE_SEARCH_GHZ)
 
     # Every locked run of both injections counts, so on and off bank switches are both covered
     stressed = [result for result in results.values() if result["locked"]]
@@ -516,17 +759,17 @@ def main(mode="full"):
 
     print(f"least_swing_v = {least:.3f}")
     print(f"vco_code = {code}")
-    print_choice(chosen, clean, (low, low_edge), (high, high_edge))
+    print_choice(chosen, clean, low, high)
     print(f"run_width = {len(clean)}")
-    for side, value, is_edge in (("low", low, low_edge), ("high", high, high_edge)):
-        what = "a lock edge" if is_edge else "the search's bound, the range reaches at least this far"
-        print(f"note: lock_{side}_ghz {value:.4f} is {what}", file=sys.stderr)
+    print_bounds(low, high)
 
-    for keep, ends in single.items():
+    for keep, (alone, ends) in single.items():
+        print(f"swing_{keep}_v = {alone['swing']:.3f}")
         if ends is None:
-            print(f"note: injection {keep} alone does not lock at {TARGET_GHZ} GHz", file=sys.stderr)
+            print(f"note: injection {keep} alone does not lock at {alone['fin']:.4f} GHz, swing "
+                  f"{alone['swing'] * 1e3:.1f} mV", file=sys.stderr)
             continue
-        (lo, lo_edge), (hi, hi_edge) = ends
+        (lo, lo_edge, _), (hi, hi_edge, _) = ends
         print(f"lock_low_{keep}_ghz = {lo:.4f}")
         print(f"lock_high_{keep}_ghz = {hi:.4f}")
         print(f"lock_low_{keep}_edge = {int(lo_edge)}")
@@ -573,7 +816,7 @@ def main(mode="full"):
 
 if __name__ == "__main__":
     try:
-        sys.exit(main(*sys.argv[1:2]))
+        sys.exit(main(*sys.argv[1:5]))
     except (BenchError, LockError, spice.SimulationError, ValueError, OSError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import measure  # noqa: E402
+from model.ilfd_lock import output_swing  # noqa: E402
 from model.spice import SimulationError, corner_from_environment, run_deck  # noqa: E402
 
 CODES = range(16)
@@ -25,6 +26,7 @@ CHARGE_STEP_V = 0.04
 CHARGE_BEFORE_NS = (2, 6)
 CHARGE_AFTER_NS = (8, 13)
 OPTIONS = "method=trap gminsteps=0 bypass=1"
+DRIVE_GHZ = (3.80, 4.20)  # the ilfd lock rows' span, 3.85 to 4.15 GHz, and 50 MHz each side
 MINUTES = 15
 
 # pump reference input
@@ -221,6 +223,31 @@ def simulate(corner, name, drive, runs, vectors, stop_ns=STOP_NS, start_ns=STOP_
     return found
 
 
+def least_drive(runs, band=DRIVE_GHZ):
+    """Smallest tank swing over the runs whose frequency lies in band, as the ILFD bench measures its output.
+
+    runs maps a label to (t, {vector: column}) with v(outp) and v(outn). The swing is one
+    side's peak, a quarter of the differential peak to peak, the least over any 2 ns of the
+    run. Returns (swing, common mode, frequency in GHz, label) of the run with the least.
+    """
+    least = None
+    for label, (t, v) in runs.items():
+        tank = v["v(outp)"] - v["v(outn)"]
+        edges = measure.edge_times(t, tank, 0.0)
+        if len(edges) < 4:
+            raise ValueError(f"run {label} holds {len(edges)} tank edges")
+        fin = (len(edges) - 1) / (edges[-1] - edges[0]) / 1e9
+        if not band[0] <= fin <= band[1]:
+            continue
+        swing = output_swing(t, tank, edges)
+        if least is None or swing < least[0]:
+            middle = 0.5 * (v["v(outp)"] + v["v(outn)"])
+            least = (swing, float(np.mean(middle[t >= edges[0]])), fin, label)
+    if least is None:
+        raise ValueError(f"no run lies between {band[0]} and {band[1]} GHz")
+    return least
+
+
 def frequency_ghz(run):
     t, v = run
     return measure.frequency(t, v["v(outp)"] - v["v(outn)"], 0.0) / 1e9
@@ -304,6 +331,13 @@ def main():
     t, v = filtered[sweep_label(nearest, lock_points[1])]
     ripple = harmonic_amplitude(t, v["v(vctl)"], v["v(outp)"] - v["v(outn)"], 2) * 1e3
 
+    # LEAST DRIVE FOR THE ILFD
+    # Runs after start-up only, as for the device voltages below
+    drives = {}
+    for deck, runs in (("bands", bands), ("nearest", local), ("filter", filtered)):
+        drives.update({f"{deck} {label}": run for label, run in runs.items()})
+    drive = least_drive(drives)
+
     # DEVICE VOLTAGES
     # Every band at both vctl ends and mid range, the local probes and the filter runs, all
     # taken after start-up. The charge runs hold their start-up and are left out.
@@ -337,6 +371,12 @@ def main():
     print(f"reach_high_ghz = {table.max():.4f}")
     print(f"band_reach_mhz = {reach:.1f}")
     print(f"power_mw = {power:.2f}")
+    print(f"swing_least_v = {drive[0]:.3f}")
+    print(f"common_mode_v = {drive[1]:.3f}")
+    deck, label = drive[3].split()
+    code, vctl = label.split("_")
+    print(f"note: least swing between {DRIVE_GHZ[0]} and {DRIVE_GHZ[1]} GHz in band {code} at vctl {vctl} V "
+          f"in the {deck} runs, {drive[2]:.4f} GHz", file=sys.stderr)
     print(f"max_terminal_v = {worst[0]:.3f}")
     print(f"largest terminal voltage on {worst[1]}, between {worst[2]} and {worst[3]}, {worst[4]}")
     return 0

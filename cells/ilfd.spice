@@ -1,7 +1,7 @@
 .subckt ilfd vdd vss injp injn b0 b1 b2 b3 vinj vbp outp outn tapp tapn ct
 
 * CORE
-XMP ct vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=100 $ 100 copies of the 4/0.5 vbp diode, 4.0 mA into the centre tap, keeps the swing above the dcc's need at ss under the wider injection devices
+XMP ct vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=120 $ 120 copies of the 4/0.5 vbp diode, 4.8 mA into the centre tap, keeps the ss swing above the dcc's need with the tank wiring's resistance in the coil model
 XM1 outp outn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ keeps oscillating under the injection devices' triode load, tank CM near 0.8 V
 XM2 outn outp vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ matches M1
 XCF1 outp outn sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3 $ fixed tank capacitance, centres the slip-free run at 4.0 GHz input near code 7 at tt on the extracted core
@@ -11,16 +11,16 @@ XCF2 outn outp sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3 $ second half, plates sw
 * M3, M4 and their dummies sit in a deep n-well p-well tied to ct. With the body on vss the
 * gate (vinj plus the VCO swing) would see over 2.1 V to the body, and the body effect
 * would cost lock range.
-XM3 outp g3 outn ct sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ injection across the tank, its triode resistance lowers the loaded Q; 24 um widens the slip-free run at ss from 3 to 5 codes, where 16 um left 3.870 GHz
-XM4 tapp g4 tapn ct sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ second injection across the coil taps, same gate phase as M3 so the currents add
+XM3 outp g3 outn ct sky130_fd_pr__nfet_01v8 w=29.6 l=0.15 nf=4 ad=4.292 as=6.438 pd=30.76 ps=46.14 $ injection across the tank, its triode resistance lowers the loaded Q; 29.6 um takes the core alone under the VCO's least drive down to 3.825 GHz at ss, where 24 um left 3.869 and 36 um slowed the start from rest so that ff cold starts failed
+XM4 tapp g4 tapn ct sky130_fd_pr__nfet_01v8 w=29.6 l=0.15 nf=4 ad=4.292 as=6.438 pd=30.76 ps=46.14 $ second injection across the coil taps, same gate phase as M3 so the currents add
 XC3 injp g3 sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25 $ about 85% of the VCO swing reaches the gate
 XC4 injp g4 sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25 $ as C3
 XR3 vinj g3 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ about 19 kohm, high-pass corner near 30 MHz
 XR4 vinj g4 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ as XR3
 
 * DUMMY LOAD ON THE OTHER VCO PHASE
-XM3D ct g3d ct ct sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ copy of M3 so injn sees the gate load of injp
-XM4D ct g4d ct ct sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ copy of M4
+XM3D ct g3d ct ct sky130_fd_pr__nfet_01v8 w=29.6 l=0.15 nf=4 ad=4.292 as=6.438 pd=30.76 ps=46.14 $ copy of M3 so injn sees the gate load of injp
+XM4D ct g4d ct ct sky130_fd_pr__nfet_01v8 w=29.6 l=0.15 nf=4 ad=4.292 as=6.438 pd=30.76 ps=46.14 $ copy of M4
 XC3D injn g3d sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25 $ copy of C3
 XC4D injn g4d sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25 $ copy of C4
 XR3D vinj g3d vss sky130_fd_pr__res_high_po w=0.35 l=20 $ copy of XR3

@@ -12,8 +12,8 @@ XMP1 outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=0.15 nf=30 ad=13.05 as=13.
 XMP2 outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=0.15 nf=30 ad=13.05 as=13.92 pd=98.7 ps=105.3 $ 19 uA/um, gm/ID near 5.6 (sizing/pfet_01v8.csv), 9.5 mS
 
 * FIXED CAPACITANCE
-XCX1 outp vss sky130_fd_pr__cap_mim_m3_1 w=21.42 l=21.42 $ 0.92 pF fixed, puts the bank span at 3.59 to 4.41 GHz at tt; 32 fF under 0.95 pF, 11 fF because the low-Vt pair moved every band about 14 MHz down and 21 fF because the extracted ILFD core's load moved them about 20 MHz more
-XCX2 outn vss sky130_fd_pr__cap_mim_m3_1 w=21.42 l=21.42 $ as XCX1
+XCX1 outp vss sky130_fd_pr__cap_mim_m3_1 w=21.29 l=21.29 $ 0.91 pF fixed, puts the bank span at 3.59 to 4.41 GHz at tt; 43 fF under 0.95 pF, 11 fF because the low-Vt pair moved every band about 14 MHz down, 21 fF because the extracted ILFD core's load moved them about 20 MHz more and 11 fF because its 29.6 um injection gates moved them about 10 MHz more
+XCX2 outn vss sky130_fd_pr__cap_mim_m3_1 w=21.29 l=21.29 $ as XCX1
 
 * VARACTOR
 * The gates are AC-coupled and biased from a divider of vdd, because gates tied to the

@@ -3,19 +3,22 @@
 
     python doc/datasheet.py RUN_FOLDER "RUN NAME" [--drawn DRAWN_FOLDER]
                             [--schematic SCHEMATIC_FOLDER "SCHEMATIC RUN NAME"]
+                            [--extracted EXTRACTED_FOLDER "EXTRACTED RUN NAME"]
 
 RUN_FOLDER is the configuration's folder of a `signoff run` (build/signoff/escort), whose
 spec/BENCH/CORNER folders hold each bench's printed figures. DRAWN_FOLDER is the drawn ILFD
 core's folder of the same run (build/signoff/escort_ilfd): its report gives the core's area,
 wiring capacitance and DRC and LVS, its ilfd bench the lock range on that block alone.
-SCHEMATIC_FOLDER is a run of the models configuration from before the core was drawn, whose
-ILFD and VCO figures are set beside the extracted ones. The tables go between the markers in
-doc/datasheet.md; the text around them is kept. A figure a bench did not print is written as
-"not printed".
+SCHEMATIC_FOLDER is a run of the models configuration's ilfd and vco benches with the ILFD core
+as its schematic (make ilfd-schematic), whose ILFD and VCO figures are set beside the extracted
+ones: those of RUN_FOLDER, or of EXTRACTED_FOLDER, a run of the same commit as the schematic run.
+The tables go between the markers in doc/datasheet.md; the text around them is kept. A figure a
+bench did not print is written as "not printed".
 """
 import argparse
 import json
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -158,7 +161,7 @@ def lock_range_text(run, c, suffix=""):
     for side in ("low", "high"):
         value = run.value("ilfd", c, f"lock_{side}{suffix}_ghz")
         if value is None:
-            return "tt only" if suffix and c != "tt" else "not printed"
+            return "not printed"
         values.append(f"{float(value):.3f}")
         if run.value("ilfd", c, f"lock_{side}{suffix}_edge") != "1":
             bounds.append(side)
@@ -240,8 +243,14 @@ def block_table(run):
         [ILFD, *per_corner("VCO code and ILFD code chosen at 4.0 GHz", chosen)],
         [ILFD, *per_corner("slip-free codes at 4.0 GHz", codes)],
         [ILFD, *per_corner("slip-free input range, both injection devices (GHz)", bounded())],
-        [ILFD, *per_corner("with the tank device alone (GHz)", bounded("_a"))],
-        [ILFD, *per_corner("with the tap device alone (GHz)", bounded("_b"))],
+        [ILFD, *per_corner("swing of that code at the low and high end of its range (V)",
+                             pair("ilfd", "lock_low_swing_v", "lock_high_swing_v", 3, ", "))],
+        [ILFD, *per_corner("with the tank device alone, the tap device's gate at vinj without drive (GHz)",
+                             bounded("_a"))],
+        [ILFD, *per_corner("with the tap device alone, the tank device's gate at vinj without drive (GHz)",
+                             bounded("_b"))],
+        [ILFD, *per_corner("swing at 4.0 GHz with the tank device alone and with the tap device alone (V)",
+                             pair("ilfd", "swing_a_v", "swing_b_v", 3, ", "))],
         [ILFD, *per_corner("one code past each end of the slip-free run", beyond)],
         [ILFD, *per_corner("fb step between codes at the run's ends, and over the run (ps)", fb_step)],
         [ILFD, *per_corner("dcc's least input, corrector held (V)",
@@ -310,15 +319,18 @@ def drawn_table(drawn):
             per_corner("ILFD code chosen at 4.0 GHz, of the slip-free codes",
                        lambda c: f"{drawn.value('ilfd', c, 'code_chosen')} of {drawn.value('ilfd', c, 'code_low')} "
                                  f"to {drawn.value('ilfd', c, 'code_high')}", ""),
-            per_corner("slip-free input range of that code, driven by the VCO (GHz)",
+            per_corner("slip-free input range of that code, driven by the sine (GHz)",
                        lambda c: lock_range_text(drawn, c),
                        "from at most 3.85 to at least 4.15"),
+            per_corner("swing of that code at the low and high end of its range (V)",
+                       lambda c: drawn.numbers("ilfd", c, ["lock_low_swing_v", "lock_high_swing_v"], 3), ""),
+            per_corner("swing at 4.0 GHz, chosen code (V)", lambda c: drawn.number("ilfd", c, "swing_v", 3), ""),
         ]),
     ]
     return "\n".join(lines)
 
 
-def extraction_table(run, schematic, name):
+def extraction_table(run, schematic, name, extracted_name):
     def both(bench, figure, digits):
         return lambda c: f"{schematic.number(bench, c, figure, digits)}, {run.number(bench, c, figure, digits)}"
 
@@ -333,11 +345,31 @@ def extraction_table(run, schematic, name):
         per_corner("highest input locked, chosen code (GHz)", both("ilfd", "lock_high_ghz", 3)),
         per_corner("ILFD output swing, peak each side (V)", both("ilfd", "swing_v", 3)),
         per_corner("ILFD supply power (mW)", both("ilfd", "power_mw", 2)),
+        per_corner("swing of the chosen code at its range's low end (V)", both("ilfd", "lock_low_swing_v", 3)),
+        per_corner("swing of the chosen code at its range's high end (V)", both("ilfd", "lock_high_swing_v", 3)),
         per_corner("VCO coverage, low end (GHz)", both("vco", "cover_low_ghz", 3)),
         per_corner("VCO coverage, high end (GHz)", both("vco", "cover_high_ghz", 3)),
     ]
-    return (f"Each cell gives the schematic figure ({name}) and then the extracted one.\n\n"
+    return (f"Each cell gives the schematic figure ({name}) and then the extracted one ({extracted_name}).\n\n"
             + table(["figure", *CORNERS], rows))
+
+
+def wiring_section():
+    """The drawn core's tank series resistance and current density, from layout/ilfd.py's geometry."""
+    sys.path.insert(0, str(ROOT / "layout"))
+    import wiring
+    done = subprocess.run([sys.executable, str(ROOT / "layout" / "ilfd.py"), "wiring"], cwd=ROOT,
+                          capture_output=True, text=True)
+    if done.returncode != 0 or "| net |" not in done.stdout:
+        raise SystemExit(f"error: layout/ilfd.py wiring failed:\n{done.stderr}")
+    return ("Computed by `layout/ilfd.py wiring` (`make wiring`) from the drawn geometry, with the sheet and "
+            "cut resistances of the SKY130 Magic technology description (extract section) and the current "
+            "limits of the SKY130 high-density standard cell library's technology LEF (layer sections, at 90 C; "
+            "a cut's rms current is held to its DC limit, since the LEF gives none). Extraction is "
+            "capacitance-only, so the series resistance goes into the coil's model (`RWA` and `RWB` in "
+            "`cells/ilfd_coil.spice`, half of the worst code each). The tank's rms currents are for "
+            f"{wiring.SWING_V:.2f} V peak a side at {wiring.OUTPUT_HZ / 1e9:.1f} GHz at the code that loads each "
+            f"piece most; ct, vdd and vss carry {wiring.SUPPLY_MA:.1f} mA DC.\n\n" + done.stdout.strip())
 
 
 def controller_line(run):
@@ -375,6 +407,7 @@ def main():
     parser.add_argument("name")
     parser.add_argument("--drawn")
     parser.add_argument("--schematic", nargs=2, metavar=("FOLDER", "NAME"))
+    parser.add_argument("--extracted", nargs=2, metavar=("FOLDER", "NAME"))
     args = parser.parse_args()
     run = Run(args.run)
     name = args.name
@@ -387,8 +420,10 @@ def main():
     if args.drawn:
         parts.append("### Drawn ILFD core (extracted), on its own configuration\n\n" + drawn_table(Run(args.drawn)))
     if args.schematic:
+        extracted, extracted_name = (Run(args.extracted[0]), args.extracted[1]) if args.extracted else (run, name)
         parts.append("### The rows the extraction moves: schematic and extracted ILFD core\n\n"
-                     + extraction_table(run, Run(args.schematic[0]), args.schematic[1]))
+                     + extraction_table(extracted, Run(args.schematic[0]), args.schematic[1], extracted_name))
+    parts.append("### Drawn ILFD core: tank wiring resistance and current density\n\n" + wiring_section())
     parts += ["### Controller\n\n" + controller_line(run) + "\n\n" + flow_table(run), END]
     blocks = "\n\n".join(parts)
     path = ROOT / "doc" / "datasheet.md"

@@ -34,7 +34,7 @@ def main():
     view.zoom_fit()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.save_image(str(PNG), 560, 1100)
+    view.save_image(str(PNG), 560, 1130)  # about the core's 127 by 258 um
     print(f"wrote {PNG}")
 
 

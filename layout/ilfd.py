@@ -26,6 +26,8 @@ import sys
 
 import gdstk
 
+from wiring import MIM_F_PER_UM2, Piece, Tank, report
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "gds"
 DEVICES_DIR = OUT / "ilfd_devices"
@@ -41,9 +43,9 @@ LABEL = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)
 
 # Each generated device: the kit generator and its parameters (Magic's w is one finger).
 DEVICES = {
-    "pmp": ("pfet_01v8", "w 8 l 0.5 nf 25"),    # half of XMP: 25 fingers of 8/0.5, two halves give 400/0.5
+    "pmp": ("pfet_01v8", "w 8 l 0.5 nf 30"),    # half of XMP: 30 fingers of 8/0.5, two halves give 480/0.5
     "ncc": ("nfet_01v8", "w 6 l 0.15 nf 8"),    # M1, M2: 48/0.15
-    "ninj": ("nfet_01v8", "w 6 l 0.15 nf 4"),   # M3, M4 and their dummies: 24/0.15
+    "ninj": ("nfet_01v8", "w 7.4 l 0.15 nf 4"),  # M3, M4 and their dummies: 29.6/0.15
     "ns0": ("nfet_01v8", "w 9 l 0.15 nf 2"),    # bank switch bit 0: 18/0.15
     "ns1": ("nfet_01v8", "w 9 l 0.15 nf 4"),    # bit 1: 36/0.15
     "ns2": ("nfet_01v8", "w 9 l 0.15 nf 8"),    # bit 2: 72/0.15
@@ -145,6 +147,7 @@ class Layout:
             for j in range(ny):
                 x, y = snap(sx + i * pitch), snap(sy + j * pitch)
                 self.rect(layer, x - cut / 2, y - cut / 2, x + cut / 2, y + cut / 2)
+        return nx * ny
 
     def label(self, layer, text, x, y):
         lay, dt = LABEL[layer]
@@ -185,7 +188,7 @@ class Mos:
     from `gate_lo` to `gate_hi` so that a net can land on it above or below the device.
     """
 
-    def __init__(self, lay, name, x, y, mirror=False, gate_lo=None, gate_hi=None):
+    def __init__(self, lay, name, x, y, mirror=False, gate_lo=None, gate_hi=None, exit_width=0.5):
         x, y = snap(x), snap(y)
         self.lay, self.x, self.y, self.m = lay, x, y, -1 if mirror else 1
         cell = lay.place(name, x, y, mirror)
@@ -239,9 +242,13 @@ class Mos:
                     for k in range(n):
                         yv = ry + (k - (n - 1) / 2) * 0.34
                         self.rect(VIA1, xc - 0.075, yv - 0.075, xc + 0.075, yv + 0.075)
+            # a wide exit bar grows away from the device
             ys = rails[parity]
-            self.rect(MET2, self.exit_x[parity] - 0.25, min(ys) - width / 2, self.exit_x[parity] + 0.25,
-                      max(ys) + width / 2)
+            grow = exit_width - 0.5
+            x0 = self.exit_x[parity] - 0.25 - (grow if parity == 0 else 0.0)
+            x1 = self.exit_x[parity] + 0.25 + (grow if parity == 1 else 0.0)
+            self.rect(MET2, x0, min(ys) - width / 2, x1, max(ys) + width / 2)
+        self.exit_width = exit_width
 
     def w(self, lx, ly):
         """World point of a local point."""
@@ -351,26 +358,42 @@ class Res:
 
 
 # Floor plan constants (um)
-X_TRUNK = 41.0    # outp and outn on met4, 2 um wide, where the coil's feed wires arrive
-X_TAP = 38.0      # tapp and tapn on met3
+X_TRUNK = 43.0    # inner edge of the outp and outn trunks on met4
+TRUNK_W = 16.0
+TRUNK_M3 = 0.9    # the trunks' met3 starts this far outside, 1.34 um clear of every MIM (capm.11)
+X_TAP = 62.5      # tapp and tapn on met3, outside the trunks
+TAP_W = 2.0
 X_CT = 6.2        # ct on met3, one each side of the axis
 X_VLOW = 7.4      # vlow on met3, one each side
 X_VDD = -8.5      # vdd on met3 from the deep n-well's ring to the top source
+X_VSS = 10.9      # vss on met3, one each side, from the pair to the vlow divider
 X_VINJ = 35.3     # vinj on met3, one each side
 X_B = {3: -1.8, 2: -0.6, 1: 0.6, 0: 1.8}  # bank bits on met3, on the axis
-X_CAP = 13.5      # inner edge of every MIM row's plates
-TRUNK_W = 2.0
+X_CAP = 13.5      # inner edge of the bank's and injection capacitors
+RUNG = 2.0        # half height of a bank rung, between its pull-up and pull-down
+PULL = 2.5        # pull-up and pull-down centres above and below the rung
+SUPPLY_EXIT = 1.6  # exit bars of the top source and the pair, for 2.35 mA each on met2
+
+
+def trunk_via(lay, side, y, cuts=2):
+    """A met2 run's end at the trunk: via2 cuts onto the trunk's met3."""
+    x = side * (X_TRUNK + 2.0)
+    lay.rect(MET2, x - 0.6, y - 0.25, x + 0.6, y + 0.25)
+    lay.rect(MET3, x - 0.6, y - 0.25, x + 0.6, y + 0.25)
+    return lay.via_array("via2", x - 0.5, y - 0.15, x + 0.5, y + 0.15) if cuts > 1 else lay.via("via2", x, y)
 
 
 def build():
     lay = Layout()
     L = lay
     y = 0.0  # top edge; rows go down
+    tank = Tank(top=y)
 
     # TOP SOURCE XMP: two halves of 25 fingers, ct (even stripes) inside, vdd outside
     y_xmp = y - 9.0
-    xmp = [Mos(L, "pmp", -12.5, y_xmp, mirror=True, gate_hi=y_xmp + 5.7),
-           Mos(L, "pmp", 12.5, y_xmp, gate_hi=y_xmp + 5.7)]
+    x_xmp = lay.half("pmp")[0] + 1.79
+    xmp = [Mos(L, "pmp", -x_xmp, y_xmp, mirror=True, gate_hi=y_xmp + 5.7, exit_width=SUPPLY_EXIT),
+           Mos(L, "pmp", x_xmp, y_xmp, gate_hi=y_xmp + 5.7, exit_width=SUPPLY_EXIT)]
     for d in xmp:
         d.body_to_rail(1)
     gl, gr = xmp[0].gate()[0], xmp[1].gate()[0]
@@ -382,44 +405,164 @@ def build():
     vdd_l, vdd_r = xmp[0].term(1)[0], xmp[1].term(1)[0]
     y_vdd = y_xmp + 6.6
     for x in (vdd_l, vdd_r):
-        L.wire(MET2, [(x, xmp[0].term_span(1)[1]), (x, y_vdd)], 0.5)
-    L.wire(MET2, [(vdd_l, y_vdd), (vdd_r, y_vdd)], 0.8)
+        L.wire(MET2, [(x, xmp[0].term_span(1)[1]), (x, y_vdd)], 2.4)
+    L.wire(MET2, [(vdd_l, y_vdd), (vdd_r, y_vdd)], 2.4)
     L.label(MET2, "vdd", vdd_l, y_vdd)
-    # ct: the coil pin at the top edge, and the two ct lines down the cell
+    rail_length = abs(xmp[0].term(1)[0] - xmp[0].term(0)[0])
+    tank.supply_piece("vdd", Piece("top source risers and bar, met2", ("met2",), 10.0, 2.4))
+    tank.supply_piece("vdd", Piece("top source exit bar, met2", ("met2",), 4.0, SUPPLY_EXIT), 0.5)
+    tank.supply_piece("vdd", Piece("top source rails, two of 0.8 um, met2", ("met2",), rail_length, 1.6), 0.5)
+    tank.supply_piece("ct", Piece("top source exit bar, met2", ("met2",), 4.0, SUPPLY_EXIT), 0.5)
+    # ct: a via2 array between the two halves, a wide line to the coil pin, and the ct bar
+    lo, hi = xmp[0].term_span(0)
+    ct_x = 0.5 * (xmp[0].exit_width + 0.5)
+    L.rect(MET2, -ct_x, lo - 0.4, ct_x, hi + 0.4)
+    L.rect(MET3, -ct_x, lo - 0.4, ct_x, hi + 0.4)
+    cuts = L.via_array("via2", -ct_x + 0.1, lo - 0.3, ct_x - 0.1, hi + 0.3)
+    tank.supply_piece("ct", Piece("top source to ct line", kind="via2", cuts=cuts))
     y_ctbar = y_xmp - 1.0
-    L.via("via2", 0, y_ctbar)
     L.wire(MET3, [(-X_CT, y_ctbar), (X_CT, y_ctbar)], 0.8)
-    L.wire(MET3, [(0, y_ctbar), (0, y)], 1.0)
+    L.wire(MET3, [(0, lo), (0, y)], 2.0)
+    tank.supply_piece("ct", Piece("ct line to the coil, met3", ("met3",), abs(y_xmp), 2.0))
     L.label(MET3, "ct", 0, y - 0.3)
 
     # CROSS-COUPLED PAIR: vss (even) inside, drains outside, gates inside
     y_m = y_xmp - 14.0
-    m1 = Mos(L, "ncc", -5.5, y_m, mirror=True, gate_lo=y_m - 4.8)
-    m2 = Mos(L, "ncc", 5.5, y_m, gate_hi=y_m + 4.8)
+    m1 = Mos(L, "ncc", -5.5, y_m, mirror=True, gate_lo=y_m - 4.8, exit_width=SUPPLY_EXIT)
+    m2 = Mos(L, "ncc", 5.5, y_m, gate_hi=y_m + 4.8, exit_width=SUPPLY_EXIT)
     for d in (m1, m2):
         d.body_to_rail(0)
     for ry in m1.rails[0]:
         L.wire(MET2, [(m1.term(0)[0], y_m + ry), (m2.term(0)[0], y_m + ry)], 0.8)
     L.label(MET2, "vss", 0, y_m + m1.rails[0][0])
-    trunk_taps = []  # (side, y) where a met2 run climbs to a tank trunk
-    # drains to the trunks
+    tank.supply_piece("vss", Piece("pair exit bar, met2", ("met2",), 4.0, SUPPLY_EXIT), 0.5)
+    tank.supply_piece("vss", Piece("pair source rails to the vss pin between the devices, two of 0.8 um, met2",
+                                   ("met2",), 3.6, 1.6), 0.5)
+    # the upper vss rail runs on outward to the vss lines
+    y_vss = y_m + max(m1.rails[0])
     for d, side in ((m1, -1), (m2, 1)):
-        x, yy = d.term(1)
-        L.wire(MET2, [(x, yy), (side * X_TRUNK, yy)], 0.8)
-        trunk_taps.append((side, yy))
+        L.wire(MET2, [(d.x + side * 2.0, y_vss), (side * (X_VSS + 0.3), y_vss)], 0.8)
+        L.via("via2", side * X_VSS, y_vss)
+    # drains to the trunks, met2 then met3
+    for d, side in ((m1, -1), (m2, 1)):
+        x, _ = d.term(1)
+        lo, hi = d.term_span(1)
+        y0, y1 = lo - 0.4, hi + 0.4
+        L.rect(MET2, x, y0, side * 16.0, y1)
+        L.rect(MET3, side * 14.0, y0, side * (X_TRUNK + 1.0), y1)
+        cuts = L.via_array("via2", min(side * 14.1, side * 15.9), y0 + 0.1, max(side * 14.1, side * 15.9), y1 - 0.1)
+        tank.supply_piece("pair drain", Piece("via2 onto the drain bar", kind="via2", cuts=cuts), 0.5)
+        tank.supply_piece("pair drain", Piece("drain bar, met3", ("met3",), X_TRUNK - 14.0, y1 - y0), 0.5)
+    tank.supply_piece("pair drain", Piece("pair exit bar, met2", ("met2",), 4.0, SUPPLY_EXIT), 0.5)
     # cross-coupling: outp above to M2's gate, outn below to M1's gate
-    L.wire(MET2, [(-X_TRUNK, y_m + 4.8), (m2.gate()[0], y_m + 4.8)], 0.5)
+    L.wire(MET2, [(-X_TRUNK - 2.0, y_m + 4.8), (m2.gate()[0], y_m + 4.8)], 0.5)
     L.via("via1", m2.gate()[0], y_m + 4.8)
-    trunk_taps.append((-1, y_m + 4.8))
-    L.wire(MET2, [(X_TRUNK, y_m - 4.8), (m1.gate()[0], y_m - 4.8)], 0.5)
+    trunk_via(L, -1, y_m + 4.8)
+    L.wire(MET2, [(X_TRUNK + 2.0, y_m - 4.8), (m1.gate()[0], y_m - 4.8)], 0.5)
     L.via("via1", m1.gate()[0], y_m - 4.8)
-    trunk_taps.append((1, y_m - 4.8))
+    trunk_via(L, 1, y_m - 4.8)
+
+    # FIXED CAPACITOR: two halves, each node on one top and one bottom plate. Each half's top
+    # plate meets its own trunk, and a met4 bar as tall as the plate crosses the cell from its
+    # bottom plate to the other trunk, so the halves sit in rows of their own.
+    wf, hf = lay.half("cf")
+    yc = y_m - 5.8 - hf - 0.2
+    for side in (-1, 1):
+        xc = side * (X_TRUNK - 0.5 - wf)
+        c = Mim(L, "cf", xc, yc, mirror=side > 0)
+        x0, y0, x1, y1 = c.bbox(c.topm4)
+        edge = x0 if side < 0 else x1
+        L.rect(MET4, side * X_TRUNK, y0, edge - side * 0.3, y1)
+        sx0, sy0, sx1, sy1 = c.bbox(c.strip)
+        inner = sx0 if side < 0 else sx1  # the strip's edge towards the plate
+        far = -side * (X_TRUNK + 0.5)
+        L.rect(MET4, inner, sy0, far, sy1)
+        ox0, _, ox1, _ = c.outer
+        cell_edge = ox1 if side < 0 else ox0
+        L.rect(MET3, cell_edge, sy0 + 0.3, cell_edge - side * 2.0, sy1 - 0.3)
+        cuts = L.via_array("via3", min(cell_edge, cell_edge - side * 1.9), sy0 + 0.4,
+                           max(cell_edge, cell_edge - side * 1.9), sy1 - 0.4)
+        strip_cuts = int((sy1 - sy0) / 0.4)
+        capacitance = MIM_F_PER_UM2 * 16.3 ** 2
+        tank.rung(f"fixed half {'left' if side < 0 else 'right'}", yc, capacitance, [
+            Piece("top plate to trunk, met4", ("met4",), abs(edge - side * X_TRUNK), y1 - y0),
+            Piece("bottom plate via3", kind="via3", cuts=cuts + strip_cuts),
+            Piece("bottom plate bar, met4", ("met4",), abs(far - inner), sy1 - sy0),
+        ])
+        yc -= 2 * hf + 1.2
+
+    # CAPACITOR BANK, bit 3 at the top
+    bank_top = yc + hf - 0.5
+    y_row = bank_top
+    bank_bottom = None
+    for bit in (3, 2, 1, 0):
+        cap = f"cb{bit}"
+        ww, hh = lay.half(cap)
+        hs = lay.half(f"ns{bit}")[1]
+        half = max(hh, hs + 1.5)
+        yk = y_row - half
+        sw = Mos(L, f"ns{bit}", 0, yk, gate_lo=yk - hs - 0.8, gate_hi=yk + hs + 0.8)
+        cp = Mim(L, cap, -(X_CAP + ww), yk)
+        cn = Mim(L, cap, X_CAP + ww, yk, mirror=True)
+        pieces = []
+        for c, side, parity in ((cp, -1, 0), (cn, 1, 1)):
+            # top plate to the trunk, as tall as the plate
+            x0, y0, x1, y1 = c.bbox(c.topm4)
+            edge = x0 if side < 0 else x1
+            L.rect(MET4, side * X_TRUNK, y0, edge - side * 0.3, y1)
+            pieces.append(Piece("top plate to trunk, met4", ("met4",), abs(side * X_TRUNK - edge), y1 - y0))
+            # bottom plate down to a met2 rung into the switch
+            ox0, _, ox1, _ = c.outer
+            cell_edge = ox1 if side < 0 else ox0
+            xs = sw.term(parity)[0]
+            L.rect(MET3, cell_edge + side * 0.4, yk - RUNG, side * (X_CAP - 1.9), yk + RUNG)
+            L.rect(MET2, cell_edge + side * 0.4, yk - RUNG, xs, yk + RUNG)
+            xa, xb = sorted((side * (X_CAP - 1.8), cell_edge + side * 0.3))
+            cuts = L.via_array("via2", xa, yk - RUNG + 0.1, xb, yk + RUNG - 0.1)
+            pieces.append(Piece("bottom plate via2", kind="via2", cuts=cuts))
+            pieces.append(Piece("rung to the switch, met2", ("met2",), abs(cell_edge - xs), 2 * RUNG))
+            rails = sw.rails[parity]
+            stripes = len(sw.stripes[parity::2])
+            pieces.append(Piece("switch exit bar and rails, met2", ("met2",),
+                                abs(sw.stripes[-1][2] - sw.stripes[0][0]) / 3, 0.8 * len(rails)))
+            pieces.append(Piece("switch via1", kind="via1", cuts=2 * stripes * len(rails)))
+            # pull-up above the rung, pull-down below, mirrored on the right
+            xcol = side * 9.0
+            up = Mos(L, "pup", xcol, yk + PULL, mirror=side > 0, gate_hi=yk + hs + 0.8)
+            dn = Mos(L, "nmin", xcol, yk - PULL, mirror=side > 0, gate_lo=yk - hs - 0.8)
+            for d, net_x in ((up, side * X_CT), (dn, side * X_VLOW)):
+                x_in, y_in = d.term(0)  # outer exit: the switch node
+                L.wire(MET2, [(x_in, y_in), (x_in, yk)], 0.5)
+                x_out, y_out = d.term(1)  # inner exit: ct or vlow
+                L.wire(MET2, [(x_out, y_out), (net_x, y_out)], 0.32)
+                L.via("via2", net_x, y_out)
+            up.body_to_rail(1)
+            # the pull-down's ring to vss from its bottom side
+            xr, yr = dn.w(0.0, dn.ring[1] + 0.085)
+            L.via("mcon", xr, yr)
+            L.via("via1", xr, yr)
+            L.wire(MET2, [(xr, yr), (side * X_VSS, yr)], 0.32)
+            L.via("via2", side * X_VSS, yr)
+            for yy in (yk + hs + 0.8, yk - hs - 0.8):
+                L.via("via1", (up if yy > yk else dn).gate()[0], yy)
+        # the switch's ring to the right vss line
+        bx, by = sw.body()
+        L.wire(MET2, [(bx, by), (X_VSS, by)], 0.32)
+        L.via("via2", X_VSS, by)
+        for yy in (yk + hs + 0.8, yk - hs - 0.8):
+            L.wire(MET2, [(-9.0 - 1.9, yy), (9.0 + 1.9, yy)], 0.4)
+            L.via("via1", sw.gate()[0], yy)
+            L.via("via2", X_B[bit], yy)
+        unit = MIM_F_PER_UM2 * float(DEVICES[cap][1].split()[1]) ** 2
+        tank.rung(f"bank bit {bit}", yk, unit / 2, pieces, bit=bit)
+        bank_bottom = yk - half
+        y_row = bank_bottom - 1.5
 
     # INJECTION: M3, M4, M4D, M3D on the axis in one isolated p-well, 14 um apart
     pitch = 14.0
-    y_inj = y_m - 15.0
-    ys = [y_inj - k * pitch for k in range(4)]
     land = 4.6  # gate nets land this far above each device
+    y_inj = bank_bottom - 4.0 - land - 1.9 - 4.0
+    ys = [y_inj - k * pitch for k in range(4)]
     m3 = Mos(L, "ninj", 0, ys[0], gate_hi=ys[0] + land)
     m4 = Mos(L, "ninj", 0, ys[1], gate_hi=ys[1] + land)
     m4d = Mos(L, "ninj", 0, ys[2], mirror=True, gate_hi=ys[2] + land)
@@ -435,14 +578,16 @@ def build():
     L.wire(MET3, [(X_VDD, dn_top - 0.03), (X_VDD, y_vdd)], 0.6)
     L.via("via2", X_VDD, y_vdd)
     # tank and tap devices
-    for d, left, right in ((m3, -X_TRUNK, X_TRUNK), (m4, -X_TAP, X_TAP)):
-        for parity, xe in ((0, left), (1, right)):
+    y_low = None
+    for d, reach in ((m3, X_TRUNK + 2.0), (m4, X_TAP)):
+        for parity, side in ((0, -1), (1, 1)):
             x, yy = d.term(parity)
-            L.wire(MET2, [(x, yy), (xe, yy)], 0.5)
-            if abs(xe) == X_TRUNK:
-                trunk_taps.append((1 if xe > 0 else -1, yy))
+            L.wire(MET2, [(x, yy), (side * reach, yy)], 0.5)
+            if d is m3:
+                trunk_via(L, side, yy)
+                y_low = yy if y_low is None else min(y_low, yy)
             else:
-                L.via("via2", xe, yy)
+                L.via("via2", side * X_TAP, yy)
         bx, by = d.body()
         L.wire(MET2, [(bx, by), (X_CT, by)], 0.32)
         L.via("via2", X_CT, by)
@@ -483,72 +628,23 @@ def build():
         L.rect(MET4, xe - side * 0.3, min(yc), xe + side * 1.0, max(yc))
         L.label(MET4, name, xe + side * 0.5, yc[0])
 
-    # FIXED CAPACITOR: two halves, each node on one top and one bottom plate
-    wf, hf = lay.half("cf")
-    y_cf = y_vinj - 3.0 - hf
-    cf1 = Mim(L, "cf", -(X_CAP + wf), y_cf)
-    cf2 = Mim(L, "cf", X_CAP + wf, y_cf, mirror=True)
-    for c, side in ((cf1, -1), (cf2, 1)):
-        L.rect(MET4, side * X_TRUNK, y_cf - 3.0, c.top_edge_x(side) - side * 0.3, y_cf + 3.0)
-    for c, side, yy in ((cf1, 1, y_cf + 4.0), (cf2, -1, y_cf - 4.0)):
-        c.bottom_to_met2(yy - 0.4, yy + 0.4)
-        x0 = c.bbox(c.strip)[0]
-        L.wire(MET2, [(x0, yy), (side * X_TRUNK, yy)], 0.8)
-        trunk_taps.append((side, yy))
-
-    # CAPACITOR BANK, bit 3 at the top
-    bank_top = y_cf - hf - 2.0
-    y_row = bank_top
-    bank_bottom = None
-    for bit in (3, 2, 1, 0):
-        cap = f"cb{bit}"
-        ww, hh = lay.half(cap)
-        hs = lay.half(f"ns{bit}")[1]
-        half = max(hh, hs + 1.5)
-        yk = y_row - half
-        sw = Mos(L, f"ns{bit}", 0, yk, gate_lo=yk - hs - 0.8, gate_hi=yk + hs + 0.8)
-        cp = Mim(L, cap, -(X_CAP + ww), yk)
-        cn = Mim(L, cap, X_CAP + ww, yk, mirror=True)
-        for c, side in ((cp, -1), (cn, 1)):
-            yt = (c.outer[1] + c.outer[3]) / 2
-            L.rect(MET4, side * X_TRUNK, yt - 1.5, c.top_edge_x(side) - side * 0.3, yt + 1.5)
-        for side, c, parity in ((-1, cp, 0), (1, cn, 1)):
-            xa, xb = c.bottom_to_met2(yk - 0.4, yk + 0.4)
-            xs = sw.term(parity)[0]
-            L.wire(MET2, [(xa if side < 0 else xb, yk), (xs, yk)], 0.8)
-            # pull-up above, pull-down below, mirrored on the right
-            xcol = side * 9.0
-            up = Mos(L, "pup", xcol, yk + 2.5, mirror=side > 0, gate_hi=yk + hs + 0.8)
-            dn = Mos(L, "nmin", xcol, yk - 2.5, mirror=side > 0, gate_lo=yk - hs - 0.8)
-            for d, net_x in ((up, side * X_CT), (dn, side * X_VLOW)):
-                x_in, y_in = d.term(0)  # outer exit: the switch node
-                L.wire(MET2, [(x_in, y_in), (x_in, yk)], 0.5)
-                x_out, y_out = d.term(1)  # inner exit: ct or vlow
-                L.wire(MET2, [(x_out, y_out), (net_x, y_out)], 0.32)
-                L.via("via2", net_x, y_out)
-            up.body_to_rail(1)
-            for yy in (yk + hs + 0.8, yk - hs - 0.8):
-                L.via("via1", (up if yy > yk else dn).gate()[0], yy)
-        for yy in (yk + hs + 0.8, yk - hs - 0.8):
-            L.wire(MET2, [(-9.0 - 1.9, yy), (9.0 + 1.9, yy)], 0.4)
-            L.via("via1", sw.gate()[0], yy)
-            L.via("via2", X_B[bit], yy)
-        bank_bottom = yk - half
-        y_row = bank_bottom - 1.5
-    # tank trunks from the top edge to the last bank row
+    # TANK TRUNKS AND TAP LINES from the top edge, where the coil lands
+    y_end = y_low - 1.0
     for side in (-1, 1):
-        L.wire(MET4, [(side * X_TRUNK, bank_bottom), (side * X_TRUNK, y)], TRUNK_W)
-        L.wire(MET3, [(side * X_TAP, min(m4.term(0)[1], m4.term(1)[1]) - 0.5), (side * X_TAP, y)], 1.0)
-    for side, yy in trunk_taps:
-        L.via("via2", side * X_TRUNK, yy)
-        L.via("via3", side * X_TRUNK, yy)
-    L.label(MET4, "outp", -X_TRUNK, y - 0.5)
-    L.label(MET4, "outn", X_TRUNK, y - 0.5)
+        x0, x1 = sorted((side * X_TRUNK, side * (X_TRUNK + TRUNK_W)))
+        L.rect(MET4, x0, y_end, x1, y)
+        x0, x1 = sorted((side * (X_TRUNK + TRUNK_M3), side * (X_TRUNK + TRUNK_W)))
+        L.rect(MET3, x0, y_end, x1, y)
+        L.via_array("via3", x0 + 0.2, y_end + 0.2, x1 - 0.2, y - 0.2)
+        L.wire(MET3, [(side * X_TAP, min(m4.term(0)[1], m4.term(1)[1]) - 0.5), (side * X_TAP, y)], TAP_W)
+    tank.set_trunk(("met3", "met4"), TRUNK_W - TRUNK_M3, y_end)
+    L.label(MET4, "outp", -(X_TRUNK + TRUNK_W / 2), y - 0.5)
+    L.label(MET4, "outn", X_TRUNK + TRUNK_W / 2, y - 0.5)
     L.label(MET3, "tapp", -X_TAP, y - 0.5)
     L.label(MET3, "tapn", X_TAP, y - 0.5)
 
     # VLOW DIVIDER AND ITS CAPACITOR
-    y_v = bank_bottom - 19.0
+    y_v = y_vinj - 19.0
     rl1 = Res(L, "rl1", -3.0, y_v)
     rl2 = Res(L, "rl2", -12.0, y_v)
     cl = Mim(L, "cl", 16.0, y_v + 8.0)
@@ -570,6 +666,10 @@ def build():
     xa, xb = cl.bottom_to_met2(ya - 0.4, ya + 0.4)
     L.wire(MET2, [(xl, yl), (xl, ya), (xb, ya)], 0.4)
     L.label(MET2, "vss", xl, ya)
+    # the right line ends on cl's bottom plate, which is vss
+    L.via("via2", -X_VSS, ya)
+    for side in (-1, 1):
+        L.wire(MET3, [(side * X_VSS, y_vss), (side * X_VSS, ya)], 0.6)
     # cl's top plate to vlow through met4 and a via3 onto the right vlow line
     ytop = (cl.outer[1] + cl.outer[3]) / 2
     L.rect(MET4, X_VLOW - 0.3, ytop - 1.0, cl.top_edge_x(-1) + 0.3, ytop + 1.0)
@@ -585,16 +685,21 @@ def build():
     for bit, xb_line in X_B.items():
         L.wire(MET3, [(xb_line, y_bottom), (xb_line, bank_top)], 0.6)
         L.label(MET3, f"b{bit}", xb_line, y_bottom + 0.3)
-    return lay
+    return lay, tank
 
 
-def main():
+def main(mode="gds"):
+    if mode not in ("gds", "wiring"):
+        sys.exit(f"unknown mode {mode!r}, expected gds or wiring")
     generate_devices()
-    lay = build()
+    lay, tank = build()
+    if mode == "wiring":
+        print(report(tank))
+        return
     OUT.mkdir(parents=True, exist_ok=True)
     lay.lib.write_gds(str(OUT / "ilfd.gds"))
     print(f"wrote {OUT / 'ilfd.gds'}")
 
 
 if __name__ == "__main__":
-    main()
+    main(*sys.argv[1:2])

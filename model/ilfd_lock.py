@@ -23,14 +23,15 @@ class LockError(RuntimeError):
     pass
 
 
-def judge(t, nodes, vdd, min_swing):
+def judge(t, nodes, vdd, min_swing, divider=True):
     """Lock verdict over the last WINDOW_NS of a run.
 
-    nodes holds vco_p, vco_n, ilfd_p, ilfd_n and div_q, the first divider's output.
-    A run is locked when the ILFD output and the first divider's output both
-    hold their place on the VCO edge train with no slip, the output drifts
-    less than DRIFT_LIMIT input periods, and the swing never falls below
-    what the dcc needs.
+    nodes holds vco_p, vco_n, ilfd_p, ilfd_n and, with divider, div_q, the first
+    divider's output. A run is locked when the ILFD output and the first
+    divider's output both hold their place on the VCO edge train with no slip,
+    the output drifts less than DRIFT_LIMIT input periods, and the swing never
+    falls below what the dcc needs. Without divider the verdict rests on the
+    ILFD output alone, and the edges hold no divider train.
     """
     keep = t >= t[-1] - WINDOW_NS * 1e-9
     t = t[keep]
@@ -41,15 +42,17 @@ def judge(t, nodes, vdd, min_swing):
         raise LockError("the VCO is not oscillating")
     fin = (len(vco_edges) - 1) / (vco_edges[-1] - vco_edges[0])
     out_edges = measure.edge_times(t, out, 0.0)
-    divider_edges = measure.edge_times(t, nodes["div_q"][keep], 0.5 * vdd)
+    divider_edges = measure.edge_times(t, nodes["div_q"][keep], 0.5 * vdd) if divider else None
     swing = output_swing(t, out, vco_edges)
 
     slips = -1
     drift = float("inf")
     locked = False
     enough = len(vco_edges) // 2 - 2
-    if len(out_edges) >= enough and len(divider_edges) >= enough // 2 - 1:
-        slips = max(measure.slip_count(vco_edges, out_edges, 2), measure.slip_count(vco_edges, divider_edges, 4))
+    if len(out_edges) >= enough and (not divider or len(divider_edges) >= enough // 2 - 1):
+        slips = measure.slip_count(vco_edges, out_edges, 2)
+        if divider:
+            slips = max(slips, measure.slip_count(vco_edges, divider_edges, 4))
         drift = measure.phase_drift(vco_edges, out_edges, 2)
         locked = slips == 0 and drift < DRIFT_LIMIT and swing >= min_swing
 
@@ -62,9 +65,11 @@ def judge(t, nodes, vdd, min_swing):
         "swing": swing,
         "cm": float(np.mean(middle)),
         "vgs": float(np.mean(nodes["xilfd.g3"][keep] - middle)) if "xilfd.g3" in nodes else float("nan"),
-        "edges": {"vco": vco_edges, "out": out_edges, "divider": divider_edges},
+        "edges": {"vco": vco_edges, "out": out_edges},
         "end": float(t[-1]),
     }
+    if divider:
+        result["edges"]["divider"] = divider_edges
     if "i(vddi)" in nodes:
         result["power"] = measure.average_power(t, nodes["i(vddi)"][keep], vdd) * 1e3
     return result

@@ -122,10 +122,111 @@ def test_device_terminals_map_ports_and_skip_capacitors():
     assert dict(ilfd.device_terminals(NETLIST, "vco"))["vco XMN1"] == ["vco_p", "vco_n", "xvco.tail", "0"]
 
 
-def test_injection_variant_grounds_the_other_gate():
-    variant = ilfd.injection_variant(NETLIST, "a")
-    assert "XM4 tapp vss tapn ct" in variant
-    assert "XM3 outp g3 outn ct" in variant
+EXTRACTED = (ROOT / "tests" / "cases" / "ilfd_extracted.spice").read_text()
+
+
+def changed(before, after):
+    return {(old, new) for old, new in zip(before.splitlines(), after.splitlines()) if old != new}
+
+
+def test_injection_variant_takes_only_the_drive_of_the_tap_device():
+    variant = ilfd.injection_variant(EXTRACTED, "a")
+    assert changed(EXTRACTED, variant) == {
+        ("X11 injp net_g4_7 sky130_fd_pr__cap_mim_m3_1 l=12.25 w=12.25",
+         "X11 vss net_g4_7 sky130_fd_pr__cap_mim_m3_1 l=12.25 w=12.25"),
+        ("Cw1 net_g4_7 injp 1.42881e-14", "Cw1 net_g4_7 vss 1.42881e-14")}
+
+
+def test_injection_variant_takes_only_the_drive_of_the_tank_device():
+    variant = ilfd.injection_variant(EXTRACTED, "b")
+    assert changed(EXTRACTED, variant) == {
+        ("X10 g3 injp sky130_fd_pr__cap_mim_m3_1 l=12.25 w=12.25",
+         "X10 g3 vss sky130_fd_pr__cap_mim_m3_1 l=12.25 w=12.25"),
+        ("Cw0 g3 injp 1.42609e-14", "Cw0 g3 vss 1.42609e-14")}
+
+
+def test_injection_variant_of_the_schematic_keeps_gates_and_dummies():
+    text = (ROOT / "cells" / "ilfd.spice").read_text()
+    variant = ilfd.injection_variant(text, "a")
+    assert [new.split()[:3] for _, new in changed(text, variant)] == [["XC4", "vss", "g4"]]
+    assert "XM4 tapp g4 tapn ct" in variant
+    assert "XR4 vinj g4 vss" in variant
+    assert "XC4D injn g4d" in variant
+
+
+def test_injection_variant_without_the_coupling_mim_fails():
+    text = EXTRACTED.replace("X11 injp net_g4_7", "X11 injn net_g4_7")
+    with pytest.raises(ilfd.BenchError):
+        ilfd.injection_variant(text, "a")
+    assert ilfd.injection_variant(text, "b")
+
+
+def test_injection_variant_with_two_coupling_mims_fails():
+    text = EXTRACTED.replace("X12 injn net_n0_885_n62_89", "X12 net_g4_7 injp")
+    with pytest.raises(ilfd.BenchError):
+        ilfd.injection_variant(text, "a")
+    assert ilfd.injection_variant(text, "b")
+
+
+# FIXED TANK MIM
+
+def sizes(text, name):
+    words = next(line.split() for line in text.splitlines() if line.split()[:1] == [name])
+    found = dict(word.split("=") for word in words if "=" in word)
+    return float(found["w"]), float(found["l"])
+
+
+@pytest.mark.parametrize("scale", [0.98, 1.02, 0.5])
+def test_fixed_caps_scale_in_area(scale):
+    scaled = ilfd.scale_fixed_caps(EXTRACTED, scale)
+    for name in ("X7", "X8"):
+        w, length = sizes(scaled, name)
+        assert w == pytest.approx(16.3 * np.sqrt(scale), rel=1e-5)
+        assert w * length == pytest.approx(16.3 ** 2 * scale, rel=1e-5)
+    assert {old.split()[0] for old, _ in changed(EXTRACTED, scaled)} == {"X7", "X8"}
+
+
+def test_fixed_caps_of_the_schematic_are_the_two_halves():
+    text = (ROOT / "cells" / "ilfd.spice").read_text()
+    scaled = ilfd.scale_fixed_caps(text, 1.02)
+    assert {old.split()[0] for old, _ in changed(text, scaled)} == {"XCF1", "XCF2"}
+    assert sizes(scaled, "XCF2")[1] == pytest.approx(16.3 * np.sqrt(1.02), rel=1e-5)
+
+
+def test_fixed_caps_missing_fail():
+    text = EXTRACTED.replace("X7 outn outp", "X7 outn sp0").replace("X8 outp outn", "X8 outp sp0")
+    with pytest.raises(ilfd.BenchError):
+        ilfd.scale_fixed_caps(text, 0.98)
+    with pytest.raises(ilfd.BenchError):
+        ilfd.scale_fixed_caps(EXTRACTED, 0.0)
+
+
+# JUDGE WITHOUT THE DIVIDER
+
+def test_judge_without_the_divider_needs_no_div_q():
+    t, nodes = record()
+    del nodes["div_q"]
+    result = ilfd.judge(t, nodes, VDD, LIMIT, divider=False)
+    assert result["locked"]
+    assert result["slips"] == 0
+    assert "divider" not in result["edges"]
+    assert len(result["edges"]["out"]) == pytest.approx(80, abs=2)
+
+
+def test_judge_without_the_divider_still_catches_slips_and_swing():
+    t, nodes = record(drift=lambda t: np.clip((t - 29e-9) / 8e-9, 0.0, 1.0), divider=False)
+    result = ilfd.judge(t, nodes, VDD, LIMIT, divider=False)
+    assert not result["locked"]
+    assert result["slips"] >= 1
+    assert not ilfd.judge(*record(swing=LIMIT * 0.8, divider=False), VDD, LIMIT, divider=False)["locked"]
+    assert ilfd.judge(*record(swing=LIMIT * 1.2, divider=False), VDD, LIMIT, divider=False)["locked"]
+
+
+def test_judge_without_the_divider_ignores_a_still_one():
+    # the divider's verdict is what a still divider fails with the divider judged
+    t, nodes = record(divider=False)
+    assert not ilfd.judge(t, nodes, VDD, LIMIT)["locked"]
+    assert ilfd.judge(t, nodes, VDD, LIMIT, divider=False)["locked"]
 
 
 class FakeRunner:
@@ -165,7 +266,7 @@ class StuckRunner:
         self.fin = fin
 
     def run(self, variant, vco_code, ilfd_code, vctl):
-        return {"fin": self.fin, "locked": True}
+        return {"fin": self.fin, "locked": True, "swing": 0.2}
 
 
 def test_drive_takes_an_overshoot_only_when_allowed():
@@ -374,6 +475,11 @@ def test_code_phases_with_a_stopped_output_fail():
 
 # LOCK RANGE ENDS
 
+def swing_at(fin):
+    """ILFD swing that falls 1 V a GHz either side of 4.0 GHz."""
+    return 0.3 - abs(fin - 4.0)
+
+
 class LinearVco:
     """VCO of 4.0 GHz at band 7 and vmid, 70 MHz a band and 150 MHz/V, ILFD locked from low to high."""
 
@@ -385,7 +491,7 @@ class LinearVco:
     def run(self, variant, vco_code, ilfd_code, vctl):
         self.count += 1
         fin = 4.0 - 0.070 * (vco_code - 7) + 0.15 * (vctl - 0.85)
-        return {"fin": fin, "locked": self.low <= fin <= self.high}
+        return {"fin": fin, "locked": self.low <= fin <= self.high, "swing": swing_at(fin)}
 
 
 def range_of(low, high):
@@ -398,23 +504,33 @@ def range_of(low, high):
 
 
 def test_lock_range_inside_the_search_gives_two_edges():
-    (low, low_edge), (high, high_edge) = range_of(3.782, 4.236)
+    (low, low_edge, low_swing), (high, high_edge, high_swing) = range_of(3.782, 4.236)
     assert low_edge and high_edge
     assert 3.782 <= low <= 3.782 + ilfd.RESOLUTION_GHZ
     assert 4.236 - ilfd.RESOLUTION_GHZ <= high <= 4.236
+    assert low_swing == pytest.approx(swing_at(low), abs=1e-9)
+    assert high_swing == pytest.approx(swing_at(high), abs=1e-9)
+
+
+@pytest.mark.parametrize("low, high", [(3.70, 4.25), (3.85, 4.39)])
+def test_lock_range_swings_are_those_of_each_end(low, high):
+    (found_low, _, low_swing), (found_high, _, high_swing) = range_of(low, high)
+    assert low_swing == pytest.approx(0.3 - (4.0 - found_low), abs=1e-9)
+    assert high_swing == pytest.approx(0.3 - (found_high - 4.0), abs=1e-9)
+    assert low_swing != pytest.approx(high_swing, abs=0.02)
 
 
 def test_lock_range_past_the_search_gives_its_bounds():
-    (low, low_edge), (high, high_edge) = range_of(3.0, 5.0)
+    (low, low_edge, _), (high, high_edge, _) = range_of(3.0, 5.0)
     assert not low_edge and not high_edge
     assert low == pytest.approx(ilfd.SEARCH_GHZ[0], abs=ilfd.TOLERANCE_GHZ)
     assert high == pytest.approx(ilfd.SEARCH_GHZ[1], abs=ilfd.TOLERANCE_GHZ)
 
 
 def test_lock_range_mixes_an_edge_and_a_bound_either_way():
-    (_, low_edge), (_, high_edge) = range_of(3.0, 4.21)
+    (_, low_edge, _), (_, high_edge, _) = range_of(3.0, 4.21)
     assert (low_edge, high_edge) == (False, True)
-    (_, low_edge), (_, high_edge) = range_of(3.80, 5.0)
+    (_, low_edge, _), (_, high_edge, _) = range_of(3.80, 5.0)
     assert (low_edge, high_edge) == (True, False)
 
 
@@ -423,8 +539,8 @@ def test_lock_range_stops_at_the_search_it_is_given():
     tuning = ilfd.Tuning()
     centre = runner.run("both", 7, 7, 0.85)
     tuning.add(7, 0.85, centre["fin"])
-    (low, low_edge), (high, high_edge) = ilfd.lock_range(runner, tuning, "a", 7, centre, (3.9, 4.1), 0.1, 0.1,
-                                                         ilfd.SINGLE_SEARCH_GHZ)
+    (low, low_edge, _), (high, high_edge, _) = ilfd.lock_range(runner, tuning, "a", 7, centre, (3.9, 4.1), 0.1,
+                                                               0.1, ilfd.SINGLE_SEARCH_GHZ)
     assert not low_edge and not high_edge
     assert low == pytest.approx(ilfd.SINGLE_SEARCH_GHZ[0], abs=ilfd.TOLERANCE_GHZ)
     assert high == pytest.approx(ilfd.SINGLE_SEARCH_GHZ[1], abs=ilfd.TOLERANCE_GHZ)
@@ -439,7 +555,7 @@ def test_lock_range_of_an_unlocked_centre_is_none():
 
 
 def test_lock_range_short_of_the_span_is_an_edge_inside_it():
-    (_, _), (high, high_edge) = range_of(3.0, 4.12)
+    _, (high, high_edge, _) = range_of(3.0, 4.12)
     assert high_edge
     assert 4.12 - ilfd.RESOLUTION_GHZ <= high <= 4.12
 
@@ -453,7 +569,8 @@ class ShortVco(LinearVco):
 
     def run(self, variant, vco_code, ilfd_code, vctl):
         result = super().run(variant, vco_code, ilfd_code, vctl)
-        return dict(result, fin=min(result["fin"], self.top))
+        fin = min(result["fin"], self.top)
+        return dict(result, fin=fin, swing=swing_at(fin))
 
 
 def end_with(top):
@@ -461,14 +578,27 @@ def end_with(top):
     tuning = ilfd.Tuning()
     centre = runner.run("both", 7, 7, 0.85)
     tuning.add(7, 0.85, centre["fin"])
-    return ilfd.lock_end(runner, tuning, "both", 7, centre["fin"], 1, ilfd.SPAN_GHZ[1], ilfd.OUTWARD_GHZ,
+    return ilfd.lock_end(runner, tuning, "both", 7, centre, 1, ilfd.SPAN_GHZ[1], ilfd.OUTWARD_GHZ,
                          ilfd.RESOLUTION_GHZ)
 
 
 def test_lock_end_past_the_vco_reach_is_a_bound():
-    high, is_edge = end_with(4.2)
+    high, is_edge, swing = end_with(4.2)
     assert not is_edge
     assert high == pytest.approx(4.2, abs=1e-9)
+    assert swing == pytest.approx(swing_at(4.2), abs=1e-9)
+
+
+def test_lock_end_with_nothing_locked_past_the_centre_keeps_its_swing():
+    runner = LinearVco(3.99, 4.001)
+    tuning = ilfd.Tuning()
+    centre = dict(runner.run("both", 7, 7, 0.85), swing=0.123)
+    tuning.add(7, 0.85, centre["fin"])
+    high, is_edge, swing = ilfd.lock_end(runner, tuning, "both", 7, centre, 1, ilfd.SPAN_GHZ[1], ilfd.OUTWARD_GHZ,
+                                         ilfd.RESOLUTION_GHZ)
+    assert is_edge
+    assert high == pytest.approx(4.0, abs=1e-9)
+    assert swing == 0.123
 
 
 def test_vco_short_of_the_span_fails():
@@ -577,14 +707,19 @@ def test_old_swing_table_is_gone():
 
 # WHOLE BENCH ON A FAKE CIRCUIT
 
+CENTRE_SWING = {"both": 0.2, "a": 0.25, "b": 0.15}
+NETLISTS = []
+
+
 def fake_run(self, variant, vco_code, ilfd_code, vctl):
     self.count += 1
+    NETLISTS.append(self.netlists[variant])
     fin = 4.0 - 0.07 * (vco_code - 7) + 0.15 * (vctl - 0.85)
     low, high = (3.67, 4.39) if variant == "both" else (3.9, 4.2)
     locked = 3 <= ilfd_code <= 11 and low <= fin <= high
     # the output moves 12 ps a code, so the largest step is 12 ps and the span 96 ps
-    t, nodes = record(drift=lambda t: np.full_like(t, 12e-12 * ilfd_code * F_IN), swing=0.2 if locked else 0.001,
-                      divider=locked)
+    swing = CENTRE_SWING[variant] - 0.1 * abs(fin - 4.0) if locked else 0.001
+    t, nodes = record(drift=lambda t: np.full_like(t, 12e-12 * ilfd_code * F_IN), swing=swing, divider=locked)
     result = ilfd.judge(t, nodes, VDD, LIMIT)
     result.update(fin=fin, locked=locked, stress=1.7 + 0.01 * ilfd_code, stress_at=f"code {ilfd_code}")
     return result
@@ -595,12 +730,13 @@ def bench(monkeypatch, tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text((ROOT / "cells" / "ilfd.spice").read_text() + (ROOT / "cells" / "vco.spice").read_text())
 
-    def run(name, mode="full"):
+    def run(name, mode="full", *arguments):
         corner = ilfd.spice.Corner(header="", netlist=str(netlist), folder=tmp_path, vdd=VDD, name=name)
         monkeypatch.setattr(ilfd.spice, "corner_from_environment", lambda: corner)
         monkeypatch.setattr(ilfd, "least_swing", lambda corner: 0.06)
         monkeypatch.setattr(ilfd.Runner, "run", fake_run)
-        ilfd.main(mode)
+        NETLISTS.clear()
+        ilfd.main(mode, *arguments)
     return run
 
 
@@ -630,13 +766,43 @@ def test_bench_prints_every_figure_at_tt(bench, capsys):
     assert "stops" in err
 
 
-def test_bench_leaves_out_single_injection_away_from_tt(bench, capsys):
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_bench_runs_each_injection_alone_at_every_corner(bench, capsys, corner):
+    bench(corner)
+    figures = printed(capsys.readouterr()[0])
+    for keep in ("a", "b"):
+        assert 3.9 <= figures[f"lock_low_{keep}_ghz"] <= 4.0
+        assert 4.1 <= figures[f"lock_high_{keep}_ghz"] <= 4.2
+        assert figures[f"swing_{keep}_v"] == pytest.approx(CENTRE_SWING[keep], abs=0.01)
+    assert figures["swing_v"] == pytest.approx(CENTRE_SWING["both"], abs=0.01)
+    assert {Path(path).name for path in NETLISTS} == {"cells.spice", "netlist_a.spice", "netlist_b.spice"}
+
+
+def test_bench_prints_the_swing_at_each_end_of_the_range(bench, capsys):
     bench("ss")
+    figures = printed(capsys.readouterr()[0])
+    for side in ("low", "high"):
+        expected = CENTRE_SWING["both"] - 0.1 * abs(figures[f"lock_{side}_ghz"] - 4.0)
+        assert figures[f"lock_{side}_swing_v"] == pytest.approx(expected, rel=0.03)
+    assert figures["lock_high_swing_v"] < figures["lock_low_swing_v"] < figures["swing_v"]
+
+
+def test_single_injection_that_does_not_lock_prints_its_swing_only(bench, capsys, monkeypatch):
+    def run(self, variant, vco_code, ilfd_code, vctl):
+        if variant != "b":
+            return fake_run(self, variant, vco_code, ilfd_code, vctl)
+        self.count += 1
+        t, nodes = record(swing=0.04)
+        return dict(ilfd.judge(t, nodes, VDD, LIMIT), locked=False, stress=0.0, stress_at="")
+
+    bench("ss")
+    monkeypatch.setattr(ilfd.Runner, "run", run)
+    ilfd.main()
     out, err = capsys.readouterr()
-    figures = printed(out)
-    assert not [name for name in figures if name.endswith(("_a_ghz", "_b_ghz"))]
-    assert "at tt only" in err
-    assert "lock_low_ghz" in figures
+    figures = printed(out.split("runs = ")[-2])
+    assert figures["swing_b_v"] == pytest.approx(0.04, abs=0.002)
+    assert "lock_low_b_ghz" not in figures and "lock_low_a_ghz" in figures
+    assert "injection b alone does not lock" in err
 
 
 def test_corner_swing_is_measured_once_for_each_corner(monkeypatch, tmp_path):
@@ -660,7 +826,30 @@ def test_lock_mode_prints_the_chosen_code_and_its_range_only(bench, capsys):
     assert 3 <= figures["code_chosen"] <= 11
     assert 3.67 <= figures["lock_low_ghz"] <= 3.70 and figures["lock_low_edge"] == 1
     assert 4.36 <= figures["lock_high_ghz"] <= 4.39 and figures["lock_high_edge"] == 1
-    assert not [name for name in figures if name.startswith(("beyond_", "lock_low_a", "max_terminal"))]
+    assert 0.16 <= figures["lock_low_swing_v"] <= 0.17
+    assert not [name for name in figures if name.startswith(("beyond_", "lock_low_a", "max_terminal", "swing_"))]
+    assert "fixed_cap_scale" not in figures
+    assert {Path(path).name for path in NETLISTS} == {"cells.spice"}
+
+
+@pytest.mark.parametrize("scale", ["0.98", "1.02"])
+def test_lock_mode_with_a_scale_runs_the_scaled_netlist(bench, capsys, tmp_path, scale):
+    bench("tt", "lock", scale)
+    figures = printed(capsys.readouterr()[0])
+    assert figures["fixed_cap_scale"] == float(scale)
+    assert "code_chosen" in figures and "lock_high_ghz" in figures
+    assert {Path(path).name for path in NETLISTS} == {"netlist_scaled.spice"}
+    scaled = (tmp_path / "netlist_scaled.spice").read_text()
+    w, length = sizes(scaled, "XCF1")
+    assert w * length == pytest.approx(16.3 ** 2 * float(scale), rel=1e-5)
+    assert "XCP3 outp sp3 sky130_fd_pr__cap_mim_m3_1 w=26.83 l=26.83" in scaled
+
+
+def test_bad_scale_fails(bench):
+    with pytest.raises(ValueError):
+        bench("tt", "lock", "low")
+    with pytest.raises(ilfd.BenchError):
+        bench("tt", "lock", "-1")
 
 
 def test_lock_mode_runs_fewer_circuits_than_the_full_bench(bench, capsys):
@@ -673,3 +862,106 @@ def test_lock_mode_runs_fewer_circuits_than_the_full_bench(bench, capsys):
 def test_unknown_mode_fails(bench):
     with pytest.raises(ilfd.BenchError):
         bench("tt", "fast")
+
+
+# CORE ALONE
+
+def test_core_deck_holds_the_core_its_coil_sources_and_loads_only():
+    deck = ilfd.core_deck(1.71, 5, 3.85, (0.385, 0.895))
+    lines = deck.splitlines()
+    assert "VINP injp 0 SIN(0.895 0.385 3.850000e+09 0 0 0)" in lines
+    assert "VINN injn 0 SIN(0.895 0.385 3.850000e+09 0 0 180)" in lines
+    assert "XILFD vddi 0 injp injn ib0 ib1 ib2 ib3 vinj vbp ilfd_p ilfd_n tapp tapn ct ilfd" in lines
+    assert "XILFDCOIL ilfd_p ilfd_n tapp tapn ct 0 ilfd_coil" in lines
+    assert "IBP vbp 0 4e-05" in lines
+    assert "XMBP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58" in lines
+    assert "VINJ vinj 0 1.4400" in lines
+    assert ["vib0 ib0 0 1.71", "vib1 ib1 0 0", "vib2 ib2 0 1.71", "vib3 ib3 0 0"] == [
+        line for line in lines if line.startswith("vib")]
+    assert "CDCCP ilfd_p 0 3.200e-14" in lines and "CDCCN ilfd_n 0 3.200e-14" in lines
+    assert ".ic v(ilfd_p)=0.9 v(ilfd_n)=0.7" in lines
+    instances = [line.split()[-1] for line in lines if line[:1].upper() == "X"]
+    assert instances == ["ps=8.58", "ilfd", "ilfd_coil"]
+
+
+def test_bias_diode_is_the_bias_cell_diode():
+    words = next(line.split() for line in (ROOT / "cells" / "bias.spice").read_text().splitlines()
+                 if line.startswith("XM8 "))
+    assert words[1:5] == ["vbp", "vbp", "vdd", "vdd"]
+    assert " ".join(words[5:11]) == ilfd.BIAS_DIODE.split(" ps=")[0]
+
+
+def test_core_constants_cover_every_corner_of_the_core_configuration():
+    import tomllib
+    limits = tomllib.loads((ROOT / "signoff" / "escort_ilfd.limits.toml").read_text())
+    corners = {corner["name"] for corner in limits["corner"]}
+    assert corners == set(ilfd.CORE_DRIVE_V) == set(ilfd.CORE_LEAST_SWING_V)
+    assert ilfd.CORE_LEAST_SWING_V == {"tt": 0.060, "ss": 0.100, "ff": 0.030}
+    for peak, middle in ilfd.CORE_DRIVE_V.values():
+        assert 0.3 < peak < 0.8 and 0.8 < middle < 1.0
+
+
+def fake_core_run(self, ilfd_code, fin_ghz):
+    self.count += 1
+    locked = 4 <= ilfd_code <= 11 and 3.72 <= fin_ghz <= 4.40
+    return {"fin": fin_ghz, "locked": locked, "swing": 0.25 - 0.5 * abs(fin_ghz - 4.0) if locked else 0.0}
+
+
+@pytest.fixture
+def core_bench(monkeypatch, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(EXTRACTED)
+    monkeypatch.setattr(ilfd, "least_swing", None)
+    monkeypatch.setattr(ilfd.CoreRunner, "run", fake_core_run)
+
+    def run(name, *arguments):
+        corner = ilfd.spice.Corner(header="", netlist=str(netlist), folder=tmp_path, vdd=VDD, name=name)
+        monkeypatch.setattr(ilfd.spice, "corner_from_environment", lambda: corner)
+        return ilfd.main("core", *arguments)
+    return run
+
+
+def test_core_mode_finds_the_calibrated_code_and_its_range(core_bench, capsys, tmp_path):
+    assert core_bench("ss") == 0
+    out, err = capsys.readouterr()
+    figures = printed(out)
+    assert (figures["code_low"], figures["code_high"], figures["code_chosen"]) == (4, 11, 7)
+    assert 3.72 <= figures["lock_low_ghz"] <= 3.72 + ilfd.RESOLUTION_GHZ and figures["lock_low_edge"] == 1
+    assert 4.40 - ilfd.RESOLUTION_GHZ <= figures["lock_high_ghz"] <= 4.40 and figures["lock_high_edge"] == 1
+    for side in ("low", "high"):
+        expected = 0.25 - 0.5 * abs(figures[f"lock_{side}_ghz"] - 4.0)
+        assert figures[f"lock_{side}_swing_v"] == pytest.approx(expected, abs=1e-4)
+    assert figures["swing_v"] == pytest.approx(0.25)
+    assert figures["runs"] <= 25
+    assert f"{ilfd.CORE_DRIVE_V['ss'][0]:.3f} V peak" in err and "0.100 V" in err
+    assert not list(tmp_path.glob("netlist_*.spice"))
+
+
+def test_core_mode_reaches_the_search_bounds(core_bench, capsys, monkeypatch):
+    def wide(self, ilfd_code, fin_ghz):
+        self.count += 1
+        return {"fin": fin_ghz, "locked": 4 <= ilfd_code <= 11, "swing": 0.2}
+
+    monkeypatch.setattr(ilfd.CoreRunner, "run", wide)
+    core_bench("ff")
+    figures = printed(capsys.readouterr()[0])
+    assert (figures["lock_low_ghz"], figures["lock_high_ghz"]) == ilfd.SEARCH_GHZ
+    assert figures["lock_low_edge"] == figures["lock_high_edge"] == 0
+
+
+def test_core_mode_with_no_clean_code_fails(core_bench, monkeypatch):
+    monkeypatch.setattr(ilfd.CoreRunner, "run", lambda self, code, fin: {"fin": fin, "locked": False, "swing": 0.0})
+    with pytest.raises(ilfd.BenchError):
+        core_bench("tt")
+
+
+def test_core_mode_at_an_unknown_corner_fails(core_bench):
+    with pytest.raises(ilfd.BenchError):
+        core_bench("slow_cold")
+
+
+def test_core_mode_scales_the_fixed_mim(core_bench, capsys, tmp_path):
+    core_bench("tt", "1.02")
+    assert printed(capsys.readouterr()[0])["fixed_cap_scale"] == 1.02
+    assert sizes((tmp_path / "netlist_scaled.spice").read_text(), "X7")[0] == pytest.approx(
+        16.3 * np.sqrt(1.02), rel=1e-5)

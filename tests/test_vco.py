@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from vco import (cycle_mean, harmonic_amplitude, max_terminal_voltage, step_capacitance,  # noqa: E402
+from vco import (cycle_mean, harmonic_amplitude, least_drive, max_terminal_voltage, step_capacitance,  # noqa: E402
                  subckt_devices, terminal_nets)
 
 F0 = 4e9
@@ -139,3 +139,54 @@ def test_step_capacitance_rejects_bad_input():
         step_capacitance(stepped, flat, 0.04, AFTER, BEFORE)
     with pytest.raises(ValueError):
         step_capacitance(stepped, flat, 0.04, BEFORE, (8e-9, 20e-9))
+
+
+# LEAST DRIVE FOR THE ILFD
+
+def tank_run(frequency, peak, middle=0.9, stop=3e-9):
+    t = np.arange(0.0, stop, 2e-12)
+    side = peak * np.sin(2 * np.pi * frequency * t)
+    return t, {"v(outp)": middle + side, "v(outn)": middle - side}
+
+
+def test_least_drive_of_a_known_sine():
+    swing, middle, fin, label = least_drive({"7_0.850": tank_run(4.0e9, 0.62, 0.91)})
+    assert swing == pytest.approx(0.62, rel=0.01)
+    assert middle == pytest.approx(0.91, abs=1e-3)
+    assert fin == pytest.approx(4.0, abs=1e-3)
+    assert label == "7_0.850"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_drive_takes_the_smallest_in_either_order(order):
+    runs = dict(list({"2_0.450": tank_run(4.3e9, 0.78, 0.90), "14_0.850": tank_run(3.6e9, 0.43, 0.88),
+                      "9_1.250": tank_run(3.9e9, 0.70, 0.92)}.items())[::order])
+    swing, middle, fin, label = least_drive(runs, band=(3.55, 4.45))
+    assert label == "14_0.850"
+    assert swing == pytest.approx(0.43, rel=0.01)
+    assert middle == pytest.approx(0.88, abs=1e-3)
+    assert fin == pytest.approx(3.6, abs=1e-3)
+
+
+def test_least_drive_leaves_out_runs_outside_the_band():
+    runs = {"15_0.450": tank_run(3.5e9, 0.30), "0_1.250": tank_run(4.5e9, 0.35), "8_0.850": tank_run(4.0e9, 0.65)}
+    swing, _, _, label = least_drive(runs, band=(3.55, 4.45))
+    assert label == "8_0.850"
+    assert swing == pytest.approx(0.65, rel=0.01)
+
+
+def test_least_drive_sees_a_swing_that_falls_within_the_run():
+    t, v = tank_run(4.0e9, 0.6, stop=5e-9)
+    envelope = np.where(t < 2e-9, 1.0, 0.5)
+    v = {name: 0.9 + (wave - 0.9) * envelope for name, wave in v.items()}
+    assert least_drive({"6_0.850": (t, v)})[0] == pytest.approx(0.3, rel=0.02)
+
+
+def test_least_drive_with_no_run_in_the_band_fails():
+    with pytest.raises(ValueError):
+        least_drive({"15_0.450": tank_run(3.4e9, 0.5)}, band=(3.55, 4.45))
+    with pytest.raises(ValueError):
+        least_drive({"15_0.450": (np.linspace(0, 3e-9, 100), {"v(outp)": np.full(100, 0.9),
+                                                              "v(outn)": np.full(100, 0.9)})})
+    with pytest.raises(KeyError):
+        least_drive({"15_0.450": (np.linspace(0, 3e-9, 100), {"v(outp)": np.full(100, 0.9)})})

@@ -13,35 +13,35 @@ controller (ref/4): vco_band, ilfd_band, cp_en, lpf_hold, bias_en, dcc_en <- cou
 
 ## Results
 
-The table is written by `doc/results.py` from the clean-clone CI run of commit cde5f7c on 2026-12-22, at the specification's three corners (tt 1.80 V 27 C; ss 1.71 V 125 C with res and cap high; ff 1.89 V -40 C with res and cap low). The ILFD core is drawn, and every bench that simulates it runs its extracted netlist (capacitance only); the other blocks are simulations of their schematic netlists with junction areas and the estimated wire loads. signoff's `netlist` column reads "schematic" for every row, because each bench also simulates blocks that are not drawn. The `model` rows (bandwidth, phase margin) come from the loop model fitted at each corner to block runs of the same netlists, and the `coldstart` rows (lock time, cold-start count, bands locked at the reset offset, and the controller's answers to a slip or a stopped fb) from the controller in Icarus around the plant fitted the same way; the `flow` rows come from the controller's routed layout in the stock OpenROAD flow; `model_agreement` compares the model with the transistor loop. A row with several values at a corner (one for each reference, or the mismatch samples) shows their range.
+The table is written by `doc/results.py` from the clean-clone CI run of commit 989483b on 2026-12-22, at the specification's three corners (tt 1.80 V 27 C; ss 1.71 V 125 C with res and cap high; ff 1.89 V -40 C with res and cap low). The ILFD core is drawn, and every bench that simulates it runs its extracted netlist (capacitance only); the other blocks are simulations of their schematic netlists with junction areas and the estimated wire loads. signoff's `netlist` column reads "schematic" for every row, because each bench also simulates blocks that are not drawn. The `model` rows (bandwidth, phase margin) come from the loop model fitted at each corner to block runs of the same netlists, and the `coldstart` rows (lock time, cold-start count, bands locked at the reset offset, and the controller's answers to a slip or a stopped fb) from the controller in Icarus around the plant fitted the same way; the `flow` rows come from the controller's routed layout in the stock OpenROAD flow; `model_agreement` compares the model with the transistor loop. A row with several values at a corner (one for each reference, or the mismatch samples) shows their range.
 
-In that run `signoff/escort.toml` ended in SIGNOFF OPEN: every row it missed is in `signoff/pending` (`random_jitter`, not built; `ilfd_run_inside_low` and `ilfd_run_inside_high` at ff and `ilfd_reset_offset` at ss, each with three recorded attempts). Its three faults, `win_sampled_at_logic_clock`, `pfd_reset_nor_long` and `lpf_r1_narrow_unit`, were all caught. `signoff/escort_ilfd.toml`, the drawn core alone, passed DRC, LVS, extraction and its fault `ilfd_injection_gate_via`, and measured its lock row at 3.703 to at least 4.384 GHz at tt, 3.840 to 4.252 GHz at ss and at least 3.748 to 4.486 GHz at ff; it ended in SIGNOFF OPEN, because signoff holds that row open while the VCO, bias, dcc and divider that drive the core in the bench are not drawn, as `signoff/pending` says. Only SIGNOFF PASS is signed off.
+In that run `signoff/escort.toml` ended in SIGNOFF ERROR, so `.ci/run` failed: at ff the `coldstart` bench's cold starts at 122.5 and 125 MHz did not lock and the bench stopped, so its rows have no value at ff and signoff gives none at tt and ss either (the bench printed at tt and ss: lock times 25.5 to 26.7 and 22.5 to 23.3 us, no failed cold start, and the slip and fb-stop answers all 1). At ff the ILFD at the reset offset did not lock in VCO band 12 in the bench's 61 ns trial from rest, where its swing was still building, and band search passes through that band (`cold_start_locks` and the rows it stops, in `signoff/pending`, not mended). Every other row it missed is in `signoff/pending`: `random_jitter`, not built; `ilfd_run_inside_low` and `ilfd_run_inside_high` at ff and `ilfd_reset_offset` at ss, tt and ff, each with three recorded attempts. Its three faults, `win_sampled_at_logic_clock`, `pfd_reset_nor_long` and `lpf_r1_narrow_unit`, were all caught. `signoff/escort_ilfd.toml`, the drawn core alone, ended in SIGNOFF PASS: DRC, LVS, extraction, its fault `ilfd_injection_gate_via`, and its lock row on the extracted core driven by a sine at the VCO's least swing: 3.644 GHz to at least 4.450 GHz at tt, 3.825 to 4.263 GHz at ss and at least 3.550 to 4.450 GHz at ff. Only SIGNOFF PASS is signed off.
 
 <!-- results: written by doc/results.py from a signoff run's spec/values.csv -->
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| lock_tt | at most 50 ps | 7.97 |  |  | met |
-| lock_corners | at most 50 ps | 7.97 | 16.49 | 8.47 | met |
-| lock_start_error | at least 500 ps | 853.36 | 851.23 | 851.62 | met |
-| model_agreement | at most 20 % of step | 19.03 | 13.72 | 16.4 | met |
-| power | at most 40 mW | 17.74 |  |  | met |
-| ilfd_lock_low | at most 3.85 GHz | 3.7032 | 3.8404 | 3.7477 | met |
-| ilfd_lock_high | at least 4.15 GHz | 4.3836 | 4.2521 | 4.4861 | met |
+| lock_tt | at most 50 ps | 6.93 |  |  | met |
+| lock_corners | at most 50 ps | 6.93 | 15.89 | 9.26 | met |
+| lock_start_error | at least 500 ps | 853.03 | 849.49 | 851.38 | met |
+| model_agreement | at most 20 % of step | 19.06 | 13.36 | 16.13 | met |
+| power | at most 40 mW | 19.091 |  |  | met |
+| ilfd_lock_low | at most 3.85 GHz | 3.7038 | 3.8079 | 3.7475 | met |
+| ilfd_lock_high | at least 4.15 GHz | 4.3871 | 4.2644 | 4.4866 | met |
 | lock_cycles_count | at most 0 | 0 | 0 | 0 | met |
 | lock_cycles_sign | at least 1 | 1 | 1 | 1 | met |
-| lock_time | at most 30 us | 24.13 to 27.87 | 21.38 to 24.32 | 23.97 to 24.42 | met |
-| ref_spur | at most -40 dBc | -97.14 | -99.52 | -96.7 | met |
-| ref_spur_stretch | at most -45 dBc | -97.14 | -99.52 | -96.7 | stretch, gates nothing |
-| lock_fitted | at most 50 ps | 17.51 | 23.68 | 15.25 | met |
-| lock_fitted_start_error | at least 500 ps | 802.06 | 802.16 | 801.69 | met |
+| lock_time | at most 30 us |  |  |  | missed |
+| ref_spur | at most -40 dBc | -97.13 | -99.78 | -97.04 | met |
+| ref_spur_stretch | at most -45 dBc | -97.13 | -99.78 | -97.04 | stretch, gates nothing |
+| lock_fitted | at most 50 ps | 17.42 | 23.5 | 15.74 | met |
+| lock_fitted_start_error | at least 500 ps | 802.23 | 801.58 | 801.79 | met |
 | duty_cycle | at least 48 and at most 52 % | 50.357 | 49.943 | 50.597 | met |
 | duty_cycle_mismatch | at least 48 and at most 52 % | 49.258 to 50.773 |  |  | met |
-| vco_cover_low | at most 3.92 GHz | 3.5845 | 3.4665 | 3.7146 | met |
-| vco_cover_high | at least 4.08 GHz | 4.4117 | 4.3113 | 4.5155 | met |
-| vco_band_overlap | at least 20 % of band step | 128.6 | 127.7 | 115 | met |
-| loop_bandwidth_low | at least 0.85 MHz | 1.5092 to 1.7061 | 1.688 to 1.8077 | 0.9911 to 1.7056 | met |
-| loop_bandwidth_high | at most 2.6 MHz | 1.5092 to 1.7061 | 1.688 to 1.8077 | 0.9911 to 1.7056 | met |
-| phase_margin | at least 50 deg | 56.26 to 57.08 | 53.7 to 54.7 | 52.68 to 56.39 | met |
+| vco_cover_low | at most 3.92 GHz | 3.5846 | 3.4678 | 3.7134 | met |
+| vco_cover_high | at least 4.08 GHz | 4.4122 | 4.313 | 4.5143 | met |
+| vco_band_overlap | at least 20 % of band step | 128 | 128 | 114.2 | met |
+| loop_bandwidth_low | at least 0.85 MHz | 1.5131 to 1.6997 | 1.6958 to 1.8166 | 1.1851 to 1.7056 | met |
+| loop_bandwidth_high | at most 2.6 MHz | 1.5131 to 1.6997 | 1.6958 to 1.8166 | 1.1851 to 1.7056 | met |
+| phase_margin | at least 50 deg | 56.25 to 57.03 | 53.58 to 54.6 | 54.52 to 56.11 | met |
 | random_jitter | at most 1.5 ps rms |  |  |  | open, in pending |
 | random_jitter_stretch | at most 1.2 ps rms |  |  |  | stretch, gates nothing |
 | logic_failures | at most 0 | 0 |  |  | met |
@@ -49,20 +49,20 @@ In that run `signoff/escort.toml` ended in SIGNOFF OPEN: every row it missed is 
 | logic_unreachable_flagged | at least 1 | 2 |  |  | met |
 | logic_reset_unknown | at most 0 | 0 |  |  | met |
 | logic_reset_checked | at least 16 | 459 |  |  | met |
-| flow_setup_slow | at least 0 ns | 0.7539 |  |  | met |
-| flow_hold_slow | at least 0 ns | 0.3135 |  |  | met |
-| flow_setup_fast | at least 0 ns | 2.8771 |  |  | met |
-| flow_hold_fast | at least 0 ns | 0.1186 |  |  | met |
+| flow_setup_slow | at least 0 ns | 0.8274 |  |  | met |
+| flow_hold_slow | at least 0 ns | 0.274 |  |  | met |
+| flow_setup_fast | at least 0 ns | 2.8952 |  |  | met |
+| flow_hold_fast | at least 0 ns | 0.0945 |  |  | met |
 | flow_derate | at least 5 % | 5 |  |  | met |
 | flow_fb_clock | at least 160 MHz | 160 |  |  | met |
 | flow_ref_clock | at least 135 MHz | 135 |  |  | met |
 | flow_route_violations | at most 0 | 0 |  |  | met |
 | flow_antenna_violations | at most 0 | 0 |  |  | met |
-| hold_settle_from_low | at most 5 us | 1.4282 | 2.04203 | 0.982319 | met |
+| hold_settle_from_low | at most 5 us | 1.4282 | 2.04203 | 0.982318 | met |
 | hold_settle_from_high | at most 5 us | 1.57623 | 2.22971 | 1.07613 | met |
 | ilfd_device_voltage | at most 1.89 V | 1.8 | 1.71 | 1.89 | met |
-| ilfd_run_inside_low | at least 1 | 3 | 3 | 0 | open, in pending |
-| ilfd_run_inside_high | at most 14 | 11 | 7 | 15 | open, in pending |
+| ilfd_run_inside_low | at least 1 | 1 | 2 | 0 | open, in pending |
+| ilfd_run_inside_high | at most 14 | 10 | 6 | 15 | open, in pending |
 | vco_device_voltage | at most 1.89 V | 1.8 | 1.71 | 1.89 | met |
 | divider_ratio_low | at least 16 | 16 | 16 | 16 | met |
 | divider_ratio_high | at most 16 | 16 | 16 | 16 | met |
@@ -74,13 +74,13 @@ In that run `signoff/escort.toml` ended in SIGNOFF OPEN: every row it missed is 
 | pfd_reset_pulse | at most 150 ps | 89.4 | 110.6 | 71.9 | met |
 | pump_static_offset_low | at least -15 ps | -4.6 | -10.8 | -2.8 | met |
 | pump_static_offset_high | at most 15 ps | -4.6 | -10.8 | -2.8 | met |
-| cold_start_locks | at most 0 | 0 | 0 | 0 | met |
-| single_slip_lol | at least 1 | 1 | 1 | 1 | met |
-| slow_slip_rejected | at least 1 | 1 | 1 | 1 | met |
-| fb_stop_rejected | at least 1 | 1 | 1 | 1 | met |
-| fb_stop_lol | at least 1 | 1 | 1 | 1 | met |
-| ilfd_reset_offset | at most 0 | 0 | 8 | 0 | open, in pending |
-| loop_bandwidth_tt | at least 1.35 and at most 1.65 MHz | 1.5092 |  |  | met |
+| cold_start_locks | at most 0 |  |  |  | missed |
+| single_slip_lol | at least 1 |  |  |  | missed |
+| slow_slip_rejected | at least 1 |  |  |  | missed |
+| fb_stop_rejected | at least 1 |  |  |  | missed |
+| fb_stop_lol | at least 1 |  |  |  | missed |
+| ilfd_reset_offset | at most 0 |  |  |  | open, in pending |
+| loop_bandwidth_tt | at least 1.35 and at most 1.65 MHz | 1.5131 |  |  | met |
 <!-- end of results -->
 
 The jitter row needs the estimate by source (the VCO's impulse sensitivity and `.noise` of each block), which is not built yet, so it stands in `signoff/pending` with every other open row and part. Details of each block are in the datasheet, `doc/datasheet.md`.
@@ -94,6 +94,11 @@ The jitter row needs the estimate by source (the VCO's impulse sensitivity and `
 | `make gds` | draws the ILFD core, `build/gds/ilfd.gds`, from `layout/ilfd.py` (both commands above run it first) |
 | `make crossings` | each block's short bench at the crossing corners of `crossings/escort.toml`, outside CI |
 | `make ilfd-stop` | the locked transistor loop at tt with the ILFD code stepped one past its slip-free run (`runs/escort.toml`), outside CI |
+| `make wiring` | the ILFD core's tank wiring resistance and current density from the drawn geometry |
+| `make ilfd-rc` | two ilfd runs at ss on the core extracted with resistance against the capacitance-only core with the computed resistance (`runs/ilfd_rc.toml`), outside CI |
+| `make ilfd-cap` | the ilfd bench at tt and ss with the fixed ILFD MIM 2 % smaller and larger (`runs/escort.toml`), outside CI |
+| `make ilfd-schematic` | the ilfd and vco benches with the ILFD core's schematic at every corner, for the datasheet's schematic-against-extracted table, outside CI |
+| `make mim-alone` | lone MIMs of the ILFD tank's sizes extracted against the kit's model, and the tank without Magic's plate overlap, outside CI |
 | `make flow` | the controller through the stock OpenROAD flow on sky130hd into `build/flow`, as the `flow` bench runs it |
 
 `.ci/run` installs what the project uses and calls `make test`. Python packages are pinned in `requirements.txt` and installed into `build/venv`.
@@ -105,14 +110,14 @@ The project needs the `signoff` command, which runs every bench and judges every
 | folder | contents |
 |---|---|
 | `cells/` | one leaf block a file as a SPICE subcircuit, and `escort_top.spice`, which wires them |
-| `layout/` | `ilfd.py`, the gdstk script that draws the ILFD core on the kit's Magic devices (no GDS is committed) |
+| `layout/` | `ilfd.py`, the gdstk script that draws the ILFD core on the kit's Magic devices (no GDS is committed), `wiring.py`, its wiring resistance and current density, and `mim_alone.py`, the lone MIMs |
 | `rtl/` | the controller, `escort_ctrl.sv` |
 | `benches/` | every bench: block testbenches (plain ngspice decks or Python command benches), the model and cold-start benches, the whole-loop benches and the cocotb logic bench |
 | `model/` | the shared deck runner, measurement code, block characterisation, the fitted loop model and the plant that closes the controller's loops |
 | `sizing/` | the device sweep script and the gm/ID and inverter delay tables it writes |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `crossings/` | the crossing corners and their script |
-| `runs/` | a configuration for whole-loop runs outside CI (`ilfd_stop`) |
+| `runs/` | configurations for runs outside CI: the ILFD code stepped in the locked loop, the fixed MIM scaled, the core extracted with resistance and the lone MIMs |
 | `flow/` | the controller's stock OpenROAD flow: its configuration, constraints and scripts |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review table, design failure notes, plots, and the scripts that write the results tables and plots from a run |
@@ -139,9 +144,9 @@ A higher bank code switches more capacitance in, so it lowers the frequency of b
 
 ![ILFD core layout](doc/ilfd_layout.png)
 
-The ILFD core is drawn and every bench that simulates it (vco, ilfd, spur, hold, cycles, loop, model, coldstart and settle) runs its extracted netlist, capacitance only; the other blocks are schematics. `layout/ilfd.py` has Magic write each device with the kit's own generators (transistors, MIMs, high-resistance poly resistors and the deep n-well with its n-well ring), then places them, draws the wiring as rectangles and labels the ports, all with gdstk. Floor plan, from the top edge, mirrored about the vertical axis with outp's half on the left: the coil pins (outp and outn on met4 at 41 um either side of the axis, tapp and tapn on met3 at 38 um, ct on met3 on the axis), the PMOS top source in two halves, the cross-coupled pair, the four injection devices stacked on the axis in one isolated p-well with the injp coupling capacitors and gate resistors on the left and the injn copies on the right, the fixed MIM in two halves with their plates swapped, the bank's four bits (each switch on the axis, its pull-up and pull-down beside it, its two MIMs outside) and the vlow divider. The tank runs on two met4 trunks, the coil's feed wires arrive at their top ends, and every tank device connects to outp and outn by mirrored runs of equal length. The coils stay pi models outside the cell; their feed wires to the core's pins are wire capacitors in `ilfd_coil`.
+The ILFD core is drawn and every bench that simulates it (vco, ilfd, spur, hold, cycles, loop, model, coldstart and settle) runs its extracted netlist, capacitance only; the other blocks are schematics. `layout/ilfd.py` has Magic write each device with the kit's own generators (transistors, MIMs, high-resistance poly resistors and the deep n-well with its n-well ring), then places them, draws the wiring as rectangles and labels the ports, all with gdstk. Floor plan, from the top edge, mirrored about the vertical axis with outp's half on the left: the coil pins (outp and outn on met4 trunks 16 um wide from 43 um either side of the axis, tapp and tapn on met3 at 62.5 um, ct on met3 on the axis), the PMOS top source in two halves, the cross-coupled pair, the fixed MIM in two rows with their plates swapped, the bank's four bits from bit 3 down (each switch on the axis, its pull-up and pull-down beside it, its two MIMs outside), the four injection devices stacked on the axis in one isolated p-well with the injp coupling capacitors and gate resistors on the left and the injn copies on the right, and the vlow divider. The tank runs on the two trunks, met4 over met3 joined by via3 arrays, with the MIMs next to them: each MIM's top plate reaches its trunk on a met4 strap as tall as the plate, its bottom plate the far trunk on a met4 bar, and each bank rung is met2 with via2 arrays. ct, the pair's drains and the supplies leave their devices through via arrays, vdd on 2.4 um met2, and vss runs on two met3 lines from the pair down to the vlow divider, with every guard ring tied to it. Extraction is capacitance-only, so `layout/wiring.py` computes the wiring's series resistance from the drawn pieces (0.12 to 0.27 ohm over the codes) and the current per um and per cut against the kit's limits (`make wiring`, a table in the datasheet); the coil model `ilfd_coil` holds that resistance and its feed wires' resistance, inductance and capacitance.
 
-`signoff/escort_ilfd.toml` judges the drawn core alone: DRC in the kit's KLayout deck and Magic's full rules, LVS against `cells/ilfd.spice`, extraction, and the ILFD lock row through the ilfd bench in its `lock` mode (the chosen code and its range only), with the other blocks as schematics. Its fault, `ilfd_injection_gate_via`, leaves out the via that lands each injection gate net on its gate, and LVS catches it.
+`signoff/escort_ilfd.toml` judges the drawn core alone: DRC in the kit's KLayout deck and Magic's full rules, LVS against `cells/ilfd.spice`, extraction, and the ILFD lock row through the ilfd bench in its `core` mode. That mode drives the extracted core and its coil with a differential sine at the VCO's least swing between 3.80 and 4.20 GHz less 10 %, at the VCO's common mode (constants from named vco bench runs at each corner), loads its outputs with the dcc's and first divider's input capacitance computed from their devices, and finds the calibrated code and its lock range with the shared judge against the dcc's least input. No other block is simulated. Its fault, `ilfd_injection_gate_via`, leaves out the via that lands each injection gate net on its gate, and LVS catches it.
 
 ## Controller
 
@@ -202,24 +207,24 @@ The `loop` bench finds its presets as the controller would: the band nearest 4.0
 
 ## Benches and run time
 
-Each bench runs on one thread at each corner, and signoff runs eight of them side by side, starting them in the order of the rows; `make test` runs the two configurations at once, so their pools share the eight cores. The minutes below are the spans of each run's folder in the clean-clone CI run of commit cde5f7c on 8 cores (`.ci/run` with an empty HOME, with nothing else running on the machine). The whole run took 43.7 minutes: about 1 for the build, the layout and the unit tests, 37.5 for the rows of `escort` and 5.4 for its three faults; `escort_ilfd` ran beside them, 15.5 minutes for its row's three runs and seconds for DRC, LVS, extraction and its fault. The longest single runs are the loop bench at ff, 23.9 minutes, and the full ilfd bench at tt, 23.4. The `flow` bench, whose rows come last in the locked file, starts when the long benches are done, at 30.6 minutes, and ends the rows at 37.5; the `coldstart` bench at ff ends at 35.4. The eight DCC mismatch samples took 1.0 to 1.1 minutes each.
+Each bench runs on one thread at each corner, and signoff runs eight of them side by side, starting them in the order of the rows; `make test` runs the two configurations at once, so their pools share the eight cores. The minutes below are the spans of each run's folder in the clean-clone CI run of commit 989483b on 8 cores (`.ci/run` with an empty HOME, with nothing else running on the machine). The whole run took 46.4 minutes, over the 45 aimed at: about 0.8 for the build, the layout and the unit tests, 39.0 for the rows of `escort` and 6.7 for its three faults; `escort_ilfd` ran beside them, 6.6 minutes for its row's three runs and seconds for DRC, LVS, extraction and its fault. The longest single runs are the full ilfd bench at ff, 24.8 minutes, and the loop bench at ff, 22.2. The `coldstart` bench, whose rows follow the loop, ilfd and cycles rows, starts at 11.2, 17.5 and 20.3 minutes and ends the rows at 39.7 at ff; the `flow` bench runs from 30.5 to 38.1. The eight DCC mismatch samples took 1.0 to 1.1 minutes each.
 
-The same benches took 10 to 35 % longer than in the CI run of 522c708 (loop 21.8 against 17.7 minutes at tt, cycles 12.8 against 9.5, ilfd 23.4 against 19.5), although their decks did not change and nothing added since runs beside them in their first 20 minutes, so the difference is the machine's. The time depends on the machine as much as on the benches: the clean-clone run of 8ec2d6b, on a machine of the same kind, ran every bench 1.7 to 3.4 times slower than the run of 207833b, so on such a machine the 45 minutes aimed at would not be met; that is an estimate from earlier spans, not a run.
+The CI run of bf9aef7, whose benches differ only in the VCO's fixed MIM, took 63.0 minutes on a machine of the same kind, 408 minutes of CPU: its ilfd benches took 30, 23 and 31 minutes and its coldstart benches 22, 26 and 25, so the time depends on the machine as much as on the benches. Against the run of cde5f7c (43.7 minutes) the ilfd bench now runs each injection device alone at every corner, not only at tt (about 13 more trials at ss and at ff), and at ss and ff the coldstart bench measures the lock edges of two ILFD codes when the trim on the first code's windows keeps the next one.
 
 | bench | kind | what it runs | tt | ss | ff | time-out |
 |---|---|---|---|---|---|---|
-| loop | command | presets (band by bisection, ILFD code by the ilfd bench's walk and judge, vctl), 90 reference cycles of the whole loop, then the model from the same start | 21.8 | 20.3 | 23.9 | 80 |
-| ilfd | command | the dcc's least input, the VCO driving the ILFD, slip-free codes at 4.0 GHz and the code past each end, lock range with both injection devices to 10 MHz, and at tt each alone, 61 ns trials | 23.4 | 15.8 | 15.4 | 70 |
-| ilfd (`escort_ilfd`) | command | the same bench in its `lock` mode: the walk, the chosen code and its lock range only | 14.9 | 15.5 | 14.7 | 40 |
-| cycles | command | the loop's presets, then ten cycles of the whole loop from each side of lock | 12.8 | 10.5 | 11.4 | 50 |
-| coldstart | command | 16 bands at vmid with the ILFD at the reset offset, lock edges of the kept ILFD code, bank curve, hold, window thresholds and start runs, three cold starts with the controller in Icarus, then one slip and one fb stop in lock, and the last clean code of the trim's walk slipping every 20 and 40 cycles or stopping fb | 17.8 | 15.8 | 19.6 | 90 |
-| spur | command | PFD, pump and filter in lock at vctl 0.45 V, the locked vctl and 1.25 V, the worst lock run again at reltol 1e-4, Kvco from the vco bench's code | 4.1 | 4.1 | 4.2 | 35 |
-| settle | command | tuning and vctl charge on the oscillator, then transistor PFD, pump, filter and bias around the fitted VCO and dividers, 2 us | 3.0 | 2.8 | 3.0 | 20 |
-| dcc | deck | a 2 GHz sine with a 4 GHz term, 0.7 us at 0.22 V and 0.5 us at 0.1 V, integrator held then settled | 1.0 | 0.9 | 1.2 | 20 |
-| vco | command | 16 bands at vctl 0.45, 0.85 and 1.25 V, Kvco and ripple through R3 and C3, vctl capacitance, device voltages | 2.2 | 2.1 | 2.2 | 25 |
-| model | command | kept band of each reference by bisection, its tuning near lock, pump, filter, vctl capacitance, reset pulse and divider delay, bandwidth and margin | 3.0 | 2.9 | 3.2 | 30 |
+| loop | command | presets (band by bisection, ILFD code by the ilfd bench's walk and judge, vctl), 90 reference cycles of the whole loop, then the model from the same start | 19.5 | 16.8 | 22.2 | 80 |
+| ilfd | command | the dcc's least input, the VCO driving the ILFD, slip-free codes at 4.0 GHz and the code past each end, lock range with both injection devices to 10 MHz and with each alone, 61 ns trials | 22.8 | 19.5 | 24.8 | 70 |
+| ilfd (`escort_ilfd`) | command | the same bench in its `core` mode: the extracted core and its coil alone, driven by a sine at the VCO's least swing, the walk, the chosen code and its lock range | 6.4 | 5.3 | 6.6 | 25 |
+| cycles | command | the loop's presets, then ten cycles of the whole loop from each side of lock | 10.4 | 8.9 | 11.6 | 50 |
+| coldstart | command | 16 bands at vmid with the ILFD at the reset offset, lock edges of the kept ILFD code, bank curve, hold, window thresholds and start runs, three cold starts with the controller in Icarus, then one slip and one fb stop in lock, and the last clean code of the trim's walk slipping every 20 and 40 cycles or stopping fb | 15.8 | 19.3 | 19.5 | 90 |
+| spur | command | PFD, pump and filter in lock at vctl 0.45 V, the locked vctl and 1.25 V, the worst lock run again at reltol 1e-4, Kvco from the vco bench's code | 3.7 | 3.8 | 3.9 | 35 |
+| settle | command | tuning and vctl charge on the oscillator, then transistor PFD, pump, filter and bias around the fitted VCO and dividers, 2 us | 3.1 | 2.9 | 3.2 | 20 |
+| dcc | deck | a 2 GHz sine with a 4 GHz term, 0.7 us at 0.22 V and 0.5 us at 0.1 V, integrator held then settled | 1.0 | 0.9 | 1.1 | 20 |
+| vco | command | 16 bands at vctl 0.45, 0.85 and 1.25 V, Kvco and ripple through R3 and C3, vctl capacitance, device voltages | 2.1 | 1.9 | 2.3 | 25 |
+| model | command | kept band of each reference by bisection, its tuning near lock, pump, filter, vctl capacitance, reset pulse and divider delay, bandwidth and margin | 2.8 | 2.5 | 3.2 | 30 |
 | hold | deck | bias and filter loaded by the vco and ilfd cells (coils as their DC paths), vctl from 0 V and from vdd to vmid | 0.3 | 0.3 | 0.3 | 5 |
-| divider | deck | the divider chain at 0.1, 1.8, 2.0 and 2.1 GHz, 16 feedback periods each | 1.4 | 1.3 | 1.7 | 20 |
-| pfd | deck | thirteen phase offsets from -600 to 600 ps and two fb stops, pfd driving the cp cell, both windows | 1.8 | 1.8 | 1.7 | 20 |
-| logic | command | 21 cocotb cases around the plant model and the Icarus reset test, one run | 0.7 | | | 10 |
-| flow | command | the controller through the stock OpenROAD flow, timing at the slow and fast corners and power at typical, one run | 6.8 | | | 30 |
+| divider | deck | the divider chain at 0.1, 1.8, 2.0 and 2.1 GHz, 16 feedback periods each | 1.3 | 1.2 | 1.4 | 20 |
+| pfd | deck | thirteen phase offsets from -600 to 600 ps and two fb stops, pfd driving the cp cell, both windows | 1.8 | 1.6 | 1.7 | 20 |
+| logic | command | 21 cocotb cases around the plant model and the Icarus reset test, one run | 0.6 | | | 10 |
+| flow | command | the controller through the stock OpenROAD flow, timing at the slow and fast corners and power at typical, one run | 7.6 | | | 30 |

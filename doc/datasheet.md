@@ -2,7 +2,7 @@
 
 escort-lc is a 4.0 GHz integer-N LC PLL for a SKY130 1.8 V chip. It takes a 125 MHz CMOS reference and delivers a 2.0 GHz half-rate clock, corrected to 50% duty, to a serializer load of 100 fF plus 50 fF of wire. A controller at the reference divided by 4 calibrates the VCO band and the ILFD band at start-up and reports lock.
 
-Every figure here comes from one clean-clone CI run (`.ci/run`, which runs `signoff run` on `signoff/escort.toml` and `signoff/escort_ilfd.toml`, whole) of commit cde5f7c on 2026-12-22, called the CI run below, at the specification's three corners: tt (1.80 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low), except the crossing-corner figures, which come from `signoff sim` runs of the crossing configuration named in their section, and the schematic column of the extraction table, which comes from the CI run of 80c5d98. The ILFD core is drawn, and every ILFD figure is from its extracted netlist (capacitance only), which every bench that simulates the ILFD runs. The other blocks are simulations of their schematic netlists, with junction areas and estimated wire loads, and whole-loop figures are those schematics around the extracted core. Loop dynamics and lock time are from the model, fitted at each corner to block runs of the same netlists. The simulator is ngspice-45 with the SKY130 PDK's combined models as installed under `$PDK_ROOT` (sky130A); the layout is drawn with the kit's Magic device generators and extracted by signoff with Magic.
+Every figure here comes from one clean-clone CI run (`.ci/run`, which runs `signoff run` on `signoff/escort.toml` and `signoff/escort_ilfd.toml`, whole) of commit 989483b on 2026-12-22, called the CI run below, at the specification's three corners: tt (1.80 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low), except the crossing-corner figures, which come from `signoff sim` runs of the crossing configuration named in their section, and the extraction table, which sets `make ilfd-schematic` on the tree of bf9aef7 beside the CI run of that commit, and the runs outside CI named in their own section. In the CI run the coldstart bench at ff stopped with two cold starts unlocked (see Known misses), so its ff column holds only what the bench printed before it stopped. The ILFD core is drawn, and every ILFD figure is from its extracted netlist (capacitance only), which every bench that simulates the ILFD runs. The other blocks are simulations of their schematic netlists, with junction areas and estimated wire loads, and whole-loop figures are those schematics around the extracted core. Loop dynamics and lock time are from the model, fitted at each corner to block runs of the same netlists. The simulator is ngspice-45 with the SKY130 PDK's combined models as installed under `$PDK_ROOT` (sky130A); the layout is drawn with the kit's Magic device generators and extracted by signoff with Magic.
 
 ## Operating conditions
 
@@ -17,75 +17,77 @@ Every figure here comes from one clean-clone CI run (`.ci/run`, which runs `sign
 
 ## Figures
 
-<!-- tables: written by doc/datasheet.py from the bench outputs of the CI run of cde5f7c -->
+<!-- tables: written by doc/datasheet.py from the bench outputs of the CI run of 989483b -->
 
 ### Loop, model fitted at each corner (model)
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| bandwidth at 122.5, 125 and 127.5 MHz (MHz) | 1.71, 1.51, 1.61 | 1.69, 1.81, 1.74 | 0.99, 1.61, 1.71 | 0.85 to 2.6 |
-| phase margin at the same references (deg) | 56.3, 57.1, 56.8 | 54.7, 53.7, 54.4 | 52.7, 56.3, 56.4 | at least 50 |
-| cold start to lock at the same references (us) | 25.6, 27.9, 24.1 | 21.4, 24.3, 23.4 | 24.4, 24.1, 24.0 | at most 30 |
-| VCO bands whose ILFD misses lock at the reset offset, of 16 | 0 | 8 | 0 | 0 (own row) |
-| one ILFD slip in lock sets lol, 125 MHz (1 yes) | 1 | 1 | 1 | 1 (own row) |
-| last clean code of the upward walk, slipping every 20 and every 40 cycles, rejected (1 both) | 1 | 1 | 1 | 1 (own row) |
-| fb stopped in lock with both flags low sets lol, 125 MHz (1 yes) | 1 | 1 | 1 | 1 (own row) |
-| last clean code of the upward walk, stopping fb, rejected (1 yes) | 1 | 1 | 1 | 1 (own row) |
-| measured ILFD window of the kept code, in codes | 8 | 4 | 8 |  |
+| bandwidth at 122.5, 125 and 127.5 MHz (MHz) | 1.70, 1.51, 1.61 | 1.70, 1.82, 1.75 | 1.19, 1.60, 1.71 | 0.85 to 2.6 |
+| phase margin at the same references (deg) | 56.2, 57.0, 56.7 | 54.6, 53.6, 54.2 | 54.5, 56.1, 56.1 | at least 50 |
+| cold start to lock at the same references (us) | 25.5, 26.7, 26.3 | 22.5, 22.7, 23.3 | 25.9 (2 without lock) | at most 30 |
+| VCO bands whose ILFD misses lock at the reset offset, of 16 | 1 | 7 | 1 | 0 (own row) |
+| one ILFD slip in lock sets lol, 125 MHz (1 yes) | 1 | 1 | not printed | 1 (own row) |
+| last clean code of the upward walk, slipping every 20 and every 40 cycles, rejected (1 both) | 1 | 1 | not printed | 1 (own row) |
+| fb stopped in lock with both flags low sets lol, 125 MHz (1 yes) | 1 | 1 | not printed | 1 (own row) |
+| last clean code of the upward walk, stopping fb, rejected (1 yes) | 1 | 1 | not printed | 1 (own row) |
+| measured ILFD window of the kept code, in codes | 9 | 4 | 9 |  |
 | win and win_narrow thresholds in the fit (ps) | 422, 133 | 547, 148 | 336, 117 |  |
-| hold resistance fitted to the hold run (kohm) | 3.35 | 4.74 | 2.31 |  |
-| start from bias_en to a running divider (ns) | 169 | 247 | 118 |  |
-| Kvco at the locked vctl, 125 MHz (MHz/V) | 138.6 | 185.3 | 139.1 |  |
+| hold resistance fitted to the hold run (kohm) | 3.35 | 4.74 | 2.32 |  |
+| start from bias_en to a running divider (ns) | 169 | 332 | 111 |  |
+| Kvco at the locked vctl, 125 MHz (MHz/V) | 139.0 | 186.4 | 138.6 |  |
 | pump current at the locked vctl (uA) | 157.0 | 124.9 | 194.7 |  |
-| C3 with the VCO's vctl capacitance (pF) | 0.901 | 0.916 | 0.851 |  |
+| C3 with the VCO's vctl capacitance (pF) | 0.905 | 0.919 | 0.884 |  |
 | PFD reset pulse in the fit (ps) | 95 | 112 | 74 |  |
 
 ### Loop on transistors (schematic, with the extracted ILFD core)
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
-| VCO band, ILFD code and vctl preset | 6, 6, 0.828 V | 4, 4, 0.737 V | 9, 7, 0.980 V | loop |
-| phase error at the first edge after the pump is enabled (ps) | 853.4 | 851.2 | 851.6 | loop |
+| VCO band, ILFD code and vctl preset | 6, 5, 0.828 V | 4, 4, 0.728 V | 9, 6, 0.986 V | loop |
+| phase error at the first edge after the pump is enabled (ps) | 853.0 | 849.5 | 851.4 | loop |
 | reference cycles run closed | 90 | 90 | 90 | loop |
-| cycle from which the phase error stays under 25 ps | 56 | 58 | 68 | loop |
-| largest phase error over the last 16 cycles (ps) | 8.0 | 16.5 | 8.5 | loop |
-| supply power in lock, DCC and buffer included (mW) | 17.7 | 14.1 | 22.0 | loop |
-| clk2g duty cycle over the last 16 cycles (%) | 50.54 | 50.30 | 50.68 | loop |
-| vctl at the end (V) | 0.758 | 0.737 | 0.916 | loop |
-| model against transistors, largest difference in % of the start error | 19.0 | 13.7 | 16.4 | loop |
+| cycle from which the phase error stays under 25 ps | 56 | 58 | 67 | loop |
+| largest phase error over the last 16 cycles (ps) | 6.9 | 15.9 | 9.3 | loop |
+| supply power in lock, DCC and buffer included (mW) | 19.1 | 15.2 | 23.8 | loop |
+| clk2g duty cycle over the last 16 cycles (%) | 50.55 | 50.34 | 50.69 | loop |
+| vctl at the end (V) | 0.761 | 0.730 | 0.925 | loop |
+| model against transistors, largest difference in % of the start error | 19.1 | 13.4 | 16.1 | loop |
 | feedback periods not 32 VCO cycles, ten cycles each side of lock | 0 | 0 | 0 | cycles |
 | correction sign, worse of both sides | 1 | 1 | 1 | cycles |
-| settling run with behavioural VCO and dividers, last 16 cycles (ps) | 17.5 | 23.7 | 15.2 | settle |
-| start error of that run (ps) | 802.1 | 802.2 | 801.7 | settle |
+| settling run with behavioural VCO and dividers, last 16 cycles (ps) | 17.4 | 23.5 | 15.7 | settle |
+| start error of that run (ps) | 802.2 | 801.6 | 801.8 | settle |
 
 ### Blocks (the ILFD core extracted, the other blocks schematic)
 
 | block | figure | tt | ss | ff |
 |---|---|---|---|---|
-| vco | coverage (GHz) | 3.584 to 4.412 | 3.466 to 4.311 | 3.715 to 4.516 |
-| vco | smallest overlap of adjacent bands (% of step) | 128.6 | 127.7 | 115.0 |
-| vco | band nearest 4.0 GHz at vmid, and its frequency (GHz) | 6, 4.003 | 4, 4.020 | 9, 3.981 |
-| vco | Kvco near lock through R3 and C3 (MHz/V) | 155.4 | 184.7 | 140.7 |
-| vco | 8 GHz ripple on vctl (mV) | 44.7 | 34.7 | 61.8 |
-| vco | capacitance at vctl, tank oscillating (fF) | 673 | 660 | 642 |
+| vco | coverage (GHz) | 3.585 to 4.412 | 3.468 to 4.313 | 3.713 to 4.514 |
+| vco | smallest overlap of adjacent bands (% of step) | 128.0 | 128.0 | 114.2 |
+| vco | band nearest 4.0 GHz at vmid, and its frequency (GHz) | 6, 4.003 | 4, 4.021 | 9, 3.980 |
+| vco | Kvco near lock through R3 and C3 (MHz/V) | 156.8 | 185.0 | 140.1 |
+| vco | 8 GHz ripple on vctl (mV) | 44.4 | 34.1 | 62.1 |
+| vco | capacitance at vctl, tank oscillating (fF) | 674 | 661 | 572 |
 | vco | largest voltage across two terminals, every band, vctl 0.45 to 1.25 V (V) | 1.800 | 1.710 | 1.890 |
 | vco | supply power (mW) | 6.44 | 5.02 | 8.02 |
-| ilfd (extracted) | VCO code and ILFD code chosen at 4.0 GHz | 6, 7 | 4, 5 | 9, 7 |
-| ilfd (extracted) | slip-free codes at 4.0 GHz | 3 to 11 | 3 to 7 | 0 to 15 |
-| ilfd (extracted) | slip-free input range, both injection devices (GHz) | at least 3.703 to 4.384 (the high end is the search's bound) | 3.840 to 4.252 | at least 3.748 to 4.486 (both ends are the search's bound) |
-| ilfd (extracted) | with the tank device alone (GHz) | at least 3.801 to 4.332 (the high end is the search's bound) | tt only | tt only |
-| ilfd (extracted) | with the tap device alone (GHz) | 4.012 to 4.219 | tt only | tt only |
-| ilfd (extracted) | one code past each end of the slip-free run | low: code 2 runs, 3400.0 slips/us at 0.002 V, high: code 12 stops | low: code 2 stops, high: code 8 stops | low: bank end, high: bank end |
-| ilfd (extracted) | fb step between codes at the run's ends, and over the run (ps) | 23.4, 63.3 | 31.3, 56.6 | 8.9, 43.8 |
+| ilfd (extracted) | VCO code and ILFD code chosen at 4.0 GHz | 6, 5 | 4, 4 | 9, 7 |
+| ilfd (extracted) | slip-free codes at 4.0 GHz | 1 to 10 | 2 to 6 | 0 to 15 |
+| ilfd (extracted) | slip-free input range, both injection devices (GHz) | at least 3.704 to 4.387 (the high end is the search's bound) | at least 3.808 to 4.264 (the high end is the search's bound) | at least 3.748 to 4.487 (both ends are the search's bound) |
+| ilfd (extracted) | swing of that code at the low and high end of its range (V) | 0.075, 0.244 | 0.104, 0.183 | 0.197, 0.179 |
+| ilfd (extracted) | with the tank device alone, the tap device's gate at vinj without drive (GHz) | at least 3.770 to 4.345 (the high end is the search's bound) | 3.900 to 4.226 | at least 3.805 to 4.327 (both ends are the search's bound) |
+| ilfd (extracted) | with the tap device alone, the tank device's gate at vinj without drive (GHz) | not printed | 3.977 to 4.100 | at least 3.990 to 4.347 (the high end is the search's bound) |
+| ilfd (extracted) | swing at 4.0 GHz with the tank device alone and with the tap device alone (V) | 0.265, 0.122 | 0.253, 0.206 | 0.205, 0.113 |
+| ilfd (extracted) | one code past each end of the slip-free run | low: code 0 runs, 3425.0 slips/us at 0.001 V, high: code 11 runs, 0.0 slips/us at 0.053 V | low: code 1 stops, high: code 7 runs, 2000.0 slips/us at 0.014 V | low: bank end, high: bank end |
+| ilfd (extracted) | fb step between codes at the run's ends, and over the run (ps) | 17.1, 52.9 | 22.4, 46.2 | 37.7, 86.2 |
 | ilfd (extracted) | dcc's least input, corrector held (V) | 0.060 | 0.100 | 0.030 |
-| ilfd (extracted) | injection devices' DC Vgs (V) | 0.693 | 0.626 | 0.786 |
+| ilfd (extracted) | injection devices' DC Vgs (V) | 0.618 | 0.608 | 0.679 |
 | ilfd (extracted) | largest voltage across two terminals (V) | 1.800 | 1.710 | 1.890 |
-| ilfd (extracted) | output swing, peak each side (V) | 0.236 | 0.217 | 0.199 |
-| ilfd (extracted) | supply power (mW) | 6.82 | 5.21 | 8.82 |
-| spur | reference spur at the VCO, worst of vctl 0.45 V, lock and 1.25 V (dBc) | -97.1 | -99.5 | -96.7 |
-| spur | that spur at reltol 1e-3 and 1e-4, and resolved (1) or a bound (0) | -97.9, -97.1, 1.0 | -99.5, -99.5, 1.0 | -97.3, -96.7, 1.0 |
-| spur | static phase offset at the locked vctl (ps) | 1.6 | -0.7 | 7.6 |
-| cp | up and down current at the locked vctl (uA) | 156.6, 157.4 | 125.1, 124.8 | 193.6, 195.8 |
+| ilfd (extracted) | output swing, peak each side (V) | 0.265 | 0.251 | 0.218 |
+| ilfd (extracted) | supply power (mW) | 8.17 | 6.24 | 10.56 |
+| spur | reference spur at the VCO, worst of vctl 0.45 V, lock and 1.25 V (dBc) | -97.1 | -99.8 | -97.0 |
+| spur | that spur at reltol 1e-3 and 1e-4, and resolved (1) or a bound (0) | -97.9, -97.1, 1.0 | -99.8, -99.8, 1.0 | -97.2, -97.0, 1.0 |
+| spur | static phase offset at the locked vctl (ps) | 1.5 | -1.1 | 8.1 |
+| cp | up and down current at the locked vctl (uA) | 156.6, 157.4 | 125.1, 124.8 | 193.5, 195.8 |
 | cp | up and down mismatch at vctl 0.45 and 1.25 V (%) | 0.4 to -1.4 | 0.9 to -1.2 | 0.2 to -1.7 |
 | dcc | duty cycle, integrator settled, worse of 0.22 and 0.1 V input (%) | 50.36 | 49.94 | 50.60 |
 | dcc | correction of a 56% input at 0.22 V and 0.1 V (%) | 0.68, 2.43 | 0.87, 6.12 | 1.27, -0.03 |
@@ -107,27 +109,100 @@ Every figure here comes from one clean-clone CI run (`.ci/run`, which runs `sign
 
 ### Drawn ILFD core (extracted), on its own configuration
 
-Area 20063 um2 (`ilfd.area_um2`), extracted wiring capacitance 1225 fF (`ilfd.wiring_fF`); DRC (the kit's KLayout deck and Magic's full rules) pass, LVS pass, extraction pass.
+Area 32749 um2 (`ilfd.area_um2`), extracted wiring capacitance 1507 fF (`ilfd.wiring_fF`); DRC (the kit's KLayout deck and Magic's full rules) pass, LVS pass, extraction pass.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| ILFD code chosen at 4.0 GHz, of the slip-free codes | 7 of 3 to 11 | 5 of 3 to 7 | 7 of 0 to 15 |  |
-| slip-free input range of that code, driven by the VCO (GHz) | at least 3.703 to 4.384 (the high end is the search's bound) | 3.840 to 4.252 | at least 3.748 to 4.486 (both ends are the search's bound) | from at most 3.85 to at least 4.15 |
+| ILFD code chosen at 4.0 GHz, of the slip-free codes | 6 of 2 to 10 | 4 of 3 to 6 | 7 of 0 to 14 |  |
+| slip-free input range of that code, driven by the sine (GHz) | at least 3.644 to 4.450 (the high end is the search's bound) | 3.825 to 4.263 | at least 3.550 to 4.450 (both ends are the search's bound) | from at most 3.85 to at least 4.15 |
+| swing of that code at the low and high end of its range (V) | 0.071, 0.152 | 0.165, 0.230 | 0.098, 0.148 |  |
+| swing at 4.0 GHz, chosen code (V) | 0.281 | 0.333 | 0.169 |  |
 
 ### The rows the extraction moves: schematic and extracted ILFD core
 
-Each cell gives the schematic figure (the CI run of 80c5d98) and then the extracted one.
+Each cell gives the schematic figure (make ilfd-schematic on the tree of bf9aef7) and then the extracted one (the CI run of bf9aef7).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| slip-free codes at 4.0 GHz | 3 to 11; 3 to 11 | 3 to 7; 3 to 7 | 0 to 15; 0 to 15 |
-| ILFD code chosen | 7, 7 | 5, 5 | 7, 7 |
-| lowest input locked, chosen code (GHz) | 3.683, 3.703 | 3.830, 3.840 | 3.748, 3.748 |
-| highest input locked, chosen code (GHz) | 4.383, 4.384 | 4.240, 4.252 | 4.487, 4.486 |
-| ILFD output swing, peak each side (V) | 0.245, 0.236 | 0.228, 0.217 | 0.207, 0.199 |
-| ILFD supply power (mW) | 7.07, 6.82 | 5.42, 5.21 | 9.16, 8.82 |
-| VCO coverage, low end (GHz) | 3.584, 3.584 | 3.465, 3.466 | 3.716, 3.715 |
-| VCO coverage, high end (GHz) | 4.411, 4.412 | 4.308, 4.311 | 4.518, 4.516 |
+| slip-free codes at 4.0 GHz | 3 to 13; 1 to 10 | 4 to 8; 2 to 6 | 0 to 15; 0 to 15 |
+| ILFD code chosen | 8, 5 | 6, 4 | 7, 7 |
+| lowest input locked, chosen code (GHz) | 3.658, 3.699 | 3.814, 3.810 | 3.748, 3.753 |
+| highest input locked, chosen code (GHz) | 4.386, 4.380 | 4.269, 4.263 | 4.488, 4.473 |
+| ILFD output swing, peak each side (V) | 0.265, 0.265 | 0.242, 0.251 | 0.228, 0.219 |
+| ILFD supply power (mW) | 8.47, 8.17 | 6.48, 6.24 | 10.97, 10.56 |
+| swing of the chosen code at its range's low end (V) | 0.077, 0.064 | 0.116, 0.114 | 0.193, 0.198 |
+| swing of the chosen code at its range's high end (V) | 0.210, 0.245 | 0.170, 0.184 | 0.228, 0.181 |
+| VCO coverage, low end (GHz) | 3.592, 3.577 | 3.474, 3.460 | 3.722, 3.706 |
+| VCO coverage, high end (GHz) | 4.427, 4.398 | 4.325, 4.299 | 4.531, 4.501 |
+
+### Drawn ILFD core: tank wiring resistance and current density
+
+Computed by `layout/ilfd.py wiring` (`make wiring`) from the drawn geometry, with the sheet and cut resistances of the SKY130 Magic technology description (extract section) and the current limits of the SKY130 high-density standard cell library's technology LEF (layer sections, at 90 C; a cut's rms current is held to its DC limit, since the LEF gives none). Extraction is capacitance-only, so the series resistance goes into the coil's model (`RWA` and `RWB` in `cells/ilfd_coil.spice`, half of the worst code each). The tank's rms currents are for 0.35 V peak a side at 2.0 GHz at the code that loads each piece most; ct, vdd and vss carry 5.7 mA DC.
+
+series resistance of the core's tank wiring: 0.272 ohm at code 12 (code 0 0.122, code 7 0.197)
+
+| net | piece | kind | current (mA) | per um or cut (mA) | limit (mA) |
+|---|---|---|---|---|---|
+| tank | trunk, top segment | rms | 15.01 | 0.994 | 29.80 |
+| tank | fixed half left, top plate to trunk, met4 | rms | 3.31 | 0.208 | 14.90 |
+| tank | fixed half left, bottom plate via3 | rms | 3.31 | 0.017 | 0.48 |
+| tank | fixed half left, bottom plate bar, met4 | rms | 3.31 | 0.199 | 14.90 |
+| tank | fixed half right, top plate to trunk, met4 | rms | 3.31 | 0.208 | 14.90 |
+| tank | fixed half right, bottom plate via3 | rms | 3.31 | 0.017 | 0.48 |
+| tank | fixed half right, bottom plate bar, met4 | rms | 3.31 | 0.199 | 14.90 |
+| tank | bank bit 3, top plate to trunk, met4 | rms | 4.48 | 0.169 | 14.90 |
+| tank | bank bit 3, bottom plate via2 | rms | 4.48 | 0.099 | 0.48 |
+| tank | bank bit 3, rung to the switch, met2 | rms | 4.48 | 1.119 | 6.10 |
+| tank | bank bit 3, switch exit bar and rails, met2 | rms | 4.48 | 2.798 | 6.10 |
+| tank | bank bit 3, switch via1 | rms | 4.48 | 0.124 | 0.29 |
+| tank | bank bit 3, top plate to trunk, met4 | rms | 4.48 | 0.169 | 14.90 |
+| tank | bank bit 3, bottom plate via2 | rms | 4.48 | 0.099 | 0.48 |
+| tank | bank bit 3, rung to the switch, met2 | rms | 4.48 | 1.119 | 6.10 |
+| tank | bank bit 3, switch exit bar and rails, met2 | rms | 4.48 | 2.798 | 6.10 |
+| tank | bank bit 3, switch via1 | rms | 4.48 | 0.140 | 0.29 |
+| tank | bank bit 2, top plate to trunk, met4 | rms | 2.24 | 0.120 | 14.90 |
+| tank | bank bit 2, bottom plate via2 | rms | 2.24 | 0.050 | 0.48 |
+| tank | bank bit 2, rung to the switch, met2 | rms | 2.24 | 0.560 | 6.10 |
+| tank | bank bit 2, switch exit bar and rails, met2 | rms | 2.24 | 1.399 | 6.10 |
+| tank | bank bit 2, switch via1 | rms | 2.24 | 0.112 | 0.29 |
+| tank | bank bit 2, top plate to trunk, met4 | rms | 2.24 | 0.120 | 14.90 |
+| tank | bank bit 2, bottom plate via2 | rms | 2.24 | 0.050 | 0.48 |
+| tank | bank bit 2, rung to the switch, met2 | rms | 2.24 | 0.560 | 6.10 |
+| tank | bank bit 2, switch exit bar and rails, met2 | rms | 2.24 | 1.399 | 6.10 |
+| tank | bank bit 2, switch via1 | rms | 2.24 | 0.140 | 0.29 |
+| tank | bank bit 1, top plate to trunk, met4 | rms | 1.12 | 0.086 | 14.90 |
+| tank | bank bit 1, bottom plate via2 | rms | 1.12 | 0.025 | 0.48 |
+| tank | bank bit 1, rung to the switch, met2 | rms | 1.12 | 0.280 | 6.10 |
+| tank | bank bit 1, switch exit bar and rails, met2 | rms | 1.12 | 0.700 | 6.10 |
+| tank | bank bit 1, switch via1 | rms | 1.12 | 0.093 | 0.29 |
+| tank | bank bit 1, top plate to trunk, met4 | rms | 1.12 | 0.086 | 14.90 |
+| tank | bank bit 1, bottom plate via2 | rms | 1.12 | 0.025 | 0.48 |
+| tank | bank bit 1, rung to the switch, met2 | rms | 1.12 | 0.280 | 6.10 |
+| tank | bank bit 1, switch exit bar and rails, met2 | rms | 1.12 | 0.700 | 6.10 |
+| tank | bank bit 1, switch via1 | rms | 1.12 | 0.140 | 0.29 |
+| tank | bank bit 0, top plate to trunk, met4 | rms | 0.56 | 0.062 | 14.90 |
+| tank | bank bit 0, bottom plate via2 | rms | 0.56 | 0.012 | 0.48 |
+| tank | bank bit 0, rung to the switch, met2 | rms | 0.56 | 0.140 | 6.10 |
+| tank | bank bit 0, switch exit bar and rails, met2 | rms | 0.56 | 0.350 | 6.10 |
+| tank | bank bit 0, switch via1 | rms | 0.56 | 0.070 | 0.29 |
+| tank | bank bit 0, top plate to trunk, met4 | rms | 0.56 | 0.062 | 14.90 |
+| tank | bank bit 0, bottom plate via2 | rms | 0.56 | 0.012 | 0.48 |
+| tank | bank bit 0, rung to the switch, met2 | rms | 0.56 | 0.140 | 6.10 |
+| tank | bank bit 0, switch exit bar and rails, met2 | rms | 0.56 | 0.350 | 6.10 |
+| tank | bank bit 0, switch via1 | rms | 0.56 | 0.140 | 0.29 |
+| vdd | top source risers and bar, met2 | dc | 5.70 | 2.375 | 2.80 |
+| vdd | top source exit bar, met2 | dc | 2.85 | 1.781 | 2.80 |
+| vdd | top source rails, two of 0.8 um, met2 | dc | 2.85 | 1.781 | 2.80 |
+| ct | top source exit bar, met2 | dc | 2.85 | 1.781 | 2.80 |
+| ct | top source to ct line | dc | 5.70 | 0.130 | 0.48 |
+| ct | ct line to the coil, met3 | dc | 5.70 | 2.850 | 6.80 |
+| vss | pair exit bar, met2 | dc | 2.85 | 1.781 | 2.80 |
+| vss | pair source rails to the vss pin between the devices, two of 0.8 um, met2 | dc | 2.85 | 1.781 | 2.80 |
+| pair drain | via2 onto the drain bar | dc | 2.85 | 0.089 | 0.48 |
+| pair drain | drain bar, met3 | dc | 2.85 | 0.750 | 6.80 |
+| pair drain | via2 onto the drain bar | dc | 2.85 | 0.089 | 0.48 |
+| pair drain | drain bar, met3 | dc | 2.85 | 0.750 | 6.80 |
+| pair drain | pair exit bar, met2 | dc | 2.85 | 1.781 | 2.80 |
 
 ### Controller
 
@@ -139,28 +214,28 @@ The controller through the stock OpenROAD flow on sky130hd (`flow` bench), route
 |---|---|---|
 | reference and fb clocks timed (MHz), clk_logic the reference divided by 4 | 135.0, 160.0 | at least 135, 160 |
 | timing derate, early and late (%) | 5.0 | at least 5 |
-| setup and hold slack at the slow corner, ss 100 C 1.60 V (ns) | 0.754, 0.314 | at least 0 |
-| setup and hold slack at the fast corner, ff -40 C 1.95 V (ns) | 2.877, 0.119 | at least 0 |
+| setup and hold slack at the slow corner, ss 100 C 1.60 V (ns) | 0.827, 0.274 | at least 0 |
+| setup and hold slack at the fast corner, ff -40 C 1.95 V (ns) | 2.895, 0.095 | at least 0 |
 | routing and antenna violations | 0, 0 | 0 |
-| standard-cell area, without fill and tap cells (um2) | 23103 |  |
-| cells, without fill and tap cells | 2220 |  |
-| power at tt 25 C 1.80 V with a 125 MHz reference, default activity (mW) | 2.17 |  |
+| standard-cell area, without fill and tap cells (um2) | 23442 |  |
+| cells, without fill and tap cells | 2278 |  |
+| power at tt 25 C 1.80 V with a 125 MHz reference, default activity (mW) | 2.18 |  |
 
 <!-- end of tables -->
 
 ### Notes
 
 - The first table holds model figures, fitted at each corner to block runs with the extracted ILFD core; the others are simulations, of the extracted ILFD core and the other blocks' schematics, except the agreement row, which compares the model with the transistor loop.
-- Extraction moved the ILFD's slip-free run at 4.0 GHz down by two codes (1 to 9 at tt, 1 to 5 at ss and 0 to 14 at ff, `signoff sim` of the ilfd bench on the tree of 844727f) and the VCO's bands down by about 20 MHz at tt (band 6 at vmid 3.982 GHz against 4.002, `signoff sim` of the vco bench with the re-centred ILFD and the former VCO MIMs). Magic puts 63.5 fF across a lone 26.83 um MIM unit on top of the kit's MIM model (4.4%, met4 over met3), which is most of the ILFD's shift. The ILFD's fixed MIM went from two halves of 17.6 um to 16.3 um and the VCO's fixed MIMs from 21.67 to 21.42 um, which puts both back where the schematic had them; the table above sets the schematic and the extracted figures side by side after that re-centring.
-- The ss low end of the ILFD's range is where the swing falls under the dcc's 100 mV: 3.840 GHz holds at 112 mV and 3.835 GHz does not, at 99 mV, so the row `ilfd_lock_low` is met there with 10 MHz to spare. The range search bisects to 10 MHz; at 25 MHz it stopped at 3.8501 GHz.
+- Extraction moved the ILFD's slip-free run at 4.0 GHz down by two codes (1 to 9 at tt, 1 to 5 at ss and 0 to 14 at ff, `signoff sim` of the ilfd bench on the tree of 844727f) and the VCO's bands down by about 20 MHz at tt (band 6 at vmid 3.982 GHz against 4.002, `signoff sim` of the vco bench with the re-centred ILFD and the former VCO MIMs). Magic puts 63.5 fF across a lone 26.83 um MIM unit on top of the kit's MIM model (4.4%, met4 over met3), which is most of the ILFD's shift. The ILFD's fixed MIM went from two halves of 17.6 um to 16.3 um and the VCO's fixed MIMs from 21.67 to 21.42 um, which put both back where the schematic had them then. The redrawn core's wider trunks and MIM straps add wiring capacitance again (1507 fF extracted against 1225 fF), so the table above, which sets this commit's schematic (`make ilfd-schematic`) beside its extracted core, shows the extracted run two to three codes lower.
+- At ss the low end of the chosen code's range, 3.808 GHz, locks with 0.104 V of swing against the dcc's least input of 0.100 V, and 3.800 GHz slips with 0.038 V; the high end there is the VCO's reach (4.264 GHz). The range search bisects to 10 MHz.
 - `loop_bandwidth_tt` reads the model's Kvco at the lock vctl from a tuning curve of three points (0.65, 0.85 and 1.05 V) joined by straight lines, so Kvco jumps from 138.6 to about 167 MHz/V across 0.85 V. Band 6 locks 125 MHz at 0.824 V, just under it. A parabola through the same points gives about 150 MHz/V there and a bandwidth near 1.63 MHz, so the row's margin at tt is about 1% rather than the 8.5% the table shows.
 - The `model` bench fits only what the loop gain needs, for the band that band search keeps at each reference. At ff the 122.5 MHz reference keeps band 10, which locks near 0.66 V where Kvco is about 79 MHz/V, so its bandwidth is the lowest of the table.
 - The `coldstart` bench fits what calibration needs. The ILFD windows come from the lock edges of the code that the trim keeps, bisected with the ilfd bench's judge and scaled to the other codes by the bank's measured free-running curve, and each band's 61 ns run at vmid with the ILFD at the reset offset corrects them. The hold resistance, both window thresholds and the start time are measured at the corner too.
-- At ss the ILFD at the reset offset of 0 does not lock in VCO bands 7 and 9 to 15 (3.86 GHz and 3.78 to 3.52 GHz at vmid; bands 10 to 15 on the schematic), because its step of about 85 MHz of input a code runs ahead of the VCO's 41 to 45 MHz there. The bands that the references of 122.5 to 127.5 MHz use at ss, 3 to 6, all lock, and every cold start locks, so calibration is not affected, but the row `ilfd_reset_offset` is missed there.
+- At ss the ILFD at the reset offset of 0 does not lock in VCO bands 9 to 15 (3.77 to 3.51 GHz at vmid), because its step of about 85 MHz of input a code runs ahead of the VCO's 41 to 45 MHz there, and at tt in band 15 (3.62 GHz), whose swing builds from rest over about 40 ns, so that the 61 ns trial judged over its last 40 ns sees it slip while it builds. The bands that the references of 122.5 to 127.5 MHz use, 2 to 6 at ss and 4 to 8 at tt, all lock, and every cold start locks, so calibration is not affected, but the row `ilfd_reset_offset` is missed at tt and ss.
 - The whole-loop run holds 90 reference cycles: the slowest settling under 25 ps (cycle 69 at ff in the loop runs of 8cbedbf), 5 cycles of margin and the 16 judged cycles. When a closed run stalls at its first reference edge, it runs again with the reference train 1 ps later and then 1 ps earlier.
 - An ILFD range end written "at least" is where the bench's search stopped (3.55 to 4.45 GHz, or the VCO's reach), not a lock edge.
-- The ILFD's dual injection is what gives its range (review X4 found that the single-injection runs tie the unused gate to vss, which takes away its loading as well as its injection, so these ranges compare two tanks; they have not been run again yet): at tt the tank device alone holds 3.801 GHz to at least 4.332 GHz (where its search stopped), and the tap device alone 4.012 to 4.219 GHz, where both together hold 3.703 GHz to at least 4.384 GHz. The single-injection ranges are run at tt only, because no row reads them.
-- One code past each end of the slip-free run the ILFD stops, except at tt below the run, where code 2 is left with 1.6 mV of swing while the first divider keeps toggling, which the bench counts as 3400 slips per us: no lock either way. No slow slipping was seen.
+- Each injection device alone is run with the other's gate kept at vinj through its resistor and its coupling MIM's input plate on vss, so the other device keeps its triode load and loses only its drive. At ss the tank device alone holds 3.900 to 4.226 GHz and the tap device alone 3.977 to 4.100 GHz, where both hold 3.808 GHz to at least 4.264 GHz: the second injection moves the low end, where `ilfd_lock_low` is set, by 92 MHz, and the tank device alone would miss that row (3.900 GHz against at most 3.85). At tt the tank device alone holds 3.770 GHz to at least 4.345 GHz and both 3.704 GHz to at least 4.387 GHz; the tap device alone does not lock at 4.0 GHz there (0.122 V of swing, slipping). At ff the tank device alone reaches from at least 3.805 to at least 4.327 GHz (both its search's bounds) and the tap device alone 3.990 GHz to at least 4.347 GHz. The single-injection searches span 3.70 to 4.30 GHz and find each end to within 100 MHz, since no row reads them.
+- One code past each end of the slip-free run the ILFD does not lock: at tt code 0 keeps 1.4 mV of swing while the first divider toggles (3425 slips per us counted) and code 11 holds its phase at 53 mV, under the dcc's 60 mV there; at ss code 1 stops and code 7 slips 2000 times a us at 14 mV. At ff the run fills the bank. No slow slipping was seen.
 - The pump current moves from 125 uA at ss through 157 uA at tt to 195 uA at ff with the Vgs/R reference, while Icp times R1 moves much less, because R1 and the reference resistor are the same res_high_po unit.
 
 ## ILFD code stepped past its run in the locked loop
@@ -176,6 +251,44 @@ The controller's trim steps the ILFD code one at a time, so one code past the sl
 | VCO period after the step, pump up throughout (ps) | 244.5 | 245.2 |  |
 
 The ILFD stops within two reference cycles of the step and does not slip, as the plant's stop rule has it, and both flags stay at the level of the last quiet reset, so only the controller's fb count sees the stop. The walk of the loop presets, which starts the ILFD from rest for each code, puts the run's high end one code lower at tt and ss (10 and 6), and stepped from there the loop stays locked (ten fb edges, no slips, swing 0.114 and 0.128 V after the step, in runs of an earlier version of the mode that took the end from that walk, on the tree of 000f5b8). Whether the `coldstart` bench's fitted windows, judged from rest in the same way, sit one code low is not checked yet (`signoff/pending`, `ilfd_walk_from_rest`).
+
+## Drawn ILFD core: wiring resistance, tank centre and the core alone
+
+The runs in this section are outside CI; each names its command. "The tree of bf9aef7" is that commit's tree, run from a copy of it; it differs from the CI run's commit, 989483b, only in the VCO's fixed MIMs (21.42 against 21.29 um), the core's drive constants and the documents.
+
+**Core extracted with resistance.** `make ilfd-rc` runs the ilfd bench's `point` mode at ss, ILFD code 4 (the code the bench chooses there) and two fixed VCO settings, once on the core extracted with resistance (`parasitics = "rc"`, `runs/ilfd_rc.toml`, its coil model without the computed core wiring `RWA` and `RWB`) and once on the capacitance-only core with that computed wiring in the coil model, as every CI bench runs it. Tree of bf9aef7, schematics of the VCO, bias, dcc and divider around the core.
+
+| VCO setting at ss | core | input (GHz) | locked | swing, peak each side (V) | common mode (V) |
+|---|---|---|---|---|---|
+| band 4, vctl 0.701 V | extracted with resistance | 3.997 | yes | 0.231 | 0.847 |
+| band 4, vctl 0.701 V | capacitance only, computed wiring in the coil | 3.986 | yes | 0.250 | 0.835 |
+| band 8, vctl 0.918 V | extracted with resistance | 3.840 | yes | 0.130 | 0.872 |
+| band 8, vctl 0.918 V | capacitance only, computed wiring in the coil | 3.832 | yes | 0.161 | 0.863 |
+
+The core extracted with resistance swings 8 % less near 4.0 GHz and 19 % less at 3.84 GHz, so the computed wiring resistance (0.12 to 0.27 ohm over the codes) leaves out part of the core's loss. The wiring ledger counts the trunks, the MIM straps, the bank rungs and switch exit bars and the via arrays; it leaves out the devices' own contacts and local li and met1, which the rc extraction holds, and which of these makes the difference was not traced. At 3.84 GHz the resistive core still swings 0.130 V against the dcc's least input of 0.100 V at ss. Its own low range end was not searched: one 61 ns trial of the rc netlist takes about 4 minutes.
+
+**Lone MIMs.** `make mim-alone` draws lone MIMs of the tank's sizes with the same generator, extracts them with signoff's Magic extraction and compares them with the kit's `cap_mim_m3_1` model alone (ngspice AC at 2 GHz, tt). Tree of bf9aef7.
+
+| MIM (w = l, um) | kit model (fF) | Magic adds (fF) | adds (%) | per area (aF/um2) |
+|---|---|---|---|---|
+| 16.30, fixed half | 541.2 | 24.13 | 4.46 | 90.8 |
+| 9.49, bank bit 0 | 185.9 | 8.59 | 4.62 | 95.4 |
+| 13.42, bit 1 | 368.3 | 16.61 | 4.51 | 92.2 |
+| 18.97, bit 2 | 731.1 | 32.35 | 4.42 | 89.9 |
+| 26.83, bit 3 | 1455.8 | 63.49 | 4.36 | 88.2 |
+
+Magic puts met4-over-met3 overlap across every MIM on top of the kit's model, 4.4 to 4.6 % of it. The extracted core holds 48.3 fF of it across the fixed MIM and 8.6 to 63.5 fF across each bank MIM. Were none of it in silicon, the core's differential capacitance at tt would be 49 fF lower at code 0, 77 fF at code 7 and 108 fF at code 15, and the tank would run 46, 73 and 102 MHz of input higher there, 0.55 to 1.21 codes of about 85 MHz. That is the uncertainty of the tank centre from this overlap: up to about one code high, never low.
+
+**Fixed MIM 2 % smaller and larger.** `make ilfd-cap` runs the ilfd bench's `lock` mode (the walk, the chosen code and its lock range, driven by the VCO) with the fixed MIM's capacitance scaled, at tt and ss (the `ilfd_cap_low` and `ilfd_cap_high` benches of `runs/escort.toml`), tree of bf9aef7, extracted core.
+
+| corner | fixed MIM | code chosen, of the slip-free codes | slip-free input range of that code (GHz) | swing at the low and high end (V) |
+|---|---|---|---|---|
+| tt | 0.98 | 6 of 1 to 11 | at least 3.658 to at least 4.378 (both ends are the search's bound) | 0.069, 0.211 |
+| tt | 1.02 | 5 of 1 to 10 | 3.684 to at least 4.379 (the high end is the search's bound) | 0.063, 0.237 |
+| ss | 0.98 | 4 of 2 to 7 | 3.825 to at least 4.263 (the high end is the search's bound) | 0.102, 0.204 |
+| ss | 1.02 | 4 of 2 to 6 | 3.794 to at least 4.264 (the high end is the search's bound) | 0.121, 0.155 |
+
+With the fixed MIM 2 % either way the trim still finds a slip-free run inside the bank at tt and ss, and `ilfd_lock_low` and `ilfd_lock_high` hold. At ss with the MIM 2 % smaller the low end is a swing edge 2 mV above the dcc's 0.100 V, so the margin of `ilfd_lock_low` there is 25 MHz.
 
 ## Crossing corners
 
@@ -216,28 +329,29 @@ The pfd bench, with its 250 ps offsets and its two fb stops, was run again at th
 
 ## Known misses
 
+- In the CI run the `coldstart` bench at ff stopped: two of its three cold starts (122.5 and 125 MHz) did not lock, so its slip cases did not run and signoff reports the configuration `escort` as SIGNOFF ERROR. At ff the ILFD at the reset offset did not lock in VCO band 12 (3.856 GHz at vmid) in its 61 ns trial from rest: its swing builds from 7 mV at 20 ns to 0.17 V at 33 ns and then holds, but the trial is judged over its last 40 ns, so it counts the build-up as slips. Band search passes through band 12, and the fitted plant, which takes that band as unlocked for as long as the controller counts, sends both searches to band 12 and fails calibration. The VCO's fixed MIMs were trimmed from 21.42 to 21.29 um in this commit, which moved band 12 there from 3.848 GHz, where the same trial locked in the CI run of bf9aef7. The controller counts fb over 128 reference cycles, about 1 us, so a tank that builds up within 40 ns is unlikely to change its count, but no run has shown that; it is not mended.
 - At ff every ILFD code is slip-free at 4.0 GHz, so the run is cut by both ends of the bank (rows `ilfd_run_inside_low` and `ilfd_run_inside_high`). The chosen code then sits in the middle of the bank, and its range still covers 3.85 to 4.15 GHz.
-- At ss the ILFD does not lock at the reset offset in VCO bands 7 and 9 to 15 (row `ilfd_reset_offset`), as the notes above explain.
+- At ss the ILFD does not lock at the reset offset in VCO bands 9 to 15, at tt in band 15 and at ff in band 12 (row `ilfd_reset_offset`), as the notes above and the first item explain.
 - The ILFD's p-well to deep n-well junction and its deep n-well to substrate are the linear capacitances Magic extracts (about 58 fF for the p-well), not the kit's diodes; pw2dn stopped the whole loop at ff.
 - At slow and cold the DCC needs 0.26 V of input with its corrector held, which moves the ILFD's low end to 3.870 GHz there, and the spur bench's offset search stops (see the crossing corners).
 - There is no random jitter estimate yet.
-- The ILFD lock row of `escort_ilfd`, the drawn core alone, is met on its figures but held open by signoff, because the bench drives the core with the VCO, bias, dcc and divider, which are not drawn.
-- The CI run took 43.7 minutes on 8 cores, against the 45 aimed at; an earlier run on a machine of the same kind ran every bench 1.7 to 3.4 times slower, so on such a machine the aim would not be met (an estimate from earlier run times, see the README's run-time table).
+- The computed wiring resistance in the coil model leaves out part of the core's loss: at ss the core extracted with resistance swings 8 % less near 4.0 GHz and 19 % less at 3.84 GHz than the capacitance-only core with that resistance, which every CI bench runs (`make ilfd-rc`, above).
+- The CI run took 46.4 minutes on 8 cores, against the 45 aimed at, and the CI run of bf9aef7, with the same benches, 63.0 minutes on a machine of the same kind (see the README's run-time table).
 
 ## Plots
 
 ![VCO bands](vco_bands.png)
 
-Tuning of all 16 VCO bands at vctl 0.45, 0.85 and 1.25 V at tt, ss and ff, VCO schematic loaded by the extracted ILFD core, `vco` bench of the CI run of cde5f7c, ngspice-45 with sky130A. The shaded band is 3.92 to 4.08 GHz.
+Tuning of all 16 VCO bands at vctl 0.45, 0.85 and 1.25 V at tt, ss and ff, VCO schematic loaded by the extracted ILFD core, `vco` bench of the CI run of 989483b, ngspice-45 with sky130A. The shaded band is 3.92 to 4.08 GHz.
 
 ![Lock transient at tt](lock_tt.png)
 
-Whole transistor loop at tt, schematics with the extracted ILFD core, `loop` bench of the CI run of cde5f7c, ngspice-45 with sky130A: the phase error at each reference edge after the pump is enabled, with the model as the CI run fitted it, following the band's measured tuning curve, and vctl over the run.
+Whole transistor loop at tt, schematics with the extracted ILFD core, `loop` bench of the CI run of 989483b, ngspice-45 with sky130A: the phase error at each reference edge after the pump is enabled, with the model as the CI run fitted it, following the band's measured tuning curve, and vctl over the run.
 
 ## Area
 
-The ILFD core, the only drawn block, covers 20063 um2 (`ilfd.area_um2` of `escort_ilfd` in the CI run), about 84 by 238 um; its coils, about 320 um across each, stay outside it. The other blocks are not drawn, so no total area is given.
+The ILFD core, the only drawn block, covers 32749 um2 (`ilfd.area_um2` of `escort_ilfd` in the CI run), about 127 by 258 um with its tank trunks; its coils, about 320 um across each, stay outside it. The other blocks are not drawn, so no total area is given.
 
 ![ILFD core layout](ilfd_layout.png)
 
-The drawn ILFD core, `build/gds/ilfd.gds` from `layout/ilfd.py` at commit 522c708, drawn by `doc/layout_plot.py` with the kit's KLayout colours: the coil pins at the top, the top source, the cross-coupled pair, the injection devices in their deep n-well on the axis with the coupling capacitors on either side, the fixed MIM halves, the four bank bits and the vlow divider.
+The drawn ILFD core, `build/gds/ilfd.gds` from `layout/ilfd.py` at commit bf9aef7, drawn by `doc/layout_plot.py` with the kit's KLayout colours: the 16 um tank trunks down both sides with the tap lines outside them, the coil pins at their top, the top source, the cross-coupled pair, the two fixed-MIM rows, the four bank bits from bit 3 down, the injection devices in their deep n-well on the axis with the coupling capacitors and gate resistors on either side, and the vlow divider.
