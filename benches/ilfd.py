@@ -16,6 +16,7 @@ TARGET_GHZ = 4.0
 SPAN_GHZ = (3.85, 4.15)
 SEARCH_GHZ = (3.55, 4.45)
 SINGLE_SEARCH_GHZ = (3.70, 4.30)
+SINGLE_STEP_GHZ = 0.1  # each injection device alone: steps and resolution, to hold the core mode's time
 OUTWARD_GHZ = 0.1
 RESOLUTION_GHZ = 0.01  # the ss low end is a swing edge within 20 MHz of the 3.85 GHz limit
 OUTWARD_RUNS = 6
@@ -334,21 +335,24 @@ class Runner:
 class CoreRunner:
     """Trials of the ILFD core and its coil alone, driven by a sine, judged without the divider."""
 
-    def __init__(self, corner, drive, min_swing):
+    def __init__(self, corner, drive, min_swing, netlists=None):
         self.corner = corner
         self.drive = drive
         self.min_swing = min_swing
+        self.netlists = netlists or {"both": corner.netlist}
         self.minutes = RUN_MINUTES
         self.count = 0
 
-    def run(self, ilfd_code, fin_ghz):
+    def run(self, ilfd_code, fin_ghz, variant="both"):
         self.count += 1
         name = f"core{self.count:03d}"
-        body = core_deck(self.corner.vdd, ilfd_code, fin_ghz, self.drive)
-        t, columns = settled_transient(self.corner, name, body, ["v(injp)", "v(injn)", "v(ilfd_p)", "v(ilfd_n)"])
+        corner = dataclasses.replace(self.corner, netlist=self.netlists[variant])
+        body = core_deck(corner.vdd, ilfd_code, fin_ghz, self.drive)
+        t, columns = settled_transient(corner, name, body, ["v(injp)", "v(injn)", "v(ilfd_p)", "v(ilfd_n)"])
         nodes = dict(zip(["vco_p", "vco_n", "ilfd_p", "ilfd_n"], columns))
-        result = judge(t, nodes, self.corner.vdd, self.min_swing, divider=False)
-        print(f"{name} ilfd {ilfd_code} at {fin_ghz:.4f} GHz: input {result['fin']:.4f} GHz, slips {result['slips']}, "
+        result = judge(t, nodes, corner.vdd, self.min_swing, divider=False)
+        print(f"{name} {variant} ilfd {ilfd_code} at {fin_ghz:.4f} GHz: input {result['fin']:.4f} GHz, "
+              f"slips {result['slips']}, "
               f"drift {result['drift']:.3f}, swing {result['swing']:.3f} V, "
               f"{'locked' if result['locked'] else 'not locked'}", file=sys.stderr, flush=True)
         return result
@@ -518,6 +522,18 @@ def core_range(runner, ilfd_code, centre):
                  for direction, start in zip((-1, 1), SPAN_GHZ))
 
 
+def single_range(runner, variant, ilfd_code, centre):
+    """Both ends of one injection device's range alone, in 0.1 GHz steps, or None where it does not lock."""
+    def trial(target):
+        return runner.run(ilfd_code, target, variant)
+
+    if not centre["locked"]:
+        return None
+    return tuple(end_search(trial, trial, ilfd_code, centre, direction, start, SINGLE_STEP_GHZ, SINGLE_STEP_GHZ,
+                            SINGLE_SEARCH_GHZ)
+                 for direction, start in zip((-1, 1), (TARGET_GHZ - SINGLE_STEP_GHZ, TARGET_GHZ + SINGLE_STEP_GHZ)))
+
+
 # CODE CHOICE
 
 def slip_free_codes(runner, code, vctl, start, results):
@@ -620,21 +636,37 @@ def print_choice(chosen, clean, low, high):
         print(f"lock_{side}_swing_v = {swing:.4f}")
 
 
+def print_singles(single):
+    """Swing at 4.0 GHz and lock range of each injection device alone."""
+    for keep, (alone, ends) in single.items():
+        print(f"swing_{keep}_v = {alone['swing']:.3f}")
+        if ends is None:
+            print(f"note: injection {keep} alone does not lock at {alone['fin']:.4f} GHz, swing "
+                  f"{alone['swing'] * 1e3:.1f} mV", file=sys.stderr)
+            continue
+        (lo, lo_edge, _), (hi, hi_edge, _) = ends
+        print(f"lock_low_{keep}_ghz = {lo:.4f}")
+        print(f"lock_high_{keep}_ghz = {hi:.4f}")
+        print(f"lock_low_{keep}_edge = {int(lo_edge)}")
+        print(f"lock_high_{keep}_edge = {int(hi_edge)}")
+
+
 def print_bounds(low, high):
     for side, (value, is_edge, swing) in (("low", low), ("high", high)):
         what = "a lock edge" if is_edge else "the search's bound, the range reaches at least this far"
         print(f"note: lock_{side}_ghz {value:.4f} is {what}, swing {swing * 1e3:.1f} mV there", file=sys.stderr)
 
 
-def core(corner):
-    """The core and its coil alone: calibrated code and its lock range under the VCO's least drive."""
+def core(corner, netlists):
+    """The core and its coil alone: calibrated code and its lock range under the VCO's least drive, and
+    with each injection device alone, the other's gate held at vinj without drive."""
     if corner.name not in CORE_DRIVE_V or corner.name not in CORE_LEAST_SWING_V:
         raise BenchError(f"no core drive or dcc limit for corner {corner.name}")
     drive = CORE_DRIVE_V[corner.name]
     least = CORE_LEAST_SWING_V[corner.name]
     print(f"note: sine of {drive[0]:.3f} V peak each side at {drive[1]:.3f} V, judged against {least:.3f} V",
           file=sys.stderr, flush=True)
-    runner = CoreRunner(corner, drive, least)
+    runner = CoreRunner(corner, drive, least, netlists)
 
     # SLIP-FREE CODES AT 4.0 GHZ
     results = {}
@@ -651,11 +683,16 @@ def core(corner):
     if not locked(chosen):
         raise BenchError(f"code {chosen} slips inside the slip-free run {clean[0]} to {clean[-1]}")
 
-    # LOCK RANGE
+    # LOCK RANGE, BOTH INJECTIONS AND EACH ALONE
     low, high = core_range(runner, chosen, results[chosen])
+    single = {}
+    for keep in ("a", "b"):
+        alone = runner.run(chosen, TARGET_GHZ, keep)
+        single[keep] = alone, single_range(runner, keep, chosen, alone)
     print_choice(chosen, clean, low, high)
     print_bounds(low, high)
     print(f"swing_v = {results[chosen]['swing']:.3f}")
+    print_singles(single)
     print(f"runs = {runner.count}")
     return 0
 
@@ -684,15 +721,13 @@ def main(mode="full", scale=None, *point):
     bodies = {base(words[4]) for devices in injection_devices(text).values() for _, words in devices}
     if len(bodies) != 1 or not bodies <= {"ct", "vss"}:
         raise BenchError(f"injection device bodies on {sorted(bodies)}, expected one of ct and vss")
-    if mode == "core":
-        return core(corner)
-
     netlists = {"both": corner.netlist}
-    if mode == "full":
+    if mode == "core":
         for keep in ("a", "b"):
             path = corner.folder / f"netlist_{keep}.spice"
             path.write_text(injection_variant(text, keep))
             netlists[keep] = str(path)
+        return core(corner, netlists)
     terminals = device_terminals(text, "ilfd")
 
     # DCC'S LEAST INPUT
@@ -744,14 +779,9 @@ def main(mode="full", scale=None, *point):
     phases = code_phases(results, measured)
     output_phases = code_phases(results, measured, "out")
 
-    # LOCK RANGE, BOTH INJECTIONS AND EACH ALONE
-    # Each device alone is searched in 0.1 GHz steps only, to hold the bench's time.
+    # LOCK RANGE
+    # Each injection device alone is the core mode's, on the drawn core under the VCO's least drive.
     low, high = lock_range(runner, tuning, "both", chosen, centre, SPAN_GHZ, OUTWARD_GHZ, RESOLUTION_GHZ)
-    single = {}
-    for keep in ("a", "b"):
-        alone = runner.run(keep, code, chosen, vctl)
-        single[keep] = alone, lock_range(runner, tuning, keep, chosen, alone, (TARGET_GHZ - 0.1, TARGET_GHZ + 0.1),
-                                         0.1, 0.1, SINGLE_SEARCH_GHZ)
 
     # Every locked run of both injections counts, so on and off bank switches are both covered
     stressed = [result for result in results.values() if result["locked"]]
@@ -762,18 +792,6 @@ def main(mode="full", scale=None, *point):
     print_choice(chosen, clean, low, high)
     print(f"run_width = {len(clean)}")
     print_bounds(low, high)
-
-    for keep, (alone, ends) in single.items():
-        print(f"swing_{keep}_v = {alone['swing']:.3f}")
-        if ends is None:
-            print(f"note: injection {keep} alone does not lock at {alone['fin']:.4f} GHz, swing "
-                  f"{alone['swing'] * 1e3:.1f} mV", file=sys.stderr)
-            continue
-        (lo, lo_edge, _), (hi, hi_edge, _) = ends
-        print(f"lock_low_{keep}_ghz = {lo:.4f}")
-        print(f"lock_high_{keep}_ghz = {hi:.4f}")
-        print(f"lock_low_{keep}_edge = {int(lo_edge)}")
-        print(f"lock_high_{keep}_edge = {int(hi_edge)}")
 
     for side in ("low", "high"):
         if side not in beyond:

@@ -245,12 +245,6 @@ def block_table(run):
         [ILFD, *per_corner("slip-free input range, both injection devices (GHz)", bounded())],
         [ILFD, *per_corner("swing of that code at the low and high end of its range (V)",
                              pair("ilfd", "lock_low_swing_v", "lock_high_swing_v", 3, ", "))],
-        [ILFD, *per_corner("with the tank device alone, the tap device's gate at vinj without drive (GHz)",
-                             bounded("_a"))],
-        [ILFD, *per_corner("with the tap device alone, the tank device's gate at vinj without drive (GHz)",
-                             bounded("_b"))],
-        [ILFD, *per_corner("swing at 4.0 GHz with the tank device alone and with the tap device alone (V)",
-                             pair("ilfd", "swing_a_v", "swing_b_v", 3, ", "))],
         [ILFD, *per_corner("one code past each end of the slip-free run", beyond)],
         [ILFD, *per_corner("fb step between codes at the run's ends, and over the run (ps)", fb_step)],
         [ILFD, *per_corner("dcc's least input, corrector held (V)",
@@ -325,6 +319,12 @@ def drawn_table(drawn):
             per_corner("swing of that code at the low and high end of its range (V)",
                        lambda c: drawn.numbers("ilfd", c, ["lock_low_swing_v", "lock_high_swing_v"], 3), ""),
             per_corner("swing at 4.0 GHz, chosen code (V)", lambda c: drawn.number("ilfd", c, "swing_v", 3), ""),
+            per_corner("slip-free input range with the tank device alone, the tap device's gate at vinj without "
+                       "drive, 0.1 GHz steps (GHz)", lambda c: lock_range_text(drawn, c, "_a"), ""),
+            per_corner("the same with the tap device alone, the tank device's gate at vinj without drive (GHz)",
+                       lambda c: lock_range_text(drawn, c, "_b"), ""),
+            per_corner("swing at 4.0 GHz with the tank device alone and with the tap device alone (V)",
+                       lambda c: drawn.numbers("ilfd", c, ["swing_a_v", "swing_b_v"], 3, ", "), ""),
         ]),
     ]
     return "\n".join(lines)

@@ -19,6 +19,10 @@ ikick_ilfd 0 ilfd_p pwl(0 0 50p 0 100p 200u 150p 200u 200p 0)"""
 
 OPTIONS = "method=trap klu reltol=2e-3"
 
+# The ilfd bench's start: both tanks at 200 mV, near the ILFD's locked swing, and the dividers low
+ILFD_RUNNING = (".ic v(xpoint.vco_p)=1.0 v(xpoint.vco_n)=0.8 v(xpoint.ilfd_p)=0.9 v(xpoint.ilfd_n)=0.7 "
+                "v(xpoint.divclk)=0 v(xpoint.div_a)=0")
+
 START_AT = 1e-9
 START_STOP = 400e-9
 # Small kicks every 5 ns stand in for the noise that starts the tanks, because a single kick
@@ -96,14 +100,18 @@ def vco_tuning(corner, band, vctls, ilfd_band=None, minutes=5):
 def band_with_ilfd(corner, band, vctl, ilfd_band, minutes=10, name=None):
     """VCO frequency in Hz of one band at one vctl, and the lock verdict of the ILFD at ilfd_band.
 
-    The run lasts as long as an ilfd bench trial and is judged by the same rule, over its last
-    40 ns, with the first divider behind the dcc.
+    The run starts, lasts and is judged as an ilfd bench trial: both tanks from 200 mV, 61 ns,
+    judged over the last 40 ns with the first divider behind the dcc. Band search and the trim
+    step the codes of tanks that run from the end of the controller's START state on, so a code's
+    verdict is that of a running ILFD; the start from rest is the start run's. Judged from rest,
+    a tank still building in the window was called unlocked (band 12 at ff).
     """
     deck = "\n".join([oscillator(corner, band, ilfd_band),
                       f"vtune tune 0 {vctl}",
                       "XR3 tune vctl 0 sky130_fd_pr__res_high_po w=1.41 l=20.50 $ R3 of the filter, 5.0 kohm",
                       "XC3 vctl 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ C3 of the filter, 0.2 pF",
-                      "xpoint vctl oscillator"])
+                      "xpoint vctl oscillator",
+                      ILFD_RUNNING])
     names = ["vco_p", "vco_n", "ilfd_p", "ilfd_n", "div_q"]
     vectors = [f"v(xpoint.{net})" for net in ["vco_p", "vco_n", "ilfd_p", "ilfd_n", "div_a"]]
     stop = ilfd_lock.STOP_NS * 1e-9

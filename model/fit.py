@@ -817,9 +817,9 @@ def measure_fit(corner, log=print):
             f"to {high / 1e9:.4f}{' (bound)' if bounds[1] else ''} GHz")
         fit.run_width = width_in_codes(free_running, code, low, high)
         scaled = scaled_windows(free_running, code, low, high)
-        # The scaled windows are exact only at the measured code. The band table, which starts the
-        # ILFD from rest at every band as band search does, still moved 2, 6 and 7 of them at tt,
-        # ss and ff (coldstart bench on the schematic), so its correction stays.
+        # The scaled windows are exact only at the measured code. The band table, which judges the
+        # ILFD at the reset offset in every band as band search meets it, still moved 0, 5 and 5 of
+        # them at tt, ss and ff (coldstart bench, extracted ILFD core), so its correction stays.
         fit.ilfd_windows = windows_through_bands(scaled, at_vmid, locks, offset)
         moved = sum(before != after for before, after in zip(scaled, fit.ilfd_windows))
         log(f"run width {fit.run_width} codes; the band table moves {moved} of the scaled windows")

@@ -760,22 +760,16 @@ def test_bench_prints_every_figure_at_tt(bench, capsys):
     assert 3.67 <= figures["lock_low_ghz"] <= 3.70 and figures["lock_low_edge"] == 1
     assert 4.36 <= figures["lock_high_ghz"] <= 4.39 and figures["lock_high_edge"] == 1
     assert figures["max_terminal_v"] == pytest.approx(1.81)
-    for keep in ("a", "b"):
-        assert 3.9 <= figures[f"lock_low_{keep}_ghz"] <= 4.0
-        assert 4.1 <= figures[f"lock_high_{keep}_ghz"] <= 4.2
     assert "stops" in err
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
-def test_bench_runs_each_injection_alone_at_every_corner(bench, capsys, corner):
+def test_full_bench_leaves_each_injection_alone_to_the_core_mode(bench, capsys, corner):
     bench(corner)
     figures = printed(capsys.readouterr()[0])
-    for keep in ("a", "b"):
-        assert 3.9 <= figures[f"lock_low_{keep}_ghz"] <= 4.0
-        assert 4.1 <= figures[f"lock_high_{keep}_ghz"] <= 4.2
-        assert figures[f"swing_{keep}_v"] == pytest.approx(CENTRE_SWING[keep], abs=0.01)
+    assert not [name for name in figures if name.startswith(("lock_low_a", "lock_low_b", "swing_a", "swing_b"))]
     assert figures["swing_v"] == pytest.approx(CENTRE_SWING["both"], abs=0.01)
-    assert {Path(path).name for path in NETLISTS} == {"cells.spice", "netlist_a.spice", "netlist_b.spice"}
+    assert {Path(path).name for path in NETLISTS} == {"cells.spice"}
 
 
 def test_bench_prints_the_swing_at_each_end_of_the_range(bench, capsys):
@@ -785,24 +779,6 @@ def test_bench_prints_the_swing_at_each_end_of_the_range(bench, capsys):
         expected = CENTRE_SWING["both"] - 0.1 * abs(figures[f"lock_{side}_ghz"] - 4.0)
         assert figures[f"lock_{side}_swing_v"] == pytest.approx(expected, rel=0.03)
     assert figures["lock_high_swing_v"] < figures["lock_low_swing_v"] < figures["swing_v"]
-
-
-def test_single_injection_that_does_not_lock_prints_its_swing_only(bench, capsys, monkeypatch):
-    def run(self, variant, vco_code, ilfd_code, vctl):
-        if variant != "b":
-            return fake_run(self, variant, vco_code, ilfd_code, vctl)
-        self.count += 1
-        t, nodes = record(swing=0.04)
-        return dict(ilfd.judge(t, nodes, VDD, LIMIT), locked=False, stress=0.0, stress_at="")
-
-    bench("ss")
-    monkeypatch.setattr(ilfd.Runner, "run", run)
-    ilfd.main()
-    out, err = capsys.readouterr()
-    figures = printed(out.split("runs = ")[-2])
-    assert figures["swing_b_v"] == pytest.approx(0.04, abs=0.002)
-    assert "lock_low_b_ghz" not in figures and "lock_low_a_ghz" in figures
-    assert "injection b alone does not lock" in err
 
 
 def test_corner_swing_is_measured_once_for_each_corner(monkeypatch, tmp_path):
@@ -901,10 +877,16 @@ def test_core_constants_cover_every_corner_of_the_core_configuration():
         assert 0.3 < peak < 0.8 and 0.8 < middle < 1.0
 
 
-def fake_core_run(self, ilfd_code, fin_ghz):
+CORE_NETLISTS = []
+
+
+def fake_core_run(self, ilfd_code, fin_ghz, variant="both"):
     self.count += 1
-    locked = 4 <= ilfd_code <= 11 and 3.72 <= fin_ghz <= 4.40
-    return {"fin": fin_ghz, "locked": locked, "swing": 0.25 - 0.5 * abs(fin_ghz - 4.0) if locked else 0.0}
+    CORE_NETLISTS.append(self.netlists[variant])
+    low, high = (3.72, 4.40) if variant == "both" else (3.85, 4.15)
+    locked = 4 <= ilfd_code <= 11 and low <= fin_ghz <= high
+    centre = CENTRE_SWING[variant] + 0.05
+    return {"fin": fin_ghz, "locked": locked, "swing": centre - 0.5 * abs(fin_ghz - 4.0) if locked else 0.0}
 
 
 @pytest.fixture
@@ -913,6 +895,7 @@ def core_bench(monkeypatch, tmp_path):
     netlist.write_text(EXTRACTED)
     monkeypatch.setattr(ilfd, "least_swing", None)
     monkeypatch.setattr(ilfd.CoreRunner, "run", fake_core_run)
+    CORE_NETLISTS.clear()
 
     def run(name, *arguments):
         corner = ilfd.spice.Corner(header="", netlist=str(netlist), folder=tmp_path, vdd=VDD, name=name)
@@ -932,13 +915,42 @@ def test_core_mode_finds_the_calibrated_code_and_its_range(core_bench, capsys, t
         expected = 0.25 - 0.5 * abs(figures[f"lock_{side}_ghz"] - 4.0)
         assert figures[f"lock_{side}_swing_v"] == pytest.approx(expected, abs=1e-4)
     assert figures["swing_v"] == pytest.approx(0.25)
-    assert figures["runs"] <= 25
+    assert figures["runs"] <= 40
     assert f"{ilfd.CORE_DRIVE_V['ss'][0]:.3f} V peak" in err and "0.100 V" in err
-    assert not list(tmp_path.glob("netlist_*.spice"))
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_core_mode_runs_each_injection_alone_at_every_corner(core_bench, capsys, tmp_path, corner):
+    core_bench(corner)
+    figures = printed(capsys.readouterr()[0])
+    for keep in ("a", "b"):
+        assert 3.80 <= figures[f"lock_low_{keep}_ghz"] <= 3.90 and figures[f"lock_low_{keep}_edge"] == 1
+        assert 4.10 <= figures[f"lock_high_{keep}_ghz"] <= 4.20 and figures[f"lock_high_{keep}_edge"] == 1
+        assert figures[f"swing_{keep}_v"] == pytest.approx(CENTRE_SWING[keep] + 0.05)
+    assert {Path(path).name for path in CORE_NETLISTS} == {"cells.spice", "netlist_a.spice", "netlist_b.spice"}
+    for keep in ("a", "b"):
+        variant = (tmp_path / f"netlist_{keep}.spice").read_text()
+        assert variant == ilfd.injection_variant(EXTRACTED, keep)
+
+
+def test_single_injection_that_does_not_lock_prints_its_swing_only(core_bench, capsys, monkeypatch):
+    def run(self, ilfd_code, fin_ghz, variant="both"):
+        if variant != "b":
+            return fake_core_run(self, ilfd_code, fin_ghz, variant)
+        self.count += 1
+        return {"fin": fin_ghz, "locked": False, "swing": 0.04}
+
+    monkeypatch.setattr(ilfd.CoreRunner, "run", run)
+    core_bench("ss")
+    out, err = capsys.readouterr()
+    figures = printed(out)
+    assert figures["swing_b_v"] == pytest.approx(0.04, abs=0.002)
+    assert "lock_low_b_ghz" not in figures and "lock_low_a_ghz" in figures
+    assert "injection b alone does not lock" in err
 
 
 def test_core_mode_reaches_the_search_bounds(core_bench, capsys, monkeypatch):
-    def wide(self, ilfd_code, fin_ghz):
+    def wide(self, ilfd_code, fin_ghz, variant="both"):
         self.count += 1
         return {"fin": fin_ghz, "locked": 4 <= ilfd_code <= 11, "swing": 0.2}
 
@@ -950,7 +962,7 @@ def test_core_mode_reaches_the_search_bounds(core_bench, capsys, monkeypatch):
 
 
 def test_core_mode_with_no_clean_code_fails(core_bench, monkeypatch):
-    monkeypatch.setattr(ilfd.CoreRunner, "run", lambda self, code, fin: {"fin": fin, "locked": False, "swing": 0.0})
+    monkeypatch.setattr(ilfd.CoreRunner, "run", lambda self, code, fin, variant="both": {"fin": fin, "locked": False, "swing": 0.0})
     with pytest.raises(ilfd.BenchError):
         core_bench("tt")
 

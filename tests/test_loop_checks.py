@@ -245,6 +245,39 @@ def test_band_runs_are_judged_by_the_shared_judge(tmp_path, monkeypatch):
     assert span > ilfd_lock.WINDOW_NS * 1e-9
 
 
+def test_band_runs_start_both_tanks_as_the_ilfd_bench(tmp_path, monkeypatch):
+    """Band search and the trim step the codes of running tanks, so a band run starts from the
+    ilfd bench's 200 mV, not from rest, and names the nets of the oscillator copy."""
+    import re
+
+    import ilfd
+    from model import characterise, ilfd_lock
+
+    bodies = []
+
+    def transient(corner, name, body, vectors, stop, step, start, minutes, options):
+        bodies.append(body)
+        t = np.arange(start, stop, 5e-12)
+        return t, [np.zeros_like(t) for _ in vectors]
+
+    monkeypatch.setattr(ilfd_lock, "judge", lambda t, nodes, vdd, min_swing: {"fin": 4.0, "locked": True})
+    monkeypatch.setattr(characterise.spice, "transient", transient)
+    monkeypatch.setattr(ilfd_lock, "least_swing", lambda corner: 0.1)
+    corner = type("Corner", (), {"vdd": 1.8, "name": "tt", "folder": tmp_path, "header": "h", "netlist": "n"})()
+    characterise.band_with_ilfd(corner, 6, 0.85, 6)
+    body, = bodies
+
+    def starts(text):
+        line, = [line for line in text.splitlines() if line.startswith(".ic")]
+        return dict(re.findall(r"v\(([\w.]+)\)=([-\d.]+)", line))
+
+    band = starts(body)
+    bench = starts(ilfd.deck(1.8, 6, 6, 0.85, True))
+    renamed = {"div_q": "div_a"}
+    assert band == {f"xpoint.{renamed.get(net, net)}": level for net, level in bench.items()}
+    assert "xpoint vctl oscillator" in body and body.index(".ic") > body.index("xpoint vctl oscillator")
+
+
 def test_presets_walk_as_the_ilfd_bench(monkeypatch):
     import ilfd
     import loop as run

@@ -73,7 +73,7 @@ Each note gives what went wrong, its cause and the fix. Figures are from schemat
 - **Extraction moved the ILFD's codes by two.** On the first extracted core the slip-free run at 4.0 GHz was codes 1 to 9 at tt, 1 to 5 at ss and 0 to 14 at ff, against 3 to 11, 3 to 7 and 0 to 15 on the schematic (`signoff sim` of the ilfd bench at each corner). Most of it is capacitance that Magic puts between the plates of every MIM on top of the kit's MIM model: a lone generated 26.83 um unit extracts with 63.5 fF across it (4.4%, met4 over met3 at 84 aF/um2), and the fixed MIM with 56 fF; the wiring adds 57 fF from each of outp and outn to vss. The fixed MIM, two mirrored halves of 17.6 um with their plates swapped, went to 16.3 um, which put the run back at 3 to 11, 3 to 7 and 0 to 15. The chosen code at ss then locked from 3.8501 GHz against the row's 3.85, the last point of a search that stopped at 25 MHz, where 3.830 GHz ran without slips at 84 mV against the dcc's 100 mV. Halves of 16.64 um, meant to move that window down, cut the ss run to codes 3 to 6, whose lower middle code is chosen, so they were not kept. The range search now bisects to 10 MHz, and the ss low end reads 3.840 GHz at 112 mV (3.835 GHz at 99 mV does not hold): met, with 10 MHz to spare.
 - **The extracted core slowed the VCO.** Its injection inputs load the VCO more than the schematic did, and every band fell about 20 MHz at tt. The model then found 125 MHz in band 6 at 0.858 V instead of 0.827 V, above the 0.85 V point of its three-point tuning curve, where the curve's slope jumps from 138.5 to 167 MHz/V, and `loop_bandwidth_tt` read 1.697 MHz against 1.65. The VCO's fixed MIMs went from 21.67 to 21.42 um (21 fF a side), which puts band 6 at vmid back at 4.004 GHz and the bandwidth at 1.509 MHz. A slope taken from a parabola through the same three points would be 150 to 154 MHz/V on either side of 0.85 V, so the row's margin at tt is nearer 1% than the 8.5% the table shows.
 - **Wider injection gates slowed the VCO again.** With the 29.6 um injection devices every VCO band fell about 10 MHz (band 6 at vmid 3.993 GHz at tt, band 8 4.015 GHz at ff), and the clean-clone CI run of bf9aef7 failed two rows: the model found 125 MHz in band 6 at 0.892 V, above the 0.85 V break of its tuning curve, so `loop_bandwidth_tt` read 1.779 MHz against 1.65; and at ff the loop presets took band 8, which locks at 0.70 V where Kvco is about 100 MHz/V, and the whole transistor loop overshot to +171 ps and was still 50 ps out after 90 cycles (`lock_corners` 125.8 ps against 50). The VCO's fixed MIMs went from 21.42 to 21.29 um (11 fF a side), which puts band 6 at vmid back at 4.003 GHz at tt and band 9 at 3.980 GHz at ff, and the model's tt bandwidth at 1.513 MHz.
-- **Cold starts lost at ff after the VCO trim.** With the VCO's fixed MIMs at 21.29 um the clean-clone CI run of 989483b found the ILFD at the reset offset unlocked in VCO band 12 at ff (3.856 GHz at vmid, 3.848 GHz before the trim, where it locked): in the coldstart bench's 61 ns trial from rest its swing was 7 mV at 20 ns and 0.17 V at 33 ns, and the judge, over the last 40 ns, counted the build-up as slips. Band search passes through band 12, so the cold starts at 122.5 and 125 MHz failed on the fitted plant and the bench stopped. Not mended (`signoff/pending`, `cold_start_locks`).
+- **Cold starts lost at ff after the VCO trim.** With the VCO's fixed MIMs at 21.29 um the clean-clone CI run of 989483b found the ILFD at the reset offset unlocked in VCO band 12 at ff (3.856 GHz at vmid, 3.848 GHz before the trim, where it locked): in the coldstart bench's 61 ns trial from rest its swing was 7 mV at 20 ns and 0.17 V at 33 ns, and the judge, over the last 40 ns, counted the build-up as slips. Band search passes through band 12, so the cold starts at 122.5 and 125 MHz failed on the fitted plant and the bench stopped. The trial asked the wrong question: the controller steps bands and codes of tanks that run from the end of its START state on, so only the start run sees a tank at rest. The model's band runs now start both tanks from 200 mV, as the ilfd bench's trials do; band 12 at ff then holds 0.37 V from the first judged ns, the reset offset locks in every band at tt and ff, and all nine cold starts lock (`signoff sim` of the coldstart bench at each corner, extracted ILFD core). A 40 ns longer trial from rest gave the same verdicts but made the fit some 40 % slower, so it was not kept.
 
 ## DCC
 
