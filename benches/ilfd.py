@@ -33,8 +33,8 @@ MODES = ("full", "lock", "core", "point")
 # The drive on injp and injn is the VCO's least swing between 3.80 and 4.20 GHz, the lock rows'
 # span and 50 MHz each side (swing_least_v, one side's peak as output_swing() takes it), less
 # 10 %, at that run's common mode (common_mode_v). The figures come from `signoff sim
-# signoff/escort.toml vco --corner C --samples 0` on the working tree of bf9aef7 with the VCO's
-# fixed MIMs at 21.29 um, the redrawn ILFD core and its 29.6 um injection devices extracted:
+# signoff/escort.toml vco --corner C --samples 0` on the tree of 7d81ecd (the VCO's
+# fixed MIMs at 21.29 um, the redrawn ILFD core and its 29.6 um injection devices extracted):
 # 0.678 V at tt (band 9, vctl 0.45 V), 0.518 V at ss (band 7, 0.45 V) and 0.804 V at ff (band 12,
 # 0.45 V). Each corner keeps its own figure, because the VCO that drives the core sits on the same
 # die at the same corner. The margin covers the VCO's slow decay after the vco bench's 7 ns runs
@@ -243,8 +243,8 @@ def deck(vdd, vco_code, ilfd_code, vctl, vco_coil):
         "XMn y in vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58",
         ".ends serializer_input",
         # Both tanks start from 200 mV, near the ILFD's locked swing: the range is that of a running
-        # ILFD whose input moves, as after calibration. A start from rest is the model bench's band
-        # runs at the reset offset and the loop's, and the VCO's own start is the vco bench's.
+        # ILFD whose input moves, as after calibration. The model's band runs start the same way; a
+        # start from rest is the coldstart bench's start run, and the VCO's own start is the vco bench's.
         ".ic v(vco_p)=1.0 v(vco_n)=0.8 v(ilfd_p)=0.9 v(ilfd_n)=0.7 v(divclk)=0 v(div_q)=0",
     ]
     return "\n".join(lines)

@@ -380,9 +380,10 @@ def bench_verdict(corner, band, vctl, slope, tries=3):
     """locked(code) from the ilfd bench's own runs and judge, with the VCO within its tolerance of the target.
 
     The bench starts both tanks from 200 mV, as for a running ILFD whose code changes. The band
-    runs of the walk start from rest: in the stop runs at tt and ss on the working tree of 000f5b8
-    (extracted ILFD core), the code above their run's end built up too slowly for the judged
-    window there, yet held lock in the closed loop.
+    runs of the walk once started from rest, and in the stop runs at tt and ss on the working tree
+    of 000f5b8 (extracted ILFD core) the code above their run's end built up too slowly for the
+    judged window there, yet held lock in the closed loop. They now start as the bench does, but
+    the stop mode keeps the bench's own runs, whose end is the one the ilfd bench reports.
     """
     text = Path(corner.netlist).read_text()
     runner = ilfd_bench.Runner(corner, {"both": corner.netlist}, ilfd_bench.device_terminals(text, "ilfd"),

@@ -191,17 +191,17 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - The drawn tank's wiring resistance (2 um met4 trunks, single via2 and via3 cuts) is not simulated, since extraction is capacitance-only, and one via carries the ILFD's whole 4 mA of bias.
      - high
      - The core is redrawn: 16 um met4 trunks with met3 and via3 arrays under them, each MIM strapped to them on full-height met4, bank rungs on met2 with via2 arrays, via arrays on ct, the pair's drains and the supplies, vdd on 2.4 um met2, vss joined on met3 lines and every guard ring tied. ``layout/wiring.py`` computes from the drawn pieces the series resistance that remains, 0.122 ohm at code 0 to 0.272 ohm at code 12, with the kit's sheet and cut resistances (SKY130 Magic technology description, extract section), and the coil model holds it as ``RWA`` and ``RWB`` beside the feeds' resistance and inductance (ends 0.073 ohm and 34 pH, taps 1.47 ohm and 54 pH, ct 0.235 ohm and 10 pH). The top source went from 100 to 120 copies (4.8 mA) to keep the ss swing with that resistance in.
-     - The ilfd bench at every corner with the resistance in, printing the swing at the chosen code's range ends (rows ``ilfd_lock_low`` and ``ilfd_lock_high``, met in the clean-clone CI run of 989483b: 3.704, 3.808 and at least 3.748 GHz low, at least 4.387, 4.264 and 4.487 GHz high at tt, ss and ff, the ss low end with 0.104 V of swing against the dcc's 0.100 V). The datasheet's table of current per um and per cut on the tank, ct, vdd and vss against the kit's limits (SKY130 high-density standard cell library's technology LEF), written from the geometry: none over, the largest the vdd risers at 85 % of the met2 DC limit. ``make ilfd-rc`` at ss, tree of bf9aef7: the core extracted with resistance swings 0.231 V near 4.0 GHz and 0.130 V at 3.84 GHz, against 0.250 and 0.161 V for the capacitance-only core with the computed resistance, so the computed figure leaves out part of the loss; the resistive core still swings above the dcc's 0.100 V there. Before the redraw, 0.85 ohm in each coil feed cut the ss range to 3.987 GHz (000f5b8).
+     - The ilfd bench at every corner with the resistance in, printing the swing at the chosen code's range ends (rows ``ilfd_lock_low`` and ``ilfd_lock_high``, met in the clean-clone CI run of d9a7a50: 3.704, 3.808 and at least 3.748 GHz low, at least 4.387, 4.264 and 4.487 GHz high at tt, ss and ff, the ss low end with 0.104 V of swing against the dcc's 0.100 V). The datasheet's table of current per um and per cut on the tank, ct, vdd and vss against the kit's limits (SKY130 high-density standard cell library's technology LEF), written from the geometry: none over, the largest the vdd risers at 85 % of the met2 DC limit. ``make ilfd-rc`` at ss, on the tree of 7d81ecd with the VCO's fixed MIMs at 21.42 um: the core extracted with resistance swings 0.231 V near 4.0 GHz and 0.130 V at 3.84 GHz, against 0.250 and 0.161 V for the capacitance-only core with the computed resistance, so the computed figure leaves out part of the loss; the resistive core still swings above the dcc's 0.100 V there. Before the redraw, 0.85 ohm in each coil feed cut the ss range to 3.987 GHz (000f5b8).
    * - X3
      - Magic's met4-over-met3 capacitance across each MIM, on which both tanks were re-centred, may not be in silicon, so the tanks may run about one code high.
      - medium
      - ``make mim-alone`` extracts lone MIMs of the tank's five sizes and compares them with the kit's model alone: Magic adds 4.4 to 4.6 % (88 to 95 aF/um2). Were none of it in silicon the ILFD tank would run 46 to 102 MHz of input high over the codes at tt, 0.55 to 1.21 codes, which the datasheet states as the tank centre's uncertainty. The trim's slip-free run absorbs it.
-     - ``make ilfd-cap`` at tt and ss with the fixed MIM 2 % smaller and larger, tree of bf9aef7: the run stays inside the bank (1 to 11 and 1 to 10 at tt, 2 to 7 and 2 to 6 at ss) and the lock rows hold (ss low ends 3.825 and 3.794 GHz). The datasheet's schematic-against-extracted table sets ``make ilfd-schematic`` of bf9aef7 beside the CI run of the same commit.
+     - ``make ilfd-cap`` at tt and ss with the fixed MIM 2 % smaller and larger, on the same tree: the run stays inside the bank (1 to 11 and 1 to 10 at tt, 2 to 7 and 2 to 6 at ss) and the lock rows hold (ss low ends 3.825 and 3.794 GHz). The datasheet's schematic-against-extracted table sets ``make ilfd-schematic`` of d9a7a50 beside the CI run of the same commit.
    * - X4
      - The single-injection runs tie the unused device's gate to vss, which takes away its triode loading as well as its injection, so they compare two tanks.
      - medium
-     - The unused device's coupling MIM has its input plate on vss, so its gate stays at ``vinj`` through its resistor and keeps its triode load; only its AC drive goes. The single-injection runs run at every corner.
-     - The ilfd bench prints swing and range for each device alone and for both at every corner (clean-clone CI run of 989483b). At ss the tank device alone holds 3.900 to 4.226 GHz, the tap device alone 3.977 to 4.100 GHz and both 3.808 GHz to at least 4.264 GHz, so the second injection moves the low end by 92 MHz and ``ilfd_lock_low`` would miss with the tank device alone; at tt the tap device alone does not lock at 4.0 GHz, and with it the low end moves from 3.770 to 3.704 GHz. The datasheet states it in its notes.
+     - The unused device's coupling MIM has its input plate on vss, so its gate stays at ``vinj`` through its resistor and keeps its triode load; only its AC drive goes. The single-injection runs run at every corner, in the ilfd bench's ``core`` mode on the drawn core under the VCO's least drive.
+     - The ``core`` mode of ``escort_ilfd`` prints swing and range for each device alone and for both at every corner (clean-clone CI run of d9a7a50, 0.1 GHz steps alone). At ss, under the least drive, the tank device alone locks from 3.85 to 4.20 GHz (3.80 and 4.30 slip), the tap device alone from 4.00 to 4.10 GHz, and both from 3.825 to 4.263 GHz, so the tank device carries the range and the tap device adds at most 25 MHz at the low end over the tank device's last locked point; at ff the tap device alone swings 0.075 V at 4.0 GHz against 0.169 V with both. Driven by the VCO (full ilfd bench, CI run of the code of 7d81ecd) the second injection moved the ss low end by 92 MHz, from 3.900 to 3.808 GHz. The datasheet states both in its notes.
    * - X5
      - The crossing runs of the pfd predate ``win_narrow``'s own NOR and ramp, and the slip cases ran on the nominal plant only.
      - medium
@@ -211,7 +211,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - The drawn core's own configuration drives it with the VCO, bias, DCC and divider, which will not be drawn, so signoff holds its rows open for ever.
      - high
      - The ilfd bench's ``core`` mode drives the extracted core and its coil alone with a differential sine at the VCO's least swing between 3.80 and 4.20 GHz less 10 %, at the VCO's common mode (``CORE_DRIVE_V``, from ``signoff sim`` of the vco bench at each corner on the redrawn core: 0.678, 0.518 and 0.804 V at tt, ss and ff), loads the outputs with the dcc's and first divider's input capacitance computed from their devices, and finds the calibrated code and its lock range with the shared judge against the dcc's least input (``CORE_LEAST_SWING_V``, from the CI run of 3fabffc). The injection devices went from 24 to 29.6 um: with 24 um the core alone locked only down to 3.869 GHz at ss, an injection edge. Their larger gate load moved the VCO's bands down about 10 MHz, and the VCO's fixed MIMs went from 21.42 to 21.29 um to put them back. The models configuration keeps its row with the VCO's own drive.
-     - ``signoff run signoff/escort_ilfd.toml`` ends in SIGNOFF PASS in the clean-clone CI runs of bf9aef7 and 989483b. In the run of 989483b: 3.644 GHz to at least 4.450 GHz at tt (code 6 of 2 to 10), 3.825 to 4.263 GHz at ss (code 4 of 3 to 6, both lock edges, 0.165 V of swing at the low end) and at least 3.550 to at least 4.450 GHz at ff (code 7 of 0 to 14), "at least" marking the search's bounds. Its two pending rows are gone.
+     - ``signoff run signoff/escort_ilfd.toml`` ends in SIGNOFF PASS in the clean-clone CI run of d9a7a50, as in the CI runs of the code of 7d81ecd with the VCO's fixed MIMs at 21.42 and at 21.29 um: 3.644 GHz to at least 4.450 GHz at tt (code 6 of 2 to 10), 3.825 to 4.263 GHz at ss (code 4 of 3 to 6, both lock edges, 0.165 V of swing at the low end) and at least 3.550 to at least 4.450 GHz at ff (code 7 of 0 to 14), "at least" marking the search's bounds. Its two pending rows are gone.
    * - X7
      - The transistor loop is 7 to 10 % slower than the model at every corner, and ``model_agreement`` has 1 % left at tt.
      - medium

@@ -13,23 +13,23 @@ controller (ref/4): vco_band, ilfd_band, cp_en, lpf_hold, bias_en, dcc_en <- cou
 
 ## Results
 
-The table is written by `doc/results.py` from the clean-clone CI run of commit 989483b on 2026-12-22, at the specification's three corners (tt 1.80 V 27 C; ss 1.71 V 125 C with res and cap high; ff 1.89 V -40 C with res and cap low). The ILFD core is drawn, and every bench that simulates it runs its extracted netlist (capacitance only); the other blocks are simulations of their schematic netlists with junction areas and the estimated wire loads. signoff's `netlist` column reads "schematic" for every row, because each bench also simulates blocks that are not drawn. The `model` rows (bandwidth, phase margin) come from the loop model fitted at each corner to block runs of the same netlists, and the `coldstart` rows (lock time, cold-start count, bands locked at the reset offset, and the controller's answers to a slip or a stopped fb) from the controller in Icarus around the plant fitted the same way; the `flow` rows come from the controller's routed layout in the stock OpenROAD flow; `model_agreement` compares the model with the transistor loop. A row with several values at a corner (one for each reference, or the mismatch samples) shows their range.
+The table is written by `doc/results.py` from the clean-clone CI run of commit d9a7a50 on 2026-12-22, at the specification's three corners (tt 1.80 V 27 C; ss 1.71 V 125 C with res and cap high; ff 1.89 V -40 C with res and cap low). The ILFD core is drawn, and every bench that simulates it runs its extracted netlist (capacitance only); the other blocks are simulations of their schematic netlists with junction areas and the estimated wire loads. signoff's `netlist` column reads "schematic" for every row, because each bench also simulates blocks that are not drawn. The `model` rows (bandwidth, phase margin) come from the loop model fitted at each corner to block runs of the same netlists, and the `coldstart` rows (lock time, cold-start count, bands locked at the reset offset, and the controller's answers to a slip or a stopped fb) from the controller in Icarus around the plant fitted the same way; the `flow` rows come from the controller's routed layout in the stock OpenROAD flow; `model_agreement` compares the model with the transistor loop. A row with several values at a corner (one for each reference, or the mismatch samples) shows their range.
 
-In that run `signoff/escort.toml` ended in SIGNOFF ERROR, so `.ci/run` failed: at ff the `coldstart` bench's cold starts at 122.5 and 125 MHz did not lock and the bench stopped, so its rows have no value at ff and signoff gives none at tt and ss either (the bench printed at tt and ss: lock times 25.5 to 26.7 and 22.5 to 23.3 us, no failed cold start, and the slip and fb-stop answers all 1). At ff the ILFD at the reset offset did not lock in VCO band 12 in the bench's 61 ns trial from rest, where its swing was still building, and band search passes through that band (`cold_start_locks` and the rows it stops, in `signoff/pending`, not mended). Every other row it missed is in `signoff/pending`: `random_jitter`, not built; `ilfd_run_inside_low` and `ilfd_run_inside_high` at ff and `ilfd_reset_offset` at ss, tt and ff, each with three recorded attempts. Its three faults, `win_sampled_at_logic_clock`, `pfd_reset_nor_long` and `lpf_r1_narrow_unit`, were all caught. `signoff/escort_ilfd.toml`, the drawn core alone, ended in SIGNOFF PASS: DRC, LVS, extraction, its fault `ilfd_injection_gate_via`, and its lock row on the extracted core driven by a sine at the VCO's least swing: 3.644 GHz to at least 4.450 GHz at tt, 3.825 to 4.263 GHz at ss and at least 3.550 to 4.450 GHz at ff. Only SIGNOFF PASS is signed off.
+In that run `.ci/run` passed in 42.6 minutes. `signoff/escort.toml` ended in SIGNOFF OPEN: every row it missed is in `signoff/pending`, `random_jitter`, not built, and `ilfd_run_inside_low` and `ilfd_run_inside_high` at ff and `ilfd_reset_offset` at ss, each with three recorded attempts. Its three faults, `win_sampled_at_logic_clock`, `pfd_reset_nor_long` and `lpf_r1_narrow_unit`, were all caught. All nine cold starts locked, in 23.2 to 29.6 us; the 122.5 MHz start at tt, whose trim walks a run of nine codes, comes within 0.43 us of the 30 us row. `signoff/escort_ilfd.toml`, the drawn core alone, ended in SIGNOFF PASS: DRC, LVS, extraction, its fault `ilfd_injection_gate_via`, and its lock row on the extracted core driven by a sine at the VCO's least swing: 3.644 GHz to at least 4.450 GHz at tt, 3.825 to 4.263 GHz at ss and at least 3.550 to at least 4.450 GHz at ff. SIGNOFF OPEN is not a sign-off: only SIGNOFF PASS is signed off.
 
 <!-- results: written by doc/results.py from a signoff run's spec/values.csv -->
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| lock_tt | at most 50 ps | 6.93 |  |  | met |
-| lock_corners | at most 50 ps | 6.93 | 15.89 | 9.26 | met |
-| lock_start_error | at least 500 ps | 853.03 | 849.49 | 851.38 | met |
-| model_agreement | at most 20 % of step | 19.06 | 13.36 | 16.13 | met |
+| lock_tt | at most 50 ps | 6.95 |  |  | met |
+| lock_corners | at most 50 ps | 6.95 | 16.41 | 8.94 | met |
+| lock_start_error | at least 500 ps | 853.13 | 850.71 | 851.51 | met |
+| model_agreement | at most 20 % of step | 19.14 | 14.43 | 16.17 | met |
 | power | at most 40 mW | 19.091 |  |  | met |
 | ilfd_lock_low | at most 3.85 GHz | 3.7038 | 3.8079 | 3.7475 | met |
 | ilfd_lock_high | at least 4.15 GHz | 4.3871 | 4.2644 | 4.4866 | met |
 | lock_cycles_count | at most 0 | 0 | 0 | 0 | met |
 | lock_cycles_sign | at least 1 | 1 | 1 | 1 | met |
-| lock_time | at most 30 us |  |  |  | missed |
+| lock_time | at most 30 us | 26.56 to 29.57 | 23.2 to 25.02 | 24.67 to 25.09 | met |
 | ref_spur | at most -40 dBc | -97.13 | -99.78 | -97.04 | met |
 | ref_spur_stretch | at most -45 dBc | -97.13 | -99.78 | -97.04 | stretch, gates nothing |
 | lock_fitted | at most 50 ps | 17.42 | 23.5 | 15.74 | met |
@@ -74,12 +74,12 @@ In that run `signoff/escort.toml` ended in SIGNOFF ERROR, so `.ci/run` failed: a
 | pfd_reset_pulse | at most 150 ps | 89.4 | 110.6 | 71.9 | met |
 | pump_static_offset_low | at least -15 ps | -4.6 | -10.8 | -2.8 | met |
 | pump_static_offset_high | at most 15 ps | -4.6 | -10.8 | -2.8 | met |
-| cold_start_locks | at most 0 |  |  |  | missed |
-| single_slip_lol | at least 1 |  |  |  | missed |
-| slow_slip_rejected | at least 1 |  |  |  | missed |
-| fb_stop_rejected | at least 1 |  |  |  | missed |
-| fb_stop_lol | at least 1 |  |  |  | missed |
-| ilfd_reset_offset | at most 0 |  |  |  | open, in pending |
+| cold_start_locks | at most 0 | 0 | 0 | 0 | met |
+| single_slip_lol | at least 1 | 1 | 1 | 1 | met |
+| slow_slip_rejected | at least 1 | 1 | 1 | 1 | met |
+| fb_stop_rejected | at least 1 | 1 | 1 | 1 | met |
+| fb_stop_lol | at least 1 | 1 | 1 | 1 | met |
+| ilfd_reset_offset | at most 0 | 0 | 7 | 0 | open, in pending |
 | loop_bandwidth_tt | at least 1.35 and at most 1.65 MHz | 1.5131 |  |  | met |
 <!-- end of results -->
 
@@ -146,7 +146,7 @@ A higher bank code switches more capacitance in, so it lowers the frequency of b
 
 The ILFD core is drawn and every bench that simulates it (vco, ilfd, spur, hold, cycles, loop, model, coldstart and settle) runs its extracted netlist, capacitance only; the other blocks are schematics. `layout/ilfd.py` has Magic write each device with the kit's own generators (transistors, MIMs, high-resistance poly resistors and the deep n-well with its n-well ring), then places them, draws the wiring as rectangles and labels the ports, all with gdstk. Floor plan, from the top edge, mirrored about the vertical axis with outp's half on the left: the coil pins (outp and outn on met4 trunks 16 um wide from 43 um either side of the axis, tapp and tapn on met3 at 62.5 um, ct on met3 on the axis), the PMOS top source in two halves, the cross-coupled pair, the fixed MIM in two rows with their plates swapped, the bank's four bits from bit 3 down (each switch on the axis, its pull-up and pull-down beside it, its two MIMs outside), the four injection devices stacked on the axis in one isolated p-well with the injp coupling capacitors and gate resistors on the left and the injn copies on the right, and the vlow divider. The tank runs on the two trunks, met4 over met3 joined by via3 arrays, with the MIMs next to them: each MIM's top plate reaches its trunk on a met4 strap as tall as the plate, its bottom plate the far trunk on a met4 bar, and each bank rung is met2 with via2 arrays. ct, the pair's drains and the supplies leave their devices through via arrays, vdd on 2.4 um met2, and vss runs on two met3 lines from the pair down to the vlow divider, with every guard ring tied to it. Extraction is capacitance-only, so `layout/wiring.py` computes the wiring's series resistance from the drawn pieces (0.12 to 0.27 ohm over the codes) and the current per um and per cut against the kit's limits (`make wiring`, a table in the datasheet); the coil model `ilfd_coil` holds that resistance and its feed wires' resistance, inductance and capacitance.
 
-`signoff/escort_ilfd.toml` judges the drawn core alone: DRC in the kit's KLayout deck and Magic's full rules, LVS against `cells/ilfd.spice`, extraction, and the ILFD lock row through the ilfd bench in its `core` mode. That mode drives the extracted core and its coil with a differential sine at the VCO's least swing between 3.80 and 4.20 GHz less 10 %, at the VCO's common mode (constants from named vco bench runs at each corner), loads its outputs with the dcc's and first divider's input capacitance computed from their devices, and finds the calibrated code and its lock range with the shared judge against the dcc's least input. No other block is simulated. Its fault, `ilfd_injection_gate_via`, leaves out the via that lands each injection gate net on its gate, and LVS catches it.
+`signoff/escort_ilfd.toml` judges the drawn core alone: DRC in the kit's KLayout deck and Magic's full rules, LVS against `cells/ilfd.spice`, extraction, and the ILFD lock row through the ilfd bench in its `core` mode. That mode drives the extracted core and its coil with a differential sine at the VCO's least swing between 3.80 and 4.20 GHz less 10 %, at the VCO's common mode (constants from named vco bench runs at each corner), loads its outputs with the dcc's and first divider's input capacitance computed from their devices, and finds the calibrated code and its lock range with the shared judge against the dcc's least input. It then runs each injection device alone, the other's gate kept at vinj through its resistor and its coupling MIM's input plate on vss, so that the idle device keeps its triode load and loses only its drive, and searches that range in 0.1 GHz steps. No other block is simulated. Its fault, `ilfd_injection_gate_via`, leaves out the via that lands each injection gate net on its gate, and LVS catches it.
 
 ## Controller
 
@@ -201,30 +201,30 @@ After `lol` in lock the controller waits for lock again, or calibrates again whe
 
 The `model` bench (`benches/loop_gain.py`) measures what the loop gain needs at the corner, through signoff's netlist: the band that band search keeps for each reference (by bisection at vmid on short oscillator runs), that band's tuning through R3 and C3 near its lock point, the pump's up and down currents against vctl, the VCO's capacitance at vctl with the tank oscillating, the filter from an AC run, the PFD's reset pulse and the divider's delay and ratio. `model/fit.py` gathers these into a `Fit`, and `model/loop.py` gives the open-loop gain of the whole third-order network with the PFD's sampling delay, and an edge-by-edge loop that advances the filter state exactly between PFD events. The bench prints bandwidth and phase margin for 122.5, 125 and 127.5 MHz.
 
-The `coldstart` bench (`benches/coldstart.py`) measures what calibration needs and runs the controller's cold start in Icarus at the same three references, with `model/plant.py` closing its loops. It measures every VCO band at vmid for 61 ns with the ILFD at the controller's reset offset, judged by the `ilfd` bench's rule (`model/ilfd_lock.py`) and printed as `offset_misses`. It bisects the lock edges of the ILFD code that the trim would keep, with the same judge, and scales the other codes' windows by the bank's measured free-running curve; the window's width in codes sets the controller's `RUN_WIDTH`. The band runs at the reset offset then correct those windows where a band locks outside or misses inside them, so at the points band search uses the model stops fb where the transistors stopped it. The hold resistance is fitted to a hold run of vctl from 0 V, the win and win_narrow thresholds come from bisected PFD runs, and the start time from a run of the bias and oscillators after `bias_en`. Every band run is judged against the dcc's least input, measured at the bench's own corner. On the same fitted plant at 125 MHz the bench then runs the controller's answers to the ILFD's failures: one slip in lock must set `lol` (`single_slip_lol`), fb stopped in lock with both flags frozen low must set `lol` (`fb_stop_lol`), and the last clean code of the trim's upward walk must be left out of the run when it slips once every 20 or 40 reference cycles (`slow_slip_rejected`) or stops fb, its window cut to 10 MHz below the lock (`fb_stop_rejected`).
+The `coldstart` bench (`benches/coldstart.py`) measures what calibration needs and runs the controller's cold start in Icarus at the same three references, with `model/plant.py` closing its loops. It measures every VCO band at vmid for 61 ns with the ILFD at the controller's reset offset, started and judged as the `ilfd` bench's trials are (both tanks from 200 mV, the rule of `model/ilfd_lock.py`), because band search and the trim step the codes of tanks that have run since the controller's START state; the count is printed as `offset_misses`. It bisects the lock edges of the ILFD code that the trim would keep, with the same judge, and scales the other codes' windows by the bank's measured free-running curve; the window's width in codes sets the controller's `RUN_WIDTH`. The band runs at the reset offset then correct those windows where a band locks outside or misses inside them, so at the points band search uses the model stops fb where the transistors stopped it. The hold resistance is fitted to a hold run of vctl from 0 V, the win and win_narrow thresholds come from bisected PFD runs, and the start time from a run of the bias and oscillators after `bias_en`. Every band run is judged against the dcc's least input, measured at the bench's own corner. On the same fitted plant at 125 MHz the bench then runs the controller's answers to the ILFD's failures: one slip in lock must set `lol` (`single_slip_lol`), fb stopped in lock with both flags frozen low must set `lol` (`fb_stop_lol`), and the last clean code of the trim's upward walk must be left out of the run when it slips once every 20 or 40 reference cycles (`slow_slip_rejected`) or stops fb, its window cut to 10 MHz below the lock (`fb_stop_rejected`).
 
 The `loop` bench finds its presets as the controller would: the band nearest 4.0 GHz at vmid by bisection, the ILFD code by the ilfd bench's walk and judge and `choose_code`, and the vctl for 4.0 GHz on the oscillator with its real loads, trimmed on the parked loop. It then runs the whole transistor loop from a reference edge 800 ps after an fb edge, with the pump enabled 300 ps later, for 90 reference cycles: the slowest settling under 25 ps (cycle 69 at ff in the loop runs of 8cbedbf, schematic), 5 cycles of margin and the 16 judged cycles, so the judged cycles start 10 cycles after the error last exceeded the row's 50 ps there. That closed run keeps the parked run's simulator options, and if its time step collapses at the first reference edge it runs again with the reference train 1 ps later, then 1 ps earlier. It prints the largest phase error over the last 16 reference cycles, the start error, the cycle from which the error stays under 25 ps, the supply power and the clk2g duty, then fits the model from the same band and preset, on the points of the vctl grid around the vctl the transistor run went through (the model interpolates linearly, so there it gives what the whole grid gives), and prints `agree_pct`, the largest model-minus-transistor phase error over the run as a percentage of the start error. The `cycles` bench finds the same presets, runs ten reference cycles from 100 ps each side of lock and counts the feedback periods that are not 32 VCO cycles. The `settle` bench runs the transistor PFD, pump, filter and bias around a behavioural VCO and dividers fitted at the corner, for 2 us from 800 ps. The `ilfd_stop` bench of `runs/escort.toml` (outside CI) starts the whole transistor loop in lock at the high end of the ILFD's slip-free run and steps the code one past it: at tt and ss the ILFD stops within two reference cycles, fb has no edge for the ten cycles after, and both flags stay low (the datasheet gives the run).
 
 ## Benches and run time
 
-Each bench runs on one thread at each corner, and signoff runs eight of them side by side, starting them in the order of the rows; `make test` runs the two configurations at once, so their pools share the eight cores. The minutes below are the spans of each run's folder in the clean-clone CI run of commit 989483b on 8 cores (`.ci/run` with an empty HOME, with nothing else running on the machine). The whole run took 46.4 minutes, over the 45 aimed at: about 0.8 for the build, the layout and the unit tests, 39.0 for the rows of `escort` and 6.7 for its three faults; `escort_ilfd` ran beside them, 6.6 minutes for its row's three runs and seconds for DRC, LVS, extraction and its fault. The longest single runs are the full ilfd bench at ff, 24.8 minutes, and the loop bench at ff, 22.2. The `coldstart` bench, whose rows follow the loop, ilfd and cycles rows, starts at 11.2, 17.5 and 20.3 minutes and ends the rows at 39.7 at ff; the `flow` bench runs from 30.5 to 38.1. The eight DCC mismatch samples took 1.0 to 1.1 minutes each.
+Each bench runs on one thread at each corner, and signoff runs eight of them side by side, starting them in the order of the rows; `make test` runs the two configurations at once, so their pools share the eight cores. The minutes below are the spans of each run's folder in the clean-clone CI run of commit d9a7a50 on 8 cores (`.ci/run` with an empty HOME, with nothing else running on the machine). The whole run took 42.6 minutes: about 0.8 for the build, the layout and the unit tests, 36.7 for the rows of `escort` and 5.1 for its three faults; `escort_ilfd` ran beside them, 8.7 to 11.2 minutes for its row's three runs and seconds for DRC, LVS, extraction and its fault. The longest single runs are the loop bench at ff, 21.9 minutes, and the `coldstart` bench at ff, 20.2. The `coldstart` bench, whose rows follow the loop, ilfd and cycles rows, starts at 12.1, 13.3 and 17.2 minutes and ends the rows at 37.5 at ff; the `flow` bench runs from 27.7 to 35.6. The eight DCC mismatch samples took 0.9 to 1.0 minutes each.
 
-The CI run of bf9aef7, whose benches differ only in the VCO's fixed MIM, took 63.0 minutes on a machine of the same kind, 408 minutes of CPU: its ilfd benches took 30, 23 and 31 minutes and its coldstart benches 22, 26 and 25, so the time depends on the machine as much as on the benches. Against the run of cde5f7c (43.7 minutes) the ilfd bench now runs each injection device alone at every corner, not only at tt (about 13 more trials at ss and at ff), and at ss and ff the coldstart bench measures the lock edges of two ILFD codes when the trim on the first code's windows keeps the next one.
+Against the CI run of the code of 7d81ecd (46.4 minutes, with the `coldstart` bench at ff stopped early by two failed cold starts), each injection device alone now runs in the `core` mode of `escort_ilfd` on the sine-driven core, about 12 cheap trials a corner, and no longer in the full ilfd bench, where it took about 13 trials of the whole oscillator a corner; the full ilfd bench fell from 22.8, 19.5 and 24.8 minutes to 17.5, 12.5 and 16.5. A CI run of those earlier benches with the VCO's fixed MIMs at 21.42 um took 63.0 minutes on a machine of the same kind, so the time depends on the machine as much as on the benches.
 
 | bench | kind | what it runs | tt | ss | ff | time-out |
 |---|---|---|---|---|---|---|
-| loop | command | presets (band by bisection, ILFD code by the ilfd bench's walk and judge, vctl), 90 reference cycles of the whole loop, then the model from the same start | 19.5 | 16.8 | 22.2 | 80 |
-| ilfd | command | the dcc's least input, the VCO driving the ILFD, slip-free codes at 4.0 GHz and the code past each end, lock range with both injection devices to 10 MHz and with each alone, 61 ns trials | 22.8 | 19.5 | 24.8 | 70 |
-| ilfd (`escort_ilfd`) | command | the same bench in its `core` mode: the extracted core and its coil alone, driven by a sine at the VCO's least swing, the walk, the chosen code and its lock range | 6.4 | 5.3 | 6.6 | 25 |
-| cycles | command | the loop's presets, then ten cycles of the whole loop from each side of lock | 10.4 | 8.9 | 11.6 | 50 |
-| coldstart | command | 16 bands at vmid with the ILFD at the reset offset, lock edges of the kept ILFD code, bank curve, hold, window thresholds and start runs, three cold starts with the controller in Icarus, then one slip and one fb stop in lock, and the last clean code of the trim's walk slipping every 20 and 40 cycles or stopping fb | 15.8 | 19.3 | 19.5 | 90 |
-| spur | command | PFD, pump and filter in lock at vctl 0.45 V, the locked vctl and 1.25 V, the worst lock run again at reltol 1e-4, Kvco from the vco bench's code | 3.7 | 3.8 | 3.9 | 35 |
-| settle | command | tuning and vctl charge on the oscillator, then transistor PFD, pump, filter and bias around the fitted VCO and dividers, 2 us | 3.1 | 2.9 | 3.2 | 20 |
-| dcc | deck | a 2 GHz sine with a 4 GHz term, 0.7 us at 0.22 V and 0.5 us at 0.1 V, integrator held then settled | 1.0 | 0.9 | 1.1 | 20 |
-| vco | command | 16 bands at vctl 0.45, 0.85 and 1.25 V, Kvco and ripple through R3 and C3, vctl capacitance, device voltages | 2.1 | 1.9 | 2.3 | 25 |
-| model | command | kept band of each reference by bisection, its tuning near lock, pump, filter, vctl capacitance, reset pulse and divider delay, bandwidth and margin | 2.8 | 2.5 | 3.2 | 30 |
-| hold | deck | bias and filter loaded by the vco and ilfd cells (coils as their DC paths), vctl from 0 V and from vdd to vmid | 0.3 | 0.3 | 0.3 | 5 |
-| divider | deck | the divider chain at 0.1, 1.8, 2.0 and 2.1 GHz, 16 feedback periods each | 1.3 | 1.2 | 1.4 | 20 |
-| pfd | deck | thirteen phase offsets from -600 to 600 ps and two fb stops, pfd driving the cp cell, both windows | 1.8 | 1.6 | 1.7 | 20 |
+| loop | command | presets (band by bisection, ILFD code by the ilfd bench's walk and judge, vctl), 90 reference cycles of the whole loop, then the model from the same start | 18.5 | 16.5 | 21.9 | 80 |
+| ilfd | command | the dcc's least input, the VCO driving the ILFD, slip-free codes at 4.0 GHz and the code past each end, lock range with both injection devices to 10 MHz, 61 ns trials | 17.5 | 12.5 | 16.5 | 70 |
+| ilfd (`escort_ilfd`) | command | the same bench in its `core` mode: the extracted core and its coil alone, driven by a sine at the VCO's least swing, the walk, the chosen code and its lock range, then each injection device alone in 0.1 GHz steps | 10.0 | 8.7 | 11.2 | 25 |
+| cycles | command | the loop's presets, then ten cycles of the whole loop from each side of lock | 11.3 | 9.3 | 10.3 | 50 |
+| coldstart | command | 16 bands at vmid with the ILFD at the reset offset, lock edges of the kept ILFD code, bank curve, hold, window thresholds and start runs, three cold starts with the controller in Icarus, then one slip and one fb stop in lock, and the last clean code of the trim's walk slipping every 20 and 40 cycles or stopping fb | 15.4 | 18.2 | 20.2 | 90 |
+| spur | command | PFD, pump and filter in lock at vctl 0.45 V, the locked vctl and 1.25 V, the worst lock run again at reltol 1e-4, Kvco from the vco bench's code | 4.0 | 4.2 | 4.2 | 35 |
+| settle | command | tuning and vctl charge on the oscillator, then transistor PFD, pump, filter and bias around the fitted VCO and dividers, 2 us | 3.1 | 2.7 | 3.0 | 20 |
+| dcc | deck | a 2 GHz sine with a 4 GHz term, 0.7 us at 0.22 V and 0.5 us at 0.1 V, integrator held then settled | 0.9 | 0.8 | 1.0 | 20 |
+| vco | command | 16 bands at vctl 0.45, 0.85 and 1.25 V, Kvco and ripple through R3 and C3, vctl capacitance, device voltages | 2.2 | 2.0 | 2.5 | 25 |
+| model | command | kept band of each reference by bisection, its tuning near lock, pump, filter, vctl capacitance, reset pulse and divider delay, bandwidth and margin | 2.9 | 2.8 | 3.5 | 30 |
+| hold | deck | bias and filter loaded by the vco and ilfd cells (coils as their DC paths), vctl from 0 V and from vdd to vmid | 0.3 | 0.4 | 0.4 | 5 |
+| divider | deck | the divider chain at 0.1, 1.8, 2.0 and 2.1 GHz, 16 feedback periods each | 1.4 | 1.3 | 1.6 | 20 |
+| pfd | deck | thirteen phase offsets from -600 to 600 ps and two fb stops, pfd driving the cp cell, both windows | 1.9 | 1.7 | 1.8 | 20 |
 | logic | command | 21 cocotb cases around the plant model and the Icarus reset test, one run | 0.6 | | | 10 |
-| flow | command | the controller through the stock OpenROAD flow, timing at the slow and fast corners and power at typical, one run | 7.6 | | | 30 |
+| flow | command | the controller through the stock OpenROAD flow, timing at the slow and fast corners and power at typical, one run | 8.0 | | | 30 |

@@ -2,7 +2,7 @@
 
 escort-lc is a 4.0 GHz integer-N LC PLL for a SKY130 1.8 V chip. It takes a 125 MHz CMOS reference and delivers a 2.0 GHz half-rate clock, corrected to 50% duty, to a serializer load of 100 fF plus 50 fF of wire. A controller at the reference divided by 4 calibrates the VCO band and the ILFD band at start-up and reports lock.
 
-Every figure here comes from one clean-clone CI run (`.ci/run`, which runs `signoff run` on `signoff/escort.toml` and `signoff/escort_ilfd.toml`, whole) of commit 989483b on 2026-12-22, called the CI run below, at the specification's three corners: tt (1.80 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low), except the crossing-corner figures, which come from `signoff sim` runs of the crossing configuration named in their section, and the extraction table, which sets `make ilfd-schematic` on the tree of bf9aef7 beside the CI run of that commit, and the runs outside CI named in their own section. In the CI run the coldstart bench at ff stopped with two cold starts unlocked (see Known misses), so its ff column holds only what the bench printed before it stopped. The ILFD core is drawn, and every ILFD figure is from its extracted netlist (capacitance only), which every bench that simulates the ILFD runs. The other blocks are simulations of their schematic netlists, with junction areas and estimated wire loads, and whole-loop figures are those schematics around the extracted core. Loop dynamics and lock time are from the model, fitted at each corner to block runs of the same netlists. The simulator is ngspice-45 with the SKY130 PDK's combined models as installed under `$PDK_ROOT` (sky130A); the layout is drawn with the kit's Magic device generators and extracted by signoff with Magic.
+Every figure here comes from one clean-clone CI run (`.ci/run`, which runs `signoff run` on `signoff/escort.toml` and `signoff/escort_ilfd.toml`, whole) of commit d9a7a50 on 2026-12-22, called the CI run below, at the specification's three corners: tt (1.80 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low), except the crossing-corner figures, which come from `signoff sim` runs of the crossing configuration named in their section, and the extraction table, which sets `make ilfd-schematic` on the the 21.42 um tree beside the CI run of that commit, and the runs outside CI named in their own section. In the CI run the coldstart bench at ff stopped with two cold starts unlocked (see Known misses), so its ff column holds only what the bench printed before it stopped. The ILFD core is drawn, and every ILFD figure is from its extracted netlist (capacitance only), which every bench that simulates the ILFD runs. The other blocks are simulations of their schematic netlists, with junction areas and estimated wire loads, and whole-loop figures are those schematics around the extracted core. Loop dynamics and lock time are from the model, fitted at each corner to block runs of the same netlists. The simulator is ngspice-45 with the SKY130 PDK's combined models as installed under `$PDK_ROOT` (sky130A); the layout is drawn with the kit's Magic device generators and extracted by signoff with Magic.
 
 ## Operating conditions
 
@@ -17,7 +17,7 @@ Every figure here comes from one clean-clone CI run (`.ci/run`, which runs `sign
 
 ## Figures
 
-<!-- tables: written by doc/datasheet.py from the bench outputs of the CI run of 989483b -->
+<!-- tables: written by doc/datasheet.py from the bench outputs of the CI run of d9a7a50 -->
 
 ### Loop, model fitted at each corner (model)
 
@@ -25,13 +25,13 @@ Every figure here comes from one clean-clone CI run (`.ci/run`, which runs `sign
 |---|---|---|---|---|
 | bandwidth at 122.5, 125 and 127.5 MHz (MHz) | 1.70, 1.51, 1.61 | 1.70, 1.82, 1.75 | 1.19, 1.60, 1.71 | 0.85 to 2.6 |
 | phase margin at the same references (deg) | 56.2, 57.0, 56.7 | 54.6, 53.6, 54.2 | 54.5, 56.1, 56.1 | at least 50 |
-| cold start to lock at the same references (us) | 25.5, 26.7, 26.3 | 22.5, 22.7, 23.3 | 25.9 (2 without lock) | at most 30 |
-| VCO bands whose ILFD misses lock at the reset offset, of 16 | 1 | 7 | 1 | 0 (own row) |
-| one ILFD slip in lock sets lol, 125 MHz (1 yes) | 1 | 1 | not printed | 1 (own row) |
-| last clean code of the upward walk, slipping every 20 and every 40 cycles, rejected (1 both) | 1 | 1 | not printed | 1 (own row) |
-| fb stopped in lock with both flags low sets lol, 125 MHz (1 yes) | 1 | 1 | not printed | 1 (own row) |
-| last clean code of the upward walk, stopping fb, rejected (1 yes) | 1 | 1 | not printed | 1 (own row) |
-| measured ILFD window of the kept code, in codes | 9 | 4 | 9 |  |
+| cold start to lock at the same references (us) | 29.6, 26.6, 27.0 | 25.0, 23.2, 23.5 | 25.1, 24.8, 24.7 | at most 30 |
+| VCO bands whose ILFD misses lock at the reset offset, of 16 | 0 | 7 | 0 | 0 (own row) |
+| one ILFD slip in lock sets lol, 125 MHz (1 yes) | 1 | 1 | 1 | 1 (own row) |
+| last clean code of the upward walk, slipping every 20 and every 40 cycles, rejected (1 both) | 1 | 1 | 1 | 1 (own row) |
+| fb stopped in lock with both flags low sets lol, 125 MHz (1 yes) | 1 | 1 | 1 | 1 (own row) |
+| last clean code of the upward walk, stopping fb, rejected (1 yes) | 1 | 1 | 1 | 1 (own row) |
+| measured ILFD window of the kept code, in codes | 9 | 5 | 10 |  |
 | win and win_narrow thresholds in the fit (ps) | 422, 133 | 547, 148 | 336, 117 |  |
 | hold resistance fitted to the hold run (kohm) | 3.35 | 4.74 | 2.32 |  |
 | start from bias_en to a running divider (ns) | 169 | 332 | 111 |  |
@@ -44,15 +44,15 @@ Every figure here comes from one clean-clone CI run (`.ci/run`, which runs `sign
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
-| VCO band, ILFD code and vctl preset | 6, 5, 0.828 V | 4, 4, 0.728 V | 9, 6, 0.986 V | loop |
-| phase error at the first edge after the pump is enabled (ps) | 853.0 | 849.5 | 851.4 | loop |
+| VCO band, ILFD code and vctl preset | 6, 5, 0.829 V | 4, 4, 0.732 V | 9, 7, 0.987 V | loop |
+| phase error at the first edge after the pump is enabled (ps) | 853.1 | 850.7 | 851.5 | loop |
 | reference cycles run closed | 90 | 90 | 90 | loop |
-| cycle from which the phase error stays under 25 ps | 56 | 58 | 67 | loop |
-| largest phase error over the last 16 cycles (ps) | 6.9 | 15.9 | 9.3 | loop |
+| cycle from which the phase error stays under 25 ps | 56 | 59 | 67 | loop |
+| largest phase error over the last 16 cycles (ps) | 7.0 | 16.4 | 8.9 | loop |
 | supply power in lock, DCC and buffer included (mW) | 19.1 | 15.2 | 23.8 | loop |
-| clk2g duty cycle over the last 16 cycles (%) | 50.55 | 50.34 | 50.69 | loop |
-| vctl at the end (V) | 0.761 | 0.730 | 0.925 | loop |
-| model against transistors, largest difference in % of the start error | 19.1 | 13.4 | 16.1 | loop |
+| clk2g duty cycle over the last 16 cycles (%) | 50.55 | 50.34 | 50.68 | loop |
+| vctl at the end (V) | 0.761 | 0.730 | 0.920 | loop |
+| model against transistors, largest difference in % of the start error | 19.1 | 14.4 | 16.2 | loop |
 | feedback periods not 32 VCO cycles, ten cycles each side of lock | 0 | 0 | 0 | cycles |
 | correction sign, worse of both sides | 1 | 1 | 1 | cycles |
 | settling run with behavioural VCO and dividers, last 16 cycles (ps) | 17.4 | 23.5 | 15.7 | settle |
@@ -74,9 +74,6 @@ Every figure here comes from one clean-clone CI run (`.ci/run`, which runs `sign
 | ilfd (extracted) | slip-free codes at 4.0 GHz | 1 to 10 | 2 to 6 | 0 to 15 |
 | ilfd (extracted) | slip-free input range, both injection devices (GHz) | at least 3.704 to 4.387 (the high end is the search's bound) | at least 3.808 to 4.264 (the high end is the search's bound) | at least 3.748 to 4.487 (both ends are the search's bound) |
 | ilfd (extracted) | swing of that code at the low and high end of its range (V) | 0.075, 0.244 | 0.104, 0.183 | 0.197, 0.179 |
-| ilfd (extracted) | with the tank device alone, the tap device's gate at vinj without drive (GHz) | at least 3.770 to 4.345 (the high end is the search's bound) | 3.900 to 4.226 | at least 3.805 to 4.327 (both ends are the search's bound) |
-| ilfd (extracted) | with the tap device alone, the tank device's gate at vinj without drive (GHz) | not printed | 3.977 to 4.100 | at least 3.990 to 4.347 (the high end is the search's bound) |
-| ilfd (extracted) | swing at 4.0 GHz with the tank device alone and with the tap device alone (V) | 0.265, 0.122 | 0.253, 0.206 | 0.205, 0.113 |
 | ilfd (extracted) | one code past each end of the slip-free run | low: code 0 runs, 3425.0 slips/us at 0.001 V, high: code 11 runs, 0.0 slips/us at 0.053 V | low: code 1 stops, high: code 7 runs, 2000.0 slips/us at 0.014 V | low: bank end, high: bank end |
 | ilfd (extracted) | fb step between codes at the run's ends, and over the run (ps) | 17.1, 52.9 | 22.4, 46.2 | 37.7, 86.2 |
 | ilfd (extracted) | dcc's least input, corrector held (V) | 0.060 | 0.100 | 0.030 |
@@ -117,23 +114,26 @@ Area 32749 um2 (`ilfd.area_um2`), extracted wiring capacitance 1507 fF (`ilfd.wi
 | slip-free input range of that code, driven by the sine (GHz) | at least 3.644 to 4.450 (the high end is the search's bound) | 3.825 to 4.263 | at least 3.550 to 4.450 (both ends are the search's bound) | from at most 3.85 to at least 4.15 |
 | swing of that code at the low and high end of its range (V) | 0.071, 0.152 | 0.165, 0.230 | 0.098, 0.148 |  |
 | swing at 4.0 GHz, chosen code (V) | 0.281 | 0.333 | 0.169 |  |
+| slip-free input range with the tank device alone, the tap device's gate at vinj without drive, 0.1 GHz steps (GHz) | at least 3.700 to 4.300 (both ends are the search's bound) | 3.850 to 4.200 | at least 3.700 to 4.300 (both ends are the search's bound) |  |
+| the same with the tap device alone, the tank device's gate at vinj without drive (GHz) | 4.000 to 4.150 | 4.000 to 4.100 | at least 4.000 to 4.300 (the high end is the search's bound) |  |
+| swing at 4.0 GHz with the tank device alone and with the tap device alone (V) | 0.281, 0.212 | 0.331, 0.250 | 0.163, 0.075 |  |
 
 ### The rows the extraction moves: schematic and extracted ILFD core
 
-Each cell gives the schematic figure (make ilfd-schematic on the tree of bf9aef7) and then the extracted one (the CI run of bf9aef7).
+Each cell gives the schematic figure (make ilfd-schematic on the tree of d9a7a50) and then the extracted one (the CI run of d9a7a50).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | slip-free codes at 4.0 GHz | 3 to 13; 1 to 10 | 4 to 8; 2 to 6 | 0 to 15; 0 to 15 |
 | ILFD code chosen | 8, 5 | 6, 4 | 7, 7 |
-| lowest input locked, chosen code (GHz) | 3.658, 3.699 | 3.814, 3.810 | 3.748, 3.753 |
-| highest input locked, chosen code (GHz) | 4.386, 4.380 | 4.269, 4.263 | 4.488, 4.473 |
-| ILFD output swing, peak each side (V) | 0.265, 0.265 | 0.242, 0.251 | 0.228, 0.219 |
-| ILFD supply power (mW) | 8.47, 8.17 | 6.48, 6.24 | 10.97, 10.56 |
-| swing of the chosen code at its range's low end (V) | 0.077, 0.064 | 0.116, 0.114 | 0.193, 0.198 |
-| swing of the chosen code at its range's high end (V) | 0.210, 0.245 | 0.170, 0.184 | 0.228, 0.181 |
-| VCO coverage, low end (GHz) | 3.592, 3.577 | 3.474, 3.460 | 3.722, 3.706 |
-| VCO coverage, high end (GHz) | 4.427, 4.398 | 4.325, 4.299 | 4.531, 4.501 |
+| lowest input locked, chosen code (GHz) | 3.657, 3.704 | 3.813, 3.808 | 3.755, 3.748 |
+| highest input locked, chosen code (GHz) | 4.378, 4.387 | 4.321, 4.264 | 4.470, 4.487 |
+| ILFD output swing, peak each side (V) | 0.265, 0.265 | 0.242, 0.251 | 0.228, 0.218 |
+| ILFD supply power (mW) | 8.47, 8.17 | 6.49, 6.24 | 10.97, 10.56 |
+| swing of the chosen code at its range's low end (V) | 0.076, 0.075 | 0.106, 0.104 | 0.194, 0.197 |
+| swing of the chosen code at its range's high end (V) | 0.213, 0.244 | 0.105, 0.183 | 0.230, 0.179 |
+| VCO coverage, low end (GHz) | 3.600, 3.585 | 3.482, 3.468 | 3.730, 3.713 |
+| VCO coverage, high end (GHz) | 4.441, 4.412 | 4.340, 4.313 | 4.544, 4.514 |
 
 ### Drawn ILFD core: tank wiring resistance and current density
 
@@ -230,11 +230,11 @@ The controller through the stock OpenROAD flow on sky130hd (`flow` bench), route
 - At ss the low end of the chosen code's range, 3.808 GHz, locks with 0.104 V of swing against the dcc's least input of 0.100 V, and 3.800 GHz slips with 0.038 V; the high end there is the VCO's reach (4.264 GHz). The range search bisects to 10 MHz.
 - `loop_bandwidth_tt` reads the model's Kvco at the lock vctl from a tuning curve of three points (0.65, 0.85 and 1.05 V) joined by straight lines, so Kvco jumps from 138.6 to about 167 MHz/V across 0.85 V. Band 6 locks 125 MHz at 0.824 V, just under it. A parabola through the same points gives about 150 MHz/V there and a bandwidth near 1.63 MHz, so the row's margin at tt is about 1% rather than the 8.5% the table shows.
 - The `model` bench fits only what the loop gain needs, for the band that band search keeps at each reference. At ff the 122.5 MHz reference keeps band 10, which locks near 0.66 V where Kvco is about 79 MHz/V, so its bandwidth is the lowest of the table.
-- The `coldstart` bench fits what calibration needs. The ILFD windows come from the lock edges of the code that the trim keeps, bisected with the ilfd bench's judge and scaled to the other codes by the bank's measured free-running curve, and each band's 61 ns run at vmid with the ILFD at the reset offset corrects them. The hold resistance, both window thresholds and the start time are measured at the corner too.
-- At ss the ILFD at the reset offset of 0 does not lock in VCO bands 9 to 15 (3.77 to 3.51 GHz at vmid), because its step of about 85 MHz of input a code runs ahead of the VCO's 41 to 45 MHz there, and at tt in band 15 (3.62 GHz), whose swing builds from rest over about 40 ns, so that the 61 ns trial judged over its last 40 ns sees it slip while it builds. The bands that the references of 122.5 to 127.5 MHz use, 2 to 6 at ss and 4 to 8 at tt, all lock, and every cold start locks, so calibration is not affected, but the row `ilfd_reset_offset` is missed at tt and ss.
+- The `coldstart` bench fits what calibration needs. The ILFD windows come from the lock edges of the code that the trim keeps, bisected with the ilfd bench's judge and scaled to the other codes by the bank's measured free-running curve, and each band's 61 ns run at vmid with the ILFD at the reset offset, started from 200 mV as the ilfd bench's trials are, corrects them. The hold resistance, both window thresholds and the start time are measured at the corner too.
+- At ss the ILFD at the reset offset of 0 does not lock in VCO bands 9 to 15 (3.77 to 3.51 GHz at vmid), because its step of about 85 MHz of input a code runs ahead of the VCO's 41 to 45 MHz there. The bands that the references of 122.5 to 127.5 MHz use at ss, 3 to 6, all lock, and every cold start locks, so calibration is not affected, but the row `ilfd_reset_offset` is missed at ss. At tt and ff every band locks at the reset offset. The band runs used to start from rest, and then band 15 at tt and band 12 at ff, still building in the judged window, were called unlocked; band search passes through band 12 at ff, and the cold starts at 122.5 and 125 MHz failed there on the fitted plant (the design failures' note "Cold starts lost at ff after the VCO trim"). Band search and the trim step the codes of tanks that run from the end of the controller's START state, so the runs now start as the ilfd bench's trials do; the start from rest is the start run's.
 - The whole-loop run holds 90 reference cycles: the slowest settling under 25 ps (cycle 69 at ff in the loop runs of 8cbedbf), 5 cycles of margin and the 16 judged cycles. When a closed run stalls at its first reference edge, it runs again with the reference train 1 ps later and then 1 ps earlier.
 - An ILFD range end written "at least" is where the bench's search stopped (3.55 to 4.45 GHz, or the VCO's reach), not a lock edge.
-- Each injection device alone is run with the other's gate kept at vinj through its resistor and its coupling MIM's input plate on vss, so the other device keeps its triode load and loses only its drive. At ss the tank device alone holds 3.900 to 4.226 GHz and the tap device alone 3.977 to 4.100 GHz, where both hold 3.808 GHz to at least 4.264 GHz: the second injection moves the low end, where `ilfd_lock_low` is set, by 92 MHz, and the tank device alone would miss that row (3.900 GHz against at most 3.85). At tt the tank device alone holds 3.770 GHz to at least 4.345 GHz and both 3.704 GHz to at least 4.387 GHz; the tap device alone does not lock at 4.0 GHz there (0.122 V of swing, slipping). At ff the tank device alone reaches from at least 3.805 to at least 4.327 GHz (both its search's bounds) and the tap device alone 3.990 GHz to at least 4.347 GHz. The single-injection searches span 3.70 to 4.30 GHz and find each end to within 100 MHz, since no row reads them.
+- Each injection device alone is run in the `core` mode of `escort_ilfd`, on the extracted core driven by the sine at the VCO's least swing, with the other's gate kept at vinj through its resistor and its coupling MIM's input plate on vss, so the other device keeps its triode load and loses only its drive; each end is searched in 0.1 GHz steps, since no row reads them. At ss the tank device alone holds 3.85 to 4.20 GHz (3.80 and 4.30 GHz slip) and the tap device alone 4.00 to 4.10 GHz (3.90 and 4.20 GHz slip), where both hold 3.825 to 4.263 GHz. At the least drive the tank device carries the range, and the 0.1 GHz searches do not resolve what the tap device adds: both ends with both devices lie inside the tank device's own brackets (locked at 3.85, slipping at 3.80 GHz; locked at 4.20, slipping at 4.30 GHz), so at the low end, where `ilfd_lock_low` is set, the tap device adds at most 25 MHz over the tank device's last locked point, which sits on the row's 3.85 GHz. At tt the tank device alone holds 3.70 to 4.30 GHz (both its search's bounds) and the tap device alone 4.00 to 4.15 GHz; at ff the tank device alone reaches both bounds and the tap device alone 4.00 to at least 4.30 GHz, with 0.075 V of swing at 4.0 GHz against 0.169 V with both. Driven by the VCO in the full ilfd bench of the CI run of the code of 7d81ecd, the second injection moved the low end at ss by 92 MHz (tank device alone 3.900 to 4.226 GHz, tap device alone 3.977 to 4.100 GHz, both 3.808 GHz to at least 4.264 GHz), and at tt the tap device alone did not lock at 4.0 GHz.
 - One code past each end of the slip-free run the ILFD does not lock: at tt code 0 keeps 1.4 mV of swing while the first divider toggles (3425 slips per us counted) and code 11 holds its phase at 53 mV, under the dcc's 60 mV there; at ss code 1 stops and code 7 slips 2000 times a us at 14 mV. At ff the run fills the bank. No slow slipping was seen.
 - The pump current moves from 125 uA at ss through 157 uA at tt to 195 uA at ff with the Vgs/R reference, while Icp times R1 moves much less, because R1 and the reference resistor are the same res_high_po unit.
 
@@ -250,13 +250,13 @@ The controller's trim steps the ILFD code one at a time, so one code past the sl
 | reference cycles with `win`, with `win_narrow` | 0, 0 | 0, 0 |  |
 | VCO period after the step, pump up throughout (ps) | 244.5 | 245.2 |  |
 
-The ILFD stops within two reference cycles of the step and does not slip, as the plant's stop rule has it, and both flags stay at the level of the last quiet reset, so only the controller's fb count sees the stop. The walk of the loop presets, which starts the ILFD from rest for each code, puts the run's high end one code lower at tt and ss (10 and 6), and stepped from there the loop stays locked (ten fb edges, no slips, swing 0.114 and 0.128 V after the step, in runs of an earlier version of the mode that took the end from that walk, on the tree of 000f5b8). Whether the `coldstart` bench's fitted windows, judged from rest in the same way, sit one code low is not checked yet (`signoff/pending`, `ilfd_walk_from_rest`).
+The ILFD stops within two reference cycles of the step and does not slip, as the plant's stop rule has it, and both flags stay at the level of the last quiet reset, so only the controller's fb count sees the stop. The walk of the loop presets once started the ILFD from rest for each code, and on the tree of 000f5b8 it put the run's high end one code lower at tt and ss (10 and 6) than the ilfd bench's runs; stepped from there the loop stayed locked (ten fb edges, no slips, swing 0.114 and 0.128 V after the step, in runs of an earlier version of the mode that took the end from that walk). The model's band runs, which the walk and the `coldstart` bench's windows use, now start both tanks from 200 mV as the ilfd bench does, and in the CI run of d9a7a50 the walk's run is the ilfd bench's at every corner (codes 1 to 10, 2 to 6 and 0 to 15 at tt, ss and ff). The stop runs in the table, on the tree of 221d4b8, have not been run again on the redrawn core.
 
 ## Drawn ILFD core: wiring resistance, tank centre and the core alone
 
-The runs in this section are outside CI; each names its command. "The tree of bf9aef7" is that commit's tree, run from a copy of it; it differs from the CI run's commit, 989483b, only in the VCO's fixed MIMs (21.42 against 21.29 um), the core's drive constants and the documents.
+The runs in this section are outside CI; each names its command. "The 21.42 um tree" is the tree of 7d81ecd with the VCO's fixed MIMs at 21.42 um instead of 21.29 um, run from a copy: the ILFD core, its layout and its coil model are those of 7d81ecd and d9a7a50, and the VCO that drives the core in the `point` and `lock` modes runs about 10 MHz higher.
 
-**Core extracted with resistance.** `make ilfd-rc` runs the ilfd bench's `point` mode at ss, ILFD code 4 (the code the bench chooses there) and two fixed VCO settings, once on the core extracted with resistance (`parasitics = "rc"`, `runs/ilfd_rc.toml`, its coil model without the computed core wiring `RWA` and `RWB`) and once on the capacitance-only core with that computed wiring in the coil model, as every CI bench runs it. Tree of bf9aef7, schematics of the VCO, bias, dcc and divider around the core.
+**Core extracted with resistance.** `make ilfd-rc` runs the ilfd bench's `point` mode at ss, ILFD code 4 (the code the bench chooses there) and two fixed VCO settings, once on the core extracted with resistance (`parasitics = "rc"`, `runs/ilfd_rc.toml`, its coil model without the computed core wiring `RWA` and `RWB`) and once on the capacitance-only core with that computed wiring in the coil model, as every CI bench runs it. The 21.42 um tree, schematics of the VCO, bias, dcc and divider around the core.
 
 | VCO setting at ss | core | input (GHz) | locked | swing, peak each side (V) | common mode (V) |
 |---|---|---|---|---|---|
@@ -267,7 +267,7 @@ The runs in this section are outside CI; each names its command. "The tree of bf
 
 The core extracted with resistance swings 8 % less near 4.0 GHz and 19 % less at 3.84 GHz, so the computed wiring resistance (0.12 to 0.27 ohm over the codes) leaves out part of the core's loss. The wiring ledger counts the trunks, the MIM straps, the bank rungs and switch exit bars and the via arrays; it leaves out the devices' own contacts and local li and met1, which the rc extraction holds, and which of these makes the difference was not traced. At 3.84 GHz the resistive core still swings 0.130 V against the dcc's least input of 0.100 V at ss. Its own low range end was not searched: one 61 ns trial of the rc netlist takes about 4 minutes.
 
-**Lone MIMs.** `make mim-alone` draws lone MIMs of the tank's sizes with the same generator, extracts them with signoff's Magic extraction and compares them with the kit's `cap_mim_m3_1` model alone (ngspice AC at 2 GHz, tt). Tree of bf9aef7.
+**Lone MIMs.** `make mim-alone` draws lone MIMs of the tank's sizes with the same generator, extracts them with signoff's Magic extraction and compares them with the kit's `cap_mim_m3_1` model alone (ngspice AC at 2 GHz, tt). The 21.42 um tree.
 
 | MIM (w = l, um) | kit model (fF) | Magic adds (fF) | adds (%) | per area (aF/um2) |
 |---|---|---|---|---|
@@ -279,7 +279,7 @@ The core extracted with resistance swings 8 % less near 4.0 GHz and 19 % less at
 
 Magic puts met4-over-met3 overlap across every MIM on top of the kit's model, 4.4 to 4.6 % of it. The extracted core holds 48.3 fF of it across the fixed MIM and 8.6 to 63.5 fF across each bank MIM. Were none of it in silicon, the core's differential capacitance at tt would be 49 fF lower at code 0, 77 fF at code 7 and 108 fF at code 15, and the tank would run 46, 73 and 102 MHz of input higher there, 0.55 to 1.21 codes of about 85 MHz. That is the uncertainty of the tank centre from this overlap: up to about one code high, never low.
 
-**Fixed MIM 2 % smaller and larger.** `make ilfd-cap` runs the ilfd bench's `lock` mode (the walk, the chosen code and its lock range, driven by the VCO) with the fixed MIM's capacitance scaled, at tt and ss (the `ilfd_cap_low` and `ilfd_cap_high` benches of `runs/escort.toml`), tree of bf9aef7, extracted core.
+**Fixed MIM 2 % smaller and larger.** `make ilfd-cap` runs the ilfd bench's `lock` mode (the walk, the chosen code and its lock range, driven by the VCO) with the fixed MIM's capacitance scaled, at tt and ss (the `ilfd_cap_low` and `ilfd_cap_high` benches of `runs/escort.toml`), the 21.42 um tree, extracted core.
 
 | corner | fixed MIM | code chosen, of the slip-free codes | slip-free input range of that code (GHz) | swing at the low and high end (V) |
 |---|---|---|---|---|
@@ -329,24 +329,24 @@ The pfd bench, with its 250 ps offsets and its two fb stops, was run again at th
 
 ## Known misses
 
-- In the CI run the `coldstart` bench at ff stopped: two of its three cold starts (122.5 and 125 MHz) did not lock, so its slip cases did not run and signoff reports the configuration `escort` as SIGNOFF ERROR. At ff the ILFD at the reset offset did not lock in VCO band 12 (3.856 GHz at vmid) in its 61 ns trial from rest: its swing builds from 7 mV at 20 ns to 0.17 V at 33 ns and then holds, but the trial is judged over its last 40 ns, so it counts the build-up as slips. Band search passes through band 12, and the fitted plant, which takes that band as unlocked for as long as the controller counts, sends both searches to band 12 and fails calibration. The VCO's fixed MIMs were trimmed from 21.42 to 21.29 um in this commit, which moved band 12 there from 3.848 GHz, where the same trial locked in the CI run of bf9aef7. The controller counts fb over 128 reference cycles, about 1 us, so a tank that builds up within 40 ns is unlikely to change its count, but no run has shown that; it is not mended.
+- Not a miss, but the thinnest margin of the run: at tt the cold start at 122.5 MHz locks in 29.57 us, 0.43 us inside the 30 us of `lock_time`: its trim walks a slip-free run of nine codes (4 to 12), and every trial counts 48 reference cycles after a 20-cycle wait. The other eight cold starts lock in 23.2 to 27.0 us.
 - At ff every ILFD code is slip-free at 4.0 GHz, so the run is cut by both ends of the bank (rows `ilfd_run_inside_low` and `ilfd_run_inside_high`). The chosen code then sits in the middle of the bank, and its range still covers 3.85 to 4.15 GHz.
-- At ss the ILFD does not lock at the reset offset in VCO bands 9 to 15, at tt in band 15 and at ff in band 12 (row `ilfd_reset_offset`), as the notes above and the first item explain.
+- At ss the ILFD does not lock at the reset offset in VCO bands 9 to 15 (row `ilfd_reset_offset`), as the notes above explain.
 - The ILFD's p-well to deep n-well junction and its deep n-well to substrate are the linear capacitances Magic extracts (about 58 fF for the p-well), not the kit's diodes; pw2dn stopped the whole loop at ff.
 - At slow and cold the DCC needs 0.26 V of input with its corrector held, which moves the ILFD's low end to 3.870 GHz there, and the spur bench's offset search stops (see the crossing corners).
 - There is no random jitter estimate yet.
 - The computed wiring resistance in the coil model leaves out part of the core's loss: at ss the core extracted with resistance swings 8 % less near 4.0 GHz and 19 % less at 3.84 GHz than the capacitance-only core with that resistance, which every CI bench runs (`make ilfd-rc`, above).
-- The CI run took 46.4 minutes on 8 cores, against the 45 aimed at, and the CI run of bf9aef7, with the same benches, 63.0 minutes on a machine of the same kind (see the README's run-time table).
+- The CI run took 42.6 minutes on 8 cores, within the 45 aimed at; a CI run of the earlier benches, each injection device alone still in the full ilfd bench, with the VCO's fixed MIMs at 21.42 um took 63.0 minutes on a machine of the same kind, so the margin depends on the machine (see the README's run-time table).
 
 ## Plots
 
 ![VCO bands](vco_bands.png)
 
-Tuning of all 16 VCO bands at vctl 0.45, 0.85 and 1.25 V at tt, ss and ff, VCO schematic loaded by the extracted ILFD core, `vco` bench of the CI run of 989483b, ngspice-45 with sky130A. The shaded band is 3.92 to 4.08 GHz.
+Tuning of all 16 VCO bands at vctl 0.45, 0.85 and 1.25 V at tt, ss and ff, VCO schematic loaded by the extracted ILFD core, `vco` bench of the CI run of d9a7a50, ngspice-45 with sky130A. The shaded band is 3.92 to 4.08 GHz.
 
 ![Lock transient at tt](lock_tt.png)
 
-Whole transistor loop at tt, schematics with the extracted ILFD core, `loop` bench of the CI run of 989483b, ngspice-45 with sky130A: the phase error at each reference edge after the pump is enabled, with the model as the CI run fitted it, following the band's measured tuning curve, and vctl over the run.
+Whole transistor loop at tt, schematics with the extracted ILFD core, `loop` bench of the CI run of d9a7a50, ngspice-45 with sky130A: the phase error at each reference edge after the pump is enabled, with the model as the CI run fitted it, following the band's measured tuning curve, and vctl over the run.
 
 ## Area
 
@@ -354,4 +354,4 @@ The ILFD core, the only drawn block, covers 32749 um2 (`ilfd.area_um2` of `escor
 
 ![ILFD core layout](ilfd_layout.png)
 
-The drawn ILFD core, `build/gds/ilfd.gds` from `layout/ilfd.py` at commit bf9aef7, drawn by `doc/layout_plot.py` with the kit's KLayout colours: the 16 um tank trunks down both sides with the tap lines outside them, the coil pins at their top, the top source, the cross-coupled pair, the two fixed-MIM rows, the four bank bits from bit 3 down, the injection devices in their deep n-well on the axis with the coupling capacitors and gate resistors on either side, and the vlow divider.
+The drawn ILFD core, `build/gds/ilfd.gds` from `layout/ilfd.py` at commit d9a7a50, drawn by `doc/layout_plot.py` with the kit's KLayout colours: the 16 um tank trunks down both sides with the tap lines outside them, the coil pins at their top, the top source, the cross-coupled pair, the two fixed-MIM rows, the four bank bits from bit 3 down, the injection devices in their deep n-well on the axis with the coupling capacitors and gate resistors on either side, and the vlow divider.

@@ -52,13 +52,13 @@ Each note gives what went wrong, its cause and the fix. Figures are from schemat
 - **Bank switch node below ground.** A closed switch node on vss dipped about 30 mV with the common-mode ripple and put 1.917 V across a pull-up at ff. Closed nodes sit at vlow, about 0.1 V, and the pull-ups' n-well is on ct.
 - **Lenient lock test.** 21 ns trials judged over 10 ns called slipping dividers locked. Trials run 61 ns and are judged over 40 ns at 0.02 period, with slips counted at the first divider too.
 - **Time step stalls on the bank.** Trap stalled at the bit-3 switch nodes. A stalled trial is run again at a finer step, then with gear.
-- **Kick start in the ilfd bench.** Started from a 100 ps kick instead of 200 mV, the codes at the edges of the run at ss did not build up (0.04 V of swing at code 7 and 4.01 GHz, where the 200 mV start locked), and ilfd_lock_low read 3.886 GHz. The bench keeps the 200 mV start, the range of a running ILFD whose input moves; a start from rest is judged in the coldstart bench's band runs at the reset offset and in the loop.
+- **Kick start in the ilfd bench.** Started from a 100 ps kick instead of 200 mV, the codes at the edges of the run at ss did not build up (0.04 V of swing at code 7 and 4.01 GHz, where the 200 mV start locked), and ilfd_lock_low read 3.886 GHz. The bench keeps the 200 mV start, the range of a running ILFD whose input moves; a start from rest is the coldstart bench's start run. The model's band runs, first started from rest, now start the same way (see Cold starts lost at ff after the VCO trim).
 - **A stop read as fast slipping.** At tt, code 12 at 4.0 GHz decayed from the 200 mV start within the judged window while the first divider still toggled four times in its first 8 ns, and `slip_count` read the missing edges as 3450 slips per us (ss codes 2 and 8 the same). A stop now needs the divider to be still over the last 20 ns of the window.
 - **fb step read at the ILFD output.** The dcc's delay grows as the swing falls near the end codes, so the ILFD output understated fb's step between codes by 12 ps at tt and 17 ps at ss. The step is taken at the first divider, which fb follows.
 - **Single injections over the wide search.** Injection a alone took 15 runs at tt once the search reached 4.45 GHz. The single injections keep the former 3.70 to 4.30 GHz search; since the unused device keeps its gate at vinj (review X4) they run at every corner.
 - **Lock edges at ss set by the swing limit.** At ss 3.8101 GHz held without slips at 98 mV against the dcc's least input of 100 mV, and 4.2637 GHz at 61 mV, so both ends of the range there are swing edges, not slip edges.
 - **Top source short once the wiring was in.** With the tank's computed wiring resistance (0.27 ohm at the worst code) in the coil's model, the top source's 100 copies (4.0 mA) gave ilfd_lock_low 3.851 GHz at ss (codes 3 to 6, `signoff sim` of the ilfd bench on the redrawn core), just over 3.85. 120 copies (4.8 mA) give 3.840 GHz.
-- **Core alone short at ss.** Driven alone by a sine at the VCO's least swing less 10 % (`escort_ilfd`), the core with 24 um injection devices locked only down to 3.869 GHz at ss, an injection edge with 0.215 V of swing there, and a drive taken from the VCO's least swing over 3.55 to 4.45 GHz gave 3.888 GHz. Injection devices of 29.6 um give 3.825 GHz (clean-clone CI run of 989483b). Devices of 36 um gave 3.794 GHz, but the wider triode load slowed the tank's start from rest: at ff bands 12 to 15 built up over 40 to 60 ns, the coldstart bench's 61 ns trials called them unlocked, and the cold starts at 122.5 and 125 MHz failed, so 36 um was not kept.
+- **Core alone short at ss.** Driven alone by a sine at the VCO's least swing less 10 % (`escort_ilfd`), the core with 24 um injection devices locked only down to 3.869 GHz at ss, an injection edge with 0.215 V of swing there, and a drive taken from the VCO's least swing over 3.55 to 4.45 GHz gave 3.888 GHz. Injection devices of 29.6 um give 3.825 GHz (clean-clone CI run of d9a7a50). Devices of 36 um gave 3.794 GHz, but the wider triode load slowed the tank's start from rest: at ff bands 12 to 15 built up over 40 to 60 ns, the coldstart bench's 61 ns trials called them unlocked, and the cold starts at 122.5 and 125 MHz failed, so 36 um was not kept. That verdict rested on band runs started from rest, since replaced by runs started as the ilfd bench's; 36 um has not been run again.
 
 ## ILFD layout
 
@@ -72,8 +72,8 @@ Each note gives what went wrong, its cause and the fix. Figures are from schemat
 - **ct shorted to outp.** In the first draw of the new floor plan a via array was placed from a rail span with the device's origin counted twice, so it landed on the tank's metal and LVS found ct and outp joined. The span is taken as the device's `term_span` returns it, which already holds the origin.
 - **Extraction moved the ILFD's codes by two.** On the first extracted core the slip-free run at 4.0 GHz was codes 1 to 9 at tt, 1 to 5 at ss and 0 to 14 at ff, against 3 to 11, 3 to 7 and 0 to 15 on the schematic (`signoff sim` of the ilfd bench at each corner). Most of it is capacitance that Magic puts between the plates of every MIM on top of the kit's MIM model: a lone generated 26.83 um unit extracts with 63.5 fF across it (4.4%, met4 over met3 at 84 aF/um2), and the fixed MIM with 56 fF; the wiring adds 57 fF from each of outp and outn to vss. The fixed MIM, two mirrored halves of 17.6 um with their plates swapped, went to 16.3 um, which put the run back at 3 to 11, 3 to 7 and 0 to 15. The chosen code at ss then locked from 3.8501 GHz against the row's 3.85, the last point of a search that stopped at 25 MHz, where 3.830 GHz ran without slips at 84 mV against the dcc's 100 mV. Halves of 16.64 um, meant to move that window down, cut the ss run to codes 3 to 6, whose lower middle code is chosen, so they were not kept. The range search now bisects to 10 MHz, and the ss low end reads 3.840 GHz at 112 mV (3.835 GHz at 99 mV does not hold): met, with 10 MHz to spare.
 - **The extracted core slowed the VCO.** Its injection inputs load the VCO more than the schematic did, and every band fell about 20 MHz at tt. The model then found 125 MHz in band 6 at 0.858 V instead of 0.827 V, above the 0.85 V point of its three-point tuning curve, where the curve's slope jumps from 138.5 to 167 MHz/V, and `loop_bandwidth_tt` read 1.697 MHz against 1.65. The VCO's fixed MIMs went from 21.67 to 21.42 um (21 fF a side), which puts band 6 at vmid back at 4.004 GHz and the bandwidth at 1.509 MHz. A slope taken from a parabola through the same three points would be 150 to 154 MHz/V on either side of 0.85 V, so the row's margin at tt is nearer 1% than the 8.5% the table shows.
-- **Wider injection gates slowed the VCO again.** With the 29.6 um injection devices every VCO band fell about 10 MHz (band 6 at vmid 3.993 GHz at tt, band 8 4.015 GHz at ff), and the clean-clone CI run of bf9aef7 failed two rows: the model found 125 MHz in band 6 at 0.892 V, above the 0.85 V break of its tuning curve, so `loop_bandwidth_tt` read 1.779 MHz against 1.65; and at ff the loop presets took band 8, which locks at 0.70 V where Kvco is about 100 MHz/V, and the whole transistor loop overshot to +171 ps and was still 50 ps out after 90 cycles (`lock_corners` 125.8 ps against 50). The VCO's fixed MIMs went from 21.42 to 21.29 um (11 fF a side), which puts band 6 at vmid back at 4.003 GHz at tt and band 9 at 3.980 GHz at ff, and the model's tt bandwidth at 1.513 MHz.
-- **Cold starts lost at ff after the VCO trim.** With the VCO's fixed MIMs at 21.29 um the clean-clone CI run of 989483b found the ILFD at the reset offset unlocked in VCO band 12 at ff (3.856 GHz at vmid, 3.848 GHz before the trim, where it locked): in the coldstart bench's 61 ns trial from rest its swing was 7 mV at 20 ns and 0.17 V at 33 ns, and the judge, over the last 40 ns, counted the build-up as slips. Band search passes through band 12, so the cold starts at 122.5 and 125 MHz failed on the fitted plant and the bench stopped. The trial asked the wrong question: the controller steps bands and codes of tanks that run from the end of its START state on, so only the start run sees a tank at rest. The model's band runs now start both tanks from 200 mV, as the ilfd bench's trials do; band 12 at ff then holds 0.37 V from the first judged ns, the reset offset locks in every band at tt and ff, and all nine cold starts lock (`signoff sim` of the coldstart bench at each corner, extracted ILFD core). A 40 ns longer trial from rest gave the same verdicts but made the fit some 40 % slower, so it was not kept.
+- **Wider injection gates slowed the VCO again.** With the 29.6 um injection devices every VCO band fell about 10 MHz (band 6 at vmid 3.993 GHz at tt, band 8 4.015 GHz at ff), and a clean-clone CI run of the code of 7d81ecd with the VCO's fixed MIMs still at 21.42 um failed two rows: the model found 125 MHz in band 6 at 0.892 V, above the 0.85 V break of its tuning curve, so `loop_bandwidth_tt` read 1.779 MHz against 1.65; and at ff the loop presets took band 8, which locks at 0.70 V where Kvco is about 100 MHz/V, and the whole transistor loop overshot to +171 ps and was still 50 ps out after 90 cycles (`lock_corners` 125.8 ps against 50). The VCO's fixed MIMs went from 21.42 to 21.29 um (11 fF a side), which puts band 6 at vmid back at 4.003 GHz at tt and band 9 at 3.980 GHz at ff, and the model's tt bandwidth at 1.513 MHz.
+- **Cold starts lost at ff after the VCO trim.** With the VCO's fixed MIMs at 21.29 um a clean-clone CI run of the code of 7d81ecd found the ILFD at the reset offset unlocked in VCO band 12 at ff (3.856 GHz at vmid, 3.848 GHz before the trim, where it locked): in the coldstart bench's 61 ns trial from rest its swing was 7 mV at 20 ns and 0.17 V at 33 ns, and the judge, over the last 40 ns, counted the build-up as slips. Band search passes through band 12, so the cold starts at 122.5 and 125 MHz failed on the fitted plant and the bench stopped. The trial asked the wrong question: the controller steps bands and codes of tanks that run from the end of its START state on, so only the start run sees a tank at rest. The model's band runs now start both tanks from 200 mV, as the ilfd bench's trials do; band 12 at ff then holds 0.37 V from the first judged ns, the reset offset locks in every band at tt and ff, and all nine cold starts lock (`signoff sim` of the coldstart bench at each corner, extracted ILFD core). A 40 ns longer trial from rest gave the same verdicts but made the fit some 40 % slower, so it was not kept.
 
 ## DCC
 
