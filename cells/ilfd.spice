@@ -11,7 +11,7 @@ XCF2 outn outp sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3 $ second half, plates sw
 * M3, M4 and their dummies sit in a deep n-well p-well tied to ct. With the body on vss the
 * gate (vinj plus the VCO swing) would see over 2.1 V to the body, and the body effect
 * would cost lock range.
-XM3 outp g3 outn ct sky130_fd_pr__nfet_01v8 w=29.6 l=0.15 nf=4 ad=4.292 as=6.438 pd=30.76 ps=46.14 $ injection across the tank, its triode resistance lowers the loaded Q; 29.6 um takes the core alone under the VCO's least drive down to 3.825 GHz at ss, where 24 um left 3.869 and 36 um slowed the start from rest so that ff cold starts failed
+XM3 outp g3 outn ct sky130_fd_pr__nfet_01v8 w=29.6 l=0.15 nf=4 ad=4.292 as=6.438 pd=30.76 ps=46.14 $ injection across the tank, its triode resistance lowers the loaded Q; 29.6 um takes the core alone under the VCO's least drive down to 3.825 GHz at ss, where 24 um left 3.869; 36 um (3.794) was set aside on band runs then started from rest, not run since
 XM4 tapp g4 tapn ct sky130_fd_pr__nfet_01v8 w=29.6 l=0.15 nf=4 ad=4.292 as=6.438 pd=30.76 ps=46.14 $ second injection across the coil taps, same gate phase as M3 so the currents add
 XC3 injp g3 sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25 $ about 85% of the VCO swing reaches the gate
 XC4 injp g4 sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25 $ as C3
