@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 
 import ilfd as ilfd_bench  # noqa: E402
 from model import characterise, ilfd_code, ilfd_lock, measure  # noqa: E402
-from model.loop import agreement  # noqa: E402
+from model import loop  # noqa: E402
 from model import fit as blocks  # noqa: E402
 from model.spice import SimulationError, code_sources, corner_from_environment, transient  # noqa: E402
 
@@ -26,11 +26,16 @@ GEAR_OPTIONS = "method=gear klu reltol=1e-3"
 ATTEMPTS = (OPTIONS, RETRY_OPTIONS, GEAR_OPTIONS)
 CYCLES = 10
 PRESET_TIME = 60e-9                                   # varactor bias, ILFD and dividers settle by then
+TRIM_WINDOW = 20e-9                                   # the preset's frequency is read over its last 20 ns
 START_ERROR = 800e-12                                 # fb ahead of ref at the first loop edge
 CLOSE_DELAY = 300e-12                                 # pump enabled this long after the first reference edge
 REFERENCE_NUDGES = (0.0, 1e-12, -1e-12)               # reference train moved on a time step collapse at its edge
 CYCLES_ERROR = 100e-12                                # preset error of the cycles runs, fb ahead and behind
 JUDGED_CYCLES = 16                                    # reference cycles at the end of the loop run
+SPUR_CYCLES = 20                                      # reference cycles at the end of the loop run for its 125 MHz tone
+CLK2G_DIVIDE = 2                                      # VCO cycles a clk2g cycle
+EDGE_ORDERS = (12, 14)                                # drift orders of the clk2g edge fit, which must agree
+EDGE_AGREEMENT_DB = 1.0
 
 # ILFD code step of the stop run
 STOP_CYCLES = 10                                      # reference cycles judged after the step
@@ -329,7 +334,7 @@ def preset_run(corner, band, ilfd_band, vctl, stop=PRESET_TIME):
     options, t, waves = loop_transient(corner, "preset", loop_deck(corner, band, ilfd_band, vctl), PRESET_VECTORS,
                                        stop, PRESET_MINUTES)
     vco = waves["v(x1.vco_p)"] - waves["v(x1.vco_n)"]
-    f_vco = measure.frequency(t, vco, 0.0, start=stop - 20e-9)
+    f_vco = measure.frequency(t, vco, 0.0, start=stop - TRIM_WINDOW)
     return options, f_vco, measure.edge_times(t, waves["v(fb)"], corner.vdd / 2)
 
 
@@ -705,17 +710,70 @@ def stop_figures(corner):
     return preset
 
 
+# REFERENCE SPUR OF THE WHOLE LOOP
+
+def spur_figures(corner, run, fit, band):
+    """125 MHz tone of vctl and of clk2g's edge times over the end of the loop run, and the spurs they give.
+
+    loop_spur_dbc is the sideband at the VCO, as the spur bench's ref_spur_dbc, with the fit's
+    tuning slope at the window's mean vctl. clk2g_spur_dbc is the sideband at clk2g from its rising
+    edges, and is left out when the edge fit depends on its drift order.
+    """
+    t, vctl = run.t, run.waves["v(vctl)"]
+    stop = t[-1]
+    start = stop - SPUR_CYCLES * PERIOD
+    tone = measure.reference_tone(t, vctl, F_REF, start, stop)
+    inside = (t >= start) & (t <= stop)
+    level = np.trapezoid(vctl[inside], t[inside]) / (t[inside][-1] - t[inside][0])
+    kvco = fit.k_vco(band, level)
+
+    edges = measure.edge_times(t, run.waves["v(clk2g)"], corner.vdd / 2)
+    window = edges[(edges >= start) & (edges < stop)]
+    if len(window) < 2:
+        raise ValueError(f"clk2g has {len(window)} rising edges in the last {SPUR_CYCLES} reference cycles")
+    f_clk2g = (len(window) - 1) / (window[-1] - window[0])
+    moved = [measure.edge_modulation(edges, F_REF, start, stop, order=order) for order in EDGE_ORDERS]
+    implied = measure.fm_displacement(kvco, tone, F_REF, CLK2G_DIVIDE * f_clk2g)
+
+    print(f"clk2g edges at 125 MHz over the last {SPUR_CYCLES} cycles: {abs(moved[0]) * 1e15:.2f} fs at "
+          f"{np.degrees(np.angle(moved[0])):.0f} deg, vctl's tone implies {abs(implied) * 1e15:.2f} fs at "
+          f"{np.degrees(np.angle(implied)):.0f} deg")
+    print(f"vctl_ref_uv = {abs(tone) * 1e6:.1f}")
+    print(f"vctl_mean_v = {level:.4f}")
+    print(f"kvco_loop_mhz_per_v = {kvco / 1e6:.1f}")
+    print(f"loop_spur_dbc = {measure.fm_spur_dbc(kvco, abs(tone), F_REF):.2f}")
+    spurs = [measure.pm_spur_dbc(displacement, f_clk2g) for displacement in moved]
+    if abs(spurs[0] - spurs[1]) > EDGE_AGREEMENT_DB:
+        print(f"clk2g's edge spur reads {spurs[0]:.2f} and {spurs[1]:.2f} dBc at drift orders "
+              f"{EDGE_ORDERS[0]} and {EDGE_ORDERS[1]}, so it is not given")
+        return
+    print(f"clk2g_pm_fs = {abs(moved[0]) * 1e15:.2f}")
+    print(f"clk2g_spur_dbc = {spurs[0]:.2f}")
+
+
 def loop_mode(corner):
     """The transistor loop, then the fitted model from the same band, preset and start error."""
     preset, run = loop_figures(corner)
     vctl = run.waves["v(vctl)"]
     fit = blocks.measure_loop_fit(corner, preset.band, preset.ilfd_band, preset.vctl, log=note,
                                   span=(float(vctl.min()), float(vctl.max())))
-    # the model starts from the error the transistor run measured at its first edge, not the nominal one
-    percent, model_errors = agreement(fit, preset.band, preset.vctl, -run.errors[0], CLOSE_DELAY, run.errors)
+    # The model starts from the error the transistor run measured at its first edge, not the nominal
+    # one, and from its VCO as trimmed. The VCO has still been warming up since the kick at 0 s, so
+    # the model is told when the trim read it and when the first reference edge came.
+    percent, model_errors = loop.agreement(fit, preset.band, preset.vctl, -run.errors[0], CLOSE_DELAY, run.errors,
+                                           offset=preset.f_loop - F_TARGET, first_edge=run.close - CLOSE_DELAY,
+                                           trimmed_at=PRESET_TIME - TRIM_WINDOW / 2)
+    parameters = loop.parameters_at(fit, preset.band, preset.vctl, F_REF)
+    bandwidth, margin = loop.bandwidth_and_margin(parameters)
+    fitted, scale, misfit = loop.transient_bandwidth(parameters, run.errors, CLOSE_DELAY)
+    print(f"linear loop fitted to the run: pump current times {scale:.3f}, largest misfit {misfit:.1f}% of the start")
+    print(f"bw_model_mhz = {bandwidth / 1e6:.4f}")
+    print(f"pm_model_deg = {margin:.2f}")
+    print(f"bw_transient_mhz = {fitted / 1e6:.4f}")
     for k, (transistor, model) in enumerate(zip(run.errors, model_errors)):
         print(f"  cycle {k:3d}  transistor {transistor * 1e12:8.1f} ps  model {model * 1e12:8.1f} ps")
     print(f"agree_pct = {percent:.2f}")
+    spur_figures(corner, run, fit, preset.band)
     return preset
 
 

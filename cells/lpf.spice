@@ -2,7 +2,7 @@
 
 * ZERO BRANCH
 XR1 cp_out zero vss sky130_fd_pr__res_high_po w=1.41 l=63.93 $ 15.0 kohm with head, the same unit the bias core R is built from
-XC1a zero vss sky130_fd_pr__cap_mim_m3_1 w=29.43 l=29.43 $ 1.75 pF unit, 16 units give 28 pF
+XC1a zero vss sky130_fd_pr__cap_mim_m3_1 w=29.43 l=29.43 $ 1.75 pF unit, 19 units give 33 pF, which keeps the zero far enough under the 122.5 MHz band's crossover at ff for 50 degrees with the pump's switched capacitance and the varactor lag
 XC1b zero vss sky130_fd_pr__cap_mim_m3_1 w=29.43 l=29.43 $ C1 unit
 XC1c zero vss sky130_fd_pr__cap_mim_m3_1 w=29.43 l=29.43 $ C1 unit
 XC1d zero vss sky130_fd_pr__cap_mim_m3_1 w=29.43 l=29.43 $ C1 unit
@@ -18,9 +18,12 @@ XC1m zero vss sky130_fd_pr__cap_mim_m3_1 w=29.43 l=29.43 $ C1 unit
 XC1n zero vss sky130_fd_pr__cap_mim_m3_1 w=29.43 l=29.43 $ C1 unit
 XC1o zero vss sky130_fd_pr__cap_mim_m3_1 w=29.43 l=29.43 $ C1 unit
 XC1p zero vss sky130_fd_pr__cap_mim_m3_1 w=29.43 l=29.43 $ C1 unit
+XC1q zero vss sky130_fd_pr__cap_mim_m3_1 w=29.43 l=29.43 $ C1 unit
+XC1r zero vss sky130_fd_pr__cap_mim_m3_1 w=29.43 l=29.43 $ C1 unit
+XC1s zero vss sky130_fd_pr__cap_mim_m3_1 w=29.43 l=29.43 $ C1 unit
 
 * RIPPLE CAPACITOR
-XC2 cp_out vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1.0 pF
+XC2 cp_out vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 $ 0.5 pF, with the pump's 0.48 to 0.57 pF on cp_out while it switches, about the planned 1.0 pF
 
 * THIRD POLE
 XR3 cp_out vctl vss sky130_fd_pr__res_high_po w=1.41 l=20.50 $ 5.0 kohm with head

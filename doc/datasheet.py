@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Write the datasheet's tables from the bench outputs of one signoff run.
+"""Write the datasheet's generated parts from the bench outputs of one signoff run.
 
-    python doc/datasheet.py RUN_FOLDER "RUN NAME" [--drawn DRAWN_FOLDER]
+    python doc/datasheet.py RUN_FOLDER "RUN NAME" --drawn DRAWN_FOLDER
                             [--schematic SCHEMATIC_FOLDER "SCHEMATIC RUN NAME"]
                             [--extracted EXTRACTED_FOLDER "EXTRACTED RUN NAME"]
 
@@ -12,20 +12,32 @@ wiring capacitance and DRC and LVS, its ilfd bench the lock range on that block 
 SCHEMATIC_FOLDER is a run of the models configuration's ilfd and vco benches with the ILFD core
 as its schematic (make ilfd-schematic), whose ILFD and VCO figures are set beside the extracted
 ones: those of RUN_FOLDER, or of EXTRACTED_FOLDER, a run of the same commit as the schematic run.
-The tables go between the markers in doc/datasheet.md; the text around them is kept. A figure a
-bench did not print is written as "not printed".
+Each generated part goes between its markers in doc/datasheet.md (the run statement, the pins and
+registers, the tables, and the power, area and plots), and the text around them is kept. The block
+power comes from doc/power.json (make power) and the capture and hold range from doc/capture.json
+(make capture); the area is estimated from cells/*.spice by doc/area.py. A figure a bench did not
+print is written as "not printed".
 """
 import argparse
+import hashlib
 import json
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "doc"))
+
+import area  # noqa: E402
+import interface  # noqa: E402
+
 CORNERS = ("tt", "ss", "ff")
-START = "<!-- tables: written by doc/datasheet.py from the bench outputs of {run} -->"
-END = "<!-- end of tables -->"
+START = "<!-- {part}: written by doc/datasheet.py from {run} -->"
+END = "<!-- end of {part} -->"
+POWER = ROOT / "doc" / "power.json"
+CAPTURE = ROOT / "doc" / "capture.json"
 FIGURE = re.compile(r"^([a-z0-9_]+) = (\S+)$")
 LOGS = ("command.log", "post.log", "run.log")
 ILFD = "ilfd (extracted)"  # every ILFD figure is from the drawn core's extracted netlist
@@ -144,6 +156,17 @@ def loop_table(run):
         per_corner("vctl at the end (V)", lambda c: run.number("loop", c, "vctl_final_v", 3), "loop"),
         per_corner("model against transistors, largest difference in % of the start error",
                    lambda c: run.number("loop", c, "agree_pct", 1), "loop"),
+        per_corner("loop bandwidth of the model fitted from the run's preset (MHz)",
+                   lambda c: run.number("loop", c, "bw_model_mhz", 3), "loop"),
+        per_corner("its phase margin (deg)", lambda c: run.number("loop", c, "pm_model_deg", 1), "loop"),
+        per_corner("bandwidth of the linear loop fitted to the transistor transient (MHz)",
+                   lambda c: run.number("loop", c, "bw_transient_mhz", 3), "loop"),
+        per_corner("125 MHz on vctl over the last 20 cycles (uV)",
+                   lambda c: run.number("loop", c, "vctl_ref_uv", 1), "loop"),
+        per_corner("reference spur at the VCO that it implies (dBc)",
+                   lambda c: run.number("loop", c, "loop_spur_dbc", 1), "loop"),
+        per_corner("reference spur at clk2g from its edges (dBc)",
+                   lambda c: run.number("loop", c, "clk2g_spur_dbc", 1), "loop"),
         per_corner("feedback periods not 32 VCO cycles, ten cycles each side of lock",
                    lambda c: run.number("cycles", c, "count_errors", 0), "cycles"),
         per_corner("correction sign, worse of both sides", lambda c: run.number("cycles", c, "correction_sign", 0),
@@ -153,6 +176,19 @@ def loop_table(run):
         per_corner("start error of that run (ps)", lambda c: run.number("settle", c, "start_err_ps", 1), "settle"),
     ]
     return table(["figure", *CORNERS, "bench"], rows)
+
+
+def spur_paragraph(run):
+    loop = ", ".join(f"{run.number('loop', c, 'loop_spur_dbc', 1)}" for c in CORNERS)
+    edges = ", ".join(f"{run.number('loop', c, 'clk2g_spur_dbc', 1)}" for c in CORNERS)
+    bench = ", ".join(f"{run.number('spur', c, 'ref_spur_dbc', 1)}" for c in CORNERS)
+    return ("The reference spur of the IP is the whole loop's: "
+            f"{loop} dBc at the VCO (tt, ss, ff), from the 125 MHz tone on vctl over the loop run's last 20 "
+            f"reference cycles and the tuning slope there, and {edges} dBc at clk2g from its rising edges. The "
+            f"spur bench reads {bench} dBc, because its VCO does not run. The running VCO's varactors draw a DC "
+            "current from vctl, which the pump makes up with a net up charge at each reference edge, and the ripple "
+            "that charge leaves on vctl modulates the VCO; clk2g's edges carry the modulation that the vctl tone "
+            "implies.")
 
 
 def lock_range_text(run, c, suffix=""):
@@ -401,39 +437,394 @@ def flow_table(run):
             "from the flow's own extraction.\n\n" + table(["figure", "value", "limit"], rows))
 
 
+# RANDOM JITTER
+
+JITTER_LINE = re.compile(r"^(.+?)\s{2,}(\d+\.\d+) ps$")
+JITTER_SOURCES = (("vco_white", "VCO devices, white (pair, tail, coil, bank, varactor and its bias network)"),
+                  ("vco_flicker", "VCO devices, flicker"),
+                  ("bias", "bias (through the VCO's tail mirror and the pump's reference)"),
+                  ("pump", "pump current during the reset pulse"),
+                  ("r1", "filter R1"), ("r3", "filter R3"),
+                  ("ilfd", "ILFD (its phase against the VCO's, and its pull on the VCO)"),
+                  ("dcc", "DCC, at the least ILFD swing of the three references"),
+                  ("buffer", "output buffer, at the same swing"))
+
+
+def jitter_lines(run):
+    """(line, ps) of every line the jitter bench logged, largest first."""
+    path = run.spec / "jitter" / "tt" / "command.log"
+    if not path.exists():
+        return []
+    found = [JITTER_LINE.match(line.strip()) for line in path.read_text(errors="replace").splitlines()]
+    return [(match.group(1), float(match.group(2))) for match in found if match]
+
+
+def jitter_section(run, name):
+    number = lambda figure, digits=3: run.number("jitter", "tt", figure, digits)  # noqa: E731
+    rows = [[label, number(f"rj_{key}_ps")] for key, label in JITTER_SOURCES]
+    rows.append(["total, 10 kHz to 50 MHz at clk2g", number("rj_ps")])
+    largest = ", ".join(f"{line} {ps:.3f}" for line, ps in jitter_lines(run)[:6])
+    dcc = ", ".join(f"{number(f'rj_dcc_at_{tag}_ps')} ps at {label} MHz"
+                    for tag, label in (("1225", "122.5"), ("1250", "125"), ("1275", "127.5")))
+    return (f"The jitter bench estimates the random jitter at clk2g at tt in {name}, from simulated "
+            "sensitivities and device noise (ngspice has no periodic noise analysis and its devices are silent "
+            "in a transient). The VCO's phase response comes from 20 kicks of 10 fC a node (vco_p, vco_n, the "
+            "tail and ilfd_p) into the oscillating VCO with its real loads, against an unkicked copy in the same "
+            "transient; the device noise from `.noise` with those nodes held at their voltages at 24 phases of the "
+            "ILFD's cycle, every device's generator weighted by the phase response of the nodes it reaches. The "
+            "pump, the filter, the varactors' gate bias and the DCC and buffer each have their own `.noise` run, "
+            "and the loop model fitted at tt shapes each line. The reference is taken as noiseless.\n\n"
+            + table(["source", "rms jitter at clk2g (ps), estimate"], rows)
+            + f"\n\nThe largest single lines (ps): {largest}. Halving the kick halved the phase step "
+            f"(ratio {number('isf_half_ratio', 4)}). The free-running VCO's phase noise from its own devices is "
+            f"{number('vco_pn_1mhz_dbc', 1)} dBc/Hz at 1 MHz from 4.0 GHz, mostly the tail current's low-frequency "
+            "noise turned into frequency through the mean of the tail's phase response. The DCC's share is "
+            f"{dcc}, at the ILFD's swing and slope in each reference's band. A second method injects seeded "
+            "`trrandom` currents, sized from `.noise` of the tank at its common mode, into both tank nodes of the "
+            "free-running oscillator and grows the timing error over 1 to 16 cycles; its phase diffusion differs "
+            f"from the one the phase responses give by {number('random_vs_isf_db', 2)} dB. A 125 MHz crystal "
+            "reference of -120 dBc/Hz at 1 kHz, -140 at 10 kHz, -150 at 100 kHz and -155 from 1 MHz, multiplied "
+            f"by 16 and low-passed by the loop, would add {number('rj_crystal_ps')} ps rms (in quadrature). The "
+            "edge noise of the PFD and the dividers is not estimated.")
+
+
+# RUN STATEMENT
+
+def corner_words():
+    with open(ROOT / "signoff" / "escort.limits.toml", "rb") as handle:
+        corners = tomllib.load(handle).get("corner", [])
+    words = []
+    for corner in corners:
+        passives = f", res and cap {corner['res']}" if "res" in corner else ""
+        words.append(f"{corner['name']} ({corner['vdd']:.2f} V, {corner['temp']:g} C{passives})")
+    return ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def source_paragraph(name, schematic_name):
+    return (f"Every figure here comes from {name} (`.ci/run`, which runs `signoff run` on `signoff/escort.toml` "
+            f"and `signoff/escort_ilfd.toml`, whole), called the CI run below, at the specification's three "
+            f"corners: {corner_words()}. The exceptions name their own runs: the crossing corners and the "
+            f"sections on runs outside CI, the extraction table, which sets {schematic_name} beside the CI run, "
+            f"the block power (`make power`), the capture and hold range (`make capture`, the model with the "
+            f"controller) and the area of the blocks not yet drawn, which is estimated from their netlists.")
+
+
+# PINS AND REGISTERS
+
+def interface_section():
+    ports = interface.ports(interface.RTL.read_text())
+    parameters = dict(re.findall(r"parameter logic[^=]*?(\w+) = ([^,)\s]+)", interface.RTL.read_text()))
+    return ("## Pins\n\nThe analog blocks sit in `escort_top` (`cells/escort_top.spice`), whose pins are listed "
+            "below in netlist order. Every logic pin is CMOS at vdd.\n\n" + interface.pin_table()
+            + f"\n\nThe controller `escort_ctrl` (`rtl/escort_ctrl.sv`) has {len(ports)} ports and drives the "
+            "analog pins of the same names.\n\n" + interface.port_table()
+            + "\n\n## Registers\n\nThe register port is synchronous to clk_logic. Reset values are read from the "
+            "RTL in Icarus with rst_n low and the parameters at their defaults "
+            + ", ".join(f"`{name} = {value}`" for name, value in parameters.items())
+            + "; the coldstart bench sets `RUN_WIDTH_RESET` to each corner's measured run width. Unlisted "
+            "addresses read 0.\n\n" + interface.register_table())
+
+
+# CAPTURE AND HOLD
+
+def named(path, run, name):
+    """name when path lies inside run's folder, else the path itself."""
+    try:
+        Path(path).resolve().relative_to(Path(run).resolve())
+        return name
+    except ValueError:
+        return f"`{path}`"
+
+
+FAILURE_WORDS = {"fail_reach": "the kept band beyond reach (fail_reach)",
+                 "fail_fb": "fb missing in a band count (fail_fb)",
+                 "fail_ilfd": "no quiet ILFD code (fail_ilfd)", "none": "no failure flag"}
+
+
+def hold_cells(hold, end_label):
+    pump = "not left" if hold["pump_range_left_at"] is None else \
+        f"{hold['pump_range_left_at_c']:g} C ({100 * hold['pump_range_left_at']:.0f} %)"
+    lost = f"held to {end_label} (vctl {hold['vctl_last_v']:.3f} V)" if hold["lost_at"] is None else \
+        f"{hold['lost_at_c']:g} C ({100 * hold['lost_at']:.0f} %)"
+    return [f"{hold['vco_band']}, {hold['ilfd_band']}, {hold['vctl_start_v']:.3f} V", pump, lost]
+
+
+def past_curve(capture, grid=(0.30, 1.40)):
+    """Words for where lost lock left vctl, when every lost run left it beyond the fitted curve."""
+    lost = [hold for hold in capture["hold"] + capture.get("hold_temperature", []) if hold["lost_at"] is not None]
+    if lost and all(not grid[0] <= hold["vctl_last_v"] <= grid[1] for hold in lost):
+        return ", and in every run that lost lock here vctl had run past the end of the fitted curve"
+    return ""
+
+
+def capture_section(capture, run_folder, name):
+    source = named(capture["run"], run_folder, name)
+
+    def edge(corner, side):
+        found = capture["capture"][corner][side]
+        if found is None:
+            return "none within the scan"
+        return f"{found['f_ref_mhz']:.3f} (band {found['vco_band']}, {found['vctl_v']:.3f} V)"
+
+    def beyond(corner, side):
+        found = capture["capture"][corner][side]
+        if found is None:
+            return "not reached"
+        if found["cal_fail"]:
+            outcome = "cal_fail, " + " and ".join(FAILURE_WORDS.get(flag, flag) for flag in found["failure"])
+        else:
+            outcome = "no lock within 60 us"
+        return f"{found['f_ref_mhz']:.3f}, {outcome}"
+
+    rows = [
+        per_corner("lowest reference acquired (MHz), its VCO band and locked vctl", lambda c: edge(c, "low")),
+        per_corner("next reference tried below it (MHz), and what the controller did", lambda c: beyond(c, "below")),
+        per_corner("highest reference acquired (MHz), its VCO band and locked vctl", lambda c: edge(c, "high")),
+        per_corner("next reference tried above it (MHz), and what the controller did", lambda c: beyond(c, "above")),
+    ]
+    temperatures = capture["temperatures_c"]
+    low, high = capture["pump_range_v"]
+    columns = ["VCO band, ILFD code and vctl at calibration", f"vctl leaves {low:g} to {high:g} V at", "lock lost at"]
+    corner_rows = [[f"{hold['start']} ({temperatures[hold['start']]:g} C) to {hold['end']} "
+                    f"({temperatures[hold['end']]:g} C)", *hold_cells(hold, f"{hold['end']}'s curves")]
+                   for hold in capture["hold"]]
+    text = ("### Capture and hold range (model, with the controller)\n\n"
+            f"`doc/capture.py` (`make capture`) runs the controller in Icarus around the plant fitted at each corner "
+            f"by the `coldstart` bench of {source}, from its `fit.json`, as that bench runs its cold starts. Its 16 "
+            "bands are the band table at vmid with the shape of the band measured over vctl, so the curves stop at "
+            "the fit's grid, 0.30 to 1.40 V. A reference is acquired when the cold start ends locked without "
+            f"cal_fail. References were tried every {capture['scan_step_mhz']:g} MHz out from 125 MHz, and each "
+            f"edge was bisected to {capture['resolution_mhz']:g} MHz; a reference acquired again past the first "
+            "miss would not be seen.\n\n" + table(["figure", *CORNERS], rows)
+            + f"\n\nFor the hold range each run calibrates at 125 MHz on one fit and then moves the plant's tuning "
+            f"curves and ILFD windows to another's in {capture['drift_steps']} equal steps, "
+            f"{capture['drift_step_us']:g} us apart, with recal_enable low. Lock is lost when lol rises or locked "
+            f"falls{past_curve(capture)}. The degrees are read as "
+            f"linear between the two fits' temperatures. The pump is specified from {low:g} to {high:g} V; the "
+            "model's pump keeps its measured current to 1.40 V, so lock holds a little past that range.\n\n"
+            "Between corners the fits also differ in process, supply and passives (the MIMs by 11.5 % each way), "
+            "so the table below holds the whole corner-to-corner shift and much overstates the drift per degree.\n\n"
+            + table(["calibrated at, moved toward", *columns], corner_rows))
+    if capture.get("hold_temperature"):
+        same = {True: ", on netlists identical to the CI run's", False: ", on netlists that differ from the CI "
+                "run's", None: ""}[capture.get("temperature_netlists_match")]
+        rows = [[f"tt, 27 C to {hold['end_temp_c']:g} C", f"{hold['shift_mhz'][0]:g} to {hold['shift_mhz'][1]:g}",
+                 *hold_cells(hold, f"{hold['end_temp_c']:g} C")] for hold in capture["hold_temperature"]]
+        text += ("\n\nFor temperature alone the tt fit's bands are moved by the shift of each band that the `vco` "
+                 f"bench measures at tt process between 27 C ({name}) and the other temperature (`signoff sim "
+                 f"signoff/escort.toml vco --corner tt --at temp=-40,125` outside CI{same}, VCO schematic with the "
+                 "extracted ILFD core), at vctl 0.45, 0.85 and 1.25 V and carried flat beyond them. The ILFD "
+                 "windows keep their tt values, because the ILFD was not run at those temperatures, and the ss and "
+                 "ff processes were not run at other temperatures.\n\n"
+                 + table(["calibrated at, moved toward", "band shift over vctl and bands (MHz)", *columns], rows))
+    return text
+
+
+# POWER
+
+BENCH_POWER = {
+    "bias": ("hold", "bias_power_mw", ""),
+    "vco": ("vco", "power_mw", ""),
+    "ilfd": ("ilfd", "power_mw", ""),
+    "dcc": ("dcc", "power_mw", ", with the buffer"),
+    "dividers": ("divider", "div_power_mw", ", all three at 2 GHz in"),
+}
+
+
+def milliwatts(value):
+    """Three decimals, with a rounding residue under half a uW written as 0."""
+    return f"{0.0 if abs(value) < 5e-4 else value:.3f}"
+
+
+def power_section(power, run, name):
+    blocks = dict(power["power_mw"])
+    loads = blocks.pop("controller input loads")
+    dividers = [block for block in blocks if block.startswith("div_")]
+    rows, merged = [], {}
+    for block, value in blocks.items():
+        key = "dividers" if block in dividers else block
+        merged[key] = merged.get(key, 0.0) + value
+    for block, value in merged.items():
+        bench = BENCH_POWER.get(block)
+        if bench is None:
+            beside = "no bench prints it"
+        else:
+            figure = run.value(bench[0], "tt", bench[1])
+            beside = "not printed" if figure is None else f"{float(figure):.2f} (`{bench[0]}`{bench[2]})"
+        label = f"dividers ({', '.join(dividers)})" if block == "dividers" else block
+        rows.append([label, milliwatts(value), beside])
+    rows.append(["controller input loads on win, win_narrow and fb", milliwatts(loads), ""])
+    whole = run.value("loop", "tt", "power_mw")
+    total = power["sum_mw"]
+    rows.append(["sum", f"{total:.3f}", ""])
+    netlists = named(power["netlists"], run.spec.parent, name)
+    preset = power["preset"]
+
+    # blocks that a bench also prints, in the loop and on their own
+    printed = {key: run.value(BENCH_POWER[key][0], "tt", BENCH_POWER[key][1]) for key in merged if key in BENCH_POWER}
+    covered = [key for key, value in printed.items() if value is not None]
+    alone = sum(float(printed[key]) for key in covered)
+    in_loop = sum(merged[key] for key in covered)
+    if whole is None:
+        comparison = "The CI run's `loop.power_mw` was not printed, so the sum is not checked against it."
+    else:
+        difference = total - float(whole)
+        share = 100 * abs(difference) / float(whole)
+        comparison = (f"The blocks add up to {total:.3f} mW against the {float(whole):.3f} mW of the CI run's whole "
+                      f"loop (`loop.power_mw`, row `power`), {abs(difference):.3f} mW ({share:.3f} %) "
+                      f"{'less' if difference < 0 else 'more'}, so the split run repeats the CI run's operating point.")
+    flow = run.value("flow", "tt", "power_125_mw")
+    return ("## Power by block\n\n"
+            "`doc/power.py` (`make power`, outside CI) runs the loop bench's whole transistor loop at tt once more "
+            f"with every block of `escort_top` on its own supply source: the header and netlists of the `loop` "
+            f"bench of {netlists} at tt, its preset (VCO band {preset['vco_band']}, ILFD code {preset['ilfd_band']}, "
+            f"vctl {preset['vctl_v']:.4f} V) and its {power['cycles_closed']} closed reference cycles, each supply "
+            f"averaged over the last {power['cycles_averaged']} as the bench's `power_mw` is (lock error "
+            f"{power['lock_err_ps']:.1f} ps there). Schematics, with the extracted ILFD core. The block benches' "
+            "own figures of the CI run are set beside them; each runs its block alone at its own operating point. "
+            "The bias row includes the reference currents that the bias sends to the pump and the VCO.\n\n"
+            + table(["block", "in the locked loop (mW)", "block bench at tt (mW)"], rows)
+            + f"\n\n{comparison} The blocks that a bench also prints ({', '.join(covered)}) draw {in_loop:.2f} mW in "
+            f"the loop against {alone:.2f} mW on their own benches, and the pfd, cp and lpf, which no bench prints, "
+            f"draw {sum(merged.get(key, 0.0) for key in ('pfd', 'cp', 'lpf')):.2f} mW. The controller is not in the "
+            f"transistor deck; the flow puts it at {'not printed' if flow is None else f'{float(flow):.2f}'} mW at tt "
+            "with a 125 MHz reference and its default activity (`flow` bench).")
+
+
+# AREA
+
+def netlist_statement(run_folder, name):
+    """Whether cells/*.spice are the netlists the CI run read, from its report's input hashes."""
+    inputs = json.loads((Path(run_folder) / "report.json").read_text()).get("inputs", {})
+    changed = []
+    for path in sorted((ROOT / "cells").glob("*.spice")):
+        key = f"cells/{path.name}"
+        if key in inputs and hashlib.sha256(path.read_bytes()).hexdigest() != inputs[key]:
+            changed.append(key)
+    if changed:
+        return f"the working tree's netlists, of which {', '.join(changed)} differ from those of {name}"
+    return f"the netlists of {name}"
+
+
+def area_section(run_folder, drawn_folder, name):
+    drawn = area.drawn_ilfd_area(drawn_folder)
+    rows = area.block_rows(drawn_area=drawn, flow_area=area.flow_area(run_folder), die=area.flow_die_um(run_folder))
+    total = sum(row.area_um2 for row in rows)
+    cells = sum(row.area_um2 for row in rows if not row.block.endswith("_coil"))
+    words = {"drawn": "drawn", "flow": "from the flow", "estimated": "estimated"}
+    body = table(["block", "area (um2)", "source", "how"],
+                 [[row.block, f"{row.area_um2:.0f}", words[row.source], row.how] for row in rows]
+                 + [["total", f"{total:.0f}", "", f"{cells:.0f} um2 without the two coils"]])
+    check = area.ilfd_check()
+    return ("## Area\n\n"
+            f"The ILFD core is drawn (`ilfd.area_um2` of `escort_ilfd` in {name}) and the controller's "
+            "standard-cell area comes from the stock OpenROAD flow (`flow` bench of the same run). Every other "
+            f"block is estimated by `doc/area.py` from {netlist_statement(run_folder, name)}: a MOSFET counts its "
+            "gate (w times l) and its drain and source areas, a MIM and a resistor their w times l, each times its "
+            f"multiplier, and the sum takes a layout factor of {area.MIM_FACTOR} on MIMs (plate spacing and straps) "
+            f"and {area.DEVICE_FACTOR:g} on transistors and resistors (guard rings, taps and local wiring). The "
+            f"same rule on the ILFD core's own schematic gives {check:.0f} um2, against {drawn:.0f} um2 drawn, "
+            "because its tank trunks and mirrored floor plan take most of the core, so the VCO, an LC tank laid "
+            "out the same way, takes the drawn core's ratio instead. Coils count their square outline, without a "
+            "keep-out ring; the wiring between blocks and the pads are left out.\n\n" + body)
+
+
+# PLOTS
+
+def last_commit(path):
+    done = subprocess.run(["git", "log", "-1", "--format=%h", "--", path], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0 or not done.stdout.strip():
+        raise SystemExit(f"error: git gives no commit for {path}")
+    return done.stdout.strip()
+
+
+def layout_words():
+    """Which layout the committed plot shows, from the commits that last changed it and layout/."""
+    plot, layout = last_commit("doc/ilfd_layout.png"), last_commit("layout")
+    newer = subprocess.run(["git", "merge-base", "--is-ancestor", layout, plot], cwd=ROOT).returncode == 0
+    if not newer:
+        return (f"Drawn by `doc/layout_plot.py` at {plot}, before the last change to `layout/` ({layout}), so it may "
+                "not show the present core,")
+    when = "in the same commit" if plot == layout else f"at {plot}"
+    return f"`build/gds/ilfd.gds` from `layout/` as last changed in {layout}, drawn {when} by `doc/layout_plot.py`"
+
+
+def plots_section(name):
+    return ("## Plots\n\n"
+            f"Every plot is drawn by `doc/plots.py` from {name}, ngspice-45 with sky130A, except the layout.\n\n"
+            "- VCO tuning. Every band at vctl 0.45, 0.85 and 1.25 V at each corner (points), VCO schematic loaded by "
+            "the extracted ILFD core (`vco` bench), with the `coldstart` bench's fitted curves (model, lines). The "
+            "shaded band is 3.92 to 4.08 GHz, and the grey span the pump's 0.45 to 1.25 V.\n\n"
+            "  ![VCO bands](vco_bands.png)\n\n"
+            + "- Lock transient at tt, ss and ff. Whole transistor loop, schematics with the extracted ILFD core "
+            "(`loop` bench): the phase error at each reference edge after the pump is enabled, beside the model "
+            "fitted at the same corner from the same preset, and vctl's mean and range over each reference cycle."
+            "\n\n" + "".join(f"  ![Lock transient at {corner}](lock_{corner}.png)\n\n" for corner in CORNERS)
+            + "- Phase noise at clk2g by source at tt, an estimate from the jitter bench (`doc/phase_noise.py`): "
+            "each line shaped by the loop fitted at tt, the seven largest apart and the rest summed, and the total. "
+            "The shaded span is the 10 kHz to 50 MHz of the jitter row.\n\n"
+            "  ![Phase noise by source](phase_noise.png)\n\n"
+            f"- ILFD core layout. {layout_words()} with the kit's KLayout colours: "
+            "the 16 um tank trunks down both sides with the tap lines outside them, the "
+            "coil pins at their top, the top source, the cross-coupled pair, the two fixed-MIM rows, the four bank "
+            "bits from bit 3 down, the injection devices in their deep n-well on the axis with the coupling "
+            "capacitors and gate resistors on either side, and the vlow divider.\n\n"
+            "  ![ILFD core layout](ilfd_layout.png)")
+
+
+def replace_part(text, part, run_name, body):
+    head = START.format(part=part, run="").split(" from ")[0]
+    start, end = text.find(head), text.find(END.format(part=part))
+    if start < 0 or end < 0:
+        raise SystemExit(f"error: doc/datasheet.md has no markers for its {part}")
+    marker = START.format(part=part, run=run_name)
+    return text[:start] + marker + "\n\n" + body + "\n\n" + text[end:]
+
+
+def load(path, command):
+    if not path.exists():
+        raise SystemExit(f"error: {path} is missing; run {command}")
+    return json.loads(path.read_text())
+
+
 def main():
     parser = argparse.ArgumentParser(usage=__doc__)
     parser.add_argument("run")
     parser.add_argument("name")
-    parser.add_argument("--drawn")
+    parser.add_argument("--drawn", required=True)
     parser.add_argument("--schematic", nargs=2, metavar=("FOLDER", "NAME"))
     parser.add_argument("--extracted", nargs=2, metavar=("FOLDER", "NAME"))
     args = parser.parse_args()
     run = Run(args.run)
     name = args.name
-    parts = [
-        START.format(run=name),
+    tables = [
         "### Loop, model fitted at each corner (model)\n\n" + model_table(run),
-        "### Loop on transistors (schematic, with the extracted ILFD core)\n\n" + loop_table(run),
+        capture_section(load(CAPTURE, "make capture"), args.run, name),
+        "### Loop on transistors (schematic, with the extracted ILFD core)\n\n" + loop_table(run) + "\n\n"
+        + spur_paragraph(run),
         "### Blocks (the ILFD core extracted, the other blocks schematic)\n\n" + block_table(run),
+        "### Drawn ILFD core (extracted), on its own configuration\n\n" + drawn_table(Run(args.drawn)),
     ]
-    if args.drawn:
-        parts.append("### Drawn ILFD core (extracted), on its own configuration\n\n" + drawn_table(Run(args.drawn)))
+    schematic_name = "no schematic run"
     if args.schematic:
+        schematic_name = args.schematic[1]
         extracted, extracted_name = (Run(args.extracted[0]), args.extracted[1]) if args.extracted else (run, name)
-        parts.append("### The rows the extraction moves: schematic and extracted ILFD core\n\n"
-                     + extraction_table(extracted, Run(args.schematic[0]), args.schematic[1], extracted_name))
-    parts.append("### Drawn ILFD core: tank wiring resistance and current density\n\n" + wiring_section())
-    parts += ["### Controller\n\n" + controller_line(run) + "\n\n" + flow_table(run), END]
-    blocks = "\n\n".join(parts)
+        tables.append("### The rows the extraction moves: schematic and extracted ILFD core\n\n"
+                      + extraction_table(extracted, Run(args.schematic[0]), args.schematic[1], extracted_name))
+    tables.append("### Drawn ILFD core: tank wiring resistance and current density\n\n" + wiring_section())
+    tables.append("### Random jitter by source at tt (estimate)\n\n" + jitter_section(run, name))
+    tables.append("### Controller\n\n" + controller_line(run) + "\n\n" + flow_table(run))
+
     path = ROOT / "doc" / "datasheet.md"
     text = path.read_text()
-    start = text.find(START.split("{run}")[0])
-    end = text.find(END)
-    if start < 0 or end < 0:
-        raise SystemExit(f"error: {path} has no table markers")
-    path.write_text(text[:start] + blocks + text[end + len(END):])
-    print(f"wrote the tables of {path} from {run.spec}")
+    text = replace_part(text, "source", name, source_paragraph(name, schematic_name))
+    text = replace_part(text, "interface", "rtl/escort_ctrl.sv and cells/escort_top.spice", interface_section())
+    text = replace_part(text, "tables", f"the bench outputs of {name}", "\n\n".join(tables))
+    text = replace_part(text, "budget", name, "\n\n".join([
+        power_section(load(POWER, "make power"), run, name), area_section(args.run, args.drawn, name),
+        plots_section(name)]))
+    path.write_text(text)
+    print(f"wrote {path} from {run.spec}")
     return 0
 
 

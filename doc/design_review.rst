@@ -46,12 +46,12 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - A stopped reference freezes the controller with ``locked`` high while the pump rails vctl.
      - medium
      - A watchdog in the fb domain clears ``locked`` and sets ``lol``. Unreachable test references are 100 and 150 MHz.
-     - Logic bench cases ``reference_stopped_after_lock``, ``unreachable_100M`` and ``unreachable_150M``. The model run of the capture range per corner is not built.
+     - Logic bench cases ``reference_stopped_after_lock``, ``unreachable_100M`` and ``unreachable_150M``. ``make capture`` (``doc/capture.py``, outside CI) runs the controller's cold start around each corner's coldstart fit of the clean-clone CI run of ce466f1 and finds the references acquired: 112.625 to 137.125 MHz at tt, 118.875 to 129.625 MHz at ss and 116.5 to 132.625 MHz at ff (datasheet, capture and hold range).
    * - R8
      - The varactor's C-V curve moves 0.11 to 0.25 V over temperature and uses up the band's reach after a cold calibration.
      - medium
      - The nearest-band search leaves about 17 MHz of reach at ss, and loss of lock recalibrates beyond it.
-     - Not covered yet. The model run that calibrates at one corner's tuning curves and drifts to another's is not built.
+     - ``make capture`` calibrates at 125 MHz on one corner's fit and moves the plant to another's in 100 steps with recalibration off, and at tt moves the bands by the vco bench's shifts at -40 and 125 C (``signoff sim`` outside CI, on the netlists of the CI run of ce466f1). Calibrated at tt, lock holds from -40 to 125 C, vctl 0.886 and 0.645 V at the ends; the corner-to-corner moves, which carry process and passives as well, lose lock 43 to 85 % of the way (datasheet, capture and hold range).
    * - R9
      - Block characterisation plus the transistor loop did not fit the 30-minute run limit, and a 1 ns preset against a 1000 ps minimum read 998 ps.
      - medium

@@ -1,3 +1,5 @@
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 
 from model import ilfd_lock, measure, spice
@@ -212,3 +214,41 @@ def _cycle_charge(t, current, swing):
     starts, ends = edges[:-1], edges[1:]
     levels = (np.interp(ends, t, area) - np.interp(starts, t, area)) / (ends - starts)
     return 0.5 * (starts + ends), levels
+
+
+# VCO RESPONSE TO A VCTL STEP
+
+RESPONSE_STEP = -0.04                               # V, the way vctl moves while fb leads
+RESPONSE_AT = 30e-9
+RESPONSE_STOP = 150e-9                              # five of the gate bias's 25 ns time constants after the step
+RESPONSE_BLOCK = 8                                  # tank cycles a frequency reading
+
+
+def tank_frequencies(t, swing, cycles=RESPONSE_BLOCK):
+    """Middle time and mean frequency of each run of `cycles` tank cycles, from the rising zero crossings."""
+    edges = measure.edge_times(t, swing, 0.0)
+    if len(edges) < 2 * cycles + 1:
+        raise ValueError(f"only {len(edges)} tank cycles, at least {2 * cycles + 1} are needed")
+    starts = np.arange(0, len(edges) - cycles, cycles)
+    return 0.5 * (edges[starts] + edges[starts + cycles]), cycles / (edges[starts + cycles] - edges[starts])
+
+
+def vctl_response(corner, band, vctl, ilfd_band=None, step=RESPONSE_STEP, minutes=10, workers=1):
+    """VCO frequency over time from the kicked start, with vctl stepped at RESPONSE_AT and with vctl held.
+
+    vctl is driven straight from the source, as for the capacitance runs. Returns the block
+    middles and frequencies of the held run and the stepped run's frequency at the same times.
+    """
+    ilfd_band = band if ilfd_band is None else ilfd_band
+
+    def run(name, level):
+        deck = "\n".join([oscillator(corner, band, ilfd_band), f"vtune vctl 0 {level}", "xpoint vctl oscillator"])
+        t, (p, n) = spice.transient(corner, f"response_b{band}_{name}", deck, tank("xpoint"), RESPONSE_STOP,
+                                    step=STEP, minutes=minutes, options=OPTIONS)
+        return tank_frequencies(t, p - n)
+
+    levels = (("step", f"pwl(0 {vctl} {RESPONSE_AT:.4e} {vctl} {RESPONSE_AT + 100e-12:.4e} {vctl + step})"),
+              ("held", f"{vctl}"))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        (stepped_times, stepped), (times, held) = pool.map(lambda level: run(*level), levels)
+    return times, np.interp(times, stepped_times, stepped), held

@@ -3,9 +3,10 @@ from dataclasses import replace
 
 import numpy as np
 from scipy.linalg import expm
-from scipy.optimize import least_squares
+from scipy.optimize import least_squares, minimize_scalar
 
 from model import ilfd_code, ilfd_lock, measure, spice
+from model.loop import LoopFit, network_matrix, pump_extra
 from model.params import VCTL_GRID
 
 F_REF = 125e6
@@ -115,17 +116,223 @@ vout out 0 0.85
     return float(np.mean(widths))
 
 
+# PUMP CHARGE A CYCLE
+
+CHARGE_ERRORS = (-1000e-12, -400e-12, -150e-12, -50e-12, -20e-12, 0.0, 20e-12, 50e-12, 150e-12, 400e-12, 1000e-12)
+CHARGE_FIRST_EDGE = 2e-9
+CHARGE_LEAD = 3e-9                                      # a cycle's charge counts from this long before its ref edge
+
+
+def feedback_source(vdd, edges):
+    """fb as a source of 100 ps edges, high for half a reference period from each rising edge."""
+    points = ["0 0"]
+    for edge in edges:
+        points += [f"{edge:.6e} 0", f"{edge + 100e-12:.6e} {vdd}", f"{edge + PERIOD / 2:.6e} {vdd}",
+                   f"{edge + PERIOD / 2 + 100e-12:.6e} 0"]
+    return f"vfb fb_src 0 pwl({' '.join(points)})"
+
+
+def pump_fixture(vdd, fb_edges, load):
+    """Bias, pfd and pump with ref from CHARGE_FIRST_EDGE on, fb at the given edges and load on the pump output.
+
+    The first fb edge must come with the first ref edge. The pfd's clocked nodes have no DC
+    level, and at ff (schematic at ce466f1) a lone first fb edge reset the pfd before ref came,
+    so that every later cycle paired each ref edge with the fb edge after it. Edges that come
+    together clear it.
+    """
+    if abs(fb_edges[0] - CHARGE_FIRST_EDGE) > 1e-15:
+        raise ValueError("the first fb edge must come with the first ref edge")
+    return f"""vdd vdd 0 {vdd}
+ven en 0 {vdd}
+{_codes(vdd)}
+{BIAS_AND_STILL_TANKS}
+vref ref_src 0 pulse(0 {vdd} {CHARGE_FIRST_EDGE:.4e} 100p 100p {PERIOD / 2 - 100e-12:.4e} {PERIOD:.4e})
+rref ref_src ref 50
+{feedback_source(vdd, fb_edges)}
+rfb fb_src fb 50
+{pfd_instance()}
+{load}
+"""
+
+
+def charge_deck(vdd, errors, vout):
+    """pfd and pump into an output held at vout, with fb moved against ref by each error in turn.
+
+    Returns the deck body and the reference edges of the cycles counted, one for each error.
+    """
+    ref_edges = CHARGE_FIRST_EDGE + PERIOD * np.arange(1, len(errors) + 1)
+    load = f"xcp vdd 0 up upb dn dnb en icp_ref out cp\nvout out 0 {vout:.4f}"
+    return pump_fixture(vdd, [CHARGE_FIRST_EDGE, *(ref_edges + np.asarray(errors))], load), ref_edges
+
+
+def cycle_charges(t, current, ref_edges, lead=CHARGE_LEAD, period=PERIOD):
+    """Charge of current over each reference cycle, counted from lead before its edge."""
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    starts = np.asarray(ref_edges, dtype=float) - lead
+    if len(starts) == 0 or starts[0] < t[0] or starts[-1] + period > t[-1]:
+        raise ValueError("the record must hold every counted cycle")
+    charge = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(t))))
+    return np.interp(starts + period, t, charge) - np.interp(starts, t, charge)
+
+
+def pump_charges(corner, vout, errors=CHARGE_ERRORS):
+    """Charge that the pfd and pump put into an output held at vout in one reference cycle, at each
+    phase error (fb minus ref), up positive.
+
+    Near zero error the charge runs well above the pump current times the error, so a loop that
+    settles through there is faster than i_cp alone gives.
+    """
+    body, ref_edges = charge_deck(corner.vdd, errors, vout)
+    stop = ref_edges[-1] - CHARGE_LEAD + PERIOD + 0.1e-9
+    # 5 ps steps give the charges of 2 ps steps within 0.1 fC at tt in half the time
+    t, (current,) = spice.transient(corner, "pump_charge", body, ["i(vout)"], stop, step="5p", minutes=10)
+    # ngspice counts a source's current from + to - inside it, so pump current into out is positive
+    charges = cycle_charges(t, current, ref_edges)
+    if np.any(np.diff(charges) * np.sign(np.diff(errors)) <= 0):
+        raise spice.SimulationError(f"pump charge a cycle does not follow the phase error: "
+                                    f"{' '.join(f'{q * 1e15:.1f}' for q in charges)} fC")
+    return [float(q) for q in charges]
+
+
+# PUMP OUTPUT CAPACITANCE
+
+CAPACITANCE_LEAD = 800e-12
+CAPACITANCE_CYCLES = 6
+
+
+def pump_into_filter(corner, c_vctl, vctl, lead=CAPACITANCE_LEAD, cycles=CAPACITANCE_CYCLES):
+    """C1's node and cp_out halfway through each reference cycle, with the pfd and pump driving the
+    filter from rest at vctl and fb ahead of ref by lead in every cycle after the first."""
+    vdd = corner.vdd
+    ref_edges = CHARGE_FIRST_EDGE + PERIOD * np.arange(1, cycles + 1)
+    load = f"""xcp vdd 0 up upb dn dnb en icp_ref cp_out cp
+vhold hold 0 0
+vholdb holdb 0 {vdd}
+xlpf vdd 0 cp_out vctl hold holdb vmid lpf
+* vctl load: the VCO's measured varactor and well capacitance
+cvco vctl 0 {c_vctl:.4e}
+.ic v(cp_out)={vctl:.4f} v(xlpf.zero)={vctl:.4f} v(vctl)={vctl:.4f}"""
+    body = pump_fixture(vdd, [CHARGE_FIRST_EDGE, *(ref_edges - lead)], load)
+    samples = ref_edges + PERIOD / 2
+    t, (v1, vp) = spice.transient(corner, "pump_filter", body, ["v(xlpf.zero)", "v(cp_out)"],
+                                  samples[-1] + 0.5e-9, step="5p", minutes=10)
+    v1, vp = np.interp(samples, t, v1), np.interp(samples, t, vp)
+    if np.any(np.diff(np.concatenate(([vctl], vp))) >= 0):
+        raise spice.SimulationError(f"cp_out does not fall in every cycle of fb ahead: {np.round(vp, 4)} V")
+    return v1, vp
+
+
+def filter_under_pulses(p, lead, cycles):
+    """C1's node and cp_out of the model's filter halfway through each cycle of a fixed fb lead, after
+    a cycle of coincident edges from rest at vctl0, with the charge table's extra put on C2 at each reset."""
+    keep = [0, 1, 2, 4]
+
+    def step(current, dt, x):
+        return expm(network_matrix(p, current, 0.0, 0.0)[np.ix_(keep, keep)] * dt) @ x
+
+    x = np.array([p.vctl0, p.vctl0, p.vctl0, 1.0])
+    x = step(0.0, p.reset_delay, x)
+    x[1] += pump_extra(p, 0.0) / p.c2
+    x = step(0.0, PERIOD - p.reset_delay - lead, x)
+    samples = []
+    for _ in range(cycles):
+        x = step(-p.i_cp, lead, x)
+        x = step(0.0, p.reset_delay, x)
+        x[1] += pump_extra(p, -lead) / p.c2
+        x = step(0.0, PERIOD / 2 - p.reset_delay, x)
+        samples.append(x[:2].copy())
+        x = step(0.0, PERIOD / 2 - lead, x)
+    return np.array(samples).T
+
+
+def output_capacitance(p, v1, vp, lead=CAPACITANCE_LEAD, most=5e-12):
+    """Capacitance on cp_out beside C2 that brings the model's filter onto the pump-driven one."""
+    measured = np.concatenate([v1, vp])
+
+    def misfit(extra):
+        model = filter_under_pulses(replace(p, c2=p.c2 + extra), lead, len(v1))
+        return np.sum((np.concatenate(model) - measured) ** 2)
+
+    result = minimize_scalar(misfit, bounds=(0.0, most), method="bounded", options={"xatol": 1e-16})
+    if not 0.001 * most < result.x < 0.99 * most:
+        raise ValueError(f"the pump's output capacitance fit ends at its bound ({result.x * 1e15:.0f} fF)")
+    return float(result.x)
+
+
+# VCO RESPONSE TO VCTL
+
+def lag_fit(times, stepped, held, step_at, step, settle=2e-9):
+    """Static gain, the part of it that comes late and its time constant, from a vctl step.
+
+    The VCO moves by gain * step * (1 - fraction * exp(-t / time)) after the step, because the
+    varactor gates are AC-coupled and at first follow part of the step.
+    """
+    times = np.asarray(times, dtype=float)
+    after = times > step_at + settle
+    if np.count_nonzero(after) < 10:
+        raise ValueError("the record holds too few frequency readings after the step")
+    x = times[after] - step_at
+    moved = (np.asarray(stepped, dtype=float) - np.asarray(held, dtype=float))[after]
+
+    def residual(values):
+        gain, fraction, time = values
+        return (gain * 1e6 * step * (1 - fraction * np.exp(-x / (time * 1e-9))) - moved) / 1e6
+
+    result = least_squares(residual, [150.0, 0.15, 100.0], bounds=([1.0, 0.0, 1.0], [2000.0, 0.9, 2000.0]))
+    gain, fraction, time = result.x
+    if not result.success or time > 0.99 * 2000.0:
+        raise ValueError(f"the vctl step's response does not settle in the record (time {time:.0f} ns)")
+    return float(gain * 1e6), float(fraction), float(time * 1e-9)
+
+
+def warm_up_fit(times, held, start=20e-9):
+    """Final frequency, the rise still to come at the start, and its time constant, of a VCO at fixed vctl.
+
+    Each swing settles within about 20 ns of the kick, and from then on the varactor gates' bias
+    drifts with the swing they rectify.
+    """
+    times = np.asarray(times, dtype=float)
+    later = times >= start
+    if np.count_nonzero(later) < 10:
+        raise ValueError("the record holds too few frequency readings after the swing settles")
+    x, y = times[later], np.asarray(held, dtype=float)[later]
+
+    def residual(values):
+        final, amplitude, time = values
+        return (final * 1e6 - amplitude * 1e6 * np.exp(-x / (time * 1e-9)) - y) / 1e6
+
+    result = least_squares(residual, [y[-1] / 1e6, 5.0, 100.0], bounds=([y[-1] / 1e6 - 100, -100.0, 1.0],
+                                                                       [y[-1] / 1e6 + 100, 100.0, 2000.0]))
+    final, amplitude, time = result.x
+    if not result.success or time > 0.99 * 2000.0:
+        raise ValueError(f"the VCO's warm-up does not settle in the record (time {time:.0f} ns)")
+    return float(final * 1e6), float(amplitude * 1e6), float(time * 1e-9)
+
+
 # FILTER
 
 def filter_impedance(corner, c_vctl, frequencies):
-    """cp_out and vctl voltages for 1 A into cp_out, the VCO's vctl capacitance as load, hold open."""
+    """cp_out and vctl voltages for 1 A into cp_out, the VCO's vctl capacitance as load, hold open.
+
+    The idle pump sits on cp_out, enabled with both switches off, so the fit's C2 holds its
+    output capacitance; the part that its switching adds comes from pump_into_filter.
+    """
     vdd = corner.vdd
     body = f"""vdd vdd 0 {vdd}
+ven en 0 {vdd}
+{_codes(vdd)}
+{BIAS_AND_STILL_TANKS}
+vup up 0 0
+vupb upb 0 {vdd}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+xcp vdd 0 up upb dn dnb en icp_ref cp_out cp
 vhold hold 0 0
 vholdb holdb 0 {vdd}
-vvmid vmid 0 0.85
 iin 0 cp_out dc 0 ac 1
-rdc cp_out vmid 1e12
+* the pump's leakage would move cp_out through a large resistor, so its DC level comes through a coil
+lbias cp_out vmid 1e6
 xlpf vdd 0 cp_out vctl hold holdb vmid lpf
 * vctl load: the VCO's measured varactor and well capacitance
 cvco vctl 0 {c_vctl:.4e}
@@ -695,17 +902,19 @@ def filter_and_reset(corner, fit, band, vctl, ilfd_band, log):
         f"C3 with the VCO {fit.c3 * 1e12:.3f} pF")
     fit.reset_pulse = reset_pulse(corner)
     log(f"PFD reset pulse {fit.reset_pulse * 1e12:.0f} ps")
+    return c_vctl
 
 
 def measure_loop_gain(corner, references, log=print):
     """The parts of the fit that the loop gain needs, for the band that band search keeps for each reference.
 
     The bands are found by bisection at vmid on short oscillator runs. Each kept band is tuned
-    over the grid points around its lock, and the fit's other bands stay empty.
-    Returns the Fit and the kept band of each reference.
+    over the grid points around its lock, and the fit's other bands stay empty. The pump's charge
+    a cycle, its switched output capacitance and the VCO's lag behind vctl come from their own
+    runs at the lock of 125 MHz.
+    Returns the LoopFit and the kept band of each reference.
     """
     from model import characterise
-    from model.params import Fit
 
     offset = ilfd_code.RESET_OFFSET
     delay, ratio = divider(corner)
@@ -737,12 +946,14 @@ def measure_loop_gain(corner, references, log=print):
     i_up, i_down = pump_currents(corner, grid)
     log(f"pump up {' '.join(f'{i * 1e6:.1f}' for i in i_up)} uA, "
         f"down {' '.join(f'{i * 1e6:.1f}' for i in i_down)} uA over the same vctl")
-    fit = Fit(corner=corner.name, divide=divide, vctl_grid=grid, bands=[curves.get(band, []) for band in range(16)],
-              i_up=i_up, i_down=i_down, divider_delay=delay)
+    fit = LoopFit(corner=corner.name, divide=divide, vctl_grid=grid,
+                  bands=[curves.get(band, []) for band in range(16)], i_up=i_up, i_down=i_down, divider_delay=delay)
 
     main_band = kept[min(kept, key=lambda f_ref: abs(f_ref - F_REF))]
     locked = fit.vctl_for(main_band, divide * F_REF)
-    filter_and_reset(corner, fit, main_band, locked, min(max(main_band + offset, 0), 15), log)
+    ilfd_band = min(max(main_band + offset, 0), 15)
+    c_vctl = filter_and_reset(corner, fit, main_band, locked, ilfd_band, log)
+    loop_response_parts(corner, fit, main_band, ilfd_band, locked, c_vctl, log)
     return fit, kept
 
 
@@ -866,6 +1077,35 @@ def bracket_grid(low, high, margin=0.05, full=VCTL_GRID):
     return full[first:last + 1]
 
 
+def loop_response_parts(corner, fit, band, ilfd_band, vctl, c_vctl, log):
+    """The LoopFit's parts from their own block runs at vctl, side by side: the pump's charge a
+    cycle, its output capacitance, and the VCO's lag behind vctl and its warm-up."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    from model import characterise
+    from model.loop import parameters_at
+
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        charged = pool.submit(pump_charges, corner, vctl)
+        into_filter = pool.submit(pump_into_filter, corner, c_vctl, vctl)
+        response = pool.submit(characterise.vctl_response, corner, band, vctl, ilfd_band=ilfd_band, workers=2)
+        fit.charge_errors, fit.charges = list(CHARGE_ERRORS), charged.result()
+        log("pump charge a cycle at fb minus ref " + ", ".join(
+            f"{error * 1e12:.0f} ps {charge * 1e15:.1f}" for error, charge in zip(fit.charge_errors, fit.charges))
+            + " fC")
+        v1, vp = into_filter.result()
+        times, stepped, held = response.result()
+    fit.c_pump = output_capacitance(parameters_at(fit, band, vctl, F_REF), v1, vp)
+    log(f"pump output capacitance {fit.c_pump * 1e15:.0f} fF beside C2, from {CAPACITANCE_CYCLES} cycles of fb "
+        f"{CAPACITANCE_LEAD * 1e12:.0f} ps ahead into the filter")
+    gain, fit.lag_fraction, fit.lag_time = lag_fit(times, stepped, held, characterise.RESPONSE_AT,
+                                                   characterise.RESPONSE_STEP)
+    _, fit.warm_amplitude, fit.warm_time = warm_up_fit(times, held)
+    log(f"VCO after a {characterise.RESPONSE_STEP * 1e3:.0f} mV vctl step: {gain / 1e6:.1f} MHz/V, of which "
+        f"{100 * fit.lag_fraction:.1f}% comes with a {fit.lag_time * 1e9:.0f} ns time constant; warm-up "
+        f"{fit.warm_amplitude / 1e6:.2f} MHz from the start with {fit.warm_time * 1e9:.0f} ns")
+
+
 def measure_loop_fit(corner, band, ilfd_band, vctl, log=print, span=None):
     """The parts of the fit that the loop's response from a phase step needs, for one band.
 
@@ -873,20 +1113,24 @@ def measure_loop_fit(corner, band, ilfd_band, vctl, log=print, span=None):
     preset vctl, and the PFD reset pulse. Other bands keep this band's curve; they are not used.
     span, the lowest and highest vctl of the run the model is compared with, limits the curve
     and the pump to the grid points around it (bracket_grid); without it the whole grid is run.
+    The LoopFit adds the pump's charge a cycle and its output capacitance, and the VCO's lag
+    behind vctl and its warm-up, each from its own block run at the preset vctl.
     """
     from model import characterise
-    from model.params import Fit
+    from model.loop import parameters_at
 
     grid = list(VCTL_GRID) if span is None else bracket_grid(min(*span, vctl), max(*span, vctl))
     curve = characterise.vco_tuning(corner, band, grid, ilfd_band=ilfd_band)
     log(f"VCO band {band} over vctl {grid}: {' '.join(f'{f / 1e9:.4f}' for f in curve)} GHz")
     i_up, i_down = pump_currents(corner, grid)
-    fit = Fit(corner=corner.name, vctl_grid=grid, bands=[curve] * 16, i_up=i_up, i_down=i_down,
-              ilfd_windows=[None] * 16)
+    fit = LoopFit(corner=corner.name, vctl_grid=grid, bands=[curve] * 16, i_up=i_up, i_down=i_down,
+                  ilfd_windows=[None] * 16)
     c_vctl = characterise.vctl_capacitance(corner, band, vctl, ilfd_band=ilfd_band)
     f, (z_cp, z_vctl) = filter_impedance(corner, c_vctl, (1e4, 1e9))
     fit.r1, fit.c1, fit.c2, fit.r3, fit.c3 = fit_filter(f, z_cp, z_vctl)
     fit.reset_pulse = reset_pulse(corner)
     log(f"pump {np.mean(i_up) * 1e6:.1f} uA up and {np.mean(i_down) * 1e6:.1f} uA down, vctl capacitance "
         f"{c_vctl * 1e15:.0f} fF, C3 with it {fit.c3 * 1e12:.3f} pF, reset pulse {fit.reset_pulse * 1e12:.0f} ps")
+
+    loop_response_parts(corner, fit, band, ilfd_band, vctl, c_vctl, log)
     return fit

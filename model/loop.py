@@ -1,7 +1,10 @@
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 from scipy.linalg import expm
+from scipy.optimize import minimize_scalar
+
+from model.params import Fit
 
 
 @dataclass
@@ -19,16 +22,39 @@ class LoopParameters:
     vctl0: float = 0.85
     reset_delay: float = 150e-12
     tuning: tuple = None                            # (vctl grid, band frequencies); linear Kvco without it
+    lag_fraction: float = 0.0                       # part of a vctl step that the varactor gates follow at once
+    lag_time: float = 100e-9                        # time constant of the varactor gate bias
+    charge_table: tuple = None                      # (errors, pump charge a cycle); i_cp times the error without it
+    f_offset: float = 0.0                           # VCO above f_vco0 at vctl0 once warm, Hz
+    warm: float = 0.0                               # VCO frequency still to come from its warm-up at t = 0, Hz
+    warm_time: float = 100e-9
+
+
+@dataclass
+class LoopFit(Fit):
+    """A Fit with the parts of the loop's response that the static block runs miss."""
+    c_pump: float = 0.0                             # pump output capacitance on cp_out, switched nodes included
+    charge_errors: list = field(default_factory=list)   # fb minus ref of the pump charge table
+    charges: list = field(default_factory=list)         # pump charge a reference cycle at each error, up positive
+    lag_fraction: float = 0.0
+    lag_time: float = 100e-9
+    warm_amplitude: float = 0.0                     # VCO frequency still to come at the oscillator start, Hz
+    warm_time: float = 100e-9
 
 
 def open_loop_gain(p, f):
-    """Open-loop gain of the third-order loop with the PFD's half-period sampling delay."""
+    """Open-loop gain of the third-order loop with the PFD's half-period sampling delay.
+
+    The VCO's gain falls to 1 - lag_fraction of its static value above 1 / (2 pi lag_time).
+    """
     s = 2j * np.pi * np.asarray(f)
     z1 = p.r1 + 1 / (s * p.c1)
     z3 = p.r3 + 1 / (s * p.c3)
     z_cp = 1 / (1 / z1 + s * p.c2 + 1 / z3)
     transfer = z_cp * (1 / (s * p.c3)) / z3
-    return p.i_cp / (2 * np.pi) * transfer * 2 * np.pi * p.k_vco / s / p.divide * np.exp(-s / (2 * p.f_ref))
+    lag = 1 - p.lag_fraction * s * p.lag_time / (1 + s * p.lag_time)
+    return (p.i_cp / (2 * np.pi) * transfer * 2 * np.pi * p.k_vco * lag / s / p.divide
+            * np.exp(-s / (2 * p.f_ref)))
 
 
 def bandwidth_and_margin(p):
@@ -83,28 +109,51 @@ def tuning_line(p, vctl):
     return slope, value - slope * vctl
 
 
-def _propagator(p, current, dt, vctl=None):
-    """Exact state transition over dt with a constant pump current and the tuning line at vctl."""
-    slope, intercept = tuning_line(p, p.vctl0 if vctl is None else vctl)
-    return expm(network_matrix(p, current, slope, intercept) * dt)
+def loop_matrix(p, current, slope, intercept):
+    """State matrix of (v1, vp, vctl, lag, warm, phase, 1) with a constant pump current.
+
+    lag is the part of vctl that the varactor gates have followed and not yet let go of, and
+    warm the VCO frequency still to come from its warm-up. The VCO runs at
+    intercept + slope * (vctl - lag) + f_offset - warm.
+    """
+    a = np.zeros((7, 7))
+    a[:3, :3] = network_matrix(p, current, slope, intercept)[:3, :3]
+    a[1, 6] = current / p.c2
+    a[3, 1], a[3, 2] = p.lag_fraction * a[2, 1], p.lag_fraction * a[2, 2]
+    a[3, 3] = -1 / p.lag_time
+    a[4, 4] = -1 / p.warm_time
+    a[5, 2], a[5, 3], a[5, 4] = slope, -slope, -1.0
+    a[5, 6] = intercept + p.f_offset
+    return a
+
+
+def pump_extra(p, error):
+    """Charge of one PFD cycle beyond i_cp times its error, from the charge table; zero without one."""
+    if p.charge_table is None:
+        return 0.0
+    errors, charges = (np.asarray(values, dtype=float) for values in p.charge_table)
+    return float(np.interp(error, errors, charges - p.i_cp * errors))
 
 
 def simulate(p, start_error, duration, vctl_start=None, f_ref=None, close=None):
     """Run the loop from lock with fb leading ref by start_error seconds.
 
     With close given, the pump stays parked until close seconds after the first reference edge.
+    Each PFD cycle's charge beyond i_cp times its error is put on C2 at the reset.
 
     Returns the reference edges, feedback edges and phase errors (fb edge minus ref edge).
     """
     f_ref = f_ref or p.f_ref
     vctl = p.vctl0 if vctl_start is None else vctl_start
-    x = np.array([vctl, vctl, vctl, 0.0, 1.0])
+    x = np.array([vctl, vctl, vctl, 0.0, p.warm, 0.0, 1.0])
     t = 0.0
     period = 1 / f_ref
     ref_next = period + start_error
     fb_count = 1
     up = dn = False
     reset_at = None
+    first = None                                    # time and sign of the cycle's first edge, +1 for ref
+    error = 0.0
     refs, fbs = [], []
 
     parked_until = 0.0 if close is None else period + start_error + close
@@ -118,34 +167,44 @@ def simulate(p, start_error, duration, vctl_start=None, f_ref=None, close=None):
         if reset_at is not None:
             candidates.append(reset_at)
         t_event = min(candidates)
-        slope, intercept = tuning_line(p, x[2])
-        x_end = _propagator(p, current, t_event - t, x[2]) @ x
+        slope, intercept = tuning_line(p, x[2] - x[3])
+        a = loop_matrix(p, current, slope, intercept)
+        x_end = expm(a * (t_event - t)) @ x
         fb_edge = None
-        if x_end[3] >= fb_count * p.divide:
+        if x_end[5] >= fb_count * p.divide:
             # Newton on the VCO phase, whose slope is the VCO frequency
             dt = 0.0
             for _ in range(20):
-                state = _propagator(p, current, dt, x[2]) @ x
-                frequency = intercept + slope * state[2]
-                step = (fb_count * p.divide - state[3]) / frequency
+                state = expm(a * dt) @ x
+                step = (fb_count * p.divide - state[5]) / (a[5] @ state)
                 dt = min(max(dt + step, 0.0), t_event - t)
                 if abs(step) < 1e-16:
                     break
             fb_edge = t + dt
             t_event = fb_edge
-            x_end = _propagator(p, current, dt, x[2]) @ x
+            x_end = expm(a * dt) @ x
 
         x, t = x_end, t_event
         if fb_edge is not None:
             fbs.append(t)
             fb_count += 1
+            if up:
+                error = first[1] * (t - first[0])
+            else:
+                first = (t, -1)
             dn = True
         elif reset_at is not None and t >= reset_at:
+            if t >= parked_until:
+                x[1] += pump_extra(p, error) / p.c2
             up = dn = False
             reset_at = None
         elif t >= ref_next:
             refs.append(t)
             ref_next += period
+            if dn:
+                error = first[1] * (t - first[0])
+            else:
+                first = (t, 1)
             up = True
         if up and dn and reset_at is None:
             reset_at = t + p.reset_delay
@@ -173,29 +232,81 @@ def parameters_at_lock(fit, f_ref):
 
 
 def parameters_at(fit, band, vctl, f_ref):
-    """Loop parameters of one band linearised at vctl."""
+    """Loop parameters of one band linearised at vctl.
+
+    A LoopFit adds the pump's output capacitance to C2 and brings its charge table and the
+    varactor gates' lag.
+    """
     i_up, i_down = fit.current(vctl)
-    return LoopParameters(f_ref=f_ref, divide=fit.divide, i_cp=0.5 * (i_up + i_down), r1=fit.r1, c1=fit.c1,
-                          c2=fit.c2, r3=fit.r3, c3=fit.c3, f_vco0=fit.divide * f_ref,
-                          k_vco=fit.k_vco(band, vctl), vctl0=vctl, reset_delay=fit.reset_pulse,
-                          tuning=(list(fit.vctl_grid), list(fit.bands[band])))
+    parameters = LoopParameters(f_ref=f_ref, divide=fit.divide, i_cp=0.5 * (i_up + i_down), r1=fit.r1, c1=fit.c1,
+                                c2=fit.c2, r3=fit.r3, c3=fit.c3, f_vco0=fit.divide * f_ref,
+                                k_vco=fit.k_vco(band, vctl), vctl0=vctl, reset_delay=fit.reset_pulse,
+                                tuning=(list(fit.vctl_grid), list(fit.bands[band])))
+    if not isinstance(fit, LoopFit):
+        return parameters
+    table = (list(fit.charge_errors), list(fit.charges)) if fit.charges else None
+    return replace(parameters, c2=fit.c2 + fit.c_pump, charge_table=table, lag_fraction=fit.lag_fraction,
+                   lag_time=fit.lag_time)
 
 
-def agreement(fit, band, vctl, start_error, close_delay, transistor_errors):
+def agreement(fit, band, vctl, start_error, close_delay, transistor_errors, offset=0.0, first_edge=None,
+              trimmed_at=None):
     """Largest model-minus-transistor phase error over the run, per reference cycle, in % of the start.
 
     The model starts from the transistor run's band, preset vctl and start error, with its pump
-    parked until the same moment after the first reference edge.
+    parked until the same moment after the first reference edge. offset is the VCO frequency
+    above the target at the preset, as the trim measured it. With first_edge, the time of the
+    run's first reference edge after its oscillators started, and trimmed_at, the middle of the
+    trim's window on the same clock, the VCO goes on warming up as the LoopFit's oscillator run did.
     """
-    parameters = parameters_at(fit, band, vctl, 125e6)
+    parameters = replace(parameters_at(fit, band, vctl, 125e6), f_offset=offset)
     period = 1 / parameters.f_ref
-    count = len(transistor_errors)
-    refs, _, model_errors = simulate(parameters, start_error, (count + 3) * period, close=close_delay)
-
-    # the transistor run counts from the first reference edge after the pump is enabled
-    model_errors = model_errors[refs > period + start_error + close_delay]
-    count = min(count, len(model_errors))
+    if first_edge is not None and isinstance(fit, LoopFit) and fit.warm_amplitude:
+        if trimmed_at is None:
+            raise ValueError("the warm-up needs the time of the trim as well as the first reference edge")
+        started = first_edge - period - start_error
+        parameters = replace(parameters, f_offset=offset + fit.warm_amplitude * np.exp(-trimmed_at / fit.warm_time),
+                             warm=fit.warm_amplitude * np.exp(-started / fit.warm_time), warm_time=fit.warm_time)
+    model_errors = closed_errors(parameters, start_error, close_delay, len(transistor_errors))
+    count = min(len(transistor_errors), len(model_errors))
     if count < 16:
         raise ValueError(f"only {count} reference cycles to compare")
-    difference = np.abs(np.asarray(model_errors[:count]) - np.asarray(transistor_errors[:count]))
-    return float(100 * difference.max() / abs(transistor_errors[0])), np.asarray(model_errors[:count])
+    difference = np.abs(model_errors[:count] - np.asarray(transistor_errors[:count]))
+    return float(100 * difference.max() / abs(transistor_errors[0])), model_errors[:count]
+
+
+def closed_errors(p, start_error, close_delay, count):
+    """Phase errors of the model from the first reference edge after the pump is enabled, as a run counts them."""
+    period = 1 / p.f_ref
+    refs, _, errors = simulate(p, start_error, (count + 3) * period, close=close_delay)
+    return np.asarray(errors[refs > period + start_error + close_delay][:count])
+
+
+def transient_bandwidth(p, errors, close_delay, start_error=None, lowest=0.2, highest=5.0):
+    """Bandwidth of the linear loop fitted to a run's phase errors from its first closed cycle on.
+
+    The loop is p with a linear Kvco and none of the LoopFit's additions, started from
+    start_error (fb ahead of ref, the first error's opposite unless given), and its pump current
+    is scaled until the model's errors come closest to the run's in the least-squares sense.
+    Returns the fitted loop's bandwidth, the scale, and the largest misfit in % of the first error.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if len(errors) < 16 or not np.isfinite(errors).all() or errors[0] == 0:
+        raise ValueError("the fit needs 16 or more finite phase errors from a non-zero start")
+    linear = replace(p, tuning=None, lag_fraction=0.0, charge_table=None, f_offset=0.0, warm=0.0)
+    start = -errors[0] if start_error is None else start_error
+
+    def model(scale):
+        return closed_errors(replace(linear, i_cp=scale * p.i_cp), start, close_delay, len(errors))
+
+    def misfit(log_scale):
+        return float(np.sum((model(np.exp(log_scale)) - errors) ** 2))
+
+    result = minimize_scalar(misfit, bounds=(np.log(lowest), np.log(highest)), method="bounded",
+                             options={"xatol": 1e-4})
+    scale = float(np.exp(result.x))
+    if not 1.01 * lowest < scale < 0.99 * highest:
+        raise ValueError(f"the fitted pump scale {scale:.3f} sits at its bound")
+    bandwidth, _ = bandwidth_and_margin(replace(linear, i_cp=scale * p.i_cp))
+    worst = np.abs(model(scale) - errors).max()
+    return float(bandwidth), scale, float(100 * worst / abs(errors[0]))

@@ -316,3 +316,89 @@ def duty_cycle(t, v, level):
     if np.any(index >= len(falls)) or np.any(falls[np.minimum(index, len(falls) - 1)] > rises[1:]):
         raise ValueError("a period holds no falling crossing")
     return float(100.0 * np.sum(falls[index] - rises[:-1]) / np.sum(periods))
+
+
+# REFERENCE TONE
+
+def _drift_and_tone(x, values, phase, order):
+    """Least-squares fit of a Legendre drift in x, x in [-1, 1], and a tone cos/sin(phase); the tone's phasor."""
+    basis = np.column_stack([np.polynomial.legendre.legvander(x, order), np.cos(phase), np.sin(phase)])
+    scale = np.linalg.norm(basis, axis=0)
+    coefficients, _, rank, _ = np.linalg.lstsq(basis / scale, values, rcond=None)
+    if rank < basis.shape[1]:
+        raise ValueError("drift and tone cannot be told apart in this window")
+    cosine, sine = coefficients[-2:] / scale[-2:]
+    return complex(cosine, -sine)
+
+
+def reference_tone(t, v, frequency, start, stop, order=4, samples=400):
+    """Complex amplitude A of the tone at frequency in v over [start, stop], so that the tone is Re(A exp(j 2 pi f t)).
+
+    v is resampled with samples points a period, and the tone is fitted together with a Legendre
+    drift of the given order. A polynomial detrend ahead of the transform leaves a residue at the
+    window's ends that leaks into the tone, and in a loop that is still settling the leak is as
+    large as the tone. The window should hold a whole number of periods.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 2 or not np.isfinite(v).all():
+        raise ValueError("t and v must be 1-D finite arrays of equal length")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("t must be strictly increasing")
+    if frequency <= 0 or not t[0] <= start < stop <= t[-1]:
+        raise ValueError(f"window {start:.4e} to {stop:.4e} s lies outside the record or is empty")
+    periods = (stop - start) * frequency
+    if periods < 2:
+        raise ValueError(f"window holds {periods:.2f} periods, two or more are needed")
+
+    count = int(round(periods * samples))
+    grid = start + (np.arange(count) + 0.5) * (stop - start) / count
+    x = 2 * (grid - start) / (stop - start) - 1
+    return _drift_and_tone(x, np.interp(grid, t, v), 2 * np.pi * frequency * grid, order)
+
+
+def edge_modulation(edges, frequency, start, stop, order=12):
+    """Complex amplitude D, in s, of the displacement of the edges in [start, stop] at frequency.
+
+    An edge at time e is displaced by Re(D exp(j 2 pi f e)) from a smooth drift, a Legendre series
+    of the given order in the edge's index. A loop that is still settling moves its edges by
+    picoseconds over the window against femtoseconds of tone, so the order is higher than a
+    voltage needs.
+    """
+    edges = np.sort(np.asarray(edges, dtype=float))
+    if edges.ndim != 1 or not np.isfinite(edges).all():
+        raise ValueError("edges must be finite times")
+    inside = edges[(edges >= start) & (edges < stop)]
+    if frequency <= 0 or (stop - start) * frequency < 2:
+        raise ValueError("the window must hold two or more periods")
+    if len(inside) < 4 * (order + 3):
+        raise ValueError(f"{len(inside)} edges in the window, {4 * (order + 3)} needed for a drift of order {order}")
+    x = np.linspace(-1, 1, len(inside))
+    return _drift_and_tone(x, inside, 2 * np.pi * frequency * inside, order)
+
+
+def fm_displacement(kvco, tone, frequency, carrier):
+    """Edge displacement phasor, in s, that a control voltage tone gives an oscillator of gain kvco in Hz/V.
+
+    The excess phase is the integral of kvco times the tone, and an edge that is ahead in phase
+    comes early, hence the sign.
+    """
+    if frequency <= 0 or carrier <= 0:
+        raise ValueError("tone and carrier frequencies must be positive")
+    return -kvco * tone / (2j * np.pi * frequency * carrier)
+
+
+def fm_spur_dbc(kvco, amplitude, frequency):
+    """Narrow-band FM sideband, in dBc at the oscillator, of a tone of the given amplitude on its control voltage."""
+    beta = abs(kvco) * abs(amplitude) / frequency
+    if not np.isfinite(beta) or beta <= 0:
+        raise ValueError("the spur needs a non-zero gain and amplitude")
+    return float(20 * np.log10(beta / 2))
+
+
+def pm_spur_dbc(displacement, carrier):
+    """Narrow-band PM sideband, in dBc, of edges of a clock at carrier displaced by the given amplitude in s."""
+    beta = 2 * np.pi * carrier * abs(displacement)
+    if not np.isfinite(beta) or beta <= 0:
+        raise ValueError("the spur needs a non-zero displacement")
+    return float(20 * np.log10(beta / 2))

@@ -228,6 +228,80 @@ def test_tuning_line_without_a_curve_is_the_linear_kvco():
     assert intercept == pytest.approx(p.f_vco0 - p.k_vco * p.vctl0)
 
 
+# PUMP UNDER PULSES
+
+def test_cycle_charges_of_known_pulses():
+    t = np.arange(0, 40e-9, 1e-12)
+    edges = 4e-9 + 8e-9 * np.arange(3)
+    widths = (200e-12, 500e-12, 0.0)
+    current = np.zeros_like(t)
+    for edge, width in zip(edges, widths):
+        current[(t >= edge) & (t < edge + width)] = 150e-6
+    charges = fit.cycle_charges(t, current, edges)
+    assert charges == pytest.approx([150e-6 * width for width in widths], abs=3e-16)
+
+
+def test_cycle_charges_need_the_whole_cycle():
+    t = np.arange(0, 20e-9, 1e-12)
+    with pytest.raises(ValueError):
+        fit.cycle_charges(t, np.zeros_like(t), [4e-9, 12e-9, 20e-9])
+
+
+def test_charge_deck_moves_fb_by_each_error():
+    errors = (-400e-12, 0.0, 250e-12)
+    body, ref_edges = fit.charge_deck(1.8, errors, 0.8)
+    points = [float(word) for word in re.search(r"vfb fb_src 0 pwl\(([^)]*)\)", body)[1].split()]
+    times, levels = points[::2], points[1::2]
+    assert np.all(np.diff(times) > 0)
+    rises = [time for time, level, before in zip(times[1:], levels[1:], levels) if level > before]
+    assert len(rises) == len(errors) + 1
+    assert np.allclose(np.array(rises[1:]) - 100e-12 - ref_edges, errors, atol=1e-15)
+    assert "vout out 0 0.8000" in body
+
+
+def test_output_capacitance_recovers_the_extra_on_cp_out():
+    p = dataclasses.replace(loop.LoopParameters(), charge_table=([-1e-9, 0.0, 1e-9], [-160e-15, 8e-15, 150e-15]))
+    v1, vp = fit.filter_under_pulses(dataclasses.replace(p, c2=p.c2 + 0.55e-12), 800e-12, 6)
+    assert fit.output_capacitance(p, v1, vp) == pytest.approx(0.55e-12, rel=1e-3)
+
+
+def test_output_capacitance_at_its_bound_fails():
+    p = loop.LoopParameters()
+    v1, vp = fit.filter_under_pulses(dataclasses.replace(p, c2=0.3 * p.c2), 800e-12, 6)
+    with pytest.raises(ValueError):
+        fit.output_capacitance(p, v1, vp)
+
+
+# VCO RESPONSE
+
+def test_lag_fit_recovers_a_known_response():
+    times = np.arange(1e-9, 260e-9, 2e-9)
+    held = 4.0e9 + 5e6 * (1 - np.exp(-times / 110e-9))
+    after = np.clip(times - 40e-9, 0, None)
+    stepped = held + np.where(times > 40e-9, 145e6 * -0.04 * (1 - 0.19 * np.exp(-after / 95e-9)), 0.0)
+    gain, fraction, time = fit.lag_fit(times, stepped, held, 40e-9, -0.04)
+    assert (gain, fraction, time) == pytest.approx((145e6, 0.19, 95e-9), rel=1e-3)
+
+
+def test_lag_fit_fails_without_readings_after_the_step():
+    times = np.arange(1e-9, 40e-9, 2e-9)
+    with pytest.raises(ValueError):
+        fit.lag_fit(times, np.full_like(times, 4e9), np.full_like(times, 4e9), 40e-9, -0.04)
+
+
+def test_warm_up_fit_recovers_a_known_drift():
+    times = np.arange(1e-9, 260e-9, 2e-9)
+    held = 4.002e9 - 7e6 * np.exp(-times / 118e-9)
+    assert fit.warm_up_fit(times, held) == pytest.approx((4.002e9, 7e6, 118e-9), rel=1e-4)
+
+
+def test_tank_frequencies_of_a_sine():
+    t = np.arange(0, 20e-9, 2e-12)
+    middles, frequencies = characterise.tank_frequencies(t, np.sin(2 * np.pi * 4.01e9 * t + 0.3))
+    assert np.allclose(frequencies, 4.01e9, rtol=1e-5)
+    assert np.all(np.diff(middles) == pytest.approx(8 / 4.01e9, rel=1e-4))
+
+
 # DIVISION RATIO
 
 def test_division_ratio_known():
@@ -591,10 +665,44 @@ def test_measure_fit_leaves_no_default(monkeypatch, tmp_path):
     assert len(measured.offset_locks) == 16
 
 
+def test_measure_loop_fit_fills_the_loop_fit(monkeypatch, tmp_path):
+    truth = fake_runs(monkeypatch)
+    table = [-150e-15, -60e-15, -25e-15, -11e-15, -6e-15, 1e-15, 9e-15, 17e-15, 34e-15, 70e-15, 152e-15]
+    r1, c1, c2, r3, c3 = truth
+    driven = loop.LoopParameters(i_cp=132e-6, r1=r1, c1=c1, c2=c2 + 0.5e-12, r3=r3, c3=c3, vctl0=0.85,
+                                 reset_delay=120e-12, charge_table=(list(fit.CHARGE_ERRORS), table))
+
+    def pump_into_filter(corner, c_vctl, vctl):
+        return fit.filter_under_pulses(driven, fit.CAPACITANCE_LEAD, fit.CAPACITANCE_CYCLES)
+
+    def vctl_response(corner, band, vctl, ilfd_band=None, workers=1):
+        times = np.arange(1e-9, characterise.RESPONSE_STOP, 2e-9)
+        held = 4.0e9 + 6e6 * (1 - np.exp(-times / 120e-9))
+        after = np.clip(times - characterise.RESPONSE_AT, 0, None)
+        moved = 140e6 * characterise.RESPONSE_STEP * (1 - 0.2 * np.exp(-after / 90e-9))
+        return times, held + np.where(times > characterise.RESPONSE_AT, moved, 0.0), held
+
+    monkeypatch.setattr(fit, "pump_charges", lambda corner, vout: table)
+    monkeypatch.setattr(fit, "pump_into_filter", pump_into_filter)
+    monkeypatch.setattr(characterise, "vctl_response", vctl_response)
+    corner = spice.Corner(header="h", netlist="n", folder=tmp_path, vdd=1.8, name="tt")
+    measured = fit.measure_loop_fit(corner, 8, 8, 0.85, log=lambda text: None, span=(0.7, 0.9))
+    assert isinstance(measured, loop.LoopFit)
+    assert (measured.r1, measured.c1, measured.c2, measured.r3, measured.c3) == pytest.approx(truth, rel=1e-3)
+    assert measured.charges == table and measured.charge_errors == list(fit.CHARGE_ERRORS)
+    assert measured.c_pump == pytest.approx(0.5e-12, rel=1e-2)
+    assert (measured.lag_fraction, measured.lag_time) == pytest.approx((0.2, 90e-9), rel=1e-3)
+    assert (measured.warm_amplitude, measured.warm_time) == pytest.approx((6e6, 120e-9), rel=1e-3)
+
+
 def test_measure_loop_gain_tunes_each_kept_band(monkeypatch, tmp_path):
     truth = fake_runs(monkeypatch)
     corner = spice.Corner(header="h", netlist="n", folder=tmp_path, vdd=1.8, name="tt")
+    parts = []
+    monkeypatch.setattr(fit, "loop_response_parts", lambda *args, **kwargs: parts.append(kwargs))
     measured, kept = fit.measure_loop_gain(corner, (122.5e6, 125e6, 127.5e6), log=lambda text: None)
+    assert len(parts) == 1
+    assert isinstance(measured, fit.LoopFit)
     tuned = tuned_fit()
     assert measured.divide == 34
     for f_ref, band in kept.items():

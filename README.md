@@ -100,6 +100,8 @@ The jitter row needs the estimate by source (the VCO's impulse sensitivity and `
 | `make ilfd-schematic` | the ilfd and vco benches with the ILFD core's schematic at every corner, for the datasheet's schematic-against-extracted table, outside CI |
 | `make mim-alone` | lone MIMs of the ILFD tank's sizes extracted against the kit's model, and the tank without Magic's plate overlap, outside CI |
 | `make flow` | the controller through the stock OpenROAD flow on sky130hd into `build/flow`, as the `flow` bench runs it |
+| `make power` | the whole transistor loop at tt again with every block on its own supply, from a run folder's loop preset, into `doc/power.json`, outside CI |
+| `make capture` | the capture and hold range of the controller around each corner's coldstart fit, and the hold range at tt over temperature, into `doc/capture.json`, outside CI |
 
 `.ci/run` installs what the project uses and calls `make test`. Python packages are pinned in `requirements.txt` and installed into `build/venv`.
 
@@ -120,7 +122,7 @@ The project needs the `signoff` command, which runs every bench and judges every
 | `runs/` | configurations for runs outside CI: the ILFD code stepped in the locked loop, the fixed MIM scaled, the core extracted with resistance and the lone MIMs |
 | `flow/` | the controller's stock OpenROAD flow: its configuration, constraints and scripts |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | datasheet, design review table, design failure notes, plots, and the scripts that write the results tables and plots from a run |
+| `doc/` | datasheet, design review table, design failure notes, plots, and the scripts that write them from a run: the results table, the datasheet, the plots and the phase-noise plot, the pin and register tables, the area estimate, and the block power and capture range runs with the JSON files they write |
 
 ## Blocks
 
@@ -203,7 +205,11 @@ The `model` bench (`benches/loop_gain.py`) measures what the loop gain needs at 
 
 The `coldstart` bench (`benches/coldstart.py`) measures what calibration needs and runs the controller's cold start in Icarus at the same three references, with `model/plant.py` closing its loops. It measures every VCO band at vmid for 61 ns with the ILFD at the controller's reset offset, started and judged as the `ilfd` bench's trials are (both tanks from 200 mV, the rule of `model/ilfd_lock.py`), because band search and the trim step the codes of tanks that have run since the controller's START state; the count is printed as `offset_misses`. It bisects the lock edges of the ILFD code that the trim would keep, with the same judge, and scales the other codes' windows by the bank's measured free-running curve; the window's width in codes sets the controller's `RUN_WIDTH`. The band runs at the reset offset then correct those windows where a band locks outside or misses inside them, so at the points band search uses the model stops fb where the transistors stopped it. The hold resistance is fitted to a hold run of vctl from 0 V, the win and win_narrow thresholds come from bisected PFD runs, and the start time from a run of the bias and oscillators after `bias_en`. Every band run is judged against the dcc's least input, measured at the bench's own corner. On the same fitted plant at 125 MHz the bench then runs the controller's answers to the ILFD's failures: one slip in lock must set `lol` (`single_slip_lol`), fb stopped in lock with both flags frozen low must set `lol` (`fb_stop_lol`), and the last clean code of the trim's upward walk must be left out of the run when it slips once every 20 or 40 reference cycles (`slow_slip_rejected`) or stops fb, its window cut to 10 MHz below the lock (`fb_stop_rejected`).
 
-The `loop` bench finds its presets as the controller would: the band nearest 4.0 GHz at vmid by bisection, the ILFD code by the ilfd bench's walk and judge and `choose_code`, and the vctl for 4.0 GHz on the oscillator with its real loads, trimmed on the parked loop. It then runs the whole transistor loop from a reference edge 800 ps after an fb edge, with the pump enabled 300 ps later, for 90 reference cycles: the slowest settling under 25 ps (cycle 69 at ff in the loop runs of 8cbedbf, schematic), 5 cycles of margin and the 16 judged cycles, so the judged cycles start 10 cycles after the error last exceeded the row's 50 ps there. That closed run keeps the parked run's simulator options, and if its time step collapses at the first reference edge it runs again with the reference train 1 ps later, then 1 ps earlier. It prints the largest phase error over the last 16 reference cycles, the start error, the cycle from which the error stays under 25 ps, the supply power and the clk2g duty, then fits the model from the same band and preset, on the points of the vctl grid around the vctl the transistor run went through (the model interpolates linearly, so there it gives what the whole grid gives), and prints `agree_pct`, the largest model-minus-transistor phase error over the run as a percentage of the start error. The `cycles` bench finds the same presets, runs ten reference cycles from 100 ps each side of lock and counts the feedback periods that are not 32 VCO cycles. The `settle` bench runs the transistor PFD, pump, filter and bias around a behavioural VCO and dividers fitted at the corner, for 2 us from 800 ps. The `ilfd_stop` bench of `runs/escort.toml` (outside CI) starts the whole transistor loop in lock at the high end of the ILFD's slip-free run and steps the code one past it: at tt and ss the ILFD stops within two reference cycles, fb has no edge for the ten cycles after, and both flags stay low (the datasheet gives the run).
+Three parts of the loop's response come from their own block runs, side by side, in both the `model` and the `loop` bench (`model/fit.py`, `loop_response_parts`): the charge that the PFD and pump put out in one reference cycle at eleven phase errors from -1000 to 1000 ps, the capacitance that the switching pump adds on cp_out (from six cycles of fb 800 ps ahead into the filter, fitted with that charge table), and the VCO's response to a 40 mV vctl step against a held copy, which gives the part of Kvco that the AC-coupled varactor gates deliver late, its time constant, and the VCO's warm-up from its kicked start. `model/loop.py` carries them as a `LoopFit`: the pump capacitance adds to C2 and the lag to the VCO's gain in the open loop, and the edge-by-edge loop adds each cycle's charge beyond the pump current times the error.
+
+The `jitter` bench (`benches/jitter.py`, `model/noise.py`) estimates the random jitter at clk2g at tt from simulated sensitivities and device noise. It fits the loop as the `model` bench does, then kicks the oscillating VCO with its real loads with 20 charges of 10 fC at each of vco_p, vco_n, the tail and ilfd_p, spread over an ILFD cycle, against an unkicked copy in the same transient (and with half the charge at vco_p, to show the response is linear). The phase step of the VCO and the area of the ILFD's phase against it give each node's phase response. `.noise` with those nodes held at their voltages at 24 phases of the cycle weights every generator by the response of the nodes it reaches, so each device group (pair, tail, varactor, bank switches, coil loss, bias, ILFD) gets its white and flicker lines. The pump with both switches on (gated by the reset pulse's duty), the filter's R1 and R3, the varactor gates' bias network, and the DCC and buffer at the ILFD's least swing over the three references each get their own `.noise` run, and the fitted loop shapes every line. A second method drives both tank nodes of the free-running oscillator with seeded `trrandom` currents sized from `.noise` and compares the phase diffusion with the one the phase responses predict. The reference is noiseless for the row, and the edge noise of the PFD and dividers is not estimated.
+
+The `loop` bench finds its presets as the controller would: the band nearest 4.0 GHz at vmid by bisection, the ILFD code by the ilfd bench's walk and judge and `choose_code`, and the vctl for 4.0 GHz on the oscillator with its real loads, trimmed on the parked loop. It then runs the whole transistor loop from a reference edge 800 ps after an fb edge, with the pump enabled 300 ps later, for 90 reference cycles: the slowest settling under 25 ps (cycle 69 at ff in the loop runs of 8cbedbf, schematic), 5 cycles of margin and the 16 judged cycles, so the judged cycles start 10 cycles after the error last exceeded the row's 50 ps there. That closed run keeps the parked run's simulator options, and if its time step collapses at the first reference edge it runs again with the reference train 1 ps later, then 1 ps earlier. It prints the largest phase error over the last 16 reference cycles, the start error, the cycle from which the error stays under 25 ps, the supply power and the clk2g duty, then fits the model from the same band and preset, on the points of the vctl grid around the vctl the transistor run went through (the model interpolates linearly, so there it gives what the whole grid gives), and prints `agree_pct`, the largest model-minus-transistor phase error over the run as a percentage of the start error. The model starts from the run's own first edge, with the VCO as far above 4.0 GHz as the trim left it and still warming up as its block run shows. Beside it the bench prints the model's bandwidth and margin at the preset, the bandwidth of a linear loop whose pump current is fitted to the run's errors, the 125 MHz tone on vctl over the last 20 reference cycles with the reference spur it implies at the VCO, and the spur that clk2g's rising edges show. The `cycles` bench finds the same presets, runs ten reference cycles from 100 ps each side of lock and counts the feedback periods that are not 32 VCO cycles. The `settle` bench runs the transistor PFD, pump, filter and bias around a behavioural VCO and dividers fitted at the corner, for 2 us from 800 ps. The `ilfd_stop` bench of `runs/escort.toml` (outside CI) starts the whole transistor loop in lock at the high end of the ILFD's slip-free run and steps the code one past it: at tt and ss the ILFD stops within two reference cycles, fb has no edge for the ten cycles after, and both flags stay low (the datasheet gives the run).
 
 ## Benches and run time
 

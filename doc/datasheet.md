@@ -2,7 +2,13 @@
 
 escort-lc is a 4.0 GHz integer-N LC PLL for a SKY130 1.8 V chip. It takes a 125 MHz CMOS reference and delivers a 2.0 GHz half-rate clock, corrected to 50% duty, to a serializer load of 100 fF plus 50 fF of wire. A controller at the reference divided by 4 calibrates the VCO band and the ILFD band at start-up and reports lock.
 
-Every figure here comes from one clean-clone CI run (`.ci/run`, which runs `signoff run` on `signoff/escort.toml` and `signoff/escort_ilfd.toml`, whole) of commit d9a7a50 on 2026-12-22, called the CI run below, at the specification's three corners: tt (1.80 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low), except the crossing-corner figures, which come from `signoff sim` runs of the crossing configuration named in their section, and the extraction table, which sets `make ilfd-schematic` on the the 21.42 um tree beside the CI run of that commit, and the runs outside CI named in their own section. In the CI run the coldstart bench at ff stopped with two cold starts unlocked (see Known misses), so its ff column holds only what the bench printed before it stopped. The ILFD core is drawn, and every ILFD figure is from its extracted netlist (capacitance only), which every bench that simulates the ILFD runs. The other blocks are simulations of their schematic netlists, with junction areas and estimated wire loads, and whole-loop figures are those schematics around the extracted core. Loop dynamics and lock time are from the model, fitted at each corner to block runs of the same netlists. The simulator is ngspice-45 with the SKY130 PDK's combined models as installed under `$PDK_ROOT` (sky130A); the layout is drawn with the kit's Magic device generators and extracted by signoff with Magic.
+<!-- source: written by doc/datasheet.py from the clean-clone CI run of ce466f1 -->
+
+Every figure here comes from the clean-clone CI run of ce466f1 (`.ci/run`, which runs `signoff run` on `signoff/escort.toml` and `signoff/escort_ilfd.toml`, whole), called the CI run below, at the specification's three corners: tt (1.80 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low). The exceptions name their own runs: the crossing corners and the sections on runs outside CI, the extraction table, which sets make ilfd-schematic on the tree of d9a7a50 beside the CI run, the block power (`make power`), the capture and hold range (`make capture`, the model with the controller) and the area of the blocks not yet drawn, which is estimated from their netlists.
+
+<!-- end of source -->
+
+The ILFD core is drawn, and every ILFD figure is from its extracted netlist (capacitance only), which every bench that simulates the ILFD runs. The other blocks are simulations of their schematic netlists, with junction areas and estimated wire loads, and whole-loop figures are those schematics around the extracted core. Loop dynamics and lock time are from the model, fitted at each corner to block runs of the same netlists. The simulator is ngspice-45 with the SKY130 PDK's combined models as installed under `$PDK_ROOT` (sky130A); the layout is drawn with the kit's Magic device generators and extracted by signoff with Magic.
 
 ## Operating conditions
 
@@ -15,9 +21,96 @@ Every figure here comes from one clean-clone CI run (`.ci/run`, which runs `sign
 | output | 2.0 GHz differential CMOS, clk2g and clk2gb |
 | feedback divide | 32 (ILFD 2, TSPC 2 and 2, static 4) |
 
+<!-- interface: written by doc/datasheet.py from rtl/escort_ctrl.sv and cells/escort_top.spice -->
+
+## Pins
+
+The analog blocks sit in `escort_top` (`cells/escort_top.spice`), whose pins are listed below in netlist order. Every logic pin is CMOS at vdd.
+
+| pin | direction | width | what it is |
+|---|---|---|---|
+| vdd | supply | 1 | 1.8 V supply of every block |
+| vss | supply | 1 | ground and substrate |
+| ref | in | 1 | 125 MHz CMOS reference to the PFD |
+| bias_en | in | 1 | starts the bias core and with it every mirror, from the controller's bias_en |
+| cp_en | in | 1 | enables the pump; low parks both currents in its dummy branch |
+| hold | in | 1 | high connects cp_out to vmid through the filter's hold gate, from lpf_hold |
+| holdb | in | 1 | complement of hold |
+| dcc_en | in | 1 | releases the DCC's duty integrators; divclk runs without it |
+| vb0 to vb3 | in | 4 | VCO bank code, from vco_band |
+| ib0 to ib3 | in | 4 | ILFD bank code, from ilfd_band |
+| clk2g | out | 1 | 2.0 GHz clock to the serializer, 100 fF of input and 50 fF of wire |
+| clk2gb | out | 1 | complement of clk2g, same load |
+| fb | out | 1 | 125 MHz feedback clock from div4_static, to the PFD and the controller's fb_clk |
+| win | out | 1 | PFD flag, high for a reference cycle whose phase error exceeded about 400 ps |
+| win_narrow | out | 1 | PFD flag, high for a reference cycle whose phase error exceeded about 150 ps |
+| vctl | analog | 1 | VCO control voltage at the filter's output, for observation |
+
+The controller `escort_ctrl` (`rtl/escort_ctrl.sv`) has 20 ports and drives the analog pins of the same names.
+
+| port | direction | width | what it is |
+|---|---|---|---|
+| ref_clk | in | 1 | reference, divided by 4 inside for clk_logic |
+| fb_clk | in | 1 | fb from the divider chain |
+| win | in | 1 | PFD wide-window flag, counted in the reference domain |
+| win_narrow | in | 1 | PFD narrow-window flag, read by the ILFD trim and the lock detector |
+| rst_n | in | 1 | asynchronous reset, released synchronously in each clock domain |
+| reg_addr | in | 4 | register address, synchronous to clk_logic |
+| reg_wdata | in | 8 | register write data |
+| reg_we | in | 1 | register write enable |
+| reg_rdata | out | 8 | register read data, combinational from reg_addr |
+| clk_logic | out | 1 | reference divided by 4, for the host's register access |
+| vco_band | out | 4 | VCO bank code to vb |
+| ilfd_band | out | 4 | ILFD bank code to ib, vco_band plus the offset during band search, the walked code in the trim |
+| bias_en | out | 1 | to bias_en; dcc_en rises with it |
+| cp_en | out | 1 | to cp_en |
+| lpf_hold | out | 1 | to hold (and through an inverter to holdb) |
+| dcc_en | out | 1 | to dcc_en |
+| locked | out | 1 | high once 64 reference cycles pass without a narrow flag after calibration |
+| lol | out | 1 | loss of lock, sticky until cleared through register 0x0 |
+| cal_done | out | 1 | calibration finished, with or without lock |
+| cal_fail | out | 1 | calibration failed, with the cause in register 0x0 (fail_reach, fail_fb or fail_ilfd) |
+
+## Registers
+
+The register port is synchronous to clk_logic. Reset values are read from the RTL in Icarus with rst_n low and the parameters at their defaults `OFFSET_RESET = 5'sd0`, `RUN_WIDTH_RESET = 4'd7`; the coldstart bench sets `RUN_WIDTH_RESET` to each corner's measured run width. Unlisted addresses read 0.
+
+| address | register | bits | field | access | reset | what it does |
+|---|---|---|---|---|---|---|
+| 0x0 | STATUS | 7 | ref_lost | r | 0 | the fb-domain watchdog saw clk_logic stop |
+|  |  | 6 | fail_ilfd | r | 0 | no 64 quiet reference cycles within the wait limit, before a trial or before lock |
+|  |  | 5 | fail_fb | r | 0 | a band count found fb missing |
+|  |  | 4 | fail_reach | r | 0 | the kept band lies beyond half a step and one count from the target |
+|  |  | 3 | cal_fail | r | 0 | calibration failed (the output of the same name) |
+|  |  | 2 | cal_done | r | 0 | calibration finished |
+|  |  | 1 | lol | r | 0 | loss of lock (the output of the same name) |
+|  |  | 1 | clear lol | w |  | writing 1 clears lol |
+|  |  | 0 | locked | r | 0 | locked (the output of the same name) |
+| 0x1 | CONTROL | 2 | restart | w | 0 | writing 1 starts band search again; clears itself |
+|  |  | 1 | manual | rw | 0 | band search and the ILFD trim are skipped, and the loop closes on vco_manual |
+|  |  | 0 | recal_enable | rw | 0 | a loss of lock in LOCKED starts band search again |
+| 0x2 | VCO_BAND | 3:0 | vco_band | r | 8 | VCO code in use |
+|  |  | 3:0 | vco_manual | w | 8 | VCO code that band search takes when manual is set |
+| 0x3 | ILFD_BAND | 3:0 | ilfd_band | r | 8 | ILFD code in use |
+| 0x4 | OFFSET | 7:0 | offset_read | r | 0 | ILFD code minus VCO code in use, two's complement |
+| 0x5 | OFFSET_START | 7:0 | start_read | r | 0 | offset that the ILFD code follows in band search and the trim starts from |
+|  |  | 4:0 | offset_start | w | 0 | the same offset, two's complement, 5 bits |
+| 0x6 | BAND_COUNT_LOW | 7:0 | band_count[7:0] | r | 0 | fb edges counted over 512 reference cycles for the kept band |
+| 0x7 | BAND_COUNT_HIGH | 3:0 | band_count[11:8] | r | 0 | the same count's upper bits |
+| 0x8 | RUN_WIDTH | 3:0 | run_width | rw | 7 | slip-free codes assumed for a run cut by a bank end or the walk limit |
+| 0x9 | RUN | 7:4 | run_high | r | 0 | high end of the trim's slip-free run |
+|  |  | 3:0 | run_low | r | 0 | low end of that run |
+| 0xA | RUN_OPEN | 1 | high_open | r | 0 | the run's high end was cut by the bank or the walk limit |
+|  |  | 0 | low_open | r | 0 | the run's low end was cut likewise |
+| 0xB | WIN_COUNT | 7:0 | win_snap | r | 0 | reference cycles with win, wrapping |
+| 0xC | NARROW_COUNT | 7:0 | narrow_snap | r | 0 | reference cycles with win_narrow, wrapping |
+| 0xD | MISS_COUNT | 7:0 | miss_total | r | 0 | logic cycles with a missing fb edge while the pump runs, wrapping |
+
+<!-- end of interface -->
+
 ## Figures
 
-<!-- tables: written by doc/datasheet.py from the bench outputs of the CI run of d9a7a50 -->
+<!-- tables: written by doc/datasheet.py from the bench outputs of the clean-clone CI run of ce466f1 -->
 
 ### Loop, model fitted at each corner (model)
 
@@ -39,6 +132,37 @@ Every figure here comes from one clean-clone CI run (`.ci/run`, which runs `sign
 | pump current at the locked vctl (uA) | 157.0 | 124.9 | 194.7 |  |
 | C3 with the VCO's vctl capacitance (pF) | 0.905 | 0.919 | 0.884 |  |
 | PFD reset pulse in the fit (ps) | 95 | 112 | 74 |  |
+
+### Capture and hold range (model, with the controller)
+
+`doc/capture.py` (`make capture`) runs the controller in Icarus around the plant fitted at each corner by the `coldstart` bench of the clean-clone CI run of ce466f1, from its `fit.json`, as that bench runs its cold starts. Its 16 bands are the band table at vmid with the shape of the band measured over vctl, so the curves stop at the fit's grid, 0.30 to 1.40 V. A reference is acquired when the cold start ends locked without cal_fail. References were tried every 1 MHz out from 125 MHz, and each edge was bisected to 0.125 MHz; a reference acquired again past the first miss would not be seen.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| lowest reference acquired (MHz), its VCO band and locked vctl | 112.625 (band 15, 0.702 V) | 118.875 (band 8, 0.724 V) | 116.500 (band 15, 0.697 V) |
+| next reference tried below it (MHz), and what the controller did | 112.500, cal_fail, the kept band beyond reach (fail_reach) | 118.750, cal_fail, fb missing in a band count (fail_fb) | 116.375, cal_fail, the kept band beyond reach (fail_reach) |
+| highest reference acquired (MHz), its VCO band and locked vctl | 137.125 (band 0, 1.167 V) | 129.625 (band 2, 0.932 V) | 132.625 (band 4, 1.067 V) |
+| next reference tried above it (MHz), and what the controller did | 137.250, cal_fail, the kept band beyond reach (fail_reach) | 129.750, cal_fail, no quiet ILFD code (fail_ilfd) | 132.750, cal_fail, no quiet ILFD code (fail_ilfd) |
+
+For the hold range each run calibrates at 125 MHz on one fit and then moves the plant's tuning curves and ILFD windows to another's in 100 equal steps, 2 us apart, with recal_enable low. Lock is lost when lol rises or locked falls, and in every run that lost lock here vctl had run past the end of the fitted curve. The degrees are read as linear between the two fits' temperatures. The pump is specified from 0.45 to 1.25 V; the model's pump keeps its measured current to 1.40 V, so lock holds a little past that range.
+
+Between corners the fits also differ in process, supply and passives (the MIMs by 11.5 % each way), so the table below holds the whole corner-to-corner shift and much overstates the drift per degree.
+
+| calibrated at, moved toward | VCO band, ILFD code and vctl at calibration | vctl leaves 0.45 to 1.25 V at | lock lost at |
+|---|---|---|---|
+| tt (27 C) to ss (125 C) | 6, 6, 0.799 V | 99.5 C (74 %) | 110.3 C (85 %) |
+| tt (27 C) to ff (-40 C) | 6, 6, 0.799 V | 2.9 C (36 %) | -1.8 C (43 %) |
+| ss (125 C) to tt (27 C) | 4, 5, 0.722 V | 81.9 C (44 %) | 69.1 C (57 %) |
+| ss (125 C) to ff (-40 C) | 4, 5, 0.722 V | 92 C (20 %) | 80.4 C (27 %) |
+| ff (-40 C) to tt (27 C) | 9, 11, 0.986 V | -15.9 C (36 %) | -3.1 C (55 %) |
+| ff (-40 C) to ss (125 C) | 9, 11, 0.986 V | -8.6 C (19 %) | 6.2 C (28 %) |
+
+For temperature alone the tt fit's bands are moved by the shift of each band that the `vco` bench measures at tt process between 27 C (the clean-clone CI run of ce466f1) and the other temperature (`signoff sim signoff/escort.toml vco --corner tt --at temp=-40,125` outside CI, on netlists identical to the CI run's, VCO schematic with the extracted ILFD core), at vctl 0.45, 0.85 and 1.25 V and carried flat beyond them. The ILFD windows keep their tt values, because the ILFD was not run at those temperatures, and the ss and ff processes were not run at other temperatures.
+
+| calibrated at, moved toward | band shift over vctl and bands (MHz) | VCO band, ILFD code and vctl at calibration | vctl leaves 0.45 to 1.25 V at | lock lost at |
+|---|---|---|---|---|
+| tt, 27 C to -40 C | -16 to -0.9 | 6, 6, 0.799 V | not left | held to -40 C (vctl 0.886 V) |
+| tt, 27 C to 125 C | 15.7 to 31.9 | 6, 6, 0.799 V | not left | held to 125 C (vctl 0.645 V) |
 
 ### Loop on transistors (schematic, with the extracted ILFD core)
 
@@ -120,7 +244,7 @@ Area 32749 um2 (`ilfd.area_um2`), extracted wiring capacitance 1507 fF (`ilfd.wi
 
 ### The rows the extraction moves: schematic and extracted ILFD core
 
-Each cell gives the schematic figure (make ilfd-schematic on the tree of d9a7a50) and then the extracted one (the CI run of d9a7a50).
+Each cell gives the schematic figure (make ilfd-schematic on the tree of d9a7a50) and then the extracted one (the clean-clone CI run of ce466f1).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -225,13 +349,14 @@ The controller through the stock OpenROAD flow on sky130hd (`flow` bench), route
 
 ### Notes
 
-- The first table holds model figures, fitted at each corner to block runs with the extracted ILFD core; the others are simulations, of the extracted ILFD core and the other blocks' schematics, except the agreement row, which compares the model with the transistor loop.
-- Extraction moved the ILFD's slip-free run at 4.0 GHz down by two codes (1 to 9 at tt, 1 to 5 at ss and 0 to 14 at ff, `signoff sim` of the ilfd bench on the tree of 844727f) and the VCO's bands down by about 20 MHz at tt (band 6 at vmid 3.982 GHz against 4.002, `signoff sim` of the vco bench with the re-centred ILFD and the former VCO MIMs). Magic puts 63.5 fF across a lone 26.83 um MIM unit on top of the kit's MIM model (4.4%, met4 over met3), which is most of the ILFD's shift. The ILFD's fixed MIM went from two halves of 17.6 um to 16.3 um and the VCO's fixed MIMs from 21.67 to 21.42 um, which put both back where the schematic had them then. The redrawn core's wider trunks and MIM straps add wiring capacitance again (1507 fF extracted against 1225 fF), so the table above, which sets this commit's schematic (`make ilfd-schematic`) beside its extracted core, shows the extracted run two to three codes lower.
+- The first two tables hold model figures, fitted at each corner to block runs with the extracted ILFD core (the second with the controller in Icarus); the others are simulations, of the extracted ILFD core and the other blocks' schematics, except the agreement row, which compares the model with the transistor loop.
+- Extraction moved the ILFD's slip-free run at 4.0 GHz down by two codes (1 to 9 at tt, 1 to 5 at ss and 0 to 14 at ff, `signoff sim` of the ilfd bench on the tree of 844727f) and the VCO's bands down by about 20 MHz at tt (band 6 at vmid 3.982 GHz against 4.002, `signoff sim` of the vco bench with the re-centred ILFD and the former VCO MIMs). Magic puts 63.5 fF across a lone 26.83 um MIM unit on top of the kit's MIM model (4.4%, met4 over met3), which is most of the ILFD's shift. The ILFD's fixed MIM went from two halves of 17.6 um to 16.3 um and the VCO's fixed MIMs from 21.67 to 21.42 um, which put both back where the schematic had them then. The redrawn core's wider trunks and MIM straps add wiring capacitance again (1507 fF extracted against 1225 fF), so the table above, which sets the schematic run of d9a7a50 (`make ilfd-schematic`) beside the CI run's extracted core, shows the extracted run two to three codes lower. The cells of d9a7a50 and ce466f1 differ only in a comment.
 - At ss the low end of the chosen code's range, 3.808 GHz, locks with 0.104 V of swing against the dcc's least input of 0.100 V, and 3.800 GHz slips with 0.038 V; the high end there is the VCO's reach (4.264 GHz). The range search bisects to 10 MHz.
 - `loop_bandwidth_tt` reads the model's Kvco at the lock vctl from a tuning curve of three points (0.65, 0.85 and 1.05 V) joined by straight lines, so Kvco jumps from 138.6 to about 167 MHz/V across 0.85 V. Band 6 locks 125 MHz at 0.824 V, just under it. A parabola through the same points gives about 150 MHz/V there and a bandwidth near 1.63 MHz, so the row's margin at tt is about 1% rather than the 8.5% the table shows.
 - The `model` bench fits only what the loop gain needs, for the band that band search keeps at each reference. At ff the 122.5 MHz reference keeps band 10, which locks near 0.66 V where Kvco is about 79 MHz/V, so its bandwidth is the lowest of the table.
 - The `coldstart` bench fits what calibration needs. The ILFD windows come from the lock edges of the code that the trim keeps, bisected with the ilfd bench's judge and scaled to the other codes by the bank's measured free-running curve, and each band's 61 ns run at vmid with the ILFD at the reset offset, started from 200 mV as the ilfd bench's trials are, corrects them. The hold resistance, both window thresholds and the start time are measured at the corner too.
 - At ss the ILFD at the reset offset of 0 does not lock in VCO bands 9 to 15 (3.77 to 3.51 GHz at vmid), because its step of about 85 MHz of input a code runs ahead of the VCO's 41 to 45 MHz there. The bands that the three cold starts keep at ss (6, 4 and 3) lock, and every cold start locks, so calibration is not affected, but the row `ilfd_reset_offset` is missed at ss. At tt and ff every band locks at the reset offset. The band runs used to start from rest, and then band 15 at tt and band 12 at ff, still building in the judged window, were called unlocked; band search passes through band 12 at ff, and the cold starts at 122.5 and 125 MHz failed there on the fitted plant (the design failures' note "Cold starts lost at ff after the VCO trim"). Band search and the trim step the codes of tanks that run from the end of the controller's START state, so the runs now start as the ilfd bench's trials do; the start from rest is the start run's.
+- The capture range ends at tt where the kept band is beyond the VCO's reach at both ends (`fail_reach`). At ss it ends low where band search meets the bands in which the ILFD at the reset offset does not lock (`fail_fb`, the bands of `ilfd_reset_offset`), and at ss and ff it ends high where the trim finds no quiet ILFD code on the fitted windows (`fail_ilfd`), which scale one code's measured window by the bank's curve. The specification's 122.5 to 127.5 MHz lies inside at every corner.
 - The whole-loop run holds 90 reference cycles: the slowest settling under 25 ps (cycle 69 at ff in the loop runs of 8cbedbf), 5 cycles of margin and the 16 judged cycles. When a closed run stalls at its first reference edge, it runs again with the reference train 1 ps later and then 1 ps earlier.
 - An ILFD range end written "at least" is where the bench's search stopped (3.55 to 4.45 GHz, or the VCO's reach), not a lock edge.
 - Each injection device alone is run in the `core` mode of `escort_ilfd`, on the extracted core driven by the sine at the VCO's least swing, with the other's gate kept at vinj through its resistor and its coupling MIM's input plate on vss, so the other device keeps its triode load and loses only its drive; each end is searched in 0.1 GHz steps, since no row reads them. At ss the tank device alone holds 3.85 to 4.20 GHz (3.80 and 4.30 GHz slip) and the tap device alone 4.00 to 4.10 GHz (3.90 and 4.20 GHz slip), where both hold 3.825 to 4.263 GHz. At the least drive the tank device carries the range, and the 0.1 GHz searches do not resolve what the tap device adds: both ends with both devices lie inside the tank device's own brackets (locked at 3.85, slipping at 3.80 GHz; locked at 4.20, slipping at 4.30 GHz), so at the low end, where `ilfd_lock_low` is set, the tap device adds at most 25 MHz over the tank device's last locked point, which sits on the row's 3.85 GHz. At tt the tank device alone holds 3.70 to 4.30 GHz (both its search's bounds) and the tap device alone 4.00 to 4.15 GHz; at ff the tank device alone reaches both bounds and the tap device alone 4.00 to at least 4.30 GHz, with 0.075 V of swing at 4.0 GHz against 0.169 V with both. Driven by the VCO in the full ilfd bench of the CI run of the code of 7d81ecd, the second injection moved the low end at ss by 92 MHz (tank device alone 3.900 to 4.226 GHz, tap device alone 3.977 to 4.100 GHz, both 3.808 GHz to at least 4.264 GHz), and at tt the tap device alone did not lock at 4.0 GHz.
@@ -338,20 +463,67 @@ The pfd bench, with its 250 ps offsets and its two fb stops, was run again at th
 - The computed wiring resistance in the coil model leaves out part of the core's loss: at ss the core extracted with resistance swings 8 % less near 4.0 GHz and 19 % less at 3.84 GHz than the capacitance-only core with that resistance, which every CI bench runs (`make ilfd-rc`, above).
 - The CI run took 42.6 minutes on 8 cores, within the 45 aimed at; a CI run of the earlier benches, each injection device alone still in the full ilfd bench, with the VCO's fixed MIMs at 21.42 um took 63.0 minutes on a machine of the same kind, so the margin depends on the machine (see the README's run-time table).
 
-## Plots
+<!-- budget: written by doc/datasheet.py from the clean-clone CI run of ce466f1 -->
 
-![VCO bands](vco_bands.png)
+## Power by block
 
-Tuning of all 16 VCO bands at vctl 0.45, 0.85 and 1.25 V at tt, ss and ff, VCO schematic loaded by the extracted ILFD core, `vco` bench of the CI run of d9a7a50, ngspice-45 with sky130A. The shaded band is 3.92 to 4.08 GHz.
+`doc/power.py` (`make power`, outside CI) runs the loop bench's whole transistor loop at tt once more with every block of `escort_top` on its own supply source: the header and netlists of the `loop` bench of the clean-clone CI run of ce466f1 at tt, its preset (VCO band 6, ILFD code 5, vctl 0.8287 V) and its 90 closed reference cycles, each supply averaged over the last 16 as the bench's `power_mw` is (lock error 7.0 ps there). Schematics, with the extracted ILFD core. The block benches' own figures of the CI run are set beside them; each runs its block alone at its own operating point. The bias row includes the reference currents that the bias sends to the pump and the VCO.
 
-![Lock transient at tt](lock_tt.png)
+| block | in the locked loop (mW) | block bench at tt (mW) |
+|---|---|---|
+| bias | 0.258 | 0.26 (`hold`) |
+| pfd | 0.072 | no bench prints it |
+| cp | 0.452 | no bench prints it |
+| lpf | 0.000 | no bench prints it |
+| vco | 6.272 | 6.44 (`vco`) |
+| ilfd | 8.168 | 8.17 (`ilfd`) |
+| dcc | 3.672 | 3.70 (`dcc`, with the buffer) |
+| dividers (div_a, div_b, div_c) | 0.196 | 0.20 (`divider`, all three at 2 GHz in) |
+| controller input loads on win, win_narrow and fb | 0.000 |  |
+| sum | 19.090 |  |
 
-Whole transistor loop at tt, schematics with the extracted ILFD core, `loop` bench of the CI run of d9a7a50, ngspice-45 with sky130A: the phase error at each reference edge after the pump is enabled, with the model as the CI run fitted it, following the band's measured tuning curve, and vctl over the run.
+The blocks add up to 19.090 mW against the 19.091 mW of the CI run's whole loop (`loop.power_mw`, row `power`), 0.001 mW (0.003 %) less, so the split run repeats the CI run's operating point. The blocks that a bench also prints (bias, vco, ilfd, dcc, dividers) draw 18.57 mW in the loop against 18.76 mW on their own benches, and the pfd, cp and lpf, which no bench prints, draw 0.52 mW. The controller is not in the transistor deck; the flow puts it at 2.18 mW at tt with a 125 MHz reference and its default activity (`flow` bench).
 
 ## Area
 
-The ILFD core, the only drawn block, covers 32749 um2 (`ilfd.area_um2` of `escort_ilfd` in the CI run), about 127 by 258 um with its tank trunks; its coils, about 320 um across each, stay outside it. The other blocks are not drawn, so no total area is given.
+The ILFD core is drawn (`ilfd.area_um2` of `escort_ilfd` in the clean-clone CI run of ce466f1) and the controller's standard-cell area comes from the stock OpenROAD flow (`flow` bench of the same run). Every other block is estimated by `doc/area.py` from the netlists of the clean-clone CI run of ce466f1: a MOSFET counts its gate (w times l) and its drain and source areas, a MIM and a resistor their w times l, each times its multiplier, and the sum takes a layout factor of 1.3 on MIMs (plate spacing and straps) and 4 on transistors and resistors (guard rings, taps and local wiring). The same rule on the ILFD core's own schematic gives 8509 um2, against 32749 um2 drawn, because its tank trunks and mirrored floor plan take most of the core, so the VCO, an LC tank laid out the same way, takes the drawn core's ratio instead. Coils count their square outline, without a keep-out ring; the wiring between blocks and the pads are left out.
 
-![ILFD core layout](ilfd_layout.png)
+| block | area (um2) | source | how |
+|---|---|---|---|
+| bias | 13642 | estimated | 1350 um2 of MIM times 1.3, 2972 um2 of transistors and resistors times 4 |
+| pfd | 420 | estimated | 0 um2 of MIM times 1.3, 105 um2 of transistors and resistors times 4 |
+| cp | 5088 | estimated | 0 um2 of MIM times 1.3, 1272 um2 of transistors and resistors times 4 |
+| lpf | 19347 | estimated | 14448 um2 of MIM times 1.3, 141 um2 of transistors and resistors times 4 |
+| vco | 36937 | estimated | 5393 um2 of devices times 6.85, the drawn ILFD core's ratio |
+| vco_coil | 102400 | estimated | 320 um square outline, taken from the ILFD coil, its own size unrecorded |
+| ilfd | 32749 | drawn | ilfd.area_um2 of the drawn core |
+| ilfd_coil | 102400 | estimated | 320 um square outline, from its model |
+| dcc | 3670 | estimated | 1955 um2 of MIM times 1.3, 282 um2 of transistors and resistors times 4 |
+| div2_tspc (x2) | 80 | estimated | 0 um2 of MIM times 1.3, 10 um2 of transistors and resistors times 4 |
+| div4_static | 77 | estimated | 0 um2 of MIM times 1.3, 19 um2 of transistors and resistors times 4 |
+| escort_ctrl | 23442 | from the flow | standard-cell area, without fill and tap cells; the flow's die is 247.85 by 247.85 um (61430 um2) |
+| total | 340254 |  | 135454 um2 without the two coils |
 
-The drawn ILFD core, `build/gds/ilfd.gds` from `layout/ilfd.py` at commit d9a7a50, drawn by `doc/layout_plot.py` with the kit's KLayout colours: the 16 um tank trunks down both sides with the tap lines outside them, the coil pins at their top, the top source, the cross-coupled pair, the two fixed-MIM rows, the four bank bits from bit 3 down, the injection devices in their deep n-well on the axis with the coupling capacitors and gate resistors on either side, and the vlow divider.
+## Plots
+
+Every plot is drawn by `doc/plots.py` from the clean-clone CI run of ce466f1, ngspice-45 with sky130A, except the layout.
+
+- VCO tuning. Every band at vctl 0.45, 0.85 and 1.25 V at each corner (points), VCO schematic loaded by the extracted ILFD core (`vco` bench), with the `coldstart` bench's fitted curves (model, lines). The shaded band is 3.92 to 4.08 GHz, and the grey span the pump's 0.45 to 1.25 V.
+
+  ![VCO bands](vco_bands.png)
+
+- Lock transient at tt, ss and ff. Whole transistor loop, schematics with the extracted ILFD core (`loop` bench): the phase error at each reference edge after the pump is enabled, beside the model fitted at the same corner from the same preset, and vctl's mean and range over each reference cycle.
+
+  ![Lock transient at tt](lock_tt.png)
+
+  ![Lock transient at ss](lock_ss.png)
+
+  ![Lock transient at ff](lock_ff.png)
+
+- Phase noise at clk2g. Not drawn yet: it waits on the jitter estimate.
+
+- ILFD core layout. `build/gds/ilfd.gds` from `layout/` as last changed in 7d81ecd, drawn in the same commit by `doc/layout_plot.py` with the kit's KLayout colours: the 16 um tank trunks down both sides with the tap lines outside them, the coil pins at their top, the top source, the cross-coupled pair, the two fixed-MIM rows, the four bank bits from bit 3 down, the injection devices in their deep n-well on the axis with the coupling capacitors and gate resistors on either side, and the vlow divider.
+
+  ![ILFD core layout](ilfd_layout.png)
+
+<!-- end of budget -->

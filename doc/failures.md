@@ -29,6 +29,10 @@ Each note gives what went wrong, its cause and the fix. Figures are from schemat
 - **Pump sweeps stepping at every point.** In the pump current sweeps at ff, direct iteration and gmin stepping failed at each of the 111 DC points and source stepping then found them, about 4 minutes a sweep. DC sweeps skip gmin stepping, which gives the same currents within 1.5 nA of 194 uA in 27 s.
 - **Loop presets judged by a rule of their own.** The presets judged ILFD codes by 21 ns runs with their own 0.1 V swing and 0.1 period drift limits and no divider slips. They now walk by the ilfd bench's walk and judge each code by its 61 ns trial and judge. At tt and vmid that finds codes 3 to 10, where the ilfd bench at 4.0 GHz with its 200 mV start finds 3 to 11; the drive differs, not the rule.
 
+- **Model ahead of the transistor loop.** Over the first five cycles of the tt loop run of the clean-clone CI run of ce466f1 the model moved the phase error 158 ps where the transistors moved 94 ps, and `model_agreement` read 19.1 % against 20. A rerun of that deck with the pump current and the filter nodes saved showed four causes: the switching pump adds about 0.48 pF on cp_out beside C2, the AC-coupled varactor gates delivered 19.5 % of Kvco with an 88 ns time constant, the VCO was still warming up (4.7 MHz to come when the pump closed) and parked 1.2 MHz above 4.0 GHz, and near zero error the pump puts out up to 2.4 times its current times the error. Each is now measured by its own block run into a `LoopFit`, and the loop bench starts the model from its own first edge and trim offset. Offline on the same transistor errors the agreement fell to 1.3, 3.3 and 1.4 % at tt, ss and ff.
+- **Varactor gates slow to follow vctl.** The 140 kohm divider that biases the varactor gates left vvl with an 88 ns time constant, which set both the VCO's lag behind vctl and its slow warm-up. The divider is 2.85 um wide now (about 17 kohm, 0.19 mW more), which gives 17.9 % of Kvco late with a 24 ns time constant and a 25 ns warm-up at tt (the model bench's vctl step, `signoff sim` at tt).
+- **Phase margin under its row once the pump and the lag were modelled.** With C2 at 1.0 pF, the pump's switched capacitance and the 88 ns lag the model gave 46 to 49 degrees. Halving the C2 MIM and the faster gate bias gave 49.1 degrees for 122.5 MHz at ff, where the kept band's low Kvco puts the crossover near the zero. A 0.2 pF C2 made the fitted switched capacitance grow to 1.7 pF and gave 46.6 degrees at ff, so it was not kept. C1 went from 16 to 19 units (33 pF), which gives 51.3 to 54.7 degrees over the three references and corners (`signoff sim` of the model bench at each corner). The cold start at 122.5 MHz at tt then takes 29.76 us against 30 (coldstart bench, `signoff sim` at tt), and the whole loop's 125 MHz tone on vctl rose with the smaller C2 (about 1.0 mV at tt in the loop runs of `signoff sim`, -64.9 dBc at the VCO, against 0.39 mV before).
+
 ## VCO
 
 - **First cut at 5.4 to 9.4 GHz.** The tank capacitance was far too small. A fixed MIM was added and the bank and varactor were resized.
