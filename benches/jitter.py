@@ -17,7 +17,7 @@ from model import noise  # noqa: E402
 from model.spice import SimulationError, corner_from_environment  # noqa: E402
 
 REFERENCES = (122.5e6, 125e6, 127.5e6)
-WORKERS = 4
+WORKERS = 6
 RANDOM_GAIN = 1000                      # the random currents carry this many times the tank's noise power
 RANDOM_SAMPLE = 4e-12
 RANDOM_STOP = 56e-9
