@@ -121,11 +121,12 @@ clean:
 
 # The signoff run whose netlists, loop preset and fits the two targets below read
 RUN_FOLDER ?= build/signoff/escort
+RUN_NAME ?= the signoff run in $(RUN_FOLDER)
 
 # The whole transistor loop at tt again with every block on its own supply, from the loop bench's
 # header, netlists and preset in RUN_FOLDER, into doc/power.json, outside CI
 power: $(VENV)/done
-	$(VENV)/bin/python doc/power.py $(RUN_FOLDER)/spec/loop/tt build/power --preset $(RUN_FOLDER)/spec/loop/tt/command.log
+	$(VENV)/bin/python doc/power.py $(RUN_FOLDER)/spec/loop/tt build/power --preset $(RUN_FOLDER)/spec/loop/tt/command.log --name "$(RUN_NAME)"
 
 # Capture range and hold range of the controller around each corner's coldstart fit in RUN_FOLDER,
 # and the hold range at tt with the bands moved by the vco bench's runs at -40 and 125 C, into

@@ -475,7 +475,12 @@ def jitter_section(run, name):
             "pump, the filter, the varactors' gate bias and the DCC and buffer each have their own `.noise` run, "
             "and the loop model fitted at tt shapes each line. The reference is taken as noiseless.\n\n"
             + table(["source", "rms jitter at clk2g (ps), estimate"], rows)
-            + f"\n\nThe largest single lines (ps): {largest}. Halving the kick halved the phase step "
+            + f"\n\nThe lines are shaped by the loop that small noise sees. Within 20 ps of lock the pump's charge "
+            f"a cycle rises as {number('icp_near_lock_ua', 1)} uA times the error, against its "
+            f"{run.number('model', 'tt', 'icp_ua', 1)} uA of current, so that loop is "
+            f"{number('bw_near_lock_mhz', 2)} MHz wide with {number('pm_near_lock_deg', 1)} degrees of margin. "
+            f"Shaped by the linear loop of the average current the total is {number('rj_linear_loop_ps')} ps. "
+            f"The largest single lines (ps): {largest}. Halving the kick halved the phase step "
             f"(ratio {number('isf_half_ratio', 4)}). The free-running VCO's phase noise from its own devices is "
             f"{number('vco_pn_1mhz_dbc', 1)} dBc/Hz at 1 MHz from 4.0 GHz, mostly the tail current's low-frequency "
             "noise turned into frequency through the mean of the tail's phase response. The DCC's share is "
@@ -657,7 +662,7 @@ def power_section(power, run, name):
     whole = run.value("loop", "tt", "power_mw")
     total = power["sum_mw"]
     rows.append(["sum", f"{total:.3f}", ""])
-    netlists = named(power["netlists"], run.spec.parent, name)
+    netlists = power["run"]
     preset = power["preset"]
 
     # blocks that a bench also prints, in the loop and on their own
@@ -665,14 +670,16 @@ def power_section(power, run, name):
     covered = [key for key, value in printed.items() if value is not None]
     alone = sum(float(printed[key]) for key in covered)
     in_loop = sum(merged[key] for key in covered)
-    if whole is None:
-        comparison = "The CI run's `loop.power_mw` was not printed, so the sum is not checked against it."
+    if power.get("run_power_mw") is None:
+        comparison = f"The loop bench's `power_mw` of {netlists} was not printed, so the sum is not checked against it."
     else:
-        difference = total - float(whole)
-        share = 100 * abs(difference) / float(whole)
-        comparison = (f"The blocks add up to {total:.3f} mW against the {float(whole):.3f} mW of the CI run's whole "
-                      f"loop (`loop.power_mw`, row `power`), {abs(difference):.3f} mW ({share:.3f} %) "
-                      f"{'less' if difference < 0 else 'more'}, so the split run repeats the CI run's operating point.")
+        difference = total - power["run_power_mw"]
+        share = 100 * abs(difference) / power["run_power_mw"]
+        comparison = (f"The blocks add up to {total:.3f} mW against the {power['run_power_mw']:.3f} mW of that run's "
+                      f"whole loop (`loop.power_mw`), {abs(difference):.3f} mW ({share:.3f} %) "
+                      f"{'less' if difference < 0 else 'more'}, so the split run repeats its operating point.")
+    if whole is not None and netlists != name:
+        comparison += f" In {name} the whole loop draws {float(whole):.3f} mW (row `power`)."
     flow = run.value("flow", "tt", "power_125_mw")
     return ("## Power by block\n\n"
             "`doc/power.py` (`make power`, outside CI) runs the loop bench's whole transistor loop at tt once more "
@@ -681,7 +688,7 @@ def power_section(power, run, name):
             f"vctl {preset['vctl_v']:.4f} V) and its {power['cycles_closed']} closed reference cycles, each supply "
             f"averaged over the last {power['cycles_averaged']} as the bench's `power_mw` is (lock error "
             f"{power['lock_err_ps']:.1f} ps there). Schematics, with the extracted ILFD core. The block benches' "
-            "own figures of the CI run are set beside them; each runs its block alone at its own operating point. "
+            f"own figures of {name} are set beside them; each runs its block alone at its own operating point. "
             "The bias row includes the reference currents that the bias sends to the pump and the VCO.\n\n"
             + table(["block", "in the locked loop (mW)", "block bench at tt (mW)"], rows)
             + f"\n\n{comparison} The blocks that a bench also prints ({', '.join(covered)}) draw {in_loop:.2f} mW in "

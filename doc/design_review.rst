@@ -215,15 +215,15 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
    * - X7
      - The transistor loop is 7 to 10 % slower than the model at every corner, and ``model_agreement`` has 1 % left at tt.
      - medium
-     - Not covered yet. The jitter and release work compares the first ten cycles of the transistor run with the model's and corrects the model or the run's start.
-     - Not covered yet. ``model_agreement`` with its margin, and a fit to the transistor transient beside the model's bandwidth in the datasheet.
+     - A rerun of the CI run of ce466f1's tt loop deck with the pump current and filter nodes saved showed what the model missed: the switching pump's capacitance on cp_out, the pump's charge a cycle near zero error (up to 2.4 times its current times the error), the AC-coupled varactor gates delivering 19.5 % of Kvco with an 88 ns time constant, and a VCO still warming up and parked 1.2 MHz high when the pump closed. Each now comes from its own block run into a ``LoopFit`` (``model/fit.py``, ``model/loop.py``), in the model, loop and jitter benches, and the loop bench starts the model from its own first edge and trim offset. The varactor gates' bias divider was made about 8 times stiffer, which cut the lag to about 18 % with 24 ns and the warm-up to 25 ns, and with the pump and lag modelled the phase margin fell under 50 degrees at ff, so C2's MIM was halved and C1 went from 16 to 19 units (design failure notes).
+     - ``model_agreement`` 6.5, 6.3 and 5.0 % at tt, ss and ff in the clean-clone CI run of 7e08be4 (schematic loop with the extracted ILFD core). The loop bench prints the model's bandwidth at its preset beside that of a linear loop fitted to the transistor transient: 1.492 against 1.470 MHz at tt, 1.788 against 1.717 at ss and 1.575 against 1.490 at ff; the datasheet's loop table gives both. The model bench's margin is 51.3 to 54.7 degrees over the corners and references.
    * - X8
      - The ILFD swings 0.1 to 0.2 V, so the DCC's input noise over its slope is a jitter source.
      - medium
-     - Not covered yet. The jitter estimate takes the DCC's and buffer's noise at the chosen code's least swing over the range.
-     - Not covered yet. The jitter by source lists the DCC's share at the centre and at the range ends (row ``random_jitter``, pending).
+     - The jitter bench runs the oscillator at the band, vctl and ILFD code of each of the three references and takes the DCC's and buffer's noise at clk2g, with their inputs held at the crossing, over the gain from the input and the ILFD's differential slope at the crossing; the total uses the least swing of the three.
+     - The jitter bench prints ``rj_dcc_at_1225_ps``, ``rj_dcc_at_1250_ps`` and ``rj_dcc_at_1275_ps``: 0.353, 0.311 and 0.295 ps at tt in the clean-clone CI run of 7e08be4 (estimate), with 0.262, 0.277 and 0.284 V of ILFD swing. The DCC is the third source of the 0.768 ps total, after the tail current's flicker and the bias's white noise through the tail mirror.
    * - X9
      - The whole loop's vctl carries 20 to 30 dB more 125 MHz than the spur bench, so the datasheet's spur leaves out a mechanism of the whole loop.
      - medium
-     - Not covered yet. The jitter and release work finds the mechanism from the loop bench's own data and prints a whole-loop spur beside the spur bench's.
-     - Not covered yet. The loop bench prints its 125 MHz vctl content and the spur it implies at every corner.
+     - From the loop bench's own waveforms: the tone has the shape and phase of a net pump charge at each reference edge, which makes up a DC current that the running VCO's varactors draw from vctl, and clk2g's edges carry the phase modulation that the vctl tone implies within about 1 dB; no direct 125 MHz path of the divider's load shows. The spur bench's VCO does not run, so it misses this. The loop bench fits the tone and the drift together (``model/measure.py``) and prints the tone, the spur it implies at the VCO and the spur from clk2g's edges; the datasheet gives the whole loop's spur.
+     - ``vctl_ref_uv``, ``loop_spur_dbc`` and ``clk2g_spur_dbc`` at every corner, with a unit test on a synthetic tone, drift and 8 GHz term. In the clean-clone CI run of 7e08be4: 1.05, 0.51 and 1.79 mV, -64.6, -68.3 and -59.9 dBc at the VCO and -71.0, -75.8 and -67.1 dBc at clk2g (tt, ss, ff), against the spur bench's -93 to -96 dBc. The halved C2 raised the tone from 0.39 mV at tt in the CI run of ce466f1.

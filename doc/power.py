@@ -117,12 +117,21 @@ def block_power(t, waves, blocks, vdd, cycles):
     return found
 
 
+def measure_logged_power(command_log):
+    """The loop bench's own power_mw in its command.log, or None."""
+    for line in Path(command_log).read_text().splitlines():
+        if line.startswith("power_mw = "):
+            return float(line.split("=")[1])
+    return None
+
+
 def main():
     parser = argparse.ArgumentParser(description="Supply power of each block in the locked transistor loop")
     parser.add_argument("netlists", help="a signoff bench run folder holding header.spice and cells.spice")
     parser.add_argument("out", help="folder for the decks and the results")
     parser.add_argument("--preset", help="a loop bench's command.log whose preset is taken instead of searched")
     parser.add_argument("--json", default=str(ROOT / "doc" / "power.json"), help="results file")
+    parser.add_argument("--name", default="the run of the netlists' folder", help="the run's name for the datasheet")
     args = parser.parse_args()
     sys.stdout.reconfigure(line_buffering=True)
     started = time.time()
@@ -160,10 +169,11 @@ def main():
         print(f"{block:24s} {value:8.3f} mW")
     print(f"{'sum':24s} {total:8.3f} mW")
     print(f"lock error over the last {cycles} cycles {lock_error:.1f} ps")
+    logged = measure_logged_power(args.preset) if args.preset else None
     result = {
-        "corner": corner.name, "netlists": str(Path(args.netlists).resolve()),
+        "corner": corner.name, "netlists": args.netlists, "run": args.name, "run_power_mw": logged,
         "preset": {"vco_band": preset.band, "ilfd_band": preset.ilfd_band, "vctl_v": round(preset.vctl, 4),
-                   "from": str(Path(args.preset).resolve()) if args.preset else "searched"},
+                   "from": args.preset or "searched"},
         "cycles_closed": loop_bench.LOOP_CYCLES, "cycles_averaged": cycles, "lock_err_ps": round(lock_error, 2),
         "vctl_final_v": round(float(run.waves["v(vctl)"][-1]), 4),
         "power_mw": {block: round(value, 4) for block, value in power.items()}, "sum_mw": round(total, 4),

@@ -8,7 +8,7 @@ sys.path.insert(0, str(ROOT / "doc"))
 
 import datasheet  # noqa: E402
 
-POWER = {"corner": "tt", "netlists": "elsewhere/loop/tt", "preset": {"vco_band": 6, "ilfd_band": 5, "vctl_v": 0.8287},
+POWER = {"corner": "tt", "netlists": "elsewhere/loop/tt", "run": "the other run", "run_power_mw": 10.5, "preset": {"vco_band": 6, "ilfd_band": 5, "vctl_v": 0.8287},
          "cycles_closed": 90, "cycles_averaged": 16, "lock_err_ps": 7.0, "sum_mw": 10.0,
          "power_mw": {"bias": 0.3, "pfd": 0.1, "cp": 0.5, "lpf": -1e-5, "vco": 6.0, "div_a": 0.05, "div_b": 0.05,
                       "controller input loads": 3e-4}}
@@ -31,12 +31,12 @@ def test_power_rows_merge_the_dividers_and_compare_with_the_whole_loop(tmp_path)
     assert "| lpf | 0.000 | no bench prints it |" in text
     assert "0.500 mW (4.762 %) less" in text
     assert "draw 6.40 mW in the loop against 6.86 mW on their own benches" in text
-    assert "`elsewhere/loop/tt`" in text
+    assert "bench of the other run at tt" in text
 
 
 def test_power_without_the_whole_loop_figure_says_so(tmp_path):
     run = fake_run(tmp_path, {("vco", "power_mw"): 6.4})
-    assert "was not printed" in datasheet.power_section(POWER, run, "the run")
+    assert "was not printed" in datasheet.power_section(dict(POWER, run_power_mw=None), run, "the run")
 
 
 def test_lost_lock_is_tied_to_the_curve_end_only_when_every_run_shows_it():

@@ -13,37 +13,37 @@ controller (ref/4): vco_band, ilfd_band, cp_en, lpf_hold, bias_en, dcc_en <- cou
 
 ## Results
 
-The table is written by `doc/results.py` from the clean-clone CI run of commit d9a7a50 on 2026-12-22, at the specification's three corners (tt 1.80 V 27 C; ss 1.71 V 125 C with res and cap high; ff 1.89 V -40 C with res and cap low). The ILFD core is drawn, and every bench that simulates it runs its extracted netlist (capacitance only); the other blocks are simulations of their schematic netlists with junction areas and the estimated wire loads. signoff's `netlist` column reads "schematic" for every row, because each bench also simulates blocks that are not drawn. The `model` rows (bandwidth, phase margin) come from the loop model fitted at each corner to block runs of the same netlists, and the `coldstart` rows (lock time, cold-start count, bands locked at the reset offset, and the controller's answers to a slip or a stopped fb) from the controller in Icarus around the plant fitted the same way; the `flow` rows come from the controller's routed layout in the stock OpenROAD flow; `model_agreement` compares the model with the transistor loop. A row with several values at a corner (one for each reference, or the mismatch samples) shows their range.
+The table is written by `doc/results.py` from the clean-clone CI run of commit 7e08be4 on 2026-12-23, at the specification's three corners (tt 1.80 V 27 C; ss 1.71 V 125 C with res and cap high; ff 1.89 V -40 C with res and cap low). The ILFD core is drawn, and every bench that simulates it runs its extracted netlist (capacitance only); the other blocks are simulations of their schematic netlists with junction areas and the estimated wire loads. signoff's `netlist` column reads "schematic" for every row, because each bench also simulates blocks that are not drawn. The `model` rows (bandwidth, phase margin) come from the loop model fitted at each corner to block runs of the same netlists, and the `coldstart` rows (lock time, cold-start count, bands locked at the reset offset, and the controller's answers to a slip or a stopped fb) from the controller in Icarus around the plant fitted the same way; the `flow` rows come from the controller's routed layout in the stock OpenROAD flow; `model_agreement` compares the model with the transistor loop. A row with several values at a corner (one for each reference, or the mismatch samples) shows their range.
 
-In that run `.ci/run` passed in 42.6 minutes. `signoff/escort.toml` ended in SIGNOFF OPEN: every row it missed is in `signoff/pending`, `random_jitter`, not built, and `ilfd_run_inside_low` and `ilfd_run_inside_high` at ff and `ilfd_reset_offset` at ss, each with three recorded attempts. Its three faults, `win_sampled_at_logic_clock`, `pfd_reset_nor_long` and `lpf_r1_narrow_unit`, were all caught. All nine cold starts locked, in 23.2 to 29.6 us; the 122.5 MHz start at tt, whose trim walks a run of nine codes, comes within 0.43 us of the 30 us row. `signoff/escort_ilfd.toml`, the drawn core alone, ended in SIGNOFF PASS: DRC, LVS, extraction, its fault `ilfd_injection_gate_via`, and its lock row on the extracted core driven by a sine at the VCO's least swing: 3.644 GHz to at least 4.450 GHz at tt, 3.825 to 4.263 GHz at ss and at least 3.550 to at least 4.450 GHz at ff. SIGNOFF OPEN is not a sign-off: only SIGNOFF PASS is signed off.
+In that run `.ci/run` passed in 53.6 minutes, more than the 45 minutes aimed at (see the run-time table). `signoff/escort.toml` ended in SIGNOFF OPEN: every row it missed is in `signoff/pending`, `ilfd_run_inside_low` and `ilfd_run_inside_high` at ff and `ilfd_reset_offset` at ss, each with its three attempts recorded in files under `signoff/attempts/`, which the rows name as `out_of_reach`. Its three faults, `win_sampled_at_logic_clock`, `pfd_reset_nor_long` and `lpf_r1_narrow_unit`, were all caught. The random jitter at clk2g is 0.768 ps rms at tt, an estimate from simulated sensitivities and device noise with the reference taken as noiseless, against 1.5 ps (and the stretch row's 1.2). All nine cold starts locked, in 23.4 to 29.8 us; the 122.5 MHz start at tt, whose trim walks a run of nine codes, comes within 0.24 us of the 30 us row. `signoff/escort_ilfd.toml`, the drawn core alone, ended in SIGNOFF PASS: DRC, LVS, extraction, its fault `ilfd_injection_gate_via`, and its lock row on the extracted core driven by a sine at the VCO's least swing: 3.644 GHz to at least 4.450 GHz at tt, 3.825 to 4.263 GHz at ss and at least 3.550 to at least 4.450 GHz at ff. SIGNOFF OPEN is not a sign-off: only SIGNOFF PASS is signed off. `signoff run --release` of `signoff/escort_ilfd.toml` on a clone of 7e08be4 ended in SIGNOFF PASS. A release run of `signoff/escort.toml` was not made: a whole run of it takes longer than this change had left, and it is still open.
 
 <!-- results: written by doc/results.py from a signoff run's spec/values.csv -->
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| lock_tt | at most 50 ps | 6.95 |  |  | met |
-| lock_corners | at most 50 ps | 6.95 | 16.41 | 8.94 | met |
-| lock_start_error | at least 500 ps | 853.13 | 850.71 | 851.51 | met |
-| model_agreement | at most 20 % of step | 19.14 | 14.43 | 16.17 | met |
-| power | at most 40 mW | 19.091 |  |  | met |
-| ilfd_lock_low | at most 3.85 GHz | 3.7038 | 3.8079 | 3.7475 | met |
-| ilfd_lock_high | at least 4.15 GHz | 4.3871 | 4.2644 | 4.4866 | met |
+| lock_tt | at most 50 ps | 6.47 |  |  | met |
+| lock_corners | at most 50 ps | 6.47 | 6.89 | 22.32 | met |
+| lock_start_error | at least 500 ps | 851.14 | 849.84 | 852.04 | met |
+| model_agreement | at most 20 % of step | 6.47 | 6.34 | 4.97 | met |
+| power | at most 40 mW | 19.253 |  |  | met |
+| ilfd_lock_low | at most 3.85 GHz | 3.7036 | 3.8079 | 3.7477 | met |
+| ilfd_lock_high | at least 4.15 GHz | 4.3872 | 4.2641 | 4.4863 | met |
 | lock_cycles_count | at most 0 | 0 | 0 | 0 | met |
 | lock_cycles_sign | at least 1 | 1 | 1 | 1 | met |
-| lock_time | at most 30 us | 26.56 to 29.57 | 23.2 to 25.02 | 24.67 to 25.09 | met |
-| ref_spur | at most -40 dBc | -97.13 | -99.78 | -97.04 | met |
-| ref_spur_stretch | at most -45 dBc | -97.13 | -99.78 | -97.04 | stretch, gates nothing |
-| lock_fitted | at most 50 ps | 17.42 | 23.5 | 15.74 | met |
-| lock_fitted_start_error | at least 500 ps | 802.23 | 801.58 | 801.79 | met |
+| lock_time | at most 30 us | 26.72 to 29.76 | 23.36 to 24.99 | 24.77 to 24.96 | met |
+| ref_spur | at most -40 dBc | -93.32 | -96.23 | -93.76 | met |
+| ref_spur_stretch | at most -45 dBc | -93.32 | -96.23 | -93.76 | stretch, gates nothing |
+| lock_fitted | at most 50 ps | 16.57 | 22.17 | 14.7 | met |
+| lock_fitted_start_error | at least 500 ps | 802.86 | 804.06 | 802.22 | met |
 | duty_cycle | at least 48 and at most 52 % | 50.357 | 49.943 | 50.597 | met |
 | duty_cycle_mismatch | at least 48 and at most 52 % | 49.258 to 50.773 |  |  | met |
-| vco_cover_low | at most 3.92 GHz | 3.5846 | 3.4678 | 3.7134 | met |
-| vco_cover_high | at least 4.08 GHz | 4.4122 | 4.313 | 4.5143 | met |
-| vco_band_overlap | at least 20 % of band step | 128 | 128 | 114.2 | met |
-| loop_bandwidth_low | at least 0.85 MHz | 1.5131 to 1.6997 | 1.6958 to 1.8166 | 1.1851 to 1.7056 | met |
-| loop_bandwidth_high | at most 2.6 MHz | 1.5131 to 1.6997 | 1.6958 to 1.8166 | 1.1851 to 1.7056 | met |
-| phase_margin | at least 50 deg | 56.25 to 57.03 | 53.58 to 54.6 | 54.52 to 56.11 | met |
-| random_jitter | at most 1.5 ps rms |  |  |  | open, in pending |
-| random_jitter_stretch | at most 1.2 ps rms |  |  |  | stretch, gates nothing |
+| vco_cover_low | at most 3.92 GHz | 3.5849 | 3.468 | 3.7138 | met |
+| vco_cover_high | at least 4.08 GHz | 4.4131 | 4.3131 | 4.5161 | met |
+| vco_band_overlap | at least 20 % of band step | 128.5 | 127.4 | 115.7 | met |
+| loop_bandwidth_low | at least 0.85 MHz | 1.4988 to 1.7834 | 1.6716 to 1.7885 | 0.9473 to 1.6687 | met |
+| loop_bandwidth_high | at most 2.6 MHz | 1.4988 to 1.7834 | 1.6716 to 1.7885 | 0.9473 to 1.6687 | met |
+| phase_margin | at least 50 deg | 52.56 to 54.74 | 51.27 to 52.54 | 52.72 to 53.81 | met |
+| random_jitter | at most 1.5 ps rms | 0.7678 |  |  | met |
+| random_jitter_stretch | at most 1.2 ps rms | 0.7678 |  |  | stretch, gates nothing |
 | logic_failures | at most 0 | 0 |  |  | met |
 | logic_cases | at least 8 | 21 |  |  | met |
 | logic_unreachable_flagged | at least 1 | 2 |  |  | met |
@@ -58,8 +58,8 @@ In that run `.ci/run` passed in 42.6 minutes. `signoff/escort.toml` ended in SIG
 | flow_ref_clock | at least 135 MHz | 135 |  |  | met |
 | flow_route_violations | at most 0 | 0 |  |  | met |
 | flow_antenna_violations | at most 0 | 0 |  |  | met |
-| hold_settle_from_low | at most 5 us | 1.4282 | 2.04203 | 0.982318 | met |
-| hold_settle_from_high | at most 5 us | 1.57623 | 2.22971 | 1.07613 | met |
+| hold_settle_from_low | at most 5 us | 1.68914 | 2.41453 | 1.1618 | met |
+| hold_settle_from_high | at most 5 us | 1.86328 | 2.63521 | 1.27221 | met |
 | ilfd_device_voltage | at most 1.89 V | 1.8 | 1.71 | 1.89 | met |
 | ilfd_run_inside_low | at least 1 | 1 | 2 | 0 | open, in pending |
 | ilfd_run_inside_high | at most 14 | 10 | 6 | 15 | open, in pending |
@@ -80,10 +80,10 @@ In that run `.ci/run` passed in 42.6 minutes. `signoff/escort.toml` ended in SIG
 | fb_stop_rejected | at least 1 | 1 | 1 | 1 | met |
 | fb_stop_lol | at least 1 | 1 | 1 | 1 | met |
 | ilfd_reset_offset | at most 0 | 0 | 7 | 0 | open, in pending |
-| loop_bandwidth_tt | at least 1.35 and at most 1.65 MHz | 1.5131 |  |  | met |
+| loop_bandwidth_tt | at least 1.35 and at most 1.65 MHz | 1.4988 |  |  | met |
 <!-- end of results -->
 
-The jitter row needs the estimate by source (the VCO's impulse sensitivity and `.noise` of each block), which is not built yet, so it stands in `signoff/pending` with every other open row and part. Details of each block are in the datasheet, `doc/datasheet.md`.
+The jitter by source, the phase noise plot, the pin and register tables, power by block, area and the capture and hold range are in the datasheet, `doc/datasheet.md`, which names the run of every figure.
 
 ## Commands
 
@@ -213,24 +213,23 @@ The `loop` bench finds its presets as the controller would: the band nearest 4.0
 
 ## Benches and run time
 
-Each bench runs on one thread at each corner, and signoff runs eight of them side by side, starting them in the order of the rows; `make test` runs the two configurations at once, so their pools share the eight cores. The minutes below are the spans of each run's folder in the clean-clone CI run of commit d9a7a50 on 8 cores (`.ci/run` with an empty HOME, with nothing else running on the machine). The whole run took 42.6 minutes: about 0.8 for the build, the layout and the unit tests, 36.7 for the rows of `escort` and 5.1 for its three faults; `escort_ilfd` ran beside them, 8.7 to 11.2 minutes for its row's three runs and seconds for DRC, LVS, extraction and its fault. The longest single runs are the loop bench at ff, 21.9 minutes, and the `coldstart` bench at ff, 20.2. The `coldstart` bench, whose rows follow the loop, ilfd and cycles rows, starts at 12.1, 13.3 and 17.2 minutes and ends the rows at 37.5 at ff; the `flow` bench runs from 27.7 to 35.6. The eight DCC mismatch samples took 0.9 to 1.0 minutes each.
-
-Against the CI run of the code of 7d81ecd (46.4 minutes, with the `coldstart` bench at ff stopped early by two failed cold starts), each injection device alone now runs in the `core` mode of `escort_ilfd` on the sine-driven core, about 12 cheap trials a corner, and no longer in the full ilfd bench, where it took about 13 trials of the whole oscillator a corner; the full ilfd bench fell from 22.8, 19.5 and 24.8 minutes to 17.5, 12.5 and 16.5. A CI run of those earlier benches with the VCO's fixed MIMs at 21.42 um took 63.0 minutes on a machine of the same kind, so the time depends on the machine as much as on the benches.
+Each bench runs on one thread at each corner, and signoff runs eight of them side by side, starting them in the order of the rows; `make test` runs the two configurations at once, so their pools share the eight cores. The jitter bench and the model runs inside the loop, model and jitter benches start several ngspice runs of their own side by side. The minutes below are the spans of each run's folder in the clean-clone CI run of commit 7e08be4 on 8 cores (`.ci/run` with an empty HOME). It took 53.6 minutes, and for its first 20 minutes a `signoff run --release` of `escort_ilfd` ran on the same machine; the clean-clone CI run of 94233d6, the same benches except the spur bench's longer probes, took 51.3 minutes with nothing else running. Both are over the 45 minutes aimed at. The `coldstart` bench at ff, started at 23.6 minutes when the first ilfd run ends, ends the rows at 45.7, and the faults then take 7.5 minutes, most of it the model bench under `lpf_r1_narrow_unit`. The model runs that the loop bench now makes after its transistor run lengthen the longest benches by about 3 minutes a corner, and the jitter bench, whose rows come late in the pool, runs from 36.0 to 43.9 minutes.
 
 | bench | kind | what it runs | tt | ss | ff | time-out |
 |---|---|---|---|---|---|---|
-| loop | command | presets (band by bisection, ILFD code by the ilfd bench's walk and judge, vctl), 90 reference cycles of the whole loop, then the model from the same start | 18.5 | 16.5 | 21.9 | 80 |
-| ilfd | command | the dcc's least input, the VCO driving the ILFD, slip-free codes at 4.0 GHz and the code past each end, lock range with both injection devices to 10 MHz, 61 ns trials | 17.5 | 12.5 | 16.5 | 70 |
-| ilfd (`escort_ilfd`) | command | the same bench in its `core` mode: the extracted core and its coil alone, driven by a sine at the VCO's least swing, the walk, the chosen code and its lock range, then each injection device alone in 0.1 GHz steps | 10.0 | 8.7 | 11.2 | 25 |
-| cycles | command | the loop's presets, then ten cycles of the whole loop from each side of lock | 11.3 | 9.3 | 10.3 | 50 |
-| coldstart | command | 16 bands at vmid with the ILFD at the reset offset, lock edges of the kept ILFD code, bank curve, hold, window thresholds and start runs, three cold starts with the controller in Icarus, then one slip and one fb stop in lock, and the last clean code of the trim's walk slipping every 20 and 40 cycles or stopping fb | 15.4 | 18.2 | 20.2 | 90 |
-| spur | command | PFD, pump and filter in lock at vctl 0.45 V, the locked vctl and 1.25 V, the worst lock run again at reltol 1e-4, Kvco from the vco bench's code | 4.0 | 4.2 | 4.2 | 35 |
-| settle | command | tuning and vctl charge on the oscillator, then transistor PFD, pump, filter and bias around the fitted VCO and dividers, 2 us | 3.1 | 2.7 | 3.0 | 20 |
+| loop | command | presets (band by bisection, ILFD code by the ilfd bench's walk and judge, vctl), 90 reference cycles of the whole loop, then the model from the same start with the pump's charge table and capacitance and the VCO's vctl step | 26.8 | 24.4 | 28.8 | 80 |
+| ilfd | command | the dcc's least input, the VCO driving the ILFD, slip-free codes at 4.0 GHz and the code past each end, lock range with both injection devices to 10 MHz, 61 ns trials | 24.0 | 18.2 | 22.6 | 70 |
+| ilfd (`escort_ilfd`) | command | the same bench in its `core` mode: the extracted core and its coil alone, driven by a sine at the VCO's least swing, the walk, the chosen code and its lock range, then each injection device alone in 0.1 GHz steps | 14.5 | 12.5 | 15.8 | 25 |
+| cycles | command | the loop's presets, then ten cycles of the whole loop from each side of lock | 17.4 | 15.9 | 11.2 | 50 |
+| coldstart | command | 16 bands at vmid with the ILFD at the reset offset, lock edges of the kept ILFD code, bank curve, hold, window thresholds and start runs, three cold starts with the controller in Icarus, then one slip and one fb stop in lock, and the last clean code of the trim's walk slipping every 20 and 40 cycles or stopping fb | 16.4 | 19.5 | 22.1 | 90 |
+| spur | command | PFD, pump and filter in lock at vctl 0.45 V, the locked vctl and 1.25 V, the worst lock run again at reltol 1e-4, Kvco from the vco bench's code | 5.9 | 5.6 | 5.2 | 35 |
+| settle | command | tuning and vctl charge on the oscillator, then transistor PFD, pump, filter and bias around the fitted VCO and dividers, 2 us | 3.1 | 2.6 | 3.0 | 20 |
 | dcc | deck | a 2 GHz sine with a 4 GHz term, 0.7 us at 0.22 V and 0.5 us at 0.1 V, integrator held then settled | 0.9 | 0.8 | 1.0 | 20 |
-| vco | command | 16 bands at vctl 0.45, 0.85 and 1.25 V, Kvco and ripple through R3 and C3, vctl capacitance, device voltages | 2.2 | 2.0 | 2.5 | 25 |
-| model | command | kept band of each reference by bisection, its tuning near lock, pump, filter, vctl capacitance, reset pulse and divider delay, bandwidth and margin | 2.9 | 2.8 | 3.5 | 30 |
-| hold | deck | bias and filter loaded by the vco and ilfd cells (coils as their DC paths), vctl from 0 V and from vdd to vmid | 0.3 | 0.4 | 0.4 | 5 |
-| divider | deck | the divider chain at 0.1, 1.8, 2.0 and 2.1 GHz, 16 feedback periods each | 1.4 | 1.3 | 1.6 | 20 |
-| pfd | deck | thirteen phase offsets from -600 to 600 ps and two fb stops, pfd driving the cp cell, both windows | 1.9 | 1.7 | 1.8 | 20 |
+| vco | command | 16 bands at vctl 0.45, 0.85 and 1.25 V, Kvco and ripple through R3 and C3, vctl capacitance, device voltages | 2.2 | 2.0 | 2.3 | 25 |
+| model | command | kept band of each reference by bisection, its tuning near lock, pump, filter, vctl capacitance, reset pulse and divider delay, the pump's charge table and switched capacitance and the VCO's vctl step, bandwidth and margin | 4.5 | 4.0 | 5.2 | 30 |
+| hold | deck | bias and filter loaded by the vco and ilfd cells (coils as their DC paths), vctl from 0 V and from vdd to vmid | 0.2 | 0.3 | 0.4 | 5 |
+| divider | deck | the divider chain at 0.1, 1.8, 2.0 and 2.1 GHz, 16 feedback periods each | 1.9 | 1.8 | 2.0 | 20 |
+| pfd | deck | thirteen phase offsets from -600 to 600 ps and two fb stops, pfd driving the cp cell, both windows | 2.4 | 2.4 | 2.3 | 20 |
+| jitter | command | the loop fitted as in the model bench, kicks into the running VCO and ILFD at four nodes, held-node `.noise` at 24 phases, `.noise` of the pump, filter, varactor bias and DCC and buffer, the ILFD's swing at each reference, and the seeded random-current run | 7.9 | | | 40 |
 | logic | command | 21 cocotb cases around the plant model and the Icarus reset test, one run | 0.6 | | | 10 |
-| flow | command | the controller through the stock OpenROAD flow, timing at the slow and fast corners and power at typical, one run | 8.0 | | | 30 |
+| flow | command | the controller through the stock OpenROAD flow, timing at the slow and fast corners and power at typical, one run | 9.3 | | | 30 |

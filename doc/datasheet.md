@@ -2,9 +2,9 @@
 
 escort-lc is a 4.0 GHz integer-N LC PLL for a SKY130 1.8 V chip. It takes a 125 MHz CMOS reference and delivers a 2.0 GHz half-rate clock, corrected to 50% duty, to a serializer load of 100 fF plus 50 fF of wire. A controller at the reference divided by 4 calibrates the VCO band and the ILFD band at start-up and reports lock.
 
-<!-- source: written by doc/datasheet.py from the clean-clone CI run of ce466f1 -->
+<!-- source: written by doc/datasheet.py from the clean-clone CI run of 7e08be4 -->
 
-Every figure here comes from the clean-clone CI run of ce466f1 (`.ci/run`, which runs `signoff run` on `signoff/escort.toml` and `signoff/escort_ilfd.toml`, whole), called the CI run below, at the specification's three corners: tt (1.80 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low). The exceptions name their own runs: the crossing corners and the sections on runs outside CI, the extraction table, which sets make ilfd-schematic on the tree of d9a7a50 beside the CI run, the block power (`make power`), the capture and hold range (`make capture`, the model with the controller) and the area of the blocks not yet drawn, which is estimated from their netlists.
+Every figure here comes from the clean-clone CI run of 7e08be4 (`.ci/run`, which runs `signoff run` on `signoff/escort.toml` and `signoff/escort_ilfd.toml`, whole), called the CI run below, at the specification's three corners: tt (1.80 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low). The exceptions name their own runs: the crossing corners and the sections on runs outside CI, the extraction table, which sets make ilfd-schematic on the tree of d9a7a50 beside the CI run, the block power (`make power`), the capture and hold range (`make capture`, the model with the controller) and the area of the blocks not yet drawn, which is estimated from their netlists.
 
 <!-- end of source -->
 
@@ -110,15 +110,15 @@ The register port is synchronous to clk_logic. Reset values are read from the RT
 
 ## Figures
 
-<!-- tables: written by doc/datasheet.py from the bench outputs of the clean-clone CI run of ce466f1 -->
+<!-- tables: written by doc/datasheet.py from the bench outputs of the clean-clone CI run of 7e08be4 -->
 
 ### Loop, model fitted at each corner (model)
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| bandwidth at 122.5, 125 and 127.5 MHz (MHz) | 1.70, 1.51, 1.61 | 1.70, 1.82, 1.75 | 1.19, 1.60, 1.71 | 0.85 to 2.6 |
-| phase margin at the same references (deg) | 56.2, 57.0, 56.7 | 54.6, 53.6, 54.2 | 54.5, 56.1, 56.1 | at least 50 |
-| cold start to lock at the same references (us) | 29.6, 26.6, 27.0 | 25.0, 23.2, 23.5 | 25.1, 24.8, 24.7 | at most 30 |
+| bandwidth at 122.5, 125 and 127.5 MHz (MHz) | 1.67, 1.50, 1.78 | 1.67, 1.79, 1.71 | 0.95, 1.57, 1.67 | 0.85 to 2.6 |
+| phase margin at the same references (deg) | 53.5, 54.7, 52.6 | 52.5, 51.3, 52.2 | 52.7, 53.8, 53.5 | at least 50 |
+| cold start to lock at the same references (us) | 29.8, 26.7, 26.9 | 25.0, 23.4, 23.5 | 25.0, 24.8, 24.8 | at most 30 |
 | VCO bands whose ILFD misses lock at the reset offset, of 16 | 0 | 7 | 0 | 0 (own row) |
 | one ILFD slip in lock sets lol, 125 MHz (1 yes) | 1 | 1 | 1 | 1 (own row) |
 | last clean code of the upward walk, slipping every 20 and every 40 cycles, rejected (1 both) | 1 | 1 | 1 | 1 (own row) |
@@ -127,15 +127,15 @@ The register port is synchronous to clk_logic. Reset values are read from the RT
 | measured ILFD window of the kept code, in codes | 9 | 5 | 10 |  |
 | win and win_narrow thresholds in the fit (ps) | 422, 133 | 547, 148 | 336, 117 |  |
 | hold resistance fitted to the hold run (kohm) | 3.35 | 4.74 | 2.32 |  |
-| start from bias_en to a running divider (ns) | 169 | 332 | 111 |  |
-| Kvco at the locked vctl, 125 MHz (MHz/V) | 139.0 | 186.4 | 138.6 |  |
+| start from bias_en to a running divider (ns) | 170 | 315 | 112 |  |
+| Kvco at the locked vctl, 125 MHz (MHz/V) | 141.4 | 187.0 | 141.1 |  |
 | pump current at the locked vctl (uA) | 157.0 | 124.9 | 194.7 |  |
-| C3 with the VCO's vctl capacitance (pF) | 0.905 | 0.919 | 0.884 |  |
+| C3 with the VCO's vctl capacitance (pF) | 0.895 | 0.909 | 0.848 |  |
 | PFD reset pulse in the fit (ps) | 95 | 112 | 74 |  |
 
 ### Capture and hold range (model, with the controller)
 
-`doc/capture.py` (`make capture`) runs the controller in Icarus around the plant fitted at each corner by the `coldstart` bench of the clean-clone CI run of ce466f1, from its `fit.json`, as that bench runs its cold starts. Its 16 bands are the band table at vmid with the shape of the band measured over vctl, so the curves stop at the fit's grid, 0.30 to 1.40 V. A reference is acquired when the cold start ends locked without cal_fail. References were tried every 1 MHz out from 125 MHz, and each edge was bisected to 0.125 MHz; a reference acquired again past the first miss would not be seen.
+`doc/capture.py` (`make capture`) runs the controller in Icarus around the plant fitted at each corner by the `coldstart` bench of `build/signoff/escort`, from its `fit.json`, as that bench runs its cold starts. Its 16 bands are the band table at vmid with the shape of the band measured over vctl, so the curves stop at the fit's grid, 0.30 to 1.40 V. A reference is acquired when the cold start ends locked without cal_fail. References were tried every 1 MHz out from 125 MHz, and each edge was bisected to 0.125 MHz; a reference acquired again past the first miss would not be seen.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -157,7 +157,7 @@ Between corners the fits also differ in process, supply and passives (the MIMs b
 | ff (-40 C) to tt (27 C) | 9, 11, 0.986 V | -15.9 C (36 %) | -3.1 C (55 %) |
 | ff (-40 C) to ss (125 C) | 9, 11, 0.986 V | -8.6 C (19 %) | 6.2 C (28 %) |
 
-For temperature alone the tt fit's bands are moved by the shift of each band that the `vco` bench measures at tt process between 27 C (the clean-clone CI run of ce466f1) and the other temperature (`signoff sim signoff/escort.toml vco --corner tt --at temp=-40,125` outside CI, on netlists identical to the CI run's, VCO schematic with the extracted ILFD core), at vctl 0.45, 0.85 and 1.25 V and carried flat beyond them. The ILFD windows keep their tt values, because the ILFD was not run at those temperatures, and the ss and ff processes were not run at other temperatures.
+For temperature alone the tt fit's bands are moved by the shift of each band that the `vco` bench measures at tt process between 27 C (the clean-clone CI run of 7e08be4) and the other temperature (`signoff sim signoff/escort.toml vco --corner tt --at temp=-40,125` outside CI, on netlists identical to the CI run's, VCO schematic with the extracted ILFD core), at vctl 0.45, 0.85 and 1.25 V and carried flat beyond them. The ILFD windows keep their tt values, because the ILFD was not run at those temperatures, and the ss and ff processes were not run at other temperatures.
 
 | calibrated at, moved toward | band shift over vctl and bands (MHz) | VCO band, ILFD code and vctl at calibration | vctl leaves 0.45 to 1.25 V at | lock lost at |
 |---|---|---|---|---|
@@ -168,46 +168,54 @@ For temperature alone the tt fit's bands are moved by the shift of each band tha
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
-| VCO band, ILFD code and vctl preset | 6, 5, 0.829 V | 4, 4, 0.732 V | 9, 7, 0.987 V | loop |
-| phase error at the first edge after the pump is enabled (ps) | 853.1 | 850.7 | 851.5 | loop |
+| VCO band, ILFD code and vctl preset | 6, 5, 0.797 V | 4, 4, 0.713 V | 9, 7, 0.964 V | loop |
+| phase error at the first edge after the pump is enabled (ps) | 851.1 | 849.8 | 852.0 | loop |
 | reference cycles run closed | 90 | 90 | 90 | loop |
-| cycle from which the phase error stays under 25 ps | 56 | 59 | 67 | loop |
-| largest phase error over the last 16 cycles (ps) | 7.0 | 16.4 | 8.9 | loop |
-| supply power in lock, DCC and buffer included (mW) | 19.1 | 15.2 | 23.8 | loop |
+| cycle from which the phase error stays under 25 ps | 57 | 40 | 73 | loop |
+| largest phase error over the last 16 cycles (ps) | 6.5 | 6.9 | 22.3 | loop |
+| supply power in lock, DCC and buffer included (mW) | 19.3 | 15.3 | 24.0 | loop |
 | clk2g duty cycle over the last 16 cycles (%) | 50.55 | 50.34 | 50.68 | loop |
-| vctl at the end (V) | 0.761 | 0.730 | 0.920 | loop |
-| model against transistors, largest difference in % of the start error | 19.1 | 14.4 | 16.2 | loop |
+| vctl at the end (V) | 0.758 | 0.737 | 0.926 | loop |
+| model against transistors, largest difference in % of the start error | 6.5 | 6.3 | 5.0 | loop |
+| loop bandwidth of the model fitted from the run's preset (MHz) | 1.492 | 1.788 | 1.575 | loop |
+| its phase margin (deg) | 54.7 | 51.2 | 53.6 | loop |
+| bandwidth of the linear loop fitted to the transistor transient (MHz) | 1.470 | 1.717 | 1.490 | loop |
+| 125 MHz on vctl over the last 20 cycles (uV) | 1046.5 | 513.2 | 1790.2 | loop |
+| reference spur at the VCO that it implies (dBc) | -64.6 | -68.3 | -59.9 | loop |
+| reference spur at clk2g from its edges (dBc) | -71.0 | -75.8 | -67.1 | loop |
 | feedback periods not 32 VCO cycles, ten cycles each side of lock | 0 | 0 | 0 | cycles |
 | correction sign, worse of both sides | 1 | 1 | 1 | cycles |
-| settling run with behavioural VCO and dividers, last 16 cycles (ps) | 17.4 | 23.5 | 15.7 | settle |
-| start error of that run (ps) | 802.2 | 801.6 | 801.8 | settle |
+| settling run with behavioural VCO and dividers, last 16 cycles (ps) | 16.6 | 22.2 | 14.7 | settle |
+| start error of that run (ps) | 802.9 | 804.1 | 802.2 | settle |
+
+The reference spur of the IP is the whole loop's: -64.6, -68.3, -59.9 dBc at the VCO (tt, ss, ff), from the 125 MHz tone on vctl over the loop run's last 20 reference cycles and the tuning slope there, and -71.0, -75.8, -67.1 dBc at clk2g from its rising edges. The spur bench reads -93.3, -96.2, -93.8 dBc, because its VCO does not run. The running VCO's varactors draw a DC current from vctl, which the pump makes up with a net up charge at each reference edge, and the ripple that charge leaves on vctl modulates the VCO; clk2g's edges carry the modulation that the vctl tone implies.
 
 ### Blocks (the ILFD core extracted, the other blocks schematic)
 
 | block | figure | tt | ss | ff |
 |---|---|---|---|---|
-| vco | coverage (GHz) | 3.585 to 4.412 | 3.468 to 4.313 | 3.713 to 4.514 |
-| vco | smallest overlap of adjacent bands (% of step) | 128.0 | 128.0 | 114.2 |
-| vco | band nearest 4.0 GHz at vmid, and its frequency (GHz) | 6, 4.003 | 4, 4.021 | 9, 3.980 |
-| vco | Kvco near lock through R3 and C3 (MHz/V) | 156.8 | 185.0 | 140.1 |
-| vco | 8 GHz ripple on vctl (mV) | 44.4 | 34.1 | 62.1 |
-| vco | capacitance at vctl, tank oscillating (fF) | 674 | 661 | 572 |
+| vco | coverage (GHz) | 3.585 to 4.413 | 3.468 to 4.313 | 3.714 to 4.516 |
+| vco | smallest overlap of adjacent bands (% of step) | 128.5 | 127.4 | 115.7 |
+| vco | band nearest 4.0 GHz at vmid, and its frequency (GHz) | 6, 4.004 | 4, 4.022 | 9, 3.981 |
+| vco | Kvco near lock through R3 and C3 (MHz/V) | 156.2 | 186.7 | 141.3 |
+| vco | 8 GHz ripple on vctl (mV) | 44.6 | 34.2 | 62.9 |
+| vco | capacitance at vctl, tank oscillating (fF) | 681 | 673 | 623 |
 | vco | largest voltage across two terminals, every band, vctl 0.45 to 1.25 V (V) | 1.800 | 1.710 | 1.890 |
-| vco | supply power (mW) | 6.44 | 5.02 | 8.02 |
+| vco | supply power (mW) | 6.60 | 5.14 | 8.23 |
 | ilfd (extracted) | VCO code and ILFD code chosen at 4.0 GHz | 6, 5 | 4, 4 | 9, 7 |
 | ilfd (extracted) | slip-free codes at 4.0 GHz | 1 to 10 | 2 to 6 | 0 to 15 |
-| ilfd (extracted) | slip-free input range, both injection devices (GHz) | at least 3.704 to 4.387 (the high end is the search's bound) | at least 3.808 to 4.264 (the high end is the search's bound) | at least 3.748 to 4.487 (both ends are the search's bound) |
-| ilfd (extracted) | swing of that code at the low and high end of its range (V) | 0.075, 0.244 | 0.104, 0.183 | 0.197, 0.179 |
-| ilfd (extracted) | one code past each end of the slip-free run | low: code 0 runs, 3425.0 slips/us at 0.001 V, high: code 11 runs, 0.0 slips/us at 0.053 V | low: code 1 stops, high: code 7 runs, 2000.0 slips/us at 0.014 V | low: bank end, high: bank end |
-| ilfd (extracted) | fb step between codes at the run's ends, and over the run (ps) | 17.1, 52.9 | 22.4, 46.2 | 37.7, 86.2 |
+| ilfd (extracted) | slip-free input range, both injection devices (GHz) | at least 3.704 to 4.387 (the high end is the search's bound) | at least 3.808 to 4.264 (the high end is the search's bound) | at least 3.748 to 4.486 (both ends are the search's bound) |
+| ilfd (extracted) | swing of that code at the low and high end of its range (V) | 0.074, 0.244 | 0.102, 0.183 | 0.197, 0.179 |
+| ilfd (extracted) | one code past each end of the slip-free run | low: code 0 runs, 3400.0 slips/us at 0.001 V, high: code 11 runs, 0.0 slips/us at 0.053 V | low: code 1 stops, high: code 7 runs, 1975.0 slips/us at 0.014 V | low: bank end, high: bank end |
+| ilfd (extracted) | fb step between codes at the run's ends, and over the run (ps) | 17.1, 52.9 | 22.4, 46.2 | 37.6, 86.0 |
 | ilfd (extracted) | dcc's least input, corrector held (V) | 0.060 | 0.100 | 0.030 |
 | ilfd (extracted) | injection devices' DC Vgs (V) | 0.618 | 0.608 | 0.679 |
 | ilfd (extracted) | largest voltage across two terminals (V) | 1.800 | 1.710 | 1.890 |
 | ilfd (extracted) | output swing, peak each side (V) | 0.265 | 0.251 | 0.218 |
 | ilfd (extracted) | supply power (mW) | 8.17 | 6.24 | 10.56 |
-| spur | reference spur at the VCO, worst of vctl 0.45 V, lock and 1.25 V (dBc) | -97.1 | -99.8 | -97.0 |
-| spur | that spur at reltol 1e-3 and 1e-4, and resolved (1) or a bound (0) | -97.9, -97.1, 1.0 | -99.8, -99.8, 1.0 | -97.2, -97.0, 1.0 |
-| spur | static phase offset at the locked vctl (ps) | 1.5 | -1.1 | 8.1 |
+| spur | reference spur at the VCO, worst of vctl 0.45 V, lock and 1.25 V (dBc) | -93.3 | -96.2 | -93.8 |
+| spur | that spur at reltol 1e-3 and 1e-4, and resolved (1) or a bound (0) | -94.2, -93.3, 1.0 | -96.2, -96.2, 1.0 | -94.0, -93.8, 1.0 |
+| spur | static phase offset at the locked vctl (ps) | 1.2 | -1.2 | 7.8 |
 | cp | up and down current at the locked vctl (uA) | 156.6, 157.4 | 125.1, 124.8 | 193.5, 195.8 |
 | cp | up and down mismatch at vctl 0.45 and 1.25 V (%) | 0.4 to -1.4 | 0.9 to -1.2 | 0.2 to -1.7 |
 | dcc | duty cycle, integrator settled, worse of 0.22 and 0.1 V input (%) | 50.36 | 49.94 | 50.60 |
@@ -226,7 +234,7 @@ For temperature alone the tt fit's bands are moved by the shift of each band tha
 | bias | vinj (V) | 1.512 | 1.436 | 1.588 |
 | bias | vmid (V) | 0.851 | 0.805 | 0.895 |
 | bias | supply power (mW) | 0.26 | 0.20 | 0.34 |
-| lpf | vctl to vmid from 0 V and from vdd, loaded by the vco and ilfd cells (us) | 1.43, 1.58 | 2.04, 2.23 | 0.98, 1.08 |
+| lpf | vctl to vmid from 0 V and from vdd, loaded by the vco and ilfd cells (us) | 1.69, 1.86 | 2.41, 2.64 | 1.16, 1.27 |
 
 ### Drawn ILFD core (extracted), on its own configuration
 
@@ -244,20 +252,20 @@ Area 32749 um2 (`ilfd.area_um2`), extracted wiring capacitance 1507 fF (`ilfd.wi
 
 ### The rows the extraction moves: schematic and extracted ILFD core
 
-Each cell gives the schematic figure (make ilfd-schematic on the tree of d9a7a50) and then the extracted one (the clean-clone CI run of ce466f1).
+Each cell gives the schematic figure (make ilfd-schematic on the tree of d9a7a50) and then the extracted one (the clean-clone CI run of 7e08be4).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | slip-free codes at 4.0 GHz | 3 to 13; 1 to 10 | 4 to 8; 2 to 6 | 0 to 15; 0 to 15 |
 | ILFD code chosen | 8, 5 | 6, 4 | 7, 7 |
 | lowest input locked, chosen code (GHz) | 3.657, 3.704 | 3.813, 3.808 | 3.755, 3.748 |
-| highest input locked, chosen code (GHz) | 4.378, 4.387 | 4.321, 4.264 | 4.470, 4.487 |
+| highest input locked, chosen code (GHz) | 4.378, 4.387 | 4.321, 4.264 | 4.470, 4.486 |
 | ILFD output swing, peak each side (V) | 0.265, 0.265 | 0.242, 0.251 | 0.228, 0.218 |
 | ILFD supply power (mW) | 8.47, 8.17 | 6.49, 6.24 | 10.97, 10.56 |
-| swing of the chosen code at its range's low end (V) | 0.076, 0.075 | 0.106, 0.104 | 0.194, 0.197 |
+| swing of the chosen code at its range's low end (V) | 0.076, 0.074 | 0.106, 0.102 | 0.194, 0.197 |
 | swing of the chosen code at its range's high end (V) | 0.213, 0.244 | 0.105, 0.183 | 0.230, 0.179 |
-| VCO coverage, low end (GHz) | 3.600, 3.585 | 3.482, 3.468 | 3.730, 3.713 |
-| VCO coverage, high end (GHz) | 4.441, 4.412 | 4.340, 4.313 | 4.544, 4.514 |
+| VCO coverage, low end (GHz) | 3.600, 3.585 | 3.482, 3.468 | 3.730, 3.714 |
+| VCO coverage, high end (GHz) | 4.441, 4.413 | 4.340, 4.313 | 4.544, 4.516 |
 
 ### Drawn ILFD core: tank wiring resistance and current density
 
@@ -328,6 +336,25 @@ series resistance of the core's tank wiring: 0.272 ohm at code 12 (code 0 0.122,
 | pair drain | drain bar, met3 | dc | 2.85 | 0.750 | 6.80 |
 | pair drain | pair exit bar, met2 | dc | 2.85 | 1.781 | 2.80 |
 
+### Random jitter by source at tt (estimate)
+
+The jitter bench estimates the random jitter at clk2g at tt in the clean-clone CI run of 7e08be4, from simulated sensitivities and device noise (ngspice has no periodic noise analysis and its devices are silent in a transient). The VCO's phase response comes from 20 kicks of 10 fC a node (vco_p, vco_n, the tail and ilfd_p) into the oscillating VCO with its real loads, against an unkicked copy in the same transient; the device noise from `.noise` with those nodes held at their voltages at 24 phases of the ILFD's cycle, every device's generator weighted by the phase response of the nodes it reaches. The pump, the filter, the varactors' gate bias and the DCC and buffer each have their own `.noise` run, and the loop model fitted at tt shapes each line. The reference is taken as noiseless.
+
+| source | rms jitter at clk2g (ps), estimate |
+|---|---|
+| VCO devices, white (pair, tail, coil, bank, varactor and its bias network) | 0.190 |
+| VCO devices, flicker | 0.466 |
+| bias (through the VCO's tail mirror and the pump's reference) | 0.424 |
+| pump current during the reset pulse | 0.159 |
+| filter R1 | 0.072 |
+| filter R3 | 0.043 |
+| ILFD (its phase against the VCO's, and its pull on the VCO) | 0.006 |
+| DCC, at the least ILFD swing of the three references | 0.353 |
+| output buffer, at the same swing | 0.013 |
+| total, 10 kHz to 50 MHz at clk2g | 0.768 |
+
+The lines are shaped by the loop that small noise sees. Within 20 ps of lock the pump's charge a cycle rises as 375.6 uA times the error, against its 157.0 uA of current, so that loop is 3.05 MHz wide with 40.2 degrees of margin. Shaped by the linear loop of the average current the total is 1.060 ps. The largest single lines (ps): VCO tail flicker 0.466, VCO bias white 0.418, dcc edge 0.353, VCO tail white 0.178, pump (pump current) 0.159, filter R1 0.072. Halving the kick halved the phase step (ratio 0.5001). The free-running VCO's phase noise from its own devices is -96.7 dBc/Hz at 1 MHz from 4.0 GHz, mostly the tail current's low-frequency noise turned into frequency through the mean of the tail's phase response. The DCC's share is 0.353 ps at 122.5 MHz, 0.311 ps at 125 MHz, 0.295 ps at 127.5 MHz, at the ILFD's swing and slope in each reference's band. A second method injects seeded `trrandom` currents, sized from `.noise` of the tank at its common mode, into both tank nodes of the free-running oscillator and grows the timing error over 1 to 16 cycles; its phase diffusion differs from the one the phase responses give by 0.83 dB. A 125 MHz crystal reference of -120 dBc/Hz at 1 kHz, -140 at 10 kHz, -150 at 100 kHz and -155 from 1 MHz, multiplied by 16 and low-passed by the loop, would add 0.099 ps rms (in quadrature). The edge noise of the PFD and the dividers is not estimated.
+
 ### Controller
 
 Logic bench: 21 self-checking cases with 0 failures, 2 of the 100 and 150 MHz references flagged, 0 unknown output bits of 459 checked after reset.
@@ -352,7 +379,7 @@ The controller through the stock OpenROAD flow on sky130hd (`flow` bench), route
 - The first two tables hold model figures, fitted at each corner to block runs with the extracted ILFD core (the second with the controller in Icarus); the others are simulations, of the extracted ILFD core and the other blocks' schematics, except the agreement row, which compares the model with the transistor loop.
 - Extraction moved the ILFD's slip-free run at 4.0 GHz down by two codes (1 to 9 at tt, 1 to 5 at ss and 0 to 14 at ff, `signoff sim` of the ilfd bench on the tree of 844727f) and the VCO's bands down by about 20 MHz at tt (band 6 at vmid 3.982 GHz against 4.002, `signoff sim` of the vco bench with the re-centred ILFD and the former VCO MIMs). Magic puts 63.5 fF across a lone 26.83 um MIM unit on top of the kit's MIM model (4.4%, met4 over met3), which is most of the ILFD's shift. The ILFD's fixed MIM went from two halves of 17.6 um to 16.3 um and the VCO's fixed MIMs from 21.67 to 21.42 um, which put both back where the schematic had them then. The redrawn core's wider trunks and MIM straps add wiring capacitance again (1507 fF extracted against 1225 fF), so the table above, which sets the schematic run of d9a7a50 (`make ilfd-schematic`) beside the CI run's extracted core, shows the extracted run two to three codes lower. The cells of d9a7a50 and ce466f1 differ only in a comment.
 - At ss the low end of the chosen code's range, 3.808 GHz, locks with 0.104 V of swing against the dcc's least input of 0.100 V, and 3.800 GHz slips with 0.038 V; the high end there is the VCO's reach (4.264 GHz). The range search bisects to 10 MHz.
-- `loop_bandwidth_tt` reads the model's Kvco at the lock vctl from a tuning curve of three points (0.65, 0.85 and 1.05 V) joined by straight lines, so Kvco jumps from 138.6 to about 167 MHz/V across 0.85 V. Band 6 locks 125 MHz at 0.824 V, just under it. A parabola through the same points gives about 150 MHz/V there and a bandwidth near 1.63 MHz, so the row's margin at tt is about 1% rather than the 8.5% the table shows.
+- `loop_bandwidth_tt` reads the model's Kvco at the lock vctl from a tuning curve of three points (0.65, 0.85 and 1.05 V) joined by straight lines, so Kvco jumps from 141.5 to 169 MHz/V across 0.85 V in the CI run. Band 6 locks 125 MHz at 0.813 V, just under it. A parabola through the same points gives about 150 MHz/V there, and a bandwidth that scaled with Kvco would be near 1.59 MHz, so the row's margin at tt is about 4 % rather than the 9 % the table shows.
 - The `model` bench fits only what the loop gain needs, for the band that band search keeps at each reference. At ff the 122.5 MHz reference keeps band 10, which locks near 0.66 V where Kvco is about 79 MHz/V, so its bandwidth is the lowest of the table.
 - The `coldstart` bench fits what calibration needs. The ILFD windows come from the lock edges of the code that the trim keeps, bisected with the ilfd bench's judge and scaled to the other codes by the bank's measured free-running curve, and each band's 61 ns run at vmid with the ILFD at the reset offset, started from 200 mV as the ilfd bench's trials are, corrects them. The hold resistance, both window thresholds and the start time are measured at the corner too.
 - At ss the ILFD at the reset offset of 0 does not lock in VCO bands 9 to 15 (3.77 to 3.51 GHz at vmid), because its step of about 85 MHz of input a code runs ahead of the VCO's 41 to 45 MHz there. The bands that the three cold starts keep at ss (6, 4 and 3) lock, and every cold start locks, so calibration is not affected, but the row `ilfd_reset_offset` is missed at ss. At tt and ff every band locks at the reset offset. The band runs used to start from rest, and then band 15 at tt and band 12 at ff, still building in the judged window, were called unlocked; band search passes through band 12 at ff, and the cold starts at 122.5 and 125 MHz failed there on the fitted plant (the design failures' note "Cold starts lost at ff after the VCO trim"). Band search and the trim step the codes of tanks that run from the end of the controller's START state, so the runs now start as the ilfd bench's trials do; the start from rest is the start run's.
@@ -454,20 +481,21 @@ The pfd bench, with its 250 ps offsets and its two fb stops, was run again at th
 
 ## Known misses
 
-- Not a miss, but the thinnest margin of the run: at tt the cold start at 122.5 MHz locks in 29.57 us, 0.43 us inside the 30 us of `lock_time`: its trim walks a slip-free run of nine codes (4 to 12), and every trial counts 48 reference cycles after a 20-cycle wait. The other eight cold starts lock in 23.2 to 27.0 us.
+- Not a miss, but the thinnest margin of the run: at tt the cold start at 122.5 MHz locks in 29.76 us, 0.24 us inside the 30 us of `lock_time`: its trim walks a slip-free run of nine codes (4 to 12), and every trial counts 48 reference cycles after a 20-cycle wait. The larger C1 added 0.19 us to it. The other eight cold starts lock in 23.4 to 26.9 us.
+- Within 20 ps of lock the pump's charge a cycle rises 2.4 times faster than its current times the error, so the loop that small noise sees is about 3.0 MHz wide with about 40 degrees of margin, where the rows read 1.5 MHz and 55 degrees on the linear loop of the average current (jitter bench, model). The jitter estimate is shaped by the near-lock loop; the cause inside the pump is not traced (`signoff/pending`, `pump_gain_near_lock`).
 - At ff every ILFD code is slip-free at 4.0 GHz, so the run is cut by both ends of the bank (rows `ilfd_run_inside_low` and `ilfd_run_inside_high`). The chosen code then sits in the middle of the bank, and its range still covers 3.85 to 4.15 GHz.
 - At ss the ILFD does not lock at the reset offset in VCO bands 9 to 15 (row `ilfd_reset_offset`), as the notes above explain.
 - The ILFD's p-well to deep n-well junction and its deep n-well to substrate are the linear capacitances Magic extracts (about 58 fF for the p-well), not the kit's diodes; pw2dn stopped the whole loop at ff.
 - At slow and cold the DCC needs 0.26 V of input with its corrector held, which moves the ILFD's low end to 3.870 GHz there, and the spur bench's offset search stops (see the crossing corners).
-- There is no random jitter estimate yet.
+- The random jitter is an estimate from simulated sensitivities and device noise; the edge noise of the PFD and the dividers is not in it.
 - The computed wiring resistance in the coil model leaves out part of the core's loss: at ss the core extracted with resistance swings 8 % less near 4.0 GHz and 19 % less at 3.84 GHz than the capacitance-only core with that resistance, which every CI bench runs (`make ilfd-rc`, above).
-- The CI run took 42.6 minutes on 8 cores, within the 45 aimed at; a CI run of the earlier benches, each injection device alone still in the full ilfd bench, with the VCO's fixed MIMs at 21.42 um took 63.0 minutes on a machine of the same kind, so the margin depends on the machine (see the README's run-time table).
+- The clean-clone CI run took more than the 45 minutes aimed at (see the README's run-time table): the jitter bench and the model runs that the loop, model and jitter benches now make run late in the pool.
 
-<!-- budget: written by doc/datasheet.py from the clean-clone CI run of ce466f1 -->
+<!-- budget: written by doc/datasheet.py from the clean-clone CI run of 7e08be4 -->
 
 ## Power by block
 
-`doc/power.py` (`make power`, outside CI) runs the loop bench's whole transistor loop at tt once more with every block of `escort_top` on its own supply source: the header and netlists of the `loop` bench of the clean-clone CI run of ce466f1 at tt, its preset (VCO band 6, ILFD code 5, vctl 0.8287 V) and its 90 closed reference cycles, each supply averaged over the last 16 as the bench's `power_mw` is (lock error 7.0 ps there). Schematics, with the extracted ILFD core. The block benches' own figures of the CI run are set beside them; each runs its block alone at its own operating point. The bias row includes the reference currents that the bias sends to the pump and the VCO.
+`doc/power.py` (`make power`, outside CI) runs the loop bench's whole transistor loop at tt once more with every block of `escort_top` on its own supply source: the header and netlists of the `loop` bench of the clean-clone CI run of ce466f1 at tt, its preset (VCO band 6, ILFD code 5, vctl 0.8287 V) and its 90 closed reference cycles, each supply averaged over the last 16 as the bench's `power_mw` is (lock error 7.0 ps there). Schematics, with the extracted ILFD core. The block benches' own figures of the clean-clone CI run of 7e08be4 are set beside them; each runs its block alone at its own operating point. The bias row includes the reference currents that the bias sends to the pump and the VCO.
 
 | block | in the locked loop (mW) | block bench at tt (mW) |
 |---|---|---|
@@ -475,26 +503,26 @@ The pfd bench, with its 250 ps offsets and its two fb stops, was run again at th
 | pfd | 0.072 | no bench prints it |
 | cp | 0.452 | no bench prints it |
 | lpf | 0.000 | no bench prints it |
-| vco | 6.272 | 6.44 (`vco`) |
+| vco | 6.272 | 6.60 (`vco`) |
 | ilfd | 8.168 | 8.17 (`ilfd`) |
 | dcc | 3.672 | 3.70 (`dcc`, with the buffer) |
 | dividers (div_a, div_b, div_c) | 0.196 | 0.20 (`divider`, all three at 2 GHz in) |
 | controller input loads on win, win_narrow and fb | 0.000 |  |
 | sum | 19.090 |  |
 
-The blocks add up to 19.090 mW against the 19.091 mW of the CI run's whole loop (`loop.power_mw`, row `power`), 0.001 mW (0.003 %) less, so the split run repeats the CI run's operating point. The blocks that a bench also prints (bias, vco, ilfd, dcc, dividers) draw 18.57 mW in the loop against 18.76 mW on their own benches, and the pfd, cp and lpf, which no bench prints, draw 0.52 mW. The controller is not in the transistor deck; the flow puts it at 2.18 mW at tt with a 125 MHz reference and its default activity (`flow` bench).
+The blocks add up to 19.090 mW against the 19.091 mW of that run's whole loop (`loop.power_mw`), 0.001 mW (0.003 %) less, so the split run repeats its operating point. In the clean-clone CI run of 7e08be4 the whole loop draws 19.253 mW (row `power`). The blocks that a bench also prints (bias, vco, ilfd, dcc, dividers) draw 18.57 mW in the loop against 18.92 mW on their own benches, and the pfd, cp and lpf, which no bench prints, draw 0.52 mW. The controller is not in the transistor deck; the flow puts it at 2.18 mW at tt with a 125 MHz reference and its default activity (`flow` bench).
 
 ## Area
 
-The ILFD core is drawn (`ilfd.area_um2` of `escort_ilfd` in the clean-clone CI run of ce466f1) and the controller's standard-cell area comes from the stock OpenROAD flow (`flow` bench of the same run). Every other block is estimated by `doc/area.py` from the netlists of the clean-clone CI run of ce466f1: a MOSFET counts its gate (w times l) and its drain and source areas, a MIM and a resistor their w times l, each times its multiplier, and the sum takes a layout factor of 1.3 on MIMs (plate spacing and straps) and 4 on transistors and resistors (guard rings, taps and local wiring). The same rule on the ILFD core's own schematic gives 8509 um2, against 32749 um2 drawn, because its tank trunks and mirrored floor plan take most of the core, so the VCO, an LC tank laid out the same way, takes the drawn core's ratio instead. Coils count their square outline, without a keep-out ring; the wiring between blocks and the pads are left out.
+The ILFD core is drawn (`ilfd.area_um2` of `escort_ilfd` in the clean-clone CI run of 7e08be4) and the controller's standard-cell area comes from the stock OpenROAD flow (`flow` bench of the same run). Every other block is estimated by `doc/area.py` from the netlists of the clean-clone CI run of 7e08be4: a MOSFET counts its gate (w times l) and its drain and source areas, a MIM and a resistor their w times l, each times its multiplier, and the sum takes a layout factor of 1.3 on MIMs (plate spacing and straps) and 4 on transistors and resistors (guard rings, taps and local wiring). The same rule on the ILFD core's own schematic gives 8509 um2, against 32749 um2 drawn, because its tank trunks and mirrored floor plan take most of the core, so the VCO, an LC tank laid out the same way, takes the drawn core's ratio instead. Coils count their square outline, without a keep-out ring; the wiring between blocks and the pads are left out.
 
 | block | area (um2) | source | how |
 |---|---|---|---|
 | bias | 13642 | estimated | 1350 um2 of MIM times 1.3, 2972 um2 of transistors and resistors times 4 |
 | pfd | 420 | estimated | 0 um2 of MIM times 1.3, 105 um2 of transistors and resistors times 4 |
 | cp | 5088 | estimated | 0 um2 of MIM times 1.3, 1272 um2 of transistors and resistors times 4 |
-| lpf | 19347 | estimated | 14448 um2 of MIM times 1.3, 141 um2 of transistors and resistors times 4 |
-| vco | 36937 | estimated | 5393 um2 of devices times 6.85, the drawn ILFD core's ratio |
+| lpf | 22400 | estimated | 16797 um2 of MIM times 1.3, 141 um2 of transistors and resistors times 4 |
+| vco | 39523 | estimated | 5770 um2 of devices times 6.85, the drawn ILFD core's ratio |
 | vco_coil | 102400 | estimated | 320 um square outline, taken from the ILFD coil, its own size unrecorded |
 | ilfd | 32749 | drawn | ilfd.area_um2 of the drawn core |
 | ilfd_coil | 102400 | estimated | 320 um square outline, from its model |
@@ -502,11 +530,11 @@ The ILFD core is drawn (`ilfd.area_um2` of `escort_ilfd` in the clean-clone CI r
 | div2_tspc (x2) | 80 | estimated | 0 um2 of MIM times 1.3, 10 um2 of transistors and resistors times 4 |
 | div4_static | 77 | estimated | 0 um2 of MIM times 1.3, 19 um2 of transistors and resistors times 4 |
 | escort_ctrl | 23442 | from the flow | standard-cell area, without fill and tap cells; the flow's die is 247.85 by 247.85 um (61430 um2) |
-| total | 340254 |  | 135454 um2 without the two coils |
+| total | 345893 |  | 141093 um2 without the two coils |
 
 ## Plots
 
-Every plot is drawn by `doc/plots.py` from the clean-clone CI run of ce466f1, ngspice-45 with sky130A, except the layout.
+Every plot is drawn by `doc/plots.py` from the clean-clone CI run of 7e08be4, ngspice-45 with sky130A, except the layout.
 
 - VCO tuning. Every band at vctl 0.45, 0.85 and 1.25 V at each corner (points), VCO schematic loaded by the extracted ILFD core (`vco` bench), with the `coldstart` bench's fitted curves (model, lines). The shaded band is 3.92 to 4.08 GHz, and the grey span the pump's 0.45 to 1.25 V.
 
@@ -520,7 +548,9 @@ Every plot is drawn by `doc/plots.py` from the clean-clone CI run of ce466f1, ng
 
   ![Lock transient at ff](lock_ff.png)
 
-- Phase noise at clk2g. Not drawn yet: it waits on the jitter estimate.
+- Phase noise at clk2g by source at tt, an estimate from the jitter bench (`doc/phase_noise.py`): each line shaped by the loop fitted at tt, the seven largest apart and the rest summed, and the total. The shaded span is the 10 kHz to 50 MHz of the jitter row.
+
+  ![Phase noise by source](phase_noise.png)
 
 - ILFD core layout. `build/gds/ilfd.gds` from `layout/` as last changed in 7d81ecd, drawn in the same commit by `doc/layout_plot.py` with the kit's KLayout colours: the 16 um tank trunks down both sides with the tap lines outside them, the coil pins at their top, the top source, the cross-coupled pair, the two fixed-MIM rows, the four bank bits from bit 3 down, the injection devices in their deep n-well on the axis with the coupling capacitors and gate resistors on either side, and the vlow divider.
 
