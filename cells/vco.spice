@@ -19,7 +19,7 @@ XCX2 outn vss sky130_fd_pr__cap_mim_m3_1 w=21.29 l=21.29 $ as XCX1
 * The gates are AC-coupled and biased from a divider of vdd, because gates tied to the
 * tank put the steep part of the curve near vctl 0.45 V. Two halves biased apart
 * spread Kvco over the whole vctl range and across corners.
-XRV1 vdd vvh vss sky130_fd_pr__res_high_po w=2.85 l=24 $ vvh at 0.84 of vdd, 1.51 V at tt; 2.85 um wide for about 2.7 kohm, so vvh and vvl take back the gates' charge in about 15 ns rather than 88
+XRV1 vdd vvh vss sky130_fd_pr__res_high_po w=2.85 l=24 $ vvh at 0.84 of vdd, 1.51 V at tt; 2.85 um wide for about 2.7 kohm, so the gates follow vctl with a 24 ns time constant at tt rather than 88 ns (the model bench's vctl step)
 XRV2 vvh vvl vss sky130_fd_pr__res_high_po w=2.85 l=39 $ vvl at 0.58 of vdd, 1.05 V at tt
 XRV3 vvl vss vss sky130_fd_pr__res_high_po w=2.85 l=88 $ a ratio, so the resistor corner cancels
 XCCHP outp ghp sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.80 pF, about 3.5 times the varactor
