@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who worked concrete cases through it by hand. The first review found R1 to R10, and a second reading of the plan against the specification found S1 to S5. The first closed loop on transistors was then reviewed by rerunning its benches, which found V1 to V13, and the controller, the fitted model and every corner were reviewed in the same way, which found W1 to W6. The drawn ILFD core and the slip-aware controller were then reviewed on main at 000f5b8, which found X1 to X9. Each fix below is in the plan, the circuits, the controller or the benches. Where the part that carries the test is not built yet, or the test does not pass yet, the case stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who worked concrete cases through it by hand. The first review found R1 to R10, and a second reading of the plan against the specification found S1 to S5. The first closed loop on transistors was then reviewed by rerunning its benches, which found V1 to V13, and the controller, the fitted model and every corner were reviewed in the same way, which found W1 to W6. The drawn ILFD core and the slip-aware controller were then reviewed on main at 000f5b8, which found X1 to X9, and the jitter by source, the whole loop's spur and the flow on main at c140338, which found Y1 to Y8. Each fix below is in the plan, the circuits, the controller or the benches. Where the part that carries the test is not built yet, or the test does not pass yet, the case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -227,3 +227,34 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - medium
      - From the loop bench's own waveforms: the tone has the shape and phase of a net pump charge at each reference edge, which makes up a DC current that the running VCO's varactors draw from vctl, and clk2g's edges carry the phase modulation that the vctl tone implies within about 1 dB; no direct 125 MHz path of the divider's load shows. The spur bench's VCO does not run, so it misses this. The loop bench fits the tone and the drift together (``model/measure.py``) and prints the tone, the spur it implies at the VCO and the spur from clk2g's edges; the datasheet gives the whole loop's spur.
      - ``vctl_ref_uv``, ``loop_spur_dbc`` and ``clk2g_spur_dbc`` at every corner, with a unit test on a synthetic tone, drift and 8 GHz term. In the clean-clone CI run of 7e08be4: 1.05, 0.51 and 1.79 mV, -64.6, -68.3 and -59.9 dBc at the VCO and -71.0, -75.8 and -67.1 dBc at clk2g (tt, ss, ff), against the spur bench's -93 to -96 dBc. The halved C2 raised the tone from 0.39 mV at tt in the CI run of ce466f1.
+   * - Y1
+     - Within 20 ps of zero error the pump's charge a cycle rises 2.4 times faster than across 600 ps (pfd bench of c140338 at tt, also at a 1 ps step and reltol 1e-4), so the loop that holds lock is about 4 MHz wide with about 40 degrees at every corner, outside row 7, while the rows read the loop of the average current. The reset reaches the two switches at a time that depends on which edge came last, and dn's gate pulse is 26 ps longer than up's at zero error.
+     - high
+     - Not covered yet. The pump and the PFD's reset are to be made linear near zero error, and the model's bandwidth and margin are to be the worse of the loop near lock and the loop of the average current.
+     - Not covered yet: the pfd bench is to print the slope ratios over 10, 20 and 50 ps each side as own rows within 0.8 to 1.25 at every corner, and a lock-step bench the bandwidth and margin of the whole transistor loop after a small phase step from lock, inside row 7. ``pump_gain_near_lock`` stands in ``signoff/pending``.
+   * - Y2
+     - At 5 ps (50 steps a VCO cycle) and reltol 2e-3 the vco bench's charge deck draws 391 nA from vctl where the varactors have no DC path, 10 to 19 nA at 1 ps. In the loop the same error shifts the static phase error by about 10 ps and makes the 125 MHz tone behind the datasheet's whole-loop spur.
+     - high
+     - Not covered yet. Every DC or small average at a node that carries the tank's swing is to come from a run at 1.25 ps or to be shown to hold at half the step, and the whole loop's spur from a short run at 1.25 ps started in lock.
+     - Not covered yet: the vco bench is to print the DC current at vctl at 5 and at 1.25 ps, and the datasheet's whole-loop spur is to name its fine-step run.
+   * - Y3
+     - The tail's flicker and the bias's white noise, two thirds of the jitter, enter only through the mean of the tail's phase response read 0.9 to 1.5 ns after each kick. A DC step into the tail moves the VCO 1.27 times as far as that mean predicts, and into vco_p 1.9 times.
+     - high
+     - Not covered yet. A pushing run is to set the gain of each node's baseband noise where it differs from the phase response's mean by more than 20 %.
+     - Not covered yet: the jitter bench is to print the pushing gain beside the mean of the phase response for each node it uses.
+   * - Y4
+     - fb samples every 16th divclk edge, so the DCC's edge noise reaches the VCO aliased through the loop's low-pass, a term the estimate leaves out (read, not run).
+     - medium
+     - Not covered yet. The DCC line is to be the direct term times the loop's high-pass plus the aliased term times its low-pass, and the PFD's and dividers' edge noise is to get a line the same way.
+     - Not covered yet: a unit test of white edge noise on a 2 GHz clock decimated by 16 through a known loop, against the closed form, and the lines in the jitter bench.
+   * - Y5
+     - The jitter figure moved from 0.768 to 0.711 and 0.761 ps between clean-clone runs of the same netlists, and the ss model rows moved in their third digit. In the clean-clone run of c140338 made alongside this table it read 0.618 ps.
+     - medium
+     - Not covered yet. What differs between runs of one tree in the jitter bench and the ss model fit is to be found and removed.
+     - Not covered yet: the jitter bench run twice on one tree, with equal printed figures.
+   * - Y6
+     - C2 was halved on the pump's fitted switched capacitance, which is on cp_out only during the pulses, and C1 grew without the loop run growing, so at cycle 89 the tt error still falls by 0.3 ps a cycle and the judged window sits on the settling tail.
+     - medium
+     - Not covered yet. C2 is to be chosen again from the fine-step spur and the margin of the loop in lock, and the judged window placed from the settling measured with the present filter.
+     - Not covered yet: ``lock_corners`` and the spur rows after the change, with the run length's reason and runs beside it.
+
