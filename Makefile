@@ -7,7 +7,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # the edge-by-edge model a hundred times slower on a busy machine
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all signoff test unit tables gds wiring mim-alone ilfd-rc ilfd-cap ilfd-schematic sizing plots crossings ilfd-stop flow clean
+.PHONY: all signoff test unit tables gds wiring mim-alone ilfd-single jitter-random ilfd-rc ilfd-cap ilfd-schematic sizing plots crossings ilfd-stop flow clean
 
 all: signoff
 
@@ -34,6 +34,10 @@ gds: $(VENV)/done
 # The core's tank wiring resistance and current densities, from the drawn geometry
 wiring: $(VENV)/done
 	$(VENV)/bin/python layout/ilfd.py wiring
+
+# Each injection device of the drawn core alone, at every corner, outside CI
+ilfd-single: $(VENV)/done gds
+	signoff sim runs/escort_ilfd.toml ilfd_single --samples 0 --out build/signoff/ilfd_single
 
 # Two ilfd runs at ss on the core extracted with resistance, its coil without the computed wiring,
 # and the same two on the capacitance-only core, outside CI
@@ -95,6 +99,10 @@ plots: $(VENV)/done
 # Crossing corners outside CI; the datasheet records what they give, misses too
 crossings: $(VENV)/done
 	crossings/run.sh
+
+# The jitter bench with its seeded random-current cross-check, at tt, outside CI
+jitter-random: $(VENV)/done
+	signoff sim runs/escort.toml jitter_random --corner tt --samples 0 --out build/signoff/jitter_random
 
 # The locked loop with the ILFD code stepped one past its slip-free run, at tt, outside CI
 ilfd-stop: $(VENV)/done

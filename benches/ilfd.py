@@ -23,11 +23,13 @@ OUTWARD_RUNS = 6
 TOLERANCE_GHZ = 0.01
 STEP = "5p"
 RETRY_STEP = "4p"
+TRIAL_OPTIONS = "method=trap klu reltol=2e-3"  # the model's band runs' options
+GEAR_OPTIONS = "method=gear klu reltol=2e-3"
 RUN_MINUTES = 5
 RC_RUN_MINUTES = 60  # a core extracted with resistance runs some ten times slower
 WALK_LIMIT = 16
 START_CODE = 7
-MODES = ("full", "lock", "core", "point")
+MODES = ("full", "lock", "core", "single", "point")
 
 # CORE ALONE
 # The drive on injp and injn is the VCO's least swing between 3.80 and 4.20 GHz, the lock rows'
@@ -278,14 +280,14 @@ def settled_transient(corner, name, body, vectors, minutes=RUN_MINUTES):
 
     Trap now and then stalls near a bank switch; gear damps the ringing that stalls it.
     """
-    for step, options in ((STEP, "method=trap"), (RETRY_STEP, "method=trap"), (STEP, "method=gear")):
+    for step, options in ((STEP, TRIAL_OPTIONS), (RETRY_STEP, TRIAL_OPTIONS), (STEP, GEAR_OPTIONS)):
         try:
             t, columns = spice.transient(corner, name, body, vectors, STOP_NS * 1e-9, step=step,
                                          start=(STOP_NS - WINDOW_NS - 1) * 1e-9, minutes=minutes,
                                          options=options)
             break
         except spice.SimulationError as error:
-            if "Timestep too small" not in str(error) or options == "method=gear":
+            if "Timestep too small" not in str(error) or options == GEAR_OPTIONS:
                 raise
             print(f"note: {name} stalled at {step} with {options}, run again", file=sys.stderr)
     (corner.folder / f"{name}.txt").unlink()
@@ -657,9 +659,9 @@ def print_bounds(low, high):
         print(f"note: lock_{side}_ghz {value:.4f} is {what}, swing {swing * 1e3:.1f} mV there", file=sys.stderr)
 
 
-def core(corner, netlists):
-    """The core and its coil alone: calibrated code and its lock range under the VCO's least drive, and
-    with each injection device alone, the other's gate held at vinj without drive."""
+def core(corner, netlists, single=False):
+    """The core and its coil alone under the VCO's least drive: the calibrated code and its lock range,
+    or with single each injection device alone, the other's gate held at vinj without drive."""
     if corner.name not in CORE_DRIVE_V or corner.name not in CORE_LEAST_SWING_V:
         raise BenchError(f"no core drive or dcc limit for corner {corner.name}")
     drive = CORE_DRIVE_V[corner.name]
@@ -683,23 +685,30 @@ def core(corner, netlists):
     if not locked(chosen):
         raise BenchError(f"code {chosen} slips inside the slip-free run {clean[0]} to {clean[-1]}")
 
-    # LOCK RANGE, BOTH INJECTIONS AND EACH ALONE
+    # EACH INJECTION ALONE
+    if single:
+        singles = {}
+        for keep in ("a", "b"):
+            alone = runner.run(chosen, TARGET_GHZ, keep)
+            singles[keep] = alone, single_range(runner, keep, chosen, alone)
+        print(f"code_chosen = {chosen}")
+        print_singles(singles)
+        print(f"runs = {runner.count}")
+        return 0
+
+    # LOCK RANGE
     low, high = core_range(runner, chosen, results[chosen])
-    single = {}
-    for keep in ("a", "b"):
-        alone = runner.run(chosen, TARGET_GHZ, keep)
-        single[keep] = alone, single_range(runner, keep, chosen, alone)
     print_choice(chosen, clean, low, high)
     print_bounds(low, high)
     print(f"swing_v = {results[chosen]['swing']:.3f}")
-    print_singles(single)
     print(f"runs = {runner.count}")
     return 0
 
 
 def main(mode="full", scale=None, *point):
     """mode "full" measures every ILFD figure; "lock" only the chosen code and its lock range with the
-    VCO's drive; "core" the same on the core and its coil alone under a sine. scale multiplies the
+    VCO's drive; "core" the same on the core and its coil alone under a sine, and "single" the lock range of
+    each injection device alone there. scale multiplies the
     fixed tank MIM's capacitance. "point" runs one ILFD code (in place of scale) at one VCO code
     and vctl, for the core extracted with resistance, whose runs are too slow for a search."""
     if mode not in MODES:
@@ -722,12 +731,13 @@ def main(mode="full", scale=None, *point):
     if len(bodies) != 1 or not bodies <= {"ct", "vss"}:
         raise BenchError(f"injection device bodies on {sorted(bodies)}, expected one of ct and vss")
     netlists = {"both": corner.netlist}
-    if mode == "core":
+    if mode == "single":
         for keep in ("a", "b"):
             path = corner.folder / f"netlist_{keep}.spice"
             path.write_text(injection_variant(text, keep))
             netlists[keep] = str(path)
-        return core(corner, netlists)
+    if mode in ("core", "single"):
+        return core(corner, netlists, single=mode == "single")
     terminals = device_terminals(text, "ilfd")
 
     # DCC'S LEAST INPUT

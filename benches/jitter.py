@@ -14,10 +14,9 @@ sys.path.insert(0, str(ROOT))
 from model import fit as blocks  # noqa: E402
 from model import ilfd_code, loop  # noqa: E402
 from model import noise  # noqa: E402
-from model.spice import SimulationError, corner_from_environment  # noqa: E402
+from model.spice import SimulationError, corner_from_environment, side_by_side  # noqa: E402
 
 REFERENCES = (122.5e6, 125e6, 127.5e6)
-WORKERS = 6
 RANDOM_GAIN = 1000                      # the random currents carry this many times the tank's noise power
 RANDOM_SAMPLE = 4e-12
 RANDOM_STOP = 56e-9
@@ -115,7 +114,12 @@ def sources(lines, blocks_of):
     return sums
 
 
-def main():
+def main(mode=""):
+    if mode not in ("", "random"):
+        raise ValueError(f"unknown mode {mode!r}; the only mode is random")
+    # The half kick and the seeded random currents check the phase responses and feed no row, so
+    # they run only in the random mode, outside CI
+    checks = mode == "random"
     sys.stdout.reconfigure(line_buffering=True)
     started = time.time()
     corner = corner_from_environment()
@@ -132,9 +136,10 @@ def main():
 
     # KICKS, SWINGS AND BLOCK NOISE, SIDE BY SIDE
     times = noise.kick_times()
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    workers = side_by_side(6)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         kicks = {label: pool.submit(noise.kick_run, corner, label, band, ilfd_band, vctl, nodes[0],
-                                    (noise.KICK_CHARGE, noise.KICK_CHARGE / 2) if label == "vco_p" else
+                                    (noise.KICK_CHARGE, noise.KICK_CHARGE / 2) if label == "vco_p" and checks else
                                     (noise.KICK_CHARGE,), times)
                  for label, nodes in noise.KICKED.items()}
         swings = {f_ref: pool.submit(noise.swing_run, corner, f"{f_ref / 1e6:.1f}", *lock_point(fit, kept, f_ref))
@@ -147,8 +152,10 @@ def main():
                                parameters.k_vco)
         edge = pool.submit(noise.edge_noise, corner, band, ilfd_band, vctl, centre["ilfd_common"], centre["f_ilfd"])
         tank = noise.tank_noise(corner, band, ilfd_band, vctl, centre["vco_common"], centre["f_vco"])
-        sigma = np.sqrt(RANDOM_GAIN * tank / (2 * RANDOM_SAMPLE))
-        randomised = pool.submit(noise.random_run, corner, band, ilfd_band, vctl, sigma, RANDOM_SAMPLE, RANDOM_STOP)
+        if checks:
+            sigma = np.sqrt(RANDOM_GAIN * tank / (2 * RANDOM_SAMPLE))
+            randomised = pool.submit(noise.random_run, corner, band, ilfd_band, vctl, sigma, RANDOM_SAMPLE,
+                                     RANDOM_STOP)
         kicks = {label: future.result() for label, future in kicks.items()}
         swings = {f_ref: future.result() for f_ref, future in swings.items()}
     f_vco, f_ilfd = centre["f_vco"], centre["f_ilfd"]
@@ -160,9 +167,10 @@ def main():
     responses = {}
     for label, (t, waves, columns) in kicks.items():
         responses[label] = [noise.kick_responses(t, waves[0], wave, times) for wave in waves[1:]]
-    full, half = responses["vco_p"][0][0], responses["vco_p"][1][0]
-    halving = float(np.sum(half[:, 1] * full[:, 1]) / np.sum(full[:, 1] ** 2))
-    print(f"isf_half_ratio = {halving:.4f}")
+    if checks:
+        full, half = responses["vco_p"][0][0], responses["vco_p"][1][0]
+        halving = float(np.sum(half[:, 1] * full[:, 1]) / np.sum(full[:, 1] ** 2))
+        print(f"isf_half_ratio = {halving:.4f}")
     q = noise.KICK_CHARGE
     h = {}
     area = {}
@@ -194,7 +202,7 @@ def main():
                "area": [{node: area[node][k] for node in nodes} for k in range(len(grid))]}
     (f_low, held_low), (_, held_high), (_, held_area) = noise.phase_noise_runs(
         corner, band, ilfd_band, vctl, states, weights,
-        [("vco", noise.LOW), ("vco", (f_vco, f_vco, 1)), ("area", (f_ilfd, f_ilfd, 1))], WORKERS)
+        [("vco", noise.LOW), ("vco", (f_vco, f_vco, 1)), ("area", (f_ilfd, f_ilfd, 1))], workers)
     h_nodes = {node: h[node] for node in nodes}
     vco_sums, bounds = phase_sums(held_low, held_high, h_nodes, f_low)
     area_white = {}
@@ -302,6 +310,9 @@ def main():
             writer.writerow([f"{f[k]:.4e}", *(f"{line[k]:.4e}" for line in lines.values()), f"{total[k]:.4e}"])
 
     # SECOND METHOD: SEEDED RANDOM CURRENTS INTO THE TANK
+    if not checks:
+        print(f"jitter_minutes = {(time.time() - started) / 60:.2f}")
+        return
     t, swing = randomised.result()
     slope, period_vco, lags, variances = noise.diffusion(t, swing, start=noise.SETTLE)
     injected = RANDOM_GAIN * tank
@@ -314,7 +325,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(*sys.argv[1:2])
     except (SimulationError, ValueError, RuntimeError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

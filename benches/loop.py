@@ -361,6 +361,7 @@ class Preset:
     f_loop: float
     fb_edges: np.ndarray
     options: str                                      # ngspice options of the parked run
+    walked: bool = True                               # ILFD code from the trim's walk, not the reset offset
 
 
 def run_end(locked, start, codes=16):
@@ -418,19 +419,32 @@ def bench_verdict(corner, band, vctl, slope, tries=3):
     return locked
 
 
-def presets(corner, at_high_end=False):
+def reset_code(corner, band):
+    """The ILFD code that band search leaves at the reset offset, with the VCO frequency at vmid, when
+    one trial of the walk's judge shows it locked; None otherwise."""
+    code = min(max(band + ilfd_code.RESET_OFFSET, 0), 15)
+    f_vmid, result = characterise.band_with_ilfd(corner, band, VMID, code)
+    return (code, f_vmid) if result["locked"] else None
+
+
+def presets(corner, at_high_end=False, from_reset=False):
     """Band, ILFD code and vctl for the whole loop, found as the controller and the filter preset would.
 
     With at_high_end the ILFD code is the high end of its slip-free run at the target, on the ilfd
-    bench from the end of the walk.
+    bench from the end of the walk. With from_reset it is the code band search hands to the trim,
+    where that code locks, and the walk's otherwise.
     """
     band = characterise.nearest_band(corner, F_TARGET)
-    ilfd_band, clean, f_vmid = ilfd_walk(corner, band)
+    start = reset_code(corner, band) if from_reset else None
+    if start is None:
+        ilfd_band, clean, f_vmid = ilfd_walk(corner, band)
+    else:
+        (ilfd_band, f_vmid), clean = start, [start[0]]
     vctl, f_vco, slope = find_vctl(corner, band, ilfd_band, f_vmid)
     if at_high_end:
         ilfd_band = run_end(bench_verdict(corner, band, vctl, slope), clean[-1])
     vctl, f_loop, fb_edges, options = trim_vctl(corner, band, ilfd_band, vctl, slope)
-    return Preset(band, ilfd_band, clean, vctl, f_vco, f_loop, fb_edges, options)
+    return Preset(band, ilfd_band, clean, vctl, f_vco, f_loop, fb_edges, options, walked=start is None)
 
 
 @dataclass
@@ -483,7 +497,8 @@ def closed_loop(corner, preset, name, preset_error, settle_time, vectors, minute
 
 def describe(corner, preset):
     print(f"corner {corner.name}: VCO band {preset.band}, ILFD band {preset.ilfd_band} "
-          f"(slip-free {preset.clean}), {preset.f_vco / 1e9:.4f} GHz on the oscillator bench and "
+          f"({f'slip-free {preset.clean}' if preset.walked else 'the reset offset, locked'}), "
+          f"{preset.f_vco / 1e9:.4f} GHz on the oscillator bench and "
           f"{preset.f_loop / 1e9:.4f} GHz in the parked loop ({preset.options}), vctl preset {preset.vctl:.4f} V")
     _, missing = initial_conditions(corner, preset.vctl)
     if missing:
@@ -533,7 +548,8 @@ def loop_figures(corner):
 
 
 def cycles_figures(corner):
-    preset = presets(corner)
+    # Any code that locks starts the loop in lock, so the trim's walk is left to the loop bench
+    preset = presets(corner, from_reset=True)
     describe(corner, preset)
 
     counts, signs = [], []

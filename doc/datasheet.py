@@ -4,6 +4,7 @@
     python doc/datasheet.py RUN_FOLDER "RUN NAME" --drawn DRAWN_FOLDER
                             [--schematic SCHEMATIC_FOLDER "SCHEMATIC RUN NAME"]
                             [--extracted EXTRACTED_FOLDER "EXTRACTED RUN NAME"]
+                            [--single ILFD_SINGLE_FOLDER "SINGLE RUN NAME"]
 
 RUN_FOLDER is the configuration's folder of a `signoff run` (build/signoff/escort), whose
 spec/BENCH/CORNER folders hold each bench's printed figures. DRAWN_FOLDER is the drawn ILFD
@@ -191,15 +192,15 @@ def spur_paragraph(run):
             "implies.")
 
 
-def lock_range_text(run, c, suffix=""):
+def lock_range_text(run, c, suffix="", bench="ilfd"):
     """ILFD lock range, written "at least" with the ends that are the search's bound named."""
     values, bounds = [], []
     for side in ("low", "high"):
-        value = run.value("ilfd", c, f"lock_{side}{suffix}_ghz")
+        value = run.value(bench, c, f"lock_{side}{suffix}_ghz")
         if value is None:
             return "not printed"
         values.append(f"{float(value):.3f}")
-        if run.value("ilfd", c, f"lock_{side}{suffix}_edge") != "1":
+        if run.value(bench, c, f"lock_{side}{suffix}_edge") != "1":
             bounds.append(side)
     text = " to ".join(values)
     if not bounds:
@@ -330,7 +331,7 @@ def block_table(run):
     return table(["block", "figure", *CORNERS], rows)
 
 
-def drawn_table(drawn):
+def drawn_table(drawn, single=None, single_name=None):
     report = json.loads((Path(drawn.spec).parent / "report.json").read_text())
     checks = report.get("checks", {})
     figures = report.get("figures", {})
@@ -355,12 +356,24 @@ def drawn_table(drawn):
             per_corner("swing of that code at the low and high end of its range (V)",
                        lambda c: drawn.numbers("ilfd", c, ["lock_low_swing_v", "lock_high_swing_v"], 3), ""),
             per_corner("swing at 4.0 GHz, chosen code (V)", lambda c: drawn.number("ilfd", c, "swing_v", 3), ""),
+        ]),
+        "",
+    ]
+    if single is None:
+        lines.append("Each injection device alone is run outside CI (`make ilfd-single`), and no such run is "
+                     "given here.")
+        return "\n".join(lines)
+    lines += [
+        f"Each injection device alone, from {single_name} (`make ilfd-single`, outside CI):",
+        "",
+        table(["figure", *CORNERS], [
+            per_corner("ILFD code chosen at 4.0 GHz", lambda c: single.number("ilfd_single", c, "code_chosen", 0)),
             per_corner("slip-free input range with the tank device alone, the tap device's gate at vinj without "
-                       "drive, 0.1 GHz steps (GHz)", lambda c: lock_range_text(drawn, c, "_a"), ""),
+                       "drive, 0.1 GHz steps (GHz)", lambda c: lock_range_text(single, c, "_a", "ilfd_single")),
             per_corner("the same with the tap device alone, the tank device's gate at vinj without drive (GHz)",
-                       lambda c: lock_range_text(drawn, c, "_b"), ""),
+                       lambda c: lock_range_text(single, c, "_b", "ilfd_single")),
             per_corner("swing at 4.0 GHz with the tank device alone and with the tap device alone (V)",
-                       lambda c: drawn.numbers("ilfd", c, ["swing_a_v", "swing_b_v"], 3, ", "), ""),
+                       lambda c: single.numbers("ilfd_single", c, ["swing_a_v", "swing_b_v"], 3, ", ")),
         ]),
     ]
     return "\n".join(lines)
@@ -480,14 +493,15 @@ def jitter_section(run, name):
             f"{run.number('model', 'tt', 'icp_ua', 1)} uA of current, so that loop is "
             f"{number('bw_near_lock_mhz', 2)} MHz wide with {number('pm_near_lock_deg', 1)} degrees of margin. "
             f"Shaped by the linear loop of the average current the total is {number('rj_linear_loop_ps')} ps. "
-            f"The largest single lines (ps): {largest}. Halving the kick halved the phase step "
-            f"(ratio {number('isf_half_ratio', 4)}). The free-running VCO's phase noise from its own devices is "
+            f"The largest single lines (ps): {largest}. The free-running VCO's phase noise from its own devices is "
             f"{number('vco_pn_1mhz_dbc', 1)} dBc/Hz at 1 MHz from 4.0 GHz, mostly the tail current's low-frequency "
             "noise turned into frequency through the mean of the tail's phase response. The DCC's share is "
             f"{dcc}, at the ILFD's swing and slope in each reference's band. A second method injects seeded "
             "`trrandom` currents, sized from `.noise` of the tank at its common mode, into both tank nodes of the "
-            "free-running oscillator and grows the timing error over 1 to 16 cycles; its phase diffusion differs "
-            f"from the one the phase responses give by {number('random_vs_isf_db', 2)} dB. A 125 MHz crystal "
+            "free-running oscillator and grows the timing error over 1 to 16 cycles. It runs outside CI "
+            "(`make jitter-random`, which also halves the kick at vco_p to show the response is linear); in the "
+            "clean-clone CI run of c140338 its phase diffusion differed from the one the phase responses give by "
+            "0.83 dB, and the half kick gave 0.5001 of the phase step. A 125 MHz crystal "
             "reference of -120 dBc/Hz at 1 kHz, -140 at 10 kHz, -150 at 100 kHz and -155 from 1 MHz, multiplied "
             f"by 16 and low-passed by the loop, would add {number('rj_crystal_ps')} ps rms (in quadrature). The "
             "edge noise of the PFD and the dividers is not estimated.")
@@ -801,6 +815,7 @@ def main():
     parser.add_argument("--drawn", required=True)
     parser.add_argument("--schematic", nargs=2, metavar=("FOLDER", "NAME"))
     parser.add_argument("--extracted", nargs=2, metavar=("FOLDER", "NAME"))
+    parser.add_argument("--single", nargs=2, metavar=("FOLDER", "NAME"))
     args = parser.parse_args()
     run = Run(args.run)
     name = args.name
@@ -810,7 +825,8 @@ def main():
         "### Loop on transistors (schematic, with the extracted ILFD core)\n\n" + loop_table(run) + "\n\n"
         + spur_paragraph(run),
         "### Blocks (the ILFD core extracted, the other blocks schematic)\n\n" + block_table(run),
-        "### Drawn ILFD core (extracted), on its own configuration\n\n" + drawn_table(Run(args.drawn)),
+        "### Drawn ILFD core (extracted), on its own configuration\n\n"
+        + drawn_table(Run(args.drawn), *((Run(args.single[0]), args.single[1]) if args.single else ())),
     ]
     schematic_name = "no schematic run"
     if args.schematic:

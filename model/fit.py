@@ -1085,10 +1085,11 @@ def loop_response_parts(corner, fit, band, ilfd_band, vctl, c_vctl, log):
     from model import characterise
     from model.loop import parameters_at
 
-    with ThreadPoolExecutor(max_workers=4) as pool:
+    with ThreadPoolExecutor(max_workers=spice.side_by_side(3)) as pool:
+        response = pool.submit(characterise.vctl_response, corner, band, vctl, ilfd_band=ilfd_band,
+                               workers=spice.side_by_side(2))
         charged = pool.submit(pump_charges, corner, vctl)
         into_filter = pool.submit(pump_into_filter, corner, c_vctl, vctl)
-        response = pool.submit(characterise.vctl_response, corner, band, vctl, ilfd_band=ilfd_band, workers=2)
         fit.charge_errors, fit.charges = list(CHARGE_ERRORS), charged.result()
         log("pump charge a cycle at fb minus ref " + ", ".join(
             f"{error * 1e12:.0f} ps {charge * 1e15:.1f}" for error, charge in zip(fit.charge_errors, fit.charges))

@@ -33,6 +33,15 @@ class SimulationError(RuntimeError):
     pass
 
 
+def side_by_side(most):
+    """How many runs a bench starts at once: at most most, and a quarter of the cores it may use.
+
+    signoff already keeps every core busy with one bench run each, so a bench that starts more
+    runs of its own only queues them, and on two cores it runs them one after another.
+    """
+    return max(1, min(most, len(os.sched_getaffinity(0)) // 4))
+
+
 @dataclass
 class Corner:
     header: str

@@ -897,10 +897,10 @@ def core_bench(monkeypatch, tmp_path):
     monkeypatch.setattr(ilfd.CoreRunner, "run", fake_core_run)
     CORE_NETLISTS.clear()
 
-    def run(name, *arguments):
+    def run(name, *arguments, mode="core"):
         corner = ilfd.spice.Corner(header="", netlist=str(netlist), folder=tmp_path, vdd=VDD, name=name)
         monkeypatch.setattr(ilfd.spice, "corner_from_environment", lambda: corner)
-        return ilfd.main("core", *arguments)
+        return ilfd.main(mode, *arguments)
     return run
 
 
@@ -916,12 +916,13 @@ def test_core_mode_finds_the_calibrated_code_and_its_range(core_bench, capsys, t
         assert figures[f"lock_{side}_swing_v"] == pytest.approx(expected, abs=1e-4)
     assert figures["swing_v"] == pytest.approx(0.25)
     assert figures["runs"] <= 40
+    assert not [name for name in figures if name.startswith(("lock_low_a", "lock_low_b", "swing_a", "swing_b"))]
     assert f"{ilfd.CORE_DRIVE_V['ss'][0]:.3f} V peak" in err and "0.100 V" in err
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
-def test_core_mode_runs_each_injection_alone_at_every_corner(core_bench, capsys, tmp_path, corner):
-    core_bench(corner)
+def test_single_mode_runs_each_injection_alone_at_every_corner(core_bench, capsys, tmp_path, corner):
+    core_bench(corner, mode="single")
     figures = printed(capsys.readouterr()[0])
     for keep in ("a", "b"):
         assert 3.80 <= figures[f"lock_low_{keep}_ghz"] <= 3.90 and figures[f"lock_low_{keep}_edge"] == 1
@@ -941,7 +942,7 @@ def test_single_injection_that_does_not_lock_prints_its_swing_only(core_bench, c
         return {"fin": fin_ghz, "locked": False, "swing": 0.04}
 
     monkeypatch.setattr(ilfd.CoreRunner, "run", run)
-    core_bench("ss")
+    core_bench("ss", mode="single")
     out, err = capsys.readouterr()
     figures = printed(out)
     assert figures["swing_b_v"] == pytest.approx(0.04, abs=0.002)

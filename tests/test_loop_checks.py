@@ -320,6 +320,20 @@ def test_presets_walk_starts_at_the_reset_offset(monkeypatch):
     assert clean == [0, 1, 2] and chosen == 0
 
 
+@pytest.mark.parametrize("locked_codes, expected", [({5, 6, 7}, 6), ({3, 4, 5}, None)])
+def test_reset_code_is_kept_only_where_it_locks(monkeypatch, locked_codes, expected):
+    import loop as run
+    from model import characterise, ilfd_code
+
+    calls = []
+    monkeypatch.setattr(characterise, "band_with_ilfd", verdicts(locked_codes, calls))
+    found = run.reset_code(PARKED_CORNER, 6 - ilfd_code.RESET_OFFSET)
+    assert [code for _, _, code in calls] == [6]
+    assert (found is None) == (expected is None)
+    if expected is not None:
+        assert found == (6, pytest.approx(4.006e9))
+
+
 @pytest.mark.parametrize("locked_codes, message", [(set(), "no ILFD code locks"),
                                                     ({3, 4, 5, 6, 8, 9, 10, 11}, "does not lock")])
 def test_presets_walk_failures(monkeypatch, locked_codes, message):
