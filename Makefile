@@ -65,11 +65,11 @@ ilfd-schematic: $(VENV)/done
 # Lone MIMs of the ILFD tank against the kit's model, and the tank without Magic's plate overlap,
 # outside CI
 mim-alone: $(VENV)/done gds
-	$(VENV)/bin/python layout/mim_alone.py
+	$(VENV)/bin/python runs/mim_alone.py
 	signoff extract runs/mim_alone.toml
 	signoff extract --out build/signoff/mim_alone_ilfd signoff/escort_ilfd.toml ilfd
-	$(VENV)/bin/python layout/mim_alone.py compare
-	$(VENV)/bin/python layout/mim_alone.py tank
+	$(VENV)/bin/python runs/mim_alone.py compare
+	$(VENV)/bin/python runs/mim_alone.py tank
 
 # Every configuration, whole and side by side, each into its own log that is printed after;
 # OPEN (exit 0) lists what is pending, FAIL and ERROR stop the build

@@ -1,15 +1,13 @@
-import importlib.util
 import math
 import re
+import sys
 from pathlib import Path
 
 import pytest
 
-# Loaded from its path: layout/ also holds an ilfd.py, which must not shadow benches/ilfd.py
 ROOT = Path(__file__).resolve().parents[1]
-_spec = importlib.util.spec_from_file_location("mim_alone", ROOT / "layout" / "mim_alone.py")
-mim_alone = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(mim_alone)
+sys.path.insert(0, str(ROOT / "runs"))
+import mim_alone  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 LONE = CASES / "mim_alone_lone.spice"

@@ -98,7 +98,7 @@ The jitter by source, the phase noise plot, the pin and register tables, power b
 | `make ilfd-rc` | two ilfd runs at ss on the core extracted with resistance against the capacitance-only core with the computed resistance (`runs/ilfd_rc.toml`), outside CI |
 | `make ilfd-cap` | the ilfd bench at tt and ss with the fixed ILFD MIM 2 % smaller and larger (`runs/escort.toml`), outside CI |
 | `make ilfd-schematic` | the ilfd and vco benches with the ILFD core's schematic at every corner, for the datasheet's schematic-against-extracted table, outside CI |
-| `make mim-alone` | lone MIMs of the ILFD tank's sizes extracted against the kit's model, and the tank without Magic's plate overlap, outside CI |
+| `make mim-alone` | lone MIMs of the ILFD tank's sizes extracted against the kit's model, and the tank without Magic's plate overlap (`runs/mim_alone.py`, `runs/mim_alone.toml`), outside CI |
 | `make flow` | the controller through the stock OpenROAD flow on sky130hd into `build/flow`, as the `flow` bench runs it |
 | `make power` | the whole transistor loop at tt again with every block on its own supply, from a run folder's loop preset, into `doc/power.json`, outside CI |
 | `make capture` | the capture and hold range of the controller around each corner's coldstart fit, and the hold range at tt over temperature, into `doc/capture.json`, outside CI |
@@ -112,14 +112,14 @@ The project needs the `signoff` command, which runs every bench and judges every
 | folder | contents |
 |---|---|
 | `cells/` | one leaf block a file as a SPICE subcircuit, and `escort_top.spice`, which wires them |
-| `layout/` | `ilfd.py`, the gdstk script that draws the ILFD core on the kit's Magic devices (no GDS is committed), `wiring.py`, its wiring resistance and current density, and `mim_alone.py`, the lone MIMs |
+| `layout/` | `ilfd.py`, the gdstk script that draws the ILFD core on the kit's Magic devices (no GDS is committed), and `wiring.py`, its wiring resistance and current density |
 | `rtl/` | the controller, `escort_ctrl.sv` |
 | `benches/` | every bench: block testbenches (plain ngspice decks or Python command benches), the model and cold-start benches, the whole-loop benches and the cocotb logic bench |
 | `model/` | the shared deck runner, measurement code, block characterisation, the fitted loop model and the plant that closes the controller's loops |
 | `sizing/` | the device sweep script and the gm/ID and inverter delay tables it writes |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `crossings/` | the crossing corners and their script |
-| `runs/` | configurations for runs outside CI: the ILFD code stepped in the locked loop, the fixed MIM scaled, the core extracted with resistance and the lone MIMs |
+| `runs/` | configurations for runs outside CI: the ILFD code stepped in the locked loop, the fixed MIM scaled, the core extracted with resistance and the lone MIMs, with `mim_alone.py`, which draws the lone MIMs and compares them with the kit's model and the extracted tank |
 | `flow/` | the controller's stock OpenROAD flow: its configuration, constraints and scripts |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review table, design failure notes, plots, and the scripts that write them from a run: the results table, the datasheet, the plots and the phase-noise plot, the pin and register tables, the area estimate, and the block power and capture range runs with the JSON files they write |
