@@ -12,6 +12,7 @@ from model.spice import SimulationError, corner_from_environment  # noqa: E402
 
 REFERENCES = (122.5e6, 125e6, 127.5e6)
 SLOW_SLIPS = (20, 40)                       # reference cycles between slips, against a 48-cycle trial count
+SPLIT = ("start_us", "band_us", "trim_us", "lock_wait_us")
 
 
 def note(text):
@@ -33,28 +34,55 @@ def coldstart_figures(corner):
     print(f"start_ns = {fit.start_time * 1e9:.1f}")
     print(f"fit_minutes = {(time.time() - started) / 60:.2f}")
 
-    # COLD START THROUGH BOTH CALIBRATIONS, CONTROLLER IN ICARUS
+    controller_figures(corner.folder / "fit.json", corner.folder / "cold_start", fit.run_width)
+    print(f"run_minutes = {(time.time() - started) / 60:.2f}")
+
+
+def controller_figures(fit_path, folder, run_width):
+    """Cold starts at every reference and the slip and stop cases, controller in Icarus around
+    the plant built from the Fit saved at fit_path."""
+    # COLD START THROUGH BOTH CALIBRATIONS
     # A reference that ends without lock is counted, and the row on that count fails
-    folder = corner.folder / "cold_start"
-    parameters = {"OFFSET_RESET": ilfd_code.RESET_OFFSET, "RUN_WIDTH_RESET": fit.run_width}
+    parameters = {"OFFSET_RESET": ilfd_code.RESET_OFFSET, "RUN_WIDTH_RESET": run_width}
     runner = coldstart.build(folder, parameters)
     failures = 0
     results = {}
     for f_ref in REFERENCES:
-        result = results[f_ref] = coldstart.cold_start(corner.folder / "fit.json", f_ref, folder, runner=runner)
+        result = results[f_ref] = coldstart.cold_start(fit_path, f_ref, folder, runner=runner)
         note(f"cold start at {f_ref / 1e6:.1f} MHz: locked {result['locked']}, cal_fail {result['cal_fail']}, "
              f"VCO band {result['vco_band']}, ILFD band {result['ilfd_band']}, run {result['run_low']} to "
-             f"{result['run_high']}, vctl {result['vctl']:.3f} V")
+             f"{result['run_high']}, vctl {result['vctl']:.3f} V, trials "
+             + " ".join(f"{code}{'' if clean else 'x'}" for code, clean in result["trials"]))
         if not result["locked"] or result["cal_fail"] or result["lock_us"] is None:
             failures += 1
             continue
         print(f"lock_time_us = {result['lock_us']:.2f}")
+        for line in split_lines(result, f_ref):
+            print(line)
     print(f"cold_start_failures = {failures}")
 
     # ILFD SLIPS AND STOPS ON THE FITTED PLANT AT 125 MHZ
-    slip_figures(corner.folder / "fit.json", results[125e6], folder, runner)
-    stop_figures(corner.folder / "fit.json", results[125e6], folder, runner)
-    print(f"run_minutes = {(time.time() - started) / 60:.2f}")
+    slip_figures(fit_path, results[125e6], folder, runner)
+    stop_figures(fit_path, results[125e6], folder, runner)
+
+
+def reference_label(f_ref):
+    """122p5 for 122.5 MHz."""
+    return f"{f_ref / 1e6:.1f}".replace(".", "p")
+
+
+def split_lines(result, f_ref):
+    """The cold start's phases in us and the trim's trials, clean and rejected, named by reference."""
+    label = reference_label(f_ref)
+    lines = []
+    for name in SPLIT:
+        if result[name] is None:
+            raise RuntimeError(f"the locked cold start at {f_ref / 1e6:.1f} MHz has no {name}")
+        lines.append(f"{name}_{label} = {result[name]:.2f}")
+    clean = sum(1 for _, passed in result["trials"] if passed)
+    lines.append(f"trials_clean_{label} = {clean}")
+    lines.append(f"trials_rejected_{label} = {len(result['trials']) - clean}")
+    return lines
 
 
 def single_slip_seen(result):

@@ -135,6 +135,28 @@ def model_table(run):
     return table(["figure", *CORNERS, "limit"], rows)
 
 
+def split_section(run):
+    """Each cold start of the coldstart bench by phase, at every corner and reference."""
+    phases = ("start_us", "band_us", "trim_us", "lock_wait_us")
+    rows = []
+    for corner in CORNERS:
+        for f_ref in (122.5, 125.0, 127.5):
+            label = f"{f_ref:.1f}".replace(".", "p")
+            values = [run.value("coldstart", corner, f"{phase}_{label}") for phase in phases]
+            total = f"{sum(float(value) for value in values):.2f}" if None not in values else "not printed"
+            trials = [run.value("coldstart", corner, f"trials_{kind}_{label}") for kind in ("clean", "rejected")]
+            rows.append([corner, f"{f_ref:.1f}", *(run.number("coldstart", corner, f"{phase}_{label}", 2)
+                                                   for phase in phases), total,
+                         "not printed" if None in trials else f"{trials[0]}, {trials[1]}"])
+    text = ("The `coldstart` bench times each cold start at the controller's state changes: the start "
+            "from release to band search, band search up to the loop's closing, the ILFD trim from the "
+            "closing to the choice of the code (its 1 us of closed loop, the wait for clean cycles, the "
+            "trials and the holds) and the wait for lock. A trial is rejected when its code slips or stops "
+            "fb, and each rejected trial is followed by a hold.")
+    return text + "\n\n" + table(["corner", "reference (MHz)", "start (us)", "band search (us)", "ILFD trim (us)",
+                                    "lock wait (us)", "sum (us)", "trials, clean and rejected"], rows)
+
+
 def loop_table(run):
     def preset(bench):
         return lambda c: (f"{run.value(bench, c, 'vco_band')}, {run.value(bench, c, 'ilfd_band')}, "
@@ -806,6 +828,7 @@ def main():
     name = args.name
     tables = [
         "### Loop, model fitted at each corner (model)\n\n" + model_table(run),
+        "### Cold start by phase (model, with the controller)\n\n" + split_section(run),
         capture_section(load(CAPTURE, "make capture"), args.run, name),
         "### Loop on transistors (schematic, with the extracted ILFD core)\n\n" + loop_table(run) + "\n\n"
         + spur_paragraph(run),

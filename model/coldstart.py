@@ -1,5 +1,6 @@
 import json
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -11,6 +12,69 @@ LIMIT_US = 60.0
 STOP_MARGIN = 10e6                                  # a stopping code's window ends this far below the lock
 RUN, RUN_OPEN, MISS_COUNT = 0x9, 0xA, 0xD            # register addresses
 QUIET = {"OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1", "MKL_NUM_THREADS": "1"}   # one thread a simulation
+PHASES = (("start_us", "SEARCH"), ("band_us", "CLOSE"), ("trim_us", "CENTRE"), ("lock_wait_us", "LOCKED"))
+
+
+def state_names(rtl=RTL):
+    """The sequencer's state names in the order of their encoding, from the RTL's enum."""
+    match = re.search(r"typedef enum logic \[\d+:0\] \{([^}]*)\} state_t;", Path(rtl).read_text())
+    if not match:
+        raise ValueError(f"no state_t enum in {rtl}")
+    return [name.strip() for name in match.group(1).split(",")]
+
+
+def split(states, released, names=None):
+    """Cold start in us from release: START, band search, the trim from the loop's closing, and the
+    wait for lock from CENTRE, each ended by the first entry into the next phase's state.
+
+    states holds (time in us, reference cycle, state) at each change of state. A phase that did
+    not end is None, and so is every phase after it.
+    """
+    names = names or state_names()
+    entered = {}
+    for time, _, state in states:
+        if state is not None and time >= released:
+            entered.setdefault(names[state], time)
+    figures, begin = {}, released
+    for figure, end_state in PHASES:
+        end = entered.get(end_state) if begin is not None else None
+        figures[figure] = None if end is None else end - begin
+        begin = end
+    return figures
+
+
+def trials(history, states, names=None):
+    """The trim's trials in order as [code, clean]: every code other than the start code that the ILFD
+    held with the loop closed, from the first CLEAR to CENTRE, a trial that ended in a hold being one
+    that slipped or stopped.
+
+    history holds the harness's rows (cycle, vco_band, ilfd_band, cp_en, lpf_hold, ...).
+    """
+    names = names or state_names()
+    cycles = {}
+    for _, cycle, state in states:
+        if state is not None:
+            cycles.setdefault(names[state], cycle)
+    if "CLEAR" not in cycles:
+        return []
+    end = cycles.get("CENTRE", history[-1][0] + 1 if history else 0)
+    rows = [row for row in history if cycles["CLEAR"] <= row[0] < end]
+    if not rows:
+        return []
+    start_code = rows[0][2]
+    found = []
+    held = None
+    for row in rows:
+        code, closed = row[2], row[3] and not row[4]
+        if closed and code != held:
+            if code != start_code:
+                found.append([code, True])
+            held = code
+        elif not closed:
+            if held is not None and found and found[-1][0] == held:
+                found[-1][1] = False
+            held = None
+    return found
 
 
 def build(folder, parameters=None):
@@ -155,6 +219,8 @@ async def run_cold_start(dut, harness, limit_us=LIMIT_US):
     }
     run = await harness.read(RUN)
     summary.update(run_low=run & 15, run_high=run >> 4, run_open=await harness.read(RUN_OPEN))
+    summary.update(split(harness.states, released))
+    summary["trials"] = trials(harness.history, harness.states)
     return summary
 
 

@@ -25,6 +25,7 @@ class Harness:
         self.flag_count = 0
         self.narrow_count = 0
         self.history = []                       # (cycle, vco_band, ilfd_band, cp_en, lpf_hold, win, win_narrow, fb edges)
+        self.states = []                        # (time in us, cycle, sequencer state) at each change of state
 
     def reset_inputs(self):
         self.dut.ref_clk.value = 0
@@ -52,6 +53,7 @@ class Harness:
             self.now_ps += OUTPUT_DELAY_PS
 
             controls = self.controls()
+            self.note_state()
             win, win_narrow, edges = self.plant.reference_cycle(controls, ref_edge=self.ref_running)
             win = win or self.cycle in self.forced_flags
             win_narrow = win_narrow or win or self.cycle in self.forced_narrow
@@ -78,6 +80,12 @@ class Harness:
             await Timer(stop - self.now_ps, "ps")
             self.now_ps = stop
             self.cycle += 1
+
+    def note_state(self):
+        value = self.dut.state.value
+        state = int(value) if value.is_resolvable else None
+        if not self.states or self.states[-1][2] != state:
+            self.states.append((self.microseconds(), self.cycle, state))
 
     # HELPERS
     @staticmethod

@@ -54,3 +54,17 @@ def test_a_datasheet_without_a_part_marker_fails():
     text = "a\n<!-- tables: written by doc/datasheet.py from old -->\nold\n<!-- end of tables -->\nb"
     assert datasheet.replace_part(text, "tables", "new", "body") == \
         "a\n<!-- tables: written by doc/datasheet.py from new -->\n\nbody\n\n<!-- end of tables -->\nb"
+
+
+def test_the_cold_start_split_has_a_row_for_each_corner_and_reference(tmp_path):
+    figures = {("coldstart", "start_us_122p5"): 1.37, ("coldstart", "band_us_122p5"): 13.22,
+               ("coldstart", "trim_us_122p5"): 10.35, ("coldstart", "lock_wait_us_122p5"): 2.09,
+               ("coldstart", "trials_clean_122p5"): 6, ("coldstart", "trials_rejected_122p5"): 2,
+               ("coldstart", "start_us_125p0"): 1.34}
+    text = datasheet.split_section(fake_run(tmp_path, figures))
+    rows = [line for line in text.splitlines() if line.startswith("| tt") or line.startswith("| ss")
+            or line.startswith("| ff")]
+    assert len(rows) == 9
+    assert rows[0] == "| tt | 122.5 | 1.37 | 13.22 | 10.35 | 2.09 | 27.03 | 6, 2 |"
+    assert rows[1] == "| tt | 125.0 | 1.34 | not printed | not printed | not printed | not printed | not printed |"
+    assert rows[3].startswith("| ss | 122.5 | not printed")

@@ -203,7 +203,7 @@ After `lol` in lock the controller waits for lock again, or calibrates again whe
 
 The `model` bench (`benches/loop_gain.py`) measures what the loop gain needs at the corner, through signoff's netlist: the band that band search keeps for each reference (by bisection at vmid on short oscillator runs), that band's tuning through R3 and C3 near its lock point, the pump's up and down currents against vctl, the VCO's capacitance at vctl with the tank oscillating, the filter from an AC run, the PFD's reset pulse and the divider's delay and ratio. `model/fit.py` gathers these into a `Fit`, and `model/loop.py` gives the open-loop gain of the whole third-order network with the PFD's sampling delay, and an edge-by-edge loop that advances the filter state exactly between PFD events. The bench prints bandwidth and phase margin for 122.5, 125 and 127.5 MHz.
 
-The `coldstart` bench (`benches/coldstart.py`) measures what calibration needs and runs the controller's cold start in Icarus at the same three references, with `model/plant.py` closing its loops. It measures every VCO band at vmid for 61 ns with the ILFD at the controller's reset offset, started and judged as the `ilfd` bench's trials are (both tanks from 200 mV, the rule of `model/ilfd_lock.py`), because band search and the trim step the codes of tanks that have run since the controller's START state; the count is printed as `offset_misses`. It bisects the lock edges of the ILFD code that the trim would keep, with the same judge, and scales the other codes' windows by the bank's measured free-running curve; the window's width in codes sets the controller's `RUN_WIDTH`. The band runs at the reset offset then correct those windows where a band locks outside or misses inside them, so at the points band search uses the model stops fb where the transistors stopped it. The hold resistance is fitted to a hold run of vctl from 0 V, the win and win_narrow thresholds come from bisected PFD runs, and the start time from a run of the bias and oscillators after `bias_en`. Every band run is judged against the dcc's least input, measured at the bench's own corner. On the same fitted plant at 125 MHz the bench then runs the controller's answers to the ILFD's failures: one slip in lock must set `lol` (`single_slip_lol`), fb stopped in lock with both flags frozen low must set `lol` (`fb_stop_lol`), and the last clean code of the trim's upward walk must be left out of the run when it slips once every 20 or 40 reference cycles (`slow_slip_rejected`) or stops fb, its window cut to 10 MHz below the lock (`fb_stop_rejected`).
+The `coldstart` bench (`benches/coldstart.py`) measures what calibration needs and runs the controller's cold start in Icarus at the same three references, with `model/plant.py` closing its loops. It measures every VCO band at vmid for 61 ns with the ILFD at the controller's reset offset, started and judged as the `ilfd` bench's trials are (both tanks from 200 mV, the rule of `model/ilfd_lock.py`), because band search and the trim step the codes of tanks that have run since the controller's START state; the count is printed as `offset_misses`. It bisects the lock edges of the ILFD code that the trim would keep, with the same judge, and scales the other codes' windows by the bank's measured free-running curve; the window's width in codes sets the controller's `RUN_WIDTH`. The band runs at the reset offset then correct those windows where a band locks outside or misses inside them, so at the points band search uses the model stops fb where the transistors stopped it. The hold resistance is fitted to a hold run of vctl from 0 V, the win and win_narrow thresholds come from bisected PFD runs, and the start time from a run of the bias and oscillators after `bias_en`. Every band run is judged against the dcc's least input, measured at the bench's own corner. For each reference it prints the cold start's phases, timed at the controller's state changes, as `start_us_122p5`, `band_us_122p5`, `trim_us_122p5` and `lock_wait_us_122p5` (and the same with `125p0` and `127p5`), and the trim's clean and rejected trials as `trials_clean_122p5` and `trials_rejected_122p5`. On the same fitted plant at 125 MHz the bench then runs the controller's answers to the ILFD's failures: one slip in lock must set `lol` (`single_slip_lol`), fb stopped in lock with both flags frozen low must set `lol` (`fb_stop_lol`), and the last clean code of the trim's upward walk must be left out of the run when it slips once every 20 or 40 reference cycles (`slow_slip_rejected`) or stops fb, its window cut to 10 MHz below the lock (`fb_stop_rejected`).
 
 Three parts of the loop's response come from their own block runs, side by side, in both the `model` and the `loop` bench (`model/fit.py`, `loop_response_parts`): the charge that the PFD and pump put out in one reference cycle at eleven phase errors from -1000 to 1000 ps, the capacitance that the switching pump adds on cp_out (from six cycles of fb 800 ps ahead into the filter, fitted with that charge table), and the VCO's response to a 40 mV vctl step against a held copy, which gives the part of Kvco that the AC-coupled varactor gates deliver late, its time constant, and the VCO's warm-up from its kicked start. `model/loop.py` carries them as a `LoopFit`: the pump capacitance adds to C2 and the lag to the VCO's gain in the open loop, and the edge-by-edge loop adds each cycle's charge beyond the pump current times the error.
 
