@@ -4,11 +4,11 @@ from dataclasses import replace
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import Timer
+from cocotb.triggers import RisingEdge, Timer
 
 from model import params
 from model.coldstart import on_code, run_cold_start, slip_once, stop_in_lock
-from model.ilfd_code import RUN_WIDTH, choose_code
+from model.ilfd_code import RUN_WIDTH, choose_code, trim_walk
 from model.harness import Harness
 
 LOCK_LIMIT_US = 30.0
@@ -17,7 +17,7 @@ OUTPUTS = ("clk_logic", "vco_band", "ilfd_band", "bias_en", "cp_en", "lpf_hold",
            "locked", "lol", "cal_done", "cal_fail", "reg_rdata")
 
 # REGISTER ADDRESSES
-STATUS, CONTROL, OFFSET, WIN_COUNT, NARROW_COUNT, MISS_COUNT = 0x0, 0x1, 0x4, 0xB, 0xC, 0xD
+STATUS, CONTROL, OFFSET, RUN_WIDTH_ADDRESS, WIN_COUNT, NARROW_COUNT, MISS_COUNT = 0x0, 0x1, 0x4, 0x8, 0xB, 0xC, 0xD
 FAIL_REACH, FAIL_FB, FAIL_ILFD = 0x10, 0x20, 0x40
 
 
@@ -30,6 +30,12 @@ def record(name, **values):
 def nearest_band(fit, f_ref):
     target = fit.divide * f_ref
     return min(range(16), key=lambda code: abs(fit.f_vco(code, fit.vmid) - target))
+
+
+def walked(fit, f_ref, start, width=RUN_WIDTH):
+    """The trials of the controller's walk on the fit's windows, in the form the summary gives them."""
+    run = trim_walk(lambda code: fit.ilfd_locks(code, fit.divide * f_ref), start, width)
+    return [[code, clean] for code, clean in run[4]]
 
 
 def bank_end_fit(vco_code, ilfd_centre):
@@ -58,9 +64,11 @@ async def cold_start_case(dut, name, f_ref):
     harness = Harness(dut, fit, f_ref)
     summary = await run_cold_start(dut, harness, limit_us=LOCK_LIMIT_US + 5)
     offset = (await harness.read(OFFSET) + 128) % 256 - 128
+    trials = walked(fit, 1 / harness.plant.period, summary["vco_band"])
     record(name, lock_us=summary["lock_us"], vco_band=summary["vco_band"], ilfd_band=summary["ilfd_band"],
-           offset=offset)
+           offset=offset, trials=summary["trials"])
     assert summary["locked"] and not summary["cal_fail"], summary
+    assert summary["trials"] == trials, f"trials {summary['trials']}, the walk gives {trials}"
     assert int(dut.lol.value) == 0, "lol set by the calibration itself"
     assert offset == summary["ilfd_band"] - summary["vco_band"], f"offset register reads {offset}"
     assert summary["lock_us"] <= LOCK_LIMIT_US, summary
@@ -240,6 +248,64 @@ async def ilfd_run_past_code_15(dut):
                         open_flags=0b10, code=13)
 
 
+# ILFD RUN OF THE WHOLE BANK AND OF ONE CODE
+async def write_after_release(harness, address, data):
+    """Write a register once the logic domain has left reset, in band search."""
+    await RisingEdge(harness.dut.rst_n)
+    for _ in range(4):
+        await RisingEdge(harness.dut.clk_logic)
+    await harness.write(address, data)
+
+
+async def run_case(dut, name, fit, width=RUN_WIDTH):
+    """A cold start at 125 MHz with the run width register at width; the summary and the walk's trials."""
+    harness = Harness(dut, fit, 125e6)
+    if width != RUN_WIDTH:
+        cocotb.start_soon(write_after_release(harness, RUN_WIDTH_ADDRESS, width))
+    summary = await run_cold_start(dut, harness, limit_us=LOCK_LIMIT_US + 5)
+    found = (summary["run_low"], summary["run_high"])
+    record(name, lock_us=summary["lock_us"], vco_band=summary["vco_band"], ilfd_band=summary["ilfd_band"],
+           run=found, open=summary["run_open"], trials=summary["trials"])
+    assert summary["locked"] and not summary["cal_fail"], summary
+    assert int(dut.lol.value) == 0, "lol set by the calibration itself"
+    return summary, walked(fit, 1 / harness.plant.period, summary["vco_band"], width)
+
+
+@cocotb.test()
+async def ilfd_run_fills_bank(dut):
+    # every ILFD code locks 4.0 GHz, with windows 1.6 GHz wide; with the run width at 15 the
+    # upward walk jumps straight to its limit, six codes above the start code 8
+    fit = params.nominal()
+    windows = [(4.0e9 - 67e6 * (code - 7.5) - 800e6, 4.0e9 - 67e6 * (code - 7.5) + 800e6) for code in range(16)]
+    fit = replace(fit, ilfd_windows=windows)
+    summary, trials = await run_case(dut, "ilfd_run_fills_bank", fit, width=15)
+    assert all(fit.ilfd_locks(code, 4.0e9) for code in range(16))
+    assert summary["vco_band"] == 8, summary
+    assert summary["trials"] == trials, f"trials {summary['trials']}, the walk gives {trials}"
+    assert all(clean for _, clean in trials) and [code for code, _ in trials] == [7, 6, 5, 4, 3, 2, 14], trials
+    assert (summary["run_low"], summary["run_high"], summary["run_open"]) == (2, 14, 0b11), summary
+    assert summary["ilfd_band"] == choose_code(list(range(2, 15)), 15, low_open=True, high_open=True) == 8
+    assert summary["lock_us"] <= LOCK_LIMIT_US, summary
+
+
+@cocotb.test()
+async def ilfd_run_of_one_code(dut):
+    # each ILFD code locks 20 MHz either side of its own band at vmid, and the start code 8 300 MHz,
+    # wide enough for the loop's acquisition, so only code 8 holds 4.0 GHz; the jump to code 13
+    # lands past the run, and code 9 then closes it
+    fit = params.nominal()
+    windows = [(fit.f_vco(code, fit.vmid) - 20e6, fit.f_vco(code, fit.vmid) + 20e6) for code in range(16)]
+    windows[8] = (fit.f_vco(8, fit.vmid) - 300e6, fit.f_vco(8, fit.vmid) + 300e6)
+    fit = replace(fit, ilfd_windows=windows)
+    summary, trials = await run_case(dut, "ilfd_run_of_one_code", fit)
+    assert [code for code in range(16) if fit.ilfd_locks(code, 4.0e9)] == [8]
+    assert summary["trials"] == trials, f"trials {summary['trials']}, the walk gives {trials}"
+    assert trials == [[7, False], [13, False], [9, False]], trials
+    assert (summary["run_low"], summary["run_high"], summary["run_open"]) == (8, 8, 0), summary
+    assert summary["ilfd_band"] == 8, summary
+    assert summary["lock_us"] <= LOCK_LIMIT_US, summary
+
+
 # ILFD SLIPS
 @cocotb.test()
 async def ilfd_slow_slips_at_run_end(dut):
@@ -286,7 +352,7 @@ async def fb_stopped_in_trial(dut):
     misses = await harness.read(MISS_COUNT)
     found = (summary["run_low"], summary["run_high"])
     stop = on_code(harness, 12)
-    walked_down = any(row[2] < 7 for row in harness.history)
+    trials = walked(fit, 125e6, 8)
     walk = []
     for row in harness.history:
         if row[3] and not row[4]:
@@ -296,14 +362,15 @@ async def fb_stopped_in_trial(dut):
             else:
                 walk.append([row[2], 1, int(row[7] == 0)])
     record("fb_stopped_in_trial", lock_us=summary["lock_us"], ilfd_band=summary["ilfd_band"], run=found,
-           misses=misses, walk=walk, **stop)
+           misses=misses, walk=walk, trials=summary["trials"], **stop)
     assert not fit.ilfd_locks(12, 4.0e9) and fit.ilfd_locks(11, 4.0e9)
     assert stop["cycles_on_code"] > 2, "code 12 was never tried"
     assert stop["fb_edges"] == 0, "fb ran on code 12, so the case does not test a stop"
     assert stop["win"] == 0 and stop["win_narrow"] == 0, "a flag rose on the stopped code"
     assert stop["cycles_on_code"] <= 16, f"the stop took {stop['cycles_on_code']} reference cycles to end the trial"
     assert misses > 0, "no missing fb edge counted"
-    assert found == (4, 11) and walked_down, f"run {found}, the trim did not go on past the stop"
+    assert found == (4, 11), f"run {found}"
+    assert summary["trials"] == trials and trials[-1] == [12, False], f"trials {summary['trials']} against {trials}"
     assert summary["locked"] and not summary["cal_fail"], summary
     assert int(dut.lol.value) == 0, "the stops of the trim set lol"
     assert summary["ilfd_band"] == choose_code(list(range(4, 12)), RUN_WIDTH), summary

@@ -86,7 +86,8 @@ REGISTERS = {
     }),
     0x6: ("BAND_COUNT_LOW", {"band_count": "fb edges counted over 512 reference cycles for the kept band"}),
     0x7: ("BAND_COUNT_HIGH", {"band_count": "the same count's upper bits"}),
-    0x8: ("RUN_WIDTH", {"run_width": "slip-free codes assumed for a run cut by a bank end or the walk limit"}),
+    0x8: ("RUN_WIDTH", {"run_width": "slip-free codes assumed for a run cut by a bank end or the walk limit, and "
+                                      "for the jump of the upward walk"}),
     0x9: ("RUN", {"run_high": "high end of the trim's slip-free run", "run_low": "low end of that run"}),
     0xA: ("RUN_OPEN", {"high_open": "the run's high end was cut by the bank or the walk limit",
                        "low_open": "the run's low end was cut likewise"}),

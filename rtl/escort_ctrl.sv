@@ -31,10 +31,11 @@ module escort_ctrl #(
   localparam int COARSE_CYCLES = 32;     // 128 reference cycles
   localparam int FINE_CYCLES   = 128;    // 512 reference cycles
   localparam int CLOSE_CYCLES  = 96;     // 3 us of closed-loop settling
-  // A trial's code change moves the ILFD's locking phase and steps fb by up to 125 ps. In the
-  // loop model (model/loop.py simulate, params.nominal() at 125 MHz) the error stays under 75 ps,
-  // half the narrow window, from 9 reference cycles after such a step of either sign, and from
-  // 12 with 0.65 of the loop gain. SETTLE_CYCLES leaves 20.
+  // A one-code step moves the ILFD's locking phase and steps fb by up to 125 ps, and the jump of
+  // the upward walk by up to 250 ps, the whole span of the run. In the loop model (model/loop.py
+  // simulate, params.nominal() at 125 MHz) the error stays under 75 ps, half the narrow window,
+  // from 9 reference cycles after a 125 ps step of either sign, from 12 with 0.65 of the loop
+  // gain, and from 14 after a 250 ps step. SETTLE_CYCLES leaves 20.
   localparam int SETTLE_CYCLES = 8;      // code register, 20 reference cycles (loop model), flag pipeline
   localparam int TRIAL_CYCLES  = 12;     // 48 reference cycles, longer than a slow slip beat of 40
   localparam int HOLD_CYCLES   = 32;     // a trial slip moves C1 by about 0.15 V
@@ -219,10 +220,9 @@ module escort_ctrl #(
   logic        fine;
   logic [1:0]  bit_index;
   logic [3:0]  best, bracket;
-  logic        shifted, trimming, walk_down, rewind;
-  logic [3:0]  start_code, walk_code, run_low, run_high;
-  logic        low_open, high_open;
-  logic [2:0]  steps;
+  logic        shifted, trimming, walk_down, rewind, jump_pending;
+  logic [3:0]  start_code, walk_code, run_low, run_high, ceiling;
+  logic        low_open, high_open, ceiling_open;
   logic        fail_reach, fail_fb, fail_ilfd;
   logic        locked_state, lol_state;
 
@@ -241,7 +241,8 @@ module escort_ctrl #(
   logic [3:0]        follow_code;
   logic [11:0]       distance_low, distance_high, step_counts, reach_limit;
   logic signed [6:0] centre_sum, centre_code;
-  logic [3:0]        walk_base;
+  logic [3:0]        walk_base, floor_code, next_up;
+  logic [5:0]        jump_sum;
   logic signed [4:0] offset_used;
 
   assign follow_sum  = $signed({2'b00, vco_band}) + 6'(offset_start);
@@ -267,6 +268,16 @@ module escort_ctrl #(
 
   assign offset_used = 5'(ilfd_band) - 5'(vco_band);
   assign walk_base   = rewind ? start_code : walk_code;
+  assign floor_code  = start_code > 4'(WALK_LIMIT) ? start_code - 4'(WALK_LIMIT) : 4'd0;
+  assign jump_sum    = 6'(run_low) + 6'(run_width);
+
+  // The upward walk opens with a jump to two codes short of a run_width run above the low end,
+  // so a run one code narrower than run_width still holds the jump's code.
+  always_comb begin
+    next_up = walk_base + 4'd1;
+    if (jump_pending && jump_sum > 6'(walk_base) + 6'd3)
+      next_up = jump_sum - 6'd2 > 6'(ceiling) ? ceiling : 4'(jump_sum - 6'd2);
+  end
 
   always_ff @(posedge clk_logic or negedge logic_rst_n)
     if (!logic_rst_n) begin
@@ -290,13 +301,15 @@ module escort_ctrl #(
       trimming     <= 1'b0;
       walk_down    <= 1'b0;
       rewind       <= 1'b0;
+      jump_pending <= 1'b0;
       start_code   <= '0;
       walk_code    <= '0;
       run_low      <= '0;
       run_high     <= '0;
+      ceiling      <= '0;
       low_open     <= 1'b0;
       high_open    <= 1'b0;
-      steps        <= '0;
+      ceiling_open <= 1'b0;
       fail_reach   <= 1'b0;
       fail_fb      <= 1'b0;
       fail_ilfd    <= 1'b0;
@@ -459,16 +472,18 @@ module escort_ctrl #(
             wait_count <= '0;
             if (manual) resume <= LOCK_WAIT;
             else        resume <= TRIAL;
-            start_code <= follow_code;
-            walk_code  <= follow_code;
-            run_low    <= follow_code;
-            run_high   <= follow_code;
-            low_open   <= 1'b0;
-            high_open  <= 1'b0;
-            walk_down  <= 1'b0;
-            rewind     <= 1'b0;
-            steps      <= '0;
-            state      <= CLEAR;
+            start_code   <= follow_code;
+            walk_code    <= follow_code;
+            run_low      <= follow_code;
+            run_high     <= follow_code;
+            ceiling      <= follow_code > 4'(15 - WALK_LIMIT) ? 4'd15 : follow_code + 4'(WALK_LIMIT);
+            ceiling_open <= 1'b1;
+            low_open     <= 1'b0;
+            high_open    <= 1'b0;
+            walk_down    <= 1'b1;
+            rewind       <= 1'b0;
+            jump_pending <= 1'b0;
+            state        <= CLEAR;
           end
         end
 
@@ -490,45 +505,52 @@ module escort_ctrl #(
         // Each trial sets the next code of the walk at timer zero and counts win_narrow once
         // the step in fb has settled. win or a missing fb edge ends a trial at any time,
         // because one code past the slip-free run the ILFD stops and the pump runs away. A slip
-        // or a stop restores the last clean code and pulls vctl back to vmid.
+        // or a stop restores a clean code and pulls vctl back to vmid. The walk goes down one
+        // code a trial, then up from the start code, opening with a jump. A jump that lands past
+        // the run puts the ceiling below it, and the walk goes up again from the start code.
         TRIAL: begin
           if (timer == 8'd0) begin
-            rewind <= 1'b0;
-            if (walk_down && (walk_base == 4'd0 || steps == 3'(WALK_LIMIT))) begin
-              low_open <= 1'b1;
-              run_low  <= walk_base;
-              state    <= CENTRE;
-            end else if (!walk_down && (walk_base == 4'd15 || steps == 3'(WALK_LIMIT))) begin
-              high_open <= 1'b1;
+            rewind       <= 1'b0;
+            jump_pending <= 1'b0;
+            if (walk_down && walk_base == floor_code) begin
+              low_open     <= 1'b1;
+              run_low      <= walk_base;
+              walk_down    <= 1'b0;
+              rewind       <= 1'b1;
+              jump_pending <= 1'b1;
+              timer        <= '0;
+            end else if (!walk_down && walk_base == ceiling) begin
+              high_open <= ceiling_open;
               run_high  <= walk_base;
-              walk_down <= 1'b1;
-              rewind    <= 1'b1;
-              steps     <= '0;
-              timer     <= '0;
+              state     <= CENTRE;
             end else begin
-              walk_code <= walk_down ? walk_base - 4'd1 : walk_base + 4'd1;
+              walk_code <= walk_down ? walk_base - 4'd1 : next_up;
               win_mark  <= win_snap;
             end
           end else if (win_snap != win_mark || fb_missing ||
                        (timer > 8'(SETTLE_CYCLES) && narrow_snap != narrow_mark)) begin
-            walk_code <= walk_down ? walk_code + 4'd1 : walk_code - 4'd1;
-            if (walk_down) run_low  <= walk_code + 4'd1;
-            else           run_high <= walk_code - 4'd1;
-            if (walk_down) resume <= CENTRE;
-            else           resume <= TRIAL;
-            walk_down <= 1'b1;
-            rewind    <= 1'b1;
-            steps     <= '0;
-            cp_en     <= 1'b0;
-            lpf_hold  <= 1'b1;
-            timer     <= '0;
-            state     <= HOLD;
+            walk_code <= walk_down ? run_low : run_high;
+            if (walk_down) begin
+              walk_down    <= 1'b0;
+              jump_pending <= 1'b1;
+              resume       <= TRIAL;
+            end else if (walk_code != run_high + 4'd1) begin
+              ceiling      <= walk_code - 4'd1;
+              ceiling_open <= 1'b0;
+              resume       <= TRIAL;
+            end else begin
+              resume <= CENTRE;
+            end
+            rewind   <= 1'b1;
+            cp_en    <= 1'b0;
+            lpf_hold <= 1'b1;
+            timer    <= '0;
+            state    <= HOLD;
           end else if (timer == 8'(SETTLE_CYCLES)) begin
             narrow_mark <= narrow_snap;
           end else if (timer == 8'(SETTLE_CYCLES + TRIAL_CYCLES)) begin
             if (walk_down) run_low  <= walk_code;
             else           run_high <= walk_code;
-            steps <= steps + 3'd1;
             timer <= '0;
           end
         end
