@@ -30,7 +30,9 @@ module escort_ctrl #(
   localparam int BAND_SETTLE   = 2;
   localparam int COARSE_CYCLES = 32;     // 128 reference cycles
   localparam int FINE_CYCLES   = 128;    // 512 reference cycles
-  localparam int CLOSE_CYCLES  = 96;     // 3 us of closed-loop settling
+  // The loop closes from vmid at a random phase, as after a hold, and runs clean 0.6 to 1.3 us
+  // later on the fitted plants. CLEAR then waits for the clean cycles, as it does after a hold.
+  localparam int CLOSE_CYCLES  = 32;     // 1 us
   // A one-code step moves the ILFD's locking phase and steps fb by up to 125 ps, and the jump of
   // the upward walk by up to 250 ps, the whole span of the run. In the loop model (model/loop.py
   // simulate, params.nominal() at 125 MHz) the error stays under 75 ps, half the narrow window,

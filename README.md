@@ -154,9 +154,9 @@ The ILFD core is drawn and every bench that simulates it (vco, ilfd, spur, hold,
 
 `rtl/escort_ctrl.sv` runs from `clk_logic`, the reference divided by 4, with both PFD flags counted in the reference domain and the band count and a watchdog in the fb domain. After reset it raises `bias_en` and `dcc_en` together and waits 1.28 us. Band search then holds vctl at vmid (`lpf_hold` high, `cp_en` low), takes binary steps counted over 128 reference cycles, and counts both bands of the bracket over 512 cycles, keeping the nearer. The ILFD code follows the VCO code through the offset register. The loop then closes, and the trim finds the slip-free run of ILFD codes around that code and keeps the code chosen from it, as described below. Lock is declared after 64 reference cycles without `win_narrow` and without a missing fb edge, and 4 cycles with `win_narrow` in 32 or a missing fb edge set `lol`. `cal_fail` is set for a band further than half a step plus one count from the target, for a missing fb, and for an ILFD that never runs clean.
 
-The trim starts once the loop has been closed and settled for 3 us and has run 64 reference cycles clean. Each trial tries one code. From the start code (the follow code) the trim walks down one code a trial until a code slips or stops fb, or until it reaches code 0 or 6 codes below the start code, which leave the low end open. The upward walk then jumps to `RUN_WIDTH` - 2 codes above the low end, at most 6 codes above the start code and never past code 15, and goes on up one code a trial. A run one code narrower than `RUN_WIDTH` still holds the jump's code. A jump that lands past the run is rejected, the code below it becomes the upper bound, and the walk goes up again from the start code. After each rejected trial the trim recovers through the hold (the code returns halfway through the hold, so that an ILFD that stopped has built up again before the loop closes). The code kept is the one that `choose_code` in `model/ilfd_code.py` chooses from the run found, with an end cut by the bank or the walk limit taken as open. `trim_walk` in the same file models the walk, and a unit test (`tests/test_ctrl_centre.py`) compares the RTL with both over every run of up to nine codes and the whole bank, from every start code, at run widths of 1, 5, 7, 9 and 15.
+The trim starts once the loop has been closed for 1 us and has then run 64 reference cycles clean, the same wait that follows every hold. The loop closes from vmid at a random phase, as after a hold, and on the fitted plants of the clean-clone CI run of c140338 it ran clean 0.6 to 1.3 us after closing, so the clean cycles, not the fixed 1 us, decide when the first trial starts. Each trial tries one code. From the start code (the follow code) the trim walks down one code a trial until a code slips or stops fb, or until it reaches code 0 or 6 codes below the start code, which leave the low end open. The upward walk then jumps to `RUN_WIDTH` - 2 codes above the low end, at most 6 codes above the start code and never past code 15, and goes on up one code a trial. A run one code narrower than `RUN_WIDTH` still holds the jump's code. A jump that lands past the run is rejected, the code below it becomes the upper bound, and the walk goes up again from the start code. After each rejected trial the trim recovers through the hold (the code returns halfway through the hold, so that an ILFD that stopped has built up again before the loop closes). The code kept is the one that `choose_code` in `model/ilfd_code.py` chooses from the run found, with an end cut by the bank or the walk limit taken as open. `trim_walk` in the same file models the walk, and a unit test (`tests/test_ctrl_centre.py`) compares the RTL with both over every run of up to nine codes and the whole bank, from every start code, at run widths of 1, 5, 7, 9 and 15.
 
-A rejected trial costs about 3 us (the 1 us hold and the loop's reacquisition at a random phase) against 0.69 us for a clean trial at 122.5 MHz, so the walk skips codes only where the run width makes a miss unlikely. It needs one rejected trial at each closed end, as a walk of one code a trial does, and one more when a jump lands past the run. On the fitted plants of the clean-clone CI run of c140338 the trim made 2 to 6 clean and 1 or 2 rejected trials, where the walk of one code a trial made 4 to 8 clean and the same rejected ones. The cold starts then took 22.0 to 28.4 us against 23.4 to 29.8 us (Icarus around each corner's `fit.json`, 122.5, 125 and 127.5 MHz). The 122.5 MHz start at tt still takes 28.4 us, because its start code sits in the middle of a run of nine codes and band search alone takes 13.2 us there.
+A rejected trial costs about 3 us (the 1 us hold and the loop's reacquisition at a random phase) against 0.69 us for a clean trial at 122.5 MHz, so the walk skips codes only where the run width makes a miss unlikely. It needs one rejected trial at each closed end, as a walk of one code a trial does, and one more when a jump lands past the run. On the fitted plants of that run the trim made 2 to 6 clean and 1 or 2 rejected trials, where the walk of one code a trial made 4 to 8 clean and the same rejected ones. The cold starts then took 20.6 to 27.0 us against 23.4 to 29.8 us (Icarus around each corner's `fit.json`, 122.5, 125 and 127.5 MHz). The 122.5 MHz start at tt still takes 27.0 us, 3.0 us inside the 30 us row, because its start code sits in the middle of a run of nine codes and band search alone takes 13.2 us there.
 
 The PFD flags a reference cycle on `win` when its phase error exceeds about 400 ps, and on `win_narrow` beyond about 150 ps. Both flags are latches that take the error at each PFD reset, so when fb stops, up stays high and both keep the level the last reset gave them: low behind a quiet cycle, high behind a flagged one (pfd bench, schematic, at tt, ss and ff in the CI run of cde5f7c and at the four crossing corners by `signoff sim` of the crossing configuration on 13b7c42). The controller therefore also counts fb edges. The synchronised fb count is read every logic cycle, and fewer than 3 edges where 4 are expected is a missing fb edge (the count is sampled at reference edges, which in lock sit on the fb edges, so a running fb gives 3 to 5). One ILFD slip steps fb by one VCO period (250 ps), so only `win_narrow` sees it. The trim and the lock detector therefore read `win_narrow`. A change of one code also moves the ILFD's locking phase across its lock window and steps fb by up to 125 ps, so each trial waits 20 reference cycles after the code change before it counts `win_narrow` over 48 cycles. The wait is about twice the 9 cycles in which the loop model (`model/loop.py` on the nominal parameters at 125 MHz) brings a 125 ps step under 75 ps, half the narrow window. The upward walk's jump can cross the whole run, whose locking phase spans at most half an ILFD output period (250 ps), and the model brings such a step under 75 ps in 14 cycles, inside the wait. The ilfd bench measures the step between codes at the ends of the slip-free run at 23, 31 and 9 ps (tt, ss and ff, at the first divider, which fb follows; extracted ILFD core, CI run of 522c708), well inside the 125 ps the wait is sized for. A `win` flag or a missing fb edge ends a trial at once, even during the wait, because one code past the slip-free run the ILFD stops and the pump runs away. Band search does not read either flag; it fails on a count under half its target.
 
