@@ -18,16 +18,24 @@ COLD_STARTS = {"cold_start_122M5": "lock_us_122p5", "cold_start_125M": "lock_us_
 
 
 def case_names():
-    """Every cocotb test in the case module, in file order."""
+    """Every cocotb test in the case module, in file order, and the listed misses among them.
+
+    A listed miss is a case the design is known to fail, marked expect_fail, so that cocotb
+    passes it while it fails and fails it once it passes.
+    """
     tree = ast.parse(CASES_FILE.read_text())
-    names = []
+    names, misses = [], []
     for node in tree.body:
         if isinstance(node, ast.AsyncFunctionDef):
             for decorator in node.decorator_list:
                 target = decorator.func if isinstance(decorator, ast.Call) else decorator
                 if ast.unparse(target) == "cocotb.test":
                     names.append(node.name)
-    return names
+                    if isinstance(decorator, ast.Call) and any(
+                            keyword.arg == "expect_fail" and ast.literal_eval(keyword.value)
+                            for keyword in decorator.keywords):
+                        misses.append(node.name)
+    return names, misses
 
 
 def outcomes(xml):
@@ -57,13 +65,14 @@ def main():
         print(f"no results file {xml}", file=sys.stderr)
         return 1
 
-    expected = case_names()
+    expected, misses = case_names()
     ran = outcomes(xml)
     rows = [json.loads(line) for line in records.read_text().splitlines()] if records.exists() else []
     by_case = {row["case"]: row for row in rows}
 
     for name in expected:
         state = "pass" if ran.get(name) else ("FAIL" if name in ran else "MISSING")
+        state = f"{state} (listed miss)" if name in misses else state
         print(f"# {state:7s} {name}  {json.dumps({k: v for k, v in by_case.get(name, {}).items() if k != 'case'})}")
 
     missing = [name for name in expected if name not in ran]
@@ -79,6 +88,7 @@ def main():
 
     print(f"failures = {failures}")
     print(f"cases = {len(expected)}")
+    print(f"listed_misses = {len(misses)}")
     print(f"unreachable_flagged = {sum(row.get('unreachable', 0) and row.get('flagged', 0) for row in rows)}")
     print(f"reset_unknown_bits = {reset['reset_unknown_bits']}")
     print(f"reset_checked_bits = {reset['reset_checked_bits']}")

@@ -306,6 +306,20 @@ async def ilfd_run_of_one_code(dut):
     assert summary["lock_us"] <= LOCK_LIMIT_US, summary
 
 
+@cocotb.test(expect_fail=True)
+async def ilfd_start_code_narrower_than_acquisition(dut):
+    # listed miss: every code locks only 20 MHz either side of its own band at vmid, so the start
+    # code alone holds 4.0 GHz; the first errors after the loop closes take the VCO past that window,
+    # fb stops with vctl at the rail, and calibration ends in fail_ilfd before the first trial
+    fit = params.nominal()
+    windows = [(fit.f_vco(code, fit.vmid) - 20e6, fit.f_vco(code, fit.vmid) + 20e6) for code in range(16)]
+    fit = replace(fit, ilfd_windows=windows)
+    summary, _ = await run_case(dut, "ilfd_start_code_narrower_than_acquisition", fit)
+    assert [code for code in range(16) if fit.ilfd_locks(code, 4.0e9)] == [8]
+    assert summary["locked"] and not summary["cal_fail"], summary
+    assert (summary["run_low"], summary["run_high"], summary["ilfd_band"]) == (8, 8, 8), summary
+
+
 # ILFD SLIPS
 @cocotb.test()
 async def ilfd_slow_slips_at_run_end(dut):

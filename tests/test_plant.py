@@ -247,7 +247,8 @@ def test_garbled_results_fail(tmp_path):
 
 
 def test_case_names_are_the_decorated_tests():
-    names = load_bench().case_names()
+    names, misses = load_bench().case_names()
     assert "reset_outputs_known" in names and "cold_start_125M" in names
     assert "cold_start_case" not in names and "start" not in names
     assert len(names) == len(set(names)) >= 8
+    assert misses == ["ilfd_start_code_narrower_than_acquisition"] and set(misses) <= set(names)
