@@ -93,6 +93,8 @@ The jitter by source, the phase noise plot, the pin and register tables, power b
 | `make test` | the unit tests, then `signoff run` on every configuration in `signoff/`, whole and side by side (`escort`, the design, and `escort_ilfd`, the drawn ILFD core alone); prints each run's log and fails on SIGNOFF FAIL or ERROR |
 | `make gds` | draws the ILFD core, `build/gds/ilfd.gds`, from `layout/ilfd.py` (both commands above run it first) |
 | `make crossings` | each block's short bench at the crossing corners of `crossings/escort.toml`, outside CI |
+| `make ilfd-single` | the drawn core's ilfd bench with each injection device alone, at every corner (`runs/escort_ilfd.toml`), outside CI |
+| `make jitter-random` | the jitter bench at tt with its half kick and seeded random-current checks (`runs/escort.toml`), outside CI |
 | `make ilfd-stop` | the locked transistor loop at tt with the ILFD code stepped one past its slip-free run (`runs/escort.toml`), outside CI |
 | `make wiring` | the ILFD core's tank wiring resistance and current density from the drawn geometry |
 | `make ilfd-rc` | two ilfd runs at ss on the core extracted with resistance against the capacitance-only core with the computed resistance (`runs/ilfd_rc.toml`), outside CI |
@@ -148,7 +150,7 @@ A higher bank code switches more capacitance in, so it lowers the frequency of b
 
 The ILFD core is drawn and every bench that simulates it (vco, ilfd, spur, hold, cycles, loop, model, coldstart and settle) runs its extracted netlist, capacitance only; the other blocks are schematics. `layout/ilfd.py` has Magic write each device with the kit's own generators (transistors, MIMs, high-resistance poly resistors and the deep n-well with its n-well ring), then places them, draws the wiring as rectangles and labels the ports, all with gdstk. Floor plan, from the top edge, mirrored about the vertical axis with outp's half on the left: the coil pins (outp and outn on met4 trunks 16 um wide from 43 um either side of the axis, tapp and tapn on met3 at 62.5 um, ct on met3 on the axis), the PMOS top source in two halves, the cross-coupled pair, the fixed MIM in two rows with their plates swapped, the bank's four bits from bit 3 down (each switch on the axis, its pull-up and pull-down beside it, its two MIMs outside), the four injection devices stacked on the axis in one isolated p-well with the injp coupling capacitors and gate resistors on the left and the injn copies on the right, and the vlow divider. The tank runs on the two trunks, met4 over met3 joined by via3 arrays, with the MIMs next to them: each MIM's top plate reaches its trunk on a met4 strap as tall as the plate, its bottom plate the far trunk on a met4 bar, and each bank rung is met2 with via2 arrays. ct, the pair's drains and the supplies leave their devices through via arrays, vdd on 2.4 um met2, and vss runs on two met3 lines from the pair down to the vlow divider, with every guard ring tied to it. Extraction is capacitance-only, so `layout/wiring.py` computes the wiring's series resistance from the drawn pieces (0.12 to 0.27 ohm over the codes) and the current per um and per cut against the kit's limits (`make wiring`, a table in the datasheet); the coil model `ilfd_coil` holds that resistance and its feed wires' resistance, inductance and capacitance.
 
-`signoff/escort_ilfd.toml` judges the drawn core alone: DRC in the kit's KLayout deck and Magic's full rules, LVS against `cells/ilfd.spice`, extraction, and the ILFD lock row through the ilfd bench in its `core` mode. That mode drives the extracted core and its coil with a differential sine at the VCO's least swing between 3.80 and 4.20 GHz less 10 %, at the VCO's common mode (constants from named vco bench runs at each corner), loads its outputs with the dcc's and first divider's input capacitance computed from their devices, and finds the calibrated code and its lock range with the shared judge against the dcc's least input. It then runs each injection device alone, the other's gate kept at vinj through its resistor and its coupling MIM's input plate on vss, so that the idle device keeps its triode load and loses only its drive, and searches that range in 0.1 GHz steps. No other block is simulated. Its fault, `ilfd_injection_gate_via`, leaves out the via that lands each injection gate net on its gate, and LVS catches it.
+`signoff/escort_ilfd.toml` judges the drawn core alone: DRC in the kit's KLayout deck and Magic's full rules, LVS against `cells/ilfd.spice`, extraction, and the ILFD lock row through the ilfd bench in its `core` mode. That mode drives the extracted core and its coil with a differential sine at the VCO's least swing between 3.80 and 4.20 GHz less 10 %, at the VCO's common mode (constants from named vco bench runs at each corner), loads its outputs with the dcc's and first divider's input capacitance computed from their devices, and finds the calibrated code and its lock range with the shared judge against the dcc's least input. No other block is simulated. The same bench in its `single` mode (`make ilfd-single`, `runs/escort_ilfd.toml`, outside CI, because no row reads it) runs each injection device alone on the chosen code, the other's gate kept at vinj through its resistor and its coupling MIM's input plate on vss, so that the idle device keeps its triode load and loses only its drive, and searches that range in 0.1 GHz steps. Its fault, `ilfd_injection_gate_via`, leaves out the via that lands each injection gate net on its gate, and LVS catches it.
 
 ## Controller
 
@@ -211,9 +213,9 @@ The `coldstart` bench (`benches/coldstart.py`) measures what calibration needs a
 
 Three parts of the loop's response come from their own block runs, side by side, in both the `model` and the `loop` bench (`model/fit.py`, `loop_response_parts`): the charge that the PFD and pump put out in one reference cycle at eleven phase errors from -1000 to 1000 ps, the capacitance that the switching pump adds on cp_out (from six cycles of fb 800 ps ahead into the filter, fitted with that charge table), and the VCO's response to a 40 mV vctl step against a held copy, which gives the part of Kvco that the AC-coupled varactor gates deliver late, its time constant, and the VCO's warm-up from its kicked start. `model/loop.py` carries them as a `LoopFit`: the pump capacitance adds to C2 and the lag to the VCO's gain in the open loop, and the edge-by-edge loop adds each cycle's charge beyond the pump current times the error.
 
-The `jitter` bench (`benches/jitter.py`, `model/noise.py`) estimates the random jitter at clk2g at tt from simulated sensitivities and device noise. It fits the loop as the `model` bench does, then kicks the oscillating VCO with its real loads with 20 charges of 10 fC at each of vco_p, vco_n, the tail and ilfd_p, spread over an ILFD cycle, against an unkicked copy in the same transient (and with half the charge at vco_p, to show the response is linear). The phase step of the VCO and the area of the ILFD's phase against it give each node's phase response. `.noise` with those nodes held at their voltages at 24 phases of the cycle weights every generator by the response of the nodes it reaches, so each device group (pair, tail, varactor, bank switches, coil loss, bias, ILFD) gets its white and flicker lines. The pump with both switches on (gated by the reset pulse's duty), the filter's R1 and R3, the varactor gates' bias network, and the DCC and buffer at the ILFD's least swing over the three references each get their own `.noise` run, and the fitted loop shapes every line. A second method drives both tank nodes of the free-running oscillator with seeded `trrandom` currents sized from `.noise` and compares the phase diffusion with the one the phase responses predict. The reference is noiseless for the row, and the edge noise of the PFD and dividers is not estimated.
+The `jitter` bench (`benches/jitter.py`, `model/noise.py`) estimates the random jitter at clk2g at tt from simulated sensitivities and device noise. It fits the loop as the `model` bench does, then kicks the oscillating VCO with its real loads with 20 charges of 10 fC at each of vco_p, vco_n, the tail and ilfd_p, spread over an ILFD cycle, against an unkicked copy in the same transient (and with half the charge at vco_p, to show the response is linear). The phase step of the VCO and the area of the ILFD's phase against it give each node's phase response. `.noise` with those nodes held at their voltages at 24 phases of the cycle weights every generator by the response of the nodes it reaches, so each device group (pair, tail, varactor, bank switches, coil loss, bias, ILFD) gets its white and flicker lines. The pump with both switches on (gated by the reset pulse's duty), the filter's R1 and R3, the varactor gates' bias network, and the DCC and buffer at the ILFD's least swing over the three references each get their own `.noise` run, and the fitted loop shapes every line. Its `random` mode (`make jitter-random`, outside CI, because no row reads either check) adds a half kick at vco_p beside the full one, to show the response is linear, and a second method, which drives both tank nodes of the free-running oscillator with seeded `trrandom` currents sized from `.noise` and compares the phase diffusion with the one the phase responses predict. The reference is noiseless for the row, and the edge noise of the PFD and dividers is not estimated.
 
-The `loop` bench finds its presets as the controller would: the band nearest 4.0 GHz at vmid by bisection, the ILFD code by the ilfd bench's walk and judge and `choose_code`, and the vctl for 4.0 GHz on the oscillator with its real loads, trimmed on the parked loop. It then runs the whole transistor loop from a reference edge 800 ps after an fb edge, with the pump enabled 300 ps later, for 90 reference cycles: the slowest settling under 25 ps (cycle 69 at ff in the loop runs of 8cbedbf, schematic), 5 cycles of margin and the 16 judged cycles, so the judged cycles start 10 cycles after the error last exceeded the row's 50 ps there. That closed run keeps the parked run's simulator options, and if its time step collapses at the first reference edge it runs again with the reference train 1 ps later, then 1 ps earlier. It prints the largest phase error over the last 16 reference cycles, the start error, the cycle from which the error stays under 25 ps, the supply power and the clk2g duty, then fits the model from the same band and preset, on the points of the vctl grid around the vctl the transistor run went through (the model interpolates linearly, so there it gives what the whole grid gives), and prints `agree_pct`, the largest model-minus-transistor phase error over the run as a percentage of the start error. The model starts from the run's own first edge, with the VCO as far above 4.0 GHz as the trim left it and still warming up as its block run shows. Beside it the bench prints the model's bandwidth and margin at the preset, the bandwidth of a linear loop whose pump current is fitted to the run's errors, the 125 MHz tone on vctl over the last 20 reference cycles with the reference spur it implies at the VCO, and the spur that clk2g's rising edges show. The `cycles` bench finds the same presets, runs ten reference cycles from 100 ps each side of lock and counts the feedback periods that are not 32 VCO cycles. The `settle` bench runs the transistor PFD, pump, filter and bias around a behavioural VCO and dividers fitted at the corner, for 2 us from 800 ps. The `ilfd_stop` bench of `runs/escort.toml` (outside CI) starts the whole transistor loop in lock at the high end of the ILFD's slip-free run and steps the code one past it: at tt and ss the ILFD stops within two reference cycles, fb has no edge for the ten cycles after, and both flags stay low (the datasheet gives the run).
+The `loop` bench finds its presets as the controller would: the band nearest 4.0 GHz at vmid by bisection, the ILFD code by the ilfd bench's walk and judge and `choose_code`, and the vctl for 4.0 GHz on the oscillator with its real loads, trimmed on the parked loop. It then runs the whole transistor loop from a reference edge 800 ps after an fb edge, with the pump enabled 300 ps later, for 90 reference cycles: the slowest settling under 25 ps (cycle 69 at ff in the loop runs of 8cbedbf, schematic), 5 cycles of margin and the 16 judged cycles, so the judged cycles start 10 cycles after the error last exceeded the row's 50 ps there. That closed run keeps the parked run's simulator options, and if its time step collapses at the first reference edge it runs again with the reference train 1 ps later, then 1 ps earlier. It prints the largest phase error over the last 16 reference cycles, the start error, the cycle from which the error stays under 25 ps, the supply power and the clk2g duty, then fits the model from the same band and preset, on the points of the vctl grid around the vctl the transistor run went through (the model interpolates linearly, so there it gives what the whole grid gives), and prints `agree_pct`, the largest model-minus-transistor phase error over the run as a percentage of the start error. The model starts from the run's own first edge, with the VCO as far above 4.0 GHz as the trim left it and still warming up as its block run shows. Beside it the bench prints the model's bandwidth and margin at the preset, the bandwidth of a linear loop whose pump current is fitted to the run's errors, the 125 MHz tone on vctl over the last 20 reference cycles with the reference spur it implies at the VCO, and the spur that clk2g's rising edges show. The `cycles` bench finds the band and vctl in the same way, but takes the ILFD code that band search hands to the trim (the VCO code plus the reset offset) when one trial with the shared judge shows it locked, and walks as the loop bench does only when it does not, because any code that locks starts the loop in lock. It then runs ten reference cycles from 100 ps each side of lock and counts the feedback periods that are not 32 VCO cycles. The `settle` bench runs the transistor PFD, pump, filter and bias around a behavioural VCO and dividers fitted at the corner, for 2 us from 800 ps. The `ilfd_stop` bench of `runs/escort.toml` (outside CI) starts the whole transistor loop in lock at the high end of the ILFD's slip-free run and steps the code one past it: at tt and ss the ILFD stops within two reference cycles, fb has no edge for the ten cycles after, and both flags stay low (the datasheet gives the run).
 
 ## Benches and run time
 
