@@ -386,7 +386,7 @@ def drawn_table(drawn, single=None, single_name=None):
                      "given here.")
         return "\n".join(lines)
     lines += [
-        f"Each injection device alone, from {single_name} (`make ilfd-single`, outside CI):",
+        f"Each injection device alone, from {single_name}. It runs outside CI now (`make ilfd-single`).",
         "",
         table(["figure", *CORNERS], [
             per_corner("ILFD code chosen at 4.0 GHz", lambda c: single.number("ilfd_single", c, "code_chosen", 0)),

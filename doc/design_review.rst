@@ -257,4 +257,14 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - medium
      - Not covered yet. C2 is to be chosen again from the fine-step spur and the margin of the loop in lock, and the judged window placed from the settling measured with the present filter.
      - Not covered yet: ``lock_corners`` and the spur rows after the change, with the run length's reason and runs beside it.
+   * - Y7
+     - CI needs about 276 CPU-minutes (clean-clone run of c140338), so on a machine of 2 cores it would take at least 138 minutes against the 120-minute limit.
+     - high
+     - ``.ci/run`` prints its CPU time and each bench's (``.ci/cpu_by_bench.py``). The single-injection runs and the jitter bench's two checks moved out of CI into make targets, the ilfd bench's trials run at the band runs' solver options, the cycles runs start at the reset code where it locks, the filter fault reruns the model bench at tt alone, and the benches' own side-by-side runs are sized from the cores they may use. Trials of 51 ns were tried and dropped, because they moved the ss low lock edge. The budget of 190 CPU-minutes is not met yet.
+     - The clean-clone CI run of 03c8341: 232.1 CPU-minutes (281.3 for c140338 counted the same way), 46.5 minutes on six cores. The same tree on two cores (``taskset -c 0,1``, clean clone, beside it): green, 120.0 minutes and 235.1 CPU-minutes, over the 110 minutes aimed at, so Y7 stays open. The README's run-time section lists each bench's CPU-minutes and each cut with its figures before and after.
+   * - Y8
+     - The cold start at 122.5 MHz at tt took 29.76 us against the 30 us row, because the trim walked a slip-free run of nine codes in trials of 20 and 48 reference cycles.
+     - medium
+     - The trim walks down a code a trial to the first rejected code, then jumps up to the run width less two above the low end and walks up from there (``trim_walk`` in ``model/ilfd_code.py`` models it), and the loop is closed for 1 us in place of 3 us before the trim, the wait for 64 clean cycles ending the settling as it does after every hold. The trials, the wait and every detection rule are unchanged. 122.5 MHz at tt now takes 27.04 us, short of the 24 us of 20 % margin, because band search takes 13.2 us and each rejected trial about 3.2 us with its hold; the own row ``lock_time_margin`` stands in ``signoff/pending`` with its attempts.
+     - The coldstart bench prints each cold start's start, band search, trim and lock wait and its clean and rejected trials (datasheet), in the clean-clone CI run of 03c8341: 20.58 to 27.04 us over the nine corners and references, every slip, stop and lock-detection row met. Logic cases ``ilfd_run_fills_bank`` and ``ilfd_run_of_one_code``, the listed miss ``ilfd_start_code_narrower_than_acquisition``, and a unit test that the RTL's walk matches ``trim_walk`` over every short run.
 

@@ -13,9 +13,9 @@ controller (ref/4): vco_band, ilfd_band, cp_en, lpf_hold, bias_en, dcc_en <- cou
 
 ## Results
 
-The table is written by `doc/results.py` from the clean-clone CI run of commit 7e08be4 on 2026-12-23, at the specification's three corners (tt 1.80 V 27 C; ss 1.71 V 125 C with res and cap high; ff 1.89 V -40 C with res and cap low). The ILFD core is drawn, and every bench that simulates it runs its extracted netlist (capacitance only); the other blocks are simulations of their schematic netlists with junction areas and the estimated wire loads. signoff's `netlist` column reads "schematic" for every row, because each bench also simulates blocks that are not drawn. The `model` rows (bandwidth, phase margin) come from the loop model fitted at each corner to block runs of the same netlists, and the `coldstart` rows (lock time, cold-start count, bands locked at the reset offset, and the controller's answers to a slip or a stopped fb) from the controller in Icarus around the plant fitted the same way; the `flow` rows come from the controller's routed layout in the stock OpenROAD flow; `model_agreement` compares the model with the transistor loop. A row with several values at a corner (one for each reference, or the mismatch samples) shows their range.
+The table is written by `doc/results.py` from the clean-clone CI run of commit 03c8341 on 2026-12-23 (`.ci/run` with an empty HOME on cores 2 to 7, beside the two-core run below), at the specification's three corners (tt 1.80 V 27 C; ss 1.71 V 125 C with res and cap high; ff 1.89 V -40 C with res and cap low). The ILFD core is drawn, and every bench that simulates it runs its extracted netlist (capacitance only); the other blocks are simulations of their schematic netlists with junction areas and the estimated wire loads. signoff's `netlist` column reads "schematic" for every row, because each bench also simulates blocks that are not drawn. The `model` rows (bandwidth, phase margin) come from the loop model fitted at each corner to block runs of the same netlists, and the `coldstart` rows (lock time, cold-start count, bands locked at the reset offset, and the controller's answers to a slip or a stopped fb) from the controller in Icarus around the plant fitted the same way; the `flow` rows come from the controller's routed layout in the stock OpenROAD flow; `model_agreement` compares the model with the transistor loop. A row with several values at a corner (one for each reference, or the mismatch samples) shows their range.
 
-In that run `.ci/run` passed in 53.6 minutes, more than the 45 minutes aimed at (see the run-time table). `signoff/escort.toml` ended in SIGNOFF OPEN: every row it missed is in `signoff/pending`, `ilfd_run_inside_low` and `ilfd_run_inside_high` at ff and `ilfd_reset_offset` at ss, each with its three attempts recorded in files under `signoff/attempts/`, which the rows name as `out_of_reach`. Its three faults, `win_sampled_at_logic_clock`, `pfd_reset_nor_long` and `lpf_r1_narrow_unit`, were all caught. The random jitter at clk2g is 0.768 ps rms at tt, an estimate from simulated sensitivities and device noise with the reference taken as noiseless, against 1.5 ps (and the stretch row's 1.2). All nine cold starts locked, in 23.4 to 29.8 us; the 122.5 MHz start at tt, whose trim walks a run of nine codes, comes within 0.24 us of the 30 us row. `signoff/escort_ilfd.toml`, the drawn core alone, ended in SIGNOFF PASS: DRC, LVS, extraction, its fault `ilfd_injection_gate_via`, and its lock row on the extracted core driven by a sine at the VCO's least swing: 3.644 GHz to at least 4.450 GHz at tt, 3.825 to 4.263 GHz at ss and at least 3.550 to at least 4.450 GHz at ff. SIGNOFF OPEN is not a sign-off: only SIGNOFF PASS is signed off. `signoff run --release` of `signoff/escort_ilfd.toml` on a clone of 7e08be4 ended in SIGNOFF PASS. A release run of `signoff/escort.toml` was not made: a whole run of it takes longer than this change had left, and it is still open.
+In that run `.ci/run` passed in 46.5 minutes on six cores and 232.1 CPU-minutes (user plus system of everything it ran), the same tree in a second clean clone on two cores (`taskset -c 0,1`) in 120.0 minutes and 235.1 CPU-minutes, also green and with the same value in every row. That is over the 110 minutes aimed at and at CI's 120-minute limit, so a machine of two cores would not land this tree yet. The CPU is over the 190 CPU-minutes aimed at for a two-core machine, and the run-time section lists what was cut and what is left. `signoff/escort.toml` ended in SIGNOFF OPEN: every row it missed is in `signoff/pending`, `ilfd_run_inside_low` and `ilfd_run_inside_high` at ff and `ilfd_reset_offset` at ss, each with its three attempts recorded in files under `signoff/attempts/`, which the rows name as `out_of_reach`, and the own row `lock_time_margin` at tt. Its three faults, `win_sampled_at_logic_clock`, `pfd_reset_nor_long` and `lpf_r1_narrow_unit`, were all caught. The random jitter at clk2g is 0.761 ps rms at tt, an estimate from simulated sensitivities and device noise with the reference taken as noiseless, against 1.5 ps (and the stretch row's 1.2); it moves between runs of the same tree (0.618 ps in the clean-clone run of c140338 made today, review Y5). All nine cold starts locked, in 20.6 to 27.0 us. The 122.5 MHz start at tt, whose trim now walks down a code a trial and then jumps up by the run width, takes 27.04 us, 2.96 us inside the 30 us row but over the 24 us of the own margin row. `signoff/escort_ilfd.toml`, the drawn core alone, ended in SIGNOFF PASS: DRC, LVS, extraction, its fault `ilfd_injection_gate_via`, and its lock row on the extracted core driven by a sine at the VCO's least swing: 3.644 GHz to at least 4.450 GHz at tt, 3.825 to 4.263 GHz at ss and at least 3.550 to at least 4.450 GHz at ff. SIGNOFF OPEN is not a sign-off: only SIGNOFF PASS is signed off. No release run was made on this tree; the last, `signoff run --release` of `signoff/escort_ilfd.toml` on a clone of 7e08be4, ended in SIGNOFF PASS, and `signoff/escort.toml` is still open.
 
 <!-- results: written by doc/results.py from a signoff run's spec/values.csv -->
 | row | limit | tt | ss | ff | status |
@@ -25,11 +25,11 @@ In that run `.ci/run` passed in 53.6 minutes, more than the 45 minutes aimed at 
 | lock_start_error | at least 500 ps | 851.14 | 849.84 | 852.04 | met |
 | model_agreement | at most 20 % of step | 6.47 | 6.34 | 4.97 | met |
 | power | at most 40 mW | 19.253 |  |  | met |
-| ilfd_lock_low | at most 3.85 GHz | 3.7036 | 3.8079 | 3.7477 | met |
-| ilfd_lock_high | at least 4.15 GHz | 4.3872 | 4.2641 | 4.4863 | met |
+| ilfd_lock_low | at most 3.85 GHz | 3.7038 | 3.8076 | 3.7482 | met |
+| ilfd_lock_high | at least 4.15 GHz | 4.387 | 4.2642 | 4.4859 | met |
 | lock_cycles_count | at most 0 | 0 | 0 | 0 | met |
 | lock_cycles_sign | at least 1 | 1 | 1 | 1 | met |
-| lock_time | at most 30 us | 26.72 to 29.76 | 23.36 to 24.99 | 24.77 to 24.96 | met |
+| lock_time | at most 30 us | 23.33 to 27.04 | 20.93 to 23.14 | 20.58 to 21.57 | met |
 | ref_spur | at most -40 dBc | -93.32 | -96.23 | -93.76 | met |
 | ref_spur_stretch | at most -45 dBc | -93.32 | -96.23 | -93.76 | stretch, gates nothing |
 | lock_fitted | at most 50 ps | 16.57 | 22.17 | 14.7 | met |
@@ -42,17 +42,17 @@ In that run `.ci/run` passed in 53.6 minutes, more than the 45 minutes aimed at 
 | loop_bandwidth_low | at least 0.85 MHz | 1.4988 to 1.7834 | 1.6716 to 1.7885 | 0.9473 to 1.6687 | met |
 | loop_bandwidth_high | at most 2.6 MHz | 1.4988 to 1.7834 | 1.6716 to 1.7885 | 0.9473 to 1.6687 | met |
 | phase_margin | at least 50 deg | 52.56 to 54.74 | 51.27 to 52.54 | 52.72 to 53.81 | met |
-| random_jitter | at most 1.5 ps rms | 0.7678 |  |  | met |
-| random_jitter_stretch | at most 1.2 ps rms | 0.7678 |  |  | stretch, gates nothing |
+| random_jitter | at most 1.5 ps rms | 0.761 |  |  | met |
+| random_jitter_stretch | at most 1.2 ps rms | 0.761 |  |  | stretch, gates nothing |
 | logic_failures | at most 0 | 0 |  |  | met |
-| logic_cases | at least 8 | 21 |  |  | met |
+| logic_cases | at least 8 | 24 |  |  | met |
 | logic_unreachable_flagged | at least 1 | 2 |  |  | met |
 | logic_reset_unknown | at most 0 | 0 |  |  | met |
 | logic_reset_checked | at least 16 | 459 |  |  | met |
-| flow_setup_slow | at least 0 ns | 0.8274 |  |  | met |
-| flow_hold_slow | at least 0 ns | 0.274 |  |  | met |
-| flow_setup_fast | at least 0 ns | 2.8952 |  |  | met |
-| flow_hold_fast | at least 0 ns | 0.0945 |  |  | met |
+| flow_setup_slow | at least 0 ns | 0.3899 |  |  | met |
+| flow_hold_slow | at least 0 ns | 0.2911 |  |  | met |
+| flow_setup_fast | at least 0 ns | 2.9043 |  |  | met |
+| flow_hold_fast | at least 0 ns | 0.1015 |  |  | met |
 | flow_derate | at least 5 % | 5 |  |  | met |
 | flow_fb_clock | at least 160 MHz | 160 |  |  | met |
 | flow_ref_clock | at least 135 MHz | 135 |  |  | met |
@@ -75,6 +75,7 @@ In that run `.ci/run` passed in 53.6 minutes, more than the 45 minutes aimed at 
 | pump_static_offset_low | at least -15 ps | -4.6 | -10.8 | -2.8 | met |
 | pump_static_offset_high | at most 15 ps | -4.6 | -10.8 | -2.8 | met |
 | cold_start_locks | at most 0 | 0 | 0 | 0 | met |
+| lock_time_margin | at most 24 us | 23.33 to 27.04 | 20.93 to 23.14 | 20.58 to 21.57 | open, in pending |
 | single_slip_lol | at least 1 | 1 | 1 | 1 | met |
 | slow_slip_rejected | at least 1 | 1 | 1 | 1 | met |
 | fb_stop_rejected | at least 1 | 1 | 1 | 1 | met |
@@ -219,23 +220,38 @@ The `loop` bench finds its presets as the controller would: the band nearest 4.0
 
 ## Benches and run time
 
-Each bench runs on one thread at each corner, and signoff runs eight of them side by side, starting them in the order of the rows; `make test` runs the two configurations at once, so their pools share the eight cores. The jitter bench and the model runs inside the loop, model and jitter benches start several ngspice runs of their own side by side. The minutes below are the spans of each run's folder in the clean-clone CI run of commit 7e08be4 on 8 cores (`.ci/run` with an empty HOME). It took 53.6 minutes, and for its first 20 minutes a `signoff run --release` of `escort_ilfd` ran on the same machine; the clean-clone CI run of 94233d6, the same benches except the spur bench's longer probes, took 51.3 minutes with nothing else running. Both are over the 45 minutes aimed at. The `coldstart` bench at ff, started at 23.6 minutes when the first ilfd run ends, ends the rows at 45.7, and the faults then take 7.5 minutes, most of it the model bench under `lpf_r1_narrow_unit`. The model runs that the loop bench now makes after its transistor run lengthen the longest benches by about 3 minutes a corner, and the jitter bench, whose rows come late in the pool, runs from 36.0 to 43.9 minutes.
+Each bench runs on one thread at each corner, and signoff runs as many of them side by side as there are cores, starting them in the order of the rows; `make test` runs the two configurations at once, so their pools share the cores. The loop, model and jitter benches start some block runs of their own side by side, a quarter of the cores they may use at the most (`side_by_side` in `model/spice.py`), so on two cores they run them one after another. `.ci/run` prints the CPU time of everything it ran (user plus system, from the shell's own count) and, from `.ci/cpu_by_bench.py`, which samples `/proc` once a second beside the tests, the CPU-minutes of each bench run and fault. The sampler misses processes shorter than a second, so its sum is a little under the shell's, and the flow's tools, which work in the installed flow's folder, count under "other".
+
+The CPU-minutes below are the sampler's for the clean-clone CI run of 03c8341 on cores 2 to 7, and the time-out is each bench's own limit a run. That run took 46.5 minutes and 232.1 CPU-minutes. The same tree in a clean clone on cores 0 and 1 (`taskset -c 0,1`), run beside it, took 120.0 minutes and 235.1 CPU-minutes, and its benches' sampled CPU-minutes lie within 0.7 of these.
 
 | bench | kind | what it runs | tt | ss | ff | time-out |
 |---|---|---|---|---|---|---|
-| loop | command | presets (band by bisection, ILFD code by the ilfd bench's walk and judge, vctl), 90 reference cycles of the whole loop, then the model from the same start with the pump's charge table and capacitance and the VCO's vctl step | 26.8 | 24.4 | 28.8 | 80 |
-| ilfd | command | the dcc's least input, the VCO driving the ILFD, slip-free codes at 4.0 GHz and the code past each end, lock range with both injection devices to 10 MHz, 61 ns trials | 24.0 | 18.2 | 22.6 | 70 |
-| ilfd (`escort_ilfd`) | command | the same bench in its `core` mode: the extracted core and its coil alone, driven by a sine at the VCO's least swing, the walk, the chosen code and its lock range, then each injection device alone in 0.1 GHz steps | 14.5 | 12.5 | 15.8 | 25 |
-| cycles | command | the loop's presets, then ten cycles of the whole loop from each side of lock | 17.4 | 15.9 | 11.2 | 50 |
-| coldstart | command | 16 bands at vmid with the ILFD at the reset offset, lock edges of the kept ILFD code, bank curve, hold, window thresholds and start runs, three cold starts with the controller in Icarus, then one slip and one fb stop in lock, and the last clean code of the trim's walk slipping every 20 and 40 cycles or stopping fb | 16.4 | 19.5 | 22.1 | 90 |
-| spur | command | PFD, pump and filter in lock at vctl 0.45 V, the locked vctl and 1.25 V, the worst lock run again at reltol 1e-4, Kvco from the vco bench's code | 5.9 | 5.6 | 5.2 | 35 |
-| settle | command | tuning and vctl charge on the oscillator, then transistor PFD, pump, filter and bias around the fitted VCO and dividers, 2 us | 3.1 | 2.6 | 3.0 | 20 |
-| dcc | deck | a 2 GHz sine with a 4 GHz term, 0.7 us at 0.22 V and 0.5 us at 0.1 V, integrator held then settled | 0.9 | 0.8 | 1.0 | 20 |
-| vco | command | 16 bands at vctl 0.45, 0.85 and 1.25 V, Kvco and ripple through R3 and C3, vctl capacitance, device voltages | 2.2 | 2.0 | 2.3 | 25 |
-| model | command | kept band of each reference by bisection, its tuning near lock, pump, filter, vctl capacitance, reset pulse and divider delay, the pump's charge table and switched capacitance and the VCO's vctl step, bandwidth and margin | 4.5 | 4.0 | 5.2 | 30 |
-| hold | deck | bias and filter loaded by the vco and ilfd cells (coils as their DC paths), vctl from 0 V and from vdd to vmid | 0.2 | 0.3 | 0.4 | 5 |
-| divider | deck | the divider chain at 0.1, 1.8, 2.0 and 2.1 GHz, 16 feedback periods each | 1.9 | 1.8 | 2.0 | 20 |
-| pfd | deck | thirteen phase offsets from -600 to 600 ps and two fb stops, pfd driving the cp cell, both windows | 2.4 | 2.4 | 2.3 | 20 |
-| jitter | command | the loop fitted as in the model bench, kicks into the running VCO and ILFD at four nodes, held-node `.noise` at 24 phases, `.noise` of the pump, filter, varactor bias and DCC and buffer, the ILFD's swing at each reference, and the seeded random-current run | 7.9 | | | 40 |
-| logic | command | 21 cocotb cases around the plant model and the Icarus reset test, one run | 0.6 | | | 10 |
-| flow | command | the controller through the stock OpenROAD flow, timing at the slow and fast corners and power at typical, one run | 9.3 | | | 30 |
+| loop | command | presets (band by bisection, ILFD code by the ilfd bench's walk and judge, vctl), 90 reference cycles of the whole loop, then the model from the same start with the pump's charge table and capacitance and the VCO's vctl step | 15.96 | 13.80 | 17.39 | 80 |
+| coldstart | command | 16 bands at vmid with the ILFD at the reset offset, lock edges of the kept ILFD code, bank curve, hold, window thresholds and start runs, three cold starts with the controller in Icarus, then one slip and one fb stop in lock, and the last clean code of the trim's walk slipping every 20 and 40 cycles or stopping fb | 12.34 | 14.38 | 16.56 | 90 |
+| ilfd | command | the dcc's least input, the VCO driving the ILFD, slip-free codes at 4.0 GHz and the code past each end, lock range with both injection devices to 10 MHz, 61 ns trials at KLU and reltol 2e-3 | 8.76 | 6.59 | 7.50 | 70 |
+| model | command | kept band of each reference by bisection, its tuning near lock, pump, filter, vctl capacitance, reset pulse and divider delay, the pump's charge table and switched capacitance and the VCO's vctl step, bandwidth and margin | 4.86 | 4.44 | 5.34 | 30 |
+| cycles | command | band and vctl as the loop bench finds them, the ILFD code at the reset offset where one trial shows it locked, then ten cycles of the whole loop from each side of lock | 4.50 | 4.13 | 4.93 | 50 |
+| spur | command | PFD, pump and filter in lock at vctl 0.45 V, the locked vctl and 1.25 V, the worst lock run again at reltol 1e-4, Kvco from the vco bench's code | 4.18 | 4.09 | 4.26 | 35 |
+| jitter | command | the loop fitted as in the model bench, kicks into the running VCO and ILFD at four nodes, held-node `.noise` at 24 phases, `.noise` of the pump, filter, varactor bias and DCC and buffer, and the ILFD's swing at each reference | 9.54 | | | 40 |
+| ilfd (`escort_ilfd`) | command | the same bench in its `core` mode: the extracted core and its coil alone, driven by a sine at the VCO's least swing, the walk, the chosen code and its lock range | 3.20 | 2.94 | 2.94 | 25 |
+| dcc | deck | a 2 GHz sine with a 4 GHz term, 0.7 us at 0.22 V and 0.5 us at 0.1 V, integrator held then settled; eight mismatch samples at tt, 0.82 to 0.84 each | 0.83 | 0.72 | 0.92 | 20 |
+| settle | command | tuning and vctl charge on the oscillator, then transistor PFD, pump, filter and bias around the fitted VCO and dividers, 2 us | 2.34 | 2.14 | 2.38 | 20 |
+| vco | command | 16 bands at vctl 0.45, 0.85 and 1.25 V, Kvco and ripple through R3 and C3, vctl capacitance, device voltages | 1.83 | 1.66 | 1.98 | 25 |
+| pfd | deck | thirteen phase offsets from -600 to 600 ps and two fb stops, pfd driving the cp cell, both windows | 1.47 | 1.41 | 1.52 | 20 |
+| divider | deck | the divider chain at 0.1, 1.8, 2.0 and 2.1 GHz, 16 feedback periods each | 1.06 | 1.05 | 1.20 | 20 |
+| hold | deck | bias and filter loaded by the vco and ilfd cells (coils as their DC paths), vctl from 0 V and from vdd to vmid | 0.20 | 0.23 | 0.20 | 5 |
+| logic | command | 24 cocotb cases and a listed miss around the plant model, and the Icarus reset test, one run | 0.54 | | | 10 |
+| faults | | `lpf_r1_narrow_unit` (the model bench at tt), `pfd_reset_nor_long` (the pfd bench at every corner), `win_sampled_at_logic_clock` (the logic bench), one after another, and the drawn core's LVS fault | 9.7 in all | | | |
+| other | | the Python environment, the sizing tables, the GDS, the unit tests, both configurations' DRC, LVS and extraction, and the flow bench (the controller through the stock OpenROAD flow on 2 threads, timing at the slow and fast corners and power at typical, one run; about 11 CPU-minutes from the flow's own logs in the run of c140338) | 11.7 in all | | | 30 (flow) |
+
+We cut the CI's CPU from 281.3 CPU-minutes (the clean-clone CI run of c140338 today, 46.2 minutes on 8 cores beside other work, its own process tree counted by `/usr/bin/time`, benches sampled from `/proc` in the same way) to 232.1 without dropping a row, a corner, a mismatch sample or a fault:
+
+| cut | bench | CPU-min before | after |
+|---|---|---|---|
+| each injection device alone moved to `make ilfd-single`, no row reads it | ilfd (`escort_ilfd`) | 18.7 | 9.1 |
+| the ilfd bench's trials at the band runs' KLU and reltol 2e-3 (37 s to 25 s a trial): the same codes, lock edges within 0.5 MHz and swings within 3 mV at every corner in `signoff sim` of the bench on 4cfc96d against the run of c140338; the injection gates' mean Vgs, which no row reads, moved 0.05 V | ilfd, ilfd (`escort_ilfd`) | 33.1 | 22.8 |
+| the cycles runs start at the reset code where one trial shows it locked, in place of the whole walk of about ten trials: count errors 0 and sign 1 at every corner, as before | cycles | 22.0 | 13.6 |
+| `lpf_r1_narrow_unit` aimed at the typical bandwidth row, which four times R1 moves from 1.73 to 3.22 MHz on the coldstart bench's tt fit of the run of c140338, and the fault is caught in the run of 03c8341, so the model bench reruns at tt alone | faults | 21.1 | 9.7 |
+| the seeded random-current run and the half kick moved to `make jitter-random`, no row reads them | jitter | 12.5 | 9.5 |
+
+Two more cuts were tried and dropped. ILFD trials of 51 ns, the 40 ns window kept, moved the ss low lock edge by 8 MHz (design failure notes), and the dcc deck under KLU ran no faster (51.7 against 52.6 s). What is left is the ILFD trials (about 20 s each, some 180 a run in the loop, coldstart, ilfd and cycles benches) and the whole loop's 780 ns at each corner, which the rows need as they stand. The next cuts would come from fewer trials (a bisected lock range, the coldstart bench's second edge search started from the first one's bracket) rather than shorter ones.

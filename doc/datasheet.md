@@ -2,9 +2,9 @@
 
 escort-lc is a 4.0 GHz integer-N LC PLL for a SKY130 1.8 V chip. It takes a 125 MHz CMOS reference and delivers a 2.0 GHz half-rate clock, corrected to 50% duty, to a serializer load of 100 fF plus 50 fF of wire. A controller at the reference divided by 4 calibrates the VCO band and the ILFD band at start-up and reports lock.
 
-<!-- source: written by doc/datasheet.py from the clean-clone CI run of 7e08be4 -->
+<!-- source: written by doc/datasheet.py from the clean-clone CI run of 03c8341 -->
 
-Every figure here comes from the clean-clone CI run of 7e08be4 (`.ci/run`, which runs `signoff run` on `signoff/escort.toml` and `signoff/escort_ilfd.toml`, whole), called the CI run below, at the specification's three corners: tt (1.80 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low). The exceptions name their own runs: the crossing corners and the sections on runs outside CI, the extraction table, which sets make ilfd-schematic on the tree of d9a7a50 beside the CI run, the block power (`make power`), the capture and hold range (`make capture`, the model with the controller) and the area of the blocks not yet drawn, which is estimated from their netlists.
+Every figure here comes from the clean-clone CI run of 03c8341 (`.ci/run`, which runs `signoff run` on `signoff/escort.toml` and `signoff/escort_ilfd.toml`, whole), called the CI run below, at the specification's three corners: tt (1.80 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low). The exceptions name their own runs: the crossing corners and the sections on runs outside CI, the extraction table, which sets `make ilfd-schematic` on 03c8341 beside the CI run, the block power (`make power`), the capture and hold range (`make capture`, the model with the controller) and the area of the blocks not yet drawn, which is estimated from their netlists.
 
 <!-- end of source -->
 
@@ -97,7 +97,7 @@ The register port is synchronous to clk_logic. Reset values are read from the RT
 |  |  | 4:0 | offset_start | w | 0 | the same offset, two's complement, 5 bits |
 | 0x6 | BAND_COUNT_LOW | 7:0 | band_count[7:0] | r | 0 | fb edges counted over 512 reference cycles for the kept band |
 | 0x7 | BAND_COUNT_HIGH | 3:0 | band_count[11:8] | r | 0 | the same count's upper bits |
-| 0x8 | RUN_WIDTH | 3:0 | run_width | rw | 7 | slip-free codes assumed for a run cut by a bank end or the walk limit |
+| 0x8 | RUN_WIDTH | 3:0 | run_width | rw | 7 | slip-free codes assumed for a run cut by a bank end or the walk limit, and for the jump of the upward walk |
 | 0x9 | RUN | 7:4 | run_high | r | 0 | high end of the trim's slip-free run |
 |  |  | 3:0 | run_low | r | 0 | low end of that run |
 | 0xA | RUN_OPEN | 1 | high_open | r | 0 | the run's high end was cut by the bank or the walk limit |
@@ -110,7 +110,7 @@ The register port is synchronous to clk_logic. Reset values are read from the RT
 
 ## Figures
 
-<!-- tables: written by doc/datasheet.py from the bench outputs of the clean-clone CI run of 7e08be4 -->
+<!-- tables: written by doc/datasheet.py from the bench outputs of the clean-clone CI run of 03c8341 -->
 
 ### Loop, model fitted at each corner (model)
 
@@ -118,7 +118,7 @@ The register port is synchronous to clk_logic. Reset values are read from the RT
 |---|---|---|---|---|
 | bandwidth at 122.5, 125 and 127.5 MHz (MHz) | 1.67, 1.50, 1.78 | 1.67, 1.79, 1.71 | 0.95, 1.57, 1.67 | 0.85 to 2.6 |
 | phase margin at the same references (deg) | 53.5, 54.7, 52.6 | 52.5, 51.3, 52.2 | 52.7, 53.8, 53.5 | at least 50 |
-| cold start to lock at the same references (us) | 29.8, 26.7, 26.9 | 25.0, 23.4, 23.5 | 25.0, 24.8, 24.8 | at most 30 |
+| cold start to lock at the same references (us) | 27.0, 23.3, 23.7 | 23.1, 20.9, 21.5 | 21.6, 20.6, 20.7 | at most 30 |
 | VCO bands whose ILFD misses lock at the reset offset, of 16 | 0 | 7 | 0 | 0 (own row) |
 | one ILFD slip in lock sets lol, 125 MHz (1 yes) | 1 | 1 | 1 | 1 (own row) |
 | last clean code of the upward walk, slipping every 20 and every 40 cycles, rejected (1 both) | 1 | 1 | 1 | 1 (own row) |
@@ -132,6 +132,22 @@ The register port is synchronous to clk_logic. Reset values are read from the RT
 | pump current at the locked vctl (uA) | 157.0 | 124.9 | 194.7 |  |
 | C3 with the VCO's vctl capacitance (pF) | 0.895 | 0.909 | 0.848 |  |
 | PFD reset pulse in the fit (ps) | 95 | 112 | 74 |  |
+
+### Cold start by phase (model, with the controller)
+
+The `coldstart` bench times each cold start at the controller's state changes: the start from release to band search, band search up to the loop's closing, the ILFD trim from the closing to the choice of the code (its 1 us of closed loop, the wait for clean cycles, the trials and the holds) and the wait for lock. A trial is rejected when its code slips or stops fb, and each rejected trial is followed by a hold.
+
+| corner | reference (MHz) | start (us) | band search (us) | ILFD trim (us) | lock wait (us) | sum (us) | trials, clean and rejected |
+|---|---|---|---|---|---|---|---|
+| tt | 122.5 | 1.37 | 13.22 | 10.35 | 2.09 | 27.03 | 6, 2 |
+| tt | 125.0 | 1.34 | 11.84 | 8.38 | 1.76 | 23.32 | 4, 2 |
+| tt | 127.5 | 1.31 | 12.71 | 8.19 | 1.54 | 23.75 | 4, 2 |
+| ss | 122.5 | 1.37 | 12.08 | 9.08 | 0.59 | 23.12 | 4, 2 |
+| ss | 125.0 | 1.34 | 10.72 | 7.26 | 1.60 | 20.92 | 3, 2 |
+| ss | 127.5 | 1.31 | 12.71 | 6.71 | 0.75 | 21.48 | 3, 2 |
+| ff | 122.5 | 1.37 | 13.22 | 6.37 | 0.59 | 21.55 | 4, 1 |
+| ff | 125.0 | 1.34 | 12.96 | 5.70 | 0.58 | 20.58 | 3, 1 |
+| ff | 127.5 | 1.31 | 12.71 | 6.15 | 0.56 | 20.73 | 2, 1 |
 
 ### Capture and hold range (model, with the controller)
 
@@ -157,7 +173,7 @@ Between corners the fits also differ in process, supply and passives (the MIMs b
 | ff (-40 C) to tt (27 C) | 9, 11, 0.986 V | -15.9 C (36 %) | -3.1 C (55 %) |
 | ff (-40 C) to ss (125 C) | 9, 11, 0.986 V | -8.6 C (19 %) | 6.2 C (28 %) |
 
-For temperature alone the tt fit's bands are moved by the shift of each band that the `vco` bench measures at tt process between 27 C (the clean-clone CI run of 7e08be4) and the other temperature (`signoff sim signoff/escort.toml vco --corner tt --at temp=-40,125` outside CI, on netlists identical to the CI run's, VCO schematic with the extracted ILFD core), at vctl 0.45, 0.85 and 1.25 V and carried flat beyond them. The ILFD windows keep their tt values, because the ILFD was not run at those temperatures, and the ss and ff processes were not run at other temperatures.
+For temperature alone the tt fit's bands are moved by the shift of each band that the `vco` bench measures at tt process between 27 C (the clean-clone CI run of 03c8341) and the other temperature (`signoff sim signoff/escort.toml vco --corner tt --at temp=-40,125` outside CI, on netlists identical to the CI run's, VCO schematic with the extracted ILFD core), at vctl 0.45, 0.85 and 1.25 V and carried flat beyond them. The ILFD windows keep their tt values, because the ILFD was not run at those temperatures, and the ss and ff processes were not run at other temperatures.
 
 | calibrated at, moved toward | band shift over vctl and bands (MHz) | VCO band, ILFD code and vctl at calibration | vctl leaves 0.45 to 1.25 V at | lock lost at |
 |---|---|---|---|---|
@@ -205,13 +221,13 @@ The reference spur of the IP is the whole loop's: -64.6, -68.3, -59.9 dBc at the
 | ilfd (extracted) | VCO code and ILFD code chosen at 4.0 GHz | 6, 5 | 4, 4 | 9, 7 |
 | ilfd (extracted) | slip-free codes at 4.0 GHz | 1 to 10 | 2 to 6 | 0 to 15 |
 | ilfd (extracted) | slip-free input range, both injection devices (GHz) | at least 3.704 to 4.387 (the high end is the search's bound) | at least 3.808 to 4.264 (the high end is the search's bound) | at least 3.748 to 4.486 (both ends are the search's bound) |
-| ilfd (extracted) | swing of that code at the low and high end of its range (V) | 0.074, 0.244 | 0.102, 0.183 | 0.197, 0.179 |
-| ilfd (extracted) | one code past each end of the slip-free run | low: code 0 runs, 3400.0 slips/us at 0.001 V, high: code 11 runs, 0.0 slips/us at 0.053 V | low: code 1 stops, high: code 7 runs, 1975.0 slips/us at 0.014 V | low: bank end, high: bank end |
-| ilfd (extracted) | fb step between codes at the run's ends, and over the run (ps) | 17.1, 52.9 | 22.4, 46.2 | 37.6, 86.0 |
+| ilfd (extracted) | swing of that code at the low and high end of its range (V) | 0.075, 0.244 | 0.102, 0.183 | 0.198, 0.178 |
+| ilfd (extracted) | one code past each end of the slip-free run | low: code 0 runs, 3425.0 slips/us at 0.002 V, high: code 11 runs, 0.0 slips/us at 0.051 V | low: code 1 stops, high: code 7 runs, 1900.0 slips/us at 0.015 V | low: bank end, high: bank end |
+| ilfd (extracted) | fb step between codes at the run's ends, and over the run (ps) | 17.2, 53.0 | 22.4, 46.2 | 37.5, 85.9 |
 | ilfd (extracted) | dcc's least input, corrector held (V) | 0.060 | 0.100 | 0.030 |
-| ilfd (extracted) | injection devices' DC Vgs (V) | 0.618 | 0.608 | 0.679 |
+| ilfd (extracted) | injection devices' DC Vgs (V) | 0.671 | 0.608 | 0.756 |
 | ilfd (extracted) | largest voltage across two terminals (V) | 1.800 | 1.710 | 1.890 |
-| ilfd (extracted) | output swing, peak each side (V) | 0.265 | 0.251 | 0.218 |
+| ilfd (extracted) | output swing, peak each side (V) | 0.265 | 0.252 | 0.218 |
 | ilfd (extracted) | supply power (mW) | 8.17 | 6.24 | 10.56 |
 | spur | reference spur at the VCO, worst of vctl 0.45 V, lock and 1.25 V (dBc) | -93.3 | -96.2 | -93.8 |
 | spur | that spur at reltol 1e-3 and 1e-4, and resolved (1) or a bound (0) | -94.2, -93.3, 1.0 | -96.2, -96.2, 1.0 | -94.0, -93.8, 1.0 |
@@ -244,28 +260,34 @@ Area 32749 um2 (`ilfd.area_um2`), extracted wiring capacitance 1507 fF (`ilfd.wi
 |---|---|---|---|---|
 | ILFD code chosen at 4.0 GHz, of the slip-free codes | 6 of 2 to 10 | 4 of 3 to 6 | 7 of 0 to 14 |  |
 | slip-free input range of that code, driven by the sine (GHz) | at least 3.644 to 4.450 (the high end is the search's bound) | 3.825 to 4.263 | at least 3.550 to 4.450 (both ends are the search's bound) | from at most 3.85 to at least 4.15 |
-| swing of that code at the low and high end of its range (V) | 0.071, 0.152 | 0.165, 0.230 | 0.098, 0.148 |  |
+| swing of that code at the low and high end of its range (V) | 0.071, 0.152 | 0.165, 0.230 | 0.097, 0.147 |  |
 | swing at 4.0 GHz, chosen code (V) | 0.281 | 0.333 | 0.169 |  |
-| slip-free input range with the tank device alone, the tap device's gate at vinj without drive, 0.1 GHz steps (GHz) | at least 3.700 to 4.300 (both ends are the search's bound) | 3.850 to 4.200 | at least 3.700 to 4.300 (both ends are the search's bound) |  |
-| the same with the tap device alone, the tank device's gate at vinj without drive (GHz) | 4.000 to 4.150 | 4.000 to 4.100 | at least 4.000 to 4.300 (the high end is the search's bound) |  |
-| swing at 4.0 GHz with the tank device alone and with the tap device alone (V) | 0.281, 0.212 | 0.331, 0.250 | 0.163, 0.075 |  |
+
+Each injection device alone, from the core mode of the clean-clone CI run of c140338, which still ran them on the same core. It runs outside CI now (`make ilfd-single`).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| ILFD code chosen at 4.0 GHz | 6 | 4 | 7 |
+| slip-free input range with the tank device alone, the tap device's gate at vinj without drive, 0.1 GHz steps (GHz) | at least 3.700 to 4.300 (both ends are the search's bound) | 3.850 to 4.200 | at least 3.700 to 4.300 (both ends are the search's bound) |
+| the same with the tap device alone, the tank device's gate at vinj without drive (GHz) | 4.000 to 4.150 | 4.000 to 4.100 | at least 4.000 to 4.300 (the high end is the search's bound) |
+| swing at 4.0 GHz with the tank device alone and with the tap device alone (V) | 0.281, 0.212 | 0.331, 0.250 | 0.163, 0.075 |
 
 ### The rows the extraction moves: schematic and extracted ILFD core
 
-Each cell gives the schematic figure (make ilfd-schematic on the tree of d9a7a50) and then the extracted one (the clean-clone CI run of 7e08be4).
+Each cell gives the schematic figure (`make ilfd-schematic` on 03c8341) and then the extracted one (the clean-clone CI run of 03c8341).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | slip-free codes at 4.0 GHz | 3 to 13; 1 to 10 | 4 to 8; 2 to 6 | 0 to 15; 0 to 15 |
 | ILFD code chosen | 8, 5 | 6, 4 | 7, 7 |
-| lowest input locked, chosen code (GHz) | 3.657, 3.704 | 3.813, 3.808 | 3.755, 3.748 |
-| highest input locked, chosen code (GHz) | 4.378, 4.387 | 4.321, 4.264 | 4.470, 4.486 |
-| ILFD output swing, peak each side (V) | 0.265, 0.265 | 0.242, 0.251 | 0.228, 0.218 |
+| lowest input locked, chosen code (GHz) | 3.657, 3.704 | 3.812, 3.808 | 3.755, 3.748 |
+| highest input locked, chosen code (GHz) | 4.378, 4.387 | 4.322, 4.264 | 4.471, 4.486 |
+| ILFD output swing, peak each side (V) | 0.265, 0.265 | 0.243, 0.252 | 0.228, 0.218 |
 | ILFD supply power (mW) | 8.47, 8.17 | 6.49, 6.24 | 10.97, 10.56 |
-| swing of the chosen code at its range's low end (V) | 0.076, 0.074 | 0.106, 0.102 | 0.194, 0.197 |
-| swing of the chosen code at its range's high end (V) | 0.213, 0.244 | 0.105, 0.183 | 0.230, 0.179 |
-| VCO coverage, low end (GHz) | 3.600, 3.585 | 3.482, 3.468 | 3.730, 3.714 |
-| VCO coverage, high end (GHz) | 4.441, 4.413 | 4.340, 4.313 | 4.544, 4.516 |
+| swing of the chosen code at its range's low end (V) | 0.074, 0.075 | 0.104, 0.102 | 0.194, 0.198 |
+| swing of the chosen code at its range's high end (V) | 0.213, 0.244 | 0.102, 0.183 | 0.230, 0.178 |
+| VCO coverage, low end (GHz) | 3.600, 3.585 | 3.483, 3.468 | 3.730, 3.714 |
+| VCO coverage, high end (GHz) | 4.442, 4.413 | 4.340, 4.313 | 4.546, 4.516 |
 
 ### Drawn ILFD core: tank wiring resistance and current density
 
@@ -338,26 +360,26 @@ series resistance of the core's tank wiring: 0.272 ohm at code 12 (code 0 0.122,
 
 ### Random jitter by source at tt (estimate)
 
-The jitter bench estimates the random jitter at clk2g at tt in the clean-clone CI run of 7e08be4, from simulated sensitivities and device noise (ngspice has no periodic noise analysis and its devices are silent in a transient). The VCO's phase response comes from 20 kicks of 10 fC a node (vco_p, vco_n, the tail and ilfd_p) into the oscillating VCO with its real loads, against an unkicked copy in the same transient; the device noise from `.noise` with those nodes held at their voltages at 24 phases of the ILFD's cycle, every device's generator weighted by the phase response of the nodes it reaches. The pump, the filter, the varactors' gate bias and the DCC and buffer each have their own `.noise` run, and the loop model fitted at tt shapes each line. The reference is taken as noiseless.
+The jitter bench estimates the random jitter at clk2g at tt in the clean-clone CI run of 03c8341, from simulated sensitivities and device noise (ngspice has no periodic noise analysis and its devices are silent in a transient). The VCO's phase response comes from 20 kicks of 10 fC a node (vco_p, vco_n, the tail and ilfd_p) into the oscillating VCO with its real loads, against an unkicked copy in the same transient; the device noise from `.noise` with those nodes held at their voltages at 24 phases of the ILFD's cycle, every device's generator weighted by the phase response of the nodes it reaches. The pump, the filter, the varactors' gate bias and the DCC and buffer each have their own `.noise` run, and the loop model fitted at tt shapes each line. The reference is taken as noiseless.
 
 | source | rms jitter at clk2g (ps), estimate |
 |---|---|
-| VCO devices, white (pair, tail, coil, bank, varactor and its bias network) | 0.190 |
-| VCO devices, flicker | 0.466 |
-| bias (through the VCO's tail mirror and the pump's reference) | 0.424 |
+| VCO devices, white (pair, tail, coil, bank, varactor and its bias network) | 0.187 |
+| VCO devices, flicker | 0.461 |
+| bias (through the VCO's tail mirror and the pump's reference) | 0.418 |
 | pump current during the reset pulse | 0.159 |
 | filter R1 | 0.072 |
 | filter R3 | 0.043 |
 | ILFD (its phase against the VCO's, and its pull on the VCO) | 0.006 |
 | DCC, at the least ILFD swing of the three references | 0.353 |
 | output buffer, at the same swing | 0.013 |
-| total, 10 kHz to 50 MHz at clk2g | 0.768 |
+| total, 10 kHz to 50 MHz at clk2g | 0.761 |
 
-The lines are shaped by the loop that small noise sees. Within 20 ps of lock the pump's charge a cycle rises as 375.6 uA times the error, against its 157.0 uA of current, so that loop is 3.05 MHz wide with 40.2 degrees of margin. Shaped by the linear loop of the average current the total is 1.060 ps. The largest single lines (ps): VCO tail flicker 0.466, VCO bias white 0.418, dcc edge 0.353, VCO tail white 0.178, pump (pump current) 0.159, filter R1 0.072. Halving the kick halved the phase step (ratio 0.5001). The free-running VCO's phase noise from its own devices is -96.7 dBc/Hz at 1 MHz from 4.0 GHz, mostly the tail current's low-frequency noise turned into frequency through the mean of the tail's phase response. The DCC's share is 0.353 ps at 122.5 MHz, 0.311 ps at 125 MHz, 0.295 ps at 127.5 MHz, at the ILFD's swing and slope in each reference's band. A second method injects seeded `trrandom` currents, sized from `.noise` of the tank at its common mode, into both tank nodes of the free-running oscillator and grows the timing error over 1 to 16 cycles; its phase diffusion differs from the one the phase responses give by 0.83 dB. A 125 MHz crystal reference of -120 dBc/Hz at 1 kHz, -140 at 10 kHz, -150 at 100 kHz and -155 from 1 MHz, multiplied by 16 and low-passed by the loop, would add 0.099 ps rms (in quadrature). The edge noise of the PFD and the dividers is not estimated.
+The lines are shaped by the loop that small noise sees. Within 20 ps of lock the pump's charge a cycle rises as 375.6 uA times the error, against its 157.0 uA of current, so that loop is 3.05 MHz wide with 40.2 degrees of margin. Shaped by the linear loop of the average current the total is 1.049 ps. The largest single lines (ps): VCO tail flicker 0.461, VCO bias white 0.412, dcc edge 0.353, VCO tail white 0.176, pump (pump current) 0.159, filter R1 0.072. The free-running VCO's phase noise from its own devices is -96.8 dBc/Hz at 1 MHz from 4.0 GHz, mostly the tail current's low-frequency noise turned into frequency through the mean of the tail's phase response. The DCC's share is 0.353 ps at 122.5 MHz, 0.311 ps at 125 MHz, 0.295 ps at 127.5 MHz, at the ILFD's swing and slope in each reference's band. A second method injects seeded `trrandom` currents, sized from `.noise` of the tank at its common mode, into both tank nodes of the free-running oscillator and grows the timing error over 1 to 16 cycles. It runs outside CI (`make jitter-random`, which also halves the kick at vco_p to show the response is linear); in the clean-clone CI run of c140338 its phase diffusion differed from the one the phase responses give by 0.83 dB, and the half kick gave 0.5001 of the phase step. A 125 MHz crystal reference of -120 dBc/Hz at 1 kHz, -140 at 10 kHz, -150 at 100 kHz and -155 from 1 MHz, multiplied by 16 and low-passed by the loop, would add 0.099 ps rms (in quadrature). The edge noise of the PFD and the dividers is not estimated.
 
 ### Controller
 
-Logic bench: 21 self-checking cases with 0 failures, 2 of the 100 and 150 MHz references flagged, 0 unknown output bits of 459 checked after reset.
+Logic bench: 24 self-checking cases with 0 failures, 2 of the 100 and 150 MHz references flagged, 0 unknown output bits of 459 checked after reset.
 
 The controller through the stock OpenROAD flow on sky130hd (`flow` bench), routed, with parasitics from the flow's own extraction.
 
@@ -365,19 +387,19 @@ The controller through the stock OpenROAD flow on sky130hd (`flow` bench), route
 |---|---|---|
 | reference and fb clocks timed (MHz), clk_logic the reference divided by 4 | 135.0, 160.0 | at least 135, 160 |
 | timing derate, early and late (%) | 5.0 | at least 5 |
-| setup and hold slack at the slow corner, ss 100 C 1.60 V (ns) | 0.827, 0.274 | at least 0 |
-| setup and hold slack at the fast corner, ff -40 C 1.95 V (ns) | 2.895, 0.095 | at least 0 |
+| setup and hold slack at the slow corner, ss 100 C 1.60 V (ns) | 0.390, 0.291 | at least 0 |
+| setup and hold slack at the fast corner, ff -40 C 1.95 V (ns) | 2.904, 0.102 | at least 0 |
 | routing and antenna violations | 0, 0 | 0 |
-| standard-cell area, without fill and tap cells (um2) | 23442 |  |
-| cells, without fill and tap cells | 2278 |  |
-| power at tt 25 C 1.80 V with a 125 MHz reference, default activity (mW) | 2.18 |  |
+| standard-cell area, without fill and tap cells (um2) | 23720 |  |
+| cells, without fill and tap cells | 2319 |  |
+| power at tt 25 C 1.80 V with a 125 MHz reference, default activity (mW) | 2.16 |  |
 
 <!-- end of tables -->
 
 ### Notes
 
 - The first two tables hold model figures, fitted at each corner to block runs with the extracted ILFD core (the second with the controller in Icarus); the others are simulations, of the extracted ILFD core and the other blocks' schematics, except the agreement row, which compares the model with the transistor loop.
-- Extraction moved the ILFD's slip-free run at 4.0 GHz down by two codes (1 to 9 at tt, 1 to 5 at ss and 0 to 14 at ff, `signoff sim` of the ilfd bench on the tree of 844727f) and the VCO's bands down by about 20 MHz at tt (band 6 at vmid 3.982 GHz against 4.002, `signoff sim` of the vco bench with the re-centred ILFD and the former VCO MIMs). Magic puts 63.5 fF across a lone 26.83 um MIM unit on top of the kit's MIM model (4.4%, met4 over met3), which is most of the ILFD's shift. The ILFD's fixed MIM went from two halves of 17.6 um to 16.3 um and the VCO's fixed MIMs from 21.67 to 21.42 um, which put both back where the schematic had them then. The redrawn core's wider trunks and MIM straps add wiring capacitance again (1507 fF extracted against 1225 fF), so the table above, which sets the schematic run of d9a7a50 (`make ilfd-schematic`) beside the CI run's extracted core, shows the extracted run two to three codes lower. The cells of d9a7a50 and ce466f1 differ only in a comment.
+- Extraction moved the ILFD's slip-free run at 4.0 GHz down by two codes (1 to 9 at tt, 1 to 5 at ss and 0 to 14 at ff, `signoff sim` of the ilfd bench on the tree of 844727f) and the VCO's bands down by about 20 MHz at tt (band 6 at vmid 3.982 GHz against 4.002, `signoff sim` of the vco bench with the re-centred ILFD and the former VCO MIMs). Magic puts 63.5 fF across a lone 26.83 um MIM unit on top of the kit's MIM model (4.4%, met4 over met3), which is most of the ILFD's shift. The ILFD's fixed MIM went from two halves of 17.6 um to 16.3 um and the VCO's fixed MIMs from 21.67 to 21.42 um, which put both back where the schematic had them then. The redrawn core's wider trunks and MIM straps add wiring capacitance again (1507 fF extracted against 1225 fF), so the table above, which sets the schematic run of 03c8341 (`make ilfd-schematic`) beside the CI run's extracted core, shows the extracted run two to three codes lower.
 - At ss the low end of the chosen code's range, 3.808 GHz, locks with 0.104 V of swing against the dcc's least input of 0.100 V, and 3.800 GHz slips with 0.038 V; the high end there is the VCO's reach (4.264 GHz). The range search bisects to 10 MHz.
 - `loop_bandwidth_tt` reads the model's Kvco at the lock vctl from a tuning curve of three points (0.65, 0.85 and 1.05 V) joined by straight lines, so Kvco jumps from 141.5 to 169 MHz/V across 0.85 V in the CI run. Band 6 locks 125 MHz at 0.813 V, just under it. A parabola through the same points gives about 150 MHz/V there, and a bandwidth that scaled with Kvco would be near 1.59 MHz, so the row's margin at tt is about 4 % rather than the 9 % the table shows.
 - The `model` bench fits only what the loop gain needs, for the band that band search keeps at each reference. At ff the 122.5 MHz reference keeps band 10, which locks near 0.66 V where Kvco is about 79 MHz/V, so its bandwidth is the lowest of the table.
@@ -481,7 +503,7 @@ The pfd bench, with its 250 ps offsets and its two fb stops, was run again at th
 
 ## Known misses
 
-- Not a miss, but the thinnest margin of the run: at tt the cold start at 122.5 MHz locks in 29.76 us, 0.24 us inside the 30 us of `lock_time`: its trim walks a slip-free run of nine codes (4 to 12), and every trial counts 48 reference cycles after a 20-cycle wait. The larger C1 added 0.19 us to it. The other eight cold starts lock in 23.4 to 26.9 us.
+- The thinnest margin of the run is the cold start at 122.5 MHz at tt: 27.04 us, 2.96 us inside the 30 us of `lock_time` but over the 24 us of the own row `lock_time_margin`, which stands in `signoff/pending`. Band search takes 13.22 us of it and the trim 10.35 us, six clean trials and two rejected ones, each rejected trial about 3.2 us with its hold and reacquisition (the cold start table above). The other eight cold starts lock in 20.6 to 23.7 us.
 - Within 20 ps of lock the pump's charge a cycle rises 2.4 times faster than its current times the error, so the loop that small noise sees is about 3.0 MHz wide with about 40 degrees of margin, where the rows read 1.5 MHz and 55 degrees on the linear loop of the average current (jitter bench, model). The jitter estimate is shaped by the near-lock loop; the cause inside the pump is not traced (`signoff/pending`, `pump_gain_near_lock`).
 - At ff every ILFD code is slip-free at 4.0 GHz, so the run is cut by both ends of the bank (rows `ilfd_run_inside_low` and `ilfd_run_inside_high`). The chosen code then sits in the middle of the bank, and its range still covers 3.85 to 4.15 GHz.
 - At ss the ILFD does not lock at the reset offset in VCO bands 9 to 15 (row `ilfd_reset_offset`), as the notes above explain.
@@ -491,11 +513,11 @@ The pfd bench, with its 250 ps offsets and its two fb stops, was run again at th
 - The computed wiring resistance in the coil model leaves out part of the core's loss: at ss the core extracted with resistance swings 8 % less near 4.0 GHz and 19 % less at 3.84 GHz than the capacitance-only core with that resistance, which every CI bench runs (`make ilfd-rc`, above).
 - The clean-clone CI run took more than the 45 minutes aimed at (see the README's run-time table): the jitter bench and the model runs that the loop, model and jitter benches now make run late in the pool.
 
-<!-- budget: written by doc/datasheet.py from the clean-clone CI run of 7e08be4 -->
+<!-- budget: written by doc/datasheet.py from the clean-clone CI run of 03c8341 -->
 
 ## Power by block
 
-`doc/power.py` (`make power`, outside CI) runs the loop bench's whole transistor loop at tt once more with every block of `escort_top` on its own supply source: the header and netlists of the `loop` bench of the clean-clone CI run of ce466f1 at tt, its preset (VCO band 6, ILFD code 5, vctl 0.8287 V) and its 90 closed reference cycles, each supply averaged over the last 16 as the bench's `power_mw` is (lock error 7.0 ps there). Schematics, with the extracted ILFD core. The block benches' own figures of the clean-clone CI run of 7e08be4 are set beside them; each runs its block alone at its own operating point. The bias row includes the reference currents that the bias sends to the pump and the VCO.
+`doc/power.py` (`make power`, outside CI) runs the loop bench's whole transistor loop at tt once more with every block of `escort_top` on its own supply source: the header and netlists of the `loop` bench of the clean-clone CI run of ce466f1 at tt, its preset (VCO band 6, ILFD code 5, vctl 0.8287 V) and its 90 closed reference cycles, each supply averaged over the last 16 as the bench's `power_mw` is (lock error 7.0 ps there). Schematics, with the extracted ILFD core. The block benches' own figures of the clean-clone CI run of 03c8341 are set beside them; each runs its block alone at its own operating point. The bias row includes the reference currents that the bias sends to the pump and the VCO.
 
 | block | in the locked loop (mW) | block bench at tt (mW) |
 |---|---|---|
@@ -510,11 +532,11 @@ The pfd bench, with its 250 ps offsets and its two fb stops, was run again at th
 | controller input loads on win, win_narrow and fb | 0.000 |  |
 | sum | 19.090 |  |
 
-The blocks add up to 19.090 mW against the 19.091 mW of that run's whole loop (`loop.power_mw`), 0.001 mW (0.003 %) less, so the split run repeats its operating point. In the clean-clone CI run of 7e08be4 the whole loop draws 19.253 mW (row `power`). The blocks that a bench also prints (bias, vco, ilfd, dcc, dividers) draw 18.57 mW in the loop against 18.92 mW on their own benches, and the pfd, cp and lpf, which no bench prints, draw 0.52 mW. The controller is not in the transistor deck; the flow puts it at 2.18 mW at tt with a 125 MHz reference and its default activity (`flow` bench).
+The blocks add up to 19.090 mW against the 19.091 mW of that run's whole loop (`loop.power_mw`), 0.001 mW (0.003 %) less, so the split run repeats its operating point. In the clean-clone CI run of 03c8341 the whole loop draws 19.253 mW (row `power`). The blocks that a bench also prints (bias, vco, ilfd, dcc, dividers) draw 18.57 mW in the loop against 18.92 mW on their own benches, and the pfd, cp and lpf, which no bench prints, draw 0.52 mW. The controller is not in the transistor deck; the flow puts it at 2.16 mW at tt with a 125 MHz reference and its default activity (`flow` bench).
 
 ## Area
 
-The ILFD core is drawn (`ilfd.area_um2` of `escort_ilfd` in the clean-clone CI run of 7e08be4) and the controller's standard-cell area comes from the stock OpenROAD flow (`flow` bench of the same run). Every other block is estimated by `doc/area.py` from the netlists of the clean-clone CI run of 7e08be4: a MOSFET counts its gate (w times l) and its drain and source areas, a MIM and a resistor their w times l, each times its multiplier, and the sum takes a layout factor of 1.3 on MIMs (plate spacing and straps) and 4 on transistors and resistors (guard rings, taps and local wiring). The same rule on the ILFD core's own schematic gives 8509 um2, against 32749 um2 drawn, because its tank trunks and mirrored floor plan take most of the core, so the VCO, an LC tank laid out the same way, takes the drawn core's ratio instead. Coils count their square outline, without a keep-out ring; the wiring between blocks and the pads are left out.
+The ILFD core is drawn (`ilfd.area_um2` of `escort_ilfd` in the clean-clone CI run of 03c8341) and the controller's standard-cell area comes from the stock OpenROAD flow (`flow` bench of the same run). Every other block is estimated by `doc/area.py` from the netlists of the clean-clone CI run of 03c8341: a MOSFET counts its gate (w times l) and its drain and source areas, a MIM and a resistor their w times l, each times its multiplier, and the sum takes a layout factor of 1.3 on MIMs (plate spacing and straps) and 4 on transistors and resistors (guard rings, taps and local wiring). The same rule on the ILFD core's own schematic gives 8509 um2, against 32749 um2 drawn, because its tank trunks and mirrored floor plan take most of the core, so the VCO, an LC tank laid out the same way, takes the drawn core's ratio instead. Coils count their square outline, without a keep-out ring; the wiring between blocks and the pads are left out.
 
 | block | area (um2) | source | how |
 |---|---|---|---|
@@ -529,12 +551,12 @@ The ILFD core is drawn (`ilfd.area_um2` of `escort_ilfd` in the clean-clone CI r
 | dcc | 3670 | estimated | 1955 um2 of MIM times 1.3, 282 um2 of transistors and resistors times 4 |
 | div2_tspc (x2) | 80 | estimated | 0 um2 of MIM times 1.3, 10 um2 of transistors and resistors times 4 |
 | div4_static | 77 | estimated | 0 um2 of MIM times 1.3, 19 um2 of transistors and resistors times 4 |
-| escort_ctrl | 23442 | from the flow | standard-cell area, without fill and tap cells; the flow's die is 247.85 by 247.85 um (61430 um2) |
-| total | 345893 |  | 141093 um2 without the two coils |
+| escort_ctrl | 23720 | from the flow | standard-cell area, without fill and tap cells; the flow's die is 248.96 by 248.96 um (61979 um2) |
+| total | 346170 |  | 141370 um2 without the two coils |
 
 ## Plots
 
-Every plot is drawn by `doc/plots.py` from the clean-clone CI run of 7e08be4, ngspice-45 with sky130A, except the layout.
+Every plot is drawn by `doc/plots.py` from the clean-clone CI run of 03c8341, ngspice-45 with sky130A, except the layout.
 
 - VCO tuning. Every band at vctl 0.45, 0.85 and 1.25 V at each corner (points), VCO schematic loaded by the extracted ILFD core (`vco` bench), with the `coldstart` bench's fitted curves (model, lines). The shaded band is 3.92 to 4.08 GHz, and the grey span the pump's 0.45 to 1.25 V.
 
@@ -552,7 +574,7 @@ Every plot is drawn by `doc/plots.py` from the clean-clone CI run of 7e08be4, ng
 
   ![Phase noise by source](phase_noise.png)
 
-- ILFD core layout. `build/gds/ilfd.gds` from `layout/` as last changed in 7d81ecd, drawn in the same commit by `doc/layout_plot.py` with the kit's KLayout colours: the 16 um tank trunks down both sides with the tap lines outside them, the coil pins at their top, the top source, the cross-coupled pair, the two fixed-MIM rows, the four bank bits from bit 3 down, the injection devices in their deep n-well on the axis with the coupling capacitors and gate resistors on either side, and the vlow divider.
+- ILFD core layout. Drawn by `doc/layout_plot.py` at 7d81ecd, before the last change to `layout/` (363fbc6), so it may not show the present core, with the kit's KLayout colours: the 16 um tank trunks down both sides with the tap lines outside them, the coil pins at their top, the top source, the cross-coupled pair, the two fixed-MIM rows, the four bank bits from bit 3 down, the injection devices in their deep n-well on the axis with the coupling capacitors and gate resistors on either side, and the vlow divider.
 
   ![ILFD core layout](ilfd_layout.png)
 

@@ -26,6 +26,7 @@ Each note gives what went wrong, its cause and the fix. Figures are from schemat
 - **Edge-by-edge model a hundred times slower on a busy machine.** OpenBLAS threads waited on each other in every 5 by 5 matrix exponential. The Makefile sets one BLAS thread a process.
 - **Cost of a simulated ns.** The loop was thought to cost twice the first loop's 0.5 s of CPU a simulated ns. Run side by side for 20 ns parked at tt, the decks of ff4e9e1 and of today cost the same (40.6 and 40.9 s), and the first loop's own figure was 1.6 s a ns, so nothing had doubled. The block decks at the loop's settings show why the whole deck costs more than its parts: every device pays the oscillators' 3.2 Newton iterations a point, where the bias and pump need 2.0 to 2.4 on their own, plus about 20% a point. `bypass=1` saved about 15% but moved vctl 150 mV within 20 ns, and loading only each MOSFET's own model bin cut memory tenfold and time by under 4%, so neither is used. The bench is cut by length instead: the closed run holds 100 reference cycles (the slowest settling under 25 ps, cycle 69 at ff, 15 cycles of margin and the 16 judged) instead of 150.
 - **CI slower than its runs.** The clean-clone CI of 8ec2d6b took 90 minutes. Its benches, run again by `signoff sim` four at a time on a machine of the same kind, took a third to a half as long (cycles 7.4 minutes at tt against 25.4, ilfd 12.5 against 37.7), and there a 20 ns parked loop deck took 17.8 s alone and 15.8 s on average with seven copies beside it, so eight runs at once cost no more each: the slow run was the machine, not the load the benches put on it. The work itself was cut where a run lasted longer than its settling: the dcc runs end 100 ns after the duty last moved 0.02% in 1 us runs at tt, ss and ff (0.7 and 0.5 us, duty within 0.03% of the 1 us runs, the drift of the last window printed), the divider runs 16 feedback periods, the closed loop 90 cycles (judged from cycle 74, settled at 56, 58 and 68), and the loop's model uses only the grid points around its run (`agree_pct` 18.98% at tt, as with the whole grid). Two cuts were tried and dropped: single-injection searches that start at the search's bounds took 33 ilfd runs at tt, as before, because the VCO missed those far targets and each took a second run, and gave coarser ends; and vntol 1e-5 with abstol 1e-10 took the Newton iterations of the loop deck only from 3.27 to 3.13 a point.
+- **Shorter ILFD trials moved a lock edge.** To cut CI's CPU time, every ILFD trial was run for 51 ns in place of 61, the 40 ns judged window kept and the settling before it cut from 21 to 11 ns. In the ilfd bench at ss (`signoff sim` on the tree of 4cfc96d with the trial at 51 ns) the drift near the low lock edge rose from 0.006 to 0.026 input periods, past the judge's 0.02, so the run at 3.808 GHz that had locked was called unlocked and the low end moved to 3.816 GHz. The tank starts near its locked swing, but near a lock edge the phase still settles, as the trials of 21 ns had shown. The trials stay at 61 ns. The ilfd bench's trials now run at the band runs' solver options (KLU, reltol 2e-3), which ran a trial in 25 s of CPU in place of 37 s and gave the same codes, the same lock edges within 0.5 MHz and the same swings within 3 mV at tt, ss and ff; only the injection gates' mean Vgs, a DC average at a node with the tank's swing, moved (0.618 to 0.671 V at tt), and no row reads it.
 - **Pump sweeps stepping at every point.** In the pump current sweeps at ff, direct iteration and gmin stepping failed at each of the 111 DC points and source stepping then found them, about 4 minutes a sweep. DC sweeps skip gmin stepping, which gives the same currents within 1.5 nA of 194 uA in 27 s.
 - **Loop presets judged by a rule of their own.** The presets judged ILFD codes by 21 ns runs with their own 0.1 V swing and 0.1 period drift limits and no divider slips. They now walk by the ilfd bench's walk and judge each code by its 61 ns trial and judge. At tt and vmid that finds codes 3 to 10, where the ilfd bench at 4.0 GHz with its 200 mV start finds 3 to 11; the drive differs, not the rule.
 
