@@ -308,7 +308,7 @@ def block_table(run):
         [ILFD, *per_corner("fb step between codes at the run's ends, and over the run (ps)", fb_step)],
         [ILFD, *per_corner("dcc's least input, corrector held (V)",
                              lambda c: run.number("ilfd", c, "least_swing_v", 3))],
-        [ILFD, *per_corner("injection devices' DC Vgs (V)", lambda c: run.number("ilfd", c, "inj_vgs_v", 3))],
+        [ILFD, *per_corner("injection devices' mean Vgs (V), a mean at the tank's swing taken at 5 ps and reltol 2e-3, which moved from 0.618 to 0.671 V at tt with reltol 1e-3 to 2e-3, so not shown to hold at half the step", lambda c: run.number("ilfd", c, "inj_vgs_v", 3))],
         [ILFD, *per_corner("largest voltage across two terminals (V)",
                              lambda c: run.number("ilfd", c, "max_terminal_v", 3))],
         [ILFD, *per_corner("output swing, peak each side (V)", lambda c: run.number("ilfd", c, "swing_v", 3))],

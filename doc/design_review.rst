@@ -265,6 +265,6 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
    * - Y8
      - The cold start at 122.5 MHz at tt took 29.76 us against the 30 us row, because the trim walked a slip-free run of nine codes in trials of 20 and 48 reference cycles.
      - medium
-     - The trim walks down a code a trial to the first rejected code, then jumps up to the run width less two above the low end and walks up from there (``trim_walk`` in ``model/ilfd_code.py`` models it), and the loop is closed for 1 us in place of 3 us before the trim, the wait for 64 clean cycles ending the settling as it does after every hold. The trials, the wait and every detection rule are unchanged. 122.5 MHz at tt now takes 27.04 us, short of the 24 us of 20 % margin, because band search takes 13.2 us and each rejected trial about 3.2 us with its hold; the own row ``lock_time_margin`` stands in ``signoff/pending`` with its attempts.
+     - The trim walks down a code a trial to the first rejected code, then jumps up to the run width less two above the low end and walks up from there (``trim_walk`` in ``model/ilfd_code.py`` models it), and the loop is closed for 1 us in place of 3 us before the trim, the wait for 64 clean cycles ending the settling as it does after every hold. The trials, the wait and every detection rule are unchanged. 122.5 MHz at tt now takes 27.04 us, short of the 24 us of 20 % margin, because band search takes 13.2 us and each rejected trial about 3.2 us with its hold; the own row ``lock_time_margin`` stands in ``signoff/pending`` with its attempts. The jump changes the ILFD code by up to seven codes while the ILFD runs; the plant takes the new code's window alone, and no transistor run yet steps the running ILFD by more than one code (the ``ilfd_stop`` run). Should the ILFD stop or slip during a jump into its run, the trial is rejected, the ceiling is put below the jump and the walk goes up a code a trial from the start code, so the cold start is slower but still locks on a clean code.
      - The coldstart bench prints each cold start's start, band search, trim and lock wait and its clean and rejected trials (datasheet), in the clean-clone CI run of 03c8341: 20.58 to 27.04 us over the nine corners and references, every slip, stop and lock-detection row met. Logic cases ``ilfd_run_fills_bank`` and ``ilfd_run_of_one_code``, the listed miss ``ilfd_start_code_narrower_than_acquisition``, and a unit test that the RTL's walk matches ``trim_walk`` over every short run.
 

@@ -225,7 +225,7 @@ The reference spur of the IP is the whole loop's: -64.6, -68.3, -59.9 dBc at the
 | ilfd (extracted) | one code past each end of the slip-free run | low: code 0 runs, 3425.0 slips/us at 0.002 V, high: code 11 runs, 0.0 slips/us at 0.051 V | low: code 1 stops, high: code 7 runs, 1900.0 slips/us at 0.015 V | low: bank end, high: bank end |
 | ilfd (extracted) | fb step between codes at the run's ends, and over the run (ps) | 17.2, 53.0 | 22.4, 46.2 | 37.5, 85.9 |
 | ilfd (extracted) | dcc's least input, corrector held (V) | 0.060 | 0.100 | 0.030 |
-| ilfd (extracted) | injection devices' DC Vgs (V) | 0.671 | 0.608 | 0.756 |
+| ilfd (extracted) | injection devices' mean Vgs (V), a mean at the tank's swing taken at 5 ps and reltol 2e-3, which moved from 0.618 to 0.671 V at tt with reltol 1e-3 to 2e-3, so not shown to hold at half the step | 0.671 | 0.608 | 0.756 |
 | ilfd (extracted) | largest voltage across two terminals (V) | 1.800 | 1.710 | 1.890 |
 | ilfd (extracted) | output swing, peak each side (V) | 0.265 | 0.252 | 0.218 |
 | ilfd (extracted) | supply power (mW) | 8.17 | 6.24 | 10.56 |
