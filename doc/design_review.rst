@@ -261,7 +261,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - CI needs about 276 CPU-minutes (clean-clone run of c140338), so on a machine of 2 cores it would take at least 138 minutes against the 120-minute limit.
      - high
      - ``.ci/run`` prints its CPU time and each bench's (``.ci/cpu_by_bench.py``). The single-injection runs and the jitter bench's two checks moved out of CI into make targets, the ilfd bench's trials run at the band runs' solver options, the cycles runs start at the reset code where it locks, the filter fault reruns the model bench at tt alone, and the benches' own side-by-side runs are sized from the cores they may use. Trials of 51 ns were tried and dropped, because they moved the ss low lock edge. The budget of 190 CPU-minutes is not met yet.
-     - The clean-clone CI run of 03c8341: 232.1 CPU-minutes (281.3 for c140338 counted the same way), 46.5 minutes on six cores. The same tree on two cores (``taskset -c 0,1``, clean clone, beside it): green, 120.0 minutes and 235.1 CPU-minutes, over the 110 minutes aimed at, so Y7 stays open. On eight cores alone (16a0b82, documents only changed): 35.0 minutes, 238.3 CPU-minutes. The README's run-time section lists each bench's CPU-minutes and each cut with its figures before and after.
+     - The clean-clone CI run of 03c8341: 232.1 CPU-minutes (281.3 for c140338 counted the same way), 46.5 minutes on six cores. The same tree on two cores (``taskset -c 0,1``, clean clone, beside it): green, 120.0 minutes and 235.1 CPU-minutes, over the 110 minutes aimed at, so Y7 stays open. On eight cores alone (16a0b82, documents only changed): 35.0 minutes, 238.3 CPU-minutes. 8956d05 on eight cores: 36.5 minutes, 251.8 CPU-minutes, the same values. The README's run-time section lists each bench's CPU-minutes and each cut with its figures before and after.
    * - Y8
      - The cold start at 122.5 MHz at tt took 29.76 us against the 30 us row, because the trim walked a slip-free run of nine codes in trials of 20 and 48 reference cycles.
      - medium

@@ -15,7 +15,7 @@ controller (ref/4): vco_band, ilfd_band, cp_en, lpf_hold, bias_en, dcc_en <- cou
 
 The table is written by `doc/results.py` from the clean-clone CI run of commit 03c8341 on 2026-12-23 (`.ci/run` with an empty HOME on cores 2 to 7, beside the two-core run below), at the specification's three corners (tt 1.80 V 27 C; ss 1.71 V 125 C with res and cap high; ff 1.89 V -40 C with res and cap low). The ILFD core is drawn, and every bench that simulates it runs its extracted netlist (capacitance only); the other blocks are simulations of their schematic netlists with junction areas and the estimated wire loads. signoff's `netlist` column reads "schematic" for every row, because each bench also simulates blocks that are not drawn. The `model` rows (bandwidth, phase margin) come from the loop model fitted at each corner to block runs of the same netlists, and the `coldstart` rows (lock time, cold-start count, bands locked at the reset offset, and the controller's answers to a slip or a stopped fb) from the controller in Icarus around the plant fitted the same way; the `flow` rows come from the controller's routed layout in the stock OpenROAD flow; `model_agreement` compares the model with the transistor loop. A row with several values at a corner (one for each reference, or the mismatch samples) shows their range.
 
-In that run `.ci/run` passed in 46.5 minutes on six cores and 232.1 CPU-minutes (user plus system of everything it ran), the same tree in a second clean clone on two cores (`taskset -c 0,1`) in 120.0 minutes and 235.1 CPU-minutes, also green and with the same value in every row. That is over the 110 minutes aimed at and at CI's 120-minute limit, so a machine of two cores would not land this tree yet. A clean-clone `.ci/run` of 16a0b82, which differs from 03c8341 only in documents, took 35.0 minutes and 238.3 CPU-minutes on all eight cores alone, green with the same verdicts and the same values but `model_agreement` at ff (4.98 against 4.97 %, review Y5). The CPU is over the 190 CPU-minutes aimed at for a two-core machine, and the run-time section lists what was cut and what is left. `signoff/escort.toml` ended in SIGNOFF OPEN: every row it missed is in `signoff/pending`, `ilfd_run_inside_low` and `ilfd_run_inside_high` at ff and `ilfd_reset_offset` at ss, each with its three attempts recorded in files under `signoff/attempts/`, which the rows name as `out_of_reach`, and the own row `lock_time_margin` at tt. Its three faults, `win_sampled_at_logic_clock`, `pfd_reset_nor_long` and `lpf_r1_narrow_unit`, were all caught. The random jitter at clk2g is 0.761 ps rms at tt, an estimate from simulated sensitivities and device noise with the reference taken as noiseless, against 1.5 ps (and the stretch row's 1.2); it moves between runs of the same tree (0.618 ps in the clean-clone run of c140338 made today, review Y5). All nine cold starts locked, in 20.6 to 27.0 us. The 122.5 MHz start at tt, whose trim now walks down a code a trial and then jumps up by the run width, takes 27.04 us, 2.96 us inside the 30 us row but over the 24 us of the own margin row. `signoff/escort_ilfd.toml`, the drawn core alone, ended in SIGNOFF PASS: DRC, LVS, extraction, its fault `ilfd_injection_gate_via`, and its lock row on the extracted core driven by a sine at the VCO's least swing: 3.644 GHz to at least 4.450 GHz at tt, 3.825 to 4.263 GHz at ss and at least 3.550 to at least 4.450 GHz at ff. SIGNOFF OPEN is not a sign-off: only SIGNOFF PASS is signed off. No release run was made on this tree; the last, `signoff run --release` of `signoff/escort_ilfd.toml` on a clone of 7e08be4, ended in SIGNOFF PASS, and `signoff/escort.toml` is still open.
+In that run `.ci/run` passed in 46.5 minutes on six cores and 232.1 CPU-minutes (user plus system of everything it ran), the same tree in a second clean clone on two cores (`taskset -c 0,1`) in 120.0 minutes and 235.1 CPU-minutes, also green and with the same value in every row. That is over the 110 minutes aimed at and at CI's 120-minute limit, so a machine of two cores would not land this tree yet. A clean-clone `.ci/run` of 16a0b82, which differs from 03c8341 only in documents, took 35.0 minutes and 238.3 CPU-minutes on all eight cores alone, green with the same verdicts and the same values but `model_agreement` at ff (4.98 against 4.97 %, review Y5). The clean-clone `.ci/run` of 8956d05 on eight cores took 36.5 minutes and 251.8 CPU-minutes, green with the same values as 03c8341. The same work thus counted 232 to 252 CPU-minutes across four runs: the CPU time of a run moves with the machine, not only with the benches. The CPU is over the 190 CPU-minutes aimed at for a two-core machine, and the run-time section lists what was cut and what is left. `signoff/escort.toml` ended in SIGNOFF OPEN: every row it missed is in `signoff/pending`, `ilfd_run_inside_low` and `ilfd_run_inside_high` at ff and `ilfd_reset_offset` at ss, each with its three attempts recorded in files under `signoff/attempts/`, which the rows name as `out_of_reach`, and the own row `lock_time_margin` at tt. Its three faults, `win_sampled_at_logic_clock`, `pfd_reset_nor_long` and `lpf_r1_narrow_unit`, were all caught. The random jitter at clk2g is 0.761 ps rms at tt, an estimate from simulated sensitivities and device noise with the reference taken as noiseless, against 1.5 ps (and the stretch row's 1.2); it moves between runs of the same tree (0.618 ps in the clean-clone run of c140338 made today, review Y5). All nine cold starts locked, in 20.6 to 27.0 us. The 122.5 MHz start at tt, whose trim now walks down a code a trial and then jumps up by the run width, takes 27.04 us, 2.96 us inside the 30 us row but over the 24 us of the own margin row. `signoff/escort_ilfd.toml`, the drawn core alone, ended in SIGNOFF PASS: DRC, LVS, extraction, its fault `ilfd_injection_gate_via`, and its lock row on the extracted core driven by a sine at the VCO's least swing: 3.644 GHz to at least 4.450 GHz at tt, 3.825 to 4.263 GHz at ss and at least 3.550 to at least 4.450 GHz at ff. SIGNOFF OPEN is not a sign-off: only SIGNOFF PASS is signed off. No release run was made on this tree; the last, `signoff run --release` of `signoff/escort_ilfd.toml` on a clone of 7e08be4, ended in SIGNOFF PASS, and `signoff/escort.toml` is still open.
 
 <!-- results: written by doc/results.py from a signoff run's spec/values.csv -->
 | row | limit | tt | ss | ff | status |
