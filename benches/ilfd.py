@@ -17,9 +17,9 @@ SPAN_GHZ = (3.85, 4.15)
 SEARCH_GHZ = (3.55, 4.45)
 SINGLE_SEARCH_GHZ = (3.70, 4.30)
 SINGLE_STEP_GHZ = 0.1  # each injection device alone: steps and resolution, to hold the core mode's time
-OUTWARD_GHZ = 0.1
+OUTWARD_GHZ = 0.1   # a run aimed at the span's edge may land up to half of this beyond it
 RESOLUTION_GHZ = 0.01  # the ss low end is a swing edge within 20 MHz of the 3.85 GHz limit
-OUTWARD_RUNS = 6
+BISECT_RUNS = 6   # 300 MHz from the span's edge to the search's bound, halved to under 10 MHz
 TOLERANCE_GHZ = 0.01
 STEP = "5p"
 RETRY_STEP = "4p"
@@ -409,6 +409,11 @@ class Tuning:
         near = min(centres, key=lambda c: abs(c - code))
         return centres[near] + self.step * (code - near) + self.gain * (vctl - 0.85)
 
+    def furthest(self, direction):
+        """The band and vctl that the model puts furthest out in direction."""
+        return max(((code, vctl) for code in range(16) for vctl in (0.45, 1.25)),
+                   key=lambda point: direction * self.predict(*point))
+
     def setting(self, target):
         best = None
         for code in range(16):
@@ -441,67 +446,77 @@ def drive(runner, tuning, variant, ilfd_code, target, within, tries=3, beyond=0.
 
 # LOCK RANGE
 
-def end_search(aim, probe, ilfd_code, centre, direction, first, step, resolution, search):
+def end_search(aim, probe, ilfd_code, centre, direction, first, resolution, search, furthest=None):
     """Furthest locked input from the centre run in one direction, to within resolution, in GHz.
 
     aim(target) returns a run near target, or raises BenchError where the drive cannot
-    reach it; probe(target) returns one run aimed at target wherever it lands. The search
-    starts at first and goes outward in steps, then bisects. Every run counts at the
-    frequency it reached, so a run that misses its target still moves an end. Inside the
-    span every point must be reached, or the bench fails. Returns the end, whether it is a
-    lock edge (a run beyond it slipped) rather than the search's bound or the drive's reach,
-    and the swing of the locked run at the end.
+    reach it; probe(target) returns one run aimed at target wherever it lands, and may raise
+    in the same way, when furthest() gives the run the drive takes furthest out instead. The
+    search reaches first (the span's edge, which must be reached), then tries the search's
+    bound, and bisects between the last locked and the first unlocked input. Every run counts
+    at the frequency it reached, so a run that misses its target still moves an end. Returns
+    the end, whether it is a lock edge (a run beyond it slipped) rather than the search's bound
+    or the drive's reach, and the swing of the locked run at the end.
     """
     edge = SPAN_GHZ[0] if direction < 0 else SPAN_GHZ[1]
     limit = search[0] if direction < 0 else search[1]
     good, swing = centre["fin"], centre["swing"]
     bad = None
-    target = first
-    for _ in range(OUTWARD_RUNS):
-        try:
-            result = aim(target)
-        except BenchError:
-            if direction * (target - edge) <= 1e-9:
-                raise
-            print(f"note: the VCO does not reach {target:.3f} GHz, so the search ends there", file=sys.stderr)
-            break
-        if not result["locked"]:
-            bad = result["fin"]
-            break
-        if direction * (result["fin"] - good) > 0:
-            good, swing = result["fin"], result["swing"]
-        if direction * (target - limit) >= -1e-9:
-            break
-        target = round(target + direction * step, 4)
-        if direction * (target - limit) > 0:
-            target = limit
 
-    for _ in range(4):
+    def take(result):
+        nonlocal good, swing, bad
+        fin = result["fin"]
+        if result["locked"]:
+            if direction * (fin - good) > 0:
+                good, swing = fin, result["swing"]
+            return
+        if direction * (fin - good) <= 0:
+            raise BenchError(f"code {ilfd_code} slips at {fin:.4f} GHz inside its locked range")
+        if bad is None or direction * (bad - fin) > 0:
+            bad = fin
+
+    try:
+        take(aim(first))
+    except BenchError:
+        if direction * (first - edge) <= 1e-9:
+            raise
+        print(f"note: the VCO does not reach {first:.3f} GHz, so the search ends there", file=sys.stderr)
+        return good, False, swing
+    if bad is None and direction * (limit - good) > resolution:
+        try:
+            result = probe(limit)
+        except BenchError:
+            if furthest is None:
+                raise
+            print(f"note: the tuning learnt so far puts {limit:.3f} GHz beyond the VCO's reach, so the search "
+                  "tries its furthest setting", file=sys.stderr)
+            result = furthest()
+        take(result)
+    for _ in range(BISECT_RUNS):
         if bad is None or abs(bad - good) <= resolution:
             break
-        result = probe(0.5 * (good + bad))
-        fin = result["fin"]
-        if result["locked"] and direction * (fin - good) > 0:
-            good, swing = fin, result["swing"]
-        elif not result["locked"] and direction * (bad - fin) > 0:
-            bad = fin
-        if direction * (fin - good) <= 0 and not result["locked"]:
-            raise BenchError(f"code {ilfd_code} slips at {fin:.4f} GHz inside its locked range")
+        take(probe(0.5 * (good + bad)))
     return good, bad is not None, swing
 
 
 def lock_end(runner, tuning, variant, ilfd_code, centre, direction, first, step, resolution, search=SEARCH_GHZ):
-    """end_search with the VCO as the drive, tuned by band and vctl."""
+    """end_search with the VCO as the drive, tuned by band and vctl; a run at the span's edge may
+    overshoot it outward by half of step."""
     def aim(target):
         return drive(runner, tuning, variant, ilfd_code, target, TOLERANCE_GHZ, beyond=direction * 0.5 * step)
 
-    def probe(target):
-        code, vctl = tuning.setting(target)
+    def run(code, vctl):
         result = runner.run(variant, code, ilfd_code, vctl)
         tuning.add(code, vctl, result["fin"])
         return result
 
-    return end_search(aim, probe, ilfd_code, centre, direction, first, step, resolution, search)
+    def probe(target):
+        return run(*tuning.setting(target))
+
+    def furthest():
+        return run(*tuning.furthest(direction))
+
+    return end_search(aim, probe, ilfd_code, centre, direction, first, resolution, search, furthest)
 
 
 def lock_range(runner, tuning, variant, ilfd_code, centre, first, step, resolution, search=SEARCH_GHZ):
@@ -519,19 +534,18 @@ def core_range(runner, ilfd_code, centre):
 
     if not centre["locked"]:
         raise BenchError(f"the chosen code {ilfd_code} does not lock at {TARGET_GHZ} GHz")
-    return tuple(end_search(trial, trial, ilfd_code, centre, direction, start, OUTWARD_GHZ, RESOLUTION_GHZ,
-                            SEARCH_GHZ)
+    return tuple(end_search(trial, trial, ilfd_code, centre, direction, start, RESOLUTION_GHZ, SEARCH_GHZ)
                  for direction, start in zip((-1, 1), SPAN_GHZ))
 
 
 def single_range(runner, variant, ilfd_code, centre):
-    """Both ends of one injection device's range alone, in 0.1 GHz steps, or None where it does not lock."""
+    """Both ends of one injection device's range alone, to 0.1 GHz, or None where it does not lock."""
     def trial(target):
         return runner.run(ilfd_code, target, variant)
 
     if not centre["locked"]:
         return None
-    return tuple(end_search(trial, trial, ilfd_code, centre, direction, start, SINGLE_STEP_GHZ, SINGLE_STEP_GHZ,
+    return tuple(end_search(trial, trial, ilfd_code, centre, direction, start, SINGLE_STEP_GHZ,
                             SINGLE_SEARCH_GHZ)
                  for direction, start in zip((-1, 1), (TARGET_GHZ - SINGLE_STEP_GHZ, TARGET_GHZ + SINGLE_STEP_GHZ)))
 

@@ -179,7 +179,9 @@ async def bracket_case(dut, name, f_ref, first, kept, fit=None):
             dwells[-1][1] += 1
         else:
             dwells.append([band, 1])
-    fine = [band for band, length in dwells if length > 400]
+    # a coarse count holds its band 136 reference cycles and a fine one 264; the first dwell, the
+    # reset band through the start and its coarse count (296 cycles), is not a fine count
+    fine = [band for band, length in dwells[1:] if length > 200]
     record(name, closed_us=closed_at, fine_counts=fine, kept=int(dut.vco_band.value))
     assert closed_at is not None and int(dut.cal_fail.value) == 0
     assert fine[:1] == [first], f"fine counts in order {fine}, expected {first} first"

@@ -528,7 +528,9 @@ def transistor_lock(corner, preset):
 
 
 def loop_figures(corner):
-    preset = presets(corner)
+    # As in the cycles runs, any code that locks holds the loop, and the loop's figures are the
+    # PFD's; the code band search hands to the trim saves the walk's nine or so 61 ns trials
+    preset = presets(corner, from_reset=True)
     describe(corner, preset)
     run = transistor_lock(corner, preset)
     print_errors(run)
@@ -548,7 +550,7 @@ def loop_figures(corner):
 
 
 def cycles_figures(corner):
-    # Any code that locks starts the loop in lock, so the trim's walk is left to the loop bench
+    # Any code that locks starts the loop in lock, as in the loop run
     preset = presets(corner, from_reset=True)
     describe(corner, preset)
 

@@ -84,7 +84,7 @@ REGISTERS = {
         "start_read": "offset that the ILFD code follows in band search and the trim starts from",
         "offset_start": "the same offset, two's complement, 5 bits",
     }),
-    0x6: ("BAND_COUNT_LOW", {"band_count": "fb edges counted over 512 reference cycles for the kept band"}),
+    0x6: ("BAND_COUNT_LOW", {"band_count": "fb edges counted over 256 reference cycles for the kept band"}),
     0x7: ("BAND_COUNT_HIGH", {"band_count": "the same count's upper bits"}),
     0x8: ("RUN_WIDTH", {"run_width": "slip-free codes assumed for a run cut by a bank end or the walk limit, and "
                                       "for the jump of the upward walk"}),

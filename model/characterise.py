@@ -75,6 +75,8 @@ def tank(copy):
 
 # TUNING CURVE
 
+_TUNED = {}   # frequency of each tuning deck this process has run, by corner, folder, codes and vctl
+
 def vco_tuning(corner, band, vctls, ilfd_band=None, minutes=5):
     """VCO frequency in Hz of one band at each vctl, driven through the filter's output network.
 
@@ -88,6 +90,12 @@ def vco_tuning(corner, band, vctls, ilfd_band=None, minutes=5):
     ilfd_band = band if ilfd_band is None else ilfd_band
     frequencies = []
     for vctl in vctls:
+        # a bench that asks for the same deck again (band search's bisection and a tuning grid
+        # both at vmid) runs it once
+        key = (corner.name, str(corner.folder), band, ilfd_band, vctl)
+        if key in _TUNED:
+            frequencies.append(_TUNED[key])
+            continue
         deck = "\n".join([oscillator(corner, band, ilfd_band),
                           f"vtune tune 0 {vctl}",
                           "XR3 tune vctl 0 sky130_fd_pr__res_high_po w=1.41 l=20.50 $ R3 of the filter, 5.0 kohm",
@@ -95,7 +103,8 @@ def vco_tuning(corner, band, vctls, ilfd_band=None, minutes=5):
                           "xpoint vctl oscillator"])
         t, (p, n) = spice.transient(corner, f"tuning_b{band}_v{vctl:.4f}", deck, tank("xpoint"), TUNING_STOP,
                                     step=STEP, start=TUNING_FROM, minutes=minutes, options=OPTIONS)
-        frequencies.append(measure.frequency(t, p - n, 0.0, start=TUNING_FROM))
+        _TUNED[key] = measure.frequency(t, p - n, 0.0, start=TUNING_FROM)
+        frequencies.append(_TUNED[key])
     return frequencies
 
 

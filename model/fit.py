@@ -107,8 +107,10 @@ rfb fb_src fb 50
 xcp vdd 0 up upb dn dnb en icp_ref out cp
 vout out 0 0.85
 """
-    # edges at 2, 10 and 18 ns; the first is left out, so each output gives two pulses
-    t, (up, dn) = spice.transient(corner, "reset_pulse", body, ["v(up)", "v(dn)"], 3 * PERIOD, step="2p",
+    # Edges at 2, 10 and 18 ns; the first is left out, so each output gives two pulses. The mean
+    # width at a 5 ps step is within 0.15 ps of that at 2 ps at tt, ss and ff (the decks of the
+    # clean-clone CI run of 8956d05, run again at both steps), at half the CPU time.
+    t, (up, dn) = spice.transient(corner, "reset_pulse", body, ["v(up)", "v(dn)"], 3 * PERIOD, step="5p",
                                   minutes=5)
     later = t > PERIOD
     widths = np.concatenate([pulse_widths(t[later], up[later], vdd / 2),
@@ -548,14 +550,21 @@ def drive_setting(fit, target, vmid=VMID):
     return band, vctl, False
 
 
-def lock_edges(run, fit, centre, steps=4):
+GUESS_SPAN = 50e6   # a guessed edge is bracketed by runs this far apart, then bisected to half of it
+
+
+def lock_edges(run, fit, centre, steps=4, guess=None):
     """Low and high VCO input edges of one ILFD code's lock window, by bisection.
 
     run(band, vctl) gives (input frequency, locked). The code must lock at centre. Each side
     probes the VCO's reach first; a side locked there is a bound of the window, not its edge,
     and is returned as the frequency reached. Otherwise the edge is the middle of the last
-    locked and unlocked inputs after steps bisections. Every run counts at the frequency it
-    reached. Returns ((low, high), (low is a bound, high is a bound), runs).
+    locked and unlocked inputs after steps bisections. With guess, predicted (low, high) edges
+    (either None for no guess), a side whose guess lies inside the reach runs at the guess and
+    GUESS_SPAN beyond it (or within it, where the guess slipped) first, and bisects until its two
+    inputs are half of GUESS_SPAN apart, at most steps times; its reach is tried only where both
+    of those lock. Every run counts at the frequency it reached. Returns ((low, high), (low is a
+    bound, high is a bound), runs).
     """
     runs = []
 
@@ -570,23 +579,37 @@ def lock_edges(run, fit, centre, steps=4):
         raise ValueError(f"the code does not lock at {middle / 1e9:.4f} GHz")
     reach = (min(min(curve) for curve in fit.bands), max(max(curve) for curve in fit.bands))
     edges, bounds = [], []
-    for direction, far in ((-1, reach[0]), (1, reach[1])):
-        good = middle
-        bad, locked = probe(far)
-        if locked:
-            edges.append(bad if direction * (bad - good) > 0 else good)
-            bounds.append(True)
-            continue
-        if direction * (bad - good) <= 0:
-            raise ValueError(f"the reach probe at {bad / 1e9:.4f} GHz is not beyond {good / 1e9:.4f} GHz")
-        for _ in range(steps):
-            fin, locked = probe(0.5 * (good + bad))
-            if locked and direction * (fin - good) > 0 and direction * (bad - fin) > 0:
+    for side, (direction, far) in enumerate(((-1, reach[0]), (1, reach[1]))):
+        good, bad = middle, None
+
+        def take(fin, locked):
+            nonlocal good, bad
+            if direction * (fin - good) <= 0:
+                if not locked:
+                    raise ValueError(f"the code slips at {fin / 1e9:.4f} GHz inside its locked range")
+            elif locked and (bad is None or direction * (bad - fin) > 0):
                 good = fin
-            elif not locked and direction * (fin - good) > 0 and direction * (bad - fin) > 0:
+            elif not locked and (bad is None or direction * (bad - fin) > 0):
                 bad = fin
-            elif not locked and direction * (fin - good) <= 0:
-                raise ValueError(f"the code slips at {fin / 1e9:.4f} GHz inside its locked range")
+
+        guessed = guess is not None and guess[side] is not None and direction * (guess[side] - middle) > 0 \
+            and direction * (far - guess[side]) > GUESS_SPAN
+        if guessed:
+            take(*probe(guess[side]))
+            take(*probe(guess[side] + direction * (GUESS_SPAN if bad is None else -GUESS_SPAN)))
+        if bad is None:
+            fin, locked = probe(far)
+            if locked:
+                edges.append(fin if direction * (fin - good) > 0 else good)
+                bounds.append(True)
+                continue
+            if direction * (fin - good) <= 0:
+                raise ValueError(f"the reach probe at {fin / 1e9:.4f} GHz is not beyond {good / 1e9:.4f} GHz")
+            take(fin, locked)
+        for _ in range(steps):
+            if guessed and abs(bad - good) <= GUESS_SPAN / 2:
+                break
+            take(*probe(0.5 * (good + bad)))
         edges.append(0.5 * (good + bad))
         bounds.append(False)
     return tuple(edges), tuple(bounds), runs
@@ -1021,7 +1044,10 @@ def measure_fit(corner, log=print):
                                                             name=f"edge_i{code}_b{band}_v{vctl:.4f}")
             return frequency, result["locked"]
 
-        (low, high), bounds, runs = lock_edges(run, fit, target)
+        # the second code's edges are guessed from the first one's, scaled by the bank's curve, where
+        # the first one's were edges rather than the reach
+        guess = None if attempt == 0 else tuple(None if bound else edge for edge, bound in zip(scaled[code], bounds))
+        (low, high), bounds, runs = lock_edges(run, fit, target, guess=guess)
         log(f"ILFD code {code} (trim run {clean[0]} to {clean[-1]}): runs (band, vctl, GHz, locked) "
             + " ".join(f"({band} {vctl} {fin / 1e9:.4f} {'L' if lock else '-'})" for band, vctl, fin, lock in runs))
         log(f"ILFD code {code} locks from {low / 1e9:.4f}{' (bound)' if bounds[0] else ''} "

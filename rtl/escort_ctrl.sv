@@ -29,7 +29,7 @@ module escort_ctrl #(
   localparam int START_CYCLES  = 40;     // 1 us of bias and oscillator start, a quarter to spare
   localparam int BAND_SETTLE   = 2;
   localparam int COARSE_CYCLES = 32;     // 128 reference cycles
-  localparam int FINE_CYCLES   = 128;    // 512 reference cycles
+  localparam int FINE_CYCLES   = 64;     // 256 reference cycles: 15.6 MHz a count, under half the least band step (36.5 MHz)
   // The loop closes from vmid at a random phase, as after a hold, and runs clean 0.6 to 1.3 us
   // later on the fitted plants. CLEAR then waits for the clean cycles, as it does after a hold.
   localparam int CLOSE_CYCLES  = 32;     // 1 us
@@ -48,8 +48,8 @@ module escort_ctrl #(
   // COUNT THRESHOLDS
   localparam logic [11:0] COARSE_TARGET  = 12'd128;
   localparam logic [11:0] COARSE_MISSING = 12'd64;
-  localparam logic [11:0] FINE_TARGET    = 12'd512;
-  localparam logic [11:0] FINE_MISSING   = 12'd256;
+  localparam logic [11:0] FINE_TARGET    = 12'd256;
+  localparam logic [11:0] FINE_MISSING   = 12'd128;
   localparam int          LOL_FLAGS      = 4;
   localparam logic [11:0] FB_LEAST       = 12'd3;   // of the 4 fb edges a logic cycle, one lost to sampling
   localparam int          WATCHDOG_LIMIT = 16;
@@ -373,7 +373,7 @@ module escort_ctrl #(
           end
         end
 
-        // band settles, then fb is counted over 128 or 512 reference cycles
+        // band settles, then fb is counted over 128 or 256 reference cycles
         MEASURE: begin
           if (timer == 8'(BAND_SETTLE - 1))
             fb_mark <= fb_now;

@@ -392,6 +392,38 @@ def test_lock_edges_find_each_side(low, high):
     assert len(runs) == 1 + 2 * (1 + 4)
 
 
+@pytest.mark.parametrize("guess_low, guess_high", [(3.87e9, 4.19e9), (3.82e9, 4.25e9)])
+def test_lock_edges_from_a_guess_take_fewer_runs(guess_low, guess_high):
+    # guesses 20 and 30 MHz inside and outside each edge
+    tuned = tuned_fit()
+    low, high = 3.85e9, 4.22e9
+    (found_low, found_high), bounds, runs = fit.lock_edges(window_run(tuned, low, high), tuned, 4.0e9,
+                                                          guess=(guess_low, guess_high))
+    assert bounds == (False, False)
+    assert abs(found_low - low) <= fit.GUESS_SPAN / 4 + 2e6
+    assert abs(found_high - high) <= fit.GUESS_SPAN / 4 + 2e6
+    assert len(runs) < 1 + 2 * (1 + 4)
+
+
+def test_lock_edges_from_a_wrong_guess_still_find_the_edge():
+    tuned = tuned_fit()
+    low, high = 3.70e9, 4.08e9
+    (found_low, found_high), bounds, _ = fit.lock_edges(window_run(tuned, low, high), tuned, 4.0e9,
+                                                       guess=(3.90e9, 4.30e9))
+    assert bounds == (False, False)
+    reach = (min(map(min, tuned.bands)), max(map(max, tuned.bands)))
+    assert abs(found_low - low) <= (4.0e9 - reach[0]) / 2 ** 4
+    assert abs(found_high - high) <= (reach[1] - 4.0e9) / 2 ** 4
+
+
+def test_lock_edges_guess_beyond_the_reach_tries_the_reach():
+    tuned = tuned_fit()
+    reach_high = max(map(max, tuned.bands))
+    (_, high), bounds, _ = fit.lock_edges(window_run(tuned, 3.9e9, 9e9), tuned, 4.0e9, guess=(3.9e9, 9e9))
+    assert bounds == (False, True)
+    assert high == pytest.approx(reach_high + 1e6)
+
+
 def test_lock_edges_give_the_reach_as_a_bound():
     tuned = tuned_fit()
     reach_high = max(map(max, tuned.bands))

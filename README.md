@@ -115,7 +115,7 @@ The project needs the `signoff` command, which runs every bench and judges every
 | folder | contents |
 |---|---|
 | `cells/` | one leaf block a file as a SPICE subcircuit, and `escort_top.spice`, which wires them |
-| `layout/` | `ilfd.py`, the gdstk script that draws the ILFD core on the kit's Magic devices (no GDS is committed), and `wiring.py`, its wiring resistance and current density |
+| `layout/` | `ilfd.py`, the gdstk script that draws the ILFD core (no GDS is committed), `kit.py`, which makes the kit's devices with Magic's generators and places and wires them (layers, vias, MOSFETs, MIMs and poly resistors), and `wiring.py`, the core's wiring resistance and current density |
 | `rtl/` | the controller, `escort_ctrl.sv` |
 | `benches/` | every bench: block testbenches (plain ngspice decks or Python command benches), the model and cold-start benches, the whole-loop benches and the cocotb logic bench |
 | `model/` | the shared deck runner, measurement code, block characterisation, the fitted loop model and the plant that closes the controller's loops |
@@ -149,13 +149,13 @@ A higher bank code switches more capacitance in, so it lowers the frequency of b
 
 ![ILFD core layout](doc/ilfd_layout.png)
 
-The ILFD core is drawn and every bench that simulates it (vco, ilfd, spur, hold, cycles, loop, model, coldstart and settle) runs its extracted netlist, capacitance only; the other blocks are schematics. `layout/ilfd.py` has Magic write each device with the kit's own generators (transistors, MIMs, high-resistance poly resistors and the deep n-well with its n-well ring), then places them, draws the wiring as rectangles and labels the ports, all with gdstk. Floor plan, from the top edge, mirrored about the vertical axis with outp's half on the left: the coil pins (outp and outn on met4 trunks 16 um wide from 43 um either side of the axis, tapp and tapn on met3 at 62.5 um, ct on met3 on the axis), the PMOS top source in two halves, the cross-coupled pair, the fixed MIM in two rows with their plates swapped, the bank's four bits from bit 3 down (each switch on the axis, its pull-up and pull-down beside it, its two MIMs outside), the four injection devices stacked on the axis in one isolated p-well with the injp coupling capacitors and gate resistors on the left and the injn copies on the right, and the vlow divider. The tank runs on the two trunks, met4 over met3 joined by via3 arrays, with the MIMs next to them: each MIM's top plate reaches its trunk on a met4 strap as tall as the plate, its bottom plate the far trunk on a met4 bar, and each bank rung is met2 with via2 arrays. ct, the pair's drains and the supplies leave their devices through via arrays, vdd on 2.4 um met2, and vss runs on two met3 lines from the pair down to the vlow divider, with every guard ring tied to it. Extraction is capacitance-only, so `layout/wiring.py` computes the wiring's series resistance from the drawn pieces (0.12 to 0.27 ohm over the codes) and the current per um and per cut against the kit's limits (`make wiring`, a table in the datasheet); the coil model `ilfd_coil` holds that resistance and its feed wires' resistance, inductance and capacitance.
+The ILFD core is drawn and every bench that simulates it (vco, ilfd, spur, hold, cycles, loop, model, coldstart and settle) runs its extracted netlist, capacitance only; the other blocks are schematics. `layout/ilfd.py` names the core's devices and has `layout/kit.py` make each with the kit's own generators in Magic (transistors, MIMs, high-resistance poly resistors and the deep n-well with its n-well ring); it then places them, draws the wiring as rectangles and labels the ports, all with gdstk. Floor plan, from the top edge, mirrored about the vertical axis with outp's half on the left: the coil pins (outp and outn on met4 trunks 16 um wide from 43 um either side of the axis, tapp and tapn on met3 at 62.5 um, ct on met3 on the axis), the PMOS top source in two halves, the cross-coupled pair, the fixed MIM in two rows with their plates swapped, the bank's four bits from bit 3 down (each switch on the axis, its pull-up and pull-down beside it, its two MIMs outside), the four injection devices stacked on the axis in one isolated p-well with the injp coupling capacitors and gate resistors on the left and the injn copies on the right, and the vlow divider. The tank runs on the two trunks, met4 over met3 joined by via3 arrays, with the MIMs next to them: each MIM's top plate reaches its trunk on a met4 strap as tall as the plate, its bottom plate the far trunk on a met4 bar, and each bank rung is met2 with via2 arrays. ct, the pair's drains and the supplies leave their devices through via arrays, vdd on 2.4 um met2, and vss runs on two met3 lines from the pair down to the vlow divider, with every guard ring tied to it. Extraction is capacitance-only, so `layout/wiring.py` computes the wiring's series resistance from the drawn pieces (0.12 to 0.27 ohm over the codes) and the current per um and per cut against the kit's limits (`make wiring`, a table in the datasheet); the coil model `ilfd_coil` holds that resistance and its feed wires' resistance, inductance and capacitance.
 
 `signoff/escort_ilfd.toml` judges the drawn core alone: DRC in the kit's KLayout deck and Magic's full rules, LVS against `cells/ilfd.spice`, extraction, and the ILFD lock row through the ilfd bench in its `core` mode. That mode drives the extracted core and its coil with a differential sine at the VCO's least swing between 3.80 and 4.20 GHz less 10 %, at the VCO's common mode (constants from named vco bench runs at each corner), loads its outputs with the dcc's and first divider's input capacitance computed from their devices, and finds the calibrated code and its lock range with the shared judge against the dcc's least input. No other block is simulated. The same bench in its `single` mode (`make ilfd-single`, `runs/escort_ilfd.toml`, outside CI, because no row reads it) runs each injection device alone on the chosen code, the other's gate kept at vinj through its resistor and its coupling MIM's input plate on vss, so that the idle device keeps its triode load and loses only its drive, and searches that range in 0.1 GHz steps. Its fault, `ilfd_injection_gate_via`, leaves out the via that lands each injection gate net on its gate, and LVS catches it.
 
 ## Controller
 
-`rtl/escort_ctrl.sv` runs from `clk_logic`, the reference divided by 4, with both PFD flags counted in the reference domain and the band count and a watchdog in the fb domain. After reset it raises `bias_en` and `dcc_en` together and waits 1.28 us. Band search then holds vctl at vmid (`lpf_hold` high, `cp_en` low), takes binary steps counted over 128 reference cycles, and counts both bands of the bracket over 512 cycles, keeping the nearer. The ILFD code follows the VCO code through the offset register. The loop then closes, and the trim finds the slip-free run of ILFD codes around that code and keeps the code chosen from it, as described below. Lock is declared after 64 reference cycles without `win_narrow` and without a missing fb edge, and 4 cycles with `win_narrow` in 32 or a missing fb edge set `lol`. `cal_fail` is set for a band further than half a step plus one count from the target, for a missing fb, and for an ILFD that never runs clean.
+`rtl/escort_ctrl.sv` runs from `clk_logic`, the reference divided by 4, with both PFD flags counted in the reference domain and the band count and a watchdog in the fb domain. After reset it raises `bias_en` and `dcc_en` together and waits 1.28 us. Band search then holds vctl at vmid (`lpf_hold` high, `cp_en` low), takes binary steps counted over 128 reference cycles, and counts both bands of the bracket over 256 cycles, keeping the nearer. A count of 256 resolves 15.6 MHz at 4.0 GHz, under half the least band step at vmid (36.5 MHz, bands 14 to 15 at ff, 38.1 at tt and 40.2 at ss, in the coldstart bench's band runs of `signoff sim` on the tree that made the change), and takes 4.1 us less than the 512 of earlier trees. The ILFD code follows the VCO code through the offset register. The loop then closes, and the trim finds the slip-free run of ILFD codes around that code and keeps the code chosen from it, as described below. Lock is declared after 64 reference cycles without `win_narrow` and without a missing fb edge, and 4 cycles with `win_narrow` in 32 or a missing fb edge set `lol`. `cal_fail` is set for a band further than half a step plus one count from the target, for a missing fb, and for an ILFD that never runs clean.
 
 The trim starts once the loop has been closed for 1 us and has then run 64 reference cycles clean, the same wait that follows every hold. The loop closes from vmid at a random phase, as after a hold, and on the fitted plants of the clean-clone CI run of c140338 it ran clean 0.6 to 1.3 us after closing, so the clean cycles, not the fixed 1 us, decide when the first trial starts. Each trial tries one code. From the start code (the follow code) the trim walks down one code a trial until a code slips or stops fb, or until it reaches code 0 or 6 codes below the start code, which leave the low end open. The upward walk then jumps to `RUN_WIDTH` - 2 codes above the low end, at most 6 codes above the start code and never past code 15, and goes on up one code a trial. A run one code narrower than `RUN_WIDTH` still holds the jump's code. A jump that lands past the run is rejected, the code below it becomes the upper bound, and the walk goes up again from the start code. After each rejected trial the trim recovers through the hold (the code returns halfway through the hold, so that an ILFD that stopped has built up again before the loop closes). The code kept is the one that `choose_code` in `model/ilfd_code.py` chooses from the run found, with an end cut by the bank or the walk limit taken as open. `trim_walk` in the same file models the walk, and a unit test (`tests/test_ctrl_centre.py`) compares the RTL with both over every run of up to nine codes and the whole bank, from every start code, at run widths of 1, 5, 7, 9 and 15.
 
@@ -194,7 +194,7 @@ After `lol` in lock the controller waits for lock again, or calibrates again whe
 | 0x3 | ILFD_BAND | 3:0 | read | 8 plus the offset | ILFD band |
 | 0x4 | OFFSET | 7:0, signed | read | 0 | ILFD code minus VCO code in use |
 | 0x5 | OFFSET_START | 4:0, signed | read and write | 0 | offset at the start of calibration |
-| 0x6, 0x7 | COUNT | 7:0, 3:0 | read | 0 | 512-cycle fb count of the kept band |
+| 0x6, 0x7 | COUNT | 7:0, 3:0 | read | 0 | 256-cycle fb count of the kept band |
 | 0x8 | RUN_WIDTH | 3:0 | read and write | 7 | slip-free run width in codes, used for an open end and for the jump of the upward walk |
 | 0x9 | RUN | 3:0 low end, 7:4 high end | read | 0 | slip-free run of the last trim |
 | 0xA | RUN_OPEN | 0 low, 1 high | read | 0 | run end cut by the bank or the walk limit |
@@ -216,7 +216,7 @@ Three parts of the loop's response come from their own block runs, side by side,
 
 The `jitter` bench (`benches/jitter.py`, `model/noise.py`) estimates the random jitter at clk2g at tt from simulated sensitivities and device noise. It fits the loop as the `model` bench does, then kicks the oscillating VCO with its real loads with 20 charges of 10 fC at each of vco_p, vco_n, the tail and ilfd_p, spread over an ILFD cycle, against an unkicked copy in the same transient (and with half the charge at vco_p, to show the response is linear). The phase step of the VCO and the area of the ILFD's phase against it give each node's phase response. `.noise` with those nodes held at their voltages at 24 phases of the cycle weights every generator by the response of the nodes it reaches, so each device group (pair, tail, varactor, bank switches, coil loss, bias, ILFD) gets its white and flicker lines. The pump with both switches on (gated by the reset pulse's duty), the filter's R1 and R3, the varactor gates' bias network, and the DCC and buffer at the ILFD's least swing over the three references each get their own `.noise` run, and the fitted loop shapes every line. Its `random` mode (`make jitter-random`, outside CI, because no row reads either check) adds a half kick at vco_p beside the full one, to show the response is linear, and a second method, which drives both tank nodes of the free-running oscillator with seeded `trrandom` currents sized from `.noise` and compares the phase diffusion with the one the phase responses predict. The reference is noiseless for the row, and the edge noise of the PFD and dividers is not estimated.
 
-The `loop` bench finds its presets as the controller would: the band nearest 4.0 GHz at vmid by bisection, the ILFD code by the ilfd bench's walk and judge and `choose_code`, and the vctl for 4.0 GHz on the oscillator with its real loads, trimmed on the parked loop. It then runs the whole transistor loop from a reference edge 800 ps after an fb edge, with the pump enabled 300 ps later, for 90 reference cycles: the slowest settling under 25 ps (cycle 69 at ff in the loop runs of 8cbedbf, schematic), 5 cycles of margin and the 16 judged cycles, so the judged cycles start 10 cycles after the error last exceeded the row's 50 ps there. That closed run keeps the parked run's simulator options, and if its time step collapses at the first reference edge it runs again with the reference train 1 ps later, then 1 ps earlier. It prints the largest phase error over the last 16 reference cycles, the start error, the cycle from which the error stays under 25 ps, the supply power and the clk2g duty, then fits the model from the same band and preset, on the points of the vctl grid around the vctl the transistor run went through (the model interpolates linearly, so there it gives what the whole grid gives), and prints `agree_pct`, the largest model-minus-transistor phase error over the run as a percentage of the start error. The model starts from the run's own first edge, with the VCO as far above 4.0 GHz as the trim left it and still warming up as its block run shows. Beside it the bench prints the model's bandwidth and margin at the preset, the bandwidth of a linear loop whose pump current is fitted to the run's errors, the 125 MHz tone on vctl over the last 20 reference cycles with the reference spur it implies at the VCO, and the spur that clk2g's rising edges show. The `cycles` bench finds the band and vctl in the same way, but takes the ILFD code that band search hands to the trim (the VCO code plus the reset offset) when one trial with the shared judge shows it locked, and walks as the loop bench does only when it does not, because any code that locks starts the loop in lock. It then runs ten reference cycles from 100 ps each side of lock and counts the feedback periods that are not 32 VCO cycles. The `settle` bench runs the transistor PFD, pump, filter and bias around a behavioural VCO and dividers fitted at the corner, for 2 us from 800 ps. The `ilfd_stop` bench of `runs/escort.toml` (outside CI) starts the whole transistor loop in lock at the high end of the ILFD's slip-free run and steps the code one past it: at tt and ss the ILFD stops within two reference cycles, fb has no edge for the ten cycles after, and both flags stay low (the datasheet gives the run).
+The `loop` bench finds its presets as the controller would: the band nearest 4.0 GHz at vmid by bisection, the ILFD code that band search hands to the trim (the VCO code plus the reset offset) when one trial with the shared judge shows it locked, and the ilfd bench's walk, judge and `choose_code` only when it does not, because any code that locks holds the loop and the loop's figures are the PFD's, and the vctl for 4.0 GHz on the oscillator with its real loads, trimmed on the parked loop. It then runs the whole transistor loop from a reference edge 800 ps after an fb edge, with the pump enabled 300 ps later, for 90 reference cycles: the slowest settling under 25 ps (cycle 69 at ff in the loop runs of 8cbedbf, schematic), 5 cycles of margin and the 16 judged cycles, so the judged cycles start 10 cycles after the error last exceeded the row's 50 ps there. That closed run keeps the parked run's simulator options, and if its time step collapses at the first reference edge it runs again with the reference train 1 ps later, then 1 ps earlier. It prints the largest phase error over the last 16 reference cycles, the start error, the cycle from which the error stays under 25 ps, the supply power and the clk2g duty, then fits the model from the same band and preset, on the points of the vctl grid around the vctl the transistor run went through (the model interpolates linearly, so there it gives what the whole grid gives), and prints `agree_pct`, the largest model-minus-transistor phase error over the run as a percentage of the start error. The model starts from the run's own first edge, with the VCO as far above 4.0 GHz as the trim left it and still warming up as its block run shows. Beside it the bench prints the model's bandwidth and margin at the preset, the bandwidth of a linear loop whose pump current is fitted to the run's errors, the 125 MHz tone on vctl over the last 20 reference cycles with the reference spur it implies at the VCO, and the spur that clk2g's rising edges show. The `cycles` bench finds the band, ILFD code and vctl in the same way. It then runs ten reference cycles from 100 ps each side of lock and counts the feedback periods that are not 32 VCO cycles. The `settle` bench runs the transistor PFD, pump, filter and bias around a behavioural VCO and dividers fitted at the corner, for 2 us from 800 ps. The `ilfd_stop` bench of `runs/escort.toml` (outside CI) starts the whole transistor loop in lock at the high end of the ILFD's slip-free run and steps the code one past it: at tt and ss the ILFD stops within two reference cycles, fb has no edge for the ten cycles after, and both flags stay low (the datasheet gives the run).
 
 ## Benches and run time
 
