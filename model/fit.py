@@ -1038,7 +1038,10 @@ def measure_fit(corner, log=print):
     fit.ilfd_windows = windows_through_bands(ilfd_windows(free_running, fit.run_width), at_vmid, locks, offset)
     start = ilfd_at(main_band)
     code, clean = trim_code(fit, target, start)
-    for attempt in range(2):
+    # A measured window can move the trim's choice to the next code, whose window is then measured
+    # in turn; the third attempt covers a second move (ff in the coldstart bench of fd5359b, where
+    # codes 9 and 10 each moved the choice up by one)
+    for attempt in range(3):
         def run(band, vctl, code=code):
             frequency, result = characterise.band_with_ilfd(corner, band, vctl, code,
                                                             name=f"edge_i{code}_b{band}_v{vctl:.4f}")
