@@ -1039,9 +1039,11 @@ def measure_fit(corner, log=print):
     start = ilfd_at(main_band)
     code, clean = trim_code(fit, target, start)
     # A measured window can move the trim's choice to the next code, whose window is then measured
-    # in turn; the third attempt covers a second move (ff in the coldstart bench of fd5359b, where
-    # codes 9 and 10 each moved the choice up by one)
-    for attempt in range(3):
+    # once. Where one side of the window is the VCO's reach rather than an edge, the scaled windows
+    # of the codes beyond that side are too narrow there, and measuring the next code moves the
+    # choice on again: at ff codes 9, 10 and 11 moved it to 10, 11 and 12 (coldstart bench, signoff
+    # sim on the tree of 817667e), so a third attempt does not settle it (design failure notes)
+    for attempt in range(2):
         def run(band, vctl, code=code):
             frequency, result = characterise.band_with_ilfd(corner, band, vctl, code,
                                                             name=f"edge_i{code}_b{band}_v{vctl:.4f}")

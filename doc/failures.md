@@ -131,6 +131,7 @@ Each note gives what went wrong, its cause and the fix. Figures are from schemat
 - **Start at 90% of the final swing.** Over 200 ns at tt and 300 ns at ss the swings overshot and still moved 10 to 20% at the end, so the ILFD never held 90% of its final peak. A swing counts as up at half its final peak, and the ILFD's at the dcc's least input too, over a 400 ns run at a 25 ps largest step.
 - **Bias fixtures with running tanks.** The reset-pulse run went over its 5-minute limit under load, and the pump DC sweeps took 2 minutes each at ff, because both bias fixtures carried the oscillating VCO and ILFD. Their coils are DC paths now, as in the hold bench, and the pump currents at tt are unchanged to 0.1 uA.
 - **First guess of the ILFD window at ss.** With a 7-code window the trim's predicted code at ss was 4, while the measured windows keep code 5. The coldstart bench measures the edges of the newly kept code once more.
+- **A reach taken for a lock edge moves the trim's choice.** At ff the kept code's window reaches below the VCO's lowest band, so its low end is the reach (3.712 GHz), and the cold-start bench scales that bound to the other codes as if it were an edge. The codes above it then get low ends that are too high, and every code measured moves the trim's choice one code up: codes 9, 10 and 11 gave 10, 11 and 12 (`signoff sim` of the coldstart bench at ff on the tree of 817667e, where a third measurement was tried). The high edges agree with the scaling within 6 MHz. With two measurements, as before, the fit keeps code 10's windows and the trim keeps a code whose window was scaled, not measured (11 at 125 MHz, in the clean-clone CI run of 8956d05 as on the tree of fd5359b). Not mended: the plant needs a bound kept as a bound; it is in `signoff/pending` as `coldstart_window_at_reach`.
 - **Bandwidth of the 122.5 MHz reference at ff hidden.** The model bench used to give every band the tuning shape of the 125 MHz band. Measured on its own, band 10 at ff locks 122.5 MHz at 0.647 V where Kvco is 81 MHz/V, which gives 1.02 MHz, 0.17 MHz above the row.
 - **Start code's window narrower than the acquisition.** The first logic case for a slip-free run of one code gave every ILFD code a window 20 to 42 MHz either side of its own band at vmid, so that only the start code held 4.0 GHz. Calibration ended in fail_ilfd before the first trial, with the walk of one code a trial as with the walk that jumps (nominal plant, 125 MHz). The first phase errors after the loop closed lifted vctl to 1.8 V and the VCO to 4.087 GHz, above the start code's window, so fb stopped, the pump held vctl at the rail, and CLEAR never saw 64 clean cycles. The measured windows hold 5 to 10 codes (tt, ss and ff), so no corner meets it, but an ILFD whose start code cannot hold the loop's acquisition is not calibrated. That case stays in the logic bench as the listed miss `ilfd_start_code_narrower_than_acquisition`, marked to fail, and `ilfd_run_of_one_code` gives the start code a window 300 MHz either side and every other code 20 MHz.
 
