@@ -141,4 +141,4 @@ power: $(VENV)/done
 # doc/capture.json, outside CI
 capture: $(VENV)/done
 	signoff sim signoff/escort.toml vco --corner tt --at temp=-40,125 --samples 0 --out build/signoff/vco_temperature
-	$(VENV)/bin/python doc/capture.py $(RUN_FOLDER) build/capture --temperature build/signoff/vco_temperature
+	$(VENV)/bin/python doc/capture.py $(RUN_FOLDER) build/capture --temperature build/signoff/vco_temperature --name "$(RUN_NAME)"

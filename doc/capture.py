@@ -188,6 +188,7 @@ def main():
     parser.add_argument("--temperature", help="a signoff sim run of the vco bench at tt and other temperatures "
                         "(--at temp=...), whose shifts from the run's own vco bench at tt move the tt fit")
     parser.add_argument("--json", default=str(ROOT / "doc" / "capture.json"), help="results file")
+    parser.add_argument("--name", help="the run's name for the datasheet, such as the CI run of a commit")
     args = parser.parse_args()
     sys.stdout.reconfigure(line_buffering=True)
     temperatures = corner_temperatures()
@@ -207,7 +208,7 @@ def main():
     same_netlists = all((table.parent / "cells.spice").read_bytes() == (own / "cells.spice").read_bytes()
                         for table in tables.values())
 
-    found = {"run": str(Path(args.run).resolve()), "scan_step_mhz": SCAN_STEP / 1e6, "resolution_mhz": RESOLUTION / 1e6,
+    found = {"run": str(Path(args.run).resolve()), "run_name": args.name, "scan_step_mhz": SCAN_STEP / 1e6, "resolution_mhz": RESOLUTION / 1e6,
              "pump_range_v": list(PUMP_RANGE), "drift_steps": DRIFT_STEPS, "drift_step_us": DRIFT_STEP_US,
              "temperatures_c": {corner: temperatures[corner] for corner in CORNERS}, "capture": {}, "hold": [],
              "temperature_run": str(Path(args.temperature).resolve()) if args.temperature else None,

@@ -600,6 +600,8 @@ def past_curve(capture, grid=(0.30, 1.40)):
 
 def capture_section(capture, run_folder, name):
     source = named(capture["run"], run_folder, name)
+    if source.startswith("`") and capture.get("run_name"):
+        source = capture["run_name"]
 
     def edge(corner, side):
         found = capture["capture"][corner][side]

@@ -15,7 +15,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
    * - R1
      - At ss a 125 MHz reference falls between two bands, and a plain binary search keeps the band whose reach (34 MHz) is short of the 45 MHz needed, so vctl rails and ``cal_fail`` stays low.
      - high
-     - Both neighbours counted over 512 cycles and the nearer kept, ``cal_fail`` beyond half a step plus one count, band span set from the corner spread. S1 changes the search itself.
+     - Both neighbours counted over 512 cycles (256 since the fix of Y8) and the nearer kept, ``cal_fail`` beyond half a step plus one count, band span set from the corner spread. S1 changes the search itself.
      - Logic bench cases ``bracket_nearer_counted_first`` and ``bracket_nearer_counted_second``. The ``model`` bench runs the cold start with the controller in Icarus at 122.5, 125 and 127.5 MHz at every corner. The sweep in 0.25 MHz steps has been run with the plan's values only (21 references, all locked), not with the fitted corners.
    * - R2
      - With the ILFD tank at vdd the NMOS injection gates would need about 2.6 V of bias, and the tail-less pair's gates would sit above vdd.
@@ -65,7 +65,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
    * - S1
      - Three binary steps of 128 cycles can drop the band nearest the target when one count reads high, and end 40 MHz off with ``cal_fail`` set for a valid reference.
      - high
-     - Four binary steps find the two adjacent bands that bracket the target, a tested band stays an end of the bracket, and both are counted over 512 cycles.
+     - Four binary steps find the two adjacent bands that bracket the target, a tested band stays an end of the bracket, and both are counted over 512 (256 since the fix of Y8) cycles.
      - Logic bench cases ``bracket_nearer_counted_first`` and ``bracket_nearer_counted_second``. The binary steps count over 128 cycles and stop early on a count that equals the target.
    * - S2
      - A slipping ILFD trial pulls the VCO away and drives vctl to a rail, so the next trial starts off target and the trim ends on the edge code.
@@ -260,11 +260,11 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
    * - Y7
      - CI needs about 276 CPU-minutes (clean-clone run of c140338), so on a machine of 2 cores it would take at least 138 minutes against the 120-minute limit.
      - high
-     - ``.ci/run`` prints its CPU time and each bench's (``.ci/cpu_by_bench.py``). The single-injection runs and the jitter bench's two checks moved out of CI into make targets, the ilfd bench's trials run at the band runs' solver options, the cycles runs start at the reset code where it locks, the filter fault reruns the model bench at tt alone, and the benches' own side-by-side runs are sized from the cores they may use. Trials of 51 ns were tried and dropped, because they moved the ss low lock edge. The budget of 190 CPU-minutes is not met yet.
-     - The clean-clone CI run of 03c8341: 232.1 CPU-minutes (281.3 for c140338 counted the same way), 46.5 minutes on six cores. The same tree on two cores (``taskset -c 0,1``, clean clone, beside it): green, 120.0 minutes and 235.1 CPU-minutes, over the 110 minutes aimed at, so Y7 stays open. On eight cores alone (16a0b82, documents only changed): 35.0 minutes, 238.3 CPU-minutes. 8956d05 on eight cores: 36.5 minutes, 251.8 CPU-minutes, the same values. The README's run-time section lists each bench's CPU-minutes and each cut with its figures before and after.
+     - ``.ci/run`` prints its CPU time and each bench's (``.ci/cpu_by_bench.py``). The single-injection runs and the jitter bench's two checks moved out of CI into make targets, the ilfd bench's trials run at the band runs' solver options, the cycles runs start at the reset code where it locks, the filter fault reruns the model bench at tt alone, and the benches' own side-by-side runs are sized from the cores they may use. Then the loop runs start at the reset code where one trial shows it locked, as the cycles runs do, the ilfd bench bisects each end of the lock range from the search's bound in place of stepping out 100 MHz a run, the cold-start bench guesses the second code's edges from the first code's, the reset-pulse run steps at 5 ps, and a bench runs each tuning deck once. Trials of 51 ns were tried and dropped, because they moved the ss low lock edge. The budget of 190 CPU-minutes is not met: what is left is the ILFD trials (61 ns each, the shared judge's length) and the whole loop's 780 ns at each corner.
+     - The clean-clone CI run of 03c8341: 232.1 CPU-minutes (281.3 for c140338 counted the same way), 46.5 minutes on six cores. The same tree on two cores (``taskset -c 0,1``, clean clone, beside it): green, 120.0 minutes and 235.1 CPU-minutes, over the 110 minutes aimed at, so Y7 stays open. On eight cores alone (16a0b82, documents only changed): 35.0 minutes, 238.3 CPU-minutes. 8956d05 on eight cores: 36.5 minutes, 251.8 CPU-minutes, the same values. 817667e on eight cores (clean clone, empty HOME): 37.2 minutes, 238.1 CPU-minutes, green. 0b3492c on two cores (``taskset -c 0,1``, clean clone, empty HOME): still running after 136 minutes, past the 120-minute limit, and stopped, so Y7 stays open. The README's run-time section lists each bench's CPU-minutes and each cut with its figures before and after.
    * - Y8
      - The cold start at 122.5 MHz at tt took 29.76 us against the 30 us row, because the trim walked a slip-free run of nine codes in trials of 20 and 48 reference cycles.
      - medium
-     - The trim walks down a code a trial to the first rejected code, then jumps up to the run width less two above the low end and walks up from there (``trim_walk`` in ``model/ilfd_code.py`` models it), and the loop is closed for 1 us in place of 3 us before the trim, the wait for 64 clean cycles ending the settling as it does after every hold. The trials, the wait and every detection rule are unchanged. 122.5 MHz at tt now takes 27.04 us, short of the 24 us of 20 % margin, because band search takes 13.2 us and each rejected trial about 3.2 us with its hold; the own row ``lock_time_margin`` stands in ``signoff/pending`` with its attempts. The jump changes the ILFD code by up to seven codes while the ILFD runs; the plant takes the new code's window alone, and no transistor run yet steps the running ILFD by more than one code (the ``ilfd_stop`` run). Should the ILFD stop or slip during a jump into its run, the trial is rejected, the ceiling is put below the jump and the walk goes up a code a trial from the start code, so the cold start is slower but still locks on a clean code.
-     - The coldstart bench prints each cold start's start, band search, trim and lock wait and its clean and rejected trials (datasheet), in the clean-clone CI run of 03c8341: 20.58 to 27.04 us over the nine corners and references, every slip, stop and lock-detection row met. Logic cases ``ilfd_run_fills_bank`` and ``ilfd_run_of_one_code``, the listed miss ``ilfd_start_code_narrower_than_acquisition``, and a unit test that the RTL's walk matches ``trim_walk`` over every short run.
+     - The trim walks down a code a trial to the first rejected code, then jumps up to the run width less two above the low end and walks up from there (``trim_walk`` in ``model/ilfd_code.py`` models it), and the loop is closed for 1 us in place of 3 us before the trim, the wait for 64 clean cycles ending the settling as it does after every hold. The trials, the wait and every detection rule are unchanged. That left 122.5 MHz at tt at 27.04 us, because band search took 13.2 us; band search now counts the two bands of its bracket over 256 reference cycles in place of 512 (15.6 MHz a count at 4.0 GHz, under half the least band step of 36.5 MHz), which takes 4.1 us off every cold start, and the logic cases ``bracket_nearer_counted_first`` and ``bracket_nearer_counted_second`` still keep the nearer band (35 against 40 MHz in the second). The jump changes the ILFD code by up to seven codes while the ILFD runs; the plant takes the new code's window alone, and no transistor run yet steps the running ILFD by more than one code (the ``ilfd_stop`` run). Should the ILFD stop or slip during a jump into its run, the trial is rejected, the ceiling is put below the jump and the walk goes up a code a trial from the start code, so the cold start is slower but still locks on a clean code.
+     - The coldstart bench prints each cold start's start, band search, trim and lock wait and its clean and rejected trials (datasheet). In the clean-clone CI run of 817667e: 15.42 to 22.11 us over the nine corners and references (band search 6.6 to 9.0 us), so the own row ``lock_time_margin`` (24 us) is met at every corner and left ``signoff/pending``; every slip, stop and lock-detection row met (20.58 to 27.04 us in the run of 03c8341). Logic cases ``ilfd_run_fills_bank`` and ``ilfd_run_of_one_code``, the listed miss ``ilfd_start_code_narrower_than_acquisition``, and a unit test that the RTL's walk matches ``trim_walk`` over every short run.
 

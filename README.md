@@ -13,23 +13,23 @@ controller (ref/4): vco_band, ilfd_band, cp_en, lpf_hold, bias_en, dcc_en <- cou
 
 ## Results
 
-The table is written by `doc/results.py` from the clean-clone CI run of commit 03c8341 on 2026-12-23 (`.ci/run` with an empty HOME on cores 2 to 7, beside the two-core run below), at the specification's three corners (tt 1.80 V 27 C; ss 1.71 V 125 C with res and cap high; ff 1.89 V -40 C with res and cap low). The ILFD core is drawn, and every bench that simulates it runs its extracted netlist (capacitance only); the other blocks are simulations of their schematic netlists with junction areas and the estimated wire loads. signoff's `netlist` column reads "schematic" for every row, because each bench also simulates blocks that are not drawn. The `model` rows (bandwidth, phase margin) come from the loop model fitted at each corner to block runs of the same netlists, and the `coldstart` rows (lock time, cold-start count, bands locked at the reset offset, and the controller's answers to a slip or a stopped fb) from the controller in Icarus around the plant fitted the same way; the `flow` rows come from the controller's routed layout in the stock OpenROAD flow; `model_agreement` compares the model with the transistor loop. A row with several values at a corner (one for each reference, or the mismatch samples) shows their range.
+The table is written by `doc/results.py` from the clean-clone CI run of commit 817667e on 2026-12-23 (`.ci/run` with an empty HOME on all eight cores, nothing else running), at the specification's three corners (tt 1.80 V 27 C; ss 1.71 V 125 C with res and cap high; ff 1.89 V -40 C with res and cap low). The ILFD core is drawn, and every bench that simulates it runs its extracted netlist (capacitance only); the other blocks are simulations of their schematic netlists with junction areas and the estimated wire loads. signoff's `netlist` column reads "schematic" for every row, because each bench also simulates blocks that are not drawn. The `model` rows (bandwidth, phase margin) come from the loop model fitted at each corner to block runs of the same netlists, and the `coldstart` rows (lock time, cold-start count, bands locked at the reset offset, and the controller's answers to a slip or a stopped fb) from the controller in Icarus around the plant fitted the same way; the `flow` rows come from the controller's routed layout in the stock OpenROAD flow; `model_agreement` compares the model with the transistor loop. A row with several values at a corner (one for each reference, or the mismatch samples) shows their range.
 
-In that run `.ci/run` passed in 46.5 minutes on six cores and 232.1 CPU-minutes (user plus system of everything it ran), the same tree in a second clean clone on two cores (`taskset -c 0,1`) in 120.0 minutes and 235.1 CPU-minutes, also green and with the same value in every row. That is over the 110 minutes aimed at and at CI's 120-minute limit, so a machine of two cores would not land this tree yet. A clean-clone `.ci/run` of 16a0b82, which differs from 03c8341 only in documents, took 35.0 minutes and 238.3 CPU-minutes on all eight cores alone, green with the same verdicts and the same values but `model_agreement` at ff (4.98 against 4.97 %, review Y5). The clean-clone `.ci/run` of 8956d05 on eight cores took 36.5 minutes and 251.8 CPU-minutes, green with the same values as 03c8341. The same work thus counted 232 to 252 CPU-minutes across four runs: the CPU time of a run moves with the machine, not only with the benches. The CPU is over the 190 CPU-minutes aimed at for a two-core machine, and the run-time section lists what was cut and what is left. `signoff/escort.toml` ended in SIGNOFF OPEN: every row it missed is in `signoff/pending`, `ilfd_run_inside_low` and `ilfd_run_inside_high` at ff and `ilfd_reset_offset` at ss, each with its three attempts recorded in files under `signoff/attempts/`, which the rows name as `out_of_reach`, and the own row `lock_time_margin` at tt. Its three faults, `win_sampled_at_logic_clock`, `pfd_reset_nor_long` and `lpf_r1_narrow_unit`, were all caught. The random jitter at clk2g is 0.761 ps rms at tt, an estimate from simulated sensitivities and device noise with the reference taken as noiseless, against 1.5 ps (and the stretch row's 1.2); it moves between runs of the same tree (0.618 ps in the clean-clone run of c140338 made today, review Y5). All nine cold starts locked, in 20.6 to 27.0 us. The 122.5 MHz start at tt, whose trim now walks down a code a trial and then jumps up by the run width, takes 27.04 us, 2.96 us inside the 30 us row but over the 24 us of the own margin row. `signoff/escort_ilfd.toml`, the drawn core alone, ended in SIGNOFF PASS: DRC, LVS, extraction, its fault `ilfd_injection_gate_via`, and its lock row on the extracted core driven by a sine at the VCO's least swing: 3.644 GHz to at least 4.450 GHz at tt, 3.825 to 4.263 GHz at ss and at least 3.550 to at least 4.450 GHz at ff. SIGNOFF OPEN is not a sign-off: only SIGNOFF PASS is signed off. No release run was made on this tree; the last, `signoff run --release` of `signoff/escort_ilfd.toml` on a clone of 7e08be4, ended in SIGNOFF PASS, and `signoff/escort.toml` is still open.
+In that run `.ci/run` passed in 37.2 minutes and 238.1 CPU-minutes (user plus system of everything it ran). The tree after it, 0b3492c, differs only in measuring two ILFD codes in the cold-start bench at ff rather than three (design failure notes, "A reach taken for a lock edge moves the trim's choice"); a clean clone of it on two cores (`taskset -c 0,1`, empty HOME, nothing else running but `make capture` for its first 23 minutes) was still running its faults after 136 minutes and was stopped, so a machine of two cores would not land this tree; its rows had all been judged by then, with the same values as the eight-core run but the ff cold starts (16.9 to 17.6 us, two codes measured). On eight cores the same work has counted 232 to 252 CPU-minutes across five runs: the CPU time of a run moves with the machine and its load, not only with the benches. The CPU is over the 190 CPU-minutes aimed at for a two-core machine, and the run-time section lists what was cut and what is left. `signoff/escort.toml` ended in SIGNOFF OPEN: every row it missed is in `signoff/pending`, `ilfd_run_inside_low` and `ilfd_run_inside_high` at ff and `ilfd_reset_offset` at ss, each with its three attempts recorded in files under `signoff/attempts/`, which the rows name as `out_of_reach`. Its three faults, `win_sampled_at_logic_clock`, `pfd_reset_nor_long` and `lpf_r1_narrow_unit`, were all caught. The random jitter at clk2g is 0.761 ps rms at tt, an estimate from simulated sensitivities and device noise with the reference taken as noiseless, against 1.5 ps (and the stretch row's 1.2); it moves between runs of the same tree (0.618 ps in the clean-clone run of c140338, review Y5). All nine cold starts locked, in 15.4 to 22.1 us, inside the 24 us of the own margin row `lock_time_margin` at every corner, because band search now counts its bracket over 256 reference cycles in place of 512 (27.04 us at tt and 122.5 MHz before). `signoff/escort_ilfd.toml`, the drawn core alone, ended in SIGNOFF PASS: DRC, LVS, extraction, its fault `ilfd_injection_gate_via`, and its lock row on the extracted core driven by a sine at the VCO's least swing: 3.644 GHz to at least 4.450 GHz at tt, 3.822 to 4.263 GHz at ss and at least 3.550 to at least 4.450 GHz at ff. SIGNOFF OPEN is not a sign-off: only SIGNOFF PASS is signed off. No release run was made on this tree; the last, `signoff run --release` of `signoff/escort_ilfd.toml` on a clone of 7e08be4, ended in SIGNOFF PASS, and `signoff/escort.toml` is still open.
 
 <!-- results: written by doc/results.py from a signoff run's spec/values.csv -->
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| lock_tt | at most 50 ps | 6.47 |  |  | met |
-| lock_corners | at most 50 ps | 6.47 | 6.89 | 22.32 | met |
-| lock_start_error | at least 500 ps | 851.14 | 849.84 | 852.04 | met |
-| model_agreement | at most 20 % of step | 6.47 | 6.34 | 4.97 | met |
+| lock_tt | at most 50 ps | 6.45 |  |  | met |
+| lock_corners | at most 50 ps | 6.45 | 6.89 | 22.15 | met |
+| lock_start_error | at least 500 ps | 851.13 | 849.84 | 852.22 | met |
+| model_agreement | at most 20 % of step | 6.7 | 6.34 | 4.69 | met |
 | power | at most 40 mW | 19.253 |  |  | met |
-| ilfd_lock_low | at most 3.85 GHz | 3.7038 | 3.8076 | 3.7482 | met |
-| ilfd_lock_high | at least 4.15 GHz | 4.387 | 4.2642 | 4.4859 | met |
+| ilfd_lock_low | at most 3.85 GHz | 3.7062 | 3.8079 | 3.7175 | met |
+| ilfd_lock_high | at least 4.15 GHz | 4.4162 | 4.3143 | 4.5198 | met |
 | lock_cycles_count | at most 0 | 0 | 0 | 0 | met |
 | lock_cycles_sign | at least 1 | 1 | 1 | 1 | met |
-| lock_time | at most 30 us | 23.33 to 27.04 | 20.93 to 23.14 | 20.58 to 21.57 | met |
+| lock_time | at most 30 us | 19.26 to 22.11 | 16.8 to 20.06 | 15.42 to 16.9 | met |
 | ref_spur | at most -40 dBc | -93.32 | -96.23 | -93.76 | met |
 | ref_spur_stretch | at most -45 dBc | -93.32 | -96.23 | -93.76 | stretch, gates nothing |
 | lock_fitted | at most 50 ps | 16.57 | 22.17 | 14.7 | met |
@@ -49,10 +49,10 @@ In that run `.ci/run` passed in 46.5 minutes on six cores and 232.1 CPU-minutes 
 | logic_unreachable_flagged | at least 1 | 2 |  |  | met |
 | logic_reset_unknown | at most 0 | 0 |  |  | met |
 | logic_reset_checked | at least 16 | 459 |  |  | met |
-| flow_setup_slow | at least 0 ns | 0.3899 |  |  | met |
-| flow_hold_slow | at least 0 ns | 0.2911 |  |  | met |
-| flow_setup_fast | at least 0 ns | 2.9043 |  |  | met |
-| flow_hold_fast | at least 0 ns | 0.1015 |  |  | met |
+| flow_setup_slow | at least 0 ns | 0.8955 |  |  | met |
+| flow_hold_slow | at least 0 ns | 0.3347 |  |  | met |
+| flow_setup_fast | at least 0 ns | 2.9054 |  |  | met |
+| flow_hold_fast | at least 0 ns | 0.0924 |  |  | met |
 | flow_derate | at least 5 % | 5 |  |  | met |
 | flow_fb_clock | at least 160 MHz | 160 |  |  | met |
 | flow_ref_clock | at least 135 MHz | 135 |  |  | met |
@@ -75,7 +75,7 @@ In that run `.ci/run` passed in 46.5 minutes on six cores and 232.1 CPU-minutes 
 | pump_static_offset_low | at least -15 ps | -4.6 | -10.8 | -2.8 | met |
 | pump_static_offset_high | at most 15 ps | -4.6 | -10.8 | -2.8 | met |
 | cold_start_locks | at most 0 | 0 | 0 | 0 | met |
-| lock_time_margin | at most 24 us | 23.33 to 27.04 | 20.93 to 23.14 | 20.58 to 21.57 | open, in pending |
+| lock_time_margin | at most 24 us | 19.26 to 22.11 | 16.8 to 20.06 | 15.42 to 16.9 | met |
 | single_slip_lol | at least 1 | 1 | 1 | 1 | met |
 | slow_slip_rejected | at least 1 | 1 | 1 | 1 | met |
 | fb_stop_rejected | at least 1 | 1 | 1 | 1 | met |
@@ -159,7 +159,7 @@ The ILFD core is drawn and every bench that simulates it (vco, ilfd, spur, hold,
 
 The trim starts once the loop has been closed for 1 us and has then run 64 reference cycles clean, the same wait that follows every hold. The loop closes from vmid at a random phase, as after a hold, and on the fitted plants of the clean-clone CI run of c140338 it ran clean 0.6 to 1.3 us after closing, so the clean cycles, not the fixed 1 us, decide when the first trial starts. Each trial tries one code. From the start code (the follow code) the trim walks down one code a trial until a code slips or stops fb, or until it reaches code 0 or 6 codes below the start code, which leave the low end open. The upward walk then jumps to `RUN_WIDTH` - 2 codes above the low end, at most 6 codes above the start code and never past code 15, and goes on up one code a trial. A run one code narrower than `RUN_WIDTH` still holds the jump's code. A jump that lands past the run is rejected, the code below it becomes the upper bound, and the walk goes up again from the start code. After each rejected trial the trim recovers through the hold (the code returns halfway through the hold, so that an ILFD that stopped has built up again before the loop closes). The code kept is the one that `choose_code` in `model/ilfd_code.py` chooses from the run found, with an end cut by the bank or the walk limit taken as open. `trim_walk` in the same file models the walk, and a unit test (`tests/test_ctrl_centre.py`) compares the RTL with both over every run of up to nine codes and the whole bank, from every start code, at run widths of 1, 5, 7, 9 and 15.
 
-A rejected trial costs about 3 us (the 1 us hold and the loop's reacquisition at a random phase) against 0.69 us for a clean trial at 122.5 MHz, so the walk skips codes only where the run width makes a miss unlikely. It needs one rejected trial at each closed end, as a walk of one code a trial does, and one more when a jump lands past the run. On the fitted plants of that run the trim made 2 to 6 clean and 1 or 2 rejected trials, where the walk of one code a trial made 4 to 8 clean and the same rejected ones. The cold starts then took 20.6 to 27.0 us against 23.4 to 29.8 us (Icarus around each corner's `fit.json`, 122.5, 125 and 127.5 MHz). The 122.5 MHz start at tt still takes 27.0 us, 3.0 us inside the 30 us row, because its start code sits in the middle of a run of nine codes and band search alone takes 13.2 us there.
+A rejected trial costs about 3 us (the 1 us hold and the loop's reacquisition at a random phase) against 0.69 us for a clean trial at 122.5 MHz, so the walk skips codes only where the run width makes a miss unlikely. It needs one rejected trial at each closed end, as a walk of one code a trial does, and one more when a jump lands past the run. On the fitted plants of that run the trim made 2 to 6 clean and 1 or 2 rejected trials, where the walk of one code a trial made 4 to 8 clean and the same rejected ones. The cold starts then took 20.6 to 27.0 us against 23.4 to 29.8 us (Icarus around each corner's `fit.json`, 122.5, 125 and 127.5 MHz). The 122.5 MHz start at tt still took 27.0 us, because its start code sits in the middle of a run of nine codes and band search alone took 13.2 us there; with the bracket counted over 256 cycles band search takes 6.6 to 9.0 us, and the cold starts take 15.4 to 22.1 us (the clean-clone CI run of 817667e).
 
 The PFD flags a reference cycle on `win` when its phase error exceeds about 400 ps, and on `win_narrow` beyond about 150 ps. Both flags are latches that take the error at each PFD reset, so when fb stops, up stays high and both keep the level the last reset gave them: low behind a quiet cycle, high behind a flagged one (pfd bench, schematic, at tt, ss and ff in the CI run of cde5f7c and at the four crossing corners by `signoff sim` of the crossing configuration on 13b7c42). The controller therefore also counts fb edges. The synchronised fb count is read every logic cycle, and fewer than 3 edges where 4 are expected is a missing fb edge (the count is sampled at reference edges, which in lock sit on the fb edges, so a running fb gives 3 to 5). One ILFD slip steps fb by one VCO period (250 ps), so only `win_narrow` sees it. The trim and the lock detector therefore read `win_narrow`. A change of one code also moves the ILFD's locking phase across its lock window and steps fb by up to 125 ps, so each trial waits 20 reference cycles after the code change before it counts `win_narrow` over 48 cycles. The wait is about twice the 9 cycles in which the loop model (`model/loop.py` on the nominal parameters at 125 MHz) brings a 125 ps step under 75 ps, half the narrow window. The upward walk's jump can cross the whole run, whose locking phase spans at most half an ILFD output period (250 ps), and the model brings such a step under 75 ps in 14 cycles, inside the wait. The ilfd bench measures the step between codes at the ends of the slip-free run at 23, 31 and 9 ps (tt, ss and ff, at the first divider, which fb follows; extracted ILFD core, CI run of 522c708), well inside the 125 ps the wait is sized for. A `win` flag or a missing fb edge ends a trial at once, even during the wait, because one code past the slip-free run the ILFD stops and the pump runs away. Band search does not read either flag; it fails on a count under half its target.
 
@@ -222,27 +222,27 @@ The `loop` bench finds its presets as the controller would: the band nearest 4.0
 
 Each bench runs on one thread at each corner, and signoff runs as many of them side by side as there are cores, starting them in the order of the rows; `make test` runs the two configurations at once, so their pools share the cores. The loop, model and jitter benches start some block runs of their own side by side, a quarter of the cores they may use at the most (`side_by_side` in `model/spice.py`), so on two cores they run them one after another. `.ci/run` prints the CPU time of everything it ran (user plus system, from the shell's own count) and, from `.ci/cpu_by_bench.py`, which samples `/proc` once a second beside the tests, the CPU-minutes of each bench run and fault. The sampler misses processes shorter than a second, so its sum is a little under the shell's, and the flow's tools, which work in the installed flow's folder, count under "other".
 
-The CPU-minutes below are the sampler's for the clean-clone CI run of 03c8341 on cores 2 to 7, and the time-out is each bench's own limit a run. That run took 46.5 minutes and 232.1 CPU-minutes. The same tree in a clean clone on cores 0 and 1 (`taskset -c 0,1`), run beside it, took 120.0 minutes and 235.1 CPU-minutes, and its benches' sampled CPU-minutes lie within 0.7 of these.
+The CPU-minutes below are the sampler's for the clean-clone CI run of 817667e on all eight cores, which took 37.2 minutes and 238.1 CPU-minutes, and the time-out is each bench's own limit a run.
 
 | bench | kind | what it runs | tt | ss | ff | time-out |
 |---|---|---|---|---|---|---|
-| loop | command | presets (band by bisection, ILFD code by the ilfd bench's walk and judge, vctl), 90 reference cycles of the whole loop, then the model from the same start with the pump's charge table and capacitance and the VCO's vctl step | 15.96 | 13.80 | 17.39 | 80 |
-| coldstart | command | 16 bands at vmid with the ILFD at the reset offset, lock edges of the kept ILFD code, bank curve, hold, window thresholds and start runs, three cold starts with the controller in Icarus, then one slip and one fb stop in lock, and the last clean code of the trim's walk slipping every 20 and 40 cycles or stopping fb | 12.34 | 14.38 | 16.56 | 90 |
-| ilfd | command | the dcc's least input, the VCO driving the ILFD, slip-free codes at 4.0 GHz and the code past each end, lock range with both injection devices to 10 MHz, 61 ns trials at KLU and reltol 2e-3 | 8.76 | 6.59 | 7.50 | 70 |
-| model | command | kept band of each reference by bisection, its tuning near lock, pump, filter, vctl capacitance, reset pulse and divider delay, the pump's charge table and switched capacitance and the VCO's vctl step, bandwidth and margin | 4.86 | 4.44 | 5.34 | 30 |
-| cycles | command | band and vctl as the loop bench finds them, the ILFD code at the reset offset where one trial shows it locked, then ten cycles of the whole loop from each side of lock | 4.50 | 4.13 | 4.93 | 50 |
-| spur | command | PFD, pump and filter in lock at vctl 0.45 V, the locked vctl and 1.25 V, the worst lock run again at reltol 1e-4, Kvco from the vco bench's code | 4.18 | 4.09 | 4.26 | 35 |
-| jitter | command | the loop fitted as in the model bench, kicks into the running VCO and ILFD at four nodes, held-node `.noise` at 24 phases, `.noise` of the pump, filter, varactor bias and DCC and buffer, and the ILFD's swing at each reference | 9.54 | | | 40 |
-| ilfd (`escort_ilfd`) | command | the same bench in its `core` mode: the extracted core and its coil alone, driven by a sine at the VCO's least swing, the walk, the chosen code and its lock range | 3.20 | 2.94 | 2.94 | 25 |
-| dcc | deck | a 2 GHz sine with a 4 GHz term, 0.7 us at 0.22 V and 0.5 us at 0.1 V, integrator held then settled; eight mismatch samples at tt, 0.82 to 0.84 each | 0.83 | 0.72 | 0.92 | 20 |
-| settle | command | tuning and vctl charge on the oscillator, then transistor PFD, pump, filter and bias around the fitted VCO and dividers, 2 us | 2.34 | 2.14 | 2.38 | 20 |
-| vco | command | 16 bands at vctl 0.45, 0.85 and 1.25 V, Kvco and ripple through R3 and C3, vctl capacitance, device voltages | 1.83 | 1.66 | 1.98 | 25 |
-| pfd | deck | thirteen phase offsets from -600 to 600 ps and two fb stops, pfd driving the cp cell, both windows | 1.47 | 1.41 | 1.52 | 20 |
-| divider | deck | the divider chain at 0.1, 1.8, 2.0 and 2.1 GHz, 16 feedback periods each | 1.06 | 1.05 | 1.20 | 20 |
-| hold | deck | bias and filter loaded by the vco and ilfd cells (coils as their DC paths), vctl from 0 V and from vdd to vmid | 0.20 | 0.23 | 0.20 | 5 |
-| logic | command | 24 cocotb cases and a listed miss around the plant model, and the Icarus reset test, one run | 0.54 | | | 10 |
-| faults | | `lpf_r1_narrow_unit` (the model bench at tt), `pfd_reset_nor_long` (the pfd bench at every corner), `win_sampled_at_logic_clock` (the logic bench), one after another, and the drawn core's LVS fault | 9.7 in all | | | |
-| other | | the Python environment, the sizing tables, the GDS, the unit tests, both configurations' DRC, LVS and extraction, and the flow bench (the controller through the stock OpenROAD flow on 2 threads, timing at the slow and fast corners and power at typical, one run; about 11 CPU-minutes from the flow's own logs in the run of c140338) | 11.7 in all | | | 30 (flow) |
+| loop | command | presets (band by bisection, the ILFD code at the reset offset where one trial shows it locked, vctl), 90 reference cycles of the whole loop, then the model from the same start with the pump's charge table and capacitance and the VCO's vctl step | 14.56 | 13.58 | 16.18 | 80 |
+| coldstart | command | 16 bands at vmid with the ILFD at the reset offset, lock edges of the kept ILFD code (a second code's from a guess scaled from the first's), bank curve, hold, window thresholds and start runs, three cold starts with the controller in Icarus, then one slip and one fb stop in lock, and the last clean code of the trim's walk slipping every 20 and 40 cycles or stopping fb | 12.99 | 15.12 | 18.46 | 90 |
+| ilfd | command | the dcc's least input, the VCO driving the ILFD, slip-free codes at 4.0 GHz and the code past each end, lock range with both injection devices, each end bisected to 10 MHz from the search's bound, 61 ns trials at KLU and reltol 2e-3 | 9.05 | 7.75 | 7.16 | 70 |
+| model | command | kept band of each reference by bisection, its tuning near lock, pump, filter, vctl capacitance, reset pulse and divider delay, the pump's charge table and switched capacitance and the VCO's vctl step, bandwidth and margin | 5.14 | 4.73 | 5.67 | 30 |
+| cycles | command | band and vctl as the loop bench finds them, the ILFD code at the reset offset where one trial shows it locked, then ten cycles of the whole loop from each side of lock | 5.54 | 5.12 | 5.56 | 50 |
+| spur | command | PFD, pump and filter in lock at vctl 0.45 V, the locked vctl and 1.25 V, the worst lock run again at reltol 1e-4, Kvco from the vco bench's code | 4.46 | 4.34 | 4.59 | 35 |
+| jitter | command | the loop fitted as in the model bench, kicks into the running VCO and ILFD at four nodes, held-node `.noise` at 24 phases, `.noise` of the pump, filter, varactor bias and DCC and buffer, and the ILFD's swing at each reference | 10.36 | | | 40 |
+| ilfd (`escort_ilfd`) | command | the same bench in its `core` mode: the extracted core and its coil alone, driven by a sine at the VCO's least swing, the walk, the chosen code and its lock range | 3.02 | 3.47 | 2.48 | 25 |
+| dcc | deck | a 2 GHz sine with a 4 GHz term, 0.7 us at 0.22 V and 0.5 us at 0.1 V, integrator held then settled; eight mismatch samples at tt, 0.81 to 0.84 each | 0.92 | 0.78 | 0.90 | 20 |
+| settle | command | tuning and vctl charge on the oscillator, then transistor PFD, pump, filter and bias around the fitted VCO and dividers, 2 us | 2.43 | 2.21 | 2.45 | 20 |
+| vco | command | 16 bands at vctl 0.45, 0.85 and 1.25 V, Kvco and ripple through R3 and C3, vctl capacitance, device voltages | 1.84 | 1.67 | 2.07 | 25 |
+| pfd | deck | thirteen phase offsets from -600 to 600 ps and two fb stops, pfd driving the cp cell, both windows | 1.61 | 1.56 | 1.61 | 20 |
+| divider | deck | the divider chain at 0.1, 1.8, 2.0 and 2.1 GHz, 16 feedback periods each | 1.12 | 1.09 | 1.31 | 20 |
+| hold | deck | bias and filter loaded by the vco and ilfd cells (coils as their DC paths), vctl from 0 V and from vdd to vmid | 0.21 | 0.32 | 0.31 | 5 |
+| logic | command | 24 cocotb cases and a listed miss around the plant model, and the Icarus reset test, one run | 0.42 | | | 10 |
+| faults | | `lpf_r1_narrow_unit` (the model bench at tt), `pfd_reset_nor_long` (the pfd bench at every corner), `win_sampled_at_logic_clock` (the logic bench), one after another, and the drawn core's LVS fault | 9.5 in all | | | |
+| other | | the Python environment, the sizing tables, the GDS, the unit tests, both configurations' DRC, LVS and extraction, and the flow bench (the controller through the stock OpenROAD flow on 2 threads, timing at the slow and fast corners and power at typical, one run; about 11 CPU-minutes from the flow's own logs in the run of c140338) | 11.1 in all | | | 30 (flow) |
 
 We cut the CI's CPU from 281.3 CPU-minutes (the clean-clone CI run of c140338 today, 46.2 minutes on 8 cores beside other work, its own process tree counted by `/usr/bin/time`, benches sampled from `/proc` in the same way) to 232.1 without dropping a row, a corner, a mismatch sample or a fault:
 
@@ -254,4 +254,14 @@ We cut the CI's CPU from 281.3 CPU-minutes (the clean-clone CI run of c140338 to
 | `lpf_r1_narrow_unit` aimed at the typical bandwidth row, which four times R1 moves from 1.73 to 3.22 MHz on the coldstart bench's tt fit of the run of c140338, and the fault is caught in the run of 03c8341, so the model bench reruns at tt alone | faults | 21.1 | 9.7 |
 | the seeded random-current run and the half kick moved to `make jitter-random`, no row reads them | jitter | 12.5 | 9.5 |
 
-Two more cuts were tried and dropped. ILFD trials of 51 ns, the 40 ns window kept, moved the ss low lock edge by 8 MHz (design failure notes), and the dcc deck under KLU ran no faster (51.7 against 52.6 s). What is left is the ILFD trials (about 20 s each, some 180 a run in the loop, coldstart, ilfd and cycles benches) and the whole loop's 780 ns at each corner, which the rows need as they stand. The next cuts would come from fewer trials (a bisected lock range, the coldstart bench's second edge search started from the first one's bracket) rather than shorter ones.
+Two more cuts were tried and dropped. ILFD trials of 51 ns, the 40 ns window kept, moved the ss low lock edge by 8 MHz (design failure notes), and the dcc deck under KLU ran no faster (51.7 against 52.6 s). What is left is the ILFD trials (about 20 s each, some 180 a run in the loop, coldstart, ilfd and cycles benches) and the whole loop's 780 ns at each corner, which the rows need as they stand.
+
+A second round of cuts, counted as the clean-clone CI run of 8956d05 (36.5 minutes, 251.8 CPU-minutes on eight cores) against that of 817667e (37.2 minutes, 238.1 CPU-minutes on eight cores, green, the same rows met and missed but for `lock_time_margin`, now met), each bench's figure the sum over its corners:
+
+| cut | bench | CPU-min before | after |
+|---|---|---|---|
+| the loop runs start at the reset code where one trial shows it locked, as the cycles runs do, in place of the walk's 6 to 9 trials: lock error 6.45, 6.89 and 22.15 ps against 6.47, 6.89 and 22.32, agreement 6.70, 6.34 and 4.69 % against 6.47, 6.34 and 4.97, power 19.253 mW as before (`signoff sim` of the bench at each corner on the working tree of fd5359b) | loop | 54.3 | 44.3 |
+| each end of the ILFD's lock range bisected from the search's bound (or the VCO's furthest setting) once the span's edge locks, in place of steps of 100 MHz a run: 23, 21 and 16 trials against 25, 20 and 19, ends within 4 MHz or the same bound (the ff high bound reads 4.520 against 4.486 GHz, the VCO's furthest setting) | ilfd, ilfd (`escort_ilfd`) | 33.7 | 32.9 |
+| the cold-start bench's second ILFD code bracketed from a guess scaled from the first code's edges, 10 and 5 trials at ss and ff against 11 and 7, edges within 6 MHz; the reset-pulse run at 5 ps in place of 2 ps, mean width within 0.15 ps at every corner; each tuning deck run once a bench | coldstart, model, loop, jitter | 48.3 (coldstart) | 46.6 (coldstart, with a third code measured at ff in that run) |
+
+Differences under about 1 CPU-minute a bench are within what the same work counts from run to run. What is left is as before: some 170 ILFD trials of 61 ns, the shared judge's length, and the whole loop's 780 ns at each corner. The CPU on eight cores is still over the 190 CPU-minutes aimed at; a clean clone of 0b3492c on two cores (`taskset -c 0,1`, empty HOME, nothing else running but `make capture` for its first 23 minutes) was still running its faults after 136 minutes and was stopped, so a machine of two cores would not land this tree; its rows had all been judged by then, with the same values as the eight-core run but the ff cold starts (16.9 to 17.6 us, two codes measured).

@@ -2,9 +2,9 @@
 
 escort-lc is a 4.0 GHz integer-N LC PLL for a SKY130 1.8 V chip. It takes a 125 MHz CMOS reference and delivers a 2.0 GHz half-rate clock, corrected to 50% duty, to a serializer load of 100 fF plus 50 fF of wire. A controller at the reference divided by 4 calibrates the VCO band and the ILFD band at start-up and reports lock.
 
-<!-- source: written by doc/datasheet.py from the clean-clone CI run of 03c8341 -->
+<!-- source: written by doc/datasheet.py from the clean-clone CI run of 817667e -->
 
-Every figure here comes from the clean-clone CI run of 03c8341 (`.ci/run`, which runs `signoff run` on `signoff/escort.toml` and `signoff/escort_ilfd.toml`, whole), called the CI run below, at the specification's three corners: tt (1.80 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low). The exceptions name their own runs: the crossing corners and the sections on runs outside CI, the extraction table, which sets `make ilfd-schematic` on 03c8341 beside the CI run, the block power (`make power`), the capture and hold range (`make capture`, the model with the controller) and the area of the blocks not yet drawn, which is estimated from their netlists.
+Every figure here comes from the clean-clone CI run of 817667e (`.ci/run`, which runs `signoff run` on `signoff/escort.toml` and `signoff/escort_ilfd.toml`, whole), called the CI run below, at the specification's three corners: tt (1.80 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low). The exceptions name their own runs: the crossing corners and the sections on runs outside CI, the extraction table, which sets `make ilfd-schematic` on 03c8341 beside the CI run, the block power (`make power`), the capture and hold range (`make capture`, the model with the controller) and the area of the blocks not yet drawn, which is estimated from their netlists.
 
 <!-- end of source -->
 
@@ -95,7 +95,7 @@ The register port is synchronous to clk_logic. Reset values are read from the RT
 | 0x4 | OFFSET | 7:0 | offset_read | r | 0 | ILFD code minus VCO code in use, two's complement |
 | 0x5 | OFFSET_START | 7:0 | start_read | r | 0 | offset that the ILFD code follows in band search and the trim starts from |
 |  |  | 4:0 | offset_start | w | 0 | the same offset, two's complement, 5 bits |
-| 0x6 | BAND_COUNT_LOW | 7:0 | band_count[7:0] | r | 0 | fb edges counted over 512 reference cycles for the kept band |
+| 0x6 | BAND_COUNT_LOW | 7:0 | band_count[7:0] | r | 0 | fb edges counted over 256 reference cycles for the kept band |
 | 0x7 | BAND_COUNT_HIGH | 3:0 | band_count[11:8] | r | 0 | the same count's upper bits |
 | 0x8 | RUN_WIDTH | 3:0 | run_width | rw | 7 | slip-free codes assumed for a run cut by a bank end or the walk limit, and for the jump of the upward walk |
 | 0x9 | RUN | 7:4 | run_high | r | 0 | high end of the trim's slip-free run |
@@ -110,7 +110,7 @@ The register port is synchronous to clk_logic. Reset values are read from the RT
 
 ## Figures
 
-<!-- tables: written by doc/datasheet.py from the bench outputs of the clean-clone CI run of 03c8341 -->
+<!-- tables: written by doc/datasheet.py from the bench outputs of the clean-clone CI run of 817667e -->
 
 ### Loop, model fitted at each corner (model)
 
@@ -118,13 +118,13 @@ The register port is synchronous to clk_logic. Reset values are read from the RT
 |---|---|---|---|---|
 | bandwidth at 122.5, 125 and 127.5 MHz (MHz) | 1.67, 1.50, 1.78 | 1.67, 1.79, 1.71 | 0.95, 1.57, 1.67 | 0.85 to 2.6 |
 | phase margin at the same references (deg) | 53.5, 54.7, 52.6 | 52.5, 51.3, 52.2 | 52.7, 53.8, 53.5 | at least 50 |
-| cold start to lock at the same references (us) | 27.0, 23.3, 23.7 | 23.1, 20.9, 21.5 | 21.6, 20.6, 20.7 | at most 30 |
+| cold start to lock at the same references (us) | 22.1, 19.3, 19.6 | 20.1, 17.9, 16.8 | 16.9, 16.2, 15.4 | at most 30 |
 | VCO bands whose ILFD misses lock at the reset offset, of 16 | 0 | 7 | 0 | 0 (own row) |
 | one ILFD slip in lock sets lol, 125 MHz (1 yes) | 1 | 1 | 1 | 1 (own row) |
 | last clean code of the upward walk, slipping every 20 and every 40 cycles, rejected (1 both) | 1 | 1 | 1 | 1 (own row) |
 | fb stopped in lock with both flags low sets lol, 125 MHz (1 yes) | 1 | 1 | 1 | 1 (own row) |
 | last clean code of the upward walk, stopping fb, rejected (1 yes) | 1 | 1 | 1 | 1 (own row) |
-| measured ILFD window of the kept code, in codes | 9 | 5 | 10 |  |
+| measured ILFD window of the kept code, in codes | 9 | 5 | 9 |  |
 | win and win_narrow thresholds in the fit (ps) | 422, 133 | 547, 148 | 336, 117 |  |
 | hold resistance fitted to the hold run (kohm) | 3.35 | 4.74 | 2.32 |  |
 | start from bias_en to a running divider (ns) | 170 | 315 | 112 |  |
@@ -139,26 +139,26 @@ The `coldstart` bench times each cold start at the controller's state changes: t
 
 | corner | reference (MHz) | start (us) | band search (us) | ILFD trim (us) | lock wait (us) | sum (us) | trials, clean and rejected |
 |---|---|---|---|---|---|---|---|
-| tt | 122.5 | 1.37 | 13.22 | 10.35 | 2.09 | 27.03 | 6, 2 |
-| tt | 125.0 | 1.34 | 11.84 | 8.38 | 1.76 | 23.32 | 4, 2 |
-| tt | 127.5 | 1.31 | 12.71 | 8.19 | 1.54 | 23.75 | 4, 2 |
-| ss | 122.5 | 1.37 | 12.08 | 9.08 | 0.59 | 23.12 | 4, 2 |
-| ss | 125.0 | 1.34 | 10.72 | 7.26 | 1.60 | 20.92 | 3, 2 |
-| ss | 127.5 | 1.31 | 12.71 | 6.71 | 0.75 | 21.48 | 3, 2 |
-| ff | 122.5 | 1.37 | 13.22 | 6.37 | 0.59 | 21.55 | 4, 1 |
-| ff | 125.0 | 1.34 | 12.96 | 5.70 | 0.58 | 20.58 | 3, 1 |
-| ff | 127.5 | 1.31 | 12.71 | 6.15 | 0.56 | 20.73 | 2, 1 |
+| tt | 122.5 | 1.37 | 9.04 | 9.60 | 2.09 | 22.10 | 6, 2 |
+| tt | 125.0 | 1.34 | 7.74 | 8.42 | 1.76 | 19.26 | 4, 2 |
+| tt | 127.5 | 1.31 | 8.69 | 8.53 | 1.07 | 19.60 | 3, 2 |
+| ss | 122.5 | 1.37 | 7.90 | 10.19 | 0.59 | 20.05 | 4, 2 |
+| ss | 125.0 | 1.34 | 6.62 | 8.32 | 1.60 | 17.88 | 3, 2 |
+| ss | 127.5 | 1.31 | 8.69 | 6.02 | 0.75 | 16.77 | 3, 2 |
+| ff | 122.5 | 1.37 | 9.04 | 5.88 | 0.59 | 16.88 | 3, 1 |
+| ff | 125.0 | 1.34 | 8.86 | 5.44 | 0.58 | 16.22 | 2, 1 |
+| ff | 127.5 | 1.31 | 8.69 | 4.83 | 0.56 | 15.39 | 1, 1 |
 
 ### Capture and hold range (model, with the controller)
 
-`doc/capture.py` (`make capture`) runs the controller in Icarus around the plant fitted at each corner by the `coldstart` bench of `build/signoff/escort`, from its `fit.json`, as that bench runs its cold starts. Its 16 bands are the band table at vmid with the shape of the band measured over vctl, so the curves stop at the fit's grid, 0.30 to 1.40 V. A reference is acquired when the cold start ends locked without cal_fail. References were tried every 1 MHz out from 125 MHz, and each edge was bisected to 0.125 MHz; a reference acquired again past the first miss would not be seen.
+`doc/capture.py` (`make capture`) runs the controller in Icarus around the plant fitted at each corner by the `coldstart` bench of the clean-clone CI run of 817667e, from its `fit.json`, as that bench runs its cold starts. Its 16 bands are the band table at vmid with the shape of the band measured over vctl, so the curves stop at the fit's grid, 0.30 to 1.40 V. A reference is acquired when the cold start ends locked without cal_fail. References were tried every 1 MHz out from 125 MHz, and each edge was bisected to 0.125 MHz; a reference acquired again past the first miss would not be seen.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| lowest reference acquired (MHz), its VCO band and locked vctl | 112.625 (band 15, 0.702 V) | 118.875 (band 8, 0.724 V) | 116.500 (band 15, 0.697 V) |
-| next reference tried below it (MHz), and what the controller did | 112.500, cal_fail, the kept band beyond reach (fail_reach) | 118.750, cal_fail, fb missing in a band count (fail_fb) | 116.375, cal_fail, the kept band beyond reach (fail_reach) |
-| highest reference acquired (MHz), its VCO band and locked vctl | 137.125 (band 0, 1.167 V) | 129.625 (band 2, 0.932 V) | 132.625 (band 4, 1.067 V) |
-| next reference tried above it (MHz), and what the controller did | 137.250, cal_fail, the kept band beyond reach (fail_reach) | 129.750, cal_fail, no quiet ILFD code (fail_ilfd) | 132.750, cal_fail, no quiet ILFD code (fail_ilfd) |
+| lowest reference acquired (MHz), its VCO band and locked vctl | 112.500 (band 15, 0.669 V) | 118.500 (band 8, 0.657 V) | 116.375 (band 15, 0.649 V) |
+| next reference tried below it (MHz), and what the controller did | 112.375, cal_fail, the kept band beyond reach (fail_reach) | 118.375, cal_fail, fb missing in a band count (fail_fb) | 116.250, cal_fail, the kept band beyond reach (fail_reach) |
+| highest reference acquired (MHz), its VCO band and locked vctl | 137.000 (band 0, 1.139 V) | 129.625 (band 2, 0.928 V) | 127.875 (band 7, 1.011 V) |
+| next reference tried above it (MHz), and what the controller did | 137.125, cal_fail, the kept band beyond reach (fail_reach) | 129.750, cal_fail, no quiet ILFD code (fail_ilfd) | 128.000, cal_fail, no quiet ILFD code (fail_ilfd) |
 
 For the hold range each run calibrates at 125 MHz on one fit and then moves the plant's tuning curves and ILFD windows to another's in 100 equal steps, 2 us apart, with recal_enable low. Lock is lost when lol rises or locked falls, and in every run that lost lock here vctl had run past the end of the fitted curve. The degrees are read as linear between the two fits' temperatures. The pump is specified from 0.45 to 1.25 V; the model's pump keeps its measured current to 1.40 V, so lock holds a little past that range.
 
@@ -166,45 +166,45 @@ Between corners the fits also differ in process, supply and passives (the MIMs b
 
 | calibrated at, moved toward | VCO band, ILFD code and vctl at calibration | vctl leaves 0.45 to 1.25 V at | lock lost at |
 |---|---|---|---|
-| tt (27 C) to ss (125 C) | 6, 6, 0.799 V | 99.5 C (74 %) | 110.3 C (85 %) |
-| tt (27 C) to ff (-40 C) | 6, 6, 0.799 V | 2.9 C (36 %) | -1.8 C (43 %) |
-| ss (125 C) to tt (27 C) | 4, 5, 0.722 V | 81.9 C (44 %) | 69.1 C (57 %) |
-| ss (125 C) to ff (-40 C) | 4, 5, 0.722 V | 92 C (20 %) | 80.4 C (27 %) |
-| ff (-40 C) to tt (27 C) | 9, 11, 0.986 V | -15.9 C (36 %) | -3.1 C (55 %) |
-| ff (-40 C) to ss (125 C) | 9, 11, 0.986 V | -8.6 C (19 %) | 6.2 C (28 %) |
+| tt (27 C) to ss (125 C) | 6, 6, 0.794 V | 100.5 C (75 %) | 110.3 C (85 %) |
+| tt (27 C) to ff (-40 C) | 6, 6, 0.794 V | 3.6 C (35 %) | -1.8 C (43 %) |
+| ss (125 C) to tt (27 C) | 4, 5, 0.718 V | 82.9 C (43 %) | 70.1 C (56 %) |
+| ss (125 C) to ff (-40 C) | 4, 5, 0.718 V | 92 C (20 %) | 80.4 C (27 %) |
+| ff (-40 C) to tt (27 C) | 9, 12, 0.974 V | -14.5 C (38 %) | -2.5 C (56 %) |
+| ff (-40 C) to ss (125 C) | 9, 12, 0.974 V | -7 C (20 %) | 6.2 C (28 %) |
 
-For temperature alone the tt fit's bands are moved by the shift of each band that the `vco` bench measures at tt process between 27 C (the clean-clone CI run of 03c8341) and the other temperature (`signoff sim signoff/escort.toml vco --corner tt --at temp=-40,125` outside CI, on netlists identical to the CI run's, VCO schematic with the extracted ILFD core), at vctl 0.45, 0.85 and 1.25 V and carried flat beyond them. The ILFD windows keep their tt values, because the ILFD was not run at those temperatures, and the ss and ff processes were not run at other temperatures.
+For temperature alone the tt fit's bands are moved by the shift of each band that the `vco` bench measures at tt process between 27 C (the clean-clone CI run of 817667e) and the other temperature (`signoff sim signoff/escort.toml vco --corner tt --at temp=-40,125` outside CI, on netlists identical to the CI run's, VCO schematic with the extracted ILFD core), at vctl 0.45, 0.85 and 1.25 V and carried flat beyond them. The ILFD windows keep their tt values, because the ILFD was not run at those temperatures, and the ss and ff processes were not run at other temperatures.
 
 | calibrated at, moved toward | band shift over vctl and bands (MHz) | VCO band, ILFD code and vctl at calibration | vctl leaves 0.45 to 1.25 V at | lock lost at |
 |---|---|---|---|---|
-| tt, 27 C to -40 C | -16 to -0.9 | 6, 6, 0.799 V | not left | held to -40 C (vctl 0.886 V) |
-| tt, 27 C to 125 C | 15.7 to 31.9 | 6, 6, 0.799 V | not left | held to 125 C (vctl 0.645 V) |
+| tt, 27 C to -40 C | -16 to -0.7 | 6, 6, 0.794 V | not left | held to -40 C (vctl 0.881 V) |
+| tt, 27 C to 125 C | 15.7 to 31.7 | 6, 6, 0.794 V | not left | held to 125 C (vctl 0.637 V) |
 
 ### Loop on transistors (schematic, with the extracted ILFD core)
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
-| VCO band, ILFD code and vctl preset | 6, 5, 0.797 V | 4, 4, 0.713 V | 9, 7, 0.964 V | loop |
-| phase error at the first edge after the pump is enabled (ps) | 851.1 | 849.8 | 852.0 | loop |
+| VCO band, ILFD code and vctl preset | 6, 6, 0.798 V | 4, 4, 0.713 V | 9, 9, 0.964 V | loop |
+| phase error at the first edge after the pump is enabled (ps) | 851.1 | 849.8 | 852.2 | loop |
 | reference cycles run closed | 90 | 90 | 90 | loop |
 | cycle from which the phase error stays under 25 ps | 57 | 40 | 73 | loop |
-| largest phase error over the last 16 cycles (ps) | 6.5 | 6.9 | 22.3 | loop |
+| largest phase error over the last 16 cycles (ps) | 6.5 | 6.9 | 22.1 | loop |
 | supply power in lock, DCC and buffer included (mW) | 19.3 | 15.3 | 24.0 | loop |
-| clk2g duty cycle over the last 16 cycles (%) | 50.55 | 50.34 | 50.68 | loop |
-| vctl at the end (V) | 0.758 | 0.737 | 0.926 | loop |
-| model against transistors, largest difference in % of the start error | 6.5 | 6.3 | 5.0 | loop |
-| loop bandwidth of the model fitted from the run's preset (MHz) | 1.492 | 1.788 | 1.575 | loop |
-| its phase margin (deg) | 54.7 | 51.2 | 53.6 | loop |
-| bandwidth of the linear loop fitted to the transistor transient (MHz) | 1.470 | 1.717 | 1.490 | loop |
-| 125 MHz on vctl over the last 20 cycles (uV) | 1046.5 | 513.2 | 1790.2 | loop |
-| reference spur at the VCO that it implies (dBc) | -64.6 | -68.3 | -59.9 | loop |
-| reference spur at clk2g from its edges (dBc) | -71.0 | -75.8 | -67.1 | loop |
+| clk2g duty cycle over the last 16 cycles (%) | 50.55 | 50.34 | 50.69 | loop |
+| vctl at the end (V) | 0.754 | 0.737 | 0.912 | loop |
+| model against transistors, largest difference in % of the start error | 6.7 | 6.3 | 4.7 | loop |
+| loop bandwidth of the model fitted from the run's preset (MHz) | 1.497 | 1.788 | 1.558 | loop |
+| its phase margin (deg) | 54.6 | 51.2 | 52.5 | loop |
+| bandwidth of the linear loop fitted to the transistor transient (MHz) | 1.472 | 1.717 | 1.487 | loop |
+| 125 MHz on vctl over the last 20 cycles (uV) | 1051.2 | 513.2 | 1787.8 | loop |
+| reference spur at the VCO that it implies (dBc) | -64.5 | -68.3 | -59.9 | loop |
+| reference spur at clk2g from its edges (dBc) | -71.0 | -75.8 | -67.2 | loop |
 | feedback periods not 32 VCO cycles, ten cycles each side of lock | 0 | 0 | 0 | cycles |
 | correction sign, worse of both sides | 1 | 1 | 1 | cycles |
 | settling run with behavioural VCO and dividers, last 16 cycles (ps) | 16.6 | 22.2 | 14.7 | settle |
 | start error of that run (ps) | 802.9 | 804.1 | 802.2 | settle |
 
-The reference spur of the IP is the whole loop's: -64.6, -68.3, -59.9 dBc at the VCO (tt, ss, ff), from the 125 MHz tone on vctl over the loop run's last 20 reference cycles and the tuning slope there, and -71.0, -75.8, -67.1 dBc at clk2g from its rising edges. The spur bench reads -93.3, -96.2, -93.8 dBc, because its VCO does not run. The running VCO's varactors draw a DC current from vctl, which the pump makes up with a net up charge at each reference edge, and the ripple that charge leaves on vctl modulates the VCO; clk2g's edges carry the modulation that the vctl tone implies.
+The reference spur of the IP is the whole loop's: -64.5, -68.3, -59.9 dBc at the VCO (tt, ss, ff), from the 125 MHz tone on vctl over the loop run's last 20 reference cycles and the tuning slope there, and -71.0, -75.8, -67.2 dBc at clk2g from its rising edges. The spur bench reads -93.3, -96.2, -93.8 dBc, because its VCO does not run. The running VCO's varactors draw a DC current from vctl, which the pump makes up with a net up charge at each reference edge, and the ripple that charge leaves on vctl modulates the VCO; clk2g's edges carry the modulation that the vctl tone implies.
 
 ### Blocks (the ILFD core extracted, the other blocks schematic)
 
@@ -220,8 +220,8 @@ The reference spur of the IP is the whole loop's: -64.6, -68.3, -59.9 dBc at the
 | vco | supply power (mW) | 6.60 | 5.14 | 8.23 |
 | ilfd (extracted) | VCO code and ILFD code chosen at 4.0 GHz | 6, 5 | 4, 4 | 9, 7 |
 | ilfd (extracted) | slip-free codes at 4.0 GHz | 1 to 10 | 2 to 6 | 0 to 15 |
-| ilfd (extracted) | slip-free input range, both injection devices (GHz) | at least 3.704 to 4.387 (the high end is the search's bound) | at least 3.808 to 4.264 (the high end is the search's bound) | at least 3.748 to 4.486 (both ends are the search's bound) |
-| ilfd (extracted) | swing of that code at the low and high end of its range (V) | 0.075, 0.244 | 0.102, 0.183 | 0.198, 0.178 |
+| ilfd (extracted) | slip-free input range, both injection devices (GHz) | at least 3.706 to 4.416 (the high end is the search's bound) | at least 3.808 to 4.314 (the high end is the search's bound) | at least 3.717 to 4.520 (both ends are the search's bound) |
+| ilfd (extracted) | swing of that code at the low and high end of its range (V) | 0.081, 0.234 | 0.103, 0.126 | 0.193, 0.169 |
 | ilfd (extracted) | one code past each end of the slip-free run | low: code 0 runs, 3425.0 slips/us at 0.002 V, high: code 11 runs, 0.0 slips/us at 0.051 V | low: code 1 stops, high: code 7 runs, 1900.0 slips/us at 0.015 V | low: bank end, high: bank end |
 | ilfd (extracted) | fb step between codes at the run's ends, and over the run (ps) | 17.2, 53.0 | 22.4, 46.2 | 37.5, 85.9 |
 | ilfd (extracted) | dcc's least input, corrector held (V) | 0.060 | 0.100 | 0.030 |
@@ -259,18 +259,18 @@ Area 32749 um2 (`ilfd.area_um2`), extracted wiring capacitance 1507 fF (`ilfd.wi
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | ILFD code chosen at 4.0 GHz, of the slip-free codes | 6 of 2 to 10 | 4 of 3 to 6 | 7 of 0 to 14 |  |
-| slip-free input range of that code, driven by the sine (GHz) | at least 3.644 to 4.450 (the high end is the search's bound) | 3.825 to 4.263 | at least 3.550 to 4.450 (both ends are the search's bound) | from at most 3.85 to at least 4.15 |
-| swing of that code at the low and high end of its range (V) | 0.071, 0.152 | 0.165, 0.230 | 0.097, 0.147 |  |
+| slip-free input range of that code, driven by the sine (GHz) | at least 3.644 to 4.450 (the high end is the search's bound) | 3.822 to 4.263 | at least 3.550 to 4.450 (both ends are the search's bound) | from at most 3.85 to at least 4.15 |
+| swing of that code at the low and high end of its range (V) | 0.071, 0.152 | 0.144, 0.230 | 0.097, 0.147 |  |
 | swing at 4.0 GHz, chosen code (V) | 0.281 | 0.333 | 0.169 |  |
 
-Each injection device alone, from the core mode of the clean-clone CI run of c140338, which still ran them on the same core. It runs outside CI now (`make ilfd-single`).
+Each injection device alone, from the clean-clone CI run of c140338. It runs outside CI now (`make ilfd-single`).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| ILFD code chosen at 4.0 GHz | 6 | 4 | 7 |
-| slip-free input range with the tank device alone, the tap device's gate at vinj without drive, 0.1 GHz steps (GHz) | at least 3.700 to 4.300 (both ends are the search's bound) | 3.850 to 4.200 | at least 3.700 to 4.300 (both ends are the search's bound) |
-| the same with the tap device alone, the tank device's gate at vinj without drive (GHz) | 4.000 to 4.150 | 4.000 to 4.100 | at least 4.000 to 4.300 (the high end is the search's bound) |
-| swing at 4.0 GHz with the tank device alone and with the tap device alone (V) | 0.281, 0.212 | 0.331, 0.250 | 0.163, 0.075 |
+| ILFD code chosen at 4.0 GHz | not printed | not printed | not printed |
+| slip-free input range with the tank device alone, the tap device's gate at vinj without drive, 0.1 GHz steps (GHz) | not printed | not printed | not printed |
+| the same with the tap device alone, the tank device's gate at vinj without drive (GHz) | not printed | not printed | not printed |
+| swing at 4.0 GHz with the tank device alone and with the tap device alone (V) | not printed, not printed | not printed, not printed | not printed, not printed |
 
 ### The rows the extraction moves: schematic and extracted ILFD core
 
@@ -360,7 +360,7 @@ series resistance of the core's tank wiring: 0.272 ohm at code 12 (code 0 0.122,
 
 ### Random jitter by source at tt (estimate)
 
-The jitter bench estimates the random jitter at clk2g at tt in the clean-clone CI run of 03c8341, from simulated sensitivities and device noise (ngspice has no periodic noise analysis and its devices are silent in a transient). The VCO's phase response comes from 20 kicks of 10 fC a node (vco_p, vco_n, the tail and ilfd_p) into the oscillating VCO with its real loads, against an unkicked copy in the same transient; the device noise from `.noise` with those nodes held at their voltages at 24 phases of the ILFD's cycle, every device's generator weighted by the phase response of the nodes it reaches. The pump, the filter, the varactors' gate bias and the DCC and buffer each have their own `.noise` run, and the loop model fitted at tt shapes each line. The reference is taken as noiseless.
+The jitter bench estimates the random jitter at clk2g at tt in the clean-clone CI run of 817667e, from simulated sensitivities and device noise (ngspice has no periodic noise analysis and its devices are silent in a transient). The VCO's phase response comes from 20 kicks of 10 fC a node (vco_p, vco_n, the tail and ilfd_p) into the oscillating VCO with its real loads, against an unkicked copy in the same transient; the device noise from `.noise` with those nodes held at their voltages at 24 phases of the ILFD's cycle, every device's generator weighted by the phase response of the nodes it reaches. The pump, the filter, the varactors' gate bias and the DCC and buffer each have their own `.noise` run, and the loop model fitted at tt shapes each line. The reference is taken as noiseless.
 
 | source | rms jitter at clk2g (ps), estimate |
 |---|---|
@@ -387,12 +387,12 @@ The controller through the stock OpenROAD flow on sky130hd (`flow` bench), route
 |---|---|---|
 | reference and fb clocks timed (MHz), clk_logic the reference divided by 4 | 135.0, 160.0 | at least 135, 160 |
 | timing derate, early and late (%) | 5.0 | at least 5 |
-| setup and hold slack at the slow corner, ss 100 C 1.60 V (ns) | 0.390, 0.291 | at least 0 |
-| setup and hold slack at the fast corner, ff -40 C 1.95 V (ns) | 2.904, 0.102 | at least 0 |
+| setup and hold slack at the slow corner, ss 100 C 1.60 V (ns) | 0.895, 0.335 | at least 0 |
+| setup and hold slack at the fast corner, ff -40 C 1.95 V (ns) | 2.905, 0.092 | at least 0 |
 | routing and antenna violations | 0, 0 | 0 |
-| standard-cell area, without fill and tap cells (um2) | 23720 |  |
-| cells, without fill and tap cells | 2319 |  |
-| power at tt 25 C 1.80 V with a 125 MHz reference, default activity (mW) | 2.16 |  |
+| standard-cell area, without fill and tap cells (um2) | 23863 |  |
+| cells, without fill and tap cells | 2320 |  |
+| power at tt 25 C 1.80 V with a 125 MHz reference, default activity (mW) | 2.20 |  |
 
 <!-- end of tables -->
 
@@ -513,11 +513,11 @@ The pfd bench, with its 250 ps offsets and its two fb stops, was run again at th
 - The computed wiring resistance in the coil model leaves out part of the core's loss: at ss the core extracted with resistance swings 8 % less near 4.0 GHz and 19 % less at 3.84 GHz than the capacitance-only core with that resistance, which every CI bench runs (`make ilfd-rc`, above).
 - The clean-clone CI run took more than the 45 minutes aimed at (see the README's run-time table): the jitter bench and the model runs that the loop, model and jitter benches now make run late in the pool.
 
-<!-- budget: written by doc/datasheet.py from the clean-clone CI run of 03c8341 -->
+<!-- budget: written by doc/datasheet.py from the clean-clone CI run of 817667e -->
 
 ## Power by block
 
-`doc/power.py` (`make power`, outside CI) runs the loop bench's whole transistor loop at tt once more with every block of `escort_top` on its own supply source: the header and netlists of the `loop` bench of the clean-clone CI run of ce466f1 at tt, its preset (VCO band 6, ILFD code 5, vctl 0.8287 V) and its 90 closed reference cycles, each supply averaged over the last 16 as the bench's `power_mw` is (lock error 7.0 ps there). Schematics, with the extracted ILFD core. The block benches' own figures of the clean-clone CI run of 03c8341 are set beside them; each runs its block alone at its own operating point. The bias row includes the reference currents that the bias sends to the pump and the VCO.
+`doc/power.py` (`make power`, outside CI) runs the loop bench's whole transistor loop at tt once more with every block of `escort_top` on its own supply source: the header and netlists of the `loop` bench of the clean-clone CI run of ce466f1 at tt, its preset (VCO band 6, ILFD code 5, vctl 0.8287 V) and its 90 closed reference cycles, each supply averaged over the last 16 as the bench's `power_mw` is (lock error 7.0 ps there). Schematics, with the extracted ILFD core. The block benches' own figures of the clean-clone CI run of 817667e are set beside them; each runs its block alone at its own operating point. The bias row includes the reference currents that the bias sends to the pump and the VCO.
 
 | block | in the locked loop (mW) | block bench at tt (mW) |
 |---|---|---|
@@ -532,11 +532,11 @@ The pfd bench, with its 250 ps offsets and its two fb stops, was run again at th
 | controller input loads on win, win_narrow and fb | 0.000 |  |
 | sum | 19.090 |  |
 
-The blocks add up to 19.090 mW against the 19.091 mW of that run's whole loop (`loop.power_mw`), 0.001 mW (0.003 %) less, so the split run repeats its operating point. In the clean-clone CI run of 03c8341 the whole loop draws 19.253 mW (row `power`). The blocks that a bench also prints (bias, vco, ilfd, dcc, dividers) draw 18.57 mW in the loop against 18.92 mW on their own benches, and the pfd, cp and lpf, which no bench prints, draw 0.52 mW. The controller is not in the transistor deck; the flow puts it at 2.16 mW at tt with a 125 MHz reference and its default activity (`flow` bench).
+The blocks add up to 19.090 mW against the 19.091 mW of that run's whole loop (`loop.power_mw`), 0.001 mW (0.003 %) less, so the split run repeats its operating point. In the clean-clone CI run of 817667e the whole loop draws 19.253 mW (row `power`). The blocks that a bench also prints (bias, vco, ilfd, dcc, dividers) draw 18.57 mW in the loop against 18.92 mW on their own benches, and the pfd, cp and lpf, which no bench prints, draw 0.52 mW. The controller is not in the transistor deck; the flow puts it at 2.20 mW at tt with a 125 MHz reference and its default activity (`flow` bench).
 
 ## Area
 
-The ILFD core is drawn (`ilfd.area_um2` of `escort_ilfd` in the clean-clone CI run of 03c8341) and the controller's standard-cell area comes from the stock OpenROAD flow (`flow` bench of the same run). Every other block is estimated by `doc/area.py` from the netlists of the clean-clone CI run of 03c8341: a MOSFET counts its gate (w times l) and its drain and source areas, a MIM and a resistor their w times l, each times its multiplier, and the sum takes a layout factor of 1.3 on MIMs (plate spacing and straps) and 4 on transistors and resistors (guard rings, taps and local wiring). The same rule on the ILFD core's own schematic gives 8509 um2, against 32749 um2 drawn, because its tank trunks and mirrored floor plan take most of the core, so the VCO, an LC tank laid out the same way, takes the drawn core's ratio instead. Coils count their square outline, without a keep-out ring; the wiring between blocks and the pads are left out.
+The ILFD core is drawn (`ilfd.area_um2` of `escort_ilfd` in the clean-clone CI run of 817667e) and the controller's standard-cell area comes from the stock OpenROAD flow (`flow` bench of the same run). Every other block is estimated by `doc/area.py` from the netlists of the clean-clone CI run of 817667e: a MOSFET counts its gate (w times l) and its drain and source areas, a MIM and a resistor their w times l, each times its multiplier, and the sum takes a layout factor of 1.3 on MIMs (plate spacing and straps) and 4 on transistors and resistors (guard rings, taps and local wiring). The same rule on the ILFD core's own schematic gives 8509 um2, against 32749 um2 drawn, because its tank trunks and mirrored floor plan take most of the core, so the VCO, an LC tank laid out the same way, takes the drawn core's ratio instead. Coils count their square outline, without a keep-out ring; the wiring between blocks and the pads are left out.
 
 | block | area (um2) | source | how |
 |---|---|---|---|
@@ -551,12 +551,12 @@ The ILFD core is drawn (`ilfd.area_um2` of `escort_ilfd` in the clean-clone CI r
 | dcc | 3670 | estimated | 1955 um2 of MIM times 1.3, 282 um2 of transistors and resistors times 4 |
 | div2_tspc (x2) | 80 | estimated | 0 um2 of MIM times 1.3, 10 um2 of transistors and resistors times 4 |
 | div4_static | 77 | estimated | 0 um2 of MIM times 1.3, 19 um2 of transistors and resistors times 4 |
-| escort_ctrl | 23720 | from the flow | standard-cell area, without fill and tap cells; the flow's die is 248.96 by 248.96 um (61979 um2) |
-| total | 346170 |  | 141370 um2 without the two coils |
+| escort_ctrl | 23863 | from the flow | standard-cell area, without fill and tap cells; the flow's die is 248.56 by 248.56 um (61785 um2) |
+| total | 346313 |  | 141513 um2 without the two coils |
 
 ## Plots
 
-Every plot is drawn by `doc/plots.py` from the clean-clone CI run of 03c8341, ngspice-45 with sky130A, except the layout.
+Every plot is drawn by `doc/plots.py` from the clean-clone CI run of 817667e, ngspice-45 with sky130A, except the layout.
 
 - VCO tuning. Every band at vctl 0.45, 0.85 and 1.25 V at each corner (points), VCO schematic loaded by the extracted ILFD core (`vco` bench), with the `coldstart` bench's fitted curves (model, lines). The shaded band is 3.92 to 4.08 GHz, and the grey span the pump's 0.45 to 1.25 V.
 
@@ -574,7 +574,7 @@ Every plot is drawn by `doc/plots.py` from the clean-clone CI run of 03c8341, ng
 
   ![Phase noise by source](phase_noise.png)
 
-- ILFD core layout. Drawn by `doc/layout_plot.py` at 7d81ecd, before the last change to `layout/` (363fbc6), so it may not show the present core, with the kit's KLayout colours: the 16 um tank trunks down both sides with the tap lines outside them, the coil pins at their top, the top source, the cross-coupled pair, the two fixed-MIM rows, the four bank bits from bit 3 down, the injection devices in their deep n-well on the axis with the coupling capacitors and gate resistors on either side, and the vlow divider.
+- ILFD core layout. Drawn by `doc/layout_plot.py` at 7d81ecd, before the last change to `layout/` (fd5359b), so it may not show the present core, with the kit's KLayout colours: the 16 um tank trunks down both sides with the tap lines outside them, the coil pins at their top, the top source, the cross-coupled pair, the two fixed-MIM rows, the four bank bits from bit 3 down, the injection devices in their deep n-well on the axis with the coupling capacitors and gate resistors on either side, and the vlow divider.
 
   ![ILFD core layout](ilfd_layout.png)
 
