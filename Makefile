@@ -7,7 +7,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # the edge-by-edge model a hundred times slower on a busy machine
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all signoff test unit tables gds wiring mim-alone ilfd-single jitter-random ilfd-rc ilfd-cap ilfd-schematic sizing plots crossings ilfd-stop flow clean
+.PHONY: all signoff test unit tables gds extracted wiring mim-alone ilfd-single jitter-random ilfd-rc ilfd-cap ilfd-schematic sizing plots crossings ilfd-stop flow clean
 
 all: signoff
 
@@ -16,7 +16,7 @@ $(VENV)/done: requirements.txt
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-signoff: $(VENV)/done tables gds
+signoff: $(VENV)/done tables gds extracted
 	signoff run signoff/escort.toml; status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
@@ -31,6 +31,12 @@ tables: $(VENV)/done
 gds: $(VENV)/done
 	$(VENV)/bin/python layout/ilfd.py
 
+# Magic's extraction of the drawn core (signoff/escort_ilfd.toml simulates it as it is), and the same
+# with each transistor's parallel fingers joined into one instance, which signoff/escort.toml simulates
+extracted: gds
+	signoff extract signoff/escort_ilfd.toml ilfd
+	$(VENV)/bin/python layout/merge.py build/extracted/ilfd.spice build/extracted/ilfd_merged.spice
+
 # The core's tank wiring resistance and current densities, from the drawn geometry
 wiring: $(VENV)/done
 	$(VENV)/bin/python layout/ilfd.py wiring
@@ -41,14 +47,14 @@ ilfd-single: $(VENV)/done gds
 
 # Two ilfd runs at ss on the core extracted with resistance, its coil without the computed wiring,
 # and the same two on the capacitance-only core, outside CI
-ilfd-rc: $(VENV)/done gds
+ilfd-rc: $(VENV)/done extracted
 	sed -e 's/^\(RW[AB] [^ ]* [^ ]*\) [^ ]*/\1 1e-6/' cells/ilfd_coil.spice > build/ilfd_coil_rc.spice
 	grep -q '^RWA .* 1e-6 ' build/ilfd_coil_rc.spice
 	signoff sim runs/ilfd_rc.toml ilfd_point_centre ilfd_point_low --corner ss --samples 0
 	signoff sim runs/escort.toml ilfd_point_centre ilfd_point_low --corner ss --samples 0 --out build/signoff/escort_c
 
 # The fixed ILFD tank MIM 2 % smaller and larger, at tt and ss, outside CI
-ilfd-cap: $(VENV)/done gds
+ilfd-cap: $(VENV)/done extracted
 	for corner in tt ss; do \
 	  signoff sim runs/escort.toml ilfd_cap_low ilfd_cap_high --corner $$corner --samples 0 \
 	    --out build/signoff/ilfd_cap_$$corner || exit 1; \
@@ -56,7 +62,7 @@ ilfd-cap: $(VENV)/done gds
 
 # The ilfd and vco benches with the ILFD core's schematic at every corner, gathered into one
 # folder for the datasheet's schematic-against-extracted table, outside CI
-ilfd-schematic: $(VENV)/done
+ilfd-schematic: $(VENV)/done extracted
 	for corner in tt ss ff; do \
 	  signoff sim signoff/escort.toml ilfd vco --corner $$corner --schematic --samples 0 \
 	    --out build/signoff/escort_schematic_$$corner || exit 1; \
@@ -77,7 +83,7 @@ mim-alone: $(VENV)/done gds
 
 # Every configuration, whole and side by side, each into its own log that is printed after;
 # OPEN (exit 0) lists what is pending, FAIL and ERROR stop the build
-test: unit tables gds
+test: unit tables gds extracted
 	mkdir -p build/logs; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -97,15 +103,15 @@ plots: $(VENV)/done
 	$(VENV)/bin/python doc/plots.py
 
 # Crossing corners outside CI; the datasheet records what they give, misses too
-crossings: $(VENV)/done
+crossings: $(VENV)/done extracted
 	crossings/run.sh
 
 # The jitter bench with its seeded random-current cross-check, at tt, outside CI
-jitter-random: $(VENV)/done
+jitter-random: $(VENV)/done extracted
 	signoff sim runs/escort.toml jitter_random --corner tt --samples 0 --out build/signoff/jitter_random
 
 # The locked loop with the ILFD code stepped one past its slip-free run, at tt, outside CI
-ilfd-stop: $(VENV)/done
+ilfd-stop: $(VENV)/done extracted
 	signoff sim runs/escort.toml ilfd_stop --corner tt --samples 0
 
 # The controller through the stock OpenROAD flow into FLOW_WORK, then timing one corner a session
