@@ -31,10 +31,10 @@ tables: $(VENV)/done
 gds: $(VENV)/done
 	$(VENV)/bin/python layout/ilfd.py
 
-# Magic's extraction of the drawn core (signoff/escort_ilfd.toml simulates it as it is), and the same
-# with each transistor's parallel fingers joined into one instance, which signoff/escort.toml simulates
+# Magic's extraction of the drawn core, and the same with each transistor's parallel fingers joined
+# into one instance, which both configurations in signoff/ simulate
 extracted: gds
-	signoff extract signoff/escort_ilfd.toml ilfd
+	signoff extract layout/ilfd.toml ilfd
 	$(VENV)/bin/python layout/merge.py build/extracted/ilfd.spice build/extracted/ilfd_merged.spice
 
 # The core's tank wiring resistance and current densities, from the drawn geometry
@@ -42,7 +42,7 @@ wiring: $(VENV)/done
 	$(VENV)/bin/python layout/ilfd.py wiring
 
 # Each injection device of the drawn core alone, at every corner, outside CI
-ilfd-single: $(VENV)/done gds
+ilfd-single: $(VENV)/done extracted
 	signoff sim runs/escort_ilfd.toml ilfd_single --samples 0 --out build/signoff/ilfd_single
 
 # Two ilfd runs at ss on the core extracted with resistance, its coil without the computed wiring,
@@ -74,10 +74,10 @@ ilfd-schematic: $(VENV)/done extracted
 
 # Lone MIMs of the ILFD tank against the kit's model, and the tank without Magic's plate overlap,
 # outside CI
-mim-alone: $(VENV)/done gds
+mim-alone: $(VENV)/done extracted
 	$(VENV)/bin/python runs/mim_alone.py
 	signoff extract runs/mim_alone.toml
-	signoff extract --out build/signoff/mim_alone_ilfd signoff/escort_ilfd.toml ilfd
+	signoff extract --out build/signoff/mim_alone_ilfd layout/ilfd.toml ilfd
 	$(VENV)/bin/python runs/mim_alone.py compare
 	$(VENV)/bin/python runs/mim_alone.py tank
 

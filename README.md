@@ -149,7 +149,7 @@ A higher bank code switches more capacitance in, so it lowers the frequency of b
 
 ![ILFD core layout](doc/ilfd_layout.png)
 
-The ILFD core is drawn and every bench that simulates it (vco, ilfd, spur, hold, cycles, loop, model, coldstart and settle) runs its extracted netlist, capacitance only; the other blocks are schematics. `layout/ilfd.py` names the core's devices and has `layout/kit.py` make each with the kit's own generators in Magic (transistors, MIMs, high-resistance poly resistors and the deep n-well with its n-well ring); it then places them, draws the wiring as rectangles and labels the ports, all with gdstk. Floor plan, from the top edge, mirrored about the vertical axis with outp's half on the left: the coil pins (outp and outn on met4 trunks 16 um wide from 43 um either side of the axis, tapp and tapn on met3 at 62.5 um, ct on met3 on the axis), the PMOS top source in two halves, the cross-coupled pair, the fixed MIM in two rows with their plates swapped, the bank's four bits from bit 3 down (each switch on the axis, its pull-up and pull-down beside it, its two MIMs outside), the four injection devices stacked on the axis in one isolated p-well with the injp coupling capacitors and gate resistors on the left and the injn copies on the right, and the vlow divider. The tank runs on the two trunks, met4 over met3 joined by via3 arrays, with the MIMs next to them: each MIM's top plate reaches its trunk on a met4 strap as tall as the plate, its bottom plate the far trunk on a met4 bar, and each bank rung is met2 with via2 arrays. ct, the pair's drains and the supplies leave their devices through via arrays, vdd on 2.4 um met2, and vss runs on two met3 lines from the pair down to the vlow divider, with every guard ring tied to it. Extraction is capacitance-only, so `layout/wiring.py` computes the wiring's series resistance from the drawn pieces (0.12 to 0.27 ohm over the codes) and the current per um and per cut against the kit's limits (`make wiring`, a table in the datasheet); the coil model `ilfd_coil` holds that resistance and its feed wires' resistance, inductance and capacitance.
+The ILFD core is drawn and every bench that simulates it (vco, ilfd, spur, hold, cycles, loop, model, coldstart and settle) runs its extracted netlist, capacitance only; the other blocks are schematics. Magic writes each finger of a transistor as its own device, 138 in the core against 27 in its schematic, so `make extracted` joins the parallel fingers of each device into one instance with m fingers, keeping the junction area and perimeter on each net and every extracted capacitance (`layout/merge.py`), and the benches of both configurations run that netlist, which signoff matches to the schematic first; the drawn core's DRC and LVS (`signoff/escort_ilfd.toml`) still judge the layout as Magic extracts it. `layout/ilfd.py` names the core's devices and has `layout/kit.py` make each with the kit's own generators in Magic (transistors, MIMs, high-resistance poly resistors and the deep n-well with its n-well ring); it then places them, draws the wiring as rectangles and labels the ports, all with gdstk. Floor plan, from the top edge, mirrored about the vertical axis with outp's half on the left: the coil pins (outp and outn on met4 trunks 16 um wide from 43 um either side of the axis, tapp and tapn on met3 at 62.5 um, ct on met3 on the axis), the PMOS top source in two halves, the cross-coupled pair, the fixed MIM in two rows with their plates swapped, the bank's four bits from bit 3 down (each switch on the axis, its pull-up and pull-down beside it, its two MIMs outside), the four injection devices stacked on the axis in one isolated p-well with the injp coupling capacitors and gate resistors on the left and the injn copies on the right, and the vlow divider. The tank runs on the two trunks, met4 over met3 joined by via3 arrays, with the MIMs next to them: each MIM's top plate reaches its trunk on a met4 strap as tall as the plate, its bottom plate the far trunk on a met4 bar, and each bank rung is met2 with via2 arrays. ct, the pair's drains and the supplies leave their devices through via arrays, vdd on 2.4 um met2, and vss runs on two met3 lines from the pair down to the vlow divider, with every guard ring tied to it. Extraction is capacitance-only, so `layout/wiring.py` computes the wiring's series resistance from the drawn pieces (0.12 to 0.27 ohm over the codes) and the current per um and per cut against the kit's limits (`make wiring`, a table in the datasheet); the coil model `ilfd_coil` holds that resistance and its feed wires' resistance, inductance and capacitance.
 
 `signoff/escort_ilfd.toml` judges the drawn core alone: DRC in the kit's KLayout deck and Magic's full rules, LVS against `cells/ilfd.spice`, extraction, and the ILFD lock row through the ilfd bench in its `core` mode. That mode drives the extracted core and its coil with a differential sine at the VCO's least swing between 3.80 and 4.20 GHz less 10 %, at the VCO's common mode (constants from named vco bench runs at each corner), loads its outputs with the dcc's and first divider's input capacitance computed from their devices, and finds the calibrated code and its lock range with the shared judge against the dcc's least input. No other block is simulated. The same bench in its `single` mode (`make ilfd-single`, `runs/escort_ilfd.toml`, outside CI, because no row reads it) runs each injection device alone on the chosen code, the other's gate kept at vinj through its resistor and its coupling MIM's input plate on vss, so that the idle device keeps its triode load and loses only its drive, and searches that range in 0.1 GHz steps. Its fault, `ilfd_injection_gate_via`, leaves out the via that lands each injection gate net on its gate, and LVS catches it.
 

@@ -8,7 +8,7 @@ Every figure here comes from the clean-clone CI run of 817667e (`.ci/run`, which
 
 <!-- end of source -->
 
-The ILFD core is drawn, and every ILFD figure is from its extracted netlist (capacitance only), which every bench that simulates the ILFD runs. The other blocks are simulations of their schematic netlists, with junction areas and estimated wire loads, and whole-loop figures are those schematics around the extracted core. Loop dynamics and lock time are from the model, fitted at each corner to block runs of the same netlists. The simulator is ngspice-45 with the SKY130 PDK's combined models as installed under `$PDK_ROOT` (sky130A); the layout is drawn with the kit's Magic device generators and extracted by signoff with Magic.
+The ILFD core is drawn, and every ILFD figure is from its extracted netlist (capacitance only), which every bench that simulates the ILFD runs. The benches of both configurations run Magic's extraction with each transistor's parallel fingers joined into one instance of m fingers, its junction area and perimeter on each net kept and every extracted capacitance as Magic wrote it (`layout/merge.py`, `make extracted`; signoff matches it to the schematic before any bench runs, and the drawn core's DRC and LVS still judge the layout as Magic extracts it); an ILFD trial of the coldstart bench gave the same lock verdict and input frequency and a swing within 1 uV of Magic's netlist as written, with 42 % less CPU. The other blocks are simulations of their schematic netlists, with junction areas and estimated wire loads, and whole-loop figures are those schematics around the extracted core. Loop dynamics and lock time are from the model, fitted at each corner to block runs of the same netlists. The simulator is ngspice-45 with the SKY130 PDK's combined models as installed under `$PDK_ROOT` (sky130A); the layout is drawn with the kit's Magic device generators and extracted by signoff with Magic.
 
 ## Operating conditions
 
