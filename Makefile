@@ -63,9 +63,14 @@ ilfd-cap: $(VENV)/done extracted
 # The ilfd and vco benches with the ILFD core's schematic at every corner, gathered into one
 # folder for the datasheet's schematic-against-extracted table, outside CI
 ilfd-schematic: $(VENV)/done extracted
+	# a missed row ends signoff sim with a failure, and the schematic misses the ff run rows as the
+	# extracted core does, so only a corner without its figures stops the target
 	for corner in tt ss ff; do \
 	  signoff sim signoff/escort.toml ilfd vco --corner $$corner --schematic --samples 0 \
-	    --out build/signoff/escort_schematic_$$corner || exit 1; \
+	    --out build/signoff/escort_schematic_$$corner || echo "ilfd-schematic: a row missed at $$corner"; \
+	  for bench in ilfd vco; do \
+	    grep -q " = " build/signoff/escort_schematic_$$corner/spec/$$bench/$$corner/command.log || exit 1; \
+	  done; \
 	done
 	rm -rf build/signoff/escort_schematic; mkdir -p build/signoff/escort_schematic/spec
 	for corner in tt ss ff; do \

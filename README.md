@@ -13,37 +13,37 @@ controller (ref/4): vco_band, ilfd_band, cp_en, lpf_hold, bias_en, dcc_en <- cou
 
 ## Results
 
-The table is written by `doc/results.py` from the clean-clone CI run of commit 817667e on 2026-12-23 (`.ci/run` with an empty HOME on all eight cores, nothing else running), at the specification's three corners (tt 1.80 V 27 C; ss 1.71 V 125 C with res and cap high; ff 1.89 V -40 C with res and cap low). The ILFD core is drawn, and every bench that simulates it runs its extracted netlist (capacitance only); the other blocks are simulations of their schematic netlists with junction areas and the estimated wire loads. signoff's `netlist` column reads "schematic" for every row, because each bench also simulates blocks that are not drawn. The `model` rows (bandwidth, phase margin) come from the loop model fitted at each corner to block runs of the same netlists, and the `coldstart` rows (lock time, cold-start count, bands locked at the reset offset, and the controller's answers to a slip or a stopped fb) from the controller in Icarus around the plant fitted the same way; the `flow` rows come from the controller's routed layout in the stock OpenROAD flow; `model_agreement` compares the model with the transistor loop. A row with several values at a corner (one for each reference, or the mismatch samples) shows their range.
+The table is written by `doc/results.py` from the clean-clone CI run of commit 15d89a9 on 2026-12-23 (`.ci/run` with an empty HOME on six of the eight cores, `taskset -c 2-7`, while a second clean clone of the same commit ran on the other two), at the specification's three corners (tt 1.80 V 27 C; ss 1.71 V 125 C with res and cap high; ff 1.89 V -40 C with res and cap low). The ILFD core is drawn, and every bench that simulates it runs its extracted netlist (capacitance only, with each transistor's parallel fingers joined into one instance); the other blocks are simulations of their schematic netlists with junction areas and the estimated wire loads. signoff's `netlist` column reads "schematic" for every row, because each bench also simulates blocks that are not drawn. The `model` rows (bandwidth, phase margin) come from the loop model fitted at each corner to block runs of the same netlists, and the `coldstart` rows (lock time, cold-start count, bands locked at the reset offset, and the controller's answers to a slip or a stopped fb) from the controller in Icarus around the plant fitted the same way; the `flow` rows come from the controller's routed layout in the stock OpenROAD flow; `model_agreement` compares the model with the transistor loop. A row with several values at a corner (one for each reference, or the mismatch samples) shows their range.
 
-In that run `.ci/run` passed in 37.2 minutes and 238.1 CPU-minutes (user plus system of everything it ran). The tree after it, 0b3492c, differs only in measuring two ILFD codes in the cold-start bench at ff rather than three (design failure notes, "A reach taken for a lock edge moves the trim's choice"); a clean clone of it on two cores (`taskset -c 0,1`, empty HOME, nothing else running but `make capture` for its first 23 minutes) was still running its faults after 136 minutes and was stopped, so a machine of two cores would not land this tree; its rows had all been judged by then, with the same values as the eight-core run but the ff cold starts (16.9 to 17.6 us, two codes measured). On eight cores the same work has counted 232 to 252 CPU-minutes across five runs: the CPU time of a run moves with the machine and its load, not only with the benches. The CPU is over the 190 CPU-minutes aimed at for a two-core machine, and the run-time section lists what was cut and what is left. `signoff/escort.toml` ended in SIGNOFF OPEN: every row it missed is in `signoff/pending`, `ilfd_run_inside_low` and `ilfd_run_inside_high` at ff and `ilfd_reset_offset` at ss, each with its three attempts recorded in files under `signoff/attempts/`, which the rows name as `out_of_reach`. Its three faults, `win_sampled_at_logic_clock`, `pfd_reset_nor_long` and `lpf_r1_narrow_unit`, were all caught. The random jitter at clk2g is 0.761 ps rms at tt, an estimate from simulated sensitivities and device noise with the reference taken as noiseless, against 1.5 ps (and the stretch row's 1.2); it moves between runs of the same tree (0.618 ps in the clean-clone run of c140338, review Y5). All nine cold starts locked, in 15.4 to 22.1 us, inside the 24 us of the own margin row `lock_time_margin` at every corner, because band search now counts its bracket over 256 reference cycles in place of 512 (27.04 us at tt and 122.5 MHz before). `signoff/escort_ilfd.toml`, the drawn core alone, ended in SIGNOFF PASS: DRC, LVS, extraction, its fault `ilfd_injection_gate_via`, and its lock row on the extracted core driven by a sine at the VCO's least swing: 3.644 GHz to at least 4.450 GHz at tt, 3.822 to 4.263 GHz at ss and at least 3.550 to at least 4.450 GHz at ff. SIGNOFF OPEN is not a sign-off: only SIGNOFF PASS is signed off. No release run was made on this tree; the last, `signoff run --release` of `signoff/escort_ilfd.toml` on a clone of 7e08be4, ended in SIGNOFF PASS, and `signoff/escort.toml` is still open.
+In that run `.ci/run` passed in 36.7 minutes and 188.5 CPU-minutes (user plus system of everything it ran). The clean clone of the same commit on two cores (`taskset -c 0,1`, empty HOME), started beside it, passed in 98.6 minutes and 191.9 CPU-minutes, with the same figures in every row: within the 110 minutes aimed at for a machine of two cores, and 1.9 CPU-minutes over the 190 aimed at. For its first hour the six-core run and then the datasheet's own runs worked on the other six cores, and a run's CPU time grows with the load beside it, so what the same commit counts on a two-core machine with nothing beside it is not measured; the CPU budget is therefore not shown met. The cut that brought the CPU from 238.1 CPU-minutes (817667e on eight cores) under 190 is that the benches simulate the drawn ILFD core with each transistor's parallel fingers joined into one instance, which Magic writes finger by finger (run-time section). `signoff/escort.toml` ended in SIGNOFF OPEN: every row it missed is in `signoff/pending`, `ilfd_run_inside_low` and `ilfd_run_inside_high` at ff and `ilfd_reset_offset` at ss, each with its three attempts recorded in files under `signoff/attempts/`, which the rows name as `out_of_reach`. Its three faults, `win_sampled_at_logic_clock`, `pfd_reset_nor_long` and `lpf_r1_narrow_unit`, were all caught. The random jitter at clk2g is 0.762 ps rms at tt, an estimate from simulated sensitivities and device noise with the reference taken as noiseless, against 1.5 ps (and the stretch row's 1.2); it moves between runs of the same tree (0.618 ps in the clean-clone run of c140338, review Y5). All nine cold starts locked, in 16.8 to 22.1 us, inside the 24 us of the own margin row `lock_time_margin` at every corner. `signoff/escort_ilfd.toml`, the drawn core alone, ended in SIGNOFF PASS: DRC, LVS, extraction, its fault `ilfd_injection_gate_via`, and its lock row on the extracted core driven by a sine at the VCO's least swing: 3.644 GHz to at least 4.450 GHz at tt, 3.822 to 4.263 GHz at ss and at least 3.550 to at least 4.450 GHz at ff, the same as on Magic's netlist as written in the run of 817667e. SIGNOFF OPEN is not a sign-off: only SIGNOFF PASS is signed off. No release run was made on this tree; the last, `signoff run --release` of `signoff/escort_ilfd.toml` on a clone of 7e08be4, ended in SIGNOFF PASS, and `signoff/escort.toml` is still open.
 
 <!-- results: written by doc/results.py from a signoff run's spec/values.csv -->
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| lock_tt | at most 50 ps | 6.45 |  |  | met |
-| lock_corners | at most 50 ps | 6.45 | 6.89 | 22.15 | met |
-| lock_start_error | at least 500 ps | 851.13 | 849.84 | 852.22 | met |
-| model_agreement | at most 20 % of step | 6.7 | 6.34 | 4.69 | met |
+| lock_tt | at most 50 ps | 6.39 |  |  | met |
+| lock_corners | at most 50 ps | 6.39 | 6.88 | 22.31 | met |
+| lock_start_error | at least 500 ps | 851.14 | 849.85 | 852.13 | met |
+| model_agreement | at most 20 % of step | 6.6 | 6.35 | 4.73 | met |
 | power | at most 40 mW | 19.253 |  |  | met |
 | ilfd_lock_low | at most 3.85 GHz | 3.7062 | 3.8079 | 3.7175 | met |
-| ilfd_lock_high | at least 4.15 GHz | 4.4162 | 4.3143 | 4.5198 | met |
+| ilfd_lock_high | at least 4.15 GHz | 4.4162 | 4.3144 | 4.5198 | met |
 | lock_cycles_count | at most 0 | 0 | 0 | 0 | met |
 | lock_cycles_sign | at least 1 | 1 | 1 | 1 | met |
-| lock_time | at most 30 us | 19.26 to 22.11 | 16.8 to 20.06 | 15.42 to 16.9 | met |
-| ref_spur | at most -40 dBc | -93.32 | -96.23 | -93.76 | met |
-| ref_spur_stretch | at most -45 dBc | -93.32 | -96.23 | -93.76 | stretch, gates nothing |
-| lock_fitted | at most 50 ps | 16.57 | 22.17 | 14.7 | met |
-| lock_fitted_start_error | at least 500 ps | 802.86 | 804.06 | 802.22 | met |
+| lock_time | at most 30 us | 19.26 to 22.11 | 16.8 to 20.06 | 16.93 to 17.63 | met |
+| ref_spur | at most -40 dBc | -93.34 | -96.26 | -93.69 | met |
+| ref_spur_stretch | at most -45 dBc | -93.34 | -96.26 | -93.69 | stretch, gates nothing |
+| lock_fitted | at most 50 ps | 16.46 | 22.95 | 14.69 | met |
+| lock_fitted_start_error | at least 500 ps | 802.93 | 804.06 | 802.3 | met |
 | duty_cycle | at least 48 and at most 52 % | 50.357 | 49.943 | 50.597 | met |
 | duty_cycle_mismatch | at least 48 and at most 52 % | 49.258 to 50.773 |  |  | met |
-| vco_cover_low | at most 3.92 GHz | 3.5849 | 3.468 | 3.7138 | met |
+| vco_cover_low | at most 3.92 GHz | 3.5849 | 3.468 | 3.7137 | met |
 | vco_cover_high | at least 4.08 GHz | 4.4131 | 4.3131 | 4.5161 | met |
-| vco_band_overlap | at least 20 % of band step | 128.5 | 127.4 | 115.7 | met |
-| loop_bandwidth_low | at least 0.85 MHz | 1.4988 to 1.7834 | 1.6716 to 1.7885 | 0.9473 to 1.6687 | met |
-| loop_bandwidth_high | at most 2.6 MHz | 1.4988 to 1.7834 | 1.6716 to 1.7885 | 0.9473 to 1.6687 | met |
-| phase_margin | at least 50 deg | 52.56 to 54.74 | 51.27 to 52.54 | 52.72 to 53.81 | met |
-| random_jitter | at most 1.5 ps rms | 0.761 |  |  | met |
-| random_jitter_stretch | at most 1.2 ps rms | 0.761 |  |  | stretch, gates nothing |
+| vco_band_overlap | at least 20 % of band step | 128.6 | 127.4 | 116.2 | met |
+| loop_bandwidth_low | at least 0.85 MHz | 1.4967 to 1.7808 | 1.6716 to 1.7885 | 0.9476 to 1.6696 | met |
+| loop_bandwidth_high | at most 2.6 MHz | 1.4967 to 1.7808 | 1.6716 to 1.7885 | 0.9476 to 1.6696 | met |
+| phase_margin | at least 50 deg | 52.41 to 54.6 | 51.27 to 52.54 | 52.8 to 53.94 | met |
+| random_jitter | at most 1.5 ps rms | 0.7619 |  |  | met |
+| random_jitter_stretch | at most 1.2 ps rms | 0.7619 |  |  | stretch, gates nothing |
 | logic_failures | at most 0 | 0 |  |  | met |
 | logic_cases | at least 8 | 24 |  |  | met |
 | logic_unreachable_flagged | at least 1 | 2 |  |  | met |
@@ -75,13 +75,13 @@ In that run `.ci/run` passed in 37.2 minutes and 238.1 CPU-minutes (user plus sy
 | pump_static_offset_low | at least -15 ps | -4.6 | -10.8 | -2.8 | met |
 | pump_static_offset_high | at most 15 ps | -4.6 | -10.8 | -2.8 | met |
 | cold_start_locks | at most 0 | 0 | 0 | 0 | met |
-| lock_time_margin | at most 24 us | 19.26 to 22.11 | 16.8 to 20.06 | 15.42 to 16.9 | met |
+| lock_time_margin | at most 24 us | 19.26 to 22.11 | 16.8 to 20.06 | 16.93 to 17.63 | met |
 | single_slip_lol | at least 1 | 1 | 1 | 1 | met |
 | slow_slip_rejected | at least 1 | 1 | 1 | 1 | met |
 | fb_stop_rejected | at least 1 | 1 | 1 | 1 | met |
 | fb_stop_lol | at least 1 | 1 | 1 | 1 | met |
 | ilfd_reset_offset | at most 0 | 0 | 7 | 0 | open, in pending |
-| loop_bandwidth_tt | at least 1.35 and at most 1.65 MHz | 1.4988 |  |  | met |
+| loop_bandwidth_tt | at least 1.35 and at most 1.65 MHz | 1.4967 |  |  | met |
 <!-- end of results -->
 
 The jitter by source, the phase noise plot, the pin and register tables, power by block, area and the capture and hold range are in the datasheet, `doc/datasheet.md`, which names the run of every figure.
@@ -222,27 +222,27 @@ The `loop` bench finds its presets as the controller would: the band nearest 4.0
 
 Each bench runs on one thread at each corner, and signoff runs as many of them side by side as there are cores, starting them in the order of the rows; `make test` runs the two configurations at once, so their pools share the cores. The loop, model and jitter benches start some block runs of their own side by side, a quarter of the cores they may use at the most (`side_by_side` in `model/spice.py`), so on two cores they run them one after another. `.ci/run` prints the CPU time of everything it ran (user plus system, from the shell's own count) and, from `.ci/cpu_by_bench.py`, which samples `/proc` once a second beside the tests, the CPU-minutes of each bench run and fault. The sampler misses processes shorter than a second, so its sum is a little under the shell's, and the flow's tools, which work in the installed flow's folder, count under "other".
 
-The CPU-minutes below are the sampler's for the clean-clone CI run of 817667e on all eight cores, which took 37.2 minutes and 238.1 CPU-minutes, and the time-out is each bench's own limit a run.
+The CPU-minutes below are the sampler's for the clean-clone CI run of 15d89a9 on six of the eight cores (`taskset -c 2-7`, beside the two-core run of the same commit), which took 36.7 minutes and 188.5 CPU-minutes, and the time-out is each bench's own limit a run.
 
 | bench | kind | what it runs | tt | ss | ff | time-out |
 |---|---|---|---|---|---|---|
-| loop | command | presets (band by bisection, the ILFD code at the reset offset where one trial shows it locked, vctl), 90 reference cycles of the whole loop, then the model from the same start with the pump's charge table and capacitance and the VCO's vctl step | 14.56 | 13.58 | 16.18 | 80 |
-| coldstart | command | 16 bands at vmid with the ILFD at the reset offset, lock edges of the kept ILFD code (a second code's from a guess scaled from the first's), bank curve, hold, window thresholds and start runs, three cold starts with the controller in Icarus, then one slip and one fb stop in lock, and the last clean code of the trim's walk slipping every 20 and 40 cycles or stopping fb | 12.99 | 15.12 | 18.46 | 90 |
-| ilfd | command | the dcc's least input, the VCO driving the ILFD, slip-free codes at 4.0 GHz and the code past each end, lock range with both injection devices, each end bisected to 10 MHz from the search's bound, 61 ns trials at KLU and reltol 2e-3 | 9.05 | 7.75 | 7.16 | 70 |
-| model | command | kept band of each reference by bisection, its tuning near lock, pump, filter, vctl capacitance, reset pulse and divider delay, the pump's charge table and switched capacitance and the VCO's vctl step, bandwidth and margin | 5.14 | 4.73 | 5.67 | 30 |
-| cycles | command | band and vctl as the loop bench finds them, the ILFD code at the reset offset where one trial shows it locked, then ten cycles of the whole loop from each side of lock | 5.54 | 5.12 | 5.56 | 50 |
-| spur | command | PFD, pump and filter in lock at vctl 0.45 V, the locked vctl and 1.25 V, the worst lock run again at reltol 1e-4, Kvco from the vco bench's code | 4.46 | 4.34 | 4.59 | 35 |
-| jitter | command | the loop fitted as in the model bench, kicks into the running VCO and ILFD at four nodes, held-node `.noise` at 24 phases, `.noise` of the pump, filter, varactor bias and DCC and buffer, and the ILFD's swing at each reference | 10.36 | | | 40 |
-| ilfd (`escort_ilfd`) | command | the same bench in its `core` mode: the extracted core and its coil alone, driven by a sine at the VCO's least swing, the walk, the chosen code and its lock range | 3.02 | 3.47 | 2.48 | 25 |
-| dcc | deck | a 2 GHz sine with a 4 GHz term, 0.7 us at 0.22 V and 0.5 us at 0.1 V, integrator held then settled; eight mismatch samples at tt, 0.81 to 0.84 each | 0.92 | 0.78 | 0.90 | 20 |
-| settle | command | tuning and vctl charge on the oscillator, then transistor PFD, pump, filter and bias around the fitted VCO and dividers, 2 us | 2.43 | 2.21 | 2.45 | 20 |
-| vco | command | 16 bands at vctl 0.45, 0.85 and 1.25 V, Kvco and ripple through R3 and C3, vctl capacitance, device voltages | 1.84 | 1.67 | 2.07 | 25 |
-| pfd | deck | thirteen phase offsets from -600 to 600 ps and two fb stops, pfd driving the cp cell, both windows | 1.61 | 1.56 | 1.61 | 20 |
-| divider | deck | the divider chain at 0.1, 1.8, 2.0 and 2.1 GHz, 16 feedback periods each | 1.12 | 1.09 | 1.31 | 20 |
-| hold | deck | bias and filter loaded by the vco and ilfd cells (coils as their DC paths), vctl from 0 V and from vdd to vmid | 0.21 | 0.32 | 0.31 | 5 |
-| logic | command | 24 cocotb cases and a listed miss around the plant model, and the Icarus reset test, one run | 0.42 | | | 10 |
-| faults | | `lpf_r1_narrow_unit` (the model bench at tt), `pfd_reset_nor_long` (the pfd bench at every corner), `win_sampled_at_logic_clock` (the logic bench), one after another, and the drawn core's LVS fault | 9.5 in all | | | |
-| other | | the Python environment, the sizing tables, the GDS, the unit tests, both configurations' DRC, LVS and extraction, and the flow bench (the controller through the stock OpenROAD flow on 2 threads, timing at the slow and fast corners and power at typical, one run; about 11 CPU-minutes from the flow's own logs in the run of c140338) | 11.1 in all | | | 30 (flow) |
+| loop | command | presets (band by bisection, the ILFD code at the reset offset where one trial shows it locked, vctl), 90 reference cycles of the whole loop, then the model from the same start with the pump's charge table and capacitance and the VCO's vctl step | 10.74 | 9.67 | 12.36 | 80 |
+| coldstart | command | 16 bands at vmid with the ILFD at the reset offset, lock edges of the kept ILFD code (a second code's from a guess scaled from the first's), bank curve, hold, window thresholds and start runs, three cold starts with the controller in Icarus, then one slip and one fb stop in lock, and the last clean code of the trim's walk slipping every 20 and 40 cycles or stopping fb | 9.00 | 10.32 | 12.06 | 90 |
+| ilfd | command | the dcc's least input, the VCO driving the ILFD, slip-free codes at 4.0 GHz and the code past each end, lock range with both injection devices, each end bisected to 10 MHz from the search's bound, 61 ns trials at KLU and reltol 2e-3 | 5.26 | 4.43 | 4.26 | 70 |
+| model | command | kept band of each reference by bisection, its tuning near lock, pump, filter, vctl capacitance, reset pulse and divider delay, the pump's charge table and switched capacitance and the VCO's vctl step, bandwidth and margin | 3.41 | 3.09 | 3.90 | 30 |
+| cycles | command | band and vctl as the loop bench finds them, the ILFD code at the reset offset where one trial shows it locked, then ten cycles of the whole loop from each side of lock | 4.02 | 3.59 | 4.96 | 50 |
+| spur | command | PFD, pump and filter in lock at vctl 0.45 V, the locked vctl and 1.25 V, the worst lock run again at reltol 1e-4, Kvco from the vco bench's code | 4.76 | 4.77 | 5.57 | 35 |
+| jitter | command | the loop fitted as in the model bench, kicks into the running VCO and ILFD at four nodes, held-node `.noise` at 24 phases, `.noise` of the pump, filter, varactor bias and DCC and buffer, and the ILFD's swing at each reference | 7.02 | | | 40 |
+| ilfd (`escort_ilfd`) | command | the same bench in its `core` mode: the extracted core and its coil alone, driven by a sine at the VCO's least swing, the walk, the chosen code and its lock range | 0.78 | 0.81 | 0.69 | 25 |
+| dcc | deck | a 2 GHz sine with a 4 GHz term, 0.7 us at 0.22 V and 0.5 us at 0.1 V, integrator held then settled; eight mismatch samples at tt, 1.02 to 1.11 each | 1.03 | 0.93 | 1.22 | 20 |
+| settle | command | tuning and vctl charge on the oscillator, then transistor PFD, pump, filter and bias around the fitted VCO and dividers, 2 us | 1.93 | 1.74 | 2.37 | 20 |
+| vco | command | 16 bands at vctl 0.45, 0.85 and 1.25 V, Kvco and ripple through R3 and C3, vctl capacitance, device voltages | 1.08 | 0.93 | 1.15 | 25 |
+| pfd | deck | thirteen phase offsets from -600 to 600 ps and two fb stops, pfd driving the cp cell, both windows | 1.78 | 1.81 | 2.05 | 20 |
+| divider | deck | the divider chain at 0.1, 1.8, 2.0 and 2.1 GHz, 16 feedback periods each | 1.28 | 1.23 | 1.47 | 20 |
+| hold | deck | bias and filter loaded by the vco and ilfd cells (coils as their DC paths), vctl from 0 V and from vdd to vmid | 0.15 | 0.13 | 0.13 | 5 |
+| logic | command | 24 cocotb cases and a listed miss around the plant model, and the Icarus reset test, one run | 0.64 | | | 10 |
+| faults | | `lpf_r1_narrow_unit` (the model bench at tt), `pfd_reset_nor_long` (the pfd bench at every corner), `win_sampled_at_logic_clock` (the logic bench), one after another, and the drawn core's LVS fault | 9.3 in all | | | |
+| other | | the Python environment, the sizing tables, the GDS, the unit tests, both configurations' DRC, LVS and extraction, and the flow bench (the controller through the stock OpenROAD flow on 2 threads, timing at the slow and fast corners and power at typical, one run; about 11 CPU-minutes from the flow's own logs in the run of c140338) | 14.2 in all | | | 30 (flow) |
 
 We cut the CI's CPU from 281.3 CPU-minutes (the clean-clone CI run of c140338 today, 46.2 minutes on 8 cores beside other work, its own process tree counted by `/usr/bin/time`, benches sampled from `/proc` in the same way) to 232.1 without dropping a row, a corner, a mismatch sample or a fault:
 
@@ -264,4 +264,14 @@ A second round of cuts, counted as the clean-clone CI run of 8956d05 (36.5 minut
 | each end of the ILFD's lock range bisected from the search's bound (or the VCO's furthest setting) once the span's edge locks, in place of steps of 100 MHz a run: 23, 21 and 16 trials against 25, 20 and 19, ends within 4 MHz or the same bound (the ff high bound reads 4.520 against 4.486 GHz, the VCO's furthest setting) | ilfd, ilfd (`escort_ilfd`) | 33.7 | 32.9 |
 | the cold-start bench's second ILFD code bracketed from a guess scaled from the first code's edges, 10 and 5 trials at ss and ff against 11 and 7, edges within 6 MHz; the reset-pulse run at 5 ps in place of 2 ps, mean width within 0.15 ps at every corner; each tuning deck run once a bench | coldstart, model, loop, jitter | 48.3 (coldstart) | 46.6 (coldstart, with a third code measured at ff in that run) |
 
-Differences under about 1 CPU-minute a bench are within what the same work counts from run to run. What is left is as before: some 170 ILFD trials of 61 ns, the shared judge's length, and the whole loop's 780 ns at each corner. The CPU on eight cores is still over the 190 CPU-minutes aimed at; a clean clone of 0b3492c on two cores (`taskset -c 0,1`, empty HOME, nothing else running but `make capture` for its first 23 minutes) was still running its faults after 136 minutes and was stopped, so a machine of two cores would not land this tree; its rows had all been judged by then, with the same values as the eight-core run but the ff cold starts (16.9 to 17.6 us, two codes measured).
+Differences under about 1 CPU-minute a bench are within what the same work counts from run to run.
+
+A third cut, counted as the clean-clone CI run of 15d89a9 (36.7 minutes, 188.5 CPU-minutes on six cores beside the two-core run) against that of 817667e, each bench's figure the sum over its corners:
+
+| cut | bench | CPU-min before | after |
+|---|---|---|---|
+| the drawn ILFD core simulated with each transistor's parallel fingers joined into one instance (`layout/merge.py`, `make extracted`): Magic writes the core's 138 fingers as 138 transistors, more than half of those in an ILFD trial, and one trial of the coldstart bench took 12.3 s in place of 21.1 s over the same 12274 time points, with the same lock verdict and input frequency and the swing within 1 uV. `signoff sim` of the loop, coldstart, ilfd, cycles, model and spur benches at tt on ba7ce9a against the same on b980e58 read the same figures but lock error 6.39 against 6.45 ps, agreement 6.61 against 6.70 %, bandwidth 1.6629 against 1.6653 MHz at 125 MHz and the start time 169.8 against 169.9 ns, and the drawn core's own lock rows read the same at every corner | loop, coldstart, ilfd, model, cycles, jitter, vco, settle, ilfd (`escort_ilfd`) | 44.3, 46.6 (three codes measured at ff), 24.0, 15.5, 16.2, 10.4, 5.6, 7.1, 9.0 | 32.8, 31.4, 14.0, 10.4, 12.6, 7.0, 3.2, 6.0, 2.3 |
+
+Two more cuts were tried on that tree and dropped. The spur bench's accepted balance probe, which runs as long as the lock run, taken as the lock run in place of a run at the advance corrected by its residual: the spur at 1.25 V moved by 1.7 dB at tt and 0.9 dB at ff, and at tt the tight-tolerance run then differed from it by more than 2 dB (`signoff sim` of the bench at each corner), so the tone depends on that last half picosecond of balance. A lower placement density in the controller's flow (0.45 against 0.6), to shorten its detailed routing (7 CPU-minutes of its 11): the first routing iteration then left 1298 violations against 1039, so it was stopped.
+
+With the third cut, the clean clone of 15d89a9 on two cores (`taskset -c 0,1`, empty HOME; the six-core run of the same commit ran on the other cores for its first 37 minutes, then `make ilfd-schematic` and `make ilfd-single` for the datasheet) passed in 98.6 minutes and 191.9 CPU-minutes, its sampler giving 184.4, with the same values in every row as the six-core run. The clean clone of ba7ce9a, which joined the fingers in `signoff/escort.toml` only, ran green on all eight cores alone in 31.2 minutes and 198.6 CPU-minutes; its drawn-core configuration then took 9.4 CPU-minutes, and 2.3 with the fingers joined there too. What is left is as before: some 170 ILFD trials of 61 ns, now 12 to 18 s each, and the whole loop's 780 ns at each corner.

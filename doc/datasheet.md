@@ -2,9 +2,9 @@
 
 escort-lc is a 4.0 GHz integer-N LC PLL for a SKY130 1.8 V chip. It takes a 125 MHz CMOS reference and delivers a 2.0 GHz half-rate clock, corrected to 50% duty, to a serializer load of 100 fF plus 50 fF of wire. A controller at the reference divided by 4 calibrates the VCO band and the ILFD band at start-up and reports lock.
 
-<!-- source: written by doc/datasheet.py from the clean-clone CI run of 817667e -->
+<!-- source: written by doc/datasheet.py from the clean-clone CI run of 15d89a9 on six cores -->
 
-Every figure here comes from the clean-clone CI run of 817667e (`.ci/run`, which runs `signoff run` on `signoff/escort.toml` and `signoff/escort_ilfd.toml`, whole), called the CI run below, at the specification's three corners: tt (1.80 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low). The exceptions name their own runs: the crossing corners and the sections on runs outside CI, the extraction table, which sets `make ilfd-schematic` on 03c8341 beside the CI run, the block power (`make power`), the capture and hold range (`make capture`, the model with the controller) and the area of the blocks not yet drawn, which is estimated from their netlists.
+Every figure here comes from the clean-clone CI run of 15d89a9 on six cores (`.ci/run`, which runs `signoff run` on `signoff/escort.toml` and `signoff/escort_ilfd.toml`, whole), called the CI run below, at the specification's three corners: tt (1.80 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low). The exceptions name their own runs: the crossing corners and the sections on runs outside CI, the extraction table, which sets `make ilfd-schematic` on 15d89a9 beside the CI run, the block power (`make power`), the capture and hold range (`make capture`, the model with the controller) and the area of the blocks not yet drawn, which is estimated from their netlists.
 
 <!-- end of source -->
 
@@ -110,27 +110,27 @@ The register port is synchronous to clk_logic. Reset values are read from the RT
 
 ## Figures
 
-<!-- tables: written by doc/datasheet.py from the bench outputs of the clean-clone CI run of 817667e -->
+<!-- tables: written by doc/datasheet.py from the bench outputs of the clean-clone CI run of 15d89a9 on six cores -->
 
 ### Loop, model fitted at each corner (model)
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| bandwidth at 122.5, 125 and 127.5 MHz (MHz) | 1.67, 1.50, 1.78 | 1.67, 1.79, 1.71 | 0.95, 1.57, 1.67 | 0.85 to 2.6 |
-| phase margin at the same references (deg) | 53.5, 54.7, 52.6 | 52.5, 51.3, 52.2 | 52.7, 53.8, 53.5 | at least 50 |
-| cold start to lock at the same references (us) | 22.1, 19.3, 19.6 | 20.1, 17.9, 16.8 | 16.9, 16.2, 15.4 | at most 30 |
+| bandwidth at 122.5, 125 and 127.5 MHz (MHz) | 1.66, 1.50, 1.78 | 1.67, 1.79, 1.71 | 0.95, 1.57, 1.67 | 0.85 to 2.6 |
+| phase margin at the same references (deg) | 53.3, 54.6, 52.4 | 52.5, 51.3, 52.2 | 52.8, 53.9, 53.6 | at least 50 |
+| cold start to lock at the same references (us) | 22.1, 19.3, 19.6 | 20.1, 17.9, 16.8 | 17.6, 16.9, 17.1 | at most 30 |
 | VCO bands whose ILFD misses lock at the reset offset, of 16 | 0 | 7 | 0 | 0 (own row) |
 | one ILFD slip in lock sets lol, 125 MHz (1 yes) | 1 | 1 | 1 | 1 (own row) |
 | last clean code of the upward walk, slipping every 20 and every 40 cycles, rejected (1 both) | 1 | 1 | 1 | 1 (own row) |
 | fb stopped in lock with both flags low sets lol, 125 MHz (1 yes) | 1 | 1 | 1 | 1 (own row) |
 | last clean code of the upward walk, stopping fb, rejected (1 yes) | 1 | 1 | 1 | 1 (own row) |
-| measured ILFD window of the kept code, in codes | 9 | 5 | 9 |  |
+| measured ILFD window of the kept code, in codes | 9 | 5 | 10 |  |
 | win and win_narrow thresholds in the fit (ps) | 422, 133 | 547, 148 | 336, 117 |  |
 | hold resistance fitted to the hold run (kohm) | 3.35 | 4.74 | 2.32 |  |
-| start from bias_en to a running divider (ns) | 170 | 315 | 112 |  |
-| Kvco at the locked vctl, 125 MHz (MHz/V) | 141.4 | 187.0 | 141.1 |  |
+| start from bias_en to a running divider (ns) | 170 | 249 | 112 |  |
+| Kvco at the locked vctl, 125 MHz (MHz/V) | 141.4 | 187.0 | 141.0 |  |
 | pump current at the locked vctl (uA) | 157.0 | 124.9 | 194.7 |  |
-| C3 with the VCO's vctl capacitance (pF) | 0.895 | 0.909 | 0.848 |  |
+| C3 with the VCO's vctl capacitance (pF) | 0.896 | 0.909 | 0.846 |  |
 | PFD reset pulse in the fit (ps) | 95 | 112 | 74 |  |
 
 ### Cold start by phase (model, with the controller)
@@ -145,20 +145,20 @@ The `coldstart` bench times each cold start at the controller's state changes: t
 | ss | 122.5 | 1.37 | 7.90 | 10.19 | 0.59 | 20.05 | 4, 2 |
 | ss | 125.0 | 1.34 | 6.62 | 8.32 | 1.60 | 17.88 | 3, 2 |
 | ss | 127.5 | 1.31 | 8.69 | 6.02 | 0.75 | 16.77 | 3, 2 |
-| ff | 122.5 | 1.37 | 9.04 | 5.88 | 0.59 | 16.88 | 3, 1 |
-| ff | 125.0 | 1.34 | 8.86 | 5.44 | 0.58 | 16.22 | 2, 1 |
-| ff | 127.5 | 1.31 | 8.69 | 4.83 | 0.56 | 15.39 | 1, 1 |
+| ff | 122.5 | 1.37 | 9.04 | 6.63 | 0.59 | 17.63 | 4, 1 |
+| ff | 125.0 | 1.34 | 8.86 | 6.14 | 0.58 | 16.92 | 3, 1 |
+| ff | 127.5 | 1.31 | 8.69 | 6.53 | 0.56 | 17.09 | 2, 1 |
 
 ### Capture and hold range (model, with the controller)
 
-`doc/capture.py` (`make capture`) runs the controller in Icarus around the plant fitted at each corner by the `coldstart` bench of the clean-clone CI run of 817667e, from its `fit.json`, as that bench runs its cold starts. Its 16 bands are the band table at vmid with the shape of the band measured over vctl, so the curves stop at the fit's grid, 0.30 to 1.40 V. A reference is acquired when the cold start ends locked without cal_fail. References were tried every 1 MHz out from 125 MHz, and each edge was bisected to 0.125 MHz; a reference acquired again past the first miss would not be seen.
+`doc/capture.py` (`make capture`) runs the controller in Icarus around the plant fitted at each corner by the `coldstart` bench of the clean-clone CI run of 15d89a9 on six cores, from its `fit.json`, as that bench runs its cold starts. Its 16 bands are the band table at vmid with the shape of the band measured over vctl, so the curves stop at the fit's grid, 0.30 to 1.40 V. A reference is acquired when the cold start ends locked without cal_fail. References were tried every 1 MHz out from 125 MHz, and each edge was bisected to 0.125 MHz; a reference acquired again past the first miss would not be seen.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | lowest reference acquired (MHz), its VCO band and locked vctl | 112.500 (band 15, 0.669 V) | 118.500 (band 8, 0.657 V) | 116.375 (band 15, 0.649 V) |
 | next reference tried below it (MHz), and what the controller did | 112.375, cal_fail, the kept band beyond reach (fail_reach) | 118.375, cal_fail, fb missing in a band count (fail_fb) | 116.250, cal_fail, the kept band beyond reach (fail_reach) |
-| highest reference acquired (MHz), its VCO band and locked vctl | 137.000 (band 0, 1.139 V) | 129.625 (band 2, 0.928 V) | 127.875 (band 7, 1.011 V) |
-| next reference tried above it (MHz), and what the controller did | 137.125, cal_fail, the kept band beyond reach (fail_reach) | 129.750, cal_fail, no quiet ILFD code (fail_ilfd) | 128.000, cal_fail, no quiet ILFD code (fail_ilfd) |
+| highest reference acquired (MHz), its VCO band and locked vctl | 137.000 (band 0, 1.139 V) | 129.625 (band 2, 0.928 V) | 135.875 (band 2, 1.035 V) |
+| next reference tried above it (MHz), and what the controller did | 137.125, cal_fail, the kept band beyond reach (fail_reach) | 129.750, cal_fail, no quiet ILFD code (fail_ilfd) | 136.000, cal_fail, no quiet ILFD code (fail_ilfd) |
 
 For the hold range each run calibrates at 125 MHz on one fit and then moves the plant's tuning curves and ILFD windows to another's in 100 equal steps, 2 us apart, with recal_enable low. Lock is lost when lol rises or locked falls, and in every run that lost lock here vctl had run past the end of the fitted curve. The degrees are read as linear between the two fits' temperatures. The pump is specified from 0.45 to 1.25 V; the model's pump keeps its measured current to 1.40 V, so lock holds a little past that range.
 
@@ -170,69 +170,69 @@ Between corners the fits also differ in process, supply and passives (the MIMs b
 | tt (27 C) to ff (-40 C) | 6, 6, 0.794 V | 3.6 C (35 %) | -1.8 C (43 %) |
 | ss (125 C) to tt (27 C) | 4, 5, 0.718 V | 82.9 C (43 %) | 70.1 C (56 %) |
 | ss (125 C) to ff (-40 C) | 4, 5, 0.718 V | 92 C (20 %) | 80.4 C (27 %) |
-| ff (-40 C) to tt (27 C) | 9, 12, 0.974 V | -14.5 C (38 %) | -2.5 C (56 %) |
-| ff (-40 C) to ss (125 C) | 9, 12, 0.974 V | -7 C (20 %) | 6.2 C (28 %) |
+| ff (-40 C) to tt (27 C) | 9, 11, 0.974 V | -14.5 C (38 %) | -2.5 C (56 %) |
+| ff (-40 C) to ss (125 C) | 9, 11, 0.974 V | -7 C (20 %) | 6.2 C (28 %) |
 
-For temperature alone the tt fit's bands are moved by the shift of each band that the `vco` bench measures at tt process between 27 C (the clean-clone CI run of 817667e) and the other temperature (`signoff sim signoff/escort.toml vco --corner tt --at temp=-40,125` outside CI, on netlists identical to the CI run's, VCO schematic with the extracted ILFD core), at vctl 0.45, 0.85 and 1.25 V and carried flat beyond them. The ILFD windows keep their tt values, because the ILFD was not run at those temperatures, and the ss and ff processes were not run at other temperatures.
+For temperature alone the tt fit's bands are moved by the shift of each band that the `vco` bench measures at tt process between 27 C (the clean-clone CI run of 15d89a9 on six cores) and the other temperature (`signoff sim signoff/escort.toml vco --corner tt --at temp=-40,125` outside CI, on netlists identical to the CI run's, VCO schematic with the extracted ILFD core), at vctl 0.45, 0.85 and 1.25 V and carried flat beyond them. The ILFD windows keep their tt values, because the ILFD was not run at those temperatures, and the ss and ff processes were not run at other temperatures.
 
 | calibrated at, moved toward | band shift over vctl and bands (MHz) | VCO band, ILFD code and vctl at calibration | vctl leaves 0.45 to 1.25 V at | lock lost at |
 |---|---|---|---|---|
-| tt, 27 C to -40 C | -16 to -0.7 | 6, 6, 0.794 V | not left | held to -40 C (vctl 0.881 V) |
-| tt, 27 C to 125 C | 15.7 to 31.7 | 6, 6, 0.794 V | not left | held to 125 C (vctl 0.637 V) |
+| tt, 27 C to -40 C | -16 to -0.9 | 6, 6, 0.794 V | not left | held to -40 C (vctl 0.881 V) |
+| tt, 27 C to 125 C | 15.7 to 31.7 | 6, 6, 0.794 V | not left | held to 125 C (vctl 0.638 V) |
 
 ### Loop on transistors (schematic, with the extracted ILFD core)
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
 | VCO band, ILFD code and vctl preset | 6, 6, 0.798 V | 4, 4, 0.713 V | 9, 9, 0.964 V | loop |
-| phase error at the first edge after the pump is enabled (ps) | 851.1 | 849.8 | 852.2 | loop |
+| phase error at the first edge after the pump is enabled (ps) | 851.1 | 849.9 | 852.1 | loop |
 | reference cycles run closed | 90 | 90 | 90 | loop |
 | cycle from which the phase error stays under 25 ps | 57 | 40 | 73 | loop |
-| largest phase error over the last 16 cycles (ps) | 6.5 | 6.9 | 22.1 | loop |
+| largest phase error over the last 16 cycles (ps) | 6.4 | 6.9 | 22.3 | loop |
 | supply power in lock, DCC and buffer included (mW) | 19.3 | 15.3 | 24.0 | loop |
 | clk2g duty cycle over the last 16 cycles (%) | 50.55 | 50.34 | 50.69 | loop |
-| vctl at the end (V) | 0.754 | 0.737 | 0.912 | loop |
-| model against transistors, largest difference in % of the start error | 6.7 | 6.3 | 4.7 | loop |
-| loop bandwidth of the model fitted from the run's preset (MHz) | 1.497 | 1.788 | 1.558 | loop |
-| its phase margin (deg) | 54.6 | 51.2 | 52.5 | loop |
-| bandwidth of the linear loop fitted to the transistor transient (MHz) | 1.472 | 1.717 | 1.487 | loop |
-| 125 MHz on vctl over the last 20 cycles (uV) | 1051.2 | 513.2 | 1787.8 | loop |
+| vctl at the end (V) | 0.754 | 0.737 | 0.913 | loop |
+| model against transistors, largest difference in % of the start error | 6.6 | 6.3 | 4.7 | loop |
+| loop bandwidth of the model fitted from the run's preset (MHz) | 1.496 | 1.787 | 1.559 | loop |
+| its phase margin (deg) | 54.6 | 51.2 | 52.6 | loop |
+| bandwidth of the linear loop fitted to the transistor transient (MHz) | 1.472 | 1.717 | 1.488 | loop |
+| 125 MHz on vctl over the last 20 cycles (uV) | 1050.7 | 513.3 | 1798.4 | loop |
 | reference spur at the VCO that it implies (dBc) | -64.5 | -68.3 | -59.9 | loop |
-| reference spur at clk2g from its edges (dBc) | -71.0 | -75.8 | -67.2 | loop |
+| reference spur at clk2g from its edges (dBc) | -70.9 | -75.8 | -67.1 | loop |
 | feedback periods not 32 VCO cycles, ten cycles each side of lock | 0 | 0 | 0 | cycles |
 | correction sign, worse of both sides | 1 | 1 | 1 | cycles |
-| settling run with behavioural VCO and dividers, last 16 cycles (ps) | 16.6 | 22.2 | 14.7 | settle |
-| start error of that run (ps) | 802.9 | 804.1 | 802.2 | settle |
+| settling run with behavioural VCO and dividers, last 16 cycles (ps) | 16.5 | 22.9 | 14.7 | settle |
+| start error of that run (ps) | 802.9 | 804.1 | 802.3 | settle |
 
-The reference spur of the IP is the whole loop's: -64.5, -68.3, -59.9 dBc at the VCO (tt, ss, ff), from the 125 MHz tone on vctl over the loop run's last 20 reference cycles and the tuning slope there, and -71.0, -75.8, -67.2 dBc at clk2g from its rising edges. The spur bench reads -93.3, -96.2, -93.8 dBc, because its VCO does not run. The running VCO's varactors draw a DC current from vctl, which the pump makes up with a net up charge at each reference edge, and the ripple that charge leaves on vctl modulates the VCO; clk2g's edges carry the modulation that the vctl tone implies.
+The reference spur of the IP is the whole loop's: -64.5, -68.3, -59.9 dBc at the VCO (tt, ss, ff), from the 125 MHz tone on vctl over the loop run's last 20 reference cycles and the tuning slope there, and -70.9, -75.8, -67.1 dBc at clk2g from its rising edges. The spur bench reads -93.3, -96.3, -93.7 dBc, because its VCO does not run. The running VCO's varactors draw a DC current from vctl, which the pump makes up with a net up charge at each reference edge, and the ripple that charge leaves on vctl modulates the VCO; clk2g's edges carry the modulation that the vctl tone implies.
 
 ### Blocks (the ILFD core extracted, the other blocks schematic)
 
 | block | figure | tt | ss | ff |
 |---|---|---|---|---|
 | vco | coverage (GHz) | 3.585 to 4.413 | 3.468 to 4.313 | 3.714 to 4.516 |
-| vco | smallest overlap of adjacent bands (% of step) | 128.5 | 127.4 | 115.7 |
+| vco | smallest overlap of adjacent bands (% of step) | 128.6 | 127.4 | 116.2 |
 | vco | band nearest 4.0 GHz at vmid, and its frequency (GHz) | 6, 4.004 | 4, 4.022 | 9, 3.981 |
-| vco | Kvco near lock through R3 and C3 (MHz/V) | 156.2 | 186.7 | 141.3 |
-| vco | 8 GHz ripple on vctl (mV) | 44.6 | 34.2 | 62.9 |
-| vco | capacitance at vctl, tank oscillating (fF) | 681 | 673 | 623 |
+| vco | Kvco near lock through R3 and C3 (MHz/V) | 158.0 | 187.1 | 139.5 |
+| vco | 8 GHz ripple on vctl (mV) | 45.1 | 34.2 | 62.0 |
+| vco | capacitance at vctl, tank oscillating (fF) | 682 | 672 | 617 |
 | vco | largest voltage across two terminals, every band, vctl 0.45 to 1.25 V (V) | 1.800 | 1.710 | 1.890 |
 | vco | supply power (mW) | 6.60 | 5.14 | 8.23 |
 | ilfd (extracted) | VCO code and ILFD code chosen at 4.0 GHz | 6, 5 | 4, 4 | 9, 7 |
 | ilfd (extracted) | slip-free codes at 4.0 GHz | 1 to 10 | 2 to 6 | 0 to 15 |
 | ilfd (extracted) | slip-free input range, both injection devices (GHz) | at least 3.706 to 4.416 (the high end is the search's bound) | at least 3.808 to 4.314 (the high end is the search's bound) | at least 3.717 to 4.520 (both ends are the search's bound) |
 | ilfd (extracted) | swing of that code at the low and high end of its range (V) | 0.081, 0.234 | 0.103, 0.126 | 0.193, 0.169 |
-| ilfd (extracted) | one code past each end of the slip-free run | low: code 0 runs, 3425.0 slips/us at 0.002 V, high: code 11 runs, 0.0 slips/us at 0.051 V | low: code 1 stops, high: code 7 runs, 1900.0 slips/us at 0.015 V | low: bank end, high: bank end |
-| ilfd (extracted) | fb step between codes at the run's ends, and over the run (ps) | 17.2, 53.0 | 22.4, 46.2 | 37.5, 85.9 |
+| ilfd (extracted) | one code past each end of the slip-free run | low: code 0 runs, 3425.0 slips/us at 0.002 V, high: code 11 runs, 0.0 slips/us at 0.051 V | low: code 1 stops, high: code 7 runs, 1975.0 slips/us at 0.015 V | low: bank end, high: bank end |
+| ilfd (extracted) | fb step between codes at the run's ends, and over the run (ps) | 17.2, 53.1 | 22.4, 46.2 | 37.5, 85.9 |
 | ilfd (extracted) | dcc's least input, corrector held (V) | 0.060 | 0.100 | 0.030 |
 | ilfd (extracted) | injection devices' mean Vgs (V), a mean at the tank's swing taken at 5 ps and reltol 2e-3, which moved from 0.618 to 0.671 V at tt with reltol 1e-3 to 2e-3, so not shown to hold at half the step | 0.671 | 0.608 | 0.756 |
 | ilfd (extracted) | largest voltage across two terminals (V) | 1.800 | 1.710 | 1.890 |
 | ilfd (extracted) | output swing, peak each side (V) | 0.265 | 0.252 | 0.218 |
 | ilfd (extracted) | supply power (mW) | 8.17 | 6.24 | 10.56 |
-| spur | reference spur at the VCO, worst of vctl 0.45 V, lock and 1.25 V (dBc) | -93.3 | -96.2 | -93.8 |
-| spur | that spur at reltol 1e-3 and 1e-4, and resolved (1) or a bound (0) | -94.2, -93.3, 1.0 | -96.2, -96.2, 1.0 | -94.0, -93.8, 1.0 |
-| spur | static phase offset at the locked vctl (ps) | 1.2 | -1.2 | 7.8 |
-| cp | up and down current at the locked vctl (uA) | 156.6, 157.4 | 125.1, 124.8 | 193.5, 195.8 |
+| spur | reference spur at the VCO, worst of vctl 0.45 V, lock and 1.25 V (dBc) | -93.3 | -96.3 | -93.7 |
+| spur | that spur at reltol 1e-3 and 1e-4, and resolved (1) or a bound (0) | -94.3, -93.3, 1.0 | -96.3, -96.3, 1.0 | -93.9, -93.7, 1.0 |
+| spur | static phase offset at the locked vctl (ps) | 1.3 | -1.2 | 7.7 |
+| cp | up and down current at the locked vctl (uA) | 156.6, 157.4 | 125.1, 124.8 | 193.6, 195.8 |
 | cp | up and down mismatch at vctl 0.45 and 1.25 V (%) | 0.4 to -1.4 | 0.9 to -1.2 | 0.2 to -1.7 |
 | dcc | duty cycle, integrator settled, worse of 0.22 and 0.1 V input (%) | 50.36 | 49.94 | 50.60 |
 | dcc | correction of a 56% input at 0.22 V and 0.1 V (%) | 0.68, 2.43 | 0.87, 6.12 | 1.27, -0.03 |
@@ -263,29 +263,29 @@ Area 32749 um2 (`ilfd.area_um2`), extracted wiring capacitance 1507 fF (`ilfd.wi
 | swing of that code at the low and high end of its range (V) | 0.071, 0.152 | 0.144, 0.230 | 0.097, 0.147 |  |
 | swing at 4.0 GHz, chosen code (V) | 0.281 | 0.333 | 0.169 |  |
 
-Each injection device alone, from the clean-clone CI run of c140338. It runs outside CI now (`make ilfd-single`).
+Each injection device alone, from `make ilfd-single` on 15d89a9. It runs outside CI now (`make ilfd-single`).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| ILFD code chosen at 4.0 GHz | not printed | not printed | not printed |
-| slip-free input range with the tank device alone, the tap device's gate at vinj without drive, 0.1 GHz steps (GHz) | not printed | not printed | not printed |
-| the same with the tap device alone, the tank device's gate at vinj without drive (GHz) | not printed | not printed | not printed |
-| swing at 4.0 GHz with the tank device alone and with the tap device alone (V) | not printed, not printed | not printed, not printed | not printed, not printed |
+| ILFD code chosen at 4.0 GHz | 6 | 4 | 7 |
+| slip-free input range with the tank device alone, the tap device's gate at vinj without drive, 0.1 GHz steps (GHz) | at least 3.700 to 4.300 (both ends are the search's bound) | 3.900 to 4.200 | at least 3.700 to 4.300 (both ends are the search's bound) |
+| the same with the tap device alone, the tank device's gate at vinj without drive (GHz) | 4.000 to 4.150 | 4.000 to 4.100 | at least 4.000 to 4.300 (the high end is the search's bound) |
+| swing at 4.0 GHz with the tank device alone and with the tap device alone (V) | 0.281, 0.212 | 0.331, 0.250 | 0.163, 0.075 |
 
 ### The rows the extraction moves: schematic and extracted ILFD core
 
-Each cell gives the schematic figure (`make ilfd-schematic` on 03c8341) and then the extracted one (the clean-clone CI run of 03c8341).
+Each cell gives the schematic figure (`make ilfd-schematic` on 15d89a9) and then the extracted one (the clean-clone CI run of 15d89a9 on six cores).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | slip-free codes at 4.0 GHz | 3 to 13; 1 to 10 | 4 to 8; 2 to 6 | 0 to 15; 0 to 15 |
 | ILFD code chosen | 8, 5 | 6, 4 | 7, 7 |
-| lowest input locked, chosen code (GHz) | 3.657, 3.704 | 3.812, 3.808 | 3.755, 3.748 |
-| highest input locked, chosen code (GHz) | 4.378, 4.387 | 4.322, 4.264 | 4.471, 4.486 |
+| lowest input locked, chosen code (GHz) | 3.654, 3.706 | 3.820, 3.808 | 3.735, 3.717 |
+| highest input locked, chosen code (GHz) | 4.445, 4.416 | 4.315, 4.314 | 4.551, 4.520 |
 | ILFD output swing, peak each side (V) | 0.265, 0.265 | 0.243, 0.252 | 0.228, 0.218 |
 | ILFD supply power (mW) | 8.47, 8.17 | 6.49, 6.24 | 10.97, 10.56 |
-| swing of the chosen code at its range's low end (V) | 0.074, 0.075 | 0.104, 0.102 | 0.194, 0.198 |
-| swing of the chosen code at its range's high end (V) | 0.213, 0.244 | 0.102, 0.183 | 0.230, 0.178 |
+| swing of the chosen code at its range's low end (V) | 0.067, 0.081 | 0.126, 0.103 | 0.190, 0.193 |
+| swing of the chosen code at its range's high end (V) | 0.176, 0.234 | 0.115, 0.126 | 0.221, 0.169 |
 | VCO coverage, low end (GHz) | 3.600, 3.585 | 3.483, 3.468 | 3.730, 3.714 |
 | VCO coverage, high end (GHz) | 4.442, 4.413 | 4.340, 4.313 | 4.546, 4.516 |
 
@@ -360,22 +360,22 @@ series resistance of the core's tank wiring: 0.272 ohm at code 12 (code 0 0.122,
 
 ### Random jitter by source at tt (estimate)
 
-The jitter bench estimates the random jitter at clk2g at tt in the clean-clone CI run of 817667e, from simulated sensitivities and device noise (ngspice has no periodic noise analysis and its devices are silent in a transient). The VCO's phase response comes from 20 kicks of 10 fC a node (vco_p, vco_n, the tail and ilfd_p) into the oscillating VCO with its real loads, against an unkicked copy in the same transient; the device noise from `.noise` with those nodes held at their voltages at 24 phases of the ILFD's cycle, every device's generator weighted by the phase response of the nodes it reaches. The pump, the filter, the varactors' gate bias and the DCC and buffer each have their own `.noise` run, and the loop model fitted at tt shapes each line. The reference is taken as noiseless.
+The jitter bench estimates the random jitter at clk2g at tt in the clean-clone CI run of 15d89a9 on six cores, from simulated sensitivities and device noise (ngspice has no periodic noise analysis and its devices are silent in a transient). The VCO's phase response comes from 20 kicks of 10 fC a node (vco_p, vco_n, the tail and ilfd_p) into the oscillating VCO with its real loads, against an unkicked copy in the same transient; the device noise from `.noise` with those nodes held at their voltages at 24 phases of the ILFD's cycle, every device's generator weighted by the phase response of the nodes it reaches. The pump, the filter, the varactors' gate bias and the DCC and buffer each have their own `.noise` run, and the loop model fitted at tt shapes each line. The reference is taken as noiseless.
 
 | source | rms jitter at clk2g (ps), estimate |
 |---|---|
 | VCO devices, white (pair, tail, coil, bank, varactor and its bias network) | 0.187 |
-| VCO devices, flicker | 0.461 |
+| VCO devices, flicker | 0.462 |
 | bias (through the VCO's tail mirror and the pump's reference) | 0.418 |
-| pump current during the reset pulse | 0.159 |
+| pump current during the reset pulse | 0.158 |
 | filter R1 | 0.072 |
 | filter R3 | 0.043 |
 | ILFD (its phase against the VCO's, and its pull on the VCO) | 0.006 |
 | DCC, at the least ILFD swing of the three references | 0.353 |
 | output buffer, at the same swing | 0.013 |
-| total, 10 kHz to 50 MHz at clk2g | 0.761 |
+| total, 10 kHz to 50 MHz at clk2g | 0.762 |
 
-The lines are shaped by the loop that small noise sees. Within 20 ps of lock the pump's charge a cycle rises as 375.6 uA times the error, against its 157.0 uA of current, so that loop is 3.05 MHz wide with 40.2 degrees of margin. Shaped by the linear loop of the average current the total is 1.049 ps. The largest single lines (ps): VCO tail flicker 0.461, VCO bias white 0.412, dcc edge 0.353, VCO tail white 0.176, pump (pump current) 0.159, filter R1 0.072. The free-running VCO's phase noise from its own devices is -96.8 dBc/Hz at 1 MHz from 4.0 GHz, mostly the tail current's low-frequency noise turned into frequency through the mean of the tail's phase response. The DCC's share is 0.353 ps at 122.5 MHz, 0.311 ps at 125 MHz, 0.295 ps at 127.5 MHz, at the ILFD's swing and slope in each reference's band. A second method injects seeded `trrandom` currents, sized from `.noise` of the tank at its common mode, into both tank nodes of the free-running oscillator and grows the timing error over 1 to 16 cycles. It runs outside CI (`make jitter-random`, which also halves the kick at vco_p to show the response is linear); in the clean-clone CI run of c140338 its phase diffusion differed from the one the phase responses give by 0.83 dB, and the half kick gave 0.5001 of the phase step. A 125 MHz crystal reference of -120 dBc/Hz at 1 kHz, -140 at 10 kHz, -150 at 100 kHz and -155 from 1 MHz, multiplied by 16 and low-passed by the loop, would add 0.099 ps rms (in quadrature). The edge noise of the PFD and the dividers is not estimated.
+The lines are shaped by the loop that small noise sees. Within 20 ps of lock the pump's charge a cycle rises as 375.6 uA times the error, against its 157.0 uA of current, so that loop is 3.04 MHz wide with 40.1 degrees of margin. Shaped by the linear loop of the average current the total is 1.051 ps. The largest single lines (ps): VCO tail flicker 0.462, VCO bias white 0.413, dcc edge 0.353, VCO tail white 0.176, pump (pump current) 0.158, filter R1 0.072. The free-running VCO's phase noise from its own devices is -96.8 dBc/Hz at 1 MHz from 4.0 GHz, mostly the tail current's low-frequency noise turned into frequency through the mean of the tail's phase response. The DCC's share is 0.353 ps at 122.5 MHz, 0.311 ps at 125 MHz, 0.295 ps at 127.5 MHz, at the ILFD's swing and slope in each reference's band. A second method injects seeded `trrandom` currents, sized from `.noise` of the tank at its common mode, into both tank nodes of the free-running oscillator and grows the timing error over 1 to 16 cycles. It runs outside CI (`make jitter-random`, which also halves the kick at vco_p to show the response is linear); in the clean-clone CI run of c140338 its phase diffusion differed from the one the phase responses give by 0.83 dB, and the half kick gave 0.5001 of the phase step. A 125 MHz crystal reference of -120 dBc/Hz at 1 kHz, -140 at 10 kHz, -150 at 100 kHz and -155 from 1 MHz, multiplied by 16 and low-passed by the loop, would add 0.099 ps rms (in quadrature). The edge noise of the PFD and the dividers is not estimated.
 
 ### Controller
 
@@ -399,13 +399,13 @@ The controller through the stock OpenROAD flow on sky130hd (`flow` bench), route
 ### Notes
 
 - The first two tables hold model figures, fitted at each corner to block runs with the extracted ILFD core (the second with the controller in Icarus); the others are simulations, of the extracted ILFD core and the other blocks' schematics, except the agreement row, which compares the model with the transistor loop.
-- Extraction moved the ILFD's slip-free run at 4.0 GHz down by two codes (1 to 9 at tt, 1 to 5 at ss and 0 to 14 at ff, `signoff sim` of the ilfd bench on the tree of 844727f) and the VCO's bands down by about 20 MHz at tt (band 6 at vmid 3.982 GHz against 4.002, `signoff sim` of the vco bench with the re-centred ILFD and the former VCO MIMs). Magic puts 63.5 fF across a lone 26.83 um MIM unit on top of the kit's MIM model (4.4%, met4 over met3), which is most of the ILFD's shift. The ILFD's fixed MIM went from two halves of 17.6 um to 16.3 um and the VCO's fixed MIMs from 21.67 to 21.42 um, which put both back where the schematic had them then. The redrawn core's wider trunks and MIM straps add wiring capacitance again (1507 fF extracted against 1225 fF), so the table above, which sets the schematic run of 03c8341 (`make ilfd-schematic`) beside the CI run's extracted core, shows the extracted run two to three codes lower.
+- Extraction moved the ILFD's slip-free run at 4.0 GHz down by two codes (1 to 9 at tt, 1 to 5 at ss and 0 to 14 at ff, `signoff sim` of the ilfd bench on the tree of 844727f) and the VCO's bands down by about 20 MHz at tt (band 6 at vmid 3.982 GHz against 4.002, `signoff sim` of the vco bench with the re-centred ILFD and the former VCO MIMs). Magic puts 63.5 fF across a lone 26.83 um MIM unit on top of the kit's MIM model (4.4%, met4 over met3), which is most of the ILFD's shift. The ILFD's fixed MIM went from two halves of 17.6 um to 16.3 um and the VCO's fixed MIMs from 21.67 to 21.42 um, which put both back where the schematic had them then. The redrawn core's wider trunks and MIM straps add wiring capacitance again (1507 fF extracted against 1225 fF), so the table above, which sets the schematic run of 15d89a9 (`make ilfd-schematic`) beside the CI run's extracted core, shows the extracted run two to three codes lower.
 - At ss the low end of the chosen code's range, 3.808 GHz, locks with 0.104 V of swing against the dcc's least input of 0.100 V, and 3.800 GHz slips with 0.038 V; the high end there is the VCO's reach (4.264 GHz). The range search bisects to 10 MHz.
 - `loop_bandwidth_tt` reads the model's Kvco at the lock vctl from a tuning curve of three points (0.65, 0.85 and 1.05 V) joined by straight lines, so Kvco jumps from 141.5 to 169 MHz/V across 0.85 V in the CI run. Band 6 locks 125 MHz at 0.813 V, just under it. A parabola through the same points gives about 150 MHz/V there, and a bandwidth that scaled with Kvco would be near 1.59 MHz, so the row's margin at tt is about 4 % rather than the 9 % the table shows.
 - The `model` bench fits only what the loop gain needs, for the band that band search keeps at each reference. At ff the 122.5 MHz reference keeps band 10, which locks near 0.66 V where Kvco is about 79 MHz/V, so its bandwidth is the lowest of the table.
 - The `coldstart` bench fits what calibration needs. The ILFD windows come from the lock edges of the code that the trim keeps, bisected with the ilfd bench's judge and scaled to the other codes by the bank's measured free-running curve, and each band's 61 ns run at vmid with the ILFD at the reset offset, started from 200 mV as the ilfd bench's trials are, corrects them. The hold resistance, both window thresholds and the start time are measured at the corner too.
 - At ss the ILFD at the reset offset of 0 does not lock in VCO bands 9 to 15 (3.77 to 3.51 GHz at vmid), because its step of about 85 MHz of input a code runs ahead of the VCO's 41 to 45 MHz there. The bands that the three cold starts keep at ss (6, 4 and 3) lock, and every cold start locks, so calibration is not affected, but the row `ilfd_reset_offset` is missed at ss. At tt and ff every band locks at the reset offset. The band runs used to start from rest, and then band 15 at tt and band 12 at ff, still building in the judged window, were called unlocked; band search passes through band 12 at ff, and the cold starts at 122.5 and 125 MHz failed there on the fitted plant (the design failures' note "Cold starts lost at ff after the VCO trim"). Band search and the trim step the codes of tanks that run from the end of the controller's START state, so the runs now start as the ilfd bench's trials do; the start from rest is the start run's.
-- The capture range ends at tt where the kept band is beyond the VCO's reach at both ends (`fail_reach`). At ss it ends low where band search meets the bands in which the ILFD at the reset offset does not lock (`fail_fb`, the bands of `ilfd_reset_offset`), and at ss and ff it ends high where the trim finds no quiet ILFD code on the fitted windows (`fail_ilfd`), which scale one code's measured window by the bank's curve. The specification's 122.5 to 127.5 MHz lies inside at every corner.
+- The capture range ends at tt where the kept band is beyond the VCO's reach at both ends (`fail_reach`). At ss it ends low where band search meets the bands in which the ILFD at the reset offset does not lock (`fail_fb`, the bands of `ilfd_reset_offset`), and at ss and ff it ends high where the trim finds no quiet ILFD code on the fitted windows (`fail_ilfd`), which scale one code's measured window by the bank's curve. The specification's 122.5 to 127.5 MHz lies inside at every corner. The ff high end read 127.875 MHz on the fit of the CI run of 817667e, which measured a third ILFD code at ff, and 135.875 MHz on this run's fit of two codes: it rests on the scaled windows of the codes above the measured one, which the pending key `coldstart_window_at_reach` describes, so the ff figure is the fitted plant's, not a measured window's.
 - The whole-loop run holds 90 reference cycles: the slowest settling under 25 ps (cycle 69 at ff in the loop runs of 8cbedbf), 5 cycles of margin and the 16 judged cycles. When a closed run stalls at its first reference edge, it runs again with the reference train 1 ps later and then 1 ps earlier.
 - An ILFD range end written "at least" is where the bench's search stopped (3.55 to 4.45 GHz, or the VCO's reach), not a lock edge.
 - Each injection device alone is run in the `core` mode of `escort_ilfd`, on the extracted core driven by the sine at the VCO's least swing, with the other's gate kept at vinj through its resistor and its coupling MIM's input plate on vss, so the other device keeps its triode load and loses only its drive; each end is searched in 0.1 GHz steps, since no row reads them. At ss the tank device alone holds 3.85 to 4.20 GHz (3.80 and 4.30 GHz slip) and the tap device alone 4.00 to 4.10 GHz (3.90 and 4.20 GHz slip), where both hold 3.825 to 4.263 GHz. At the least drive the tank device carries the range, and the 0.1 GHz searches do not resolve what the tap device adds: both ends with both devices lie inside the tank device's own brackets (locked at 3.85, slipping at 3.80 GHz; locked at 4.20, slipping at 4.30 GHz), so at the low end, where `ilfd_lock_low` is set, the tap device adds at most 25 MHz over the tank device's last locked point, which sits on the row's 3.85 GHz. At tt the tank device alone holds 3.70 to 4.30 GHz (both its search's bounds) and the tap device alone 4.00 to 4.15 GHz; at ff the tank device alone reaches both bounds and the tap device alone 4.00 to at least 4.30 GHz, with 0.075 V of swing at 4.0 GHz against 0.169 V with both. Driven by the VCO in the full ilfd bench of the CI run of the code of 7d81ecd, the second injection moved the low end at ss by 92 MHz (tank device alone 3.900 to 4.226 GHz, tap device alone 3.977 to 4.100 GHz, both 3.808 GHz to at least 4.264 GHz), and at tt the tap device alone did not lock at 4.0 GHz.
@@ -513,11 +513,11 @@ The pfd bench, with its 250 ps offsets and its two fb stops, was run again at th
 - The computed wiring resistance in the coil model leaves out part of the core's loss: at ss the core extracted with resistance swings 8 % less near 4.0 GHz and 19 % less at 3.84 GHz than the capacitance-only core with that resistance, which every CI bench runs (`make ilfd-rc`, above).
 - The clean-clone CI run took more than the 45 minutes aimed at (see the README's run-time table): the jitter bench and the model runs that the loop, model and jitter benches now make run late in the pool.
 
-<!-- budget: written by doc/datasheet.py from the clean-clone CI run of 817667e -->
+<!-- budget: written by doc/datasheet.py from the clean-clone CI run of 15d89a9 on six cores -->
 
 ## Power by block
 
-`doc/power.py` (`make power`, outside CI) runs the loop bench's whole transistor loop at tt once more with every block of `escort_top` on its own supply source: the header and netlists of the `loop` bench of the clean-clone CI run of ce466f1 at tt, its preset (VCO band 6, ILFD code 5, vctl 0.8287 V) and its 90 closed reference cycles, each supply averaged over the last 16 as the bench's `power_mw` is (lock error 7.0 ps there). Schematics, with the extracted ILFD core. The block benches' own figures of the clean-clone CI run of 817667e are set beside them; each runs its block alone at its own operating point. The bias row includes the reference currents that the bias sends to the pump and the VCO.
+`doc/power.py` (`make power`, outside CI) runs the loop bench's whole transistor loop at tt once more with every block of `escort_top` on its own supply source: the header and netlists of the `loop` bench of the clean-clone CI run of ce466f1 at tt, its preset (VCO band 6, ILFD code 5, vctl 0.8287 V) and its 90 closed reference cycles, each supply averaged over the last 16 as the bench's `power_mw` is (lock error 7.0 ps there). Schematics, with the extracted ILFD core. The block benches' own figures of the clean-clone CI run of 15d89a9 on six cores are set beside them; each runs its block alone at its own operating point. The bias row includes the reference currents that the bias sends to the pump and the VCO.
 
 | block | in the locked loop (mW) | block bench at tt (mW) |
 |---|---|---|
@@ -532,11 +532,11 @@ The pfd bench, with its 250 ps offsets and its two fb stops, was run again at th
 | controller input loads on win, win_narrow and fb | 0.000 |  |
 | sum | 19.090 |  |
 
-The blocks add up to 19.090 mW against the 19.091 mW of that run's whole loop (`loop.power_mw`), 0.001 mW (0.003 %) less, so the split run repeats its operating point. In the clean-clone CI run of 817667e the whole loop draws 19.253 mW (row `power`). The blocks that a bench also prints (bias, vco, ilfd, dcc, dividers) draw 18.57 mW in the loop against 18.92 mW on their own benches, and the pfd, cp and lpf, which no bench prints, draw 0.52 mW. The controller is not in the transistor deck; the flow puts it at 2.20 mW at tt with a 125 MHz reference and its default activity (`flow` bench).
+The blocks add up to 19.090 mW against the 19.091 mW of that run's whole loop (`loop.power_mw`), 0.001 mW (0.003 %) less, so the split run repeats its operating point. In the clean-clone CI run of 15d89a9 on six cores the whole loop draws 19.253 mW (row `power`). The blocks that a bench also prints (bias, vco, ilfd, dcc, dividers) draw 18.57 mW in the loop against 18.92 mW on their own benches, and the pfd, cp and lpf, which no bench prints, draw 0.52 mW. The controller is not in the transistor deck; the flow puts it at 2.20 mW at tt with a 125 MHz reference and its default activity (`flow` bench).
 
 ## Area
 
-The ILFD core is drawn (`ilfd.area_um2` of `escort_ilfd` in the clean-clone CI run of 817667e) and the controller's standard-cell area comes from the stock OpenROAD flow (`flow` bench of the same run). Every other block is estimated by `doc/area.py` from the netlists of the clean-clone CI run of 817667e: a MOSFET counts its gate (w times l) and its drain and source areas, a MIM and a resistor their w times l, each times its multiplier, and the sum takes a layout factor of 1.3 on MIMs (plate spacing and straps) and 4 on transistors and resistors (guard rings, taps and local wiring). The same rule on the ILFD core's own schematic gives 8509 um2, against 32749 um2 drawn, because its tank trunks and mirrored floor plan take most of the core, so the VCO, an LC tank laid out the same way, takes the drawn core's ratio instead. Coils count their square outline, without a keep-out ring; the wiring between blocks and the pads are left out.
+The ILFD core is drawn (`ilfd.area_um2` of `escort_ilfd` in the clean-clone CI run of 15d89a9 on six cores) and the controller's standard-cell area comes from the stock OpenROAD flow (`flow` bench of the same run). Every other block is estimated by `doc/area.py` from the netlists of the clean-clone CI run of 15d89a9 on six cores: a MOSFET counts its gate (w times l) and its drain and source areas, a MIM and a resistor their w times l, each times its multiplier, and the sum takes a layout factor of 1.3 on MIMs (plate spacing and straps) and 4 on transistors and resistors (guard rings, taps and local wiring). The same rule on the ILFD core's own schematic gives 8509 um2, against 32749 um2 drawn, because its tank trunks and mirrored floor plan take most of the core, so the VCO, an LC tank laid out the same way, takes the drawn core's ratio instead. Coils count their square outline, without a keep-out ring; the wiring between blocks and the pads are left out.
 
 | block | area (um2) | source | how |
 |---|---|---|---|
@@ -556,7 +556,7 @@ The ILFD core is drawn (`ilfd.area_um2` of `escort_ilfd` in the clean-clone CI r
 
 ## Plots
 
-Every plot is drawn by `doc/plots.py` from the clean-clone CI run of 817667e, ngspice-45 with sky130A, except the layout.
+Every plot is drawn by `doc/plots.py` from the clean-clone CI run of 15d89a9 on six cores, ngspice-45 with sky130A, except the layout.
 
 - VCO tuning. Every band at vctl 0.45, 0.85 and 1.25 V at each corner (points), VCO schematic loaded by the extracted ILFD core (`vco` bench), with the `coldstart` bench's fitted curves (model, lines). The shaded band is 3.92 to 4.08 GHz, and the grey span the pump's 0.45 to 1.25 V.
 
@@ -574,7 +574,7 @@ Every plot is drawn by `doc/plots.py` from the clean-clone CI run of 817667e, ng
 
   ![Phase noise by source](phase_noise.png)
 
-- ILFD core layout. Drawn by `doc/layout_plot.py` at 7d81ecd, before the last change to `layout/` (fd5359b), so it may not show the present core, with the kit's KLayout colours: the 16 um tank trunks down both sides with the tap lines outside them, the coil pins at their top, the top source, the cross-coupled pair, the two fixed-MIM rows, the four bank bits from bit 3 down, the injection devices in their deep n-well on the axis with the coupling capacitors and gate resistors on either side, and the vlow divider.
+- ILFD core layout. Drawn by `doc/layout_plot.py` at 7d81ecd, before the last change to `layout/` (15d89a9), so it may not show the present core, with the kit's KLayout colours: the 16 um tank trunks down both sides with the tap lines outside them, the coil pins at their top, the top source, the cross-coupled pair, the two fixed-MIM rows, the four bank bits from bit 3 down, the injection devices in their deep n-well on the axis with the coupling capacitors and gate resistors on either side, and the vlow divider.
 
   ![ILFD core layout](ilfd_layout.png)
 
