@@ -15,7 +15,7 @@ controller (ref/4): vco_band, ilfd_band, cp_en, lpf_hold, bias_en, dcc_en <- cou
 
 The table is written by `doc/results.py` from the clean-clone CI run of commit 15d89a9 on 2026-12-23 (`.ci/run` with an empty HOME on six of the eight cores, `taskset -c 2-7`, while a second clean clone of the same commit ran on the other two), at the specification's three corners (tt 1.80 V 27 C; ss 1.71 V 125 C with res and cap high; ff 1.89 V -40 C with res and cap low). The ILFD core is drawn, and every bench that simulates it runs its extracted netlist (capacitance only, with each transistor's parallel fingers joined into one instance); the other blocks are simulations of their schematic netlists with junction areas and the estimated wire loads. signoff's `netlist` column reads "schematic" for every row, because each bench also simulates blocks that are not drawn. The `model` rows (bandwidth, phase margin) come from the loop model fitted at each corner to block runs of the same netlists, and the `coldstart` rows (lock time, cold-start count, bands locked at the reset offset, and the controller's answers to a slip or a stopped fb) from the controller in Icarus around the plant fitted the same way; the `flow` rows come from the controller's routed layout in the stock OpenROAD flow; `model_agreement` compares the model with the transistor loop. A row with several values at a corner (one for each reference, or the mismatch samples) shows their range.
 
-In that run `.ci/run` passed in 36.7 minutes and 188.5 CPU-minutes (user plus system of everything it ran). The clean clone of the same commit on two cores (`taskset -c 0,1`, empty HOME), started beside it, passed in 98.6 minutes and 191.9 CPU-minutes, with the same figures in every row: within the 110 minutes aimed at for a machine of two cores, and 1.9 CPU-minutes over the 190 aimed at. For its first hour the six-core run and then the datasheet's own runs worked on the other six cores, and a run's CPU time grows with the load beside it, so what the same commit counts on a two-core machine with nothing beside it is not measured; the CPU budget is therefore not shown met. The cut that brought the CPU from 238.1 CPU-minutes (817667e on eight cores) under 190 is that the benches simulate the drawn ILFD core with each transistor's parallel fingers joined into one instance, which Magic writes finger by finger (run-time section). `signoff/escort.toml` ended in SIGNOFF OPEN: every row it missed is in `signoff/pending`, `ilfd_run_inside_low` and `ilfd_run_inside_high` at ff and `ilfd_reset_offset` at ss, each with its three attempts recorded in files under `signoff/attempts/`, which the rows name as `out_of_reach`. Its three faults, `win_sampled_at_logic_clock`, `pfd_reset_nor_long` and `lpf_r1_narrow_unit`, were all caught. The random jitter at clk2g is 0.762 ps rms at tt, an estimate from simulated sensitivities and device noise with the reference taken as noiseless, against 1.5 ps (and the stretch row's 1.2); it moves between runs of the same tree (0.618 ps in the clean-clone run of c140338, review Y5). All nine cold starts locked, in 16.8 to 22.1 us, inside the 24 us of the own margin row `lock_time_margin` at every corner. `signoff/escort_ilfd.toml`, the drawn core alone, ended in SIGNOFF PASS: DRC, LVS, extraction, its fault `ilfd_injection_gate_via`, and its lock row on the extracted core driven by a sine at the VCO's least swing: 3.644 GHz to at least 4.450 GHz at tt, 3.822 to 4.263 GHz at ss and at least 3.550 to at least 4.450 GHz at ff, the same as on Magic's netlist as written in the run of 817667e. SIGNOFF OPEN is not a sign-off: only SIGNOFF PASS is signed off. No release run was made on this tree; the last, `signoff run --release` of `signoff/escort_ilfd.toml` on a clone of 7e08be4, ended in SIGNOFF PASS, and `signoff/escort.toml` is still open.
+In that run `.ci/run` passed in 36.7 minutes and 188.5 CPU-minutes (user plus system of everything it ran). The clean clone of the same commit on two cores (`taskset -c 0,1`, empty HOME), started beside it, passed in 98.6 minutes and 191.9 CPU-minutes, with the same figures in every row: within the 110 minutes aimed at for a machine of two cores, and 1.9 CPU-minutes over the 190 aimed at. For its first hour the six-core run and then the datasheet's own runs worked on the other six cores, and a run's CPU time grows with the load beside it, so what the same commit counts on a two-core machine with nothing beside it is not measured; the CPU budget is therefore not shown met. A clean clone of 8cdb8fb, which differs from 15d89a9 only in documents and in a make target outside CI, then ran green on all eight cores with nothing beside it in 30.3 minutes and 194.9 CPU-minutes, with the same values in every row but one ff phase margin (53.93 against 53.94 degrees, the model fit's run-to-run movement of review Y5). The cut that brought the CPU from 238.1 CPU-minutes (817667e on eight cores) to these figures is that the benches simulate the drawn ILFD core with each transistor's parallel fingers joined into one instance, which Magic writes finger by finger (run-time section). `signoff/escort.toml` ended in SIGNOFF OPEN: every row it missed is in `signoff/pending`, `ilfd_run_inside_low` and `ilfd_run_inside_high` at ff and `ilfd_reset_offset` at ss, each with its three attempts recorded in files under `signoff/attempts/`, which the rows name as `out_of_reach`. Its three faults, `win_sampled_at_logic_clock`, `pfd_reset_nor_long` and `lpf_r1_narrow_unit`, were all caught. The random jitter at clk2g is 0.762 ps rms at tt, an estimate from simulated sensitivities and device noise with the reference taken as noiseless, against 1.5 ps (and the stretch row's 1.2); it moves between runs of the same tree (0.618 ps in the clean-clone run of c140338, review Y5). All nine cold starts locked, in 16.8 to 22.1 us, inside the 24 us of the own margin row `lock_time_margin` at every corner. `signoff/escort_ilfd.toml`, the drawn core alone, ended in SIGNOFF PASS: DRC, LVS, extraction, its fault `ilfd_injection_gate_via`, and its lock row on the extracted core driven by a sine at the VCO's least swing: 3.644 GHz to at least 4.450 GHz at tt, 3.822 to 4.263 GHz at ss and at least 3.550 to at least 4.450 GHz at ff, the same as on Magic's netlist as written in the run of 817667e. SIGNOFF OPEN is not a sign-off: only SIGNOFF PASS is signed off. No release run was made on this tree; the last, `signoff run --release` of `signoff/escort_ilfd.toml` on a clone of 7e08be4, ended in SIGNOFF PASS, and `signoff/escort.toml` is still open.
 
 <!-- results: written by doc/results.py from a signoff run's spec/values.csv -->
 | row | limit | tt | ss | ff | status |
@@ -274,4 +274,4 @@ A third cut, counted as the clean-clone CI run of 15d89a9 (36.7 minutes, 188.5 C
 
 Two more cuts were tried on that tree and dropped. The spur bench's accepted balance probe, which runs as long as the lock run, taken as the lock run in place of a run at the advance corrected by its residual: the spur at 1.25 V moved by 1.7 dB at tt and 0.9 dB at ff, and at tt the tight-tolerance run then differed from it by more than 2 dB (`signoff sim` of the bench at each corner), so the tone depends on that last half picosecond of balance. A lower placement density in the controller's flow (0.45 against 0.6), to shorten its detailed routing (7 CPU-minutes of its 11): the first routing iteration then left 1298 violations against 1039, so it was stopped.
 
-With the third cut, the clean clone of 15d89a9 on two cores (`taskset -c 0,1`, empty HOME; the six-core run of the same commit ran on the other cores for its first 37 minutes, then `make ilfd-schematic` and `make ilfd-single` for the datasheet) passed in 98.6 minutes and 191.9 CPU-minutes, its sampler giving 184.4, with the same values in every row as the six-core run. The clean clone of ba7ce9a, which joined the fingers in `signoff/escort.toml` only, ran green on all eight cores alone in 31.2 minutes and 198.6 CPU-minutes; its drawn-core configuration then took 9.4 CPU-minutes, and 2.3 with the fingers joined there too. What is left is as before: some 170 ILFD trials of 61 ns, now 12 to 18 s each, and the whole loop's 780 ns at each corner.
+With the third cut, the clean clone of 15d89a9 on two cores (`taskset -c 0,1`, empty HOME; the six-core run of the same commit ran on the other cores for its first 37 minutes, then `make ilfd-schematic` and `make ilfd-single` for the datasheet) passed in 98.6 minutes and 191.9 CPU-minutes, its sampler giving 184.4, with the same values in every row as the six-core run. The clean clone of ba7ce9a, which joined the fingers in `signoff/escort.toml` only, ran green on all eight cores alone in 31.2 minutes and 198.6 CPU-minutes; its drawn-core configuration then took 9.4 CPU-minutes, and 2.3 with the fingers joined there too. 8cdb8fb, the same CI work, on all eight cores alone: green, 30.3 minutes and 194.9 CPU-minutes. What is left is as before: some 170 ILFD trials of 61 ns, now 12 to 18 s each, and the whole loop's 780 ns at each corner.
