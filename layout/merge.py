@@ -18,6 +18,9 @@ from pathlib import Path
 
 TRANSISTOR = re.compile(r"sky130_fd_pr__[np]fet_\w+")
 SIDES = (("ad", "pd"), ("as", "ps"))
+# what Magic writes for a sky130 transistor; any other parameter (nrd, sa, ...) could differ from
+# finger to finger and would be lost in the join, so it stops the script
+KNOWN = {"w", "l", "m", "nf", "ad", "as", "pd", "ps"}
 
 
 class Group:
@@ -66,6 +69,9 @@ def merge(lines):
             continue
         drain, gate, source, body, model = words[1:6]
         parameters = parameters_of(words[6:])
+        unknown = sorted(set(parameters) - KNOWN)
+        if unknown:
+            raise ValueError(f"{words[0]} has {', '.join(unknown)}, which a join of fingers would not keep")
         if "nf" in parameters and float(parameters["nf"]) != 1:
             raise ValueError(f"{words[0]} has nf={parameters['nf']}; Magic writes one finger an instance")
         key = (model, gate, body, frozenset((drain, source)), parameters["w"], parameters["l"])

@@ -59,3 +59,8 @@ def test_a_multi_finger_instance_is_refused():
 def test_a_parameter_without_a_value_is_refused():
     with pytest.raises(ValueError, match="key=value"):
         merge.merge(["X0 d g s b sky130_fd_pr__nfet_01v8 w=9 l"])
+
+
+def test_a_parameter_the_join_would_lose_is_refused():
+    with pytest.raises(ValueError, match="nrd"):
+        merge.merge(["X0 d g s b sky130_fd_pr__nfet_01v8 w=9 l=0.15 nrd=0.1"])
