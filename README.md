@@ -274,4 +274,4 @@ A third cut, counted as the clean-clone CI run of 15d89a9 (36.7 minutes, 188.5 C
 
 Two more cuts were tried on that tree and dropped. The spur bench's accepted balance probe, which runs as long as the lock run, taken as the lock run in place of a run at the advance corrected by its residual: the spur at 1.25 V moved by 1.7 dB at tt and 0.9 dB at ff, and at tt the tight-tolerance run then differed from it by more than 2 dB (`signoff sim` of the bench at each corner), so the tone depends on that last half picosecond of balance. A lower placement density in the controller's flow (0.45 against 0.6), to shorten its detailed routing (7 CPU-minutes of its 11): the first routing iteration then left 1298 violations against 1039, so it was stopped.
 
-With the third cut, the clean clone of 15d89a9 on two cores (`taskset -c 0,1`, empty HOME; the six-core run of the same commit ran on the other cores for its first 37 minutes, then `make ilfd-schematic` and `make ilfd-single` for the datasheet) passed in 98.6 minutes and 191.9 CPU-minutes, its sampler giving 184.4, with the same values in every row as the six-core run. The clean clone of ba7ce9a, which joined the fingers in `signoff/escort.toml` only, ran green on all eight cores alone in 31.2 minutes and 198.6 CPU-minutes; its drawn-core configuration then took 9.4 CPU-minutes, and 2.3 with the fingers joined there too. 8cdb8fb, the same CI work, on all eight cores alone: green, 30.3 minutes and 194.9 CPU-minutes. What is left is as before: some 170 ILFD trials of 61 ns, now 12 to 18 s each, and the whole loop's 780 ns at each corner.
+With the third cut, the clean clone of 15d89a9 on two cores (`taskset -c 0,1`, empty HOME; the six-core run of the same commit ran on the other cores for its first 37 minutes, then `make ilfd-schematic` and `make ilfd-single` for the datasheet) passed in 98.6 minutes and 191.9 CPU-minutes, its sampler giving 184.4, with the same values in every row as the six-core run. The clean clone of ba7ce9a, which joined the fingers in `signoff/escort.toml` only, ran green on all eight cores alone in 31.2 minutes and 198.6 CPU-minutes; its drawn-core configuration then took 9.4 CPU-minutes, and 2.3 with the fingers joined there too. 8cdb8fb, the same CI work, on all eight cores alone: green, 30.3 minutes and 194.9 CPU-minutes. 18c109a, whose only change to what CI runs is that `layout/merge.py` refuses a transistor parameter it could not keep (the joined netlist came out the same), on all eight cores alone: green, 28.7 minutes and 178.0 CPU-minutes, every value the same as the six-core run of 15d89a9. What is left is as before: some 170 ILFD trials of 61 ns, now 12 to 18 s each, and the whole loop's 780 ns at each corner.
