@@ -261,7 +261,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - CI needs about 276 CPU-minutes (clean-clone run of c140338), so on a machine of 2 cores it would take at least 138 minutes against the 120-minute limit.
      - high
      - ``.ci/run`` prints its CPU time and each bench's (``.ci/cpu_by_bench.py``). The single-injection runs and the jitter bench's two checks moved out of CI into make targets, the ilfd bench's trials run at the band runs' solver options, the cycles runs start at the reset code where it locks, the filter fault reruns the model bench at tt alone, and the benches' own side-by-side runs are sized from the cores they may use. Then the loop runs start at the reset code where one trial shows it locked, as the cycles runs do, the ilfd bench bisects each end of the lock range from the search's bound in place of stepping out 100 MHz a run, the cold-start bench guesses the second code's edges from the first code's, the reset-pulse run steps at 5 ps, and a bench runs each tuning deck once. Trials of 51 ns were tried and dropped, because they moved the ss low lock edge. Last, both configurations simulate the drawn core with each transistor's parallel fingers joined into one instance (``layout/merge.py``, ``make extracted``), because Magic writes its 138 fingers as 138 transistors: an ILFD trial took 42 % less CPU with the same figures, and DRC and LVS still judge the layout as Magic extracts it. What is left is the ILFD trials (61 ns each, the shared judge's length) and the whole loop's 780 ns at each corner.
-     - The clean-clone CI run of 03c8341: 232.1 CPU-minutes (281.3 for c140338 counted the same way), 46.5 minutes on six cores. The same tree on two cores (``taskset -c 0,1``, clean clone, beside it): green, 120.0 minutes and 235.1 CPU-minutes, over the 110 minutes aimed at, so Y7 stays open. On eight cores alone (16a0b82, documents only changed): 35.0 minutes, 238.3 CPU-minutes. 8956d05 on eight cores: 36.5 minutes, 251.8 CPU-minutes, the same values. 817667e on eight cores (clean clone, empty HOME): 37.2 minutes, 238.1 CPU-minutes, green. 0b3492c on two cores (``taskset -c 0,1``, clean clone, empty HOME): still running after 136 minutes, past the 120-minute limit, and stopped. ba7ce9a, with the fingers joined in ``signoff/escort.toml``, on eight cores alone: green, 31.2 minutes, 198.6 CPU-minutes. 15d89a9, with the fingers joined in both configurations, on six cores (``taskset -c 2-7``, clean clone, empty HOME) beside its own two-core run: green, 36.7 minutes, 188.5 CPU-minutes; on two cores (``taskset -c 0,1``, clean clone, empty HOME), the six-core run and then other runs on the other cores for its first hour: green, 98.6 minutes and 191.9 CPU-minutes, within the 110 minutes and 1.9 CPU-minutes over the 190 aimed at, so Y7 stays open until a two-core run with nothing beside it counts under 190. 8cdb8fb (documents only changed) on eight cores alone: green, 30.3 minutes, 194.9 CPU-minutes. 18c109a on eight cores alone: green, 28.7 minutes, 178.0 CPU-minutes. The README's run-time section lists each bench's CPU-minutes and each cut with its figures before and after.
+     - The clean-clone CI run of 03c8341: 232.1 CPU-minutes (281.3 for c140338 counted the same way), 46.5 minutes on six cores. The same tree on two cores (``taskset -c 0,1``, clean clone, beside it): green, 120.0 minutes and 235.1 CPU-minutes, over the 110 minutes aimed at, so Y7 stays open. On eight cores alone (16a0b82, documents only changed): 35.0 minutes, 238.3 CPU-minutes. 8956d05 on eight cores: 36.5 minutes, 251.8 CPU-minutes, the same values. 817667e on eight cores (clean clone, empty HOME): 37.2 minutes, 238.1 CPU-minutes, green. 0b3492c on two cores (``taskset -c 0,1``, clean clone, empty HOME): still running after 136 minutes, past the 120-minute limit, and stopped. ba7ce9a, with the fingers joined in ``signoff/escort.toml``, on eight cores alone: green, 31.2 minutes, 198.6 CPU-minutes. 15d89a9, with the fingers joined in both configurations, on six cores (``taskset -c 2-7``, clean clone, empty HOME) beside its own two-core run: green, 36.7 minutes, 188.5 CPU-minutes; on two cores (``taskset -c 0,1``, clean clone, empty HOME), the six-core run and then other runs on the other cores for its first hour: green, 98.6 minutes and 191.9 CPU-minutes, within the 110 minutes and 1.9 CPU-minutes over the 190 aimed at, so Y7 stays open until a two-core run with nothing beside it counts under 190. 8cdb8fb (documents only changed) on eight cores alone: green, 30.3 minutes, 194.9 CPU-minutes. 18c109a on eight cores alone: green, 28.7 minutes, 178.0 CPU-minutes. 173d434, the same CI work, on two cores (``taskset -c 0,1``, clean clone, empty HOME) with no other CI run beside it and single ngspice runs on up to four other cores: green, 86.7 minutes and 168.9 CPU-minutes, every value the same as the eight-core run of 18c109a, which meets both the 110 minutes and the 190 CPU-minutes. The README's run-time section lists each bench's CPU-minutes and each cut with its figures before and after.
    * - Y8
      - The cold start at 122.5 MHz at tt took 29.76 us against the 30 us row, because the trim walked a slip-free run of nine codes in trials of 20 and 48 reference cycles.
      - medium

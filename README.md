@@ -15,7 +15,7 @@ controller (ref/4): vco_band, ilfd_band, cp_en, lpf_hold, bias_en, dcc_en <- cou
 
 The table is written by `doc/results.py` from the clean-clone CI run of commit 15d89a9 on 2026-12-23 (`.ci/run` with an empty HOME on six of the eight cores, `taskset -c 2-7`, while a second clean clone of the same commit ran on the other two), at the specification's three corners (tt 1.80 V 27 C; ss 1.71 V 125 C with res and cap high; ff 1.89 V -40 C with res and cap low). The ILFD core is drawn, and every bench that simulates it runs its extracted netlist (capacitance only, with each transistor's parallel fingers joined into one instance); the other blocks are simulations of their schematic netlists with junction areas and the estimated wire loads. signoff's `netlist` column reads "schematic" for every row, because each bench also simulates blocks that are not drawn. The `model` rows (bandwidth, phase margin) come from the loop model fitted at each corner to block runs of the same netlists, and the `coldstart` rows (lock time, cold-start count, bands locked at the reset offset, and the controller's answers to a slip or a stopped fb) from the controller in Icarus around the plant fitted the same way; the `flow` rows come from the controller's routed layout in the stock OpenROAD flow; `model_agreement` compares the model with the transistor loop. A row with several values at a corner (one for each reference, or the mismatch samples) shows their range.
 
-In that run `.ci/run` passed in 36.7 minutes and 188.5 CPU-minutes (user plus system of everything it ran). The clean clone of the same commit on two cores (`taskset -c 0,1`, empty HOME), started beside it, passed in 98.6 minutes and 191.9 CPU-minutes, with the same figures in every row: within the 110 minutes aimed at for a machine of two cores, and 1.9 CPU-minutes over the 190 aimed at. For its first hour the six-core run and then the datasheet's own runs worked on the other six cores, and a run's CPU time grows with the load beside it, so what the same commit counts on a two-core machine with nothing beside it is not measured; the CPU budget is therefore not shown met. A clean clone of 8cdb8fb, which differs from 15d89a9 only in documents and in a make target outside CI, then ran green on all eight cores with nothing beside it in 30.3 minutes and 194.9 CPU-minutes, with the same values in every row but one ff phase margin (53.93 against 53.94 degrees, the model fit's run-to-run movement of review Y5). The cut that brought the CPU from 238.1 CPU-minutes (817667e on eight cores) to these figures is that the benches simulate the drawn ILFD core with each transistor's parallel fingers joined into one instance, which Magic writes finger by finger (run-time section). `signoff/escort.toml` ended in SIGNOFF OPEN: every row it missed is in `signoff/pending`, `ilfd_run_inside_low` and `ilfd_run_inside_high` at ff and `ilfd_reset_offset` at ss, each with its three attempts recorded in files under `signoff/attempts/`, which the rows name as `out_of_reach`. Its three faults, `win_sampled_at_logic_clock`, `pfd_reset_nor_long` and `lpf_r1_narrow_unit`, were all caught. The random jitter at clk2g is 0.762 ps rms at tt, an estimate from simulated sensitivities and device noise with the reference taken as noiseless, against 1.5 ps (and the stretch row's 1.2); it moves between runs of the same tree (0.618 ps in the clean-clone run of c140338, review Y5). All nine cold starts locked, in 16.8 to 22.1 us, inside the 24 us of the own margin row `lock_time_margin` at every corner. `signoff/escort_ilfd.toml`, the drawn core alone, ended in SIGNOFF PASS: DRC, LVS, extraction, its fault `ilfd_injection_gate_via`, and its lock row on the extracted core driven by a sine at the VCO's least swing: 3.644 GHz to at least 4.450 GHz at tt, 3.822 to 4.263 GHz at ss and at least 3.550 to at least 4.450 GHz at ff, the same as on Magic's netlist as written in the run of 817667e. SIGNOFF OPEN is not a sign-off: only SIGNOFF PASS is signed off. No release run was made on this tree; the last, `signoff run --release` of `signoff/escort_ilfd.toml` on a clone of 7e08be4, ended in SIGNOFF PASS, and `signoff/escort.toml` is still open.
+In that run `.ci/run` passed in 36.7 minutes and 188.5 CPU-minutes (user plus system of everything it ran). The clean clone of the same commit on two cores (`taskset -c 0,1`, empty HOME), started beside it, passed in 98.6 minutes and 191.9 CPU-minutes, with the same figures in every row: within the 110 minutes aimed at for a machine of two cores, and 1.9 CPU-minutes over the 190 aimed at. For its first hour the six-core run and then the datasheet's own runs worked on the other six cores, and a run's CPU time grows with the load beside it, so that run did not show the CPU budget met; a clean clone of 173d434, the same CI work as 18c109a, later did on two cores with no other CI run beside it, in 86.7 minutes and 168.9 CPU-minutes with the same figures in every row (run-time section). A clean clone of 8cdb8fb, which differs from 15d89a9 only in documents and in a make target outside CI, then ran green on all eight cores with nothing beside it in 30.3 minutes and 194.9 CPU-minutes, with the same values in every row but one ff phase margin (53.93 against 53.94 degrees, the model fit's run-to-run movement of review Y5). The cut that brought the CPU from 238.1 CPU-minutes (817667e on eight cores) to these figures is that the benches simulate the drawn ILFD core with each transistor's parallel fingers joined into one instance, which Magic writes finger by finger (run-time section). `signoff/escort.toml` ended in SIGNOFF OPEN: every row it missed is in `signoff/pending`, `ilfd_run_inside_low` and `ilfd_run_inside_high` at ff and `ilfd_reset_offset` at ss, each with its three attempts recorded in files under `signoff/attempts/`, which the rows name as `out_of_reach`. Its three faults, `win_sampled_at_logic_clock`, `pfd_reset_nor_long` and `lpf_r1_narrow_unit`, were all caught. The random jitter at clk2g is 0.762 ps rms at tt, an estimate from simulated sensitivities and device noise with the reference taken as noiseless, against 1.5 ps (and the stretch row's 1.2); it moves between runs of the same tree (0.618 ps in the clean-clone run of c140338, review Y5). All nine cold starts locked, in 16.8 to 22.1 us, inside the 24 us of the own margin row `lock_time_margin` at every corner. `signoff/escort_ilfd.toml`, the drawn core alone, ended in SIGNOFF PASS: DRC, LVS, extraction, its fault `ilfd_injection_gate_via`, and its lock row on the extracted core driven by a sine at the VCO's least swing: 3.644 GHz to at least 4.450 GHz at tt, 3.822 to 4.263 GHz at ss and at least 3.550 to at least 4.450 GHz at ff, the same as on Magic's netlist as written in the run of 817667e. SIGNOFF OPEN is not a sign-off: only SIGNOFF PASS is signed off. No release run was made on this tree; the last, `signoff run --release` of `signoff/escort_ilfd.toml` on a clone of 7e08be4, ended in SIGNOFF PASS, and `signoff/escort.toml` is still open.
 
 <!-- results: written by doc/results.py from a signoff run's spec/values.csv -->
 | row | limit | tt | ss | ff | status |
@@ -222,27 +222,27 @@ The `loop` bench finds its presets as the controller would: the band nearest 4.0
 
 Each bench runs on one thread at each corner, and signoff runs as many of them side by side as there are cores, starting them in the order of the rows; `make test` runs the two configurations at once, so their pools share the cores. The loop, model and jitter benches start some block runs of their own side by side, a quarter of the cores they may use at the most (`side_by_side` in `model/spice.py`), so on two cores they run them one after another. `.ci/run` prints the CPU time of everything it ran (user plus system, from the shell's own count) and, from `.ci/cpu_by_bench.py`, which samples `/proc` once a second beside the tests, the CPU-minutes of each bench run and fault. The sampler misses processes shorter than a second, so its sum is a little under the shell's, and the flow's tools, which work in the installed flow's folder, count under "other".
 
-The CPU-minutes below are the sampler's for the clean-clone CI run of 15d89a9 on six of the eight cores (`taskset -c 2-7`, beside the two-core run of the same commit), which took 36.7 minutes and 188.5 CPU-minutes, and the time-out is each bench's own limit a run.
+The CPU-minutes below are the sampler's for the clean-clone CI run of 173d434 on two of the eight cores (`taskset -c 0,1`, empty HOME), which took 86.7 minutes and 168.9 CPU-minutes (the sampler 161.4), while single ngspice runs of design work used up to four of the other cores, and the time-out is each bench's own limit a run.
 
 | bench | kind | what it runs | tt | ss | ff | time-out |
 |---|---|---|---|---|---|---|
-| loop | command | presets (band by bisection, the ILFD code at the reset offset where one trial shows it locked, vctl), 90 reference cycles of the whole loop, then the model from the same start with the pump's charge table and capacitance and the VCO's vctl step | 10.74 | 9.67 | 12.36 | 80 |
-| coldstart | command | 16 bands at vmid with the ILFD at the reset offset, lock edges of the kept ILFD code (a second code's from a guess scaled from the first's), bank curve, hold, window thresholds and start runs, three cold starts with the controller in Icarus, then one slip and one fb stop in lock, and the last clean code of the trim's walk slipping every 20 and 40 cycles or stopping fb | 9.00 | 10.32 | 12.06 | 90 |
-| ilfd | command | the dcc's least input, the VCO driving the ILFD, slip-free codes at 4.0 GHz and the code past each end, lock range with both injection devices, each end bisected to 10 MHz from the search's bound, 61 ns trials at KLU and reltol 2e-3 | 5.26 | 4.43 | 4.26 | 70 |
-| model | command | kept band of each reference by bisection, its tuning near lock, pump, filter, vctl capacitance, reset pulse and divider delay, the pump's charge table and switched capacitance and the VCO's vctl step, bandwidth and margin | 3.41 | 3.09 | 3.90 | 30 |
-| cycles | command | band and vctl as the loop bench finds them, the ILFD code at the reset offset where one trial shows it locked, then ten cycles of the whole loop from each side of lock | 4.02 | 3.59 | 4.96 | 50 |
-| spur | command | PFD, pump and filter in lock at vctl 0.45 V, the locked vctl and 1.25 V, the worst lock run again at reltol 1e-4, Kvco from the vco bench's code | 4.76 | 4.77 | 5.57 | 35 |
-| jitter | command | the loop fitted as in the model bench, kicks into the running VCO and ILFD at four nodes, held-node `.noise` at 24 phases, `.noise` of the pump, filter, varactor bias and DCC and buffer, and the ILFD's swing at each reference | 7.02 | | | 40 |
-| ilfd (`escort_ilfd`) | command | the same bench in its `core` mode: the extracted core and its coil alone, driven by a sine at the VCO's least swing, the walk, the chosen code and its lock range | 0.78 | 0.81 | 0.69 | 25 |
-| dcc | deck | a 2 GHz sine with a 4 GHz term, 0.7 us at 0.22 V and 0.5 us at 0.1 V, integrator held then settled; eight mismatch samples at tt, 1.02 to 1.11 each | 1.03 | 0.93 | 1.22 | 20 |
-| settle | command | tuning and vctl charge on the oscillator, then transistor PFD, pump, filter and bias around the fitted VCO and dividers, 2 us | 1.93 | 1.74 | 2.37 | 20 |
-| vco | command | 16 bands at vctl 0.45, 0.85 and 1.25 V, Kvco and ripple through R3 and C3, vctl capacitance, device voltages | 1.08 | 0.93 | 1.15 | 25 |
-| pfd | deck | thirteen phase offsets from -600 to 600 ps and two fb stops, pfd driving the cp cell, both windows | 1.78 | 1.81 | 2.05 | 20 |
-| divider | deck | the divider chain at 0.1, 1.8, 2.0 and 2.1 GHz, 16 feedback periods each | 1.28 | 1.23 | 1.47 | 20 |
-| hold | deck | bias and filter loaded by the vco and ilfd cells (coils as their DC paths), vctl from 0 V and from vdd to vmid | 0.15 | 0.13 | 0.13 | 5 |
-| logic | command | 24 cocotb cases and a listed miss around the plant model, and the Icarus reset test, one run | 0.64 | | | 10 |
-| faults | | `lpf_r1_narrow_unit` (the model bench at tt), `pfd_reset_nor_long` (the pfd bench at every corner), `win_sampled_at_logic_clock` (the logic bench), one after another, and the drawn core's LVS fault | 9.3 in all | | | |
-| other | | the Python environment, the sizing tables, the GDS, the unit tests, both configurations' DRC, LVS and extraction, and the flow bench (the controller through the stock OpenROAD flow on 2 threads, timing at the slow and fast corners and power at typical, one run; about 11 CPU-minutes from the flow's own logs in the run of c140338) | 14.2 in all | | | 30 (flow) |
+| loop | command | presets (band by bisection, the ILFD code at the reset offset where one trial shows it locked, vctl), 90 reference cycles of the whole loop, then the model from the same start with the pump's charge table and capacitance and the VCO's vctl step | 9.55 | 8.65 | 11.28 | 80 |
+| coldstart | command | 16 bands at vmid with the ILFD at the reset offset, lock edges of the kept ILFD code (a second code's from a guess scaled from the first's), bank curve, hold, window thresholds and start runs, three cold starts with the controller in Icarus, then one slip and one fb stop in lock, and the last clean code of the trim's walk slipping every 20 and 40 cycles or stopping fb | 8.05 | 8.85 | 10.70 | 90 |
+| ilfd | command | the dcc's least input, the VCO driving the ILFD, slip-free codes at 4.0 GHz and the code past each end, lock range with both injection devices, each end bisected to 10 MHz from the search's bound, 61 ns trials at KLU and reltol 2e-3 | 4.73 | 4.21 | 4.60 | 70 |
+| model | command | kept band of each reference by bisection, its tuning near lock, pump, filter, vctl capacitance, reset pulse and divider delay, the pump's charge table and switched capacitance and the VCO's vctl step, bandwidth and margin | 2.73 | 2.51 | 3.34 | 30 |
+| cycles | command | band and vctl as the loop bench finds them, the ILFD code at the reset offset where one trial shows it locked, then ten cycles of the whole loop from each side of lock | 4.19 | 3.58 | 4.46 | 50 |
+| spur | command | PFD, pump and filter in lock at vctl 0.45 V, the locked vctl and 1.25 V, the worst lock run again at reltol 1e-4, Kvco from the vco bench's code | 4.42 | 4.50 | 4.70 | 35 |
+| jitter | command | the loop fitted as in the model bench, kicks into the running VCO and ILFD at four nodes, held-node `.noise` at 24 phases, `.noise` of the pump, filter, varactor bias and DCC and buffer, and the ILFD's swing at each reference | 5.95 | | | 40 |
+| ilfd (`escort_ilfd`) | command | the same bench in its `core` mode: the extracted core and its coil alone, driven by a sine at the VCO's least swing, the walk, the chosen code and its lock range | 0.66 | 0.78 | 0.58 | 25 |
+| dcc | deck | a 2 GHz sine with a 4 GHz term, 0.7 us at 0.22 V and 0.5 us at 0.1 V, integrator held then settled; eight mismatch samples at tt, 0.84 to 0.89 each | 0.84 | 0.76 | 0.92 | 20 |
+| settle | command | tuning and vctl charge on the oscillator, then transistor PFD, pump, filter and bias around the fitted VCO and dividers, 2 us | 1.83 | 1.57 | 1.85 | 20 |
+| vco | command | 16 bands at vctl 0.45, 0.85 and 1.25 V, Kvco and ripple through R3 and C3, vctl capacitance, device voltages | 0.84 | 0.80 | 0.90 | 25 |
+| pfd | deck | thirteen phase offsets from -600 to 600 ps and two fb stops, pfd driving the cp cell, both windows | 1.82 | 1.66 | 1.86 | 20 |
+| divider | deck | the divider chain at 0.1, 1.8, 2.0 and 2.1 GHz, 16 feedback periods each | 1.31 | 1.17 | 1.27 | 20 |
+| hold | deck | bias and filter loaded by the vco and ilfd cells (coils as their DC paths), vctl from 0 V and from vdd to vmid | 0.14 | 0.16 | 0.12 | 5 |
+| logic | command | 24 cocotb cases and a listed miss around the plant model, and the Icarus reset test, one run | 0.49 | | | 10 |
+| faults | | `lpf_r1_narrow_unit` (the model bench at tt), `pfd_reset_nor_long` (the pfd bench at every corner), `win_sampled_at_logic_clock` (the logic bench), one after another, and the drawn core's LVS fault | 8.6 in all | | | |
+| other | | the Python environment, the sizing tables, the GDS, the unit tests, both configurations' DRC, LVS and extraction, and the flow bench (the controller through the stock OpenROAD flow on 2 threads, timing at the slow and fast corners and power at typical, one run; about 11 CPU-minutes from the flow's own logs in the run of c140338) | 12.6 in all | | | 30 (flow) |
 
 We cut the CI's CPU from 281.3 CPU-minutes (the clean-clone CI run of c140338 today, 46.2 minutes on 8 cores beside other work, its own process tree counted by `/usr/bin/time`, benches sampled from `/proc` in the same way) to 232.1 without dropping a row, a corner, a mismatch sample or a fault:
 
@@ -274,4 +274,4 @@ A third cut, counted as the clean-clone CI run of 15d89a9 (36.7 minutes, 188.5 C
 
 Two more cuts were tried on that tree and dropped. The spur bench's accepted balance probe, which runs as long as the lock run, taken as the lock run in place of a run at the advance corrected by its residual: the spur at 1.25 V moved by 1.7 dB at tt and 0.9 dB at ff, and at tt the tight-tolerance run then differed from it by more than 2 dB (`signoff sim` of the bench at each corner), so the tone depends on that last half picosecond of balance. A lower placement density in the controller's flow (0.45 against 0.6), to shorten its detailed routing (7 CPU-minutes of its 11): the first routing iteration then left 1298 violations against 1039, so it was stopped.
 
-With the third cut, the clean clone of 15d89a9 on two cores (`taskset -c 0,1`, empty HOME; the six-core run of the same commit ran on the other cores for its first 37 minutes, then `make ilfd-schematic` and `make ilfd-single` for the datasheet) passed in 98.6 minutes and 191.9 CPU-minutes, its sampler giving 184.4, with the same values in every row as the six-core run. The clean clone of ba7ce9a, which joined the fingers in `signoff/escort.toml` only, ran green on all eight cores alone in 31.2 minutes and 198.6 CPU-minutes; its drawn-core configuration then took 9.4 CPU-minutes, and 2.3 with the fingers joined there too. 8cdb8fb, the same CI work, on all eight cores alone: green, 30.3 minutes and 194.9 CPU-minutes. 18c109a, whose only change to what CI runs is that `layout/merge.py` refuses a transistor parameter it could not keep (the joined netlist came out the same), on all eight cores alone: green, 28.7 minutes and 178.0 CPU-minutes, every value the same as the six-core run of 15d89a9. What is left is as before: some 170 ILFD trials of 61 ns, now 12 to 18 s each, and the whole loop's 780 ns at each corner.
+With the third cut, the clean clone of 15d89a9 on two cores (`taskset -c 0,1`, empty HOME; the six-core run of the same commit ran on the other cores for its first 37 minutes, then `make ilfd-schematic` and `make ilfd-single` for the datasheet) passed in 98.6 minutes and 191.9 CPU-minutes, its sampler giving 184.4, with the same values in every row as the six-core run. The clean clone of ba7ce9a, which joined the fingers in `signoff/escort.toml` only, ran green on all eight cores alone in 31.2 minutes and 198.6 CPU-minutes; its drawn-core configuration then took 9.4 CPU-minutes, and 2.3 with the fingers joined there too. 8cdb8fb, the same CI work, on all eight cores alone: green, 30.3 minutes and 194.9 CPU-minutes. 18c109a, whose only change to what CI runs is that `layout/merge.py` refuses a transistor parameter it could not keep (the joined netlist came out the same), on all eight cores alone: green, 28.7 minutes and 178.0 CPU-minutes, every value the same as the six-core run of 15d89a9. A clean clone of 173d434, whose CI work is that of 18c109a, then ran on two cores (`taskset -c 0,1`, empty HOME) with no other CI run beside it, only single ngspice runs of design work on up to four of the other six cores: green in 86.7 minutes and 168.9 CPU-minutes (the sampler 161.4), every value the same as in the eight-core run of 18c109a. That meets both figures aimed at for a machine of two cores, 110 minutes and 190 CPU-minutes. What is left is as before: some 170 ILFD trials of 61 ns, now 12 to 18 s each, and the whole loop's 780 ns at each corner.
