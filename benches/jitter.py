@@ -2,7 +2,6 @@
 import csv
 import sys
 import time
-from dataclasses import replace
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -20,7 +19,7 @@ REFERENCES = (122.5e6, 125e6, 127.5e6)
 RANDOM_GAIN = 1000                      # the random currents carry this many times the tank's noise power
 RANDOM_SAMPLE = 4e-12
 RANDOM_STOP = 56e-9
-NEAR_LOCK = 20e-12                      # the pump charge's slope is taken over this much error each side
+
 
 # A stated 125 MHz crystal oscillator for the datasheet's reference line (offset Hz, dBc/Hz)
 CRYSTAL = ((1e3, -120.0), (1e4, -140.0), (1e5, -150.0), (1e6, -155.0), (1e9, -155.0))
@@ -211,15 +210,13 @@ def main(mode=""):
         area_white[key] = area_white.get(key, 0.0) + np.mean(density[:, 0] ** 2)
 
     # SHAPING TO CLK2G
-    # The pump's charge a cycle rises faster than i_cp times the error near lock, so the loop that
-    # shapes small noise runs with that slope; the linear loop of the average current is printed beside.
+    # Small noise sees the slope of the pump's charge near lock; the linear loop of the average
+    # current is printed beside
     f = np.logspace(3, 9, 601)
     carrier = f_vco / 2
-    errors, charges = (np.asarray(values) for values in parameters.charge_table)
-    slope = (np.interp(NEAR_LOCK, errors, charges) - np.interp(-NEAR_LOCK, errors, charges)) / (2 * NEAR_LOCK)
-    near = replace(parameters, i_cp=float(slope))
+    near = loop.near_lock(parameters)
     near_bandwidth, near_margin = loop.bandwidth_and_margin(near)
-    print(f"icp_near_lock_ua = {slope * 1e6:.1f}")
+    print(f"icp_near_lock_ua = {near.i_cp * 1e6:.1f}")
     print(f"bw_near_lock_mhz = {near_bandwidth / 1e6:.4f}")
     print(f"pm_near_lock_deg = {near_margin:.2f}")
     f_edge, edge_generators, gain = edge.result()

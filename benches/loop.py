@@ -27,10 +27,12 @@ ATTEMPTS = (OPTIONS, RETRY_OPTIONS, GEAR_OPTIONS)
 CYCLES = 10
 PRESET_TIME = 60e-9                                   # varactor bias, ILFD and dividers settle by then
 TRIM_WINDOW = 20e-9                                   # the preset's frequency is read over its last 20 ns
-START_ERROR = 800e-12                                 # fb ahead of ref at the first loop edge
+START_ERROR = 500e-12                                 # fb ahead of ref at the first loop edge
 CLOSE_DELAY = 300e-12                                 # pump enabled this long after the first reference edge
 REFERENCE_NUDGES = (0.0, 1e-12, -1e-12)               # reference train moved on a time step collapse at its edge
 CYCLES_ERROR = 100e-12                                # preset error of the cycles runs, fb ahead and behind
+LOCK_STEP = 20e-12                                    # fb ahead and behind at the first edge of the lock-step runs
+LOCK_STEP_CYCLES = 16
 JUDGED_CYCLES = 16                                    # reference cycles at the end of the loop run
 SPUR_CYCLES = 20                                      # reference cycles at the end of the loop run for its 125 MHz tone
 CLK2G_DIVIDE = 2                                      # VCO cycles a clk2g cycle
@@ -46,13 +48,13 @@ CODE_SOURCE_OHM = 50
 FLAG_READ = 100e-12                                   # flags read this long before the edge that ends a cycle
 SWING_CHUNK = 2e-9                                    # the ilfd bench's judge takes the swing over 2 ns pieces
 
-# Length of the closed run in reference cycles after the pump is enabled. In the 1.2 us loop
-# runs of main at 8cbedbf (schematic) the error stayed under 25 ps from cycle 58, 58 and 69 at
-# tt, ss and ff, and under 50 ps from cycle 54, 43 and 64; in the 90-cycle runs of 207833b it
-# stayed under 25 ps from cycle 56, 58 and 68. The run ends 5 cycles of margin and the 16 judged
-# cycles after the slowest of them, so the judged cycles start 10 cycles after the error last
-# exceeded the row's 50 ps.
-SETTLE_CYCLES = 69
+# Length of the closed run in reference cycles after the pump is enabled. With the pump's charge
+# linear near zero error the loop settles through the slow tail of the filter's zero. From the
+# 500 ps preset (about 550 ps at the first edge), 151-cycle runs of this bench on the linear pump
+# (signoff sim at each corner on the working tree of 9b33eab) kept the error under 25 ps, half the
+# lock row, from cycle 112, 67 and 114 at tt, ss and ff, where it still fell by 0.1 to 0.3 ps a
+# cycle. The run ends 5 cycles of margin and the 16 judged cycles after the slowest of them.
+SETTLE_CYCLES = 115
 SETTLED_ERROR = 25e-12
 MARGIN_CYCLES = 5
 LOOP_CYCLES = SETTLE_CYCLES + MARGIN_CYCLES + JUDGED_CYCLES
@@ -577,6 +579,40 @@ def cycles_figures(corner):
     return preset
 
 
+def lock_step(corner, preset, fit):
+    """The loop that holds lock: a loop fitted to the transistor loop's response to a small phase step.
+
+    Two runs closed at the preset vctl with fb LOCK_STEP ahead and behind of the first reference
+    edge; half their difference is the response to a LOCK_STEP step with the trim's frequency
+    offset and the VCO's warm-up taken out. The model's loop near lock, from the fit's charge
+    table, is set beside it.
+    """
+    runs = [closed_loop(corner, preset, f"step_{label}", error, LOCK_STEP_CYCLES * PERIOD, ["v(ref)", "v(fb)"],
+                        CYCLES_MINUTES) for label, error in (("ahead", LOCK_STEP), ("behind", -LOCK_STEP))]
+    count = min(len(run.errors) for run in runs)
+    if count < LOCK_STEP_CYCLES:
+        raise SimulationError(f"the lock-step runs hold {count} reference cycles, not {LOCK_STEP_CYCLES}")
+    step = 0.5 * (runs[0].errors[:count] - runs[1].errors[:count])
+
+    parameters = loop.parameters_at(fit, preset.band, preset.vctl, F_REF)
+    bandwidth, margin, scale, misfit = loop.step_fit(parameters, step, CLOSE_DELAY)
+    near = loop.near_lock(parameters)
+    near_bandwidth, near_margin = loop.bandwidth_and_margin(near)
+
+    print(f"half the difference of fb {LOCK_STEP * 1e12:.0f} ps ahead and behind of ref at the preset vctl")
+    for k, error in enumerate(step):
+        print(f"  cycle {k:3d}  {error * 1e12:8.2f} ps")
+    print(f"loop fitted to the step: pump current times {scale:.3f} of the average {parameters.i_cp * 1e6:.1f} uA, "
+          f"largest misfit {misfit:.1f}% of the step; the charge table's slope near lock is {near.i_cp * 1e6:.1f} uA")
+    print(f"lock_step_bw_mhz = {bandwidth / 1e6:.4f}")
+    print(f"lock_step_pm_deg = {margin:.2f}")
+    print(f"lock_step_misfit_pct = {misfit:.2f}")
+    print(f"near_lock_bw_mhz = {near_bandwidth / 1e6:.4f}")
+    print(f"near_lock_pm_deg = {near_margin:.2f}")
+    agreement = max(abs(near_bandwidth / bandwidth - 1), abs(near_margin / margin - 1))
+    print(f"near_lock_agree_pct = {100 * agreement:.2f}")
+
+
 # ILFD CODE STEP
 
 STOP_VECTORS = ["v(ref)", "v(fb)", "v(x1.vco_p)", "v(x1.vco_n)", "v(x1.ilfd_p)", "v(x1.ilfd_n)", "v(win)",
@@ -792,6 +828,7 @@ def loop_mode(corner):
         print(f"  cycle {k:3d}  transistor {transistor * 1e12:8.1f} ps  model {model * 1e12:8.1f} ps")
     print(f"agree_pct = {percent:.2f}")
     spur_figures(corner, run, fit, preset.band)
+    lock_step(corner, preset, fit)
     return preset
 
 

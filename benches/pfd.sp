@@ -1,4 +1,4 @@
-pfd check at thirteen phase offsets and two fb stops, 125 MHz, pump cell on the outputs
+pfd check at seventeen phase offsets and two fb stops, 125 MHz, pump cell on the outputs
 
 .param shift=0 pulses=0
 .option num_threads=1 method=trap
@@ -37,7 +37,7 @@ set num_threads=1
 set wr_vecnames
 option numdgt=7
 save v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) v(win) v(win_narrow) v(out) vpfd#branch
-foreach offset -600 -300 -250 -200 -100 -20 0 20 100 200 250 300 600
+foreach offset -600 -300 -250 -200 -100 -50 -20 -10 0 10 20 50 100 200 250 300 600
   let shift_s = $offset*1e-12
   alterparam shift=$&shift_s
   reset

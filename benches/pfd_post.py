@@ -6,7 +6,8 @@ import numpy as np
 sys.path.insert(0, os.getcwd())
 from model import measure
 
-OFFSETS_PS = [-600, -300, -250, -200, -100, -20, 0, 20, 100, 200, 250, 300, 600]
+OFFSETS_PS = [-600, -300, -250, -200, -100, -50, -20, -10, 0, 10, 20, 50, 100, 200, 250, 300, 600]
+SLOPE_SPANS_PS = [10, 20, 50]
 STOP_RUNS = ["quiet", "flagged"]
 LAST_CYCLES = 3
 PERIOD = 8e-9
@@ -140,6 +141,20 @@ def gain_ratio(steps, small_ps, large_ps):
     return min(sides) / large
 
 
+def slope_ratios(steps, small_ps, large_ps):
+    """Charge slope over small_ps on each side of zero against the slope across plus and minus large_ps."""
+    large = (steps[large_ps] - steps[-large_ps]) / (2 * large_ps)
+    if large <= 0:
+        raise ValueError("the pump does not move out with the phase error")
+    above = (steps[small_ps] - steps[0]) / small_ps / large
+    below = (steps[0] - steps[-small_ps]) / small_ps / large
+    return above, below
+
+
+def furthest_from_one(ratios):
+    return max(ratios, key=lambda ratio: abs(np.log(ratio)) if ratio > 0 else np.inf)
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
@@ -219,6 +234,11 @@ def main():
     print(f"gate_swing_pct = {results['swing']:.1f}")
     print(f"gain_small_pct = {100 * gain_ratio(steps, 20, 100):.1f}")
     print(f"pump_offset_ps = {-steps[0] / large:.1f}")
+    for span in SLOPE_SPANS_PS:
+        above, below = slope_ratios(steps, span, 600)
+        print(f"slope_above_{span} = {above:.3f}")
+        print(f"slope_below_{span} = {below:.3f}")
+        print(f"slope_ratio_{span} = {furthest_from_one((above, below)):.3f}")
     for offset in OFFSETS_PS:
         label = f"m{-offset}" if offset < 0 else f"p{offset}"
         print(f"pfd_up_ps_{label} = {results[offset]['up']:.1f}")

@@ -3,26 +3,26 @@
 * UP FLIP-FLOP
 XM1 ua_s rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ keeps ua from fighting XM3 when rst comes with ref low, narrow to spare rst
 XM2 ua ref ua_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XM1, ua has the whole low half of ref to charge
-XM3 ua rst vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clears ua and the gates of XM4, XM5, XM4r and XM5r, about 15 fF, in 25 ps
-XM4 uqb ua vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives XM7, XM8 and the XM17 pass gate into XM19, about 15 fF
-XM5 uqb ua uqb_s vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stack of two at the width of XM4
-XM6 uqb_s ref vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XM5
-XM4r uqr ua vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of XM4 that drives only the reset NOR, so the outputs stay off the reset loop
-XM5r uqr ua uqr_s vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of XM5
-XM6r uqr_s ref vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of XM6
+XM3 ua rst vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ clears ua and the gates of XM4, XM5, XM4r and XM5r, about 40 fF, so the clear is sharp whichever edge came last
+XM4 uqb ua vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives XM7, XM8 and the XM17 pass gate into XM19; fast edges let a late flip-flop settle inside the reset pulse
+XM5 uqb ua uqb_s vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stack of two, strong enough that uqb reaches vss before rst comes
+XM6 uqb_s ref vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as XM5
+XM4r uqr ua vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of XM4 that drives only the reset NOR, so the outputs stay off the reset loop; narrower than XM4 to keep the reset pulse under 150 ps at ss
+XM5r uqr ua uqr_s vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of XM5, as narrow as XM4r
+XM6r uqr_s ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XM5r
 XM7 ux uqb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives XM21, XM22 and the error NOR, about 9 fF, in step with the XM17 pass gate
 XM8 ux uqb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half of XM7
 
 * DOWN FLIP-FLOP
 XM9 da_s rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as XM1
 XM10 da fb da_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XM2
-XM11 da rst vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XM3
-XM12 dqb da vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XM4
-XM13 dqb da dqb_s vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XM5
-XM14 dqb_s fb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XM5
-XM12r dqr da vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XM4r
-XM13r dqr da dqr_s vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XM5r
-XM14r dqr_s fb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XM6r
+XM11 da rst vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as XM3
+XM12 dqb da vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XM4
+XM13 dqb da dqb_s vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as XM5
+XM14 dqb_s fb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as XM5
+XM12r dqr da vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XM4r
+XM13r dqr da dqr_s vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XM5r
+XM14r dqr_s fb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XM6r
 XM15 dx dqb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XM7
 XM16 dx dqb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XM8
 
@@ -31,26 +31,28 @@ XM16 dx dqb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.
 * inverter on the up and dn side, so upb and dn, which turn the output pair on, switch within about 7 ps.
 * Each dummy switch turns off after its output switch turns on and back on before the output switch
 * turns off, so psw and nsw never float while the current is steered.
-XM17 uqb vdd ut vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ always-on pass gate, delay set equal to XM7 and XM8
-XM18 uqb vss ut vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ as XM17
+XM17 uqb vdd ut vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ always-on pass gate, delay set equal to XM7 and XM8; twice minimum so ut settles inside the reset pulse
+XM18 uqb vss ut vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XM17
 XM19 up ut vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ dummy PMOS switch of the pump, about 20 fF, in 40 ps
 XM20 up ut vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as wide as XM19, so up falls before upb rises
 XM21 upb ux vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ output PMOS switch of the pump, about 20 fF, as XM19
 XM22 upb ux vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half of XM21, turns the output switch on
 
 * DOWN OUTPUTS
-XM23 dqb vdd dt vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ as XM17
-XM24 dqb vss dt vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ as XM17
-XM25 dn dt vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ output NMOS switch of the pump, about 12 fF, rises with the fall of upb and ahead of the fall of dnb
+XM23 dqb vdd dt vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XM17
+XM24 dqb vss dt vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XM17
+XM25 dn dt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ output NMOS switch of the pump, about 12 fF, rises with the fall of upb and ahead of the fall of dnb
 XM26 dn dt vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half of XM25, so dn falls after dnb rises
-XM27 dnb dx vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ dummy NMOS switch of the pump, as XM25
+XM27 dnb dx vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dummy NMOS switch of the pump, as XM25
 XM28 dnb dx vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XM26
 
 * RESET
-* rst is one NOR stage behind the flip-flops, so the reset pulse is three gate delays long. That is
-* still long enough at ss for the pump to give its full charge gain at small phase errors.
-XM29 rst_s uqr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pair lifts about 10 fF in 40 ps
-XM30 rst dqr rst_s vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XM29
+* rst is one NOR stage behind the flip-flops, so the reset pulse is three gate delays long. Every node
+* on the path of the later flip-flop must settle inside that pulse, or the switch that turns on last
+* turns off early and the charge near zero error grows faster than the error. The flip-flops and
+* pass gates are therefore sized for sharp edges rather than a longer pulse.
+XM29 rst_s uqr vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series pair lifts rst and the clear gates, about 25 fF, in 40 ps
+XM30 rst dqr rst_s vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XM29
 XM31 rst uqr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ends the pulse, speed not needed
 XM32 rst dqr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as XM31
 
@@ -59,7 +61,7 @@ XM33 either_b ux either_s vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as
 XM34 either_s dx vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as XM33
 XM35 either_b ux vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
 XM36 either_b dx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XM35
-XR1 either_b late_b vss sky130_fd_pr__res_high_po w=0.35 l=14 $ about 13 kohm into XM37 puts the window near 400 ps at tt, 330 at ff and 500 at ss
+XR1 either_b late_b vss sky130_fd_pr__res_high_po w=0.35 l=16 $ about 15 kohm into XM37 puts the window near 410 ps at tt, 340 at ff and 450 at ss, and 325 to 575 ps at the four crossing corners
 XM37 vss late_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate capacitor, about 25 fF, flat over process unlike a MIM
 XM38 late late_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ squares the RC ramp
 XM39 late late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XM38
@@ -97,7 +99,7 @@ XM58 narrow_either_b ux narrow_either_s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.1
 XM59 narrow_either_s dx vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ wider than XM58, so a first edge on fb must also empty narrow_either_s, as rst is later with ref second
 XM60 narrow_either_b ux vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, as XM58
 XM61 narrow_either_b dx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XM60
-XR2 narrow_either_b narrow_ramp vss sky130_fd_pr__res_high_po w=0.35 l=14 $ as XR1
+XR2 narrow_either_b narrow_ramp vss sky130_fd_pr__res_high_po w=0.35 l=16 $ as XR1, lengthened with it when the faster flip-flops moved both thresholds about 30 ps earlier
 XM62 vss narrow_ramp vss vss sky130_fd_pr__nfet_01v8 w=0.74 l=1.5 ad=0.2146 as=0.2146 pd=2.06 ps=2.06 $ gate capacitor, inverted over the whole fall to the trip of XM63 and XM64
 XM63 narrow_late narrow_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ squares the falling ramp
 XM64 narrow_late narrow_ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XM63

@@ -104,10 +104,18 @@ def model_table(run):
         return times
 
     rows = [
-        per_corner("bandwidth at 122.5, 125 and 127.5 MHz (MHz)", lambda c: run.series("model", c, "bw_mhz", 2),
-                   "0.85 to 2.6"),
+        per_corner("bandwidth at 122.5, 125 and 127.5 MHz, the worse of the loop near lock and the loop of the "
+                   "average pump current (MHz)", lambda c: run.series("model", c, "bw_mhz", 2), "0.85 to 2.6"),
         per_corner("phase margin at the same references (deg)", lambda c: run.series("model", c, "pm_deg", 1),
                    "at least 50"),
+        per_corner("at 125 MHz, loop of the average current: bandwidth (MHz), margin (deg)",
+                   lambda c: f"{run.number('model', c, 'bw_average_mhz', 3)}, {run.number('model', c, 'pm_average_deg', 1)}",
+                   ""),
+        per_corner("at 125 MHz, loop near lock (charge slope within 20 ps): bandwidth (MHz), margin (deg)",
+                   lambda c: f"{run.number('model', c, 'bw_near_mhz', 3)}, {run.number('model', c, 'pm_near_deg', 1)}",
+                   ""),
+        per_corner("pump current on average and its charge slope near lock at 125 MHz (uA)",
+                   lambda c: run.numbers("model", c, ["icp_ua", "icp_near_ua"], 1), ""),
         per_corner("cold start to lock at the same references (us)", cold, "at most 30"),
         per_corner("VCO bands whose ILFD misses lock at the reset offset, of 16",
                    lambda c: run.number("coldstart", c, "offset_misses", 0), "0 (own row)"),
@@ -184,6 +192,16 @@ def loop_table(run):
         per_corner("its phase margin (deg)", lambda c: run.number("loop", c, "pm_model_deg", 1), "loop"),
         per_corner("bandwidth of the linear loop fitted to the transistor transient (MHz)",
                    lambda c: run.number("loop", c, "bw_transient_mhz", 3), "loop"),
+        per_corner("loop in lock: bandwidth of the loop fitted to a 20 ps phase step from the preset (MHz)",
+                   lambda c: run.number("loop", c, "lock_step_bw_mhz", 3), "loop"),
+        per_corner("its phase margin (deg)", lambda c: run.number("loop", c, "lock_step_pm_deg", 1), "loop"),
+        per_corner("its largest misfit (% of the step)", lambda c: run.number("loop", c, "lock_step_misfit_pct", 1),
+                   "loop"),
+        per_corner("model's loop near lock at the run's preset, bandwidth (MHz) and margin (deg)",
+                   lambda c: f"{run.number('loop', c, 'near_lock_bw_mhz', 3)}, "
+                             f"{run.number('loop', c, 'near_lock_pm_deg', 1)}", "loop"),
+        per_corner("model near lock against the lock step, larger difference (%)",
+                   lambda c: run.number("loop", c, "near_lock_agree_pct", 1), "loop"),
         per_corner("125 MHz on vctl over the last 20 cycles (uV)",
                    lambda c: run.number("loop", c, "vctl_ref_uv", 1), "loop"),
         per_corner("reference spur at the VCO that it implies (dBc)",

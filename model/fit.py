@@ -182,8 +182,7 @@ def pump_charges(corner, vout, errors=CHARGE_ERRORS):
     """Charge that the pfd and pump put into an output held at vout in one reference cycle, at each
     phase error (fb minus ref), up positive.
 
-    Near zero error the charge runs well above the pump current times the error, so a loop that
-    settles through there is faster than i_cp alone gives.
+    The slope of the charge within a few tens of ps of zero is the gain of the loop that holds lock.
     """
     body, ref_edges = charge_deck(corner.vdd, errors, vout)
     stop = ref_edges[-1] - CHARGE_LEAD + PERIOD + 0.1e-9
@@ -1141,15 +1140,24 @@ def loop_response_parts(corner, fit, band, ilfd_band, vctl, c_vctl, log):
 def measure_loop_fit(corner, band, ilfd_band, vctl, log=print, span=None):
     """The parts of the fit that the loop's response from a phase step needs, for one band.
 
-    The band's tuning curve, the pump, the filter with the VCO's vctl capacitance at the
-    preset vctl, and the PFD reset pulse. Other bands keep this band's curve; they are not used.
-    span, the lowest and highest vctl of the run the model is compared with, limits the curve
-    and the pump to the grid points around it (bracket_grid); without it the whole grid is run.
-    The LoopFit adds the pump's charge a cycle and its output capacitance, and the VCO's lag
-    behind vctl and its warm-up, each from its own block run at the preset vctl.
+    The linear loop of measure_linear_loop, to which the LoopFit adds the pump's charge a cycle
+    and its output capacitance, and the VCO's lag behind vctl and its warm-up, each from its own
+    block run at the preset vctl.
+    """
+    fit, c_vctl = measure_linear_loop(corner, band, ilfd_band, vctl, log, span)
+    loop_response_parts(corner, fit, band, ilfd_band, vctl, c_vctl, log)
+    return fit
+
+
+def measure_linear_loop(corner, band, ilfd_band, vctl, log=print, span=None):
+    """The band's tuning curve, the pump, the filter with the VCO's vctl capacitance at vctl, and
+    the PFD reset pulse, as a LoopFit without its response parts, and that vctl capacitance.
+
+    Other bands keep this band's curve; they are not used. span, the lowest and highest vctl of
+    the run the model is compared with, limits the curve and the pump to the grid points around
+    it (bracket_grid); without it the whole grid is run.
     """
     from model import characterise
-    from model.loop import parameters_at
 
     grid = list(VCTL_GRID) if span is None else bracket_grid(min(*span, vctl), max(*span, vctl))
     curve = characterise.vco_tuning(corner, band, grid, ilfd_band=ilfd_band)
@@ -1163,6 +1171,4 @@ def measure_loop_fit(corner, band, ilfd_band, vctl, log=print, span=None):
     fit.reset_pulse = reset_pulse(corner)
     log(f"pump {np.mean(i_up) * 1e6:.1f} uA up and {np.mean(i_down) * 1e6:.1f} uA down, vctl capacitance "
         f"{c_vctl * 1e15:.0f} fF, C3 with it {fit.c3 * 1e12:.3f} pF, reset pulse {fit.reset_pulse * 1e12:.0f} ps")
-
-    loop_response_parts(corner, fit, band, ilfd_band, vctl, c_vctl, log)
-    return fit
+    return fit, c_vctl

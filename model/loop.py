@@ -259,6 +259,22 @@ def agreement(fit, band, vctl, start_error, close_delay, transistor_errors, offs
     run's first reference edge after its oscillators started, and trimmed_at, the middle of the
     trim's window on the same clock, the VCO goes on warming up as the LoopFit's oscillator run did.
     """
+    parameters = started_parameters(fit, band, vctl, start_error, offset, first_edge, trimmed_at)
+    model_errors = closed_errors(parameters, start_error, close_delay, len(transistor_errors))
+    count = min(len(transistor_errors), len(model_errors))
+    if count < 16:
+        raise ValueError(f"only {count} reference cycles to compare")
+    difference = np.abs(model_errors[:count] - np.asarray(transistor_errors[:count]))
+    return float(100 * difference.max() / abs(transistor_errors[0])), model_errors[:count]
+
+
+def started_parameters(fit, band, vctl, start_error, offset=0.0, first_edge=None, trimmed_at=None):
+    """Loop parameters at vctl for a run that starts start_error from lock, offset Hz off its target
+    as the trim measured it, with the VCO still warming up as the LoopFit's oscillator run did.
+
+    first_edge is the time of the run's first reference edge after its oscillators started, and
+    trimmed_at the middle of the trim's window on the same clock.
+    """
     parameters = replace(parameters_at(fit, band, vctl, 125e6), f_offset=offset)
     period = 1 / parameters.f_ref
     if first_edge is not None and isinstance(fit, LoopFit) and fit.warm_amplitude:
@@ -267,12 +283,7 @@ def agreement(fit, band, vctl, start_error, close_delay, transistor_errors, offs
         started = first_edge - period - start_error
         parameters = replace(parameters, f_offset=offset + fit.warm_amplitude * np.exp(-trimmed_at / fit.warm_time),
                              warm=fit.warm_amplitude * np.exp(-started / fit.warm_time), warm_time=fit.warm_time)
-    model_errors = closed_errors(parameters, start_error, close_delay, len(transistor_errors))
-    count = min(len(transistor_errors), len(model_errors))
-    if count < 16:
-        raise ValueError(f"only {count} reference cycles to compare")
-    difference = np.abs(model_errors[:count] - np.asarray(transistor_errors[:count]))
-    return float(100 * difference.max() / abs(transistor_errors[0])), model_errors[:count]
+    return parameters
 
 
 def closed_errors(p, start_error, close_delay, count):
@@ -282,22 +293,50 @@ def closed_errors(p, start_error, close_delay, count):
     return np.asarray(errors[refs > period + start_error + close_delay][:count])
 
 
-def transient_bandwidth(p, errors, close_delay, start_error=None, lowest=0.2, highest=5.0):
-    """Bandwidth of the linear loop fitted to a run's phase errors from its first closed cycle on.
+NEAR_LOCK = 20e-12                                  # span each side of zero for the loop that holds lock
 
-    The loop is p with a linear Kvco and none of the LoopFit's additions, started from
-    start_error (fb ahead of ref, the first error's opposite unless given), and its pump current
-    is scaled until the model's errors come closest to the run's in the least-squares sense.
-    Returns the fitted loop's bandwidth, the scale, and the largest misfit in % of the first error.
+
+def near_lock(p, span=NEAR_LOCK):
+    """p with the pump current of the charge table's slope within span of zero error.
+
+    Small noise and a small phase step see that slope, not the average current; without a
+    charge table p is returned as it is.
+    """
+    if p.charge_table is None:
+        return p
+    errors, charges = (np.asarray(values, dtype=float) for values in p.charge_table)
+    slope = (np.interp(span, errors, charges) - np.interp(-span, errors, charges)) / (2 * span)
+    if slope <= 0:
+        raise ValueError("the pump charge does not rise with the phase error near zero")
+    return replace(p, i_cp=float(slope))
+
+
+def worse_loop(p):
+    """Bandwidth and margin of the loop near lock or of the average current, whichever has the smaller margin.
+
+    Returns the bandwidth, the margin and which loop it is, "near lock" or "average".
+    """
+    near = bandwidth_and_margin(near_lock(p))
+    average = bandwidth_and_margin(p)
+    if near[1] < average[1]:
+        return near[0], near[1], "near lock"
+    return average[0], average[1], "average"
+
+
+def fitted_pump(base, errors, close_delay, start_error=None, lowest=0.2, highest=5.0):
+    """The loop base with its pump current scaled until its errors come closest to a run's in the
+    least-squares sense, from the run's first closed cycle on.
+
+    The run starts from start_error (fb ahead of ref, the first error's opposite unless given).
+    Returns the fitted loop, the scale and the largest misfit in % of the first error.
     """
     errors = np.asarray(errors, dtype=float)
     if len(errors) < 16 or not np.isfinite(errors).all() or errors[0] == 0:
         raise ValueError("the fit needs 16 or more finite phase errors from a non-zero start")
-    linear = replace(p, tuning=None, lag_fraction=0.0, charge_table=None, f_offset=0.0, warm=0.0)
     start = -errors[0] if start_error is None else start_error
 
     def model(scale):
-        return closed_errors(replace(linear, i_cp=scale * p.i_cp), start, close_delay, len(errors))
+        return closed_errors(replace(base, i_cp=scale * base.i_cp), start, close_delay, len(errors))
 
     def misfit(log_scale):
         return float(np.sum((model(np.exp(log_scale)) - errors) ** 2))
@@ -307,6 +346,31 @@ def transient_bandwidth(p, errors, close_delay, start_error=None, lowest=0.2, hi
     scale = float(np.exp(result.x))
     if not 1.01 * lowest < scale < 0.99 * highest:
         raise ValueError(f"the fitted pump scale {scale:.3f} sits at its bound")
-    bandwidth, _ = bandwidth_and_margin(replace(linear, i_cp=scale * p.i_cp))
     worst = np.abs(model(scale) - errors).max()
-    return float(bandwidth), scale, float(100 * worst / abs(errors[0]))
+    return replace(base, i_cp=scale * base.i_cp), scale, float(100 * worst / abs(errors[0]))
+
+
+def step_fit(p, errors, close_delay, start_error=None):
+    """The loop fitted to a run's response to a small phase step, with its bandwidth and margin.
+
+    The loop is p at its linear Kvco, with the varactor lag and the pump's capacitance kept and
+    its charge table replaced by a fitted pump current (fitted_pump). Returns the bandwidth, the
+    margin, the scale and the largest misfit in % of the first error.
+    """
+    base = replace(p, tuning=None, charge_table=None, f_offset=0.0, warm=0.0)
+    fitted, scale, misfit = fitted_pump(base, errors, close_delay, start_error)
+    bandwidth, margin = bandwidth_and_margin(fitted)
+    return float(bandwidth), float(margin), scale, misfit
+
+
+def transient_bandwidth(p, errors, close_delay, start_error=None, lowest=0.2, highest=5.0):
+    """Bandwidth of the linear loop fitted to a run's phase errors from its first closed cycle on.
+
+    The loop is p with a linear Kvco and none of the LoopFit's additions, and its pump current
+    is fitted (fitted_pump). Returns the fitted loop's bandwidth, the scale, and the largest
+    misfit in % of the first error.
+    """
+    linear = replace(p, tuning=None, lag_fraction=0.0, charge_table=None, f_offset=0.0, warm=0.0)
+    fitted, scale, misfit = fitted_pump(linear, errors, close_delay, start_error, lowest, highest)
+    bandwidth, _ = bandwidth_and_margin(fitted)
+    return float(bandwidth), scale, misfit

@@ -46,6 +46,51 @@ def test_transient_bandwidth_fails_on_a_loop_that_never_moves():
         loop.transient_bandwidth(loop.LoopParameters(), np.full(40, -800e-12), CLOSE)
 
 
+
+@pytest.mark.parametrize("lag_fraction, truth_scale", [(0.0, 1.1), (0.2, 0.9)])
+def test_step_fit_recovers_the_margin_of_a_small_step(lag_fraction, truth_scale):
+    p = replace(loop.LoopParameters(), lag_fraction=lag_fraction, lag_time=25e-9)
+    truth = replace(p, i_cp=truth_scale * p.i_cp)
+    errors = loop.closed_errors(truth, 20e-12, CLOSE, 20)
+    bandwidth, margin, scale, misfit = loop.step_fit(p, errors, CLOSE)
+    expected = loop.bandwidth_and_margin(truth)
+    assert scale == pytest.approx(truth_scale, rel=1e-3)
+    assert bandwidth == pytest.approx(expected[0], rel=1e-2)
+    assert margin == pytest.approx(expected[1], abs=0.2)
+    assert misfit < 0.5
+
+
+# LOOP NEAR LOCK
+
+def test_near_lock_takes_the_charge_slope_within_its_span():
+    # 2.4 times the current within 20 ps of zero, the average current beyond
+    i_cp = 150e-6
+    errors = [-600e-12, -20e-12, 0.0, 20e-12, 600e-12]
+    charges = [-(580 + 48) * 1e-12 * i_cp, -48e-12 * i_cp, 0.0, 48e-12 * i_cp, (580 + 48) * 1e-12 * i_cp]
+    p = replace(loop.LoopParameters(), i_cp=i_cp, charge_table=(errors, charges))
+    assert loop.near_lock(p).i_cp == pytest.approx(2.4 * i_cp)
+    assert loop.near_lock(replace(p, charge_table=None)).i_cp == i_cp
+
+
+def test_worse_loop_is_the_one_with_less_margin():
+    i_cp = 150e-6
+    steep = ([-20e-12, 0.0, 20e-12], [-60e-12 * i_cp, 0.0, 60e-12 * i_cp])
+    p = replace(loop.LoopParameters(), i_cp=i_cp, charge_table=steep)
+    near = loop.bandwidth_and_margin(loop.near_lock(p))
+    average = loop.bandwidth_and_margin(p)
+    bandwidth, margin, which = loop.worse_loop(p)
+    expected = near if near[1] < average[1] else average
+    assert (bandwidth, margin) == expected
+    assert which == ("near lock" if near[1] < average[1] else "average")
+    assert margin == min(near[1], average[1])
+
+
+def test_near_lock_refuses_a_pump_that_does_not_follow_the_error():
+    table = ([-20e-12, 0.0, 20e-12], [1e-15, 0.0, -1e-15])
+    with pytest.raises(ValueError):
+        loop.near_lock(replace(loop.LoopParameters(), charge_table=table))
+
+
 # VARACTOR GATE LAG
 
 def test_lag_slows_the_first_cycles_and_not_the_end():

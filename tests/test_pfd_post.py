@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import pfd_post  # noqa: E402
 from pfd_post import (cycle_steps, gain_ratio, held_level, overlaps, pulses, steady_flag,  # noqa: E402
                       stop_cycles, stop_levels, worst_for_flag, worst_for_quiet)
 
@@ -224,7 +225,7 @@ def test_stop_levels_with_up_falling_fails():
 
 # WHOLE SCRIPT ON SYNTHETIC RECORDS
 
-OFFSETS_PS = [-600, -300, -250, -200, -100, -20, 0, 20, 100, 200, 250, 300, 600]
+OFFSETS_PS = pfd_post.OFFSETS_PS
 VDD = 1.8
 RESET = 80e-12
 CHARGE = 2.8e-5                                           # volts a ps of net pump pulse
@@ -295,6 +296,8 @@ def test_script_prints_known_figures(tmp_path):
     assert figures["reset_pulse_ps"] == pytest.approx(80, abs=3)
     assert figures["pump_offset_ps"] == pytest.approx(0, abs=1)
     assert figures["gain_small_pct"] == pytest.approx(100, abs=2)
+    for span in (10, 20, 50):
+        assert figures[f"slope_ratio_{span}"] == pytest.approx(1, abs=0.02)
     assert figures["pfd_up_ps"] == pytest.approx(380, abs=3)
     assert figures["pfd_dn_ps"] == pytest.approx(380, abs=3)
     assert (figures["win_300"], figures["win_600"]) == (0, 1)
@@ -403,3 +406,19 @@ def test_script_with_the_narrow_column_missing_fails(tmp_path):
     code, figures = run_post(tmp_path)
     assert code != 0
     assert "win_narrow_100" not in figures
+
+
+# SLOPE NEAR ZERO
+
+def test_slope_ratios_find_a_steep_centre():
+    # 2.4 times the far slope within 20 ps of zero, then the far slope
+    def charge(error):
+        inner = 2.4 * np.clip(error, -20, 20)
+        return 1e-5 * (inner + (error - np.clip(error, -20, 20)))
+    steps = {error: charge(error) for error in (-600, -20, -10, 0, 10, 20, 600)}
+    large = (charge(600) - charge(-600)) / 1200 / 1e-5
+    above, below = pfd_post.slope_ratios(steps, 10, 600)
+    assert above == pytest.approx(2.4 / large)
+    assert below == pytest.approx(2.4 / large)
+    assert pfd_post.furthest_from_one((0.7, 1.2)) == 0.7
+    assert pfd_post.furthest_from_one((0.9, 1.2)) == 1.2

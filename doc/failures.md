@@ -33,6 +33,7 @@ Each note gives what went wrong, its cause and the fix. Figures are from schemat
 - **Model ahead of the transistor loop.** Over the first five cycles of the tt loop run of the clean-clone CI run of ce466f1 the model moved the phase error 158 ps where the transistors moved 94 ps, and `model_agreement` read 19.1 % against 20. A rerun of that deck with the pump current and the filter nodes saved showed four causes: the switching pump adds about 0.48 pF on cp_out beside C2, the AC-coupled varactor gates delivered 19.5 % of Kvco with an 88 ns time constant, the VCO was still warming up (4.7 MHz to come when the pump closed) and parked 1.2 MHz above 4.0 GHz, and near zero error the pump puts out up to 2.4 times its current times the error. Each is now measured by its own block run into a `LoopFit`, and the loop bench starts the model from its own first edge and trim offset. Offline on the same transistor errors the agreement fell to 1.3, 3.3 and 1.4 % at tt, ss and ff.
 - **Varactor gates slow to follow vctl.** The 140 kohm divider that biases the varactor gates left vvl with an 88 ns time constant, which set both the VCO's lag behind vctl and its slow warm-up. The divider is 2.85 um wide now (about 17 kohm, 0.19 mW more), which gives 17.9 % of Kvco late with a 24 ns time constant and a 25 ns warm-up at tt (the model bench's vctl step, `signoff sim` at tt).
 - **Phase margin under its row once the pump and the lag were modelled.** With C2 at 1.0 pF, the pump's switched capacitance and the 88 ns lag the model gave 46 to 49 degrees. Halving the C2 MIM and the faster gate bias gave 49.1 degrees for 122.5 MHz at ff, where the kept band's low Kvco puts the crossover near the zero. A 0.2 pF C2 made the fitted switched capacitance grow to 1.7 pF and gave 46.6 degrees at ff, so it was not kept. C1 went from 16 to 19 units (33 pF), which gives 51.3 to 54.7 degrees over the three references and corners (`signoff sim` of the model bench at each corner). The cold start at 122.5 MHz at tt then takes 29.76 us against 30 (coldstart bench, `signoff sim` at tt), and the whole loop's 125 MHz tone on vctl rose with the smaller C2 (about 1.0 mV at tt in the loop runs of `signoff sim`, -64.9 dBc at the VCO, against 0.39 mV before).
+- **Lock window on the tail of the zero.** Once the pump's charge was linear near zero error (PFD and dividers below), the 90-cycle loop run from an 851 ps start read 88.6 ps over its last 16 cycles at tt (`signoff sim` of the loop bench on the working tree of 9b33eab), against the 50 ps row. The error overshot to 147 ps and came back through the slow tail of the filter's zero, still falling by 1.5 ps a cycle at cycle 89; the pump's 2.4 times gain near zero had hidden that tail. The linear model of the same fit gives the same tail (62 ps at cycle 89 against 65). The run now starts from the 500 ps preset (about 550 ps at the first edge, inside the 500 ps least of `lock_start_error`) and holds 136 cycles, the 16 judged ones starting 5 cycles after the slowest corner's error stays under 25 ps, half the row (cycle 114 at ff in 151-cycle runs at each corner).
 
 ## VCO
 
@@ -95,6 +96,8 @@ Each note gives what went wrong, its cause and the fix. Figures are from schemat
 - **Reset pulse of 316 ps.** The reset loop was seven gates with the flip-flop outputs loaded by the output drivers. A NOR of lightly loaded copies of the outputs gives about 100 ps at tt and 122 ps at ss.
 - **win stuck high.** The master-slave window flip-flop could not switch within the short reset pulse. It is a set-clear latch clocked from a buffered copy of the reset.
 - **Static phase offset of -42 to -48 ps.** With the reset pulse cut to 100 ps the pump left about 8 fC of net up charge each cycle, which adds straight to the locked phase error. A lone PMOS enable switch with little overdrive at 0.85 V left pout high after each pulse, a weak dn driver let nsw sag, and both switch pairs floated their switch nodes at the edges. The enables are transmission gates, the dn drivers are 3 um, and each dummy switch hands over before its output switch changes, which gives -5.4, -12.5 and -3.0 ps at tt, ss and ff. The own rows `pump_static_offset_low` and `pump_static_offset_high` hold it within 15 ps.
+- **Charge near zero error 2.4 times the current.** The pump put 8.5 fC into out at +20 ps and -6.5 fC at -20 ps, 2.4 times its 150 uA times the error, where across 600 ps the slope was 0.92 times (pfd bench of c140338). A trace of the pfd deck at tt with every switch, dummy and buffer node and the output current saved, at errors of 0, 10, 20, 50, 100 and 600 ps each side, found three parts. The flip-flop of the later edge had not settled when the reset came back through it: its NAND output stopped at 0.16 V and the pass-gate node at 0.27 V, so the later switch turned off earlier, and the two gate pulses differed by 1.5 ps a ps of error near zero. The dn gate of the later side peaked at 1.57 V, where the NMOS switch with nsw near 0.7 V is only half on. And after a switch turned on, psw or nsw, loaded by the 200 um cascodes, settled through the switch's 1/gm for about 150 ps, so the output current ran about 180 uA for the first 100 ps of a pulse and 146 uA later; with ideal gate pulses the pump alone still gave 1.23 times. A reservoir on dummy alone did little (2.58 against 2.70 at 10 ps), and a reset pulse lengthened by two inverters to 145 ps gave 1.44 but would break the 150 ps row at ss. The flip-flops' NAND stacks went from 3 to 10 um and their clears from 2 to 6 um, the reset NOR's PMOS from 4 to 8 um, the pass gates from 0.75 to 1.5 um and the dn drivers from 3 to 4 um, and the pump's cascodes are an eighth as wide, with a 2 pF reservoir on dummy because the buffer's 30 to 40 uA tails cannot carry a steered pump current. The slopes over 10, 20 and 50 ps are now 1.05 to 1.15 times the slope across 600 ps at tt, ss and ff (pfd bench, `signoff sim` at each corner on the working tree of 9b33eab), the reset pulse 103.8, 132 and 80 ps and the offset -0.1, -2.3 and 2.8 ps. The narrower cascodes cost matching: with XMR5 4.5 % narrow in place of 1 %, up and down differ by 3.5 % at 0.85 V and 6.5 % at 1.25 V at tt (DC runs of the pump at held outputs), against 1 % before.
+- **Windows early after the faster flip-flops.** The sharper flip-flop and reset edges moved both window thresholds about 30 ps earlier: win flagged 300 ps at fast and hot, and win_narrow sat at about 110 ps at tt, ss and ff, inside its latch's 20 to 30 ps indecision band above the 100 ps it must ignore (threshold sweeps of the pfd deck at the three corners and the four crossing corners, on the working tree of 9b33eab). XR1 and XR2 went from 14 to 16 um, which puts win at about 325 to 575 ps and win_narrow at about 120 to 150 ps at tt, ss and ff. The narrow threshold now spans about 90 ps at fast and hot and at ss with the passives low to about 195 ps at slow and cold, wider than the 100 to 200 ps it must fit: 18 um missed 200 ps at slow and cold and 14 um flagged 100 ps at fast and hot. Not mended; `pfd_narrow_quiet` misses at those two crossing corners (`crossings` in `signoff/pending`).
 - **Spur search fitted the start-up.** The offset search read drift while the start-up still decayed. It now fits the decay out, searches in bounded secant steps and fails when the lock run misses the balance. At ff the fit still finds no decay at times.
 - **Narrow window resistor on either_b.** A second resistor straight on either_b deepened the divider that R1 makes with the NOR's minimum pull-down, which left either_b at 0.2 to 0.27 V at ss and loaded the wide window. The narrow ramp is driven from a buffer of either_b.
 - **Clocked-inverter narrow latch.** Its clear path through PMOS clocked by rst_b could not beat the keeper within the reset pulse, so the latch kept its power-up flag at ss and tt. It is an NMOS set-clear latch like the window latch.
