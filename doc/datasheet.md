@@ -501,10 +501,19 @@ The pfd bench, with its 250 ps offsets and its two fb stops, was run again at th
 |---|---|---|---|---|
 | pfd: reset pulse, pump static offset (ps) | 119.8, -12.0 | 86.0, -9.3 | 111.4, -8.7 | 71.2, -1.9 |
 
+With the pump's charge made linear near zero error (sharper PFD flip-flops, window resistors 16 um in place of 14, narrow pump cascodes and a 2 pF reservoir on the dummy branch), `signoff sim crossings/escort.toml pfd` was run again on the working tree of 9b33eab, the cells as committed in 200b200. `win` stays low at 300 ps and is set at 600 ps, `win_narrow` is set at 200 and 250 ps, and both flags keep the last reset's level when fb stops, at all four. `win_narrow` is also set at 100 ps at fast and hot and at ss with the passives low, whose narrow threshold is about 90 ps, so `pfd_narrow_quiet` misses there (pending `crossings`).
+
+| figure | slow and cold | fast and hot | ss, passives low | ff, passives high |
+|---|---|---|---|---|
+| pfd: reset pulse, pump static offset (ps) | 136.2, 10.5 | 102.1, -0.4 | 132.3, 2.7 | 79.8, 7.3 |
+| pfd: charge slope over 10, 20 and 50 ps against the slope across 600 ps | 1.045, 1.054, 1.058 | 1.150, 1.148, 1.101 | 1.130, 1.128, 1.093 | 1.127, 1.118, 1.057 |
+| pfd: win_narrow at 100 ps (1 set) | 0 | 1 | 1 | 0 |
+
 ## Known misses
 
 - The thinnest margin of the run is the cold start at 122.5 MHz at tt: 27.04 us, 2.96 us inside the 30 us of `lock_time` but over the 24 us of the own row `lock_time_margin`, which stands in `signoff/pending`. Band search takes 13.22 us of it and the trim 10.35 us, six clean trials and two rejected ones, each rejected trial about 3.2 us with its hold and reacquisition (the cold start table above). The other eight cold starts lock in 20.6 to 23.7 us.
-- Within 20 ps of lock the pump's charge a cycle rises 2.4 times faster than its current times the error, so the loop that small noise sees is about 3.0 MHz wide with about 40 degrees of margin, where the rows read 1.5 MHz and 55 degrees on the linear loop of the average current (jitter bench, model). The jitter estimate is shaped by the near-lock loop; the cause inside the pump is not traced (`signoff/pending`, `pump_gain_near_lock`).
+- At ss the model's loop near lock is about 10 % wider than the loop the lock step measures on transistors (row `near_lock_agreement`, see the loop table). The model takes the pump's charge near zero error from a deck whose fb edges take 100 ps, while the divider drives fb with edges of 215 to 294 ps (10 to 90 %), and the pfd deck with such edges gives a charge slope 0.98 to 0.99 times the slope across 600 ps where 100 ps edges give 1.11 to 1.14. The model's figure is the wider loop with the smaller margin, so row 7 reads the worse side.
+- At fast and hot and at ss with the passives low, `win_narrow` flags a 100 ps error (the crossing corners above).
 - At ff every ILFD code is slip-free at 4.0 GHz, so the run is cut by both ends of the bank (rows `ilfd_run_inside_low` and `ilfd_run_inside_high`). The chosen code then sits in the middle of the bank, and its range still covers 3.85 to 4.15 GHz.
 - At ss the ILFD does not lock at the reset offset in VCO bands 9 to 15 (row `ilfd_reset_offset`), as the notes above explain.
 - The ILFD's p-well to deep n-well junction and its deep n-well to substrate are the linear capacitances Magic extracts (about 58 fF for the p-well), not the kit's diodes; pw2dn stopped the whole loop at ff.
