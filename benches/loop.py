@@ -53,11 +53,22 @@ SWING_CHUNK = 2e-9                                    # the ilfd bench's judge t
 # 500 ps preset (about 550 ps at the first edge), 151-cycle runs of this bench on the linear pump
 # (signoff sim at each corner on the working tree of 9b33eab) kept the error under 25 ps, half the
 # lock row, from cycle 112, 67 and 114 at tt, ss and ff, where it still fell by 0.1 to 0.3 ps a
-# cycle. The run ends 5 cycles of margin and the 16 judged cycles after the slowest of them.
-SETTLE_CYCLES = 115
+# cycle; the 136-cycle runs of the clean-clone CI run of 7e62a8c printed the same (settled_cycle
+# 112, 67 and 114). Each corner's run ends 5 cycles of margin and the 16 judged cycles after its
+# own settling; a corner not measured takes the slowest.
+SETTLE_CYCLES = {"tt": 115, "ss": 70, "ff": 115}
 SETTLED_ERROR = 25e-12
 MARGIN_CYCLES = 5
-LOOP_CYCLES = SETTLE_CYCLES + MARGIN_CYCLES + JUDGED_CYCLES
+
+
+def settle_cycles(corner):
+    """Cycles the loop run allows the corner to settle under SETTLED_ERROR."""
+    return SETTLE_CYCLES.get(corner.name, max(SETTLE_CYCLES.values()))
+
+
+def loop_cycles(corner):
+    """Reference cycles of the closed loop run at the corner."""
+    return settle_cycles(corner) + MARGIN_CYCLES + JUDGED_CYCLES
 
 # Time limits of single ngspice calls, in minutes
 PRESET_MINUTES = 15
@@ -523,9 +534,10 @@ def print_errors(run):
 
 def transistor_lock(corner, preset):
     """Whole transistor loop from START_ERROR, with the reference and fb edges and the phase errors."""
-    run = closed_loop(corner, preset, "loop", START_ERROR, LOOP_CYCLES * PERIOD, LOOP_VECTORS, LOOP_MINUTES)
-    if len(run.errors) < LOOP_CYCLES:
-        raise SimulationError(f"the loop run holds {len(run.errors)} reference cycles, not {LOOP_CYCLES}")
+    cycles = loop_cycles(corner)
+    run = closed_loop(corner, preset, "loop", START_ERROR, cycles * PERIOD, LOOP_VECTORS, LOOP_MINUTES)
+    if len(run.errors) < cycles:
+        raise SimulationError(f"the loop run holds {len(run.errors)} reference cycles, not {cycles}")
     return run
 
 
@@ -543,8 +555,12 @@ def loop_figures(corner):
     duty = measure.duty_cycle(t[tail], run.waves["v(clk2g)"][tail], vdd / 2)
     print(f"lock_err_ps = {np.abs(run.errors[-JUDGED_CYCLES:]).max() * 1e12:.2f}")
     print(f"start_err_ps = {abs(run.errors[0]) * 1e12:.2f}")
-    print(f"closed_cycles = {LOOP_CYCLES}")
-    print(f"settled_cycle = {settled_from(run.errors, SETTLED_ERROR)}")
+    print(f"closed_cycles = {loop_cycles(corner)}")
+    settled = settled_from(run.errors, SETTLED_ERROR)
+    print(f"settled_cycle = {settled}")
+    # the judged cycles sit MARGIN_CYCLES after the corner's set settling length; this run's own
+    # settling must come by then
+    print(f"settle_margin_cycles = {settle_cycles(corner) - settled}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"clk2g_duty_pct = {duty:.2f}")
     print(f"vctl_final_v = {run.waves['v(vctl)'][-1]:.4f}")
@@ -603,7 +619,8 @@ def lock_step(corner, preset, fit):
     for k, error in enumerate(step):
         print(f"  cycle {k:3d}  {error * 1e12:8.2f} ps")
     print(f"loop fitted to the step: pump current times {scale:.3f} of the average {parameters.i_cp * 1e6:.1f} uA, "
-          f"largest misfit {misfit:.1f}% of the step; the charge table's slope near lock is {near.i_cp * 1e6:.1f} uA")
+          f"largest misfit {misfit:.1f}% of the step; the charge table's slope near lock is {near.i_cp * 1e6:.1f} uA, "
+          f"Kvco at the preset vctl {parameters.k_vco / 1e6:.1f} MHz/V")
     print(f"lock_step_bw_mhz = {bandwidth / 1e6:.4f}")
     print(f"lock_step_pm_deg = {margin:.2f}")
     print(f"lock_step_misfit_pct = {misfit:.2f}")
@@ -809,7 +826,10 @@ def loop_mode(corner):
     """The transistor loop, then the fitted model from the same band, preset and start error."""
     preset, run = loop_figures(corner)
     vctl = run.waves["v(vctl)"]
-    fit = blocks.measure_loop_fit(corner, preset.band, preset.ilfd_band, preset.vctl, log=note,
+    # the pump's charge table takes fb's edges as the divider drives them in this run
+    closed = run.t > run.close
+    fb_ramps = blocks.divider_edges(run.t[closed], run.waves["v(fb)"][closed], corner.vdd)
+    fit = blocks.measure_loop_fit(corner, preset.band, preset.ilfd_band, preset.vctl, fb_ramps, log=note,
                                   span=(float(vctl.min()), float(vctl.max())))
     # The model starts from the error the transistor run measured at its first edge, not the nominal
     # one, and from its VCO as trimmed. The VCO has still been warming up since the kick at 0 s, so

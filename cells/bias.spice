@@ -31,7 +31,7 @@ XMS3 pgate kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=
 XMS4 kick enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the kick off when disabled
 
 * REFERENCE OUTPUTS
-XM5 icp_ref pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=8 m=8 $ 8 units, 16 uA, for a fitted bandwidth of 1.51 MHz at tt and 125 MHz (7 units gave 1.34 MHz with the low-Vt VCO pair)
+XM5 icp_ref pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.8 l=2 ad=1.102 as=1.102 pd=8.18 ps=8.18 mult=8 m=8 $ 8 units, about 15.2 uA: with the loop near lock on the VCO's small-step gain, 4 um units (16 uA) gave 1.657 MHz at tt and 125 MHz against the 1.35 to 1.65 of loop_bandwidth_tt, and 7 units gave 1.34 MHz with the low-Vt VCO pair, before the linear pump
 XM6 ivco_ref pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=26 m=26 $ 26 units, 50 uA, one over the ratio as the core runs 4% low
 XM7 vbp ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=22 m=22 $ 22 units for 40 uA, two over the ratio because vbp sits 0.9 V below the XM1 drain
 XM8 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the ILFD top source mirrors it, Vsg 1.34 V at 40 uA (sizing/pfet_01v8.csv L 0.5)

@@ -1,7 +1,7 @@
 .subckt cp vdd vss up upb dn dnb en icp_ref out
 
 * REFERENCE MIRRORS
-XMR1 nref icp_ref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit sink for 16 uA, L 1 for matching, icp_ref sits near 0.75 V
+XMR1 nref icp_ref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit sink for the 15.2 uA reference, L 1 for matching, icp_ref sits near 0.75 V
 XMR2 icp_ref icp_ref nref vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ self-cascode top, narrow so that its copies in XMN2 put little capacitance on nsw
 XMR3 nmid icp_ref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ replica of XMR1 for the PMOS reference
 XMR4 pref icp_ref nmid vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as XMR2
@@ -12,9 +12,9 @@ XMR6 pref pref pmid vdd sky130_fd_pr__pfet_01v8 w=2.475 l=0.5 ad=0.7178 as=0.717
 * After a switch turns on, psw or nsw settles through the switch's 1/gm, and until it has the output
 * current runs high. With wide cascodes that took longer than the reset pulse, so a small phase error
 * drew more charge a picosecond than a large one. The cascodes are narrow to keep these nodes light.
-XMN1 nsrc icp_ref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=10 m=10 $ 10 copies of XMR1, 160 uA
+XMN1 nsrc icp_ref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=10 m=10 $ 10 copies of XMR1, about 152 uA
 XMN2 nsw icp_ref nsrc vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 mult=10 m=10 $ 10 copies of XMR2
-XMP1 psrc pref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=10 m=10 $ 10 copies of XMR5, 160 uA
+XMP1 psrc pref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=10 m=10 $ 10 copies of XMR5, about 152 uA
 XMP2 psw pref psrc vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 mult=10 m=10 $ 10 copies of XMR6
 
 * STEERING SWITCHES
@@ -46,7 +46,7 @@ XME8 dummy enb nsw vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * DUMMY RESERVOIR
 * The buffer below cannot sink or source a whole pump current, so while one switch is on alone the
 * other current would move dummy, and psw or nsw with it, by an amount that grows with the error.
-XCD dummy vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, 160 uA for 100 ps moves dummy by 8 mV
+XCD dummy vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, 152 uA for 100 ps moves dummy by 7.6 mV
 
 * DUMMY BUFFER, NMOS INPUT HALF
 * Two low-Vt halves in parallel cover out from 0.45 to 1.25 V, and long devices give a follower error near 1% of out.

@@ -152,9 +152,10 @@ def main():
             preset = loop_bench.presets(corner)
         loop_bench.describe(corner, preset)
         vectors = loop_bench.LOOP_VECTORS + [f"i(vsupply_{block})" for block in blocks]
+        closed_cycles = loop_bench.loop_cycles(corner)
         run = loop_bench.closed_loop(corner, preset, "loop", loop_bench.START_ERROR,
-                                     loop_bench.LOOP_CYCLES * loop_bench.PERIOD, vectors, loop_bench.LOOP_MINUTES)
-        if len(run.errors) < loop_bench.LOOP_CYCLES:
+                                     closed_cycles * loop_bench.PERIOD, vectors, loop_bench.LOOP_MINUTES)
+        if len(run.errors) < closed_cycles:
             raise SimulationError(f"the loop run holds {len(run.errors)} reference cycles")
     except (SimulationError, ValueError, RuntimeError) as error:
         print(f"error: {error}", file=sys.stderr)
@@ -174,7 +175,7 @@ def main():
         "corner": corner.name, "netlists": args.netlists, "run": args.name, "run_power_mw": logged,
         "preset": {"vco_band": preset.band, "ilfd_band": preset.ilfd_band, "vctl_v": round(preset.vctl, 4),
                    "from": args.preset or "searched"},
-        "cycles_closed": loop_bench.LOOP_CYCLES, "cycles_averaged": cycles, "lock_err_ps": round(lock_error, 2),
+        "cycles_closed": closed_cycles, "cycles_averaged": cycles, "lock_err_ps": round(lock_error, 2),
         "vctl_final_v": round(float(run.waves["v(vctl)"][-1]), 4),
         "power_mw": {block: round(value, 4) for block, value in power.items()}, "sum_mw": round(total, 4),
         "run_minutes": round((time.time() - started) / 60, 2),

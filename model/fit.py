@@ -125,22 +125,40 @@ CHARGE_FIRST_EDGE = 2e-9
 CHARGE_LEAD = 3e-9                                      # a cycle's charge counts from this long before its ref edge
 
 
-def feedback_source(vdd, edges):
-    """fb as a source of 100 ps edges, high for half a reference period from each rising edge."""
+SOURCE_EDGE = 100e-12                                   # ref's and, unless told, fb's 0 to 100 % ramp
+
+
+def feedback_source(vdd, edges, rise=None, fall=None):
+    """fb as a source of straight ramps, high for half a reference period from each rising edge.
+
+    Without rise and fall each ramp takes SOURCE_EDGE from the given time, as ref's do. rise and
+    fall, 10 to 90 % times such as the divider's (divider_edges), give ramps of 1.25 times them,
+    placed so that they cross half vdd where a SOURCE_EDGE ramp from the same time would: the
+    phase error stays fb minus ref at half vdd.
+    """
+    def ramp(tenth_to_ninetieth):
+        if tenth_to_ninetieth is None:
+            return SOURCE_EDGE
+        if not 0 < tenth_to_ninetieth < PERIOD / 4:
+            raise ValueError(f"an fb edge of {tenth_to_ninetieth * 1e12:.0f} ps is not an edge")
+        return tenth_to_ninetieth / 0.8
+
+    up, down = ramp(rise), ramp(fall)
     points = ["0 0"]
     for edge in edges:
-        points += [f"{edge:.6e} 0", f"{edge + 100e-12:.6e} {vdd}", f"{edge + PERIOD / 2:.6e} {vdd}",
-                   f"{edge + PERIOD / 2 + 100e-12:.6e} 0"]
+        middle = edge + SOURCE_EDGE / 2
+        points += [f"{middle - up / 2:.6e} 0", f"{middle + up / 2:.6e} {vdd}",
+                   f"{middle + PERIOD / 2 - down / 2:.6e} {vdd}", f"{middle + PERIOD / 2 + down / 2:.6e} 0"]
     return f"vfb fb_src 0 pwl({' '.join(points)})"
 
 
-def pump_fixture(vdd, fb_edges, load):
+def pump_fixture(vdd, fb_edges, load, fb_ramps=(None, None)):
     """Bias, pfd and pump with ref from CHARGE_FIRST_EDGE on, fb at the given edges and load on the pump output.
 
     The first fb edge must come with the first ref edge. The pfd's clocked nodes have no DC
     level, and at ff (schematic at ce466f1) a lone first fb edge reset the pfd before ref came,
     so that every later cycle paired each ref edge with the fb edge after it. Edges that come
-    together clear it.
+    together clear it. fb_ramps, fb's 10 to 90 % rise and fall, go to feedback_source.
     """
     if abs(fb_edges[0] - CHARGE_FIRST_EDGE) > 1e-15:
         raise ValueError("the first fb edge must come with the first ref edge")
@@ -150,21 +168,21 @@ ven en 0 {vdd}
 {BIAS_AND_STILL_TANKS}
 vref ref_src 0 pulse(0 {vdd} {CHARGE_FIRST_EDGE:.4e} 100p 100p {PERIOD / 2 - 100e-12:.4e} {PERIOD:.4e})
 rref ref_src ref 50
-{feedback_source(vdd, fb_edges)}
+{feedback_source(vdd, fb_edges, *fb_ramps)}
 rfb fb_src fb 50
 {pfd_instance()}
 {load}
 """
 
 
-def charge_deck(vdd, errors, vout):
+def charge_deck(vdd, errors, vout, fb_ramps=(None, None)):
     """pfd and pump into an output held at vout, with fb moved against ref by each error in turn.
 
     Returns the deck body and the reference edges of the cycles counted, one for each error.
     """
     ref_edges = CHARGE_FIRST_EDGE + PERIOD * np.arange(1, len(errors) + 1)
     load = f"xcp vdd 0 up upb dn dnb en icp_ref out cp\nvout out 0 {vout:.4f}"
-    return pump_fixture(vdd, [CHARGE_FIRST_EDGE, *(ref_edges + np.asarray(errors))], load), ref_edges
+    return pump_fixture(vdd, [CHARGE_FIRST_EDGE, *(ref_edges + np.asarray(errors))], load, fb_ramps), ref_edges
 
 
 def cycle_charges(t, current, ref_edges, lead=CHARGE_LEAD, period=PERIOD):
@@ -178,13 +196,16 @@ def cycle_charges(t, current, ref_edges, lead=CHARGE_LEAD, period=PERIOD):
     return np.interp(starts + period, t, charge) - np.interp(starts, t, charge)
 
 
-def pump_charges(corner, vout, errors=CHARGE_ERRORS):
+def pump_charges(corner, vout, fb_ramps, errors=CHARGE_ERRORS):
     """Charge that the pfd and pump put into an output held at vout in one reference cycle, at each
-    phase error (fb minus ref), up positive.
+    phase error (fb minus ref), up positive, with fb's 10 to 90 % rise and fall fb_ramps.
 
     The slope of the charge within a few tens of ps of zero is the gain of the loop that holds lock.
+    It depends on fb's edges: at ss (9b33eab) fb edges of 250 to 300 ps gave 0.98 to 0.99 times
+    the slope across 600 ps where 100 ps edges gave 1.11 to 1.14, so the table takes fb's edges as
+    the divider makes them in the loop.
     """
-    body, ref_edges = charge_deck(corner.vdd, errors, vout)
+    body, ref_edges = charge_deck(corner.vdd, errors, vout, fb_ramps)
     stop = ref_edges[-1] - CHARGE_LEAD + PERIOD + 0.1e-9
     # 5 ps steps give the charges of 2 ps steps within 0.1 fC at tt in half the time
     t, (current,) = spice.transient(corner, "pump_charge", body, ["i(vout)"], stop, step="5p", minutes=10)
@@ -408,7 +429,8 @@ def division_ratio(input_rises, output_rises):
 
 
 def divider(corner):
-    """divclk to fb through both TSPC stages and the static pair: the delay, stage by stage, and the ratio."""
+    """divclk to fb through both TSPC stages and the static pair: the delay, stage by stage, the ratio,
+    and fb's 10 to 90 % rise and fall into the pfd."""
     vdd = corner.vdd
     period = 1 / 2e9
     body = f"""vdd vdd 0 {vdd}
@@ -433,7 +455,20 @@ vref ref 0 0
         total += float(np.median(stage_delays(edges[source], edges[target])))
     ratio = division_ratio(measure.edge_times(t[later], clk[later], vdd / 2),
                            measure.edge_times(t[later], fb[later], vdd / 2))
-    return total, ratio
+    return total, ratio, divider_edges(t[later], fb[later], vdd)
+
+
+def divider_edges(t, v, vdd):
+    """Median 10 to 90 % rise and fall of v, each edge timed between its own two crossings."""
+    ramps = []
+    for rising in (True, False):
+        starts = measure.edge_times(t, v, (0.1 if rising else 0.9) * vdd, rising=rising)
+        ends = measure.edge_times(t, v, (0.9 if rising else 0.1) * vdd, rising=rising)
+        times = [ends[ends > start][0] - start for start in starts if np.any(ends > start)]
+        if len(times) < 2:
+            raise spice.SimulationError(f"fb has {len(times)} whole {'rising' if rising else 'falling'} edges")
+        ramps.append(float(np.median(times)))
+    return tuple(ramps)
 
 
 # ILFD
@@ -932,14 +967,14 @@ def measure_loop_gain(corner, references, log=print):
 
     The bands are found by bisection at vmid on short oscillator runs. Each kept band is tuned
     over the grid points around its lock, and the fit's other bands stay empty. The pump's charge
-    a cycle, its switched output capacitance and the VCO's lag behind vctl come from their own
-    runs at the lock of 125 MHz.
+    a cycle (with fb's edges from the divider run), its switched output capacitance and the VCO's
+    lag behind vctl come from their own runs at the lock of 125 MHz.
     Returns the LoopFit and the kept band of each reference.
     """
     from model import characterise
 
     offset = ilfd_code.RESET_OFFSET
-    delay, ratio = divider(corner)
+    delay, ratio, fb_ramps = divider(corner)
     divide = 2 * ratio
     log(f"divider {ratio} divclk cycles a fb cycle, so {divide} VCO cycles; delay {delay * 1e12:.0f} ps")
 
@@ -975,7 +1010,7 @@ def measure_loop_gain(corner, references, log=print):
     locked = fit.vctl_for(main_band, divide * F_REF)
     ilfd_band = min(max(main_band + offset, 0), 15)
     c_vctl = filter_and_reset(corner, fit, main_band, locked, ilfd_band, log)
-    loop_response_parts(corner, fit, main_band, ilfd_band, locked, c_vctl, log)
+    loop_response_parts(corner, fit, main_band, ilfd_band, locked, c_vctl, fb_ramps, log)
     return fit, kept
 
 
@@ -996,7 +1031,7 @@ def measure_fit(corner, log=print):
         return min(max(band + offset, 0), 15)
 
     # DIVIDER
-    delay, ratio = divider(corner)
+    delay, ratio, _ = divider(corner)
     divide = 2 * ratio
     target = divide * F_REF
     log(f"divider {ratio} divclk cycles a fb cycle, so {divide} VCO cycles; delay {delay * 1e12:.0f} ps")
@@ -1107,9 +1142,10 @@ def bracket_grid(low, high, margin=0.05, full=VCTL_GRID):
     return full[first:last + 1]
 
 
-def loop_response_parts(corner, fit, band, ilfd_band, vctl, c_vctl, log):
+def loop_response_parts(corner, fit, band, ilfd_band, vctl, c_vctl, fb_ramps, log):
     """The LoopFit's parts from their own block runs at vctl, side by side: the pump's charge a
-    cycle, its output capacitance, and the VCO's lag behind vctl and its warm-up."""
+    cycle with fb's 10 to 90 % rise and fall fb_ramps, its output capacitance, and the VCO's lag
+    behind vctl and its warm-up."""
     from concurrent.futures import ThreadPoolExecutor
 
     from model import characterise
@@ -1118,10 +1154,11 @@ def loop_response_parts(corner, fit, band, ilfd_band, vctl, c_vctl, log):
     with ThreadPoolExecutor(max_workers=spice.side_by_side(3)) as pool:
         response = pool.submit(characterise.vctl_response, corner, band, vctl, ilfd_band=ilfd_band,
                                workers=spice.side_by_side(2))
-        charged = pool.submit(pump_charges, corner, vctl)
+        charged = pool.submit(pump_charges, corner, vctl, fb_ramps)
         into_filter = pool.submit(pump_into_filter, corner, c_vctl, vctl)
         fit.charge_errors, fit.charges = list(CHARGE_ERRORS), charged.result()
-        log("pump charge a cycle at fb minus ref " + ", ".join(
+        log(f"pump charge a cycle, fb rising in {fb_ramps[0] * 1e12:.0f} ps and falling in {fb_ramps[1] * 1e12:.0f} ps "
+            "(10 to 90 %), at fb minus ref " + ", ".join(
             f"{error * 1e12:.0f} ps {charge * 1e15:.1f}" for error, charge in zip(fit.charge_errors, fit.charges))
             + " fC")
         v1, vp = into_filter.result()
@@ -1131,21 +1168,23 @@ def loop_response_parts(corner, fit, band, ilfd_band, vctl, c_vctl, log):
         f"{CAPACITANCE_LEAD * 1e12:.0f} ps ahead into the filter")
     gain, fit.lag_fraction, fit.lag_time = lag_fit(times, stepped, held, characterise.RESPONSE_AT,
                                                    characterise.RESPONSE_STEP)
+    fit.vctl_gain, fit.vctl_gain_at = gain, (band, vctl)
     _, fit.warm_amplitude, fit.warm_time = warm_up_fit(times, held)
     log(f"VCO after a {characterise.RESPONSE_STEP * 1e3:.0f} mV vctl step: {gain / 1e6:.1f} MHz/V, of which "
         f"{100 * fit.lag_fraction:.1f}% comes with a {fit.lag_time * 1e9:.0f} ns time constant; warm-up "
         f"{fit.warm_amplitude / 1e6:.2f} MHz from the start with {fit.warm_time * 1e9:.0f} ns")
 
 
-def measure_loop_fit(corner, band, ilfd_band, vctl, log=print, span=None):
+def measure_loop_fit(corner, band, ilfd_band, vctl, fb_ramps, log=print, span=None):
     """The parts of the fit that the loop's response from a phase step needs, for one band.
 
     The linear loop of measure_linear_loop, to which the LoopFit adds the pump's charge a cycle
-    and its output capacitance, and the VCO's lag behind vctl and its warm-up, each from its own
-    block run at the preset vctl.
+    (with fb's 10 to 90 % rise and fall fb_ramps, as the run compared with has them) and its
+    output capacitance, and the VCO's lag behind vctl and its warm-up, each from its own block
+    run at the preset vctl.
     """
     fit, c_vctl = measure_linear_loop(corner, band, ilfd_band, vctl, log, span)
-    loop_response_parts(corner, fit, band, ilfd_band, vctl, c_vctl, log)
+    loop_response_parts(corner, fit, band, ilfd_band, vctl, c_vctl, fb_ramps, log)
     return fit
 
 

@@ -28,6 +28,7 @@ class LoopParameters:
     f_offset: float = 0.0                           # VCO above f_vco0 at vctl0 once warm, Hz
     warm: float = 0.0                               # VCO frequency still to come from its warm-up at t = 0, Hz
     warm_time: float = 100e-9
+    k_vco_small: float = None                       # Hz/V, a small vctl step's gain at vctl0, warm-up taken out
 
 
 @dataclass
@@ -40,6 +41,8 @@ class LoopFit(Fit):
     lag_time: float = 100e-9
     warm_amplitude: float = 0.0                     # VCO frequency still to come at the oscillator start, Hz
     warm_time: float = 100e-9
+    vctl_gain: float = None                         # Hz/V of the VCO's vctl step run, lag included
+    vctl_gain_at: tuple = None                      # (band, vctl) of that run
 
 
 def open_loop_gain(p, f):
@@ -245,8 +248,13 @@ def parameters_at(fit, band, vctl, f_ref):
     if not isinstance(fit, LoopFit):
         return parameters
     table = (list(fit.charge_errors), list(fit.charges)) if fit.charges else None
+    small = None
+    if fit.vctl_gain is not None and fit.vctl_gain_at is not None:
+        stepped_band, stepped_vctl = fit.vctl_gain_at
+        if stepped_band == band and abs(stepped_vctl - vctl) < 1e-6:
+            small = fit.vctl_gain
     return replace(parameters, c2=fit.c2 + fit.c_pump, charge_table=table, lag_fraction=fit.lag_fraction,
-                   lag_time=fit.lag_time)
+                   lag_time=fit.lag_time, k_vco_small=small)
 
 
 def agreement(fit, band, vctl, start_error, close_delay, transistor_errors, offset=0.0, first_edge=None,
@@ -297,10 +305,12 @@ NEAR_LOCK = 20e-12                                  # span each side of zero for
 
 
 def near_lock(p, span=NEAR_LOCK):
-    """p with the pump current of the charge table's slope within span of zero error.
+    """p with the pump current of the charge table's slope within span of zero error, and the VCO
+    gain of a small vctl step where one was measured at vctl0.
 
-    Small noise and a small phase step see that slope, not the average current; without a
-    charge table p is returned as it is.
+    Small noise and a small phase step see that slope, not the average current, and the VCO's
+    gain over the few mV that vctl moves, not the tuning curve's over a 0.2 V grid segment; without
+    a charge table p is returned as it is.
     """
     if p.charge_table is None:
         return p
@@ -308,7 +318,10 @@ def near_lock(p, span=NEAR_LOCK):
     slope = (np.interp(span, errors, charges) - np.interp(-span, errors, charges)) / (2 * span)
     if slope <= 0:
         raise ValueError("the pump charge does not rise with the phase error near zero")
-    return replace(p, i_cp=float(slope))
+    gain = p.k_vco if p.k_vco_small is None else p.k_vco_small
+    if gain * p.k_vco <= 0:
+        raise ValueError("the small vctl step's gain and the tuning curve's slope differ in sign")
+    return replace(p, i_cp=float(slope), k_vco=float(gain))
 
 
 def worse_loop(p):

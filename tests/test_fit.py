@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import characterise, fit, ilfd_code, loop, params, spice
+from model import characterise, fit, ilfd_code, loop, measure, params, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -257,6 +257,37 @@ def test_charge_deck_moves_fb_by_each_error():
     assert len(rises) == len(errors) + 1
     assert np.allclose(np.array(rises[1:]) - 100e-12 - ref_edges, errors, atol=1e-15)
     assert "vout out 0 0.8000" in body
+
+
+def fb_crossings(body, vdd):
+    points = [float(word) for word in re.search(r"vfb fb_src 0 pwl\(([^)]*)\)", body)[1].split()]
+    times, levels = np.array(points[::2]), np.array(points[1::2])
+    assert np.all(np.diff(times) > 0)
+    t = np.linspace(0, times[-1], 2000001)
+    v = np.interp(t, times, levels)
+    return t, v, measure.edge_times(t, v, vdd / 2, rising=True), measure.edge_times(t, v, vdd / 2, rising=False)
+
+
+def test_charge_deck_with_the_dividers_edges_keeps_each_error_at_half_vdd():
+    errors = (-400e-12, 0.0, 250e-12)
+    plain, ref_edges = fit.charge_deck(1.8, errors, 0.8)
+    slow, _ = fit.charge_deck(1.8, errors, 0.8, (294e-12, 260e-12))
+    _, _, rises, falls = fb_crossings(plain, 1.8)
+    t, v, slow_rises, slow_falls = fb_crossings(slow, 1.8)
+    assert np.allclose(slow_rises, rises, atol=0.1e-12) and np.allclose(slow_falls, falls, atol=0.1e-12)
+    assert fit.divider_edges(t, v, 1.8) == pytest.approx((294e-12, 260e-12), abs=0.2e-12)
+
+
+def test_feedback_source_refuses_a_ramp_that_is_no_edge():
+    with pytest.raises(ValueError):
+        fit.feedback_source(1.8, [2e-9], rise=3e-9, fall=100e-12)
+
+
+def test_divider_edges_need_two_whole_edges_each_way():
+    t = np.linspace(0, 10e-9, 10001)
+    v = np.clip((t - 2e-9) / 250e-12, 0, 1) * 1.8
+    with pytest.raises(spice.SimulationError):
+        fit.divider_edges(t, v, 1.8)
 
 
 def test_output_capacitance_recovers_the_extra_on_cp_out():
@@ -659,7 +690,7 @@ def fake_runs(monkeypatch):
         return t, waves, 1e-9
 
     monkeypatch.setattr(fit, "PFD_FLAGS", ("win", "win_narrow"))
-    monkeypatch.setattr(fit, "divider", lambda corner: (420e-12, 17))
+    monkeypatch.setattr(fit, "divider", lambda corner: (420e-12, 17, (250e-12, 240e-12)))
     monkeypatch.setattr(fit, "pump_currents", lambda corner, grid: ([131e-6] * len(grid), [133e-6] * len(grid)))
     monkeypatch.setattr(fit, "filter_impedance", lambda corner, c, span: (
         np.logspace(4, 9, 101), fit.filter_model(truth, np.logspace(4, 9, 101))))
@@ -714,16 +745,17 @@ def test_measure_loop_fit_fills_the_loop_fit(monkeypatch, tmp_path):
         moved = 140e6 * characterise.RESPONSE_STEP * (1 - 0.2 * np.exp(-after / 90e-9))
         return times, held + np.where(times > characterise.RESPONSE_AT, moved, 0.0), held
 
-    monkeypatch.setattr(fit, "pump_charges", lambda corner, vout: table)
+    monkeypatch.setattr(fit, "pump_charges", lambda corner, vout, fb_ramps: table)
     monkeypatch.setattr(fit, "pump_into_filter", pump_into_filter)
     monkeypatch.setattr(characterise, "vctl_response", vctl_response)
     corner = spice.Corner(header="h", netlist="n", folder=tmp_path, vdd=1.8, name="tt")
-    measured = fit.measure_loop_fit(corner, 8, 8, 0.85, log=lambda text: None, span=(0.7, 0.9))
+    measured = fit.measure_loop_fit(corner, 8, 8, 0.85, (250e-12, 160e-12), log=lambda text: None, span=(0.7, 0.9))
     assert isinstance(measured, loop.LoopFit)
     assert (measured.r1, measured.c1, measured.c2, measured.r3, measured.c3) == pytest.approx(truth, rel=1e-3)
     assert measured.charges == table and measured.charge_errors == list(fit.CHARGE_ERRORS)
     assert measured.c_pump == pytest.approx(0.5e-12, rel=1e-2)
     assert (measured.lag_fraction, measured.lag_time) == pytest.approx((0.2, 90e-9), rel=1e-3)
+    assert measured.vctl_gain == pytest.approx(140e6, rel=1e-3) and measured.vctl_gain_at == (8, 0.85)
     assert (measured.warm_amplitude, measured.warm_time) == pytest.approx((6e6, 120e-9), rel=1e-3)
 
 
@@ -743,3 +775,4 @@ def test_measure_loop_gain_tunes_each_kept_band(monkeypatch, tmp_path):
         assert measured.k_vco(band, vctl) == pytest.approx(150e6, rel=1e-6)
     assert (measured.r1, measured.c1, measured.c2, measured.r3, measured.c3) == pytest.approx(truth, rel=1e-3)
     assert measured.reset_pulse == 120e-12
+

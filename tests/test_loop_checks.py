@@ -133,7 +133,7 @@ def test_state_nodes_follow_the_cells(tmp_path):
 
 # CLOSED-LOOP RETRY
 
-PARKED_CORNER = type("ParkedCorner", (), {"vdd": 1.8})()
+PARKED_CORNER = type("ParkedCorner", (), {"vdd": 1.8, "name": "tt"})()
 
 
 def parked_preset(run, options):
@@ -397,8 +397,14 @@ def test_find_vctl_fails_without_convergence(monkeypatch, tuning):
 
 def test_loop_run_covers_settling_and_the_judged_cycles():
     run = run_module()
-    assert run.LOOP_CYCLES == run.SETTLE_CYCLES + run.MARGIN_CYCLES + run.JUDGED_CYCLES
-    assert run.SETTLE_CYCLES >= 69 and run.MARGIN_CYCLES > 0 and run.JUDGED_CYCLES == 16
+    for name, settle in run.SETTLE_CYCLES.items():
+        corner = type("Corner", (), {"name": name})()
+        assert run.loop_cycles(corner) == settle + run.MARGIN_CYCLES + run.JUDGED_CYCLES
+    assert run.MARGIN_CYCLES > 0 and run.JUDGED_CYCLES == 16
+    # each corner's settling as measured (settled_cycle 112, 67 and 114 at tt, ss and ff) lies inside
+    assert all(run.SETTLE_CYCLES[name] >= measured for name, measured in (("tt", 112), ("ss", 67), ("ff", 114)))
+    crossing = type("Corner", (), {"name": "slow_cold"})()
+    assert run.loop_cycles(crossing) == max(run.SETTLE_CYCLES.values()) + run.MARGIN_CYCLES + run.JUDGED_CYCLES
 
 
 @pytest.mark.parametrize("missing", [0, 1])
@@ -406,9 +412,11 @@ def test_loop_run_must_hold_every_cycle(monkeypatch, missing):
     run = run_module()
     asked = []
 
+    cycles = run.loop_cycles(PARKED_CORNER)
+
     def closed_loop(corner, preset, name, preset_error, settle_time, vectors, minutes):
         asked.append(settle_time)
-        count = run.LOOP_CYCLES - missing
+        count = cycles - missing
         edges = np.arange(count) * run.PERIOD
         return run.ClosedLoop(np.zeros(2), {}, 0.0, edges, edges, np.full(count, 5e-12))
 
@@ -417,8 +425,8 @@ def test_loop_run_must_hold_every_cycle(monkeypatch, missing):
         with pytest.raises(run.SimulationError, match="reference cycles"):
             run.transistor_lock(PARKED_CORNER, None)
     else:
-        assert len(run.transistor_lock(PARKED_CORNER, None).errors) == run.LOOP_CYCLES
-    assert asked == [pytest.approx(run.LOOP_CYCLES * run.PERIOD)]
+        assert len(run.transistor_lock(PARKED_CORNER, None).errors) == cycles
+    assert asked == [pytest.approx(cycles * run.PERIOD)]
 
 
 # SETTLING CYCLE

@@ -72,6 +72,25 @@ def test_near_lock_takes_the_charge_slope_within_its_span():
     assert loop.near_lock(replace(p, charge_table=None)).i_cp == i_cp
 
 
+def test_near_lock_takes_the_small_step_gain_where_one_was_measured():
+    table = ([-20e-12, 0.0, 20e-12], [-3e-15, 0.0, 3e-15])
+    p = replace(loop.LoopParameters(), k_vco=187e6, charge_table=table)
+    assert loop.near_lock(p).k_vco == 187e6
+    assert loop.near_lock(replace(p, k_vco_small=177e6)).k_vco == 177e6
+    with pytest.raises(ValueError):
+        loop.near_lock(replace(p, k_vco_small=-177e6))
+
+
+def test_parameters_at_take_the_step_gain_only_at_its_own_band_and_vctl():
+    fit = loop.LoopFit(vctl_grid=[0.45, 0.65, 0.85], bands=[[3.95e9, 3.99e9, 4.03e9]] * 16, i_up=[150e-6] * 3,
+                       i_down=[150e-6] * 3, charge_errors=[-20e-12, 0.0, 20e-12], charges=[-3e-15, 0.0, 3e-15],
+                       vctl_gain=177e6, vctl_gain_at=(4, 0.7127))
+    assert loop.parameters_at(fit, 4, 0.7127, 125e6).k_vco_small == 177e6
+    assert loop.parameters_at(fit, 4, 0.75, 125e6).k_vco_small is None
+    assert loop.parameters_at(fit, 5, 0.7127, 125e6).k_vco_small is None
+    assert loop.parameters_at(fit, 4, 0.7127, 125e6).k_vco == pytest.approx(200e6)
+
+
 def test_worse_loop_is_the_one_with_less_margin():
     i_cp = 150e-6
     steep = ([-20e-12, 0.0, 20e-12], [-60e-12 * i_cp, 0.0, 60e-12 * i_cp])

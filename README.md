@@ -208,7 +208,7 @@ After `lol` in lock the controller waits for lock again, or calibrates again whe
 
 ## Model and loop runs
 
-The `model` bench (`benches/loop_gain.py`) measures what the loop gain needs at the corner, through signoff's netlist: the band that band search keeps for each reference (by bisection at vmid on short oscillator runs), that band's tuning through R3 and C3 near its lock point, the pump's up and down currents against vctl, the VCO's capacitance at vctl with the tank oscillating, the filter from an AC run, the PFD's reset pulse and the divider's delay and ratio. `model/fit.py` gathers these into a `Fit`, and `model/loop.py` gives the open-loop gain of the whole third-order network with the PFD's sampling delay, and an edge-by-edge loop that advances the filter state exactly between PFD events. The bench prints bandwidth and phase margin for 122.5, 125 and 127.5 MHz, each from the worse of two loops: the loop of the average pump current and the loop near lock, whose pump current is the slope of the pump's charge table within 20 ps of zero error (the loop with the smaller margin is printed; at 125 MHz both are printed as well).
+The `model` bench (`benches/loop_gain.py`) measures what the loop gain needs at the corner, through signoff's netlist: the band that band search keeps for each reference (by bisection at vmid on short oscillator runs), that band's tuning through R3 and C3 near its lock point, the pump's up and down currents against vctl, the VCO's capacitance at vctl with the tank oscillating, the filter from an AC run, the PFD's reset pulse and the divider's delay and ratio. `model/fit.py` gathers these into a `Fit`, and `model/loop.py` gives the open-loop gain of the whole third-order network with the PFD's sampling delay, and an edge-by-edge loop that advances the filter state exactly between PFD events. The bench prints bandwidth and phase margin for 122.5, 125 and 127.5 MHz, each from the worse of two loops: the loop of the average pump current and the loop near lock, whose pump current is the slope of the pump's charge table within 20 ps of zero error, with fb's edges from the divider run, and whose Kvco at 125 MHz is the gain of the VCO's vctl step run at that lock (at 122.5 and 127.5 MHz, where no step is run, the tuning curve's); the loop with the smaller margin is printed, and at 125 MHz both are printed as well.
 
 The `coldstart` bench (`benches/coldstart.py`) measures what calibration needs and runs the controller's cold start in Icarus at the same three references, with `model/plant.py` closing its loops. It measures every VCO band at vmid for 61 ns with the ILFD at the controller's reset offset, started and judged as the `ilfd` bench's trials are (both tanks from 200 mV, the rule of `model/ilfd_lock.py`), because band search and the trim step the codes of tanks that have run since the controller's START state; the count is printed as `offset_misses`. It bisects the lock edges of the ILFD code that the trim would keep, with the same judge, and scales the other codes' windows by the bank's measured free-running curve; the window's width in codes sets the controller's `RUN_WIDTH`. The band runs at the reset offset then correct those windows where a band locks outside or misses inside them, so at the points band search uses the model stops fb where the transistors stopped it. The hold resistance is fitted to a hold run of vctl from 0 V, the win and win_narrow thresholds come from bisected PFD runs, and the start time from a run of the bias and oscillators after `bias_en`. Every band run is judged against the dcc's least input, measured at the bench's own corner. For each reference it prints the cold start's phases, timed at the controller's state changes, as `start_us_122p5`, `band_us_122p5`, `trim_us_122p5` and `lock_wait_us_122p5` (and the same with `125p0` and `127p5`), and the trim's clean and rejected trials as `trials_clean_122p5` and `trials_rejected_122p5`. On the same fitted plant at 125 MHz the bench then runs the controller's answers to the ILFD's failures: one slip in lock must set `lol` (`single_slip_lol`), fb stopped in lock with both flags frozen low must set `lol` (`fb_stop_lol`), and the last clean code of the trim's upward walk must be left out of the run when it slips once every 20 or 40 reference cycles (`slow_slip_rejected`) or stops fb, its window cut to 10 MHz below the lock (`fb_stop_rejected`).
 
@@ -216,7 +216,7 @@ Three parts of the loop's response come from their own block runs, side by side,
 
 The `jitter` bench (`benches/jitter.py`, `model/noise.py`) estimates the random jitter at clk2g at tt from simulated sensitivities and device noise. It fits the loop as the `model` bench does, then kicks the oscillating VCO with its real loads with 20 charges of 10 fC at each of vco_p, vco_n, the tail and ilfd_p, spread over an ILFD cycle, against an unkicked copy in the same transient (and with half the charge at vco_p, to show the response is linear). The phase step of the VCO and the area of the ILFD's phase against it give each node's phase response. `.noise` with those nodes held at their voltages at 24 phases of the cycle weights every generator by the response of the nodes it reaches, so each device group (pair, tail, varactor, bank switches, coil loss, bias, ILFD) gets its white and flicker lines. The pump with both switches on (gated by the reset pulse's duty), the filter's R1 and R3, the varactor gates' bias network, and the DCC and buffer at the ILFD's least swing over the three references each get their own `.noise` run, and the fitted loop shapes every line. Its `random` mode (`make jitter-random`, outside CI, because no row reads either check) adds a half kick at vco_p beside the full one, to show the response is linear, and a second method, which drives both tank nodes of the free-running oscillator with seeded `trrandom` currents sized from `.noise` and compares the phase diffusion with the one the phase responses predict. The reference is noiseless for the row, and the edge noise of the PFD and dividers is not estimated.
 
-The `loop` bench finds its presets as the controller would: the band nearest 4.0 GHz at vmid by bisection, the ILFD code that band search hands to the trim (the VCO code plus the reset offset) when one trial with the shared judge shows it locked, and the ilfd bench's walk, judge and `choose_code` only when it does not, because any code that locks holds the loop and the loop's figures are the PFD's, and the vctl for 4.0 GHz on the oscillator with its real loads, trimmed on the parked loop. It then runs the whole transistor loop from a reference edge 500 ps after an fb edge (about 550 ps at the first edge, the `lock_start_error` row asks for at least 500), with the pump enabled 300 ps later, for 136 reference cycles: the slowest settling under 25 ps, half the lock row (cycle 114 at ff in 151-cycle runs at each corner on the working tree of 9b33eab), 5 cycles of margin and the 16 judged cycles. With the pump linear near zero the error comes back from its overshoot through the slow tail of the filter's zero, so the run is longer than the 90 cycles from 800 ps it held while the pump's gain near zero was 2.4 times its current. That closed run keeps the parked run's simulator options, and if its time step collapses at the first reference edge it runs again with the reference train 1 ps later, then 1 ps earlier. It prints the largest phase error over the last 16 reference cycles, the start error, the cycle from which the error stays under 25 ps, the supply power and the clk2g duty, then fits the model from the same band and preset, on the points of the vctl grid around the vctl the transistor run went through (the model interpolates linearly, so there it gives what the whole grid gives), and prints `agree_pct`, the largest model-minus-transistor phase error over the run as a percentage of the start error. The model starts from the run's own first edge, with the VCO as far above 4.0 GHz as the trim left it and still warming up as its block run shows. Beside it the bench prints the model's bandwidth and margin at the preset, the bandwidth of a linear loop whose pump current is fitted to the run's errors, the 125 MHz tone on vctl over the last 20 reference cycles with the reference spur it implies at the VCO, and the spur that clk2g's rising edges show. Last the bench measures the loop that holds lock: two more closed runs from the same parked run, at the preset vctl so that no frequency error has to settle, with fb 20 ps ahead and 20 ps behind the first reference edge, for 16 cycles each. Half their difference is the response to a 20 ps phase step with the trim's frequency offset and the VCO's warm-up taken out, and a loop with the fit's filter, varactor lag and Kvco at the preset, whose pump current alone is fitted to that response, gives `lock_step_bw_mhz` and `lock_step_pm_deg`, held by own rows inside row 7's limits. One run from 40 ps with the offset and warm-up modelled, as for `agree_pct`, was tried and dropped: its fit missed by 7 to 8 % of the step. The model's loop near lock, from the fit's charge table, is printed beside it, and `near_lock_agree_pct`, the larger of the bandwidth and margin differences, is held within 10 %. The `cycles` bench finds the band, ILFD code and vctl in the same way. It then runs ten reference cycles from 100 ps each side of lock and counts the feedback periods that are not 32 VCO cycles. The `settle` bench runs the transistor PFD, pump, filter and bias around a behavioural VCO and dividers fitted at the corner, for 2 us from 800 ps. The `ilfd_stop` bench of `runs/escort.toml` (outside CI) starts the whole transistor loop in lock at the high end of the ILFD's slip-free run and steps the code one past it: at tt and ss the ILFD stops within two reference cycles, fb has no edge for the ten cycles after, and both flags stay low (the datasheet gives the run).
+The `loop` bench finds its presets as the controller would: the band nearest 4.0 GHz at vmid by bisection, the ILFD code that band search hands to the trim (the VCO code plus the reset offset) when one trial with the shared judge shows it locked, and the ilfd bench's walk, judge and `choose_code` only when it does not, because any code that locks holds the loop and the loop's figures are the PFD's, and the vctl for 4.0 GHz on the oscillator with its real loads, trimmed on the parked loop. It then runs the whole transistor loop from a reference edge 500 ps after an fb edge (about 550 ps at the first edge, the `lock_start_error` row asks for at least 500), with the pump enabled 300 ps later, for 136 reference cycles at tt and ff and 91 at ss: each corner's settling under 25 ps, half the lock row (cycles 112, 67 and 114 at tt, ss and ff in 151-cycle runs at each corner on the working tree of 9b33eab, and the same in the 136-cycle runs of the clean-clone CI run of 7e62a8c), rounded up to 115, 70 and 115, then 5 cycles of margin and the 16 judged cycles. The own row `loop_settled_before_judging` holds each run's own settling inside its corner's allowance. With the pump linear near zero the error comes back from its overshoot through the slow tail of the filter's zero, so the run is longer than the 90 cycles from 800 ps it held while the pump's gain near zero was 2.4 times its current. That closed run keeps the parked run's simulator options, and if its time step collapses at the first reference edge it runs again with the reference train 1 ps later, then 1 ps earlier. It prints the largest phase error over the last 16 reference cycles, the start error, the cycle from which the error stays under 25 ps, the supply power and the clk2g duty, then fits the model from the same band and preset, on the points of the vctl grid around the vctl the transistor run went through (the model interpolates linearly, so there it gives what the whole grid gives), and prints `agree_pct`, the largest model-minus-transistor phase error over the run as a percentage of the start error. The model starts from the run's own first edge, with the VCO as far above 4.0 GHz as the trim left it and still warming up as its block run shows. Beside it the bench prints the model's bandwidth and margin at the preset, the bandwidth of a linear loop whose pump current is fitted to the run's errors, the 125 MHz tone on vctl over the last 20 reference cycles with the reference spur it implies at the VCO, and the spur that clk2g's rising edges show. Last the bench measures the loop that holds lock: two more closed runs from the same parked run, at the preset vctl so that no frequency error has to settle, with fb 20 ps ahead and 20 ps behind the first reference edge, for 16 cycles each. Half their difference is the response to a 20 ps phase step with the trim's frequency offset and the VCO's warm-up taken out, and a loop with the fit's filter, varactor lag and Kvco at the preset, whose pump current alone is fitted to that response, gives `lock_step_bw_mhz` and `lock_step_pm_deg`, held by own rows inside row 7's limits. One run from 40 ps with the offset and warm-up modelled, as for `agree_pct`, was tried and dropped: its fit missed by 7 to 8 % of the step. The model's loop near lock is printed beside it, and `near_lock_agree_pct`, the larger of the bandwidth and margin differences, is held within 10 %: its pump current is the fit's charge slope within 20 ps of zero, the charge table taken with fb's 10 to 90 % rise and fall as this run's divider drives them, and its Kvco is the gain of the VCO's 40 mV vctl step run at the preset (stepped against held, so that the warm-up cancels), not the tuning curve's over a 0.2 V grid segment. The `cycles` bench finds the band, ILFD code and vctl in the same way. It then runs ten reference cycles from 100 ps each side of lock and counts the feedback periods that are not 32 VCO cycles. The `settle` bench runs the transistor PFD, pump, filter and bias around a behavioural VCO and dividers fitted at the corner, for 2 us from 800 ps. The `ilfd_stop` bench of `runs/escort.toml` (outside CI) starts the whole transistor loop in lock at the high end of the ILFD's slip-free run and steps the code one past it: at tt and ss the ILFD stops within two reference cycles, fb has no edge for the ten cycles after, and both flags stay low (the datasheet gives the run).
 
 ## Benches and run time
 
