@@ -50,13 +50,14 @@ SWING_CHUNK = 2e-9                                    # the ilfd bench's judge t
 
 # Length of the closed run in reference cycles after the pump is enabled. With the pump's charge
 # linear near zero error the loop settles through the slow tail of the filter's zero. From the
-# 500 ps preset (about 550 ps at the first edge), 151-cycle runs of this bench on the linear pump
-# (signoff sim at each corner on the working tree of 9b33eab) kept the error under 25 ps, half the
-# lock row, from cycle 112, 67 and 114 at tt, ss and ff, where it still fell by 0.1 to 0.3 ps a
-# cycle; the 136-cycle runs of the clean-clone CI run of 7e62a8c printed the same (settled_cycle
-# 112, 67 and 114). Each corner's run ends 5 cycles of margin and the 16 judged cycles after its
-# own settling; a corner not measured takes the slowest.
-SETTLE_CYCLES = {"tt": 115, "ss": 70, "ff": 115}
+# 500 ps preset (about 550 ps at the first edge) the error stays under 25 ps, half the lock row,
+# from cycle 116, 73 and 117 at tt, ss and ff with the 15.2 uA pump reference (settled_cycle in
+# the clean-clone CI run of 4e76ae7; 112, 67 and 114 with 16 uA in 151-cycle runs on the working
+# tree of 9b33eab), where it still falls by 0.1 to 0.3 ps a cycle. Each corner's allowance is its
+# settling plus three or four cycles, and its run ends 5 cycles of margin and the 16 judged cycles
+# after that; a corner not measured takes the slowest. The row loop_settled_before_judging fails a
+# run that settles later than its allowance.
+SETTLE_CYCLES = {"tt": 120, "ss": 76, "ff": 120}
 SETTLED_ERROR = 25e-12
 MARGIN_CYCLES = 5
 

@@ -216,7 +216,7 @@ Three parts of the loop's response come from their own block runs, side by side,
 
 The `jitter` bench (`benches/jitter.py`, `model/noise.py`) estimates the random jitter at clk2g at tt from simulated sensitivities and device noise. It fits the loop as the `model` bench does, then kicks the oscillating VCO with its real loads with 20 charges of 10 fC at each of vco_p, vco_n, the tail and ilfd_p, spread over an ILFD cycle, against an unkicked copy in the same transient (and with half the charge at vco_p, to show the response is linear). The phase step of the VCO and the area of the ILFD's phase against it give each node's phase response. `.noise` with those nodes held at their voltages at 24 phases of the cycle weights every generator by the response of the nodes it reaches, so each device group (pair, tail, varactor, bank switches, coil loss, bias, ILFD) gets its white and flicker lines. The pump with both switches on (gated by the reset pulse's duty), the filter's R1 and R3, the varactor gates' bias network, and the DCC and buffer at the ILFD's least swing over the three references each get their own `.noise` run, and the fitted loop shapes every line. Its `random` mode (`make jitter-random`, outside CI, because no row reads either check) adds a half kick at vco_p beside the full one, to show the response is linear, and a second method, which drives both tank nodes of the free-running oscillator with seeded `trrandom` currents sized from `.noise` and compares the phase diffusion with the one the phase responses predict. The reference is noiseless for the row, and the edge noise of the PFD and dividers is not estimated.
 
-The `loop` bench finds its presets as the controller would: the band nearest 4.0 GHz at vmid by bisection, the ILFD code that band search hands to the trim (the VCO code plus the reset offset) when one trial with the shared judge shows it locked, and the ilfd bench's walk, judge and `choose_code` only when it does not, because any code that locks holds the loop and the loop's figures are the PFD's, and the vctl for 4.0 GHz on the oscillator with its real loads, trimmed on the parked loop. It then runs the whole transistor loop from a reference edge 500 ps after an fb edge (about 550 ps at the first edge, the `lock_start_error` row asks for at least 500), with the pump enabled 300 ps later, for 136 reference cycles at tt and ff and 91 at ss: each corner's settling under 25 ps, half the lock row (cycles 112, 67 and 114 at tt, ss and ff in 151-cycle runs at each corner on the working tree of 9b33eab, and the same in the 136-cycle runs of the clean-clone CI run of 7e62a8c), rounded up to 115, 70 and 115, then 5 cycles of margin and the 16 judged cycles. The own row `loop_settled_before_judging` holds each run's own settling inside its corner's allowance. With the pump linear near zero the error comes back from its overshoot through the slow tail of the filter's zero, so the run is longer than the 90 cycles from 800 ps it held while the pump's gain near zero was 2.4 times its current. That closed run keeps the parked run's simulator options, and if its time step collapses at the first reference edge it runs again with the reference train 1 ps later, then 1 ps earlier. It prints the largest phase error over the last 16 reference cycles, the start error, the cycle from which the error stays under 25 ps, the supply power and the clk2g duty, then fits the model from the same band and preset, on the points of the vctl grid around the vctl the transistor run went through (the model interpolates linearly, so there it gives what the whole grid gives), and prints `agree_pct`, the largest model-minus-transistor phase error over the run as a percentage of the start error. The model starts from the run's own first edge, with the VCO as far above 4.0 GHz as the trim left it and still warming up as its block run shows. Beside it the bench prints the model's bandwidth and margin at the preset, the bandwidth of a linear loop whose pump current is fitted to the run's errors, the 125 MHz tone on vctl over the last 20 reference cycles with the reference spur it implies at the VCO, and the spur that clk2g's rising edges show. Last the bench measures the loop that holds lock: two more closed runs from the same parked run, at the preset vctl so that no frequency error has to settle, with fb 20 ps ahead and 20 ps behind the first reference edge, for 16 cycles each. Half their difference is the response to a 20 ps phase step with the trim's frequency offset and the VCO's warm-up taken out, and a loop with the fit's filter, varactor lag and Kvco at the preset, whose pump current alone is fitted to that response, gives `lock_step_bw_mhz` and `lock_step_pm_deg`, held by own rows inside row 7's limits. One run from 40 ps with the offset and warm-up modelled, as for `agree_pct`, was tried and dropped: its fit missed by 7 to 8 % of the step. The model's loop near lock is printed beside it, and `near_lock_agree_pct`, the larger of the bandwidth and margin differences, is held within 10 %: its pump current is the fit's charge slope within 20 ps of zero, the charge table taken with fb's 10 to 90 % rise and fall as this run's divider drives them, and its Kvco is the gain of the VCO's 40 mV vctl step run at the preset (stepped against held, so that the warm-up cancels), not the tuning curve's over a 0.2 V grid segment. The `cycles` bench finds the band, ILFD code and vctl in the same way. It then runs ten reference cycles from 100 ps each side of lock and counts the feedback periods that are not 32 VCO cycles. The `settle` bench runs the transistor PFD, pump, filter and bias around a behavioural VCO and dividers fitted at the corner, for 2 us from 800 ps. The `ilfd_stop` bench of `runs/escort.toml` (outside CI) starts the whole transistor loop in lock at the high end of the ILFD's slip-free run and steps the code one past it: at tt and ss the ILFD stops within two reference cycles, fb has no edge for the ten cycles after, and both flags stay low (the datasheet gives the run).
+The `loop` bench finds its presets as the controller would: the band nearest 4.0 GHz at vmid by bisection, the ILFD code that band search hands to the trim (the VCO code plus the reset offset) when one trial with the shared judge shows it locked, and the ilfd bench's walk, judge and `choose_code` only when it does not, because any code that locks holds the loop and the loop's figures are the PFD's, and the vctl for 4.0 GHz on the oscillator with its real loads, trimmed on the parked loop. It then runs the whole transistor loop from a reference edge 500 ps after an fb edge (about 550 ps at the first edge, the `lock_start_error` row asks for at least 500), with the pump enabled 300 ps later, for 141 reference cycles at tt and ff and 97 at ss: each corner's settling under 25 ps, half the lock row (cycles 116, 73 and 117 at tt, ss and ff in the clean-clone CI run of 4e76ae7), plus three or four cycles, then 5 cycles of margin and the 16 judged cycles. The own row `loop_settled_before_judging` holds each run's own settling inside its corner's allowance. With the pump linear near zero the error comes back from its overshoot through the slow tail of the filter's zero, so the run is longer than the 90 cycles from 800 ps it held while the pump's gain near zero was 2.4 times its current. That closed run keeps the parked run's simulator options, and if its time step collapses at the first reference edge it runs again with the reference train 1 ps later, then 1 ps earlier. It prints the largest phase error over the last 16 reference cycles, the start error, the cycle from which the error stays under 25 ps, the supply power and the clk2g duty, then fits the model from the same band and preset, on the points of the vctl grid around the vctl the transistor run went through (the model interpolates linearly, so there it gives what the whole grid gives), and prints `agree_pct`, the largest model-minus-transistor phase error over the run as a percentage of the start error. The model starts from the run's own first edge, with the VCO as far above 4.0 GHz as the trim left it and still warming up as its block run shows. Beside it the bench prints the model's bandwidth and margin at the preset, the bandwidth of a linear loop whose pump current is fitted to the run's errors, the 125 MHz tone on vctl over the last 20 reference cycles with the reference spur it implies at the VCO, and the spur that clk2g's rising edges show. Last the bench measures the loop that holds lock: two more closed runs from the same parked run, at the preset vctl so that no frequency error has to settle, with fb 20 ps ahead and 20 ps behind the first reference edge, for 16 cycles each. Half their difference is the response to a 20 ps phase step with the trim's frequency offset and the VCO's warm-up taken out, and a loop with the fit's filter, varactor lag and Kvco at the preset, whose pump current alone is fitted to that response, gives `lock_step_bw_mhz` and `lock_step_pm_deg`, held by own rows inside row 7's limits. One run from 40 ps with the offset and warm-up modelled, as for `agree_pct`, was tried and dropped: its fit missed by 7 to 8 % of the step. The model's loop near lock is printed beside it, and `near_lock_agree_pct`, the larger of the bandwidth and margin differences, is held within 10 %: its pump current is the fit's charge slope within 20 ps of zero, the charge table taken with fb's 10 to 90 % rise and fall as this run's divider drives them, and its Kvco is the gain of the VCO's 40 mV vctl step run at the preset (stepped against held, so that the warm-up cancels), not the tuning curve's over a 0.2 V grid segment. The `cycles` bench finds the band, ILFD code and vctl in the same way. It then runs ten reference cycles from 100 ps each side of lock and counts the feedback periods that are not 32 VCO cycles. The `settle` bench runs the transistor PFD, pump, filter and bias around a behavioural VCO and dividers fitted at the corner, for 2 us from 800 ps. The `ilfd_stop` bench of `runs/escort.toml` (outside CI) starts the whole transistor loop in lock at the high end of the ILFD's slip-free run and steps the code one past it: at tt and ss the ILFD stops within two reference cycles, fb has no edge for the ten cycles after, and both flags stay low (the datasheet gives the run).
 
 ## Benches and run time
 
@@ -226,7 +226,7 @@ The CPU-minutes below are the sampler's for the clean-clone CI run of 173d434 on
 
 | bench | kind | what it runs | tt | ss | ff | time-out |
 |---|---|---|---|---|---|---|
-| loop | command | presets (band by bisection, the ILFD code at the reset offset where one trial shows it locked, vctl), 136 reference cycles of the whole loop from 500 ps, the model from the same start with the pump's charge table and capacitance and the VCO's vctl step, then 16 cycles closed from the preset with fb 20 ps ahead and again behind, for the loop in lock | 9.55 | 8.65 | 11.28 | 80 |
+| loop | command | presets (band by bisection, the ILFD code at the reset offset where one trial shows it locked, vctl), 141 reference cycles of the whole loop from 500 ps at tt and ff and 97 at ss, the model from the same start with the pump's charge table (fb's edges from the run) and capacitance and the VCO's vctl step, then 16 cycles closed from the preset with fb 20 ps ahead and again behind, for the loop in lock | 9.55 | 8.65 | 11.28 | 80 |
 | coldstart | command | 16 bands at vmid with the ILFD at the reset offset, lock edges of the kept ILFD code (a second code's from a guess scaled from the first's), bank curve, hold, window thresholds and start runs, three cold starts with the controller in Icarus, then one slip and one fb stop in lock, and the last clean code of the trim's walk slipping every 20 and 40 cycles or stopping fb | 8.05 | 8.85 | 10.70 | 90 |
 | ilfd | command | the dcc's least input, the VCO driving the ILFD, slip-free codes at 4.0 GHz and the code past each end, lock range with both injection devices, each end bisected to 10 MHz from the search's bound, 61 ns trials at KLU and reltol 2e-3 | 4.73 | 4.21 | 4.60 | 70 |
 | model | command | kept band of each reference by bisection, its tuning near lock, pump, filter, vctl capacitance, reset pulse and divider delay, the pump's charge table and switched capacitance and the VCO's vctl step, bandwidth and margin | 2.73 | 2.51 | 3.34 | 30 |

@@ -509,6 +509,14 @@ With the pump's charge made linear near zero error (sharper PFD flip-flops, wind
 | pfd: charge slope over 10, 20 and 50 ps against the slope across 600 ps | 1.045, 1.054, 1.058 | 1.150, 1.148, 1.101 | 1.130, 1.128, 1.093 | 1.127, 1.118, 1.057 |
 | pfd: win_narrow at 100 ps (1 set) | 0 | 1 | 1 | 0 |
 
+With the pump reference trimmed from 16 to about 15.2 uA, `signoff sim crossings/escort.toml pfd` was run again at the four crossing corners on the cells committed as 4e76ae7. Every pfd row holds as before but `pfd_narrow_quiet` at fast and hot and at ss with the passives low, which still misses there (pending `crossings`).
+
+| figure | slow and cold | fast and hot | ss, passives low | ff, passives high |
+|---|---|---|---|---|
+| pfd: reset pulse, pump static offset (ps) | 136.0, 9.1 | 102.1, -0.5 | 132.3, 1.6 | 79.8, 8.0 |
+| pfd: charge slope over 10, 20 and 50 ps against the slope across 600 ps | 1.043, 1.052, 1.056 | 1.152, 1.150, 1.103 | 1.131, 1.129, 1.094 | 1.128, 1.120, 1.058 |
+| pfd: win_narrow at 100 ps (1 set) | 0 | 1 | 1 | 0 |
+
 ## Known misses
 
 - The thinnest margin of the run is the cold start at 122.5 MHz at tt: 27.04 us, 2.96 us inside the 30 us of `lock_time` but over the 24 us of the own row `lock_time_margin`, which stands in `signoff/pending`. Band search takes 13.22 us of it and the trim 10.35 us, six clean trials and two rejected ones, each rejected trial about 3.2 us with its hold and reacquisition (the cold start table above). The other eight cold starts lock in 20.6 to 23.7 us.
