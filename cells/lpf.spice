@@ -23,7 +23,7 @@ XC1r zero vss sky130_fd_pr__cap_mim_m3_1 w=29.43 l=29.43 $ C1 unit
 XC1s zero vss sky130_fd_pr__cap_mim_m3_1 w=29.43 l=29.43 $ C1 unit
 
 * RIPPLE CAPACITOR
-XC2 cp_out vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 $ 0.5 pF: the loop near lock keeps 52 degrees at ss with it and each 0.25 pF more costs about 2, while the spur bench reads -95 to -99 dBc against -40
+XC2 cp_out vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 $ 0.5 pF: the model's loop near lock keeps 54.7 degrees at ss with it (clean-clone CI run of 4e76ae7) and each 0.25 pF more costs about 2, while the spur bench reads -95.5 to -98.6 dBc against -40
 
 * THIRD POLE
 XR3 cp_out vctl vss sky130_fd_pr__res_high_po w=1.41 l=20.50 $ 5.0 kohm with head

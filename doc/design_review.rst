@@ -230,8 +230,8 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
    * - Y1
      - Within 20 ps of zero error the pump's charge a cycle rises 2.4 times faster than across 600 ps (pfd bench of c140338 at tt, also at a 1 ps step and reltol 1e-4), so the loop that holds lock is about 4 MHz wide with about 40 degrees at every corner, outside row 7, while the rows read the loop of the average current. The reset reaches the two switches at a time that depends on which edge came last, and dn's gate pulse is 26 ps longer than up's at zero error.
      - high
-     - Not covered yet. The pump and the PFD's reset are to be made linear near zero error, and the model's bandwidth and margin are to be the worse of the loop near lock and the loop of the average current.
-     - Not covered yet: the pfd bench is to print the slope ratios over 10, 20 and 50 ps each side as own rows within 0.8 to 1.25 at every corner, and a lock-step bench the bandwidth and margin of the whole transistor loop after a small phase step from lock, inside row 7. ``pump_gain_near_lock`` stands in ``signoff/pending``.
+     - The PFD's flip-flops, clears, reset NOR, pass gates and dn drivers were sized up, and the pump's cascodes narrowed with a 2 pF reservoir on the dummy branch (design failure notes, PFD and dividers), so the later switch no longer turns off early and the switch nodes settle inside the pulse: the charge slope over 10, 20 and 50 ps each side is 1.05 to 1.15 times the slope across 600 ps at every corner, with reset pulses of 80 to 132 ps. The loop bench measures the loop in lock: two closed runs from the preset vctl with fb 20 ps ahead and behind, 16 cycles each, whose half difference a linear loop fits with its pump current alone free. Row 7's model figures are the worse of the loop near lock and the loop of the average current. The loop near lock takes the charge slope within 20 ps of zero, the table taken with fb's edges as the loop's divider drives them, and the VCO gain of a 40 mV vctl step run at the lock where one ran, because the 0.2 V tuning-grid segment gave Kvco 5.6 % high at ss (187.0 against 177.1 MHz/V) and `near_lock_agreement` read 10.6 % there. With that gain the tt loop near lock at 125 MHz read 1.657 MHz, over the 1.65 of the own row ``loop_bandwidth_tt``, and the pump reference went from 16 to about 15.2 uA.
+     - The pfd bench's own rows ``pump_slope_10_low`` to ``pump_slope_50_high`` (0.8 to 1.25): 1.147, 1.123 and 1.075 at tt, 1.143, 1.144 and 1.110 at ss, 1.118, 1.106 and 1.045 at ff in the clean-clone CI run of 4e76ae7, and 1.04 to 1.15 at the four crossing corners (``signoff sim crossings/escort.toml pfd`` on the cells of 4e76ae7). The loop bench's own rows ``lock_step_bandwidth_low`` and ``lock_step_bandwidth_high`` (0.85 to 2.6 MHz), ``lock_step_margin`` (50 degrees), ``lock_step_misfit`` (10 %) and ``near_lock_agreement`` (10 %), in the same run: 1.571, 1.691 and 1.599 MHz, 57.4, 55.9 and 56.0 degrees, misfits of 0.5, 0.3 and 1.3 % and agreement within 0.55, 6.41 and 0.49 % at tt, ss and ff. The model bench's rows ``loop_bandwidth_low``, ``loop_bandwidth_high``, ``phase_margin`` and ``loop_bandwidth_tt`` read the worse loop: 0.916 to 1.872 MHz and 54.6 to 57.4 degrees over the three references and corners, 1.605 MHz at tt and 125 MHz. Unit tests ``test_near_lock_takes_the_charge_slope_within_its_span``, ``test_near_lock_takes_the_small_step_gain_where_one_was_measured``, ``test_parameters_at_take_the_step_gain_only_at_its_own_band_and_vctl`` and ``test_worse_loop_is_the_one_with_less_margin``. ``pump_gain_near_lock`` has left ``signoff/pending``. Still open: at ss the model's loop near lock is 6.4 % wider than the lock step, because the charge slope times the step gain is 7.6 % above the gain the lock step fits there; no run has yet shown why.
    * - Y2
      - At 5 ps (50 steps a VCO cycle) and reltol 2e-3 the vco bench's charge deck draws 391 nA from vctl where the varactors have no DC path, 10 to 19 nA at 1 ps. In the loop the same error shifts the static phase error by about 10 ps and makes the 125 MHz tone behind the datasheet's whole-loop spur.
      - high
@@ -251,12 +251,12 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - The jitter figure moved from 0.768 to 0.711 and 0.761 ps between clean-clone runs of the same netlists, and the ss model rows moved in their third digit. In the clean-clone run of c140338 made alongside this table it read 0.618 ps.
      - medium
      - Not covered yet. What differs between runs of one tree in the jitter bench and the ss model fit is to be found and removed.
-     - Not covered yet: the jitter bench run twice on one tree, with equal printed figures.
+     - Not covered yet: the jitter bench run twice on one tree, with equal printed figures. One cause is found and mended: runs started side by side in one folder could read a half-written ``.spiceinit`` and run without the HSPICE mode (design failure notes, netlists and decks; one such run in each of the clean-clone CI runs of 7e62a8c and 33f0d83). ``model/spice.py`` now writes the file whole through a rename and fails a run whose log lacks the compatibility-mode line (unit tests ``test_spiceinit_is_written_once_and_replaced_whole``, ``test_a_run_that_read_no_spiceinit_fails`` and ``test_ngspice_reads_the_spiceinit``). No repeat run of the jitter bench has been made since.
    * - Y6
      - C2 was halved on the pump's fitted switched capacitance, which is on cp_out only during the pulses, and C1 grew without the loop run growing, so at cycle 89 the tt error still falls by 0.3 ps a cycle and the judged window sits on the settling tail.
      - medium
-     - Not covered yet. C2 is to be chosen again from the fine-step spur and the margin of the loop in lock, and the judged window placed from the settling measured with the present filter.
-     - Not covered yet: ``lock_corners`` and the spur rows after the change, with the run length's reason and runs beside it.
+     - C2 stays at 0.5 pF, chosen again from the margin of the loop in lock and the spur: with it the lock step's margin is 55.9 to 57.4 degrees and the model's worse loop keeps 54.6 degrees or more at every corner and reference, while each 0.25 pF more costs the loop near lock about 2 degrees, and the spur bench, the specification's method, reads -95.5 to -98.6 dBc against -40 (clean-clone CI run of 4e76ae7). The pump's switched capacitance stays in the model beside C2 and is not counted as ripple capacitance. The whole loop's spur at a fine step is part of Y2 and not run yet. The loop run is as long as each corner needs: its 16 judged cycles start 5 cycles after the corner's allowance, which is its measured settling under 25 ps, half the lock row, plus three or four cycles (``SETTLE_CYCLES`` in ``benches/loop.py`` with its runs beside it), and the own row ``loop_settled_before_judging`` fails a run that settles later.
+     - CI_RUNS_Y6
    * - Y7
      - CI needs about 276 CPU-minutes (clean-clone run of c140338), so on a machine of 2 cores it would take at least 138 minutes against the 120-minute limit.
      - high

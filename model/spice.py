@@ -1,5 +1,6 @@
 import os
 import subprocess
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -26,6 +27,8 @@ OPTRAN = "optran 1 1 1 100p 2n 0"
 # 1.5 nA of 194 uA in 27 s instead of about 4 minutes.
 SWEEP_OPTRAN = "optran 1 0 1 100p 2n 0"
 
+# ngspice prints this once it has read SPICEINIT's ngbehavior=hsa; a run without it is refused
+SPICEINIT_READ = "Compatibility modes selected: hs a"
 FAILURES = ("simulation(s) aborted", "Error", "error:", "Timestep too small", "singular matrix")
 
 
@@ -62,6 +65,24 @@ def corner_from_environment():
         raise SimulationError(f"{missing} is not set; run under signoff") from None
 
 
+def write_spiceinit(folder):
+    """Put SPICEINIT into folder/.spiceinit unless it is there already.
+
+    Benches start ngspice runs side by side in one folder. Rewriting the file in place for each
+    run truncated it while another run was starting, and that run read no .spiceinit: its log
+    had no compatibility mode and none of the kit's SCALE options, and the model bench's vctl step
+    run at tt in the clean-clone CI run of 33f0d83 came out 11 MHz below its held twin before the
+    step (one run in each of the clean-clone CI runs of 7e62a8c and 33f0d83). A missing or
+    different file is replaced whole, by a rename, so no run can see it half written.
+    """
+    path = folder / ".spiceinit"
+    if path.exists() and path.read_text() == SPICEINIT:
+        return
+    scratch = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    scratch.write_text(SPICEINIT)
+    os.replace(scratch, path)
+
+
 def run_deck(corner, name, body, control, minutes, top=False, options="method=trap"):
     """Write NAME.sp around body and the control lines, run ngspice on one thread, return the log.
 
@@ -79,7 +100,7 @@ def run_deck(corner, name, body, control, minutes, top=False, options="method=tr
     deck_file = folder / f"{name}.sp"
     log_file = folder / f"{name}.log"
     deck_file.write_text(deck)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    write_spiceinit(folder)
     try:
         with open(log_file, "w") as log:
             result = subprocess.run(["ngspice", "-b", str(deck_file)], stdout=log, stderr=subprocess.STDOUT,
@@ -87,6 +108,9 @@ def run_deck(corner, name, body, control, minutes, top=False, options="method=tr
     except subprocess.TimeoutExpired:
         raise SimulationError(f"ngspice ran over {minutes} minutes on {deck_file}") from None
     text = log_file.read_text(errors="replace")
+    if SPICEINIT_READ not in text:
+        raise SimulationError(f"ngspice did not read {folder / '.spiceinit'} for {deck_file} (no "
+                              f"'{SPICEINIT_READ}' in its log); see {log_file}")
     failed = [word for word in FAILURES if word in text]
     if result.returncode != 0 or failed:
         raise SimulationError(f"ngspice failed on {deck_file} ({', '.join(failed) or result.returncode}); "

@@ -458,6 +458,7 @@ def test_only_sweeps_skip_gmin_stepping(tmp_path, monkeypatch, control, sweep):
     from model import spice
 
     def ngspice(command, stdout, stderr, cwd, timeout):
+        stdout.write(f"Note: {spice.SPICEINIT_READ}\n")
         return type("Done", (), {"returncode": 0})()
 
     monkeypatch.setattr(spice.subprocess, "run", ngspice)
@@ -692,3 +693,43 @@ def test_late_slips_garbled(offsets, vco_period):
     run = run_module()
     with pytest.raises(ValueError):
         run.late_slips(offsets, vco_period, REF_PERIOD)
+
+
+# NGSPICE START-UP FILE
+
+def test_spiceinit_is_written_once_and_replaced_whole(tmp_path):
+    from model import spice
+
+    spice.write_spiceinit(tmp_path)
+    path = tmp_path / ".spiceinit"
+    assert path.read_text() == spice.SPICEINIT
+    inode = path.stat().st_ino
+    spice.write_spiceinit(tmp_path)
+    assert path.stat().st_ino == inode
+    path.write_text("set ngbehavior=ps\n")
+    spice.write_spiceinit(tmp_path)
+    assert path.read_text() == spice.SPICEINIT
+    assert [p.name for p in tmp_path.iterdir()] == [".spiceinit"]
+
+
+def test_a_run_that_read_no_spiceinit_fails(tmp_path, monkeypatch):
+    from model import spice
+
+    def ngspice(command, stdout, stderr, cwd, timeout):
+        stdout.write("Note: No compatibility mode selected!\n")
+        return type("Done", (), {"returncode": 0})()
+
+    monkeypatch.setattr(spice.subprocess, "run", ngspice)
+    corner = spice.Corner(header="header.spice", netlist="cells.spice", folder=tmp_path, vdd=1.8)
+    with pytest.raises(spice.SimulationError, match="did not read"):
+        spice.run_deck(corner, "deck", "vdd vdd 0 1.8", ["op"], 1)
+
+
+def test_ngspice_reads_the_spiceinit(tmp_path):
+    from model import spice
+
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    corner = spice.Corner(header=str(tmp_path / "header.spice"), netlist=str(tmp_path / "cells.spice"),
+                          folder=tmp_path, vdd=1.8)
+    assert spice.SPICEINIT_READ in spice.run_deck(corner, "deck", "v1 a 0 1\nr1 a 0 1k", ["op", "print all"], 1)

@@ -9,6 +9,7 @@ Each note gives what went wrong, its cause and the fix. Figures are from schemat
 - **`wr_singlescale`.** It writes one time column for every vector, which breaks the x y pairs that `measure.read_wrdata` reads. It is not used.
 - **`wrdata` names.** `wrdata divider_$f.txt` was read as the variable `f.txt`. Data files are named without a `$`.
 - **Command benches without the HSPICE mode.** signoff's decks run with `ngbehavior=hsa`, and a command bench that starts ngspice itself does not inherit it. The loop script writes the same `.spiceinit` into its run folder.
+- **Side-by-side runs reading a half-written `.spiceinit`.** `model/spice.py` rewrote the folder's `.spiceinit` before every run, and benches start runs side by side in one folder, so now and then a run started while another had just truncated the file and read none: its log showed no compatibility mode and none of the kit's SCALE options. In the clean-clone CI run of 33f0d83 the model bench's vctl step run at tt came out 11 MHz below its held twin from the start, the fitted step gain read 427.6 MHz/V in place of 145 and the loop near lock at 125 MHz 3.94 MHz with 40.5 degrees, so `loop_bandwidth_high`, `phase_margin` and `loop_bandwidth_tt` failed; the clean-clone CI run of 7e62a8c had one such run too (the model bench's pump charge deck at ff). The file is now written only when it is missing or different, whole, through a rename, and a run whose log lacks the compatibility-mode line fails. This is one cause of review Y5's movement between runs of one tree.
 - **Coil counted twice.** An early VCO cell held its own coil while the top level added `vco_coil` too. Two ideal inductors in parallel made an inductor loop that stalled the time step and ran the VCO near 5.5 GHz. The coil is only in `vco_coil`, and the top level and benches place it.
 - **Stray `bsim4v5.out`.** ngspice writes it into its working folder, which was the project root. Benches run ngspice in their own run folder.
 
