@@ -256,12 +256,12 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - C2 was halved on the pump's fitted switched capacitance, which is on cp_out only during the pulses, and C1 grew without the loop run growing, so at cycle 89 the tt error still falls by 0.3 ps a cycle and the judged window sits on the settling tail.
      - medium
      - C2 stays at 0.5 pF, chosen again from the margin of the loop in lock and the spur: with it the lock step's margin is 55.9 to 57.4 degrees and the model's worse loop keeps 54.6 degrees or more at every corner and reference, while each 0.25 pF more costs the loop near lock about 2 degrees, and the spur bench, the specification's method, reads -95.5 to -98.6 dBc against -40 (clean-clone CI run of 4e76ae7). The pump's switched capacitance stays in the model beside C2 and is not counted as ripple capacitance. The whole loop's spur at a fine step is part of Y2 and not run yet. The loop run is as long as each corner needs: its 16 judged cycles start 5 cycles after the corner's allowance, which is its measured settling under 25 ps, half the lock row, plus three or four cycles (``SETTLE_CYCLES`` in ``benches/loop.py`` with its runs beside it), and the own row ``loop_settled_before_judging`` fails a run that settles later.
-     - CI_RUNS_Y6
+     - The loop bench's rows in the clean-clone CI run of 8c1a768: ``lock_corners`` 21.2, 21.2 and 21.5 ps (tt, ss, ff; at most 50) over the last 16 cycles of runs of 141, 97 and 141 cycles, ``loop_settled_before_judging`` 4, 3 and 3 cycles to spare (settling at cycles 116, 73 and 117), and the spur bench's ``ref_spur`` -98.6, -95.5 and -96.0 dBc (at most -40). In the clean-clone CI run of 33f0d83, whose allowances were 115, 70 and 115 cycles from the settling with 16 uA, ``loop_settled_before_judging`` failed at every corner once the pump reference was trimmed, and the allowances followed.
    * - Y7
      - CI needs about 276 CPU-minutes (clean-clone run of c140338), so on a machine of 2 cores it would take at least 138 minutes against the 120-minute limit.
      - high
      - ``.ci/run`` prints its CPU time and each bench's (``.ci/cpu_by_bench.py``). The single-injection runs and the jitter bench's two checks moved out of CI into make targets, the ilfd bench's trials run at the band runs' solver options, the cycles runs start at the reset code where it locks, the filter fault reruns the model bench at tt alone, and the benches' own side-by-side runs are sized from the cores they may use. Then the loop runs start at the reset code where one trial shows it locked, as the cycles runs do, the ilfd bench bisects each end of the lock range from the search's bound in place of stepping out 100 MHz a run, the cold-start bench guesses the second code's edges from the first code's, the reset-pulse run steps at 5 ps, and a bench runs each tuning deck once. Trials of 51 ns were tried and dropped, because they moved the ss low lock edge. Last, both configurations simulate the drawn core with each transistor's parallel fingers joined into one instance (``layout/merge.py``, ``make extracted``), because Magic writes its 138 fingers as 138 transistors: an ILFD trial took 42 % less CPU with the same figures, and DRC and LVS still judge the layout as Magic extracts it. What is left is the ILFD trials (61 ns each, the shared judge's length) and the whole loop's 780 ns at each corner.
-     - The clean-clone CI run of 03c8341: 232.1 CPU-minutes (281.3 for c140338 counted the same way), 46.5 minutes on six cores. The same tree on two cores (``taskset -c 0,1``, clean clone, beside it): green, 120.0 minutes and 235.1 CPU-minutes, over the 110 minutes aimed at, so Y7 stays open. On eight cores alone (16a0b82, documents only changed): 35.0 minutes, 238.3 CPU-minutes. 8956d05 on eight cores: 36.5 minutes, 251.8 CPU-minutes, the same values. 817667e on eight cores (clean clone, empty HOME): 37.2 minutes, 238.1 CPU-minutes, green. 0b3492c on two cores (``taskset -c 0,1``, clean clone, empty HOME): still running after 136 minutes, past the 120-minute limit, and stopped. ba7ce9a, with the fingers joined in ``signoff/escort.toml``, on eight cores alone: green, 31.2 minutes, 198.6 CPU-minutes. 15d89a9, with the fingers joined in both configurations, on six cores (``taskset -c 2-7``, clean clone, empty HOME) beside its own two-core run: green, 36.7 minutes, 188.5 CPU-minutes; on two cores (``taskset -c 0,1``, clean clone, empty HOME), the six-core run and then other runs on the other cores for its first hour: green, 98.6 minutes and 191.9 CPU-minutes, within the 110 minutes and 1.9 CPU-minutes over the 190 aimed at, so Y7 stays open until a two-core run with nothing beside it counts under 190. 8cdb8fb (documents only changed) on eight cores alone: green, 30.3 minutes, 194.9 CPU-minutes. 18c109a on eight cores alone: green, 28.7 minutes, 178.0 CPU-minutes. 173d434, the same CI work, on two cores (``taskset -c 0,1``, clean clone, empty HOME) with no other CI run beside it and single ngspice runs on up to four other cores: green, 86.7 minutes and 168.9 CPU-minutes, every value the same as the eight-core run of 18c109a, which meets both the 110 minutes and the 190 CPU-minutes. The README's run-time section lists each bench's CPU-minutes and each cut with its figures before and after.
+     - The clean-clone CI run of 03c8341: 232.1 CPU-minutes (281.3 for c140338 counted the same way), 46.5 minutes on six cores. The same tree on two cores (``taskset -c 0,1``, clean clone, beside it): green, 120.0 minutes and 235.1 CPU-minutes, over the 110 minutes aimed at, so Y7 stays open. On eight cores alone (16a0b82, documents only changed): 35.0 minutes, 238.3 CPU-minutes. 8956d05 on eight cores: 36.5 minutes, 251.8 CPU-minutes, the same values. 817667e on eight cores (clean clone, empty HOME): 37.2 minutes, 238.1 CPU-minutes, green. 0b3492c on two cores (``taskset -c 0,1``, clean clone, empty HOME): still running after 136 minutes, past the 120-minute limit, and stopped. ba7ce9a, with the fingers joined in ``signoff/escort.toml``, on eight cores alone: green, 31.2 minutes, 198.6 CPU-minutes. 15d89a9, with the fingers joined in both configurations, on six cores (``taskset -c 2-7``, clean clone, empty HOME) beside its own two-core run: green, 36.7 minutes, 188.5 CPU-minutes; on two cores (``taskset -c 0,1``, clean clone, empty HOME), the six-core run and then other runs on the other cores for its first hour: green, 98.6 minutes and 191.9 CPU-minutes, within the 110 minutes and 1.9 CPU-minutes over the 190 aimed at, so Y7 stays open until a two-core run with nothing beside it counts under 190. 8cdb8fb (documents only changed) on eight cores alone: green, 30.3 minutes, 194.9 CPU-minutes. 18c109a on eight cores alone: green, 28.7 minutes, 178.0 CPU-minutes. 173d434, the same CI work, on two cores (``taskset -c 0,1``, clean clone, empty HOME) with no other CI run beside it and single ngspice runs on up to four other cores: green, 86.7 minutes and 168.9 CPU-minutes, every value the same as the eight-core run of 18c109a, which meets both the 110 minutes and the 190 CPU-minutes. The README's run-time section lists each bench's CPU-minutes and each cut with its figures before and after. With the loop in lock (issue work after 173d434), on eight cores alone, clean clone, empty HOME: 7e62a8c green in 36.3 minutes and 231.2 CPU-minutes, 4e76ae7 29.6 minutes and 188.4 CPU-minutes (one row failing), 33f0d83 28.2 minutes and 177.0, 8c1a768 green in 30.7 minutes and 194.3 CPU-minutes, 4.3 over the 190 aimed at; the runs' CPU for nearly the same work spans 177 to 231 CPU-minutes on this machine. No two-core run of the present tree has been made, so Y7 is open again for it.
    * - Y8
      - The cold start at 122.5 MHz at tt took 29.76 us against the 30 us row, because the trim walked a slip-free run of nine codes in trials of 20 and 48 reference cycles.
      - medium

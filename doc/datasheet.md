@@ -519,8 +519,8 @@ With the pump reference trimmed from 16 to about 15.2 uA, `signoff sim crossings
 
 ## Known misses
 
-- The thinnest margin of the run is the cold start at 122.5 MHz at tt: 27.04 us, 2.96 us inside the 30 us of `lock_time` but over the 24 us of the own row `lock_time_margin`, which stands in `signoff/pending`. Band search takes 13.22 us of it and the trim 10.35 us, six clean trials and two rejected ones, each rejected trial about 3.2 us with its hold and reacquisition (the cold start table above). The other eight cold starts lock in 20.6 to 23.7 us.
-- At ss the model's loop near lock is about 10 % wider than the loop the lock step measures on transistors (row `near_lock_agreement`, see the loop table). The model takes the pump's charge near zero error from a deck whose fb edges take 100 ps, while the divider drives fb with edges of 215 to 294 ps (10 to 90 %), and the pfd deck with such edges gives a charge slope 0.98 to 0.99 times the slope across 600 ps where 100 ps edges give 1.11 to 1.14. The model's figure is the wider loop with the smaller margin, so row 7 reads the worse side.
+- The thinnest cold-start margin is at 122.5 MHz at tt: 22.11 us against the 24 us of the own row `lock_time_margin` and the 30 us of `lock_time` (the cold start table above).
+- At ss the model's loop near lock is 6.4 % wider than the loop the lock step measures on transistors (row `near_lock_agreement`, met within its 10 %): the charge table's slope near zero times the VCO's small-step gain is 7.6 % above the gain the lock step fits there, which no run has yet explained (review Y1).
 - At fast and hot and at ss with the passives low, `win_narrow` flags a 100 ps error (the crossing corners above).
 - At ff every ILFD code is slip-free at 4.0 GHz, so the run is cut by both ends of the bank (rows `ilfd_run_inside_low` and `ilfd_run_inside_high`). The chosen code then sits in the middle of the bank, and its range still covers 3.85 to 4.15 GHz.
 - At ss the ILFD does not lock at the reset offset in VCO bands 9 to 15 (row `ilfd_reset_offset`), as the notes above explain.
