@@ -2,9 +2,9 @@
 
 escort-lc is a 4.0 GHz integer-N LC PLL for a SKY130 1.8 V chip. It takes a 125 MHz CMOS reference and delivers a 2.0 GHz half-rate clock, corrected to 50% duty, to a serializer load of 100 fF plus 50 fF of wire. A controller at the reference divided by 4 calibrates the VCO band and the ILFD band at start-up and reports lock.
 
-<!-- source: written by doc/datasheet.py from the clean-clone CI run of 15d89a9 on six cores -->
+<!-- source: written by doc/datasheet.py from the clean-clone CI run of 8c1a768 on eight cores -->
 
-Every figure here comes from the clean-clone CI run of 15d89a9 on six cores (`.ci/run`, which runs `signoff run` on `signoff/escort.toml` and `signoff/escort_ilfd.toml`, whole), called the CI run below, at the specification's three corners: tt (1.80 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low). The exceptions name their own runs: the crossing corners and the sections on runs outside CI, the extraction table, which sets `make ilfd-schematic` on 15d89a9 beside the CI run, the block power (`make power`), the capture and hold range (`make capture`, the model with the controller) and the area of the blocks not yet drawn, which is estimated from their netlists.
+Every figure here comes from the clean-clone CI run of 8c1a768 on eight cores (`.ci/run`, which runs `signoff run` on `signoff/escort.toml` and `signoff/escort_ilfd.toml`, whole), called the CI run below, at the specification's three corners: tt (1.80 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low). The exceptions name their own runs: the crossing corners and the sections on runs outside CI, the extraction table, which sets `make ilfd-schematic` on 8c1a768 beside the CI run, the block power (`make power`), the capture and hold range (`make capture`, the model with the controller) and the area of the blocks not yet drawn, which is estimated from their netlists.
 
 <!-- end of source -->
 
@@ -110,28 +110,31 @@ The register port is synchronous to clk_logic. Reset values are read from the RT
 
 ## Figures
 
-<!-- tables: written by doc/datasheet.py from the bench outputs of the clean-clone CI run of 15d89a9 on six cores -->
+<!-- tables: written by doc/datasheet.py from the bench outputs of the clean-clone CI run of 8c1a768 on eight cores -->
 
 ### Loop, model fitted at each corner (model)
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| bandwidth at 122.5, 125 and 127.5 MHz (MHz) | 1.66, 1.50, 1.78 | 1.67, 1.79, 1.71 | 0.95, 1.57, 1.67 | 0.85 to 2.6 |
-| phase margin at the same references (deg) | 53.3, 54.6, 52.4 | 52.5, 51.3, 52.2 | 52.8, 53.9, 53.6 | at least 50 |
-| cold start to lock at the same references (us) | 22.1, 19.3, 19.6 | 20.1, 17.9, 16.8 | 17.6, 16.9, 17.1 | at most 30 |
+| bandwidth at 122.5, 125 and 127.5 MHz, the worse of the loop near lock and the loop of the average pump current (MHz) | 1.74, 1.61, 1.87 | 1.76, 1.82, 1.80 | 0.92, 1.60, 1.76 | 0.85 to 2.6 |
+| phase margin at the same references (deg) | 56.2, 57.1, 55.4 | 55.2, 54.7, 54.9 | 54.6, 57.4, 57.0 | at least 50 |
+| at 125 MHz, loop of the average current: bandwidth (MHz), margin (deg) | 1.451, 58.0 | 1.749, 55.4 | 1.533, 57.5 |  |
+| at 125 MHz, loop near lock (charge slope within 20 ps): bandwidth (MHz), margin (deg) | 1.605, 57.1 | 1.819, 54.7 | 1.598, 57.4 |  |
+| pump current on average and its charge slope near lock at 125 MHz (uA) | 147.2, 160.4 | 117.3, 128.5 | 182.7, 199.5 |  |
+| cold start to lock at the same references (us) | 22.1, 19.2, 19.3 | 20.1, 17.9, 16.8 | 17.6, 17.0, 17.1 | at most 30 |
 | VCO bands whose ILFD misses lock at the reset offset, of 16 | 0 | 7 | 0 | 0 (own row) |
 | one ILFD slip in lock sets lol, 125 MHz (1 yes) | 1 | 1 | 1 | 1 (own row) |
 | last clean code of the upward walk, slipping every 20 and every 40 cycles, rejected (1 both) | 1 | 1 | 1 | 1 (own row) |
 | fb stopped in lock with both flags low sets lol, 125 MHz (1 yes) | 1 | 1 | 1 | 1 (own row) |
 | last clean code of the upward walk, stopping fb, rejected (1 yes) | 1 | 1 | 1 | 1 (own row) |
 | measured ILFD window of the kept code, in codes | 9 | 5 | 10 |  |
-| win and win_narrow thresholds in the fit (ps) | 422, 133 | 547, 148 | 336, 117 |  |
-| hold resistance fitted to the hold run (kohm) | 3.35 | 4.74 | 2.32 |  |
-| start from bias_en to a running divider (ns) | 170 | 249 | 112 |  |
+| win and win_narrow thresholds in the fit (ps) | 422, 141 | 453, 148 | 352, 125 |  |
+| hold resistance fitted to the hold run (kohm) | 3.33 | 4.72 | 2.31 |  |
+| start from bias_en to a running divider (ns) | 169 | 248 | 111 |  |
 | Kvco at the locked vctl, 125 MHz (MHz/V) | 141.4 | 187.0 | 141.0 |  |
-| pump current at the locked vctl (uA) | 157.0 | 124.9 | 194.7 |  |
-| C3 with the VCO's vctl capacitance (pF) | 0.896 | 0.909 | 0.846 |  |
-| PFD reset pulse in the fit (ps) | 95 | 112 | 74 |  |
+| pump current at the locked vctl (uA) | 147.2 | 117.3 | 182.7 |  |
+| C3 with the VCO's vctl capacitance (pF) | 0.905 | 0.921 | 0.848 |  |
+| PFD reset pulse in the fit (ps) | 117 | 149 | 88 |  |
 
 ### Cold start by phase (model, with the controller)
 
@@ -140,14 +143,14 @@ The `coldstart` bench times each cold start at the controller's state changes: t
 | corner | reference (MHz) | start (us) | band search (us) | ILFD trim (us) | lock wait (us) | sum (us) | trials, clean and rejected |
 |---|---|---|---|---|---|---|---|
 | tt | 122.5 | 1.37 | 9.04 | 9.60 | 2.09 | 22.10 | 6, 2 |
-| tt | 125.0 | 1.34 | 7.74 | 8.42 | 1.76 | 19.26 | 4, 2 |
-| tt | 127.5 | 1.31 | 8.69 | 8.53 | 1.07 | 19.60 | 3, 2 |
-| ss | 122.5 | 1.37 | 7.90 | 10.19 | 0.59 | 20.05 | 4, 2 |
+| tt | 125.0 | 1.34 | 7.74 | 8.38 | 1.73 | 19.19 | 4, 2 |
+| tt | 127.5 | 1.31 | 8.69 | 8.19 | 1.07 | 19.26 | 3, 2 |
+| ss | 122.5 | 1.37 | 7.90 | 10.22 | 0.59 | 20.08 | 4, 2 |
 | ss | 125.0 | 1.34 | 6.62 | 8.32 | 1.60 | 17.88 | 3, 2 |
 | ss | 127.5 | 1.31 | 8.69 | 6.02 | 0.75 | 16.77 | 3, 2 |
 | ff | 122.5 | 1.37 | 9.04 | 6.63 | 0.59 | 17.63 | 4, 1 |
-| ff | 125.0 | 1.34 | 8.86 | 6.14 | 0.58 | 16.92 | 3, 1 |
-| ff | 127.5 | 1.31 | 8.69 | 6.53 | 0.56 | 17.09 | 2, 1 |
+| ff | 125.0 | 1.34 | 8.86 | 6.18 | 0.58 | 16.96 | 3, 1 |
+| ff | 127.5 | 1.31 | 8.69 | 6.49 | 0.56 | 17.05 | 2, 1 |
 
 ### Capture and hold range (model, with the controller)
 
@@ -173,7 +176,7 @@ Between corners the fits also differ in process, supply and passives (the MIMs b
 | ff (-40 C) to tt (27 C) | 9, 11, 0.974 V | -14.5 C (38 %) | -2.5 C (56 %) |
 | ff (-40 C) to ss (125 C) | 9, 11, 0.974 V | -7 C (20 %) | 6.2 C (28 %) |
 
-For temperature alone the tt fit's bands are moved by the shift of each band that the `vco` bench measures at tt process between 27 C (the clean-clone CI run of 15d89a9 on six cores) and the other temperature (`signoff sim signoff/escort.toml vco --corner tt --at temp=-40,125` outside CI, on netlists identical to the CI run's, VCO schematic with the extracted ILFD core), at vctl 0.45, 0.85 and 1.25 V and carried flat beyond them. The ILFD windows keep their tt values, because the ILFD was not run at those temperatures, and the ss and ff processes were not run at other temperatures.
+For temperature alone the tt fit's bands are moved by the shift of each band that the `vco` bench measures at tt process between 27 C (the clean-clone CI run of 8c1a768 on eight cores) and the other temperature (`signoff sim signoff/escort.toml vco --corner tt --at temp=-40,125` outside CI, on netlists identical to the CI run's, VCO schematic with the extracted ILFD core), at vctl 0.45, 0.85 and 1.25 V and carried flat beyond them. The ILFD windows keep their tt values, because the ILFD was not run at those temperatures, and the ss and ff processes were not run at other temperatures.
 
 | calibrated at, moved toward | band shift over vctl and bands (MHz) | VCO band, ILFD code and vctl at calibration | vctl leaves 0.45 to 1.25 V at | lock lost at |
 |---|---|---|---|---|
@@ -184,38 +187,43 @@ For temperature alone the tt fit's bands are moved by the shift of each band tha
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
-| VCO band, ILFD code and vctl preset | 6, 6, 0.798 V | 4, 4, 0.713 V | 9, 9, 0.964 V | loop |
-| phase error at the first edge after the pump is enabled (ps) | 851.1 | 849.9 | 852.1 | loop |
-| reference cycles run closed | 90 | 90 | 90 | loop |
-| cycle from which the phase error stays under 25 ps | 57 | 40 | 73 | loop |
-| largest phase error over the last 16 cycles (ps) | 6.4 | 6.9 | 22.3 | loop |
-| supply power in lock, DCC and buffer included (mW) | 19.3 | 15.3 | 24.0 | loop |
-| clk2g duty cycle over the last 16 cycles (%) | 50.55 | 50.34 | 50.69 | loop |
-| vctl at the end (V) | 0.754 | 0.737 | 0.913 | loop |
-| model against transistors, largest difference in % of the start error | 6.6 | 6.3 | 4.7 | loop |
-| loop bandwidth of the model fitted from the run's preset (MHz) | 1.496 | 1.787 | 1.559 | loop |
-| its phase margin (deg) | 54.6 | 51.2 | 52.6 | loop |
-| bandwidth of the linear loop fitted to the transistor transient (MHz) | 1.472 | 1.717 | 1.488 | loop |
-| 125 MHz on vctl over the last 20 cycles (uV) | 1050.7 | 513.3 | 1798.4 | loop |
-| reference spur at the VCO that it implies (dBc) | -64.5 | -68.3 | -59.9 | loop |
-| reference spur at clk2g from its edges (dBc) | -70.9 | -75.8 | -67.1 | loop |
+| VCO band, ILFD code and vctl preset | 6, 6, 0.797 V | 4, 4, 0.713 V | 9, 9, 0.964 V | loop |
+| phase error at the first edge after the pump is enabled (ps) | 551.2 | 550.9 | 551.8 | loop |
+| reference cycles run closed | 141 | 97 | 141 | loop |
+| cycle from which the phase error stays under 25 ps | 116 | 73 | 117 | loop |
+| largest phase error over the last 16 cycles (ps) | 21.2 | 21.2 | 21.4 | loop |
+| supply power in lock, DCC and buffer included (mW) | 19.4 | 15.4 | 24.2 | loop |
+| clk2g duty cycle over the last 16 cycles (%) | 50.51 | 50.32 | 50.69 | loop |
+| vctl at the end (V) | 0.756 | 0.742 | 0.922 | loop |
+| model against transistors, largest difference in % of the start error | 4.0 | 4.5 | 4.2 | loop |
+| loop bandwidth of the model fitted from the run's preset (MHz) | 1.450 | 1.749 | 1.520 | loop |
+| its phase margin (deg) | 58.0 | 55.4 | 56.1 | loop |
+| bandwidth of the linear loop fitted to the transistor transient (MHz) | 1.387 | 1.558 | 1.424 | loop |
+| loop in lock: bandwidth of the loop fitted to a 20 ps phase step from the preset (MHz) | 1.571 | 1.691 | 1.599 | loop |
+| its phase margin (deg) | 57.4 | 55.9 | 56.0 | loop |
+| its largest misfit (% of the step) | 0.5 | 0.3 | 1.3 | loop |
+| model's loop near lock at the run's preset, bandwidth (MHz) and margin (deg) | 1.562, 57.4 | 1.799, 54.9 | 1.591, 56.0 | loop |
+| model near lock against the lock step, larger difference (%) | 0.6 | 6.4 | 0.5 | loop |
+| 125 MHz on vctl over the last 20 cycles (uV) | 424.9 | 373.3 | 485.7 | loop |
+| reference spur at the VCO that it implies (dBc) | -72.4 | -71.1 | -71.2 | loop |
+| reference spur at clk2g from its edges (dBc) | -78.5 | -78.5 | -78.1 | loop |
 | feedback periods not 32 VCO cycles, ten cycles each side of lock | 0 | 0 | 0 | cycles |
 | correction sign, worse of both sides | 1 | 1 | 1 | cycles |
-| settling run with behavioural VCO and dividers, last 16 cycles (ps) | 16.5 | 22.9 | 14.7 | settle |
-| start error of that run (ps) | 802.9 | 804.1 | 802.3 | settle |
+| settling run with behavioural VCO and dividers, last 16 cycles (ps) | 6.5 | 12.0 | 0.5 | settle |
+| start error of that run (ps) | 803.2 | 803.7 | 801.9 | settle |
 
-The reference spur of the IP is the whole loop's: -64.5, -68.3, -59.9 dBc at the VCO (tt, ss, ff), from the 125 MHz tone on vctl over the loop run's last 20 reference cycles and the tuning slope there, and -70.9, -75.8, -67.1 dBc at clk2g from its rising edges. The spur bench reads -93.3, -96.3, -93.7 dBc, because its VCO does not run. The running VCO's varactors draw a DC current from vctl, which the pump makes up with a net up charge at each reference edge, and the ripple that charge leaves on vctl modulates the VCO; clk2g's edges carry the modulation that the vctl tone implies.
+The reference spur of the IP is the whole loop's: -72.4, -71.1, -71.2 dBc at the VCO (tt, ss, ff), from the 125 MHz tone on vctl over the loop run's last 20 reference cycles and the tuning slope there, and -78.5, -78.5, -78.1 dBc at clk2g from its rising edges. The spur bench reads -98.6, -95.5, -96.0 dBc, because its VCO does not run. The running VCO's varactors draw a DC current from vctl, which the pump makes up with a net up charge at each reference edge, and the ripple that charge leaves on vctl modulates the VCO; clk2g's edges carry the modulation that the vctl tone implies.
 
 ### Blocks (the ILFD core extracted, the other blocks schematic)
 
 | block | figure | tt | ss | ff |
 |---|---|---|---|---|
 | vco | coverage (GHz) | 3.585 to 4.413 | 3.468 to 4.313 | 3.714 to 4.516 |
-| vco | smallest overlap of adjacent bands (% of step) | 128.6 | 127.4 | 116.2 |
+| vco | smallest overlap of adjacent bands (% of step) | 128.5 | 127.5 | 116.2 |
 | vco | band nearest 4.0 GHz at vmid, and its frequency (GHz) | 6, 4.004 | 4, 4.022 | 9, 3.981 |
-| vco | Kvco near lock through R3 and C3 (MHz/V) | 158.0 | 187.1 | 139.5 |
-| vco | 8 GHz ripple on vctl (mV) | 45.1 | 34.2 | 62.0 |
-| vco | capacitance at vctl, tank oscillating (fF) | 682 | 672 | 617 |
+| vco | Kvco near lock through R3 and C3 (MHz/V) | 156.4 | 187.1 | 140.3 |
+| vco | 8 GHz ripple on vctl (mV) | 45.1 | 34.3 | 63.0 |
+| vco | capacitance at vctl, tank oscillating (fF) | 681 | 670 | 635 |
 | vco | largest voltage across two terminals, every band, vctl 0.45 to 1.25 V (V) | 1.800 | 1.710 | 1.890 |
 | vco | supply power (mW) | 6.60 | 5.14 | 8.23 |
 | ilfd (extracted) | VCO code and ILFD code chosen at 4.0 GHz | 6, 5 | 4, 4 | 9, 7 |
@@ -229,27 +237,27 @@ The reference spur of the IP is the whole loop's: -64.5, -68.3, -59.9 dBc at the
 | ilfd (extracted) | largest voltage across two terminals (V) | 1.800 | 1.710 | 1.890 |
 | ilfd (extracted) | output swing, peak each side (V) | 0.265 | 0.252 | 0.218 |
 | ilfd (extracted) | supply power (mW) | 8.17 | 6.24 | 10.56 |
-| spur | reference spur at the VCO, worst of vctl 0.45 V, lock and 1.25 V (dBc) | -93.3 | -96.3 | -93.7 |
-| spur | that spur at reltol 1e-3 and 1e-4, and resolved (1) or a bound (0) | -94.3, -93.3, 1.0 | -96.3, -96.3, 1.0 | -93.9, -93.7, 1.0 |
-| spur | static phase offset at the locked vctl (ps) | 1.3 | -1.2 | 7.7 |
-| cp | up and down current at the locked vctl (uA) | 156.6, 157.4 | 125.1, 124.8 | 193.6, 195.8 |
-| cp | up and down mismatch at vctl 0.45 and 1.25 V (%) | 0.4 to -1.4 | 0.9 to -1.2 | 0.2 to -1.7 |
+| spur | reference spur at the VCO, worst of vctl 0.45 V, lock and 1.25 V (dBc) | -98.6 | -95.5 | -96.0 |
+| spur | that spur at reltol 1e-3 and 1e-4, and resolved (1) or a bound (0) | -98.6, -98.6, 1.0 | -95.5, -95.5, 1.0 | -96.7, -96.0, 1.0 |
+| spur | static phase offset at the locked vctl (ps) | -0.2 | 1.2 | 0.2 |
+| cp | up and down current at the locked vctl (uA) | 144.9, 149.6 | 116.7, 118.1 | 178.4, 187.2 |
+| cp | up and down mismatch at vctl 0.45 and 1.25 V (%) | -0.1 to -6.4 | 1.5 to -7.2 | -0.4 to -6.3 |
 | dcc | duty cycle, integrator settled, worse of 0.22 and 0.1 V input (%) | 50.36 | 49.94 | 50.60 |
 | dcc | correction of a 56% input at 0.22 V and 0.1 V (%) | 0.68, 2.43 | 0.87, 6.12 | 1.27, -0.03 |
 | dcc | change of that duty from the 100 ns before, 0.22 V and 0.1 V input (%) | 0.037, 0.029 | 0.035, 0.073 | 0.009, 0.014 |
 | dcc | duty cycle over the mismatch samples at tt (%) | 49.26 to 50.77 (8 samples) |  |  |
 | dcc | supply power with the buffer (mW) | 3.70 | 3.35 | 4.13 |
-| pfd | reset pulse, upb low against dn high (ps) | 89.4 | 110.6 | 71.9 |
-| pfd | pump static offset, phase error of zero net charge (ps) | -4.6 | -10.8 | -2.8 |
+| pfd | reset pulse, upb low against dn high (ps) | 103.7 | 132.0 | 80.0 |
+| pfd | pump static offset, phase error of zero net charge (ps) | 0.1 | -2.4 | 3.2 |
 | pfd | win at 300 and 600 ps of error | 0, 1 | 0, 1 | 0, 1 |
 | pfd | win_narrow at 100, 200 and 250 ps of error, worse of both signs | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 |
 | pfd | win and win_narrow with fb stopped, behind a quiet and a flagged cycle | 0, 0; 1, 1 | 0, 0; 1, 1 | 0, 0; 1, 1 |
 | dividers | divide ratio, 0.1 to 2.1 GHz in | 16 | 16 | 16 |
-| dividers | supply power at 2 GHz in (mW) | 0.20 | 0.18 | 0.21 |
-| bias | pump reference (uA) | 15.7 | 12.5 | 19.5 |
+| dividers | supply power at 2 GHz in (mW) | 0.20 | 0.19 | 0.21 |
+| bias | pump reference (uA) | 15.1 | 12.0 | 18.7 |
 | bias | vinj (V) | 1.512 | 1.436 | 1.588 |
 | bias | vmid (V) | 0.851 | 0.805 | 0.895 |
-| bias | supply power (mW) | 0.26 | 0.20 | 0.34 |
+| bias | supply power (mW) | 0.26 | 0.19 | 0.33 |
 | lpf | vctl to vmid from 0 V and from vdd, loaded by the vco and ilfd cells (us) | 1.69, 1.86 | 2.41, 2.64 | 1.16, 1.27 |
 
 ### Drawn ILFD core (extracted), on its own configuration
@@ -263,7 +271,7 @@ Area 32749 um2 (`ilfd.area_um2`), extracted wiring capacitance 1507 fF (`ilfd.wi
 | swing of that code at the low and high end of its range (V) | 0.071, 0.152 | 0.144, 0.230 | 0.097, 0.147 |  |
 | swing at 4.0 GHz, chosen code (V) | 0.281 | 0.333 | 0.169 |  |
 
-Each injection device alone, from `make ilfd-single` on 15d89a9. It runs outside CI now (`make ilfd-single`).
+Each injection device alone, from `make ilfd-single` on 8c1a768. It runs outside CI now (`make ilfd-single`).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -274,7 +282,7 @@ Each injection device alone, from `make ilfd-single` on 15d89a9. It runs outside
 
 ### The rows the extraction moves: schematic and extracted ILFD core
 
-Each cell gives the schematic figure (`make ilfd-schematic` on 15d89a9) and then the extracted one (the clean-clone CI run of 15d89a9 on six cores).
+Each cell gives the schematic figure (`make ilfd-schematic` on 8c1a768) and then the extracted one (the clean-clone CI run of 8c1a768 on eight cores).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -360,22 +368,22 @@ series resistance of the core's tank wiring: 0.272 ohm at code 12 (code 0 0.122,
 
 ### Random jitter by source at tt (estimate)
 
-The jitter bench estimates the random jitter at clk2g at tt in the clean-clone CI run of 15d89a9 on six cores, from simulated sensitivities and device noise (ngspice has no periodic noise analysis and its devices are silent in a transient). The VCO's phase response comes from 20 kicks of 10 fC a node (vco_p, vco_n, the tail and ilfd_p) into the oscillating VCO with its real loads, against an unkicked copy in the same transient; the device noise from `.noise` with those nodes held at their voltages at 24 phases of the ILFD's cycle, every device's generator weighted by the phase response of the nodes it reaches. The pump, the filter, the varactors' gate bias and the DCC and buffer each have their own `.noise` run, and the loop model fitted at tt shapes each line. The reference is taken as noiseless.
+The jitter bench estimates the random jitter at clk2g at tt in the clean-clone CI run of 8c1a768 on eight cores, from simulated sensitivities and device noise (ngspice has no periodic noise analysis and its devices are silent in a transient). The VCO's phase response comes from 20 kicks of 10 fC a node (vco_p, vco_n, the tail and ilfd_p) into the oscillating VCO with its real loads, against an unkicked copy in the same transient; the device noise from `.noise` with those nodes held at their voltages at 24 phases of the ILFD's cycle, every device's generator weighted by the phase response of the nodes it reaches. The pump, the filter, the varactors' gate bias and the DCC and buffer each have their own `.noise` run, and the loop model fitted at tt shapes each line. The reference is taken as noiseless.
 
 | source | rms jitter at clk2g (ps), estimate |
 |---|---|
-| VCO devices, white (pair, tail, coil, bank, varactor and its bias network) | 0.187 |
-| VCO devices, flicker | 0.462 |
-| bias (through the VCO's tail mirror and the pump's reference) | 0.418 |
-| pump current during the reset pulse | 0.158 |
-| filter R1 | 0.072 |
-| filter R3 | 0.043 |
-| ILFD (its phase against the VCO's, and its pull on the VCO) | 0.006 |
-| DCC, at the least ILFD swing of the three references | 0.353 |
+| VCO devices, white (pair, tail, coil, bank, varactor and its bias network) | 0.224 |
+| VCO devices, flicker | 0.725 |
+| bias (through the VCO's tail mirror and the pump's reference) | 0.474 |
+| pump current during the reset pulse | 0.222 |
+| filter R1 | 0.095 |
+| filter R3 | 0.057 |
+| ILFD (its phase against the VCO's, and its pull on the VCO) | 0.009 |
+| DCC, at the least ILFD swing of the three references | 0.352 |
 | output buffer, at the same swing | 0.013 |
-| total, 10 kHz to 50 MHz at clk2g | 0.762 |
+| total, 10 kHz to 50 MHz at clk2g | 0.993 |
 
-The lines are shaped by the loop that small noise sees. Within 20 ps of lock the pump's charge a cycle rises as 375.6 uA times the error, against its 157.0 uA of current, so that loop is 3.04 MHz wide with 40.1 degrees of margin. Shaped by the linear loop of the average current the total is 1.051 ps. The largest single lines (ps): VCO tail flicker 0.462, VCO bias white 0.413, dcc edge 0.353, VCO tail white 0.176, pump (pump current) 0.158, filter R1 0.072. The free-running VCO's phase noise from its own devices is -96.8 dBc/Hz at 1 MHz from 4.0 GHz, mostly the tail current's low-frequency noise turned into frequency through the mean of the tail's phase response. The DCC's share is 0.353 ps at 122.5 MHz, 0.311 ps at 125 MHz, 0.295 ps at 127.5 MHz, at the ILFD's swing and slope in each reference's band. A second method injects seeded `trrandom` currents, sized from `.noise` of the tank at its common mode, into both tank nodes of the free-running oscillator and grows the timing error over 1 to 16 cycles. It runs outside CI (`make jitter-random`, which also halves the kick at vco_p to show the response is linear); in the clean-clone CI run of c140338 its phase diffusion differed from the one the phase responses give by 0.83 dB, and the half kick gave 0.5001 of the phase step. A 125 MHz crystal reference of -120 dBc/Hz at 1 kHz, -140 at 10 kHz, -150 at 100 kHz and -155 from 1 MHz, multiplied by 16 and low-passed by the loop, would add 0.099 ps rms (in quadrature). The edge noise of the PFD and the dividers is not estimated.
+The lines are shaped by the loop that small noise sees. Within 20 ps of lock the pump's charge a cycle rises as 160.4 uA times the error, against its 147.2 uA of current, so that loop is 1.61 MHz wide with 57.1 degrees of margin. Shaped by the linear loop of the average current the total is 1.048 ps. The largest single lines (ps): VCO tail flicker 0.725, VCO bias white 0.465, dcc edge 0.352, pump (pump current) 0.222, VCO tail white 0.209, filter R1 0.095. The free-running VCO's phase noise from its own devices is -96.8 dBc/Hz at 1 MHz from 4.0 GHz, mostly the tail current's low-frequency noise turned into frequency through the mean of the tail's phase response. The DCC's share is 0.352 ps at 122.5 MHz, 0.311 ps at 125 MHz, 0.295 ps at 127.5 MHz, at the ILFD's swing and slope in each reference's band. A second method injects seeded `trrandom` currents, sized from `.noise` of the tank at its common mode, into both tank nodes of the free-running oscillator and grows the timing error over 1 to 16 cycles. It runs outside CI (`make jitter-random`, which also halves the kick at vco_p to show the response is linear); in the clean-clone CI run of c140338 its phase diffusion differed from the one the phase responses give by 0.83 dB, and the half kick gave 0.5001 of the phase step. A 125 MHz crystal reference of -120 dBc/Hz at 1 kHz, -140 at 10 kHz, -150 at 100 kHz and -155 from 1 MHz, multiplied by 16 and low-passed by the loop, would add 0.070 ps rms (in quadrature). The edge noise of the PFD and the dividers is not estimated.
 
 ### Controller
 
@@ -530,11 +538,11 @@ With the pump reference trimmed from 16 to about 15.2 uA, `signoff sim crossings
 - The computed wiring resistance in the coil model leaves out part of the core's loss: at ss the core extracted with resistance swings 8 % less near 4.0 GHz and 19 % less at 3.84 GHz than the capacitance-only core with that resistance, which every CI bench runs (`make ilfd-rc`, above).
 - The clean-clone CI run took more than the 45 minutes aimed at (see the README's run-time table): the jitter bench and the model runs that the loop, model and jitter benches now make run late in the pool.
 
-<!-- budget: written by doc/datasheet.py from the clean-clone CI run of 15d89a9 on six cores -->
+<!-- budget: written by doc/datasheet.py from the clean-clone CI run of 8c1a768 on eight cores -->
 
 ## Power by block
 
-`doc/power.py` (`make power`, outside CI) runs the loop bench's whole transistor loop at tt once more with every block of `escort_top` on its own supply source: the header and netlists of the `loop` bench of the clean-clone CI run of ce466f1 at tt, its preset (VCO band 6, ILFD code 5, vctl 0.8287 V) and its 90 closed reference cycles, each supply averaged over the last 16 as the bench's `power_mw` is (lock error 7.0 ps there). Schematics, with the extracted ILFD core. The block benches' own figures of the clean-clone CI run of 15d89a9 on six cores are set beside them; each runs its block alone at its own operating point. The bias row includes the reference currents that the bias sends to the pump and the VCO.
+`doc/power.py` (`make power`, outside CI) runs the loop bench's whole transistor loop at tt once more with every block of `escort_top` on its own supply source: the header and netlists of the `loop` bench of the clean-clone CI run of ce466f1 at tt, its preset (VCO band 6, ILFD code 5, vctl 0.8287 V) and its 90 closed reference cycles, each supply averaged over the last 16 as the bench's `power_mw` is (lock error 7.0 ps there). Schematics, with the extracted ILFD core. The block benches' own figures of the clean-clone CI run of 8c1a768 on eight cores are set beside them; each runs its block alone at its own operating point. The bias row includes the reference currents that the bias sends to the pump and the VCO.
 
 | block | in the locked loop (mW) | block bench at tt (mW) |
 |---|---|---|
@@ -549,17 +557,17 @@ With the pump reference trimmed from 16 to about 15.2 uA, `signoff sim crossings
 | controller input loads on win, win_narrow and fb | 0.000 |  |
 | sum | 19.090 |  |
 
-The blocks add up to 19.090 mW against the 19.091 mW of that run's whole loop (`loop.power_mw`), 0.001 mW (0.003 %) less, so the split run repeats its operating point. In the clean-clone CI run of 15d89a9 on six cores the whole loop draws 19.253 mW (row `power`). The blocks that a bench also prints (bias, vco, ilfd, dcc, dividers) draw 18.57 mW in the loop against 18.92 mW on their own benches, and the pfd, cp and lpf, which no bench prints, draw 0.52 mW. The controller is not in the transistor deck; the flow puts it at 2.20 mW at tt with a 125 MHz reference and its default activity (`flow` bench).
+The blocks add up to 19.090 mW against the 19.091 mW of that run's whole loop (`loop.power_mw`), 0.001 mW (0.003 %) less, so the split run repeats its operating point. In the clean-clone CI run of 8c1a768 on eight cores the whole loop draws 19.373 mW (row `power`). The blocks that a bench also prints (bias, vco, ilfd, dcc, dividers) draw 18.57 mW in the loop against 18.92 mW on their own benches, and the pfd, cp and lpf, which no bench prints, draw 0.52 mW. The controller is not in the transistor deck; the flow puts it at 2.20 mW at tt with a 125 MHz reference and its default activity (`flow` bench).
 
 ## Area
 
-The ILFD core is drawn (`ilfd.area_um2` of `escort_ilfd` in the clean-clone CI run of 15d89a9 on six cores) and the controller's standard-cell area comes from the stock OpenROAD flow (`flow` bench of the same run). Every other block is estimated by `doc/area.py` from the netlists of the clean-clone CI run of 15d89a9 on six cores: a MOSFET counts its gate (w times l) and its drain and source areas, a MIM and a resistor their w times l, each times its multiplier, and the sum takes a layout factor of 1.3 on MIMs (plate spacing and straps) and 4 on transistors and resistors (guard rings, taps and local wiring). The same rule on the ILFD core's own schematic gives 8509 um2, against 32749 um2 drawn, because its tank trunks and mirrored floor plan take most of the core, so the VCO, an LC tank laid out the same way, takes the drawn core's ratio instead. Coils count their square outline, without a keep-out ring; the wiring between blocks and the pads are left out.
+The ILFD core is drawn (`ilfd.area_um2` of `escort_ilfd` in the clean-clone CI run of 8c1a768 on eight cores) and the controller's standard-cell area comes from the stock OpenROAD flow (`flow` bench of the same run). Every other block is estimated by `doc/area.py` from the netlists of the clean-clone CI run of 8c1a768 on eight cores: a MOSFET counts its gate (w times l) and its drain and source areas, a MIM and a resistor their w times l, each times its multiplier, and the sum takes a layout factor of 1.3 on MIMs (plate spacing and straps) and 4 on transistors and resistors (guard rings, taps and local wiring). The same rule on the ILFD core's own schematic gives 8509 um2, against 32749 um2 drawn, because its tank trunks and mirrored floor plan take most of the core, so the VCO, an LC tank laid out the same way, takes the drawn core's ratio instead. Coils count their square outline, without a keep-out ring; the wiring between blocks and the pads are left out.
 
 | block | area (um2) | source | how |
 |---|---|---|---|
-| bias | 13642 | estimated | 1350 um2 of MIM times 1.3, 2972 um2 of transistors and resistors times 4 |
-| pfd | 420 | estimated | 0 um2 of MIM times 1.3, 105 um2 of transistors and resistors times 4 |
-| cp | 5088 | estimated | 0 um2 of MIM times 1.3, 1272 um2 of transistors and resistors times 4 |
+| bias | 13626 | estimated | 1350 um2 of MIM times 1.3, 2968 um2 of transistors and resistors times 4 |
+| pfd | 616 | estimated | 0 um2 of MIM times 1.3, 154 um2 of transistors and resistors times 4 |
+| cp | 4259 | estimated | 1024 um2 of MIM times 1.3, 732 um2 of transistors and resistors times 4 |
 | lpf | 22400 | estimated | 16797 um2 of MIM times 1.3, 141 um2 of transistors and resistors times 4 |
 | vco | 39523 | estimated | 5770 um2 of devices times 6.85, the drawn ILFD core's ratio |
 | vco_coil | 102400 | estimated | 320 um square outline, taken from the ILFD coil, its own size unrecorded |
@@ -569,11 +577,11 @@ The ILFD core is drawn (`ilfd.area_um2` of `escort_ilfd` in the clean-clone CI r
 | div2_tspc (x2) | 80 | estimated | 0 um2 of MIM times 1.3, 10 um2 of transistors and resistors times 4 |
 | div4_static | 77 | estimated | 0 um2 of MIM times 1.3, 19 um2 of transistors and resistors times 4 |
 | escort_ctrl | 23863 | from the flow | standard-cell area, without fill and tap cells; the flow's die is 248.56 by 248.56 um (61785 um2) |
-| total | 346313 |  | 141513 um2 without the two coils |
+| total | 345663 |  | 140863 um2 without the two coils |
 
 ## Plots
 
-Every plot is drawn by `doc/plots.py` from the clean-clone CI run of 15d89a9 on six cores, ngspice-45 with sky130A, except the layout.
+Every plot is drawn by `doc/plots.py` from the clean-clone CI run of 8c1a768 on eight cores, ngspice-45 with sky130A, except the layout.
 
 - VCO tuning. Every band at vctl 0.45, 0.85 and 1.25 V at each corner (points), VCO schematic loaded by the extracted ILFD core (`vco` bench), with the `coldstart` bench's fitted curves (model, lines). The shaded band is 3.92 to 4.08 GHz, and the grey span the pump's 0.45 to 1.25 V.
 
@@ -591,7 +599,7 @@ Every plot is drawn by `doc/plots.py` from the clean-clone CI run of 15d89a9 on 
 
   ![Phase noise by source](phase_noise.png)
 
-- ILFD core layout. Drawn by `doc/layout_plot.py` at 7d81ecd, before the last change to `layout/` (15d89a9), so it may not show the present core, with the kit's KLayout colours: the 16 um tank trunks down both sides with the tap lines outside them, the coil pins at their top, the top source, the cross-coupled pair, the two fixed-MIM rows, the four bank bits from bit 3 down, the injection devices in their deep n-well on the axis with the coupling capacitors and gate resistors on either side, and the vlow divider.
+- ILFD core layout. Drawn by `doc/layout_plot.py` at 7d81ecd, before the last change to `layout/` (18c109a), so it may not show the present core, with the kit's KLayout colours: the 16 um tank trunks down both sides with the tap lines outside them, the coil pins at their top, the top source, the cross-coupled pair, the two fixed-MIM rows, the four bank bits from bit 3 down, the injection devices in their deep n-well on the axis with the coupling capacitors and gate resistors on either side, and the vlow divider.
 
   ![ILFD core layout](ilfd_layout.png)
 
