@@ -201,9 +201,10 @@ def pump_charges(corner, vout, fb_ramps, errors=CHARGE_ERRORS):
     phase error (fb minus ref), up positive, with fb's 10 to 90 % rise and fall fb_ramps.
 
     The slope of the charge within a few tens of ps of zero is the gain of the loop that holds lock.
-    It depends on fb's edges: at ss (9b33eab) fb edges of 250 to 300 ps gave 0.98 to 0.99 times
-    the slope across 600 ps where 100 ps edges gave 1.11 to 1.14, so the table takes fb's edges as
-    the divider makes them in the loop.
+    The table takes fb's edges as the divider drives them in the loop. With the divider deck's
+    edges in place of 100 ps ones the slope within 20 ps of zero moved by 0.4 to 1.5 % at tt, ss
+    and ff and the zero-charge point by up to about 17 ps (charge decks on the netlists of the
+    clean-clone CI run of 7e62a8c).
     """
     body, ref_edges = charge_deck(corner.vdd, errors, vout, fb_ramps)
     stop = ref_edges[-1] - CHARGE_LEAD + PERIOD + 0.1e-9
