@@ -675,8 +675,11 @@ def capture_section(capture, run_folder, name):
                  f"bench measures at tt process between 27 C ({name}) and the other temperature (`signoff sim "
                  f"signoff/escort.toml vco --corner tt --at temp=-40,125` outside CI{same}, VCO schematic with the "
                  "extracted ILFD core), at vctl 0.45, 0.85 and 1.25 V and carried flat beyond them. The ILFD "
-                 "windows keep their tt values, because the ILFD was not run at those temperatures, and the ss and "
-                 "ff processes were not run at other temperatures.\n\n"
+                 "windows keep their tt values, because the ILFD was not run at those temperatures at tt process. "
+                 "At the ss and ff processes, one calibration does not hold across the whole temperature range. The "
+                 f"VCO band kept at 125 C leaves 4.0 GHz outside the pump's {low:g} to {high:g} V at -40 C, and at ff "
+                 "the ILFD code kept at -40 C does not lock at 125 C. Set `recal_enable`, or restart calibration "
+                 "after a large change of temperature.\n\n"
                  + table(["calibrated at, moved toward", "band shift over vctl and bands (MHz)", *columns], rows))
     return text
 

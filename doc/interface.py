@@ -72,7 +72,8 @@ REGISTERS = {
     0x1: ("CONTROL", {
         "restart": "writing 1 starts band search again; clears itself",
         "manual": "band search and the ILFD trim are skipped, and the loop closes on vco_manual",
-        "recal_enable": "a loss of lock in LOCKED starts band search again",
+        "recal_enable": "a loss of lock in LOCKED starts band search again; set it where the temperature can "
+                        "move across the range after calibration",
     }),
     0x2: ("VCO_BAND", {
         "vco_band": "VCO code in use",

@@ -88,7 +88,7 @@ The register port is synchronous to clk_logic. Reset values are read from the RT
 |  |  | 0 | locked | r | 0 | locked (the output of the same name) |
 | 0x1 | CONTROL | 2 | restart | w | 0 | writing 1 starts band search again; clears itself |
 |  |  | 1 | manual | rw | 0 | band search and the ILFD trim are skipped, and the loop closes on vco_manual |
-|  |  | 0 | recal_enable | rw | 0 | a loss of lock in LOCKED starts band search again |
+|  |  | 0 | recal_enable | rw | 0 | a loss of lock in LOCKED starts band search again; set it where the temperature can move across the range after calibration |
 | 0x2 | VCO_BAND | 3:0 | vco_band | r | 8 | VCO code in use |
 |  |  | 3:0 | vco_manual | w | 8 | VCO code that band search takes when manual is set |
 | 0x3 | ILFD_BAND | 3:0 | ilfd_band | r | 8 | ILFD code in use |
@@ -176,7 +176,7 @@ Between corners the fits also differ in process, supply and passives (the MIMs b
 | ff (-40 C) to tt (27 C) | 9, 11, 0.974 V | -14.5 C (38 %) | -2.5 C (56 %) |
 | ff (-40 C) to ss (125 C) | 9, 11, 0.974 V | -7 C (20 %) | 6.2 C (28 %) |
 
-For temperature alone the tt fit's bands are moved by the shift of each band that the `vco` bench measures at tt process between 27 C (the clean-clone CI run of 8c1a768 on eight cores) and the other temperature (`signoff sim signoff/escort.toml vco --corner tt --at temp=-40,125` outside CI, on netlists identical to the CI run's, VCO schematic with the extracted ILFD core), at vctl 0.45, 0.85 and 1.25 V and carried flat beyond them. The ILFD windows keep their tt values, because the ILFD was not run at those temperatures, and the ss and ff processes were not run at other temperatures.
+For temperature alone the tt fit's bands are moved by the shift of each band that the `vco` bench measures at tt process between 27 C (the clean-clone CI run of 8c1a768 on eight cores) and the other temperature (`signoff sim signoff/escort.toml vco --corner tt --at temp=-40,125` outside CI, on netlists identical to the CI run's, VCO schematic with the extracted ILFD core), at vctl 0.45, 0.85 and 1.25 V and carried flat beyond them. The ILFD windows keep their tt values, because the ILFD was not run at those temperatures at tt process. At the ss and ff processes, one calibration does not hold across the whole temperature range. The VCO band kept at 125 C leaves 4.0 GHz outside the pump's 0.45 to 1.25 V at -40 C, and at ff the ILFD code kept at -40 C does not lock at 125 C. Set `recal_enable`, or restart calibration after a large change of temperature.
 
 | calibrated at, moved toward | band shift over vctl and bands (MHz) | VCO band, ILFD code and vctl at calibration | vctl leaves 0.45 to 1.25 V at | lock lost at |
 |---|---|---|---|---|
@@ -495,13 +495,13 @@ Commit c5b438e gives the VCO a low-Vt NMOS pair (the fixed MIM trimmed by 11 fF 
 | bench | slow and cold | fast and hot | ss, passives low | ff, passives high |
 |---|---|---|---|---|
 | dcc: least input with the corrector held (V) | 0.26 | 0.04 | 0.10 | 0.03 |
-| vco: coverage (GHz), overlap (% of step) | 3.416 to 4.305, 123.3 | 3.759 to 4.585, 161.1 | not run | not run |
+| vco: coverage (GHz), overlap (% of step) | no low end: band 15 does not start at vctl 0.45 or 0.85 V, and 3.416 GHz is its ringing; high end 4.305, 123.3 | 3.759 to 4.585, 161.1 | not run | not run |
 | spur: reference spur (dBc) | no value, the offset search at 1.25 V finds no decay in its record | not run | not run | not run |
 | settle: phase error over the last 16 cycles (ps) | 40.5 | not run | not run | not run |
 | cycles: wrong feedback periods, correction sign | 0, 1 | not run | not run | not run |
 | ilfd: slip-free input range (GHz), codes at 4.0 GHz | 3.870 to 4.255, 4 to 7 | not run | not run | 3.704 to 4.211, 0 to 6 |
 
-The VCO now starts at slow and cold, and its coverage and overlap hold at the two crossings run. At slow and cold the DCC needs 0.26 V with its corrector held, so the ILFD's range judged with that limit starts at 3.870 GHz, above the 3.85 GHz of `ilfd_lock_low` (3.849 GHz with 0.10 V); the DCC chain lacks gain at 2 GHz there (pending `dcc_slow_cold`). The spur bench stops on its own offset search at 1.25 V (pending `spur_slow_cold`). With the passives high at ff the slip-free run is codes 0 to 6, open at the bank's low end, as at ff (pending `ilfd_fast_passives_high`). The `loop`, `model`, `coldstart` and `logic` benches are not in the crossing set.
+At slow and cold every VCO band but band 15 starts; band 15 does not start at vctl 0.45 or 0.85 V there, and the `vco` bench, which reads each frequency 4 to 7 ns after its kick, read the 3.416 GHz of a tank still ringing, as it did on the earlier tree above. 3.92 to 4.08 GHz lies in bands that start, and band search does not reach band 15 for a reference in range, so no row is missed there. The coverage and overlap hold at fast and hot. At slow and cold the DCC needs 0.26 V with its corrector held, so the ILFD's range judged with that limit starts at 3.870 GHz, above the 3.85 GHz of `ilfd_lock_low` (3.849 GHz with 0.10 V); the DCC chain lacks gain at 2 GHz there (pending `dcc_slow_cold`). The spur bench stops on its own offset search at 1.25 V (pending `spur_slow_cold`). With the passives high at ff the slip-free run is codes 0 to 6, open at the bank's low end, as at ff (pending `ilfd_fast_passives_high`). The `loop`, `model`, `coldstart` and `logic` benches are not in the crossing set.
 
 The pfd bench, with its 250 ps offsets and its two fb stops, was run again at the four crossing corners by `signoff sim crossings/escort.toml pfd` on the tree committed as 13b7c42 (schematic, the pfd cell unchanged since 000f5b8). At each, `win_narrow` stays low at 100 ps and is set at 200 and 250 ps, `win` stays low at 300 ps and is set at 600 ps, and when fb stops both flags keep the last reset's level, low behind a quiet cycle and high behind a flagged one, with up high throughout.
 
