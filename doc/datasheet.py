@@ -675,13 +675,25 @@ def capture_section(capture, run_folder, name):
                  f"bench measures at tt process between 27 C ({name}) and the other temperature (`signoff sim "
                  f"signoff/escort.toml vco --corner tt --at temp=-40,125` outside CI{same}, VCO schematic with the "
                  "extracted ILFD core), at vctl 0.45, 0.85 and 1.25 V and carried flat beyond them. The ILFD "
-                 "windows keep their tt values, because the ILFD was not run at those temperatures at tt process. "
-                 "At the ss and ff processes, one calibration does not hold across the whole temperature range. The "
-                 f"VCO band kept at 125 C leaves 4.0 GHz outside the pump's {low:g} to {high:g} V at -40 C, and at ff "
-                 "the ILFD code kept at -40 C does not lock at 125 C. Set `recal_enable`, or restart calibration "
-                 "after a large change of temperature.\n\n"
+                 "windows keep their tt values, because the ILFD was not run at those temperatures at tt process.\n\n"
                  + table(["calibrated at, moved toward", "band shift over vctl and bands (MHz)", *columns], rows))
-    return text
+    return text + "\n\n" + HELD_ACROSS_TEMPERATURE
+
+
+# The codes calibration keeps at one end of the temperature range, run on transistors at the other end
+# at the ss and ff processes; these runs are outside CI and their figures are written here as they read.
+HELD_ACROSS_TEMPERATURE = (
+    "At the ss and ff processes the codes that calibration keeps at one end of the temperature range were run "
+    "on transistors at the other end (`signoff sim` outside CI on the netlists of commit 9615f32, VCO "
+    "schematic with the extracted ILFD core; the `vco` bench's band deck run for 60 ns in place of 7 and read "
+    "over its last 10 ns). At ss and 1.71 V the controller keeps VCO band 4 and ILFD code 5 at 125 C and 125 "
+    "MHz (the `coldstart` bench of the clean-clone CI run of 9615f32). At -40 C band 4 spans 3.936 to 4.059 "
+    "GHz over the pump's 0.45 to 1.25 V, and the `ilfd` bench at slow and cold (`crossings/escort.toml`) "
+    "finds codes 2 to 7 slip-free at 4.0 GHz, so that calibration still holds at -40 C. At ff and 1.89 V, "
+    "band 9, which the same `coldstart` bench keeps at -40 C, still reaches 4.0 GHz at 125 C, at about 0.67 V "
+    "between its 0.45 and 0.85 V points. But at 85 and 125 C no ILFD code locks at 4.0 GHz (`ilfd` bench at "
+    "ff with `--at temp=27,85` and with `--at temp=125`), so there the loop cannot lock, however it was "
+    "calibrated (known misses); at 27 C codes 0 to 12 lock.")
 
 
 # POWER

@@ -176,12 +176,14 @@ Between corners the fits also differ in process, supply and passives (the MIMs b
 | ff (-40 C) to tt (27 C) | 9, 11, 0.974 V | -14.5 C (38 %) | -2.5 C (56 %) |
 | ff (-40 C) to ss (125 C) | 9, 11, 0.974 V | -7 C (20 %) | 6.2 C (28 %) |
 
-For temperature alone the tt fit's bands are moved by the shift of each band that the `vco` bench measures at tt process between 27 C (the clean-clone CI run of 8c1a768 on eight cores) and the other temperature (`signoff sim signoff/escort.toml vco --corner tt --at temp=-40,125` outside CI, on netlists identical to the CI run's, VCO schematic with the extracted ILFD core), at vctl 0.45, 0.85 and 1.25 V and carried flat beyond them. The ILFD windows keep their tt values, because the ILFD was not run at those temperatures at tt process. At the ss and ff processes, one calibration does not hold across the whole temperature range. The VCO band kept at 125 C leaves 4.0 GHz outside the pump's 0.45 to 1.25 V at -40 C, and at ff the ILFD code kept at -40 C does not lock at 125 C. Set `recal_enable`, or restart calibration after a large change of temperature.
+For temperature alone the tt fit's bands are moved by the shift of each band that the `vco` bench measures at tt process between 27 C (the clean-clone CI run of 8c1a768 on eight cores) and the other temperature (`signoff sim signoff/escort.toml vco --corner tt --at temp=-40,125` outside CI, on netlists identical to the CI run's, VCO schematic with the extracted ILFD core), at vctl 0.45, 0.85 and 1.25 V and carried flat beyond them. The ILFD windows keep their tt values, because the ILFD was not run at those temperatures at tt process.
 
 | calibrated at, moved toward | band shift over vctl and bands (MHz) | VCO band, ILFD code and vctl at calibration | vctl leaves 0.45 to 1.25 V at | lock lost at |
 |---|---|---|---|---|
 | tt, 27 C to -40 C | -16 to -0.9 | 6, 6, 0.794 V | not left | held to -40 C (vctl 0.881 V) |
 | tt, 27 C to 125 C | 15.7 to 31.7 | 6, 6, 0.794 V | not left | held to 125 C (vctl 0.638 V) |
+
+At the ss and ff processes the codes that calibration keeps at one end of the temperature range were run on transistors at the other end (`signoff sim` outside CI on the netlists of commit 9615f32, VCO schematic with the extracted ILFD core; the `vco` bench's band deck run for 60 ns in place of 7 and read over its last 10 ns). At ss and 1.71 V the controller keeps VCO band 4 and ILFD code 5 at 125 C and 125 MHz (the `coldstart` bench of the clean-clone CI run of 9615f32). At -40 C band 4 spans 3.936 to 4.059 GHz over the pump's 0.45 to 1.25 V, and the `ilfd` bench at slow and cold (`crossings/escort.toml`) finds codes 2 to 7 slip-free at 4.0 GHz, so that calibration still holds at -40 C. At ff and 1.89 V, band 9, which the same `coldstart` bench keeps at -40 C, still reaches 4.0 GHz at 125 C, at about 0.67 V between its 0.45 and 0.85 V points. But at 85 and 125 C no ILFD code locks at 4.0 GHz (`ilfd` bench at ff with `--at temp=27,85` and with `--at temp=125`), so there the loop cannot lock, however it was calibrated (known misses); at 27 C codes 0 to 12 lock.
 
 ### Loop on transistors (schematic, with the extracted ILFD core)
 
@@ -495,13 +497,13 @@ Commit c5b438e gives the VCO a low-Vt NMOS pair (the fixed MIM trimmed by 11 fF 
 | bench | slow and cold | fast and hot | ss, passives low | ff, passives high |
 |---|---|---|---|---|
 | dcc: least input with the corrector held (V) | 0.26 | 0.04 | 0.10 | 0.03 |
-| vco: coverage (GHz), overlap (% of step) | no low end: band 15 does not start at vctl 0.45 or 0.85 V, and 3.416 GHz is its ringing; high end 4.305, 123.3 | 3.759 to 4.585, 161.1 | not run | not run |
+| vco: coverage (GHz), overlap (% of step) | 3.416 to 4.305, 123.3, read while bands 3 to 15 still build up (text below) | 3.759 to 4.585, 161.1 | not run | not run |
 | spur: reference spur (dBc) | no value, the offset search at 1.25 V finds no decay in its record | not run | not run | not run |
 | settle: phase error over the last 16 cycles (ps) | 40.5 | not run | not run | not run |
 | cycles: wrong feedback periods, correction sign | 0, 1 | not run | not run | not run |
 | ilfd: slip-free input range (GHz), codes at 4.0 GHz | 3.870 to 4.255, 4 to 7 | not run | not run | 3.704 to 4.211, 0 to 6 |
 
-At slow and cold every VCO band but band 15 starts; band 15 does not start at vctl 0.45 or 0.85 V there, and the `vco` bench, which reads each frequency 4 to 7 ns after its kick, read the 3.416 GHz of a tank still ringing, as it did on the earlier tree above. 3.92 to 4.08 GHz lies in bands that start, and band search does not reach band 15 for a reference in range, so no row is missed there. The coverage and overlap hold at fast and hot. At slow and cold the DCC needs 0.26 V with its corrector held, so the ILFD's range judged with that limit starts at 3.870 GHz, above the 3.85 GHz of `ilfd_lock_low` (3.849 GHz with 0.10 V); the DCC chain lacks gain at 2 GHz there (pending `dcc_slow_cold`). The spur bench stops on its own offset search at 1.25 V (pending `spur_slow_cold`). With the passives high at ff the slip-free run is codes 0 to 6, open at the bank's low end, as at ff (pending `ilfd_fast_passives_high`). The `loop`, `model`, `coldstart` and `logic` benches are not in the crossing set.
+At slow and cold every VCO band starts, but the low bands start slowly, and the `vco` bench reads each frequency 4 to 7 ns after its kick. Its band deck was run again for 60 ns in place of 7 (ngspice outside signoff, on the netlists of `signoff sim crossings/escort.toml vco --corner slow_cold` on commit 9615f32, VCO schematic with the extracted ILFD core). At vctl 0.45 V, 4 to 7 ns after the kick, band 3 has 1.04 V of differential amplitude (half the peak-to-peak of outp minus outn) against its final 1.33 V, and band 15 has 13 mV. Band 15 has 0.18 V 20 to 30 ns after the kick and 0.97 V 50 to 60 ns after it, and that holds at half the time step (0.98 V). Frequencies read during that build-up lie up to 35 MHz from those read 50 to 60 ns after the kick. Read there, the bands cover 3.451 to 4.307 GHz with an overlap of 111.6 % of a step, against 3.418 to 4.305 GHz and 132.1 % read 4 to 7 ns after the kick in the same runs, so `vco_cover_low`, `vco_cover_high` and `vco_band_overlap` hold at slow and cold on the settled tank. The coverage and overlap hold at fast and hot. At slow and cold the DCC needs 0.26 V with its corrector held, so the ILFD's range judged with that limit starts at 3.870 GHz, above the 3.85 GHz of `ilfd_lock_low` (3.849 GHz with 0.10 V); the DCC chain lacks gain at 2 GHz there (pending `dcc_slow_cold`). The spur bench stops on its own offset search at 1.25 V (pending `spur_slow_cold`). With the passives high at ff the slip-free run is codes 0 to 6, open at the bank's low end, as at ff (pending `ilfd_fast_passives_high`). The `loop`, `model`, `coldstart` and `logic` benches are not in the crossing set.
 
 The pfd bench, with its 250 ps offsets and its two fb stops, was run again at the four crossing corners by `signoff sim crossings/escort.toml pfd` on the tree committed as 13b7c42 (schematic, the pfd cell unchanged since 000f5b8). At each, `win_narrow` stays low at 100 ps and is set at 200 and 250 ps, `win` stays low at 300 ps and is set at 600 ps, and when fb stops both flags keep the last reset's level, low behind a quiet cycle and high behind a flagged one, with up high throughout.
 
@@ -534,6 +536,7 @@ With the pump reference trimmed from 16 to about 15.2 uA, `signoff sim crossings
 - At ss the ILFD does not lock at the reset offset in VCO bands 9 to 15 (row `ilfd_reset_offset`), as the notes above explain.
 - The ILFD's p-well to deep n-well junction and its deep n-well to substrate are the linear capacitances Magic extracts (about 58 fF for the p-well), not the kit's diodes; pw2dn stopped the whole loop at ff.
 - At slow and cold the DCC needs 0.26 V of input with its corrector held, which moves the ILFD's low end to 3.870 GHz there, and the spur bench's offset search stops (see the crossing corners).
+- At ff and 1.89 V no ILFD code locks at 4.0 GHz at 85 or 125 C: with the VCO injecting, the ILFD's tank swings at most 13 mV at 85 C and at most 1 mV at 125 C, so the loop cannot lock there. It locks at 27 C (codes 0 to 12) and at ff, 1.71 V and 125 C (codes 5 to 12). These are `ilfd` bench runs outside CI (the capture and hold section, and the `ilfd` bench at fast and hot by `signoff sim crossings/escort.toml ilfd --corner fast_hot` on the same netlists). The cause is not found; pending `ilfd_fast_high_supply_hot`.
 - The random jitter is an estimate from simulated sensitivities and device noise; the edge noise of the PFD and the dividers is not in it.
 - The computed wiring resistance in the coil model leaves out part of the core's loss: at ss the core extracted with resistance swings 8 % less near 4.0 GHz and 19 % less at 3.84 GHz than the capacitance-only core with that resistance, which every CI bench runs (`make ilfd-rc`, above).
 - The clean-clone CI run took more than the 45 minutes aimed at (see the README's run-time table): the jitter bench and the model runs that the loop, model and jitter benches now make run late in the pool.

@@ -68,6 +68,7 @@ Each note gives what went wrong, its cause and the fix. Figures are from schemat
 - **Lock edges at ss set by the swing limit.** At ss 3.8101 GHz held without slips at 98 mV against the dcc's least input of 100 mV, and 4.2637 GHz at 61 mV, so both ends of the range there are swing edges, not slip edges.
 - **Top source short once the wiring was in.** With the tank's computed wiring resistance (0.27 ohm at the worst code) in the coil's model, the top source's 100 copies (4.0 mA) gave ilfd_lock_low 3.851 GHz at ss (codes 3 to 6, `signoff sim` of the ilfd bench on the redrawn core), just over 3.85. 120 copies (4.8 mA) give 3.840 GHz.
 - **Core alone short at ss.** Driven alone by a sine at the VCO's least swing less 10 % (`escort_ilfd`), the core with 24 um injection devices locked only down to 3.869 GHz at ss, an injection edge with 0.215 V of swing there, and a drive taken from the VCO's least swing over 3.55 to 4.45 GHz gave 3.888 GHz. Injection devices of 29.6 um give 3.825 GHz (clean-clone CI run of d9a7a50). Devices of 36 um gave 3.794 GHz, but the wider triode load slowed the tank's start from rest: at ff bands 12 to 15 built up over 40 to 60 ns, the coldstart bench's 61 ns trials called them unlocked, and the cold starts at 122.5 and 125 MHz failed, so 36 um was not kept. That verdict rested on band runs started from rest, since replaced by runs started as the ilfd bench's; 36 um has not been run again.
+- **No lock at ff, 1.89 V and hot.** At ff and 1.89 V the ilfd bench finds no code that locks at 4.0 GHz at 85 or 125 C: with the VCO injecting, the tank swings at most 13 mV at 85 C and at most 1 mV at 125 C, where codes 0 to 12 lock at 27 C and codes 5 to 12 at ff, 1.71 V and 125 C (`signoff sim` outside CI on the netlists of 9615f32). No crossing corner had put high supply and heat together. Cause not found; not mended (`ilfd_fast_high_supply_hot` in `signoff/pending`).
 
 ## ILFD layout
 
