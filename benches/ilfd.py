@@ -47,8 +47,9 @@ CORE_LEAST_SWING_V = {"tt": 0.060, "ss": 0.100, "ff": 0.030}
 # vbp: the bias cell's diode XM8 at the 40 uA that its NMOS mirror XM7 sinks
 BIAS_DIODE = "sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58"
 BIAS_CURRENT_A = 40e-6
-# vinj: the bias cell's divider tap, 16 of its 19 units up from vss
-VINJ_RATIO = 16 / 19
+# vinj: the bias cell's follower output at each corner, the hold bench's vinj_v (`signoff sim
+# signoff/escort.toml hold --corner C --samples 0` on the bias cell that this table was written with)
+CORE_VINJ_V = {"tt": 1.456, "ss": 1.434, "ff": 1.458}
 # Each output carries the dcc's input network; the divider hangs on divclk, behind the dcc.
 # Cwire_inp 20 fF, plus XCa (2.0 fF/um2 over 11.45 um squared, 262 fF) in series with na:
 #   XM3 and XM4 gates at 2/3 of Cox W Leff (8.2 and 8.3 fF/um2)        4.8 fF
@@ -252,7 +253,7 @@ def deck(vdd, vco_code, ilfd_code, vctl, vco_coil):
     return "\n".join(lines)
 
 
-def core_deck(vdd, ilfd_code, fin_ghz, drive):
+def core_deck(vdd, ilfd_code, fin_ghz, drive, vinj):
     peak, middle = drive
     lines = [
         f"VDD vdd 0 {vdd}",
@@ -260,7 +261,7 @@ def core_deck(vdd, ilfd_code, fin_ghz, drive):
         # bias sources standing in for the bias cell's outputs
         f"XMBP vbp vbp vdd vdd {BIAS_DIODE}",
         f"IBP vbp 0 {BIAS_CURRENT_A}",
-        f"VINJ vinj 0 {VINJ_RATIO * vdd:.4f}",
+        f"VINJ vinj 0 {vinj:.4f}",
         spice.code_sources("ib", ilfd_code, vdd),
         # the VCO's two phases
         f"VINP injp 0 SIN({middle} {peak} {fin_ghz * 1e9:.6e} 0 0 0)",
@@ -337,9 +338,10 @@ class Runner:
 class CoreRunner:
     """Trials of the ILFD core and its coil alone, driven by a sine, judged without the divider."""
 
-    def __init__(self, corner, drive, min_swing, netlists=None):
+    def __init__(self, corner, drive, min_swing, vinj, netlists=None):
         self.corner = corner
         self.drive = drive
+        self.vinj = vinj
         self.min_swing = min_swing
         self.netlists = netlists or {"both": corner.netlist}
         self.minutes = RUN_MINUTES
@@ -349,7 +351,7 @@ class CoreRunner:
         self.count += 1
         name = f"core{self.count:03d}"
         corner = dataclasses.replace(self.corner, netlist=self.netlists[variant])
-        body = core_deck(corner.vdd, ilfd_code, fin_ghz, self.drive)
+        body = core_deck(corner.vdd, ilfd_code, fin_ghz, self.drive, self.vinj)
         t, columns = settled_transient(corner, name, body, ["v(injp)", "v(injn)", "v(ilfd_p)", "v(ilfd_n)"])
         nodes = dict(zip(["vco_p", "vco_n", "ilfd_p", "ilfd_n"], columns))
         result = judge(t, nodes, corner.vdd, self.min_swing, divider=False)
@@ -453,7 +455,8 @@ def end_search(aim, probe, ilfd_code, centre, direction, first, resolution, sear
     reach it; probe(target) returns one run aimed at target wherever it lands, and may raise
     in the same way, when furthest() gives the run the drive takes furthest out instead. The
     search reaches first (the span's edge, which must be reached), then tries the search's
-    bound, and bisects between the last locked and the first unlocked input. Every run counts
+    bound, and bisects between the last locked and the first unlocked input; a bisection step that
+    probe cannot set ends the bisection there. Every run counts
     at the frequency it reached, so a run that misses its target still moves an end. Returns
     the end, whether it is a lock edge (a run beyond it slipped) rather than the search's bound
     or the drive's reach, and the swing of the locked run at the end.
@@ -495,7 +498,16 @@ def end_search(aim, probe, ilfd_code, centre, direction, first, resolution, sear
     for _ in range(BISECT_RUNS):
         if bad is None or abs(bad - good) <= resolution:
             break
-        take(probe(0.5 * (good + bad)))
+        target = 0.5 * (good + bad)
+        try:
+            result = probe(target)
+        except BenchError:
+            # The end then stays at the last locked run, which a run beyond it bounds
+            print(f"note: the tuning learnt so far sets no band to {target:.3f} GHz, so the end stays at the last "
+                  f"locked input, {good:.4f} GHz, {abs(bad - good) * 1e3:.0f} MHz short of the first unlocked one",
+                  file=sys.stderr)
+            break
+        take(result)
     return good, bad is not None, swing
 
 
@@ -676,13 +688,14 @@ def print_bounds(low, high):
 def core(corner, netlists, single=False):
     """The core and its coil alone under the VCO's least drive: the calibrated code and its lock range,
     or with single each injection device alone, the other's gate held at vinj without drive."""
-    if corner.name not in CORE_DRIVE_V or corner.name not in CORE_LEAST_SWING_V:
-        raise BenchError(f"no core drive or dcc limit for corner {corner.name}")
+    if any(corner.name not in table for table in (CORE_DRIVE_V, CORE_LEAST_SWING_V, CORE_VINJ_V)):
+        raise BenchError(f"no core drive, dcc limit or vinj for corner {corner.name}")
     drive = CORE_DRIVE_V[corner.name]
     least = CORE_LEAST_SWING_V[corner.name]
-    print(f"note: sine of {drive[0]:.3f} V peak each side at {drive[1]:.3f} V, judged against {least:.3f} V",
-          file=sys.stderr, flush=True)
-    runner = CoreRunner(corner, drive, least, netlists)
+    vinj = CORE_VINJ_V[corner.name]
+    print(f"note: sine of {drive[0]:.3f} V peak each side at {drive[1]:.3f} V, vinj {vinj:.3f} V, judged against "
+          f"{least:.3f} V", file=sys.stderr, flush=True)
+    runner = CoreRunner(corner, drive, least, vinj, netlists)
 
     # SLIP-FREE CODES AT 4.0 GHZ
     results = {}

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who worked concrete cases through it by hand. The first review found R1 to R10, and a second reading of the plan against the specification found S1 to S5. The first closed loop on transistors was then reviewed by rerunning its benches, which found V1 to V13, and the controller, the fitted model and every corner were reviewed in the same way, which found W1 to W6. The drawn ILFD core and the slip-aware controller were then reviewed on main at 000f5b8, which found X1 to X9, and the jitter by source, the whole loop's spur and the flow on main at c140338, which found Y1 to Y8. Each fix below is in the plan, the circuits, the controller or the benches. Where the part that carries the test is not built yet, or the test does not pass yet, the case stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who worked concrete cases through it by hand. The first review found R1 to R10, and a second reading of the plan against the specification found S1 to S5. The first closed loop on transistors was then reviewed by rerunning its benches, which found V1 to V13, and the controller, the fitted model and every corner were reviewed in the same way, which found W1 to W6. The drawn ILFD core and the slip-aware controller were then reviewed on main at 000f5b8, which found X1 to X9, and the jitter by source, the whole loop's spur and the flow on main at c140338, which found Y1 to Y8. The ilfd bench at a crossing corner of fast transistors, high supply and heat found Z1. Each fix below is in the plan, the circuits, the controller or the benches. Where the part that carries the test is not built yet, or the test does not pass yet, the case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -267,4 +267,8 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - medium
      - The trim walks down a code a trial to the first rejected code, then jumps up to the run width less two above the low end and walks up from there (``trim_walk`` in ``model/ilfd_code.py`` models it), and the loop is closed for 1 us in place of 3 us before the trim, the wait for 64 clean cycles ending the settling as it does after every hold. The trials, the wait and every detection rule are unchanged. That left 122.5 MHz at tt at 27.04 us, because band search took 13.2 us; band search now counts the two bands of its bracket over 256 reference cycles in place of 512 (15.6 MHz a count at 4.0 GHz, under half the least band step of 36.5 MHz), which takes 4.1 us off every cold start, and the logic cases ``bracket_nearer_counted_first`` and ``bracket_nearer_counted_second`` still keep the nearer band (35 against 40 MHz in the second). The jump changes the ILFD code by up to seven codes while the ILFD runs; the plant takes the new code's window alone, and no transistor run yet steps the running ILFD by more than one code (the ``ilfd_stop`` run). Should the ILFD stop or slip during a jump into its run, the trial is rejected, the ceiling is put below the jump and the walk goes up a code a trial from the start code, so the cold start is slower but still locks on a clean code.
      - The coldstart bench prints each cold start's start, band search, trim and lock wait and its clean and rejected trials (datasheet). In the clean-clone CI run of 817667e: 15.42 to 22.11 us over the nine corners and references (band search 6.6 to 9.0 us), so the own row ``lock_time_margin`` (24 us) is met at every corner and left ``signoff/pending``; every slip, stop and lock-detection row met (20.58 to 27.04 us in the run of 03c8341). Logic cases ``ilfd_run_fills_bank`` and ``ilfd_run_of_one_code``, the listed miss ``ilfd_start_code_narrower_than_acquisition``, and a unit test that the RTL's walk matches ``trim_walk`` over every short run.
-
+   * - Z1
+     - At ff, 1.89 V, 85 to 125 C the ILFD stopped: vinj, a supply tap, rose; the tank's common mode did not.
+     - high
+     - vinj from the bias core, through a follower.
+     - ``ilfd`` bench at ``fast_high_supply_hot`` (``crossings/``).

@@ -9,6 +9,14 @@ DRIFT_LIMIT = 0.02  # input periods over the window
 STOP_SWING_V = 0.005  # an output under this with a still divider has stopped
 STILL_NS = 20  # the divider must be still over this end of the window
 
+def clocked_periods(in_edges, out_edges):
+    """Input edges inside the span of the output edges; a divider that clocks twice and stops spans
+    less than one of its periods, and its edges hold no slip count."""
+    if len(out_edges) < 2:
+        return 0
+    return int(np.count_nonzero((in_edges >= out_edges[0]) & (in_edges <= out_edges[-1])))
+
+
 # DCC'S LEAST INPUT
 SWING_HIGH_V = 0.32
 SWING_STEPS = 5  # 0.32 V over 2**5, so 10 mV
@@ -96,9 +104,10 @@ def outside(result):
     A stop is a swing under STOP_SWING_V with the divider still over the last
     STILL_NS of the window; an output that dies inside the window still
     clocks the divider a few times at its start. Otherwise the slips of the
-    ILFD output (and of the divider, where it runs to the end) are counted in
-    input periods over the judged window; "holds" means none, so the trial
-    failed on its swing or its drift.
+    ILFD output (and of the divider, where it runs to the end and its edges
+    span one of its own periods, four input periods) are counted in input
+    periods over the judged window; "holds" means none, so the trial failed
+    on its swing or its drift.
     """
     edges = result["edges"]
     divider_runs = bool(np.any(edges["divider"] > result["end"] - STILL_NS * 1e-9))
@@ -107,7 +116,7 @@ def outside(result):
     counts = []
     if len(edges["out"]) >= 2:
         counts.append(measure.slip_count(edges["vco"], edges["out"], 2))
-    if divider_runs and len(edges["divider"]) >= 2:
+    if divider_runs and clocked_periods(edges["vco"], edges["divider"]) >= 4:
         counts.append(measure.slip_count(edges["vco"], edges["divider"], 4))
     if not counts:
         raise LockError(f"an output of {result['swing'] * 1e3:.1f} mV with no edges neither stops nor runs")

@@ -356,6 +356,18 @@ def test_swing_under_the_dcc_limit_without_slips_holds():
     assert found["swing"] == pytest.approx(0.03, rel=0.05)
 
 
+def test_divider_that_clocks_twice_and_stops_holds_no_count():
+    # an unlocked ILFD at 17 mV, free-running at 3.2 GHz of edges against the VCO's 8 GHz, clocks the
+    # divider twice 0.8 ns apart, 19 ns before the end (ff with the passives high, code 10, 4.0 GHz)
+    vco = 21e-9 + np.arange(160) * 125e-12
+    out = 21e-9 + np.arange(128) * 312.5e-12
+    edges = {"vco": vco, "out": out, "divider": np.array([41.84e-9, 42.65e-9])}
+    found = ilfd.outside({"swing": 0.0, "edges": edges, "end": 61e-9})
+    assert found["divider_runs"]
+    assert found["word"] == "slips"
+    assert found["slips_per_us"] == ilfd.measure.slip_count(vco, out, 2) / 40e-3
+
+
 def test_output_with_swing_and_no_edges_fails():
     edges = {"vco": np.arange(100) * 250e-12, "out": np.array([]), "divider": np.array([])}
     with pytest.raises(ilfd.LockError):
@@ -601,6 +613,26 @@ def test_lock_end_with_nothing_locked_past_the_centre_keeps_its_swing():
     assert swing == 0.123
 
 
+def test_lock_end_keeps_the_last_locked_run_when_a_bisection_step_cannot_be_set(capsys):
+    runs = []
+
+    def run(target):
+        runs.append(target)
+        return {"fin": target, "locked": target <= 4.2, "swing": 0.1}
+
+    def probe(target):
+        if 4.17 < target < 4.4:
+            raise ilfd.BenchError("no band reaches it")
+        return run(target)
+
+    centre = {"fin": 4.0, "locked": True, "swing": 0.2}
+    high, is_edge, swing = ilfd.end_search(run, probe, 7, centre, 1, ilfd.SPAN_GHZ[1], ilfd.RESOLUTION_GHZ,
+                                           ilfd.SEARCH_GHZ)
+    assert runs == [ilfd.SPAN_GHZ[1], ilfd.SEARCH_GHZ[1]]
+    assert (high, is_edge, swing) == (ilfd.SPAN_GHZ[1], True, 0.1)
+    assert "sets no band to 4.300 GHz, so the end stays at the last locked input, 4.1500 GHz" in capsys.readouterr().err
+
+
 def test_vco_short_of_the_span_fails():
     with pytest.raises(ilfd.BenchError):
         end_with(4.12)
@@ -843,7 +875,7 @@ def test_unknown_mode_fails(bench):
 # CORE ALONE
 
 def test_core_deck_holds_the_core_its_coil_sources_and_loads_only():
-    deck = ilfd.core_deck(1.71, 5, 3.85, (0.385, 0.895))
+    deck = ilfd.core_deck(1.71, 5, 3.85, (0.385, 0.895), 1.443)
     lines = deck.splitlines()
     assert "VINP injp 0 SIN(0.895 0.385 3.850000e+09 0 0 0)" in lines
     assert "VINN injn 0 SIN(0.895 0.385 3.850000e+09 0 0 180)" in lines
@@ -851,7 +883,7 @@ def test_core_deck_holds_the_core_its_coil_sources_and_loads_only():
     assert "XILFDCOIL ilfd_p ilfd_n tapp tapn ct 0 ilfd_coil" in lines
     assert "IBP vbp 0 4e-05" in lines
     assert "XMBP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58" in lines
-    assert "VINJ vinj 0 1.4400" in lines
+    assert "VINJ vinj 0 1.4430" in lines
     assert ["vib0 ib0 0 1.71", "vib1 ib1 0 0", "vib2 ib2 0 1.71", "vib3 ib3 0 0"] == [
         line for line in lines if line.startswith("vib")]
     assert "CDCCP ilfd_p 0 3.200e-14" in lines and "CDCCN ilfd_n 0 3.200e-14" in lines
@@ -871,8 +903,9 @@ def test_core_constants_cover_every_corner_of_the_core_configuration():
     import tomllib
     limits = tomllib.loads((ROOT / "signoff" / "escort_ilfd.limits.toml").read_text())
     corners = {corner["name"] for corner in limits["corner"]}
-    assert corners == set(ilfd.CORE_DRIVE_V) == set(ilfd.CORE_LEAST_SWING_V)
+    assert corners == set(ilfd.CORE_DRIVE_V) == set(ilfd.CORE_LEAST_SWING_V) == set(ilfd.CORE_VINJ_V)
     assert ilfd.CORE_LEAST_SWING_V == {"tt": 0.060, "ss": 0.100, "ff": 0.030}
+    assert all(1.3 < vinj < 1.6 for vinj in ilfd.CORE_VINJ_V.values())
     for peak, middle in ilfd.CORE_DRIVE_V.values():
         assert 0.3 < peak < 0.8 and 0.8 < middle < 1.0
 

@@ -68,7 +68,9 @@ Each note gives what went wrong, its cause and the fix. Figures are from schemat
 - **Lock edges at ss set by the swing limit.** At ss 3.8101 GHz held without slips at 98 mV against the dcc's least input of 100 mV, and 4.2637 GHz at 61 mV, so both ends of the range there are swing edges, not slip edges.
 - **Top source short once the wiring was in.** With the tank's computed wiring resistance (0.27 ohm at the worst code) in the coil's model, the top source's 100 copies (4.0 mA) gave ilfd_lock_low 3.851 GHz at ss (codes 3 to 6, `signoff sim` of the ilfd bench on the redrawn core), just over 3.85. 120 copies (4.8 mA) give 3.840 GHz.
 - **Core alone short at ss.** Driven alone by a sine at the VCO's least swing less 10 % (`escort_ilfd`), the core with 24 um injection devices locked only down to 3.869 GHz at ss, an injection edge with 0.215 V of swing there, and a drive taken from the VCO's least swing over 3.55 to 4.45 GHz gave 3.888 GHz. Injection devices of 29.6 um give 3.825 GHz (clean-clone CI run of d9a7a50). Devices of 36 um gave 3.794 GHz, but the wider triode load slowed the tank's start from rest: at ff bands 12 to 15 built up over 40 to 60 ns, the coldstart bench's 61 ns trials called them unlocked, and the cold starts at 122.5 and 125 MHz failed, so 36 um was not kept. That verdict rested on band runs started from rest, since replaced by runs started as the ilfd bench's; 36 um has not been run again.
-- **No lock at ff, 1.89 V and hot.** At ff and 1.89 V the ilfd bench finds no code that locks at 4.0 GHz at 85 or 125 C: with the VCO injecting, the tank swings at most 13 mV at 85 C and at most 1 mV at 125 C, where codes 0 to 12 lock at 27 C and codes 5 to 12 at ff, 1.71 V and 125 C (`signoff sim` outside CI on the netlists of 9615f32). No crossing corner had put high supply and heat together. Cause not found; not mended (`ilfd_fast_high_supply_hot` in `signoff/pending`).
+- **No lock at ff, 1.89 V and hot.** vinj was a divider tap at 16/19 of vdd, so it rose with the supply while the tank's common mode, set by the pair at the core's current, did not. At ff, 1.89 V and 125 C the injection devices sat 0.74 V over the tank at rest on fast, hot thresholds, and their triode load held the tank under its start-up condition: no code locked at 4.0 GHz, with at most 1 mV of swing at 125 C and 13 mV at 85 C (`ilfd` bench at the crossing corner `fast_high_supply_hot`, schematic with the extracted core, on 9615f32 and again on af70582). No crossing corner had put high supply and heat together with fast transistors; `fast_high_supply_hot` does now. vinj comes from the bias core (see Bias).
+- **Bisection step out of the tuning's reach.** At ff, 1.89 V and 85 C the learnt tuning set no band to the midpoint between the last locked input (4.161 GHz) and the first unlocked one (4.536 GHz), and the bench stopped with an error. The end now stays at the last locked input, with a note.
+- **A divider that clocks twice.** At ff with the passives high, code 10 past the run's high end swung 17 mV unlocked and clocked the divider twice, 0.8 ns apart, 19 ns before the end. That counts as a running divider, and its two edges held no slip count, so the bench stopped with an error. A divider's edges count only where they span one of its periods; the output's own count stands.
 
 ## ILFD layout
 
@@ -122,6 +124,8 @@ Each note gives what went wrong, its cause and the fix. Figures are from schemat
 - **Mirror out of headroom.** pfet_01v8's threshold is near 1.0 V, so a standard PMOS mirror left no drain voltage for the core. The mirrors and the vmid follower use pfet_01v8_lvt.
 - **Model check fails at ss.** A pfet of L = 20 um fails the model's parameter check at ss (negative Pclm). It uses L = 10 um.
 - **vinj at 1.69 V.** The divider tap was one unit off. It was rewired.
+- **vinj settling in 60 ns.** With vinj fed by a mirror into resistors (37.5 kohm), the VCO's common mode, rising 0.08 V as it starts at ff, 1.89 V and 125 C, moved the injection MIMs' charge onto vinj, which was still 50 mV high in the ilfd bench's judged window there; code 8 locked only from 3.907 GHz. A PMOS follower drives vinj, with a time constant near 12 ns.
+- **vinj moving 0.2 V a volt of supply.** With the mirror into the vinj resistors at the core's 2 um length, drain-induced barrier lowering moved vref 0.2 V for each volt of supply, which put vinj at 1.484 V at ff, 1.89 V and 125 C and the low lock end there at 3.8499 GHz, 0.1 MHz inside the limit. At 4 um vinj moves about 0.08 V a volt and stays at 1.43 to 1.46 V over process and temperature; the longer mirror then carries the resistor corner, 1.52 V at ss with the passives low and 1.36 V at ff with them high, where the ILFD still locks from 3.80 and 3.59 GHz.
 
 ## Sizing tables
 
