@@ -684,16 +684,25 @@ def capture_section(capture, run_folder, name):
 # at the ss and ff processes; these runs are outside CI and their figures are written here as they read.
 HELD_ACROSS_TEMPERATURE = (
     "At the ss and ff processes the codes that calibration keeps at one end of the temperature range were run "
-    "on transistors at the other end (`signoff sim` outside CI on the netlists of commit 9615f32, VCO "
-    "schematic with the extracted ILFD core; the `vco` bench's band deck run for 60 ns in place of 7 and read "
-    "over its last 10 ns). At ss and 1.71 V the controller keeps VCO band 4 and ILFD code 5 at 125 C and 125 "
-    "MHz (the `coldstart` bench of the clean-clone CI run of 9615f32). At -40 C band 4 spans 3.936 to 4.059 "
-    "GHz over the pump's 0.45 to 1.25 V, and the `ilfd` bench at slow and cold (`crossings/escort.toml`) "
-    "finds codes 2 to 7 slip-free at 4.0 GHz, so that calibration still holds at -40 C. At ff and 1.89 V, "
-    "band 9, which the same `coldstart` bench keeps at -40 C, still reaches 4.0 GHz at 125 C, at about 0.67 V "
-    "between its 0.45 and 0.85 V points. But at 85 and 125 C no ILFD code locks at 4.0 GHz (`ilfd` bench at "
-    "ff with `--at temp=27,85` and with `--at temp=125`), so there the loop cannot lock, however it was "
-    "calibrated (known misses); at 27 C codes 0 to 12 lock.")
+    "on transistors at the other end (`signoff sim` outside CI, schematics with the extracted ILFD core). At ss "
+    "and 1.71 V the controller keeps VCO band 4 and ILFD code 5 at 125 C and 125 MHz (the `coldstart` bench of "
+    "the clean-clone CI run of 9615f32). At -40 C band 4 spans 3.936 to 4.059 GHz over the pump's 0.45 to "
+    "1.25 V (the `vco` bench's band deck on the netlists of 9615f32, run for 60 ns in place of 7 and read over "
+    "its last 10 ns), and the `ilfd` bench at slow and cold (`crossings/escort.toml`, on the cells of 7961aa2) "
+    "finds codes 2 to 7 slip-free at 4.0 GHz, so that calibration still holds at -40 C. At ff and 1.89 V, on "
+    "the cells of 7961aa2, the `coldstart` bench keeps VCO band 9 and ILFD code 13 at -40 C and 125 MHz. At "
+    "125 C band 9 still reaches 4.0 GHz, at 0.71 V (`ilfd` bench at `fast_high_supply_hot`), but the ILFD's "
+    "slip-free codes at 4.0 GHz are 5 to 12, and code 13 slips there at 3250 slips a microsecond; at 85 C "
+    "they are 4 to 13 (`--at temp=85`). So a calibration at ff and -40 C holds to 85 C but not to 125 C, "
+    "where the slips take the loop out of lock. From there the controller waits for quiet cycles on the same "
+    "codes and then flags fail_ilfd with `recal_enable` low, or searches the bands again with it set (its "
+    "LOCKED state, read in the RTL, not run). "
+    "Calibrated at 125 C (`coldstart` bench with `--at temp=125`) the controller keeps band 10 and ILFD code "
+    "9. At -40 C every ILFD code is slip-free at 4.0 GHz (`ilfd` bench at ff), but band 10 spans 3.907 to "
+    "3.999 GHz over 0.45 to 1.25 V (`vco` bench at ff), so 4.0 GHz lies just past the pump's specified "
+    "range; the model's pump, which keeps its current to 1.40 V, would hold it, and no transistor run of the "
+    "pump there was made. The code that the trim keeps at ff and -40 C sits near the top of a slip-free run "
+    "that fills the bank (`coldstart_window_at_reach`), which is what the heat takes away.")
 
 
 # POWER

@@ -183,7 +183,7 @@ For temperature alone the tt fit's bands are moved by the shift of each band tha
 | tt, 27 C to -40 C | -16 to -0.9 | 6, 6, 0.794 V | not left | held to -40 C (vctl 0.881 V) |
 | tt, 27 C to 125 C | 15.7 to 31.7 | 6, 6, 0.794 V | not left | held to 125 C (vctl 0.638 V) |
 
-At the ss and ff processes the codes that calibration keeps at one end of the temperature range were run on transistors at the other end (`signoff sim` outside CI on the netlists of commit 9615f32, VCO schematic with the extracted ILFD core; the `vco` bench's band deck run for 60 ns in place of 7 and read over its last 10 ns). At ss and 1.71 V the controller keeps VCO band 4 and ILFD code 5 at 125 C and 125 MHz (the `coldstart` bench of the clean-clone CI run of 9615f32). At -40 C band 4 spans 3.936 to 4.059 GHz over the pump's 0.45 to 1.25 V, and the `ilfd` bench at slow and cold (`crossings/escort.toml`) finds codes 2 to 7 slip-free at 4.0 GHz, so that calibration still holds at -40 C. At ff and 1.89 V, band 9, which the same `coldstart` bench keeps at -40 C, still reaches 4.0 GHz at 125 C, at about 0.67 V between its 0.45 and 0.85 V points. But at 85 and 125 C no ILFD code locks at 4.0 GHz (`ilfd` bench at ff with `--at temp=27,85` and with `--at temp=125`), so there the loop cannot lock, however it was calibrated (known misses); at 27 C codes 0 to 12 lock.
+At the ss and ff processes the codes that calibration keeps at one end of the temperature range were run on transistors at the other end (`signoff sim` outside CI, schematics with the extracted ILFD core). At ss and 1.71 V the controller keeps VCO band 4 and ILFD code 5 at 125 C and 125 MHz (the `coldstart` bench of the clean-clone CI run of 9615f32). At -40 C band 4 spans 3.936 to 4.059 GHz over the pump's 0.45 to 1.25 V (the `vco` bench's band deck on the netlists of 9615f32, run for 60 ns in place of 7 and read over its last 10 ns), and the `ilfd` bench at slow and cold (`crossings/escort.toml`, on the cells of 7961aa2) finds codes 2 to 7 slip-free at 4.0 GHz, so that calibration still holds at -40 C. At ff and 1.89 V, on the cells of 7961aa2, the `coldstart` bench keeps VCO band 9 and ILFD code 13 at -40 C and 125 MHz. At 125 C band 9 still reaches 4.0 GHz, at 0.71 V (`ilfd` bench at `fast_high_supply_hot`), but the ILFD's slip-free codes at 4.0 GHz are 5 to 12, and code 13 slips there at 3250 slips a microsecond; at 85 C they are 4 to 13 (`--at temp=85`). So a calibration at ff and -40 C holds to 85 C but not to 125 C, where the slips take the loop out of lock. From there the controller waits for quiet cycles on the same codes and then flags fail_ilfd with `recal_enable` low, or searches the bands again with it set (its LOCKED state, read in the RTL, not run). Calibrated at 125 C (`coldstart` bench with `--at temp=125`) the controller keeps band 10 and ILFD code 9. At -40 C every ILFD code is slip-free at 4.0 GHz (`ilfd` bench at ff), but band 10 spans 3.907 to 3.999 GHz over 0.45 to 1.25 V (`vco` bench at ff), so 4.0 GHz lies just past the pump's specified range; the model's pump, which keeps its current to 1.40 V, would hold it, and no transistor run of the pump there was made. The code that the trim keeps at ff and -40 C sits near the top of a slip-free run that fills the bank (`coldstart_window_at_reach`), which is what the heat takes away.
 
 ### Loop on transistors (schematic, with the extracted ILFD core)
 
@@ -476,7 +476,7 @@ With the fixed MIM 2 % either way the trim still finds a slip-free run inside th
 
 ## Crossing corners
 
-`make crossings` runs the short benches at slow and cold (ss, 1.71 V, -40 C), fast and hot (ff, 1.71 V, 125 C) and with the passives against the transistors (ss with res and cap low, ff with res and cap high). The figures below come from `signoff sim crossings/escort.toml BENCH` runs of commit 201294e on 2026-12-20, schematic.
+`make crossings` runs the short benches at slow and cold (ss, 1.71 V, -40 C), fast and hot (ff, 1.71 V, 125 C), with the passives against the transistors (ss with res and cap low, ff with res and cap high) and at fast transistors with high supply and heat (ff, 1.89 V, 125 C, res and cap low; since 7961aa2, last table of this section). The figures below come from `signoff sim crossings/escort.toml BENCH` runs of commit 201294e on 2026-12-20, schematic.
 
 | bench | slow and cold | fast and hot | ss, passives low | ff, passives high |
 |---|---|---|---|---|
@@ -503,7 +503,7 @@ Commit c5b438e gives the VCO a low-Vt NMOS pair (the fixed MIM trimmed by 11 fF 
 | cycles: wrong feedback periods, correction sign | 0, 1 | not run | not run | not run |
 | ilfd: slip-free input range (GHz), codes at 4.0 GHz | 3.870 to 4.255, 4 to 7 | not run | not run | 3.704 to 4.211, 0 to 6 |
 
-At slow and cold every VCO band starts, but the low bands start slowly, and the `vco` bench reads each frequency 4 to 7 ns after its kick. Its band deck was run again for 60 ns in place of 7 (ngspice outside signoff, on the netlists of `signoff sim crossings/escort.toml vco --corner slow_cold` on commit 9615f32, VCO schematic with the extracted ILFD core). At vctl 0.45 V, 4 to 7 ns after the kick, band 3 has 1.04 V of differential amplitude (half the peak-to-peak of outp minus outn) against its final 1.33 V, and band 15 has 13 mV. Band 15 has 0.18 V 20 to 30 ns after the kick and 0.97 V 50 to 60 ns after it, and that holds at half the time step (0.98 V). Frequencies read during that build-up lie up to 35 MHz from those read 50 to 60 ns after the kick. Read there, the bands cover 3.451 to 4.307 GHz with an overlap of 111.6 % of a step, against 3.418 to 4.305 GHz and 132.1 % read 4 to 7 ns after the kick in the same runs, so `vco_cover_low`, `vco_cover_high` and `vco_band_overlap` hold at slow and cold on the settled tank. The coverage and overlap hold at fast and hot. At slow and cold the DCC needs 0.26 V with its corrector held, so the ILFD's range judged with that limit starts at 3.870 GHz, above the 3.85 GHz of `ilfd_lock_low` (3.849 GHz with 0.10 V); the DCC chain lacks gain at 2 GHz there (pending `dcc_slow_cold`). The spur bench stops on its own offset search at 1.25 V (pending `spur_slow_cold`). With the passives high at ff the slip-free run is codes 0 to 6, open at the bank's low end, as at ff (pending `ilfd_fast_passives_high`). The `loop`, `model`, `coldstart` and `logic` benches are not in the crossing set.
+At slow and cold every VCO band starts, but the low bands start slowly, and the `vco` bench reads each frequency 4 to 7 ns after its kick. Its band deck was run again for 60 ns in place of 7 (ngspice outside signoff, on the netlists of `signoff sim crossings/escort.toml vco --corner slow_cold` on commit 9615f32, VCO schematic with the extracted ILFD core). At vctl 0.45 V, 4 to 7 ns after the kick, band 3 has 1.04 V of differential amplitude (half the peak-to-peak of outp minus outn) against its final 1.33 V, and band 15 has 13 mV. Band 15 has 0.18 V 20 to 30 ns after the kick and 0.97 V 50 to 60 ns after it, and that holds at half the time step (0.98 V). Frequencies read during that build-up lie up to 35 MHz from those read 50 to 60 ns after the kick. Read there, the bands cover 3.451 to 4.307 GHz with an overlap of 111.6 % of a step, against 3.418 to 4.305 GHz and 132.1 % read 4 to 7 ns after the kick in the same runs, so `vco_cover_low`, `vco_cover_high` and `vco_band_overlap` hold at slow and cold on the settled tank. The coverage and overlap hold at fast and hot. On c5b438e the DCC needed 0.26 V with its corrector held at slow and cold, and the ILFD's range judged with that limit started at 3.870 GHz, above the 3.85 GHz of `ilfd_lock_low`; with vinj from the bias core it starts at 3.803 GHz (last table of this section). The DCC chain lacks gain at 2 GHz there (pending `dcc_slow_cold`). The spur bench stops on its own offset search at 1.25 V (pending `spur_slow_cold`). With the passives high at ff the slip-free run is open at the bank's low end, as at ff (pending `ilfd_fast_passives_high`). The `loop`, `model`, `coldstart` and `logic` benches are not in the crossing set.
 
 The pfd bench, with its 250 ps offsets and its two fb stops, was run again at the four crossing corners by `signoff sim crossings/escort.toml pfd` on the tree committed as 13b7c42 (schematic, the pfd cell unchanged since 000f5b8). At each, `win_narrow` stays low at 100 ps and is set at 200 and 250 ps, `win` stays low at 300 ps and is set at 600 ps, and when fb stops both flags keep the last reset's level, low behind a quiet cycle and high behind a flagged one, with up high throughout.
 
@@ -527,6 +527,16 @@ With the pump reference trimmed from 16 to about 15.2 uA, `signoff sim crossings
 | pfd: charge slope over 10, 20 and 50 ps against the slope across 600 ps | 1.043, 1.052, 1.056 | 1.152, 1.150, 1.103 | 1.131, 1.129, 1.094 | 1.128, 1.120, 1.058 |
 | pfd: win_narrow at 100 ps (1 set) | 0 | 1 | 1 | 0 |
 
+Commit 7961aa2 takes vinj from the bias core through a PMOS follower in place of a tap of a supply divider, and adds the crossing corner `fast_high_supply_hot` (ff, 1.89 V, 125 C, res and cap low). The divider tap rose with the supply while the tank's common mode did not: on af70582 the `ilfd` bench at that corner finds no code locked at 4.0 GHz, every code's tank swinging at most 1 mV at 125 C and at most 13 mV at 85 C (`--at temp=85`). The `ilfd` bench was run at every crossing corner, and at `fast_high_supply_hot` at 85 C too, by `signoff sim crossings/escort.toml ilfd` on the cells of 7961aa2, schematic with the extracted ILFD core. Each cell gives the slip-free input range of the chosen code, the swing at its two ends, the slip-free codes at 4.0 GHz, and the DCC's least input that the bench measured there and judged with. The other benches were not run at `fast_high_supply_hot`, nor again at the other crossings after that change.
+
+| figure | slow and cold | fast and hot | ss, passives low | ff, passives high | ff, 1.89 V, 125 C | ff, 1.89 V, 85 C |
+|---|---|---|---|---|---|---|
+| ilfd: slip-free input range (GHz), codes at 4.0 GHz | 3.803 to 4.313, 2 to 7 | 3.817 to 4.401, 5 to 12 | 3.803 to 4.439, 5 to 12 | 3.595 to 4.260, 0 to 10 | 3.818 to 4.394, 5 to 12 | 3.734 to 4.476, 4 to 13 |
+| ilfd: swing at the low and high end (V), DCC's least input (V) | 0.239, 0.279; 0.23 | 0.059, 0.050; 0.04 | 0.126, 0.120; 0.10 | 0.193, 0.203; 0.03 | 0.030, 0.036; 0.03 | 0.041, 0.049; 0.03 |
+| ilfd: the same on af70582 | not run | not run | not run | not run | no code locked at 4.0 GHz, swing at most 1 mV | no code locked at 4.0 GHz, swing at most 13 mV |
+
+Every `ilfd` row holds at each of these corners but `ilfd_run_inside_low` with the passives high at ff, where the run is open at the bank's low end as at ff (pending `ilfd_fast_passives_high`). At ff, 1.89 V and 125 C both ends of the chosen code's range are swing edges at the DCC's least input (30 and 36 mV against 30 mV), 32 MHz below 3.85 GHz and 0.24 GHz above 4.15 GHz.
+
 ## Known misses
 
 - The thinnest cold-start margin is at 122.5 MHz at tt: 22.11 us against the 24 us of the own row `lock_time_margin` and the 30 us of `lock_time` (the cold start table above).
@@ -535,8 +545,7 @@ With the pump reference trimmed from 16 to about 15.2 uA, `signoff sim crossings
 - At ff every ILFD code is slip-free at 4.0 GHz, so the run is cut by both ends of the bank (rows `ilfd_run_inside_low` and `ilfd_run_inside_high`). The chosen code then sits in the middle of the bank, and its range still covers 3.85 to 4.15 GHz.
 - At ss the ILFD does not lock at the reset offset in VCO bands 9 to 15 (row `ilfd_reset_offset`), as the notes above explain.
 - The ILFD's p-well to deep n-well junction and its deep n-well to substrate are the linear capacitances Magic extracts (about 58 fF for the p-well), not the kit's diodes; pw2dn stopped the whole loop at ff.
-- At slow and cold the DCC needs 0.26 V of input with its corrector held, which moves the ILFD's low end to 3.870 GHz there, and the spur bench's offset search stops (see the crossing corners).
-- At ff and 1.89 V no ILFD code locks at 4.0 GHz at 85 or 125 C: with the VCO injecting, the ILFD's tank swings at most 13 mV at 85 C and at most 1 mV at 125 C, so the loop cannot lock there. It locks at 27 C (codes 0 to 12) and at ff, 1.71 V and 125 C (codes 5 to 12). These are `ilfd` bench runs outside CI (the capture and hold section, and the `ilfd` bench at fast and hot by `signoff sim crossings/escort.toml ilfd --corner fast_hot` on the same netlists). The cause is not found; pending `ilfd_fast_high_supply_hot`.
+- At slow and cold the DCC does not toggle divclk from its 0.1 V input and needs about 0.23 V with its corrector held, and the spur bench's offset search stops (see the crossing corners).
 - The random jitter is an estimate from simulated sensitivities and device noise; the edge noise of the PFD and the dividers is not in it.
 - The computed wiring resistance in the coil model leaves out part of the core's loss: at ss the core extracted with resistance swings 8 % less near 4.0 GHz and 19 % less at 3.84 GHz than the capacitance-only core with that resistance, which every CI bench runs (`make ilfd-rc`, above).
 - The clean-clone CI run took more than the 45 minutes aimed at (see the README's run-time table): the jitter bench and the model runs that the loop, model and jitter benches now make run late in the pool.
