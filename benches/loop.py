@@ -51,13 +51,13 @@ SWING_CHUNK = 2e-9                                    # the ilfd bench's judge t
 # Length of the closed run in reference cycles after the pump is enabled. With the pump's charge
 # linear near zero error the loop settles through the slow tail of the filter's zero. From the
 # 500 ps preset (about 550 ps at the first edge) the error stays under 25 ps, half the lock row,
-# from cycle 116, 73 and 117 at tt, ss and ff with the 15.2 uA pump reference (settled_cycle in
-# the clean-clone CI run of 4e76ae7; 112, 67 and 114 with 16 uA in 151-cycle runs on the working
-# tree of 9b33eab), where it still falls by 0.1 to 0.3 ps a cycle. Each corner's allowance is its
-# settling plus three or four cycles, and its run ends 5 cycles of margin and the 16 judged cycles
-# after that; a corner not measured takes the slowest. The row loop_settled_before_judging fails a
-# run that settles later than its allowance.
-SETTLE_CYCLES = {"tt": 120, "ss": 76, "ff": 120}
+# from cycle 121, 93 and 123 at tt, ss and ff (settled_cycle in the clean-clone CI run of
+# 9cb3a9c), where it still falls by 0.1 to 0.6 ps a cycle. How far the preset vctl lies from the
+# vctl the loop settles to moves that tail by several ps (design failures, whole loop). Each
+# corner's allowance is its settling plus four cycles, and its run ends 5 cycles of margin and the
+# 16 judged cycles after that; a corner not measured takes the slowest. The row
+# loop_settled_before_judging fails a run that settles later than its allowance.
+SETTLE_CYCLES = {"tt": 125, "ss": 97, "ff": 127}
 SETTLED_ERROR = 25e-12
 MARGIN_CYCLES = 5
 

@@ -60,13 +60,14 @@ XRD19 dtap16 vss vss sky130_fd_pr__res_high_po w=1.41 l=63.93 $ divider unit
 * INJECTION GATE BIAS
 * The tank's common mode is set by the NMOS pair at the top source's current, which the core sets,
 * so the injection devices' gate bias comes from the core too and not from the supply. The core
-* current, a threshold over R, runs through resistors of the core's own unit, so vref carries no
-* resistor corner. The longer mirror's lower current tracks the threshold's fall with heat against
-* ngate's, so vref stays within about 2 % over process, supply and temperature. A PMOS follower
+* current, a threshold over R, runs through resistors of the core's own unit into vref. At twice
+* the core's length the mirror's ratio to the core rises with the core's overdrive, which about
+* offsets ngate's fall with heat: vref holds within about 2 % over process, supply and temperature,
+* and moves about 5 % where the resistor corner runs against the transistors'. A PMOS follower
 * drives vinj from vref: the VCO's common mode moves the injection MIMs' charge onto vinj whenever
 * its swing changes, and the follower's few kohm return it with a time constant near 12 ns.
-XM15 vref pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=6 m=6 $ 6 units of twice the core's length, about 9 uA less the level shift's 2 uA into the resistors: at l 2 the mirror's drain-induced barrier lowering put 0.2 V a volt of supply on vref
-XRI1 vref rinj1 vss sky130_fd_pr__res_high_po w=1.41 l=63.93 $ 11 core units, 165 kohm: vinj 1.43 to 1.46 V at every corner and crossing
+XM15 vref pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=6 m=6 $ 6 units of twice the core's length, about 10 uA, the level shift's 2 uA of it not through the resistors; the length cuts drain-induced barrier lowering, so vref moves about 0.08 V a volt of supply
+XRI1 vref rinj1 vss sky130_fd_pr__res_high_po w=1.41 l=63.93 $ 11 core units, 165 kohm: vinj 1.43 to 1.46 V at tt, ss, ff and the crossings of supply and temperature, 1.36 to 1.52 V with the passives against the transistors
 XRI2 rinj1 rinj2 vss sky130_fd_pr__res_high_po w=1.41 l=63.93 $ core unit
 XRI3 rinj2 rinj3 vss sky130_fd_pr__res_high_po w=1.41 l=63.93 $ core unit
 XRI4 rinj3 rinj4 vss sky130_fd_pr__res_high_po w=1.41 l=63.93 $ core unit
@@ -79,7 +80,7 @@ XRI10 rinj9 rinj10 vss sky130_fd_pr__res_high_po w=1.41 l=63.93 $ core unit
 XRI11 rinj10 vss vss sky130_fd_pr__res_high_po w=1.41 l=63.93 $ core unit
 XM16 gpi gpi vref vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ level shift, a unit of XM17 at 2 uA
 XM18 gpi ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 unit, 2 uA through the level shift
-XM17 vss gpi vinj vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2 $ follower, 2 units at 8 times the shift's density, so vinj sits 0.11 to 0.16 V above vref and vref keeps the headroom of its mirror; 4 to 7 kohm out
+XM17 vss gpi vinj vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2 $ follower, 2 units at 8 times the shift's density, so vinj sits 0.12 to 0.17 V above vref and vref keeps the headroom of its mirror; 3 to 7 kohm out
 XM19 vinj pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=16 m=16 $ 16 units, 31 uA into the follower
 XCI vinj vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.46 pF, holds vinj against coupling from the injection gates
 

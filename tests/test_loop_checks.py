@@ -401,8 +401,8 @@ def test_loop_run_covers_settling_and_the_judged_cycles():
         corner = type("Corner", (), {"name": name})()
         assert run.loop_cycles(corner) == settle + run.MARGIN_CYCLES + run.JUDGED_CYCLES
     assert run.MARGIN_CYCLES > 0 and run.JUDGED_CYCLES == 16
-    # each corner's settling as measured (settled_cycle 116, 73 and 117 at tt, ss and ff) lies inside
-    assert all(run.SETTLE_CYCLES[name] >= measured for name, measured in (("tt", 116), ("ss", 73), ("ff", 117)))
+    # each corner's settling as measured (settled_cycle 121, 93 and 123 at tt, ss and ff) lies inside
+    assert all(run.SETTLE_CYCLES[name] >= measured for name, measured in (("tt", 121), ("ss", 93), ("ff", 123)))
     crossing = type("Corner", (), {"name": "slow_cold"})()
     assert run.loop_cycles(crossing) == max(run.SETTLE_CYCLES.values()) + run.MARGIN_CYCLES + run.JUDGED_CYCLES
 
