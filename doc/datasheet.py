@@ -249,6 +249,15 @@ def lock_range_text(run, c, suffix="", bench="ilfd"):
     return f"at least {text} ({ends} the search's bound)"
 
 
+def single_range_text(run, c, suffix):
+    """One injection device's range alone; a device that printed its swing at 4.0 GHz but no range did not
+    lock there."""
+    if run.value("ilfd_single", c, f"lock_low{suffix}_ghz") is None \
+            and run.value("ilfd_single", c, f"swing{suffix}_v") is not None:
+        return "does not lock at 4.0 GHz"
+    return lock_range_text(run, c, suffix, "ilfd_single")
+
+
 def block_table(run):
     def pair(bench, first, second, digits, joiner=" to "):
         return lambda c: run.numbers(bench, c, [first, second], digits, joiner)
@@ -411,7 +420,7 @@ def drawn_table(drawn, single=None, single_name=None):
             per_corner("slip-free input range with the tank device alone, the tap device's gate at vinj without "
                        "drive, 0.1 GHz steps (GHz)", lambda c: lock_range_text(single, c, "_a", "ilfd_single")),
             per_corner("the same with the tap device alone, the tank device's gate at vinj without drive (GHz)",
-                       lambda c: lock_range_text(single, c, "_b", "ilfd_single")),
+                       lambda c: single_range_text(single, c, "_b")),
             per_corner("swing at 4.0 GHz with the tank device alone and with the tap device alone (V)",
                        lambda c: single.numbers("ilfd_single", c, ["swing_a_v", "swing_b_v"], 3, ", ")),
         ]),

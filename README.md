@@ -13,37 +13,37 @@ controller (ref/4): vco_band, ilfd_band, cp_en, lpf_hold, bias_en, dcc_en <- cou
 
 ## Results
 
-The table is written by `doc/results.py` from the clean-clone CI run of commit 8c1a768 on 2026-12-24 (`.ci/run` with an empty HOME on all eight cores, nothing else running), at the specification's three corners (tt 1.80 V 27 C; ss 1.71 V 125 C with res and cap high; ff 1.89 V -40 C with res and cap low). The ILFD core is drawn, and every bench that simulates it runs its extracted netlist (capacitance only, with each transistor's parallel fingers joined into one instance); the other blocks are simulations of their schematic netlists with junction areas and the estimated wire loads. signoff's `netlist` column reads "schematic" for every row, because each bench also simulates blocks that are not drawn. The `model` rows (bandwidth, phase margin) come from the loop model fitted at each corner to block runs of the same netlists, each the worse of the loop near lock and the loop of the average current, and the `coldstart` rows (lock time, cold-start count, bands locked at the reset offset, and the controller's answers to a slip or a stopped fb) from the controller in Icarus around the plant fitted the same way; the `flow` rows come from the controller's routed layout in the stock OpenROAD flow; `model_agreement` compares the model with the transistor loop, and the own `lock_step` rows measure the transistor loop in lock. A row with several values at a corner (one for each reference, or the mismatch samples) shows their range.
+The table is written by `doc/results.py` from the clean-clone CI run of commit ce5d957 on 2026-12-25 (`.ci/run` with an empty HOME on all eight cores, nothing else running), at the specification's three corners (tt 1.80 V 27 C; ss 1.71 V 125 C with res and cap high; ff 1.89 V -40 C with res and cap low). The ILFD core is drawn, and every bench that simulates it runs its extracted netlist (capacitance only, with each transistor's parallel fingers joined into one instance); the other blocks are simulations of their schematic netlists with junction areas and the estimated wire loads. signoff's `netlist` column reads "schematic" for every row, because each bench also simulates blocks that are not drawn. The `model` rows (bandwidth, phase margin) come from the loop model fitted at each corner to block runs of the same netlists, each the worse of the loop near lock and the loop of the average current, and the `coldstart` rows (lock time, cold-start count, bands locked at the reset offset, and the controller's answers to a slip or a stopped fb) from the controller in Icarus around the plant fitted the same way; the `flow` rows come from the controller's routed layout in the stock OpenROAD flow; `model_agreement` compares the model with the transistor loop, and the own `lock_step` rows measure the transistor loop in lock. A row with several values at a corner (one for each reference, or the mismatch samples) shows their range.
 
-In that run `.ci/run` passed in 30.7 minutes and 194.3 CPU-minutes (user plus system of everything it ran), 4.3 CPU-minutes over the 190 aimed at (run-time section); no two-core run of this tree has been made. `signoff/escort.toml` ended in SIGNOFF OPEN: every row it missed is in `signoff/pending`, `ilfd_run_inside_low` and `ilfd_run_inside_high` at ff and `ilfd_reset_offset` at ss, each with its three attempts recorded in files under `signoff/attempts/`, which the rows name as `out_of_reach`. Its three faults, `win_sampled_at_logic_clock`, `pfd_reset_nor_long` and `lpf_r1_narrow_unit`, were all caught. The whole transistor loop locks from about 550 ps to within 21.2 to 21.5 ps over its last 16 cycles at every corner, and its lock step fits 1.571, 1.691 and 1.599 MHz with 57.4, 55.9 and 56.0 degrees at tt, ss and ff, inside row 7's limits, where the model's loop near lock agrees within 0.6, 6.4 and 0.5 %. The random jitter at clk2g is 0.993 ps rms at tt, an estimate from simulated sensitivities and device noise with the reference taken as noiseless, against 1.5 ps (and the stretch row's 1.2); it is not yet estimated again on the loop in lock (review Y3 to Y5). All nine cold starts locked, in 16.8 to 22.1 us, inside the 24 us of the own margin row `lock_time_margin` at every corner. `signoff/escort_ilfd.toml`, the drawn core alone, ended in SIGNOFF PASS: DRC, LVS, extraction, its fault `ilfd_injection_gate_via`, and its lock row on the extracted core driven by a sine at the VCO's least swing. SIGNOFF OPEN is not a sign-off: only SIGNOFF PASS is signed off. No release run was made on this tree; the last, `signoff run --release` of `signoff/escort_ilfd.toml` on a clone of 7e08be4, ended in SIGNOFF PASS, and `signoff/escort.toml` is still open.
+In that run `.ci/run` passed in 29.8 minutes and 194.5 CPU-minutes (user plus system of everything it ran), 4.5 CPU-minutes over the 190 aimed at (run-time section); no two-core run of this tree has been made. `signoff/escort.toml` ended in SIGNOFF OPEN: every row it missed is in `signoff/pending`, `ilfd_run_inside_low` and `ilfd_run_inside_high` at ff and `ilfd_reset_offset` at ss, each with its three attempts recorded in files under `signoff/attempts/`, which the rows name as `out_of_reach`. Its three faults, `win_sampled_at_logic_clock`, `pfd_reset_nor_long` and `lpf_r1_narrow_unit`, were all caught. The whole transistor loop locks from about 550 ps to within 19.5 to 21.5 ps over its last 16 cycles at every corner, and its lock step fits 1.498, 1.698 and 1.507 MHz with 58.0, 55.9 and 57.1 degrees at tt, ss and ff, inside row 7's limits, where the model's loop near lock agrees within 2.4, 5.8 and 1.0 %. The random jitter at clk2g is 0.955 ps rms at tt, an estimate from simulated sensitivities and device noise with the reference taken as noiseless, against 1.5 ps (and the stretch row's 1.2); it is not yet estimated again on the loop in lock (review Y3 to Y5). All nine cold starts locked, in 15.7 to 20.3 us, inside the 24 us of the own margin row `lock_time_margin` at every corner. `signoff/escort_ilfd.toml`, the drawn core alone, ended in SIGNOFF PASS: DRC, LVS, extraction, its fault `ilfd_injection_gate_via`, and its lock row on the extracted core driven by a sine at the VCO's least swing. SIGNOFF OPEN is not a sign-off: only SIGNOFF PASS is signed off. No release run was made on this tree; the last, `signoff run --release` of `signoff/escort_ilfd.toml` on a clone of 7e08be4, ended in SIGNOFF PASS, and `signoff/escort.toml` is still open.
 
 <!-- results: written by doc/results.py from a signoff run's spec/values.csv -->
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| lock_tt | at most 50 ps | 21.22 |  |  | met |
-| lock_corners | at most 50 ps | 21.22 | 21.2 | 21.45 | met |
-| lock_start_error | at least 500 ps | 551.17 | 550.9 | 551.81 | met |
-| model_agreement | at most 20 % of step | 3.99 | 4.45 | 4.19 | met |
-| power | at most 40 mW | 19.373 |  |  | met |
-| ilfd_lock_low | at most 3.85 GHz | 3.7062 | 3.8079 | 3.7175 | met |
-| ilfd_lock_high | at least 4.15 GHz | 4.4162 | 4.3144 | 4.5198 | met |
+| lock_tt | at most 50 ps | 21.48 |  |  | met |
+| lock_corners | at most 50 ps | 21.48 | 19.51 | 21.2 | met |
+| lock_start_error | at least 500 ps | 550.96 | 550.84 | 550.62 | met |
+| model_agreement | at most 20 % of step | 4.77 | 5.18 | 4.82 | met |
+| power | at most 40 mW | 19.45 |  |  | met |
+| ilfd_lock_low | at most 3.85 GHz | 3.672 | 3.8169 | 3.72 | met |
+| ilfd_lock_high | at least 4.15 GHz | 4.4182 | 4.3145 | 4.523 | met |
 | lock_cycles_count | at most 0 | 0 | 0 | 0 | met |
 | lock_cycles_sign | at least 1 | 1 | 1 | 1 | met |
-| lock_time | at most 30 us | 19.2 to 22.11 | 16.8 to 20.1 | 16.96 to 17.63 | met |
-| ref_spur | at most -40 dBc | -98.57 | -95.48 | -95.99 | met |
-| ref_spur_stretch | at most -45 dBc | -98.57 | -95.48 | -95.99 | stretch, gates nothing |
-| lock_fitted | at most 50 ps | 6.55 | 12.03 | 0.53 | met |
-| lock_fitted_start_error | at least 500 ps | 803.19 | 803.7 | 801.85 | met |
+| lock_time | at most 30 us | 19.39 to 20.03 | 16.8 to 20.22 | 15.68 to 16.93 | met |
+| ref_spur | at most -40 dBc | -98.53 | -95.46 | -95.94 | met |
+| ref_spur_stretch | at most -45 dBc | -98.53 | -95.46 | -95.94 | stretch, gates nothing |
+| lock_fitted | at most 50 ps | 6.28 | 12.23 | 0.38 | met |
+| lock_fitted_start_error | at least 500 ps | 802.84 | 803.94 | 802.03 | met |
 | duty_cycle | at least 48 and at most 52 % | 50.357 | 49.943 | 50.597 | met |
 | duty_cycle_mismatch | at least 48 and at most 52 % | 49.258 to 50.773 |  |  | met |
-| vco_cover_low | at most 3.92 GHz | 3.5849 | 3.468 | 3.7138 | met |
-| vco_cover_high | at least 4.08 GHz | 4.4131 | 4.313 | 4.516 | met |
-| vco_band_overlap | at least 20 % of band step | 128.5 | 127.5 | 116.2 | met |
-| loop_bandwidth_low | at least 0.85 MHz | 1.6051 to 1.8718 | 1.7625 to 1.8192 | 0.9162 to 1.763 | met |
-| loop_bandwidth_high | at most 2.6 MHz | 1.6051 to 1.8718 | 1.7625 to 1.8192 | 0.9162 to 1.763 | met |
-| phase_margin | at least 50 deg | 55.38 to 57.13 | 54.68 to 55.19 | 54.6 to 57.38 | met |
-| random_jitter | at most 1.5 ps rms | 0.9929 |  |  | met |
-| random_jitter_stretch | at most 1.2 ps rms | 0.9929 |  |  | stretch, gates nothing |
+| vco_cover_low | at most 3.92 GHz | 3.5861 | 3.468 | 3.7165 | met |
+| vco_cover_high | at least 4.08 GHz | 4.4144 | 4.3131 | 4.5192 | met |
+| vco_band_overlap | at least 20 % of band step | 128.9 | 127.5 | 116.2 | met |
+| loop_bandwidth_low | at least 0.85 MHz | 1.5699 to 1.8739 | 1.764 to 1.8197 | 1.5649 to 1.7605 | met |
+| loop_bandwidth_high | at most 2.6 MHz | 1.5699 to 1.8739 | 1.764 to 1.8197 | 1.5649 to 1.7605 | met |
+| phase_margin | at least 50 deg | 55.77 to 57.7 | 54.7 to 55.2 | 56.58 to 56.99 | met |
+| random_jitter | at most 1.5 ps rms | 0.9548 |  |  | met |
+| random_jitter_stretch | at most 1.2 ps rms | 0.9548 |  |  | stretch, gates nothing |
 | logic_failures | at most 0 | 0 |  |  | met |
 | logic_cases | at least 8 | 24 |  |  | met |
 | logic_unreachable_flagged | at least 1 | 2 |  |  | met |
@@ -58,11 +58,11 @@ In that run `.ci/run` passed in 30.7 minutes and 194.3 CPU-minutes (user plus sy
 | flow_ref_clock | at least 135 MHz | 135 |  |  | met |
 | flow_route_violations | at most 0 | 0 |  |  | met |
 | flow_antenna_violations | at most 0 | 0 |  |  | met |
-| hold_settle_from_low | at most 5 us | 1.6892 | 2.41462 | 1.16183 | met |
-| hold_settle_from_high | at most 5 us | 1.86337 | 2.63534 | 1.27226 | met |
+| hold_settle_from_low | at most 5 us | 1.68922 | 2.41466 | 1.16186 | met |
+| hold_settle_from_high | at most 5 us | 1.8634 | 2.63538 | 1.27228 | met |
 | ilfd_device_voltage | at most 1.89 V | 1.8 | 1.71 | 1.89 | met |
 | ilfd_run_inside_low | at least 1 | 1 | 2 | 0 | open, in pending |
-| ilfd_run_inside_high | at most 14 | 10 | 6 | 15 | open, in pending |
+| ilfd_run_inside_high | at most 14 | 11 | 6 | 15 | open, in pending |
 | vco_device_voltage | at most 1.89 V | 1.8 | 1.71 | 1.89 | met |
 | divider_ratio_low | at least 16 | 16 | 16 | 16 | met |
 | divider_ratio_high | at most 16 | 16 | 16 | 16 | met |
@@ -81,19 +81,19 @@ In that run `.ci/run` passed in 30.7 minutes and 194.3 CPU-minutes (user plus sy
 | pump_slope_50_low | at least 0.8 | 1.075 | 1.11 | 1.045 | met |
 | pump_slope_50_high | at most 1.25 | 1.075 | 1.11 | 1.045 | met |
 | cold_start_locks | at most 0 | 0 | 0 | 0 | met |
-| lock_time_margin | at most 24 us | 19.2 to 22.11 | 16.8 to 20.1 | 16.96 to 17.63 | met |
+| lock_time_margin | at most 24 us | 19.39 to 20.03 | 16.8 to 20.22 | 15.68 to 16.93 | met |
 | single_slip_lol | at least 1 | 1 | 1 | 1 | met |
 | slow_slip_rejected | at least 1 | 1 | 1 | 1 | met |
 | fb_stop_rejected | at least 1 | 1 | 1 | 1 | met |
 | fb_stop_lol | at least 1 | 1 | 1 | 1 | met |
 | ilfd_reset_offset | at most 0 | 0 | 7 | 0 | open, in pending |
-| loop_bandwidth_tt | at least 1.35 and at most 1.65 MHz | 1.6051 |  |  | met |
-| lock_step_bandwidth_low | at least 0.85 MHz | 1.5708 | 1.6909 | 1.5986 | met |
-| lock_step_bandwidth_high | at most 2.6 MHz | 1.5708 | 1.6909 | 1.5986 | met |
-| lock_step_margin | at least 50 deg | 57.37 | 55.94 | 55.96 | met |
-| lock_step_misfit | at most 10 % of step | 0.47 | 0.34 | 1.29 | met |
-| loop_settled_before_judging | at least 0 cycles | 4 | 3 | 3 | met |
-| near_lock_agreement | at most 10 % | 0.55 | 6.41 | 0.49 | met |
+| loop_bandwidth_tt | at least 1.35 and at most 1.65 MHz | 1.5699 |  |  | met |
+| lock_step_bandwidth_low | at least 0.85 MHz | 1.4984 | 1.6978 | 1.5066 | met |
+| lock_step_bandwidth_high | at most 2.6 MHz | 1.4984 | 1.6978 | 1.5066 | met |
+| lock_step_margin | at least 50 deg | 57.95 | 55.88 | 57.13 | met |
+| lock_step_misfit | at most 10 % of step | 0.33 | 0.8 | 0.83 | met |
+| loop_settled_before_judging | at least 0 cycles | 4 | 4 | 4 | met |
+| near_lock_agreement | at most 10 % | 2.36 | 5.8 | 0.95 | met |
 <!-- end of results -->
 
 The jitter by source, the phase noise plot, the pin and register tables, power by block, area and the capture and hold range are in the datasheet, `doc/datasheet.md`, which names the run of every figure.
@@ -228,33 +228,33 @@ Three parts of the loop's response come from their own block runs, side by side,
 
 The `jitter` bench (`benches/jitter.py`, `model/noise.py`) estimates the random jitter at clk2g at tt from simulated sensitivities and device noise. It fits the loop as the `model` bench does, then kicks the oscillating VCO with its real loads with 20 charges of 10 fC at each of vco_p, vco_n, the tail and ilfd_p, spread over an ILFD cycle, against an unkicked copy in the same transient (and with half the charge at vco_p, to show the response is linear). The phase step of the VCO and the area of the ILFD's phase against it give each node's phase response. `.noise` with those nodes held at their voltages at 24 phases of the cycle weights every generator by the response of the nodes it reaches, so each device group (pair, tail, varactor, bank switches, coil loss, bias, ILFD) gets its white and flicker lines. The pump with both switches on (gated by the reset pulse's duty), the filter's R1 and R3, the varactor gates' bias network, and the DCC and buffer at the ILFD's least swing over the three references each get their own `.noise` run, and the fitted loop shapes every line. Its `random` mode (`make jitter-random`, outside CI, because no row reads either check) adds a half kick at vco_p beside the full one, to show the response is linear, and a second method, which drives both tank nodes of the free-running oscillator with seeded `trrandom` currents sized from `.noise` and compares the phase diffusion with the one the phase responses predict. The reference is noiseless for the row, and the edge noise of the PFD and dividers is not estimated.
 
-The `loop` bench finds its presets as the controller would: the band nearest 4.0 GHz at vmid by bisection, the ILFD code that band search hands to the trim (the VCO code plus the reset offset) when one trial with the shared judge shows it locked, and the ilfd bench's walk, judge and `choose_code` only when it does not, because any code that locks holds the loop and the loop's figures are the PFD's, and the vctl for 4.0 GHz on the oscillator with its real loads, trimmed on the parked loop. It then runs the whole transistor loop from a reference edge 500 ps after an fb edge (about 550 ps at the first edge, the `lock_start_error` row asks for at least 500), with the pump enabled 300 ps later, for 141 reference cycles at tt and ff and 97 at ss: each corner's settling under 25 ps, half the lock row (cycles 116, 73 and 117 at tt, ss and ff in the clean-clone CI run of 4e76ae7), plus three or four cycles, then 5 cycles of margin and the 16 judged cycles. The own row `loop_settled_before_judging` holds each run's own settling inside its corner's allowance. With the pump linear near zero the error comes back from its overshoot through the slow tail of the filter's zero, so the run is longer than the 90 cycles from 800 ps it held while the pump's gain near zero was 2.4 times its current. That closed run keeps the parked run's simulator options, and if its time step collapses at the first reference edge it runs again with the reference train 1 ps later, then 1 ps earlier. It prints the largest phase error over the last 16 reference cycles, the start error, the cycle from which the error stays under 25 ps, the supply power and the clk2g duty, then fits the model from the same band and preset, on the points of the vctl grid around the vctl the transistor run went through (the model interpolates linearly, so there it gives what the whole grid gives), and prints `agree_pct`, the largest model-minus-transistor phase error over the run as a percentage of the start error. The model starts from the run's own first edge, with the VCO as far above 4.0 GHz as the trim left it and still warming up as its block run shows. Beside it the bench prints the model's bandwidth and margin at the preset, the bandwidth of a linear loop whose pump current is fitted to the run's errors, the 125 MHz tone on vctl over the last 20 reference cycles with the reference spur it implies at the VCO, and the spur that clk2g's rising edges show. Last the bench measures the loop that holds lock: two more closed runs from the same parked run, at the preset vctl so that no frequency error has to settle, with fb 20 ps ahead and 20 ps behind the first reference edge, for 16 cycles each. Half their difference is the response to a 20 ps phase step with the trim's frequency offset and the VCO's warm-up taken out, and a loop with the fit's filter, varactor lag and Kvco at the preset, whose pump current alone is fitted to that response, gives `lock_step_bw_mhz` and `lock_step_pm_deg`, held by own rows inside row 7's limits. One run from 40 ps with the offset and warm-up modelled, as for `agree_pct`, was tried and dropped: its fit missed by 7 to 8 % of the step. The model's loop near lock is printed beside it, and `near_lock_agree_pct`, the larger of the bandwidth and margin differences, is held within 10 %: its pump current is the fit's charge slope within 20 ps of zero, the charge table taken with fb's 10 to 90 % rise and fall as this run's divider drives them, and its Kvco is the gain of the VCO's 40 mV vctl step run at the preset (stepped against held, so that the warm-up cancels), not the tuning curve's over a 0.2 V grid segment. The `cycles` bench finds the band, ILFD code and vctl in the same way. It then runs ten reference cycles from 100 ps each side of lock and counts the feedback periods that are not 32 VCO cycles. The `settle` bench runs the transistor PFD, pump, filter and bias around a behavioural VCO and dividers fitted at the corner, for 2 us from 800 ps. The `ilfd_stop` bench of `runs/escort.toml` (outside CI) starts the whole transistor loop in lock at the high end of the ILFD's slip-free run and steps the code one past it: at tt and ss the ILFD stops within two reference cycles, fb has no edge for the ten cycles after, and both flags stay low (the datasheet gives the run).
+The `loop` bench finds its presets as the controller would: the band nearest 4.0 GHz at vmid by bisection, the ILFD code that band search hands to the trim (the VCO code plus the reset offset) when one trial with the shared judge shows it locked, and the ilfd bench's walk, judge and `choose_code` only when it does not, because any code that locks holds the loop and the loop's figures are the PFD's, and the vctl for 4.0 GHz on the oscillator with its real loads, trimmed on the parked loop. It then runs the whole transistor loop from a reference edge 500 ps after an fb edge (about 550 ps at the first edge, the `lock_start_error` row asks for at least 500), with the pump enabled 300 ps later, for 146 reference cycles at tt, 118 at ss and 148 at ff: each corner's settling under 25 ps, half the lock row (cycles 121, 93 and 123 at tt, ss and ff in the clean-clone CI run of 9cb3a9c), plus four cycles, then 5 cycles of margin and the 16 judged cycles. The own row `loop_settled_before_judging` holds each run's own settling inside its corner's allowance. With the pump linear near zero the error comes back from its overshoot through the slow tail of the filter's zero, so the run is longer than the 90 cycles from 800 ps it held while the pump's gain near zero was 2.4 times its current. That closed run keeps the parked run's simulator options, and if its time step collapses at the first reference edge it runs again with the reference train 1 ps later, then 1 ps earlier. It prints the largest phase error over the last 16 reference cycles, the start error, the cycle from which the error stays under 25 ps, the supply power and the clk2g duty, then fits the model from the same band and preset, on the points of the vctl grid around the vctl the transistor run went through (the model interpolates linearly, so there it gives what the whole grid gives), and prints `agree_pct`, the largest model-minus-transistor phase error over the run as a percentage of the start error. The model starts from the run's own first edge, with the VCO as far above 4.0 GHz as the trim left it and still warming up as its block run shows. Beside it the bench prints the model's bandwidth and margin at the preset, the bandwidth of a linear loop whose pump current is fitted to the run's errors, the 125 MHz tone on vctl over the last 20 reference cycles with the reference spur it implies at the VCO, and the spur that clk2g's rising edges show. Last the bench measures the loop that holds lock: two more closed runs from the same parked run, at the preset vctl so that no frequency error has to settle, with fb 20 ps ahead and 20 ps behind the first reference edge, for 16 cycles each. Half their difference is the response to a 20 ps phase step with the trim's frequency offset and the VCO's warm-up taken out, and a loop with the fit's filter, varactor lag and Kvco at the preset, whose pump current alone is fitted to that response, gives `lock_step_bw_mhz` and `lock_step_pm_deg`, held by own rows inside row 7's limits. One run from 40 ps with the offset and warm-up modelled, as for `agree_pct`, was tried and dropped: its fit missed by 7 to 8 % of the step. The model's loop near lock is printed beside it, and `near_lock_agree_pct`, the larger of the bandwidth and margin differences, is held within 10 %: its pump current is the fit's charge slope within 20 ps of zero, the charge table taken with fb's 10 to 90 % rise and fall as this run's divider drives them, and its Kvco is the gain of the VCO's 40 mV vctl step run at the preset (stepped against held, so that the warm-up cancels), not the tuning curve's over a 0.2 V grid segment. The `cycles` bench finds the band, ILFD code and vctl in the same way. It then runs ten reference cycles from 100 ps each side of lock and counts the feedback periods that are not 32 VCO cycles. The `settle` bench runs the transistor PFD, pump, filter and bias around a behavioural VCO and dividers fitted at the corner, for 2 us from 800 ps. The `ilfd_stop` bench of `runs/escort.toml` (outside CI) starts the whole transistor loop in lock at the high end of the ILFD's slip-free run and steps the code one past it: at tt and ss the ILFD stops within two reference cycles, fb has no edge for the ten cycles after, and both flags stay low (the datasheet gives the run).
 
 ## Benches and run time
 
 Each bench runs on one thread at each corner, and signoff runs as many of them side by side as there are cores, starting them in the order of the rows; `make test` runs the two configurations at once, so their pools share the cores. The loop, model and jitter benches start some block runs of their own side by side, a quarter of the cores they may use at the most (`side_by_side` in `model/spice.py`), so on two cores they run them one after another. `.ci/run` prints the CPU time of everything it ran (user plus system, from the shell's own count) and, from `.ci/cpu_by_bench.py`, which samples `/proc` once a second beside the tests, the CPU-minutes of each bench run and fault. The sampler misses processes shorter than a second, so its sum is a little under the shell's, and the flow's tools, which work in the installed flow's folder, count under "other".
 
-The CPU-minutes below are the sampler's for the clean-clone CI run of 8c1a768 on all eight cores alone (empty HOME), which passed in 30.7 minutes and 194.3 CPU-minutes (the sampler 186.9), and the time-out is each bench's own limit a run. That is 4.3 CPU-minutes over the 190 aimed at. The loop in lock added two 16-cycle closed runs a corner and the longer judged window about 120 to 140 cycles a run, and the runs of this machine vary: the clean-clone CI runs of 7e62a8c, 4e76ae7 and 33f0d83, whose CI work differs from 8c1a768's by a few loop cycles at most, counted 231.2, 188.4 and 177.0 CPU-minutes on the same eight cores (36.3, 29.6 and 28.2 minutes). One cut was made in this work: each corner's loop run ends after its own settling in place of the slowest corner's, so the ss run holds 97 cycles in place of 136 (the loop bench at ss counted 17.0 CPU-minutes in the run of 7e62a8c and 12.3 in that of 8c1a768). No two-core run of this tree has been made, so the 110 minutes aimed at for a machine of two cores are not shown for it; at two cores' share of 194.3 CPU-minutes it would need about 100 minutes.
+The CPU-minutes below are the sampler's for the clean-clone CI run of ce5d957 on all eight cores alone (empty HOME), which passed in 29.8 minutes and 194.5 CPU-minutes (the sampler 187.1), and the time-out is each bench's own limit a run. That is 4.5 CPU-minutes over the 190 aimed at. The runs of this machine vary: the clean-clone CI runs of 7e62a8c, 4e76ae7 and 33f0d83 counted 231.2, 188.4 and 177.0 CPU-minutes on the same eight cores (36.3, 29.6 and 28.2 minutes), and those of 8c1a768, af70582 and 9cb3a9c 194.3, 231.7 and 193.5 (30.7, 35.3 and 30.3 minutes). Each corner's loop run ends after its own settling in place of the slowest corner's, so the ss run holds 118 cycles in place of 148 (the loop bench at ss counted 14.1 CPU-minutes in the run of ce5d957, against 12.5 for its 97 cycles in the run of 9cb3a9c). No two-core run of this tree has been made, so the 110 minutes aimed at for a machine of two cores are not shown for it; at two cores' share of 194.5 CPU-minutes it would need about 100 minutes.
 
 | bench | kind | what it runs | tt | ss | ff | time-out |
 |---|---|---|---|---|---|---|
-| loop | command | presets (band by bisection, the ILFD code at the reset offset where one trial shows it locked, vctl), 141 reference cycles of the whole loop from 500 ps at tt and ff and 97 at ss, the model from the same start with the pump's charge table (fb's edges from the run) and capacitance and the VCO's vctl step, then 16 cycles closed from the preset with fb 20 ps ahead and again behind, for the loop in lock | 16.6 | 12.3 | 18.4 | 80 |
-| coldstart | command | 16 bands at vmid with the ILFD at the reset offset, lock edges of the kept ILFD code (a second code's from a guess scaled from the first's), bank curve, hold, window thresholds and start runs, three cold starts with the controller in Icarus, then one slip and one fb stop in lock, and the last clean code of the trim's walk slipping every 20 and 40 cycles or stopping fb | 8.2 | 9.5 | 10.7 | 90 |
-| ilfd | command | the dcc's least input, the VCO driving the ILFD, slip-free codes at 4.0 GHz and the code past each end, lock range with both injection devices, each end bisected to 10 MHz from the search's bound, 61 ns trials at KLU and reltol 2e-3 | 5.4 | 4.5 | 4.3 | 70 |
-| model | command | kept band of each reference by bisection, its tuning near lock, pump, filter, vctl capacitance, reset pulse and divider delay, the pump's charge table and switched capacitance and the VCO's vctl step, bandwidth and margin | 3.6 | 3.6 | 3.8 | 30 |
-| cycles | command | band and vctl as the loop bench finds them, the ILFD code at the reset offset where one trial shows it locked, then ten cycles of the whole loop from each side of lock | 4.1 | 3.7 | 4.5 | 50 |
-| spur | command | PFD, pump and filter in lock at vctl 0.45 V, the locked vctl and 1.25 V, the worst lock run again at reltol 1e-4, Kvco from the vco bench's code | 4.4 | 4.4 | 4.8 | 35 |
-| jitter | command | the loop fitted as in the model bench, kicks into the running VCO and ILFD at four nodes, held-node `.noise` at 24 phases, `.noise` of the pump, filter, varactor bias and DCC and buffer, and the ILFD's swing at each reference | 6.3 | | | 40 |
-| ilfd (`escort_ilfd`) | command | the same bench in its `core` mode: the extracted core and its coil alone, driven by a sine at the VCO's least swing, the walk, the chosen code and its lock range | 0.8 | 0.8 | 0.6 | 25 |
-| dcc | deck | a 2 GHz sine with a 4 GHz term, 0.7 us at 0.22 V and 0.5 us at 0.1 V, integrator held then settled; eight mismatch samples at tt, 0.88 to 0.92 each | 0.9 | 0.8 | 1.0 | 20 |
+| loop | command | presets (band by bisection, the ILFD code at the reset offset where one trial shows it locked, vctl), 146, 118 and 148 reference cycles of the whole loop from 500 ps at tt, ss and ff, the model from the same start with the pump's charge table (fb's edges from the run) and capacitance and the VCO's vctl step, then 16 cycles closed from the preset with fb 20 ps ahead and again behind, for the loop in lock | 16.9 | 14.1 | 19.2 | 80 |
+| coldstart | command | 16 bands at vmid with the ILFD at the reset offset, lock edges of the kept ILFD code (a second code's from a guess scaled from the first's), bank curve, hold, window thresholds and start runs, three cold starts with the controller in Icarus, then one slip and one fb stop in lock, and the last clean code of the trim's walk slipping every 20 and 40 cycles or stopping fb | 9.4 | 9.9 | 9.9 | 90 |
+| ilfd | command | the dcc's least input, the VCO driving the ILFD, slip-free codes at 4.0 GHz and the code past each end, lock range with both injection devices, each end bisected to 10 MHz from the search's bound, 61 ns trials at KLU and reltol 2e-3 | 4.8 | 4.2 | 4.3 | 70 |
+| model | command | kept band of each reference by bisection, its tuning near lock, pump, filter, vctl capacitance, reset pulse and divider delay, the pump's charge table and switched capacitance and the VCO's vctl step, bandwidth and margin | 3.2 | 3.1 | 3.6 | 30 |
+| cycles | command | band and vctl as the loop bench finds them, the ILFD code at the reset offset where one trial shows it locked, then ten cycles of the whole loop from each side of lock | 3.7 | 3.4 | 4.9 | 50 |
+| spur | command | PFD, pump and filter in lock at vctl 0.45 V, the locked vctl and 1.25 V, the worst lock run again at reltol 1e-4, Kvco from the vco bench's code | 5.1 | 4.6 | 5.0 | 35 |
+| jitter | command | 6.0 |  |  | 40 |
+| ilfd (`escort_ilfd`) | command | the same bench in its `core` mode: the extracted core and its coil alone, driven by a sine at the VCO's least swing, the walk, the chosen code and its lock range | 0.7 | 0.8 | 0.5 | 25 |
+| dcc | deck | a 2 GHz sine with a 4 GHz term, 0.7 us at 0.22 V and 0.5 us at 0.1 V, integrator held then settled; eight mismatch samples at tt, 0.9 to 0.9 each | 0.9 | 0.8 | 0.9 | 20 |
 | settle | command | tuning and vctl charge on the oscillator, then transistor PFD, pump, filter and bias around the fitted VCO and dividers, 2 us | 2.1 | 2.0 | 2.3 | 20 |
-| vco | command | 16 bands at vctl 0.45, 0.85 and 1.25 V, Kvco and ripple through R3 and C3, vctl capacitance, device voltages | 0.9 | 0.8 | 1.0 | 25 |
-| pfd | deck | seventeen phase offsets from -600 to 600 ps and two fb stops, pfd driving the cp cell, both windows, the charge slope near zero | 2.1 | 2.0 | 2.0 | 20 |
-| divider | deck | the divider chain at 0.1, 1.8, 2.0 and 2.1 GHz, 16 feedback periods each | 1.5 | 1.4 | 1.6 | 20 |
-| hold | deck | bias and filter loaded by the vco and ilfd cells (coils as their DC paths), vctl from 0 V and from vdd to vmid | 0.2 | 0.1 | 0.2 | 5 |
-| logic | command | 24 cocotb cases and a listed miss around the plant model, and the Icarus reset test, one run | 0.6 | | | 10 |
-| faults | | `lpf_r1_narrow_unit` (the model bench at tt), `pfd_reset_nor_long` (the pfd bench at every corner), `win_sampled_at_logic_clock` (the logic bench), one after another, and the drawn core's LVS fault | 8.9 in all | | | |
-| other | | the Python environment, the sizing tables, the GDS, the unit tests, both configurations' DRC, LVS and extraction, and the flow bench (the controller through the stock OpenROAD flow on 2 threads, timing at the slow and fast corners and power at typical, one run; about 11 CPU-minutes from the flow's own logs in the run of c140338) | 12.1 in all | | | 30 (flow) |
+| vco | command | 16 bands at vctl 0.45, 0.85 and 1.25 V, Kvco and ripple through R3 and C3, vctl capacitance, device voltages | 1.0 | 0.9 | 1.2 | 25 |
+| pfd | deck | seventeen phase offsets from -600 to 600 ps and two fb stops, pfd driving the cp cell, both windows, the charge slope near zero | 2.0 | 2.0 | 2.0 | 20 |
+| divider | deck | the divider chain at 0.1, 1.8, 2.0 and 2.1 GHz, 16 feedback periods each | 1.2 | 1.2 | 1.4 | 20 |
+| hold | deck | bias and filter loaded by the vco and ilfd cells (coils as their DC paths), vctl from 0 V and from vdd to vmid | 0.1 | 0.1 | 0.1 | 5 |
+| logic | command | 0.5 |  |  | 10 |
+| faults | | `lpf_r1_narrow_unit` (the model bench at tt), `pfd_reset_nor_long` (the pfd bench at every corner), `win_sampled_at_logic_clock` (the logic bench), one after another, and the drawn core's LVS fault | 9.3 in all | | | |
+| other | | the Python environment, the sizing tables, the GDS, the unit tests, both configurations' DRC, LVS and extraction, and the flow bench (the controller through the stock OpenROAD flow on 2 threads, timing at the slow and fast corners and power at typical, one run; about 11 CPU-minutes from the flow's own logs in the run of c140338) | 11.0 in all | | | 30 (flow) |
 
 We cut the CI's CPU from 281.3 CPU-minutes (the clean-clone CI run of c140338 today, 46.2 minutes on 8 cores beside other work, its own process tree counted by `/usr/bin/time`, benches sampled from `/proc` in the same way) to 232.1 without dropping a row, a corner, a mismatch sample or a fault:
 

@@ -2,9 +2,9 @@
 
 escort-lc is a 4.0 GHz integer-N LC PLL for a SKY130 1.8 V chip. It takes a 125 MHz CMOS reference and delivers a 2.0 GHz half-rate clock, corrected to 50% duty, to a serializer load of 100 fF plus 50 fF of wire. A controller at the reference divided by 4 calibrates the VCO band and the ILFD band at start-up and reports lock.
 
-<!-- source: written by doc/datasheet.py from the clean-clone CI run of 8c1a768 on eight cores -->
+<!-- source: written by doc/datasheet.py from the clean-clone CI run of ce5d957 on eight cores -->
 
-Every figure here comes from the clean-clone CI run of 8c1a768 on eight cores (`.ci/run`, which runs `signoff run` on `signoff/escort.toml` and `signoff/escort_ilfd.toml`, whole), called the CI run below, at the specification's three corners: tt (1.80 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low). The exceptions name their own runs: the crossing corners and the sections on runs outside CI, the extraction table, which sets `make ilfd-schematic` on 8c1a768 beside the CI run, the block power (`make power`), the capture and hold range (`make capture`, the model with the controller) and the area of the blocks not yet drawn, which is estimated from their netlists.
+Every figure here comes from the clean-clone CI run of ce5d957 on eight cores (`.ci/run`, which runs `signoff run` on `signoff/escort.toml` and `signoff/escort_ilfd.toml`, whole), called the CI run below, at the specification's three corners: tt (1.80 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low). The exceptions name their own runs: the crossing corners and the sections on runs outside CI, the extraction table, which sets `make ilfd-schematic` on ce5d957 beside the CI run, the block power (`make power`), the capture and hold range (`make capture`, the model with the controller) and the area of the blocks not yet drawn, which is estimated from their netlists.
 
 <!-- end of source -->
 
@@ -110,30 +110,30 @@ The register port is synchronous to clk_logic. Reset values are read from the RT
 
 ## Figures
 
-<!-- tables: written by doc/datasheet.py from the bench outputs of the clean-clone CI run of 8c1a768 on eight cores -->
+<!-- tables: written by doc/datasheet.py from the bench outputs of the clean-clone CI run of ce5d957 on eight cores -->
 
 ### Loop, model fitted at each corner (model)
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| bandwidth at 122.5, 125 and 127.5 MHz, the worse of the loop near lock and the loop of the average pump current (MHz) | 1.74, 1.61, 1.87 | 1.76, 1.82, 1.80 | 0.92, 1.60, 1.76 | 0.85 to 2.6 |
-| phase margin at the same references (deg) | 56.2, 57.1, 55.4 | 55.2, 54.7, 54.9 | 54.6, 57.4, 57.0 | at least 50 |
-| at 125 MHz, loop of the average current: bandwidth (MHz), margin (deg) | 1.451, 58.0 | 1.749, 55.4 | 1.533, 57.5 |  |
-| at 125 MHz, loop near lock (charge slope within 20 ps): bandwidth (MHz), margin (deg) | 1.605, 57.1 | 1.819, 54.7 | 1.598, 57.4 |  |
-| pump current on average and its charge slope near lock at 125 MHz (uA) | 147.2, 160.4 | 117.3, 128.5 | 182.7, 199.5 |  |
-| cold start to lock at the same references (us) | 22.1, 19.2, 19.3 | 20.1, 17.9, 16.8 | 17.6, 17.0, 17.1 | at most 30 |
+| bandwidth at 122.5, 125 and 127.5 MHz, the worse of the loop near lock and the loop of the average pump current (MHz) | 1.75, 1.57, 1.87 | 1.76, 1.82, 1.80 | 1.56, 1.58, 1.76 | 0.85 to 2.6 |
+| phase margin at the same references (deg) | 56.6, 57.7, 55.8 | 55.2, 54.7, 54.9 | 57.0, 57.0, 56.6 | at least 50 |
+| at 125 MHz, loop of the average current: bandwidth (MHz), margin (deg) | 1.456, 58.3 | 1.750, 55.4 | 1.536, 57.0 |  |
+| at 125 MHz, loop near lock (charge slope within 20 ps): bandwidth (MHz), margin (deg) | 1.570, 57.7 | 1.820, 54.7 | 1.576, 57.0 |  |
+| pump current on average and its charge slope near lock at 125 MHz (uA) | 147.2, 160.1 | 117.3, 128.5 | 182.7, 199.5 |  |
+| cold start to lock at the same references (us) | 19.8, 19.4, 20.0 | 20.2, 17.9, 16.8 | 16.9, 16.6, 15.7 | at most 30 |
 | VCO bands whose ILFD misses lock at the reset offset, of 16 | 0 | 7 | 0 | 0 (own row) |
 | one ILFD slip in lock sets lol, 125 MHz (1 yes) | 1 | 1 | 1 | 1 (own row) |
 | last clean code of the upward walk, slipping every 20 and every 40 cycles, rejected (1 both) | 1 | 1 | 1 | 1 (own row) |
 | fb stopped in lock with both flags low sets lol, 125 MHz (1 yes) | 1 | 1 | 1 | 1 (own row) |
 | last clean code of the upward walk, stopping fb, rejected (1 yes) | 1 | 1 | 1 | 1 (own row) |
-| measured ILFD window of the kept code, in codes | 9 | 5 | 10 |  |
-| win and win_narrow thresholds in the fit (ps) | 422, 141 | 453, 148 | 352, 125 |  |
+| measured ILFD window of the kept code, in codes | 9 | 5 | 12 |  |
+| win and win_narrow thresholds in the fit (ps) | 422, 141 | 453, 141 | 352, 125 |  |
 | hold resistance fitted to the hold run (kohm) | 3.33 | 4.72 | 2.31 |  |
-| start from bias_en to a running divider (ns) | 169 | 248 | 111 |  |
-| Kvco at the locked vctl, 125 MHz (MHz/V) | 141.4 | 187.0 | 141.0 |  |
+| start from bias_en to a running divider (ns) | 219 | 326 | 193 |  |
+| Kvco at the locked vctl, 125 MHz (MHz/V) | 141.6 | 187.1 | 141.6 |  |
 | pump current at the locked vctl (uA) | 147.2 | 117.3 | 182.7 |  |
-| C3 with the VCO's vctl capacitance (pF) | 0.905 | 0.921 | 0.848 |  |
+| C3 with the VCO's vctl capacitance (pF) | 0.908 | 0.922 | 0.852 |  |
 | PFD reset pulse in the fit (ps) | 117 | 149 | 88 |  |
 
 ### Cold start by phase (model, with the controller)
@@ -142,15 +142,15 @@ The `coldstart` bench times each cold start at the controller's state changes: t
 
 | corner | reference (MHz) | start (us) | band search (us) | ILFD trim (us) | lock wait (us) | sum (us) | trials, clean and rejected |
 |---|---|---|---|---|---|---|---|
-| tt | 122.5 | 1.37 | 9.04 | 9.60 | 2.09 | 22.10 | 6, 2 |
-| tt | 125.0 | 1.34 | 7.74 | 8.38 | 1.73 | 19.19 | 4, 2 |
-| tt | 127.5 | 1.31 | 8.69 | 8.19 | 1.07 | 19.26 | 3, 2 |
-| ss | 122.5 | 1.37 | 7.90 | 10.22 | 0.59 | 20.08 | 4, 2 |
-| ss | 125.0 | 1.34 | 6.62 | 8.32 | 1.60 | 17.88 | 3, 2 |
+| tt | 122.5 | 1.37 | 5.62 | 10.81 | 2.02 | 19.82 | 6, 2 |
+| tt | 125.0 | 1.34 | 7.74 | 8.61 | 1.70 | 19.39 | 5, 2 |
+| tt | 127.5 | 1.31 | 8.69 | 8.63 | 1.38 | 20.01 | 5, 2 |
+| ss | 122.5 | 1.37 | 7.90 | 10.35 | 0.59 | 20.21 | 4, 2 |
+| ss | 125.0 | 1.34 | 6.62 | 8.35 | 1.63 | 17.94 | 3, 2 |
 | ss | 127.5 | 1.31 | 8.69 | 6.02 | 0.75 | 16.77 | 3, 2 |
-| ff | 122.5 | 1.37 | 9.04 | 6.63 | 0.59 | 17.63 | 4, 1 |
-| ff | 125.0 | 1.34 | 8.86 | 6.18 | 0.58 | 16.96 | 3, 1 |
-| ff | 127.5 | 1.31 | 8.69 | 6.49 | 0.56 | 17.05 | 2, 1 |
+| ff | 122.5 | 1.37 | 9.04 | 5.91 | 0.59 | 16.91 | 3, 1 |
+| ff | 125.0 | 1.34 | 8.86 | 5.82 | 0.58 | 16.60 | 2, 1 |
+| ff | 127.5 | 1.31 | 8.69 | 5.08 | 0.56 | 15.64 | 1, 1 |
 
 ### Capture and hold range (model, with the controller)
 
@@ -176,7 +176,7 @@ Between corners the fits also differ in process, supply and passives (the MIMs b
 | ff (-40 C) to tt (27 C) | 9, 11, 0.974 V | -14.5 C (38 %) | -2.5 C (56 %) |
 | ff (-40 C) to ss (125 C) | 9, 11, 0.974 V | -7 C (20 %) | 6.2 C (28 %) |
 
-For temperature alone the tt fit's bands are moved by the shift of each band that the `vco` bench measures at tt process between 27 C (the clean-clone CI run of 8c1a768 on eight cores) and the other temperature (`signoff sim signoff/escort.toml vco --corner tt --at temp=-40,125` outside CI, on netlists identical to the CI run's, VCO schematic with the extracted ILFD core), at vctl 0.45, 0.85 and 1.25 V and carried flat beyond them. The ILFD windows keep their tt values, because the ILFD was not run at those temperatures at tt process.
+For temperature alone the tt fit's bands are moved by the shift of each band that the `vco` bench measures at tt process between 27 C (the clean-clone CI run of ce5d957 on eight cores) and the other temperature (`signoff sim signoff/escort.toml vco --corner tt --at temp=-40,125` outside CI, on netlists identical to the CI run's, VCO schematic with the extracted ILFD core), at vctl 0.45, 0.85 and 1.25 V and carried flat beyond them. The ILFD windows keep their tt values, because the ILFD was not run at those temperatures at tt process.
 
 | calibrated at, moved toward | band shift over vctl and bands (MHz) | VCO band, ILFD code and vctl at calibration | vctl leaves 0.45 to 1.25 V at | lock lost at |
 |---|---|---|---|---|
@@ -189,60 +189,60 @@ At the ss and ff processes the codes that calibration keeps at one end of the te
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
-| VCO band, ILFD code and vctl preset | 6, 6, 0.797 V | 4, 4, 0.713 V | 9, 9, 0.964 V | loop |
-| phase error at the first edge after the pump is enabled (ps) | 551.2 | 550.9 | 551.8 | loop |
-| reference cycles run closed | 141 | 97 | 141 | loop |
-| cycle from which the phase error stays under 25 ps | 116 | 73 | 117 | loop |
-| largest phase error over the last 16 cycles (ps) | 21.2 | 21.2 | 21.4 | loop |
-| supply power in lock, DCC and buffer included (mW) | 19.4 | 15.4 | 24.2 | loop |
-| clk2g duty cycle over the last 16 cycles (%) | 50.51 | 50.32 | 50.69 | loop |
-| vctl at the end (V) | 0.756 | 0.742 | 0.922 | loop |
-| model against transistors, largest difference in % of the start error | 4.0 | 4.5 | 4.2 | loop |
-| loop bandwidth of the model fitted from the run's preset (MHz) | 1.450 | 1.749 | 1.520 | loop |
-| its phase margin (deg) | 58.0 | 55.4 | 56.1 | loop |
-| bandwidth of the linear loop fitted to the transistor transient (MHz) | 1.387 | 1.558 | 1.424 | loop |
-| loop in lock: bandwidth of the loop fitted to a 20 ps phase step from the preset (MHz) | 1.571 | 1.691 | 1.599 | loop |
-| its phase margin (deg) | 57.4 | 55.9 | 56.0 | loop |
-| its largest misfit (% of the step) | 0.5 | 0.3 | 1.3 | loop |
-| model's loop near lock at the run's preset, bandwidth (MHz) and margin (deg) | 1.562, 57.4 | 1.799, 54.9 | 1.591, 56.0 | loop |
-| model near lock against the lock step, larger difference (%) | 0.6 | 6.4 | 0.5 | loop |
-| 125 MHz on vctl over the last 20 cycles (uV) | 424.9 | 373.3 | 485.7 | loop |
-| reference spur at the VCO that it implies (dBc) | -72.4 | -71.1 | -71.2 | loop |
-| reference spur at clk2g from its edges (dBc) | -78.5 | -78.5 | -78.1 | loop |
+| VCO band, ILFD code and vctl preset | 6, 6, 0.788 V | 4, 4, 0.711 V | 9, 9, 0.943 V | loop |
+| phase error at the first edge after the pump is enabled (ps) | 551.0 | 550.8 | 550.6 | loop |
+| reference cycles run closed | 146 | 118 | 148 | loop |
+| cycle from which the phase error stays under 25 ps | 121 | 93 | 123 | loop |
+| largest phase error over the last 16 cycles (ps) | 21.5 | 19.5 | 21.2 | loop |
+| supply power in lock, DCC and buffer included (mW) | 19.4 | 15.4 | 24.3 | loop |
+| clk2g duty cycle over the last 16 cycles (%) | 50.52 | 50.28 | 50.69 | loop |
+| vctl at the end (V) | 0.759 | 0.741 | 0.951 | loop |
+| model against transistors, largest difference in % of the start error | 4.8 | 5.2 | 4.8 | loop |
+| loop bandwidth of the model fitted from the run's preset (MHz) | 1.454 | 1.750 | 1.537 | loop |
+| its phase margin (deg) | 58.2 | 55.4 | 57.1 | loop |
+| bandwidth of the linear loop fitted to the transistor transient (MHz) | 1.366 | 1.566 | 1.419 | loop |
+| loop in lock: bandwidth of the loop fitted to a 20 ps phase step from the preset (MHz) | 1.498 | 1.698 | 1.507 | loop |
+| its phase margin (deg) | 58.0 | 55.9 | 57.1 | loop |
+| its largest misfit (% of the step) | 0.3 | 0.8 | 0.8 | loop |
+| model's loop near lock at the run's preset, bandwidth (MHz) and margin (deg) | 1.534, 57.8 | 1.796, 54.9 | 1.521, 57.1 | loop |
+| model near lock against the lock step, larger difference (%) | 2.4 | 5.8 | 0.9 | loop |
+| 125 MHz on vctl over the last 20 cycles (uV) | 423.1 | 321.2 | 500.9 | loop |
+| reference spur at the VCO that it implies (dBc) | -72.4 | -72.4 | -70.9 | loop |
+| reference spur at clk2g from its edges (dBc) | -78.9 | -79.8 | -78.2 | loop |
 | feedback periods not 32 VCO cycles, ten cycles each side of lock | 0 | 0 | 0 | cycles |
 | correction sign, worse of both sides | 1 | 1 | 1 | cycles |
-| settling run with behavioural VCO and dividers, last 16 cycles (ps) | 6.5 | 12.0 | 0.5 | settle |
-| start error of that run (ps) | 803.2 | 803.7 | 801.9 | settle |
+| settling run with behavioural VCO and dividers, last 16 cycles (ps) | 6.3 | 12.2 | 0.4 | settle |
+| start error of that run (ps) | 802.8 | 803.9 | 802.0 | settle |
 
-The reference spur of the IP is the whole loop's: -72.4, -71.1, -71.2 dBc at the VCO (tt, ss, ff), from the 125 MHz tone on vctl over the loop run's last 20 reference cycles and the tuning slope there, and -78.5, -78.5, -78.1 dBc at clk2g from its rising edges. The spur bench reads -98.6, -95.5, -96.0 dBc, because its VCO does not run. The running VCO's varactors draw a DC current from vctl, which the pump makes up with a net up charge at each reference edge, and the ripple that charge leaves on vctl modulates the VCO; clk2g's edges carry the modulation that the vctl tone implies.
+The reference spur of the IP is the whole loop's: -72.4, -72.4, -70.9 dBc at the VCO (tt, ss, ff), from the 125 MHz tone on vctl over the loop run's last 20 reference cycles and the tuning slope there, and -78.9, -79.8, -78.2 dBc at clk2g from its rising edges. The spur bench reads -98.5, -95.5, -95.9 dBc, because its VCO does not run. The running VCO's varactors draw a DC current from vctl, which the pump makes up with a net up charge at each reference edge, and the ripple that charge leaves on vctl modulates the VCO; clk2g's edges carry the modulation that the vctl tone implies.
 
 ### Blocks (the ILFD core extracted, the other blocks schematic)
 
 | block | figure | tt | ss | ff |
 |---|---|---|---|---|
-| vco | coverage (GHz) | 3.585 to 4.413 | 3.468 to 4.313 | 3.714 to 4.516 |
-| vco | smallest overlap of adjacent bands (% of step) | 128.5 | 127.5 | 116.2 |
-| vco | band nearest 4.0 GHz at vmid, and its frequency (GHz) | 6, 4.004 | 4, 4.022 | 9, 3.981 |
-| vco | Kvco near lock through R3 and C3 (MHz/V) | 156.4 | 187.1 | 140.3 |
-| vco | 8 GHz ripple on vctl (mV) | 45.1 | 34.3 | 63.0 |
-| vco | capacitance at vctl, tank oscillating (fF) | 681 | 670 | 635 |
+| vco | coverage (GHz) | 3.586 to 4.414 | 3.468 to 4.313 | 3.716 to 4.519 |
+| vco | smallest overlap of adjacent bands (% of step) | 128.9 | 127.5 | 116.2 |
+| vco | band nearest 4.0 GHz at vmid, and its frequency (GHz) | 6, 4.005 | 4, 4.022 | 9, 3.985 |
+| vco | Kvco near lock through R3 and C3 (MHz/V) | 155.8 | 186.4 | 145.3 |
+| vco | 8 GHz ripple on vctl (mV) | 44.5 | 34.3 | 60.3 |
+| vco | capacitance at vctl, tank oscillating (fF) | 683 | 672 | 625 |
 | vco | largest voltage across two terminals, every band, vctl 0.45 to 1.25 V (V) | 1.800 | 1.710 | 1.890 |
 | vco | supply power (mW) | 6.60 | 5.14 | 8.23 |
-| ilfd (extracted) | VCO code and ILFD code chosen at 4.0 GHz | 6, 5 | 4, 4 | 9, 7 |
-| ilfd (extracted) | slip-free codes at 4.0 GHz | 1 to 10 | 2 to 6 | 0 to 15 |
-| ilfd (extracted) | slip-free input range, both injection devices (GHz) | at least 3.706 to 4.416 (the high end is the search's bound) | at least 3.808 to 4.314 (the high end is the search's bound) | at least 3.717 to 4.520 (both ends are the search's bound) |
-| ilfd (extracted) | swing of that code at the low and high end of its range (V) | 0.081, 0.234 | 0.103, 0.126 | 0.193, 0.169 |
-| ilfd (extracted) | one code past each end of the slip-free run | low: code 0 runs, 3425.0 slips/us at 0.002 V, high: code 11 runs, 0.0 slips/us at 0.051 V | low: code 1 stops, high: code 7 runs, 1975.0 slips/us at 0.015 V | low: bank end, high: bank end |
-| ilfd (extracted) | fb step between codes at the run's ends, and over the run (ps) | 17.2, 53.1 | 22.4, 46.2 | 37.5, 85.9 |
+| ilfd (extracted) | VCO code and ILFD code chosen at 4.0 GHz | 6, 6 | 4, 4 | 9, 7 |
+| ilfd (extracted) | slip-free codes at 4.0 GHz | 1 to 11 | 2 to 6 | 0 to 15 |
+| ilfd (extracted) | slip-free input range, both injection devices (GHz) | at least 3.672 to 4.418 (the high end is the search's bound) | at least 3.817 to 4.314 (the high end is the search's bound) | at least 3.720 to 4.523 (both ends are the search's bound) |
+| ilfd (extracted) | swing of that code at the low and high end of its range (V) | 0.088, 0.206 | 0.128, 0.127 | 0.254, 0.271 |
+| ilfd (extracted) | one code past each end of the slip-free run | low: code 0 runs, 3925.0 slips/us at 0.001 V, high: code 12 runs, 3925.0 slips/us at 0.000 V | low: code 1 stops, high: code 7 runs, 0.0 slips/us at 0.011 V | low: bank end, high: bank end |
+| ilfd (extracted) | fb step between codes at the run's ends, and over the run (ps) | 43.6, 97.8 | 22.6, 46.6 | 6.6, 47.3 |
 | ilfd (extracted) | dcc's least input, corrector held (V) | 0.060 | 0.100 | 0.030 |
-| ilfd (extracted) | injection devices' mean Vgs (V), a mean at the tank's swing taken at 5 ps and reltol 2e-3, which moved from 0.618 to 0.671 V at tt with reltol 1e-3 to 2e-3, so not shown to hold at half the step | 0.671 | 0.608 | 0.756 |
+| ilfd (extracted) | injection devices' mean Vgs (V), a mean at the tank's swing taken at 5 ps and reltol 2e-3, which moved from 0.618 to 0.671 V at tt with reltol 1e-3 to 2e-3, so not shown to hold at half the step | 0.624 | 0.601 | 0.644 |
 | ilfd (extracted) | largest voltage across two terminals (V) | 1.800 | 1.710 | 1.890 |
-| ilfd (extracted) | output swing, peak each side (V) | 0.265 | 0.252 | 0.218 |
-| ilfd (extracted) | supply power (mW) | 8.17 | 6.24 | 10.56 |
-| spur | reference spur at the VCO, worst of vctl 0.45 V, lock and 1.25 V (dBc) | -98.6 | -95.5 | -96.0 |
-| spur | that spur at reltol 1e-3 and 1e-4, and resolved (1) or a bound (0) | -98.6, -98.6, 1.0 | -95.5, -95.5, 1.0 | -96.7, -96.0, 1.0 |
-| spur | static phase offset at the locked vctl (ps) | -0.2 | 1.2 | 0.2 |
-| cp | up and down current at the locked vctl (uA) | 144.9, 149.6 | 116.7, 118.1 | 178.4, 187.2 |
+| ilfd (extracted) | output swing, peak each side (V) | 0.302 | 0.256 | 0.305 |
+| ilfd (extracted) | supply power (mW) | 8.17 | 6.24 | 10.59 |
+| spur | reference spur at the VCO, worst of vctl 0.45 V, lock and 1.25 V (dBc) | -98.5 | -95.5 | -95.9 |
+| spur | that spur at reltol 1e-3 and 1e-4, and resolved (1) or a bound (0) | -98.5, -98.5, 1.0 | -95.5, -95.5, 1.0 | -96.7, -95.9, 1.0 |
+| spur | static phase offset at the locked vctl (ps) | -0.7 | 1.2 | -0.7 |
+| cp | up and down current at the locked vctl (uA) | 144.9, 149.6 | 116.7, 118.1 | 178.7, 187.1 |
 | cp | up and down mismatch at vctl 0.45 and 1.25 V (%) | -0.1 to -6.4 | 1.5 to -7.2 | -0.4 to -6.3 |
 | dcc | duty cycle, integrator settled, worse of 0.22 and 0.1 V input (%) | 50.36 | 49.94 | 50.60 |
 | dcc | correction of a 56% input at 0.22 V and 0.1 V (%) | 0.68, 2.43 | 0.87, 6.12 | 1.27, -0.03 |
@@ -257,9 +257,9 @@ The reference spur of the IP is the whole loop's: -72.4, -71.1, -71.2 dBc at the
 | dividers | divide ratio, 0.1 to 2.1 GHz in | 16 | 16 | 16 |
 | dividers | supply power at 2 GHz in (mW) | 0.20 | 0.19 | 0.21 |
 | bias | pump reference (uA) | 15.1 | 12.0 | 18.7 |
-| bias | vinj (V) | 1.512 | 1.436 | 1.588 |
+| bias | vinj (V) | 1.456 | 1.434 | 1.458 |
 | bias | vmid (V) | 0.851 | 0.805 | 0.895 |
-| bias | supply power (mW) | 0.26 | 0.19 | 0.33 |
+| bias | supply power (mW) | 0.33 | 0.25 | 0.43 |
 | lpf | vctl to vmid from 0 V and from vdd, loaded by the vco and ilfd cells (us) | 1.69, 1.86 | 2.41, 2.64 | 1.16, 1.27 |
 
 ### Drawn ILFD core (extracted), on its own configuration
@@ -268,36 +268,36 @@ Area 32749 um2 (`ilfd.area_um2`), extracted wiring capacitance 1507 fF (`ilfd.wi
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| ILFD code chosen at 4.0 GHz, of the slip-free codes | 6 of 2 to 10 | 4 of 3 to 6 | 7 of 0 to 14 |  |
-| slip-free input range of that code, driven by the sine (GHz) | at least 3.644 to 4.450 (the high end is the search's bound) | 3.822 to 4.263 | at least 3.550 to 4.450 (both ends are the search's bound) | from at most 3.85 to at least 4.15 |
-| swing of that code at the low and high end of its range (V) | 0.071, 0.152 | 0.144, 0.230 | 0.097, 0.147 |  |
-| swing at 4.0 GHz, chosen code (V) | 0.281 | 0.333 | 0.169 |  |
+| ILFD code chosen at 4.0 GHz, of the slip-free codes | 6 of 2 to 10 | 4 of 3 to 6 | 7 of 0 to 15 |  |
+| slip-free input range of that code, driven by the sine (GHz) | at least 3.672 to 4.450 (the high end is the search's bound) | 3.831 to 4.263 | at least 3.550 to 4.450 (both ends are the search's bound) | from at most 3.85 to at least 4.15 |
+| swing of that code at the low and high end of its range (V) | 0.077, 0.108 | 0.180, 0.209 | 0.139, 0.245 |  |
+| swing at 4.0 GHz, chosen code (V) | 0.314 | 0.337 | 0.252 |  |
 
-Each injection device alone, from `make ilfd-single` on 8c1a768. It runs outside CI now (`make ilfd-single`).
+Each injection device alone, from `make ilfd-single` on ce5d957. It runs outside CI now (`make ilfd-single`).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | ILFD code chosen at 4.0 GHz | 6 | 4 | 7 |
-| slip-free input range with the tank device alone, the tap device's gate at vinj without drive, 0.1 GHz steps (GHz) | at least 3.700 to 4.300 (both ends are the search's bound) | 3.900 to 4.200 | at least 3.700 to 4.300 (both ends are the search's bound) |
-| the same with the tap device alone, the tank device's gate at vinj without drive (GHz) | 4.000 to 4.150 | 4.000 to 4.100 | at least 4.000 to 4.300 (the high end is the search's bound) |
-| swing at 4.0 GHz with the tank device alone and with the tap device alone (V) | 0.281, 0.212 | 0.331, 0.250 | 0.163, 0.075 |
+| slip-free input range with the tank device alone, the tap device's gate at vinj without drive, 0.1 GHz steps (GHz) | at least 3.750 to 4.300 (the high end is the search's bound) | 3.900 to 4.200 | at least 3.700 to 4.300 (both ends are the search's bound) |
+| the same with the tap device alone, the tank device's gate at vinj without drive (GHz) | 4.000 to 4.100 | 4.000 to 4.100 | does not lock at 4.0 GHz |
+| swing at 4.0 GHz with the tank device alone and with the tap device alone (V) | 0.316, 0.243 | 0.334, 0.249 | 0.261, 0.151 |
 
 ### The rows the extraction moves: schematic and extracted ILFD core
 
-Each cell gives the schematic figure (`make ilfd-schematic` on 8c1a768) and then the extracted one (the clean-clone CI run of 8c1a768 on eight cores).
+Each cell gives the schematic figure (`make ilfd-schematic` on ce5d957) and then the extracted one (the clean-clone CI run of ce5d957 on eight cores).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| slip-free codes at 4.0 GHz | 3 to 13; 1 to 10 | 4 to 8; 2 to 6 | 0 to 15; 0 to 15 |
-| ILFD code chosen | 8, 5 | 6, 4 | 7, 7 |
-| lowest input locked, chosen code (GHz) | 3.654, 3.706 | 3.820, 3.808 | 3.735, 3.717 |
-| highest input locked, chosen code (GHz) | 4.445, 4.416 | 4.315, 4.314 | 4.551, 4.520 |
-| ILFD output swing, peak each side (V) | 0.265, 0.265 | 0.243, 0.252 | 0.228, 0.218 |
-| ILFD supply power (mW) | 8.47, 8.17 | 6.49, 6.24 | 10.97, 10.56 |
-| swing of the chosen code at its range's low end (V) | 0.067, 0.081 | 0.126, 0.103 | 0.190, 0.193 |
-| swing of the chosen code at its range's high end (V) | 0.176, 0.234 | 0.115, 0.126 | 0.221, 0.169 |
-| VCO coverage, low end (GHz) | 3.600, 3.585 | 3.483, 3.468 | 3.730, 3.714 |
-| VCO coverage, high end (GHz) | 4.442, 4.413 | 4.340, 4.313 | 4.546, 4.516 |
+| slip-free codes at 4.0 GHz | 4 to 13; 1 to 11 | 4 to 8; 2 to 6 | 0 to 15; 0 to 15 |
+| ILFD code chosen | 8, 6 | 6, 4 | 7, 7 |
+| lowest input locked, chosen code (GHz) | 3.682, 3.672 | 3.820, 3.817 | 3.737, 3.720 |
+| highest input locked, chosen code (GHz) | 4.447, 4.418 | 4.324, 4.314 | 4.554, 4.523 |
+| ILFD output swing, peak each side (V) | 0.297, 0.302 | 0.247, 0.256 | 0.296, 0.305 |
+| ILFD supply power (mW) | 8.48, 8.17 | 6.49, 6.24 | 10.99, 10.59 |
+| swing of the chosen code at its range's low end (V) | 0.082, 0.088 | 0.123, 0.128 | 0.224, 0.254 |
+| swing of the chosen code at its range's high end (V) | 0.207, 0.206 | 0.101, 0.127 | 0.313, 0.271 |
+| VCO coverage, low end (GHz) | 3.602, 3.586 | 3.483, 3.468 | 3.733, 3.716 |
+| VCO coverage, high end (GHz) | 4.444, 4.414 | 4.340, 4.313 | 4.550, 4.519 |
 
 ### Drawn ILFD core: tank wiring resistance and current density
 
@@ -370,22 +370,22 @@ series resistance of the core's tank wiring: 0.272 ohm at code 12 (code 0 0.122,
 
 ### Random jitter by source at tt (estimate)
 
-The jitter bench estimates the random jitter at clk2g at tt in the clean-clone CI run of 8c1a768 on eight cores, from simulated sensitivities and device noise (ngspice has no periodic noise analysis and its devices are silent in a transient). The VCO's phase response comes from 20 kicks of 10 fC a node (vco_p, vco_n, the tail and ilfd_p) into the oscillating VCO with its real loads, against an unkicked copy in the same transient; the device noise from `.noise` with those nodes held at their voltages at 24 phases of the ILFD's cycle, every device's generator weighted by the phase response of the nodes it reaches. The pump, the filter, the varactors' gate bias and the DCC and buffer each have their own `.noise` run, and the loop model fitted at tt shapes each line. The reference is taken as noiseless.
+The jitter bench estimates the random jitter at clk2g at tt in the clean-clone CI run of ce5d957 on eight cores, from simulated sensitivities and device noise (ngspice has no periodic noise analysis and its devices are silent in a transient). The VCO's phase response comes from 20 kicks of 10 fC a node (vco_p, vco_n, the tail and ilfd_p) into the oscillating VCO with its real loads, against an unkicked copy in the same transient; the device noise from `.noise` with those nodes held at their voltages at 24 phases of the ILFD's cycle, every device's generator weighted by the phase response of the nodes it reaches. The pump, the filter, the varactors' gate bias and the DCC and buffer each have their own `.noise` run, and the loop model fitted at tt shapes each line. The reference is taken as noiseless.
 
 | source | rms jitter at clk2g (ps), estimate |
 |---|---|
-| VCO devices, white (pair, tail, coil, bank, varactor and its bias network) | 0.224 |
-| VCO devices, flicker | 0.725 |
-| bias (through the VCO's tail mirror and the pump's reference) | 0.474 |
-| pump current during the reset pulse | 0.222 |
-| filter R1 | 0.095 |
-| filter R3 | 0.057 |
+| VCO devices, white (pair, tail, coil, bank, varactor and its bias network) | 0.230 |
+| VCO devices, flicker | 0.755 |
+| bias (through the VCO's tail mirror and the pump's reference) | 0.361 |
+| pump current during the reset pulse | 0.220 |
+| filter R1 | 0.094 |
+| filter R3 | 0.056 |
 | ILFD (its phase against the VCO's, and its pull on the VCO) | 0.009 |
-| DCC, at the least ILFD swing of the three references | 0.352 |
-| output buffer, at the same swing | 0.013 |
-| total, 10 kHz to 50 MHz at clk2g | 0.993 |
+| DCC, at the least ILFD swing of the three references | 0.312 |
+| output buffer, at the same swing | 0.012 |
+| total, 10 kHz to 50 MHz at clk2g | 0.955 |
 
-The lines are shaped by the loop that small noise sees. Within 20 ps of lock the pump's charge a cycle rises as 160.4 uA times the error, against its 147.2 uA of current, so that loop is 1.61 MHz wide with 57.1 degrees of margin. Shaped by the linear loop of the average current the total is 1.048 ps. The largest single lines (ps): VCO tail flicker 0.725, VCO bias white 0.465, dcc edge 0.352, pump (pump current) 0.222, VCO tail white 0.209, filter R1 0.095. The free-running VCO's phase noise from its own devices is -96.8 dBc/Hz at 1 MHz from 4.0 GHz, mostly the tail current's low-frequency noise turned into frequency through the mean of the tail's phase response. The DCC's share is 0.352 ps at 122.5 MHz, 0.311 ps at 125 MHz, 0.295 ps at 127.5 MHz, at the ILFD's swing and slope in each reference's band. A second method injects seeded `trrandom` currents, sized from `.noise` of the tank at its common mode, into both tank nodes of the free-running oscillator and grows the timing error over 1 to 16 cycles. It runs outside CI (`make jitter-random`, which also halves the kick at vco_p to show the response is linear); in the clean-clone CI run of c140338 its phase diffusion differed from the one the phase responses give by 0.83 dB, and the half kick gave 0.5001 of the phase step. A 125 MHz crystal reference of -120 dBc/Hz at 1 kHz, -140 at 10 kHz, -150 at 100 kHz and -155 from 1 MHz, multiplied by 16 and low-passed by the loop, would add 0.070 ps rms (in quadrature). The edge noise of the PFD and the dividers is not estimated.
+The lines are shaped by the loop that small noise sees. Within 20 ps of lock the pump's charge a cycle rises as 160.1 uA times the error, against its 147.2 uA of current, so that loop is 1.57 MHz wide with 57.7 degrees of margin. Shaped by the linear loop of the average current the total is 1.000 ps. The largest single lines (ps): VCO tail flicker 0.755, VCO bias white 0.352, dcc edge 0.312, pump (pump current) 0.220, VCO tail white 0.216, filter R1 0.094. The free-running VCO's phase noise from its own devices is -96.9 dBc/Hz at 1 MHz from 4.0 GHz, mostly the tail current's low-frequency noise turned into frequency through the mean of the tail's phase response. The DCC's share is 0.312 ps at 122.5 MHz, 0.278 ps at 125 MHz, 0.265 ps at 127.5 MHz, at the ILFD's swing and slope in each reference's band. A second method injects seeded `trrandom` currents, sized from `.noise` of the tank at its common mode, into both tank nodes of the free-running oscillator and grows the timing error over 1 to 16 cycles. It runs outside CI (`make jitter-random`, which also halves the kick at vco_p to show the response is linear); in the clean-clone CI run of c140338 its phase diffusion differed from the one the phase responses give by 0.83 dB, and the half kick gave 0.5001 of the phase step. A 125 MHz crystal reference of -120 dBc/Hz at 1 kHz, -140 at 10 kHz, -150 at 100 kHz and -155 from 1 MHz, multiplied by 16 and low-passed by the loop, would add 0.069 ps rms (in quadrature). The edge noise of the PFD and the dividers is not estimated.
 
 ### Controller
 
@@ -410,17 +410,17 @@ The controller through the stock OpenROAD flow on sky130hd (`flow` bench), route
 
 - The first two tables hold model figures, fitted at each corner to block runs with the extracted ILFD core (the second with the controller in Icarus); the others are simulations, of the extracted ILFD core and the other blocks' schematics, except the agreement row, which compares the model with the transistor loop.
 - Extraction moved the ILFD's slip-free run at 4.0 GHz down by two codes (1 to 9 at tt, 1 to 5 at ss and 0 to 14 at ff, `signoff sim` of the ilfd bench on the tree of 844727f) and the VCO's bands down by about 20 MHz at tt (band 6 at vmid 3.982 GHz against 4.002, `signoff sim` of the vco bench with the re-centred ILFD and the former VCO MIMs). Magic puts 63.5 fF across a lone 26.83 um MIM unit on top of the kit's MIM model (4.4%, met4 over met3), which is most of the ILFD's shift. The ILFD's fixed MIM went from two halves of 17.6 um to 16.3 um and the VCO's fixed MIMs from 21.67 to 21.42 um, which put both back where the schematic had them then. The redrawn core's wider trunks and MIM straps add wiring capacitance again (1507 fF extracted against 1225 fF), so the table above, which sets the schematic run of 15d89a9 (`make ilfd-schematic`) beside the CI run's extracted core, shows the extracted run two to three codes lower.
-- At ss the low end of the chosen code's range, 3.808 GHz, locks with 0.104 V of swing against the dcc's least input of 0.100 V, and 3.800 GHz slips with 0.038 V; the high end there is the VCO's reach (4.264 GHz). The range search bisects to 10 MHz.
-- `loop_bandwidth_tt` reads the model's Kvco at the lock vctl from a tuning curve of three points (0.65, 0.85 and 1.05 V) joined by straight lines, so Kvco jumps from 141.5 to 169 MHz/V across 0.85 V in the CI run. Band 6 locks 125 MHz at 0.813 V, just under it. A parabola through the same points gives about 150 MHz/V there, and a bandwidth that scaled with Kvco would be near 1.59 MHz, so the row's margin at tt is about 4 % rather than the 9 % the table shows.
-- The `model` bench fits only what the loop gain needs, for the band that band search keeps at each reference. At ff the 122.5 MHz reference keeps band 10, which locks near 0.66 V where Kvco is about 79 MHz/V, so its bandwidth is the lowest of the table.
+- At ss the low end of the chosen code's range, 3.817 GHz, locks with 0.128 V of swing against the dcc's least input of 0.100 V, and 3.808 GHz holds without slips at 0.095 V, under it, so the end is a swing edge; the high end there is the VCO's reach (4.315 GHz, band 0 at 1.25 V). The range search bisects to 10 MHz.
+- `loop_bandwidth_tt` reads the model's Kvco at the lock vctl from a tuning curve of three points (0.65, 0.85 and 1.05 V) joined by straight lines, so Kvco jumps from 141.5 to 169 MHz/V across 0.85 V in the CI run. Band 6 locks 125 MHz at 0.804 V, just under it. A parabola through the same points gives about 149 MHz/V there, and a bandwidth that scaled with Kvco would be near 1.65 MHz, the row's upper limit, so the row's margin at tt is about nil rather than the 5 % the table shows.
+- The `model` bench fits only what the loop gain needs, for the band that band search keeps at each reference. At ff the 122.5 MHz reference keeps band 11, which locks at 1.00 V where Kvco is 132 MHz/V, so its bandwidth (1.565 MHz) is the lowest of the table.
 - The `coldstart` bench fits what calibration needs. The ILFD windows come from the lock edges of the code that the trim keeps, bisected with the ilfd bench's judge and scaled to the other codes by the bank's measured free-running curve, and each band's 61 ns run at vmid with the ILFD at the reset offset, started from 200 mV as the ilfd bench's trials are, corrects them. The hold resistance, both window thresholds and the start time are measured at the corner too.
 - At ss the ILFD at the reset offset of 0 does not lock in VCO bands 9 to 15 (3.77 to 3.51 GHz at vmid), because its step of about 85 MHz of input a code runs ahead of the VCO's 41 to 45 MHz there. The bands that the three cold starts keep at ss (6, 4 and 3) lock, and every cold start locks, so calibration is not affected, but the row `ilfd_reset_offset` is missed at ss. At tt and ff every band locks at the reset offset. The band runs used to start from rest, and then band 15 at tt and band 12 at ff, still building in the judged window, were called unlocked; band search passes through band 12 at ff, and the cold starts at 122.5 and 125 MHz failed there on the fitted plant (the design failures' note "Cold starts lost at ff after the VCO trim"). Band search and the trim step the codes of tanks that run from the end of the controller's START state, so the runs now start as the ilfd bench's trials do; the start from rest is the start run's.
 - The capture range ends at tt where the kept band is beyond the VCO's reach at both ends (`fail_reach`). At ss it ends low where band search meets the bands in which the ILFD at the reset offset does not lock (`fail_fb`, the bands of `ilfd_reset_offset`), and at ss and ff it ends high where the trim finds no quiet ILFD code on the fitted windows (`fail_ilfd`), which scale one code's measured window by the bank's curve. The specification's 122.5 to 127.5 MHz lies inside at every corner. The ff high end read 127.875 MHz on the fit of the CI run of 817667e, which measured a third ILFD code at ff, and 135.875 MHz on this run's fit of two codes: it rests on the scaled windows of the codes above the measured one, which the pending key `coldstart_window_at_reach` describes, so the ff figure is the fitted plant's, not a measured window's.
-- The whole-loop run holds 90 reference cycles: the slowest settling under 25 ps (cycle 69 at ff in the loop runs of 8cbedbf), 5 cycles of margin and the 16 judged cycles. When a closed run stalls at its first reference edge, it runs again with the reference train 1 ps later and then 1 ps earlier.
+- The whole-loop run holds 146, 118 and 148 reference cycles at tt, ss and ff: each corner's settling under 25 ps (cycles 121, 93 and 123 in the clean-clone CI run of 9cb3a9c) and four cycles more, 5 cycles of margin and the 16 judged cycles. When a closed run stalls at its first reference edge, it runs again with the reference train 1 ps later and then 1 ps earlier.
 - An ILFD range end written "at least" is where the bench's search stopped (3.55 to 4.45 GHz, or the VCO's reach), not a lock edge.
-- Each injection device alone is run in the `core` mode of `escort_ilfd`, on the extracted core driven by the sine at the VCO's least swing, with the other's gate kept at vinj through its resistor and its coupling MIM's input plate on vss, so the other device keeps its triode load and loses only its drive; each end is searched in 0.1 GHz steps, since no row reads them. At ss the tank device alone holds 3.85 to 4.20 GHz (3.80 and 4.30 GHz slip) and the tap device alone 4.00 to 4.10 GHz (3.90 and 4.20 GHz slip), where both hold 3.825 to 4.263 GHz. At the least drive the tank device carries the range, and the 0.1 GHz searches do not resolve what the tap device adds: both ends with both devices lie inside the tank device's own brackets (locked at 3.85, slipping at 3.80 GHz; locked at 4.20, slipping at 4.30 GHz), so at the low end, where `ilfd_lock_low` is set, the tap device adds at most 25 MHz over the tank device's last locked point, which sits on the row's 3.85 GHz. At tt the tank device alone holds 3.70 to 4.30 GHz (both its search's bounds) and the tap device alone 4.00 to 4.15 GHz; at ff the tank device alone reaches both bounds and the tap device alone 4.00 to at least 4.30 GHz, with 0.075 V of swing at 4.0 GHz against 0.169 V with both. Driven by the VCO in the full ilfd bench of the CI run of the code of 7d81ecd, the second injection moved the low end at ss by 92 MHz (tank device alone 3.900 to 4.226 GHz, tap device alone 3.977 to 4.100 GHz, both 3.808 GHz to at least 4.264 GHz), and at tt the tap device alone did not lock at 4.0 GHz.
-- One code past each end of the slip-free run the ILFD does not lock: at tt code 0 keeps 1.4 mV of swing while the first divider toggles (3425 slips per us counted) and code 11 holds its phase at 53 mV, under the dcc's 60 mV there; at ss code 1 stops and code 7 slips 2000 times a us at 14 mV. At ff the run fills the bank. No slow slipping was seen.
-- The pump current moves from 125 uA at ss through 157 uA at tt to 195 uA at ff with the Vgs/R reference, while Icp times R1 moves much less, because R1 and the reference resistor are the same res_high_po unit.
+- Each injection device alone is run in the `core` mode of `escort_ilfd`, on the extracted core driven by the sine at the VCO's least swing, with the other's gate kept at vinj through its resistor and its coupling MIM's input plate on vss, so the other device keeps its triode load and loses only its drive; each end is searched in 0.1 GHz steps, since no row reads them. At ss the tank device alone holds 3.90 to 4.20 GHz (3.80 and 4.30 GHz slip) and the tap device alone 4.00 to 4.10 GHz (3.90 and 4.20 GHz slip), where both hold 3.831 to 4.263 GHz. At the least drive the tank device carries the range, and the 0.1 GHz searches do not resolve what the tap device adds: both ends with both devices lie inside the tank device's own brackets (locked at 3.90, slipping at 3.80 GHz; locked at 4.20, slipping at 4.30 GHz). At tt the tank device alone holds 3.75 to at least 4.30 GHz and the tap device alone 4.00 to 4.10 GHz; at ff the tank device alone reaches both bounds of its search, and the tap device alone does not lock at 4.0 GHz, with 0.151 V of swing there against 0.252 V with both (`make ilfd-single` on ce5d957). Driven by the VCO in the full ilfd bench of the CI run of the code of 7d81ecd, the second injection moved the low end at ss by 92 MHz (tank device alone 3.900 to 4.226 GHz, tap device alone 3.977 to 4.100 GHz, both 3.808 GHz to at least 4.264 GHz), and at tt the tap device alone did not lock at 4.0 GHz.
+- One code past each end of the slip-free run the ILFD does not lock: at tt code 0 keeps 0.8 mV of swing and code 12 0.4 mV while the first divider toggles (3925 slips per us counted at each); at ss code 1 stops and code 7 holds its phase at 11 mV, under the dcc's 100 mV there. At ff the run fills the bank. No slow slipping was seen.
+- The pump current moves from 117 uA at ss through 147 uA at tt to 183 uA at ff (the loop bench's mean of up and down), while Icp times R1 moves much less, because R1 and the reference resistor are the same res_high_po unit.
 
 ## ILFD code stepped past its run in the locked loop
 
@@ -539,8 +539,8 @@ Every `ilfd` row holds at each of these corners but `ilfd_run_inside_low` with t
 
 ## Known misses
 
-- The thinnest cold-start margin is at 122.5 MHz at tt: 22.11 us against the 24 us of the own row `lock_time_margin` and the 30 us of `lock_time` (the cold start table above).
-- At ss the model's loop near lock is 6.4 % wider than the loop the lock step measures on transistors (row `near_lock_agreement`, met within its 10 %): the charge table's slope near zero times the VCO's small-step gain is 7.6 % above the gain the lock step fits there, which no run has yet explained (review Y1).
+- The thinnest cold-start margin is at 122.5 MHz at ss: 20.22 us against the 24 us of the own row `lock_time_margin` and the 30 us of `lock_time` (the cold start table above).
+- At ss the model's loop near lock is 5.8 % wider than the loop the lock step measures on transistors (row `near_lock_agreement`, met within its 10 %): the charge table's slope near zero times the VCO's small-step gain is 6.7 % above the gain the lock step fits there, which no run has yet explained (review Y1).
 - At fast and hot and at ss with the passives low, `win_narrow` flags a 100 ps error (the crossing corners above).
 - At ff every ILFD code is slip-free at 4.0 GHz, so the run is cut by both ends of the bank (rows `ilfd_run_inside_low` and `ilfd_run_inside_high`). The chosen code then sits in the middle of the bank, and its range still covers 3.85 to 4.15 GHz.
 - At ss the ILFD does not lock at the reset offset in VCO bands 9 to 15 (row `ilfd_reset_offset`), as the notes above explain.
@@ -548,17 +548,17 @@ Every `ilfd` row holds at each of these corners but `ilfd_run_inside_low` with t
 - At slow and cold the DCC does not toggle divclk from its 0.1 V input and needs about 0.23 V with its corrector held, and the spur bench's offset search stops (see the crossing corners).
 - The random jitter is an estimate from simulated sensitivities and device noise; the edge noise of the PFD and the dividers is not in it.
 - The computed wiring resistance in the coil model leaves out part of the core's loss: at ss the core extracted with resistance swings 8 % less near 4.0 GHz and 19 % less at 3.84 GHz than the capacitance-only core with that resistance, which every CI bench runs (`make ilfd-rc`, above).
-- The clean-clone CI run took more than the 45 minutes aimed at (see the README's run-time table): the jitter bench and the model runs that the loop, model and jitter benches now make run late in the pool.
+- The clean-clone CI run counted 194.5 CPU-minutes, 4.5 over the 190 aimed at for a machine of two cores (see the README's run-time table); no two-core run of this tree was made.
 
-<!-- budget: written by doc/datasheet.py from the clean-clone CI run of 8c1a768 on eight cores -->
+<!-- budget: written by doc/datasheet.py from the clean-clone CI run of ce5d957 on eight cores -->
 
 ## Power by block
 
-`doc/power.py` (`make power`, outside CI) runs the loop bench's whole transistor loop at tt once more with every block of `escort_top` on its own supply source: the header and netlists of the `loop` bench of the clean-clone CI run of ce466f1 at tt, its preset (VCO band 6, ILFD code 5, vctl 0.8287 V) and its 90 closed reference cycles, each supply averaged over the last 16 as the bench's `power_mw` is (lock error 7.0 ps there). Schematics, with the extracted ILFD core. The block benches' own figures of the clean-clone CI run of 8c1a768 on eight cores are set beside them; each runs its block alone at its own operating point. The bias row includes the reference currents that the bias sends to the pump and the VCO.
+`doc/power.py` (`make power`, outside CI) runs the loop bench's whole transistor loop at tt once more with every block of `escort_top` on its own supply source: the header and netlists of the `loop` bench of the clean-clone CI run of ce466f1 at tt, its preset (VCO band 6, ILFD code 5, vctl 0.8287 V) and its 90 closed reference cycles, each supply averaged over the last 16 as the bench's `power_mw` is (lock error 7.0 ps there). Schematics, with the extracted ILFD core. The block benches' own figures of the clean-clone CI run of ce5d957 on eight cores are set beside them; each runs its block alone at its own operating point. The bias row includes the reference currents that the bias sends to the pump and the VCO.
 
 | block | in the locked loop (mW) | block bench at tt (mW) |
 |---|---|---|
-| bias | 0.258 | 0.26 (`hold`) |
+| bias | 0.258 | 0.33 (`hold`) |
 | pfd | 0.072 | no bench prints it |
 | cp | 0.452 | no bench prints it |
 | lpf | 0.000 | no bench prints it |
@@ -569,15 +569,15 @@ Every `ilfd` row holds at each of these corners but `ilfd_run_inside_low` with t
 | controller input loads on win, win_narrow and fb | 0.000 |  |
 | sum | 19.090 |  |
 
-The blocks add up to 19.090 mW against the 19.091 mW of that run's whole loop (`loop.power_mw`), 0.001 mW (0.003 %) less, so the split run repeats its operating point. In the clean-clone CI run of 8c1a768 on eight cores the whole loop draws 19.373 mW (row `power`). The blocks that a bench also prints (bias, vco, ilfd, dcc, dividers) draw 18.57 mW in the loop against 18.92 mW on their own benches, and the pfd, cp and lpf, which no bench prints, draw 0.52 mW. The controller is not in the transistor deck; the flow puts it at 2.20 mW at tt with a 125 MHz reference and its default activity (`flow` bench).
+The blocks add up to 19.090 mW against the 19.091 mW of that run's whole loop (`loop.power_mw`), 0.001 mW (0.003 %) less, so the split run repeats its operating point. In the clean-clone CI run of ce5d957 on eight cores the whole loop draws 19.450 mW (row `power`). The blocks that a bench also prints (bias, vco, ilfd, dcc, dividers) draw 18.57 mW in the loop against 19.00 mW on their own benches, and the pfd, cp and lpf, which no bench prints, draw 0.52 mW. The controller is not in the transistor deck; the flow puts it at 2.20 mW at tt with a 125 MHz reference and its default activity (`flow` bench).
 
 ## Area
 
-The ILFD core is drawn (`ilfd.area_um2` of `escort_ilfd` in the clean-clone CI run of 8c1a768 on eight cores) and the controller's standard-cell area comes from the stock OpenROAD flow (`flow` bench of the same run). Every other block is estimated by `doc/area.py` from the netlists of the clean-clone CI run of 8c1a768 on eight cores: a MOSFET counts its gate (w times l) and its drain and source areas, a MIM and a resistor their w times l, each times its multiplier, and the sum takes a layout factor of 1.3 on MIMs (plate spacing and straps) and 4 on transistors and resistors (guard rings, taps and local wiring). The same rule on the ILFD core's own schematic gives 8509 um2, against 32749 um2 drawn, because its tank trunks and mirrored floor plan take most of the core, so the VCO, an LC tank laid out the same way, takes the drawn core's ratio instead. Coils count their square outline, without a keep-out ring; the wiring between blocks and the pads are left out.
+The ILFD core is drawn (`ilfd.area_um2` of `escort_ilfd` in the clean-clone CI run of ce5d957 on eight cores) and the controller's standard-cell area comes from the stock OpenROAD flow (`flow` bench of the same run). Every other block is estimated by `doc/area.py` from the netlists of the clean-clone CI run of ce5d957 on eight cores: a MOSFET counts its gate (w times l) and its drain and source areas, a MIM and a resistor their w times l, each times its multiplier, and the sum takes a layout factor of 1.3 on MIMs (plate spacing and straps) and 4 on transistors and resistors (guard rings, taps and local wiring). The same rule on the ILFD core's own schematic gives 8509 um2, against 32749 um2 drawn, because its tank trunks and mirrored floor plan take most of the core, so the VCO, an LC tank laid out the same way, takes the drawn core's ratio instead. Coils count their square outline, without a keep-out ring; the wiring between blocks and the pads are left out.
 
 | block | area (um2) | source | how |
 |---|---|---|---|
-| bias | 13626 | estimated | 1350 um2 of MIM times 1.3, 2968 um2 of transistors and resistors times 4 |
+| bias | 19221 | estimated | 1350 um2 of MIM times 1.3, 4366 um2 of transistors and resistors times 4 |
 | pfd | 616 | estimated | 0 um2 of MIM times 1.3, 154 um2 of transistors and resistors times 4 |
 | cp | 4259 | estimated | 1024 um2 of MIM times 1.3, 732 um2 of transistors and resistors times 4 |
 | lpf | 22400 | estimated | 16797 um2 of MIM times 1.3, 141 um2 of transistors and resistors times 4 |
@@ -589,11 +589,11 @@ The ILFD core is drawn (`ilfd.area_um2` of `escort_ilfd` in the clean-clone CI r
 | div2_tspc (x2) | 80 | estimated | 0 um2 of MIM times 1.3, 10 um2 of transistors and resistors times 4 |
 | div4_static | 77 | estimated | 0 um2 of MIM times 1.3, 19 um2 of transistors and resistors times 4 |
 | escort_ctrl | 23863 | from the flow | standard-cell area, without fill and tap cells; the flow's die is 248.56 by 248.56 um (61785 um2) |
-| total | 345663 |  | 140863 um2 without the two coils |
+| total | 351257 |  | 146457 um2 without the two coils |
 
 ## Plots
 
-Every plot is drawn by `doc/plots.py` from the clean-clone CI run of 8c1a768 on eight cores, ngspice-45 with sky130A, except the layout.
+Every plot is drawn by `doc/plots.py` from the clean-clone CI run of ce5d957 on eight cores, ngspice-45 with sky130A, except the layout.
 
 - VCO tuning. Every band at vctl 0.45, 0.85 and 1.25 V at each corner (points), VCO schematic loaded by the extracted ILFD core (`vco` bench), with the `coldstart` bench's fitted curves (model, lines). The shaded band is 3.92 to 4.08 GHz, and the grey span the pump's 0.45 to 1.25 V.
 
