@@ -65,7 +65,8 @@ XRD19 dtap16 vss vss sky130_fd_pr__res_high_po w=1.41 l=63.93 $ divider unit
 * offsets ngate's fall with heat: vref holds within about 2 % over process, supply and temperature,
 * and moves about 5 % where the resistor corner runs against the transistors'. A PMOS follower
 * drives vinj from vref: the VCO's common mode moves the injection MIMs' charge onto vinj whenever
-* its swing changes, and the follower's few kohm return it with a time constant near 12 ns.
+* its swing changes, and the follower's few kohm return it with a time constant near 12 ns (11.8 ns
+* at ff, 1.89 V and 125 C, at 5 ps and at 2.5 ps alike, where vinj then holds 1.4563 V in both).
 XM15 vref pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=6 m=6 $ 6 units of twice the core's length, about 10 uA, the level shift's 2 uA of it not through the resistors; the length cuts drain-induced barrier lowering, so vref moves about 0.08 V a volt of supply
 XRI1 vref rinj1 vss sky130_fd_pr__res_high_po w=1.41 l=63.93 $ 11 core units, 165 kohm: vinj 1.43 to 1.46 V at tt, ss, ff and the crossings of supply and temperature, 1.36 to 1.52 V with the passives against the transistors
 XRI2 rinj1 rinj2 vss sky130_fd_pr__res_high_po w=1.41 l=63.93 $ core unit

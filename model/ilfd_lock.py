@@ -9,14 +9,6 @@ DRIFT_LIMIT = 0.02  # input periods over the window
 STOP_SWING_V = 0.005  # an output under this with a still divider has stopped
 STILL_NS = 20  # the divider must be still over this end of the window
 
-def clocked_periods(in_edges, out_edges):
-    """Input edges inside the span of the output edges; a divider that clocks twice and stops spans
-    less than one of its periods, and its edges hold no slip count."""
-    if len(out_edges) < 2:
-        return 0
-    return int(np.count_nonzero((in_edges >= out_edges[0]) & (in_edges <= out_edges[-1])))
-
-
 # DCC'S LEAST INPUT
 SWING_HIGH_V = 0.32
 SWING_STEPS = 5  # 0.32 V over 2**5, so 10 mV
@@ -123,6 +115,14 @@ def outside(result):
     slips = max(counts)
     return {"word": "slips" if slips else "holds", "swing": result["swing"],
             "slips_per_us": slips / (WINDOW_NS * 1e-3), "divider_runs": divider_runs}
+
+
+def clocked_periods(in_edges, out_edges):
+    """Input edges inside the span of the output edges; a divider that clocks twice and stops spans
+    less than one of its periods, and its edges hold no slip count."""
+    if len(out_edges) < 2:
+        return 0
+    return int(np.count_nonzero((in_edges >= out_edges[0]) & (in_edges <= out_edges[-1])))
 
 
 # DCC'S LEAST INPUT

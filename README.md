@@ -234,7 +234,7 @@ The `loop` bench finds its presets as the controller would: the band nearest 4.0
 
 Each bench runs on one thread at each corner, and signoff runs as many of them side by side as there are cores, starting them in the order of the rows; `make test` runs the two configurations at once, so their pools share the cores. The loop, model and jitter benches start some block runs of their own side by side, a quarter of the cores they may use at the most (`side_by_side` in `model/spice.py`), so on two cores they run them one after another. `.ci/run` prints the CPU time of everything it ran (user plus system, from the shell's own count) and, from `.ci/cpu_by_bench.py`, which samples `/proc` once a second beside the tests, the CPU-minutes of each bench run and fault. The sampler misses processes shorter than a second, so its sum is a little under the shell's, and the flow's tools, which work in the installed flow's folder, count under "other".
 
-The CPU-minutes below are the sampler's for the clean-clone CI run of ce5d957 on all eight cores alone (empty HOME), which passed in 29.8 minutes and 194.5 CPU-minutes (the sampler 187.1), and the time-out is each bench's own limit a run. That is 4.5 CPU-minutes over the 190 aimed at. The runs of this machine vary: the clean-clone CI runs of 7e62a8c, 4e76ae7 and 33f0d83 counted 231.2, 188.4 and 177.0 CPU-minutes on the same eight cores (36.3, 29.6 and 28.2 minutes), and those of 8c1a768, af70582 and 9cb3a9c 194.3, 231.7 and 193.5 (30.7, 35.3 and 30.3 minutes). Each corner's loop run ends after its own settling in place of the slowest corner's, so the ss run holds 118 cycles in place of 148 (the loop bench at ss counted 14.1 CPU-minutes in the run of ce5d957, against 12.5 for its 97 cycles in the run of 9cb3a9c). No two-core run of this tree has been made, so the 110 minutes aimed at for a machine of two cores are not shown for it; at two cores' share of 194.5 CPU-minutes it would need about 100 minutes.
+The CPU-minutes below are the sampler's for the clean-clone CI run of ce5d957 on all eight cores alone (empty HOME), which passed in 29.8 minutes and 194.5 CPU-minutes (the sampler 187.1), and the time-out is each bench's own limit a run. That is 4.5 CPU-minutes over the 190 aimed at. The runs of this machine vary: the clean-clone CI runs of 7e62a8c, 4e76ae7 and 33f0d83 counted 231.2, 188.4 and 177.0 CPU-minutes on the same eight cores (36.3, 29.6 and 28.2 minutes), and those of 8c1a768, af70582 and 9cb3a9c 194.3, 231.7 and 193.5 (30.7, 35.3 and 30.3 minutes), and that of 576cbf3, whose circuits and benches are those of ce5d957, 176.1 (27.8 minutes). Each corner's loop run ends after its own settling in place of the slowest corner's, so the ss run holds 118 cycles in place of 148 (the loop bench at ss counted 14.1 CPU-minutes in the run of ce5d957, against 12.5 for its 97 cycles in the run of 9cb3a9c). No two-core run of this tree has been made, so the 110 minutes aimed at for a machine of two cores are not shown for it; at two cores' share of 194.5 CPU-minutes it would need about 100 minutes.
 
 | bench | kind | what it runs | tt | ss | ff | time-out |
 |---|---|---|---|---|---|---|
