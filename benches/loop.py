@@ -575,8 +575,9 @@ def cycles_figures(corner):
 
     counts, signs = [], []
     for label, preset_error in (("ahead", CYCLES_ERROR), ("behind", -CYCLES_ERROR)):
-        run = closed_loop(corner, preset, f"cycles_{label}", preset_error, CYCLES * PERIOD, CYCLES_VECTORS,
-                          CYCLES_MINUTES)
+        # the reference edge starts REF_MIDPOINT before it crosses mid-rail, where the error is read
+        run = closed_loop(corner, preset, f"cycles_{label}", preset_error - REF_MIDPOINT, CYCLES * PERIOD,
+                          CYCLES_VECTORS, CYCLES_MINUTES)
         t = run.t
         vco = run.waves["v(x1.vco_p)"] - run.waves["v(x1.vco_n)"]
         parked = (t > run.close - 8e-9) & (t < run.close)

@@ -195,6 +195,39 @@ def test_closed_loop_fails_after_every_nudge(monkeypatch):
     assert len(calls) == len(run.REFERENCE_NUDGES)
 
 
+def test_reference_edge_reaches_mid_rail_at_ref_midpoint(monkeypatch):
+    import loop as run
+
+    monkeypatch.setattr(run, "initial_conditions", lambda corner, vctl: ("", []))
+    deck = run.loop_deck(PARKED_CORNER, 6, 6, 0.8, first_ref=50e-9, close=50.3e-9)
+    words = next(line for line in deck.splitlines() if line.startswith("vref ")).split()
+    rise = float(words[6].removesuffix("p")) * 1e-12
+    assert run.REF_MIDPOINT == pytest.approx(rise / 2)
+
+
+def test_cycles_runs_start_cycles_error_either_side_at_mid_rail(monkeypatch):
+    """The error is read where the reference crosses mid-rail, REF_MIDPOINT after its edge starts."""
+    import loop as run
+
+    aimed = []
+
+    def closed_loop(corner, preset, name, preset_error, settle_time, vectors, minutes):
+        aimed.append(-(preset_error + run.REF_MIDPOINT))
+        t = np.arange(0.0, 140e-9, 12.5e-12)
+        vco = np.sin(2 * np.pi * 4e9 * t + 0.1)
+        fb = measure.edge_times(t, vco, 0.0)[::32]
+        close = 50e-9
+        ref = fb[fb > close][:10]
+        return run.ClosedLoop(t, {"v(x1.vco_p)": vco / 2, "v(x1.vco_n)": -vco / 2}, close, ref, fb,
+                              np.full(10, aimed[-1]))
+
+    monkeypatch.setattr(run, "presets", lambda corner, from_reset: parked_preset(run, run.OPTIONS))
+    monkeypatch.setattr(run, "describe", lambda corner, preset: None)
+    monkeypatch.setattr(run, "closed_loop", closed_loop)
+    run.cycles_figures(PARKED_CORNER)
+    assert aimed == pytest.approx([-run.CYCLES_ERROR, run.CYCLES_ERROR])
+
+
 # ILFD CODE OF THE PRESETS
 
 def verdicts(locked_codes, calls):

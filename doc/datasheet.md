@@ -527,7 +527,7 @@ With the pump reference trimmed from 16 to about 15.2 uA, `signoff sim crossings
 | pfd: charge slope over 10, 20 and 50 ps against the slope across 600 ps | 1.043, 1.052, 1.056 | 1.152, 1.150, 1.103 | 1.131, 1.129, 1.094 | 1.128, 1.120, 1.058 |
 | pfd: win_narrow at 100 ps (1 set) | 0 | 1 | 1 | 0 |
 
-Commit 7961aa2 takes vinj from the bias core through a PMOS follower in place of a tap of a supply divider, and adds the crossing corner `fast_high_supply_hot` (ff, 1.89 V, 125 C, res and cap low). The divider tap rose with the supply while the tank's common mode did not: on af70582 the `ilfd` bench at that corner finds no code locked at 4.0 GHz, every code's tank swinging at most 1 mV at 125 C and at most 13 mV at 85 C (`--at temp=85`). The `ilfd` bench was run at every crossing corner, and at `fast_high_supply_hot` at 85 C too, by `signoff sim crossings/escort.toml ilfd` on the cells of 7961aa2, schematic with the extracted ILFD core. Each cell gives the slip-free input range of the chosen code, the swing at its two ends, the slip-free codes at 4.0 GHz, and the DCC's least input that the bench measured there and judged with. The other benches were not run at `fast_high_supply_hot`, nor again at the other crossings after that change.
+Commit 7961aa2 takes vinj from the bias core through a PMOS follower in place of a tap of a supply divider, and adds the crossing corner `fast_high_supply_hot` (ff, 1.89 V, 125 C, res and cap low). The divider tap rose with the supply while the tank's common mode did not: on af70582 the `ilfd` bench at that corner finds no code locked at 4.0 GHz, every code's tank swinging at most 1 mV at 125 C and at most 13 mV at 85 C (`--at temp=85`). The `ilfd` bench was run at every crossing corner, and at `fast_high_supply_hot` at 85 C too, by `signoff sim crossings/escort.toml ilfd` on the cells of 7961aa2, schematic with the extracted ILFD core. Each cell gives the slip-free input range of the chosen code, the swing at its two ends, the slip-free codes at 4.0 GHz, and the DCC's least input that the bench measured there and judged with.
 
 | figure | slow and cold | fast and hot | ss, passives low | ff, passives high | ff, 1.89 V, 125 C | ff, 1.89 V, 85 C |
 |---|---|---|---|---|---|---|
@@ -536,6 +536,21 @@ Commit 7961aa2 takes vinj from the bias core through a PMOS follower in place of
 | ilfd: the same on af70582 | not run | not run | not run | not run | no code locked at 4.0 GHz, swing at most 1 mV | no code locked at 4.0 GHz, swing at most 13 mV |
 
 Every `ilfd` row holds at each of these corners but `ilfd_run_inside_low` with the passives high at ff, where the run is open at the bank's low end as at ff (pending `ilfd_fast_passives_high`). At ff, 1.89 V and 125 C both ends of the chosen code's range are swing edges at the DCC's least input (30 and 36 mV against 30 mV), 32 MHz below 3.85 GHz and 0.24 GHz above 4.15 GHz.
+
+On the cells of b9efdf9 the other benches of `make crossings` were run at `fast_high_supply_hot` by `signoff sim crossings/escort.toml BENCH --corner fast_high_supply_hot`, and `hold` at the four other crossing corners, schematic with the extracted ILFD core. Every row of those benches holds there but `lock_cycles_sign` at `fast_high_supply_hot`, which read 0: the `cycles` bench started its runs at -150 and +50 ps in place of 100 ps either side (its reference edge's 100 ps rise, design failure notes), and from +50 ps the VCO moved 0.37 MHz over the last five cycles, under the 0.5 MHz that counts as a correction. With the start mended, `cycles` was run at the five crossing corners (and at tt, ss and ff by `signoff sim signoff/escort.toml cycles`) on the working tree after b9efdf9 with that change alone. At ff with the passives high the run from fb 100 ps ahead corrects slowly: its error grows from -99.2 to -102.6 ps over five cycles and is back at -97.3 ps by the tenth, the VCO 1.0 MHz below its parked frequency over the last five, against 40.7 to 61.3 ps of correction by the tenth cycle from the same start at the other crossing corners. The spur, settle and cycles benches at the four other crossing corners, and the pfd, divider, dcc and vco benches there, were not run again after 7961aa2.
+
+| figure | slow and cold | fast and hot | ss, passives low | ff, passives high | ff, 1.89 V, 125 C |
+|---|---|---|---|---|---|
+| pfd: reset pulse, pump static offset (ps) | not run | not run | not run | not run | 88.2, 0.7 |
+| pfd: charge slope over 10, 20 and 50 ps against the slope across 600 ps | not run | not run | not run | not run | 1.181, 1.164, 1.109 |
+| divider: ratio | not run | not run | not run | not run | 16 |
+| hold: vctl to vmid, worse of both starts (us); vinj (V) | 3.94; 1.450 | 1.56; 1.436 | 1.62; 1.519 | 2.08; 1.364 | 1.56; 1.456 |
+| dcc: duty cycle (%) | not run | not run | not run | not run | 49.87 |
+| vco: coverage (GHz), overlap (% of step) | not run | not run | not run | not run | 3.741 to 4.556, 160.2 |
+| spur: reference spur (dBc) | not run | not run | not run | not run | -93.4 |
+| settle: phase error over the last 16 cycles (ps) | not run | not run | not run | not run | 1.2 |
+| cycles: wrong feedback periods, correction sign, on b9efdf9 | not run | not run | not run | not run | 0, 0 |
+| cycles: the same, the start mended | 0, 1 | 0, 1 | 0, 1 | 0, 1 | 0, 1 |
 
 ## Known misses
 

@@ -38,6 +38,7 @@ Each note gives what went wrong, its cause and the fix. Figures are from schemat
 - **Model's loop near lock wider than the lock step at ss.** At ss the loop bench's lock step fitted 0.98 times the average pump current and 1.764 MHz, where the model's loop near lock, on the charge table's slope within 20 ps of zero, read 1.951 MHz: `near_lock_agreement` 10.6 % against 10 (1.0 and 3.3 % at tt and ff, clean-clone CI run of 7e62a8c). Three things were tried, each in `signoff sim signoff/escort.toml loop` at every corner. First, the charge table with fb's edges as the divider drives them (10 to 90 % in 260 to 304 ps rising and 125 to 222 ps falling, read from the loop run itself) in place of 100 ps source edges: the slope near zero moved by only 0.4 to 1.5 % (charge decks alone), so the steeper charge is not from the edges; kept, because those are the edges the pump sees. Second, the tuning curve's own slope at the lock from tuning runs 20 mV either side of it: 150.4, 184.6 and 144.1 MHz/V at tt, ss and ff and 6.87, 10.34 and 4.89 %, worse, because each 14 ns tuning run reads a VCO still warming up (6.8 MHz to come with 25 ns at tt), which over 40 mV leaves the slope several per cent off; taken out again. The cause was the VCO gain: the model took Kvco from the 0.2 V grid segment around the lock, 187.0 MHz/V at ss, where the VCO's 40 mV vctl step run at the same vctl, stepped against a held copy so that the warm-up cancels, gives 177.1 (141.3 against 141.4 at tt, 135.8 against 141.0 at ff). Third, and kept: the loop near lock takes that step run's gain at the band and vctl where it ran (`k_vco_small`), which gives 0.06, 6.38 and 0.72 % at tt, ss and ff (working tree of 7e62a8c, ss with its 91-cycle run).
 - **Bandwidth at tt over its own row once the loop near lock took the small-step gain.** In the model bench the step run at the 125 MHz lock at tt reads 145.3 MHz/V against the curve's 141.4, and the loop near lock there read 1.657 MHz against the 1.35 to 1.65 MHz of `loop_bandwidth_tt` (`signoff sim` of the model bench at tt on the working tree of 7e62a8c with the change above). The pump reference's eight 4 um units went to 3.8 um, 16 to about 15.2 uA: 1.605 MHz at tt and 125 MHz, and over the three references 1.605 to 1.872, 1.763 to 1.819 and 0.916 to 1.763 MHz at tt, ss and ff with margins of 54.6 degrees or more (`signoff sim` of the model bench at each corner on the same tree). The ff figure at 122.5 MHz, 0.916 MHz against the 0.85 of row 7, is the loop of the average current in band 10, whose Kvco there is 78 MHz/V; it bounds how far the current can come down. The slower loop then settled under 25 ps at cycles 116, 73 and 117 at tt, ss and ff, after the 115, 70 and 115 cycles the loop runs allowed, and `loop_settled_before_judging` failed at every corner in the clean-clone CI run of 4e76ae7 (its judged errors 23.2 to 23.7 ps, inside the lock row); the allowances went to 120, 76 and 120 cycles.
 - **Loop judged before it settled at ss.** With vinj from the bias core the clean-clone CI run of 9cb3a9c settled under 25 ps at cycle 121, 93 and 123 at tt, ss and ff, against the 120, 76 and 120 that the runs allowed, so `loop_settled_before_judging` missed at every corner (by 17 cycles at ss). The same bench on af70582 at ss settled at 73: its preset search had ended at 0.7127 V, 2.4 mV above the 0.7103 V that the loop averages in lock, against 0.7107 V with the new bias, and that faster start had shortened the slow tail of the filter's zero by 4 to 5 ps (`signoff sim` outside CI). The runs allow 125, 97 and 127 cycles.
+- **Ten-cycle runs started 50 ps off.** The `cycles` bench started the reference edge 100 ps either side of an fb edge, but the error is read where that edge's 100 ps rise crosses mid-rail, 50 ps later, so its runs started at -150 and +50 ps. At the crossing corner `fast_high_supply_hot` the run from +50 ps moved the VCO 0.37 MHz over its last five cycles, under the 0.5 MHz that counts as a correction, and `lock_cycles_sign` read 0 (`signoff sim crossings/escort.toml cycles` on b9efdf9). The edge now starts `REF_MIDPOINT` earlier, as in the stop run: the runs start at -98 to -103 and +97 to +102 ps, and the sign is right at tt, ss, ff and the five crossing corners.
 
 ## VCO
 
