@@ -234,27 +234,27 @@ The `loop` bench finds its presets as the controller would: the band nearest 4.0
 
 Each bench runs on one thread at each corner, and signoff runs as many of them side by side as there are cores, starting them in the order of the rows; `make test` runs the two configurations at once, so their pools share the cores. The loop, model and jitter benches start some block runs of their own side by side, a quarter of the cores they may use at the most (`side_by_side` in `model/spice.py`), so on two cores they run them one after another. `.ci/run` prints the CPU time of everything it ran (user plus system, from the shell's own count) and, from `.ci/cpu_by_bench.py`, which samples `/proc` once a second beside the tests, the CPU-minutes of each bench run and fault. The sampler misses processes shorter than a second, so its sum is a little under the shell's, and the flow's tools, which work in the installed flow's folder, count under "other".
 
-The CPU-minutes below are the sampler's for the clean-clone CI run of ce5d957 on all eight cores alone (empty HOME), which passed in 29.8 minutes and 194.5 CPU-minutes (the sampler 187.1), and the time-out is each bench's own limit a run. That is 4.5 CPU-minutes over the 190 aimed at. The runs of this machine vary: the clean-clone CI runs of 7e62a8c, 4e76ae7 and 33f0d83 counted 231.2, 188.4 and 177.0 CPU-minutes on the same eight cores (36.3, 29.6 and 28.2 minutes), and those of 8c1a768, af70582 and 9cb3a9c 194.3, 231.7 and 193.5 (30.7, 35.3 and 30.3 minutes), and that of 576cbf3, whose circuits and benches are those of ce5d957, 176.1 (27.8 minutes). Each corner's loop run ends after its own settling in place of the slowest corner's, so the ss run holds 118 cycles in place of 148 (the loop bench at ss counted 14.1 CPU-minutes in the run of ce5d957, against 12.5 for its 97 cycles in the run of 9cb3a9c). No two-core run of this tree has been made, so the 110 minutes aimed at for a machine of two cores are not shown for it; at two cores' share of 194.5 CPU-minutes it would need about 100 minutes.
+The CPU-minutes below are the sampler's for the clean-clone CI run of 5279c9e on all eight cores alone (empty HOME), which passed in 34.0 minutes and 220.4 CPU-minutes (the sampler 212.8), and the time-out is each bench's own limit a run. That is 30.4 CPU-minutes over the 190 aimed at. The runs of this machine vary: the clean-clone CI runs of 7e62a8c, 4e76ae7 and 33f0d83 counted 231.2, 188.4 and 177.0 CPU-minutes on the same eight cores (36.3, 29.6 and 28.2 minutes), and those of 8c1a768, af70582 and 9cb3a9c 194.3, 231.7 and 193.5 (30.7, 35.3 and 30.3 minutes). Those of ce5d957, 576cbf3 and b9efdf9, whose circuits and benches are those of 5279c9e but for the start of the `cycles` runs, counted 194.5, 176.1 and 207.0 (29.8, 27.8 and 32.0 minutes); against the run of ce5d957 the loop, coldstart, model, spur and jitter benches of the run of 5279c9e took 8 to 28 % more CPU-minutes at each corner (the loop bench at ff 22.0 against 19.2), and the `cycles` bench, whose runs are as long as before, 0 to 9 % more. Each corner's loop run ends after its own settling in place of the slowest corner's, so the ss run holds 118 cycles in place of 148 (the loop bench at ss counted 14.1 CPU-minutes in the run of ce5d957, against 12.5 for its 97 cycles in the run of 9cb3a9c). No two-core run of this tree has been made, so the 110 minutes aimed at for a machine of two cores are not shown for it; at two cores' share of 220.4 CPU-minutes it would need about 110 minutes, near CI's limit of 120.
 
 | bench | kind | what it runs | tt | ss | ff | time-out |
 |---|---|---|---|---|---|---|
-| loop | command | presets (band by bisection, the ILFD code at the reset offset where one trial shows it locked, vctl), 146, 118 and 148 reference cycles of the whole loop from 500 ps at tt, ss and ff, the model from the same start with the pump's charge table (fb's edges from the run) and capacitance and the VCO's vctl step, then 16 cycles closed from the preset with fb 20 ps ahead and again behind, for the loop in lock | 16.9 | 14.1 | 19.2 | 80 |
-| coldstart | command | 16 bands at vmid with the ILFD at the reset offset, lock edges of the kept ILFD code (a second code's from a guess scaled from the first's), bank curve, hold, window thresholds and start runs, three cold starts with the controller in Icarus, then one slip and one fb stop in lock, and the last clean code of the trim's walk slipping every 20 and 40 cycles or stopping fb | 9.4 | 9.9 | 9.9 | 90 |
-| ilfd | command | the dcc's least input, the VCO driving the ILFD, slip-free codes at 4.0 GHz and the code past each end, lock range with both injection devices, each end bisected to 10 MHz from the search's bound, 61 ns trials at KLU and reltol 2e-3 | 4.8 | 4.2 | 4.3 | 70 |
-| model | command | kept band of each reference by bisection, its tuning near lock, pump, filter, vctl capacitance, reset pulse and divider delay, the pump's charge table and switched capacitance and the VCO's vctl step, bandwidth and margin | 3.2 | 3.1 | 3.6 | 30 |
-| cycles | command | band and vctl as the loop bench finds them, the ILFD code at the reset offset where one trial shows it locked, then ten cycles of the whole loop from each side of lock | 3.7 | 3.4 | 4.9 | 50 |
-| spur | command | PFD, pump and filter in lock at vctl 0.45 V, the locked vctl and 1.25 V, the worst lock run again at reltol 1e-4, Kvco from the vco bench's code | 5.1 | 4.6 | 5.0 | 35 |
-| jitter | command | 6.0 |  |  | 40 |
-| ilfd (`escort_ilfd`) | command | the same bench in its `core` mode: the extracted core and its coil alone, driven by a sine at the VCO's least swing, the walk, the chosen code and its lock range | 0.7 | 0.8 | 0.5 | 25 |
-| dcc | deck | a 2 GHz sine with a 4 GHz term, 0.7 us at 0.22 V and 0.5 us at 0.1 V, integrator held then settled; eight mismatch samples at tt, 0.9 to 0.9 each | 0.9 | 0.8 | 0.9 | 20 |
-| settle | command | tuning and vctl charge on the oscillator, then transistor PFD, pump, filter and bias around the fitted VCO and dividers, 2 us | 2.1 | 2.0 | 2.3 | 20 |
-| vco | command | 16 bands at vctl 0.45, 0.85 and 1.25 V, Kvco and ripple through R3 and C3, vctl capacitance, device voltages | 1.0 | 0.9 | 1.2 | 25 |
-| pfd | deck | seventeen phase offsets from -600 to 600 ps and two fb stops, pfd driving the cp cell, both windows, the charge slope near zero | 2.0 | 2.0 | 2.0 | 20 |
-| divider | deck | the divider chain at 0.1, 1.8, 2.0 and 2.1 GHz, 16 feedback periods each | 1.2 | 1.2 | 1.4 | 20 |
-| hold | deck | bias and filter loaded by the vco and ilfd cells (coils as their DC paths), vctl from 0 V and from vdd to vmid | 0.1 | 0.1 | 0.1 | 5 |
-| logic | command | 0.5 |  |  | 10 |
-| faults | | `lpf_r1_narrow_unit` (the model bench at tt), `pfd_reset_nor_long` (the pfd bench at every corner), `win_sampled_at_logic_clock` (the logic bench), one after another, and the drawn core's LVS fault | 9.3 in all | | | |
-| other | | the Python environment, the sizing tables, the GDS, the unit tests, both configurations' DRC, LVS and extraction, and the flow bench (the controller through the stock OpenROAD flow on 2 threads, timing at the slow and fast corners and power at typical, one run; about 11 CPU-minutes from the flow's own logs in the run of c140338) | 11.0 in all | | | 30 (flow) |
+| loop | command | presets (band by bisection, the ILFD code at the reset offset where one trial shows it locked, vctl), 146, 118 and 148 reference cycles of the whole loop from 500 ps at tt, ss and ff, the model from the same start with the pump's charge table (fb's edges from the run) and capacitance and the VCO's vctl step, then 16 cycles closed from the preset with fb 20 ps ahead and again behind, for the loop in lock | 18.9 | 15.8 | 22.0 | 80 |
+| coldstart | command | 16 bands at vmid with the ILFD at the reset offset, lock edges of the kept ILFD code (a second code's from a guess scaled from the first's), bank curve, hold, window thresholds and start runs, three cold starts with the controller in Icarus, then one slip and one fb stop in lock, and the last clean code of the trim's walk slipping every 20 and 40 cycles or stopping fb | 10.7 | 11.5 | 10.9 | 90 |
+| ilfd | command | the dcc's least input, the VCO driving the ILFD, slip-free codes at 4.0 GHz and the code past each end, lock range with both injection devices, each end bisected to 10 MHz from the search's bound, 61 ns trials at KLU and reltol 2e-3 | 5.4 | 4.5 | 4.6 | 70 |
+| model | command | kept band of each reference by bisection, its tuning near lock, pump, filter, vctl capacitance, reset pulse and divider delay, the pump's charge table and switched capacitance and the VCO's vctl step, bandwidth and margin | 3.8 | 3.5 | 4.2 | 30 |
+| cycles | command | band and vctl as the loop bench finds them, the ILFD code at the reset offset where one trial shows it locked, then ten cycles of the whole loop from each side of lock | 4.0 | 3.7 | 4.9 | 50 |
+| spur | command | PFD, pump and filter in lock at vctl 0.45 V, the locked vctl and 1.25 V, the worst lock run again at reltol 1e-4, Kvco from the vco bench's code | 5.5 | 5.5 | 5.8 | 35 |
+| jitter | command | the loop fitted as in the model bench, kicks into the running VCO and ILFD at four nodes, held-node `.noise` at 24 phases, `.noise` of the pump, filter, varactor bias and DCC and buffer, and the ILFD's swing at each reference | 7.7 |  |  | 40 |
+| ilfd (`escort_ilfd`) | command | the same bench in its `core` mode: the extracted core and its coil alone, driven by a sine at the VCO's least swing, the walk, the chosen code and its lock range | 0.7 | 0.8 | 0.6 | 25 |
+| dcc | deck | a 2 GHz sine with a 4 GHz term, 0.7 us at 0.22 V and 0.5 us at 0.1 V, integrator held then settled; eight mismatch samples at tt, 0.9 to 1.0 each | 1.0 | 0.8 | 1.1 | 20 |
+| settle | command | tuning and vctl charge on the oscillator, then transistor PFD, pump, filter and bias around the fitted VCO and dividers, 2 us | 2.3 | 2.0 | 2.6 | 20 |
+| vco | command | 16 bands at vctl 0.45, 0.85 and 1.25 V, Kvco and ripple through R3 and C3, vctl capacitance, device voltages | 0.9 | 0.8 | 1.1 | 25 |
+| pfd | deck | seventeen phase offsets from -600 to 600 ps and two fb stops, pfd driving the cp cell, both windows, the charge slope near zero | 2.5 | 2.6 | 2.5 | 20 |
+| divider | deck | the divider chain at 0.1, 1.8, 2.0 and 2.1 GHz, 16 feedback periods each | 1.4 | 1.3 | 1.6 | 20 |
+| hold | deck | bias and filter loaded by the vco and ilfd cells (coils as their DC paths), vctl from 0 V and from vdd to vmid | 0.1 | 0.2 | 0.1 | 5 |
+| logic | command | 24 cocotb cases and a listed miss around the plant model, and the Icarus reset test, one run | 0.5 |  |  | 10 |
+| faults |  | `lpf_r1_narrow_unit` (the model bench at tt), `pfd_reset_nor_long` (the pfd bench at every corner), `win_sampled_at_logic_clock` (the logic bench), one after another, and the drawn core's LVS fault | 10.8 in all |  |  |  |
+| other |  | the Python environment, the sizing tables, the GDS, the unit tests, both configurations' DRC, LVS and extraction, and the flow bench (the controller through the stock OpenROAD flow on 2 threads, timing at the slow and fast corners and power at typical, one run; about 11 CPU-minutes from the flow's own logs in the run of c140338) | 13.7 in all |  |  | 30 (flow) |
 
 We cut the CI's CPU from 281.3 CPU-minutes (the clean-clone CI run of c140338 today, 46.2 minutes on 8 cores beside other work, its own process tree counted by `/usr/bin/time`, benches sampled from `/proc` in the same way) to 232.1 without dropping a row, a corner, a mismatch sample or a fault:
 
